@@ -1,0 +1,150 @@
+# The one specification table of the course.  Rows are never deleted.
+# brief:    the figure as the brief printed it (never edited).
+# limit:    min and/or max in `unit`, as confirmed or revised once at Release 1 by hand analysis
+#           (reference/analysis.md).  spec/frozen.sha256 holds the hash of every row's limit as
+#           recorded at Release 1; tests/test_spec_table.py fails on any change that is not one
+#           reasoned `revision` entry on a row whose `brief` is unchanged.
+# status:   confirmed | revised | added (row the brief implies but does not print)
+# kind:     limit (pass/fail) | info (printed, not judged)
+version: 1
+rows:
+  - id: elem_phase
+    block: element
+    quantity: phase across 1-100 kHz
+    brief: "-45 deg +- 4 deg"
+    limit: {min: -49.0, max: -41.0}
+    unit: deg
+    kind: limit
+    status: confirmed
+    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
+    reason: "Four sections over 2.3 decades reach 2.5 deg of design ripple at 0.06 mm^2 of gate; the remaining 1.5 deg covers corners, the band shift under tuning and layout parasitics."
+  - id: elem_ca_nominal
+    block: element
+    quantity: pseudocapacitance Ca at 0 V series and bulk bias
+    brief: "Ca = 10 nF/s^0.5"
+    limit: {min: 8.5, max: 11.5}
+    unit: nF/s^0.5
+    kind: limit
+    status: added
+    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; all corners and temperatures"
+    reason: "The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum."
+  - id: elem_tune_series
+    block: element
+    quantity: Ca tuning ratio, series bias 0 -> 0.7 V
+    brief: ">= 1.5"
+    limit: {min: 1.35}
+    unit: ratio
+    kind: limit
+    status: revised
+    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all corners and temperatures"
+    reason: "Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple."
+  - id: elem_tune_bulk
+    block: element
+    quantity: Ca tuning ratio, bulk bias 0 -> 0.9 V
+    brief: "measurable"
+    limit: {min: 1.10}
+    unit: ratio
+    kind: limit
+    status: revised
+    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor; series bias 0 V; all corners"
+    reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.6x its 0 V value; k^0.5 then gives about 1.25."
+  - id: elem_bulk_current
+    block: element
+    quantity: bulk-bias current at 0.9 V
+    brief: "(none; the brief asks to state it)"
+    limit: {max: 100.0}
+    unit: uA
+    kind: limit
+    status: added
+    condition: "0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all corners; 85 C"
+    reason: "The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW."
+  - id: elem_area
+    block: element
+    quantity: area
+    brief: "<= 0.1 mm^2"
+    limit: {max: 0.1}
+    unit: mm^2
+    kind: limit
+    status: confirmed
+    condition: "bounding box of the element's layout cell, guard ring included"
+    reason: "Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; minimising it under the ripple budget gives about 88 pF, 0.068 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2."
+  - id: amp_gain
+    block: amplifier
+    quantity: gain
+    brief: "x100"
+    limit: {min: 99.0, max: 101.0}
+    unit: V/V
+    kind: limit
+    status: confirmed
+    condition: "differential, 1 kHz, 3.3 V, tt ss ff sf fs, -40/27/85 C; source 1 kOhm"
+    reason: "Gain is set by a resistor ratio; res_xhigh_po mismatch on interdigitated 2x20 um devices gives about 0.1 % sigma, so +-1 % is six sigma with loop-gain error below 0.1 %."
+  - id: amp_offset
+    block: amplifier
+    quantity: residual input offset over Monte Carlo
+    brief: "<= 20 uV"
+    limit: {max: 20.0}
+    unit: uV
+    kind: limit
+    status: confirmed
+    condition: "|mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs; source 1 kOhm; chopping at 10 kHz"
+    reason: "Residual offset of a chopper ~ 2 f_chop R_s dq: with 10 % mismatch of 10 fC injection, 10 kHz and 1 kOhm the term is 0.02 uV; the 20 uV limit leaves room for the demodulated spike residue."
+  - id: amp_offset_electrode
+    block: amplifier
+    quantity: residual input offset with the element as electrode
+    brief: "(information)"
+    limit: {}
+    unit: uV
+    kind: info
+    status: added
+    condition: "as amp_offset, source = the element (|Z| = 1.26 MOhm at 1 kHz)"
+    reason: "Charge injection pumped through ~1 MOhm of source impedance scales the residual term by 1000 (tens of uV, ../shared/kit-notes.md); printed, not judged against the 1 kOhm limit."
+  - id: amp_noise
+    block: amplifier
+    quantity: in-band input noise density
+    brief: "<= 60 nV/rtHz"
+    limit: {max: 60.0}
+    unit: nV/rtHz
+    kind: limit
+    status: confirmed
+    condition: "100 Hz-1 kHz after chopping; source 1 kOhm; 3.3 V; tt 27 C"
+    reason: "Within 200 uA, a pfet input pair at 10 uA/side with gm/Id = 15 gives 2 x 4kT (2/3)/gm = 13 nV/rtHz; resistors and the second stage add less than that; chopping removes 1/f."
+  - id: amp_noise_electrode
+    block: amplifier
+    quantity: in-band input noise with the element as electrode
+    brief: "(information)"
+    limit: {}
+    unit: nV/rtHz
+    kind: info
+    status: added
+    condition: "source = the element at 1 kHz"
+    reason: "The element's own noise, 4kT Re{Z} with |Z| = 1.26 MOhm and phase -45 deg at 1 kHz, is about 120 nV/rtHz: more than the amplifier's limit, so it is printed separately."
+  - id: amp_cmrr
+    block: amplifier
+    quantity: CMRR
+    brief: ">= 80 dB"
+    limit: {min: 80.0}
+    unit: dB
+    kind: limit
+    status: confirmed
+    condition: "1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched"
+    reason: "Three-op-amp topology: CMRR ~ G/(resistor mismatch) = 100/1e-3 -> 100 dB before chopping; chopping moves the stage's own mismatch out of band."
+  - id: amp_psrr
+    block: amplifier
+    quantity: PSRR at 1 kHz
+    brief: ">= 80 dB"
+    limit: {min: 80.0}
+    unit: dB
+    kind: limit
+    status: confirmed
+    condition: "1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin"
+    reason: "Differential signal path with a current-source tail: supply coupling is a mismatch term (~1e-3) times the tail's output conductance ratio (~1e-2); at 1 kHz the package impedance is negligible."
+  - id: amp_supply
+    block: amplifier
+    quantity: supply current at 3.3 V
+    brief: "<= 200 uA"
+    limit: {max: 200.0}
+    unit: uA
+    kind: limit
+    status: confirmed
+    condition: "3.3 V, all corners, 85 C, clock divider and level shifters included"
+    reason: "Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C."
