@@ -6,6 +6,7 @@ R(L) = R_end + r_um L from reference/element/tb/rxhigh.spice.  Both benches run 
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from dataclasses import asdict, dataclass
@@ -21,7 +22,8 @@ TB = spice.ROOT / "reference/element/tb"
 # Element design choices (why, in reference/element/analysis.md):
 A, CA, BAND, N = 0.5, 10e-9, (1e3, 100e3), 4
 V_SERIES_MAX = 0.7        # top of the series-bias tuning range, V
-BAND_MARGIN = 1.05        # extra room above k_tune * f_high for corners and layout parasitics
+BAND_MARGIN = 1.2         # both band edges: hh/ll move res_xhigh_po by +-15 %, i.e. every time
+                          # constant and so the response by a factor 1.18 in frequency
 RIPPLE_BUDGET = 2.5       # deg, design ripple; the rest of the +-4 deg limit is for corners/PEX
 L_GATE = 20.0             # um; longest gate the combined model accepts is ~20.19 um
 W_FINGER_MAX = 20.0       # um per finger: square 20x20 fingers tile well in one p-well
@@ -30,11 +32,28 @@ RES_SEG_MAX = 60.0        # um per series segment: keeps the resistor meander co
 GRID = 0.01               # um, drawn-size grid used for W and L
 
 
-def _measure(deck: str, out: str) -> np.ndarray:
-    wd = spice.BUILD / "char" / Path(deck).stem
+def _measure(deck: str | Path, out: str) -> np.ndarray:
+    """Run a characterisation bench once (cached in build/char/) and read its table."""
+    deck = Path(deck) if Path(deck).is_absolute() else TB / deck
+    if not deck.is_file():
+        raise spice.SimulationError(f"characterisation bench {deck} is missing")
+    tag = hashlib.sha256(deck.read_bytes()).hexdigest()[:10]   # a changed bench re-runs
+    wd = spice.BUILD / "char" / f"{deck.stem}-{tag}"
     if not (wd / out).is_file():
-        spice.run(TB / deck, workdir=wd, expect=(out,))
+        spice.run(deck, workdir=wd, expect=(out,))
     return spice.read_table(wd / out)
+
+
+def bulk_bias_curve() -> dict:
+    """Bulk terminal through 10 kOhm: Vset, Vpw, current (uA), Cgg (fF/um^2)."""
+    d = _measure("bulk_bias.spice", "bulk_bias.dat")
+    return {"vset": d[:, 0], "vpw": d[:, 1], "i_ua": d[:, 3], "cgg": d[:, 5]}
+
+
+def pfet_gm() -> tuple[float, float]:
+    """(gm in S, Vsg in V) of the amplifier's input device at 10 uA."""
+    d = _measure(spice.ROOT / "reference/amplifier/tb/pfet_gm.spice", "pfet_gm.dat")
+    return float(d[0, 1]), float(d[0, 3])
 
 
 def cgg_curve() -> tuple[np.ndarray, np.ndarray]:
@@ -131,8 +150,9 @@ def element_sizing() -> Sizing:
     cgg0, cggmax = cgg_at(0.0), cgg_at(V_SERIES_MAX)
     k = cggmax / cgg0
     # Series bias multiplies every gate capacitance by up to k, which moves the ladder's
-    # band down by k (Z(s; kC) = Z(k s; C)); so size at 0 V for [f_low, k f_high].
-    band = (BAND[0], BAND[1] * k * BAND_MARGIN)
+    # band down by k (Z(s; kC) = Z(k s; C)); so size at 0 V for [f_low, k f_high], widened at
+    # both ends by the resistor corner shift.
+    band = (BAND[0] / BAND_MARGIN, BAND[1] * k * BAND_MARGIN)
     lad = synthesize(A, CA, band, N, ripple_budget=RIPPLE_BUDGET)
     # set the level on the specified band at 0 V (the synthesis fitted it over the wider band)
     f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 121)

@@ -52,9 +52,14 @@ def ngspice_exe() -> str:
 
 
 def first_error(log: str) -> str | None:
-    for line in log.splitlines():
+    lines = log.splitlines()
+    for i, line in enumerate(lines):
         if _ERROR_PATTERNS.search(line) and "warning" not in line.lower():
-            return line.strip()
+            msg = line.strip()
+            if msg.endswith(":"):   # "Error on line N ...:" - the cause is on the lines after
+                rest = [x.strip() for x in lines[i + 1:i + 3] if x.strip()]
+                msg = " ".join([msg] + [r[:200] for r in rest])
+            return msg
     return None
 
 

@@ -17,7 +17,7 @@ rows:
     kind: limit
     status: confirmed
     condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
-    reason: "Four sections over 2.3 decades reach 2.5 deg of design ripple at 0.06 mm^2 of gate; the remaining 1.5 deg covers corners, the band shift under tuning and layout parasitics."
+    reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
   - id: elem_ca_nominal
     block: element
     quantity: pseudocapacitance Ca at 0 V series and bulk bias
@@ -47,7 +47,7 @@ rows:
     kind: limit
     status: revised
     condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor; series bias 0 V; all corners"
-    reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.6x its 0 V value; k^0.5 then gives about 1.25."
+    reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
   - id: elem_bulk_current
     block: element
     quantity: bulk-bias current at 0.9 V
@@ -67,7 +67,7 @@ rows:
     kind: limit
     status: confirmed
     condition: "bounding box of the element's layout cell, guard ring included"
-    reason: "Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; minimising it under the ripple budget gives about 88 pF, 0.068 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2."
+    reason: "Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; the ladder sized under the ripple budget and band margins uses about 96 pF, 0.075 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2."
   - id: amp_gain
     block: amplifier
     quantity: gain

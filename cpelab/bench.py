@@ -1,0 +1,111 @@
+"""Common part of the element benches: fill a deck template, run it, read its tables.
+
+Deck templates live in reference/element/tb/.  Placeholders: $MODELS (trimmed model file from
+cpelab.bench_models, or the full library section via `full_lib=True`), $ELEMENT (the element
+netlist from cpelab.netlist), and any $NAME given in `params`.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_models, spice
+from .netlist import element_netlist
+
+TB = spice.ROOT / "reference/element/tb"
+WORK = spice.BUILD / "element/bench"
+A = 0.5
+BAND = (1e3, 100e3)
+
+
+@dataclass
+class Job:
+    deck: str                      # template file name in TB (or a path)
+    tag: str                       # unique work-folder name
+    params: dict = field(default_factory=dict)
+    corner: str = "tt"
+    mm: bool = False
+    element: Path | None = None    # element netlist (default: the reference)
+    expect: tuple = ("z.dat",)
+    timeout: float = 120
+    full_lib: bool = False         # use `.lib <combined> <corner>` instead of the trimmed file
+    rtc: bool = True
+    rnoise: bool = False
+
+    def text(self) -> str:
+        src = Path(self.deck) if Path(self.deck).is_absolute() else TB / self.deck
+        if not src.is_file():
+            raise spice.SimulationError(f"bench deck not found: {src}")
+        t = src.read_text()
+        if self.full_lib:
+            t = t.replace(".include $MODELS", f".lib $MODELS {self.corner}{'_mm' if self.mm else ''}")
+            models = spice.combined_lib()
+        else:
+            models = bench_models.corner_file(self.corner, self.mm, self.rtc, self.rnoise)
+        elem = Path(self.element) if self.element else element_netlist()
+        t = t.replace("$ELEMENT", str(elem)).replace("$MODELS", str(models))
+        for k, v in self.params.items():
+            t = t.replace(f"${k}", str(v))
+        left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
+        if left:
+            raise spice.SimulationError(f"{src.name}: placeholders not filled: {sorted(set(left))}")
+        return t
+
+    def kwargs(self, root: Path) -> dict:
+        name = Path(self.deck).stem
+        return dict(deck=self.text(), name=f"{name}.spice", workdir=root / self.tag,
+                    timeout=self.timeout, expect=self.expect)
+
+
+def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None) -> list[Path]:
+    element_netlist()                         # netlist once, before the threads start
+    return spice.run_many([j.kwargs(root) for j in jobs], workers=workers)
+
+
+def read_z(wd: Path, name: str = "z.dat") -> tuple[np.ndarray, np.ndarray]:
+    d = spice.read_table(Path(wd) / name)
+    return d[:, 0], d[:, 1] + 1j * d[:, 3]
+
+
+def band_mask(f, band=BAND):
+    return (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+
+
+def ca_of(f, z, a=A):
+    return 1.0 / (np.abs(z) * (2 * np.pi * f) ** a)
+
+
+def ca_mean(f, z, band=BAND):
+    """Geometric-mean Ca over the band, nF/s^0.5."""
+    m = band_mask(f, band)
+    return float(np.exp(np.mean(np.log(ca_of(f[m], z[m])))) * 1e9)
+
+
+def phase_deg(z):
+    return np.degrees(np.angle(z))
+
+
+def worst_phase(f, z, band=BAND, target=-90 * A):
+    """The in-band phase farthest from the target (deg, signed value, not the error)."""
+    m = band_mask(f, band)
+    ph = phase_deg(z[m])
+    return float(ph[np.argmax(np.abs(ph - target))])
+
+
+def phase_band(f, z, lo=-49.0, hi=-41.0, around=10e3):
+    """Contiguous frequency range around `around` where lo <= phase <= hi (Hz, Hz)."""
+    ph = phase_deg(z)
+    ok = (ph >= lo) & (ph <= hi)
+    i = int(np.argmin(np.abs(f - around)))
+    if not ok[i]:
+        return float("nan"), float("nan")
+    a = i
+    while a > 0 and ok[a - 1]:
+        a -= 1
+    b = i
+    while b < len(f) - 1 and ok[b + 1]:
+        b += 1
+    return float(f[a]), float(f[b])

@@ -1,0 +1,108 @@
+"""Netlist an xschem schematic headless with the kit's xschemrc.
+
+`element_netlist(lvs=False)` -> build/element/netlist/cpe_element.spice (simulation netlist:
+junction areas as/ad/ps/pd from the kit symbol's layout formulas), `lvs=True` ->
+build/element/netlist/cpe_element_lvs.spice (the symbol's lvs_format: real kit device names,
+W/L/nf/m only, for netgen against Magic's extraction).  Both hold `.subckt cpe_element IN RET VB DNW`.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .spice import BUILD, ROOT, SimulationError, pdk_root
+
+REF = ROOT / "reference/element"
+CELL = "cpe_element"
+OUT = BUILD / "element/netlist"
+TIMEOUT = 120
+
+
+class NetlistError(SimulationError):
+    """xschem is missing, failed, or wrote no subcircuit."""
+
+
+def xschemrc() -> Path:
+    return pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
+
+
+def netlist_schematic(sch: Path, out_dir: Path, *, lvs: bool = False, name: str | None = None,
+                      timeout: float = TIMEOUT) -> Path:
+    """Netlist `sch` (its .sym, if any, beside it fixes the pin order) as a subcircuit."""
+    exe = shutil.which("xschem")
+    if not exe:
+        raise NetlistError("xschem is not on PATH: install xschem to netlist the schematic")
+    sch = Path(sch).resolve()
+    if not sch.is_file():
+        raise NetlistError(f"schematic not found: {sch}")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    name = name or (sch.stem + ("_lvs" if lvs else "") + ".spice")
+    target = out_dir / name
+    if target.exists():
+        target.unlink()
+    tcl = ("set lvs_netlist 1; " if lvs else "set lvs_netlist 0; ") + "set top_is_subckt 1"
+    cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", tcl,
+           "-o", str(out_dir.resolve()), "-N", name, str(sch)]
+    try:
+        proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=timeout,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{sch.name}: xschem did not finish within {timeout:.0f} s") from None
+    log = proc.stdout + proc.stderr
+    (out_dir / (Path(name).stem + ".xschem.log")).write_text(log)
+    if not target.is_file() or ".subckt" not in target.read_text().lower():
+        raise NetlistError(f"{sch}: xschem wrote no subcircuit netlist (exit {proc.returncode}); "
+                           f"log: {out_dir / (Path(name).stem + '.xschem.log')}")
+    bad = [ln for ln in log.splitlines() if re.search(r"error|not found|cannot", ln, re.I)]
+    if bad:
+        raise NetlistError(f"{sch.name}: xschem: {bad[0].strip()}")
+    return target
+
+
+def element_netlist(lvs: bool = False, sch: Path | None = None, out_dir: Path | None = None) -> Path:
+    """Netlist of the reference element (regenerated when the schematic or symbol is newer)."""
+    sch = Path(sch) if sch else REF / f"{CELL}.sch"
+    out_dir = Path(out_dir) if out_dir else OUT
+    target = out_dir / (f"{CELL}_lvs.spice" if lvs else f"{CELL}.spice")
+    srcs = [p for p in (sch, sch.with_suffix(".sym")) if p.is_file()]
+    if target.is_file() and srcs and all(p.stat().st_mtime < target.stat().st_mtime for p in srcs) \
+            and f"** sch_path: {sch.resolve()}" in target.read_text():
+        return target
+    return netlist_schematic(sch, out_dir, lvs=lvs, name=target.name)
+
+
+IDEAL = re.compile(r"^\s*([RCLKEFGHBSWV]\w*)\s", re.I)
+# only kit devices may appear in the signed-off block
+KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35")
+
+
+def ideal_elements(netlist_text: str) -> list[str]:
+    """Lines of a netlist that are not kit subcircuit instances (X lines) or comments/controls."""
+    bad, lines = [], []
+    for raw in netlist_text.splitlines():          # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        s = ln.strip()
+        if not s or s[0] in "*." or s.startswith("**"):
+            if s.lower().startswith((".model", ".include", ".lib", ".func", ".control")):
+                bad.append(s)
+            continue
+        if s[0] in "Xx":
+            tokens = s.split()
+            model = next((t for t in tokens[1:] if "=" not in t and t.lower().startswith("sky130_fd_pr__")), None)
+            if model is None or model.lower() not in KIT_DEVICES:
+                bad.append(s)
+            continue
+        bad.append(s)
+    return bad
+
+
+if __name__ == "__main__":
+    print(element_netlist())
+    print(element_netlist(lvs=True))
