@@ -115,10 +115,12 @@ class Ctx:
     lay: dict = field(default_factory=dict)
 
     def box(self, name, b: db.Box):
+        # snap outward to the 5 nm grid
+        b = db.Box(b.left // 5 * 5, b.bottom // 5 * 5, -((-b.right) // 5) * 5, -((-b.top) // 5) * 5)
         self.top.shapes(self.lay[name]).insert(b)
 
     def label(self, name, text, x, y):
-        self.top.shapes(self.lay[name]).insert(db.Text(text, db.Trans(x, y)))
+        self.top.shapes(self.lay[name]).insert(db.Text(text, db.Trans(x // 5 * 5, y // 5 * 5)))
 
     def licons(self, b):      # licon 0.17, spacing 0.17 (pitch 0.34), enclosure 0.12 in tap/li
         return contacts(self.top, self.lay["licon"], b, 170, 340, 120)
@@ -132,7 +134,7 @@ class Ctx:
     def m1_via_m2(self, b):
         self.box("met1", b); self.box("met2", b); self.via1s(b)
 
-    def tap_ring(self, inner: db.Box, width: int, implant: str, met1: bool):
+    def tap_ring(self, inner: db.Box, width: int, implant: str, met1: bool, met1_sides=(0, 1, 2, 3)):
         """Tap ring with licons and li (and met1 + mcons if met1) around `inner`."""
         o = inner.enlarged(width, width)
         sides = [db.Box(o.left, o.bottom, o.right, inner.bottom), db.Box(o.left, inner.top, o.right, o.top),
@@ -142,7 +144,8 @@ class Ctx:
             self.box("li", b.enlarged(-50, -50) if False else b)
             self.box(implant, b.enlarged(125, 125))
             self.licons(b)
-            if met1:
+        for i, b in enumerate(sides):
+            if met1 and i in met1_sides:
                 self.box("met1", b)
                 self.mcons(b)
         return o
@@ -269,7 +272,7 @@ def build_layout(out_gds: Path | None = None, s: Sizing | None = None, devdir: P
               db.Box(hole.right, hole.bottom, nw_out.right, hole.top)]:
         cx.box("nwell", b)
     tap_in = hole.enlarged(um(0.7), um(0.7))
-    ntap_out = cx.tap_ring(tap_in, um(0.6), "nsdm", met1=False)
+    ntap_out = cx.tap_ring(tap_in, um(0.6), "nsdm", met1=True, met1_sides=(2, 3))
     hvi = nw_out.enlarged(um(0.6), um(0.6))
     cx.box("hvi", hvi)
 

@@ -1,0 +1,57 @@
+"""Kit characterisation benches (real ngspice on the kit model) and the sizing that uses them."""
+import numpy as np
+import pytest
+
+from cpelab import analysis, sizing, spec
+
+
+def test_cgg_bench_shape():
+    v, c = sizing.cgg_curve()
+    assert len(v) >= 15
+    i0 = int(np.argmin(c))
+    assert abs(v[i0]) <= 0.15, "Cgg minimum should sit near 0 V for the thick-oxide nfet"
+    assert 1.1 < sizing.cgg_at(0.0) < 1.5          # fF/um^2 (kit notes: 1.29)
+    k = sizing.cgg_at(0.7) / sizing.cgg_at(0.0)
+    assert 1.8 < k < 2.3
+    # the revised series-tuning limit rests on k^0.5; hold it against the row
+    ok, msg = spec.load()["elem_tune_series"].judge(k ** 0.5)
+    assert ok, msg
+
+
+def test_rxhigh_bench():
+    r_end, r_um = sizing.rxhigh_fit()
+    assert 6.5e3 < r_um < 8.5e3              # combined library, 0.35 um body
+    assert abs(r_end) < 2e3
+
+
+def test_bulk_bias_bench_against_spec():
+    b = sizing.bulk_bias_curve()
+    rows = spec.load()
+    ok, msg = rows["elem_bulk_current"].judge(b["i_ua"][-1])
+    assert ok, msg
+    assert np.all(np.diff(b["cgg"]) > 0), "Cgg must rise with forward bulk bias"
+    ok, msg = rows["elem_tune_bulk"].judge((b["cgg"][-1] / b["cgg"][0]) ** 0.5)
+    assert ok, msg
+
+
+def test_sizing_follows_the_bench(monkeypatch):
+    base = sizing.element_sizing()
+    v, c = sizing.cgg_curve()
+    monkeypatch.setattr(sizing, "cgg_curve", lambda: (v, 2 * c))
+    doubled = sizing.element_sizing()
+    assert doubled.gate_area_um2() == pytest.approx(base.gate_area_um2() / 2, rel=0.05)
+
+
+def test_sized_ladder_holds_phase_at_both_tuning_ends():
+    s = sizing.element_sizing()
+    from cpelab.ladder import phase_error
+    for scale in (1.0, s.k_tune):
+        assert phase_error(sizing.sized_ladder(s, scale), 1e3, 1e5) <= sizing.RIPPLE_BUDGET + 0.3
+    assert len(s.caps) == 5 and len(s.res) == 5
+
+
+def test_analysis_is_current(tmp_path):
+    assert analysis.main(["--out", str(tmp_path)]) == 0
+    committed = (analysis.OUT).read_text()
+    assert (tmp_path / "analysis.md").read_text() == committed, \
+        "reference/analysis.md is stale: run `python -m cpelab.analysis`"
