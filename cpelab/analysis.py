@@ -50,6 +50,7 @@ def main(argv=None) -> int:
     plot_dir = Path(args.out) / "plots" if args.out else PLOTS
     t0 = time.time()
     print("analysis: running the characterisation benches (cached in build/char) ...", flush=True)
+    sizing.prefetch()
     s = sizing.element_sizing()
     lad = sizing.sized_ladder(s)
     vv, cc = sizing.cgg_curve()

@@ -32,13 +32,32 @@ RES_SEG_MAX = 60.0        # um per series segment: keeps the resistor meander co
 GRID = 0.01               # um, drawn-size grid used for W and L
 
 
-def _measure(deck: str | Path, out: str) -> np.ndarray:
-    """Run a characterisation bench once (cached in build/char/) and read its table."""
+CHAR_BENCHES = {"cgg.spice": "cgg.dat", "rxhigh.spice": "rxhigh.dat", "bulk_bias.spice": "bulk_bias.dat",
+                spice.ROOT / "reference/amplifier/tb/pfet_gm.spice": "pfet_gm.dat"}
+
+
+def _bench_dir(deck: str | Path) -> tuple[Path, Path]:
     deck = Path(deck) if Path(deck).is_absolute() else TB / deck
     if not deck.is_file():
         raise spice.SimulationError(f"characterisation bench {deck} is missing")
     tag = hashlib.sha256(deck.read_bytes()).hexdigest()[:10]   # a changed bench re-runs
-    wd = spice.BUILD / "char" / f"{deck.stem}-{tag}"
+    return deck, spice.BUILD / "char" / f"{deck.stem}-{tag}"
+
+
+def prefetch():
+    """Run every characterisation bench not yet cached, in parallel."""
+    jobs = []
+    for deck, out in CHAR_BENCHES.items():
+        path, wd = _bench_dir(deck)
+        if not (wd / out).is_file():
+            jobs.append({"deck": path, "workdir": wd, "expect": (out,)})
+    if jobs:
+        spice.run_many(jobs)
+
+
+def _measure(deck: str | Path, out: str) -> np.ndarray:
+    """Run a characterisation bench once (cached in build/char/) and read its table."""
+    deck, wd = _bench_dir(deck)
     if not (wd / out).is_file():
         spice.run(deck, workdir=wd, expect=(out,))
     return spice.read_table(wd / out)
