@@ -36,7 +36,11 @@ def geo_ca(lad, f):
 def spec_table_md(rows) -> str:
     out = ["| id | quantity | brief | limit | status | condition | reason |", "|---|---|---|---|---|---|---|"]
     for r in rows.values():
-        out.append(f"| {r.id} | {r.quantity} | {r.brief} | {r.limit_text()} | {r.status} | {r.condition} | {r.reason} |")
+        lim, why = r.limit_text(), r.reason
+        if r.revision:
+            lim += " (revised once; Release 1: " + ", ".join(f"{k} {v:g}" for k, v in r.limit.items()) + ")"
+            why += " **Revision:** " + r.revision["reason"]
+        out.append(f"| {r.id} | {r.quantity} | {r.brief} | {lim} | {r.status} | {r.condition} | {why} |")
     return "\n".join(out)
 
 

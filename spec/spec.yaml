@@ -28,6 +28,10 @@ rows:
     status: added
     condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; all corners and temperatures"
     reason: "The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum."
+    revision:
+      limit: {min: 8.5, max: 11.8}
+      date: "2026-12-16"
+      reason: "The Release-1 analysis left out temperature.  res_xhigh_po has tc1 = -1.47e-3/K (ngspice library; the combined library has none, so the benches apply it): at ll and 85 C R falls to 0.85 x 0.915 = 0.778 of nominal, and Ca ~ R^-0.5 rises by 1.134.  Cgg at 0 V rises from 1.289 to 1.344-1.355 fF/um^2 between 27 and 85 C (tt/ff, cgg bench at 85 C), another x1.025 on Ca.  Together +16.3 %; the bound at hh -40 C is -11 %.  The upper limit becomes 11.8 (+18 %, the hand figure plus 1.5 % for the ladder's Ca ripple moving within the band at the corners); the lower stays 8.5."
   - id: elem_tune_series
     block: element
     quantity: Ca tuning ratio, series bias 0 -> 0.7 V
