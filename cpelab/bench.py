@@ -47,7 +47,8 @@ class Job:
             models = bench_models.corner_file(self.corner, self.mm, self.rtc, self.rnoise)
         elem = Path(self.element) if self.element else element_netlist()
         t = t.replace("$ELEMENT", str(elem)).replace("$MODELS", str(models))
-        for k, v in self.params.items():
+        params = {"CDEC": "1u", **self.params}
+        for k, v in params.items():
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
         if left:
@@ -61,8 +62,24 @@ class Job:
 
 
 def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None) -> list[Path]:
+    """Run the jobs in parallel; a failure raises SimulationError naming the bench deck, the
+    element netlist it included and the ngspice log."""
     element_netlist()                         # netlist once, before the threads start
-    return spice.run_many([j.kwargs(root) for j in jobs], workers=workers)
+    kws = [j.kwargs(root) for j in jobs]
+
+    def one(pair):
+        job, kw = pair
+        try:
+            return spice.run(**kw)
+        except spice.SimulationError as exc:
+            elem = Path(job.element) if job.element else element_netlist()
+            raise spice.SimulationError(f"bench {job.deck} [{job.tag}] on element netlist {elem}: {exc}") from None
+
+    from concurrent.futures import ThreadPoolExecutor
+    import os
+    workers = workers or max(1, min(len(kws), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, zip(jobs, kws)))
 
 
 def read_z(wd: Path, name: str = "z.dat") -> tuple[np.ndarray, np.ndarray]:

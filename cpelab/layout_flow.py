@@ -76,25 +76,36 @@ def magic(script: str, cwd: Path, name: str, timeout: float = 600) -> str:
 # generation
 # ---------------------------------------------------------------------------------------------
 
-def generate_devices(devdir: Path | None = None, s: Sizing | None = None) -> Path:
+STYLE = "rows"     # "rows" (multi-finger rows, compact) or "columns" (one-finger units)
+
+
+def generate_devices(devdir: Path | None = None, s: Sizing | None = None, style: str = STYLE) -> Path:
     devdir = devdir or OUT / "devices"
     if devdir.exists():
         shutil.rmtree(devdir)
     devdir.mkdir(parents=True)
-    log = magic(lay.gen_script(devdir, s), devdir, "gen_devices", timeout=300)
-    missing = [n for n in lay.device_specs(s) if not (devdir / f"{n}.gds").is_file()]
+    log = magic(lay.gen_script(devdir, s, style), devdir, "gen_devices", timeout=300)
+    missing = [n for n in lay.specs_for(s, style) if not (devdir / f"{n}.gds").is_file()]
     if missing or "Device bounding box" not in log:
         raise FlowError(f"Magic device generation failed ({missing}); see {devdir}/gen_devices.log")
     return devdir
 
 
-def build_layout(out_gds: Path | None = None, s: Sizing | None = None) -> Path:
+def build_layout(out_gds: Path | None = None, s: Sizing | None = None, style: str = STYLE) -> Path:
     s = s or element_sizing()
-    devdir = generate_devices(None, s)
-    info = lay.build_layout(out_gds, s, devdir)
+    devdir = generate_devices(None, s, style)
+    info = (lay.build_layout_rows if style == "rows" else lay.build_layout)(out_gds, s, devdir)
     (OUT / "layout_info.txt").write_text(
         "\n".join(f"{k}: {v}" for k, v in info.items()) + "\n")
     return info["gds"]
+
+
+def build_into(out_gds: Path, s: Sizing | None = None, style: str = STYLE) -> Path:
+    """Generate the devices next to `out_gds` (in devices/) and build the layout there."""
+    out_gds = Path(out_gds)
+    s = s or element_sizing()
+    devdir = generate_devices(out_gds.parent / "devices", s, style)
+    return (lay.build_layout_rows if style == "rows" else lay.build_layout)(out_gds, s, devdir)["gds"]
 
 
 def bbox_area_mm2(gds: Path) -> float:
@@ -216,16 +227,29 @@ def own_schematic(path: Path | None = None, s: Sizing | None = None) -> Path:
     return path
 
 
-def schematic_netlist() -> Path:
-    """The xschem LVS netlist of cpe_element if the schematic flow provides it, else our own."""
-    try:
-        from . import netlist
-        p = Path(netlist.element_netlist(lvs=True))
-        if p.is_file():
-            return p
-    except Exception:
-        pass
-    return own_schematic()
+def schematic_netlist(source: str = "sizing") -> Path:
+    """xschem LVS netlist of cpe_element.
+
+    source='sizing': the schematic written by cpelab.element_schematic from the current sizing into
+    build/element/layout/sch/ and netlisted by xschem (tracks a sizing change, as the layout does);
+    source='repo': the committed reference/element/cpe_element.sch;
+    source='own': a netlist written here from the sizing (no xschem; fallback).
+    """
+    from . import netlist
+    if source == "own":
+        return own_schematic()
+    if source == "repo":
+        return Path(netlist.element_netlist(lvs=True))
+    from . import element_schematic
+    d = OUT / "sch"
+    sch, _ = element_schematic.write(d)
+    return Path(netlist.element_netlist(lvs=True, sch=sch, out_dir=d))
+
+
+def netlist_body(path: Path) -> list[str]:
+    """Device lines of a netlist, for comparing two schematics' netlists."""
+    return [ln.strip() for ln in Path(path).read_text().splitlines()
+            if ln.strip() and not ln.startswith("*")]
 
 
 KIT_CELLS = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35"}
@@ -280,6 +304,18 @@ def run_pex(gds: Path, mode: str = "c", work: Path | None = None, timeout: float
     if out.exists():
         out.unlink()
     rc = mode == "rc"
+    includes = ""
+    if rc:
+        # Mesh only the signal nets (IN, gate nodes, resistor joints): the RET/VB/DNW planes are
+        # large, carry no signal current and take Magic tens of minutes to mesh.
+        cnet = run_pex(gds, "c", work / "c_pass", timeout)
+        names = set()
+        for ln in cnet.read_text().splitlines():
+            if ln.startswith("X"):
+                names.update(ln.split()[1:-1] if "nfet" not in ln else [ln.split()[2]])
+        names = sorted(n for n in names if "=" not in n and n not in ("RET", "VB", "DNW")
+                       and not n.startswith("sky130"))
+        includes = "\n".join(f"extresist include {n}" for n in names)
     script = f"""
 drc off
 gds read {gds}
@@ -299,6 +335,7 @@ extract all
 {"ext2sim labels on" if rc else ""}
 {"ext2sim" if rc else ""}
 {"extresist tolerance 10" if rc else ""}
+{includes}
 {"extresist all" if rc else ""}
 ext2spice lvs
 ext2spice cthresh 0
@@ -337,7 +374,7 @@ def check_structure(gds: Path) -> list[str]:
     problems = []
     poly, diff, dnw, tap, psdm = R("poly"), R("diff"), R("dnwell"), R("tap"), R("psdm")
     nsdm, hvi = R("nsdm"), R("hvi")
-    gates = (poly & diff & hvi)            # thick-oxide gates = the gate capacitors
+    gates = poly & diff                     # MOS gates = the gate capacitors (resistors have no diff)
     if gates.is_empty():
         problems.append("no gate-capacitor gates found")
     outside = gates - dnw
@@ -363,3 +400,72 @@ def check_structure(gds: Path) -> list[str]:
     if not ring_ok:
         problems.append("no closed p-tap guard ring encloses the element")
     return problems
+
+
+# ---------------------------------------------------------------------------------------------
+# command line: python -m cpelab.layout_flow {build,drc,lvs,pex,signoff} [--pex c|rc] [--sch sizing|repo|own]
+# ---------------------------------------------------------------------------------------------
+
+def signoff(pex: str | None = "c", sch_source: str = "sizing", gds: Path | None = None) -> dict:
+    """Build (unless gds given), run both DRC decks, LVS, structure check and PEX; write
+    build/element/layout/signoff.txt. Returns the summary; 'pass' is the overall verdict."""
+    from concurrent.futures import ThreadPoolExecutor
+    t = {}
+    t0 = time.time()
+    gds = Path(gds) if gds else build_layout()
+    t["build_s"] = time.time() - t0
+    sch = schematic_netlist(sch_source)
+
+    def timed(fn, *a):
+        t1 = time.time()
+        r = fn(*a)
+        return r, time.time() - t1
+    with ThreadPoolExecutor(3) as ex:
+        fm = ex.submit(timed, run_drc_magic, gds)
+        fk = ex.submit(timed, run_drc_klayout, gds)
+        fl = ex.submit(timed, run_lvs, gds, sch)
+        (dm, t["drc_magic_s"]), (dk, t["drc_klayout_s"]), (lv, t["lvs_s"]) = fm.result(), fk.result(), fl.result()
+    st = check_structure(gds)
+    res = {"gds": str(gds), "area_mm2": round(bbox_area_mm2(gds), 5), "drc_magic": dm, "drc_klayout": dk,
+           "lvs_pass": lv["pass"], "lvs_lines": [ln for ln in lv["lines"] if "match" in ln.lower()][-2:],
+           "schematic": str(sch), "structure": st or "ok"}
+    if pex:
+        t1 = time.time()
+        res["pex"] = str(run_pex(gds, pex))
+        t[f"pex_{pex}_s"] = time.time() - t1
+    res["times_s"] = {k: round(v, 1) for k, v in t.items()}
+    res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st
+    (OUT / "signoff.txt").write_text("\n".join(f"{k}: {v}" for k, v in res.items()) + "\n")
+    return res
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="cpe_element layout flow")
+    ap.add_argument("step", choices=["build", "drc", "lvs", "pex", "structure", "signoff"])
+    ap.add_argument("--gds", type=Path, default=None)
+    ap.add_argument("--pex", choices=["c", "rc", "none"], default="c")
+    ap.add_argument("--sch", choices=["sizing", "repo", "own"], default="sizing")
+    a = ap.parse_args(argv)
+    gds = a.gds or OUT / f"{TOP}.gds"
+    if a.step == "build":
+        print(build_layout()); print((OUT / "layout_info.txt").read_text()); return 0
+    if a.step == "drc":
+        m, k = run_drc_magic(gds), run_drc_klayout(gds)
+        print(f"DRC Magic drc(full): {m} errors; KLayout sky130A_mr.drc feol/beol/offgrid: {k} errors")
+        return 0 if m == 0 and k == 0 else 1
+    if a.step == "lvs":
+        r = run_lvs(gds, schematic_netlist(a.sch))
+        print("\n".join(r["lines"][-4:])); print("LVS", "PASS" if r["pass"] else "FAIL", r["report"])
+        return 0 if r["pass"] else 1
+    if a.step == "pex":
+        print(run_pex(gds, "c" if a.pex == "none" else a.pex)); return 0
+    if a.step == "structure":
+        p = check_structure(gds); print(p or "structure ok"); return 1 if p else 0
+    r = signoff(None if a.pex == "none" else a.pex, a.sch, a.gds)
+    print((OUT / "signoff.txt").read_text())
+    return 0 if r["pass"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

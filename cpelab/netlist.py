@@ -7,9 +7,11 @@ W/L/nf/m only, for netgen against Magic's extraction).  Both hold `.subckt cpe_e
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .spice import BUILD, ROOT, SimulationError, pdk_root
@@ -41,24 +43,33 @@ def netlist_schematic(sch: Path, out_dir: Path, *, lvs: bool = False, name: str 
     out_dir.mkdir(parents=True, exist_ok=True)
     name = name or (sch.stem + ("_lvs" if lvs else "") + ".spice")
     target = out_dir / name
-    if target.exists():
-        target.unlink()
-    tcl = ("set lvs_netlist 1; " if lvs else "set lvs_netlist 0; ") + "set top_is_subckt 1"
-    cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", tcl,
-           "-o", str(out_dir.resolve()), "-N", name, str(sch)]
+    # netlist into a private folder and move the result into place in one step, so a bench that
+    # is reading the previous netlist in parallel never sees a missing or half-written file
+    tmp = Path(tempfile.mkdtemp(prefix=".xschem_", dir=out_dir))
     try:
-        proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"{sch.name}: xschem did not finish within {timeout:.0f} s") from None
-    log = proc.stdout + proc.stderr
-    (out_dir / (Path(name).stem + ".xschem.log")).write_text(log)
-    if not target.is_file() or ".subckt" not in target.read_text().lower():
-        raise NetlistError(f"{sch}: xschem wrote no subcircuit netlist (exit {proc.returncode}); "
-                           f"log: {out_dir / (Path(name).stem + '.xschem.log')}")
-    bad = [ln for ln in log.splitlines() if re.search(r"error|not found|cannot", ln, re.I)]
-    if bad:
-        raise NetlistError(f"{sch.name}: xschem: {bad[0].strip()}")
+        made = tmp / name
+        tcl = ("set lvs_netlist 1; " if lvs else "set lvs_netlist 0; ") + "set top_is_subckt 1"
+        cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", tcl,
+               "-o", str(tmp.resolve()), "-N", name, str(sch)]
+        try:
+            proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=timeout,
+                                  stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise NetlistError(f"{sch}: xschem did not finish within {timeout:.0f} s") from None
+        log = proc.stdout + proc.stderr
+        logf = out_dir / (Path(name).stem + ".xschem.log")
+        logf.write_text(log)
+        if not made.is_file() or ".subckt" not in made.read_text().lower():
+            raise NetlistError(f"{sch}: xschem wrote no subcircuit netlist (exit {proc.returncode}); log: {logf}")
+        bad = [ln for ln in log.splitlines() if re.search(r"error|not found|cannot", ln, re.I)]
+        if bad:
+            raise NetlistError(f"{sch}: xschem: {bad[0].strip()}")
+        body = [ln for ln in made.read_text().splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+        if not body:
+            raise NetlistError(f"{sch}: the netlist xschem wrote holds no device (not a schematic, or empty)")
+        os.replace(made, target)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     return target
 
 

@@ -89,7 +89,10 @@ def run(deck: str | Path, *, name: str | None = None, workdir: str | Path | None
     wd.mkdir(parents=True, exist_ok=True)
     cir = wd / (Path(label).stem + ".spice")
     cir.write_text(render(text, models))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    # ngspice sets its own OpenMP thread count (one per core, whatever OMP_NUM_THREADS says); with
+    # the default spinning wait, parallel runs on few cores were 20-35x slower (a transient bench:
+    # 1.6 s alone, 2 in parallel on 2 cores 125 s). Passive waiting removes that.
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     try:
         proc = subprocess.run([exe, "-b", cir.name], cwd=wd, capture_output=True, text=True,
                               timeout=timeout, env=env, stdin=subprocess.DEVNULL)

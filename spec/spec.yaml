@@ -16,7 +16,7 @@ rows:
     unit: deg
     kind: limit
     status: confirmed
-    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
+    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
     reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
   - id: elem_ca_nominal
     block: element
@@ -50,7 +50,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor; series bias 0 V; all corners"
+    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor and AC-grounded to RET by 1 uF; series bias 0 V; all corners"
     reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
   - id: elem_bulk_current
     block: element

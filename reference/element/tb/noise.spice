@@ -1,6 +1,7 @@
 * Voltage noise density at IN of the open element (current-source drive, so the output node sees Z):
-* expected sqrt(4 k T Re{Z}) for a passive network.  RET at 0 V, bulk 0 V through 10 kOhm (the
-* bench resistor's noise enters through the p-well coupling and is reported), DNW 1.8 V.
+* expected sqrt(4 k T Re{Z}) for a passive network.  RET at 0 V, bulk 0 V, DNW 1.8 V.
+* Bulk: VB is fed through Rlim = 10 kOhm (current limit) and AC-grounded to RET by Cdec (1 uF, bench
+* elements both; cpelab.bench_impedance --no-decoupling shows the element without Cdec).
 * Placeholders (filled by cpelab.bench): MODELS ELEMENT TEMP.
 .include $MODELS
 .include $ELEMENT
@@ -10,6 +11,7 @@ Iin 0 in dc 0 ac 1
 Vret ret 0 0
 Vbulk vbs 0 0
 Rlim vbs vb 10k
+Cdec vb ret $CDEC
 Vdnw dnw 0 1.8
 X1 in ret vb dnw cpe_element
 .control

@@ -1,0 +1,115 @@
+"""Lab 02 grader: netlist the student's xschem schematic, simulate it, judge every element row.
+
+Run:  pytest labs/02 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
+      'reference' grades reference/element).  Each failure names the row, the condition and the miss.
+"""
+import re
+
+import pytest
+
+from cpelab import bench_bulk, bench_corners, bench_impedance, bench_series, spec
+from cpelab.bench import run_jobs
+from cpelab.netlist import ideal_elements
+from cpelab.spice import SimulationError
+
+ROWS = spec.load()
+# tt 27 C plus the extreme corners of the short datasheet, each at both series-bias ends and bulk 0.9 V
+CONDS = list(bench_corners.SHORT)
+MAX_GATE_AREA_NOTE = "device area from the netlist (gate + resistor), a lower bound of the layout area"
+
+
+def fail(msg):
+    pytest.fail(msg, pytrace=False)
+
+
+def _lines(text):
+    return [ln for ln in re.sub(r"\n\+", " ", text).splitlines() if ln.strip() and ln.strip()[0] not in "*."]
+
+
+def test_subcircuit_and_pins(netlist):
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+    if not m or m.group(1) != "cpe_element":
+        fail("the schematic must netlist as .subckt cpe_element (name the files cpe_element.sch/.sym)")
+    if m.group(2).split() != ["IN", "RET", "VB", "DNW"]:
+        fail(f"pins must be IN RET VB DNW in that order (the symbol's order); got {m.group(2)}")
+
+
+def test_only_kit_devices(netlist):
+    bad = ideal_elements(netlist.read_text())
+    if bad:
+        fail(f"the element may hold only nfet_g5v0d10v5 gates and res_xhigh_po_0p35 resistors; "
+             f"found {len(bad)} other element(s), first: {bad[0]!r}")
+
+
+@pytest.fixture(scope="session")
+def results(netlist, work):
+    if ideal_elements(netlist.read_text()):
+        fail("not simulated: the netlist holds non-kit elements (see test_only_kit_devices)")
+    jobs = (bench_impedance.jobs(element=netlist, tag="g_") +
+            bench_corners.jobs(CONDS, element=netlist, tag="g_"))
+    try:
+        wds = run_jobs(jobs, root=work / "sim")
+    except SimulationError as exc:
+        fail(f"simulating your element failed: {exc}")
+    return {"imp": bench_impedance.measure(wds[0]), "corners": bench_corners.measure(wds[1:], CONDS)}
+
+
+def judge(rid, value, where):
+    ok, msg = ROWS[rid].judge(value)
+    if not ok:
+        fail(f"{msg}; worst case at {where}")
+
+
+def _worst(results, key, row):
+    vals = [(c[key], f"{c['corner']} {c['temp']} C") for c in results["corners"]]
+    lo, hi = ROWS[row].lo, ROWS[row].hi
+    if hi is not None and lo is not None:
+        return max(vals, key=lambda v: max(lo - v[0], v[0] - hi))
+    if lo is not None:
+        return min(vals)
+    return max(vals)
+
+
+def test_elem_phase(results):
+    for key, bias in (("ph_s0", "series bias 0 V"), ("ph_s07", "series bias 0.7 V")):
+        v, where = _worst(results, key, "elem_phase")
+        judge("elem_phase", v, f"{where}, {bias}")
+
+
+def test_elem_ca_nominal(results):
+    v, where = _worst(results, "ca_s0", "elem_ca_nominal")
+    judge("elem_ca_nominal", v, where)
+
+
+def test_elem_tune_series(results):
+    v, where = _worst(results, "ratio_series", "elem_tune_series")
+    judge("elem_tune_series", v, where)
+
+
+def test_elem_tune_bulk(results):
+    v, where = _worst(results, "ratio_bulk", "elem_tune_bulk")
+    judge("elem_tune_bulk", v, where)
+
+
+def test_elem_bulk_current(results):
+    v, where = _worst(results, "i_bulk_ua", "elem_bulk_current")
+    judge("elem_bulk_current", v, where)
+
+
+def test_elem_area(netlist):
+    """Layout is lab 03's; here the drawn device area must fit (necessary, not sufficient)."""
+    area = 0.0
+    for ln in _lines(netlist.read_text()):
+        kv = dict(t.split("=", 1) for t in ln.split() if "=" in t)
+        try:
+            m = float(kv.get("m", 1))
+            if "nfet_g5v0d10v5" in ln:
+                area += float(kv["W"]) * float(kv["L"]) * m
+            elif "res_xhigh_po_0p35" in ln:
+                area += 0.35 * float(kv["L"]) * m
+        except (KeyError, ValueError):
+            fail(f"cannot read device sizes from netlist line {ln!r}")
+    ok, msg = ROWS["elem_area"].judge(area / 1e6)
+    if not ok:
+        fail(f"{msg} ({MAX_GATE_AREA_NOTE})")

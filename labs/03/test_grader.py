@@ -1,0 +1,75 @@
+"""Lab 03 grader: DRC (Magic full deck and the kit's KLayout deck), LVS (Magic extraction + netgen,
+kit setup, against the xschem netlist of the element from the current sizing) and the structure
+check (deep n-well under every gate capacitor; a closed p-tap guard ring around the element).
+
+Run:  pytest labs/03 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
+      'reference' grades reference/element/layout).
+"""
+import klayout.db as db
+import pytest
+
+from cpelab import layout_flow as flow
+
+
+def fail(msg):
+    pytest.fail(msg, pytrace=False)
+
+
+def _value(r, what):
+    if isinstance(r, Exception):
+        fail(f"{what} could not run: {r}")
+    return r
+
+
+def test_top_cell_and_labels(gds):
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:
+        fail(f"the GDS cannot be read: {exc}")
+    top = ly.cell(flow.TOP)
+    if top is None:
+        fail(f"no top cell named {flow.TOP}")
+    texts = set()
+    for li in ly.layer_indexes():
+        for s in top.each_shape(li):
+            if s.is_text():
+                texts.add(s.text_string)
+    missing = [p for p in ("IN", "RET", "VB", "DNW") if p not in texts]
+    if missing:
+        fail(f"pin labels missing in the top cell: {missing} (label text on li/met1 label layers)")
+
+
+def test_drc_magic(results):
+    n = _value(results["magic"], "Magic DRC")
+    if n:
+        why = (results["work"] / "drc_magic" / "drc_why.txt").read_text()
+        fail(f"Magic DRC (drc(full)): {n} errors; by rule:\n{why[:1500]}")
+
+
+def test_drc_klayout(results):
+    n = _value(results["klayout"], "KLayout DRC")
+    if n:
+        why = (results["work"] / "drc_klayout" / "klayout_drc_summary.txt").read_text()
+        fail(f"KLayout DRC (sky130A_mr.drc feol/beol/offgrid): {n} errors; by rule:\n{why[:1500]}")
+
+
+def test_lvs(results):
+    r = _value(results["lvs"], "LVS")
+    if not r["pass"]:
+        why = []
+        if not r["match_unique"]:
+            why.append("circuits do not match uniquely")
+        if r["property_errors"]:
+            why.append("property errors (a device size differs from the sizing)")
+        if r["pin_mismatch"]:
+            why.append("pin matching failed (is the p-well isolated? are IN RET VB DNW labelled?)")
+        if r["blackbox"]:
+            why.append("a cell of yours was treated as a black box")
+        fail(f"LVS failed: {'; '.join(why)}. Report: {r['report']}")
+
+
+def test_structure(gds):
+    probs = flow.check_structure(gds)
+    if probs:
+        fail("structure check: " + "; ".join(probs))

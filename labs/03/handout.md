@@ -1,0 +1,57 @@
+# Lab 03 - The element's layout
+
+## What you build
+The layout of `cpe_element` (the schematic of Lab 02) on SKY130: a GDS with top cell `cpe_element`,
+made by a Python script `build_layout.py` with a function `build(out_gds)` that writes the GDS.
+
+Rules of the house:
+- every device comes from Magic's sky130 generators (`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 ...`,
+  `... sky130_fd_pr__res_xhigh_po_0p35 ...`) run in batch Magic; no cell copied from a kit library;
+- placement, wells, rings and wiring are drawn with the `klayout.db` Python module;
+- sizes come from `cpelab.sizing.element_sizing()` (the layout must follow a sizing change;
+  `cpelab.layout.device_specs_rows()` shows one way to turn the sizing into generator calls).
+
+What the layout must hold:
+- Rp (segments in series, IN to RET), R1..R4 (IN to gate node gk), each resistor on the substrate
+  (its body is RET), outside the deep n-well;
+- the gate capacitors C1..C4 (gate gk) and Cp (gate IN), drain = source = RET, in ONE isolated
+  p-well (body VB) over deep n-well (64/18) with an n-well ring (64/20) and n-taps (net DNW), and
+  p-well taps on VB;
+- a p-tap guard ring (RET) that encloses the whole element;
+- pin labels IN, RET, VB, DNW (text on li 67/5 or met1 68/5).
+
+The stub in `labs/03/stub/build_layout.py` generates every device and drops them side by side:
+nothing is wired. Copy the folder and finish it.
+
+Before you draw, answer in your report:
+1. The kit's netgen setup merges parallel MOSFETs (adding W, ignoring nf) and series resistors
+   (adding L). What does that let you choose freely in how you split C1 into devices and R1 into
+   segments, and what must still match the schematic?
+2. Where does the bulk of a gate capacitor go if you forget the deep n-well? What does LVS report?
+3. Why does a common-centroid (or at least a symmetric) arrangement of the capacitor fingers matter
+   for a ladder whose phase depends on the ratios of C1..C4?
+4. The specification limits the element to 0.1 mm^2 (bounding box, guard ring included). The gate
+   area alone is about 0.075 mm^2: list where the rest of your area goes.
+
+## How it is graded
+`pytest labs/03 --submission FOLDER` (or `LAB_SUBMISSION=FOLDER pytest labs/03`; `reference` grades
+the course layout, the default is the stub). FOLDER holds `build_layout.py` with `build(out_gds)`
+(or a ready `cpe_element.gds`). The grader:
+
+1. reads the GDS: top cell `cpe_element` with the four pin labels;
+2. DRC with Magic's full deck (`drc(full)`): zero errors;
+3. DRC with the kit's KLayout deck (`sky130A_mr.drc`, feol + beol + offgrid): zero errors;
+4. LVS: Magic extraction, then netgen with the kit setup against the xschem netlist of the element
+   (drawn from the current sizing): "Circuits match uniquely", pins matched, no property errors;
+5. structure check: deep n-well under every gate capacitor's gate, and a closed p-tap ring that
+   encloses everything else.
+
+No rule is waived. Density and fill are checks of a finished tile, not of this block: they are not
+run here. Each failure message names the check and, for DRC, the rules that fired and their counts.
+Reports are kept under `build/lab03/<hash>/`.
+
+## Useful commands
+    make layout                       # the course layout -> build/element/layout/cpe_element.gds
+    python -m cpelab.layout_flow drc --gds my.gds
+    python -m cpelab.layout_flow lvs --gds my.gds
+    python -m cpelab.layout_flow structure --gds my.gds
