@@ -30,9 +30,39 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `labs/NN/` | handout, student stub, pytest grader |
 | `tests/` | the project's tests; `tests/cases/` generated inputs (with their generator) |
 
+## Make targets
+| target | what |
+|---|---|
+| `make` (`all`) | hand analysis, element long-form datasheet (all corners x temperatures x tuning ends, 30 MC runs), layout sign-off |
+| `make test` | every test (CI): lab graders proven on reference, stub and planted faults; short bench forms; DRC/LVS/PEX |
+| `make analysis` | `reference/analysis.md`, `reference/element/sizing.md` |
+| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`reference/element/datasheet.md`) |
+| `make layout` / `layout-drc` / `layout-lvs` / `layout-pex` / `layout-pex-rc` / `layout-signoff` | element layout into `build/element/layout/`, sign-off steps |
+| `make lab01` / `lab02` / `lab03` `SUBMISSION=folder` | grade a submission (`reference`, `stub` or a path; default the stub) |
+
 ## Labs
-- Lab 01, synthesis: `make lab01` grades the stub (fails); `make lab01 SUBMISSION=reference` grades
-  our solution; `SUBMISSION=path` a student's folder.
+| lab | student does | grader judges |
+|---|---|---|
+| `labs/01` | ladder synthesis and the closed form (Python) | closed form, phase/Ca/|Z| on generated cases, section count, bad input |
+| `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
+| `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
+
+Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
+
+## Decisions a course lead should know
+- Ca is specified in the untuned state (0 V series and bulk bias).
+- The gate capacitors' source/drain go to the return pin and their body to the bulk pin (paper
+  `000_7cc5fc3cb2cd4aaf.txt`, Fig. 2); with S=D=B there would be no bulk-source voltage to tune.
+  See `reference/element/README.md`.
+- The bulk terminal needs a 10 kOhm current-limit resistor (90 uA bound) and an AC ground (1 uF)
+  in use; the benches include both as bench elements.
+- Spec revisions, with reasons in `spec/spec.yaml` and `reference/analysis.md`: series tuning
+  ratio >= 1.35 (brief 1.5: the kit's Cgg(0.7 V)/Cgg(0) = 2.05 allows at most 1.43); bulk tuning
+  "measurable" -> >= 1.10; Ca tolerance widened once (temperature terms).
+- The combined library's res_xhigh_po has no temperature coefficient and no thermal noise in
+  ngspice; the trimmed bench models restore the tempco explicitly and the noise bench reports the
+  kit-as-is figure beside one with the resistor's noise switched on.
+- Monte Carlo: N copies of the element in one netlist with per-instance mismatch and a fixed seed.
 
 ## Kit choices
 - Models: `libs.tech/combined/sky130.lib.spice` (loads several times faster than the ngspice one;

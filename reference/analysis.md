@@ -110,10 +110,10 @@ Gate area 0.0747 mm^2; ladder spacing ab = 0.0834; design ripple
 
 | id | quantity | brief | limit | status | condition | reason |
 |---|---|---|---|---|---|---|
-| elem_phase | phase across 1-100 kHz | -45 deg +- 4 deg | -49 .. -41 deg | confirmed | 1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive | Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics. |
+| elem_phase | phase across 1-100 kHz | -45 deg +- 4 deg | -49 .. -41 deg | confirmed | 1-100 kHz; series bias 0 and 0.7 V; bulk 0 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive | Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics. |
 | elem_ca_nominal | pseudocapacitance Ca at 0 V series and bulk bias | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 (revised once; Release 1: min 8.5, max 11.5) | added | geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; all corners and temperatures | The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum. **Revision:** The Release-1 analysis left out temperature.  res_xhigh_po has tc1 = -1.47e-3/K (ngspice library; the combined library has none, so the benches apply it): at ll and 85 C R falls to 0.85 x 0.915 = 0.778 of nominal, and Ca ~ R^-0.5 rises by 1.134.  Cgg at 0 V rises from 1.289 to 1.344-1.355 fF/um^2 between 27 and 85 C (tt/ff, cgg bench at 85 C), another x1.025 on Ca.  Together +16.3 %; the bound at hh -40 C is -11 %.  The upper limit becomes 11.8 (+18 %, the hand figure plus 1.5 % for the ladder's Ca ripple moving within the band at the corners); the lower stays 8.5. |
 | elem_tune_series | Ca tuning ratio, series bias 0 -> 0.7 V | >= 1.5 | >= 1.35 ratio | revised | Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all corners and temperatures | Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple. |
-| elem_tune_bulk | Ca tuning ratio, bulk bias 0 -> 0.9 V | measurable | >= 1.1 ratio | revised | Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor; series bias 0 V; all corners | 'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28. |
+| elem_tune_bulk | Ca tuning ratio, bulk bias 0 -> 0.9 V | measurable | >= 1.1 ratio | revised | Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor and AC-grounded to RET by 1 uF; series bias 0 V; all corners | 'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28. |
 | elem_bulk_current | bulk-bias current at 0.9 V | (none; the brief asks to state it) | <= 100 uA | added | 0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all corners; 85 C | The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW. |
 | elem_area | area | <= 0.1 mm^2 | <= 0.1 mm^2 | confirmed | bounding box of the element's layout cell, guard ring included | Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; the ladder sized under the ripple budget and band margins uses about 96 pF, 0.075 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2. |
 | amp_gain | gain | x100 | 99 .. 101 V/V | confirmed | differential, 1 kHz, 3.3 V, tt ss ff sf fs, -40/27/85 C; source 1 kOhm | Gain is set by a resistor ratio; res_xhigh_po mismatch on interdigitated 2x20 um devices gives about 0.1 % sigma, so +-1 % is six sigma with loop-gain error below 0.1 %. |
