@@ -7,8 +7,13 @@ Short form: tt 27 C plus ss/-40, ll/-40, ff/85, hh/85 C at both series-bias ends
 5 Monte Carlo samples, THD at 50 and 200 mV only; it writes build/element/datasheet/ (datasheet.md + plots).
 Long form: tt ss ff sf fs hh ll and the cross corners ss+hh ff+ll ss+ll ff+hh at -40/27/85 C,
 30 Monte Carlo samples; it writes reference/element/datasheet.md and reference/element/plots/.
-Exit status 1 if any limit row fails (a row whose figure cannot be measured here, such as the area
-when no layout has been built, is printed as not measured and does not fail the run).
+Both forms then build the layout, run LVS and extract it (cpelab.element_postlayout: C-only; the long
+form also R+C) and re-run the impedance, series- and bulk-tuning benches on the extracted netlists at
+tt 27 C, hh -40 C and ll 85 C ("After extraction" section, plots/bode_postlayout.png); `elem_area` is
+the extracted layout's bounding box.  `--no-postlayout` skips that part.
+Exit status 1 if any limit row fails, before or after extraction, or the extracted layout fails LVS
+(a row whose figure cannot be measured here, such as the area when no layout has been built, is
+printed as not measured and does not fail the run).
 """
 from __future__ import annotations
 
@@ -36,7 +41,8 @@ def _run(label, jobs, log):
     return wds, dt
 
 
-def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SEED) -> dict:
+def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SEED,
+            postlayout: bool = True) -> dict:
     conds = bench_corners.conditions(short=not long, cross=long)
     n_mc = 30 if long else 5
     thd_amps = bench_thd.AMPS if long else (0.05, 0.2)
@@ -62,6 +68,13 @@ def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SE
     r["noise"] = bench_noise.measure(wd["noise"])
     r["thd"] = bench_thd.measure(wd["thd"], amps=thd_amps)
     r["area"] = layout_area()
+    r["post"] = None
+    if postlayout:
+        from . import element_postlayout
+        t0 = time.time()
+        r["post"] = element_postlayout.run(rc=long, log=log)
+        r["times"]["post-layout"] = time.time() - t0
+        r["area"] = r["post"]["area"]
     return r
 
 
@@ -134,7 +147,7 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
          "AC-grounded to RET by 1 uF (bench elements); DNW at 1.8 V; 1 A AC current drive (impedance) "
          "or 1 V AC voltage drive on the DC series bias (tuning, corners).  Ca = geometric mean of "
          "1/(|Z| w^0.5) over 1-100 kHz.", "",
-         "## Specification rows", "",
+         "## Specification rows (schematic; elem_area from the extracted layout)", "",
          "| row | brief | limit | min | typ (tt 27 C) | max | result |", "|---|---|---|---|---|---|---|"]
     for v in verdicts:
         row = v["row"]
@@ -190,6 +203,11 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
         ref = np.interp(np.log10(f0), np.log10(n["kit"]["f"]), n["kit"]["ref"])
         L.append(f"| {f0:.0f} Hz | {ref * 1e9:.1f} | {bench_noise.at(n['kit'], f0) * 1e9:.2f} | "
                  f"{bench_noise.at(n['noisy'], f0) * 1e9:.1f} |")
+    if r.get("post"):
+        from . import element_postlayout
+        bp = plots / "bode_postlayout.png"
+        L += [""] + element_postlayout.markdown(
+            r["post"], str(Path("plots") / bp.name if out.parent == REF else bp))
     L += ["", "## Run time", "", "| bench | s |", "|---|---|"]
     L += [f"| {k} | {v:.1f} |" for k, v in r["times"].items()]
     L += ["", "## Plots", ""]
@@ -237,16 +255,20 @@ def make_plots(r: dict, plots: Path):
     a2.hist(m["worst_phase"], bins=10); a2.set_xlabel("worst in-band phase (deg)")
     a1.set_title(f"Monte Carlo, seed {r['seed']}, {m['n']} samples")
     P.save(fig, plots / "mc_hist.png")
+    if r.get("post"):
+        from . import element_postlayout
+        element_postlayout.plot(r["post"], plots / "bode_postlayout.png")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path, help="folder for datasheet.md and plots/")
+    ap.add_argument("--no-postlayout", action="store_true", help="schematic benches only")
     a = ap.parse_args(argv)
     out_dir = a.out or (REF if a.long else BUILD / "element/datasheet")
     t0 = time.time()
-    r = collect(long=a.long, log=lambda s: print(s, flush=True))
+    r = collect(long=a.long, log=lambda s: print(s, flush=True), postlayout=not a.no_postlayout)
     verdicts = judge(r)
     plots = out_dir / "plots"
     make_plots(r, plots)
@@ -255,8 +277,20 @@ def main(argv=None) -> int:
     for v in verdicts:
         tag = "----" if v["ok"] is None else ("PASS" if v["ok"] else "FAIL")
         print(f"{tag}  {v['msg']}")
+    post = r.get("post")
+    post_ok = True
+    if post:
+        for k, vs in post["verdicts"].items():
+            if k == "sch":
+                continue
+            for v in vs:
+                tag = "----" if v["ok"] is None else ("PASS" if v["ok"] else "FAIL")
+                print(f"{tag}  after extraction ({k}): {v['msg']}")
+        print(f"{'PASS' if post['lvs']['pass'] else 'FAIL'}  LVS of the extracted layout")
+        from . import element_postlayout
+        post_ok = element_postlayout.ok_of(post)
     print(f"datasheet: {out_dir / 'datasheet.md'} ({r['times']['total']:.0f} s)")
-    return 1 if any(v["ok"] is False for v in verdicts) else 0
+    return 1 if any(v["ok"] is False for v in verdicts) or not post_ok else 0
 
 
 if __name__ == "__main__":

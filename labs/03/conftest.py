@@ -76,3 +76,17 @@ def results(gds, work):
         k = ex.submit(safe, flow.run_drc_klayout, gds, work / "drc_klayout")
         v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs")
         return {"magic": m.result(), "klayout": k.result(), "lvs": v.result(), "work": work}
+
+
+@pytest.fixture(scope="session")
+def post(gds, work):
+    """Post-extraction figures: C-only PEX of the submission, the element benches at tt 27 C,
+    hh -40 C and ll 85 C, every element row of the spec table judged (cpelab.element_postlayout)."""
+    from cpelab import element_postlayout as pl
+    try:
+        ext = pl.extract(gds, "c", work / "pex_c")
+        meas = pl.simulate({"sub": ext.path}, conds=pl.CONDS, sweeps=False, root=work / "bench")["sub"]
+    except Exception as exc:      # an unextractable or unsimulatable layout fails these tests
+        return exc
+    area = (flow.bbox_area_mm2(gds), "bounding box of the submitted layout")
+    return {"ext": ext, "meas": meas, "verdicts": {v["id"]: v for v in pl.judge(meas, area)}}

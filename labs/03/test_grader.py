@@ -1,6 +1,8 @@
 """Lab 03 grader: DRC (Magic full deck and the kit's KLayout deck), LVS (Magic extraction + netgen,
 kit setup, against the xschem netlist of the element from the current sizing) and the structure
-check (deep n-well under every gate capacitor; a closed p-tap guard ring around the element).
+check (deep n-well under every gate capacitor; a closed p-tap guard ring around the element), and the
+post-extraction figures: every element row of spec/spec.yaml on the C-only extracted netlist at tt 27 C,
+hh -40 C and ll 85 C, elem_area from the bounding box (cpelab.element_postlayout).
 
 Run:  pytest labs/03 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
       'reference' grades reference/element/layout).
@@ -73,3 +75,20 @@ def test_structure(gds):
     probs = flow.check_structure(gds)
     if probs:
         fail("structure check: " + "; ".join(probs))
+
+
+ELEMENT_ROWS = ("elem_phase", "elem_ca_nominal", "elem_tune_series", "elem_tune_bulk",
+                "elem_bulk_current", "elem_area")
+
+
+@pytest.mark.parametrize("row", ELEMENT_ROWS)
+def test_postlayout(post, row):
+    """After extraction (C-only PEX, tt 27 C, hh -40 C, ll 85 C) every element row of the spec table
+    holds; elem_area is the layout's bounding box."""
+    p = _value(post, "post-extraction benches")
+    v = p["verdicts"][row]
+    if v["ok"] is not True:
+        merged = p["ext"].merged
+        hint = (f" The extracted layout joins pins {merged} (e.g. a bulk shorted to the substrate)."
+                if merged else "")
+        fail(f"after extraction: {v['msg']}.{hint}")

@@ -44,7 +44,13 @@ the course layout, the default is the stub). FOLDER holds `build_layout.py` with
 4. LVS: Magic extraction, then netgen with the kit setup against the xschem netlist of the element
    (drawn from the current sizing): "Circuits match uniquely", pins matched, no property errors;
 5. structure check: deep n-well under every gate capacitor's gate, and a closed p-tap ring that
-   encloses everything else.
+   encloses everything else;
+6. after extraction: your layout is extracted by Magic (C-only parasitics, `cpelab.element_postlayout`)
+   and the element benches of Lab 02 run on the extracted netlist at tt 27 C, hh -40 C and ll 85 C;
+   every element row of `spec/spec.yaml` (phase, Ca, series and bulk tuning ratios, bulk current)
+   must hold, and `elem_area` (bounding box of the top cell, guard ring included) must be within
+   0.1 mm^2. A layout whose p-well is shorted to the substrate extracts with VB and RET as one net;
+   the bench then sees that short, and the bulk tuning ratio is 1.
 
 No rule is waived. Density and fill are checks of a finished tile, not of this block: they are not
 run here. Each failure message names the check and, for DRC, the rules that fired and their counts.
@@ -55,3 +61,4 @@ Reports are kept under `build/lab03/<hash>/`.
     python -m cpelab.layout_flow drc --gds my.gds
     python -m cpelab.layout_flow lvs --gds my.gds
     python -m cpelab.layout_flow structure --gds my.gds
+    python -m cpelab.element_postlayout --gds my.gds   # post-extraction figures, judged
