@@ -65,11 +65,28 @@ def _run(cmd, cwd: Path, timeout: float, log: Path) -> str:
 
 
 def magic(script: str, cwd: Path, name: str, timeout: float = 600) -> str:
+    cwd = Path(cwd).resolve()       # the script path is handed to Magic, which runs inside cwd
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(script)
     return _run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
                 cwd, timeout, cwd / f"{name}.log")
+
+
+def _flat_top(gds: Path) -> str:
+    """Magic Tcl: read the GDS, flatten the top cell in place, make its labels ports."""
+    return f"""drc off
+gds read {gds}
+load {TOP}
+select top cell
+flatten {TOP}_flat
+load {TOP}_flat
+cellname delete {TOP}
+cellname rename {TOP}_flat {TOP}
+load {TOP}
+select top cell
+port makeall
+"""
 
 
 # ---------------------------------------------------------------------------------------------
@@ -182,18 +199,7 @@ def extract(gds: Path, work: Path, timeout: float = 900) -> Path:
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("*.ext"):
         f.unlink()
-    script = f"""
-drc off
-gds read {gds}
-load {TOP}
-select top cell
-flatten {TOP}_flat
-load {TOP}_flat
-cellname delete {TOP}
-cellname rename {TOP}_flat {TOP}
-load {TOP}
-select top cell
-port makeall
+    script = _flat_top(gds) + f"""
 extract all
 ext2spice lvs
 ext2spice -o {TOP}.spice
@@ -316,18 +322,7 @@ def run_pex(gds: Path, mode: str = "c", work: Path | None = None, timeout: float
         names = sorted(n for n in names if "=" not in n and n not in ("RET", "VB", "DNW")
                        and not n.startswith("sky130"))
         includes = "\n".join(f"extresist include {n}" for n in names)
-    script = f"""
-drc off
-gds read {gds}
-load {TOP}
-select top cell
-flatten {TOP}_flat
-load {TOP}_flat
-cellname delete {TOP}
-cellname rename {TOP}_flat {TOP}
-load {TOP}
-select top cell
-port makeall
+    script = _flat_top(gds) + f"""
 extract do capacitance
 extract do coupling
 {"extract do resistance" if rc else ""}

@@ -1,22 +1,20 @@
 """Lab 02 grader proofs: passes the reference element, fails the stub, a mis-sized capacitor and a
 ladder with an ideal capacitor in it (planted by editing a copy of the schematic)."""
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-import pytest
+
+
+from tests import gradelib
 
 ROOT = Path(__file__).resolve().parents[1]
 REF = ROOT / "reference/element"
 
 
 def grade(submission: str | Path) -> subprocess.CompletedProcess:
-    env = dict(os.environ, LAB_SUBMISSION=str(submission))
-    return subprocess.run([sys.executable, "-m", "pytest", "labs/02", "-q", "-rf", "--no-header", "-p", "no:cacheprovider"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=900, env=env)
+    return gradelib.grade("02", submission)
 
 
 def copy_ref(tmp_path) -> Path:

@@ -35,7 +35,6 @@ def test_netlists_have_subckt_and_kit_devices_only():
         text, lines = _lines(path)
         assert ".subckt cpe_element IN RET VB DNW" in text
         assert netlist.ideal_elements(text) == [], f"{path}: non-kit elements"
-        names = {ln.split()[-1] if lvs else None for ln in lines}
         assert all(ln.split()[0][0] in "Xx" for ln in lines)
 
 

@@ -1,20 +1,17 @@
 """Lab 01's grader must pass the reference and fail the stub and the planted wrong submissions."""
-import os
-import subprocess
-import sys
 import textwrap
 from pathlib import Path
 
 import pytest
 
+from tests import gradelib
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def grade(folder, *extra):
-    env = dict(os.environ, LAB_SUBMISSION=str(folder))
-    p = subprocess.run([sys.executable, "-m", "pytest", "labs/01", "-q", "-rf", "--no-header", *extra],
-                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
-    return p.returncode, p.stdout + p.stderr
+    p = gradelib.grade("01", folder, *extra, timeout=600)
+    return p.returncode, p.stdout
 
 
 def variant(tmp_path, body):

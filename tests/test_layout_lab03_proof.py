@@ -1,12 +1,12 @@
 """Lab 03 grader proofs: passes the reference layout, fails the stub and each planted fault
 (transformed copies of the reference GDS, each graded as a submission folder holding cpe_element.gds)."""
-import os
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from tests import gradelib
 
 from cpelab import layout_faults as faults
 from cpelab import layout_flow as flow
@@ -15,10 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def grade(submission) -> subprocess.CompletedProcess:
-    env = dict(os.environ, LAB_SUBMISSION=str(submission))
-    return subprocess.run([sys.executable, "-m", "pytest", "labs/03", "-q", "-rf", "--no-header",
-                           "-p", "no:cacheprovider"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=900, env=env)
+    return gradelib.grade("03", submission)
 
 
 def test_reference_passes():

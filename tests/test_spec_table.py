@@ -1,6 +1,4 @@
 """The specification table: every brief row present, limits frozen at Release 1, checks can fail."""
-import copy
-import hashlib
 
 import pytest
 import yaml

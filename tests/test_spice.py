@@ -1,5 +1,4 @@
 """The simulator wrapper: clear errors for a missing ngspice, a bad deck, a hang, a missing kit."""
-import os
 
 import pytest
 

@@ -1,0 +1,15 @@
+"""Run a lab's pytest grader on a submission folder, as course staff would."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def grade(lab: str, submission, *extra, timeout: float = 900) -> subprocess.CompletedProcess:
+    """pytest labs/<lab> with LAB_SUBMISSION=submission; the output is in .stdout (stderr merged)."""
+    env = dict(os.environ, LAB_SUBMISSION=str(submission))
+    return subprocess.run([sys.executable, "-m", "pytest", f"labs/{lab}", "-q", "-rf", "--no-header",
+                           "-p", "no:cacheprovider", *extra], cwd=ROOT, env=env, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)

@@ -36,7 +36,8 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `make` (`all`) | hand analysis, element long-form datasheet (all corners x temperatures x tuning ends, 30 MC runs), layout sign-off |
 | `make test` | every test (CI): lab graders proven on reference, stub and planted faults; short bench forms; DRC/LVS/PEX |
 | `make analysis` | `reference/analysis.md`, `reference/element/sizing.md` |
-| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`reference/element/datasheet.md`) |
+| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`reference/element/datasheet.md`), both with the post-extraction section (tt 27 C, hh -40 C, ll 85 C) |
+| `make element-pex` / `element-pex-long` | post-extraction benches alone: C-only / C-only plus R+C |
 | `make layout` / `layout-drc` / `layout-lvs` / `layout-pex` / `layout-pex-rc` / `layout-signoff` | element layout into `build/element/layout/`, sign-off steps |
 | `make lab01` / `lab02` / `lab03` `SUBMISSION=folder` | grade a submission (`reference`, `stub` or a path; default the stub) |
 
