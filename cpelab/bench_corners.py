@@ -16,7 +16,7 @@ import argparse
 import itertools
 
 from . import bench_models
-from .bench import Job, ca_mean, read_z, run_jobs, worst_phase
+from .bench import Job, band_mask, ca_mean, phase_deg, read_z, run_jobs, worst_phase
 from .bench_bulk import read_dc
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "hh", "ll")
@@ -55,6 +55,8 @@ def measure(wds, conds) -> list[dict]:
             f, z = read_z(wd)
             r[f"ca_{name}"] = ca_mean(f, z)
             r[f"ph_{name}"] = worst_phase(f, z)
+            ph = phase_deg(z[band_mask(f)])      # the whole in-band range, for the datasheet
+            r[f"phmin_{name}"], r[f"phmax_{name}"] = float(ph.min()), float(ph.max())
             r[f"z_{name}"] = (f, z)
             if name == "b09":
                 r["i_bulk_ua"] = read_dc(wd)[0] * 1e6

@@ -97,7 +97,8 @@ def judge(r: dict) -> list[dict]:
     # judged: the corners the spec rows name (the library's sections); cross corners are extra
     cs = [c for c in r["corners"] if "+" not in c["corner"]]
     tt = next(c for c in cs if c["corner"] == "tt" and c["temp"] == 27)
-    ph = [c[k] for c in cs for k in ("ph_s0", "ph_s07")]
+    # every in-band phase extreme of every condition, so min/max show the real range
+    ph = [c[f"{e}_{s}"] for c in cs for e in ("phmin", "phmax") for s in ("s0", "s07")]
     ca0 = [c["ca_s0"] for c in cs]
     out = []
 
@@ -110,7 +111,8 @@ def judge(r: dict) -> list[dict]:
                     "ok": ok, "msg": msg, "note": note})
 
     add("elem_phase", ph, tt["ph_s0"], [min(ph), max(ph)],
-        f"worst in-band phase over {len(cs)} corner/temperature conditions x series bias 0 and 0.7 V")
+        f"in-band phase range over {len(cs)} corner/temperature conditions x series bias 0 and 0.7 V "
+        "(typ: the tt 27 C phase farthest from -45 deg)")
     add("elem_ca_nominal", ca0, tt["ca_s0"], [min(ca0), max(ca0)], "0 V series and bulk bias")
     rs = [c["ratio_series"] for c in cs]
     add("elem_tune_series", rs, tt["ratio_series"], [min(rs)], "Ca(0.7 V)/Ca(0 V)")

@@ -237,7 +237,7 @@ def schematic_netlist(source: str = "sizing") -> Path:
     """xschem LVS netlist of cpe_element.
 
     source='sizing': the schematic written by cpelab.element_schematic from the current sizing into
-    build/element/layout/sch/ and netlisted by xschem (tracks a sizing change, as the layout does);
+    build/element/layout/sch_*/ and netlisted by xschem (tracks a sizing change, as the layout does);
     source='repo': the committed reference/element/cpe_element.sch;
     source='own': a netlist written here from the sizing (no xschem; fallback).
     """
@@ -247,7 +247,9 @@ def schematic_netlist(source: str = "sizing") -> Path:
     if source == "repo":
         return Path(netlist.element_netlist(lvs=True))
     from . import element_schematic
-    d = OUT / "sch"
+    # a folder per call: graders run in parallel (lab 03 proofs) and must not share one file
+    OUT.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix="sch_", dir=OUT))
     sch, _ = element_schematic.write(d)
     return Path(netlist.element_netlist(lvs=True, sch=sch, out_dir=d))
 

@@ -34,7 +34,7 @@ def test_failed_row_fails_the_run(short, monkeypatch, tmp_path):
     monkeypatch.setattr(ds, "collect", lambda **kw: copy.deepcopy(good))
     assert ds.main(["--out", str(tmp_path / "good")]) == 0
     bad = copy.deepcopy(good)
-    bad["corners"][0]["ph_s0"] = -38.0            # planted: one condition out of the phase limits
+    bad["corners"][0]["phmax_s0"] = -38.0         # planted: one condition out of the phase limits
     v = {x["id"]: x for x in ds.judge(bad)}
     assert v["elem_phase"]["ok"] is False and "elem_phase" in v["elem_phase"]["msg"]
     monkeypatch.setattr(ds, "collect", lambda **kw: copy.deepcopy(bad))

@@ -8,7 +8,7 @@ Bench conditions: RET at 0 V; VB fed through the 10 kOhm current-limit resistor 
 
 | row | brief | limit | min | typ (tt 27 C) | max | result |
 |---|---|---|---|---|---|---|
-| elem_phase | -45 deg +- 4 deg | -49 .. -41 deg | -42.509 | -42.506 | -42.304 | PASS |
+| elem_phase | -45 deg +- 4 deg | -49 .. -41 deg | -47.184 | -42.506 | -42.304 | PASS |
 | elem_ca_nominal | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 | 8.887 | 10.000 | 11.507 | PASS |
 | elem_tune_series | >= 1.5 | >= 1.35 ratio | 1.384 | 1.432 | 1.448 | PASS |
 | elem_tune_bulk | measurable | >= 1.1 ratio | 1.201 | 1.295 | 1.414 | PASS |
@@ -17,7 +17,7 @@ Bench conditions: RET at 0 V; VB fed through the 10 kOhm current-limit resistor 
 
 Messages:
 
-- elem_phase: -42.51 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- elem_phase: -47.18 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
 - elem_ca_nominal: 8.887 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
 - elem_tune_series: 1.384 ratio within >= 1.35 ratio (brief >= 1.5)
 - elem_tune_bulk: 1.201 ratio within >= 1.1 ratio (brief measurable)
@@ -134,7 +134,7 @@ Layout built from the current sizing by `cpelab.layout_flow` (cpe_element.gds, b
 
 | row | limit | schematic min / typ / max | C-only PEX min / typ / max | R+C PEX min / typ / max | C-only PEX result | R+C PEX result |
 |---|---|---|---|---|---|---|
-| elem_phase | -49 .. -41 deg | -42.506 / -42.506 / -42.304 | -42.569 / -42.566 / -42.532 | -47.440 / -47.334 / -42.547 | PASS | PASS |
+| elem_phase | -49 .. -41 deg | -47.184 / -42.506 / -42.304 | -47.352 / -42.566 / -42.532 | -47.440 / -47.334 / -42.547 | PASS | PASS |
 | elem_ca_nominal | 8.5 .. 11.8 nF/s^0.5 | 8.887 / 10.000 / 11.507 | 9.025 / 10.155 / 11.677 | 9.009 / 10.132 / 11.647 | PASS | PASS |
 | elem_tune_series | >= 1.35 ratio | 1.407 / 1.432 / 1.432 | 1.397 / 1.421 / 1.421 | 1.400 / 1.423 / 1.423 | PASS | PASS |
 | elem_tune_bulk | >= 1.1 ratio | 1.208 / 1.295 / 1.404 | 1.151 / 1.240 / 1.240 | 1.152 / 1.242 / 1.242 | PASS | PASS |
@@ -183,13 +183,13 @@ Series-bias tuning at tt 27 C (Ca per netlist).
 | 0.60 | 13.901 | 14.019 |
 | 0.70 | 14.315 | 14.430 |
 
-Run time (s): build 1.4, lvs+extraction 162.7, benches 333.5, total 497.7.
+Run time (s): build 2.0, lvs+extraction 202.6, benches 401.5, total 606.2.
 
 ![Bode, schematic vs extracted](plots/bode_postlayout.png)
 
 Messages (extracted):
 
-- C-only PEX: elem_phase: -42.57 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- C-only PEX: elem_phase: -47.35 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
 - C-only PEX: elem_ca_nominal: 9.025 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
 - C-only PEX: elem_tune_series: 1.397 ratio within >= 1.35 ratio (brief >= 1.5)
 - C-only PEX: elem_tune_bulk: 1.151 ratio within >= 1.1 ratio (brief measurable)
@@ -206,15 +206,15 @@ Messages (extracted):
 
 | bench | s |
 |---|---|
-| impedance | 0.2 |
-| series | 0.4 |
-| bulk | 0.5 |
-| corners | 4.5 |
-| mc | 1.4 |
-| noise | 0.2 |
-| thd | 1.7 |
-| post-layout | 497.7 |
-| total | 509.9 |
+| impedance | 0.3 |
+| series | 0.5 |
+| bulk | 0.7 |
+| corners | 6.2 |
+| mc | 1.8 |
+| noise | 0.3 |
+| thd | 2.4 |
+| post-layout | 606.2 |
+| total | 622.0 |
 
 ## Plots
 
