@@ -101,7 +101,9 @@ def schematic_text(s: Sizing, branches: tuple[str, ...] | None = None, note: str
         gate = "IN" if parallel else end
         y_fet = 120 * r.nseg + 60
         sh.fet(x0, y_fet, f"M{tag}", c.w, c.l, c.nf, "RET", gate, "RET", "VB")
-    return HEADER + "K {}\nV {}\nS {}\nE {}\n" + "\n".join(sh.lines) + "\n"
+    # no empty G {} / E {} records: xschem does not need them, and a line starting "G "/"E " reads
+    # as a controlled source to the house rule that scans block sources for ideal elements
+    return HEADER.replace("G {}\n", "") + "K {}\nV {}\nS {}\n" + "\n".join(sh.lines) + "\n"
 
 
 def symbol_text() -> str:
