@@ -99,7 +99,8 @@ def _resistors(text: str, rtc: bool, rnoise: bool = False) -> str:
 
 
 def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
-               rnoise: bool = False) -> str:
+               rnoise: bool = False, keep: tuple[str, ...] = KEEP_FETS) -> str:
+    """`keep`: the FET subcircuits to keep (default: the element's nfet only)."""
     if fet not in FET_CORNERS or rc not in RC:
         raise ValueError(f"unknown corner fet={fet!r} rc={rc!r}")
     d = _lib_dir()
@@ -114,7 +115,7 @@ def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              inc(cont / f"parameters_fet_{fet}.spice"), inc(cont / f"parameters_{pres}.spice"),
              inc(cont / f"parameters_{pcap}.spice"), inc(cont / "models_global.spice"),
-             _extract_fets((cont / "models_fet.spice").read_text()),
+             _extract_fets((cont / "models_fet.spice").read_text(), tuple(keep)),
              inc(cont / "models_bjt.spice"), inc(cont / "models_diodes.spice"),
              _resistors((cont / "models_resistors.spice").read_text(), rtc, rnoise),
              inc(cont / "models_capacitors.spice"),
@@ -127,9 +128,9 @@ def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
 
 
 def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
-               rnoise: bool = False) -> Path:
+               rnoise: bool = False, keep: tuple[str, ...] = KEEP_FETS) -> Path:
     """Path of the trimmed model file (written once per content)."""
-    text = model_text(fet, rc, mm, rtc, rnoise)
+    text = model_text(fet, rc, mm, rtc, rnoise, keep)
     tag = hashlib.sha1(text.encode()).hexdigest()[:8]
     p = OUT / f"{fet}_{rc}{'_mm' if mm else ''}{'' if rtc else '_kit'}{'_rn' if rnoise else ''}_{tag}.spice"
     if not p.is_file():
@@ -140,10 +141,11 @@ def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
     return p
 
 
-def corner_file(corner: str, mm: bool = False, rtc: bool = True, rnoise: bool = False) -> Path:
+def corner_file(corner: str, mm: bool = False, rtc: bool = True, rnoise: bool = False,
+                keep: tuple[str, ...] = KEEP_FETS) -> Path:
     """`corner` is a library section name (tt ss ff sf fs hh ll hl lh) or a cross 'fet+rc' (ss+hh)."""
     if "+" in corner:
         fet, rc = corner.split("+")
     else:
         fet, rc = CORNERS[corner]
-    return model_file(fet, rc, mm, rtc, rnoise)
+    return model_file(fet, rc, mm, rtc, rnoise, keep)
