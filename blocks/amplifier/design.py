@@ -46,26 +46,30 @@ class Sizes:
     """All device sizes (um).  Currents follow from IREF = 5 uA and the mirror ratios."""
     # input pair (per side): pfet, 10 uA
     w_in: float = 200.0
-    l_in: float = 4.0
+    l_in: float = 8.0
     # tail: pfet, 4 x the 5 uA reference = 20 uA (unit = w_pu / l_pu)
     w_pu: float = 10.0
     l_pu: float = 4.0
     m_tail: int = 4
     # sinks: nfet, 3 x 5 uA = 15 uA each (unit = w_nu / l_nu)
-    w_nu: float = 4.0
-    l_nu: float = 8.0
+    w_nu: float = 8.0
+    l_nu: float = 16.0
     m_sink: int = 3
     # cascodes
-    w_nc: float = 10.0
-    l_nc: float = 1.0
-    w_pc: float = 20.0
-    l_pc: float = 1.0
+    # cascodes: their Vt mismatch is NOT chopped: CH2/CH3 alternate which folded node sits at which
+    # cascode source, so a cascode Vt difference dV moves the folded nodes by +-dV in step with the
+    # demodulator and the node conductance (sink + pair gds) turns it into a demodulated DC current.
+    # Long, large cascodes keep dV small (README, offset analysis).
+    w_nc: float = 80.0
+    l_nc: float = 4.0
+    w_pc: float = 60.0
+    l_pc: float = 4.0
     # top mirror: pfet, 5 uA each
     w_top: float = 10.0
     l_top: float = 8.0
     # second stage: nfet CS, pfet load = m_out x pfet unit
-    w_cs: float = 6.0
-    l_cs: float = 2.0
+    w_cs: float = 4.0
+    l_cs: float = 3.0
     m_out: int = 3
     # Miller compensation: MIM (2 fF/um^2) and nulling resistor (xhigh_po units)
     c_w: float = 60.0
@@ -73,7 +77,7 @@ class Sizes:
     n_rz: int = 4
     # cascode bias devices
     w_cbn: float = 1.0
-    l_cbn: float = 8.0
+    l_cbn: float = 10.0
     w_cbp: float = 2.0
     l_cbp: float = 8.0
     # switches (transmission gates)

@@ -1,0 +1,36 @@
+* Chopped transient bench of chopper_ia ($TITLE).
+* Supplies through a package model per pin: bond wire 2 nH + pin/bond resistance 0.1 Ohm
+* (spec amp_psrr); the VDDS / VSSS sources carry a ripple or ground bounce for the PSRR runs.
+* IREF: the only ideal part of the block's bias; it stands for the chip's reference current
+* (5 uA, from the reference block beside the amplifier).  Clocks: voltage sources with $TEDGE edges
+* and a stated non-overlap (the clock block of Release 4b replaces them).
+.include $MODELS
+.include $AMP
+$ELEMENTINC
+.temp $TEMP
+* default sparse solver: with .option klu one Monte Carlo sample (seed 2, tt) stopped with
+* 'timestep too small' at a clock edge; the sparse solver ran it as fast (8 s for 1.2 ms)
+.param vdd=$VDD vcm=$VCM T=$TCHOP tnov=$TNOV tr=$TEDGE
+VDDS vdds 0 $VDDSRC
+LPD vdds vdd1 2n
+RPD vdd1 AVDD 0.1
+VSSS vsss 0 dc 0
+VBNC vss1 vss2 dc 0 $VSSSRC
+LPS vsss vss2 2n
+RPS vss1 AVSS 0.1
+IREF AVDD IREF $IREFSRC
+* differential source EMF (sp - sn) on VIP/VIN; common mode vcm plus the VCMAC signal
+VCM cm0 0 dc {vcm}
+VCMAC cm cm0 dc 0 $CMSRC
+VIP sp cm dc 0 $DMP
+VIN sn cm dc 0 $DMN
+$SOURCE
+* load: 5 pF per output (the next stage's sampler and routing)
+CLP OUTP 0 5p
+CLN OUTN 0 5p
+$CLOCKS
+XA AVDD AVSS IREF INP INN OUTP OUTN PH1 PH1B PH2 PH2B PHD1 PHD1B PHD2 PHD2B chopper_ia
+.control
+$RUN
+.endc
+.end
