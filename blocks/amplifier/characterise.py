@@ -72,23 +72,33 @@ def mc(seeds, src="r1k", corner="tt", amp=None, clk="normal", tag="mc", times=No
     return res
 
 
-def psrr(corner="tt", temp=27.0, vdd=3.3, amp=None, times=None, tag="psrr") -> dict:
-    """1 kHz ripple on the AVDD source and, separately, ground bounce on the AVSS return, both
-    through the package model (2 nH + 0.1 Ohm per pin); input-referred with the nominal gain."""
-    jobs = [b.Job(tag=f"{tag}_vdd_{corner}_{temp:g}", corner=corner, temp=temp, vdd=vdd, amp=amp,
-                  params={"VDDSRC": f"dc {{vdd}} sin({{vdd}} {RIPPLE:g} {b.F_SIG:g})"},
-                  run=b.tran(TSTOP, "p.dat", b.VEC), expect=("p.dat",)),
-            b.Job(tag=f"{tag}_vss_{corner}_{temp:g}", corner=corner, temp=temp, vdd=vdd, amp=amp,
-                  params={"VSSSRC": f"sin(0 {RIPPLE:g} {b.F_SIG:g})"},
-                  run=b.tran(TSTOP, "p.dat", b.VEC), expect=("p.dat",))]
+def psrr(seeds, corner="tt", temp=27.0, vdd=3.3, amp=None, times=None, tag="psrr", per_job=None) -> list[dict]:
+    """Supply rejection with mismatch (a matched differential path rejects the supply exactly, so
+    the nominal netlist would print an infinite figure): per seed one chopped transient with
+    RIPPLE at 1 kHz on the AVDD source and RIPPLE at 2 kHz of ground bounce in the AVSS return,
+    both through the package model (2 nH + 0.1 Ohm per pin).  The 1 ms window holds whole periods
+    of both, so the two lock-ins separate them.  Input-referred with the nominal gain."""
+    per_job = per_job or max(1, int(np.ceil(len(seeds) / b.MAX_WORKERS)))
+    groups = [seeds[i:i + per_job] for i in range(0, len(seeds), per_job)]
+    jobs = [b.Job(tag=f"{tag}_{corner}_{temp:g}_{g[0]}", corner=corner, temp=temp, vdd=vdd, amp=amp, mm=True,
+                  params={"VDDSRC": f"dc {{vdd}} sin({{vdd}} {RIPPLE:g} {b.F_SIG:g})",
+                          "VSSSRC": f"sin(0 {RIPPLE:g} {2 * b.F_SIG:g})"},
+                  run=b.tran(TSTOP, "p.dat", b.VEC, seeds=g), expect=tuple(f"p_{s}.dat" for s in g),
+                  timeout=120 + 60 * len(g))
+            for g in groups]
     wds = b.run_jobs(jobs, times=times)
-    out = {}
-    for name, wd in zip(("avdd", "avss"), wds):
-        r = b.supply_figures(b.read(wd / "p.dat", TSTOP), RIPPLE)
-        out[f"psrr_{name}_dB"] = r["psrr_dB"]
-        out[f"in_ref_{name}_uV"] = r["in_ref_uV"]
-    out.update(corner=corner, temp=temp, vdd=vdd)
-    return out
+    res = []
+    for g, wd in zip(groups, wds):
+        for s in g:
+            d = b.read(wd / f"p_{s}.dat", TSTOP)
+            t = d["t"]
+            r = {"seed": s, "corner": corner, "temp": temp}
+            for name, f in (("avdd", b.F_SIG), ("avss", 2 * b.F_SIG)):
+                a = abs(b.lockin(t, d["vod"], f, b.T_SETTLE, TSTOP)) / b.GAIN_NOM
+                r[f"psrr_{name}_dB"] = float(-20 * np.log10(max(a / RIPPLE, 1e-15)))
+                r[f"in_ref_{name}_uV"] = a * 1e6
+            res.append(r)
+    return res
 
 
 def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after")), times=None,
@@ -102,7 +112,7 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
     for tramp, clk in cases:
         td = (tramp + 0.2e-3) if clk == "after" else 0.0
         t_end = max(tramp, td) + 0.6e-3
-        vec = b.VEC + " v(xa.vbp) v(xa.a_o1)"
+        vec = b.VEC + " v(xa.vbp) v(outp) v(outn)"
         jobs.append(b.Job(tag=f"{tag}_{tramp * 1e6:g}us_{'after' if td else 'before'}", clk_td=td,
                           params={"VDDSRC": f"pwl(0 0 {tramp:g} {{vdd}})",
                                   "IREFSRC": f"pwl(0 0 {tramp:g} 5u)",
@@ -115,21 +125,26 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
         d = spice.read_table(wd / "s.dat")
         if d[-1, 0] < t_end * (1 - 1e-6):
             raise spice.SimulationError(f"{wd / 's.dat'}: start-up transient stopped at {d[-1, 0]:.3g} s")
-        t, vod, vbp = d[:, 0], d[:, 1], d[:, 15]
+        t, vod, vbp, vop, von = d[:, 0], d[:, 1], d[:, 15], d[:, 17], d[:, 19]
         t_ref = max(tramp, td)
         # final values: mean over the last 0.2 ms (two chopping periods)
-        fin = b.wmean(t, vod, t_end - 0.2e-3, t_end)
         fin_bp = b.wmean(t, vbp, t_end - 0.2e-3, t_end)
-        # the chopping ripple is part of the steady state: judge the 10 kHz period average
-        tt = np.arange(t_ref, t_end - b.T_CHOP, b.T_CHOP / 20)
-        avg = np.array([b.wmean(t, vod, x, x + b.T_CHOP) for x in tt])
-        ok = np.abs(avg - fin) <= 1e-3
-        bad = np.nonzero(~ok)[0]
-        t_set = 0.0 if len(bad) == 0 else (float(tt[bad[-1]] + b.T_CHOP - t_ref) if bad[-1] < len(tt) - 1
-                                           else float("inf"))
+        fin = b.wmean(t, vod, t_end - 0.2e-3, t_end)
+        # the chopping ripple is part of the steady state: judge chopping-period averages of each
+        # output (single-ended: a stuck common mode shows there, not in the difference)
+        tt = np.arange(0.0, t_end - b.T_CHOP, b.T_CHOP / 20)
+        t_set = 0.0
+        for v in (vop, von, vod):
+            f_v = b.wmean(t, v, t_end - 0.2e-3, t_end)
+            avg = np.array([b.wmean(t, v, x, x + b.T_CHOP) for x in tt])
+            bad = np.nonzero(np.abs(avg - f_v) > 1e-3)[0]
+            if len(bad):
+                last = tt[bad[-1]] + b.T_CHOP
+                t_set = max(t_set, float("inf") if bad[-1] >= len(tt) - 1 else max(0.0, last - t_ref))
         res.append({"tramp_us": tramp * 1e6, "clocks": "after" if td else "before", "t_ref_us": t_ref * 1e6,
                     "t_settle_us": t_set * 1e6,
                     "t_bias_us": b.settle_time(t, vbp, fin_bp, 1e-3, t_ref) * 1e6,
                     "vod_final_mV": fin * 1e3, "vbp_final": fin_bp, "tag": wd.name,
-                    "t": t, "vod": vod, "vbp": vbp})
+                    "vop_final": b.wmean(t, vop, t_end - 0.2e-3, t_end),
+                    "t": t, "vod": vod, "vbp": vbp, "vop": vop, "von": von})
     return res

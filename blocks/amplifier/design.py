@@ -72,8 +72,8 @@ class Sizes:
     l_cs: float = 3.0
     m_out: int = 3
     # Miller compensation: MIM (2 fF/um^2) and nulling resistor (xhigh_po units)
-    c_w: float = 60.0
-    c_l: float = 60.0
+    c_w: float = 70.0
+    c_l: float = 70.0
     n_rz: int = 4
     # cascode bias devices
     w_cbn: float = 1.0
@@ -91,6 +91,11 @@ class Sizes:
     n_rg: int = 2
     n_r2: int = 11
     n_rz_l: float = 1.0       # nulling-resistor unit length
+    # feedback capacitor across each R2 (MIM): cancels the pole of R2 with its own distributed
+    # substrate capacitance (~0.5 MHz, inside the op-amps' unity-gain loop for the common mode, which
+    # oscillated at 85 C without it); sets the closed-loop limit 1/(2 pi R2 Cf) ~ 115 kHz
+    cf_w: float = 32.0
+    cf_l: float = 32.0
     rg_scale: float = 1.0       # planted fault hook: Rg unit length x rg_scale (1.0 in the block)
 
 
@@ -177,6 +182,8 @@ def devices(s: Sizes | None = None) -> list[Dev]:
         _series(devs, f"RG{k + 1}", "FBP", "FBN", s.n_rg, round(s.l_unit * s.rg_scale, 4))
     _series(devs, "R2P", "OUTP", "FBP", s.n_r2, s.l_unit)
     _series(devs, "R2N", "OUTN", "FBN", s.n_r2, s.l_unit)
+    devs.append(Dev("cap", "CFP", {"c0": "FBP", "c1": "OUTP"}, {"W": s.cf_w, "L": s.cf_l}))
+    devs.append(Dev("cap", "CFN", {"c0": "FBN", "c1": "OUTN"}, {"W": s.cf_w, "L": s.cf_l}))
     # VBN is the IREF node itself
     for d in devs:
         for k, v in d.pins.items():
