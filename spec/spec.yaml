@@ -80,7 +80,7 @@ rows:
     unit: V/V
     kind: limit
     status: confirmed
-    condition: "differential, 1 kHz, 3.3 V, tt ss ff sf fs, -40/27/85 C; source 1 kOhm"
+    condition: "differential, 1 kHz, 5 mV peak differential EMF, VCM 1.2 V; chopped transient at 10 kHz (voltage-source clocks: 10 ns edges, 100 ns non-overlap); 3.0/3.3/3.6 V; tt ss ff sf fs, -40/27/85 C; source 1 kOhm differential (500 Ohm per leg); 5 pF per output; |V_out(1 kHz)|/|V_EMF(1 kHz)| by lock-in over 1 ms after 0.2 ms"
     reason: "Gain is set by a resistor ratio; res_xhigh_po mismatch on interdigitated 2x20 um devices gives about 0.1 % sigma, so +-1 % is six sigma with loop-gain error below 0.1 %."
   - id: amp_offset
     block: amplifier
@@ -90,7 +90,7 @@ rows:
     unit: uV
     kind: limit
     status: confirmed
-    condition: "|mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs; source 1 kOhm; chopping at 10 kHz"
+    condition: "|mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs (seeds 1-30; per-instance mismatch in every device, switches included); source 1 kOhm; chopping at 10 kHz; tt, 27 C, 3.3 V, VCM 1.2 V (with the CMRR run's 0.1 V 1 kHz common-mode sine, whose mean over the window is zero); output mean over 1 ms after 0.2 ms divided by the nominal gain 100"
     reason: "Residual offset of a chopper ~ 2 f_chop R_s dq: with 10 % mismatch of 10 fC injection, 10 kHz and 1 kOhm the term is 0.02 uV; the 20 uV limit leaves room for the demodulated spike residue."
   - id: amp_offset_electrode
     block: amplifier
@@ -100,7 +100,7 @@ rows:
     unit: uV
     kind: info
     status: added
-    condition: "as amp_offset, source = the element (|Z| = 1.26 MOhm at 1 kHz)"
+    condition: "as amp_offset, source = the element (|Z| = 1.26 MOhm at 1 kHz) in each input leg (IN towards the amplifier, RET and VB on the source, deep n-well at 3.3 V)"
     reason: "Charge injection pumped through ~1 MOhm of source impedance scales the residual term by 1000 (tens of uV, ../shared/kit-notes.md); printed, not judged against the 1 kOhm limit."
   - id: amp_noise
     block: amplifier
@@ -110,7 +110,7 @@ rows:
     unit: nV/rtHz
     kind: limit
     status: confirmed
-    condition: "100 Hz-1 kHz after chopping; source 1 kOhm; 3.3 V; tt 27 C"
+    condition: "100 Hz-1 kHz after chopping; source 1 kOhm; 3.3 V; tt 27 C; amplifier devices: chopped transient with trnoise sources after the input chopper sized from the static .noise (white + 1/f), Welch PSD of the output over the band divided by the nominal gain squared; plus the on-chip resistors' and the source's thermal noise from the static .noise"
     reason: "Within 200 uA, a pfet input pair at 10 uA/side with gm/Id = 15 gives 2 x 4kT (2/3)/gm = 13 nV/rtHz; resistors and the second stage add less than that; chopping removes 1/f."
   - id: amp_noise_electrode
     block: amplifier
@@ -120,7 +120,7 @@ rows:
     unit: nV/rtHz
     kind: info
     status: added
-    condition: "source = the element at 1 kHz"
+    condition: "source = the element in each input leg, at 1 kHz: the static .noise difference element - 1 kOhm added to the chopped amp_noise figure"
     reason: "The element's own noise, 4kT Re{Z} with |Z| = 1.26 MOhm and phase -45 deg at 1 kHz, is about 120 nV/rtHz: more than the amplifier's limit, so it is printed separately."
   - id: amp_cmrr
     block: amplifier
@@ -130,7 +130,7 @@ rows:
     unit: dB
     kind: limit
     status: confirmed
-    condition: "1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched"
+    condition: "1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched; 0.1 V peak common-mode sine, chopped transient, tt 27 C 3.3 V; CMRR = 100 / (|V_out,diff(1 kHz)| / 0.1 V)"
     reason: "Three-op-amp topology: CMRR ~ G/(resistor mismatch) = 100/1e-3 -> 100 dB before chopping; chopping moves the stage's own mismatch out of band."
   - id: amp_psrr
     block: amplifier
@@ -140,7 +140,7 @@ rows:
     unit: dB
     kind: limit
     status: confirmed
-    condition: "1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin"
+    condition: "1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin; 10 mV peak at the AVDD source side; worst of the fixed-seed Monte Carlo runs (a matched path rejects the supply exactly; 30 seeds in the long form); chopped transient, tt 27 C, 3.3 V; nominal gain 100"
     reason: "Differential signal path with a current-source tail: supply coupling is a mismatch term (~1e-3) times the tail's output conductance ratio (~1e-2); at 1 kHz the package impedance is negligible."
   - id: amp_supply
     block: amplifier
@@ -152,3 +152,53 @@ rows:
     status: confirmed
     condition: "3.3 V, all corners, 85 C, clock divider and level shifters included"
     reason: "Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C."
+  - id: amp_zin
+    block: amplifier
+    quantity: differential input impedance at 1 kHz
+    brief: "(information; issue 10)"
+    limit: {}
+    unit: MOhm
+    kind: info
+    status: added
+    condition: "chopped transient, tt 27 C 3.3 V, 5 mV peak differential at 1 kHz; |V_in,diff| / |I_in| by lock-in; source 1 kOhm"
+    reason: "The element as electrode has |Z| = 1.26 MOhm at 1 kHz; the input must load it by no more than a few percent, i.e. |Z_in| well above 50 MOhm."
+  - id: amp_bandwidth
+    block: amplifier
+    quantity: -3 dB bandwidth, differential
+    brief: "(information; issue 10)"
+    limit: {}
+    unit: kHz
+    kind: info
+    status: added
+    condition: "static .ac with the switches held in phase 1 (the chopped loop has the same linear bandwidth), tt 27 C 3.3 V, 5 pF per output"
+    reason: "Set by the op-amps' unity-gain frequency divided by the noise gain 100; tells a user how far above 1 kHz the gain holds."
+  - id: amp_ripple
+    block: amplifier
+    quantity: output ripple at the chopping frequency
+    brief: "(information; issue 10)"
+    limit: {}
+    unit: mV
+    kind: info
+    status: added
+    condition: "10 kHz component of V_out,diff (peak), chopped transient; worst of the Monte Carlo runs and value at the nominal netlist; no ripple filter in the block"
+    reason: "The op-amps' chopped offsets come out as a square wave at f_chop of about gain x offset; a later filter or the ADC's decimation removes it, so the user needs its size."
+  - id: amp_gain_error
+    block: amplifier
+    quantity: gain error against x100
+    brief: "(information; issue 10)"
+    limit: {}
+    unit: "%"
+    kind: info
+    status: added
+    condition: "as amp_gain; worst over all corners, temperatures and supplies"
+    reason: "The gain row's +-1 % is the limit; this prints how much of it the design uses."
+  - id: amp_settling
+    block: amplifier
+    quantity: start-up settling time
+    brief: "(information; issue 10)"
+    limit: {}
+    unit: us
+    kind: info
+    status: added
+    condition: "AVDD 0 -> 3.3 V in 10 us and in 1 ms (IREF and the input common mode ramp with it), clocks running from t = 0 or starting 0.2 ms after the ramp; both outputs' chopping-period averages within 1 mV of final; worst case, counted from the end of the ramp or the clock start"
+    reason: "Issue 10 asks that bias and output settle within a stated time with no stuck state."

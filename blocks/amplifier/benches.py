@@ -134,7 +134,7 @@ class Job:
              "AMP": self.amp or amp_netlist(), "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}",
              "VCM": f"{VCM:g}", "TCHOP": f"{T_CHOP:g}", "TNOV": f"{self.tnov:g}",
              "TEDGE": f"{self.tedge:g}", "VDDSRC": "dc {vdd}", "VSSSRC": "", "IREFSRC": "dc 5u",
-             "CMSRC": "", "DMP": "", "DMN": "", "SOURCE": source(self.src),
+             "CMSRC": "", "DMP": "", "DMN": "", "OPTIONS": "", "SOURCE": source(self.src),
              "ELEMENTINC": f".include {element_netlist()}" if self.src == "element" else "",
              "CLOCKS": clocks(self.clk, self.tnov, self.tedge, self.clk_td), "RUN": self.run}
         p.update(self.params)
@@ -243,7 +243,8 @@ def cm_figures(d: dict, vcm_amp: float, t0=T_SETTLE, t1=T_SETTLE + 1e-3, f=F_SIG
     t = d["t"]
     acm = abs(lockin(t, d["vod"], f, t0, t1)) / vcm_amp
     return {"offset_uV": 1e6 * wmean(t, d["vod"], t0, t1) / GAIN_NOM,
-            "cmrr_dB": 20 * np.log10(GAIN_NOM / max(acm, 1e-15)),
+            "cmrr_dB": float(20 * np.log10(GAIN_NOM / max(acm, 1e-15))),
+            "ripple_mV": 1e3 * abs(lockin(t, d["vod"], F_CHOP, t0, t1)),
             "idd_uA": -1e6 * wmean(t, d["idd"], t0, t1)}
 
 

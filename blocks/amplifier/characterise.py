@@ -9,6 +9,8 @@ the window mean of the output is the offset.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 
 from cpelab import spice
@@ -148,3 +150,95 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
                     "vop_final": b.wmean(t, vop, t_end - 0.2e-3, t_end),
                     "t": t, "vod": vod, "vbp": vbp, "vop": vop, "von": von})
     return res
+
+
+# ----------------------------------------------------------------------------- noise
+K_T4 = 4 * 1.380649e-23 * 300.15
+
+
+def noise_static(src="r1k", corner="tt", temp=27.0, amp=None, times=None, tag="noise") -> dict:
+    """.noise with the switches held in phase 1, twice: with the linearised res_xhigh_po (thermal
+    noise on) and with the kit's expression resistor (ngspice gives it no noise), so the
+    difference is the on-chip resistors' share.  Returns f and input-referred PSDs (V^2/Hz)."""
+    jobs = [b.Job(tag=f"{tag}_{src}_{corner}_{'lin' if lin else 'kit'}", deck="noise.spice", src=src,
+                  corner=corner, temp=temp, amp=amp, linear_r=lin, run="", expect=("noise.dat", "ac.dat"),
+                  timeout=300)
+            for lin in (True, False)]
+    wds = b.run_jobs(jobs, times=times)
+    out = {}
+    for lin, wd in zip((True, False), wds):
+        d = spice.read_table(wd / "noise.dat")
+        a = spice.read_table(wd / "ac.dat")
+        out["f"] = d[:, 0]
+        out["s_lin" if lin else "s_kit"] = d[:, 1] ** 2
+        if lin:
+            out["f_ac"], out["g_ac"] = a[:, 0], a[:, 1]
+    return out
+
+
+def fet_fit(ns: dict, r_src=1e3, temp=27.0) -> dict:
+    """Amplifier-device part of the static PSD (kit-resistor run minus the 1 kOhm source's 4kTR) as
+    white + 1/f: floor = minimum over 2-100 kHz, corner = lowest f where the PSD falls to 2 x floor."""
+    f, s = ns["f"], ns["s_kit"] - 4 * 1.380649e-23 * (temp + 273.15) * r_src
+    m = (f >= 2e3) & (f <= 100e3)
+    floor = float(np.min(s[m]))
+    above = np.nonzero(s > 2 * floor)[0]
+    fc = float(f[above[-1]]) if len(above) else 0.0
+    # 1/f coefficient from the 10-100 Hz decade: S - floor = k/f
+    m1 = (f >= 10) & (f <= 100)
+    k = float(np.median((s[m1] - floor) * f[m1]))
+    return {"floor": floor, "fc": fc, "k1f": k}
+
+
+def _noisy_netlist(src_nl: Path, dst: Path, na: float, nt: float, namp: float) -> Path:
+    """The amplifier netlist with a trnoise source in series with the + gate (M2) of each op-amp,
+    i.e. after the input chopper (a transient has no device noise of its own)."""
+    text = src_nl.read_text()
+    out = []
+    for line in text.splitlines():
+        for p in ("A", "B"):
+            if line.startswith(f"X{p}_M2 "):
+                tok = line.split()
+                if tok[2] != f"{p}_g2":
+                    raise spice.SimulationError(f"{src_nl}: X{p}_M2 gate is {tok[2]}, expected {p}_g2")
+                tok[2] = f"{p}_g2n"
+                line = " ".join(tok)
+        if line.lower().startswith(".ends"):
+            for p in ("A", "B"):
+                out.append(f"VN{p} {p}_g2n {p}_g2 dc 0 trnoise({na:.4g} {nt:g} 1 {namp:.4g})")
+        out.append(line)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def noise_tran(fit: dict, tstop=20e-3, nt=1e-6, chopped=True, seed=5, times=None, tag="trnoise") -> dict:
+    """Chopped (or static) transient with trnoise sources sized from the static fit, one per op-amp
+    carrying half the amplifier's PSD.  White: NA sqrt(2 NT) = density; 1/f: 0.58 NAMP/sqrt(f)
+    (kit-notes).  Zero input; output PSD by Welch (10 ms Hann segments, 50 % overlap: 100 Hz bins),
+    divided by the nominal gain squared."""
+    from scipy.signal import welch
+    per = fit["floor"] / 2
+    na = np.sqrt(per) / np.sqrt(2 * nt)
+    namp = np.sqrt(fit["k1f"] / 2) / 0.58
+    name = f"{tag}_{'chop' if chopped else 'static'}"
+    amp = _noisy_netlist(b.amp_netlist(), b.WORK / name / "chopper_ia_noisy.spice", na, nt, namp)
+    j = b.Job(tag=name, amp=amp, run=f"setseed {seed}\n" + b.tran(tstop, "n.dat", b.VEC, maxstep=nt),
+              expect=("n.dat",), timeout=900)
+    if not chopped:
+        j.params["CLOCKS"] = STATIC_CLOCKS
+    wd = b.run_jobs([j], times=times)[0]
+    d = b.read(wd / "n.dat", tstop)
+    t0 = b.T_SETTLE
+    tu = np.arange(t0, tstop, nt)
+    v = np.interp(tu, d["t"], d["vod"])
+    f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(10e-3 / nt)), window="hann")
+    s_in = p / b.GAIN_NOM ** 2
+    band = (f >= 100) & (f <= 1000)
+    return {"f": f, "s_in": s_in, "band_nV": float(np.sqrt(np.mean(s_in[band])) * 1e9),
+            "ripple_mV": 1e3 * abs(b.lockin(d["t"], d["vod"], b.F_CHOP, t0, t0 + 1e-2)),
+            "na": na, "namp": namp, "nt": nt, "tstop": tstop}
+
+
+STATIC_CLOCKS = "\n".join(["VP1 PH1 0 {vdd}", "VP1B PH1B 0 0", "VP2 PH2 0 0", "VP2B PH2B 0 {vdd}",
+                           "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}"])

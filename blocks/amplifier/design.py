@@ -46,7 +46,7 @@ class Sizes:
     """All device sizes (um).  Currents follow from IREF = 5 uA and the mirror ratios."""
     # input pair (per side): pfet, 10 uA
     w_in: float = 200.0
-    l_in: float = 8.0
+    l_in: float = 4.0
     # tail: pfet, 4 x the 5 uA reference = 20 uA (unit = w_pu / l_pu)
     w_pu: float = 10.0
     l_pu: float = 4.0

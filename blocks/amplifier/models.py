@@ -7,7 +7,8 @@ resistor's voltage-dependent expression by its value at the stated bias: no volt
 (1.2 V: the amplifier's common mode above AVSS).  Why: the kit expression makes every unit a
 behavioural element; with the 204 resistor units of a first draft of the block a chopped transient ran ~20x slower
 (0.4 ms: 88 s against 4.3 s, build/amp_try, tt 27 C).  A linear resistor also gets its thermal noise
-back (ngspice gives the expression-valued body no noise, kit-notes).  tests/test_amp_models.py
+back (ngspice gives the expression-valued body no noise, kit-notes; an expression with `temper`
+is also noiseless, so the temperature law moves to the instance's tc1/tc2).  tests/test_amp_models.py
 checks the linear model against the kit expression in the amplifier's gain and bias (DC + AC).
 """
 from __future__ import annotations
@@ -21,9 +22,15 @@ OUT = spice.BUILD / "amplifier/models"
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 VSUB = 1.2
 
+_OLD_HEAD = "rbody t1 t2 resbody r = {rbody*(1+(-0.00147)*(temper-27)+(2.7e-06)*(temper-27)**2)*"
 _OLD_TAIL = ("(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*\n"
              "+ (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }")
-_NEW_TAIL = ("(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }" % VSUB)
+# constant value (no temper, no node voltage: a plain resistor, which ngspice gives thermal noise);
+# the temperature law of cpelab.bench_models (ngspice library coefficients, reference 27 C) moves to
+# the instance's tc1/tc2 with a model card whose tnom is 27 C
+_NEW = ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5))}"
+        " tc1=%g tc2=%g\n.model resbodylin r tnom=%g"
+        % (VSUB, bench_models.RTC1, bench_models.RTC2, bench_models.RTNOM))
 
 
 def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> str:
@@ -33,10 +40,11 @@ def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> s
         start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
         end = text.index(".ends sky130_fd_pr__res_xhigh_po", start)
         block = text[start:end]
-        if block.count(_OLD_TAIL) != 1:
+        old = _OLD_HEAD + _OLD_TAIL
+        if block.count(old) != 1:
             raise spice.SimulationError("res_xhigh_po body expression not found; the kit changed: "
                                         "revisit blocks/amplifier/models.py")
-        text = text[:start] + block.replace(_OLD_TAIL, _NEW_TAIL) + text[end:]
+        text = text[:start] + block.replace(old, _NEW) + text[end:]
     return text
 
 

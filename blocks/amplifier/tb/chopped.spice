@@ -10,6 +10,7 @@ $ELEMENTINC
 .temp $TEMP
 * default sparse solver: with .option klu one Monte Carlo sample (seed 2, tt) stopped with
 * 'timestep too small' at a clock edge; the sparse solver ran it as fast (8 s for 1.2 ms)
+$OPTIONS
 .param vdd=$VDD vcm=$VCM T=$TCHOP tnov=$TNOV tr=$TEDGE
 VDDS vdds 0 $VDDSRC
 LPD vdds vdd1 2n

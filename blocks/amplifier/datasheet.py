@@ -1,0 +1,304 @@
+"""Datasheet of the chopper instrumentation amplifier: run benches 1-7, judge the amp_* rows.
+
+    python -m blocks.amplifier.datasheet            # short form (CI): build/amplifier/datasheet/
+    python -m blocks.amplifier.datasheet --long     # long form: blocks/amplifier/datasheet.md + plots/
+
+Short form: gain at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 85 C 3.6 V; Monte Carlo seeds 1-8 (offset,
+CMRR), 1-3 (PSRR), 1-3 with the element as source; start-up (4 cases); static noise and a 20 ms
+chopped noise transient.  Long form: every corner x temperature x supply (45 runs), seeds 1-30 for
+offset/CMRR, PSRR and the element source, CMRR at 50 Hz on seeds 1-6, a 100 ms noise transient.
+Exits non-zero when a limit row fails.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cpelab import spec, spice
+
+from . import benches as b
+from . import characterise as c
+
+HERE = Path(__file__).resolve().parent
+CI_CORNERS = [("tt", 27.0, 3.3), ("ss", -40.0, 3.0), ("ff", 85.0, 3.6)]
+ALL_CORNERS = [(k, t, v) for k in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)
+               for v in (3.0, 3.3, 3.6)]
+
+
+def clock_load(times=None) -> dict:
+    """Charge each clock source delivers on its rising edge, as a capacitance C = Q / VDD, and the
+    switches' need: measured on the nominal netlist, tt 27 C."""
+    vec = " ".join(f"i({n})" for n in ("VP1", "VP1B", "VP2", "VP2B", "VD1", "VD1B", "VD2", "VD2B"))
+    j = b.Job(tag="clock_load", run=b.tran(0.3e-3, "clk.dat", vec, maxstep=2e-9 * 50), expect=("clk.dat",))
+    wd = b.run_jobs([j], times=times)[0]
+    d = spice.read_table(wd / "clk.dat")
+    t = d[:, 0]
+    names = ("PH1", "PH1B", "PH2", "PH2B", "PHD1", "PHD1B", "PHD2", "PHD2B")
+    out = {}
+    T = b.T_CHOP
+    for k, n in enumerate(names):
+        i = d[:, 2 * k + 1]
+        # integrate the source current over one whole chopping period in the steady state: the
+        # charge drawn from the source while it is high (current out of + terminal is negative)
+        m = b.window(t, 0.2e-3, 0.2e-3 + T)
+        q_pos = -np.trapezoid(np.clip(i[m], None, 0.0), t[m])
+        out[n] = float(q_pos / 3.3 * 1e15)       # fF
+    return out
+
+
+def collect(long: bool = False, log=print) -> dict:
+    times: dict = {}
+    r: dict = {"form": "long" if long else "short", "times": times}
+    t0 = time.monotonic()
+    seeds = c.SEEDS_LONG if long else c.SEEDS_CI
+    seeds_small = c.SEEDS_LONG if long else [1, 2, 3]
+    log("bench 1/7: gain over corners")
+    r["gain"] = c.gain(ALL_CORNERS if long else CI_CORNERS, times=times)
+    log("bench 4-5: Monte Carlo, 1 kOhm source (offset, CMRR 1 kHz)")
+    r["mc"] = c.mc(seeds, times=times)
+    log("bench 5: Monte Carlo, element as source")
+    r["mc_el"] = c.mc(seeds_small, src="element", times=times, tag="mcel")
+    if long:
+        log("bench 4: CMRR at 50 Hz, seeds 1-6")
+        r["mc50"] = c.mc(list(range(1, 7)), times=times, f_cm=50.0, tag="mc50", per_job=2)
+    log("bench 3: PSRR")
+    r["psrr"] = c.psrr(seeds_small, times=times)
+    log("bench 6: start-up")
+    r["startup"] = c.startup(times=times)
+    log("bench 2: noise")
+    r["ns"] = c.noise_static(times=times)
+    r["ns_el"] = c.noise_static(src="element", times=times, tag="noiseel")
+    r["fit"] = c.fet_fit(r["ns"])
+    tn = 100.2e-3 if long else 20.2e-3
+    r["tr_chop"] = c.noise_tran(r["fit"], tstop=tn, nt=2e-6, times=times)
+    r["tr_static"] = c.noise_tran(r["fit"], tstop=tn, nt=2e-6, chopped=False, times=times)
+    log("static rejection curves and clock loads")
+    worst = min(r["mc"], key=lambda x: x["cmrr_dB"])["seed"]
+    j = b.Job(tag=f"acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",
+              expect=("cm.dat", "vdd.dat"))
+    wd = b.run_jobs([j], times=times)[0]
+    r["acrej"] = {"seed": worst, "cm": spice.read_table(wd / "cm.dat"), "vdd": spice.read_table(wd / "vdd.dat")}
+    r["clk"] = clock_load(times=times)
+    r["wall_s"] = time.monotonic() - t0
+    return r
+
+
+def figures(r: dict) -> dict:
+    """The numbers the rows are judged on (and the info rows)."""
+    g = r["gain"]
+    off = b.mc_stat([x["offset_uV"] for x in r["mc"]])
+    off_el = b.mc_stat([x["offset_uV"] for x in r["mc_el"]])
+    k_t4 = 4 * 1.380649e-23 * 300.15
+    ns, ns_el = r["ns"], r["ns_el"]
+    f = ns["f"]
+    i1k = int(np.argmin(np.abs(f - 1e3)))
+    band = (f >= 100) & (f <= 1000)
+    s_res = np.mean(ns["s_lin"][band] - ns["s_kit"][band])          # on-chip resistors (white)
+    s_src = k_t4 * 1e3
+    s_chop = r["tr_chop"]["band_nV"] ** 2 * 1e-18
+    noise = float(np.sqrt(s_chop + s_res + s_src) * 1e9)
+    noise_static = float(np.sqrt(np.mean(ns["s_lin"][band])) * 1e9)
+    s_el_extra = ns_el["s_lin"][i1k] - ns["s_lin"][i1k]
+    noise_el = float(np.sqrt(max(s_chop + s_res + s_src + s_el_extra, 0.0)) * 1e9)
+    fa, ga = ns["f_ac"], ns["g_ac"]
+    g0 = ga[np.argmin(np.abs(fa - 100))]
+    below = np.nonzero((fa > 100) & (ga < g0 / np.sqrt(2)))[0]
+    bw = float(fa[below[0]] / 1e3) if len(below) else float("nan")
+    hot = [x for x in g if x["temp"] == 85.0 and abs(x["vdd"] - 3.3) < 1e-9] or [x for x in g if x["temp"] == 85.0]
+    clk_ff = sum(r["clk"].values())
+    # clock drivers' share: C V f per pin (charge per period x f), the divider/shifter bias excluded
+    i_clk_uA = clk_ff * 1e-15 * 3.3 * b.F_CHOP * 1e6
+    return {
+        "amp_gain": (min(x["gain"] for x in g), max(x["gain"] for x in g)),
+        "amp_gain_error": max((x["gain_err_pct"] for x in g), key=abs),
+        "amp_offset": off["mean_abs_3s"], "offset_stat": off,
+        "amp_offset_electrode": off_el["mean_abs_3s"], "offset_el_stat": off_el,
+        "amp_noise": noise, "noise_static_band": noise_static,
+        "noise_parts_nV": {"amp_chopped": float(np.sqrt(s_chop) * 1e9), "resistors": float(np.sqrt(max(s_res, 0)) * 1e9),
+                           "source": float(np.sqrt(s_src) * 1e9)},
+        "amp_noise_electrode": noise_el,
+        "amp_cmrr": min(x["cmrr_dB"] for x in r["mc"]),
+        "cmrr50": min(x["cmrr_dB"] for x in r["mc50"]) if "mc50" in r else None,
+        "amp_psrr": min(x["psrr_avdd_dB"] for x in r["psrr"]),
+        "psrr_avss": min(x["psrr_avss_dB"] for x in r["psrr"]),
+        "amp_supply": max(x["idd_uA"] for x in hot) if hot else max(x["idd_uA"] for x in g),
+        "supply_all_max": max(x["idd_uA"] for x in g), "i_clk_uA": i_clk_uA,
+        "amp_zin": next(x["zin_Mohm"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
+        "amp_bandwidth": bw,
+        "amp_ripple": max(x.get("ripple_mV", 0.0) for x in r["mc"]),
+        "ripple_nominal": next(x["ripple_mV"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
+        "amp_settling": max(x["t_settle_us"] for x in r["startup"]),
+        "bias_settling": max(x["t_bias_us"] for x in r["startup"]),
+    }
+
+
+def judge(fig: dict, rows=None) -> list[dict]:
+    rows = rows or spec.load()
+    out = []
+    for rid, row in rows.items():
+        if row.block != "amplifier" or rid not in fig:
+            continue
+        v = fig[rid]
+        if isinstance(v, tuple):
+            res = [row.judge(x) for x in v]
+            ok = all(x[0] for x in res)
+            msg = "; ".join(m for _, m in res)
+        else:
+            ok, msg = row.judge(v)
+        out.append({"id": rid, "ok": ok, "kind": row.kind, "msg": msg, "value": v})
+    return out
+
+
+def _fmt(v):
+    if isinstance(v, tuple):
+        return f"{v[0]:.3f} .. {v[1]:.3f}"
+    return f"{v:.4g}"
+
+
+def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
+    rows = spec.load()
+    L = [f"# chopper_ia datasheet ({r['form']} form)", "",
+         "Generated by `python -m blocks.amplifier.datasheet" + (" --long" if r["form"] == "long" else "") +
+         "`; every figure below is simulated (ngspice, SKY130 combined models trimmed by "
+         "blocks/amplifier/models.py), corner/temperature/seed as stated.  Clocks: voltage sources "
+         "(10 ns edges, 100 ns non-overlap), not yet the Release-4b clock path.", "",
+         "| row | quantity | limit | measured | verdict | condition |", "|---|---|---|---|---|---|"]
+    for v in verdicts:
+        row = rows[v["id"]]
+        verdict = "info" if v["kind"] == "info" else ("pass" if v["ok"] else "**FAIL**")
+        L.append(f"| {v['id']} | {row.quantity} | {row.limit_text()} | {_fmt(v['value'])} {row.unit} | {verdict} | "
+                 f"{row.condition} |")
+    o, oe = fig["offset_stat"], fig["offset_el_stat"]
+    np_ = fig["noise_parts_nV"]
+    L += ["", "## Details", "",
+          f"- Offset, 1 kOhm source: {o['n']} seeds ({r['mc'][0]['seed']}..{r['mc'][-1]['seed']}), tt 27 C 3.3 V: mean "
+          f"{o['mean']:.2f} uV, sigma {o['sigma']:.2f} uV, |mean| + 3 sigma {o['mean_abs_3s']:.2f} uV, worst {o['worst']:.2f} uV.",
+          f"- Offset, element as source: {oe['n']} seeds: mean {oe['mean']:.2f} uV, sigma {oe['sigma']:.2f} uV, "
+          f"|mean| + 3 sigma {oe['mean_abs_3s']:.2f} uV.",
+          f"- Noise (tt 27 C): chopped amplifier devices {np_['amp_chopped']:.1f} nV/rtHz (100 Hz-1 kHz, "
+          f"{r['tr_chop']['tstop'] * 1e3:.1f} ms transient, trnoise NT {r['tr_chop']['nt'] * 1e6:g} us, seed 5), on-chip "
+          f"resistors {np_['resistors']:.1f}, source {np_['source']:.1f}; total {fig['amp_noise']:.1f} nV/rtHz.  Static "
+          f"(unchopped) .noise over the same band: {fig['noise_static_band']:.1f} nV/rtHz; static transient with the same "
+          f"sources: {r['tr_static']['band_nV']:.1f} nV/rtHz.  Static fit: floor {np.sqrt(r['fit']['floor']) * 1e9:.1f} "
+          f"nV/rtHz, 1/f corner {r['fit']['fc'] / 1e3:.2f} kHz.",
+          f"- CMRR 1 kHz: worst {fig['amp_cmrr']:.1f} dB over {len(r['mc'])} seeds" +
+          (f"; 50 Hz: worst {fig['cmrr50']:.1f} dB over {len(r['mc50'])} seeds" if fig["cmrr50"] is not None else "") + ".",
+          f"- PSRR: AVDD 1 kHz worst {fig['amp_psrr']:.1f} dB, AVSS ground bounce 2 kHz worst {fig['psrr_avss']:.1f} dB "
+          f"over {len(r['psrr'])} seeds (10 mV through 2 nH + 0.1 Ohm per pin).",
+          f"- Supply: AVDD current {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA); "
+          f"clock pins' switching charge at 10 kHz adds {fig['i_clk_uA']:.3f} uA (C V f); the clock divider and level "
+          "shifters' own bias is not included (Release 4b).",
+          "- Clock pin loads (fF, charge drawn per period / 3.3 V): " +
+          ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
+          f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "
+          f"{fig['bias_settling']:.0f} us after the ramp; no stuck state in any case.", "",
+          "### Gain over corners", "", "| corner | T (C) | VDD (V) | gain | error (%) | offset (uV) | I(AVDD) (uA) | Zin (MOhm) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for x in r["gain"]:
+        L.append(f"| {x['corner']} | {x['temp']:g} | {x['vdd']:g} | {x['gain']:.3f} | {x['gain_err_pct']:+.3f} | "
+                 f"{x['offset_uV']:.2f} | {x['idd_uA']:.1f} | {x['zin_Mohm']:.0f} |")
+    L += ["", "### Start-up", "", "| ramp (us) | clocks | settled after (us) | VBP settled (us) |", "|---|---|---|---|"]
+    for x in r["startup"]:
+        L.append(f"| {x['tramp_us']:g} | {x['clocks']} | {x['t_settle_us']:.0f} | {x['t_bias_us']:.0f} |")
+    L += ["", "### Monte Carlo runs (1 kOhm source)", "", "| seed | offset (uV) | CMRR 1 kHz (dB) | ripple (mV) |", "|---|---|---|---|"]
+    for x in r["mc"]:
+        L.append(f"| {x['seed']} | {x['offset_uV']:.2f} | {x['cmrr_dB']:.1f} | {x.get('ripple_mV', float('nan')):.1f} |")
+    L += ["", "### Bench run times (wall seconds, this run; shared machine)", "",
+          "| run | s |", "|---|---|"] + [f"| {k} | {v:.1f} |" for k, v in sorted(r["times"].items())]
+    L += ["", f"Total wall time {r['wall_s']:.0f} s.", "", "### Plots", ""]
+    for p in sorted(plots.glob("*.png")):
+        L.append(f"![{p.stem}]({p.relative_to(out.parent)})")
+    out.write_text("\n".join(L) + "\n")
+
+
+def make_plots(r: dict, plots: Path):
+    from cpelab.plots import figure, save
+    plots.mkdir(parents=True, exist_ok=True)
+    # noise
+    fig, ax = figure(figsize=(7, 4))
+    ns = r["ns"]
+    ax.loglog(ns["f"], np.sqrt(ns["s_lin"]) * 1e9, label="static .noise (1 kOhm source)")
+    for k, lab in (("tr_static", "static transient (trnoise)"), ("tr_chop", "chopped transient (trnoise)")):
+        m = r[k]["f"] > 0
+        ax.loglog(r[k]["f"][m], np.sqrt(r[k]["s_in"][m]) * 1e9, label=lab, lw=0.8)
+    ax.axvspan(100, 1000, color="0.9")
+    ax.set_xlim(10, 1e5)
+    ax.set_xlabel("f (Hz)"); ax.set_ylabel("input noise (nV/rtHz)"); ax.legend(fontsize=8); ax.grid(True, which="both", lw=0.3)
+    save(fig, plots / "noise_psd.png")
+    # output spectrum (tt gain run)
+    tag = next(x["tag"] for x in r["gain"] if x["corner"] == "tt" and x["temp"] == 27.0)
+    d = b.read(b.WORK / tag / "g.dat")
+    t = d["t"]; dt = 0.1e-6
+    tu = np.arange(b.T_SETTLE, b.T_SETTLE + 1e-3, dt)
+    v = np.interp(tu, t, d["vod"])
+    sp = np.abs(np.fft.rfft(v * np.hanning(len(v)))) * 2 / np.sum(np.hanning(len(v)))
+    fr = np.fft.rfftfreq(len(v), dt)
+    fig, ax = figure(figsize=(7, 4))
+    ax.semilogy(fr / 1e3, sp, lw=0.7)
+    ax.set_xlim(0, 60); ax.set_xlabel("f (kHz)"); ax.set_ylabel("|V_out,diff| (V peak)")
+    ax.set_title("output spectrum, 5 mV at 1 kHz, tt 27 C: signal and chopping ripple"); ax.grid(True, lw=0.3)
+    save(fig, plots / "output_spectrum.png")
+    # offset histogram
+    fig, ax = figure(figsize=(6, 4))
+    ax.hist([x["offset_uV"] for x in r["mc"]], bins=12, alpha=0.7, label="1 kOhm source")
+    ax.hist([x["offset_uV"] for x in r["mc_el"]], bins=12, alpha=0.5, label="element as source")
+    ax.set_xlabel("input offset (uV)"); ax.set_ylabel("runs"); ax.legend()
+    save(fig, plots / "offset_hist.png")
+    # rejection vs frequency
+    a = r["acrej"]
+    fig, ax = figure(figsize=(7, 4))
+    ax.semilogx(a["cm"][:, 0], 20 * np.log10(b.GAIN_NOM / a["cm"][:, 1]), label=f"CMRR static (seed {a['seed']})")
+    ax.semilogx(a["vdd"][:, 0], 20 * np.log10(b.GAIN_NOM / a["vdd"][:, 1]), label=f"PSRR AVDD static (seed {a['seed']})")
+    ax.plot([1e3] * len(r["mc"]), [x["cmrr_dB"] for x in r["mc"]], "o", ms=3, label="CMRR chopped, MC")
+    ax.plot([1e3] * len(r["psrr"]), [x["psrr_avdd_dB"] for x in r["psrr"]], "s", ms=3, label="PSRR chopped, MC")
+    if "mc50" in r:
+        ax.plot([50] * len(r["mc50"]), [x["cmrr_dB"] for x in r["mc50"]], "o", ms=3, color="C2")
+    ax.axhline(80, color="k", lw=0.5)
+    ax.set_xlabel("f (Hz)"); ax.set_ylabel("dB"); ax.legend(fontsize=7); ax.grid(True, which="both", lw=0.3)
+    save(fig, plots / "rejection.png")
+    # gain over corners
+    fig, ax = figure(figsize=(7, 4))
+    for k, corner in enumerate(("tt", "ss", "ff", "sf", "fs")):
+        xs = [x for x in r["gain"] if x["corner"] == corner]
+        ax.plot([k + 0.1 * i for i in range(len(xs))], [x["gain"] for x in xs], "o", label=corner)
+    ax.axhline(99, color="r", lw=0.5); ax.axhline(101, color="r", lw=0.5)
+    ax.set_ylabel("gain at 1 kHz"); ax.set_xticks([]); ax.legend(fontsize=8)
+    save(fig, plots / "gain_corners.png")
+    # start-up
+    fig, ax = figure(figsize=(7, 4))
+    for x in r["startup"]:
+        ax.plot(x["t"] * 1e3, x["vop"], lw=0.6, label=f"OUTP, {x['tramp_us']:g} us ramp, clocks {x['clocks']}")
+    ax.set_xlabel("t (ms)"); ax.set_ylabel("V"); ax.legend(fontsize=7)
+    save(fig, plots / "startup.png")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true")
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    out_dir = a.out or (HERE if a.long else spice.BUILD / "amplifier/datasheet")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    r = collect(a.long)
+    fig = figures(r)
+    verdicts = judge(fig)
+    plots = out_dir / "plots"
+    make_plots(r, plots)
+    write_md(r, fig, verdicts, out_dir / "datasheet.md", plots)
+    summary = {k: v for k, v in fig.items() if not isinstance(v, dict)}
+    (spice.BUILD / "amplifier").mkdir(parents=True, exist_ok=True)
+    (spice.BUILD / f"amplifier/figures_{r['form']}.json").write_text(json.dumps(
+        {"figures": summary, "times": r["times"], "wall_s": r["wall_s"]}, indent=1, default=str))
+    for v in verdicts:
+        print(("PASS " if v["ok"] else "FAIL ") + v["msg"])
+    print(f"datasheet: {out_dir / 'datasheet.md'}")
+    return 0 if all(v["ok"] for v in verdicts) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

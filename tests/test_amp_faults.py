@@ -1,0 +1,75 @@
+"""Planted faults (issue 10, Proof): each must fail the row it should, with the same benches and
+the same judging as the datasheet.  A malformed netlist and a non-converging bench fail clearly."""
+import dataclasses
+
+import pytest
+
+from cpelab import spec, spice
+from blocks.amplifier import benches as b
+from blocks.amplifier import characterise as c
+from blocks.amplifier import design
+
+ROWS = spec.load()
+SEEDS = [1, 2, 3]
+
+
+def _offset_row(clk):
+    r = c.mc(SEEDS, clk=clk, tag=f"fault_{clk}", per_job=1)
+    return ROWS["amp_offset"].judge(b.mc_stat([x["offset_uV"] for x in r])["mean_abs_3s"])
+
+
+def _gain_row(**kw):
+    g = c.gain([("tt", 27.0, 3.3)], **kw)[0]["gain"]
+    return ROWS["amp_gain"].judge(g), g
+
+
+@pytest.mark.parametrize("clk", ["quarter", "inverted"])
+def test_misphased_demodulator_fails_offset_and_gain(clk):
+    ok, msg = _offset_row(clk)
+    assert not ok, f"demodulator {clk}: offset row still passes: {msg}"
+    (ok, msg), g = _gain_row(clk=clk, tag=f"fault_gain_{clk}")
+    assert not ok, f"demodulator {clk}: gain row still passes: {msg}"
+
+
+@pytest.mark.parametrize("scale", [1.03, 0.97])
+def test_missized_gain_resistor_fails_gain(scale):
+    amp = b.variant_netlist(f"rg{scale:g}", dataclasses.replace(design.Sizes(), rg_scale=scale))
+    (ok, msg), g = _gain_row(amp=amp, tag=f"fault_rg{scale:g}")
+    assert not ok, f"Rg x {scale}: gain {g:.3f} still passes: {msg}"
+
+
+def test_malformed_netlist_is_a_clear_error(tmp_path):
+    bad = tmp_path / "chopper_ia.spice"
+    text = b.amp_netlist().read_text()
+    bad.write_text(text.replace("sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v6", 1))
+    j = b.Job(tag="fault_malformed", amp=bad, run=b.tran(0.05e-3, "g.dat", b.VEC), expect=("g.dat",), timeout=120)
+    with pytest.raises(spice.SimulationError) as e:
+        b.run_jobs([j])
+    assert "chopper_ia.spice" in str(e.value) and ("g5v0d10v6" in str(e.value) or "unknown" in str(e.value).lower())
+
+
+def test_truncated_schematic_is_a_clear_error(tmp_path):
+    from cpelab.netlist import NetlistError
+    sch = tmp_path / "chopper_ia.sch"
+    sch.write_text("v {xschem version=3.4.5 file_version=1.2\n}\nK {}\nV {}\nS {}\n")
+    with pytest.raises(NetlistError):
+        b.amp_netlist(sch, tmp_path / "out")
+
+
+def test_non_converging_bench_is_a_clear_error():
+    """A real case: with .option klu, Monte Carlo seed 2 stopped at a clock edge ('timestep too
+    small'); ngspice still wrote the part it had, which must not be judged."""
+    r = None
+    with pytest.raises(spice.SimulationError) as e:
+        jobs = [b.Job(tag="fault_klu", mm=True, params={"OPTIONS": ".option klu", "CMSRC": "sin(0 0.1 1k)"},
+                      run=b.tran(c.TSTOP, "mc.dat", b.VEC, seeds=[2]), expect=("mc_2.dat",))]
+        wd = b.run_jobs(jobs)[0]
+        r = b.read(wd / "mc_2.dat", c.TSTOP)
+    assert "did not converge" in str(e.value) and "mc_2.dat" in str(e.value), (str(e.value), r)
+
+
+def test_bench_timeout_is_a_clear_error():
+    j = b.Job(tag="fault_timeout", run=b.tran(50e-3, "g.dat", b.VEC), expect=("g.dat",), timeout=3)
+    with pytest.raises(spice.SimulationError) as e:
+        b.run_jobs([j])
+    assert "did not finish within 3 s" in str(e.value)
