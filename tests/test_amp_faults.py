@@ -2,6 +2,8 @@
 the same judging as the datasheet.  A malformed netlist and a non-converging bench fail clearly."""
 import dataclasses
 
+import numpy as np
+
 import pytest
 
 from cpelab import spec, spice
@@ -57,15 +59,24 @@ def test_truncated_schematic_is_a_clear_error(tmp_path):
 
 
 def test_non_converging_bench_is_a_clear_error():
-    """A real case: with .option klu, Monte Carlo seed 2 stopped at a clock edge ('timestep too
-    small'); ngspice still wrote the part it had, which must not be judged."""
-    r = None
+    """Tolerances below double precision: ngspice cannot converge ('timestep too small')."""
+    j = b.Job(tag="fault_nonconv", params={"OPTIONS": ".option reltol=1e-12 abstol=1e-22 vntol=1e-16 chgtol=1e-22"},
+              run=b.tran(0.3e-3, "g.dat", b.VEC), expect=("g.dat",), timeout=120)
     with pytest.raises(spice.SimulationError) as e:
-        jobs = [b.Job(tag="fault_klu", mm=True, params={"OPTIONS": ".option klu", "CMSRC": "sin(0 0.1 1k)"},
-                      run=b.tran(c.TSTOP, "mc.dat", b.VEC, seeds=[2]), expect=("mc_2.dat",))]
-        wd = b.run_jobs(jobs)[0]
-        r = b.read(wd / "mc_2.dat", c.TSTOP)
-    assert "did not converge" in str(e.value) and "mc_2.dat" in str(e.value), (str(e.value), r)
+        b.run_jobs([j])
+    msg = str(e.value)
+    assert "chopped.spice" in msg and "fault_nonconv" in msg and "timestep too small" in msg.lower()
+
+
+def test_transient_cut_short_is_not_judged(tmp_path):
+    """ngspice writes what it has when a transient aborts mid-way (seen with .option klu at a clock
+    edge); a table that stops before tstop is an error naming the file, never a figure."""
+    rows = [f"{t:.6e} " + " ".join(f"{t:.6e} 0" for _ in range(len(b.COLS))) for t in np.linspace(0, 0.15e-3, 50)]
+    p = tmp_path / "mc_2.dat"
+    p.write_text("\n".join(r[len(r.split()[0]) + 1:] for r in rows) + "\n")
+    with pytest.raises(spice.SimulationError) as e:
+        b.read(p, c.TSTOP)
+    assert "did not converge" in str(e.value) and "mc_2.dat" in str(e.value)
 
 
 def test_bench_timeout_is_a_clear_error():

@@ -242,7 +242,12 @@ def cm_figures(d: dict, vcm_amp: float, t0=T_SETTLE, t1=T_SETTLE + 1e-3, f=F_SIG
     """Zero differential input, common-mode sine: offset (window mean) and CMRR (nominal gain)."""
     t = d["t"]
     acm = abs(lockin(t, d["vod"], f, t0, t1)) / vcm_amp
-    return {"offset_uV": 1e6 * wmean(t, d["vod"], t0, t1) / GAIN_NOM,
+    # an amplifier whose outputs sit at a rail together (positive feedback, a stuck state) shows no
+    # differential offset at all: the output common mode must follow the input common mode
+    vo_cm = wmean(t, d["voc"], t0, t1) / 2
+    stuck = abs(vo_cm - VCM) > 0.1
+    return {"offset_uV": float("inf") if stuck else 1e6 * wmean(t, d["vod"], t0, t1) / GAIN_NOM,
+            "vo_cm": vo_cm, "stuck": stuck,
             "cmrr_dB": float(20 * np.log10(GAIN_NOM / max(acm, 1e-15))),
             "ripple_mV": 1e3 * abs(lockin(t, d["vod"], F_CHOP, t0, t1)),
             "idd_uA": -1e6 * wmean(t, d["idd"], t0, t1)}
@@ -256,6 +261,9 @@ def supply_figures(d: dict, amp: float, t0=T_SETTLE, t1=T_SETTLE + 1e-3) -> dict
 
 def mc_stat(values) -> dict:
     v = np.asarray(values, float)
+    if not np.all(np.isfinite(v)):      # a stuck run: no offset figure exists
+        return {"n": len(v), "mean": float("inf"), "sigma": float("inf"), "mean_abs_3s": float("inf"),
+                "worst": float("inf")}
     return {"n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
             "mean_abs_3s": float(abs(v.mean()) + 3 * (v.std(ddof=1) if len(v) > 1 else 0.0)),
             "worst": float(v[np.argmax(np.abs(v))])}

@@ -213,31 +213,43 @@ def _noisy_netlist(src_nl: Path, dst: Path, na: float, nt: float, namp: float) -
 
 
 def noise_tran(fit: dict, tstop=20e-3, nt=1e-6, chopped=True, seed=5, times=None, tag="trnoise") -> dict:
-    """Chopped (or static) transient with trnoise sources sized from the static fit, one per op-amp
-    carrying half the amplifier's PSD.  White: NA sqrt(2 NT) = density; 1/f: 0.58 NAMP/sqrt(f)
-    (kit-notes).  Zero input; output PSD by Welch (10 ms Hann segments, 50 % overlap: 100 Hz bins),
-    divided by the nominal gain squared."""
+    """One transient noise run; see noise_tran_pair."""
+    return noise_tran_pair(fit, tstop, nt, seed, times, tag, which=(chopped,))[0]
+
+
+def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="trnoise",
+                    which=(True, False)) -> list[dict]:
+    """Chopped and static transients (run in parallel) with trnoise sources sized from the static
+    fit, one per op-amp carrying half the amplifier's PSD.  White: NA sqrt(2 NT) = density; 1/f:
+    0.58 NAMP/sqrt(f) (kit-notes).  Zero input; output PSD by Welch (10 ms Hann segments, 50 %
+    overlap: 100 Hz bins), divided by the nominal gain squared."""
     from scipy.signal import welch
     per = fit["floor"] / 2
     na = np.sqrt(per) / np.sqrt(2 * nt)
-    namp = np.sqrt(fit["k1f"] / 2) / 0.58
-    name = f"{tag}_{'chop' if chopped else 'static'}"
-    amp = _noisy_netlist(b.amp_netlist(), b.WORK / name / "chopper_ia_noisy.spice", na, nt, namp)
-    j = b.Job(tag=name, amp=amp, run=f"setseed {seed}\n" + b.tran(tstop, "n.dat", b.VEC, maxstep=nt),
-              expect=("n.dat",), timeout=900)
-    if not chopped:
-        j.params["CLOCKS"] = STATIC_CLOCKS
-    wd = b.run_jobs([j], times=times)[0]
-    d = b.read(wd / "n.dat", tstop)
-    t0 = b.T_SETTLE
-    tu = np.arange(t0, tstop, nt)
-    v = np.interp(tu, d["t"], d["vod"])
-    f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(10e-3 / nt)), window="hann")
-    s_in = p / b.GAIN_NOM ** 2
-    band = (f >= 100) & (f <= 1000)
-    return {"f": f, "s_in": s_in, "band_nV": float(np.sqrt(np.mean(s_in[band])) * 1e9),
-            "ripple_mV": 1e3 * abs(b.lockin(d["t"], d["vod"], b.F_CHOP, t0, t0 + 1e-2)),
-            "na": na, "namp": namp, "nt": nt, "tstop": tstop}
+    namp = np.sqrt(max(fit["k1f"], 0.0) / 2) / 0.58
+    jobs = []
+    for chopped in which:
+        name = f"{tag}_{'chop' if chopped else 'static'}"
+        amp = _noisy_netlist(b.amp_netlist(), b.WORK / name / "chopper_ia_noisy.spice", na, nt, namp)
+        j = b.Job(tag=name, amp=amp, run=f"setseed {seed}\n" + b.tran(tstop, "n.dat", b.VEC, maxstep=nt),
+                  expect=("n.dat",), timeout=1800)
+        if not chopped:
+            j.params["CLOCKS"] = STATIC_CLOCKS
+        jobs.append(j)
+    wds = b.run_jobs(jobs, times=times)
+    out = []
+    for wd in wds:
+        d = b.read(wd / "n.dat", tstop)
+        t0 = b.T_SETTLE
+        tu = np.arange(t0, tstop, nt)
+        v = np.interp(tu, d["t"], d["vod"])
+        f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(10e-3 / nt)), window="hann")
+        s_in = p / b.GAIN_NOM ** 2
+        band = (f >= 100) & (f <= 1000)
+        out.append({"f": f, "s_in": s_in, "band_nV": float(np.sqrt(np.mean(s_in[band])) * 1e9),
+                    "ripple_mV": 1e3 * abs(b.lockin(d["t"], d["vod"], b.F_CHOP, t0, t0 + 1e-2)),
+                    "na": na, "namp": namp, "nt": nt, "tstop": tstop, "seed": seed})
+    return out
 
 
 STATIC_CLOCKS = "\n".join(["VP1 PH1 0 {vdd}", "VP1B PH1B 0 0", "VP2 PH2 0 0", "VP2B PH2B 0 {vdd}",

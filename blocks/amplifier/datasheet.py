@@ -75,8 +75,7 @@ def collect(long: bool = False, log=print) -> dict:
     r["ns_el"] = c.noise_static(src="element", times=times, tag="noiseel")
     r["fit"] = c.fet_fit(r["ns"])
     tn = 100.2e-3 if long else 20.2e-3
-    r["tr_chop"] = c.noise_tran(r["fit"], tstop=tn, nt=2e-6, times=times)
-    r["tr_static"] = c.noise_tran(r["fit"], tstop=tn, nt=2e-6, chopped=False, times=times)
+    r["tr_chop"], r["tr_static"] = c.noise_tran_pair(r["fit"], tstop=tn, nt=2e-6, times=times)
     log("static rejection curves and clock loads")
     worst = min(r["mc"], key=lambda x: x["cmrr_dB"])["seed"]
     j = b.Job(tag=f"acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",

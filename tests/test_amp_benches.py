@@ -1,0 +1,55 @@
+"""The amplifier's short-form datasheet (the CI form of benches 1-7): every amplifier limit row
+passes on the reference block, every info row is printed, and the figures are sane.
+
+One module-scoped run of blocks.amplifier.datasheet.collect() (gain at tt 27 C 3.3 V, ss -40 C
+3.0 V, ff 85 C 3.6 V; Monte Carlo seeds 1-8; PSRR and element-source seeds 1-3; start-up; noise)."""
+import numpy as np
+import pytest
+
+from cpelab import spec
+from blocks.amplifier import datasheet
+
+
+@pytest.fixture(scope="module")
+def result():
+    r = datasheet.collect(long=False, log=lambda *a: None)
+    return r, datasheet.figures(r)
+
+
+def test_every_amplifier_limit_row_passes(result):
+    r, fig = result
+    verdicts = datasheet.judge(fig)
+    rows = spec.load()
+    amp_limits = {k for k, v in rows.items() if v.block == "amplifier" and v.kind == "limit"}
+    judged = {v["id"] for v in verdicts if v["kind"] == "limit"}
+    assert judged == amp_limits, f"rows not judged: {amp_limits - judged}"
+    bad = [v["msg"] for v in verdicts if not v["ok"]]
+    assert not bad, bad
+
+
+def test_info_rows_printed(result, tmp_path):
+    r, fig = result
+    verdicts = datasheet.judge(fig)
+    rows = spec.load()
+    infos = {k for k, v in rows.items() if v.block == "amplifier" and v.kind == "info"}
+    assert infos <= {v["id"] for v in verdicts}
+    datasheet.make_plots(r, tmp_path / "plots")
+    datasheet.write_md(r, fig, verdicts, tmp_path / "datasheet.md", tmp_path / "plots")
+    text = (tmp_path / "datasheet.md").read_text()
+    for rid in rows:
+        if rows[rid].block == "amplifier":
+            assert f"| {rid} |" in text
+    assert len(list((tmp_path / "plots").glob("*.png"))) == 6
+
+
+def test_figures_are_physical(result):
+    r, fig = result
+    # input impedance: the element (1.26 MOhm) must be loaded by less than a few percent
+    assert fig["amp_zin"] > 50.0
+    # chopping removed the 1/f noise: chopped band noise well below the static transient's
+    assert r["tr_chop"]["band_nV"] < 0.6 * r["tr_static"]["band_nV"]
+    # start-up: every case settles, none stuck
+    assert all(np.isfinite(x["t_settle_us"]) and x["t_settle_us"] < 500 for x in r["startup"])
+    assert all(abs(x["vop_final"] - 1.2) < 0.05 for x in r["startup"])
+    # the electrode as source raises the noise (its own thermal noise) and is printed
+    assert fig["amp_noise_electrode"] > fig["amp_noise"]

@@ -1,0 +1,159 @@
+# chopper_ia: chopper instrumentation amplifier (Release 4a, issue 10)
+
+Gain x100, differential in and out, 3.3 V, g5v0d10v5 devices, kit resistors and MIM capacitors only.
+Everything here is generated or measured by the code beside it.  Figures quoted here come from the
+runs named with them (corner, temperature, seeds stated); `datasheet.md` is the long form.
+
+| file | what |
+|---|---|
+| `design.py` | device sizes (`Sizes`), the device list, xschem schematic + symbol generator |
+| `chopper_ia.sch/.sym` | the schematic (generated: `python -m blocks.amplifier.design`); netlisted by xschem |
+| `models.py` | bench model files: trimmed combined library with the pfet kept, linearised res_xhigh_po |
+| `tb/chopped.spice` | every chopped transient (gain, Monte Carlo offset/CMRR, PSRR, start-up, clock load, transient noise) |
+| `tb/noise.spice`, `tb/ac_rej.spice` | static .noise/.ac; static CM/supply transfer with mismatch |
+| `benches.py` | fills the decks, runs them (cpelab.spice, at most 3 at once), lock-in/mean/Welch measures |
+| `characterise.py` | benches 1-7 as functions |
+| `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml |
+
+Run: `make amp-short` (CI form, into build/amplifier/datasheet/), `make amp-long` (into this
+folder).  Tests: `.venv/bin/python -m pytest tests/test_amp_* -q`.
+
+## Pins
+`AVDD AVSS` supply; `IREF` 5 uA into the block; `INP INN` inputs; `OUTP OUTN` outputs (their common
+mode is the input common mode); `PH1 PH1B PH2 PH2B` input chopper, non-overlapping;
+`PHD1 PHD1B PHD2 PHD2B` demodulators (see Clocks).
+
+## Topology and why
+The first stage of a three-op-amp instrumentation amplifier, kept fully differential: two chopped
+op-amps A and B, each a non-inverting amplifier of its own input; R2 from each output to its
+feedback node, Rg between the two feedback nodes: Vout,diff = (1 + 2 R2/Rg) Vin,diff = 100 Vin,diff.
+The issue suggests a chopped current-feedback IA; we chose this instead because its gain is a pure
+resistor ratio (a CFIA's gain also carries the ratio of two transconductors, whose mismatch and
+temperature drift eat into the +-1 % gain row) while keeping the property that matters for the
+electrode, a gate-only input.
+
+- **Input impedance.** The inputs see only MOS gates through the input chopper.  The loop holds
+  each op-amp's feedback node at its input voltage, so when CH1 swaps the gates between the input
+  and the feedback node, the gate capacitance is recharged only by the op-amp's residual error
+  (tens of uV), not by the signal: the switched-capacitor resistance 1/(2 f_chop C_in) of a
+  capacitively coupled chopper (tens of percent of loading on the 1.26 MOhm electrode) does not
+  appear.  Left: gate-to-substrate and gate-to-folded-node capacitance and the switch junctions,
+  ~0.3 pF per input by hand, 1/(2 pi 1 kHz 0.3 pF) ~ 500 MOhm.  Measured (amp_zin, chopped
+  transient, tt 27 C): ~500 MOhm differential, i.e. ~0.25 % loading of the element.
+- **Gain accuracy.** A ratio of counted units of one res_xhigh_po_0p35 (L = 8.5 um, 62.5 kOhm):
+  Rg = 9 parallel strings of 2 units (13.9 kOhm), R2 = 11 units (687 kOhm): 1 + 22 x 9/2 = 100.
+  Op-amp DC gain ~108 dB; the loop's finite bandwidth gives a magnitude error at 1 kHz that is
+  second order in f/BW: (1 kHz / 16 kHz)^2 / 2 = 0.2 % (measured -0.12 .. -0.24 %).
+- **CMRR.** Both op-amps act as followers for the common mode, so no common-mode current flows in
+  Rg and R2/Rg mismatch does not turn common mode into a differential signal (a single difference
+  stage would give CMRR ~ G/dR); what converts is each op-amp's own common-mode-dependent offset
+  (unchopped, one seed: 47 dB), which chopping moves to 10 kHz.
+- **Choppers in each op-amp.** CH1 (gates), CH2 (folded nodes X -> nfet cascode sources), CH3
+  (pfet cascode sources -> pfet mirror drains).  The pair, the nfet sinks and the pfet mirror all sit
+  inside the chopping: their offsets and 1/f noise leave as a 10 kHz square wave.  CH2/CH3 switch at
+  low-impedance nodes (cascode sources), so demodulating does not slow the signal path.
+- **Op-amp:** pfet pair 200/4 at 10 uA per side (tail 20 uA), nfet sinks 3 x 8/16 at 15 uA, nfet
+  cascodes 80/4, pfet cascodes 60/4, pfet mirror 10/8 at 5 uA, nfet common-source second stage 4/3
+  at 15 uA with a pfet load, Miller 9.8 pF MIM (70 x 70 um) + 28 kOhm nulling resistor (4 units of
+  L = 1 um), and 2 pF MIM across each R2.  The R2 string's distributed substrate capacitance put a
+  pole near 0.5 MHz inside the common-mode loop, which has feedback factor 1; without the capacitor
+  the common mode rang up at 85 C (found by the gain bench: gain 87 at tt 85 C).  Unity-gain phase
+  margin (open-loop bench, 694 kOhm + 5 pF load): 67 deg at 27 C, 52 at 85 C, 55 at -40 C.
+- **Bias:** one pin IREF, 5 uA into an nfet diode.  Our choice over a drawn reference: the chip
+  needs one reference current for the element's bias and the clock block anyway, and a pin lets the
+  lab measure the amplifier with a known current.  The benches' ideal current source stands for that
+  chip reference.  nfet/pfet mirrors give the tails and loads; cascode gates come from long
+  diode-connected devices.  There is no degenerate state to start from (the current is forced);
+  the start-up bench confirms it.
+
+## Hand analysis against simulation (tt 27 C, 3.3 V)
+
+| quantity | hand | simulated |
+|---|---|---|
+| pair gm (200/4 at 10 uA) | gm/Id 15: 150 uS | 149 uS (op point) |
+| op-amp device noise: pair, sinks (gm3/gm1 = 0.42), mirror (0.13) | 2 x 4kT (2/3)/gm1 x 1.55 = (15.2 nV)^2 per op-amp; x sqrt 2 for two: 21.5 nV | static floor 26.8 nV (BSIM4's thermal noise above 2/3) |
+| on-chip resistors (Rg dominates) | sqrt(4kT Rg) = 15.2 nV | 15.1 nV (linear minus kit .noise) |
+| source 1 kOhm | 4.1 nV | added |
+| in-band noise after chopping | sqrt(27^2 + 15^2 + 4^2) = 31 nV | amp_noise, datasheet |
+| unchopped offset of one op-amp: pair 12/sqrt(800) = 0.42 mV, sinks 8.2/sqrt(384) x 0.42, mirror 12/sqrt(80) x 0.13 | sigma ~ 0.48 mV | one seed: -274 uV (first sizing) |
+| residual offset from the cascodes (below) | g_x/gm1 x sqrt 2 sigma(Vt,casc) x sqrt 2 op-amps = (0.52/149) x 0.65 mV x 1.4 ~ 3 uV sigma | sigma 4.1 uV (seeds 1-8) |
+| charge-injection residual, 1 kOhm source | 2 f_chop R_s dq = 2 x 10 kHz x 500 Ohm x 0.2 fC ~ 2 nV | below the cascode term |
+| charge-injection residual, element source | 2 x 10 kHz x 1.26 MOhm x 0.2 fC ~ 5 uV | amp_offset_electrode, datasheet |
+| PSRR | supply enters as a mismatch term and is chopped: ~100 dB | 107 dB worst of 3 seeds |
+| -3 dB bandwidth | gm1/(2 pi Cm)/100 = 2.4 MHz/100 = 24 kHz | 16 kHz (static .ac) |
+| supply | 2 x (20 + 2 x 5 + 15) + 5 + 3 x 5 (bias branches) = 110 uA | 110.3 uA |
+
+### Offset after chopping: what is not chopped
+A diagnostic run (one seed; mismatch switched off one device group at a time by raising only its
+`mult`, which scales the mismatch term) put nearly all of the residual offset in the **cascodes**.
+CH2 alternates which folded node X sits at which cascode source; a cascode Vt difference dV
+therefore moves X1 - X2 by +-dV in step with the demodulator, and the conductance at X (sink and
+pair gds, g_x ~ 0.5 uS) turns that into a current that the demodulator rectifies: an offset
+g_x dV / gm1 that chopping does not remove.  The same holds for the pfet cascodes with the mirror.
+First sizing (cascodes 10/1 and 20/1, sinks 4/8): 24 uV |mean| + 3 sigma over 12 seeds; long
+cascodes (80/4, 60/4) and long sinks (8/16): 12.3 uV over seeds 1-8.  A longer pair (200/8) made it
+worse (its gds rose, its gm fell) and was reverted.  Further steps not taken: larger cascodes
+still, chopping the cascodes with the pair (nested chopping), or a ripple-reduction loop.
+
+### Output ripple
+The chopped offsets come out as a square wave at 10 kHz at the output, about gain x offset: tens
+of mV per Monte Carlo seed (amp_ripple).  The block has no ripple filter; a following filter or
+the ADC's decimation must remove it.  The loop bandwidth (16 kHz) rounds the square wave.
+
+## Clocks (for the clock block, Release 4b)
+- Input chopper CH1: PH1 straight, PH2 crossed, **break-before-make** (the input and the feedback
+  node must never be shorted through the switches).  Benches: 10 ns edges, 100 ns non-overlap.
+  20 ns instead of 100 ns of non-overlap moved one seed's offset by 0.3 uV (first sizing), so
+  anything from 20 to 100 ns works; edges up to 20 ns are fine (transmission gates on ~1.2 V nodes,
+  both devices on with 2 V of overdrive).
+- Demodulators CH2/CH3: **make-before-break**, complementary: PHD1 = PH1, PHD1B = PH1B,
+  PHD2 = PH1B, PHD2B = PH1.  They switch current-carrying folded nodes, which must never float
+  (a floating folded node slews 10 uA into ~0.5 pF = 20 V/us).  This is why the block has its own
+  PHD pins; the clock block can drive them from its PH1/PH1B lines.
+- Clock pin loads: `datasheet.clock_load()` integrates each clock source's current over a steady
+  chopping period (charge drawn while high / 3.3 V): see the datasheet table.  Tens of fF per PH pin,
+  up to ~0.2 pF per PHD pin (16 switches of the two op-amps' CH2/CH3 on each PHD line).
+
+## Benches and their lengths
+- Every chopped window starts at 0.2 ms (the closed loop's time constant is 5-10 us; the
+  operating point is computed with the clocks in phase 1) and lasts 1 ms = one period of 1 kHz and
+  ten chopping periods, so the 1 kHz lock-in rejects the ripple and its harmonics exactly and the
+  window mean is the offset.  A 1.2 ms chopped run takes 7-12 s alone.
+- Monte Carlo: `setseed N; reset; tran` per seed in one ngspice process, seeds split over 3
+  processes; every device has per-instance mismatch (combined library *_mm parameters), switches
+  included.  A 0.1 V, 1 kHz common-mode sine rides in the same run (its window mean is zero; a
+  check at one seed gave the same offset with 10, 30 and 100 mV of it), so offset and CMRR come
+  from one run.
+- PSRR needs mismatch (a matched differential path rejects the supply exactly): 10 mV at 1 kHz on
+  the AVDD source and 10 mV at 2 kHz of ground bounce in the AVSS return, each through 2 nH +
+  0.1 Ohm (a ~2 mm bond wire and its pin/bond resistance).
+- Noise: static .noise (switches held) twice, with the linearised resistor (thermal noise on) and
+  with the kit model (no resistor noise in ngspice), so the resistors' share is known; the amplifier
+  device PSD is fitted as white + 1/f; trnoise sources (NT = 2 us, one per op-amp carrying half
+  the PSD) in series with each op-amp's + gate, i.e. after the input chopper; 20 ms (CI) or 100 ms
+  (long) chopped and static transients; Welch with 10 ms Hann segments (100 Hz bins) over
+  100 Hz-1 kHz.
+- Start-up: AVDD ramps in 10 us and in 1 ms, clocks running from 0 or starting 0.2 ms after the
+  ramp; IREF and the input common mode ramp with the supply (on a chip they derive from it).
+- Gain: 3.0/3.3/3.6 V x -40/27/85 C x tt ss ff sf fs (long form, 45 runs); CI: tt 27 C 3.3 V,
+  ss -40 C 3.0 V, ff 85 C 3.6 V.  Skew labels: kit-notes measured sf = fast nfet / slow pfet and fs
+  the reverse (opposite to the library header's words); the datasheet lists both by label.
+
+## Bench models
+`models.py` replaces the res_xhigh_po body's voltage-dependent expression by its value at zero
+volts across the unit and 1.2 V from the body (the units' bias here).  Why: with the expression
+every unit is a behavioural element; a first draft with 204 units ran a 0.4 ms chopped transient in
+88 s instead of 4.3 s.  The constant form is a plain resistor, which ngspice gives thermal noise
+(the kit expression, and any expression holding `temper`, is noiseless); the temperature law
+(ngspice library tc1/tc2, 27 C reference, as cpelab.bench_models) moves to the instance.
+`tests/test_amp_models.py` checks the static gain against the kit-expression model.  Also:
+`.option klu` stopped one Monte Carlo transient at a clock edge (timestep too small); the benches
+use the default sparse solver, which ran it as fast.
+
+## Not done / not proven yet
+- Signed-off figures need the real clock path (Release 4b): every run here uses voltage-source clocks.
+- No layout, DRC, LVS or extraction yet.
+- The element as source: offset and noise printed (info rows) with 3 seeds in CI, 30 in the long form.
+- Design targets not reached: noise (target 30 nV/rtHz) and 3-sigma offset (target 10 uV): see the
+  datasheet; both limits are met.
+- Lab 04 (handout, stub, grader) is left to the later session.
