@@ -46,8 +46,11 @@ def test_figures_are_physical(result):
     r, fig = result
     # input impedance: the element (1.26 MOhm) must be loaded by less than a few percent
     assert fig["amp_zin"] > 50.0
-    # chopping removed the 1/f noise: chopped band noise well below the static transient's
-    assert r["tr_chop"]["band_nV"] < 0.6 * r["tr_static"]["band_nV"]
+    # chopping removed the 1/f noise: the chopped band noise sits near the static white floor
+    # (20 ms, 100 Hz bins: about +-25 % scatter) and clearly below the static transient's
+    floor_nV = np.sqrt(r["fit"]["floor"]) * 1e9
+    assert r["tr_chop"]["band_nV"] < 1.6 * floor_nV
+    assert r["tr_static"]["band_nV"] > 1.3 * r["tr_chop"]["band_nV"]
     # start-up: every case settles, none stuck
     assert all(np.isfinite(x["t_settle_us"]) and x["t_settle_us"] < 500 for x in r["startup"])
     assert all(abs(x["vop_final"] - 1.2) < 0.05 for x in r["startup"])

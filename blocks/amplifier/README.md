@@ -46,8 +46,10 @@ electrode, a gate-only input.
   second order in f/BW: (1 kHz / 16 kHz)^2 / 2 = 0.2 % (measured -0.12 .. -0.24 %).
 - **CMRR.** Both op-amps act as followers for the common mode, so no common-mode current flows in
   Rg and R2/Rg mismatch does not turn common mode into a differential signal (a single difference
-  stage would give CMRR ~ G/dR); what converts is each op-amp's own common-mode-dependent offset
-  (unchopped, one seed: 47 dB), which chopping moves to 10 kHz.
+  stage would give CMRR ~ G/dR).  What converts is the two op-amps' follower errors: each feedback
+  node lags its input by V_cm/A(f), and the difference 1/A_A - 1/A_B (gain mismatch) appears
+  across Rg and is amplified by 100.  Static .ac with mismatch (seed 6): 125 dB at 10 Hz, 109 dB
+  at 1 kHz, falling as A(f) falls; the chopped runs give 108-132 dB at 1 kHz.
 - **Choppers in each op-amp.** CH1 (gates), CH2 (folded nodes X -> nfet cascode sources), CH3
   (pfet cascode sources -> pfet mirror drains).  The pair, the nfet sinks and the pfet mirror all sit
   inside the chopping: their offsets and 1/f noise leave as a 10 kHz square wave.  CH2/CH3 switch at
@@ -75,7 +77,7 @@ electrode, a gate-only input.
 | on-chip resistors (Rg dominates) | sqrt(4kT Rg) = 15.2 nV | 15.1 nV (linear minus kit .noise) |
 | source 1 kOhm | 4.1 nV | added |
 | in-band noise after chopping | sqrt(27^2 + 15^2 + 4^2) = 31 nV | amp_noise, datasheet |
-| unchopped offset of one op-amp: pair 12/sqrt(800) = 0.42 mV, sinks 8.2/sqrt(384) x 0.42, mirror 12/sqrt(80) x 0.13 | sigma ~ 0.48 mV | one seed: -274 uV (first sizing) |
+| unchopped offset of one op-amp: pair 12/sqrt(800) = 0.42 mV, sinks 8.2/sqrt(384) x 0.42, mirror 12/sqrt(80) x 0.13 | sigma ~ 0.48 mV; output ripple ~ 100 x 0.48 mV x sqrt 2 ~ 70 mV | ripple 13-62 mV over seeds 1-8 (amp_ripple) |
 | residual offset from the cascodes (below) | g_x/gm1 x sqrt 2 sigma(Vt,casc) x sqrt 2 op-amps = (0.52/149) x 0.65 mV x 1.4 ~ 3 uV sigma | sigma 4.1 uV (seeds 1-8) |
 | charge-injection residual, 1 kOhm source | 2 f_chop R_s dq = 2 x 10 kHz x 500 Ohm x 0.2 fC ~ 2 nV | below the cascode term |
 | charge-injection residual, element source | 2 x 10 kHz x 1.26 MOhm x 0.2 fC ~ 5 uV | amp_offset_electrode, datasheet |
@@ -90,8 +92,8 @@ CH2 alternates which folded node X sits at which cascode source; a cascode Vt di
 therefore moves X1 - X2 by +-dV in step with the demodulator, and the conductance at X (sink and
 pair gds, g_x ~ 0.5 uS) turns that into a current that the demodulator rectifies: an offset
 g_x dV / gm1 that chopping does not remove.  The same holds for the pfet cascodes with the mirror.
-First sizing (cascodes 10/1 and 20/1, sinks 4/8): 24 uV |mean| + 3 sigma over 12 seeds; long
-cascodes (80/4, 60/4) and long sinks (8/16): 12.3 uV over seeds 1-8.  A longer pair (200/8) made it
+Cascodes 40/4 and 60/4 with sinks 4/8: 24 uV |mean| + 3 sigma over seeds 1-12; sinks 8/16
+(half the gds): 16 uV; nfet cascodes 80/4: 12.3 uV over seeds 1-8 (tt 27 C).  A longer pair (200/8) made it
 worse (its gds rose, its gm fell) and was reverted.  Further steps not taken: larger cascodes
 still, chopping the cascodes with the pair (nested chopping), or a ripple-reduction loop.
 
@@ -103,9 +105,9 @@ the ADC's decimation must remove it.  The loop bandwidth (16 kHz) rounds the squ
 ## Clocks (for the clock block, Release 4b)
 - Input chopper CH1: PH1 straight, PH2 crossed, **break-before-make** (the input and the feedback
   node must never be shorted through the switches).  Benches: 10 ns edges, 100 ns non-overlap.
-  20 ns instead of 100 ns of non-overlap moved one seed's offset by 0.3 uV (first sizing), so
-  anything from 20 to 100 ns works; edges up to 20 ns are fine (transmission gates on ~1.2 V nodes,
-  both devices on with 2 V of overdrive).
+  The input chopper's switches see ~1.2 V nodes (both devices of each transmission gate on with
+  about 2 V of overdrive), so edges of 5-20 ns and 50-100 ns of non-overlap are within what the
+  benches use; a sweep of the non-overlap on the final sizing has not been run (see Not done).
 - Demodulators CH2/CH3: **make-before-break**, complementary: PHD1 = PH1, PHD1B = PH1B,
   PHD2 = PH1B, PHD2B = PH1.  They switch current-carrying folded nodes, which must never float
   (a floating folded node slews 10 uA into ~0.5 pF = 20 V/us).  This is why the block has its own
@@ -157,3 +159,5 @@ use the default sparse solver, which ran it as fast.
 - Design targets not reached: noise (target 30 nV/rtHz) and 3-sigma offset (target 10 uV): see the
   datasheet; both limits are met.
 - Lab 04 (handout, stub, grader) is left to the later session.
+- No sweep of clock non-overlap / edge rate on the final sizing; clock load figures are charge
+  per period, not a small-signal capacitance.
