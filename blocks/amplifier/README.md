@@ -136,7 +136,9 @@ the ADC's decimation must remove it.  The loop bandwidth (16 kHz) rounds the squ
   (long) chopped and static transients; Welch with 10 ms Hann segments (100 Hz bins) over
   100 Hz-1 kHz.
 - Start-up: AVDD ramps in 10 us and in 1 ms, clocks running from 0 or starting 0.2 ms after the
-  ramp; IREF and the input common mode ramp with the supply (on a chip they derive from it).
+  ramp; IREF and the input common mode ramp with the supply (on a chip they derive from it).  On the
+  1 ms ramp the outputs are undefined until AVDD passes ~1.8 V (they overshoot to ~1.75 V, plot
+  startup.png), then follow the rising common mode; every case ends at 1.2 V with no stuck state.
 - Gain: 3.0/3.3/3.6 V x -40/27/85 C x tt ss ff sf fs (long form, 45 runs); CI: tt 27 C 3.3 V,
   ss -40 C 3.0 V, ff 85 C 3.6 V.  Skew labels: kit-notes measured sf = fast nfet / slow pfet and fs
   the reverse (opposite to the library header's words); the datasheet lists both by label.
