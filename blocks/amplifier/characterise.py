@@ -254,3 +254,14 @@ def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="tr
 
 STATIC_CLOCKS = "\n".join(["VP1 PH1 0 {vdd}", "VP1B PH1B 0 0", "VP2 PH2 0 0", "VP2B PH2B 0 {vdd}",
                            "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}"])
+
+
+def skew_ids(times=None) -> dict:
+    """Id of an nfet and a pfet (10/1, |Vgs| = |Vds| = 1.65 V) at each FET corner, relative to tt:
+    names the skew corners by measurement, not by label (kit-notes)."""
+    corners = ("tt", "ss", "ff", "sf", "fs")
+    jobs = [b.Job(tag=f"skew_{k}", deck="skew.spice", corner=k, run="", expect=("skew.dat",), timeout=120)
+            for k in corners]
+    wds = b.run_jobs(jobs, times=times)
+    ids = {k: spice.read_table(wd / "skew.dat")[0] for k, wd in zip(corners, wds)}
+    return {k: {"n": float(v[1] / ids["tt"][1]), "p": float(v[3] / ids["tt"][3])} for k, v in ids.items()}

@@ -83,6 +83,7 @@ def collect(long: bool = False, log=print) -> dict:
     wd = b.run_jobs([j], times=times)[0]
     r["acrej"] = {"seed": worst, "cm": spice.read_table(wd / "cm.dat"), "vdd": spice.read_table(wd / "vdd.dat")}
     r["clk"] = clock_load(times=times)
+    r["skew"] = c.skew_ids(times=times)
     r["wall_s"] = time.monotonic() - t0
     return r
 
@@ -196,6 +197,8 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
           f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "
           f"{fig['bias_settling']:.0f} us after the ramp; no stuck state in any case.", "",
+          "- Skew corners by measured drain current (nfet / pfet 10/1 at 1.65 V, relative to tt): " +
+          ", ".join(f"{k}: nfet {v['n']:.3f}, pfet {v['p']:.3f}" for k, v in r["skew"].items()) + ".", "",
           "### Gain over corners", "", "| corner | T (C) | VDD (V) | gain | error (%) | offset (uV) | I(AVDD) (uA) | Zin (MOhm) |",
           "|---|---|---|---|---|---|---|---|"]
     for x in r["gain"]:
