@@ -43,7 +43,7 @@ electrode, a gate-only input.
 - **Gain accuracy.** A ratio of counted units of one res_xhigh_po_0p35 (L = 8.5 um, 62.5 kOhm):
   Rg = 9 parallel strings of 2 units (13.9 kOhm), R2 = 11 units (687 kOhm): 1 + 22 x 9/2 = 100.
   Op-amp DC gain ~108 dB; the loop's finite bandwidth gives a magnitude error at 1 kHz that is
-  second order in f/BW: (1 kHz / 16 kHz)^2 / 2 = 0.2 % (measured -0.12 .. -0.24 %).
+  second order in f/BW: (1 kHz / 20 kHz)^2 / 2 = 0.13 % (measured -0.11 .. -0.17 % over 45 runs).
 - **CMRR.** Both op-amps act as followers for the common mode, so no common-mode current flows in
   Rg and R2/Rg mismatch does not turn common mode into a differential signal (a single difference
   stage would give CMRR ~ G/dR).  What converts is the two op-amps' follower errors: each feedback
@@ -76,13 +76,13 @@ electrode, a gate-only input.
 | op-amp device noise: pair, sinks (gm3/gm1 = 0.42), mirror (0.13) | 2 x 4kT (2/3)/gm1 x 1.55 = (15.2 nV)^2 per op-amp; x sqrt 2 for two: 21.5 nV | static floor 26.8 nV (BSIM4's thermal noise above 2/3) |
 | on-chip resistors (Rg dominates) | sqrt(4kT Rg) = 15.2 nV | 15.1 nV (linear minus kit .noise) |
 | source 1 kOhm | 4.1 nV | added |
-| in-band noise after chopping | sqrt(27^2 + 15^2 + 4^2) = 31 nV | amp_noise, datasheet |
+| in-band noise after chopping | sqrt(27^2 + 15^2 + 4^2) = 31 nV | 29.8 and 32.3 nV (two long-form runs, see below) |
 | unchopped offset of one op-amp: pair 12/sqrt(800) = 0.42 mV, sinks 8.2/sqrt(384) x 0.42, mirror 12/sqrt(80) x 0.13 | sigma ~ 0.48 mV; output ripple ~ 100 x 0.48 mV x sqrt 2 ~ 70 mV | ripple 13-62 mV over seeds 1-8 (amp_ripple) |
-| residual offset from the cascodes (below) | g_x/gm1 x sqrt 2 sigma(Vt,casc) x sqrt 2 op-amps = (0.52/149) x 0.65 mV x 1.4 ~ 3 uV sigma | sigma 4.1 uV (seeds 1-8) |
+| residual offset from the cascodes (below) | g_x/gm1 x sqrt 2 sigma(Vt,casc) x sqrt 2 op-amps = (0.52/149) x 0.65 mV x 1.4 ~ 3 uV sigma | sigma 2.74 uV (seeds 1-30), 4.1 uV (seeds 1-8) |
 | charge-injection residual, 1 kOhm source | 2 f_chop R_s dq = 2 x 10 kHz x 500 Ohm x 0.2 fC ~ 2 nV | below the cascode term |
-| charge-injection residual, element source | 2 x 10 kHz x 1.26 MOhm x 0.2 fC ~ 5 uV | amp_offset_electrode, datasheet |
-| PSRR | supply enters as a mismatch term and is chopped: ~100 dB | 107 dB worst of 3 seeds |
-| -3 dB bandwidth | gm1/(2 pi Cm)/100 = 2.4 MHz/100 = 24 kHz | 16 kHz (static .ac) |
+| charge-injection residual, element source | 2 x 10 kHz x 1.26 MOhm x 0.2 fC ~ 5 uV on top of the 1 kOhm spread | sigma 3.82 uV vs 2.74 uV (seeds 1-30) |
+| PSRR | supply enters as a mismatch term and is chopped: ~100 dB | 96.1 dB worst of 30 seeds |
+| -3 dB bandwidth | gm1/(2 pi Cm)/100 = 2.4 MHz/100 = 24 kHz | 20 kHz (static .ac) |
 | supply | 2 x (20 + 2 x 5 + 15) + 5 + 3 x 5 (bias branches) = 110 uA | 110.3 uA |
 
 ### Offset after chopping: what is not chopped
@@ -100,14 +100,44 @@ still, chopping the cascodes with the pair (nested chopping), or a ripple-reduct
 ### Output ripple
 The chopped offsets come out as a square wave at 10 kHz at the output, about gain x offset: tens
 of mV per Monte Carlo seed (amp_ripple).  The block has no ripple filter; a following filter or
-the ADC's decimation must remove it.  The loop bandwidth (16 kHz) rounds the square wave.
+the ADC's decimation must remove it.  The loop bandwidth (20 kHz) rounds the square wave.
+
+## Measured (long form, `datasheet.md`; voltage-source clocks)
+| figure | value | corner / conditions | runs |
+|---|---|---|---|
+| gain at 1 kHz | 99.827 .. 99.890 (error -0.110 .. -0.173 %) | tt ss ff sf fs x -40/27/85 C x 3.0/3.3/3.6 V | 45 |
+| offset, 1 kOhm | mean 0.47, sigma 2.74, |mean| + 3 sigma 8.69 uV (worst -7.31) | tt 27 C 3.3 V | seeds 1-30 |
+| offset, element source | mean -0.92, sigma 3.82, |mean| + 3 sigma 12.39 uV | tt 27 C 3.3 V | seeds 1-30 |
+| in-band noise, 1 kOhm | 29.8 nV/rtHz (amplifier 25.3, resistors 15.1, source 4.1); a previous identical run: 32.3 | tt 27 C, 100 ms transient | 1 each |
+| static noise, same band | 90.2 nV/rtHz (.noise); floor 26.8 nV/rtHz, 1/f corner 3.2 kHz | tt 27 C | 1 |
+| noise, element source | 179.7 nV/rtHz at 1 kHz | tt 27 C | 1 |
+| CMRR 1 kHz / 50 Hz | worst 102.9 dB / worst 130.9 dB | tt 27 C 3.3 V | seeds 1-30 / 1-6 |
+| PSRR AVDD 1 kHz / AVSS bounce 2 kHz | worst 96.1 dB / 99.0 dB | tt 27 C 3.3 V | seeds 1-30 |
+| AVDD current | 110.4 uA at 85 C (max 110.6 uA over the 45 corner runs) | all | 45 |
+| input impedance 1 kHz | 514 MOhm differential | tt 27 C 3.3 V | 1 |
+| -3 dB bandwidth | 20 kHz | tt 27 C, static .ac | 1 |
+| output ripple at 10 kHz | up to 252 mV peak (Monte Carlo worst); 0.03 mV on the nominal netlist | tt 27 C | seeds 1-30 |
+| start-up | outputs settled within 95 us after the ramp end or clock start; no stuck state | 10 us and 1 ms ramps, clocks before/after | 4 |
+
+The transient-noise figure is not reproducible to the digit: two long-form runs with the same
+`setseed 5` gave 32.3 and 29.8 nV/rtHz (trnoise's random sequence differed between the runs), so
+read it as +-10 %.  The offset figure of the CI form (seeds 1-8) was 12.3 uV: with 8 samples the
+sigma estimate is loose.
+
+Run times (wall, 3 simulators in parallel on the shared machine with load ~15-20, so inflated):
+long form 829 s in total; one chopped 1.2 ms run 5-12 s; a Monte Carlo process of 10 seeds 67-92 s
+(element source 67 s, 1 kOhm 92 s); PSRR 10 seeds 53 s; 50 Hz CMRR 2 seeds x 20 ms 214 s; noise
+transients 100 ms: chopped 262 s, static 206 s; static .noise 1.4-3.5 s; start-up runs 5-12 s.
+Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s wall (short-form datasheet
+162 s of it), on the loaded machine.
 
 ## Clocks (for the clock block, Release 4b)
 - Input chopper CH1: PH1 straight, PH2 crossed, **break-before-make** (the input and the feedback
   node must never be shorted through the switches).  Benches: 10 ns edges, 100 ns non-overlap.
-  The input chopper's switches see ~1.2 V nodes (both devices of each transmission gate on with
-  about 2 V of overdrive), so edges of 5-20 ns and 50-100 ns of non-overlap are within what the
-  benches use; a sweep of the non-overlap on the final sizing has not been run (see Not done).
+  Measured need (Monte Carlo seeds 1-3, tt 27 C, offset in uV): non-overlap 20 ns / edges 5 ns:
+  1.92, -3.51, 2.40; 50 ns / 20 ns: 1.98, -3.50, 2.36; 100 ns / 10 ns: 1.90, -3.57, 2.41.  So any
+  non-overlap from 20 to 100 ns and edges from 5 to 20 ns do; the switches sit on ~1.2 V nodes with
+  both devices of each transmission gate on by ~2 V of overdrive.
 - Demodulators CH2/CH3: **make-before-break**, complementary: PHD1 = PH1, PHD1B = PH1B,
   PHD2 = PH1B, PHD2B = PH1.  They switch current-carrying folded nodes, which must never float
   (a floating folded node slews 10 uA into ~0.5 pF = 20 V/us).  This is why the block has its own
@@ -140,8 +170,9 @@ the ADC's decimation must remove it.  The loop bandwidth (16 kHz) rounds the squ
   1 ms ramp the outputs are undefined until AVDD passes ~1.8 V (they overshoot to ~1.75 V, plot
   startup.png), then follow the rising common mode; every case ends at 1.2 V with no stuck state.
 - Gain: 3.0/3.3/3.6 V x -40/27/85 C x tt ss ff sf fs (long form, 45 runs); CI: tt 27 C 3.3 V,
-  ss -40 C 3.0 V, ff 85 C 3.6 V.  Skew labels: kit-notes measured sf = fast nfet / slow pfet and fs
-  the reverse (opposite to the library header's words); the datasheet lists both by label.
+  ss -40 C 3.0 V, ff 85 C 3.6 V.  Skew labels, measured (tb/skew.spice: Id of a 10/1 nfet and
+  pfet at 1.65 V relative to tt): sf = nfet 1.162, pfet 0.761 (fast nfet, slow pfet); fs = nfet
+  0.848, pfet 1.268 (slow nfet, fast pfet); ss 0.916/0.861, ff 1.088/1.151.
 
 ## Bench models
 `models.py` replaces the res_xhigh_po body's voltage-dependent expression by its value at zero
@@ -161,5 +192,5 @@ use the default sparse solver, which ran it as fast.
 - Design targets not reached: noise (target 30 nV/rtHz) and 3-sigma offset (target 10 uV): see the
   datasheet; both limits are met.
 - Lab 04 (handout, stub, grader) is left to the later session.
-- No sweep of clock non-overlap / edge rate on the final sizing; clock load figures are charge
-  per period, not a small-signal capacitance.
+- Clock load figures are charge per period / 3.3 V (what a driver must deliver), not a
+  small-signal capacitance; the non-overlap/edge check used 3 seeds only.
