@@ -10,7 +10,7 @@ runs named with them (corner, temperature, seeds stated); `datasheet.md` is the 
 | `chopper_ia.sch/.sym` | the schematic (generated: `python -m blocks.amplifier.design`); netlisted by xschem |
 | `models.py` | bench model files: trimmed combined library with the pfet kept, linearised res_xhigh_po |
 | `tb/chopped.spice` | every chopped transient (gain, Monte Carlo offset/CMRR, PSRR, start-up, clock load, transient noise) |
-| `tb/noise.spice`, `tb/ac_rej.spice` | static .noise/.ac; static CM/supply transfer with mismatch |
+| `tb/noise.spice`, `tb/ac_rej.spice`, `tb/skew.spice` | static .noise/.ac; static CM/supply transfer with mismatch; which skew corner is which (Id) |
 | `benches.py` | fills the decks, runs them (cpelab.spice, at most 3 at once), lock-in/mean/Welch measures |
 | `characterise.py` | benches 1-7 as functions |
 | `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml |
@@ -128,8 +128,20 @@ Run times (wall, 3 simulators in parallel on the shared machine with load ~15-20
 long form 829 s in total; one chopped 1.2 ms run 5-12 s; a Monte Carlo process of 10 seeds 67-92 s
 (element source 67 s, 1 kOhm 92 s); PSRR 10 seeds 53 s; 50 Hz CMRR 2 seeds x 20 ms 214 s; noise
 transients 100 ms: chopped 262 s, static 206 s; static .noise 1.4-3.5 s; start-up runs 5-12 s.
-Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s wall (short-form datasheet
-162 s of it), on the loaded machine.
+Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wall in two runs
+(the short-form datasheet fixture 162-195 s of it), on the loaded machine.
+
+## Planted faults (tests/test_amp_faults.py), tt 27 C 3.3 V
+- Demodulator a quarter period late: gain 35.2 (row 99-101 fails); Monte Carlo seeds 1-3: the
+  outputs' common mode sits at 1.41 V instead of 1.2 V (the op-amps have lost their DC loop gain),
+  which the offset measure reports as "no offset figure" (infinite), so the offset row fails.
+- Demodulator inverted: positive feedback, both outputs at 3.3 V: gain 0.0; offset row fails the
+  same way.  (Before the common-mode check was added, this case printed 0.17 uV and passed: a
+  differential offset alone cannot see two outputs stuck at the same rail.)
+- Rg units 3 % long / short: gain 96.98 / 102.93, gain row fails.
+- Malformed netlist (unknown device model), empty schematic, tolerances ngspice cannot meet
+  ("timestep too small"), a timeout, and a table that stops before tstop: each a SimulationError
+  naming the deck, the tag and the file.
 
 ## Clocks (for the clock block, Release 4b)
 - Input chopper CH1: PH1 straight, PH2 crossed, **break-before-make** (the input and the feedback
