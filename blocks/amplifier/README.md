@@ -155,8 +155,9 @@ Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wal
   (a floating folded node slews 10 uA into ~0.5 pF = 20 V/us).  This is why the block has its own
   PHD pins; the clock block can drive them from its PH1/PH1B lines.
 - Clock pin loads: `datasheet.clock_load()` integrates each clock source's current over a steady
-  chopping period (charge drawn while high / 3.3 V): see the datasheet table.  Tens of fF per PH pin,
-  up to ~0.2 pF per PHD pin (16 switches of the two op-amps' CH2/CH3 on each PHD line).
+  chopping period (charge drawn while high / 3.3 V), long-form run, tt 27 C: PH1 13, PH1B 9,
+  PH2 12, PH2B 8, PHD1 18, PHD1B 84, PHD2 19, PHD2B 19 fF (an earlier sizing gave up to 190 fF on
+  PHD1B).  A driver sized for 0.2 pF per pin with 5-20 ns edges covers them.
 
 ## Benches and their lengths
 - Every chopped window starts at 0.2 ms (the closed loop's time constant is 5-10 us; the
