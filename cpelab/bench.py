@@ -1,54 +1,72 @@
-"""Common part of the element benches: fill a deck template, run it, read its tables.
+"""The one bench runner for every block.
 
-Deck templates live in reference/element/tb/.  Placeholders: $MODELS (trimmed model file from
-cpelab.bench_models, or the full library section via `full_lib=True`), $ELEMENT (the element
-netlist from cpelab.netlist), and any $NAME given in `params`.
+A bench is a deck in the block's `tb/` plus a small declaration (`Bench`): its name, the deck, the
+parameters it fills in, the points it sweeps inside one condition, the conditions (corner,
+temperature) and Monte Carlo seeds it runs at, the files the deck must write, a timeout, the spec
+rows it feeds and the function that measures its work folders.  `Bench.jobs()` expands
+conditions x seeds x points into `Job`s; `run()` runs any list of jobs in parallel with timeouts and
+progress lines; `run_views()` runs the same benches on several netlists of the device under test
+(schematic, C-only PEX, R+C PEX) in one batch.
+
+Deck placeholders: `$MODELS` (trimmed model file from cpelab.models, or the full library section
+with `full_lib=True`), `$DUT` (the netlist of the block under test), `$TEMP`, and every `$NAME` in the
+bench's or the point's parameters.  A placeholder left unfilled is an error naming the deck.
+
+Workers: `workers=` argument, else the environment variable CPELAB_JOBS, else the number of CPUs.
+
+    python -m cpelab.bench element                 # list the element's benches
+    python -m cpelab.bench element series --corner ss --temp -40
 """
 from __future__ import annotations
 
+import os
 import re
-from dataclasses import dataclass, field
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Callable
 
-import numpy as np
+from . import models, spice
 
-from . import bench_models, spice
-from .netlist import element_netlist
-
-TB = spice.ROOT / "reference/element/tb"
-WORK = spice.BUILD / "element/bench"
-A = 0.5
-BAND = (1e3, 100e3)
+WORK = spice.BUILD / "bench"
 
 
 @dataclass
 class Job:
-    deck: str                      # template file name in TB (or a path)
+    """One simulator run: a deck with its parameters filled, at one corner and temperature."""
+    deck: str | Path               # absolute path of the deck template
     tag: str                       # unique work-folder name
     params: dict = field(default_factory=dict)
     corner: str = "tt"
     mm: bool = False
-    element: Path | None = None    # element netlist (default: the reference)
-    expect: tuple = ("z.dat",)
+    dut: Path | None = None        # netlist of the device under test ($DUT)
+    expect: tuple = ()
     timeout: float = 120
-    full_lib: bool = False         # use `.lib <combined> <corner>` instead of the trimmed file
+    full_lib: bool = False         # `.lib <combined> <corner>` instead of the trimmed file
     rtc: bool = True
     rnoise: bool = False
+    keep: tuple = models.KEEP_FETS  # FET subcircuits the trimmed model file keeps
+    label: str = ""                # progress text, e.g. "corners tt 27 C s07"
+    bench: str = ""                # the declaration's name
 
     def text(self) -> str:
-        src = Path(self.deck) if Path(self.deck).is_absolute() else TB / self.deck
+        src = Path(self.deck)
         if not src.is_file():
             raise spice.SimulationError(f"bench deck not found: {src}")
         t = src.read_text()
         if self.full_lib:
             t = t.replace(".include $MODELS", f".lib $MODELS {self.corner}{'_mm' if self.mm else ''}")
-            models = spice.combined_lib()
+            mfile = spice.combined_lib()
         else:
-            models = bench_models.corner_file(self.corner, self.mm, self.rtc, self.rnoise)
-        elem = Path(self.element) if self.element else element_netlist()
-        t = t.replace("$ELEMENT", str(elem)).replace("$MODELS", str(models))
-        params = {"CDEC": "1u", **self.params}
-        for k, v in params.items():
+            mfile = models.corner_file(self.corner, self.mm, self.rtc, self.rnoise, self.keep)
+        if "$DUT" in t:
+            if self.dut is None:
+                raise spice.SimulationError(f"{src}: $DUT in the deck but no netlist given")
+            t = t.replace("$DUT", str(self.dut))
+        t = t.replace("$MODELS", str(mfile))
+        for k, v in self.params.items():
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
         if left:
@@ -56,73 +74,162 @@ class Job:
         return t
 
     def kwargs(self, root: Path) -> dict:
-        name = Path(self.deck).stem
-        return dict(deck=self.text(), name=f"{name}.spice", workdir=root / self.tag,
+        """Arguments of cpelab.spice.run for this job, work folder root/tag."""
+        return dict(deck=self.text(), name=f"{Path(self.deck).stem}.spice", workdir=Path(root) / self.tag,
                     timeout=self.timeout, expect=self.expect)
 
 
-def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None) -> list[Path]:
-    """Run the jobs in parallel; a failure raises SimulationError naming the bench deck, the
-    element netlist it included and the ngspice log."""
-    element_netlist()                         # netlist once, before the threads start
+@dataclass
+class Bench:
+    """Declaration of one bench of a block (see the module text)."""
+    name: str
+    deck: Path                              # the deck in the block's tb/
+    points: tuple = (("", {}),)             # (label, params[, Job field overrides]) per run
+    conditions: tuple = (("tt", 27),)       # (corner, temperature in C)
+    seeds: tuple = (None,)                  # Monte Carlo seeds ($SEED); None: no seed
+    params: dict = field(default_factory=dict)   # fixed parameters of every run
+    rows: tuple = ()                        # spec rows this bench feeds
+    expect: tuple = ()
+    timeout: float = 120
+    mm: bool = False                        # mismatch model sections
+    keep: tuple = models.KEEP_FETS
+    measure: Callable | None = None         # measure(bench, work folders) -> dict
+    dut: Callable | None = None             # dut() -> default netlist of the device under test
+    doc: str = ""
+
+    def with_(self, **kw) -> "Bench":
+        return replace(self, **kw)
+
+    def jobs(self, conditions=None, dut: Path | None = None, tag: str = "") -> list[Job]:
+        """conditions x seeds x points, in that nesting order (the order `measure` reads them)."""
+        if dut is None and self.dut is not None:
+            dut = self.dut()
+        out = []
+        for corner, temp in (self.conditions if conditions is None else conditions):
+            for seed in self.seeds:
+                for pt in self.points:
+                    plabel, p = pt[0], pt[1]
+                    over = pt[2] if len(pt) > 2 else {}
+                    params = {"TEMP": temp, **self.params, **p}
+                    stag = ""
+                    if seed is not None:
+                        params["SEED"] = seed
+                        stag = f"_s{seed}"
+                    ctag = corner.replace("+", "_")
+                    out.append(Job(
+                        deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{stag}{'_' if plabel else ''}{plabel}",
+                        params=params, corner=corner, mm=self.mm, dut=dut, expect=self.expect,
+                        timeout=self.timeout, keep=self.keep, bench=self.name,
+                        label=" ".join(x for x in (self.name, corner, f"{temp:g} C",
+                                                   f"seed {seed}" if seed is not None else "", plabel) if x),
+                        **over))
+        return out
+
+    def run(self, conditions=None, dut=None, tag="", **kw) -> dict:
+        """Run and measure (the measure function gets the work folders in `jobs()` order)."""
+        js = self.jobs(conditions, dut, tag)
+        wds = run(js, **kw)
+        return self.measure(self.with_(conditions=tuple(conditions or self.conditions)), wds) \
+            if self.measure else {"workdirs": wds}
+
+
+def workers_default(n_jobs: int) -> int:
+    env = os.environ.get("CPELAB_JOBS")
+    w = int(env) if env and env.isdigit() and int(env) > 0 else (os.cpu_count() or 1)
+    return max(1, min(n_jobs, w))
+
+
+def run(jobs: list[Job], root: Path = WORK, workers: int | None = None, log: Callable | None = None,
+        title: str = "") -> list[Path]:
+    """Run the jobs in parallel (result order = job order).  A failure raises SimulationError
+    naming the bench deck, the DUT netlist and the ngspice log.  `log` gets one progress line per
+    finished run: `[12/45] corners tt 27 C s07 ... 3.2 s`."""
+    if not jobs:
+        return []
+    tags = [j.tag for j in jobs]
+    if len(set(tags)) != len(tags):
+        dup = sorted({t for t in tags if tags.count(t) > 1})
+        raise ValueError(f"two jobs share a work folder: {dup[:3]}")
     kws = [j.kwargs(root) for j in jobs]
+    n = len(jobs)
 
-    def one(pair):
-        job, kw = pair
+    def one(i):
+        t0 = time.time()
         try:
-            return spice.run(**kw)
+            wd = spice.run(**kws[i])
         except spice.SimulationError as exc:
-            elem = Path(job.element) if job.element else element_netlist()
-            raise spice.SimulationError(f"bench {job.deck} [{job.tag}] on element netlist {elem}: {exc}") from None
+            raise spice.SimulationError(
+                f"bench {Path(jobs[i].deck).name} [{jobs[i].tag}] on netlist {jobs[i].dut}: {exc}") from None
+        return i, wd, time.time() - t0
 
-    from concurrent.futures import ThreadPoolExecutor
-    import os
-    workers = workers or max(1, min(len(kws), os.cpu_count() or 1))
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(one, zip(jobs, kws)))
-
-
-def read_z(wd: Path, name: str = "z.dat") -> tuple[np.ndarray, np.ndarray]:
-    d = spice.read_table(Path(wd) / name)
-    return d[:, 0], d[:, 1] + 1j * d[:, 3]
-
-
-def band_mask(f, band=BAND):
-    return (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
-
-
-def ca_of(f, z, a=A):
-    return 1.0 / (np.abs(z) * (2 * np.pi * f) ** a)
-
-
-def ca_mean(f, z, band=BAND):
-    """Geometric-mean Ca over the band, nF/s^0.5."""
-    m = band_mask(f, band)
-    return float(np.exp(np.mean(np.log(ca_of(f[m], z[m])))) * 1e9)
+    out: list = [None] * n
+    done = 0
+    with ThreadPoolExecutor(workers or workers_default(n)) as pool:
+        futs = [pool.submit(one, i) for i in range(n)]
+        try:
+            for f in as_completed(futs):
+                i, wd, dt = f.result()
+                out[i] = wd
+                done += 1
+                if log:
+                    log(f"[{done}/{n}] {(title + ' ') if title else ''}{jobs[i].label or jobs[i].tag} ... {dt:.1f} s")
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+    return out
 
 
-def phase_deg(z):
-    return np.degrees(np.angle(z))
+def run_views(plan: dict, slow: dict | None = None, root: Path = WORK, log: Callable | None = None,
+              workers: int | None = None) -> dict:
+    """Benches on several netlists of the DUT (pre/post-layout swap), in one parallel batch.
+
+    plan: {view label: (netlist path, [Bench, ...])}, e.g. {"sch": (sch, benches),
+    "pex_c": (pex, benches)}; slow: {view label: per-run timeout} for big extracted netlists.
+    Returns {view label: {bench name: measured dict}}."""
+    slow = slow or {}
+    order, alljobs = [], []
+    for label, (dut, benches) in plan.items():
+        for b in benches:
+            js = b.jobs(dut=dut, tag=f"{label}_")
+            for j in js:
+                j.timeout = slow.get(label, j.timeout)
+                j.label = f"{label} {j.label}"
+            order.append((label, b, len(js)))
+            alljobs += js
+    wds = run(alljobs, root=root, workers=workers, log=log)
+    res: dict = {k: {} for k in plan}
+    i = 0
+    for label, b, n in order:
+        res[label][b.name] = b.measure(b, wds[i:i + n]) if b.measure else {"workdirs": wds[i:i + n]}
+        i += n
+    return res
 
 
-def worst_phase(f, z, band=BAND, target=-90 * A):
-    """The in-band phase farthest from the target (deg, signed value, not the error)."""
-    m = band_mask(f, band)
-    ph = phase_deg(z[m])
-    return float(ph[np.argmax(np.abs(ph - target))])
+def main(argv=None) -> int:
+    import argparse
+    from . import blocks
+    ap = argparse.ArgumentParser(description="run one bench of a block")
+    ap.add_argument("block")
+    ap.add_argument("bench", nargs="?")
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    blk = blocks.get(a.block)
+    if not a.bench:
+        for b in blk.benches.values():
+            print(f"{b.name:12s} {b.deck.name:14s} rows {', '.join(b.rows) or '-'}: {b.doc}")
+        return 0
+    b = blk.benches[a.bench]
+    conds = None
+    if a.corner or a.temp is not None:
+        c0, t0 = b.conditions[0]
+        conds = [(a.corner or c0, a.temp if a.temp is not None else t0)]
+    m = b.run(conds, workers=a.jobs, log=lambda s: print(s, flush=True))
+    blk.print_bench(b.name, m)
+    return 0
 
 
-def phase_band(f, z, lo=-49.0, hi=-41.0, around=10e3):
-    """Contiguous frequency range around `around` where lo <= phase <= hi (Hz, Hz)."""
-    ph = phase_deg(z)
-    ok = (ph >= lo) & (ph <= hi)
-    i = int(np.argmin(np.abs(f - around)))
-    if not ok[i]:
-        return float("nan"), float("nan")
-    a = i
-    while a > 0 and ok[a - 1]:
-        a -= 1
-    b = i
-    while b < len(f) - 1 and ok[b + 1]:
-        b += 1
-    return float(f[a]), float(f[b])
+if __name__ == "__main__":
+    sys.exit(main())

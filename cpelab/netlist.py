@@ -1,9 +1,9 @@
-"""Netlist an xschem schematic headless with the kit's xschemrc.
+"""Netlist an xschem schematic headless with the kit's xschemrc (any block).
 
-`element_netlist(lvs=False)` -> build/element/netlist/cpe_element.spice (simulation netlist:
-junction areas as/ad/ps/pd from the kit symbol's layout formulas), `lvs=True` ->
-build/element/netlist/cpe_element_lvs.spice (the symbol's lvs_format: real kit device names,
-W/L/nf/m only, for netgen against Magic's extraction).  Both hold `.subckt cpe_element IN RET VB DNW`.
+`netlist_schematic(sch, out_dir, lvs=False)` -> simulation netlist (junction areas as/ad/ps/pd from
+the kit symbol's layout formulas); `lvs=True` -> the symbols' lvs_format (real kit device names,
+W/L/nf/m only, for netgen against Magic's extraction).  `cached_netlist()` re-netlists only when the
+schematic or symbol is newer.  `ideal_elements()` lists lines that are not kit devices.
 """
 from __future__ import annotations
 
@@ -16,9 +16,6 @@ from pathlib import Path
 
 from .spice import BUILD, ROOT, SimulationError, pdk_root
 
-REF = ROOT / "reference/element"
-CELL = "cpe_element"
-OUT = BUILD / "element/netlist"
 TIMEOUT = 120
 
 
@@ -73,11 +70,11 @@ def netlist_schematic(sch: Path, out_dir: Path, *, lvs: bool = False, name: str 
     return target
 
 
-def element_netlist(lvs: bool = False, sch: Path | None = None, out_dir: Path | None = None) -> Path:
-    """Netlist of the reference element (regenerated when the schematic or symbol is newer)."""
-    sch = Path(sch) if sch else REF / f"{CELL}.sch"
-    out_dir = Path(out_dir) if out_dir else OUT
-    target = out_dir / (f"{CELL}_lvs.spice" if lvs else f"{CELL}.spice")
+def cached_netlist(sch: Path, out_dir: Path, lvs: bool = False) -> Path:
+    """Netlist of `sch` into out_dir/<cell>[_lvs].spice, regenerated when the schematic or symbol
+    is newer than it (or it was netlisted from another schematic)."""
+    sch, out_dir = Path(sch), Path(out_dir)
+    target = out_dir / (f"{sch.stem}_lvs.spice" if lvs else f"{sch.stem}.spice")
     srcs = [p for p in (sch, sch.with_suffix(".sym")) if p.is_file()]
     if target.is_file() and srcs and all(p.stat().st_mtime < target.stat().st_mtime for p in srcs) \
             and f"** sch_path: {sch.resolve()}" in target.read_text():
@@ -85,13 +82,9 @@ def element_netlist(lvs: bool = False, sch: Path | None = None, out_dir: Path | 
     return netlist_schematic(sch, out_dir, lvs=lvs, name=target.name)
 
 
-IDEAL = re.compile(r"^\s*([RCLKEFGHBSWV]\w*)\s", re.I)
-# only kit devices may appear in the signed-off block
-KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35")
-
-
-def ideal_elements(netlist_text: str) -> list[str]:
-    """Lines of a netlist that are not kit subcircuit instances (X lines) or comments/controls."""
+def ideal_elements(netlist_text: str, kit_devices: tuple) -> list[str]:
+    """Lines of a netlist that are not instances (X lines) of `kit_devices` (the block's allowed kit
+    devices) or comments/controls: ideal elements, other subcircuits, model cards."""
     bad, lines = [], []
     for raw in netlist_text.splitlines():          # join continuation lines
         if raw.startswith("+") and lines:
@@ -107,13 +100,9 @@ def ideal_elements(netlist_text: str) -> list[str]:
         if s[0] in "Xx":
             tokens = s.split()
             model = next((t for t in tokens[1:] if "=" not in t and t.lower().startswith("sky130_fd_pr__")), None)
-            if model is None or model.lower() not in KIT_DEVICES:
+            if model is None or model.lower() not in {d.lower() for d in kit_devices}:
                 bad.append(s)
             continue
         bad.append(s)
     return bad
 
-
-if __name__ == "__main__":
-    print(element_netlist())
-    print(element_netlist(lvs=True))

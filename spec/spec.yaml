@@ -1,7 +1,7 @@
 # The one specification table of the course.  Rows are never deleted.
 # brief:    the figure as the brief printed it (never edited).
 # limit:    min and/or max in `unit`, as confirmed or revised once at Release 1 by hand analysis
-#           (reference/analysis.md).  spec/frozen.sha256 holds the hash of every row's limit as
+#           (blocks/element/analysis.md).  spec/frozen.sha256 holds the hash of every row's limit as
 #           recorded at Release 1; tests/test_spec_table.py fails on any change that is not one
 #           reasoned `revision` entry on a row whose `brief` is unchanged.
 # status:   confirmed | revised | added (row the brief implies but does not print)

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from cpelab import analysis, sizing, spec
+from blocks.element import analysis, sizing
+from cpelab import spec
 
 
 def test_cgg_bench_shape():
@@ -44,7 +45,7 @@ def test_sizing_follows_the_bench(monkeypatch):
 
 def test_sized_ladder_holds_phase_at_both_tuning_ends():
     s = sizing.element_sizing()
-    from cpelab.ladder import phase_error
+    from blocks.element.ladder import phase_error
     for scale in (1.0, s.k_tune):
         assert phase_error(sizing.sized_ladder(s, scale), 1e3, 1e5) <= sizing.RIPPLE_BUDGET + 0.3
     assert len(s.caps) == 5 and len(s.res) == 5
@@ -54,4 +55,4 @@ def test_analysis_is_current(tmp_path):
     assert analysis.main(["--out", str(tmp_path)]) == 0
     committed = (analysis.OUT).read_text()
     assert (tmp_path / "analysis.md").read_text() == committed, \
-        "reference/analysis.md is stale: run `python -m cpelab.analysis`"
+        "blocks/element/analysis.md is stale: run `python -m blocks.element.analysis`"

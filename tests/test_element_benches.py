@@ -8,9 +8,9 @@ import re
 import numpy as np
 import pytest
 
-from cpelab import bench_bulk, bench_impedance, bench_mc, bench_series, spec, spice
-from cpelab.bench import run_jobs
-from cpelab.netlist import element_netlist
+from blocks.element import benches as B
+from blocks.element.netlists import netlist as element_netlist
+from cpelab import bench, spec, spice
 
 ROWS = spec.load()
 
@@ -35,6 +35,11 @@ def scale_cap(text: str, inst: str, factor: float) -> str:
     return "\n".join(out) + "\n"
 
 
+def _imp(dut=None, tag=""):
+    """Impedance bench (1), tt 27 C, with the bulk decoupling (the datasheet's typical figures)."""
+    return B.IMPEDANCE_DEC.run(dut=dut, tag=tag)[("tt", 27, "")]
+
+
 def planted(tmp_path, text, name="cpe_element_planted.spice"):
     p = tmp_path / name
     p.write_text(text)
@@ -42,7 +47,7 @@ def planted(tmp_path, text, name="cpe_element_planted.spice"):
 
 
 def test_reference_impedance_passes():
-    m = bench_impedance.measure(run_jobs(bench_impedance.jobs(tag="test_"))[0])
+    m = _imp(tag="test_")
     for rid, v in (("elem_phase", m["worst_phase"]), ("elem_ca_nominal", m["ca"])):
         ok, msg = _ok(rid, v)
         assert ok, msg
@@ -51,16 +56,15 @@ def test_reference_impedance_passes():
 
 def test_current_and_voltage_drive_agree():
     """Bench (1) (current drive) and bench (2) at 0 V (voltage drive) measure the same element."""
-    a = bench_impedance.measure(run_jobs(bench_impedance.jobs(tag="test_"))[0])
-    s = bench_series.measure(run_jobs(bench_series.jobs(tag="test_", volts=(0.0,))), volts=(0.0,))
+    a = _imp(tag="test_")
+    s = B.series((0.0,)).run(tag="test_")
     assert s["ca"][0] == pytest.approx(a["ca"], rel=1e-3)
 
 
 @pytest.mark.parametrize("factor", [3.0, 1 / 3.0])
 def test_missized_capacitor_fails_phase(tmp_path, factor):
     text = scale_cap(element_netlist().read_text(), "XM2", factor)
-    m = bench_impedance.measure(run_jobs(bench_impedance.jobs(element=planted(tmp_path, text),
-                                                              tag=f"test_planted{factor:.2f}_"))[0])
+    m = _imp(dut=planted(tmp_path, text), tag=f"test_planted{factor:.2f}_")
     ok, msg = _ok("elem_phase", m["worst_phase"])
     assert not ok, f"C2 x{factor:.2f} was not caught: {msg}"
     assert "elem_phase" in msg and "limit" in msg
@@ -68,10 +72,10 @@ def test_missized_capacitor_fails_phase(tmp_path, factor):
 
 def test_tuning_ratios_and_bulk_current_pass_and_can_fail(tmp_path):
     v = (0.0, 0.7)
-    s = bench_series.measure(run_jobs(bench_series.jobs(tag="test_", volts=v)), volts=v)
+    s = B.series(v).run(tag="test_")
     ok, msg = _ok("elem_tune_series", s["ratio"])
     assert ok, msg
-    b = bench_bulk.measure(run_jobs(bench_bulk.jobs(tag="test_", volts=(0.0, 0.9))), volts=(0.0, 0.9))
+    b = B.bulk((0.0, 0.9)).run(tag="test_")
     for rid, val in (("elem_tune_bulk", b["ratio"]), ("elem_bulk_current", b["i_ua"][-1])):
         ok, msg = _ok(rid, val)
         assert ok, msg
@@ -79,17 +83,16 @@ def test_tuning_ratios_and_bulk_current_pass_and_can_fail(tmp_path):
     text = element_netlist().read_text()
     text = re.sub(r"^(XM\w+ RET \w+ RET) VB ", r"\1 RET ", text, flags=re.M)
     p = planted(tmp_path, text, "cpe_element_nobulk.spice")
-    b2 = bench_bulk.measure(run_jobs(bench_bulk.jobs(element=p, tag="test_nobulk_", volts=(0.0, 0.9))),
-                            volts=(0.0, 0.9))
+    b2 = B.bulk((0.0, 0.9)).run(dut=p, tag="test_nobulk_")
     ok, msg = _ok("elem_tune_bulk", b2["ratio"])
     assert not ok, msg
 
 
 def test_mc_seed_reproduces_and_differs():
     n = 3
-    a = bench_mc.measure(run_jobs(bench_mc.jobs(n, seed=11, tag="test_a_"))[0], n)["ca"]
-    b = bench_mc.measure(run_jobs(bench_mc.jobs(n, seed=11, tag="test_b_"))[0], n)["ca"]
-    c = bench_mc.measure(run_jobs(bench_mc.jobs(n, seed=12, tag="test_c_"))[0], n)["ca"]
+    a = B.mc(n, seed=11).run(tag="test_a_")["ca"]
+    b = B.mc(n, seed=11).run(tag="test_b_")["ca"]
+    c = B.mc(n, seed=12).run(tag="test_c_")["ca"]
     assert np.array_equal(a, b), "same seed must reproduce every figure"
     assert not np.allclose(a, c, rtol=0, atol=1e-9), "another seed must change the figures (mismatch on)"
     assert np.ptp(a) > 0, "samples in one run must differ (per-instance mismatch)"
@@ -99,7 +102,7 @@ def test_malformed_netlist_names_file(tmp_path):
     text = element_netlist().read_text().replace("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5_typo", 1)
     p = planted(tmp_path, text, "cpe_element_malformed.spice")
     with pytest.raises(spice.SimulationError, match=r"cpe_element_malformed\.spice.*ngspice failed"):
-        run_jobs(bench_impedance.jobs(element=p, tag="test_malformed_"))
+        bench.run(B.IMPEDANCE_DEC.jobs(dut=p, tag="test_malformed_"))
 
 
 def test_nonconverging_bench_names_file(tmp_path):
@@ -107,7 +110,7 @@ def test_nonconverging_bench_names_file(tmp_path):
     text = element_netlist().read_text().replace(".ends", "Vshort IN RET 0\n.ends")
     p = planted(tmp_path, text, "cpe_element_shorted.spice")
     with pytest.raises(spice.SimulationError, match=r"cpe_element_shorted\.spice.*ngspice failed"):
-        run_jobs(bench_series.jobs(element=p, tag="test_short_", volts=(0.7,)))
+        bench.run(B.series((0.7,)).jobs(dut=p, tag="test_short_"))
 
 
 def test_wrong_level_fails_ca(tmp_path):
@@ -115,7 +118,6 @@ def test_wrong_level_fails_ca(tmp_path):
     text = element_netlist().read_text()
     for inst in ("XM1", "XM2", "XM3", "XM4", "XMp"):
         text = scale_cap(text, inst, 3.0)
-    m = bench_impedance.measure(run_jobs(bench_impedance.jobs(element=planted(tmp_path, text),
-                                                              tag="test_planted_level_"))[0])
+    m = _imp(dut=planted(tmp_path, text), tag="test_planted_level_")
     ok, msg = _ok("elem_ca_nominal", m["ca"])
     assert not ok and m["ca"] > 15, msg

@@ -3,7 +3,7 @@ import copy
 
 import pytest
 
-from cpelab import element_datasheet as ds
+from blocks.element import datasheet as ds
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ from pathlib import Path
 from tests import gradelib
 
 ROOT = Path(__file__).resolve().parents[1]
-REF = ROOT / "reference/element"
+REF = ROOT / "blocks/element"
 
 
 def grade(submission: str | Path) -> subprocess.CompletedProcess:

@@ -3,29 +3,36 @@ res_xhigh_po matches the ngspice library; the noise flag restores thermal noise.
 import numpy as np
 import pytest
 
-from cpelab import bench_models, bench_noise, spice
-from cpelab.bench import TB, WORK, Job, read_z, run_jobs
+from blocks.element import benches as B
+from blocks.element.benches import TB, read_z
+from blocks.element.netlists import netlist
+from cpelab import bench, spice
+from cpelab.bench import WORK, Job
+
+
+def _zac(tag, corner, **kw):
+    return Job(TB / "zac.spice", tag, {"TEMP": 27, "CDEC": "1u"}, corner=corner, dut=netlist(),
+               expect=("z.dat",), **kw)
 
 
 @pytest.mark.parametrize("corner,mm", [("tt", False), ("ss", False), ("hh", False)])
 def test_trimmed_equals_full_library(corner, mm):
-    jobs = [Job("zac.spice", f"test_full_{corner}", {"TEMP": 27}, corner=corner, full_lib=True, rtc=False),
-            Job("zac.spice", f"test_trim_{corner}", {"TEMP": 27}, corner=corner, rtc=False)]
-    (f1, z1), (f2, z2) = (read_z(w) for w in run_jobs(jobs))
+    jobs = [_zac(f"test_full_{corner}", corner, full_lib=True, rtc=False),
+            _zac(f"test_trim_{corner}", corner, rtc=False)]
+    (f1, z1), (f2, z2) = (read_z(w) for w in bench.run(jobs))
     assert np.array_equal(f1, f2)
     assert np.max(np.abs(z2 / z1 - 1)) < 1e-9
 
 
 def test_corner_sections_differ():
     """The check above can fail: another section gives another impedance."""
-    jobs = [Job("zac.spice", "test_c_tt", {"TEMP": 27}, corner="tt"),
-            Job("zac.spice", "test_c_hh", {"TEMP": 27}, corner="hh")]
-    (_, z1), (_, z2) = (read_z(w) for w in run_jobs(jobs))
+    jobs = [_zac("test_c_tt", "tt"), _zac("test_c_hh", "hh")]
+    (_, z1), (_, z2) = (read_z(w) for w in bench.run(jobs))
     assert np.max(np.abs(z2 / z1 - 1)) > 0.05
 
 
 def _rtemp(rtc, T):
-    return Job("rtemp.spice", f"test_rt_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, rtc=rtc, expect=("rtemp.dat",))
+    return Job(TB / "rtemp.spice", f"test_rt_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, rtc=rtc, expect=("rtemp.dat",))
 
 
 def test_resistor_temperature_coefficient_matches_ngspice_library():
@@ -46,7 +53,7 @@ def test_resistor_temperature_coefficient_matches_ngspice_library():
 
 
 def test_noise_flag_restores_thermal_noise():
-    m = bench_noise.measure(run_jobs(bench_noise.jobs(tag="test_")))
+    m = B.NOISE.run(tag="test_")
     band = (m["noisy"]["f"] >= 1e2) & (m["noisy"]["f"] <= 1e6)
     np.testing.assert_allclose(m["noisy"]["ratio"][band], 1.0, rtol=0.01)
     assert np.max(m["kit"]["ratio"][band]) < 0.5, "kit model as is: body resistor noiseless in ngspice"

@@ -3,17 +3,19 @@ import re
 
 import pytest
 
-from cpelab import element_schematic, netlist
-from cpelab.sizing import element_sizing
+from blocks.element import netlists, schematic as element_schematic
+from blocks.element.block import KIT_DEVICES
+from cpelab import netlist
+from blocks.element.sizing import element_sizing
 
 
 def test_committed_schematic_is_current(tmp_path):
     sch, sym = element_schematic.write(tmp_path)
     for new in (sch, sym):
         old = element_schematic.REF / new.name
-        assert old.is_file(), f"{old} missing: run python -m cpelab.element_schematic"
+        assert old.is_file(), f"{old} missing: run python -m blocks.element.schematic"
         assert old.read_text() == new.read_text(), (
-            f"{old} is not what the current sizing gives: run python -m cpelab.element_schematic")
+            f"{old} is not what the current sizing gives: run python -m blocks.element.schematic")
 
 
 def test_stale_schematic_is_caught(tmp_path):
@@ -31,16 +33,16 @@ def _lines(path):
 
 def test_netlists_have_subckt_and_kit_devices_only():
     for lvs in (False, True):
-        path = netlist.element_netlist(lvs=lvs)
+        path = netlists.netlist(lvs=lvs)
         text, lines = _lines(path)
         assert ".subckt cpe_element IN RET VB DNW" in text
-        assert netlist.ideal_elements(text) == [], f"{path}: non-kit elements"
+        assert netlist.ideal_elements(text, KIT_DEVICES) == [], f"{path}: non-kit elements"
         assert all(ln.split()[0][0] in "Xx" for ln in lines)
 
 
 def test_gate_area_and_resistors_match_sizing():
     s = element_sizing()
-    text, lines = _lines(netlist.element_netlist())
+    text, lines = _lines(netlists.netlist())
     area = 0.0
     nres = 0
     for ln in lines:
@@ -57,8 +59,8 @@ def test_gate_area_and_resistors_match_sizing():
 @pytest.mark.parametrize("line", ["C1 IN RET 10p", "R9 IN g1 1k", "Bx IN RET i=v(IN)*1u", "S1 IN RET c 0 sw",
                                   "XC1 IN RET sky130_fd_pr__cap_mim_m3_1 W=10 L=10", ".include ideal.lib"])
 def test_ideal_element_is_caught(line):
-    text = netlist.element_netlist().read_text().replace(".ends", line + "\n.ends")
-    assert netlist.ideal_elements(text), f"{line!r} not flagged"
+    text = netlists.netlist().read_text().replace(".ends", line + "\n.ends")
+    assert netlist.ideal_elements(text, KIT_DEVICES), f"{line!r} not flagged"
 
 
 def test_bad_schematic_gives_clear_error(tmp_path):

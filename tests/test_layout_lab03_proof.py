@@ -8,8 +8,8 @@ import pytest
 
 from tests import gradelib
 
-from cpelab import layout_faults as faults
-from cpelab import layout_flow as flow
+from blocks.element.block import FAULTS
+from blocks.element.block import FLOW as flow
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,7 +39,7 @@ def graded_faults(tmp_path_factory):
     d = tmp_path_factory.mktemp("lab03_faults")
     ref = flow.build_into(d / "ref" / "cpe_element.gds")
     folders = {}
-    for k, fn in faults.FAULTS.items():
+    for k, fn in FAULTS.items():
         fn(ref, d / k / "cpe_element.gds")
         folders[k] = d / k
     with ThreadPoolExecutor(2) as ex:

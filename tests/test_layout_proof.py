@@ -6,10 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from cpelab import layout as lay
-from cpelab import layout_faults as faults
-from cpelab import layout_flow as flow
-from cpelab.sizing import element_sizing
+from blocks.element import placement as lay
+from blocks.element.block import FAULTS
+from blocks.element.block import FLOW as flow
+from blocks.element.sizing import element_sizing
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +64,7 @@ def test_reference_structure(ref_gds):
 @pytest.fixture(scope="module")
 def fault_gds(ref_gds, tmp_path_factory):
     d = tmp_path_factory.mktemp("layout_faults")
-    return {k: fn(ref_gds, d / k / "cpe_element.gds") for k, fn in faults.FAULTS.items()}
+    return {k: fn(ref_gds, d / k / "cpe_element.gds") for k, fn in FAULTS.items()}
 
 
 @pytest.fixture(scope="module")

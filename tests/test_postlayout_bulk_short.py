@@ -1,8 +1,8 @@
-"""Release 3 post-extraction proofs (C-only PEX, cpelab.element_postlayout).
+"""Release 3 post-extraction proofs (C-only PEX, blocks.element.postlayout).
 
 - The unmodified layout's extracted netlist passes every element row of the spec table at tt 27 C,
   hh -40 C and ll 85 C, and its LVS passes.
-- Planted fault: the deep n-well removed (cpelab.layout_faults.drop_dnwell, a transformed COPY of the
+- Planted fault: the deep n-well removed (cpelab.signoff.faults.drop_dnwell, a transformed COPY of the
   GDS): the p-well bulk merges with the substrate, which the guard ring ties to RET.  LVS fails, the
   extracted subckt loses its RET pin (Magic records `equiv "RET" "VB"`), the bench wrapper joins
   RET to VB, the 10 kOhm + 0.9 V then cannot move the p-well and elem_tune_bulk fails.
@@ -11,9 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from cpelab import element_postlayout as post
-from cpelab import layout_faults as faults
-from cpelab import layout_flow as flow
+from blocks.element import postlayout as post
+from blocks.element.block import FAULTS
+from blocks.element.block import FLOW as flow
 from cpelab.spice import BUILD
 
 
@@ -21,7 +21,7 @@ from cpelab.spice import BUILD
 def runs(tmp_path_factory):
     d = tmp_path_factory.mktemp("postlayout")
     ref = post.layout_gds(d / "ref")
-    bad = faults.drop_dnwell(ref, d / "no_dnwell" / "cpe_element.gds")
+    bad = FAULTS["no_dnwell"](ref, d / "no_dnwell" / "cpe_element.gds")
     sch = flow.schematic_netlist("sizing")
     with ThreadPoolExecutor(4) as ex:
         lv = {k: ex.submit(flow.run_lvs, g, sch, g.parent / "lvs") for k, g in (("ref", ref), ("short", bad))}
@@ -109,7 +109,7 @@ def test_area_row_fails_on_a_larger_bounding_box(runs, tmp_path):
 def test_datasheet_exits_nonzero_on_a_failed_postlayout_row(runs, monkeypatch, tmp_path):
     """The datasheet generator (pre-layout benches for real, short form) with the post-layout part
     taken from the extracted bulk-short layout exits 1; with the unmodified layout's part, 0."""
-    from cpelab import element_datasheet as ds
+    from blocks.element import datasheet as ds
     base = ds.collect(long=False, log=lambda s: None, postlayout=False)
 
     def post_of(k):

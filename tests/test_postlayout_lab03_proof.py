@@ -2,14 +2,14 @@
 n-well removed from a COPY of the reference GDS) fails the post-extraction bulk-tuning check
 (test_postlayout[elem_tune_bulk]) as well as LVS, while the rows it does not touch still pass.
 (Reference passes, stub fails, each planted fault fails: tests/test_layout_lab03_proof.py.)"""
-from cpelab import element_postlayout as post
-from cpelab import layout_faults as faults
+from blocks.element import postlayout as post
+from blocks.element.block import FAULTS
 from tests.test_layout_lab03_proof import grade
 
 
 def test_bulk_short_fails_postlayout_bulk_check(tmp_path):
     ref = post.layout_gds(tmp_path / "ref")
-    faults.drop_dnwell(ref, tmp_path / "bulk_short" / "cpe_element.gds")
+    FAULTS["no_dnwell"](ref, tmp_path / "bulk_short" / "cpe_element.gds")
     p = grade(tmp_path / "bulk_short")
     assert p.returncode == 1, p.stdout[-3000:]
     out = p.stdout

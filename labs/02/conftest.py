@@ -7,7 +7,7 @@ import pytest
 from cpelab.netlist import NetlistError, netlist_schematic
 from cpelab.spice import BUILD, ROOT
 
-ALIASES = {"reference": ROOT / "reference/element", "stub": ROOT / "labs/02/stub"}
+ALIASES = {"reference": ROOT / "blocks/element", "stub": ROOT / "labs/02/stub"}
 
 
 def pytest_addoption(parser):

@@ -1,21 +1,26 @@
 """Lab 02 grader: netlist the student's xschem schematic, simulate it, judge every element row.
 
 Run:  pytest labs/02 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
-      'reference' grades reference/element).  Each failure names the row, the condition and the miss.
+      'reference' grades blocks/element).  Each failure names the row, the condition and the miss.
 """
 import re
 
 import pytest
 
-from cpelab import bench_bulk, bench_corners, bench_impedance, bench_series, spec
-from cpelab.bench import run_jobs
-from cpelab.netlist import ideal_elements
+from blocks.element import benches as B
+from blocks.element.block import KIT_DEVICES
+from cpelab import bench, spec
+from cpelab.netlist import ideal_elements as _ideal
 from cpelab.spice import SimulationError
 
 ROWS = spec.load()
 # tt 27 C plus the extreme corners of the short datasheet, each at both series-bias ends and bulk 0.9 V
-CONDS = list(bench_corners.SHORT)
+CONDS = list(B.SHORT)
 MAX_GATE_AREA_NOTE = "device area from the netlist (gate + resistor), a lower bound of the layout area"
+
+
+def ideal_elements(text):
+    return _ideal(text, KIT_DEVICES)
 
 
 def fail(msg):
@@ -46,13 +51,13 @@ def test_only_kit_devices(netlist):
 def results(netlist, work):
     if ideal_elements(netlist.read_text()):
         fail("not simulated: the netlist holds non-kit elements (see test_only_kit_devices)")
-    jobs = (bench_impedance.jobs(element=netlist, tag="g_") +
-            bench_corners.jobs(CONDS, element=netlist, tag="g_"))
+    imp, cor = B.IMPEDANCE_DEC, B.CORNER_CASES.with_(conditions=tuple(CONDS))
+    jobs = imp.jobs(dut=netlist, tag="g_") + cor.jobs(dut=netlist, tag="g_")
     try:
-        wds = run_jobs(jobs, root=work / "sim")
+        wds = bench.run(jobs, root=work / "sim")
     except SimulationError as exc:
         fail(f"simulating your element failed: {exc}")
-    return {"imp": bench_impedance.measure(wds[0]), "corners": bench_corners.measure(wds[1:], CONDS)}
+    return {"imp": imp.measure(imp, wds[:1])[("tt", 27, "")], "corners": cor.measure(cor, wds[1:])}
 
 
 def judge(rid, value, where):

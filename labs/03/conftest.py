@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from cpelab import layout_flow as flow
+from blocks.element.block import FLOW as flow
 from cpelab.grading import SubmissionError, load_module
 from cpelab.spice import BUILD, ROOT
 
-ALIASES = {"reference": ROOT / "reference/element/layout", "stub": ROOT / "labs/03/stub"}
+ALIASES = {"reference": ROOT / "blocks/element/layout", "stub": ROOT / "labs/03/stub"}
 
 
 def pytest_addoption(parser):
@@ -74,15 +74,17 @@ def results(gds, work):
     with ThreadPoolExecutor(3) as ex:
         m = ex.submit(safe, flow.run_drc_magic, gds, work / "drc_magic")
         k = ex.submit(safe, flow.run_drc_klayout, gds, work / "drc_klayout")
-        v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs")
+        # exact=False: the handout lets students split devices into fingers/segments freely; the
+        # totals of W x m per model and L (and L of the resistors) must still equal the schematic's
+        v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs", 900, False)
         return {"magic": m.result(), "klayout": k.result(), "lvs": v.result(), "work": work}
 
 
 @pytest.fixture(scope="session")
 def post(gds, work):
     """Post-extraction figures: C-only PEX of the submission, the element benches at tt 27 C,
-    hh -40 C and ll 85 C, every element row of the spec table judged (cpelab.element_postlayout)."""
-    from cpelab import element_postlayout as pl
+    hh -40 C and ll 85 C, every element row of the spec table judged (blocks.element.postlayout)."""
+    from blocks.element import postlayout as pl
     try:
         ext = pl.extract(gds, "c", work / "pex_c")
         meas = pl.simulate({"sub": ext.path}, conds=pl.CONDS, sweeps=False, root=work / "bench")["sub"]

@@ -2,15 +2,15 @@
 kit setup, against the xschem netlist of the element from the current sizing) and the structure
 check (deep n-well under every gate capacitor; a closed p-tap guard ring around the element), and the
 post-extraction figures: every element row of spec/spec.yaml on the C-only extracted netlist at tt 27 C,
-hh -40 C and ll 85 C, elem_area from the bounding box (cpelab.element_postlayout).
+hh -40 C and ll 85 C, elem_area from the bounding box (blocks.element.postlayout).
 
 Run:  pytest labs/03 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
-      'reference' grades reference/element/layout).
+      'reference' grades blocks/element/layout).
 """
 import klayout.db as db
 import pytest
 
-from cpelab import layout_flow as flow
+from blocks.element.block import FLOW as flow
 
 
 def fail(msg):
@@ -68,6 +68,7 @@ def test_lvs(results):
             why.append("pin matching failed (is the p-well isolated? are IN RET VB DNW labelled?)")
         if r["blackbox"]:
             why.append("a cell of yours was treated as a black box")
+        why += r.get("devices", [])
         fail(f"LVS failed: {'; '.join(why)}. Report: {r['report']}")
 
 

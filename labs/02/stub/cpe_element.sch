@@ -9,7 +9,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=RET}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VB}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=DNW}
-T {Lab 02 stub: Rp, Cp and branch 1 are drawn; add branches 2, 3 and 4 (sizes in reference/element/sizing.md, connections in labs/02/handout.md)} -200 -200 0 0 0.4 0.4 {}
+T {Lab 02 stub: Rp, Cp and branch 1 are drawn; add branches 2, 3 and 4 (sizes in blocks/element/sizing.md, connections in labs/02/handout.md)} -200 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=R1_1
 L=49.15
 model=res_xhigh_po_0p35

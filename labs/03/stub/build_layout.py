@@ -1,7 +1,7 @@
 """Lab 03 stub: YOUR layout of cpe_element.  The grader calls build(out_gds) and grades the GDS.
 
 What the stub already does: generates every device with Magic's sky130 generators (the same
-cells the sizing asks for, see cpelab.layout.device_specs) and drops them side by side in the top
+cells the sizing asks for, see blocks.element.placement.device_list) and drops them side by side in the top
 cell `cpe_element`.  Nothing is wired, there is no deep n-well, no guard ring and no pin label, so
 the stub fails LVS and the structure check.  Your job: see labs/03/handout.md.
 """
@@ -12,12 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 import klayout.db as db                   # noqa: E402
 
-from cpelab import layout_flow as flow    # noqa: E402
+from blocks.element.placement import generate_devices    # noqa: E402
 
 
 def build(out_gds: Path) -> Path:
     out_gds = Path(out_gds)
-    devdir = flow.generate_devices(out_gds.parent / "devices")
+    devdir = generate_devices(out_gds.parent / "devices")
     ly = db.Layout()
     ly.dbu = 0.001
     for g in sorted(devdir.glob("dev_*.gds")):

@@ -1,0 +1,421 @@
+"""Layout script of `cpe_element`: devices from Magic's sky130 generators, placed and wired with
+klayout.db.  `build(out_gds)` is what the sign-off flow calls (blocks/element/block.py).
+
+  1. device_list() (from `element_sizing()`) -> cpelab.signoff.gencell runs flow/magic/gencell.tcl
+     in batch Magic: one cell per device, written to devices/<cell>.gds beside the GDS.
+  2. place() places the cells, draws wells, rings, contacts and wires on kit layers and writes top
+     cell `cpe_element`.
+
+Placement (0.0999 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
+gate contacts on top, each with the generator's p-tap ring = p-well tap on VB) in rows of one
+array, symmetric about the middle row; resistors in a column beside the deep n-well.  ONE isolated
+p-well (deep n-well 64/18, n-well ring 64/20 with an n-tap ring, net DNW, hvi over the region),
+the resistors on the substrate outside it (body RET), a p-tap guard ring with met1 (RET) around
+everything, labels IN RET VB DNW.  (An earlier one-finger "columns" placement, ~0.155 mm^2, was
+removed in the blocks/ refactor: it was never signed off.)
+
+netgen (kit setup) merges parallel MOSFETs adding W (nf is ignored) and series resistors adding L;
+the sign-off flow's own device comparison (cpelab.signoff.lvs) also requires equal finger counts
+and sizes, which this placement gives: one finger per schematic unit `W=w nf=1 m=nf`.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from cpelab.signoff import gencell
+from cpelab.signoff.layers import SKY130
+from cpelab.spice import BUILD
+
+from .sizing import element_sizing, Sizing
+
+OUT = BUILD / "element" / "layout"
+TOP = "cpe_element"
+PINS = ("IN", "RET", "VB", "DNW")
+
+L = SKY130         # kit layers (layer, datatype)
+
+UM = 1000          # dbu per um (dbu = 1 nm)
+GAP = 300          # nm between unit bounding boxes in the array (psdm spacing needs >= 0.26 um)
+
+
+def um(x: float) -> int:
+    """um -> dbu, snapped to the 5 nm manufacturing grid."""
+    return int(round(x * UM / 5.0)) * 5
+
+
+# ----------------------------------------------------------------------------------------------
+# step 1: Magic device generation script
+# ----------------------------------------------------------------------------------------------
+
+def device_list(s: Sizing | None = None) -> dict:
+    """{cell name: (kit generator, params)} for cpelab.signoff.gencell, from the sizing."""
+    s = s or element_sizing()
+    return device_specs_rows(s, row_plan(s)[0])
+
+
+# ----------------------------------------------------------------------------------------------
+# step 2: placement and wiring
+# ----------------------------------------------------------------------------------------------
+
+def _boxes(region: db.Region):
+    return [p.bbox() for p in region.each()]
+
+
+def contacts(cell, layer, box: db.Box, size: int, pitch: int, encl: int):
+    """Square cuts on a global grid of `pitch`, kept where cut+encl fits inside `box`."""
+    out = []
+    x0 = math.ceil((box.left + encl) / pitch) * pitch
+    y0 = math.ceil((box.bottom + encl) / pitch) * pitch
+    x = x0
+    while x + size + encl <= box.right:
+        y = y0
+        while y + size + encl <= box.top:
+            out.append(db.Box(x, y, x + size, y + size))
+            y += pitch
+        x += pitch
+    for b in out:
+        cell.shapes(layer).insert(b)
+    return len(out)
+
+
+@dataclass
+class Ctx:
+    ly: db.Layout
+    top: db.Cell
+    lay: dict = field(default_factory=dict)
+
+    def box(self, name, b: db.Box):
+        # snap outward to the 5 nm grid
+        b = db.Box(b.left // 5 * 5, b.bottom // 5 * 5, -((-b.right) // 5) * 5, -((-b.top) // 5) * 5)
+        self.top.shapes(self.lay[name]).insert(b)
+
+    def label(self, name, text, x, y):
+        self.top.shapes(self.lay[name]).insert(db.Text(text, db.Trans(x // 5 * 5, y // 5 * 5)))
+
+    def licons(self, b):      # licon 0.17, spacing 0.17 (pitch 0.34), enclosure 0.12 in tap/li
+        return contacts(self.top, self.lay["licon"], b, 170, 340, 120)
+
+    def mcons(self, b):       # mcon 0.17, spacing 0.19 (pitch 0.36), met1 enclosure 0.06
+        return contacts(self.top, self.lay["mcon"], b, 170, 360, 60)
+
+    def via1s(self, b):       # via1 0.15, spacing 0.17 (pitch 0.32), enclosure 0.085
+        return contacts(self.top, self.lay["via1"], b, 150, 320, 90)
+
+    def m1_via_m2(self, b):
+        self.box("met1", b); self.box("met2", b); self.via1s(b)
+
+    def tap_ring(self, inner: db.Box, width: int, implant: str, met1: bool, met1_sides=(0, 1, 2, 3)):
+        """Tap ring with licons and li (and met1 + mcons if met1) around `inner`."""
+        o = inner.enlarged(width, width)
+        sides = [db.Box(o.left, o.bottom, o.right, inner.bottom), db.Box(o.left, inner.top, o.right, o.top),
+                 db.Box(o.left, inner.bottom, inner.left, inner.top), db.Box(inner.right, inner.bottom, o.right, inner.top)]
+        for b in sides:
+            self.box("tap", b)
+            self.box("li", b)
+            self.box(implant, b.enlarged(125, 125))
+            self.licons(b)
+        for i, b in enumerate(sides):
+            if met1 and i in met1_sides:
+                self.box("met1", b)
+                self.mcons(b)
+        return o
+
+
+def _cell_features(ly: db.Layout, cell: db.Cell, lay: dict):
+    f = {"bbox": cell.bbox()}
+    m1 = _boxes(db.Region(cell.begin_shapes_rec(lay["met1"])).merged())
+    f["m1"] = m1
+    li = db.Region(cell.begin_shapes_rec(lay["li"])).merged()
+    ring = max(li.each(), key=lambda p: p.bbox().area())
+    f["ring"] = ring.bbox()
+    f["ring_region"] = db.Region(ring)
+    return f
+
+
+# ==============================================================================================
+# Multi-finger gate capacitors in rows, resistors stacked beside the array.
+# ==============================================================================================
+#
+# Each row of the array holds runs of fingers; a run of one capacitor is ONE generated device
+# (nfet_g5v0d10v5, nf fingers, gate contacts on top only, its own p-tap ring = p-well tap, VB).
+# The capacitors are laid out symmetrically about the array's middle row (C1 in the outer rows,
+# the smallest in the middle), so each capacitor's centroid sits near the array centre.
+# Wiring: a met1 gate bar over each device's top gate contacts and a met1 bar joining its
+# source/drain strips at the bottom; met1 stubs in the middle of every finger drop through via1
+# onto met2 lines that run over the row: gate nets to the right (met1 trunks beside the deep
+# n-well, one per net), RET to the left (onto the guard ring's met1).  Resistors stand in a column
+# right of the trunks and connect to them with met2.
+
+FINGER_PITCH = 20290     # nm, measured on the generator's output for L = 20 um
+DEV_END = 2000           # nm, ring + end overhead of one device (width - nf * pitch)
+DEV_H_EXTRA = 2280       # nm, device height - W (botc 0)
+
+
+def row_plan(s: Sizing, k: int | None = None):
+    """Rows of (cap name, nf) runs, and the fingers per row.  k=None picks the most compact k."""
+    caps = sorted(s.caps, key=lambda c: -c.nf)
+    ntot = sum(c.nf for c in caps)
+
+    def plan(k):
+        seq = []
+        halves = [(c.name, c.nf - c.nf // 2, c.nf // 2) for c in caps]
+        for n, a, _ in halves:
+            seq += [n] * a
+        for n, _, b in reversed(halves):
+            seq += [n] * b
+        rows = []
+        for i in range(0, len(seq), k):
+            chunk = seq[i:i + k]
+            runs = []
+            for n in chunk:
+                if runs and runs[-1][0] == n:
+                    runs[-1][1] += 1
+                else:
+                    runs.append([n, 1])
+            rows.append([tuple(r) for r in runs])
+        return rows
+
+    def est(k):
+        rows = plan(k)
+        # periphery measured on built layouts: ~45 um across (rings, trunks, resistor column),
+        # ~16 um up (rings); the resistor column must fit beside the array
+        w = max(sum(nf * FINGER_PITCH + DEV_END + GAP for _, nf in r) for r in rows) + 45000
+        hmax = max(c.w for c in caps) * 1000 + DEV_H_EXTRA + GAP
+        res_h = sum(r.l * 1000 + 5000 for r in s.res)
+        h = max(len(rows) * hmax, res_h) + 16000
+        return w * h
+    if k is None:
+        k = min(range(4, max(5, ntot // 2)), key=est)
+    return plan(k), k
+
+
+def device_specs_rows(s: Sizing, rows) -> dict:
+    """{cell name: (generator, params)}: one multi-finger device per run of a row, one resistor
+    device (nx series segments) per resistor."""
+    caps = {c.name: c for c in s.caps}
+    specs = {}
+    for row in rows:
+        for n, nf in row:
+            c = caps[n]
+            specs[f"dev_{n}_nf{nf}"] = ("sky130_fd_pr__nfet_g5v0d10v5",
+                                        {"w": f"{c.w:.2f}", "l": f"{c.l:.2f}", "nf": nf, "guard": 1, "botc": 0})
+    for r in s.res:
+        specs[f"dev_{r.name}"] = ("sky130_fd_pr__res_xhigh_po_0p35",
+                                  {"w": f"{r.w:.2f}", "l": f"{r.l:.2f}", "nx": r.nseg, "guard": 1})
+    return specs
+
+
+def _res_pads(f):
+    pads = f["m1"]
+    xs = sorted({b.left for b in pads})
+    bot = [min((b for b in pads if b.left == xx), key=lambda b: b.bottom) for xx in xs]
+    tp = [max((b for b in pads if b.left == xx), key=lambda b: b.bottom) for xx in xs]
+    return bot, tp
+
+
+def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | None = None,
+                      k: int | None = None) -> dict:
+    s = s or element_sizing()
+    devdir = devdir or OUT / "devices"
+    out_gds = out_gds or OUT / f"{TOP}.gds"
+    rows, k = row_plan(s, k)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for gds in sorted(devdir.glob("dev_*.gds")):
+        ly.read(str(gds))
+    lay = {kk: ly.layer(*v) for kk, v in L.items()}
+    top = ly.create_cell(TOP)
+    cx = Ctx(ly, top, lay)
+    names = device_specs_rows(s, rows)
+    cells, feat = {}, {}
+    for n in names:
+        c = ly.cell(n)
+        if c is None:
+            raise RuntimeError(f"device cell {n} missing in {devdir}: run the generation step")
+        cells[n], feat[n] = c, _cell_features(ly, c, lay)
+
+    gate_net = {c.name: ("IN" if c.name == "Cp" else "g" + c.name[1:]) for c in s.caps}
+    nets = [gate_net[c.name] for c in s.caps]
+    # ---------------- array ----------------
+    y = 0
+    row_h = max(feat[f"dev_{n}_nf{nf}"]["bbox"].height() for r in rows for n, nf in r)
+    devices = []       # (row index, cap, box, feat, origin)
+    for ri, row in enumerate(rows):
+        x = 0
+        for n, nf in row:
+            cn = f"dev_{n}_nf{nf}"
+            bb = feat[cn]["bbox"]
+            o = (x - bb.left, y - bb.bottom)
+            top.insert(db.CellInstArray(cells[cn].cell_index(), db.Trans(*o)))
+            devices.append((ri, n, bb.moved(*o), feat[cn], o))
+            x += bb.width() + GAP
+        y += row_h + GAP
+    arr = db.Box()
+    for d in devices:
+        arr += d[2]
+
+    # DNW, n-well ring, n-taps, hvi
+    hole = arr.enlarged(um(1.0), um(1.0))         # unit p-taps -> n-well hole
+    nw_out = hole.enlarged(um(1.9), um(1.9))       # n-well ring 1.9 um wide
+    dnw = nw_out.enlarged(-um(0.45), -um(0.45))    # dnwell edge: 0.45 in from outside, 1.45 from hole
+    cx.box("dnwell", dnw)
+    for b in [db.Box(nw_out.left, nw_out.bottom, nw_out.right, hole.bottom),
+              db.Box(nw_out.left, hole.top, nw_out.right, nw_out.top),
+              db.Box(nw_out.left, hole.bottom, hole.left, hole.top),
+              db.Box(hole.right, hole.bottom, nw_out.right, hole.top)]:
+        cx.box("nwell", b)
+    ntap_out = cx.tap_ring(hole.enlarged(um(0.6), um(0.6)), um(0.8), "nsdm", met1=False)
+    hvi = nw_out.enlarged(um(0.6), um(0.6))
+    cx.box("hvi", hvi)
+
+    # trunks (met1 verticals) right of the isolated region, one per gate net
+    TW = 1000
+    trunk_x = {n: hvi.right + um(1.5) + i * um(1.5) for i, n in enumerate(nets)}
+    trunk_y = {n: [] for n in nets}
+    ret_x_left = None            # filled after the guard ring is known: lines extend to it
+    ret_lines = []               # (y0, y1, x_max)
+
+    # per device wiring
+    for ri, n, box, f, o in devices:
+        m1 = [b.moved(*o) for b in f["m1"]]
+        gstr = [b for b in m1 if b.width() > b.height()]          # per-finger gate strips (top)
+        sd = [b for b in m1 if b.height() >= b.width()]
+        gb = db.Box(min(b.left for b in gstr), min(b.bottom for b in gstr),
+                    max(b.right for b in gstr), max(b.top for b in gstr) + 300)
+        cx.box("met1", gb)
+        sd_bot = min(b.bottom for b in sd)
+        bb = db.Box(min(b.left for b in sd), sd_bot - 300, max(b.right for b in sd), sd_bot + 230)
+        cx.box("met1", bb)
+        # line slots over this row
+        row_y0 = box.bottom
+        y_ret = row_y0 + um(2.0)
+        slot = {net: row_y0 + um(4.5) + i * um(2.5) for i, net in enumerate(nets)}
+        net = gate_net[n]
+        yl = slot[net]
+        for g in gstr:
+            xc = (g.left + g.right) // 2
+            cx.box("met1", db.Box(xc - 250, yl, xc + 250, gb.bottom + 100))
+            cx.m1_via_m2(db.Box(xc - 500, yl, xc + 500, yl + um(1.0)))
+            cx.box("met1", db.Box(xc - 250 + um(3.0), bb.top - 100, xc + 250 + um(3.0), y_ret + um(1.0)))
+            cx.m1_via_m2(db.Box(xc - 500 + um(3.0), y_ret, xc + 500 + um(3.0), y_ret + um(1.0)))
+        xs = [(g.left + g.right) // 2 for g in gstr]
+        cx.box("met2", db.Box(min(xs) - 500, yl, trunk_x[net] + TW // 2, yl + um(1.0)))
+        cx.m1_via_m2(db.Box(trunk_x[net] - TW // 2, yl, trunk_x[net] + TW // 2, yl + um(1.0)))
+        trunk_y[net].append(yl)
+        ret_lines.append((y_ret, y_ret + um(1.0), max(xs) + um(3.0) + 500))
+    # VB: li jumpers between neighbouring devices in a row, and between rows (left column)
+    by_row = {}
+    for d in devices:
+        by_row.setdefault(d[0], []).append(d)
+    for ri, ds in by_row.items():
+        for a, b in zip(ds, ds[1:]):
+            ra, rb = a[3]["ring"].moved(*a[4]), b[3]["ring"].moved(*b[4])
+            yb = max(ra.bottom, rb.bottom)
+            cx.box("li", db.Box(ra.right - 170, yb, rb.left + 170, yb + 1000))
+    for ri in sorted(by_row)[:-1]:
+        a, b = by_row[ri][0], by_row[ri + 1][0]
+        ra, rb = a[3]["ring"].moved(*a[4]), b[3]["ring"].moved(*b[4])
+        cx.box("li", db.Box(ra.left, ra.top - 170, ra.left + 1000, rb.bottom + 170))
+
+    # ---------------- resistors: a column right of the trunks ----------------
+    rx0 = max(trunk_x.values()) + um(3.0)     # terminal-a landing sits 1.5-2.0 um left of the cell
+    ry = arr.bottom
+    for r in s.res:
+        cn = f"dev_{r.name}"
+        f = feat[cn]
+        bb = f["bbox"]
+        o = (rx0 - bb.left, ry - bb.bottom)
+        top.insert(db.CellInstArray(cells[cn].cell_index(), db.Trans(*o)))
+        ring = f["ring"].moved(*o)
+        rbox = bb.moved(*o)
+        ry += bb.height() + um(3.0)
+        bot, tp = _res_pads({"m1": [b.moved(*o) for b in f["m1"]]})
+        nseg = r.nseg
+        for j in range(nseg - 1):
+            a, b = (tp[j], tp[j + 1]) if j % 2 == 0 else (bot[j], bot[j + 1])
+            yc = (a.bottom + a.top) // 2
+            cx.box("met1", db.Box(a.left, yc - 250, b.right, yc + 250))
+        start = bot[0]
+        end = tp[nseg - 1] if nseg % 2 == 1 else bot[nseg - 1]
+        net_a, net_b = ("IN", "RET") if r.name == "Rp" else ("g" + r.name[1:], "IN")
+        # terminal a: met1 left out of the cell, via1, met2 left to its trunk (lower half of the pad)
+        ya = start.bottom + 100
+        xv = rbox.left - um(1.5)
+        cx.box("met1", db.Box(xv - 500, ya, start.right, ya + 500))
+        cx.m1_via_m2(db.Box(xv - 500, ya - 250, xv + 500, ya + 750))
+        cx.box("met2", db.Box(trunk_x[net_a] - TW // 2, ya - 250, xv + 500, ya + 750))
+        cx.m1_via_m2(db.Box(trunk_x[net_a] - TW // 2, ya - 250, trunk_x[net_a] + TW // 2, ya + 750))
+        trunk_y[net_a].append(ya - 250)
+        if net_b == "RET":
+            rr = f["ring_region"].moved(*o)
+            if end.top > ring.center().y:
+                strip = rr & db.Region(db.Box(end.left - 300, end.top, end.right + 300, ring.top))
+            else:
+                strip = rr & db.Region(db.Box(end.left - 300, ring.bottom, end.right + 300, end.bottom))
+            sb = strip.bbox()
+            cx.box("met1", db.Box(sb.left, min(sb.bottom, end.bottom), sb.right, max(sb.top, end.top)))
+            c = sb.center()
+            top.shapes(lay["mcon"]).insert(db.Box(c.x // 5 * 5 - 85, c.y // 5 * 5 - 85, c.x // 5 * 5 + 85, c.y // 5 * 5 + 85))
+            cx.box("met1", db.Box(c.x - 145, c.y - 115, c.x + 145, c.y + 115))
+        else:
+            # terminal b: met1 right out of the cell, via1, met2 back left over the cell to the trunk
+            yb = end.top - 600
+            xr = rbox.right + um(0.8)
+            cx.box("met1", db.Box(end.left, yb, xr + 500, yb + 500))
+            cx.m1_via_m2(db.Box(xr - 500, yb - 250, xr + 500, yb + 750))
+            cx.box("met2", db.Box(trunk_x[net_b] - TW // 2, yb - 250, xr + 500, yb + 750))
+            cx.m1_via_m2(db.Box(trunk_x[net_b] - TW // 2, yb - 250, trunk_x[net_b] + TW // 2, yb + 750))
+            trunk_y[net_b].append(yb - 250)
+    for net, ys in trunk_y.items():
+        if ys:
+            cx.box("met1", db.Box(trunk_x[net] - TW // 2, min(ys), trunk_x[net] + TW // 2, max(ys) + um(1.0)))
+
+    # ---------------- guard ring, RET lines, pins ----------------
+    content = db.Box()
+    for inst in top.each_inst():
+        content += inst.bbox()
+    for kk in ("hvi", "met1", "met2"):
+        content += db.Region(top.shapes(lay[kk])).bbox()
+    g_in = content.enlarged(um(1.0), um(1.0))
+    g_out = cx.tap_ring(g_in, um(0.8), "psdm", met1=True)
+    for y0, y1, xm in ret_lines:
+        cx.box("met2", db.Box(g_out.left, y0, xm, y1))
+        cx.m1_via_m2(db.Box(g_out.left, y0, g_in.left, y1))
+    cx.label("m1_lbl", "IN", trunk_x["IN"], (min(trunk_y["IN"]) + max(trunk_y["IN"])) // 2)
+    cx.label("m1_lbl", "RET", g_out.center().x, g_out.bottom + 400)
+    d0 = devices[0]
+    r0 = d0[3]["ring"].moved(*d0[4])
+    cx.label("li_lbl", "VB", r0.left + 85, r0.center().y)
+    cx.label("li_lbl", "DNW", ntap_out.left + 400, ntap_out.center().y)
+    cx.box("bound", g_out.enlarged(um(0.2), um(0.2)))
+
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    keep = set([top.cell_index()]) | set(top.called_cells())
+    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
+        if ly.is_valid_cell_index(ci):
+            ly.delete_cell(ci)
+    ly.write(str(out_gds))
+    bb = top.bbox()
+    return {"gds": out_gds, "bbox_um": (bb.width() / UM, bb.height() / UM),
+            "area_mm2": bb.width() * bb.height() / 1e12, "fingers_per_row": k,
+            "rows": [" ".join(f"{n}x{nf}" for n, nf in r) for r in rows],
+            "devices": len(devices), "gate_area_um2": s.gate_area_um2()}
+
+
+def generate_devices(devdir: Path | None = None, s: Sizing | None = None) -> Path:
+    """Step 1: every device cell of the sizing from the kit generators (batch Magic)."""
+    return gencell.generate(device_list(s), devdir or OUT / "devices")
+
+
+def build(out_gds: Path, s: Sizing | None = None) -> Path:
+    """Steps 1 and 2 into out_gds's folder (devices/ beside it); layout_info.txt beside the GDS."""
+    out_gds = Path(out_gds)
+    s = s or element_sizing()
+    devdir = generate_devices(out_gds.parent / "devices", s)
+    info = place(out_gds, s, devdir)
+    (out_gds.parent / "layout_info.txt").write_text("\n".join(f"{k}: {v}" for k, v in info.items()) + "\n")
+    return info["gds"]

@@ -1,0 +1,150 @@
+"""Trimmed sky130 model files for the benches of every block, generated into build/models/.
+
+A section of the combined library (`.lib sky130.lib.spice tt` ...) spends nearly all of its
+~6 s load in continuous/models_fet.spice (2 MB, every FET).  `model_file()` writes the same section
+with that one file replaced by the only FET subcircuit the element uses
+(sky130_fd_pr__nfet_g5v0d10v5); every other file of the section is included unchanged, from the
+kit.  tests/test_element_models.py checks once that the trimmed file gives the same impedance as
+the full library section.
+
+Corners: the combined library's sections are FET corners (tt ss ff sf fs, nominal R and C) and
+resistor/capacitor corners (ll hh hl lh, typical FETs); `*_mm` adds per-instance mismatch.
+`model_file(fet, rc, mm)` builds any combination the same way the library builds its sections
+(parameters_fet_<fet>, parameters_res_<rc>, parameters_cap_<rc>, rescap/res_<rc>__cap_<rc>), so
+the library's own sections are reproduced exactly and cross corners (ss with hh ...) are possible.
+
+Temperature of res_xhigh_po (kit-notes): the combined model declares tc1 = -1.47e-3 - 5e-7 rs
+(= -2.47e-3 at rs = 2000), tc2 = 2.7e-6 (tnom 25 C) on its body resistor's model card, but the
+body resistance is a voltage-dependent expression, and ngspice ignores a model card's temperature
+coefficients there (R is flat over -40..85 C).  The ngspice library's model of the same device puts
+tc1 = -1.47e-3, tc2 = 2.7e-6 on the instance (reference 27 C), which ngspice does apply.  With
+`rtc=True` (the default for the benches) the trimmed file multiplies the combined body expression by
+(1 + tc1 dT + tc2 dT^2), dT = temper - 27, with the ngspice library's coefficients.  This is a
+bench-level model correction, documented in blocks/element/README.md and checked by
+tests/test_element_models.py (R(T)/R(27 C) matches the ngspice library's; at 27 C R is unchanged).
+
+Noise of res_xhigh_po: for the same reason (an expression-valued resistor is a behavioural
+element) ngspice gives the body resistor no thermal noise at all.  `rnoise=True` (used by the noise
+bench only) adds the instance flag `noisy=1` to that line, which restores its 4kT/R noise; the
+noise bench reports the element's noise both ways.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from pathlib import Path
+
+from . import spice
+
+OUT = spice.BUILD / "models"
+FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+RC = {"nom": ("res_nom", "cap_nom", "res_typical__cap_typical"),
+      "hh": ("res_high", "cap_high", "res_high__cap_high"),
+      "ll": ("res_low", "cap_low", "res_low__cap_low"),
+      "hl": ("res_high", "cap_low", "res_high__cap_low"),
+      "lh": ("res_low", "cap_high", "res_low__cap_high")}
+KEEP_FETS = ("sky130_fd_pr__nfet_g5v0d10v5",)
+
+# corner label -> (FET corner, R/C corner), as the library's own sections combine them
+CORNERS = {"tt": ("tt", "nom"), "ss": ("ss", "nom"), "ff": ("ff", "nom"), "sf": ("sf", "nom"),
+           "fs": ("fs", "nom"), "hh": ("tt", "hh"), "ll": ("tt", "ll"), "hl": ("tt", "hl"),
+           "lh": ("tt", "lh")}
+
+RBODY_OLD = "rbody t1 t2 resbody r = {rbody*"
+# the ngspice library's res_xhigh_po body coefficients (libs.ref/.../res_xhigh_po__base: instance
+# tc1 = -1.47e-3, tc2 = 2.7e-6, reference the ngspice default tnom = 27 C), which ngspice applies
+RTC1, RTC2, RTNOM = -1.47e-3, 2.7e-6, 27.0
+RBODY_NEW = ("rbody t1 t2 resbody r = {rbody*(1+(%g)*(temper-%g)+(%g)*(temper-%g)**2)*"
+             % (RTC1, RTNOM, RTC2, RTNOM))
+
+
+def _lib_dir() -> Path:
+    return spice.combined_lib().parent
+
+
+def _extract_fets(text: str, keep=KEEP_FETS) -> str:
+    out, on = [], False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            on = low.split()[1] in keep
+        if on:
+            out.append(line)
+        if low.startswith(".ends") and on:
+            on = False
+    if not out:
+        raise spice.SimulationError(f"no subcircuit {keep} found in models_fet.spice")
+    return "\n".join(out) + "\n"
+
+
+RBODY_END = "(sub1+sub2*tanh(sub3*sub5)) }"
+
+
+def _resistors(text: str, rtc: bool, rnoise: bool = False) -> str:
+    if not (rtc or rnoise):
+        return text
+    # only the xhigh_po body: its model card tc1 is -1.47e-3 - 5e-7*rs
+    start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
+    end = text.index(".ends sky130_fd_pr__res_xhigh_po", start)
+    block = text[start:end]
+    if RBODY_OLD not in block:
+        raise spice.SimulationError("res_xhigh_po body line not found; the kit changed: revisit cpelab.models")
+    if rtc:
+        block = block.replace(RBODY_OLD, RBODY_NEW)
+    if rnoise:
+        if block.count(RBODY_END) != 1:
+            raise spice.SimulationError("res_xhigh_po body line end not found; the kit changed")
+        block = block.replace(RBODY_END, RBODY_END + " noisy=1")
+    return text[:start] + block + text[end:]
+
+
+def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
+               rnoise: bool = False, keep: tuple = KEEP_FETS) -> str:
+    if fet not in FET_CORNERS or rc not in RC:
+        raise ValueError(f"unknown corner fet={fet!r} rc={rc!r}")
+    d = _lib_dir()
+    cont, rescap = d / "continuous", d / "rescap"
+    pres, pcap, rfile = RC[rc]
+    inc = lambda p: f'.include "{p}"'
+    parts = [f"* trimmed sky130 combined models: FET {fet}, R/C {rc}, mismatch {'on' if mm else 'off'}, "
+             f"res_xhigh_po tc {'applied' if rtc else 'as in the kit (ignored by ngspice)'}, "
+             f"body noise {'on (noisy=1)' if rnoise else 'as in the kit (none)'}",
+             f"* generated by cpelab.models from {d}",
+             f".param MC_MM_SWITCH={1 if mm else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             inc(cont / f"parameters_fet_{fet}.spice"), inc(cont / f"parameters_{pres}.spice"),
+             inc(cont / f"parameters_{pcap}.spice"), inc(cont / "models_global.spice"),
+             _extract_fets((cont / "models_fet.spice").read_text(), tuple(keep)),
+             inc(cont / "models_bjt.spice"), inc(cont / "models_diodes.spice"),
+             _resistors((cont / "models_resistors.spice").read_text(), rtc, rnoise),
+             inc(cont / "models_capacitors.spice"),
+             inc(d / f"corners/{fet}.spice"), inc(d / f"corners/{fet}/specialized_cells.spice"),
+             (rescap / f"{rfile}.spice").read_text().replace(
+                 '.include "sky130_fd_pr__model__res.model.spice"',
+                 inc(rescap / "sky130_fd_pr__model__res.model.spice")),
+             inc(rescap / f"{rfile}__lin.spice")]
+    return "\n".join(parts) + "\n"
+
+
+def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
+               rnoise: bool = False, keep: tuple = KEEP_FETS) -> Path:
+    """Path of the trimmed model file (written once per content)."""
+    text = model_text(fet, rc, mm, rtc, rnoise, keep)
+    tag = hashlib.sha1(text.encode()).hexdigest()[:8]
+    p = OUT / f"{fet}_{rc}{'_mm' if mm else ''}{'' if rtc else '_kit'}{'_rn' if rnoise else ''}_{tag}.spice"
+    if not p.is_file():
+        OUT.mkdir(parents=True, exist_ok=True)
+        tmp = p.with_suffix(".tmp")
+        tmp.write_text(text)
+        tmp.replace(p)
+    return p
+
+
+def corner_file(corner: str, mm: bool = False, rtc: bool = True, rnoise: bool = False,
+                keep: tuple = KEEP_FETS) -> Path:
+    """`corner` is a library section name (tt ss ff sf fs hh ll hl lh) or a cross 'fet+rc' (ss+hh)."""
+    if "+" in corner:
+        fet, rc = corner.split("+")
+    else:
+        fet, rc = CORNERS[corner]
+    return model_file(fet, rc, mm, rtc, rnoise, keep)

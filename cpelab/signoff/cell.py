@@ -1,0 +1,23 @@
+"""The cell description a block hands to the sign-off flow."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from .layers import SKY130
+
+
+@dataclass
+class Cell:
+    top: str                                   # top cell name (= the schematic's subckt name)
+    pins: tuple                                # pin order of the subckt, e.g. ("IN", "RET", "VB", "DNW")
+    out: Path                                  # build folder of the layout flow
+    build: Callable[[Path], Path]              # build(out_gds) -> GDS path (generates and places)
+    schematic: Callable[[str], Path]           # schematic(source) -> LVS netlist ("sizing", "repo", ...)
+    devices: tuple                             # kit device models the cell may contain
+    structure: tuple = ()                      # rules for cpelab.signoff.structure, e.g. ("covered", {...})
+    layers: dict = field(default_factory=lambda: dict(SKY130))
+    lvs_exact: bool = True                     # LVS also requires equal device counts per model and size
+    rc_skip_nets: tuple = ()             # nets the R+C extraction does not mesh (big planes)
+    faults: dict = field(default_factory=dict)  # name -> fn(src_gds, dst_gds): planted faults

@@ -1,0 +1,47 @@
+"""DRC: Magic with the full deck (flow/magic/drc.tcl) and the kit's KLayout deck (feol, beol,
+offgrid).  Both return the number of errors; the per-rule counts go to a file in the work folder."""
+from __future__ import annotations
+
+import re
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import tools
+from .tools import FlowError
+
+
+def magic_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 900) -> int:
+    gds = Path(gds).resolve()
+    work = Path(work or gds.parent / "drc_magic")
+    out = tools.magic("drc.tcl", work, {"CELL": top, "GDS": gds}, timeout)
+    m = re.search(r"DRCCOUNT\s+(\d+)", out)
+    if not m:
+        m2 = re.search(r"Total DRC errors found:\s*(\d+)", out)
+        if m2:
+            return int(m2.group(1))
+        raise FlowError(f"Magic DRC gave no count; see {work}/drc.log")
+    return int(m.group(1))
+
+
+def klayout_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 1800) -> int:
+    gds = Path(gds).resolve()
+    work = Path(work or gds.parent / "drc_klayout")
+    work.mkdir(parents=True, exist_ok=True)
+    rpt = work / "klayout_drc.lyrdb"
+    if rpt.exists():
+        rpt.unlink()
+    tools.run(["klayout", "-b", "-r", str(tools.klayout_deck()), "-rd", f"input={gds}", "-rd", f"report={rpt}",
+               "-rd", f"topcell={top}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
+              work, timeout, work / "klayout_drc.log")
+    if not rpt.is_file():
+        raise FlowError(f"KLayout DRC wrote no report; see {work}/klayout_drc.log")
+    root = ET.parse(rpt).getroot()
+    items = root.find("items")
+    n = 0 if items is None else len(items.findall("item"))
+    cats = {}
+    if items is not None:
+        for it in items.findall("item"):
+            c = it.findtext("category")
+            cats[c] = cats.get(c, 0) + 1
+    (work / "klayout_drc_summary.txt").write_text("\n".join(f"{k}: {v}" for k, v in cats.items()) + "\n")
+    return n

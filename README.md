@@ -23,9 +23,9 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 |---|---|
 | `spec/spec.yaml` | the one specification table: brief's figure, limit, condition, reason per row; `spec/frozen.sha256` records the Release-1 limits |
 | `cpelab/` | shared code: `ladder` (synthesis), `sizing` (devices from kit benches), `spice` (the one simulator wrapper), `spec`, `analysis`, `grading`, `plots` |
-| `reference/analysis.md` | Release-1 hand analysis, generated (`python -m cpelab.analysis`) |
-| `reference/element/` | the element: sizing, benches in `tb/`, schematic, datasheet |
-| `reference/amplifier/tb/` | amplifier benches (so far the input-device gm bench) |
+| `blocks/element/analysis.md` | Release-1 hand analysis, generated (`python -m blocks.element.analysis`) |
+| `blocks/element/` | the element: sizing, benches in `tb/`, schematic, datasheet |
+| `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench) |
 | `reference/labNN/` | reference solutions the graders are proven against |
 | `labs/NN/` | handout, student stub, pytest grader |
 | `tests/` | the project's tests; `tests/cases/` generated inputs (with their generator) |
@@ -35,8 +35,8 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 |---|---|
 | `make` (`all`) | hand analysis, element long-form datasheet (all corners x temperatures x tuning ends, 30 MC runs), layout sign-off |
 | `make test` | every test (CI): lab graders proven on reference, stub and planted faults; short bench forms; DRC/LVS/PEX |
-| `make analysis` | `reference/analysis.md`, `reference/element/sizing.md` |
-| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`reference/element/datasheet.md`), both with the post-extraction section (tt 27 C, hh -40 C, ll 85 C) |
+| `make analysis` | `blocks/element/analysis.md`, `blocks/element/sizing.md` |
+| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`blocks/element/datasheet.md`), both with the post-extraction section (tt 27 C, hh -40 C, ll 85 C) |
 | `make element-pex` / `element-pex-long` | post-extraction benches alone: C-only / C-only plus R+C |
 | `make layout` / `layout-drc` / `layout-lvs` / `layout-pex` / `layout-pex-rc` / `layout-signoff` | element layout into `build/element/layout/`, sign-off steps |
 | `make lab01` / `lab02` / `lab03` `SUBMISSION=folder` | grade a submission (`reference`, `stub` or a path; default the stub) |
@@ -54,10 +54,10 @@ Each grader passes our reference and fails the stub and planted faults (tests un
 - Ca is specified in the untuned state (0 V series and bulk bias).
 - The gate capacitors' source/drain go to the return pin and their body to the bulk pin (paper
   `000_7cc5fc3cb2cd4aaf.txt`, Fig. 2); with S=D=B there would be no bulk-source voltage to tune.
-  See `reference/element/README.md`.
+  See `blocks/element/README.md`.
 - The bulk terminal needs a 10 kOhm current-limit resistor (90 uA bound) and an AC ground (1 uF)
   in use; the benches include both as bench elements.
-- Spec revisions, with reasons in `spec/spec.yaml` and `reference/analysis.md`: series tuning
+- Spec revisions, with reasons in `spec/spec.yaml` and `blocks/element/analysis.md`: series tuning
   ratio >= 1.35 (brief 1.5: the kit's Cgg(0.7 V)/Cgg(0) = 2.05 allows at most 1.43); bulk tuning
   "measurable" -> >= 1.10; Ca tolerance widened once (temperature terms).
 - The combined library's res_xhigh_po has no temperature coefficient and no thermal noise in

@@ -8,7 +8,7 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
   p-well over deep n-well;
 - resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments.
 
-Sizes: the table in `reference/element/sizing.md` (generated from the kit's measured Cgg and
+Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
 resistance per length; read how in `cpelab/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
 
 Connections.  Rp: segments in series from IN to RET.  Cp: gate on IN.  Branch k: R_k from IN to a
@@ -36,7 +36,7 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 
 1. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
    res_xhigh_po_0p35;
-2. simulates with the course benches (`reference/element/tb/`): impedance at tt 27 C; series bias
+2. simulates with the course benches (`blocks/element/tb/`): impedance at tt 27 C; series bias
    0 and 0.7 V and bulk 0.9 V (through 10 kOhm) at tt 27 C, ss and ll at -40 C, ff and hh at 85 C;
 3. judges each element row of `spec/spec.yaml`: elem_phase (worst in-band phase), elem_ca_nominal,
    elem_tune_series, elem_tune_bulk, elem_bulk_current, and elem_area as the drawn device area

@@ -8,8 +8,8 @@ Rules of the house:
 - every device comes from Magic's sky130 generators (`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 ...`,
   `... sky130_fd_pr__res_xhigh_po_0p35 ...`) run in batch Magic; no cell copied from a kit library;
 - placement, wells, rings and wiring are drawn with the `klayout.db` Python module;
-- sizes come from `cpelab.sizing.element_sizing()` (the layout must follow a sizing change;
-  `cpelab.layout.device_specs_rows()` shows one way to turn the sizing into generator calls).
+- sizes come from `blocks.element.sizing.element_sizing()` (the layout must follow a sizing change;
+  `blocks.element.placement.device_list()` shows one way to turn the sizing into generator calls).
 
 What the layout must hold:
 - Rp (segments in series, IN to RET), R1..R4 (IN to gate node gk), each resistor on the substrate
@@ -45,7 +45,7 @@ the course layout, the default is the stub). FOLDER holds `build_layout.py` with
    (drawn from the current sizing): "Circuits match uniquely", pins matched, no property errors;
 5. structure check: deep n-well under every gate capacitor's gate, and a closed p-tap ring that
    encloses everything else;
-6. after extraction: your layout is extracted by Magic (C-only parasitics, `cpelab.element_postlayout`)
+6. after extraction: your layout is extracted by Magic (C-only parasitics, `blocks.element.postlayout`)
    and the element benches of Lab 02 run on the extracted netlist at tt 27 C, hh -40 C and ll 85 C;
    every element row of `spec/spec.yaml` (phase, Ca, series and bulk tuning ratios, bulk current)
    must hold, and `elem_area` (bounding box of the top cell, guard ring included) must be within
@@ -58,7 +58,7 @@ Reports are kept under `build/lab03/<hash>/`.
 
 ## Useful commands
     make layout                       # the course layout -> build/element/layout/cpe_element.gds
-    python -m cpelab.layout_flow drc --gds my.gds
-    python -m cpelab.layout_flow lvs --gds my.gds
-    python -m cpelab.layout_flow structure --gds my.gds
-    python -m cpelab.element_postlayout --gds my.gds   # post-extraction figures, judged
+    python -m cpelab.signoff drc --gds my.gds
+    python -m cpelab.signoff lvs --gds my.gds
+    python -m cpelab.signoff structure --gds my.gds
+    python -m blocks.element.postlayout --gds my.gds   # post-extraction figures, judged

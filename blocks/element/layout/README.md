@@ -1,0 +1,48 @@
+# cpe_element layout (Release 3)
+
+Generated, not stored: GDS, .ext, extraction and PEX netlists go to `build/element/layout/`.
+
+| step | command | code |
+|---|---|---|
+| devices (Magic `gencell`, batch) + placement/wiring (klayout.db) | `make layout` | `blocks/element/placement.py`, `cpelab/signoff/` |
+| DRC: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) | `make layout-drc` | `run_drc_magic`, `run_drc_klayout` |
+| LVS: Magic extraction (own run) + netgen, kit setup | `make layout-lvs` | `run_lvs` |
+| PEX, C only (CI) / R+C (long form) | `make layout-pex` / `make layout-pex-rc` | `run_pex(gds, 'c' or 'rc')` |
+| all of the above | `make layout-signoff` | `signoff()` -> `build/element/layout/signoff.txt` |
+| proofs (reference passes, planted faults fail) | `pytest tests/test_layout_proof.py tests/test_layout_lab03_proof.py` | `cpelab/layout_faults.py` |
+
+`build_layout.py` here is the Lab 03 reference submission (`build(out_gds)`).
+
+## Arrangement
+- Gate capacitors: multi-finger nfet_g5v0d10v5 devices (L = 20 um, W per finger from the sizing, gate
+  contacts on top, each with the generator's p-tap ring: p-well taps, net VB). Rows of 19 fingers;
+  the fingers are ordered C1, C2, C3, C4, Cp, Cp, C4, C3, C2, C1 (each capacitor split into two
+  halves) and filled row by row, so every capacitor is mirrored about the middle of the array:
+  `C1x19 | C1x19 | C1x19 | C1x10 C2x9 | C2x11 C3x6 C4x2 | Cpx2 C4x2 C3x6 C2x9 | C2x10 C1x9 | C1x19 | C1x19 | C1x19`.
+  The fingers per row are chosen from the sizing for the smallest bounding box.
+- One isolated p-well: deep n-well under the whole array, n-well ring on its edge with an n-tap ring
+  (DNW), hvi over the region.
+- Wiring: met1 gate bar and source/drain bar per device, met1 stubs in every finger to met2 lines over
+  each row; gate lines run right to one met1 trunk per net (g1..g4, IN), RET lines run left onto the
+  guard ring's met1.
+- Resistors (res_xhigh_po_0p35, one generator cell per resistor with nx = nseg, series joints in met1)
+  in a column right of the trunks, on the substrate (body RET); Rp's RET end lands on its own p-tap ring.
+- p-tap guard ring with met1 (RET) around everything. Pins: IN (met1, IN trunk), RET (met1, guard
+  ring), VB (li, a device ring), DNW (li, n-tap ring).
+- LVS matching: the kit netgen setup merges parallel MOSFETs adding W (nf ignored) and series
+  resistors adding L, so the multi-finger devices and segment cells compare with the schematic's
+  `W = w, nf = 1, m = nf` units and series segments.
+
+## Measured (current sizing, 190 fingers, 74 693 um^2 of gate)
+- Bounding box 422.79 x 236.20 um = 0.09986 mm^2 (limit elem_area <= 0.1 mm^2: 0.14 % margin).
+- DRC: Magic drc(full) 0 errors; KLayout sky130A_mr.drc (feol, beol, offgrid) 0 errors.
+  Density and fill are checks of a finished tile (after fill), not of this block: not run.
+- LVS: "Circuits match uniquely", pins matched, no property errors, against the xschem netlist of the
+  schematic (both the committed one and one drawn from the current sizing).
+- PEX: C-only 7.5 s (Magic run), R+C 168 s (Magic run; resistance meshed on the signal nets only,
+  IN, gate nodes and resistor joints; RET/VB/DNW planes left lumped, as meshing them took > 20 min).
+- Impedance bench (zac.spice, tt 27 C), element from schematic / C-only PEX / R+C PEX:
+  Ca = 10.000 / 10.155 / 10.132 nF/s^0.5; in-band phase -47.11..-42.51 / -47.18..-42.57 /
+  -47.33..-42.70 deg.
+- Wall times (8-core host): build 1.4 s, Magic DRC 22 s, KLayout DRC 19 s, LVS 7 s. The two proof test
+  files: 4 min 8 s pinned to 2 cores.
