@@ -4,7 +4,7 @@
 #   make element-long      = make element (long-form datasheet), the name the README used before
 .PHONY: element-netlist element-long
 element-netlist: venv
-	$(PY) -m cpelab.blocks element schematic
+	$(PY) -m cpelab.blocks element netlist
 
 element element-short: element-netlist
 

@@ -43,5 +43,5 @@ FAULTS = CELL.faults
 
 BLOCK = Block(name="element", folder=HERE, cell=TOP, netlist=netlist, benches=benches.BENCHES, flow=FLOW,
               entry={"datasheet": "blocks.element.datasheet", "pex": "blocks.element.postlayout",
-                     "schematic": "blocks.element.schematic", "analysis": "blocks.element.analysis"},
+                     "netlist": "blocks.element.netlists", "analysis": "blocks.element.analysis"},
               print_bench=benches.print_bench)

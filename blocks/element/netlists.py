@@ -1,4 +1,5 @@
-"""The element's netlists: the simulation and LVS netlists of the committed schematic, and the LVS
+"""The element's netlists (python -m blocks.element.netlists: write the schematic from the sizing,
+then netlist it): the simulation and LVS netlists of the committed schematic, and the LVS
 netlist of the schematic written from the current sizing (the layout's LVS reference)."""
 from __future__ import annotations
 
@@ -38,3 +39,16 @@ def schematic_netlist(source: str = "sizing") -> Path:
     d = Path(tempfile.mkdtemp(prefix="sch_", dir=LAYOUT_OUT))
     sch, _ = schematic.write(d)
     return netlist(lvs=True, sch=sch, out_dir=d)
+
+
+def main(argv=None) -> int:
+    from . import schematic
+    for p in schematic.write():
+        print(p)
+    print(netlist())
+    print(netlist(lvs=True))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

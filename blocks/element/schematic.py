@@ -158,10 +158,6 @@ def main(argv=None):
     a = ap.parse_args(argv)
     for p in (write_stub(a.stub) if a.stub else write(a.out)):
         print(p)
-    if not a.stub and a.out.resolve() == REF:
-        from .block import netlist            # and its netlists (build/element/netlist/)
-        print(netlist())
-        print(netlist(lvs=True))
     return 0
 
 

@@ -9,8 +9,9 @@ isolated p-well over deep n-well and res_xhigh_po resistors, tuned by a series D
 ## Two commands on a fresh machine
 
 ```
-make          # main job: venv + packages, hand analysis, element benches, datasheets
+make          # main job: venv + packages, hand analysis, every block's long datasheet and sign-off
 make test     # the whole test suite (what CI runs: .ci/run calls this)
+make help     # every target and every block
 ```
 
 Both create `.venv/` (Python 3.11, packages from `requirements.txt`) on first use. They need the
@@ -18,28 +19,58 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 `$PDK_ROOT` (default `/opt/pdk`, `sky130A`). The Python package `klayout` from PyPI provides
 `klayout.db`; the `klayout` program on PATH runs the kit's DRC deck.
 
-## Layout
+## The tree
 | path | what |
 |---|---|
+| `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
+| `blocks/element/` | the constant-phase element: `ladder` (synthesis), `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
+| `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench; the block comes later) |
+| `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
+| `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
 | `spec/spec.yaml` | the one specification table: brief's figure, limit, condition, reason per row; `spec/frozen.sha256` records the Release-1 limits |
-| `cpelab/` | shared code: `ladder` (synthesis), `sizing` (devices from kit benches), `spice` (the one simulator wrapper), `spec`, `analysis`, `grading`, `plots` |
-| `blocks/element/analysis.md` | Release-1 hand analysis, generated (`python -m blocks.element.analysis`) |
-| `blocks/element/` | the element: sizing, benches in `tb/`, schematic, datasheet |
-| `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench) |
-| `reference/labNN/` | reference solutions the graders are proven against |
+| `reference/labNN/` | reference solutions the graders are proven against (Lab 02 and 03 use `blocks/element/` and `blocks/element/layout/`) |
 | `labs/NN/` | handout, student stub, pytest grader |
+| `mk/<block>.mk` | targets only one block has (the common ones come from the Makefile's patterns) |
 | `tests/` | the project's tests; `tests/cases/` generated inputs (with their generator) |
+| `build/` | everything generated (netlists, GDS, extraction, runs, short datasheets, `build/<block>/runtime.log`); git-ignored |
 
 ## Make targets
 | target | what |
 |---|---|
-| `make` (`all`) | hand analysis, element long-form datasheet (all corners x temperatures x tuning ends, 30 MC runs), layout sign-off |
+| `make` (`all`) | hand analysis, every block's long-form datasheet, every layout sign-off |
 | `make test` | every test (CI): lab graders proven on reference, stub and planted faults; short bench forms; DRC/LVS/PEX |
+| `make help` | the targets and the blocks found under `blocks/` |
 | `make analysis` | `blocks/element/analysis.md`, `blocks/element/sizing.md` |
-| `make element-short` / `element-long` | element datasheet, CI form (build/) / long form (`blocks/element/datasheet.md`), both with the post-extraction section (tt 27 C, hh -40 C, ll 85 C) |
-| `make element-pex` / `element-pex-long` | post-extraction benches alone: C-only / C-only plus R+C |
-| `make layout` / `layout-drc` / `layout-lvs` / `layout-pex` / `layout-pex-rc` / `layout-signoff` | element layout into `build/element/layout/`, sign-off steps |
-| `make lab01` / `lab02` / `lab03` `SUBMISSION=folder` | grade a submission (`reference`, `stub` or a path; default the stub) |
+| `make <block>` | long-form datasheet: `blocks/<block>/datasheet.md` + `plots/` (element: every corner x temperature, 30 MC runs, C-only and R+C post-layout section) |
+| `make <block>-short` | CI-form datasheet into `build/<block>/datasheet/` |
+| `make <block>-layout` / `-drc` / `-lvs` | build the layout into `build/<block>/layout/`, one sign-off step |
+| `make <block>-signoff` | Magic + KLayout DRC, LVS (netgen + device counts and sizes), structure rules, C-only PEX: `build/<block>/layout/signoff.txt` |
+| `make <block>-pex` / `<block>-pex-rc` | post-extraction benches alone: C-only / C-only plus R+C |
+| `make lab NN=01 [SUBMISSION=reference\|stub\|folder]` | grade a submission (default the stub); `make lab01` ... are aliases |
+| `make element-netlist` | the element's schematic from the sizing, then its netlists |
+
+`JOBS=n` (or `CPELAB_JOBS=n`) sets the number of parallel simulator runs (default: all cores).
+One bench by hand: `python -m cpelab.bench element` lists them, `python -m cpelab.bench element
+corners --corner ss --temp -40` runs one.  One sign-off step by hand: `python -m cpelab.signoff
+element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tcl`).
+
+## How to add a block in five steps
+1. Make `blocks/<name>/` with an empty `__init__.py`, the xschem `<cell>.sch/.sym` (kit symbols only)
+   and the decks in `tb/`: each deck includes `$MODELS` and `$DUT`, uses `$TEMP` and any `$NAME` it
+   needs, and writes its results with `wrdata`.
+2. Write `blocks/<name>/benches.py`: one `cpelab.bench.Bench` per deck (points, conditions, seeds,
+   expected files, timeout, spec rows it feeds, `measure(bench, workdirs)`, `dut=` the block's netlist
+   function, `keep=` the kit FETs it uses); `python -m cpelab.bench <name> <bench>` runs one.
+3. Append the block's rows to `spec/spec.yaml` (status `added`, with the reason) and write
+   `datasheet.py`: run the benches (`cpelab.bench.run` / `run_views`), judge with
+   `cpelab.datasheet.verdict`, write with `cpelab.datasheet.write`; `main(argv)` returns 1 on a failed row.
+4. If it has a layout: a layout script with `build(out_gds)` (devices through
+   `cpelab.signoff.gencell`), and a `cpelab.signoff.Cell` (top, pins, builder, LVS netlist, kit
+   devices, structure rules, planted faults from `cpelab.signoff.faults.for_cell`) and
+   `Flow(cell)`; add a `layout/` folder so that the Makefile offers `-signoff`, `-pex`, ...
+5. `block.py` defines `BLOCK = cpelab.blocks.Block(...)` (name, folder, cell, netlist, benches, flow,
+   entry points `datasheet`/`pex`); add `tests/test_<name>_*.py` (the reference passes, a planted fault
+   fails each check) and, if the block has targets of its own, `mk/<name>.mk`.  `make help` lists it.
 
 ## Labs
 | lab | student does | grader judges |
@@ -64,6 +95,11 @@ Each grader passes our reference and fails the stub and planted faults (tests un
   ngspice; the trimmed bench models restore the tempco explicitly and the noise bench reports the
   kit-as-is figure beside one with the resistor's noise switched on.
 - Monte Carlo: N copies of the element in one netlist with per-instance mismatch and a fixed seed.
+- LVS is netgen's verdict AND our own comparison of device counts per (model, W per finger, L) and
+  of the W x m / L totals: netgen said "match uniquely" with one finger of C1 deleted
+  (tests/test_house_lvs_devices.py).  The Lab 03 grader compares totals only (exact=False), because
+  its handout lets students split devices into fingers and segments as they like.
+- Run times go to `build/<block>/runtime.log`, not into the committed datasheet (issue 8).
 
 ## Kit choices
 - Models: `libs.tech/combined/sky130.lib.spice` (loads several times faster than the ngspice one;

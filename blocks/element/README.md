@@ -6,7 +6,7 @@ Measured figures: `datasheet.md` (long form, with plots in `plots/`).
 ## Files
 | path | what |
 |---|---|
-| `cpe_element.sch`, `cpe_element.sym` | xschem schematic and symbol, **generated** from `element_sizing()` by `python -m blocks.element.schematic` (do not edit by hand; `tests/test_element_schematic.py` fails when they are not what the current sizing gives) |
+| `cpe_element.sch`, `cpe_element.sym` | xschem schematic and symbol, **generated** from `element_sizing()` by `python -m blocks.element.netlists` (schematic + netlists; `blocks.element.schematic` writes the schematic alone) (do not edit by hand; `tests/test_element_schematic.py` fails when they are not what the current sizing gives) |
 | `tb/zac.spice` | (1) impedance, 1 A AC current drive, 100 Hz-10 MHz |
 | `tb/ztune.spice` | (2) series-bias and (3) bulk tuning, (4) corners: AC voltage drive on a DC series bias; bulk through 10 kOhm |
 | `tb/zmc.spice` | (5) Monte Carlo mismatch: N copies of the element in one netlist, `*_mm` models, fixed seed |
@@ -15,11 +15,13 @@ Measured figures: `datasheet.md` (long form, with plots in `plots/`).
 | `tb/rtemp.spice` | res_xhigh_po R(T), for the temperature-coefficient check of the trimmed models |
 | `tb/cgg.spice`, `tb/rxhigh.spice`, `tb/bulk_bias.spice` | characterisation benches used by the sizing (not this release's) |
 
-Python: `cpelab/netlist.py` (xschem headless netlisting; `element_netlist(lvs=False|True)`),
-`cpelab/bench.py` (deck filling, parallel runs, Ca/phase measures), `cpelab/bench_models.py`
-(trimmed model files), one `cpelab/bench_*.py` per bench (each runnable: `python -m blocks.element.benches (series)`),
-`cpelab/element_datasheet.py`.  Make: `make element-netlist`, `make element-short` (CI form),
-`make element-long` (writes this folder's datasheet).
+Python (package `blocks.element`): `netlists.py` (xschem netlists of the schematic, `netlist(lvs=False|True)`),
+`benches.py` (the bench declarations over `tb/` and their measure functions; run one with
+`python -m cpelab.bench element series`), `verdicts.py` (element rows judged), `datasheet.py`,
+`postlayout.py`, `placement.py` (layout script), `block.py` (the declaration the shared machinery
+reads: cell description, benches, entry points).  Shared machinery: `cpelab/bench.py` (runner),
+`cpelab/models.py` (trimmed model files), `cpelab/datasheet.py` (writer), `cpelab/signoff/` (flow).
+Make: `make element-netlist`, `make element-short` (CI form), `make element` (writes this folder's datasheet).
 
 ## Topology and one deviation
 Pins `IN RET VB DNW`.  Rp: res_xhigh_po_0p35 segments in series IN-RET; Cp: gate on IN.  Branch k:
@@ -47,7 +49,7 @@ the p-well forward current sees the layout's junction area.
   bounds the forward current to 90 uA) and AC-grounded to RET by Cdec = 1 uF; both are bench
   elements, not part of the block.  Without Cdec the 10 kOhm sits in series with the
   gate-to-body capacitance (below threshold most of Cgg is gate-to-body) and the worst in-band
-  phase moves from -42.5 to -41.1 deg (tt 27 C, `python -m blocks.element.benches (impedance) --no-decoupling`):
+  phase moves from -42.5 to -41.1 deg (tt 27 C, the impedance bench's `nodec` point, `python -m cpelab.bench element impedance`):
   in use the bulk terminal must be AC-grounded.
 - Ca = geometric mean of 1/(|Z| w^0.5) over 1-100 kHz (40 points per decade).  "Worst phase" = the
   in-band phase farthest from -45 deg.

@@ -9,7 +9,7 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
 - resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments.
 
 Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
-resistance per length; read how in `cpelab/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
+resistance per length; read how in `blocks/element/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
 
 Connections.  Rp: segments in series from IN to RET.  Cp: gate on IN.  Branch k: R_k from IN to a
 gate node gk; gate capacitor with gate gk, drain and source on RET, body on VB (the p-well: a DC

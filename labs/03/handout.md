@@ -57,8 +57,8 @@ run here. Each failure message names the check and, for DRC, the rules that fire
 Reports are kept under `build/lab03/<hash>/`.
 
 ## Useful commands
-    make layout                       # the course layout -> build/element/layout/cpe_element.gds
-    python -m cpelab.signoff drc --gds my.gds
-    python -m cpelab.signoff lvs --gds my.gds
-    python -m cpelab.signoff structure --gds my.gds
+    make element-layout               # the course layout -> build/element/layout/cpe_element.gds
+    python -m cpelab.signoff element drc --gds my.gds
+    python -m cpelab.signoff element lvs --gds my.gds
+    python -m cpelab.signoff element structure --gds my.gds
     python -m blocks.element.postlayout --gds my.gds   # post-extraction figures, judged

@@ -4,12 +4,15 @@ Generated, not stored: GDS, .ext, extraction and PEX netlists go to `build/eleme
 
 | step | command | code |
 |---|---|---|
-| devices (Magic `gencell`, batch) + placement/wiring (klayout.db) | `make layout` | `blocks/element/placement.py`, `cpelab/signoff/` |
-| DRC: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) | `make layout-drc` | `run_drc_magic`, `run_drc_klayout` |
-| LVS: Magic extraction (own run) + netgen, kit setup | `make layout-lvs` | `run_lvs` |
-| PEX, C only (CI) / R+C (long form) | `make layout-pex` / `make layout-pex-rc` | `run_pex(gds, 'c' or 'rc')` |
-| all of the above | `make layout-signoff` | `signoff()` -> `build/element/layout/signoff.txt` |
-| proofs (reference passes, planted faults fail) | `pytest tests/test_layout_proof.py tests/test_layout_lab03_proof.py` | `cpelab/layout_faults.py` |
+| devices (Magic `gencell`, batch) + placement/wiring (klayout.db) | `make element-layout` | `blocks/element/placement.py`, `flow/magic/gencell.tcl` |
+| DRC: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) | `make element-drc` | `flow/magic/drc.tcl`, `cpelab/signoff/drc.py` |
+| LVS: Magic extraction (own run) + netgen, kit setup, + device counts and sizes per model | `make element-lvs` | `flow/magic/extract.tcl`, `flow/netgen/lvs.tcl`, `cpelab/signoff/lvs.py` |
+| PEX, C only (CI) / R+C (long form), with the post-layout benches | `make element-pex` / `make element-pex-rc` | `flow/magic/pex.tcl`, `cpelab/signoff/pex.py` |
+| all of the above (C-only PEX) | `make element-signoff` | `Flow.signoff()` -> `build/element/layout/signoff.txt` |
+| proofs (reference passes, planted faults fail) | `pytest tests/test_layout_proof.py tests/test_layout_lab03_proof.py tests/test_house_lvs_devices.py` | `cpelab/signoff/faults.py` |
+
+The cell description the flow reads (top cell, pins, builder, LVS reference, kit devices, structure
+rules) is `CELL` in `blocks/element/block.py`.
 
 `build_layout.py` here is the Lab 03 reference submission (`build(out_gds)`).
 
@@ -31,7 +34,9 @@ Generated, not stored: GDS, .ext, extraction and PEX netlists go to `build/eleme
   ring), VB (li, a device ring), DNW (li, n-tap ring).
 - LVS matching: the kit netgen setup merges parallel MOSFETs adding W (nf ignored) and series
   resistors adding L, so the multi-finger devices and segment cells compare with the schematic's
-  `W = w, nf = 1, m = nf` units and series segments.
+  `W = w, nf = 1, m = nf` units and series segments.  netgen alone still says "match uniquely" with
+  one C1 finger deleted (tests/test_house_lvs_devices.py), so the flow also compares the number of
+  fingers per (model, W per finger, L) and the W x m totals of both netlists itself.
 
 ## Measured (current sizing, 190 fingers, 74 693 um^2 of gate)
 - Bounding box 422.79 x 236.20 um = 0.09986 mm^2 (limit elem_area <= 0.1 mm^2: 0.14 % margin).
