@@ -97,7 +97,7 @@ Each grader passes our reference and fails the stub and planted faults (tests un
 - Monte Carlo: N copies of the element in one netlist with per-instance mismatch and a fixed seed.
 - LVS is netgen's verdict AND our own comparison of device counts per (model, W per finger, L) and
   of the W x m / L totals: netgen said "match uniquely" with one finger of C1 deleted
-  (tests/test_house_lvs_devices.py).  The Lab 03 grader compares totals only (exact=False), because
+  (tests/test_layout_proof.py).  The Lab 03 grader compares totals only (exact=False), because
   its handout lets students split devices into fingers and segments as they like.
 - Run times go to `build/<block>/runtime.log`, not into the committed datasheet (issue 8).
 

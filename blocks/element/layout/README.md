@@ -9,7 +9,7 @@ Generated, not stored: GDS, .ext, extraction and PEX netlists go to `build/eleme
 | LVS: Magic extraction (own run) + netgen, kit setup, + device counts and sizes per model | `make element-lvs` | `flow/magic/extract.tcl`, `flow/netgen/lvs.tcl`, `cpelab/signoff/lvs.py` |
 | PEX, C only (CI) / R+C (long form), with the post-layout benches | `make element-pex` / `make element-pex-rc` | `flow/magic/pex.tcl`, `cpelab/signoff/pex.py` |
 | all of the above (C-only PEX) | `make element-signoff` | `Flow.signoff()` -> `build/element/layout/signoff.txt` |
-| proofs (reference passes, planted faults fail) | `pytest tests/test_layout_proof.py tests/test_layout_lab03_proof.py tests/test_house_lvs_devices.py` | `cpelab/signoff/faults.py` |
+| proofs (reference passes, planted faults fail) | `pytest tests/test_layout_proof.py tests/test_layout_lab03_proof.py tests/test_layout_proof.py` | `cpelab/signoff/faults.py` |
 
 The cell description the flow reads (top cell, pins, builder, LVS reference, kit devices, structure
 rules) is `CELL` in `blocks/element/block.py`.
@@ -35,7 +35,7 @@ rules) is `CELL` in `blocks/element/block.py`.
 - LVS matching: the kit netgen setup merges parallel MOSFETs adding W (nf ignored) and series
   resistors adding L, so the multi-finger devices and segment cells compare with the schematic's
   `W = w, nf = 1, m = nf` units and series segments.  netgen alone still says "match uniquely" with
-  one C1 finger deleted (tests/test_house_lvs_devices.py), so the flow also compares the number of
+  one C1 finger deleted (tests/test_layout_proof.py), so the flow also compares the number of
   fingers per (model, W per finger, L) and the W x m totals of both netlists itself.
 
 ## Measured (current sizing, 190 fingers, 74 693 um^2 of gate)
