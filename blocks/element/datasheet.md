@@ -183,8 +183,6 @@ Series-bias tuning at tt 27 C (Ca per netlist).
 | 0.60 | 13.901 | 14.019 |
 | 0.70 | 14.315 | 14.430 |
 
-Run time (s): build 2.0, lvs+extraction 202.6, benches 401.5, total 606.2.
-
 ![Bode, schematic vs extracted](plots/bode_postlayout.png)
 
 Messages (extracted):
@@ -202,25 +200,13 @@ Messages (extracted):
 - R+C PEX: elem_bulk_current: 53.41 uA within <= 100 uA (brief (none; the brief asks to state it))
 - R+C PEX: elem_area: 0.09986 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
 
-## Run time
-
-| bench | s |
-|---|---|
-| impedance | 0.3 |
-| series | 0.5 |
-| bulk | 0.7 |
-| corners | 6.2 |
-| mc | 1.8 |
-| noise | 0.3 |
-| thd | 2.4 |
-| post-layout | 606.2 |
-| total | 622.0 |
-
 ## Plots
 
 ![bode](plots/bode.png)
 ![bode_postlayout](plots/bode_postlayout.png)
 ![ca_vs_bulk](plots/ca_vs_bulk.png)
 ![ca_vs_series](plots/ca_vs_series.png)
+![cgg](plots/cgg.png)
 ![corners_phase](plots/corners_phase.png)
+![ladder_tuning](plots/ladder_tuning.png)
 ![mc_hist](plots/mc_hist.png)
