@@ -45,7 +45,7 @@ def test_sizing_follows_the_bench(monkeypatch):
 
 def test_sized_ladder_holds_phase_at_both_tuning_ends():
     s = sizing.element_sizing()
-    from blocks.element.ladder import phase_error
+    from cpelab.ladder import phase_error
     for scale in (1.0, s.k_tune):
         assert phase_error(sizing.sized_ladder(s, scale), 1e3, 1e5) <= sizing.RIPPLE_BUDGET + 0.3
     assert len(s.caps) == 5 and len(s.res) == 5

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from blocks.element.ladder import (LadderInputError, cpe_impedance, phase_error, pseudo_capacitance,
+from cpelab.ladder import (LadderInputError, cpe_impedance, phase_error, pseudo_capacitance,
                            synthesize)
 
 
@@ -54,7 +54,7 @@ def test_uniform_capacitance_scaling_shifts_band_and_ca():
     k = 2.0
     f = np.logspace(3, 5, 41)
     z1 = lad.impedance(f)
-    from blocks.element.ladder import ladder_impedance
+    from cpelab.ladder import ladder_impedance
     z2 = ladder_impedance(lad.R, lad.C * k, lad.Rp, lad.Cp * k, f / k)
     assert np.allclose(z1, z2)
 

@@ -16,7 +16,7 @@ import numpy as np
 from cpelab import plots, spec
 
 from . import sizing
-from .ladder import ladder_impedance, pseudo_capacitance
+from cpelab.ladder import ladder_impedance, pseudo_capacitance
 
 ROOT = sizing.spice.ROOT
 OUT = ROOT / "blocks/element/analysis.md"

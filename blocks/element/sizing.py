@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from cpelab import spice
-from .ladder import Ladder, pseudo_capacitance, synthesize
+from cpelab.ladder import Ladder, pseudo_capacitance, synthesize
 
 TB = Path(__file__).resolve().parent / "tb"
 

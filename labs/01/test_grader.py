@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from cpelab.grading import SubmissionError, call
-from blocks.element.ladder import ladder_impedance
+from cpelab.ladder import ladder_impedance
 from cpelab.spec import load as load_spec
 
 CASES = json.loads((Path(__file__).resolve().parents[2] / "tests/cases/lab01_cases.json").read_text())

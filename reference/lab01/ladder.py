@@ -1,10 +1,10 @@
-"""Lab 01 reference solution: the course's own synthesis (blocks.element.ladder) behind the lab's API."""
+"""Lab 01 reference solution: the course's own synthesis (cpelab.ladder) behind the lab's API."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from blocks.element import ladder as _ladder  # noqa: E402
+from cpelab import ladder as _ladder  # noqa: E402
 
 cpe_impedance = _ladder.cpe_impedance
 

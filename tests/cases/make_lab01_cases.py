@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from blocks.element.ladder import phase_error, synthesize  # noqa: E402
+from cpelab.ladder import phase_error, synthesize  # noqa: E402
 
 OUT = Path(__file__).with_name("lab01_cases.json")
 
