@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from cpelab import analysis, sizing, spec
+from blocks.element import analysis, sizing
+from cpelab import spec
 
 
 def test_cgg_bench_shape():
@@ -54,4 +55,4 @@ def test_analysis_is_current(tmp_path):
     assert analysis.main(["--out", str(tmp_path)]) == 0
     committed = (analysis.OUT).read_text()
     assert (tmp_path / "analysis.md").read_text() == committed, \
-        "reference/analysis.md is stale: run `python -m cpelab.analysis`"
+        "blocks/element/analysis.md is stale: run `python -m blocks.element.analysis`"

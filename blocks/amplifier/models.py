@@ -16,7 +16,7 @@ from __future__ import annotations
 import hashlib
 from pathlib import Path
 
-from cpelab import bench_models, spice
+from cpelab import models as bench_models, spice  # merged main: bench_models is now cpelab.models
 
 OUT = spice.BUILD / "amplifier/models"
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
