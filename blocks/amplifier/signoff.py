@@ -1,0 +1,131 @@
+"""The amplifier cell for the shared sign-off flow: CELL (cpelab.signoff.Cell) and FLOW.
+
+    python -m blocks.amplifier.signoff [build|drc|lvs|structure|pex|signoff] [--gds FILE] [--sch sizing|repo]
+
+Kept out of block.py on purpose: the amplifier's block.py (house integration) is written on the
+`amp` branch; it only has to say `flow=blocks.amplifier.signoff.FLOW`.
+
+LVS reference: the xschem LVS netlist of the schematic written from design.Sizes() into build/
+(source 'sizing', follows a size change as the layout does) or of the committed chopper_ia.sch
+('repo').  `lvs_exact=False`: the schematic draws each FET as one device (W=200 nf=1 for the input
+pair), the layout splits it into fingers and common-centroid halves, so device COUNTS per finger
+size cannot be equal; the flow still compares netgen's verdict (merged parallel W, series L) and,
+per model and L, the totals W x m (FETs) and L x m (resistors).  Dummies carry no schematic device:
+they are removed from the extracted netlist before the comparison only if every terminal is on one
+supply net (`strip_dummies`), and counted in the report.
+"""
+from __future__ import annotations
+
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from cpelab import netlist as xs
+from cpelab.signoff import Cell, Flow
+from cpelab.signoff import faults as _faults
+
+from . import design
+from .layout import LAY, OUT, PINS, TOP
+
+KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
+               "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__cap_mim_m3_1")
+
+STRUCTURE = (
+    ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "met3", "met4"),
+              "label": "closed p-tap guard ring (AVSS) around the amplifier"}),
+)
+
+
+def _build(out_gds: Path) -> Path:
+    from .layout import build
+    return build(out_gds)
+
+
+def schematic_netlist(source: str = "sizing") -> Path:
+    if source == "repo":
+        return xs.cached_netlist(design.HERE / f"{TOP}.sch", OUT.parent / "netlist_lvs", True)
+    if source != "sizing":
+        raise ValueError(f"schematic source {source!r}: 'sizing' or 'repo'")
+    OUT.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix="sch_", dir=OUT))
+    sch, _ = design.write(d)
+    return xs.cached_netlist(sch, d, True)
+
+
+DUMMY_NETS = ("AVDD", "AVSS")
+
+
+def strip_dummies(lay_sp: Path, top: str = TOP, expected: dict | None = None) -> tuple[Path, dict]:
+    """Copy of the extracted netlist without the dummy devices: kit FETs/resistors whose every
+    terminal sits on one supply net (AVDD or AVSS).  Returns (new netlist, {model: removed count}).
+    `expected` ({model: count}, from layout.dummies()) must equal what was removed, else FlowError:
+    a real device shorted to a supply is not silently dropped, and a lost dummy is seen."""
+    from cpelab.signoff.tools import FlowError
+    text = Path(lay_sp).read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    out, removed, inside = [], {}, False
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == top.lower()
+        elif low.startswith(".ends"):
+            inside = False
+        toks = ln.split()
+        if inside and toks and toks[0][0] in "Xx":
+            model = next((t for t in toks[1:] if t.lower() in KIT_DEVICES), None)
+            if model and model.lower() != "sky130_fd_pr__cap_mim_m3_1":
+                nodes = toks[1:toks.index(model)]
+                if len(set(nodes)) == 1 and nodes[0] in DUMMY_NETS:
+                    removed[model] = removed.get(model, 0) + 1
+                    continue
+        out.append(ln)
+    if expected is not None and removed != expected:
+        raise FlowError(f"{lay_sp}: removed dummies {removed}, the layout draws {expected}")
+    dst = Path(lay_sp).with_name(Path(lay_sp).stem + "_nodummy.spice")
+    dst.write_text("\n".join(out) + "\n")
+    return dst, removed
+
+
+class AmpFlow(Flow):
+    """The shared flow; LVS compares the extracted netlist without the supply-tied dummies."""
+
+    def run_lvs(self, gds, schematic=None, work=None, timeout=900, exact=None):
+        from cpelab.signoff import lvs
+        from .layout import dummies
+        gds = Path(gds).resolve()
+        work = Path(work or gds.parent / "lvs")
+        sch = schematic or self.schematic_netlist()
+        lay_sp = lvs.extract(gds, self.TOP, work, timeout)
+        try:
+            clean, removed = strip_dummies(lay_sp, self.TOP, dummies())
+        except self.FlowError as e:       # counted as an LVS failure, with the reason
+            return {"pass": False, "lines": [str(e)], "devices": [str(e)], "report": lay_sp,
+                    "dummies": None}
+        r = lvs.netgen_lvs(clean, Path(sch).resolve(), self.TOP, work, tuple(self.cell.devices), timeout,
+                           self.cell.lvs_exact if exact is None else exact)
+        r["dummies"] = removed
+        return r
+
+
+CELL = Cell(top=TOP, pins=PINS, out=OUT, build=_build, schematic=schematic_netlist, devices=KIT_DEVICES,
+            structure=STRUCTURE, layers=dict(LAY), lvs_exact=False, rc_skip_nets=("AVDD", "AVSS"),
+            faults=_faults.for_cell(TOP, ("spacing", "guard_cut")))
+FLOW = AmpFlow(CELL)
+
+
+def main(argv=None) -> int:
+    from cpelab.signoff.flow import main as flow_main
+    argv = list(sys.argv[1:] if argv is None else argv)
+    # the shared CLI looks blocks up by name; give it ours
+    import cpelab.blocks as blocks
+    real_get = blocks.get
+    blocks.get = lambda name: type("B", (), {"flow": FLOW})() if name == "amplifier" else real_get(name)
+    try:
+        return flow_main(["amplifier"] + argv)
+    finally:
+        blocks.get = real_get
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
