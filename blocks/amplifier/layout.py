@@ -86,8 +86,9 @@ def _fingers(w_tot: float, mult: int) -> tuple[int, float]:
     return nf, round(w_tot / nf, 2)
 
 
-def units(s: design.Sizes | None = None) -> dict[str, Unit]:
-    """{unit name: Unit} for every schematic device (and the dummies)."""
+def units(s: design.Sizes | None = None, override: dict | None = None) -> dict[str, Unit]:
+    """{unit name: Unit} for every schematic device (and the dummies).  `override` {unit: {param:
+    value}} changes generator parameters in the LAYOUT only (planted faults; None in the block)."""
     s = s or design.Sizes()
     out: dict[str, Unit] = {}
     for d in design.devices(s):
@@ -114,6 +115,10 @@ def units(s: design.Sizes | None = None) -> dict[str, Unit]:
     r = out["R2P_1"]
     for k in range(2):
         out[f"DR{k}"] = Unit(f"DR{k}", "", "res", dict(r.params), {"P": "AVSS", "M": "AVSS", "B": "AVSS"})
+    for name, params in (override or {}).items():
+        if name not in out:
+            raise KeyError(f"override: no unit {name!r}")
+        out[name].params = dict(out[name].params, **params)
     return out
 
 
@@ -127,9 +132,9 @@ def dummies(s: design.Sizes | None = None) -> dict:
     return out
 
 
-def device_list(s: design.Sizes | None = None) -> dict:
-    """{cell name: (kit generator, params)} for cpelab.signoff.gencell (one cell per distinct unit)."""
-    return {u.cell: (GEN[u.kind], u.params) for u in units(s).values()}
+def device_list(s: design.Sizes | None = None, override: dict | None = None) -> dict:
+    """{cell name: (kit generator, params)} for cpelab.signoff.gencell (one cell per unit)."""
+    return {u.cell: (GEN[u.kind], u.params) for u in units(s, override).values()}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -295,9 +300,9 @@ class Pad:
     layer: str
 
 
-def place(out_gds: Path, devdir: Path, s: design.Sizes | None = None) -> dict:
+def place(out_gds: Path, devdir: Path, s: design.Sizes | None = None, override: dict | None = None) -> dict:
     s = s or design.Sizes()
-    us = units(s)
+    us = units(s, override)
     plan = rows(s)
     ly = db.Layout()
     ly.dbu = 0.001
@@ -357,7 +362,7 @@ def place(out_gds: Path, devdir: Path, s: design.Sizes | None = None) -> dict:
             count[n] = count.get(n, 0) + 1
     spine_nets = sorted({n for n, k in count.items() if k > 1} | set(PINS),
                         key=lambda n: (PINS.index(n) if n in PINS else len(PINS), n))
-    spine_x = {n: -20000 - (len(spine_nets) - i) * SPINE_PITCH for i, n in enumerate(spine_nets)}
+    spine_x = {n: -4000 - (len(spine_nets) - i) * SPINE_PITCH for i, n in enumerate(spine_nets)}
 
     # track assignment per channel (left-edge packing)
     chan_tracks = []
@@ -478,14 +483,33 @@ def place(out_gds: Path, devdir: Path, s: design.Sizes | None = None) -> dict:
             "tracks_per_channel": [nt for nt, _ in chan_tracks]}
 
 
-def generate_devices(devdir: Path, s: design.Sizes | None = None) -> Path:
-    return gencell.generate(device_list(s), devdir)
+def generate_devices(devdir: Path, s: design.Sizes | None = None, override: dict | None = None,
+                     reuse: Path | None = None) -> Path:
+    """Every unit cell from the kit generators into devdir.  With `reuse` (a devdir generated
+    without override) only the overridden cells are generated; the others are copied."""
+    devs = device_list(s, override)
+    if reuse is None:
+        return gencell.generate(devs, devdir)
+    import shutil
+    todo = {k: devs[k] for k in ("dev_" + n for n in override or {})}
+    try:
+        gencell.generate(todo, devdir)
+    except gencell.FlowError:
+        # gencell also looks for a FET generator's "Device bounding box" line, which a resistor-only
+        # run does not print: accept it when every requested cell was written
+        if any(not (devdir / f"{k}.gds").is_file() for k in todo):
+            raise
+    for k in devs:
+        if not (devdir / f"{k}.gds").is_file():
+            shutil.copy(Path(reuse) / f"{k}.gds", devdir / f"{k}.gds")
+    return devdir
 
 
-def build(out_gds: Path, s: design.Sizes | None = None) -> Path:
+def build(out_gds: Path, s: design.Sizes | None = None, override: dict | None = None,
+          reuse: Path | None = None) -> Path:
     out_gds = Path(out_gds)
-    devdir = generate_devices(out_gds.parent / "devices", s)
-    info = place(out_gds, devdir, s)
+    devdir = generate_devices(out_gds.parent / "devices", s, override, reuse)
+    info = place(out_gds, devdir, s, override)
     (out_gds.parent / "layout_info.txt").write_text("\n".join(f"{k}: {v}" for k, v in info.items()) + "\n")
     return info["gds"]
 

@@ -23,7 +23,6 @@ from pathlib import Path
 
 from cpelab import netlist as xs
 from cpelab.signoff import Cell, Flow
-from cpelab.signoff import faults as _faults
 
 from . import design
 from .layout import LAY, OUT, PINS, TOP
@@ -108,9 +107,101 @@ class AmpFlow(Flow):
         return r
 
 
+# ----------------------------------------------------------------------------------------------
+# planted faults (tests/test_amp_layout_*.py): each writes a faulty COPY; the reference is untouched
+# ----------------------------------------------------------------------------------------------
+
+def _load(src):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    return ly, ly.cell(TOP)
+
+
+def _pin_column(ly, top, pin):
+    """The met2 spine column that ends in pin `pin`'s label."""
+    import klayout.db as db
+    lbl = [t for t in top.shapes(ly.layer(*LAY["m2_lbl"])).each() if t.is_text() and t.text.string == pin]
+    if not lbl:
+        raise RuntimeError(f"no label {pin}")
+    x = lbl[0].text.trans.disp.x
+    cols = [s for s in top.shapes(ly.layer(*LAY["met2"])).each()
+            if s.bbox().left < x < s.bbox().right and s.bbox().height() > 20000]
+    return max(cols, key=lambda s: s.bbox().height())
+
+
+def fault_missized_gain_resistor(src, dst, unit: str = "RG1_1", factor: float = 1.1):
+    """Gain resistor unit `unit` drawn `factor` x longer (layout only): rebuilt with that one cell
+    regenerated; the other cells reused from the reference build's devices/."""
+    from .layout import build, units
+    l = float(units()[unit].params["l"]) * factor
+    return build(Path(dst), override={unit: {"l": f"{l:.2f}"}}, reuse=Path(src).parent / "devices")
+
+
+def fault_open_input(src, dst, pin: str = "INP", gap: int = 2000):
+    """Open in the input route: a `gap` nm piece cut out of the INP spine column just above its
+    highest track (the pin then reaches nothing)."""
+    import klayout.db as db
+    ly, top = _load(src)
+    col = _pin_column(ly, top, pin)
+    b = col.bbox()
+    vias = [v.bbox() for v in top.shapes(ly.layer(*LAY["via2"])).each() if b.contains(v.bbox().center())]
+    if not vias:
+        raise RuntimeError(f"{pin}: its column has no via2")
+    y0 = max(v.top for v in vias) + 500             # just above the net's highest track
+    y1 = y0 + gap
+    top.shapes(ly.layer(*LAY["met2"])).erase(col)
+    m2 = ly.layer(*LAY["met2"])
+    top.shapes(m2).insert(db.Box(b.left, b.bottom, b.right, y0))
+    top.shapes(m2).insert(db.Box(b.left, y1, b.right, b.top))
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return Path(dst)
+
+
+def fault_spacing(src, dst, pin: str = "AVSS", gap: int = 100):
+    """Spacing cut: the AVSS spine column widened until 0.10 um of met2 separates it from its right
+    neighbour (met2 spacing 0.14 um)."""
+    import klayout.db as db
+    ly, top = _load(src)
+    col = _pin_column(ly, top, pin)
+    b = col.bbox()
+    m2 = ly.layer(*LAY["met2"])
+    nb = min((s.bbox() for s in top.shapes(m2).each() if s.bbox().left > b.right
+              and s.bbox().bottom < b.top and s.bbox().top > b.bottom), key=lambda x: x.left)
+    top.shapes(m2).insert(db.Box(b.right, max(b.bottom, nb.bottom), nb.left - gap, min(b.top, nb.top)))
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return Path(dst)
+
+
+def fault_guard_cut(src, dst, length: int = 5000):
+    """A `length` nm piece cut out of the p-tap guard ring (bottom side, every layer of the ring)."""
+    import klayout.db as db
+    ly, top = _load(src)
+    ptap = db.Region(top.shapes(ly.layer(*LAY["tap"]))) & db.Region(top.shapes(ly.layer(*LAY["psdm"])))
+    bb = ptap.bbox()
+    xc = bb.center().x // 5 * 5
+    cut = db.Region(db.Box(xc - length // 2, bb.bottom - 500, xc + length // 2, bb.bottom + 1300))
+    for name in ("tap", "psdm", "li", "licon", "mcon", "met1"):
+        li = ly.layer(*LAY[name])
+        r = db.Region(top.shapes(li))
+        if (r & cut).is_empty():
+            continue
+        top.shapes(li).clear()
+        top.shapes(li).insert(r - cut)
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return Path(dst)
+
+
+FAULTS = {"missized_rg": fault_missized_gain_resistor, "open_input": fault_open_input,
+          "spacing": fault_spacing, "guard_cut": fault_guard_cut}
+
+
 CELL = Cell(top=TOP, pins=PINS, out=OUT, build=_build, schematic=schematic_netlist, devices=KIT_DEVICES,
             structure=STRUCTURE, layers=dict(LAY), lvs_exact=False, rc_skip_nets=("AVDD", "AVSS"),
-            faults=_faults.for_cell(TOP, ("spacing", "guard_cut")))
+            faults=FAULTS)
 FLOW = AmpFlow(CELL)
 
 

@@ -37,10 +37,10 @@ def run_pex(gds: Path, top: str, pins: tuple, mode: str = "c", work: Path | None
     if not out.is_file():
         raise FlowError(f"PEX wrote no netlist; see {work}/pex_{mode}.log")
     text = out.read_text()
-    m = re.search(rf"(?im)^\.subckt\s+{top}\s+(.*)$", text)
+    m = re.search(rf"(?im)^\.subckt\s+{top}\s+(.*(?:\n\+.*)*)", text)   # with "+" continuation lines
     if not m:
         raise FlowError(f"PEX netlist has no {top} subckt")
-    got = m.group(1).split()
+    got = m.group(1).replace("\n+", " ").split()
     if sorted(got) != sorted(pins):
         raise FlowError(f"PEX subckt pins {got} are not {list(pins)}")
     if got != list(pins):
@@ -67,10 +67,10 @@ def wrap_merged(raw: Path, ext: Path, top: str, pins: tuple) -> Extracted | None
     subckt with all pins (a 0 V source per merge, exactly as the layout joins them; Magic's `equiv`
     records in the .ext file say which).  None if nothing is missing."""
     text = raw.read_text()
-    m = re.search(rf"(?im)^\.subckt\s+{top}\s+(.*)$", text)
+    m = re.search(rf"(?im)^\.subckt\s+{top}\s+(.*(?:\n\+.*)*)", text)   # with "+" continuation lines
     if not m:
         raise FlowError(f"{raw}: no {top} subckt")
-    got = m.group(1).split()
+    got = m.group(1).replace("\n+", " ").split()
     missing = [p for p in pins if p not in got]
     if not missing:
         return None
