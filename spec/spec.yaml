@@ -202,3 +202,43 @@ rows:
     status: added
     condition: "AVDD 0 -> 3.3 V in 10 us and in 1 ms (IREF and the input common mode ramp with it), clocks running from t = 0 or starting 0.2 ms after the ramp; both outputs' chopping-period averages within 1 mV of final; worst case, counted from the end of the ramp or the clock start"
     reason: "Issue 10 asks that bias and output settle within a stated time with no stuck state."
+  - id: amp_area
+    block: amplifier
+    quantity: layout area
+    brief: "(information; issue 12)"
+    limit: {}
+    unit: mm^2
+    kind: info
+    status: added
+    condition: "bounding box of the chopper_ia layout cell (blocks/amplifier/layout.py), p-tap guard ring, n-well ring and pin stubs included"
+    reason: "Issue 12 asks for areas in the datasheet; no area limit was given for the amplifier."
+  - id: amp_gain_post
+    block: amplifier
+    quantity: gain after layout
+    brief: "x100"
+    limit: {min: 99.0, max: 101.0}
+    unit: V/V
+    kind: limit
+    status: added
+    condition: "amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C in the long form when run with --rc); CI: tt 27 C 3.3 V and ff 85 C 3.6 V; long form: tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V"
+    reason: "Issue 12: the amplifier's rows must still be met after extraction; same limit as amp_gain."
+  - id: amp_offset_post
+    block: amplifier
+    quantity: residual input offset after layout over Monte Carlo
+    brief: "<= 20 uV"
+    limit: {max: 20.0}
+    unit: uV
+    kind: limit
+    status: added
+    condition: "amp_offset's bench and measure (|mean| + 3 sigma, source 1 kOhm, tt 27 C 3.3 V) on the C-only extracted netlist; CI: seeds 1-4 (a short Monte Carlo, as issue 12 asks); long form: seeds 1-30"
+    reason: "Issue 12: post-extraction offset from a short Monte Carlo; same limit as amp_offset.  Four seeds do not make a 3-sigma estimate: the CI figure proves the extracted netlist runs and is not far off; the long form is the figure."
+  - id: amp_supply_post
+    block: amplifier
+    quantity: supply current after layout at 3.3 V
+    brief: "<= 200 uA"
+    limit: {max: 200.0}
+    unit: uA
+    kind: limit
+    status: added
+    condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V and ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
+    reason: "Issue 12: supply current after extraction; same limit as amp_supply."

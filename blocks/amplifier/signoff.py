@@ -130,9 +130,11 @@ def _pin_column(ly, top, pin):
     return max(cols, key=lambda s: s.bbox().height())
 
 
-def fault_missized_gain_resistor(src, dst, unit: str = "RG1_1", factor: float = 1.1):
+def fault_missized_gain_resistor(src, dst, unit: str = "RG1_1", factor: float = 2.0):
     """Gain resistor unit `unit` drawn `factor` x longer (layout only): rebuilt with that one cell
-    regenerated; the other cells reused from the reference build's devices/."""
+    regenerated; the other cells reused from the reference build's devices/.  Factor 2 on one unit
+    of one of the nine Rg strings raises Rg by 3.8 % and lowers the gain to about 96.3: it must
+    fail LVS (L property) and the post-layout gain row."""
     from .layout import build, units
     l = float(units()[unit].params["l"]) * factor
     return build(Path(dst), override={unit: {"l": f"{l:.2f}"}}, reuse=Path(src).parent / "devices")

@@ -1,0 +1,127 @@
+"""Post-layout figures of chopper_ia: the amplifier's own benches (characterise.gain / mc) on the
+extracted netlist of its layout, beside the same benches on the schematic.
+
+    python -m blocks.amplifier.postlayout            # short form (CI): build/amplifier/postlayout/postlayout.md
+    python -m blocks.amplifier.postlayout --long     # long form: blocks/amplifier/postlayout.md
+    python -m blocks.amplifier.postlayout --rc       # R+C extraction instead of C-only (long runs)
+
+Rows judged (spec/spec.yaml): amp_gain_post, amp_offset_post, amp_supply_post (limits of amp_gain,
+amp_offset, amp_supply), amp_area (information).  Exit status 1 if a limit row fails.
+The extracted netlist replaces the schematic's netlist as $AMP in the same decks: same sources,
+clocks (ideal voltage sources: bench parts), loads and measures.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from cpelab import datasheet as ds
+from cpelab import spec
+from cpelab.spice import BUILD
+
+from . import characterise as ch
+
+HERE = Path(__file__).resolve().parent
+SHORT = {"corners": [("tt", 27.0, 3.3), ("ff", 85.0, 3.6)], "seeds": [1, 2, 3, 4]}
+LONG = {"corners": [(c, t, v) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)
+                    for v in (3.3,)] + [("ff", 85.0, 3.6), ("ss", -40.0, 3.0)],
+        "seeds": list(range(1, 31))}
+
+
+def extracted(mode: str = "c", gds: Path | None = None, log=print) -> tuple[Path, Path]:
+    """(extracted netlist for the benches, GDS); builds the layout when no GDS is given."""
+    from .signoff import FLOW
+    if gds is None:
+        gds = FLOW.OUT / f"{FLOW.TOP}.gds"
+        if not gds.is_file():
+            log(f"building the layout into {gds}")
+            gds = FLOW.build_layout()
+    ex = FLOW.extract_for_bench(Path(gds), mode)
+    return Path(ex.path).resolve(), Path(gds)
+
+
+def collect(form: dict, mode: str = "c", gds: Path | None = None, log=print, amp_post: Path | None = None) -> dict:
+    times = {}
+    t0 = time.time()
+    if amp_post is None:
+        amp_post, gds = extracted(mode, gds, log)
+    times[f"pex_{mode}"] = time.time() - t0
+    log(f"extracted netlist: {amp_post}")
+    res = {"netlist": amp_post, "gds": gds, "mode": mode, "times": times}
+    for view, amp in (("pre", None), ("post", amp_post)):
+        t1 = time.time()
+        res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"pl_gain_{view}", times=times)
+        res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"pl_mc_{view}", times=times)
+        log(f"{view}: {time.time() - t1:.0f} s")
+    return res
+
+
+def verdicts(res: dict, rows: dict | None = None) -> list[dict]:
+    rows = rows or spec.load()
+    out = []
+    g = [r["gain"] for r in res["gain_post"]]
+    out.append(ds.verdict(rows, "amp_gain_post", g, g[0], [min(g), max(g)]))
+    st = ch.b.mc_stat([r["offset_uV"] for r in res["mc_post"]])
+    out.append(ds.verdict(rows, "amp_offset_post", [st["mean_abs_3s"]], st["mean_abs_3s"], [st["mean_abs_3s"]],
+                          f"{st['n']} seeds"))
+    i = [r["idd_uA"] for r in res["gain_post"]]
+    out.append(ds.verdict(rows, "amp_supply_post", i, i[0], [max(i)]))
+    if res.get("gds"):
+        from .signoff import FLOW
+        a = FLOW.bbox_area_mm2(Path(res["gds"]))
+        out.append(ds.verdict(rows, "amp_area", [a], a, [a]))
+    return out
+
+
+def side_by_side(res: dict) -> list[str]:
+    L = [f"## Pre- and post-layout ({'C-only' if res['mode'] == 'c' else 'R+C'} extraction)", "",
+         "| corner | temp C | VDD V | gain pre | gain post | offset pre uV | offset post uV | "
+         "ripple pre mV | ripple post mV | IDD pre uA | IDD post uA | Zin pre MOhm | Zin post MOhm |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for a, b in zip(res["gain_pre"], res["gain_post"]):
+        L.append(f"| {a['corner']} | {a['temp']:g} | {a['vdd']:g} | {a['gain']:.3f} | {b['gain']:.3f} | "
+                 f"{a['offset_uV']:.2f} | {b['offset_uV']:.2f} | {a['ripple_mV']:.3f} | {b['ripple_mV']:.3f} | "
+                 f"{a['idd_uA']:.2f} | {b['idd_uA']:.2f} | {a['zin_Mohm']:.0f} | {b['zin_Mohm']:.0f} |")
+    L += ["", "Gain runs: nominal netlist (no mismatch), 5 mV peak differential at 1 kHz, 1 kOhm source; "
+          "the offset column is the output mean / gain of that run (layout asymmetry only).", "",
+          "| Monte Carlo (tt 27 C 3.3 V, per-instance mismatch) | pre | post |", "|---|---|---|"]
+    sp = ch.b.mc_stat([r["offset_uV"] for r in res["mc_pre"]])
+    so = ch.b.mc_stat([r["offset_uV"] for r in res["mc_post"]])
+    seeds = ", ".join(str(r["seed"]) for r in res["mc_post"])
+    for k, lab in (("mean", "mean uV"), ("sigma", "sigma uV"), ("mean_abs_3s", "abs(mean) + 3 sigma uV"),
+                   ("worst", "worst uV")):
+        L.append(f"| {lab} | {sp[k]:.2f} | {so[k]:.2f} |")
+    cp = [r["cmrr_dB"] for r in res["mc_pre"]]
+    co = [r["cmrr_dB"] for r in res["mc_post"]]
+    L.append(f"| CMRR worst dB | {min(cp):.1f} | {min(co):.1f} |")
+    L += ["", f"Seeds {seeds}.  Post-layout: every extracted finger is its own instance with its own mismatch "
+          "draw (the schematic's devices are single instances).", ""]
+    return L
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true")
+    ap.add_argument("--rc", action="store_true")
+    ap.add_argument("--gds", type=Path, default=None)
+    a = ap.parse_args(argv)
+    form = LONG if a.long else SHORT
+    res = collect(form, "rc" if a.rc else "c", a.gds)
+    v = verdicts(res)
+    md = (HERE if a.long else BUILD / "amplifier/postlayout") / "postlayout.md"
+    intro = [f"Generated by `python -m blocks.amplifier.postlayout{' --long' if a.long else ''}`"
+             f"{' --rc' if a.rc else ''}; layout by blocks/amplifier/layout.py, extraction by the shared "
+             "sign-off flow (Magic).  Short form in CI; this is the "
+             f"{'long' if a.long else 'short'} form.", ""]
+    ds.write(md, "chopper_ia after layout", intro, v, "Post-layout rows", [side_by_side(res)])
+    ds.runtime_log(BUILD / "amplifier/runtime.log", "amplifier", "postlayout-long" if a.long else "postlayout",
+                   res["times"])
+    ds.print_verdicts(v)
+    print(md)
+    return 1 if ds.failed(v) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
