@@ -220,7 +220,7 @@ rows:
     unit: V/V
     kind: limit
     status: added
-    condition: "amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C in the long form when run with --rc); CI: tt 27 C 3.3 V and ff 85 C 3.6 V; long form: tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V"
+    condition: "amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C when run with --rc); CI: tt 27 C 3.3 V; long form: tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V"
     reason: "Issue 12: the amplifier's rows must still be met after extraction; same limit as amp_gain."
   - id: amp_offset_post
     block: amplifier
@@ -240,5 +240,5 @@ rows:
     unit: uA
     kind: limit
     status: added
-    condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V and ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
+    condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
     reason: "Issue 12: supply current after extraction; same limit as amp_supply."

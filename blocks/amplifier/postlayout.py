@@ -24,10 +24,12 @@ from cpelab.spice import BUILD
 from . import characterise as ch
 
 HERE = Path(__file__).resolve().parent
-SHORT = {"corners": [("tt", 27.0, 3.3), ("ff", 85.0, 3.6)], "seeds": [1, 2, 3, 4]}
+# CI: post-layout only (the schematic's own figures are in the amplifier's CI datasheet); the long
+# form runs both views side by side
+SHORT = {"corners": [("tt", 27.0, 3.3)], "seeds": [1, 2, 3, 4], "pre": False}
 LONG = {"corners": [(c, t, v) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)
                     for v in (3.3,)] + [("ff", 85.0, 3.6), ("ss", -40.0, 3.0)],
-        "seeds": list(range(1, 31))}
+        "seeds": list(range(1, 31)), "pre": True}
 
 
 def extracted(mode: str = "c", gds: Path | None = None, log=print) -> tuple[Path, Path]:
@@ -50,7 +52,8 @@ def collect(form: dict, mode: str = "c", gds: Path | None = None, log=print, amp
     times[f"pex_{mode}"] = time.time() - t0
     log(f"extracted netlist: {amp_post}")
     res = {"netlist": amp_post, "gds": gds, "mode": mode, "times": times}
-    for view, amp in (("pre", None), ("post", amp_post)):
+    views = (("pre", None), ("post", amp_post)) if form.get("pre", True) else (("post", amp_post),)
+    for view, amp in views:
         t1 = time.time()
         res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"pl_gain_{view}", times=times)
         res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"pl_mc_{view}", times=times)
@@ -80,6 +83,12 @@ def side_by_side(res: dict) -> list[str]:
          "| corner | temp C | VDD V | gain pre | gain post | offset pre uV | offset post uV | "
          "ripple pre mV | ripple post mV | IDD pre uA | IDD post uA | Zin pre MOhm | Zin post MOhm |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    pre_run = "gain_pre" in res
+    if not pre_run:        # CI form: post-layout only, pre columns empty
+        na = {"gain": float("nan"), "offset_uV": float("nan"), "ripple_mV": float("nan"), "idd_uA": float("nan"),
+              "zin_Mohm": float("nan")}
+        res = dict(res, gain_pre=[dict(na, corner=g["corner"], temp=g["temp"], vdd=g["vdd"]) for g in res["gain_post"]],
+                   mc_pre=[{"offset_uV": float("nan"), "cmrr_dB": float("nan")}])
     for a, b in zip(res["gain_pre"], res["gain_post"]):
         L.append(f"| {a['corner']} | {a['temp']:g} | {a['vdd']:g} | {a['gain']:.3f} | {b['gain']:.3f} | "
                  f"{a['offset_uV']:.2f} | {b['offset_uV']:.2f} | {a['ripple_mV']:.3f} | {b['ripple_mV']:.3f} | "
@@ -98,6 +107,9 @@ def side_by_side(res: dict) -> list[str]:
     L.append(f"| CMRR worst dB | {min(cp):.1f} | {min(co):.1f} |")
     L += ["", f"Seeds {seeds}.  Post-layout: every extracted finger is its own instance with its own mismatch "
           "draw (the schematic's devices are single instances).", ""]
+    if not pre_run:
+        L = [ln.replace("| nan ", "| - ").replace("| inf ", "| - ") for ln in L]
+        L.insert(1, "\nCI form: post-layout only ('-': the pre-layout view runs in the long form).")
     return L
 
 

@@ -33,6 +33,8 @@ KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
 STRUCTURE = (
     ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "met3", "met4"),
               "label": "closed p-tap guard ring (AVSS) around the amplifier"}),
+    ("ring", {"ring": ("tap", "nsdm"), "content": ("poly", "diff", "met3", "met4"),
+              "label": "closed n-tap ring on n-well (AVDD) around the amplifier"}),
 )
 
 

@@ -1,0 +1,174 @@
+"""Issue 12 (first part) proofs: the amplifier's layout (blocks/amplifier/layout.py) passes Magic
+drc(full) and the kit's KLayout deck, LVS (Magic extraction + netgen + device totals, dummies set
+aside exactly), the guard-ring structure rules and C-only PEX; its post-layout gain, short
+offset Monte Carlo and supply current meet the rows; and each planted fault (a COPY of the GDS)
+fails the check meant to catch it:
+  mis-sized gain resistor -> LVS (and the post-layout gain row), open in the INP route -> LVS,
+  met2 spacing cut -> DRC, p-tap guard ring cut -> structure.
+CI form.  CPELAB_LONG=1 adds the KLayout run on the spacing fault (Magic alone catches it in CI)."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from blocks.amplifier import design, layout, postlayout
+from blocks.amplifier import signoff as so
+from cpelab import spec
+from cpelab.signoff import lvs
+
+FLOW = so.FLOW
+LONG = os.environ.get("CPELAB_LONG") == "1"
+
+
+@pytest.fixture(scope="module")
+def ref_gds():
+    return FLOW.build_layout()
+
+
+@pytest.fixture(scope="module")
+def sch():
+    return FLOW.schematic_netlist("sizing")
+
+
+@pytest.fixture(scope="module")
+def ref_results(ref_gds, sch):
+    with ThreadPoolExecutor(3) as ex:
+        m = ex.submit(FLOW.run_drc_magic, ref_gds)
+        k = ex.submit(FLOW.run_drc_klayout, ref_gds)
+        v = ex.submit(FLOW.run_lvs, ref_gds, sch)
+        return {"magic": m.result(), "klayout": k.result(), "lvs": v.result()}
+
+
+def test_layout_follows_design(ref_gds):
+    """Gate area in the GDS = the schematic's FET area + the dummies'; every unit placed once."""
+    ly = db.Layout()
+    ly.read(str(ref_gds))
+    top = ly.cell(layout.TOP)
+    gates = (db.Region(top.begin_shapes_rec(ly.layer(*layout.LAY["poly"]))) &
+             db.Region(top.begin_shapes_rec(ly.layer(*layout.LAY["diff"])))).merged()
+    want = sum(d.params["W"] * d.params["mult"] * d.params["L"] for d in design.devices()
+               if d.kind in ("nfet", "pfet"))
+    want += sum(float(u.params["w"]) * u.params["nf"] * float(u.params["l"])
+                for u in layout.units().values() if not u.dev and u.kind == "pfet")
+    assert abs(gates.area() / 1e6 - want) < 1e-3 * want, (gates.area() / 1e6, want)
+    placed = sorted(ly.cell(i.cell_index).name for i in top.each_inst())
+    assert placed == sorted(u.cell for u in layout.units().values())
+
+
+def test_units_follow_a_size_change():
+    s = design.Sizes(w_nc=100.0, l_unit=9.0)
+    u = layout.units(s)
+    assert float(u["A_M5"].params["w"]) * u["A_M5"].params["nf"] == pytest.approx(100.0)
+    assert u["R2P_3"].params["l"] == "9.00"
+
+
+def test_reference_drc_magic(ref_results):
+    assert ref_results["magic"] == 0
+
+
+def test_reference_drc_klayout(ref_results):
+    assert ref_results["klayout"] == 0
+
+
+def test_reference_lvs(ref_results):
+    r = ref_results["lvs"]
+    assert r["match_unique"] and not r["property_errors"] and not r["pin_mismatch"], r["lines"]
+    assert r["pass"] and r["devices"] == []
+    assert r["dummies"] == layout.dummies()
+    head = " ".join(ln[1:] if ln.startswith("+") else ln
+                    for ln in r["layout_netlist"].read_text().splitlines()
+                    if ln.lower().startswith((".subckt", "+")))
+    assert set(design.PINS) <= set(head.split())
+
+
+def test_reference_structure(ref_gds):
+    assert FLOW.check_structure(ref_gds) == []
+
+
+def test_dummy_filter_keeps_a_shorted_device(ref_results, tmp_path):
+    """A real device with every terminal on AVSS is not a dummy the layout drew: LVS must fail."""
+    text = ref_results["lvs"]["layout_netlist"].read_text()
+    planted = text.replace(".ends", "X999 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends", 1)
+    p = tmp_path / "chopper_ia.spice"
+    p.write_text(planted)
+    with pytest.raises(so.FLOW.FlowError, match="removed dummies"):
+        so.strip_dummies(p, layout.TOP, layout.dummies())
+
+
+def test_pex_c_subckt(ref_gds):
+    p = FLOW.run_pex(ref_gds, "c")
+    text = p.read_text()
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    head = lines[i].split()[2:]
+    while lines[i + 1].startswith("+"):
+        i += 1
+        head += lines[i][1:].split()
+    assert head == list(design.PINS)
+    assert sum(1 for ln in lines if ln.startswith("C")) > 100
+
+
+# ----------------------------------------------------------------------------- planted faults
+@pytest.fixture(scope="module")
+def fault_gds(ref_gds, tmp_path_factory):
+    d = tmp_path_factory.mktemp("amp_layout_faults")
+    return {k: fn(ref_gds, d / k / f"{layout.TOP}.gds") for k, fn in so.FAULTS.items()}
+
+
+@pytest.fixture(scope="module")
+def fault_results(fault_gds, sch):
+    with ThreadPoolExecutor(3) as ex:
+        futs = {k: ex.submit(FLOW.run_lvs, fault_gds[k], sch, fault_gds[k].parent / "lvs")
+                for k in ("missized_rg", "open_input")}
+        futs["drc_magic"] = ex.submit(FLOW.run_drc_magic, fault_gds["spacing"], fault_gds["spacing"].parent / "dm")
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_fault_missized_gain_resistor_fails_lvs(fault_results):
+    r = fault_results["missized_rg"]
+    assert not r["pass"]
+    assert r["property_errors"]
+    assert any("res_xhigh_po_0p35" in p and "total L" in p for p in r["devices"]), r["devices"]
+
+
+def test_fault_missized_gain_resistor_fails_gain(fault_gds):
+    amp, _ = postlayout.extracted("c", fault_gds["missized_rg"])
+    g = postlayout.ch.gain([("tt", 27.0, 3.3)], amp=amp, tag="fault_missized_rg")[0]["gain"]
+    ok, msg = spec.load()["amp_gain_post"].judge(g)
+    assert not ok, msg
+    assert 95.0 < g < 98.0          # hand estimate: Rg +3.8 % -> gain ~96.3
+
+
+def test_fault_open_input_fails_lvs(fault_results):
+    r = fault_results["open_input"]
+    assert not r["match_unique"] and not r["pass"]
+
+
+def test_fault_spacing_fails_drc(fault_results, fault_gds):
+    assert fault_results["drc_magic"] > 0
+    assert "met2.2" in (fault_gds["spacing"].parent / "dm" / "drc_why.txt").read_text()
+
+
+@pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): Magic already catches it in CI")
+def test_fault_spacing_fails_drc_klayout(fault_gds):
+    d = fault_gds["spacing"].parent / "dk"
+    assert FLOW.run_drc_klayout(fault_gds["spacing"], d) > 0
+    assert "m2.2" in (d / "klayout_drc_summary.txt").read_text()
+
+
+def test_fault_guard_ring_cut_fails_structure(fault_gds):
+    probs = FLOW.check_structure(fault_gds["guard_cut"])
+    assert any("p-tap guard ring" in p for p in probs), probs
+    assert FLOW.check_structure(fault_gds["spacing"]) == []        # the check is about the ring
+
+
+# ----------------------------------------------------------------------------- post-layout rows
+def test_postlayout_rows(ref_gds, ref_results):
+    res = postlayout.collect(postlayout.SHORT, "c", ref_gds, log=lambda *a: None)
+    v = postlayout.verdicts(res)
+    bad = [x["msg"] for x in v if x["ok"] is False]
+    assert not bad, bad
+    assert {x["id"] for x in v} == {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_area"}
+    assert all(x["ok"] for x in v)
