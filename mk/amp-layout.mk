@@ -1,4 +1,4 @@
-# Issue 12 (first part): the amplifier cell's layout and sign-off (blocks/amplifier/layout.py,
+# Issue 12 (first part): the amplifier cell's layout and sign-off (blocks/amplifier/placement.py,
 # blocks/amplifier/signoff.py, blocks/amplifier/postlayout.py).  Included by the Makefile.
 #   make amp-layout       GDS into build/amplifier/layout/ (devices from Magic's generators)
 #   make amp-drc / amp-lvs / amp-structure   one sign-off step on that GDS

@@ -1,4 +1,4 @@
-"""Issue 12 (first part) proofs: the amplifier's layout (blocks/amplifier/layout.py) passes Magic
+"""Issue 12 (first part) proofs: the amplifier's layout (blocks/amplifier/placement.py) passes Magic
 drc(full) and the kit's KLayout deck, LVS (Magic extraction + netgen + device totals, dummies set
 aside exactly), the guard-ring structure rules and C-only PEX; its post-layout gain, short
 offset Monte Carlo and supply current meet the rows; and each planted fault (a COPY of the GDS)
@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from blocks.amplifier import design, layout, postlayout
+from blocks.amplifier import design, postlayout
+from blocks.amplifier import placement as layout
 from blocks.amplifier import signoff as so
 from cpelab import spec
 from cpelab.signoff import lvs

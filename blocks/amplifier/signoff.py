@@ -25,7 +25,7 @@ from cpelab import netlist as xs
 from cpelab.signoff import Cell, Flow
 
 from . import design
-from .layout import LAY, OUT, PINS, TOP
+from .placement import LAY, OUT, PINS, TOP
 
 KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
                "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__cap_mim_m3_1")
@@ -39,7 +39,7 @@ STRUCTURE = (
 
 
 def _build(out_gds: Path) -> Path:
-    from .layout import build
+    from .placement import build
     return build(out_gds)
 
 
@@ -60,7 +60,7 @@ DUMMY_NETS = ("AVDD", "AVSS")
 def strip_dummies(lay_sp: Path, top: str = TOP, expected: dict | None = None) -> tuple[Path, dict]:
     """Copy of the extracted netlist without the dummy devices: kit FETs/resistors whose every
     terminal sits on one supply net (AVDD or AVSS).  Returns (new netlist, {model: removed count}).
-    `expected` ({model: count}, from layout.dummies()) must equal what was removed, else FlowError:
+    `expected` ({model: count}, from placement.dummies()) must equal what was removed, else FlowError:
     a real device shorted to a supply is not silently dropped, and a lost dummy is seen."""
     from cpelab.signoff.tools import FlowError
     text = Path(lay_sp).read_text()
@@ -93,7 +93,7 @@ class AmpFlow(Flow):
 
     def run_lvs(self, gds, schematic=None, work=None, timeout=900, exact=None):
         from cpelab.signoff import lvs
-        from .layout import dummies
+        from .placement import dummies
         gds = Path(gds).resolve()
         work = Path(work or gds.parent / "lvs")
         sch = schematic or self.schematic_netlist()
@@ -137,7 +137,7 @@ def fault_missized_gain_resistor(src, dst, unit: str = "RG1_1", factor: float = 
     regenerated; the other cells reused from the reference build's devices/.  Factor 2 on one unit
     of one of the nine Rg strings raises Rg by 3.8 % and lowers the gain to about 96.3: it must
     fail LVS (L property) and the post-layout gain row."""
-    from .layout import build, units
+    from .placement import build, units
     l = float(units()[unit].params["l"]) * factor
     return build(Path(dst), override={unit: {"l": f"{l:.2f}"}}, reuse=Path(src).parent / "devices")
 

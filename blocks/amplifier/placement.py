@@ -514,6 +514,24 @@ def build(out_gds: Path, s: design.Sizes | None = None, override: dict | None = 
     return info["gds"]
 
 
+def render_png(gds: Path, png: Path, size=(1000, 960)) -> Path:
+    """A picture of the layout (klayout.lay, every layer, full hierarchy) for the notes."""
+    import klayout.lay as klay
+    v = klay.LayoutView()
+    v.load_layout(str(gds))
+    v.max_hier()
+    v.set_config("background-color", "#ffffff")
+    v.zoom_fit()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    v.save_image(str(png), *size)
+    return png
+
+
 if __name__ == "__main__":
-    print(build(OUT / f"{TOP}.gds"))
+    import sys
+    gds = build(OUT / f"{TOP}.gds")
+    print(gds)
     print((OUT / "layout_info.txt").read_text())
+    if "--png" in sys.argv:        # the picture in blocks/amplifier/layout/
+        print(render_png(gds, design.HERE / "layout" / "chopper_ia_layout.png"))
