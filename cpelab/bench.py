@@ -50,6 +50,7 @@ class Job:
     keep: tuple = models.KEEP_FETS  # FET subcircuits the trimmed model file keeps
     label: str = ""                # progress text, e.g. "corners tt 27 C s07"
     bench: str = ""                # the declaration's name
+    model: Path | None = None      # a block's own model file ($MODELS), instead of the trimmed section
 
     def text(self) -> str:
         src = Path(self.deck)
@@ -59,6 +60,8 @@ class Job:
         if self.full_lib:
             t = t.replace(".include $MODELS", f".lib $MODELS {self.corner}{'_mm' if self.mm else ''}")
             mfile = spice.combined_lib()
+        elif self.model is not None:
+            mfile = Path(self.model)
         else:
             mfile = models.corner_file(self.corner, self.mm, self.rtc, self.rnoise, self.keep)
         if "$DUT" in t:
@@ -66,8 +69,9 @@ class Job:
                 raise spice.SimulationError(f"{src}: $DUT in the deck but no netlist given")
             t = t.replace("$DUT", str(self.dut))
         t = t.replace("$MODELS", str(mfile))
-        for k, v in self.params.items():
-            t = t.replace(f"${k}", str(v))
+        # longest names first: $VDDSRC is filled before $VDD can eat its prefix
+        for k in sorted(self.params, key=len, reverse=True):
+            t = t.replace(f"${k}", str(self.params[k]))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
         if left:
             raise spice.SimulationError(f"{src.name}: placeholders not filled: {sorted(set(left))}")
@@ -93,6 +97,7 @@ class Bench:
     timeout: float = 120
     mm: bool = False                        # mismatch model sections
     keep: tuple = models.KEEP_FETS
+    model: Callable | None = None           # model(corner, mm) -> the block's own model file
     measure: Callable | None = None         # measure(bench, work folders) -> dict
     dut: Callable | None = None             # dut() -> default netlist of the device under test
     doc: str = ""
@@ -120,6 +125,7 @@ class Bench:
                         deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{stag}{'_' if plabel else ''}{plabel}",
                         params=params, corner=corner, mm=self.mm, dut=dut, expect=self.expect,
                         timeout=self.timeout, keep=self.keep, bench=self.name,
+                        model=self.model(corner, self.mm) if self.model else None,
                         label=" ".join(x for x in (self.name, corner, f"{temp:g} C",
                                                    f"seed {seed}" if seed is not None else "", plabel) if x),
                         **over))
@@ -140,10 +146,11 @@ def workers_default(n_jobs: int) -> int:
 
 
 def run(jobs: list[Job], root: Path = WORK, workers: int | None = None, log: Callable | None = None,
-        title: str = "") -> list[Path]:
+        title: str = "", times: dict | None = None) -> list[Path]:
     """Run the jobs in parallel (result order = job order).  A failure raises SimulationError
     naming the bench deck, the DUT netlist and the ngspice log.  `log` gets one progress line per
-    finished run: `[12/45] corners tt 27 C s07 ... 3.2 s`."""
+    finished run: `[12/45] corners tt 27 C s07 ... 3.2 s`.
+    `times` (a dict) gets tag -> wall seconds of every run."""
     if not jobs:
         return []
     tags = [j.tag for j in jobs]
@@ -171,6 +178,8 @@ def run(jobs: list[Job], root: Path = WORK, workers: int | None = None, log: Cal
                 i, wd, dt = f.result()
                 out[i] = wd
                 done += 1
+                if times is not None:
+                    times[jobs[i].tag] = dt
                 if log:
                     log(f"[{done}/{n}] {(title + ' ') if title else ''}{jobs[i].label or jobs[i].tag} ... {dt:.1f} s")
         except BaseException:

@@ -4,31 +4,17 @@ import re
 
 import pytest
 
+from cpelab.netlist import ideal_elements
 from blocks.amplifier import benches, design
-
-KIT = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35",
-       "sky130_fd_pr__cap_mim_m3_1"}
-
+from blocks.amplifier.block import KIT_DEVICES
 
 def _lines(text):
     return [ln for ln in re.sub(r"\n\+", " ", text).splitlines() if ln.strip() and ln.strip()[0] not in "*."]
 
 
 def non_kit(text):
-    """Netlist lines that are not an instance of an allowed kit device (ideal elements, other models)."""
-    bad = []
-    for ln in _lines(text):
-        tok = ln.split()
-        if tok[0][0] not in "Xx":
-            bad.append(ln)
-            continue
-        model = next((t for t in tok[1:] if "=" not in t and t.lower().startswith("sky130_fd_pr__")), None)
-        if model is None or model.lower() not in KIT:
-            bad.append(ln)
-    for ln in re.sub(r"\n\+", " ", text).splitlines():
-        if ln.strip().lower().startswith((".model", ".include", ".lib", ".func")):
-            bad.append(ln)
-    return bad
+    """The house check (cpelab.netlist.ideal_elements) against the block's declared kit devices."""
+    return ideal_elements(text, KIT_DEVICES)
 
 
 def test_committed_schematic_is_current(tmp_path):

@@ -7,17 +7,13 @@ the functions at the end of this file (lock-in over whole periods, window means,
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from cpelab import spice
+from cpelab import bench, spice
 
 from . import design, models
 
@@ -32,21 +28,27 @@ F_SIG = 1e3
 VCM = 1.2
 GAIN_NOM = 100.0
 T_SETTLE = 0.2e-3        # start of every measuring window (>= 40 closed-loop time constants of 5 us)
-MAX_WORKERS = 3          # shared machine: at most 3 simulators at once
+MAX_WORKERS = 3          # at most 3 simulators at once (CPELAB_JOBS lowers it further)
+
+# Where the chopping clocks come from (the one-line swap of issue 10):
+#   "ideal": voltage sources (10 ns edges, 100 ns non-overlap), PHD* wired as below;
+#   "block": the Release-4b clock block (blocks/clocks: XSPICE divider + drawn 1.8 -> 3.3 V level
+#            shifters and non-overlap) from its own supplies DVDD 1.8 V and AVDD (the amplifier's).
+CLOCK_SOURCE = "ideal"
+# Which res_xhigh_po model the chopped benches use: True = the constant-value stand-in
+# (blocks/amplifier/models.py; CI short form, ~3x faster), False = the kit's own expression model
+# (long form, the signed-off figures).  tests/test_amp_models.py compares the two at tt 27 C.
+LINEAR_R = True
+MCLK_HZ = 1.28e6          # the clock block's master clock: 1.28 MHz / 2**7 = 10 kHz
+DVDD = 1.8
 
 
 # ----------------------------------------------------------------------------- netlists
-def amp_netlist(sch: Path | None = None, out_dir: Path | None = None) -> Path:
+def amp_netlist(sch: Path | None = None, out_dir: Path | None = None, lvs: bool = False) -> Path:
     """xschem netlist of the amplifier (regenerated when the schematic or symbol is newer)."""
-    from cpelab.netlist import netlist_schematic   # the shared xschem call (headless, kit rc)
-    sch = Path(sch) if sch else HERE / f"{design.CELL}.sch"
-    out_dir = Path(out_dir) if out_dir else NETDIR
-    target = out_dir / f"{design.CELL}.spice"
-    srcs = [p for p in (sch, sch.with_suffix(".sym")) if p.is_file()]
-    if target.is_file() and srcs and all(p.stat().st_mtime < target.stat().st_mtime for p in srcs) \
-            and f"** sch_path: {sch.resolve()}" in target.read_text():
-        return target
-    return netlist_schematic(sch, out_dir, name=target.name)
+    from cpelab.netlist import cached_netlist   # the shared xschem call (headless, kit rc)
+    return cached_netlist(Path(sch) if sch else HERE / f"{design.CELL}.sch",
+                          Path(out_dir) if out_dir else NETDIR, lvs=lvs)
 
 
 def variant_netlist(tag: str, sizes: design.Sizes) -> Path:
@@ -57,8 +59,8 @@ def variant_netlist(tag: str, sizes: design.Sizes) -> Path:
 
 
 def element_netlist() -> Path:
-    from cpelab.netlist import element_netlist as en   # the element (electrode stand-in)
-    return en()
+    from cpelab import blocks   # the element (electrode stand-in), through the registry
+    return blocks.get("element").netlist()
 
 
 # ----------------------------------------------------------------------------- clocks
@@ -73,7 +75,7 @@ def _inv(pulse: str) -> str:
     return f"PULSE({b} {a} {rest})"
 
 
-def clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-9, td: float = 0.0,
+def ideal_clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-9, td: float = 0.0,
            T: float = T_CHOP, vdd: str = "{vdd}") -> str:
     """Clock sources.  PH1/PH2: non-overlapping by `tnov` (edges `tedge`).  Demodulator phases
     PHD1 = PH1, PHD2 = PH1B (complementary, make-before-break: the folded nodes CH2/CH3 switch are
@@ -94,6 +96,46 @@ def clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-9, td:
     return "\n".join(lines)
 
 
+def clock_block_available() -> bool:
+    return (spice.ROOT / "blocks/clocks/benches.py").is_file()
+
+
+def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD) -> str:
+    """The clock block driving the switches: chop_clk (MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS)
+    from the bench's AVDD pin (after the package model) and its own DVDD source VDDD (1.8 V, also
+    through 2 nH + 0.1 Ohm), MCLK 1.28 MHz 0/1.8 V; RSTB released at 0.6 us + td (held in reset,
+    PH1 low / PH2 low, until then).  Demodulator: PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B,
+    PHD2B = PH1 (make-before-break), wired by zero-volt sources so each pin has its own current
+    probe; mode 'inverted' swaps them (planted fault).  'quarter' has no counterpart: a quarter-
+    period delay does not exist in the block (the ideal clocks plant it)."""
+    if not clock_block_available():
+        raise spice.SimulationError("CLOCK_SOURCE 'block': blocks/clocks/benches.py is not in this tree "
+                                    "(the clock block is not merged yet)")
+    from blocks.clocks.benches import clock_includes   # noqa: import on demand (optional block)
+    if mode not in ("normal", "inverted"):
+        raise ValueError(f"clock mode {mode!r} is not possible with the clock block")
+    tp = 1 / MCLK_HZ
+    e = 0.5e-9
+    a, bb = ("PH1", "PH1B") if mode == "normal" else ("PH1B", "PH1")
+    return "\n".join(clock_includes(fast=True, vl=vl) + [
+        "VDDD vddd 0 dc {:g}".format(vl), "LPDD vddd dvdd1 2n", "RPDD dvdd1 DVDD 0.1",
+        f"VCLK MCLK 0 PULSE(0 {vl:g} 1u {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
+        f"VRST RSTB 0 PWL(0 0 {0.6e-6 + td:g} 0 {0.6e-6 + td + e:g} {vl:g})",
+        "XCLK MCLK RSTB PH1 PH1B PH2 PH2B DVDD AVSS AVDD AVSS chop_clk",
+        f"VD1 PHD1 {a} 0", f"VD1B PHD1B {bb} 0", f"VD2 PHD2 {bb} 0", f"VD2B PHD2B {a} 0"])
+
+
+def clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-9, td: float = 0.0,
+           src: str | None = None) -> str:
+    """The $CLOCKS text of a chopped bench: ideal sources or the clock block (CLOCK_SOURCE)."""
+    src = src or CLOCK_SOURCE
+    if src == "ideal":
+        return ideal_clocks(mode, tnov, tedge, td)
+    if src == "block":
+        return block_clocks(mode, td)
+    raise ValueError(f"unknown clock source {src!r}")
+
+
 def source(kind: str = "r1k") -> str:
     """Source impedance per input leg.  r1k: 1 kOhm differential (500 Ohm per leg).  element: one
     element (electrode stand-in) in each leg, IN towards the amplifier, RET and VB (0 V bulk bias)
@@ -106,6 +148,16 @@ def source(kind: str = "r1k") -> str:
 
 
 # ----------------------------------------------------------------------------- jobs
+class Lazy:
+    """A deck parameter computed when the deck is filled (cpelab.bench.Job.text calls str()), not
+    when a bench is declared: the clock block's netlist, the element's netlist."""
+    def __init__(self, fn, *args):
+        self.fn, self.args = fn, args
+
+    def __str__(self) -> str:
+        return str(self.fn(*self.args))
+
+
 @dataclass
 class Job:
     tag: str
@@ -124,52 +176,45 @@ class Job:
     amp: Path | None = None
     params: dict = field(default_factory=dict)
     timeout: float = 600
-    linear_r: bool = True
+    linear_r: bool | None = None           # None: LINEAR_R
+    clk_src: str | None = None             # None: CLOCK_SOURCE
 
-    def text(self) -> str:
-        src = TB / self.deck
-        if not src.is_file():
-            raise spice.SimulationError(f"bench deck not found: {src}")
-        p = {"TITLE": self.tag, "MODELS": models.model_file(self.corner, self.mm, self.linear_r),
-             "AMP": self.amp or amp_netlist(), "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}",
+    def params_all(self) -> dict:
+        """Every placeholder of the deck except $MODELS."""
+        p = {"TITLE": self.tag, "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}",
              "VCM": f"{VCM:g}", "TCHOP": f"{T_CHOP:g}", "TNOV": f"{self.tnov:g}",
              "TEDGE": f"{self.tedge:g}", "VDDSRC": "dc {vdd}", "VSSSRC": "", "IREFSRC": "dc 5u",
              "CMSRC": "", "DMP": "", "DMN": "", "OPTIONS": "", "SOURCE": source(self.src),
-             "ELEMENTINC": f".include {element_netlist()}" if self.src == "element" else "",
-             "CLOCKS": clocks(self.clk, self.tnov, self.tedge, self.clk_td), "RUN": self.run}
+             "ELEMENTINC": Lazy(lambda: f".include {element_netlist()}") if self.src == "element" else "",
+             "CLOCKS": Lazy(clocks, self.clk, self.tnov, self.tedge, self.clk_td, self.clk_src), "RUN": self.run}
         p.update(self.params)
-        t = src.read_text()
-        for k in sorted(p, key=len, reverse=True):
-            t = t.replace(f"${k}", str(p[k]))
-        left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
-        if left:
-            raise spice.SimulationError(f"{src.name}: placeholders not filled: {sorted(set(left))}")
-        return t
+        return p
+
+    def to_job(self) -> bench.Job:
+        """The house runner's Job (cpelab.bench): deck, filled parameters, the amplifier's model file."""
+        return bench.Job(deck=TB / self.deck, tag=self.tag, params=self.params_all(), corner=self.corner,
+                         mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect, timeout=self.timeout,
+                         model=models.model_file(self.corner, self.mm,
+                                                 LINEAR_R if self.linear_r is None else self.linear_r), label=self.tag,
+                         bench=Path(self.deck).stem, keep=models.FETS)
+
+    def text(self) -> str:
+        return self.to_job().text()
+
+
+def n_workers(n: int) -> int:
+    """Parallel simulators: CPELAB_JOBS (the house default), never more than MAX_WORKERS."""
+    return max(1, min(bench.workers_default(n), MAX_WORKERS))
 
 
 def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None,
-             times: dict | None = None) -> list[Path]:
-    """Run jobs in parallel (at most MAX_WORKERS).  A failure raises SimulationError naming the
-    bench, its tag, the amplifier netlist and the ngspice log.  `times[tag]` = wall seconds."""
+             times: dict | None = None, log=None) -> list[Path]:
+    """Run amplifier jobs with the house runner (cpelab.bench.run: parallel, timeouts, errors naming
+    the deck, the tag, the amplifier netlist and the ngspice log).  `times[tag]` = wall seconds."""
     amp_netlist()
-    texts = [(j, j.text()) for j in jobs]
-
-    def one(pair):
-        job, text = pair
-        t0 = time.monotonic()
-        try:
-            wd = spice.run(text, name=f"{Path(job.deck).stem}.spice", workdir=root / job.tag,
-                           timeout=job.timeout, expect=job.expect)
-        except spice.SimulationError as exc:
-            raise spice.SimulationError(f"amplifier bench {job.deck} [{job.tag}] on "
-                                        f"{job.amp or amp_netlist()}: {exc}") from None
-        if times is not None:
-            times[job.tag] = time.monotonic() - t0
-        return wd
-
-    workers = workers or max(1, min(len(texts), MAX_WORKERS, os.cpu_count() or 1))
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(one, texts))
+    js = [j.to_job() for j in jobs]
+    return bench.run(js, root=root, workers=workers or n_workers(len(js)),
+                     log=log, times=times)
 
 
 def tran(tstop: float, out: str, vectors: str, maxstep: float = 200e-9, seeds: list[int] | None = None) -> str:

@@ -1,6 +1,6 @@
 """Bench model files for the amplifier (trimmed combined library, pfet and nfet g5v0d10v5 kept).
 
-`model_file(corner, mm, linear_r=True)` takes cpelab.bench_models' trimmed section (with the
+`model_file(corner, mm, linear_r=True)` takes cpelab.models' trimmed section (with the
 res_xhigh_po temperature coefficient restored) and, with `linear_r`, replaces the res_xhigh_po body
 resistor's voltage-dependent expression by its value at the stated bias: no voltage across the unit
 (the terminal-voltage term, |v(t1,t2)| < 10 mV per unit here) and the terminals VSUB below the body
@@ -16,7 +16,7 @@ from __future__ import annotations
 import hashlib
 from pathlib import Path
 
-from cpelab import bench_models, spice
+from cpelab import models, spice
 
 OUT = spice.BUILD / "amplifier/models"
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
@@ -26,16 +26,16 @@ _OLD_HEAD = "rbody t1 t2 resbody r = {rbody*(1+(-0.00147)*(temper-27)+(2.7e-06)*
 _OLD_TAIL = ("(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*\n"
              "+ (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }")
 # constant value (no temper, no node voltage: a plain resistor, which ngspice gives thermal noise);
-# the temperature law of cpelab.bench_models (ngspice library coefficients, reference 27 C) moves to
+# the temperature law of cpelab.models (ngspice library coefficients, reference 27 C) moves to
 # the instance's tc1/tc2 with a model card whose tnom is 27 C
 _NEW = ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5))}"
         " tc1=%g tc2=%g\n.model resbodylin r tnom=%g"
-        % (VSUB, bench_models.RTC1, bench_models.RTC2, bench_models.RTNOM))
+        % (VSUB, models.RTC1, models.RTC2, models.RTNOM))
 
 
 def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> str:
-    fet, rc = corner.split("+") if "+" in corner else bench_models.CORNERS[corner]
-    text = bench_models.model_text(fet, rc, mm, rtc=True, rnoise=False, keep=FETS)
+    fet, rc = corner.split("+") if "+" in corner else models.CORNERS[corner]
+    text = models.model_text(fet, rc, mm, rtc=True, rnoise=False, keep=FETS)
     if linear_r:
         start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
         end = text.index(".ends sky130_fd_pr__res_xhigh_po", start)

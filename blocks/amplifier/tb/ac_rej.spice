@@ -1,7 +1,7 @@
 * Static (switches held in phase 1) common-mode and supply transfer of chopper_ia with mismatch,
 * one seed: the unchopped reference for the chopped CMRR/PSRR points ($TITLE).
 .include $MODELS
-.include $AMP
+.include $DUT
 .temp $TEMP
 .param vdd=$VDD vcm=$VCM
 VDDS vdds 0 dc {vdd} ac 0

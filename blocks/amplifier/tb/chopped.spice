@@ -5,7 +5,7 @@
 * (5 uA, from the reference block beside the amplifier).  Clocks: voltage sources with $TEDGE edges
 * and a stated non-overlap (the clock block of Release 4b replaces them).
 .include $MODELS
-.include $AMP
+.include $DUT
 $ELEMENTINC
 .temp $TEMP
 * default sparse solver: with .option klu one Monte Carlo sample (seed 2, tt) stopped with

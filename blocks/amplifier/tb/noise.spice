@@ -2,7 +2,7 @@
 * from the differential source EMF (VIP; INN's leg held at the common mode through its own source
 * impedance) to v(OUTP, OUTN); inoise_spectrum is input-referred to that EMF.
 .include $MODELS
-.include $AMP
+.include $DUT
 $ELEMENTINC
 .temp $TEMP
 .param vdd=$VDD vcm=$VCM

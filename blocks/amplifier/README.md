@@ -193,7 +193,7 @@ volts across the unit and 1.2 V from the body (the units' bias here).  Why: with
 every unit is a behavioural element; a first draft with 204 units ran a 0.4 ms chopped transient in
 88 s instead of 4.3 s.  The constant form is a plain resistor, which ngspice gives thermal noise
 (the kit expression, and any expression holding `temper`, is noiseless); the temperature law
-(ngspice library tc1/tc2, 27 C reference, as cpelab.bench_models) moves to the instance.
+(ngspice library tc1/tc2, 27 C reference, as cpelab.models) moves to the instance.
 `tests/test_amp_models.py` checks the static gain against the kit-expression model.  Also:
 `.option klu` stopped one Monte Carlo transient at a clock edge (timestep too small); the benches
 use the default sparse solver, which ran it as fast.
