@@ -83,7 +83,9 @@ def ideal_clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-
     by T/4, 'inverted' swaps PHD1 and PHD2.  `td` holds every clock in phase 1 until td."""
     ph1 = _pulse(True, td, tedge, tnov, T, vdd)
     ph2 = _pulse(False, td, tedge, tnov, T, vdd)
-    lines = [f"VP1 PH1 0 {ph1}", f"VP1B PH1B 0 {_inv(ph1)}", f"VP2 PH2 0 {ph2}", f"VP2B PH2B 0 {_inv(ph2)}"]
+    lines = [f"VP1 PH1 0 {ph1}", f"VP1B PH1B 0 {_inv(ph1)}", f"VP2 PH2 0 {ph2}", f"VP2B PH2B 0 {_inv(ph2)}",
+             "* no clock domain: its DVDD probe (read as I(DVDD)) carries nothing",
+             "VDDD vddd_none 0 dc 0"]
     if mode == "normal":
         d1 = ph1
     elif mode == "quarter":
@@ -195,7 +197,8 @@ class Job:
         return bench.Job(deck=TB / self.deck, tag=self.tag, params=self.params_all(), corner=self.corner,
                          mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect, timeout=self.timeout,
                          model=models.model_file(self.corner, self.mm,
-                                                 LINEAR_R if self.linear_r is None else self.linear_r), label=self.tag,
+                                                 LINEAR_R if self.linear_r is None else self.linear_r,
+                                                 clock_fets=(self.clk_src or CLOCK_SOURCE) == "block"), label=self.tag,
                          bench=Path(self.deck).stem, keep=models.FETS)
 
     def text(self) -> str:
@@ -230,8 +233,8 @@ def tran(tstop: float, out: str, vectors: str, maxstep: float = 200e-9, seeds: l
     return "\n".join(lines)
 
 
-VEC = "v(outp)-v(outn) v(sp)-v(sn) v(inp)-v(inn) i(VIP) i(VDDS) v(outp)+v(outn) v(cm)"
-COLS = ("vod", "vs", "vin", "iip", "idd", "voc", "vcm")
+VEC = "v(outp)-v(outn) v(sp)-v(sn) v(inp)-v(inn) i(VIP) i(VDDS) v(outp)+v(outn) v(cm) i(VDDD)"
+COLS = ("vod", "vs", "vin", "iip", "idd", "voc", "vcm", "iddd")
 
 
 def read(path: Path, tstop: float | None = None) -> dict:
@@ -279,6 +282,7 @@ def gain_figures(d: dict, t0=T_SETTLE, t1=T_SETTLE + 1e-3) -> dict:
             "offset_uV": 1e6 * wmean(t, d["vod"], t0, t1) / g,
             "ripple_mV": 1e3 * abs(lockin(t, d["vod"], F_CHOP, t0, t1)),
             "idd_uA": -1e6 * wmean(t, d["idd"], t0, t1),
+            "idvdd_uA": -1e6 * wmean(t, d["iddd"], t0, t1),
             "zin_Mohm": abs(vi / ii) / 1e6 if abs(ii) > 0 else float("inf"),
             "vo_cm": wmean(t, d["voc"], t0, t1) / 2}
 

@@ -127,7 +127,8 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
         d = spice.read_table(wd / "s.dat")
         if d[-1, 0] < t_end * (1 - 1e-6):
             raise spice.SimulationError(f"{wd / 's.dat'}: start-up transient stopped at {d[-1, 0]:.3g} s")
-        t, vod, vbp, vop, von = d[:, 0], d[:, 1], d[:, 15], d[:, 17], d[:, 19]
+        n = 2 * len(b.COLS)          # wrdata: (t, value) per vector; VEC first, then the three extra
+        t, vod, vbp, vop, von = d[:, 0], d[:, 1], d[:, n + 1], d[:, n + 3], d[:, n + 5]
         t_ref = max(tramp, td)
         # final values: mean over the last 0.2 ms (two chopping periods)
         fin_bp = b.wmean(t, vbp, t_end - 0.2e-3, t_end)
@@ -253,7 +254,8 @@ def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="tr
 
 
 STATIC_CLOCKS = "\n".join(["VP1 PH1 0 {vdd}", "VP1B PH1B 0 0", "VP2 PH2 0 0", "VP2B PH2B 0 {vdd}",
-                           "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}"])
+                           "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}",
+                           "VDDD vddd_none 0 dc 0"])
 
 
 def skew_ids(times=None) -> dict:

@@ -162,8 +162,11 @@ def figures(r: dict) -> dict:
         "cmrr50": min(x["cmrr_dB"] for x in r["mc50"]) if "mc50" in r else None,
         "amp_psrr": min(x["psrr_avdd_dB"] for x in r["psrr"]),
         "psrr_avss": min(x["psrr_avss_dB"] for x in r["psrr"]),
-        "amp_supply": max(x["idd_uA"] for x in hot) if hot else max(x["idd_uA"] for x in g),
-        "supply_all_max": max(x["idd_uA"] for x in g), "i_clk_uA": i_clk_uA,
+        # AVDD (amplifier + the clock block's shifters when it drives the switches) plus DVDD (the
+        # clock block's divider; zero with voltage-source clocks, whose C V f share is i_clk_uA)
+        "amp_supply": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in (hot or g)),
+        "supply_all_max": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in g), "i_clk_uA": i_clk_uA,
+        "i_dvdd_max": max(x.get("idvdd_uA", 0.0) for x in g),
         "amp_zin": next(x["zin_Mohm"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
         "amp_bandwidth": bw,
         "amp_ripple": max(x.get("ripple_mV", 0.0) for x in r["mc"]),
@@ -215,9 +218,12 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           (f"; 50 Hz: worst {fig['cmrr50']:.1f} dB over {len(r['mc50'])} seeds" if fig["cmrr50"] is not None else "") + ".",
           f"- PSRR: AVDD 1 kHz worst {fig['amp_psrr']:.1f} dB, AVSS ground bounce 2 kHz worst {fig['psrr_avss']:.1f} dB "
           f"over {len(r['psrr'])} seeds (10 mV through 2 nH + 0.1 Ohm per pin).",
-          f"- Supply: AVDD current {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA); "
-          f"clock pins' switching charge at 10 kHz adds {fig['i_clk_uA']:.3f} uA (C V f); the clock divider and level "
-          "shifters' own bias is not included (Release 4b).",
+          f"- Supply: I(AVDD) + I(DVDD) {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA; "
+          f"DVDD share at most {fig['i_dvdd_max']:.2f} uA).  " + (
+              "The clock block is in the bench: its shifters draw from AVDD, its divider from DVDD." if r.get("clk_src") == "block" else
+              f"Voltage-source clocks: the clock domain is NOT in this figure; the clock pins' switching charge at 10 kHz "
+              f"is {fig['i_clk_uA']:.3f} uA (C V f), and the clock block's own current is in README.md "
+              "('Clock block', measured with it driving the switches)."),
           "- Clock pin loads (fF, charge drawn per period / 3.3 V): " +
           ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
           f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "

@@ -97,6 +97,7 @@ class Sizes:
     cf_w: float = 32.0
     cf_l: float = 32.0
     rg_scale: float = 1.0       # planted fault hook: Rg unit length x rg_scale (1.0 in the block)
+    demod_swap: bool = False    # planted fault hook: CH2/CH3 on the other phase (False in the block)
 
 
 @dataclass
@@ -135,6 +136,7 @@ def opamp(devs, s: Sizes, p: str, inp: str, inn: str, out: str):
     """One chopped op-amp (prefix p): + input inp, - input inn, output out."""
     n = lambda x: f"{p}_{x}"
     vdd, vss = "AVDD", "AVSS"
+    dph = ("PHD2", "PHD2B", "PHD1", "PHD1B") if s.demod_swap else ("PHD1", "PHD1B", "PHD2", "PHD2B")
     # CH1: straight on PH1 (g1 = -, g2 = +), crossed on PH2.  A rise of g2 steers tail current
     # from the M1 side to M2: more current in cascode M5 (mirror input), less in M6 -> o1 rises ->
     # the output (after the inverting second stage) falls; so g2 must be the + input.
@@ -145,13 +147,13 @@ def opamp(devs, s: Sizes, p: str, inp: str, inn: str, out: str):
     devs.append(_fet("nfet", n("M3"), n("x1"), "VBN", vss, vss, s.w_nu, s.l_nu, s.m_sink))
     devs.append(_fet("nfet", n("M4"), n("x2"), "VBN", vss, vss, s.w_nu, s.l_nu, s.m_sink))
     # CH2 between the folded nodes and the nfet cascode sources
-    _chopper(devs, s, n("CH2"), n("x1"), n("x2"), n("c1"), n("c2"), "PHD1", "PHD1B", "PHD2", "PHD2B")
+    _chopper(devs, s, n("CH2"), n("x1"), n("x2"), n("c1"), n("c2"), *dph)
     devs.append(_fet("nfet", n("M5"), n("d1"), "VCN", n("c1"), vss, s.w_nc, s.l_nc))
     devs.append(_fet("nfet", n("M6"), n("o1"), "VCN", n("c2"), vss, s.w_nc, s.l_nc))
     devs.append(_fet("pfet", n("M9"), n("d1"), "VCP", n("e1"), vdd, s.w_pc, s.l_pc))
     devs.append(_fet("pfet", n("M10"), n("o1"), "VCP", n("e2"), vdd, s.w_pc, s.l_pc))
     # CH3 between the pfet cascode sources and the mirror drains
-    _chopper(devs, s, n("CH3"), n("e1"), n("e2"), n("y1"), n("y2"), "PHD1", "PHD1B", "PHD2", "PHD2B")
+    _chopper(devs, s, n("CH3"), n("e1"), n("e2"), n("y1"), n("y2"), *dph)
     devs.append(_fet("pfet", n("M7"), n("y1"), n("d1"), vdd, vdd, s.w_top, s.l_top))
     devs.append(_fet("pfet", n("M8"), n("y2"), n("d1"), vdd, vdd, s.w_top, s.l_top))
     # second stage and Miller compensation

@@ -20,6 +20,8 @@ from cpelab import models, spice
 
 OUT = spice.BUILD / "amplifier/models"
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+# the clock block's thin-oxide parts (its 1.8 V input inverters), kept when it drives the switches
+CLOCK_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 VSUB = 1.2
 
 _OLD_HEAD = "rbody t1 t2 resbody r = {rbody*(1+(-0.00147)*(temper-27)+(2.7e-06)*(temper-27)**2)*"
@@ -33,9 +35,9 @@ _NEW = ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) /
         % (VSUB, models.RTC1, models.RTC2, models.RTNOM))
 
 
-def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> str:
+def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True, clock_fets: bool = False) -> str:
     fet, rc = corner.split("+") if "+" in corner else models.CORNERS[corner]
-    text = models.model_text(fet, rc, mm, rtc=True, rnoise=False, keep=FETS)
+    text = models.model_text(fet, rc, mm, rtc=True, rnoise=False, keep=FETS + (CLOCK_FETS if clock_fets else ()))
     if linear_r:
         start = text.index(".subckt  sky130_fd_pr__res_xhigh_po ")
         end = text.index(".ends sky130_fd_pr__res_xhigh_po", start)
@@ -48,10 +50,10 @@ def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> s
     return text
 
 
-def model_file(corner: str = "tt", mm: bool = False, linear_r: bool = True) -> Path:
-    text = model_text(corner, mm, linear_r)
+def model_file(corner: str = "tt", mm: bool = False, linear_r: bool = True, clock_fets: bool = False) -> Path:
+    text = model_text(corner, mm, linear_r, clock_fets)
     tag = hashlib.sha1(text.encode()).hexdigest()[:8]
-    p = OUT / f"{corner.replace('+', '_')}{'_mm' if mm else ''}{'_lin' if linear_r else '_kit'}_{tag}.spice"
+    p = OUT / f"{corner.replace('+', '_')}{'_mm' if mm else ''}{'_lin' if linear_r else '_kit'}{'_clk' if clock_fets else ''}_{tag}.spice"
     if not p.is_file():
         OUT.mkdir(parents=True, exist_ok=True)
         tmp = p.with_suffix(f".{tag}.tmp")
