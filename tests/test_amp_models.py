@@ -39,3 +39,30 @@ def test_resistor_noise_only_in_linear_model(both):
     extra = np.mean(both["s_lin"][m] - both["s_kit"][m])
     # Rg = 2 U / 9 of the unit (13.9 kOhm): 4kT Rg = (15 nV)^2; allow the R2 and Rz shares on top
     assert 0.8 * 4 * 1.38e-23 * 300 * 13.0e3 < extra < 1.6 * 4 * 1.38e-23 * 300 * 14.0e3
+
+
+# stated agreement of the stand-in with the kit model in the chopped benches (README, 'Resistor model')
+TOL_GAIN_REL = 1e-4
+TOL_OFFSET_UV = 0.2
+
+
+def _agree(r):
+    return abs(r["dgain_rel"]) < TOL_GAIN_REL and r["doffset_uV"] < TOL_OFFSET_UV
+
+
+def test_stand_in_matches_kit_model_in_chopped_benches():
+    """tt 27 C: chopped gain and the offset of Monte Carlo seed 2, stand-in vs kit model."""
+    r = c.res_compare(seeds=(2,), tag="t_rcmp")
+    assert _agree(r), r
+
+
+def test_comparison_catches_a_wrong_stand_in():
+    """Planted: the stand-in side simulates Rg 1 % long (all units share one model, so a uniform
+    model error cancels in R2/Rg; a 1 % ratio error is what a wrong stand-in could cost).  Gain
+    only (no seeds)."""
+    import dataclasses
+    from blocks.amplifier import design
+    amp = b.variant_netlist("rg1.01", dataclasses.replace(design.Sizes(), rg_scale=1.01))
+    r = c.res_compare(seeds=(), tag="t_rcmp_fault", lin_amp=amp)
+    r["doffset_uV"] = 0.0
+    assert not _agree(r), r

@@ -180,6 +180,7 @@ class Job:
     timeout: float = 600
     linear_r: bool | None = None           # None: LINEAR_R
     clk_src: str | None = None             # None: CLOCK_SOURCE
+    model: Path | None = None              # an explicit model file (planted faults); None: models.model_file
 
     def params_all(self) -> dict:
         """Every placeholder of the deck except $MODELS."""
@@ -196,7 +197,7 @@ class Job:
         """The house runner's Job (cpelab.bench): deck, filled parameters, the amplifier's model file."""
         return bench.Job(deck=TB / self.deck, tag=self.tag, params=self.params_all(), corner=self.corner,
                          mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect, timeout=self.timeout,
-                         model=models.model_file(self.corner, self.mm,
+                         model=self.model or models.model_file(self.corner, self.mm,
                                                  LINEAR_R if self.linear_r is None else self.linear_r,
                                                  clock_fets=(self.clk_src or CLOCK_SOURCE) == "block"), label=self.tag,
                          bench=Path(self.deck).stem, keep=models.FETS)

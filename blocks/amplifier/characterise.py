@@ -153,6 +153,29 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
     return res
 
 
+def res_compare(seeds=(1, 2, 3), times=None, tag="rcmp", lin_amp=None) -> dict:
+    """The constant-value res_xhigh_po stand-in against the kit's expression model at tt 27 C 3.3 V:
+    the gain run and Monte Carlo offset runs (seeds) with each.  `lin_amp`: another netlist for the
+    stand-in side (a planted fault: what the stand-in benches simulate is not the kit's circuit)."""
+    out = {}
+    for name, lin in (("stand-in", True), ("kit", False)):
+        js = gain_jobs([("tt", 27.0, 3.3)], tag=f"{tag}_{name}_gain")
+        js += [b.Job(tag=f"{tag}_{name}_mc{s}", mm=True, params={"CMSRC": f"sin(0 {CM_AMP:g} {b.F_SIG:g})"},
+                     run=b.tran(TSTOP, "mc.dat", b.VEC, seeds=[s]), expect=(f"mc_{s}.dat",)) for s in seeds]
+        for j in js:
+            j.linear_r = lin
+            if lin and lin_amp is not None:
+                j.amp = lin_amp
+        wds = b.run_jobs(js, times=times)
+        out[name] = {"gain": b.gain_figures(b.read(wds[0] / "g.dat", TSTOP))["gain"],
+                     "offset_uV": [b.cm_figures(b.read(wd / f"mc_{s}.dat", TSTOP), CM_AMP)["offset_uV"]
+                                   for s, wd in zip(seeds, wds[1:])]}
+    out["seeds"] = list(seeds)
+    out["dgain_rel"] = out["stand-in"]["gain"] / out["kit"]["gain"] - 1
+    out["doffset_uV"] = max((abs(a - k) for a, k in zip(out["stand-in"]["offset_uV"], out["kit"]["offset_uV"])), default=0.0)
+    return out
+
+
 # ----------------------------------------------------------------------------- noise
 K_T4 = 4 * 1.380649e-23 * 300.15
 

@@ -56,7 +56,7 @@ def clock_load(times=None) -> dict:
     """Charge each clock source delivers on its rising edge, as a capacitance C = Q / VDD, and the
     switches' need: measured on the nominal netlist, tt 27 C."""
     vec = " ".join(f"i({n})" for n in ("VP1", "VP1B", "VP2", "VP2B", "VD1", "VD1B", "VD2", "VD2B"))
-    j = b.Job(tag="clock_load", run=b.tran(0.3e-3, "clk.dat", vec, maxstep=2e-9 * 50), expect=("clk.dat",))
+    j = b.Job(tag="clock_load", clk_src="ideal", run=b.tran(0.3e-3, "clk.dat", vec, maxstep=2e-9 * 50), expect=("clk.dat",))
     wd = b.run_jobs([j], times=times)[0]
     d = spice.read_table(wd / "clk.dat")
     t = d[:, 0]
@@ -310,10 +310,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--clocks", choices=("ideal", "block"), default=None,
+                    help="clock source of the chopped benches (default: benches.CLOCK_SOURCE)")
+    ap.add_argument("--stand-in", action="store_true", help="the constant-value resistor in the long form too")
     a = ap.parse_args(argv)
+    if a.clocks:
+        b.CLOCK_SOURCE = a.clocks
     out_dir = a.out or (HERE if a.long else spice.BUILD / "amplifier/datasheet")
     out_dir.mkdir(parents=True, exist_ok=True)
-    r = collect(a.long)
+    r = collect(a.long, kit_r=False if a.stand_in else None)
     fig = figures(r)
     verdicts = judge(fig)
     plots = out_dir / "plots"

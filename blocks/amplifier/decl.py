@@ -34,7 +34,8 @@ def _params(**kw) -> dict:
 
 
 def _model(linear_r=None):
-    return lambda corner, mm: models.model_file(corner, mm, b.LINEAR_R if linear_r is None else linear_r)
+    return lambda corner, mm: models.model_file(corner, mm, b.LINEAR_R if linear_r is None else linear_r,
+                                                clock_fets=b.CLOCK_SOURCE == "block")
 
 
 def _gain(bench, wds):
