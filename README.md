@@ -24,7 +24,7 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 |---|---|
 | `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
 | `blocks/element/` | the constant-phase element: `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
-| `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench; the block comes later) |
+| `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet; see its README |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
 | `spec/spec.yaml` | the one specification table: brief's figure, limit, condition, reason per row; `spec/frozen.sha256` records the Release-1 limits |
@@ -78,6 +78,7 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/01` | ladder synthesis and the closed form (Python) | closed form, phase/Ca/|Z| on generated cases, section count, bad input |
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
+| `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
 

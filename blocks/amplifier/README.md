@@ -11,12 +11,17 @@ runs named with them (corner, temperature, seeds stated); `datasheet.md` is the 
 | `models.py` | bench model files: trimmed combined library with the pfet kept, linearised res_xhigh_po |
 | `tb/chopped.spice` | every chopped transient (gain, Monte Carlo offset/CMRR, PSRR, start-up, clock load, transient noise) |
 | `tb/noise.spice`, `tb/ac_rej.spice`, `tb/skew.spice` | static .noise/.ac; static CM/supply transfer with mismatch; which skew corner is which (Id) |
-| `benches.py` | fills the decks, runs them (cpelab.spice, at most 3 at once), lock-in/mean/Welch measures |
+| `benches.py` | fills the decks (clock source, resistor model), runs them with the house runner (cpelab.bench.run, at most 3 at once), lock-in/mean/Welch measures |
+| `decl.py` | the benches as cpelab.bench declarations (`python -m cpelab.bench amplifier gain`) |
+| `block.py` | BLOCK for cpelab.blocks; KIT_DEVICES (the ideal-element check of cpelab.netlist) |
 | `characterise.py` | benches 1-7 as functions |
-| `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml |
+| `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml, writes through cpelab.datasheet |
 
-Run: `make amp-short` (CI form, into build/amplifier/datasheet/), `make amp-long` (into this
-folder).  Tests: `.venv/bin/python -m pytest tests/test_amp_* -q`.
+Run: `make amplifier-short` (CI form, into build/amplifier/datasheet/), `make amplifier` (long form
+into this folder; run times into build/amplifier/runtime.log), `make amplifier-schematic`,
+`make amplifier-netlist`; options: `python -m cpelab.blocks amplifier datasheet --long --clocks block`.
+Tests: `.venv/bin/python -m pytest tests/test_amp_* tests/test_lab04_proof.py -q`.  Lab 04:
+`make lab NN=04 SUBMISSION=reference|stub|folder`.
 
 ## Pins
 `AVDD AVSS` supply; `IREF` 5 uA into the block; `INP INN` inputs; `OUTP OUTN` outputs (their common
@@ -97,10 +102,28 @@ Cascodes 40/4 and 60/4 with sinks 4/8: 24 uV |mean| + 3 sigma over seeds 1-12; s
 worse (its gds rose, its gm fell) and was reverted.  Further steps not taken: larger cascodes
 still, chopping the cascodes with the pair (nested chopping), or a ripple-reduction loop.
 
-### Output ripple
-The chopped offsets come out as a square wave at 10 kHz at the output, about gain x offset: tens
-of mV per Monte Carlo seed (amp_ripple).  The block has no ripple filter; a following filter or
-the ADC's decimation must remove it.  The loop bandwidth (20 kHz) rounds the square wave.
+### Output ripple (decision: no ripple filter in the block)
+The chopped op-amp offsets come out as a 10 kHz square wave of about gain x offset at the output
+(amp_ripple: 252 mV peak at the worst of 30 Monte Carlo seeds, seed 23; 0.03 mV on the nominal
+netlist).  No ripple-reduction measure is added, for these measured reasons (tt 27 C, 3.3 V,
+seed 23, ideal clocks, `build/amplifier/ripple.py`-style runs recorded here):
+- What follows the amplifier on the self-test chip is a synchronous readout of the element's
+  response at the 1 kHz test frequency (the benches do the same: lock-in over whole 1 kHz
+  periods).  10 kHz and its odd harmonics 30, 50 kHz ... are exact harmonics of 1 kHz, so a
+  whole-period lock-in rejects them exactly: with the 252 mV ripple present, the 1 kHz gain of
+  seed 23 read 100.51 at 5, 10 and 12 mV input (100.512 / 100.510 / 100.510: the ripple does not
+  move it; the 0.65 % away from the nominal 99.86 is resistor-unit mismatch of that seed, not ripple).
+- Headroom: at 12 mV peak input (1.2 V peak differential output) plus the ripple, the output
+  spans -1.406 .. +1.426 V differential and the third harmonic is 0.016 % (nominal netlist, no
+  ripple: 0.0146 %); the ripple costs about 0.25 V of the differential swing and no linearity at
+  that level.
+- A readout that does not demodulate over whole periods (a free-running ADC) must remove 10 kHz
+  itself: >= 40 dB at 10 kHz (252 mV -> 2.5 mV, below 1 LSB of a 10-bit converter on 2.6 V) asks for
+  about a 3rd-order 1.5-2 kHz low-pass, i.e. the anti-alias filter such an ADC needs anyway.  An
+  output RC on this block would trade gain accuracy at 1 kHz (a first-order pole at 2 kHz costs 11 %
+  of gain at 1 kHz) for only 14 dB at 10 kHz, and a ripple-reduction loop adds a third chopped
+  path; neither is worth it for a synchronous readout.  The datasheet states this (section
+  "Ripple at f_chop").
 
 ## Measured (long form, `datasheet.md`; voltage-source clocks)
 | figure | value | corner / conditions | runs |
@@ -187,16 +210,52 @@ Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wal
   pfet at 1.65 V relative to tt): sf = nfet 1.162, pfet 0.761 (fast nfet, slow pfet); fs = nfet
   0.848, pfet 1.268 (slow nfet, fast pfet); ss 0.916/0.861, ff 1.088/1.151.
 
-## Bench models
-`models.py` replaces the res_xhigh_po body's voltage-dependent expression by its value at zero
-volts across the unit and 1.2 V from the body (the units' bias here).  Why: with the expression
-every unit is a behavioural element; a first draft with 204 units ran a 0.4 ms chopped transient in
-88 s instead of 4.3 s.  The constant form is a plain resistor, which ngspice gives thermal noise
-(the kit expression, and any expression holding `temper`, is noiseless); the temperature law
-(ngspice library tc1/tc2, 27 C reference, as cpelab.models) moves to the instance.
-`tests/test_amp_models.py` checks the static gain against the kit-expression model.  Also:
-`.option klu` stopped one Monte Carlo transient at a clock edge (timestep too small); the benches
-use the default sparse solver, which ran it as fast.
+## Resistor model (stand-in and kit)
+`models.py` builds the kit's trimmed model file (cpelab.models, pfet and nfet g5v0d10v5 kept, plus
+the clock block's thin-oxide FETs when it is in the bench) and, for the stand-in, replaces the
+res_xhigh_po body's voltage-dependent expression by its value at zero volts across the unit and
+1.2 V from the body (the units' bias here), temperature law on the instance (tc1/tc2 as
+cpelab.models).  Which bench uses which (benches.LINEAR_R, set by datasheet.collect):
+- kit model: the long form (committed datasheet.md): gain over corners, offset/CMRR Monte Carlo,
+  PSRR, start-up, the noise transients (a transient has no device noise; only trnoise sources).
+- stand-in: the CI short form and the proofs (tests/test_amp_*.py, lab 04 grader): ~3x faster.
+- noise: the static .noise runs both; the noise figure takes the resistors' share from the
+  stand-in (4kT/R), because ngspice gives the kit's expression-valued body no thermal noise at all:
+  the conservative choice.
+Agreement at tt 27 C, 3.3 V (`characterise.res_compare`, seeds 1-3, ideal clocks): gain 99.863537
+(stand-in) vs 99.863518 (kit), 2e-7 relative; offsets (uV) seed 1: 1.898 vs 1.868, seed 2: -3.573
+vs -3.535, seed 3: 2.415 vs 2.394, largest difference 0.038 uV.  Stated error of the stand-in:
+< 1e-4 relative in gain and < 0.2 uV in offset, checked in CI on seed 2 (tests/test_amp_models.py,
+which also plants a 1 % Rg ratio error on the stand-in side and sees the check fail).  Why the
+stand-in agrees so closely: every gain resistor is the same unit, so the model's value cancels in
+R2/Rg; the |V| term of the expression (< 10 mV per unit here) is what the stand-in drops.  Run
+time: a 1.2 ms chopped run took ~7 s with the stand-in and ~22 s with the kit model (2 in
+parallel, shared machine).  `.option klu` stopped one Monte Carlo transient at a clock edge
+(timestep too small); the benches use the default sparse solver.
+
+## Clock block (Release 4b) in the benches
+`benches.CLOCK_SOURCE` chooses `$CLOCKS` of tb/chopped.spice: "ideal" (voltage sources) or
+"block": the clock block's `chop_clk` (blocks.clocks.benches.clock_includes(fast=True): XSPICE
+divider + transistor-level 1.8 -> 3.3 V shifters and non-overlap) on the bench's AVDD pin (after
+the package model), its own DVDD 1.8 V source (2 nH + 0.1 Ohm), MCLK 1.28 MHz, RSTB released at
+0.6 us (+ the start-up delay), PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B, PHD2B = PH1 through 0 V
+sources.  `python -m cpelab.blocks amplifier datasheet --long --clocks block` runs every bench
+with it.  The swap is this one line; it stays "ideal" until blocks/clocks is on main.
+Tried on a scratch merge of branch `clocks` (build/scratch, not committed; kit resistor model,
+tt 27 C, 3.3 V), 1.2 ms chopped runs:
+- max step: 0.1 ms runs at 2 ns (the clock block's own TMAX_FAST), 50 ns and 200 ns (the benches'
+  default) gave the same PH1/PH2 edges to the picosecond and V_out,diff within 0.8 uV (50 ns) and
+  5 uV (200 ns) of the 2 ns run; wall 63 / 13.5 / 11.4 s.  The benches keep 200 ns.
+- gain 99.8606 (ideal clocks, same model: 99.8635); I(AVDD) 110.27 uA (ideal: 110.25: the
+  shifters add ~0.02 uA), I(DVDD) 0.35 nA (the XSPICE divider draws nothing; the clock block's own
+  transistor-level bench gives clk_supply <= 0.354 uA, its datasheet).
+- Monte Carlo seeds 1-3 (offset uV / CMRR dB): -6.25 / 111.7, 0.30 / 113.0, -3.87 / 113.1.  These
+  are not the same samples as with ideal clocks (1.87, -3.54, 2.39): the clock block's own devices
+  draw mismatch too, which shifts every later draw; 3 seeds say nothing about the 30-seed
+  statistic, which has to be re-run with the block.
+- wall time per 1.2 ms run 280-406 s (3 in parallel, heavily loaded machine), ~15-40x the ideal
+  clocks' (the 1.28 MHz MCLK edges force time points): the 30-seed Monte Carlo with the block is
+  ~1 h on 3 simulators.
 
 ## Not done / not proven yet
 - Signed-off figures need the real clock path (Release 4b): every run here uses voltage-source clocks.
