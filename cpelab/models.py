@@ -99,8 +99,7 @@ def _resistors(text: str, rtc: bool, rnoise: bool = False) -> str:
 
 
 def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
-               rnoise: bool = False, keep: tuple[str, ...] = KEEP_FETS) -> str:
-    """`keep`: the FET subcircuits to keep (default: the element's nfet only)."""
+               rnoise: bool = False, keep: tuple = KEEP_FETS) -> str:
     if fet not in FET_CORNERS or rc not in RC:
         raise ValueError(f"unknown corner fet={fet!r} rc={rc!r}")
     d = _lib_dir()
@@ -128,7 +127,7 @@ def model_text(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
 
 
 def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = True,
-               rnoise: bool = False, keep: tuple[str, ...] = KEEP_FETS) -> Path:
+               rnoise: bool = False, keep: tuple = KEEP_FETS) -> Path:
     """Path of the trimmed model file (written once per content)."""
     text = model_text(fet, rc, mm, rtc, rnoise, keep)
     tag = hashlib.sha1(text.encode()).hexdigest()[:8]
@@ -142,7 +141,7 @@ def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
 
 
 def corner_file(corner: str, mm: bool = False, rtc: bool = True, rnoise: bool = False,
-                keep: tuple[str, ...] = KEEP_FETS) -> Path:
+                keep: tuple = KEEP_FETS) -> Path:
     """`corner` is a library section name (tt ss ff sf fs hh ll hl lh) or a cross 'fet+rc' (ss+hh)."""
     if "+" in corner:
         fet, rc = corner.split("+")

@@ -127,7 +127,8 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
         d = spice.read_table(wd / "s.dat")
         if d[-1, 0] < t_end * (1 - 1e-6):
             raise spice.SimulationError(f"{wd / 's.dat'}: start-up transient stopped at {d[-1, 0]:.3g} s")
-        t, vod, vbp, vop, von = d[:, 0], d[:, 1], d[:, 15], d[:, 17], d[:, 19]
+        n = 2 * len(b.COLS)          # wrdata: (t, value) per vector; VEC first, then the three extra
+        t, vod, vbp, vop, von = d[:, 0], d[:, 1], d[:, n + 1], d[:, n + 3], d[:, n + 5]
         t_ref = max(tramp, td)
         # final values: mean over the last 0.2 ms (two chopping periods)
         fin_bp = b.wmean(t, vbp, t_end - 0.2e-3, t_end)
@@ -150,6 +151,29 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
                     "vop_final": b.wmean(t, vop, t_end - 0.2e-3, t_end),
                     "t": t, "vod": vod, "vbp": vbp, "vop": vop, "von": von})
     return res
+
+
+def res_compare(seeds=(1, 2, 3), times=None, tag="rcmp", lin_amp=None) -> dict:
+    """The constant-value res_xhigh_po stand-in against the kit's expression model at tt 27 C 3.3 V:
+    the gain run and Monte Carlo offset runs (seeds) with each.  `lin_amp`: another netlist for the
+    stand-in side (a planted fault: what the stand-in benches simulate is not the kit's circuit)."""
+    out = {}
+    for name, lin in (("stand-in", True), ("kit", False)):
+        js = gain_jobs([("tt", 27.0, 3.3)], tag=f"{tag}_{name}_gain")
+        js += [b.Job(tag=f"{tag}_{name}_mc{s}", mm=True, params={"CMSRC": f"sin(0 {CM_AMP:g} {b.F_SIG:g})"},
+                     run=b.tran(TSTOP, "mc.dat", b.VEC, seeds=[s]), expect=(f"mc_{s}.dat",)) for s in seeds]
+        for j in js:
+            j.linear_r = lin
+            if lin and lin_amp is not None:
+                j.amp = lin_amp
+        wds = b.run_jobs(js, times=times)
+        out[name] = {"gain": b.gain_figures(b.read(wds[0] / "g.dat", TSTOP))["gain"],
+                     "offset_uV": [b.cm_figures(b.read(wd / f"mc_{s}.dat", TSTOP), CM_AMP)["offset_uV"]
+                                   for s, wd in zip(seeds, wds[1:])]}
+    out["seeds"] = list(seeds)
+    out["dgain_rel"] = out["stand-in"]["gain"] / out["kit"]["gain"] - 1
+    out["doffset_uV"] = max((abs(a - k) for a, k in zip(out["stand-in"]["offset_uV"], out["kit"]["offset_uV"])), default=0.0)
+    return out
 
 
 # ----------------------------------------------------------------------------- noise
@@ -253,7 +277,8 @@ def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="tr
 
 
 STATIC_CLOCKS = "\n".join(["VP1 PH1 0 {vdd}", "VP1B PH1B 0 0", "VP2 PH2 0 0", "VP2B PH2B 0 {vdd}",
-                           "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}"])
+                           "VD1 PHD1 0 {vdd}", "VD1B PHD1B 0 0", "VD2 PHD2 0 0", "VD2B PHD2B 0 {vdd}",
+                           "VDDD vddd_none 0 dc 0"])
 
 
 def skew_ids(times=None) -> dict:

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cpelab import datasheet as ds
 from cpelab import spec, spice
 
 from . import benches as b
@@ -30,11 +31,32 @@ ALL_CORNERS = [(k, t, v) for k in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0
                for v in (3.0, 3.3, 3.6)]
 
 
+CLOCK_TEXT = {
+    "ideal": "Clocks: voltage sources (10 ns edges, 100 ns non-overlap, PHD1 = PH1, PHD2 = PH1B), not yet the "
+             "Release-4b clock block (blocks.amplifier.benches.CLOCK_SOURCE = \"ideal\").",
+    "block": "Clocks: the Release-4b clock block (chop_clk: XSPICE divider, drawn 1.8 -> 3.3 V level shifters, "
+             "non-overlap) from DVDD 1.8 V and the amplifier's AVDD (CLOCK_SOURCE = \"block\")."}
+RES_TEXT = {
+    "kit": "Resistors: every chopped transient (gain, offset/CMRR Monte Carlo, PSRR, start-up, noise transient) "
+           "uses the kit's own res_xhigh_po model; the static .noise runs both it (no body noise in ngspice) and "
+           "the constant-value stand-in with 4kT/R noise, and the noise figure takes the stand-in's resistor "
+           "noise (the conservative choice).",
+    "stand-in": "Resistors: the chopped transients use the constant-value res_xhigh_po stand-in "
+                "(blocks/amplifier/models.py, ~3x faster); the long form uses the kit's model.  Same gain to "
+                "2e-7 and offsets to 0.04 uV at tt 27 C (README.md, 'Resistor model')."}
+RIPPLE_TEXT = ["The output carries the chopped op-amp offsets as a 10 kHz square wave (amp_ripple, worst "
+               "Monte Carlo seed).  No ripple filter is in the block, by decision (README.md, 'Output ripple'): "
+               "the self-test readout demodulates the 1 kHz response synchronously over whole periods of the "
+               "1 kHz test signal, and 10 kHz and its odd harmonics are exact harmonics of 1 kHz, so a "
+               "whole-period lock-in rejects them exactly; any readout that does not must filter "
+               "10 kHz by >= 40 dB before sampling.  Measured figures are in README.md."]
+
+
 def clock_load(times=None) -> dict:
     """Charge each clock source delivers on its rising edge, as a capacitance C = Q / VDD, and the
     switches' need: measured on the nominal netlist, tt 27 C."""
     vec = " ".join(f"i({n})" for n in ("VP1", "VP1B", "VP2", "VP2B", "VD1", "VD1B", "VD2", "VD2B"))
-    j = b.Job(tag="clock_load", run=b.tran(0.3e-3, "clk.dat", vec, maxstep=2e-9 * 50), expect=("clk.dat",))
+    j = b.Job(tag="clock_load", clk_src="ideal", run=b.tran(0.3e-3, "clk.dat", vec, maxstep=2e-9 * 50), expect=("clk.dat",))
     wd = b.run_jobs([j], times=times)[0]
     d = spice.read_table(wd / "clk.dat")
     t = d[:, 0]
@@ -51,9 +73,23 @@ def clock_load(times=None) -> dict:
     return out
 
 
-def collect(long: bool = False, log=print) -> dict:
+def collect(long: bool = False, log=print, kit_r: bool | None = None) -> dict:
+    """Run the benches.  kit_r (default: the long form): the chopped benches use the kit's own
+    res_xhigh_po model; otherwise the constant-value stand-in (faster; compared in README)."""
+    kit_r = long if kit_r is None else kit_r
+    saved = b.LINEAR_R
+    b.LINEAR_R = not kit_r
+    try:
+        r = _collect(long, log)
+    finally:
+        b.LINEAR_R = saved
+    r["res_model"] = "kit" if kit_r else "stand-in"
+    return r
+
+
+def _collect(long: bool, log) -> dict:
     times: dict = {}
-    r: dict = {"form": "long" if long else "short", "times": times}
+    r: dict = {"form": "long" if long else "short", "times": times, "clk_src": b.CLOCK_SOURCE}
     t0 = time.monotonic()
     seeds = c.SEEDS_LONG if long else c.SEEDS_CI
     seeds_small = c.SEEDS_LONG if long else [1, 2, 3]
@@ -126,8 +162,11 @@ def figures(r: dict) -> dict:
         "cmrr50": min(x["cmrr_dB"] for x in r["mc50"]) if "mc50" in r else None,
         "amp_psrr": min(x["psrr_avdd_dB"] for x in r["psrr"]),
         "psrr_avss": min(x["psrr_avss_dB"] for x in r["psrr"]),
-        "amp_supply": max(x["idd_uA"] for x in hot) if hot else max(x["idd_uA"] for x in g),
-        "supply_all_max": max(x["idd_uA"] for x in g), "i_clk_uA": i_clk_uA,
+        # AVDD (amplifier + the clock block's shifters when it drives the switches) plus DVDD (the
+        # clock block's divider; zero with voltage-source clocks, whose C V f share is i_clk_uA)
+        "amp_supply": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in (hot or g)),
+        "supply_all_max": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in g), "i_clk_uA": i_clk_uA,
+        "i_dvdd_max": max(x.get("idvdd_uA", 0.0) for x in g),
         "amp_zin": next(x["zin_Mohm"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
         "amp_bandwidth": bw,
         "amp_ripple": max(x.get("ripple_mV", 0.0) for x in r["mc"]),
@@ -138,44 +177,33 @@ def figures(r: dict) -> dict:
 
 
 def judge(fig: dict, rows=None) -> list[dict]:
+    """cpelab.datasheet verdicts of every amplifier row measured here (a tuple: judged on each)."""
     rows = rows or spec.load()
     out = []
     for rid, row in rows.items():
         if row.block != "amplifier" or rid not in fig:
             continue
         v = fig[rid]
-        if isinstance(v, tuple):
-            res = [row.judge(x) for x in v]
-            ok = all(x[0] for x in res)
-            msg = "; ".join(m for _, m in res)
-        else:
-            ok, msg = row.judge(v)
-        out.append({"id": rid, "ok": ok, "kind": row.kind, "msg": msg, "value": v})
+        vals = list(v) if isinstance(v, tuple) else [v]
+        typ = fig.get("typ", {}).get(rid, vals[0] if len(vals) == 1 else None)
+        d = ds.verdict(rows, rid, vals, typ, vals)
+        d.update(kind=row.kind, value=v)
+        out.append(d)
     return out
 
 
-def _fmt(v):
-    if isinstance(v, tuple):
-        return f"{v[0]:.3f} .. {v[1]:.3f}"
-    return f"{v:.4g}"
-
-
 def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
+    """datasheet.md through cpelab.datasheet.write: spec verdicts, then the details below, then plots."""
     rows = spec.load()
-    L = [f"# chopper_ia datasheet ({r['form']} form)", "",
-         "Generated by `python -m blocks.amplifier.datasheet" + (" --long" if r["form"] == "long" else "") +
-         "`; every figure below is simulated (ngspice, SKY130 combined models trimmed by "
-         "blocks/amplifier/models.py), corner/temperature/seed as stated.  Clocks: voltage sources "
-         "(10 ns edges, 100 ns non-overlap), not yet the Release-4b clock path.", "",
-         "| row | quantity | limit | measured | verdict | condition |", "|---|---|---|---|---|---|"]
-    for v in verdicts:
-        row = rows[v["id"]]
-        verdict = "info" if v["kind"] == "info" else ("pass" if v["ok"] else "**FAIL**")
-        L.append(f"| {v['id']} | {row.quantity} | {row.limit_text()} | {_fmt(v['value'])} {row.unit} | {verdict} | "
-                 f"{row.condition} |")
+    intro = ["Generated by `python -m cpelab.blocks amplifier datasheet" + (" --long" if r["form"] == "long" else "") +
+             "`; every figure below is simulated (ngspice, SKY130 combined models trimmed by "
+             "blocks/amplifier/models.py), corner/temperature/seed as stated.  " + CLOCK_TEXT[r.get("clk_src", "ideal")]
+             + "  " + RES_TEXT[r.get("res_model", "stand-in")], "",
+             "Rows and conditions:", ""] + [f"- {v['id']} ({rows[v['id']].kind}): {rows[v['id']].condition}"
+                                            for v in verdicts] + [""]
     o, oe = fig["offset_stat"], fig["offset_el_stat"]
     np_ = fig["noise_parts_nV"]
-    L += ["", "## Details", "",
+    L = ["## Details", "",
           f"- Offset, 1 kOhm source: {o['n']} seeds ({r['mc'][0]['seed']}..{r['mc'][-1]['seed']}), tt 27 C 3.3 V: mean "
           f"{o['mean']:.2f} uV, sigma {o['sigma']:.2f} uV, |mean| + 3 sigma {o['mean_abs_3s']:.2f} uV, worst {o['worst']:.2f} uV.",
           f"- Offset, element as source: {oe['n']} seeds: mean {oe['mean']:.2f} uV, sigma {oe['sigma']:.2f} uV, "
@@ -190,9 +218,12 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           (f"; 50 Hz: worst {fig['cmrr50']:.1f} dB over {len(r['mc50'])} seeds" if fig["cmrr50"] is not None else "") + ".",
           f"- PSRR: AVDD 1 kHz worst {fig['amp_psrr']:.1f} dB, AVSS ground bounce 2 kHz worst {fig['psrr_avss']:.1f} dB "
           f"over {len(r['psrr'])} seeds (10 mV through 2 nH + 0.1 Ohm per pin).",
-          f"- Supply: AVDD current {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA); "
-          f"clock pins' switching charge at 10 kHz adds {fig['i_clk_uA']:.3f} uA (C V f); the clock divider and level "
-          "shifters' own bias is not included (Release 4b).",
+          f"- Supply: I(AVDD) + I(DVDD) {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA; "
+          f"DVDD share at most {fig['i_dvdd_max']:.2f} uA).  " + (
+              "The clock block is in the bench: its shifters draw from AVDD, its divider from DVDD." if r.get("clk_src") == "block" else
+              f"Voltage-source clocks: the clock domain is NOT in this figure; the clock pins' switching charge at 10 kHz "
+              f"is {fig['i_clk_uA']:.3f} uA (C V f), and the clock block's own current is in README.md "
+              "('Clock block', measured with it driving the switches)."),
           "- Clock pin loads (fF, charge drawn per period / 3.3 V): " +
           ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
           f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "
@@ -210,12 +241,8 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
     L += ["", "### Monte Carlo runs (1 kOhm source)", "", "| seed | offset (uV) | CMRR 1 kHz (dB) | ripple (mV) |", "|---|---|---|---|"]
     for x in r["mc"]:
         L.append(f"| {x['seed']} | {x['offset_uV']:.2f} | {x['cmrr_dB']:.1f} | {x.get('ripple_mV', float('nan')):.1f} |")
-    L += ["", "### Bench run times (wall seconds, this run; shared machine)", "",
-          "| run | s |", "|---|---|"] + [f"| {k} | {v:.1f} |" for k, v in sorted(r["times"].items())]
-    L += ["", f"Total wall time {r['wall_s']:.0f} s.", "", "### Plots", ""]
-    for p in sorted(plots.glob("*.png")):
-        L.append(f"![{p.stem}]({p.relative_to(out.parent)})")
-    out.write_text("\n".join(L) + "\n")
+    L += ["", "### Ripple at f_chop", ""] + RIPPLE_TEXT
+    ds.write(out, f"chopper_ia datasheet ({r['form']} form)", intro, verdicts, "Specification rows", [L], plots)
 
 
 def make_plots(r: dict, plots: Path):
@@ -283,10 +310,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--clocks", choices=("ideal", "block"), default=None,
+                    help="clock source of the chopped benches (default: benches.CLOCK_SOURCE)")
+    ap.add_argument("--stand-in", action="store_true", help="the constant-value resistor in the long form too")
     a = ap.parse_args(argv)
+    if a.clocks:
+        b.CLOCK_SOURCE = a.clocks
     out_dir = a.out or (HERE if a.long else spice.BUILD / "amplifier/datasheet")
     out_dir.mkdir(parents=True, exist_ok=True)
-    r = collect(a.long)
+    r = collect(a.long, kit_r=False if a.stand_in else None)
     fig = figures(r)
     verdicts = judge(fig)
     plots = out_dir / "plots"
@@ -296,10 +328,10 @@ def main(argv=None) -> int:
     (spice.BUILD / "amplifier").mkdir(parents=True, exist_ok=True)
     (spice.BUILD / f"amplifier/figures_{r['form']}.json").write_text(json.dumps(
         {"figures": summary, "times": r["times"], "wall_s": r["wall_s"]}, indent=1, default=str))
-    for v in verdicts:
-        print(("PASS " if v["ok"] else "FAIL ") + v["msg"])
-    print(f"datasheet: {out_dir / 'datasheet.md'}")
-    return 0 if all(v["ok"] for v in verdicts) else 1
+    ds.runtime_log(spice.BUILD / "amplifier/runtime.log", "amplifier", r["form"], r["times"])
+    ds.print_verdicts(verdicts)
+    print(f"datasheet: {out_dir / 'datasheet.md'}; run times: {spice.BUILD / 'amplifier/runtime.log'}")
+    return 1 if ds.failed(verdicts) else 0
 
 
 if __name__ == "__main__":
