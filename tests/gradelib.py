@@ -7,9 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def grade(lab: str, submission, *extra, timeout: float = 900) -> subprocess.CompletedProcess:
-    """pytest labs/<lab> with LAB_SUBMISSION=submission; the output is in .stdout (stderr merged)."""
-    env = dict(os.environ, LAB_SUBMISSION=str(submission))
+def grade(lab: str, submission, *extra, timeout: float = 900, env: dict | None = None) -> subprocess.CompletedProcess:
+    """pytest labs/<lab> with LAB_SUBMISSION=submission; the output is in .stdout (stderr merged).
+    `env` adds or overrides environment variables (a seed, a lowered limit, a missing tool)."""
+    full = dict(os.environ, LAB_SUBMISSION=str(submission), **(env or {}))
     return subprocess.run([sys.executable, "-m", "pytest", f"labs/{lab}", "-q", "-rf", "--no-header",
-                           "-p", "no:cacheprovider", *extra], cwd=ROOT, env=env, text=True,
+                           "-p", "no:cacheprovider", *extra], cwd=ROOT, env=full, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)

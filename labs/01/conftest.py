@@ -1,6 +1,18 @@
+"""Lab 01 grader set-up: the student's module runs only inside the sandbox (cpelab.sandbox), once
+per grading session, on the calls the selected tests need; the grader reads its answers.json."""
+from pathlib import Path
+
 import pytest
 
-from cpelab.grading import SubmissionError, load_module, submission_dir
+import lab01_cases
+from cpelab import sandbox
+from cpelab.grading import Limits, SubmissionError, require, submission_dir
+
+HERE = Path(__file__).resolve().parent
+SEED = lab01_cases.SEED
+import os
+# the reference answers every call in ~10 s on 2 cores; staff (and the proof tests) may lower it
+SANDBOX_WALL_S = float(os.environ.get("LAB01_SANDBOX_WALL_S", 60))
 
 
 def pytest_addoption(parser):
@@ -8,9 +20,55 @@ def pytest_addoption(parser):
                      help="folder holding ladder.py (or 'reference' / 'stub'); default $LAB_SUBMISSION, else the stub")
 
 
+def pytest_configure(config):
+    config.pluginmanager.register(Limits(step_s=SANDBOX_WALL_S + 30, wall_s=300,
+                                         why="a grader that hangs stalls the grading of the whole class"),
+                                  "lab01_limits")
+
+
+def pytest_sessionstart(session):
+    require(tools=("bwrap", "setpriv"))
+
+
+def pytest_report_header(config):
+    return f"lab 01 hidden cases: seed {SEED} (reproduce with LAB01_SEED={SEED})"
+
+
 @pytest.fixture(scope="session")
-def student(request):
+def folder(request):
     try:
-        return load_module(submission_dir("01", request.config.getoption("--submission")), "ladder")
+        return submission_dir("01", request.config.getoption("--submission"))
     except SubmissionError as exc:
         pytest.fail(str(exc), pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def answers(request, folder):
+    """Run the submission once in the sandbox on every call the selected tests need."""
+    calls, seen = [], set()
+    for item in request.session.items:
+        for c in getattr(item.module, "calls_for", lambda it: [])(item):
+            if c["id"] not in seen:
+                seen.add(c["id"])
+                calls.append(c)
+    try:
+        res = sandbox.run_python(HERE / "runner.py", submission=folder, tag="lab01",
+                                 inputs={"module": "ladder", "calls": calls},
+                                 timeout=SANDBOX_WALL_S, mem_mb=2048)
+    except sandbox.SandboxError as exc:
+        pytest.fail(str(exc), pytrace=False)
+    out = res.read_json("answers.json") or {}
+    why = sandbox.describe(res, "your ladder.py")
+    got = {}
+    for k in range(8):
+        part = res.read_json(f"answers_{k}.json")
+        if isinstance(part, dict):
+            got.update(part)
+    if why:
+        pending = next((c for c in calls if c["id"] not in got), None)
+        where = f"; the call that did not return: {pending['fn']}{tuple(pending['args'])}" if pending else ""
+        why += where
+    elif res.returncode != 0 and not out:
+        tail = res.output.strip().splitlines()[-1:] or ["no output"]
+        why = f"your ladder.py ended with exit code {res.returncode} before answering ({tail[0][:300]})"
+    return {"import_error": out.get("import_error"), "answers": got, "stopped": why, "seed": SEED}
