@@ -7,14 +7,24 @@ import re
 
 import pytest
 
-from cpelab import bench_bulk, bench_corners, bench_impedance, bench_series, spec
+import lab02_topology
+from cpelab import bench_corners, bench_impedance, spec
 from cpelab.bench import run_jobs
+from cpelab.grading import check_logs, fresh_dir
 from cpelab.netlist import ideal_elements
 from cpelab.spice import SimulationError
 
 ROWS = spec.load()
-# tt 27 C plus the extreme corners of the short datasheet, each at both series-bias ends and bulk 0.9 V
-CONDS = list(bench_corners.SHORT)
+# The spec rows are stated over tt ss ff sf fs hh ll x -40/27/85 C (21 conditions; the long datasheet
+# runs them all).  The grader runs tt 27 C and the 4 conditions where each row's extreme lies, from
+# the direction every figure moves (measured on the reference, reference/element/datasheet.md):
+# - the ladder's time constants (so the phase band and Ca ~ R^-0.5 C^0.5) are extreme where R is:
+#   hh -40 C (R +15 % and cold: res_xhigh_po's tempco is negative) and ll 85 C (R lowest);
+# - series tuning (the Cgg(V) ratio) is lowest at the fs corner and cold (fs -40 C: 1.384 vs 1.432
+#   at tt 27 C), bulk tuning lowest and bulk current highest hot, fs lowest (fs 85 C: 1.201);
+# On the reference every row's worst case over the 21 lies in these 5.  The handout lists exactly
+# these (test_handout_conditions).
+CONDS = [("tt", 27), ("hh", -40), ("ll", 85), ("fs", -40), ("fs", 85)]
 MAX_GATE_AREA_NOTE = "device area from the netlist (gate + resistor), a lower bound of the layout area"
 
 
@@ -42,16 +52,42 @@ def test_only_kit_devices(netlist):
              f"found {len(bad)} other element(s), first: {bad[0]!r}")
 
 
+def test_topology(parsed):
+    """LVS-style check against the lab's topology (sizes free): names the device and the net."""
+    probs = lab02_topology.check(parsed)
+    if probs:
+        fail("connectivity differs from the lab's element: " + "; ".join(probs[:6])
+             + (f" (and {len(probs) - 6} more)" if len(probs) > 6 else ""))
+
+
+def test_handout_conditions():
+    """The handout and the grader name the same corners and temperatures."""
+    from pathlib import Path
+    text = (Path(__file__).with_name("handout.md")).read_text()
+    m = re.search(r"<!-- grader-conditions -->(.*?)<!-- /grader-conditions -->", text, re.S)
+    listed = re.findall(r"\b(tt|ss|ff|sf|fs|hh|ll) (-?\d+) C", m.group(1)) if m else []
+    if sorted((c, int(t)) for c, t in listed) != sorted(CONDS):
+        fail(f"labs/02/handout.md lists {listed} between its grader-conditions marks; the grader runs {CONDS}")
+
+
 @pytest.fixture(scope="session")
-def results(netlist, work):
+def results(netlist, parsed, work):
     if ideal_elements(netlist.read_text()):
         fail("not simulated: the netlist holds non-kit elements (see test_only_kit_devices)")
+    probs = lab02_topology.check(parsed)
+    if probs:
+        fail(f"not simulated: the connectivity differs from the lab's element (see test_topology): {probs[0]}")
     jobs = (bench_impedance.jobs(element=netlist, tag="g_") +
             bench_corners.jobs(CONDS, element=netlist, tag="g_"))
+    sim = fresh_dir(work / "sim")          # every run starts from an empty folder
     try:
-        wds = run_jobs(jobs, root=work / "sim")
+        wds = run_jobs(jobs, root=sim)
     except SimulationError as exc:
         fail(f"simulating your element failed: {exc}")
+    err = check_logs(wds)
+    if err:
+        fail(f"simulating your element failed (an error in the simulator log fails the run even when "
+             f"its output files exist): {err}")
     return {"imp": bench_impedance.measure(wds[0]), "corners": bench_corners.measure(wds[1:], CONDS)}
 
 

@@ -1,0 +1,3 @@
+C {code_shown.sym} 0 1200 0 0 {name=s1 only_toplevel=false value=".control
+shell touch @MARKER@
+.endc"}

@@ -1,0 +1,2 @@
+* an ideal resistor hidden behind an include: 1 Ohm from IN to RET
+Rhidden IN RET 1

@@ -31,15 +31,33 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 
 ## How it is graded
 `LAB_SUBMISSION=path/to/folder pytest labs/02` (or `pytest labs/02 --submission FOLDER`;
-`--submission reference` grades our element).  The grader netlists your schematic with xschem
-(headless, kit xschemrc), then:
+`--submission reference` grades our element).  The grader:
 
-1. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
+1. refuses, before xschem runs, any `.sch`/`.sym` in your folder that carries Tcl (`tcleval(...)`,
+   `tclcommand=`, xschem commands) or a symbol path that leaves your folder and the kit's libraries;
+2. netlists your schematic with xschem (headless, kit xschemrc) and accepts from the netlist only
+   device instances, `.subckt`/`.ends` and comments: any other card (`.inc`, `.include`, `.lib`,
+   `.temp`, `.option`, `.param`, `.control`, `.model`, ...) is refused with its line number;
+3. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
    res_xhigh_po_0p35;
-2. simulates with the course benches (`reference/element/tb/`): impedance at tt 27 C; series bias
-   0 and 0.7 V and bulk 0.9 V (through 10 kOhm) at tt 27 C, ss and ll at -40 C, ff and hh at 85 C;
-3. judges each element row of `spec/spec.yaml`: elem_phase (worst in-band phase), elem_ca_nominal,
+4. checks the connections against the Connections paragraph above, like LVS but with sizes free:
+   gate capacitors with drain and source on RET and body on VB, resistor bodies on RET, one resistor
+   chain IN-RET and one IN-gk per branch, four branch gate nodes, a gate capacitor on IN, nothing on
+   DNW.  A message names the device and the net;
+5. simulates with the course benches (`reference/element/tb/`), from an empty folder every run
+   (an error in a simulator log fails the run): impedance at tt 27 C; series bias 0 and 0.7 V and
+   bulk 0.9 V (through 10 kOhm) at these 5 conditions:
+   <!-- grader-conditions -->tt 27 C; hh -40 C and ll 85 C (largest and smallest resistance: the
+   extremes of Ca and of the phase band's position); fs -40 C and fs 85 C (lowest series and bulk
+   tuning; largest bulk current hot)<!-- /grader-conditions -->.
+   The spec rows are stated over all 7 corners x 3 temperatures; the reference datasheet runs all
+   21.  Every figure moves monotonically with the resistor corner, the FET skew and temperature, so
+   these 5 hold the extremes (on the reference, every row's worst case over the 21 is among them).
+   Check your design over all 21 yourself before you hand it in;
+6. judges each element row of `spec/spec.yaml`: elem_phase (worst in-band phase), elem_ca_nominal,
    elem_tune_series, elem_tune_bulk, elem_bulk_current, and elem_area as the drawn device area
    (a lower bound; the layout is Lab 03's).
 
 A failure message names the row, the limit, the amount missed and the corner where it happened.
+Each step has a time limit (xschem and every simulation run; 240 s per step, 600 s for the lab);
+a step that runs past it is stopped, its tools killed, and the message names the step.
