@@ -14,6 +14,7 @@
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import signal
 import time
@@ -183,3 +184,88 @@ def check_logs(workdirs, log_name: str = "ngspice.log") -> str | None:
         if err:
             return f"{Path(wd).name}: {err}"
     return None
+
+
+# ---- layouts ---------------------------------------------------------------------------------
+GDS_MAX_BYTES = 50 * 2**20       # the course element is ~1 MB; a 50x larger file is not a ladder
+GDS_MAX_SHAPES = 2_000_000       # shapes stored in all cells (not flattened)
+
+
+def check_gds(path: Path, top: str, max_bytes: int = GDS_MAX_BYTES, max_shapes: int = GDS_MAX_SHAPES) -> str | None:
+    """Why a submitted GDS cannot be judged (None if it can): missing, empty, too large, unreadable,
+    no top cell `top`, or a top cell with no shapes.  Size is checked before the file is read, the
+    shape count before any tool runs on it, so a huge file is refused early with a clear message."""
+    p = Path(path)
+    if not p.is_file():
+        return f"no GDS at {p.name}"
+    size = p.stat().st_size
+    if size == 0:
+        return f"{p.name} is empty (0 bytes)"
+    if size > max_bytes:
+        return f"{p.name} is {size / 2**20:.0f} MB, above the grader's limit of {max_bytes / 2**20:.0f} MB; refused unread"
+    import klayout.db as db
+    ly = db.Layout()
+    try:
+        ly.read(str(p))
+    except Exception as exc:       # klayout raises its own RuntimeError subclasses
+        return f"{p.name} cannot be read as GDS ({str(exc).splitlines()[0][:200]})"
+    shapes = sum(c.shapes(li).size() for c in ly.each_cell() for li in ly.layer_indexes())
+    if shapes > max_shapes:
+        return f"{p.name} holds {shapes} shapes, above the grader's limit of {max_shapes}; refused"
+    cell = ly.cell(top)
+    if cell is None:
+        names = sorted(c.name for c in ly.top_cells())[:5]
+        return f"{p.name} has no cell named {top} (top cells: {', '.join(names) or 'none'})"
+    if cell.bbox().empty():
+        return f"the top cell {top} in {p.name} holds no shapes"
+    return None
+
+
+def netgen_details(report: str, limit: int = 8) -> list[str]:
+    """What differs in a netgen LVS report, by device and net (circuit 1 = layout, 2 = schematic):
+    property errors (device, property, both values), nets without a match or with different
+    connections, pin mismatches and device/net count mismatches."""
+    out: list[str] = []
+    lines = report.splitlines()
+
+    def cols(ln):
+        left, _, right = ln.partition("|")
+        return left.strip(), right.strip()
+    for i, ln in enumerate(lines):
+        m = re.match(r"^(\S+) vs\. (\S+):\s*$", ln.strip())
+        if m:
+            j = i + 1
+            while j < len(lines) and lines[j].startswith(" ") and "circuit1" in lines[j]:
+                p = re.match(r"\s*(\S+) circuit1:\s*(\S+)\s+circuit2:\s*(\S+)\s*(\(.*\))?", lines[j])
+                if p:
+                    out.append(f"device {m.group(2).rstrip(':')} (schematic) / {m.group(1)} (layout): "
+                               f"{p.group(1)} = {p.group(3)} in the schematic, {p.group(2)} in the layout "
+                               f"{p.group(4) or ''}".rstrip())
+                j += 1
+        elif "**Mismatch**" in ln and ln.lstrip().startswith("Number of"):
+            a, b = cols(ln)
+            out.append(f"{a.replace('**Mismatch**', '').strip()} in the layout vs "
+                       f"{b.replace('**Mismatch**', '').strip()} in the schematic")
+        elif ln.startswith(("Net: ", "(no matching net)")) and "|" in ln:
+            a, b = cols(ln)
+            if a.startswith("(no matching net)"):
+                out.append(f"schematic net {b[5:].strip()} has no matching net in the layout")
+            elif b.startswith("(no matching net)"):
+                out.append(f"layout net {a[5:].strip()} has no matching net in the schematic")
+            else:
+                out.append(f"layout net {a[5:].strip()} and schematic net {b[5:].strip()} connect "
+                           f"different devices")
+        elif "**Mismatch**" in ln and "|" in ln:
+            a, b = cols(ln)
+            out.append(f"pin {b.replace('**Mismatch**', '').strip()} of the schematic matched layout pin/net {a}")
+        elif ln.strip().startswith("(no pin, node is"):
+            a, b = cols(ln)
+            out.append(f"schematic pin {b} is no pin in the layout ({a.strip('()')})")
+    seen, uniq = set(), []
+    for x in out:
+        if x not in seen:
+            seen.add(x)
+            uniq.append(x)
+    if len(uniq) > limit:
+        uniq = uniq[:limit] + [f"... {len(uniq) - limit} more in the report"]
+    return uniq

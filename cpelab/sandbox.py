@@ -169,6 +169,10 @@ def run_python(script: Path, args: list[str] = (), *, submission: Path, tag: str
         elif p.is_dir():
             cmd += ["--ro-bind", f"/{d}", f"/{d}"]
     if pdk.is_dir():
+        # parents bwrap creates for a mount point get root's umask (0700 here): uid 65534 could
+        # not enter them, so create them 0755 first
+        for parent in reversed(pdk.parents[:-1]):
+            cmd += ["--perms", "0755", "--dir", str(parent)]
         cmd += ["--ro-bind", str(pdk), str(pdk)]
     cmd += pybinds
     course = INSIDE / "course"

@@ -6,8 +6,12 @@ from pathlib import Path
 import pytest
 
 from cpelab import layout_flow as flow
-from cpelab.grading import SubmissionError, load_module
+from cpelab import sandbox
+from cpelab.grading import Limits, check_gds, fresh_dir, missing_requirement, require
 from cpelab.spice import BUILD, ROOT
+
+HERE = Path(__file__).resolve().parent
+BUILD_WALL_S = float(os.environ.get("LAB03_BUILD_WALL_S", 300))   # the reference builds in ~30 s
 
 ALIASES = {"reference": ROOT / "reference/element/layout", "stub": ROOT / "labs/03/stub"}
 
@@ -22,6 +26,16 @@ def fail(msg):
     pytest.fail(msg, pytrace=False)
 
 
+def pytest_configure(config):
+    config.pluginmanager.register(Limits(step_s=900, wall_s=1800,
+                                         why="a layout that keeps Magic, KLayout or netgen busy this long "
+                                             "would stall the grading of the whole class"), "lab03_limits")
+
+
+def pytest_sessionstart(session):
+    require(tools=("magic", "netgen", "klayout", "ngspice", "xschem"), kit=True)
+
+
 @pytest.fixture(scope="session")
 def folder(request):
     raw = request.config.getoption("--submission") or os.environ.get("LAB_SUBMISSION") or "stub"
@@ -33,38 +47,64 @@ def folder(request):
 
 @pytest.fixture(scope="session")
 def work(folder):
-    return BUILD / "lab03" / hashlib.sha1(str(folder).encode()).hexdigest()[:10]
+    """The session's work folder, emptied first: no report of an earlier run can be read back."""
+    return fresh_dir(BUILD / "lab03" / hashlib.sha1(str(folder).encode()).hexdigest()[:10])
 
 
 @pytest.fixture(scope="session")
 def gds(folder, work):
-    work.mkdir(parents=True, exist_ok=True)
+    """The GDS to grade, in the work folder.  build_layout.py runs only in the sandbox (its own temp
+    folder, no network, uid 65534, wall-time and memory limits); the grader takes only the GDS it wrote."""
+    import shutil
     out = work / "cpe_element.gds"
-    if out.exists():
-        out.unlink()
     if (folder / "build_layout.py").is_file():
+        why = missing_requirement(tools=("bwrap", "setpriv"))
+        if why:
+            fail(why)
+        from cpelab import sizing
+        sizing.prefetch()            # the sizing's kit benches, cached read-only for the sandbox
         try:
-            mod = load_module(folder, "build_layout")
-            if not hasattr(mod, "build"):
-                fail(f"{folder}/build_layout.py has no build(out_gds) function")
-            mod.build(out)
-        except SubmissionError as exc:
+            res = sandbox.run_python(HERE / "runner.py", submission=folder, tag="lab03",
+                                     timeout=BUILD_WALL_S, mem_mb=4096, nproc=512, fsize_mb=200)
+        except sandbox.SandboxError as exc:
             fail(str(exc))
-        except Exception as exc:  # the student's generator may raise anything
-            fail(f"build_layout.build() raised {type(exc).__name__}: {exc}")
+        why = sandbox.describe(res, "build_layout.build()")
+        if why:
+            fail(why)
+        status = res.read_json("status.json")
+        if not isinstance(status, dict):
+            fail(f"build_layout.py ended (exit {res.returncode}) without finishing: "
+                 f"{(res.output.strip().splitlines() or ['no output'])[-1][:300]}")
+        if not status.get("ok"):
+            fail(str(status.get("error"))[:500])
+        made = res.file("out/cpe_element.gds")
+        if made is None:
+            fail("build(out_gds) wrote no file at out_gds")
+        shutil.copyfile(made, out)
     elif (folder / "cpe_element.gds").is_file():
-        import shutil
-        shutil.copy(folder / "cpe_element.gds", out)
+        src = folder / "cpe_element.gds"
+        if src.is_symlink():
+            fail(f"{src.name} is a symbolic link; hand in the file itself")
+        if src.stat().st_size > 50 * 2**20:
+            return src                  # refused by check_gds without copying it
+        shutil.copyfile(src, out)
     else:
         fail(f"{folder}: neither build_layout.py nor cpe_element.gds")
-    if not out.is_file():
-        fail(f"build(out_gds) wrote no file at {out}")
     return out
 
 
 @pytest.fixture(scope="session")
-def results(gds, work):
+def gds_problem(gds):
+    """Why the GDS cannot be judged at all (empty, unreadable, no top cell, too large), else None."""
+    return check_gds(gds, flow.TOP)
+
+
+@pytest.fixture(scope="session")
+def results(gds, gds_problem, work):
     """Both DRC decks and LVS, run in parallel once per session."""
+    if gds_problem:
+        err = flow.FlowError(f"not run: {gds_problem}")
+        return {"magic": err, "klayout": err, "lvs": err, "work": work}
     sch = flow.schematic_netlist("sizing")
     def safe(fn, *a):
         try:
@@ -79,10 +119,12 @@ def results(gds, work):
 
 
 @pytest.fixture(scope="session")
-def post(gds, work):
+def post(gds, gds_problem, work):
     """Post-extraction figures: C-only PEX of the submission, the element benches at tt 27 C,
     hh -40 C and ll 85 C, every element row of the spec table judged (cpelab.element_postlayout)."""
     from cpelab import element_postlayout as pl
+    if gds_problem:
+        return flow.FlowError(f"not run: {gds_problem}")
     try:
         ext = pl.extract(gds, "c", work / "pex_c")
         meas = pl.simulate({"sub": ext.path}, conds=pl.CONDS, sweeps=False, root=work / "bench")["sub"]

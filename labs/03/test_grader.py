@@ -7,10 +7,13 @@ hh -40 C and ll 85 C, elem_area from the bounding box (cpelab.element_postlayout
 Run:  pytest labs/03 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
       'reference' grades reference/element/layout).
 """
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from cpelab import layout_flow as flow
+from cpelab.grading import netgen_details
 
 
 def fail(msg):
@@ -23,7 +26,9 @@ def _value(r, what):
     return r
 
 
-def test_top_cell_and_labels(gds):
+def test_top_cell_and_labels(gds, gds_problem):
+    if gds_problem:
+        fail(gds_problem)
     ly = db.Layout()
     try:
         ly.read(str(gds))
@@ -68,10 +73,17 @@ def test_lvs(results):
             why.append("pin matching failed (is the p-well isolated? are IN RET VB DNW labelled?)")
         if r["blackbox"]:
             why.append("a cell of yours was treated as a black box")
-        fail(f"LVS failed: {'; '.join(why)}. Report: {r['report']}")
+        try:
+            details = netgen_details(Path(r["report"]).read_text(errors="replace"))
+        except OSError:
+            details = []
+        fail(f"LVS failed: {'; '.join(why)}."
+             + (" What differs: " + "; ".join(details) + "." if details else "") + f" Report: {r['report']}")
 
 
-def test_structure(gds):
+def test_structure(gds, gds_problem):
+    if gds_problem:
+        fail(f"structure check not run: {gds_problem}")
     probs = flow.check_structure(gds)
     if probs:
         fail("structure check: " + "; ".join(probs))
@@ -91,4 +103,31 @@ def test_postlayout(post, row):
         merged = p["ext"].merged
         hint = (f" The extracted layout joins pins {merged} (e.g. a bulk shorted to the substrate)."
                 if merged else "")
-        fail(f"after extraction: {v['msg']}.{hint}")
+        where = worst_condition(p["meas"], row, v["row"])
+        fail(f"after extraction: {v['msg']}{where}.{hint}")
+
+
+ROW_KEYS = {"elem_phase": ("phmin_s0", "phmax_s0", "phmin_s07", "phmax_s07"), "elem_ca_nominal": ("ca_s0",),
+            "elem_tune_series": ("ratio_series",), "elem_tune_bulk": ("ratio_bulk",),
+            "elem_bulk_current": ("i_bulk_ua",)}
+
+
+def worst_condition(meas, rid, row) -> str:
+    """' at <corner> <T> C' for the condition farthest outside the row's limits (or '' for elem_area)."""
+    keys = ROW_KEYS.get(rid)
+    if not keys:
+        return ""
+    best = None
+    for c in meas["corners"]:
+        for k in keys:
+            v = c.get(k)
+            if v is None:
+                continue
+            miss = max((row.lo - v) if row.lo is not None else float("-inf"),
+                       (v - row.hi) if row.hi is not None else float("-inf"))
+            if best is None or miss > best[0]:
+                best = (miss, c["corner"], c["temp"], k, v)
+    if best is None:
+        return ""
+    bias = {"_s0": ", series bias 0 V", "_s07": ", series bias 0.7 V"}.get(best[3][best[3].rfind("_"):], "")
+    return f" (worst at {best[1]} {best[2]} C{bias}: {best[4]:.4g})"
