@@ -50,6 +50,25 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
 
+### Graders and untrusted submissions (issue 9)
+- Student code (lab 01 `ladder.py`, lab 03 `build_layout.py`) never runs in the grader's process:
+  `cpelab/sandbox.py` runs it in bubblewrap (`bwrap`, Debian package `bubblewrap`) as uid 65534 with
+  no network, its own temp folder, a read-only view of the system, kit, Python and course sources,
+  and wall-time / memory / CPU / file-size / process limits; the whole sandbox is killed on timeout.
+  bwrap runs as root to set up the mounts (the interpreter lives under /root, which uid 65534
+  cannot enter) and starts the code through `setpriv` with every capability dropped.
+  **Set-up:** `make sandbox-setup` (part of `make test` and `make lab01/02/03`) installs bubblewrap
+  with `apt-get install -y bubblewrap` when it is missing (needs root) and checks that a sandbox
+  starts; it fails with one line otherwise.
+- Schematics and netlists (lab 02): `cpelab/netlist_filter.py` refuses Tcl in any .sch/.sym before
+  xschem runs, and accepts from the netlist only device instances, `.subckt`/`.ends` and comments.
+- `cpelab/grading.py`: per-step timeouts and a wall limit per lab (tool processes killed, message
+  names the step), one-line messages for a missing tool or kit, emptied work folders, simulator
+  logs checked for errors, GDS pre-checks, netgen report details.
+- Planted hostile and careless submissions: `tests/submissions/lab0N/README.md`; their proofs:
+  `tests/test_lab01_proof.py`, `tests/test_element_lab02_proof.py`, `tests/test_lab03_hostile_proof.py`,
+  `tests/test_grading_machinery.py`.
+
 ## Decisions a course lead should know
 - Ca is specified in the untuned state (0 V series and bulk bias).
 - The gate capacitors' source/drain go to the return pin and their body to the bulk pin (paper

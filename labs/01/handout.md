@@ -27,16 +27,38 @@ is multiplied by k? What does that mean for a ladder whose capacitors are MOS ga
 bias, and for the band it must be designed for?
 
 ## How it is graded
-`make lab01 SUBMISSION=path/to/your/folder` (or `pytest labs/01 --submission FOLDER`). The grader:
+`make lab01 SUBMISSION=path/to/your/folder` (or `pytest labs/01 --submission FOLDER`).
+
+Your `ladder.py` runs in a sandbox, not in the grader: a separate process with its own temporary
+folder (a copy of your folder), no network, an unprivileged user, 60 s of wall time and 2 GB of
+memory for all calls together.  Nothing outside your folder is readable except the system, Python
+with numpy/scipy, and the course repository (read-only).  The grader only reads the numbers your
+functions returned.  A call that never returns is named in the message.
 
 1. Checks `cpe_impedance` against 399 kOhm (10 kHz) and 1.26 MOhm (1 kHz) within 1 %, phase -45 deg,
    and other orders on arrays.
-2. Runs your `synthesize` on the default case and on the generated cases in
-   `tests/cases/lab01_cases.json` (other Ca, bands, a = 0.3/0.5/0.7, N = 3..6). For each case: the section
-   count must be the one asked; all values positive; the phase must stay within +-4 deg of -90 a over the
-   whole band (for a = 0.5 the limit is the course specification row `elem_phase`, brief -45 deg +- 4 deg);
-   the geometric-mean Ca over the band within 10 % of the target; |Z| within 15 % of the closed form
-   everywhere in the band; for the default case within 5 % at 1 and 10 kHz.
-3. Feeds bad input and expects a `ValueError` with a message.
+2. Runs your `synthesize` on the default case, on the practice cases of `tests/cases/lab01_cases.json`
+   with N = 4 (a = 0.3/0.5/0.7, four bands; `LAB01_PRACTICE=all` grades the whole practice set, N = 3..6)
+   and on 8 hidden cases drawn at grading time: a from 0.2 to 0.8, Ca from 1e-11 to 1e-6, bands from
+   one to four decades wide starting between 10 Hz and 30 kHz, N between ceil(decades)+1 and
+   ceil(decades)+3.  The seed is printed in the header and in every hidden-case failure
+   (`LAB01_SEED=<seed>` reproduces a run).  A table of answers to the published cases does not pass.
+   For each case: the section count must be the one asked; all values positive; the phase must stay
+   within +-4 deg of -90 a over the whole band (for a = 0.5 the limit is the course specification row
+   `elem_phase`, brief -45 deg +- 4 deg); the geometric-mean Ca over the band within 2 % of the
+   target; |Z| within 15 % of the closed form everywhere in the band; for the default case within 5 %
+   at 1 and 10 kHz.
+3. Feeds bad input and expects a `ValueError` with a message: a <= 0 or >= 1, Ca <= 0, an empty or
+   inverted band, N < 1 and a non-integer N (N = 2.5 must be refused, not rounded).
+
+Why these tolerances (each from the method's own error; measured with the course's synthesis on 57
+random cases, a 0.2-0.8, 1-4 decades, N 3-7):
+- the phase limit is the specification; with N >= ceil(decades)+1 the method stays within 1.75 deg;
+- Ca 2 %: scaling every R by k and every C by 1/k sets the geometric-mean Ca exactly on your own
+  frequency grid; on the grader's 121-point grid it moves by <= 0.03 % (<= 0.16 % from a coarse
+  10-points-per-decade grid), so 2 % is generous for a right method and refuses a level a few per cent off;
+- |Z| 15 %: a ladder inside the phase limit still ripples in magnitude, up to 2.6x its phase error
+  in radians; the method's worst was 10.2 %;
+- default case 5 % at 1 and 10 kHz: the method's ripple there is +1.7 % and +1.4 %.
 
 A failure message names the case, the frequency and the amount by which you missed.

@@ -36,19 +36,25 @@ Before you draw, answer in your report:
 ## How it is graded
 `pytest labs/03 --submission FOLDER` (or `LAB_SUBMISSION=FOLDER pytest labs/03`; `reference` grades
 the course layout, the default is the stub). FOLDER holds `build_layout.py` with `build(out_gds)`
-(or a ready `cpe_element.gds`). The grader:
+(or a ready `cpe_element.gds`). `build()` runs in a sandbox, not in the grader: a separate process
+with its own temporary folder, no network, an unprivileged user, 300 s of wall time and 4 GB of
+memory; it sees the system, the kit, Python with klayout, Magic and the course repository
+(read-only).  The grader takes only the GDS it wrote.  Before any tool runs, a GDS that is empty,
+unreadable, larger than 50 MB, holds more than 2 million shapes or has no cell `cpe_element` fails
+every check with that reason.  Each step has a time limit (900 s; 1800 s for the lab).  The grader:
 
 1. reads the GDS: top cell `cpe_element` with the four pin labels;
 2. DRC with Magic's full deck (`drc(full)`): zero errors;
 3. DRC with the kit's KLayout deck (`sky130A_mr.drc`, feol + beol + offgrid): zero errors;
 4. LVS: Magic extraction, then netgen with the kit setup against the xschem netlist of the element
-   (drawn from the current sizing): "Circuits match uniquely", pins matched, no property errors;
+   (drawn from the current sizing): "Circuits match uniquely", pins matched, no property errors; a
+   failure names the nets and devices that differ (property, both values);
 5. structure check: deep n-well under every gate capacitor's gate, and a closed p-tap ring that
    encloses everything else;
 6. after extraction: your layout is extracted by Magic (C-only parasitics, `cpelab.element_postlayout`)
    and the element benches of Lab 02 run on the extracted netlist at tt 27 C, hh -40 C and ll 85 C;
    every element row of `spec/spec.yaml` (phase, Ca, series and bulk tuning ratios, bulk current)
-   must hold, and `elem_area` (bounding box of the top cell, guard ring included) must be within
+   must hold (a failure names the corner, temperature and bias of the worst value), and `elem_area` (bounding box of the top cell, guard ring included) must be within
    0.1 mm^2. A layout whose p-well is shorted to the substrate extracts with VB and RET as one net;
    the bench then sees that short, and the bulk tuning ratio is 1.
 
