@@ -52,3 +52,13 @@ def test_fault_fails(graded_faults, fault):
     p = graded_faults[fault]
     assert p.returncode == 1, p.stdout[-3000:]
     assert f"FAILED labs/03/test_grader.py::{EXPECT[fault]}" in p.stdout, p.stdout[-3000:]
+
+
+# LVS failures name what differs (issue 9): the device and property, or the nets
+LVS_DETAIL = {"missized": "in the schematic, ", "open": "has no matching net in the", "no_dnwell": "schematic net RET"}
+
+
+@pytest.mark.parametrize("fault", sorted(LVS_DETAIL))
+def test_lvs_message_names_device_or_net(graded_faults, fault):
+    out = graded_faults[fault].stdout
+    assert "What differs: " in out and LVS_DETAIL[fault] in out, out[-3000:]

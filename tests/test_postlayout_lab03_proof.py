@@ -16,5 +16,6 @@ def test_bulk_short_fails_postlayout_bulk_check(tmp_path):
     assert "FAILED labs/03/test_grader.py::test_postlayout[elem_tune_bulk]" in out, out[-3000:]
     assert "FAILED labs/03/test_grader.py::test_lvs" in out, out[-3000:]
     assert "joins pins {'RET': 'VB'}" in out, out[-3000:]
+    assert "(worst at " in out and " C: " in out, out[-3000:]      # the corner of the failed row
     for ok in ("elem_phase", "elem_ca_nominal", "elem_area"):
         assert f"test_postlayout[{ok}]" not in out, out[-3000:]

@@ -7,7 +7,7 @@ import pytest
 
 from cpelab import layout_flow as flow
 from cpelab import sandbox
-from cpelab.grading import Limits, check_gds, fresh_dir, missing_requirement, require
+from cpelab.grading import Limits, check_gds, check_logs, fresh_dir, missing_requirement, require
 from cpelab.spice import BUILD, ROOT
 
 HERE = Path(__file__).resolve().parent
@@ -127,8 +127,12 @@ def post(gds, gds_problem, work):
         return flow.FlowError(f"not run: {gds_problem}")
     try:
         ext = pl.extract(gds, "c", work / "pex_c")
-        meas = pl.simulate({"sub": ext.path}, conds=pl.CONDS, sweeps=False, root=work / "bench")["sub"]
+        bench = fresh_dir(work / "bench")
+        meas = pl.simulate({"sub": ext.path}, conds=pl.CONDS, sweeps=False, root=bench)["sub"]
     except Exception as exc:      # an unextractable or unsimulatable layout fails these tests
         return exc
+    err = check_logs(sorted({p.parent for p in bench.rglob("ngspice.log")}))
+    if err:                       # an error in a log fails the run even when its tables exist
+        return flow.FlowError(f"a post-extraction bench reported an error: {err}")
     area = (flow.bbox_area_mm2(gds), "bounding box of the submitted layout")
     return {"ext": ext, "meas": meas, "verdicts": {v["id"]: v for v in pl.judge(meas, area)}}
