@@ -62,8 +62,8 @@ class Result:
     def read_json(self, name: str):
         """A JSON file the sandboxed process wrote in its work folder, or None if absent/invalid.
         Refuses anything that is not a regular file inside the work folder (a symlink out of it)."""
-        p = self.workdir / name
-        if p.is_symlink() or not p.is_file():
+        p = self._inside(name)
+        if p is None:
             return None
         if p.stat().st_size > 20e6:
             return None
@@ -72,9 +72,23 @@ class Result:
         except (OSError, ValueError, UnicodeDecodeError):
             return None
 
+    def cleanup(self):
+        """Remove the work folder and its log (call after reading what is needed)."""
+        shutil.rmtree(self.workdir, ignore_errors=True)
+        self.workdir.with_name(self.workdir.name + ".log").unlink(missing_ok=True)
+
     def file(self, name: str) -> Path | None:
+        """A regular file the process wrote in its work folder (no symlink anywhere on the way)."""
+        return self._inside(name)
+
+    def _inside(self, name: str) -> Path | None:
         p = self.workdir / name
-        if p.is_symlink() or not p.is_file():
+        for q in [p, *p.parents]:
+            if q == self.workdir:
+                break
+            if q.is_symlink():
+                return None
+        if not p.is_file() or not p.resolve().is_relative_to(self.workdir.resolve()):
             return None
         return p
 

@@ -148,3 +148,18 @@ def test_step_timeout_kills_tools_and_names_step():
                      r"process it started was killed", p.stdout), p.stdout[-3000:]
     time.sleep(0.5)
     assert not _ngspice_children_alive("build/lab02")
+
+
+def test_sandbox_results_refuse_symlinks_out(tmp_path):
+    """A sandboxed process cannot make the grader read a host file through a symlink it left."""
+    from cpelab.sandbox import Result
+    wd = tmp_path / "wd"
+    (wd / "real").mkdir(parents=True)
+    (wd / "real" / "a.json").write_text("{}")
+    secret = tmp_path / "secret.json"
+    secret.write_text('{"secret": 1}')
+    (wd / "link.json").symlink_to(secret)
+    (wd / "out").symlink_to(tmp_path)
+    r = Result(0, False, 0.0, wd)
+    assert r.read_json("real/a.json") == {}
+    assert r.read_json("link.json") is None and r.file("out/secret.json") is None

@@ -71,4 +71,5 @@ def answers(request, folder):
     elif res.returncode != 0 and not out:
         tail = res.output.strip().splitlines()[-1:] or ["no output"]
         why = f"your ladder.py ended with exit code {res.returncode} before answering ({tail[0][:300]})"
+    res.cleanup()
     return {"import_error": out.get("import_error"), "answers": got, "stopped": why, "seed": SEED}

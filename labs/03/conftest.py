@@ -81,6 +81,7 @@ def gds(folder, work):
         if made is None:
             fail("build(out_gds) wrote no file at out_gds")
         shutil.copyfile(made, out)
+        res.cleanup()
     elif (folder / "cpe_element.gds").is_file():
         src = folder / "cpe_element.gds"
         if src.is_symlink():
