@@ -163,3 +163,11 @@ def test_sandbox_results_refuse_symlinks_out(tmp_path):
     r = Result(0, False, 0.0, wd)
     assert r.read_json("real/a.json") == {}
     assert r.read_json("link.json") is None and r.file("out/secret.json") is None
+
+
+def test_handout_condition_check_can_fail():
+    text = (ROOT / "labs/02/handout.md").read_text()
+    good = lab02_topology.handout_conditions(text)
+    assert good == sorted([("tt", 27), ("hh", -40), ("ll", 85), ("fs", -40), ("fs", 85)])
+    assert lab02_topology.handout_conditions(text.replace("fs 85 C", "ff 85 C")) != good
+    assert lab02_topology.handout_conditions("7 corners x 3 temperatures") == []

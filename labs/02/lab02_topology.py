@@ -119,3 +119,12 @@ def check(nl) -> list[str]:
     if up(IN) not in gate_nets:
         probs.append("no gate capacitor on IN (Cp)")
     return probs
+
+
+def handout_conditions(text: str) -> list[tuple[str, int]]:
+    """The (corner, temperature) pairs a handout lists between its grader-conditions marks."""
+    import re
+    m = re.search(r"<!-- grader-conditions -->(.*?)<!-- /grader-conditions -->", text, re.S)
+    if not m:
+        return []
+    return sorted((c, int(t)) for c, t in re.findall(r"\b(tt|ss|ff|sf|fs|hh|ll) (-?\d+) C", m.group(1)))

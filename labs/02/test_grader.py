@@ -63,10 +63,8 @@ def test_topology(parsed):
 def test_handout_conditions():
     """The handout and the grader name the same corners and temperatures."""
     from pathlib import Path
-    text = (Path(__file__).with_name("handout.md")).read_text()
-    m = re.search(r"<!-- grader-conditions -->(.*?)<!-- /grader-conditions -->", text, re.S)
-    listed = re.findall(r"\b(tt|ss|ff|sf|fs|hh|ll) (-?\d+) C", m.group(1)) if m else []
-    if sorted((c, int(t)) for c, t in listed) != sorted(CONDS):
+    listed = lab02_topology.handout_conditions((Path(__file__).with_name("handout.md")).read_text())
+    if listed != sorted(CONDS):
         fail(f"labs/02/handout.md lists {listed} between its grader-conditions marks; the grader runs {CONDS}")
 
 
