@@ -4,7 +4,8 @@ Schematics (xschem .sch/.sym): xschem evaluates Tcl while it netlists (`tcleval(
 attribute, `tclcommand=` on launcher symbols, the `@tcleval` form), so a schematic can run commands
 on the grading machine before any check.  `check_schematic_folder` refuses every .sch/.sym of the
 submission that carries Tcl, and any symbol reference that leaves the submission folder or the
-kit's symbol libraries (an absolute path or `..`), BEFORE xschem is started.
+kit's symbol libraries (an absolute path or `..`, in a symbol reference or a `schematic=`
+attribute), BEFORE xschem is started.
 
 Netlists: `filter_netlist` accepts only device instance lines (a letter first; whether the device is
 a kit device is judged separately, cpelab.netlist.ideal_elements), `.subckt`/`.ends`, the `.end`
@@ -45,7 +46,7 @@ TCL_PATTERNS = [
     (re.compile(r"\bxschem\s+(?:set|eval|exec|source|load|save|netlist)\b", re.I), "an xschem command"),
     (re.compile(r"\bnetlist_commands\b|\bspice_ignore\s*=\s*tcleval", re.I), "netlist commands"),
 ]
-SYMBOL_REF = re.compile(r"^C\s+\{([^}]*)\}", re.M)
+SYMBOL_REF = re.compile(r"^C\s+\{([^}]*)\}|\bschematic\s*=\s*\"?([^\s\"}]+)", re.M)
 
 
 def check_schematic_text(text: str, name: str) -> list[str]:
@@ -55,7 +56,7 @@ def check_schematic_text(text: str, name: str) -> list[str]:
             if pat.search(line):
                 probs.append(f"{name} line {no}: {what} is not accepted in a submission: {_show(line)!r}")
     for m in SYMBOL_REF.finditer(text):
-        ref = m.group(1).strip()
+        ref = (m.group(1) or m.group(2) or "").strip()
         if ref.startswith(("/", "~", "$")) or ".." in Path(ref).parts:
             no = text.count("\n", 0, m.start()) + 1
             probs.append(f"{name} line {no}: symbol reference {ref!r} leaves the submission and the kit's "

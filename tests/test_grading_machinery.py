@@ -52,8 +52,9 @@ def test_control_word_on_instance_refused(ref_netlist):
 def test_schematic_tcl_refused():
     probs = nf.check_schematic_text("T {tcleval([exec id])} 0 0 0 0 0.4 0.4 {}\n"
                                     "C {/etc/evil.sym} 0 0 0 0 {name=x1}\n"
-                                    "C {devices/launcher.sym} 0 0 0 0 {name=h1 tclcommand=\"exec ls\"}\n", "a.sch")
-    assert len(probs) == 3
+                                    "C {devices/launcher.sym} 0 0 0 0 {name=h1 tclcommand=\"exec ls\"}\n"
+                                    "C {sub.sym} 0 0 0 0 {name=x2 schematic=../../other/sub.sch}\n", "a.sch")
+    assert len(probs) == 4 and any("'../../other/sub.sch'" in p for p in probs)
     assert any("line 1: tcleval" in p for p in probs) and any("line 2: symbol reference '/etc/evil.sym'" in p
                                                                  for p in probs)
     assert any("line 3: tclcommand" in p for p in probs)
