@@ -12,7 +12,7 @@ import pytest
 from tests import gradelib
 
 ROOT = Path(__file__).resolve().parents[1]
-REF = ROOT / "reference/element"
+REF = ROOT / "blocks/element"
 
 
 def grade(submission: str | Path) -> subprocess.CompletedProcess:

@@ -22,7 +22,7 @@ sys.path.remove(str(ROOT / "labs/02"))
 @pytest.fixture(scope="module")
 def ref_netlist(tmp_path_factory):
     d = tmp_path_factory.mktemp("nl")
-    return netlist_schematic(ROOT / "reference/element/cpe_element.sch", d, name="cpe_element.spice").read_text()
+    return netlist_schematic(ROOT / "blocks/element/cpe_element.sch", d, name="cpe_element.spice").read_text()
 
 
 def test_reference_netlist_accepted_and_topology_matches(ref_netlist):
@@ -58,7 +58,7 @@ def test_schematic_tcl_refused():
     assert any("line 1: tcleval" in p for p in probs) and any("line 2: symbol reference '/etc/evil.sym'" in p
                                                                  for p in probs)
     assert any("line 3: tclcommand" in p for p in probs)
-    assert nf.check_schematic_text((ROOT / "reference/element/cpe_element.sch").read_text(), "ref") == []
+    assert nf.check_schematic_text((ROOT / "blocks/element/cpe_element.sch").read_text(), "ref") == []
 
 
 @pytest.mark.parametrize("edit, expect", [

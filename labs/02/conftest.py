@@ -9,7 +9,7 @@ from cpelab.netlist import NetlistError, netlist_schematic
 from cpelab.netlist_filter import Refused, check_schematic_folder, filter_netlist
 from cpelab.spice import BUILD, ROOT
 
-ALIASES = {"reference": ROOT / "reference/element", "stub": ROOT / "labs/02/stub"}
+ALIASES = {"reference": ROOT / "blocks/element", "stub": ROOT / "labs/02/stub"}
 
 
 def pytest_addoption(parser):

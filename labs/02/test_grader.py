@@ -1,31 +1,37 @@
 """Lab 02 grader: netlist the student's xschem schematic, simulate it, judge every element row.
 
 Run:  pytest labs/02 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
-      'reference' grades reference/element).  Each failure names the row, the condition and the miss.
+      'reference' grades blocks/element).  Each failure names the row, the condition and the miss.
 """
 import re
 
 import pytest
 
 import lab02_topology
-from cpelab import bench_corners, bench_impedance, spec
-from cpelab.bench import run_jobs
+from blocks.element import benches as B
+from blocks.element.block import KIT_DEVICES
+from cpelab import bench, spec
 from cpelab.grading import check_logs, fresh_dir
-from cpelab.netlist import ideal_elements
+from cpelab.netlist import ideal_elements as _ideal
 from cpelab.spice import SimulationError
 
 ROWS = spec.load()
 # The spec rows are stated over tt ss ff sf fs hh ll x -40/27/85 C (21 conditions; the long datasheet
 # runs them all).  The grader runs tt 27 C and the 4 conditions where each row's extreme lies, from
-# the direction every figure moves (measured on the reference, reference/element/datasheet.md):
+# the direction every figure moves (measured on the reference, blocks/element/datasheet.md):
 # - the ladder's time constants (so the phase band and Ca ~ R^-0.5 C^0.5) are extreme where R is:
 #   hh -40 C (R +15 % and cold: res_xhigh_po's tempco is negative) and ll 85 C (R lowest);
 # - series tuning (the Cgg(V) ratio) is lowest at the fs corner and cold (fs -40 C: 1.384 vs 1.432
 #   at tt 27 C), bulk tuning lowest and bulk current highest hot, fs lowest (fs 85 C: 1.201);
 # On the reference every row's worst case over the 21 lies in these 5.  The handout lists exactly
-# these (test_handout_conditions).
+# these (test_handout_conditions).  They run through the block's own bench declaration
+# (B.CORNER_CASES with these conditions), not the datasheet's short set B.SHORT.
 CONDS = [("tt", 27), ("hh", -40), ("ll", 85), ("fs", -40), ("fs", 85)]
 MAX_GATE_AREA_NOTE = "device area from the netlist (gate + resistor), a lower bound of the layout area"
+
+
+def ideal_elements(text):
+    return _ideal(text, KIT_DEVICES)
 
 
 def fail(msg):
@@ -75,18 +81,18 @@ def results(netlist, parsed, work):
     probs = lab02_topology.check(parsed)
     if probs:
         fail(f"not simulated: the connectivity differs from the lab's element (see test_topology): {probs[0]}")
-    jobs = (bench_impedance.jobs(element=netlist, tag="g_") +
-            bench_corners.jobs(CONDS, element=netlist, tag="g_"))
+    imp, cor = B.IMPEDANCE_DEC, B.CORNER_CASES.with_(conditions=tuple(CONDS))
+    jobs = imp.jobs(dut=netlist, tag="g_") + cor.jobs(dut=netlist, tag="g_")
     sim = fresh_dir(work / "sim")          # every run starts from an empty folder
     try:
-        wds = run_jobs(jobs, root=sim)
+        wds = bench.run(jobs, root=sim)
     except SimulationError as exc:
         fail(f"simulating your element failed: {exc}")
     err = check_logs(wds)
     if err:
         fail(f"simulating your element failed (an error in the simulator log fails the run even when "
              f"its output files exist): {err}")
-    return {"imp": bench_impedance.measure(wds[0]), "corners": bench_corners.measure(wds[1:], CONDS)}
+    return {"imp": imp.measure(imp, wds[:1])[("tt", 27, "")], "corners": cor.measure(cor, wds[1:])}
 
 
 def judge(rid, value, where):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cpelab import layout_flow as flow
+from blocks.element.block import FLOW as flow
 from cpelab import sandbox
 from cpelab.grading import Limits, check_gds, check_logs, fresh_dir, missing_requirement, require
 from cpelab.spice import BUILD, ROOT
@@ -13,7 +13,7 @@ from cpelab.spice import BUILD, ROOT
 HERE = Path(__file__).resolve().parent
 BUILD_WALL_S = float(os.environ.get("LAB03_BUILD_WALL_S", 300))   # the reference builds in ~30 s
 
-ALIASES = {"reference": ROOT / "reference/element/layout", "stub": ROOT / "labs/03/stub"}
+ALIASES = {"reference": ROOT / "blocks/element/layout", "stub": ROOT / "labs/03/stub"}
 
 
 def pytest_addoption(parser):
@@ -61,7 +61,7 @@ def gds(folder, work):
         why = missing_requirement(tools=("bwrap", "setpriv"))
         if why:
             fail(why)
-        from cpelab import sizing
+        from blocks.element import sizing
         sizing.prefetch()            # the sizing's kit benches, cached read-only for the sandbox
         try:
             res = sandbox.run_python(HERE / "runner.py", submission=folder, tag="lab03",
@@ -115,15 +115,17 @@ def results(gds, gds_problem, work):
     with ThreadPoolExecutor(3) as ex:
         m = ex.submit(safe, flow.run_drc_magic, gds, work / "drc_magic")
         k = ex.submit(safe, flow.run_drc_klayout, gds, work / "drc_klayout")
-        v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs")
+        # exact=False: the handout lets students split devices into fingers/segments freely; the
+        # totals of W x m per model and L (and L of the resistors) must still equal the schematic's
+        v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs", 900, False)
         return {"magic": m.result(), "klayout": k.result(), "lvs": v.result(), "work": work}
 
 
 @pytest.fixture(scope="session")
 def post(gds, gds_problem, work):
     """Post-extraction figures: C-only PEX of the submission, the element benches at tt 27 C,
-    hh -40 C and ll 85 C, every element row of the spec table judged (cpelab.element_postlayout)."""
-    from cpelab import element_postlayout as pl
+    hh -40 C and ll 85 C, every element row of the spec table judged (blocks.element.postlayout)."""
+    from blocks.element import postlayout as pl
     if gds_problem:
         return flow.FlowError(f"not run: {gds_problem}")
     try:

@@ -8,8 +8,8 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
   p-well over deep n-well;
 - resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments.
 
-Sizes: the table in `reference/element/sizing.md` (generated from the kit's measured Cgg and
-resistance per length; read how in `cpelab/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
+Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
+resistance per length; read how in `blocks/element/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
 
 Connections.  Rp: segments in series from IN to RET.  Cp: gate on IN.  Branch k: R_k from IN to a
 gate node gk; gate capacitor with gate gk, drain and source on RET, body on VB (the p-well: a DC
@@ -44,7 +44,7 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
    gate capacitors with drain and source on RET and body on VB, resistor bodies on RET, one resistor
    chain IN-RET and one IN-gk per branch, four branch gate nodes, a gate capacitor on IN, nothing on
    DNW.  A message names the device and the net;
-5. simulates with the course benches (`reference/element/tb/`), from an empty folder every run
+5. simulates with the course benches (`blocks/element/tb/`), from an empty folder every run
    (an error in a simulator log fails the run): impedance at tt 27 C; series bias 0 and 0.7 V and
    bulk 0.9 V (through 10 kOhm) at these 5 conditions:
    <!-- grader-conditions -->tt 27 C; hh -40 C and ll 85 C (largest and smallest resistance: the

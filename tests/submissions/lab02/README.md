@@ -1,6 +1,6 @@
 # Planted lab 02 submissions; graded by tests/test_element_lab02_proof.py
 
-Each is a copy of the reference schematic (`reference/element/cpe_element.sch/.sym`, copied at test
+Each is a copy of the reference schematic (`blocks/element/cpe_element.sch/.sym`, copied at test
 time so it follows the sizing) with `append.sch` appended (and the files beside it copied along).
 `@MARKER@` is replaced by the test with a path that must never be created.
 
