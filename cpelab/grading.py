@@ -128,7 +128,7 @@ class Limits:
         which = "step limit" if limit == self.step_s else "remaining wall limit of the lab"
 
         def alarm(signum, frame):
-            raise StepTimeout(f"step {item.nodeid} ({phase}) timed out after {limit:.0f} s ({which}); "
+            raise StepTimeout(f"step {item.nodeid} ({phase}) timed out after {round(limit, 1):g} s ({which}); "
                               f"every tool process it started was killed; {self.why}")
         old = signal.signal(signal.SIGALRM, alarm)
         signal.setitimer(signal.ITIMER_REAL, limit)

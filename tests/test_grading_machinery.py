@@ -142,10 +142,11 @@ def _ngspice_children_alive(tag):
 def test_step_timeout_kills_tools_and_names_step():
     """A grader step that runs past its limit fails with the step's name and kills its tools."""
     t0 = time.time()
-    p = gradelib.grade("02", "reference", env={"LAB_STEP_TIMEOUT": "1.5"}, timeout=300)
+    # one simulator at a time so the 16 reference runs (~0.2 s each with the trimmed models) outlast 1 s
+    p = gradelib.grade("02", "reference", env={"LAB_STEP_TIMEOUT": "1", "CPELAB_JOBS": "1"}, timeout=300)
     assert p.returncode == 1, p.stdout[-3000:]
     assert time.time() - t0 < 120
-    assert re.search(r"step labs/02/test_grader.py::\S+ \(setup\) timed out after 2 s \(step limit\); every tool "
+    assert re.search(r"step labs/02/test_grader.py::\S+ \(setup\) timed out after 1 s \(step limit\); every tool "
                      r"process it started was killed", p.stdout), p.stdout[-3000:]
     time.sleep(0.5)
     assert not _ngspice_children_alive("build/lab02")
