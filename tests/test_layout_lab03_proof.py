@@ -1,30 +1,19 @@
 """Lab 03 grader proofs: passes the reference layout, fails the stub and each planted fault
-(transformed copies of the reference GDS, each graded as a submission folder holding cpe_element.gds)."""
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
+(transformed copies of the reference GDS, each graded as a submission folder holding cpe_element.gds).
+The gradings are shared with tests/test_postlayout_lab03_proof.py (tests/lab03_shared.py)."""
 import pytest
 
-from tests import gradelib
-
-from blocks.element.block import FAULTS
-from blocks.element.block import FLOW as flow
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def grade(submission) -> subprocess.CompletedProcess:
-    return gradelib.grade("03", submission)
+from tests import lab03_shared as shared
 
 
 def test_reference_passes():
-    p = grade("reference")
+    p = shared.graded()["reference"]
     assert p.returncode == 0, p.stdout[-3000:]
+    assert " passed" in p.stdout.splitlines()[-1] and "failed" not in p.stdout.splitlines()[-1]
 
 
 def test_stub_fails():
-    p = grade("stub")
+    p = shared.graded()["stub"]
     assert p.returncode == 1, p.stdout[-3000:]
     assert "test_lvs" in p.stdout and "test_structure" in p.stdout
 
@@ -34,22 +23,14 @@ EXPECT = {"no_dnwell": "test_lvs", "spacing": "test_drc_klayout", "guard_cut": "
           "missized": "test_lvs", "open": "test_lvs"}
 
 
-@pytest.fixture(scope="module")
-def graded_faults(tmp_path_factory):
-    d = tmp_path_factory.mktemp("lab03_faults")
-    ref = flow.build_into(d / "ref" / "cpe_element.gds")
-    folders = {}
-    for k, fn in FAULTS.items():
-        fn(ref, d / k / "cpe_element.gds")
-        folders[k] = d / k
-    with ThreadPoolExecutor(2) as ex:
-        futs = {k: ex.submit(grade, f) for k, f in folders.items()}
-        return {k: f.result() for k, f in futs.items()}
+def test_faults_graded_on_their_tests():
+    assert set(EXPECT) == set(shared.FAULT_TESTS)
+    assert all(shared.FAULT_TESTS[k][0] == v for k, v in EXPECT.items())
 
 
 @pytest.mark.parametrize("fault", sorted(EXPECT))
-def test_fault_fails(graded_faults, fault):
-    p = graded_faults[fault]
+def test_fault_fails(fault):
+    p = shared.graded()[fault]
     assert p.returncode == 1, p.stdout[-3000:]
     assert f"FAILED labs/03/test_grader.py::{EXPECT[fault]}" in p.stdout, p.stdout[-3000:]
 
@@ -59,6 +40,6 @@ LVS_DETAIL = {"missized": "in the schematic, ", "open": "has no matching net in 
 
 
 @pytest.mark.parametrize("fault", sorted(LVS_DETAIL))
-def test_lvs_message_names_device_or_net(graded_faults, fault):
-    out = graded_faults[fault].stdout
+def test_lvs_message_names_device_or_net(fault):
+    out = shared.graded()[fault].stdout
     assert "What differs: " in out and LVS_DETAIL[fault] in out, out[-3000:]

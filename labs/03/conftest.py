@@ -100,25 +100,39 @@ def gds_problem(gds):
     return check_gds(gds, flow.TOP)
 
 
+# which grader test reads which check of the `results` fixture
+CHECK_OF_TEST = {"test_drc_magic": "magic", "test_drc_klayout": "klayout", "test_lvs": "lvs"}
+
+
+def _selected_checks(session) -> set:
+    """The checks the selected tests read (all three in a full grading; `-k test_lvs` runs LVS only)."""
+    names = {getattr(it, "originalname", None) or it.name for it in session.items}
+    return {c for t, c in CHECK_OF_TEST.items() if t in names}
+
+
 @pytest.fixture(scope="session")
-def results(gds, gds_problem, work):
-    """Both DRC decks and LVS, run in parallel once per session."""
+def results(request, gds, gds_problem, work):
+    """Both DRC decks and LVS, run in parallel once per session (only those a selected test reads)."""
     if gds_problem:
         err = flow.FlowError(f"not run: {gds_problem}")
         return {"magic": err, "klayout": err, "lvs": err, "work": work}
-    sch = flow.schematic_netlist("sizing")
+    want = _selected_checks(request.session)
+    sch = flow.schematic_netlist("sizing") if "lvs" in want else None
     def safe(fn, *a):
         try:
             return fn(*a)
         except flow.FlowError as exc:
             return exc
+    jobs = {"magic": (flow.run_drc_magic, gds, work / "drc_magic"),
+            "klayout": (flow.run_drc_klayout, gds, work / "drc_klayout"),
+            # exact=False: the handout lets students split devices into fingers/segments freely; the
+            # totals of W x m per model and L (and L of the resistors) must still equal the schematic's
+            "lvs": (flow.run_lvs, gds, sch, work / "lvs", 900, False)}
+    out = {k: flow.FlowError("not run: no selected test reads it") for k in jobs}
     with ThreadPoolExecutor(3) as ex:
-        m = ex.submit(safe, flow.run_drc_magic, gds, work / "drc_magic")
-        k = ex.submit(safe, flow.run_drc_klayout, gds, work / "drc_klayout")
-        # exact=False: the handout lets students split devices into fingers/segments freely; the
-        # totals of W x m per model and L (and L of the resistors) must still equal the schematic's
-        v = ex.submit(safe, flow.run_lvs, gds, sch, work / "lvs", 900, False)
-        return {"magic": m.result(), "klayout": k.result(), "lvs": v.result(), "work": work}
+        futs = {k: ex.submit(safe, *jobs[k]) for k in jobs if k in want}
+        out.update({k: f.result() for k, f in futs.items()})
+    return {**out, "work": work}
 
 
 @pytest.fixture(scope="session")
