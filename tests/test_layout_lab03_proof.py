@@ -43,3 +43,11 @@ LVS_DETAIL = {"missized": "in the schematic, ", "open": "has no matching net in 
 def test_lvs_message_names_device_or_net(fault):
     out = shared.graded()[fault].stdout
     assert "What differs: " in out and LVS_DETAIL[fault] in out, out[-3000:]
+
+
+def test_lvs_message_gives_totals_difference():
+    """exact=False for students (fingers/segments free), yet the totals check applies and its
+    difference is in the message: the missized capacitor's total W x m per model and L."""
+    out = shared.graded()["missized"].stdout
+    assert "sky130_fd_pr__nfet_g5v0d10v5 L=" in out and "total W x m" in out \
+        and "um in the layout" in out, out[-3000:]

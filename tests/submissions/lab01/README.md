@@ -8,4 +8,4 @@
 | `memory_hog/` | allocates 10 GB at import | memory limit -> MemoryError at import |
 | `lookup_table/` | answers from a table of the published cases (`table.json`, written by the test from the reference) | hidden cases |
 | `round_n/` | rounds a non-integer N instead of refusing it | bad-input check N = 2.5 |
-| `ca_off/` | the reference ladder with every capacitor 3 % too large (Ca 3 % off) | mean-Ca tolerance 2 % |
+| `ca_off/` | the reference ladder with every impedance 3 % low (R / 1.03, C x 1.03: Ca 3 % off at any order a) | mean-Ca tolerance 2 % |
