@@ -1,0 +1,172 @@
+"""SG13G2 sizing: the shared synthesis (cpelab.ladder.synthesize) fed with the SG13G2 device data.
+
+Nothing of the synthesis is copied here.  This module only (1) reads the measured device data
+(device_data.json, from devices.py), (2) passes the band, widened by the tuning ratio and the
+resistor spread measured on this kit, to `cpelab.ladder.synthesize`, and (3) maps capacitances
+onto sg13_hv_nmos gate fingers and resistances onto bent rppd resistors.  The inputs that are
+SKY130 constants in cpelab/sizing.py are explicit fields of `KitInputs` here (README, "Sizing").
+
+    python -m blocks.element_sg13g2.sizing      # prints the table, writes sizing.json
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from cpelab.ladder import Ladder, pseudo_capacitance, synthesize
+
+from . import kit
+from .devices import DeviceData
+
+A, CA, BAND, N = 0.5, 10e-9, (1e3, 100e3), 4      # the element (same as SKY130)
+OUT = kit.HERE / "sizing.json"
+
+
+@dataclass
+class KitInputs:
+    """Everything kit-specific the sizing needs (for SKY130 these are constants in cpelab/sizing.py)."""
+    cgg0: float                 # fF/um^2 at 0 V (untuned state), tt 27 C
+    k_tune: float               # Cgg(V_series_max)/Cgg(0), tt 27 C
+    r_end: float                # ohm, both heads of one resistor
+    r_um: float                 # ohm/um of body at res_w
+    band_margin: float          # both band edges: resistor corner + temperature shift of the time constants
+    v_series_max: float = 0.7
+    ripple_budget: float = 2.5  # deg
+    l_gate: float = 20.0        # um
+    w_finger_max: float = 20.0  # um
+    res_w: float = 0.5          # um, rppd minimum width
+    res_ps: float = 0.18        # um, poly space of a bent rppd (kit minimum)
+    res_kappa: float = 1.85     # kit model's bend term: leff = (b+1) l + (2/kappa weff + ps) b
+    res_dw: float = 0.006       # um, weff = w + dw (rppd model)
+    res_leg_max: float = 40.0   # um per leg of a bent resistor
+    res_legs_max: int = 40      # legs per instance (more: several instances in series)
+    grid: float = 0.005         # um, SG13G2 manufacturing grid
+    gate_device: str = "sg13_hv_nmos"
+    res_device: str = "rppd"
+
+
+def kit_inputs(dd: DeviceData | None = None) -> KitInputs:
+    dd = dd or DeviceData()
+    cgg0 = dd.cgg_at(0.0)
+    k = dd.cgg_at(0.7) / cgg0
+    r_end, r_um = dd.res("rppd", "tt", 27.0)
+    # time constants move with R: the widest resistor excursion over corners and temperatures
+    rs = [dd.res("rppd", c, t)[1] for c in ("tt", "rlo", "rhi") for t in kit.TEMPS]
+    spread = max(max(rs) / r_um, r_um / min(rs))
+    # and with Cgg(0) over FET corners and temperatures
+    cs = [dd.cgg_at(0.0, c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in kit.TEMPS]
+    spread *= max(max(cs) / cgg0, cgg0 / min(cs))
+    return KitInputs(cgg0=cgg0, k_tune=k, r_end=r_end, r_um=r_um, band_margin=round(spread * 1.05, 3))
+
+
+@dataclass
+class GateCap:
+    name: str
+    c_target: float
+    w: float            # um per finger
+    l: float
+    nf: int
+
+    @property
+    def area(self):
+        return self.w * self.l * self.nf
+
+
+@dataclass
+class BentRes:
+    name: str
+    r_target: float
+    l: float            # um per leg
+    legs: int           # legs per instance (b = legs - 1 bends)
+    ninst: int          # instances in series
+    w: float
+
+    @property
+    def b(self):
+        return self.legs - 1
+
+
+@dataclass
+class Sizing:
+    ladder: Ladder
+    inputs: KitInputs
+    caps: list
+    res: list
+    meta: dict = field(default_factory=dict)
+
+    def gate_area_um2(self):
+        return sum(c.area for c in self.caps)
+
+    def r_of(self, r: BentRes, r_end=None, r_um=None) -> float:
+        k = self.inputs
+        r_end = k.r_end if r_end is None else r_end
+        r_um = k.r_um if r_um is None else r_um
+        leff = r.legs * r.l + (2 / k.res_kappa * (r.w + k.res_dw) + k.res_ps) * r.b
+        return r.ninst * (r_end + r_um * leff)
+
+    def table(self) -> str:
+        rows = [f"| n | R | {self.inputs.res_device} (bent) | C | {self.inputs.gate_device} gate |",
+                "|---|---|---|---|---|"]
+        for r, c in zip(self.res, self.caps):
+            rows.append(f"| {r.name[1:]} | {r.r_target/1e3:.1f} kOhm | {r.ninst} x [W = {r.w} um, "
+                        f"{r.legs} legs of L = {r.l:.3f} um] | {c.c_target*1e12:.2f} pF | "
+                        f"{c.nf} x [W = {c.w:.2f} um, L = {c.l:.0f} um] |")
+        return "\n".join(rows)
+
+    def to_dict(self):
+        return {"inputs": asdict(self.inputs), "caps": [asdict(c) for c in self.caps],
+                "res": [asdict(r) for r in self.res], "ladder_meta": self.ladder.meta,
+                "ladder": {"R": list(self.ladder.R), "C": list(self.ladder.C), "Rp": self.ladder.Rp,
+                           "Cp": self.ladder.Cp}, "gate_area_um2": self.gate_area_um2()}
+
+
+def _q(x, g):
+    return round(x / g) * g
+
+
+def size_cap(name, c, k: KitInputs):
+    w_total = c / (k.cgg0 * 1e-15) / k.l_gate
+    nf = max(1, math.ceil(w_total / k.w_finger_max))
+    return GateCap(name, c, round(_q(w_total / nf, k.grid), 3), k.l_gate, nf)
+
+
+def size_res(name, r, k: KitInputs):
+    bend = 2 / k.res_kappa * (k.res_w + k.res_dw) + k.res_ps
+    total_len = (r - k.r_end) / k.r_um
+    legs_total = max(1, math.ceil(total_len / k.res_leg_max))
+    ninst = max(1, math.ceil(legs_total / k.res_legs_max))
+    legs = max(1, math.ceil(legs_total / ninst))
+    # per instance: r/ninst = r_end + r_um (legs l + bend (legs-1))
+    l = ((r / ninst - k.r_end) / k.r_um - bend * (legs - 1)) / legs
+    if l < 1.0:
+        raise ValueError(f"{name}: {r:.0f} ohm too small for {k.res_device} legs ({l:.2f} um)")
+    return BentRes(name, r, round(_q(l, k.grid), 3), legs, ninst, k.res_w)
+
+
+def element_sizing(inputs: KitInputs | None = None) -> Sizing:
+    k = inputs or kit_inputs()
+    band = (BAND[0] / k.band_margin, BAND[1] * k.k_tune * k.band_margin)
+    lad = synthesize(A, CA, band, N, ripple_budget=k.ripple_budget)
+    f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 121)
+    lvl = np.exp(np.mean(np.log(pseudo_capacitance(lad.impedance(f), f, A)))) / CA
+    lad = Ladder(lad.a, lad.ca, lad.band, lad.R * lvl, lad.C / lvl, lad.Rp * lvl, lad.Cp / lvl, meta=lad.meta)
+    caps = [size_cap(f"C{i+1}", c, k) for i, c in enumerate(lad.C)] + [size_cap("Cp", lad.Cp, k)]
+    res = [size_res(f"R{i+1}", r, k) for i, r in enumerate(lad.R)] + [size_res("Rp", lad.Rp, k)]
+    return Sizing(lad, k, caps, res, meta={"design_band_hz": band})
+
+
+def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:
+    """The ladder as drawn, capacitances scaled by `scale` (Cgg(0) at tt 27 C)."""
+    R = np.array([s.r_of(r) for r in s.res])
+    C = np.array([c.area * s.inputs.cgg0 * 1e-15 * scale for c in s.caps])
+    return Ladder(s.ladder.a, s.ladder.ca, s.ladder.band, R[:-1], C[:-1], R[-1], C[-1])
+
+
+if __name__ == "__main__":
+    s = element_sizing()
+    OUT.write_text(json.dumps(s.to_dict(), indent=1) + "\n")
+    print(s.table())
+    print(f"gate area {s.gate_area_um2()/1e6:.4f} mm^2; inputs {asdict(s.inputs)}; band {s.meta}")
