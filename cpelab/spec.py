@@ -29,6 +29,11 @@ class Row:
     condition: str
     reason: str
     revision: dict | None = None
+    # second kit column (issue 14): a row may carry a limit for IHP SG13G2 with its own reason
+    # (and, where it differs, its condition); without one the SKY130 limit applies unchanged
+    limit_sg13g2: dict | None = None
+    reason_sg13g2: str | None = None
+    condition_sg13g2: str | None = None
 
     @property
     def lo(self):
@@ -42,6 +47,19 @@ class Row:
     @property
     def effective_limit(self) -> dict:
         return (self.revision or {}).get("limit", self.limit)
+
+    def for_kit(self, kit: str = "sky130") -> "Row":
+        """The row as judged on `kit` ("sky130" or "sg13g2"): the SG13G2 column's limit and
+        condition replace the SKY130 ones where the row has them; the SKY130 row is unchanged."""
+        if kit == "sky130":
+            return self
+        if kit != "sg13g2":
+            raise SpecError(f"unknown kit {kit!r} (sky130 or sg13g2)")
+        if self.limit_sg13g2 is None:
+            return self
+        return Row(self.id, self.block, self.quantity, self.brief, dict(self.limit_sg13g2), self.unit,
+                   self.kind, self.status, self.condition_sg13g2 or self.condition,
+                   self.reason_sg13g2 or self.reason)
 
     def limit_text(self) -> str:
         lo, hi = self.lo, self.hi
@@ -86,6 +104,21 @@ def load(path: Path | str = SPEC) -> dict[str, Row]:
             raise SpecError(f"{path}: row {row.id}: a limit row needs min or max")
         rows[row.id] = row
     return rows
+
+
+def check_kit_columns(rows: dict[str, Row]) -> list[str]:
+    """Problems with the SG13G2 column: a limit there needs a written reason and min or max."""
+    problems = []
+    for rid, row in rows.items():
+        if row.limit_sg13g2 is None:
+            continue
+        if not isinstance(row.limit_sg13g2, dict) or set(row.limit_sg13g2) - {"min", "max"}:
+            problems.append(f"row {rid}: limit_sg13g2 must be a mapping of min/max")
+        elif row.kind == "limit" and not row.limit_sg13g2:
+            problems.append(f"row {rid}: limit_sg13g2 needs min or max")
+        if len(str(row.reason_sg13g2 or "").strip()) < 40:
+            problems.append(f"row {rid}: limit_sg13g2 needs a written reason (reason_sg13g2)")
+    return problems
 
 
 def row_digest(row: Row) -> str:

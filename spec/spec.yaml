@@ -6,6 +6,8 @@
 #           reasoned `revision` entry on a row whose `brief` is unchanged.
 # status:   confirmed | revised | added (row the brief implies but does not print)
 # kind:     limit (pass/fail) | info (printed, not judged)
+# limit_sg13g2, reason_sg13g2, condition_sg13g2: the IHP SG13G2 column (issue 14).  A row without
+#           them is judged on SG13G2 with its SKY130 limit; the SKY130 fields are never changed for it.
 version: 1
 rows:
   - id: elem_phase
@@ -18,6 +20,9 @@ rows:
     status: confirmed
     condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
     reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
+    limit_sg13g2: {min: -49.0, max: -41.0}
+    condition_sg13g2: "IHP SG13G2 (cornerMOShv/cornerRES): 1-100 kHz; series bias 0 and 0.7 V, bulk 0 and 0.9 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); ISO 1.2 V; mos tt ss ff sf fs with res_typ, res_bcs (rlo) and res_wcs (rhi) with mos_tt; -40/27/85 C"
+    reason_sg13g2: "Same figure.  The rppd resistor spreads +-10 % (res_bcs/res_wcs 234/286 ohm/sq) with a tempco of +170 ppm/K, and Cgg(0) of sg13_hv_nmos 1.311-1.397 fF/um^2 over corners and temperatures (tb/cgg.spice): time constants move by at most 1.16 in frequency, within the 1.22 band margin the sizing takes from these measurements, so the 2.5 deg design ripple plus corners stays inside +-4 deg."
   - id: elem_ca_nominal
     block: element
     quantity: pseudocapacitance Ca at 0 V series and bulk bias
@@ -32,6 +37,9 @@ rows:
       limit: {min: 8.5, max: 11.8}
       date: "2026-12-16"
       reason: "The Release-1 analysis left out temperature.  res_xhigh_po has tc1 = -1.47e-3/K (ngspice library; the combined library has none, so the benches apply it): at ll and 85 C R falls to 0.85 x 0.915 = 0.778 of nominal, and Ca ~ R^-0.5 rises by 1.134.  Cgg at 0 V rises from 1.289 to 1.344-1.355 fF/um^2 between 27 and 85 C (tt/ff, cgg bench at 85 C), another x1.025 on Ca.  Together +16.3 %; the bound at hh -40 C is -11 %.  The upper limit becomes 11.8 (+18 %, the hand figure plus 1.5 % for the ladder's Ca ripple moving within the band at the corners); the lower stays 8.5."
+    limit_sg13g2: {min: 8.5, max: 11.5}
+    condition_sg13g2: "IHP SG13G2: geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; all seven corners (tt ss ff sf fs rlo rhi) and -40/27/85 C"
+    reason_sg13g2: "The Release-1 tolerance suffices on SG13G2; the SKY130 revision (res_xhigh_po temperature drift) does not apply.  Ca ~ R^-0.5 C^0.5: rppd +-10 % gives +5.4/-4.7 %, its +170 ppm/K about +-1 % over -40..85 C, Cgg(0) 1.311-1.397 fF/um^2 (tb/cgg.spice, all FET corners and temperatures, against 1.351 at tt 27 C) +-2.5 %, the ladder's Ca ripple +-4 %: +-13 % at most, inside +-15 %."
   - id: elem_tune_series
     block: element
     quantity: Ca tuning ratio, series bias 0 -> 0.7 V
@@ -42,6 +50,9 @@ rows:
     status: revised
     condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all corners and temperatures"
     reason: "Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple."
+    limit_sg13g2: {min: 1.5}
+    condition_sg13g2: "IHP SG13G2: Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all seven corners and -40/27/85 C"
+    reason_sg13g2: "The brief's figure holds on SG13G2.  sg13_hv_nmos Cgg rises from 1.351 to 3.636 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C): k = 2.69, k^0.5 = 1.64; the lowest k over the FET corners and temperatures is 2.44 (ss -40 C), k^0.5 = 1.56.  The thinner thick-gate oxide and lower threshold put 0.7 V past threshold, which the SKY130 5 V device does not reach, so the SKY130 revision to 1.35 is not needed here."
   - id: elem_tune_bulk
     block: element
     quantity: Ca tuning ratio, bulk bias 0 -> 0.9 V
@@ -52,6 +63,9 @@ rows:
     status: revised
     condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor and AC-grounded to RET by 1 uF; series bias 0 V; all corners"
     reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
+    limit_sg13g2: {min: 1.10}
+    condition_sg13g2: "IHP SG13G2: Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk through 10 kOhm, AC-grounded to RET by 1 uF; series 0 V; all seven corners and -40/27/85 C"
+    reason_sg13g2: "Same figure and reason as SKY130 (twice the ladder's Ca ripple).  The isolated p-well clamps at 0.66 V through 10 kOhm at 27 C (0.55 V at 85 C) where Cgg is 1.72x (1.56x at 85 C) its 0 V value (tb/bulk_bias.spice, 180 fingers): k^0.5 = 1.31 (1.25), above 1.10 with margin."
   - id: elem_bulk_current
     block: element
     quantity: bulk-bias current at 0.9 V
@@ -62,6 +76,9 @@ rows:
     status: added
     condition: "0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all corners; 85 C"
     reason: "The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW."
+    limit_sg13g2: {max: 100.0}
+    condition_sg13g2: "IHP SG13G2: 0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all seven corners; -40/27/85 C"
+    reason_sg13g2: "Same bound: the 10 kOhm resistor limits the current to 90 uA whatever the junctions do; tb/bulk_bias.spice gives 24 uA at 27 C and 35 uA at 85 C with the element's gate area (the p-well to source/drain junctions of the ng-finger devices)."
   - id: elem_area
     block: element
     quantity: area
@@ -72,6 +89,9 @@ rows:
     status: confirmed
     condition: "bounding box of the element's layout cell, guard ring included"
     reason: "Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; the ladder sized under the ripple budget and band margins uses about 96 pF, 0.075 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2."
+    limit_sg13g2: {max: 0.1}
+    condition_sg13g2: "IHP SG13G2: bounding box of the element's layout cell (blocks/element_sg13g2/layout), substrate guard ring included"
+    reason_sg13g2: "Same figure.  Gate 0.0719 mm^2 at Cgg(0) = 1.351 fF/um^2 (the ladder needs the same total capacitance on both kits); rppd bent at 0.68 um pitch needs about 0.006 mm^2 for its 8.3 mm of body; nBuLay/n-well ring and ptap ring about 0.01 mm^2: estimate 0.09 mm^2."
   - id: amp_gain
     block: amplifier
     quantity: gain
