@@ -60,13 +60,14 @@ def schematic_text(s: Sizing) -> str:
             top = bot
             y += 120
         gate = "IN" if tag == "p" else f"g{tag}"
-        y += 40
-        out.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name=M{tag}\nl={_um(c.l)}\n"
-                   f"w={_um(c.w * c.nf)}\nng={c.nf}\nm=1\nmodel=sg13_hv_nmos\nspiceprefix=X\n}}")
-        pin(x - 20, y, gate)
-        pin(x + 20, y - 30, "RET")
-        pin(x + 20, y + 30, "RET")
-        pin(x + 20, y, "VB")
+        for j, ng in enumerate(c.chunks):
+            y += 120
+            out.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name=M{tag}_{j+1}\nl={_um(c.l)}\n"
+                       f"w={_um(c.w * ng)}\nng={ng}\nm=1\nmodel=sg13_hv_nmos\nspiceprefix=X\n}}")
+            pin(x - 20, y, gate)
+            pin(x + 20, y - 30, "RET")
+            pin(x + 20, y + 30, "RET")
+            pin(x + 20, y, "VB")
         x += 300
     return "\n".join(out) + "\n"
 

@@ -36,13 +36,14 @@ class KitInputs:
     v_series_max: float = 0.7
     ripple_budget: float = 2.5  # deg
     l_gate: float = 20.0        # um
-    w_finger_max: float = 20.0  # um
+    w_finger_max: float = 36.0  # um: latch-up rule LU.b (N+ within 20 um of a p-tap) with taps between rows
+    fingers_max: int = 17       # fingers per device instance (one layout row holds about 17)
     res_w: float = 0.5          # um, rppd minimum width
     res_ps: float = 0.18        # um, poly space of a bent rppd (kit minimum)
     res_kappa: float = 1.85     # kit model's bend term: leff = (b+1) l + (2/kappa weff + ps) b
     res_dw: float = 0.006       # um, weff = w + dw (rppd model)
-    res_leg_max: float = 40.0   # um per leg of a bent resistor
-    res_legs_max: int = 40      # legs per instance (more: several instances in series)
+    res_leg_max: float = 16.0   # um per leg: the resistor strip above the gate array stays low
+    res_legs_max: int = 40      # legs per instance (more: several instances in series); even, so both ends sit at the bottom
     grid: float = 0.005         # um, SG13G2 manufacturing grid
     gate_device: str = "sg13_hv_nmos"
     res_device: str = "rppd"
@@ -69,6 +70,7 @@ class GateCap:
     w: float            # um per finger
     l: float
     nf: int
+    chunks: list = field(default_factory=list)   # fingers per device instance (sum = nf)
 
     @property
     def area(self):
@@ -130,7 +132,9 @@ def _q(x, g):
 def size_cap(name, c, k: KitInputs):
     w_total = c / (k.cgg0 * 1e-15) / k.l_gate
     nf = max(1, math.ceil(w_total / k.w_finger_max))
-    return GateCap(name, c, round(_q(w_total / nf, k.grid), 3), k.l_gate, nf)
+    ninst = math.ceil(nf / k.fingers_max)
+    chunks = [nf // ninst + (1 if i < nf % ninst else 0) for i in range(ninst)]
+    return GateCap(name, c, round(_q(w_total / nf, k.grid), 3), k.l_gate, nf, chunks)
 
 
 def size_res(name, r, k: KitInputs):
@@ -138,7 +142,8 @@ def size_res(name, r, k: KitInputs):
     total_len = (r - k.r_end) / k.r_um
     legs_total = max(1, math.ceil(total_len / k.res_leg_max))
     ninst = max(1, math.ceil(legs_total / k.res_legs_max))
-    legs = max(1, math.ceil(legs_total / ninst))
+    legs = max(2, math.ceil(legs_total / ninst))
+    legs += legs % 2                      # even: both ends at the bottom of the strip
     # per instance: r/ninst = r_end + r_um (legs l + bend (legs-1))
     l = ((r / ninst - k.r_end) / k.r_um - bend * (legs - 1)) / legs
     if l < 1.0:
