@@ -42,7 +42,7 @@ class KitInputs:
     res_ps: float = 0.18        # um, poly space of a bent rppd (kit minimum)
     res_kappa: float = 1.85     # kit model's bend term: leff = (b+1) l + (2/kappa weff + ps) b
     res_dw: float = 0.006       # um, weff = w + dw (rppd model)
-    res_leg_max: float = 16.0   # um per leg: the resistor strip above the gate array stays low
+    res_leg_max: float = 18.0   # um per leg: the resistor strip then spans the gate array's width
     res_legs_max: int = 40      # legs per instance (more: several instances in series); even, so both ends sit at the bottom
     grid: float = 0.005         # um, SG13G2 manufacturing grid
     gate_device: str = "sg13_hv_nmos"
@@ -132,8 +132,8 @@ def _q(x, g):
 def size_cap(name, c, k: KitInputs):
     w_total = c / (k.cgg0 * 1e-15) / k.l_gate
     nf = max(1, math.ceil(w_total / k.w_finger_max))
-    ninst = math.ceil(nf / k.fingers_max)
-    chunks = [nf // ninst + (1 if i < nf % ninst else 0) for i in range(ninst)]
+    # full rows of fingers_max first: the layout packs the remainders of all capacitors into one row
+    chunks = [k.fingers_max] * (nf // k.fingers_max) + ([nf % k.fingers_max] if nf % k.fingers_max else [])
     return GateCap(name, c, round(_q(w_total / nf, k.grid), 3), k.l_gate, nf, chunks)
 
 
