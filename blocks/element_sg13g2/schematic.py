@@ -32,7 +32,20 @@ def _um(x: float) -> str:
     return f"{x:.4f}".rstrip("0").rstrip(".") + "u"
 
 
-def schematic_text(s: Sizing) -> str:
+LAYOUT_INFO = kit.HERE / "layout/layout_info.json"
+
+
+def iso_box() -> tuple[float, float]:
+    """(w, l) in um of the isolation box (nBuLay under the NWell ring) as the layout draws it."""
+    import json
+    if not LAYOUT_INFO.is_file():
+        raise kit.KitError(f"{LAYOUT_INFO} missing: run `python -m blocks.element_sg13g2.signoff --no-drc --no-lvs` "
+                           "and copy build/element_sg13g2/layout/cpe_element_sg13g2.json there")
+    d = json.loads(LAYOUT_INFO.read_text())
+    return d["iso_w_um"], d["iso_l_um"]
+
+
+def schematic_text(s: Sizing, iso: tuple[float, float] | None = None) -> str:
     out = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     for i, p in enumerate(PINS):
         out.append(f"C {{iopin.sym}} -200 {i*40} 0 0 {{name=p{i+1} lab={p}}}")
@@ -45,6 +58,14 @@ def schematic_text(s: Sizing) -> str:
         lab[0] += 1
         out.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{lab[0]} sig_type=std_logic lab={net}}}")
 
+    # the isolation (nBuLay + NWell ring): the kit's isolbox device, isolated p-well VB, ring ISO,
+    # substrate RET; its size is the layout's box (layout/layout_info.json)
+    iw, il = iso or iso_box()
+    out.append(f"C {{sg13g2_pr/isolbox.sym}} 0 -100 0 0 {{name=D1\nmodel=isolbox\nl={_um(il)}\nw={_um(iw)}\n"
+               f"spiceprefix=X\n}}")
+    pin(0, -160, "VB")
+    pin(0, -100, "ISO")
+    pin(0, -40, "RET")
     x = 200
     for r, c in zip(s.res, s.caps):
         tag = r.name[1:]                     # "1".."4" or "p"

@@ -42,8 +42,10 @@ class KitInputs:
     res_ps: float = 0.18        # um, poly space of a bent rppd (kit minimum)
     res_kappa: float = 1.85     # kit model's bend term: leff = (b+1) l + (2/kappa weff + ps) b
     res_dw: float = 0.006       # um, weff = w + dw (rppd model)
-    res_leg_max: float = 18.0   # um per leg: the resistor strip then spans the gate array's width
-    res_legs_max: int = 40      # legs per instance (more: several instances in series); even, so both ends sit at the bottom
+    res_leg_max: float = 24.0   # um per straight segment: the resistor strip then spans the gate array's width
+    res_legs_max: int = 1       # legs per instance: 1 = straight segments.  Bent rppd (b > 0) is not used: the
+                                # kit's LVS extractor measures a bent rppd's l as leg + width with ps, the
+                                # model and the PCell take l per leg, so a bent device never matches (README)
     grid: float = 0.005         # um, SG13G2 manufacturing grid
     gate_device: str = "sg13_hv_nmos"
     res_device: str = "rppd"
@@ -78,7 +80,7 @@ class GateCap:
 
 
 @dataclass
-class BentRes:
+class BentRes:      # a resistor of `ninst` series instances of `legs` legs (legs = 1: straight)
     name: str
     r_target: float
     l: float            # um per leg
@@ -114,7 +116,7 @@ class Sizing:
                 "|---|---|---|---|---|"]
         for r, c in zip(self.res, self.caps):
             rows.append(f"| {r.name[1:]} | {r.r_target/1e3:.1f} kOhm | {r.ninst} x [W = {r.w} um, "
-                        f"{r.legs} legs of L = {r.l:.3f} um] | {c.c_target*1e12:.2f} pF | "
+                        f"{r.legs} leg(s) of L = {r.l:.3f} um] | {c.c_target*1e12:.2f} pF | "
                         f"{c.nf} x [W = {c.w:.2f} um, L = {c.l:.0f} um] |")
         return "\n".join(rows)
 
@@ -142,8 +144,12 @@ def size_res(name, r, k: KitInputs):
     total_len = (r - k.r_end) / k.r_um
     legs_total = max(1, math.ceil(total_len / k.res_leg_max))
     ninst = max(1, math.ceil(legs_total / k.res_legs_max))
-    legs = max(2, math.ceil(legs_total / ninst))
-    legs += legs % 2                      # even: both ends at the bottom of the strip
+    if k.res_legs_max == 1:
+        ninst += ninst % 2                # straight segments, even count: both chain ends at the bottom
+        legs = 1
+    else:
+        legs = max(2, math.ceil(legs_total / ninst))
+        legs += legs % 2                  # even: both ends at the bottom of the strip
     # per instance: r/ninst = r_end + r_um (legs l + bend (legs-1))
     l = ((r / ninst - k.r_end) / k.r_um - bend * (legs - 1)) / legs
     if l < 1.0:

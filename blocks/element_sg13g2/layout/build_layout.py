@@ -171,7 +171,13 @@ O = (I[0] - RW, I[1] - RW, I[2] + RW, I[3] + RW)
 for (a, b, c_, d) in [(O[0], O[1], O[2], I[1]), (O[0], I[3], O[2], O[3]),
                       (O[0], I[1], I[0], I[3]), (I[2], I[1], O[2], I[3])]:
     box("nwell", a, b, c_, d)
-box("nbl", O[0] + 0.0, O[1] + 0.0, O[2] - 0.0, O[3] - 0.0)
+box("nbl", O[0], O[1], O[2], O[3])
+# the kit's isolbox recognition (marker + text): the LVS deck extracts the isolation as an isolbox
+# device (S = isolated p-well, I = nBuLay/NWell, Bn = substrate), so ISO is a real terminal.  The
+# marker only touches the ring (over devices it would turn their junctions into antenna diodes);
+# the deck takes the whole nBuLay polygon it touches as the device (area and perimeter).
+top.shapes(ly.layer(99, 31)).insert(pya.Box(nm(O[0]), nm(O[1]), nm(O[0] + RW), nm(O[1] + RW)))
+top.shapes(ly.layer(63, 0)).insert(pya.Text("isolbox", pya.Trans(pya.Vector(nm(O[0] + 0.8), nm(O[1] + 0.8)))))
 m = RW / 2
 tap_ring = [(O[0] + 0.55, O[1] + 0.55, O[2] - 0.55, O[1] + 1.05), (O[0] + 0.55, O[3] - 1.05, O[2] - 0.55, O[3] - 0.55),
             (O[0] + 0.55, O[1] + 0.55, O[0] + 1.05, O[3] - 0.55), (O[2] - 1.05, O[1] + 0.55, O[2] - 0.55, O[3] - 0.55)]
@@ -209,29 +215,41 @@ order = [r for r in ress if r["name"] == "Rp"] + [r for r in ress if r["name"] !
 RY = O[3] + 3.0 + 0.45                           # pins at RY-0.43..RY-0.13, legs from RY up
 x = O[0] + 0.5
 rcells = {}
+placed = []                                     # (cell, x origin) of every resistor, left to right
 res_top = RY
+RGAP = 0.1                                      # between resistor bounding boxes (pitch 1.0 um for W = 0.5 um)
 for r in order:
     key = (r["l"], r["legs"])
     if key not in rcells:
         rcells[key] = pcell("rppd", {"w": um(r["w"]), "l": um(r["l"]), "b": str(r["legs"] - 1)})
     c = rcells[key]
     bb = c.bbox()
-    pins = sorted(shapes_of(c, "m1"), key=lambda b: b.left)
+    pins = shapes_of(c, "m1")
+    straight = r["legs"] == 1
+    if straight:                                # pins at the bottom and the top end
+        pins.sort(key=lambda b: b.center().y)
+    else:                                       # even legs: both pins at the bottom
+        pins.sort(key=lambda b: b.left)
     prev_end = None
     ends = []
+    this_chain = []
     for j in range(r["ninst"]):
         ox = x - bb.left / 1000
+        this_chain.append((c, ox))
         top.insert(pya.CellInstArray(c.cell_index(), pya.Trans(pya.Vector(nm(ox), nm(RY)))))
-        p_start = (ox + pins[0].center().x / 1000, RY + pins[0].center().y / 1000)
-        p_end = (ox + pins[-1].center().x / 1000, RY + pins[-1].center().y / 1000)
+        pa = (ox + pins[0].center().x / 1000, RY + pins[0].center().y / 1000)
+        pb = (ox + pins[-1].center().x / 1000, RY + pins[-1].center().y / 1000)
+        # straight segments alternate: even ones run bottom -> top, odd ones top -> bottom
+        p_start, p_end = (pb, pa) if straight and j % 2 else (pa, pb)
         if prev_end is not None and not (FAULT == "open" and r["name"] == "R1" and j == 1):
             box("m1", prev_end[0] - 0.2, prev_end[1] - 0.15, p_start[0] + 0.2, p_start[1] + 0.15)
         if j == 0:
             ends.append(p_start)
         prev_end = p_end
         res_top = max(res_top, RY + bb.top / 1000)
-        x += bb.width() / 1000 + 1.0
+        x += bb.width() / 1000 + RGAP
     ends.append(prev_end)
+    placed.extend(this_chain)
     net_end = "RET" if r["name"] == "Rp" else "g" + r["name"][1:]
     for (px, py), net in zip(ends, ("IN", net_end)):
         via("via1", px, py)
@@ -240,6 +258,22 @@ for r in order:
         box("m4", px - 0.15, lane_y[net], px + 0.15, py)
         via("via3", px, lane_y[net])
         lane_x[net].append(px)
+# one implant/block region for the strip: pSD and EXTBlock as one rectangle over every resistor's
+# extent (their outlines step at the heads, so gap fills would leave notches), SalBlock filled
+# between neighbours over the body range both share (it must stay off the contacted heads)
+for a, b in ((14, 0), (111, 0)):
+    li = ly.layer(a, b)
+    ext = pya.Box()
+    for c1, x1 in placed:
+        ext += c1.bbox_per_layer(li).moved(pya.Vector(nm(x1), nm(RY)))
+    top.shapes(li).insert(ext)
+li = ly.layer(28, 0)
+for (c1, x1), (c2, x2) in zip(placed, placed[1:]):
+    b1, b2 = c1.bbox_per_layer(li), c2.bbox_per_layer(li)
+    ya, yb = max(b1.bottom, b2.bottom), min(b1.top, b2.top)
+    xa, xb = nm(x1) + b1.right, nm(x2) + b2.left
+    if xb > xa and yb > ya:
+        top.shapes(li).insert(pya.Box(xa, nm(RY) + ya, xb, nm(RY) + yb))
 if x > O[2] + 20:
     print(f"warning: resistor strip ({x:.1f} um) wider than the array ({O[2]:.1f} um)")
 
@@ -269,4 +303,8 @@ import os
 os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
 ly.write(OUT)
 bb = top.bbox()
+info = {"iso_w_um": round(O[2] - O[0], 3), "iso_l_um": round(O[3] - O[1], 3),
+        "bbox_w_um": bb.width() / 1000, "bbox_h_um": bb.height() / 1000,
+        "area_mm2": bb.width() * bb.height() / 1e12, "rows": NR}
+json.dump(info, open(os.path.splitext(OUT)[0] + ".json", "w"), indent=1)
 print(f"wrote {OUT}: {bb.width()/1000:.2f} x {bb.height()/1000:.2f} um = {bb.width()*bb.height()/1e12:.5f} mm^2, rows {NR}")

@@ -1,0 +1,175 @@
+"""SG13G2 element layout and sign-off with the kit's KLayout decks.
+
+    python -m blocks.element_sg13g2.signoff [--fault spacing|open] [--no-drc] [--no-lvs]
+
+build():  runs layout/build_layout.py in KLayout (the kit's PCells need the kit's KLAYOUT_PATH)
+          -> build/element_sg13g2/layout/<cell>.gds and <cell>.json (iso box, bounding box, area)
+drc():    the kit's run_drc.py (libs.tech/klayout/tech/drc), deep mode, 3 parts (--mp=3), density off
+          (a block, not a chip: density is a full-chip rule); every other FEOL/BEOL/extra rule on.
+          Returns the violation count parsed from the result database (the script's exit code
+          is not trusted alone).
+lvs():    the kit's run_lvs.py against the LVS form of the schematic netlist (lvs_netlist()).
+          Passes only when the summary says the netlists match and the extracted netlist holds
+          every schematic pin.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from cpelab.spice import SimulationError
+
+from . import kit
+from .schematic import CELL, NETDIR, PINS, netlist
+
+LAYOUT_SCRIPT = kit.HERE / "layout/build_layout.py"
+SIZING_JSON = kit.HERE / "sizing.json"
+LAYOUT_INFO = kit.HERE / "layout/layout_info.json"     # committed copy (the schematic's isolbox size)
+OUT = kit.BUILD / "layout"
+
+
+class SignoffError(SimulationError):
+    pass
+
+
+def _klayout_env():
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"),
+               PDK_ROOT=str(kit.kit_root().parent), PDK=kit.PDK)
+    return env
+
+
+def build(fault: str = "", out_dir: Path = OUT, timeout: float = 300) -> Path:
+    exe = shutil.which("klayout")
+    if not exe:
+        raise SignoffError("klayout is not on PATH")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / (CELL + (f"_{fault}" if fault else "") + ".gds")
+    cmd = [exe, "-zz", "-r", str(LAYOUT_SCRIPT), "-rd", f"sizing={SIZING_JSON}", "-rd", f"out={gds}"]
+    if fault:
+        cmd += ["-rd", f"fault={fault}"]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=_klayout_env(),
+                           stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SignoffError(f"{LAYOUT_SCRIPT}: KLayout did not finish within {timeout:.0f} s") from None
+    log = p.stdout + p.stderr
+    if p.returncode != 0 or not gds.is_file() or "wrote" not in log:
+        raise SignoffError(f"{LAYOUT_SCRIPT}: layout failed (exit {p.returncode}): {log.strip()[-600:]}")
+    return gds
+
+
+def layout_info(gds: Path) -> dict:
+    return json.loads(Path(gds).with_suffix(".json").read_text())
+
+
+def drc(gds: Path, run_dir: Path | None = None, timeout: float = 900, mp: int = 3) -> dict:
+    """Kit DRC; returns {"count": n, "rules": Counter, "run_dir": path}."""
+    gds = Path(gds)
+    run_dir = Path(run_dir or gds.parent / f"drc_{gds.stem}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    script = kit.kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+    cmd = ["python3", str(script), f"--path={gds}", f"--run_dir={run_dir}",
+           f"--mp={mp}", "--no_density", "--run_mode=deep", f"--topcell={CELL}"]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=_klayout_env(),
+                           stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SignoffError(f"kit DRC on {gds} did not finish within {timeout:.0f} s") from None
+    log = p.stdout + p.stderr
+    (gds.parent / f"{gds.stem}.drc.log").write_text(log)
+    dbs = list(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise SignoffError(f"kit DRC on {gds} wrote no result database (exit {p.returncode}): {log.strip()[-600:]}")
+    rules = Counter()
+    for db in dbs:
+        root = ET.parse(db).getroot()
+        for item in root.iter("item"):
+            rules[item.find("category").text.strip("'")] += 1
+    n = sum(rules.values())
+    if n == 0 and ("Violations were detected" in log or "Failed" in log):
+        raise SignoffError(f"kit DRC on {gds}: log reports violations but the database holds none; see log")
+    return {"count": n, "rules": dict(rules), "run_dir": str(run_dir)}
+
+
+def lvs_netlist(sim_netlist: Path | None = None, out: Path | None = None) -> Path:
+    """The LVS form of the schematic: the xschem simulation netlist with the kit's device
+    prefixes the KLayout deck's reader expects (M for sg13_hv_nmos, R for rppd, D for isolbox);
+    nets, models and every W/L/ng/b/l/w value unchanged."""
+    sim = Path(sim_netlist or NETDIR / f"{CELL}.spice")
+    if not sim.is_file():
+        raise SignoffError(f"{sim} missing: run `python -m blocks.element_sg13g2.schematic`")
+    out = Path(out or NETDIR / f"{CELL}_klvs.spice")
+    lines = []
+    pref = {"sg13_hv_nmos": "M", "rppd": "R", "isolbox": "D"}
+    for line in sim.read_text().splitlines():
+        f = line.split()
+        if f and f[0][:1].upper() == "X":
+            model = next((x for x in f if x in pref), None)
+            if model is None:
+                raise SignoffError(f"{sim}: unexpected instance for LVS: {line}")
+            line = pref[model] + f[0][1:] + line[len(f[0]):]
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def lvs(gds: Path, ref: Path | None = None, run_dir: Path | None = None, timeout: float = 600) -> dict:
+    gds = Path(gds)
+    ref = Path(ref or lvs_netlist())
+    run_dir = Path(run_dir or gds.parent / f"lvs_{gds.stem}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    script = kit.kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    cmd = ["python3", str(script), f"--layout={gds}", f"--netlist={ref}", f"--run_dir={run_dir}",
+           f"--topcell={CELL}"]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=_klayout_env(),
+                           stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SignoffError(f"kit LVS on {gds} did not finish within {timeout:.0f} s") from None
+    log = p.stdout + p.stderr
+    (gds.parent / f"{gds.stem}.lvs.log").write_text(log)
+    ext = run_dir / f"{CELL}_extracted.cir"
+    if not ext.is_file():
+        raise SignoffError(f"kit LVS on {gds} wrote no extracted netlist (exit {p.returncode}): {log.strip()[-600:]}")
+    head = re.search(rf"^\.SUBCKT\s+{CELL}\s+(.*)$", ext.read_text(), re.M | re.I)
+    pins = set(head.group(1).split()) if head else set()
+    match = ("Congratulations! Netlists match" in log or "PASS (netlists match)" in log) and \
+        "don't match" not in log and "do not match" not in log
+    missing = [x for x in PINS if x not in pins]
+    return {"match": bool(match and not missing), "netlists_match": bool(match), "missing_pins": missing,
+            "extracted": str(ext), "run_dir": str(run_dir)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--fault", default="")
+    ap.add_argument("--no-drc", action="store_true")
+    ap.add_argument("--no-lvs", action="store_true")
+    a = ap.parse_args(argv)
+    gds = build(a.fault)
+    info = layout_info(gds)
+    print(f"layout {gds}: {info['bbox_w_um']:.2f} x {info['bbox_h_um']:.2f} um = {info['area_mm2']:.4f} mm^2")
+    ok = True
+    if not a.no_drc:
+        d = drc(gds)
+        print(f"DRC: {d['count']} violations {d['rules']}")
+        ok &= d["count"] == 0
+    if not a.no_lvs:
+        netlist()
+        r = lvs(gds)
+        print(f"LVS: {'clean' if r['match'] else 'FAILED'} {r}")
+        ok &= r["match"]
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
