@@ -57,6 +57,10 @@ def result_from(wd, corner, temp):
     cas, phs = ca_phase(*_read_z(wd / "zs.dat"))
     cab, phb = ca_phase(*_read_z(wd / "zb.dat"))
     ib = spice.read_table(wd / "ib.dat")
+    vpw = float(ib[0, 3])
+    if not -0.01 <= vpw <= VBB + 0.01:
+        raise spice.SimulationError(f"{wd}: nonphysical operating point, p-well at {vpw:.3f} V with "
+                                    f"{VBB} V through 10 kOhm (isolbox model's spurious solution)")
     return {"corner": corner, "temp_C": temp, "ca0": ca0 * 1e9, "phase0": ph0, "ca_s": cas * 1e9,
             "phase_s": phs, "ca_b": cab * 1e9, "phase_b": phb, "tune_series": cas / ca0,
             "tune_bulk": cab / ca0, "ib_uA": float(ib[0, 1]), "vpw": float(ib[0, 3])}
@@ -86,7 +90,7 @@ def mc_deck(netlist: Path, n=MC_N, seed=MC_SEED) -> str:
     for k in range(n):
         lines += [f"Vin{k} in{k} 0 dc 0 ac 1", f"Xe{k} in{k} 0 vb{k} iso cpe_element_sg13g2",
                   f"Vbs{k} vbs{k} 0 dc 0", f"Rlim{k} vbs{k} vb{k} 10k", f"Cdec{k} vb{k} 0 1u"]
-    lines += ["Viso iso 0 dc 1.2", ".control"]
+    lines += ["Viso iso 0 dc 1.2"] + [f".nodeset v(vb{k})=0" for k in range(n)] + [".control"]
 
     def dump(fname):
         out = ["ac dec 40 1k 100k"]

@@ -19,7 +19,7 @@ TB = HERE / "tb"
 BUILD = spice.BUILD / "element_sg13g2"
 PDK = "ihp-sg13g2"
 
-# corner label -> (MOS-HV section of cornerMOShv.lib, section of cornerRES.lib)
+# corner label -> (MOS-HV section of cornerMOShv.lib, section of cornerRES.lib); cornerDIO.lib follows
 # the kit gives FET corners (mos_tt/ss/ff/sf/fs, nominal resistors) and resistor corners
 # (res_bcs: rhigh 1020 ohm/sq, res_wcs: 1700 ohm/sq; typical FETs).  "rlo"/"rhi" name the
 # resistor corners by their effect (low / high sheet resistance), read from cornerRES.lib.
@@ -60,8 +60,12 @@ def model_lines(corner: str = "tt", mismatch: bool = False) -> str:
     mos, res = CORNERS[corner]
     sfx = "_mismatch" if mismatch else ""
     m = models_dir()
+    # diodes (the isolbox: p-well/nBuLay and nBuLay/substrate junctions) follow the FET corner where
+    # the kit has one (dio_tt/ss/ff), typical otherwise
+    dio = {"mos_ss": "dio_ss", "mos_ff": "dio_ff"}.get(mos, "dio_tt")
     return (f".lib {m}/cornerMOShv.lib {mos}{sfx}\n"
-            f".lib {m}/cornerRES.lib {res}{sfx}\n")
+            f".lib {m}/cornerRES.lib {res}{sfx}\n"
+            f".lib {m}/cornerDIO.lib {dio}\n")
 
 
 def fill(text: str, corner: str = "tt", temp: float = 27.0, mismatch: bool = False, **subs) -> str:

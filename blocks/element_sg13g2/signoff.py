@@ -71,14 +71,16 @@ def layout_info(gds: Path) -> dict:
     return json.loads(Path(gds).with_suffix(".json").read_text())
 
 
-def drc(gds: Path, run_dir: Path | None = None, timeout: float = 900, mp: int = 3) -> dict:
-    """Kit DRC; returns {"count": n, "rules": Counter, "run_dir": path}."""
+def drc(gds: Path, run_dir: Path | None = None, timeout: float = 900, mp: int = 3,
+        tables: tuple[str, ...] = ()) -> dict:
+    """Kit DRC; returns {"count": n, "rules": {rule: count}, "run_dir": path}.  `tables` restricts the
+    run to those rule tables of the deck (e.g. ("gatpoly", "metal1")); empty = every table."""
     gds = Path(gds)
     run_dir = Path(run_dir or gds.parent / f"drc_{gds.stem}")
     shutil.rmtree(run_dir, ignore_errors=True)
     script = kit.kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
     cmd = ["python3", str(script), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--mp={mp}", "--no_density", "--run_mode=deep", f"--topcell={CELL}"]
+           f"--mp={mp}", "--no_density", "--run_mode=deep", f"--topcell={CELL}"] + [f"--table={t}" for t in tables]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, env=_klayout_env(),
                            stdin=subprocess.DEVNULL)
@@ -137,16 +139,85 @@ def lvs(gds: Path, ref: Path | None = None, run_dir: Path | None = None, timeout
         raise SignoffError(f"kit LVS on {gds} did not finish within {timeout:.0f} s") from None
     log = p.stdout + p.stderr
     (gds.parent / f"{gds.stem}.lvs.log").write_text(log)
-    ext = run_dir / f"{CELL}_extracted.cir"
-    if not ext.is_file():
-        raise SignoffError(f"kit LVS on {gds} wrote no extracted netlist (exit {p.returncode}): {log.strip()[-600:]}")
-    head = re.search(rf"^\.SUBCKT\s+{CELL}\s+(.*)$", ext.read_text(), re.M | re.I)
-    pins = set(head.group(1).split()) if head else set()
-    match = ("Congratulations! Netlists match" in log or "PASS (netlists match)" in log) and \
-        "don't match" not in log and "do not match" not in log
-    missing = [x for x in PINS if x not in pins]
-    return {"match": bool(match and not missing), "netlists_match": bool(match), "missing_pins": missing,
-            "extracted": str(ext), "run_dir": str(run_dir)}
+    ext = run_dir / f"{gds.stem}_extracted.cir"         # the kit script names results after the file
+    db_file = run_dir / f"{gds.stem}.lvsdb"
+    if not ext.is_file() or not db_file.is_file():
+        raise SignoffError(f"kit LVS on {gds} wrote no extracted netlist/database (exit {p.returncode}): "
+                           f"{log.strip()[-600:]}")
+    res = compare_report(db_file)
+    res.update(iso_tie(gds))
+    kit_pass = "PASS (netlists match)" in log and "don't match" not in log
+    # clean = the kit's comparison matches every device and net, the pins IN RET VB are the layout
+    # nets of those names, and ISO (which the deck cannot see: its connectivity never joins nBuLay,
+    # the isolbox's I terminal, to NWell) is checked as a drawn tie: the ISO-labelled ring is N+ tap
+    # in NWell over the isolbox's nBuLay.  Any other port problem fails.
+    res["kit_outcome_pass"] = kit_pass
+    res["match"] = bool(res["circuit_match"] and not res["pin_problems"] and res["iso_tied"])
+    res["extracted"] = str(ext)
+    res["run_dir"] = str(run_dir)
+    return res
+
+
+def compare_report(db_file: Path) -> dict:
+    """Cross-reference of the kit's LVS database (klayout.db): circuit status, unmatched nets and
+    devices, and whether each schematic pin maps to a layout net of the same name."""
+    import klayout.db as kdb
+    l2n = kdb.LayoutVsSchematic()
+    l2n.read(str(db_file))
+    xref = l2n.xref()
+    out = {"circuit_match": False, "unmatched_nets": [], "unmatched_devices": [], "pin_problems": []}
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if not a or not b or a.name.lower() != CELL or b.name.lower() != CELL:
+            continue
+        out["circuit_match"] = cp.status() == kdb.NetlistCrossReference.Match
+        names = {}
+        for np_ in xref.each_net_pair(cp):
+            la, sb = np_.first(), np_.second()
+            if np_.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
+                out["unmatched_nets"].append((la.expanded_name() if la else None, sb.expanded_name() if sb else None))
+            if sb is not None:
+                names[sb.expanded_name().upper()] = la.expanded_name() if la else None
+        for dp in xref.each_device_pair(cp):
+            if dp.status() != kdb.NetlistCrossReference.Match:
+                la, sb = dp.first(), dp.second()
+                out["unmatched_devices"].append((la.expanded_name() if la else None, sb.expanded_name() if sb else None))
+        for pin in ("IN", "RET", "VB"):
+            if (names.get(pin) or "").upper() != pin:
+                out["pin_problems"].append(f"schematic pin {pin} maps to layout net {names.get(pin)!r}")
+        out["iso_layout_net"] = names.get("ISO")
+    return out
+
+
+def iso_tie(gds: Path) -> dict:
+    """The drawn ISO tie: the metal1 shape carrying the ISO label contacts N+ tap (Activ without pSD)
+    inside NWell, and that NWell overlaps the nBuLay of the isolation box."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    topc = ly.top_cell()
+
+    def reg(a, b):
+        li = ly.find_layer(a, b)
+        return kdb.Region(topc.begin_shapes_rec(li)) if li is not None else kdb.Region()
+    m1, cont, activ, psd, nwell, nbl = reg(8, 0), reg(6, 0), reg(1, 0), reg(14, 0), reg(31, 0), reg(32, 0)
+    li = ly.find_layer(8, 25)
+    pts = []
+    if li is not None:
+        for sh in topc.shapes(li).each():
+            if sh.is_text() and sh.text.string == "ISO":
+                pts.append(sh.text.trans.disp)
+    if not pts:
+        return {"iso_tied": False, "iso_why": "no ISO label on Metal1 text (8/25)"}
+    m1_iso = kdb.Region()
+    for poly in m1.merged().each():
+        if any(poly.inside(kdb.Point(p.x, p.y)) for p in pts):
+            m1_iso.insert(poly)
+    ntap = activ.not_(psd).and_(nwell)
+    tied = not cont.and_(m1_iso).and_(ntap).is_empty()
+    over = not nwell.interacting(ntap.interacting(cont.and_(m1_iso))).and_(nbl).is_empty()
+    return {"iso_tied": bool(tied and over),
+            "iso_why": "" if tied and over else f"ISO metal1 contacts N+ tap in NWell: {tied}; that NWell over nBuLay: {over}"}
 
 
 def main(argv=None):

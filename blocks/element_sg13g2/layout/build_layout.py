@@ -12,7 +12,7 @@
 #   Above the ring, on substrate: the bent rppd resistors in one strip (even legs, both ends at the
 #   bottom), chained by Metal1 jumpers, chain ends taken to the lanes by Metal4; a P+ substrate tap
 #   strip above them tied to RET.
-#   fault=spacing: cuts the gap between two poly legs of one resistor region (DRC must fail);
+#   fault=spacing: the second resistor segment 0.4 um closer to the first (poly 0.1 um, pins 0.14 um apart: DRC must fail);
 #   fault=open: leaves out one chain jumper of R1 (LVS must fail).
 import json
 import pya
@@ -248,6 +248,8 @@ for r in order:
         prev_end = p_end
         res_top = max(res_top, RY + bb.top / 1000)
         x += bb.width() / 1000 + RGAP
+        if FAULT == "spacing" and len(placed) + len(this_chain) == 1:
+            x -= 0.4                            # second segment 0.4 um closer: poly and pin spacing cut
     ends.append(prev_end)
     placed.extend(this_chain)
     net_end = "RET" if r["name"] == "Rp" else "g" + r["name"][1:]
@@ -291,12 +293,6 @@ contacts_row(O[0] + 0.1, XS2 - 0.1, TY + 0.3)
 box("m1", O[0], TY + 0.15, XS2, TY + 0.45)
 via("via1", RET_X, TY + 0.3)
 box("m2", RET_X - 0.2, lane_y["RET"], RET_X + 0.2, TY + 0.3)
-
-if FAULT == "spacing":
-    # a poly bridge between two neighbouring legs of the first resistor: cuts the poly space to 0.08 um
-    c = rcells[(order[0]["l"], order[0]["legs"])]
-    ox = O[0] + 0.5 - c.bbox().left / 1000
-    box("poly", ox + 0.5, RY + 5.0, ox + 0.6, RY + 5.2)
 
 top.flatten(-1, True)
 import os

@@ -9,6 +9,8 @@ Xe in 0 vb iso cpe_element_sg13g2
 Rlim 0 vb 10k
 Cdec vb 0 1u
 Viso iso 0 dc 1.2
+* initial guess for the p-well: see ztune.spice (isolbox model's spurious DC solution)
+.nodeset v(vb)=0
 .control
 ac dec 20 100 10meg
 let zm = mag(v(in))
