@@ -82,8 +82,8 @@ def zac(netlist=None, corner="tt", temp=27.0):
     return _read_z(wd / "zac.dat")
 
 
-def mc_deck(netlist: Path, n=MC_N, seed=MC_SEED) -> str:
-    lines = [f"* SG13G2 element Monte Carlo: {n} copies in one netlist, per-instance mismatch",
+def mc_deck(netlist: Path, n=1, seed=MC_SEED) -> str:
+    lines = [f"* SG13G2 element Monte Carlo: {n} copies in one netlist, per-instance mismatch, seed {seed}",
              "* (cornerMOShv mos_tt_mismatch + cornerRES res_typ_mismatch: agauss/gauss per subcircuit",
              "* instance), draws fixed by .option seed.  Untuned state and both tunings per copy.",
              f".option seed={seed}", "{MODELS}", ".temp {TEMP}", f".include {netlist}"]
@@ -108,19 +108,23 @@ def mc_deck(netlist: Path, n=MC_N, seed=MC_SEED) -> str:
     return "\n".join(lines) + "\n"
 
 
-def monte_carlo(netlist=None, n=MC_N, seed=MC_SEED, temp=27.0, workdir=None):
+def monte_carlo(netlist=None, n=MC_N, seed=MC_SEED, temp=27.0, workdir=None, workers=3):
+    """n runs, run k with `.option seed = seed + k`, one element copy each, mismatch sections
+    (per-instance draws inside the element).  One copy per run: with 350 r3_cmc resistor
+    instances per element, 30 copies in one matrix ran ~20x slower than 30 runs."""
     netlist = Path(netlist or default_netlist())
-    wd = workdir or kit.BUILD / f"bench/mc_{seed}_{n}"
-    kit.run(mc_deck(netlist, n, seed), name="zmc.spice", workdir=wd, corner="tt", temp=temp, mismatch=True,
-            expect=("mc00.dat", "mcs.dat", "mcb.dat"), timeout=600)
+    base = Path(workdir or kit.BUILD / f"bench/mc_{seed}_{n}")
+    jobs = [dict(deck=mc_deck(netlist, 1, seed + k), name="zmc.spice", workdir=base / f"s{seed + k}",
+                 corner="tt", temp=temp, mismatch=True, expect=("mc00.dat", "mcs.dat", "mcb.dat"), timeout=300)
+            for k in range(n)]
+    dirs = kit.run_many(jobs, workers=workers)
     out = []
-    tabs = {k: spice.read_table(wd / f"mc{k}.dat") for k in ("00", "s", "b")}
-    for k in range(n):
-        r = {}
-        for key, t in tabs.items():
-            r[key] = ca_phase(t[:, 0], t[:, 4 * k + 1], t[:, 4 * k + 3])
-        out.append({"run": k, "ca0": r["00"][0] * 1e9, "phase0": r["00"][1], "phase_s": r["s"][1],
-                    "phase_b": r["b"][1], "tune_series": r["s"][0] / r["00"][0], "tune_bulk": r["b"][0] / r["00"][0]})
+    for k, wd in enumerate(dirs):
+        r = {key: ca_phase(*(lambda t: (t[:, 0], t[:, 1], t[:, 3]))(spice.read_table(wd / f"mc{key}.dat")))
+             for key in ("00", "s", "b")}
+        out.append({"run": k, "seed": seed + k, "ca0": r["00"][0] * 1e9, "phase0": r["00"][1],
+                    "phase_s": r["s"][1], "phase_b": r["b"][1], "tune_series": r["s"][0] / r["00"][0],
+                    "tune_bulk": r["b"][0] / r["00"][0]})
     return out
 
 
@@ -134,3 +138,35 @@ if __name__ == "__main__":
     else:
         for r in sweep(netlist=a.netlist):
             print(" ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in r.items()))
+
+
+ROW_FIGURES = {  # spec row -> (figure in a sweep result, worst = min or max or both ends)
+    "elem_phase": ("phase0", "phase_s", "phase_b"),
+    "elem_ca_nominal": ("ca0",),
+    "elem_tune_series": ("tune_series",),
+    "elem_tune_bulk": ("tune_bulk",),
+    "elem_bulk_current": ("ib_uA",),
+}
+
+
+def judge_rows(results: list[dict], rows=None) -> dict:
+    """Judge every element row (SG13G2 column) on a sweep: {row: (passed, worst value, message)}.
+    The worst value is the one with the least margin to the row's limits."""
+    from cpelab import spec
+    rows = rows or spec.load()
+    out = {}
+    for rid, keys in ROW_FIGURES.items():
+        row = rows[rid].for_kit("sg13g2")
+        vals = [r[k] for r in results for k in keys]
+
+        def margin(v):
+            m = []
+            if row.lo is not None:
+                m.append(v - row.lo)
+            if row.hi is not None:
+                m.append(row.hi - v)
+            return min(m)
+        worst = min(vals, key=margin)
+        ok, msg = row.judge(worst)
+        out[rid] = (ok, worst, msg)
+    return out
