@@ -43,3 +43,17 @@ def test_open_net_fails_lvs():
     bad = signoff.build("open")
     r = signoff.lvs(bad)
     assert not r["match"] and not r["circuit_match"], r
+
+
+def test_magic_extraction_holds_the_element(gds, tmp_path):
+    # the post-extraction netlist (Magic, C only) has every finger, segment and pin, or it is an error
+    from blocks.element_sg13g2 import pex
+    from cpelab.spice import SimulationError
+    net = pex.extract(gds, out_dir=tmp_path / "pex")
+    text = net.read_text()
+    assert text.count(" sg13_hv_nmos ") == 101 and text.count(" rppd ") == 350
+    assert ".subckt cpe_element_sg13g2 IN RET VB ISO" in text
+    # planted fault: the IN label left out -> the extraction has no IN net -> a clear error
+    bad = signoff.build("nolabel")
+    with pytest.raises(SimulationError, match="no net named \\['IN'\\]"):
+        pex.extract(bad, out_dir=tmp_path / "pex_nolabel")

@@ -83,7 +83,7 @@ def plots(dd: DeviceData, zac, outdir: Path):
     plt.close(fig)
 
 
-def generate(write: bool, do_signoff: bool = True) -> tuple[str, bool]:
+def generate(write: bool, do_signoff: bool = True, do_pex: bool = False):
     t0 = time.time()
     s = element_sizing()
     dd = DeviceData()
@@ -224,8 +224,27 @@ def generate(write: bool, do_signoff: bool = True) -> tuple[str, bool]:
         ok_all &= d["count"] == 0 and lv["match"]
     else:
         L += ["- sign-off not run in this form (`--write` runs it)"]
-    L += ["", "## Post-extraction", "",
-          "Not measured yet: the kit provides no KLayout parasitic extraction; see README (open points).", "",
+    L += ["", "## Post-extraction (Magic, C only)", ""]
+    if do_pex:
+        from . import pex
+        t3 = time.time()
+        net, n_c, pres = pex.run(gds if do_signoff else None)
+        pv = bench.judge_rows(pres)
+        L += [f"Magic (kit set-up `libs.tech/magic/ihp-sg13g2.magicrc`) extracted the layout's {sum(c.nf for c in s.caps)} "
+              f"gate fingers, {sum(r.ninst for r in s.res)} rppd segments and {n_c} parasitic capacitors (cthresh 0, "
+              "no wire resistance); the benches ran on that netlist.", "",
+              "| corner | T (C) | Ca(0 V) | series ratio | bulk ratio | worst phase | I_bulk (uA) |", "|---|---|---|---|---|---|---|"]
+        for r in pres:
+            wph = max((r["phase0"], r["phase_s"], r["phase_b"]), key=lambda v: abs(v + 45))
+            L.append(f"| {r['corner']} | {r['temp_C']:g} | {r['ca0']:.3f} | {r['tune_series']:.3f} | {r['tune_bulk']:.3f} | "
+                     f"{wph:.2f} | {r['ib_uA']:.2f} |")
+        L += ["", "Rows after extraction: " + "; ".join(f"{rid} {'PASS' if v[0] else 'FAIL'} (worst {v[1]:.3f})"
+                                                    for rid, v in pv.items()),
+              f"(post-extraction run time {time.time() - t3:.0f} s)", ""]
+        ok_all &= all(v[0] for v in pv.values())
+    else:
+        L += ["Not run in this form (`--write` runs it; `python -m blocks.element_sg13g2.pex`).", ""]
+    L += [
           f"Bench run times (this machine, shared, figures inflated by other jobs): sweep {t_sweep:.1f} s, "
           f"MC {t_mc:.1f} s.", "", "![Bode](plots/bode.png)", "", "![Cgg](plots/cgg.png)", ""]
     return "\n".join(L), ok_all, dd, zac
@@ -236,7 +255,7 @@ def main(argv=None):
     ap.add_argument("--write", action="store_true")
     ap.add_argument("--no-signoff", action="store_true")
     a = ap.parse_args(argv)
-    text, ok, dd, zac = generate(a.write, do_signoff=not a.no_signoff)
+    text, ok, dd, zac = generate(a.write, do_signoff=not a.no_signoff, do_pex=a.write and not a.no_signoff)
     out = kit.HERE if a.write else kit.BUILD
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.md").write_text(text)

@@ -13,7 +13,8 @@
 #   bottom), chained by Metal1 jumpers, chain ends taken to the lanes by Metal4; a P+ substrate tap
 #   strip above them tied to RET.
 #   fault=spacing: the second resistor segment 0.4 um closer to the first (poly 0.1 um, pins 0.14 um apart: DRC must fail);
-#   fault=open: leaves out one chain jumper of R1 (LVS must fail).
+#   fault=open: leaves out one chain jumper of R1 (LVS must fail);
+#   fault=nolabel: leaves out the IN pin label (the post-extraction step must refuse the netlist).
 import json
 import pya
 
@@ -282,7 +283,8 @@ if x > O[2] + 20:
 for n in nets:
     xs = lane_x[n]
     box("m3", min(xs) - 0.2, lane_y[n] - 0.2, max(xs) + 0.2, lane_y[n] + 0.2)
-label("m3t", "IN", lane_x["IN"][0], lane_y["IN"])
+if FAULT != "nolabel":
+    label("m3t", "IN", lane_x["IN"][0], lane_y["IN"])
 
 # substrate tap strip above the resistors, tied to the RET track
 TY = res_top + 1.5
