@@ -91,7 +91,7 @@ rows:
     reason: "Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; the ladder sized under the ripple budget and band margins uses about 96 pF, 0.075 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2."
     limit_sg13g2: {max: 0.1}
     condition_sg13g2: "IHP SG13G2: bounding box of the element's layout cell (blocks/element_sg13g2/layout), substrate guard ring included"
-    reason_sg13g2: "Same figure.  Gate 0.0719 mm^2 at Cgg(0) = 1.351 fF/um^2 (the ladder needs the same total capacitance on both kits); rppd bent at 0.68 um pitch needs about 0.006 mm^2 for its 8.3 mm of body; nBuLay/n-well ring and ptap ring about 0.01 mm^2: estimate 0.09 mm^2."
+    reason_sg13g2: "Same figure.  Gate 0.0719 mm^2 at Cgg(0) = 1.351 fF/um^2 (the ladder needs the same total capacitance on both kits); 36 um fingers in rows with a p-tap strip between rows (latch-up rule LU.b) add about 9 %; 8.2 mm of rppd in straight 24 um segments at 1 um pitch (a bent rppd does not pass the kit's LVS, README) take a 356 x 27 um strip; NWell ring over nBuLay about 0.003 mm^2: estimate 0.097 mm^2."
   - id: amp_gain
     block: amplifier
     quantity: gain

@@ -59,7 +59,7 @@ corner-dependent Cgg around 0.5-0.7 V).
 
 Ca scales as R^(a-1) = R^-0.5 and every time constant with R.  rhigh would move Ca by -17 .. +24 %
 over corners and temperatures (outside the +-15 % the SKY130 analysis allowed) and the response by
-up to 1.55x in frequency (the phase row needs the band margin to cover it: more sections or more
+up to 1.53x in frequency (the phase row needs the band margin to cover it: more sections or more
 gate area).  rppd moves Ca by -5 .. +6 % and time constants by at most 1.11x, at the price of 6.3x
 more resistor length (8.2 mm of 0.5 um poly, about 0.008 mm^2 in straight segments at 1 um pitch);
 the element still fits 0.1 mm^2, so rppd wins.
