@@ -161,6 +161,7 @@ def netlist(sch: Path = SCH, out_dir: Path = NETDIR, *, lvs: bool = False, timeo
 
 if __name__ == "__main__":
     write()
-    for lvs in (False, True):
-        print(netlist(lvs=lvs))
+    # simulation netlist only: the LVS reference is derived from it (signoff.lvs_netlist), because
+    # the kit symbols' lvs_format writes rppd values as unevaluated expressions
+    print(netlist())
     sys.exit(0)
