@@ -3,19 +3,22 @@
 Cn = W L Cgg (reference 000_7cc5fc3cb2cd4aaf.txt, eq. 1) with Cgg measured by the committed bench
 blocks/element/tb/cgg.spice at 0 V (the untuned state, the minimum of the C-V curve), and
 R(L) = R_end + r_um L from blocks/element/tb/rxhigh.spice.  Both benches run on the kit model.
+The synthesis and the device mapping are the shared, kit-parametric cpelab.kitsizing (the SG13G2 port
+calls the same function with its own device data); this module holds the SKY130 data and rules.
 """
 from __future__ import annotations
 
 import hashlib
 import json
-import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cpelab import spice
-from cpelab.ladder import Ladder, pseudo_capacitance, synthesize
+from cpelab import kitsizing
+from cpelab.kitsizing import KitDevices
+from cpelab.ladder import Ladder
 
 TB = Path(__file__).resolve().parent / "tb"
 
@@ -142,46 +145,37 @@ class Sizing:
                           indent=1)
 
 
-def _q(x):
-    return round(x / GRID) * GRID
+def kit_devices(cgg0: float | None = None, k: float | None = None, r_end: float | None = None,
+                r_um: float | None = None) -> KitDevices:
+    """The SKY130 device data and drawing rules for the shared, kit-parametric sizing (cpelab.kitsizing)."""
+    if cgg0 is None:
+        cgg0 = cgg_at(0.0)
+    if k is None:
+        k = cgg_at(V_SERIES_MAX) / cgg0
+    if r_end is None or r_um is None:
+        r_end, r_um = rxhigh_fit()
+    return KitDevices(cgg0=cgg0, k_tune=k, r_end=r_end, r_um=r_um, band_margin=BAND_MARGIN,
+                      ripple_budget=RIPPLE_BUDGET, l_gate=L_GATE, w_finger_max=W_FINGER_MAX, res_w=RES_W,
+                      res_seg_max=RES_SEG_MAX, grid=GRID, seg_basis="total", even_segments=False)
 
 
 def size_cap(name, c, cgg0):
-    w_total = c / (cgg0 * 1e-15) / L_GATE          # um
-    nf = max(1, math.ceil(w_total / W_FINGER_MAX))
-    return GateCap(name, c, _q(w_total / nf), L_GATE, nf)
+    return GateCap(name, c, *kitsizing.gate_fingers(c, kit_devices(cgg0, 1.0, 0.0, 1.0)))
 
 
 def size_res(name, r, r_end, r_um):
-    # each segment carries its own end resistance, so size segments individually
-    nseg = max(1, math.ceil((r / r_um) / RES_SEG_MAX))
-    while True:
-        l_seg = (r / nseg - r_end) / r_um
-        if l_seg <= RES_SEG_MAX or l_seg <= 0:
-            break
-        nseg += 1
-    if l_seg < 1.0:
-        raise ValueError(f"{name}: {r:.0f} ohm is too small for res_xhigh_po (segment {l_seg:.2f} um)")
-    return Resistor(name, r, _q(l_seg), nseg)
+    # each segment carries its own end resistance (cpelab.kitsizing.res_segments)
+    l_seg, nseg = kitsizing.res_segments(r, kit_devices(1.0, 1.0, r_end, r_um), name)
+    return Resistor(name, r, l_seg, nseg)
 
 
 def element_sizing() -> Sizing:
-    cgg0, cggmax = cgg_at(0.0), cgg_at(V_SERIES_MAX)
-    k = cggmax / cgg0
-    # Series bias multiplies every gate capacitance by up to k, which moves the ladder's
-    # band down by k (Z(s; kC) = Z(k s; C)); so size at 0 V for [f_low, k f_high], widened at
-    # both ends by the resistor corner shift.
-    band = (BAND[0] / BAND_MARGIN, BAND[1] * k * BAND_MARGIN)
-    lad = synthesize(A, CA, band, N, ripple_budget=RIPPLE_BUDGET)
-    # set the level on the specified band at 0 V (the synthesis fitted it over the wider band)
-    f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 121)
-    k_lvl = np.exp(np.mean(np.log(pseudo_capacitance(lad.impedance(f), f, A)))) / CA
-    lad = Ladder(lad.a, lad.ca, lad.band, lad.R * k_lvl, lad.C / k_lvl, lad.Rp * k_lvl, lad.Cp / k_lvl,
-                 meta=lad.meta)
-    r_end, r_um = rxhigh_fit()
-    caps = [size_cap(f"C{i+1}", c, cgg0) for i, c in enumerate(lad.C)] + [size_cap("Cp", lad.Cp, cgg0)]
-    res = [size_res(f"R{i+1}", r, r_end, r_um) for i, r in enumerate(lad.R)] + [size_res("Rp", lad.Rp, r_end, r_um)]
-    return Sizing(lad, cgg0, k, r_end, r_um, caps, res)
+    # the shared synthesis and device mapping (cpelab.kitsizing) with the SKY130 device data
+    k = kit_devices()
+    sz = kitsizing.size_element(A, CA, BAND, N, k)
+    caps = [GateCap(*c) for c in sz.caps]
+    res = [Resistor(*r) for r in sz.res]
+    return Sizing(sz.ladder, k.cgg0, k.k_tune, k.r_end, k.r_um, caps, res)
 
 
 def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:

@@ -1,22 +1,24 @@
-"""SG13G2 sizing: the shared synthesis (cpelab.ladder.synthesize) fed with the SG13G2 device data.
+"""SG13G2 sizing: the shared, kit-parametric sizing (cpelab.kitsizing) fed with the SG13G2 device data.
 
-Nothing of the synthesis is copied here.  This module only (1) reads the measured device data
-(device_data.json, from devices.py), (2) passes the band, widened by the tuning ratio and the
-resistor spread measured on this kit, to `cpelab.ladder.synthesize`, and (3) maps capacitances
-onto sg13_hv_nmos gate fingers and resistances onto bent rppd resistors.  The inputs that are
-SKY130 constants in cpelab/sizing.py are explicit fields of `KitInputs` here (README, "Sizing").
+Nothing of the synthesis or the device mapping is here: `cpelab.kitsizing.size_element` (the same
+function blocks/element/sizing.py calls for SKY130) takes the kit's device data and returns the
+ladder and the devices.  This module only (1) reads the measured device data (device_data.json, from
+devices.py) into `KitInputs`, with the band margin from the resistor and Cgg spread measured on this
+kit, and (2) splits each capacitor's fingers into device instances of at most `fingers_max` (the
+layout's rows).  Resistors are straight rppd segments (legs = 1; README, "Sizing").
 
     python -m blocks.element_sg13g2.sizing      # prints the table, writes sizing.json
 """
 from __future__ import annotations
 
 import json
-import math
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from cpelab.ladder import Ladder, pseudo_capacitance, synthesize
+from cpelab import kitsizing
+from cpelab.kitsizing import KitDevices
+from cpelab.ladder import Ladder
 
 from . import kit
 from .devices import DeviceData
@@ -127,46 +129,29 @@ class Sizing:
                            "Cp": self.ladder.Cp}, "gate_area_um2": self.gate_area_um2()}
 
 
-def _q(x, g):
-    return round(x / g) * g
+def kit_devices(k: KitInputs) -> KitDevices:
+    """The SG13G2 inputs as the shared sizing's device data (cpelab.kitsizing.KitDevices)."""
+    if k.res_legs_max != 1:
+        raise ValueError("bent rppd (res_legs_max > 1) is not drawn: the shared sizing maps straight segments")
+    return KitDevices(cgg0=k.cgg0, k_tune=k.k_tune, r_end=k.r_end, r_um=k.r_um, band_margin=k.band_margin,
+                      ripple_budget=k.ripple_budget, l_gate=k.l_gate, w_finger_max=k.w_finger_max,
+                      res_w=k.res_w, res_seg_max=k.res_leg_max, grid=k.grid, seg_basis="body",
+                      even_segments=True, ndigits=3)
 
 
-def size_cap(name, c, k: KitInputs):
-    w_total = c / (k.cgg0 * 1e-15) / k.l_gate
-    nf = max(1, math.ceil(w_total / k.w_finger_max))
+def _chunks(nf: int, k: KitInputs) -> list:
     # full rows of fingers_max first: the layout packs the remainders of all capacitors into one row
-    chunks = [k.fingers_max] * (nf // k.fingers_max) + ([nf % k.fingers_max] if nf % k.fingers_max else [])
-    return GateCap(name, c, round(_q(w_total / nf, k.grid), 3), k.l_gate, nf, chunks)
-
-
-def size_res(name, r, k: KitInputs):
-    bend = 2 / k.res_kappa * (k.res_w + k.res_dw) + k.res_ps
-    total_len = (r - k.r_end) / k.r_um
-    legs_total = max(1, math.ceil(total_len / k.res_leg_max))
-    ninst = max(1, math.ceil(legs_total / k.res_legs_max))
-    if k.res_legs_max == 1:
-        ninst += ninst % 2                # straight segments, even count: both chain ends at the bottom
-        legs = 1
-    else:
-        legs = max(2, math.ceil(legs_total / ninst))
-        legs += legs % 2                  # even: both ends at the bottom of the strip
-    # per instance: r/ninst = r_end + r_um (legs l + bend (legs-1))
-    l = ((r / ninst - k.r_end) / k.r_um - bend * (legs - 1)) / legs
-    if l < 1.0:
-        raise ValueError(f"{name}: {r:.0f} ohm too small for {k.res_device} legs ({l:.2f} um)")
-    return BentRes(name, r, round(_q(l, k.grid), 3), legs, ninst, k.res_w)
+    return [k.fingers_max] * (nf // k.fingers_max) + ([nf % k.fingers_max] if nf % k.fingers_max else [])
 
 
 def element_sizing(inputs: KitInputs | None = None) -> Sizing:
+    """The shared synthesis and device mapping (cpelab.kitsizing.size_element, the same call as SKY130's
+    blocks/element/sizing.py) with the SG13G2 device data; here only the layout's finger rows are added."""
     k = inputs or kit_inputs()
-    band = (BAND[0] / k.band_margin, BAND[1] * k.k_tune * k.band_margin)
-    lad = synthesize(A, CA, band, N, ripple_budget=k.ripple_budget)
-    f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 121)
-    lvl = np.exp(np.mean(np.log(pseudo_capacitance(lad.impedance(f), f, A)))) / CA
-    lad = Ladder(lad.a, lad.ca, lad.band, lad.R * lvl, lad.C / lvl, lad.Rp * lvl, lad.Cp / lvl, meta=lad.meta)
-    caps = [size_cap(f"C{i+1}", c, k) for i, c in enumerate(lad.C)] + [size_cap("Cp", lad.Cp, k)]
-    res = [size_res(f"R{i+1}", r, k) for i, r in enumerate(lad.R)] + [size_res("Rp", lad.Rp, k)]
-    return Sizing(lad, k, caps, res, meta={"design_band_hz": band})
+    sz = kitsizing.size_element(A, CA, BAND, N, kit_devices(k))
+    caps = [GateCap(nm, c, w, l, nf, _chunks(nf, k)) for nm, c, w, l, nf in sz.caps]
+    res = [BentRes(nm, r, l, 1, nseg, w) for nm, r, l, nseg, w in sz.res]
+    return Sizing(sz.ladder, k, caps, res, meta={"design_band_hz": sz.design_band})
 
 
 def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:
