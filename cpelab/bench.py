@@ -12,6 +12,12 @@ Deck placeholders: `$MODELS` (trimmed model file from cpelab.models, or the full
 with `full_lib=True`), `$DUT` (the netlist of the block under test), `$TEMP`, and every `$NAME` in the
 bench's or the point's parameters.  A placeholder left unfilled is an error naming the deck.
 
+Kit hook: a bench of another kit than SKY130 sets `kit=` to an object with `name`,
+`model_lines(corner, mm) -> str` (the text that replaces the deck's `.include $MODELS` line: that
+kit's library sections for the corner) and `prepare(workdir)` (the kit's per-run set-up, e.g. the
+.spiceinit that loads its OSDI models).  With kit=None the trimmed SKY130 files of cpelab.models are
+used, as before.
+
 Workers: `workers=` argument, else the environment variable CPELAB_JOBS, else the number of CPUs.
 
     python -m cpelab.bench element                 # list the element's benches
@@ -50,13 +56,19 @@ class Job:
     keep: tuple = models.KEEP_FETS  # FET subcircuits the trimmed model file keeps
     label: str = ""                # progress text, e.g. "corners tt 27 C s07"
     bench: str = ""                # the declaration's name
+    kit: object | None = None      # kit hook (module text); None: SKY130 through cpelab.models
 
     def text(self) -> str:
         src = Path(self.deck)
         if not src.is_file():
             raise spice.SimulationError(f"bench deck not found: {src}")
         t = src.read_text()
-        if self.full_lib:
+        if self.kit is not None:
+            if ".include $MODELS" not in t:
+                raise spice.SimulationError(f"{src.name}: a kit bench needs the line `.include $MODELS`")
+            t = t.replace(".include $MODELS", self.kit.model_lines(self.corner, self.mm).rstrip("\n"))
+            mfile = None
+        elif self.full_lib:
             t = t.replace(".include $MODELS", f".lib $MODELS {self.corner}{'_mm' if self.mm else ''}")
             mfile = spice.combined_lib()
         else:
@@ -65,7 +77,8 @@ class Job:
             if self.dut is None:
                 raise spice.SimulationError(f"{src}: $DUT in the deck but no netlist given")
             t = t.replace("$DUT", str(self.dut))
-        t = t.replace("$MODELS", str(mfile))
+        if mfile is not None:
+            t = t.replace("$MODELS", str(mfile))
         for k, v in self.params.items():
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
@@ -96,6 +109,7 @@ class Bench:
     measure: Callable | None = None         # measure(bench, work folders) -> dict
     dut: Callable | None = None             # dut() -> default netlist of the device under test
     doc: str = ""
+    kit: object | None = None               # kit hook (module text); None: SKY130
 
     def with_(self, **kw) -> "Bench":
         return replace(self, **kw)
@@ -119,7 +133,7 @@ class Bench:
                     out.append(Job(
                         deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{stag}{'_' if plabel else ''}{plabel}",
                         params=params, corner=corner, mm=self.mm, dut=dut, expect=self.expect,
-                        timeout=self.timeout, keep=self.keep, bench=self.name,
+                        timeout=self.timeout, keep=self.keep, bench=self.name, kit=self.kit,
                         label=" ".join(x for x in (self.name, corner, f"{temp:g} C",
                                                    f"seed {seed}" if seed is not None else "", plabel) if x),
                         **over))
@@ -156,6 +170,8 @@ def run(jobs: list[Job], root: Path = WORK, workers: int | None = None, log: Cal
     def one(i):
         t0 = time.time()
         try:
+            if jobs[i].kit is not None:
+                jobs[i].kit.prepare(Path(kws[i]["workdir"]))
             wd = spice.run(**kws[i])
         except spice.SimulationError as exc:
             raise spice.SimulationError(

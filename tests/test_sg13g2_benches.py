@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from blocks.element_sg13g2 import bench, kit
+from blocks.element_sg13g2 import benches as bench
+from blocks.element_sg13g2 import kit
 from cpelab import spice
 
 
@@ -28,7 +29,7 @@ def scale_gate(text: str, cap: str, factor: float) -> str:
 
 
 def test_all_rows_pass_over_corners_and_temperatures(netlist):
-    res = bench.sweep(netlist=netlist, tag="_test")
+    res = bench.sweep(netlist=netlist, tag="test_")
     assert len(res) == 7 * 3
     verdicts = bench.judge_rows(res)
     for rid, (ok, worst, msg) in verdicts.items():
@@ -62,9 +63,8 @@ def test_monte_carlo_seeded_per_instance(netlist):
 
 def test_spurious_operating_point_is_rejected(tmp_path, netlist):
     # without the nodeset the kit's isolbox model lands on its nonphysical solution: must not pass
-    deck = (kit.TB / "ztune.spice").read_text().replace(".nodeset v(vb)=0", "")
-    wd = tmp_path / "nons"
-    kit.run(deck, name="ztune_nonodeset.spice", workdir=wd, NETLIST=netlist, VS=bench.VS, VBB=bench.VBB,
-            expect=("z00.dat", "zs.dat", "zb.dat", "ib.dat"))
+    deck = tmp_path / "ztune_nonodeset.spice"
+    deck.write_text((kit.TB / "ztune.spice").read_text().replace(".nodeset v(vb)=0", ""))
+    b = bench.BENCHES["tune"].with_(deck=deck)
     with pytest.raises(spice.SimulationError, match="nonphysical operating point"):
-        bench.result_from(wd, "tt", 27.0)
+        b.run((("tt", 27.0),), dut=netlist, tag="nonodeset_", workers=1)

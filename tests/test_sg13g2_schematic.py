@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+import cpelab.kitsizing
 import cpelab.ladder
 from blocks.element_sg13g2 import schematic, sizing
 
@@ -15,7 +16,7 @@ def test_sizing_goes_through_the_shared_synthesis(monkeypatch):
     def spy(*a, **k):
         calls.append((a, k))
         return real(*a, **k)
-    monkeypatch.setattr(sizing, "synthesize", spy)
+    monkeypatch.setattr(cpelab.kitsizing, "synthesize", spy)   # the shared sizing calls it
     s = sizing.element_sizing()
     assert len(calls) == 1
     k = s.inputs

@@ -111,7 +111,11 @@ class DeviceData:
         raise KeyError(f"no bulk curve for {corner} {temp} C")
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
     d = write()
     print(f"wrote {OUT}: {len(d['cgg'])} C-V curves, {len(d['res'])} resistor fits, {len(d['bulk'])} bulk sweeps")
-    sys.exit(0)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,15 +1,16 @@
 """The IHP SG13G2 kit as the element's benches use it: model sections per corner, the OSDI
 set-up (.spiceinit) and one run function on top of `cpelab.spice.run`.
 
-A deck names its models with the placeholder line `{MODELS}` and its temperature with `{TEMP}`;
-`run()` fills them for a corner, copies the kit's `libs.tech/ngspice/.spiceinit` (which loads the
-PSP and r3_cmc OSDI modules) into the run folder under build/ and sets PDK=ihp-sg13g2.
+Two users: the element's benches are cpelab.bench.Bench declarations with `kit=SG13G2` (the runner's
+kit hook: `.include $MODELS` becomes this kit's library sections, `prepare` writes the .spiceinit);
+the characterisation decks (devices.py) use `run()` here: a deck names its models with the line
+`{MODELS}` and its temperature with `{TEMP}`; `run()` fills them and writes the same .spiceinit
+(the kit's libs.tech/ngspice/.spiceinit with $PDK_ROOT/$PDK written out) into the run folder.
 """
 from __future__ import annotations
 
 import os
 import re
-import shutil
 from pathlib import Path
 
 from cpelab import spice
@@ -75,11 +76,36 @@ def fill(text: str, corner: str = "tt", temp: float = 27.0, mismatch: bool = Fal
     return text
 
 
+def spiceinit_text() -> str:
+    """The kit's libs.tech/ngspice/.spiceinit (OSDI modules PSP103, r3_cmc, mosvar; model search
+    path) with $PDK_ROOT/$PDK written out, so that a run needs no environment variables."""
+    root = kit_root()
+    return (root / "libs.tech/ngspice/.spiceinit").read_text() \
+        .replace("$PDK_ROOT/$PDK", str(root)).replace("$PDK_ROOT/ihp-sg13g2", str(root))
+
+
 def prepare(workdir: Path) -> Path:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_root() / "libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    (workdir / ".spiceinit").write_text(spiceinit_text())
     return workdir
+
+
+class _Kit:
+    """The kit hook of cpelab.bench (Bench(kit=SG13G2)): model sections per corner and the
+    per-run .spiceinit."""
+    name = PDK
+
+    @staticmethod
+    def model_lines(corner: str = "tt", mm: bool = False) -> str:
+        return model_lines(corner, mm)
+
+    @staticmethod
+    def prepare(workdir: Path) -> Path:
+        return prepare(workdir)
+
+
+SG13G2 = _Kit()
 
 
 def run(deck: str | Path, *, workdir: Path, name: str | None = None, corner: str = "tt",
@@ -98,9 +124,6 @@ def run(deck: str | Path, *, workdir: Path, name: str | None = None, corner: str
     left = re.findall(r"\{[A-Z][A-Z_0-9]*\}", text)
     if left:
         raise KitError(f"{name or 'deck'}: placeholders not filled: {', '.join(sorted(set(left)))}")
-    kit_root()
-    os.environ["PDK"] = PDK                       # .spiceinit reads $PDK_ROOT/$PDK
-    os.environ.setdefault("PDK_ROOT", str(kit_root().parent))
     prepare(workdir)
     return spice.run(text, name=name or "deck", workdir=workdir, expect=tuple(expect), timeout=timeout)
 

@@ -14,7 +14,8 @@ from pathlib import Path
 
 from cpelab.spice import SimulationError
 
-from . import bench, kit, signoff
+from . import benches as bench
+from . import kit, signoff
 from .schematic import CELL, PINS
 from .sizing import element_sizing
 
@@ -73,7 +74,7 @@ def run(gds: Path | None = None):
     return net, n_c, res
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
     net, n_c, res = run()
     print(f"{net}: {n_c} capacitors")
     for r in res:
@@ -81,4 +82,8 @@ if __name__ == "__main__":
     v = bench.judge_rows(res)
     for rid, (ok, worst, msg) in v.items():
         print(("PASS " if ok else "FAIL ") + msg)
-    sys.exit(0 if all(x[0] for x in v.values()) else 1)
+    return 0 if all(x[0] for x in v.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -128,6 +128,23 @@ def lvs_netlist(sim_netlist: Path | None = None, out: Path | None = None) -> Pat
     return out
 
 
+def magic_lvs_netlist(sim_netlist: Path | None = None, out: Path | None = None) -> Path:
+    """LVS reference for Magic + netgen (the LVS of record): the xschem simulation netlist without
+    the isolbox instance.  The kit's Magic extraction has no isolbox device: it separates the
+    isolated p-well from the substrate (its substrate rule excludes dnwell = nBuLay 32/0), so the FET
+    bulks form the net VB apart from RET, and the ISO pin is a net with no device terminal on either
+    side (netgen: "1 disconnected pin" in both).  Every FET and rppd, net and value is kept."""
+    sim = Path(sim_netlist or NETDIR / f"{CELL}.spice")
+    if not sim.is_file():
+        raise SignoffError(f"{sim} missing: run `python -m blocks.element_sg13g2.schematic`")
+    lines = [ln for ln in sim.read_text().splitlines() if " isolbox " not in f" {ln} "]
+    if len(lines) != len(sim.read_text().splitlines()) - 1:
+        raise SignoffError(f"{sim}: expected exactly one isolbox instance")
+    out = Path(out or NETDIR / f"{CELL}_mlvs.spice")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def lvs(gds: Path, ref: Path | None = None, run_dir: Path | None = None, timeout: float = 600) -> dict:
     gds = Path(gds)
     ref = Path(ref or lvs_netlist())

@@ -21,3 +21,7 @@ class Cell:
     lvs_exact: bool = True                     # LVS also requires equal device counts per model and size
     rc_skip_nets: tuple = ()             # nets the R+C extraction does not mesh (big planes)
     faults: dict = field(default_factory=dict)  # name -> fn(src_gds, dst_gds): planted faults
+    kit: str = "sky130A"                       # kit folder under $PDK_ROOT (cpelab.signoff.tools.KITS)
+    klayout_drc: Callable | None = None        # klayout_drc(gds, work) -> error count, for a kit whose
+                                               # KLayout deck the flow does not run itself
+    extra_checks: tuple = ()                   # (name, fn(gds) -> list of problems) run by signoff()

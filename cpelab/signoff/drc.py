@@ -10,10 +10,11 @@ from . import tools
 from .tools import FlowError
 
 
-def magic_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 900) -> int:
+def magic_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 900,
+              kit: str = tools.DEFAULT_KIT) -> int:
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / "drc_magic")
-    out = tools.magic("drc.tcl", work, {"CELL": top, "GDS": gds}, timeout)
+    out = tools.magic("drc.tcl", work, {"CELL": top, "GDS": gds}, timeout, kit=kit)
     m = re.search(r"DRCCOUNT\s+(\d+)", out)
     if not m:
         m2 = re.search(r"Total DRC errors found:\s*(\d+)", out)

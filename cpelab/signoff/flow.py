@@ -60,25 +60,27 @@ class Flow:
 
     # checks
     def run_drc_magic(self, gds: Path, work: Path | None = None, timeout: float = 900) -> int:
-        return drc.magic_drc(gds, self.TOP, work, timeout)
+        return drc.magic_drc(gds, self.TOP, work, timeout, self.cell.kit)
 
     def run_drc_klayout(self, gds: Path, work: Path | None = None, timeout: float = 1800) -> int:
+        if self.cell.klayout_drc is not None:
+            return int(self.cell.klayout_drc(gds, work))
         return drc.klayout_drc(gds, self.TOP, work, timeout)
 
     def run_lvs(self, gds: Path, schematic: Path | None = None, work: Path | None = None,
                 timeout: float = 900, exact: bool | None = None) -> dict:
         sch = schematic or self.schematic_netlist()
         return lvs.run_lvs(gds, sch, self.TOP, tuple(self.cell.devices), work, timeout,
-                           self.cell.lvs_exact if exact is None else exact)
+                           self.cell.lvs_exact if exact is None else exact, self.cell.kit)
 
     def extract(self, gds: Path, work: Path, timeout: float = 900) -> Path:
-        return lvs.extract(gds, self.TOP, work, timeout)
+        return lvs.extract(gds, self.TOP, work, timeout, self.cell.kit)
 
     def run_pex(self, gds: Path, mode: str = "c", work: Path | None = None, timeout: float = 1800) -> Path:
-        return pex.run_pex(gds, self.TOP, self.PINS, mode, work, timeout, tuple(self.cell.rc_skip_nets))
+        return pex.run_pex(gds, self.TOP, self.PINS, mode, work, timeout, tuple(self.cell.rc_skip_nets), self.cell.kit)
 
     def extract_for_bench(self, gds: Path, mode: str = "c", work: Path | None = None) -> pex.Extracted:
-        return pex.extract_for_bench(gds, self.TOP, self.PINS, mode, work, tuple(self.cell.rc_skip_nets))
+        return pex.extract_for_bench(gds, self.TOP, self.PINS, mode, work, tuple(self.cell.rc_skip_nets), self.cell.kit)
 
     def wrap_merged(self, raw: Path, ext: Path):
         return pex.wrap_merged(raw, ext, self.TOP, self.PINS)
@@ -107,17 +109,23 @@ class Flow:
             (dm, t["drc_magic_s"]), (dk, t["drc_klayout_s"]), (lv, t["lvs_s"]) = \
                 fm.result(), fk.result(), fl.result()
         st = self.check_structure(gds)
+        extra = {}
+        for name, fn in self.cell.extra_checks:
+            t1 = time.time()
+            extra[name] = fn(gds)
+            t[f"{name}_s"] = time.time() - t1
         res = {"gds": str(gds), "area_mm2": round(self.bbox_area_mm2(gds), 5), "drc_magic": dm,
                "drc_klayout": dk, "lvs_pass": lv["pass"],
                "lvs_lines": [ln for ln in lv["lines"] if "match" in ln.lower()][-2:],
                "lvs_devices": lv["devices"] or "counts and sizes equal",
                "schematic": str(sch), "structure": st or "ok"}
+        res.update({name: probs or "ok" for name, probs in extra.items()})
         if pex_mode:
             t1 = time.time()
             res["pex"] = str(self.run_pex(gds, pex_mode))
             t[f"pex_{pex_mode}_s"] = time.time() - t1
         res["times_s"] = {k: round(v, 1) for k, v in t.items()}
-        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st
+        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st and not any(extra.values())
         self.OUT.mkdir(parents=True, exist_ok=True)
         (self.OUT / "signoff.txt").write_text("\n".join(f"{k}: {v}" for k, v in res.items()) + "\n")
         return res
@@ -146,7 +154,7 @@ def main(argv=None) -> int:
         return 2
     if a.step == "drc":
         m, k = flow.run_drc_magic(gds), flow.run_drc_klayout(gds)
-        print(f"DRC Magic drc(full): {m} errors; KLayout sky130A_mr.drc feol/beol/offgrid: {k} errors")
+        print(f"DRC Magic drc(full): {m} errors; KLayout kit deck ({flow.cell.kit}): {k} errors")
         return 0 if m == 0 and k == 0 else 1
     if a.step == "lvs":
         r = flow.run_lvs(gds, flow.schematic_netlist(a.sch))

@@ -20,14 +20,14 @@ from . import tools
 from .tools import FlowError
 
 
-def extract(gds: Path, top: str, work: Path, timeout: float = 900) -> Path:
+def extract(gds: Path, top: str, work: Path, timeout: float = 900, kit: str = tools.DEFAULT_KIT) -> Path:
     """Magic extraction (own process) of the flattened top cell -> work/<top>.spice."""
     gds = Path(gds).resolve()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("*.ext"):
         f.unlink()
-    tools.magic("extract.tcl", work, {"CELL": top, "GDS": gds}, timeout)
+    tools.magic("extract.tcl", work, {"CELL": top, "GDS": gds}, timeout, kit=kit)
     sp = work / f"{top}.spice"
     if not sp.is_file():
         raise FlowError(f"Magic extraction wrote no netlist; see {work}/extract.log")
@@ -86,7 +86,8 @@ def device_table(path: Path, top: str, models: tuple) -> list[dict]:
             continue
         p = {k.lower(): v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
         d = {"model": model.lower(), "w": _num(p["w"]) if "w" in p else None, "l": _num(p.get("l", "0")),
-             "nf": int(_num(p.get("nf", "1"))), "m": int(_num(p.get("m", p.get("mult", "1"))))}
+             "nf": int(_num(p.get("nf", p.get("ng", "1")))),    # ng: the SG13G2 FETs' finger count
+             "m": int(_num(p.get("m", p.get("mult", "1"))))}
         out.append(d)
     return out
 
@@ -138,14 +139,14 @@ def compare_devices(layout: Path, schematic: Path, top: str, models: tuple, exac
 
 
 def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, timeout: float = 900,
-               exact: bool = True) -> dict:
+               exact: bool = True, kit: str = tools.DEFAULT_KIT) -> dict:
     """netgen on two netlists + the device comparison; the verdict dict (see parse_netgen)."""
     work = Path(work)
     rpt = work / "lvs_report.txt"
     if rpt.exists():
         rpt.unlink()
     out = tools.netgen("lvs.tcl", work, {"CELL": top, "LAYOUT": Path(lay_sp).resolve(),
-                                         "SCHEMATIC": Path(sch).resolve(), "SETUP": tools.netgen_setup(),
+                                         "SCHEMATIC": Path(sch).resolve(), "SETUP": tools.netgen_setup(kit),
                                          "REPORT": rpt}, timeout)
     text = (rpt.read_text() if rpt.is_file() else "") + "\n" + out
     res = parse_netgen(text, models)
@@ -157,8 +158,8 @@ def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, tim
 
 
 def run_lvs(gds: Path, sch: Path, top: str, models: tuple, work: Path | None = None, timeout: float = 900,
-            exact: bool = True) -> dict:
+            exact: bool = True, kit: str = tools.DEFAULT_KIT) -> dict:
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / "lvs")
-    lay_sp = extract(gds, top, work, timeout)
-    return netgen_lvs(lay_sp, Path(sch).resolve(), top, work, models, timeout, exact)
+    lay_sp = extract(gds, top, work, timeout, kit)
+    return netgen_lvs(lay_sp, Path(sch).resolve(), top, work, models, timeout, exact, kit)

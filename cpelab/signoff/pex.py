@@ -12,7 +12,7 @@ from .tools import FlowError
 
 
 def run_pex(gds: Path, top: str, pins: tuple, mode: str = "c", work: Path | None = None,
-            timeout: float = 1800, planes: tuple = ()) -> Path:
+            timeout: float = 1800, planes: tuple = (), kit: str = tools.DEFAULT_KIT) -> Path:
     """mode 'c' (coupling + ground C) or 'rc' (R and C).  For 'rc' the nets to mesh are the signal
     nets of a C-only pass, without `planes` (big supply/bulk planes: no signal current, and Magic
     takes tens of minutes to mesh them).  Returns work/<top>_<mode>.pex.spice with `.subckt top pins`."""
@@ -26,14 +26,14 @@ def run_pex(gds: Path, top: str, pins: tuple, mode: str = "c", work: Path | None
         out.unlink()
     env = {"CELL": top, "GDS": gds, "MODE": mode, "OUT": out.name}
     if mode == "rc":
-        cnet = run_pex(gds, top, pins, "c", work / "c_pass", timeout, planes)
+        cnet = run_pex(gds, top, pins, "c", work / "c_pass", timeout, planes, kit)
         names = set()
         for ln in cnet.read_text().splitlines():
             if ln.startswith("X"):
                 names.update(ln.split()[1:-1] if "fet" not in ln else [ln.split()[2]])
         env["EXTRESIST_NETS"] = " ".join(sorted(n for n in names if "=" not in n and n not in planes
                                                 and not n.startswith("sky130")))
-    tools.magic("pex.tcl", work, env, timeout, log=f"pex_{mode}.log")
+    tools.magic("pex.tcl", work, env, timeout, log=f"pex_{mode}.log", kit=kit)
     if not out.is_file():
         raise FlowError(f"PEX wrote no netlist; see {work}/pex_{mode}.log")
     text = out.read_text()
@@ -100,13 +100,13 @@ def wrap_merged(raw: Path, ext: Path, top: str, pins: tuple) -> Extracted | None
 
 
 def extract_for_bench(gds: Path, top: str, pins: tuple, mode: str = "c", work: Path | None = None,
-                      planes: tuple = ()) -> Extracted:
+                      planes: tuple = (), kit: str = tools.DEFAULT_KIT) -> Extracted:
     """Extracted netlist of `gds` ready for a bench ($DUT), pins restored if the layout merged some."""
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / f"pex_{mode}").resolve()
     raw = work / f"{top}_{mode}.pex.spice"
     try:
-        return Extracted(run_pex(gds, top, pins, mode, work, planes=planes), mode, raw)
+        return Extracted(run_pex(gds, top, pins, mode, work, planes=planes, kit=kit), mode, raw)
     except FlowError:
         if not raw.is_file():
             raise

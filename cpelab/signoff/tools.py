@@ -20,20 +20,44 @@ class FlowError(RuntimeError):
     """A sign-off tool is missing, timed out, or wrote no result."""
 
 
-def pdk() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# the kit hook: each kit's Magic rc file, netgen setup and KLayout DRC deck under $PDK_ROOT/<kit>.
+# A cell names its kit (cpelab.signoff.Cell.kit, default sky130A); None = the kit has no such file
+# the flow can use (the cell then brings its own runner, e.g. Cell.klayout_drc).
+KITS = {
+    "sky130A": {"magicrc": "libs.tech/magic/sky130A.magicrc", "netgen": "libs.tech/netgen/sky130A_setup.tcl",
+                "klayout": "libs.tech/klayout/drc/sky130A_mr.drc"},
+    "ihp-sg13g2": {"magicrc": "libs.tech/magic/ihp-sg13g2.magicrc",
+                   "netgen": "libs.tech/netgen/ihp-sg13g2_setup.tcl", "klayout": None},
+}
+DEFAULT_KIT = "sky130A"
 
 
-def magicrc() -> Path:
-    return pdk() / "libs.tech/magic/sky130A.magicrc"
+def pdk(kit: str = DEFAULT_KIT) -> Path:
+    if kit not in KITS:
+        raise FlowError(f"unknown kit {kit!r} (known: {', '.join(KITS)})")
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
 
 
-def netgen_setup() -> Path:
-    return pdk() / "libs.tech/netgen/sky130A_setup.tcl"
+def _kit_file(kit: str, what: str) -> Path:
+    rel = KITS[kit][what] if kit in KITS else None
+    if rel is None:
+        raise FlowError(f"kit {kit} has no {what} file the flow can use")
+    p = pdk(kit) / rel
+    if not p.is_file():
+        raise FlowError(f"{p} does not exist (kit {kit} not installed under PDK_ROOT?)")
+    return p
 
 
-def klayout_deck() -> Path:
-    return pdk() / "libs.tech/klayout/drc/sky130A_mr.drc"
+def magicrc(kit: str = DEFAULT_KIT) -> Path:
+    return _kit_file(kit, "magicrc")
+
+
+def netgen_setup(kit: str = DEFAULT_KIT) -> Path:
+    return _kit_file(kit, "netgen")
+
+
+def klayout_deck(kit: str = DEFAULT_KIT) -> Path:
+    return _kit_file(kit, "klayout")
 
 
 def run(cmd, cwd: Path, timeout: float, log: Path, env: dict | None = None) -> str:
@@ -51,15 +75,17 @@ def run(cmd, cwd: Path, timeout: float, log: Path, env: dict | None = None) -> s
     return p.stdout
 
 
-def magic(script: str, cwd: Path, env: dict, timeout: float = 600, log: str | None = None) -> str:
+def magic(script: str, cwd: Path, env: dict, timeout: float = 600, log: str | None = None,
+          kit: str = DEFAULT_KIT) -> str:
     """Run flow/magic/<script> in batch Magic inside `cwd` with `env` (see the script's header)."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = FLOW / "magic" / script
     if not tcl.is_file():
         raise FlowError(f"Magic script {tcl} is missing")
+    env = {"PDK_ROOT": pdk(kit).parent, "PDK": kit, **env}
     (cwd / "env.txt").write_text("".join(f"{k}={v}\n" for k, v in env.items()))
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(tcl)],
                cwd, timeout, cwd / (log or f"{Path(script).stem}.log"), env)
 
 

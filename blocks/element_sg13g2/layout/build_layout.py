@@ -15,6 +15,7 @@
 #   fault=spacing: the second resistor segment 0.4 um closer to the first (poly 0.1 um, pins 0.14 um apart: DRC must fail);
 #   fault=open: leaves out one chain jumper of R1 (LVS must fail);
 #   fault=nolabel: leaves out the IN pin label (the post-extraction step must refuse the netlist).
+#   fault=nobulay: leaves out the nBuLay (the p-well is no longer isolated: Magic LVS must fail, VB joins the substrate).
 import json
 import pya
 
@@ -172,7 +173,8 @@ O = (I[0] - RW, I[1] - RW, I[2] + RW, I[3] + RW)
 for (a, b, c_, d) in [(O[0], O[1], O[2], I[1]), (O[0], I[3], O[2], O[3]),
                       (O[0], I[1], I[0], I[3]), (I[2], I[1], O[2], I[3])]:
     box("nwell", a, b, c_, d)
-box("nbl", O[0], O[1], O[2], O[3])
+if FAULT != "nobulay":
+    box("nbl", O[0], O[1], O[2], O[3])
 # the kit's isolbox recognition (marker + text): the LVS deck extracts the isolation as an isolbox
 # device (S = isolated p-well, I = nBuLay/NWell, Bn = substrate), so ISO is a real terminal.  The
 # marker only touches the ring (over devices it would turn their junctions into antenna diodes);

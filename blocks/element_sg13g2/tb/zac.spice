@@ -1,9 +1,9 @@
 * SG13G2 element, bench (1): impedance with a 1 A AC current drive into IN, 100 Hz-10 MHz.
 * RET at 0 V; VB through 10 kOhm with 1 uF to RET (bench elements); ISO at 1.2 V.  A 1 GOhm to RET
 * The element has a DC path IN-RET through Rp, so no extra element is needed.
-{MODELS}
-.temp {TEMP}
-.include {NETLIST}
+.include $MODELS
+.temp $TEMP
+.include $DUT
 Iin 0 in dc 0 ac 1
 Xe in 0 vb iso cpe_element_sg13g2
 Rlim 0 vb 10k

@@ -3,11 +3,11 @@
 * is fed through Rlim = 10 kOhm and AC-grounded to RET by Cdec = 1 uF (bench elements, as for
 * SKY130); the isolation tie ISO (n-well ring over nBuLay) is held at 1.2 V.
 *   z00.dat  series 0 V,   bulk 0 V     (untuned: Ca, phase)
-*   zs.dat   series {VS} V, bulk 0 V    (series tuning)
-*   zb.dat   series 0 V,   bulk {VBB} V (bulk tuning); ib.dat: bulk current at {VBB} V
-{MODELS}
-.temp {TEMP}
-.include {NETLIST}
+*   zs.dat   series $VS V, bulk 0 V    (series tuning)
+*   zb.dat   series 0 V,   bulk $VBB V (bulk tuning); ib.dat: bulk current at $VBB V
+.include $MODELS
+.temp $TEMP
+.include $DUT
 Vin in 0 dc 0 ac 1
 Xe in 0 vb iso cpe_element_sg13g2
 Vbset vbs 0 dc 0
@@ -24,13 +24,13 @@ ac dec 40 1k 100k
 let zm = mag(-1/i(Vin))
 let zp = 180/pi*cph(-1/i(Vin))
 wrdata z00.dat zm zp
-alter Vin dc = {VS}
+alter Vin dc = $VS
 ac dec 40 1k 100k
 let zm = mag(-1/i(Vin))
 let zp = 180/pi*cph(-1/i(Vin))
 wrdata zs.dat zm zp
 alter Vin dc = 0
-alter Vbset dc = {VBB}
+alter Vbset dc = $VBB
 ac dec 40 1k 100k
 let zm = mag(-1/i(Vin))
 let zp = 180/pi*cph(-1/i(Vin))
