@@ -17,7 +17,7 @@ Viso iso 0 dc 1.2
 * The kit's isolbox model (cornerDIO/diodes.lib) has a second, nonphysical DC solution with the
 * p-well near -8.6 V when the p-well is fed through a resistor; ngspice's default operating-point
 * search lands on it.  The nodeset (an initial guess, not a circuit element) starts it at 0 V;
-* bench.py rejects any operating point with the p-well outside 0..VBB.
+* benches.py rejects any operating point with the p-well outside 0..VBB.
 .nodeset v(vb)=0
 .control
 ac dec 40 1k 100k

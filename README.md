@@ -24,6 +24,7 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 |---|---|
 | `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
 | `blocks/element/` | the constant-phase element: `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
+| `blocks/element_sg13g2/` | the same element on IHP SG13G2 (issue 14): kit hook `kit.SG13G2` for the bench runner, Magic+netgen LVS of record with the kit's set-up (`Cell.kit`), datasheet with "SKY130 vs SG13G2"; sizing through `cpelab.kitsizing` (one kit-parametric sizing for both kits) |
 | `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench; the block comes later) |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |

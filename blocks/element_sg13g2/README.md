@@ -1,6 +1,6 @@
-# cpe_element_sg13g2: the tunable constant-phase element on IHP SG13G2 (issue 14, phase A)
+# cpe_element_sg13g2: the tunable constant-phase element on IHP SG13G2 (issue 14)
 
-Same element as `reference/element/` (SKY130): Z = 1/(s^0.5 Ca), Ca = 10 nF/s^0.5 over 1-100 kHz,
+Same element as `blocks/element/` (SKY130): Z = 1/(s^0.5 Ca), Ca = 10 nF/s^0.5 over 1-100 kHz,
 four RC sections, tuned by a DC series bias on IN (0-0.7 V) and by the bulk (p-well) voltage on VB
 (0-0.9 V through 10 kOhm).  Pins `IN RET VB ISO` (ISO takes the place of SKY130's DNW: the
 isolation here is nBuLay with an NWell ring).  Measured figures: `datasheet.md` (generated).
@@ -8,19 +8,23 @@ isolation here is nBuLay with an NWell ring).  Measured figures: `datasheet.md` 
 ## Files
 | path | what |
 |---|---|
-| `kit.py` | the kit as the benches use it: corner sections (`cornerMOShv/RES/DIO.lib`), `.spiceinit` (OSDI) copied into each run folder under `build/`, `PDK=ihp-sg13g2`, one `run()` on `cpelab.spice.run` |
+| `block.py` | the declaration for the registry (`cpelab.blocks.get("element_sg13g2")`): netlists, benches, `CELL`/`FLOW` of the shared sign-off flow with kit `ihp-sg13g2`, planted faults, entry points |
+| `kit.py` | the kit as the benches use it: corner sections (`cornerMOShv/RES/DIO.lib`), the kit's `.spiceinit` (OSDI) with `$PDK_ROOT/$PDK` written out into each run folder; `SG13G2` is the runner's kit hook (`cpelab.bench.Bench(kit=...)`); `run()` for the characterisation decks |
 | `tb/cgg.spice`, `tb/rsheet.spice`, `tb/bulk_bias.spice` | characterisation: Cgg(V) of sg13_hv_nmos, R(L) of rhigh and rppd, bulk bias through 10 kOhm |
 | `devices.py` -> `device_data.json` | runs them (FET corners x -40/27/85 C, resistor corners x temperatures); every entry carries bench, corner, temperature |
-| `sizing.py` -> `sizing.json` | thin SG13G2 sizing: `cpelab.ladder.synthesize` fed with the device data (no copy of the synthesis) |
+| `sizing.py` -> `sizing.json` | SG13G2 device data and drawing rules into the shared, kit-parametric `cpelab.kitsizing.size_element` (the same call as SKY130's `blocks/element/sizing.py`) |
 | `schematic.py` -> `cpe_element_sg13g2.sch/.sym` | generated xschem schematic with the kit symbols (`sg13g2_pr/sg13_hv_nmos.sym`, `rppd.sym`, `isolbox.sym`); netlisted headless with the kit's xschemrc |
-| `tb/ztune.spice`, `tb/zac.spice`, `bench.py` | impedance and both tunings per corner/temperature; bench (1) current drive 100 Hz-10 MHz; Monte Carlo |
+| `tb/ztune.spice`, `tb/zac.spice`, `tb/zmc.spice`, `benches.py` | `cpelab.bench.Bench` declarations `impedance` (current drive 100 Hz-10 MHz), `tune` (both tunings per corner/temperature), `mc` (30 seeds), and their measures |
 | `layout/build_layout.py` | layout in KLayout with the kit's PCells (`SG13_dev`: nmosHV, rppd) and klayout.db; `layout/layout_info.json` its committed size record |
-| `signoff.py` | build, the kit's KLayout DRC and LVS, result parsing |
+| `signoff.py` | build (KLayout), the kit's KLayout DRC and LVS (second opinion) with result parsing, the Magic LVS reference (`magic_lvs_netlist`), the geometric ISO tie check |
 | `pex.py` | post-extraction: Magic (kit set-up) devices + parasitic C from the GDS, benches on that netlist |
 | `datasheet.py` -> `datasheet.md`, `plots/` | the datasheet, with the section "SKY130 vs SG13G2" |
 
-Make: `make element-sg13g2` (long datasheet with sign-off), `element-sg13g2-short`, `-devices`,
-`-sizing`, `-signoff` (`mk/element_sg13g2.mk`).  Tests: `tests/test_sg13g2_*.py`.
+Make (the Makefile's patterns): `make element_sg13g2` (long datasheet with sign-off and
+post-extraction), `element_sg13g2-short` (CI form into `build/element_sg13g2/datasheet/`),
+`element_sg13g2-signoff`, `-layout`, `-drc`, `-lvs`, `-pex`; extras in `mk/element_sg13g2.mk`:
+`element_sg13g2-devices`, `element_sg13g2-netlist`.  One bench by hand: `python -m cpelab.bench
+element_sg13g2 tune --corner ss --temp -40`.  Tests: `tests/test_sg13g2_*.py`, `tests/test_kitsizing.py`.
 
 ## 1. Device choice
 
@@ -31,7 +35,7 @@ ISO).  The kit's LVS deck derives exactly this: `iso_pwell = nBuLay AND holes(NW
 ordinary substrate as `pwell_sub = ... NOT nBuLay interacting NWell holes`, so the p-well inside the
 ring is a net of its own.  That frees the bulk: inside the ring P+ tap strips (Activ + pSD) between
 every device row carry VB, the gate capacitors' source/drain go to RET, their gates to the ladder
-nodes (the SKY130 topology, README of `reference/element/`).  The kit's `isolbox` recognition
+nodes (the SKY130 topology, README of `blocks/element/`).  The kit's `isolbox` recognition
 (marker 99/31 touching the ring and the text "isolbox") makes the deck extract the isolation as a
 device (S = isolated p-well, I = nBuLay, Bn = substrate), and the schematic carries the kit's
 `isolbox` symbol with the layout's box size, so the isolation junctions are simulated too.
@@ -83,34 +87,31 @@ row as judged on SG13G2; a row without the column keeps its SKY130 limit.
 | elem_bulk_current | <= 100 uA | same | 10 kOhm bounds it at 90 uA; 35 uA at 85 C |
 | elem_area | <= 0.1 mm^2 | same | gate 0.072 mm^2 + rows/taps/ring + resistor strip: 0.097 measured |
 
-## 3. Sizing (sizing.py) and what must become inputs of one kit-parametric sizing
+## 3. Sizing: one kit-parametric function (cpelab/kitsizing.py)
 
-`element_sizing()` takes `KitInputs` (from `device_data.json`): Cgg(0) and k at tt 27 C, rppd R_end
-and R per um, and a band margin computed from the measured resistor and Cgg(0) spread over all
-corners and temperatures (x1.05): 1.22.  It calls `cpelab.ladder.synthesize(0.5, 10 nF, (1 kHz/m,
-100 kHz k m), 4, ripple_budget=2.5)` exactly as `cpelab/sizing.py` does, re-levels Ca on 1-100 kHz,
-then maps C onto 36 um x 20 um gate fingers (devices of <= 17 fingers: one layout row) and R onto
-straight rppd segments (<= 24 um, even count so both chain ends sit at the strip's bottom).
+Both elements call `cpelab.kitsizing.size_element(a, Ca, band, N, KitDevices)`: device data in, sizes
+out.  `design_ladder` synthesises (`cpelab.ladder.synthesize`) over the band widened by the tuning
+ratio k and the band margin, and re-levels Ca on 1-100 kHz; `map_devices` maps C onto nf gate fingers
+of W x L (`gate_fingers`) and R onto nseg equal straight resistor segments, each with its own end
+resistance (`res_segments`).  `KitDevices` carries what differs between the kits:
 
-Constants in `cpelab/sizing.py` that are SKY130-specific and would have to become inputs for the
-later merge into one kit-parametric sizing:
-- `L_GATE = 20.0` (the combined model's L limit ~20.19 um) -> `l_gate`.
-- `W_FINGER_MAX = 20.0` (tiling in the SKY130 p-well) -> `w_finger_max` (36 here: set by the kit's
-  latch-up rule LU.b, N+ within 20 um of a p-tap, with taps between rows) and `fingers_max`.
-- `RES_W = 0.35` (res_xhigh_po_0p35 fixed width) -> `res_w` (0.5, rppd minimum).
-- `RES_SEG_MAX = 60.0` -> `res_leg_max` (24 here, to make the resistor strip as wide as the gate array).
-- `BAND_MARGIN = 1.2` (hand figure from SKY130 hh/ll +-15 %) -> `band_margin`, better computed
-  from the device data's corner/temperature spread as here.
-- `RIPPLE_BUDGET = 2.5`, `V_SERIES_MAX = 0.7`, `A, CA, BAND, N`: element figures, shared, but
-  belong with the spec rather than the kit.
-- `GRID = 0.01` -> `grid` (SG13G2 0.005 um).
-- The device curves: `cgg_at()` and `rxhigh_fit()` read `reference/element/tb/cgg.spice` and
-  `rxhigh.spice` (SKY130 benches, combined library, `$MODELS` only) -> the kit's device-data file.
-- Device names in `Sizing.table()` and in `size_cap`/`size_res` (`nfet_g5v0d10v5`,
-  `res_xhigh_po_0p35`; `m`/`mult` multiplicity) -> `gate_device`, `res_device`, and the kit's way of
-  expressing multiplicity (SG13G2: total `w` with `ng` fingers; SKY130: one finger with `m = mult = nf`).
-- `size_res`'s segment model R = nseg (R_end + r_um L): same form here for straight segments; bent
-  resistors would need the kit's bend term (`res_kappa`, `res_ps`, `res_dw` here).
+| field | SKY130 (`blocks/element/sizing.py`) | SG13G2 (`sizing.py`) |
+|---|---|---|
+| cgg0, k_tune | cgg.spice, 1.289 fF/um^2, 2.05 | device_data.json, 1.351, 2.69 |
+| r_end, r_um | rxhigh.spice (res_xhigh_po_0p35) | device_data.json (rppd, W 0.5) |
+| band_margin | 1.2 (hand figure, hh/ll +-15 %) | 1.22, from the measured R and Cgg(0) spread over all corners and temperatures (x1.05) |
+| l_gate, w_finger_max | 20, 20 um | 20, 36 um (latch-up rule LU.b with taps between rows) |
+| res_w, res_seg_max | 0.35, 60 um | 0.5, 24 um (strip as wide as the gate array) |
+| grid, rounding | 0.01 um | 0.005 um, 3 decimals |
+| seg_basis, even_segments | "total" (count from R/r_um), no | "body" (from (R - R_end)/r_um), yes (both chain ends at the strip's bottom) |
+
+The two `seg_basis` rules and the rounding are the kits' Release-1/phase-A conventions kept so that
+neither kit's sizes moved: both sizings are byte-identical to before the merge
+(`tests/test_kitsizing.py` checks the SG13G2 record and that both go through the one function).
+Kit-side only: SG13G2 splits each capacitor's fingers into device instances of <= 17 fingers (one
+layout row).  Bent rppd (legs > 1) is no longer a sizing option: it was never drawn (see section 5).
+SKY130's elem11 redesign (robust ladder, limiter) replaces `design_ladder` only; its device mapping
+can call `map_devices` with the SKY130 `KitDevices` unchanged.
 
 Result (sizing.json): C1 69.0 pF = 71 fingers, C2 19.9 pF = 21, C3 5.8 pF = 6, C4 1.7 pF = 2,
 Cp 0.68 pF = 1 (36 x 20 um class fingers); R1 1096 kOhm = 90 x 23.7 um, R2 317 kOhm = 26 x 23.7,
@@ -135,7 +136,7 @@ Ca by well under 0.1 %: the devices are large.
 resistor, ngspice's default operating-point search puts the p-well at about -8.6 V (with 0..0.9 V
 applied; a standalone isolbox through 10 kOhm reproduces it).  A `.nodeset v(vb)=0` (an initial
 guess, not a circuit element) gives the physical solution (p-well = applied voltage minus the
-junction current drop); `bench.py` rejects any operating point with the p-well outside 0..VBB,
+junction current drop); `benches.py` rejects any operating point with the p-well outside 0..VBB,
 and a test shows the guard trips without the nodeset.
 
 ## 5. Layout, DRC, LVS
@@ -153,17 +154,33 @@ Metal4; a substrate tap strip above tied to RET; pSD/EXTBlock/SalBlock filled ac
   table plus the extra ("maximal") rule set, density off (a full-chip rule): **0 violations**.
   One KLayout process (`--mp=1`) ran in 85 s under `taskset -c 0,1`; `--mp=2/3` (one process
   per table) took 177-228 s there.
-- **LVS**: the kit's KLayout deck (`run_lvs.py`), not Magic/netgen: the KLayout deck is the kit's
-  maintained LVS and it understands nBuLay isolation and isolbox; the Magic set-up was not
-  evaluated in this phase.  The schematic netlist is xschem's simulation netlist with the kit
-  reader's device prefixes (M/R/D for X; values untouched).  Result: every device and net match.
-  **Limitation of the kit deck**: its connectivity never joins nBuLay (the isolbox's I terminal) to
-  NWell/ntap, so the ISO net of the layout (ring, ntap, Metal1, label) holds no device and the
-  isolbox's I terminal is an unnamed net; the kit script therefore reports FAIL for the missing ISO
-  port.  `signoff.lvs()` counts LVS clean when the cross-reference (read from the kit's .lvsdb)
-  matches everything, IN/RET/VB are the named layout nets, and a geometric check shows the
-  ISO-labelled Metal1 contacts N+ tap inside the NWell that overlaps the nBuLay.  This is a
-  reasoned substitute for the one port the deck cannot see, not a waiver of a rule.
+- **Magic DRC**: the kit's Magic set-up (`libs.tech/magic/ihp-sg13g2.magicrc`, Magic 8.3.629),
+  style `drc(full)`, through the shared `flow/magic/drc.tcl`: **0 errors** (the spacing cut: > 0).
+- **LVS of record: Magic + netgen** with the kit's `libs.tech/magic` and `libs.tech/netgen/
+  ihp-sg13g2_setup.tcl`, through the shared flow (`cpelab.signoff`, `Cell.kit = "ihp-sg13g2"`):
+  `flow/magic/extract.tcl` (flattened, `ext2spice lvs`) and `flow/netgen/lvs.tcl`, plus the flow's own
+  device comparison with exact counts per (model, W per finger, L) (`ng` read as the finger count):
+  101 sg13_hv_nmos fingers and 350 rppd segments on both sides, "Circuits match uniquely".  The
+  reference is xschem's netlist without its isolbox instance (`signoff.magic_lvs_netlist`): Magic's
+  SG13G2 extraction has no isolbox device.  What it does see is the isolation itself: its substrate
+  rule excludes `dnwell` (= nBuLay 32/0 on GDS input), so the p-well under nBuLay is its own net (VB,
+  the FET bulks) apart from the substrate (RET, the rppd bodies).  Planted: with the nBuLay left
+  out (`fault=nobulay`) VB and RET merge and LVS fails pin matching; an open chain jumper fails; one
+  gate finger fewer in the reference fails the device comparison.
+- **ISO is not verified by either LVS, and is a documented geometric check.**  Why, for each tool:
+  Magic's tech connects NWell to dnwell, so the ISO label's net does contain the ring and the nBuLay,
+  but no extracted device has a terminal on that net (no isolbox device, no resist class for
+  nwell/dnwell: "TBD" in the extract tech), so the ISO pin is a net without devices on both sides
+  (netgen: "1 disconnected pin" in each circuit) and an ISO label on a floating metal would match
+  just the same.  The kit's KLayout deck has the isolbox device but its connectivity never joins
+  nBuLay (the isolbox's I terminal) to NWell/ntap, so the layout's ISO net again holds no device.
+  `signoff.iso_tie()` therefore checks the drawing: the ISO-labelled Metal1 contacts N+ tap (Activ
+  without pSD) inside the NWell that overlaps the nBuLay; it runs in the sign-off
+  (`Cell.extra_checks`) and a test plants the NWell ring's removal to show it fails.  The datasheet
+  states it as a geometric check, not as LVS.
+- **KLayout LVS, second opinion**: the kit's `run_lvs.py` against the schematic with the kit reader's
+  device prefixes (M/R/D): every device and net matches, IN/RET/VB are the named layout nets; the
+  kit script's own verdict is FAIL for the ISO port only (reason above).  Also run in the sign-off.
 - **Why straight rppd segments**: a bent rppd (b > 0) never matches: the kit's extractor reports a
   bent rppd's `l` as leg length plus width and `ps` = 0.18 um, while the PCell, the model and the
   xschem symbol take `l` per leg with no `ps` (a one-device check in `/tmp` confirmed: the same
@@ -180,12 +197,13 @@ raises Ca by about 4 % and lowers the series tuning ratio (ss -40 C: 1.525 again
 extraction, limit 1.5): the thinnest margin of the design.  Each post-extraction AC bench takes
 about 45 s (the netlist has ~3600 elements), so CI only checks the extraction itself.
 
-## Open points (phase A)
+## Open points
 - Post-extraction with wire resistance (Magic `extresist`) not run; R+C would add the Metal1/poly
-  jumper resistance (small against 26 kOhm..2.7 MOhm) and distribute the parasitic C.
-- The LVS netlist conversion is ours (prefixes only); the Magic + netgen route (`libs.tech/netgen/
-  ihp-sg13g2_setup.tcl`) was not tried as a second LVS.
-- ISO-port LVS relies on the geometric tie check above.
-- The datasheet's SKY130 column is read from `reference/element/datasheet.md` (or
-  `blocks/element/datasheet.md` after the restructuring); it is not re-measured here.
-- THD and noise benches were not ported (not asked in issue 14's list for this phase).
+  jumper resistance (small against 26 kOhm..2.7 MOhm) and distribute the parasitic C.  `pex.py`
+  still runs its own Magic C-only extraction (kit set-up); the shared `Flow.run_pex` now takes the
+  kit too but was not switched to for this block.
+- ISO-port connectivity relies on the geometric tie check above (neither LVS can see it).
+- The datasheet's SKY130 row figures are read from the committed `blocks/element/datasheet.md`, not
+  re-measured in the same run; the SKY130 device figures (Cgg, k, gate area, resistor length) are
+  computed in the run by the SKY130 sizing.
+- THD and noise benches were not ported.
