@@ -68,3 +68,18 @@ def test_spurious_operating_point_is_rejected(tmp_path, netlist):
     b = bench.BENCHES["tune"].with_(deck=deck)
     with pytest.raises(spice.SimulationError, match="nonphysical operating point"):
         b.run((("tt", 27.0),), dut=netlist, tag="nonodeset_", workers=1)
+
+
+def _noise_ratio(m):
+    band = (m["f"] >= 1e3) & (m["f"] <= 1e5)
+    return m["ratio"][band]
+
+
+def test_noise_is_the_passive_networks(tmp_path, netlist):
+    m = bench.BENCHES["noise"].run(dut=netlist, tag="test_")
+    assert np.all(np.abs(_noise_ratio(m) - 1) < 0.01), _noise_ratio(m)
+    # planted: a noiseless 1 MOhm across the element (ngspice noisy=0) lowers the noise below sqrt(4kT Re Z)
+    bad = tmp_path / "quiet.spice"
+    bad.write_text(re.sub(r"^\.ends", "Rquiet IN RET 1meg noisy=0\n.ends", netlist.read_text(), count=1, flags=re.M))
+    mb = bench.BENCHES["noise"].run(dut=bad, tag="test_quiet_")
+    assert np.max(_noise_ratio(mb)) < 0.95, _noise_ratio(mb)

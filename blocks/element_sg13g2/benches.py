@@ -8,6 +8,9 @@ VB through 10 kOhm with 1 uF to RET (bench elements), ISO 1.2 V.
                p-well voltage; at every kit corner (mos tt ss ff sf fs; rlo = res_bcs, rhi = res_wcs)
                x -40/27/85 C.  A p-well outside 0..VBB (the isolbox model's spurious solution) is an error.
 (3) mc         tb/zmc.spice    30 runs, run k with `.option seed = SEED + k`, mismatch sections.
+(4) thd        tb/thd.spice    THD of the current at 10 kHz, 50/100/200 mV on 0 and 0.7 V bias (tt 27 C);
+               measure blocks.element.benches.thd_of (the SKY130 element's, not a copy).
+(5) noise      tb/noise.spice  open-circuit noise density against sqrt(4kT Re Z) (tt 27 C).
 
     python -m cpelab.bench element_sg13g2 [tune --corner ss --temp -40]
 """
@@ -86,6 +89,35 @@ def measure_mc(b: Bench, wds) -> dict:
     return {"runs": out}
 
 
+AMPS, BIAS, F0 = (0.05, 0.1, 0.2), (0.0, 0.7), 10e3
+K = 1.380649e-23
+
+
+def measure_thd(b: Bench, wds) -> dict:
+    from blocks.element.benches import thd_of      # the SKY130 element's measure, shared
+    out = {}
+    for p, wd in zip(b.points, wds):
+        vpw = spice.read_table(Path(wd) / "i.dat")[:, 3]
+        if vpw.min() < -0.01 or vpw.max() > 0.01 + 0.05:
+            raise spice.SimulationError(f"{wd}: p-well left 0 V during the transient ({vpw.min():.3f}.."
+                                        f"{vpw.max():.3f} V): isolbox model's spurious solution?")
+        out[(p[1]["VSER"], p[1]["VAMP"])] = thd_of(wd, F0)
+    return out
+
+
+def measure_noise(b: Bench, wds) -> dict:
+    temp = b.conditions[0][1]
+    d = spice.read_table(Path(wds[0]) / "z.dat")
+    f, z = d[:, 0], d[:, 1] + 1j * d[:, 3]
+    vn = spice.read_table(Path(wds[0]) / "vn.dat")[:, 1]
+    ref = np.sqrt(4 * K * (temp + 273.15) * z.real)
+    return {"f": f, "vn": vn, "ref": ref, "ratio": vn / ref}
+
+
+def noise_at(m: dict, f0: float, key: str = "vn") -> float:
+    return float(np.interp(np.log10(f0), np.log10(m["f"]), m[key]))
+
+
 TB = kit.TB
 BENCHES = {b.name: b for b in (
     Bench("impedance", TB / "zac.spice", expect=("zac.dat",), rows=(), measure=measure_zac,
@@ -98,6 +130,11 @@ BENCHES = {b.name: b for b in (
           params={"VS": VS, "VBB": VBB}, expect=("mc00.dat", "mcs.dat", "mcb.dat"), measure=measure_mc,
           dut=default_netlist, rows=("elem_phase", "elem_ca_nominal", "elem_tune_series", "elem_tune_bulk"),
           kit=kit.SG13G2, timeout=300, doc="30 seeded mismatch runs, tt 27 C"),
+    Bench("thd", TB / "thd.spice", points=tuple((f"{v:g}_{a:g}", {"VSER": v, "VAMP": a}) for v in BIAS for a in AMPS),
+          expect=("i.dat",), measure=measure_thd, dut=default_netlist, kit=kit.SG13G2, timeout=300,
+          doc="THD of the current at 10 kHz, tt 27 C"),
+    Bench("noise", TB / "noise.spice", expect=("z.dat", "vn.dat"), measure=measure_noise, dut=default_netlist,
+          kit=kit.SG13G2, timeout=300, doc="noise density vs sqrt(4kT Re Z), tt 27 C"),
 )}
 
 
@@ -145,6 +182,12 @@ def print_bench(name: str, m: dict) -> None:
     elif name == "mc":
         for r in m["runs"]:
             print(" ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in r.items()))
+    elif name == "thd":
+        for (v, a), x in m.items():
+            print(f"bias {v:g} V, amplitude {a * 1e3:.0f} mV: THD {x:.4f} %")
+    elif name == "noise":
+        for f0 in (1e3, 10e3, 100e3):
+            print(f"{f0 / 1e3:g} kHz: {noise_at(m, f0) * 1e9:.1f} nV/rtHz, sqrt(4kT Re Z) {noise_at(m, f0, 'ref') * 1e9:.1f}")
     else:
         i = np.argmin(np.abs(m["f"] - 10e3))
         print(f"|Z|(10 kHz) = {m['zm'][i]:.4g} ohm, phase {m['zp'][i]:.2f} deg")

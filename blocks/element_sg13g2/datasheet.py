@@ -46,6 +46,27 @@ def sky130_figures() -> tuple[dict, str]:
     return {}, "(SKY130 datasheet not found)"
 
 
+def sky130_thd_noise() -> tuple[dict, dict]:
+    """THD {(bias, mV): %} and noise {f: (ref, noisy body)} from the committed SKY130 datasheet."""
+    thd, noise = {}, {}
+    p = spice.ROOT / SKY130_DATASHEETS[0]
+    if not p.is_file():
+        return thd, noise
+    sec = ""
+    for line in p.read_text().splitlines():
+        if line.startswith("## "):
+            sec = line
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        try:
+            if sec.startswith("## Distortion") and len(f) == 3:
+                thd[(float(f[0]), float(f[1]))] = float(f[2])
+            elif sec.startswith("## Noise") and len(f) == 4 and f[0].endswith("Hz"):
+                noise[float(f[0].split()[0])] = (float(f[1]), float(f[3]))
+        except ValueError:
+            continue
+    return thd, noise
+
+
 def _fmt(v, nd=3):
     return f"{v:.{nd}f}" if isinstance(v, (float, int, np.floating)) else str(v)
 
@@ -103,6 +124,10 @@ def generate(long: bool, do_signoff: bool = True, do_pex: bool = False, log=None
     mc = bench.monte_carlo(netlist, n=bench.MC_N if long else MC_SHORT, log=log)
     times["mc"] = time.time() - t1
     zac = bench.zac(netlist)
+    t1 = time.time()
+    noise = bench.BENCHES["noise"].run(dut=netlist)
+    thd = bench.BENCHES["thd"].run(dut=netlist, log=log) if long else None
+    times["thd_noise"] = time.time() - t1
     lay = {}
     if do_signoff:
         from .block import FLOW
@@ -198,6 +223,32 @@ def generate(long: bool, do_signoff: bool = True, do_pex: bool = False, log=None
     L += ["", "MC against the rows: " + "; ".join(f"{rid} {'PASS' if mcv[rid][0] else 'FAIL'} (worst {mcv[rid][1]:.3f})"
                                                for rid in ("elem_phase", "elem_ca_nominal", "elem_tune_series", "elem_tune_bulk"))]
     ok_all &= all(mcv[rid][0] for rid in ("elem_phase", "elem_ca_nominal", "elem_tune_series", "elem_tune_bulk"))
+    # ---- THD and noise
+    sky_thd, sky_noise = sky130_thd_noise()
+    src = f"SKY130 column: read from the committed {SKY130_DATASHEETS[0]}."
+    L += ["", "## Distortion of the current at 10 kHz (tt, 27 C)", ""]
+    if thd is not None:
+        L += ["Sine drive on IN (DC bias + amplitude), tb/thd.spice, 15 periods, harmonics 2-9 of the last 5 "
+              "(the SKY130 element's measure).  " + src, "",
+              "| bias (V) | amplitude (mV) | SG13G2 THD (%) | SKY130 THD (%) |", "|---|---|---|---|"]
+        for (v, a), x in thd.items():
+            sk_ = sky_thd.get((v, round(a * 1e3)))
+            L.append(f"| {v:.1f} | {a * 1e3:.0f} | {x:.3f} | {'n/a' if sk_ is None else f'{sk_:.3f}'} |")
+        L += ["", "No spec row (as on SKY130).  At 0 V the SG13G2 gate capacitors sit on the steep side of their "
+              "C-V curve (its minimum is near +0.3 V, not at 0 V as on SKY130), so the current is less linear there."]
+    else:
+        L += ["Long form only (`make element_sg13g2`)."]
+    L += ["", "## Noise (tt, 27 C)", "",
+          "Open-circuit voltage noise at IN (tb/noise.spice) against sqrt(4kT Re Z): the kit's rppd (r3_cmc) "
+          "model carries its thermal noise, so no model flag is needed (SKY130: res_xhigh_po only with noisy=1).  "
+          + src, "",
+          "| f | SG13G2 sqrt(4kT Re Z) | SG13G2 simulated | SKY130 sqrt(4kT Re Z) | SKY130 simulated (noisy=1) |",
+          "|---|---|---|---|---|"]
+    for f0 in (100.0, 1e3, 1e4, 1e5, 1e6):
+        sk_ = sky_noise.get(f0)
+        L.append(f"| {f0:g} Hz | {bench.noise_at(noise, f0, 'ref') * 1e9:.1f} | {bench.noise_at(noise, f0) * 1e9:.1f} | "
+                 f"{'n/a' if sk_ is None else f'{sk_[0]:.1f}'} | {'n/a' if sk_ is None else f'{sk_[1]:.1f}'} |")
+    L += ["", "(nV/rtHz)"]
     # ---- devices
     L += ["", "## Devices (blocks/element_sg13g2/device_data.json)", "",
           "| corner | T (C) | Cgg(-1 V) | Cgg(0 V) | Cgg(0.3 V) | Cgg(0.7 V) | Cgg(2 V) |", "|---|---|---|---|---|---|---|"]
