@@ -96,6 +96,35 @@ SKY130 row figures: read from the committed blocks/element/datasheet.md (measure
 
 MC against the rows: elem_phase PASS (worst -47.819); elem_ca_nominal PASS (worst 10.023); elem_tune_series PASS (worst 1.641); elem_tune_bulk PASS (worst 1.304)
 
+## Distortion of the current at 10 kHz (tt, 27 C)
+
+Sine drive on IN (DC bias + amplitude), tb/thd.spice, 15 periods, harmonics 2-9 of the last 5 (the SKY130 element's measure).  SKY130 column: read from the committed blocks/element/datasheet.md.
+
+| bias (V) | amplitude (mV) | SG13G2 THD (%) | SKY130 THD (%) |
+|---|---|---|---|
+| 0.0 | 50 | 0.492 | 0.128 |
+| 0.0 | 100 | 0.987 | 0.258 |
+| 0.0 | 200 | 1.994 | 0.589 |
+| 0.7 | 50 | 0.488 | 0.249 |
+| 0.7 | 100 | 1.059 | 0.514 |
+| 0.7 | 200 | 2.799 | 1.122 |
+
+No spec row (as on SKY130).  At 0 V the SG13G2 gate capacitors sit on the steep side of their C-V curve (its minimum is near +0.3 V, not at 0 V as on SKY130), so the current is less linear there.
+
+## Noise (tt, 27 C)
+
+Open-circuit voltage noise at IN (tb/noise.spice) against sqrt(4kT Re Z): the kit's rppd (r3_cmc) model carries its thermal noise, so no model flag is needed (SKY130: res_xhigh_po only with noisy=1).  SKY130 column: read from the committed blocks/element/datasheet.md.
+
+| f | SG13G2 sqrt(4kT Re Z) | SG13G2 simulated | SKY130 sqrt(4kT Re Z) | SKY130 simulated (noisy=1) |
+|---|---|---|---|---|
+| 100 Hz | 208.2 | 208.2 | 207.4 | 207.4 |
+| 1000 Hz | 125.3 | 125.3 | 125.3 | 125.3 |
+| 10000 Hz | 68.1 | 68.1 | 68.4 | 68.4 |
+| 100000 Hz | 38.3 | 38.3 | 38.8 | 38.8 |
+| 1e+06 Hz | 21.2 | 21.2 | 22.0 | 22.0 |
+
+(nV/rtHz)
+
 ## Devices (blocks/element_sg13g2/device_data.json)
 
 | corner | T (C) | Cgg(-1 V) | Cgg(0 V) | Cgg(0.3 V) | Cgg(0.7 V) | Cgg(2 V) |
