@@ -234,7 +234,7 @@ def generate(long: bool, do_signoff: bool = True, do_pex: bool = False, log=None
         for (v, a), x in thd.items():
             sk_ = sky_thd.get((v, round(a * 1e3)))
             L.append(f"| {v:.1f} | {a * 1e3:.0f} | {x:.3f} | {'n/a' if sk_ is None else f'{sk_:.3f}'} |")
-        L += ["", "No spec row (as on SKY130).  At 0 V the SG13G2 gate capacitors sit on the steep side of their "
+        L += ["", "No spec row (as on SKY130).  A likely cause of the higher THD, not isolated by a bench: at 0 V the SG13G2 gate capacitors sit on the steep side of their "
               "C-V curve (its minimum is near +0.3 V, not at 0 V as on SKY130), so the current is less linear there."]
     else:
         L += ["Long form only (`make element_sg13g2`)."]

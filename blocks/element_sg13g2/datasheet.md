@@ -109,7 +109,7 @@ Sine drive on IN (DC bias + amplitude), tb/thd.spice, 15 periods, harmonics 2-9 
 | 0.7 | 100 | 1.059 | 0.514 |
 | 0.7 | 200 | 2.799 | 1.122 |
 
-No spec row (as on SKY130).  At 0 V the SG13G2 gate capacitors sit on the steep side of their C-V curve (its minimum is near +0.3 V, not at 0 V as on SKY130), so the current is less linear there.
+No spec row (as on SKY130).  A likely cause of the higher THD, not isolated by a bench: at 0 V the SG13G2 gate capacitors sit on the steep side of their C-V curve (its minimum is near +0.3 V, not at 0 V as on SKY130), so the current is less linear there.
 
 ## Noise (tt, 27 C)
 
