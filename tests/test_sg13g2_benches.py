@@ -1,9 +1,13 @@
 """SG13G2 element benches: every element row passes over the kit's corners and temperatures; planted
 faults fail: a mis-sized capacitor fails the phase row (as on SKY130); MC seeds reproduce and differ."""
+import os
 import re
 
 import numpy as np
 import pytest
+
+# CI runs the short forms; CPELAB_LONG=1 runs every corner x temperature and all 30 MC runs
+LONG = os.environ.get("CPELAB_LONG") == "1"
 
 from blocks.element_sg13g2 import benches as bench
 from blocks.element_sg13g2 import kit
@@ -29,8 +33,9 @@ def scale_gate(text: str, cap: str, factor: float) -> str:
 
 
 def test_all_rows_pass_over_corners_and_temperatures(netlist):
-    res = bench.sweep(netlist=netlist, tag="test_")
-    assert len(res) == 7 * 3
+    conds = bench.ALL_CONDITIONS if LONG else bench.SHORT_CONDITIONS
+    res = bench.sweep(netlist=netlist, tag="test_", conditions=conds)
+    assert len(res) == len(conds) and len(bench.ALL_CONDITIONS) == 7 * 3
     verdicts = bench.judge_rows(res)
     for rid, (ok, worst, msg) in verdicts.items():
         assert ok, msg
@@ -48,11 +53,12 @@ def test_missized_capacitor_fails_phase_row(tmp_path, netlist, factor):
 
 
 def test_monte_carlo_seeded_per_instance(netlist):
-    a = bench.monte_carlo(netlist, n=bench.MC_N, seed=bench.MC_SEED, workdir=kit.BUILD / "test_mc_a")
+    n = bench.MC_N if LONG else 10
+    a = bench.monte_carlo(netlist, n=n, seed=bench.MC_SEED, workdir=kit.BUILD / "test_mc_a")
     b = bench.monte_carlo(netlist, n=3, seed=bench.MC_SEED, workdir=kit.BUILD / "test_mc_b")
     c = bench.monte_carlo(netlist, n=3, seed=bench.MC_SEED + 100, workdir=kit.BUILD / "test_mc_c")
     ca = [np.array([x["ca0"] for x in r]) for r in (a, b, c)]
-    assert len(a) == 30
+    assert len(a) == n
     assert np.array_equal(ca[0][:3], ca[1]), "the same seeds must reproduce every sample"
     assert not np.allclose(ca[0][:3], ca[2], rtol=0, atol=1e-9), "other seeds must change the samples"
     assert np.ptp(ca[0]) > 0, "runs with different seeds must differ (mismatch on)"

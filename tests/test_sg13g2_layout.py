@@ -8,6 +8,7 @@ comparison; the NWell ring left out fails the ISO tie check.
 The clean KLayout DRC runs the kit's whole deck (every FEOL/BEOL table, off-grid, angle, forbidden,
 pin and the extra "maximal" rule set; density off: a full-chip rule) in one process (--mp=1).  The
 planted spacing cut only needs to be seen failing: it runs the gatpoly and metal1 tables."""
+import os
 import re
 
 import klayout.db as kdb
@@ -17,6 +18,10 @@ from blocks.element_sg13g2 import signoff
 from blocks.element_sg13g2.block import FLOW, KIT_DEVICES, TOP
 from cpelab import spec
 from cpelab.signoff import lvs as slvs
+
+# the KLayout LVS second opinion runs in the long form only (CPELAB_LONG=1; `make element_sg13g2-signoff`
+# and the long datasheet run it too): CI keeps every check of record and its planted fault
+long_only = pytest.mark.skipif(os.environ.get("CPELAB_LONG") != "1", reason="long form (CPELAB_LONG=1)")
 
 
 @pytest.fixture(scope="module")
@@ -72,11 +77,19 @@ def test_missing_finger_fails_device_comparison(lvs_clean, tmp_path):
     assert any("sg13_hv_nmos" in p and "devices" in p for p in probs), probs
 
 
-def test_open_net_fails_both_lvs(gds):
-    bad = FLOW.cell.faults["open"](gds, gds.parent / "f_open" / f"{TOP}.gds")
-    r = FLOW.run_lvs(bad, work=bad.parent / "lvs")
+@pytest.fixture(scope="module")
+def open_gds(gds):
+    return FLOW.cell.faults["open"](gds, gds.parent / "f_open" / f"{TOP}.gds")
+
+
+def test_open_net_fails_lvs_of_record(open_gds):
+    r = FLOW.run_lvs(open_gds, work=open_gds.parent / "lvs")
     assert not r["pass"], r["lines"]
-    k = signoff.lvs(bad)
+
+
+@long_only
+def test_open_net_fails_klayout_lvs(open_gds):
+    k = signoff.lvs(open_gds)
     assert not k["match"] and not k["circuit_match"], k
 
 
@@ -88,6 +101,7 @@ def test_no_nbulay_fails_lvs_of_record(gds):
     assert "RET" not in sub, f"RET must have merged into the substrate/VB net: pins {sub}"
 
 
+@long_only
 def test_klayout_lvs_second_opinion_clean(gds):
     r = signoff.lvs(gds)
     assert r["match"], r
