@@ -30,8 +30,9 @@ A = 0.5
 VS, VBB = 0.7, 0.9
 MC_SEED, MC_N = 20240611, 30
 ALL_CONDITIONS = tuple((c, t) for c in kit.SPEC_CORNERS for t in kit.TEMPS)
-# the short (CI) form: the conditions that decided the rows' worst values in the long form
-SHORT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("ff", 85.0), ("rhi", -40.0), ("rlo", 85.0))
+# the short (CI) form: tt 27 C and the conditions that gave each row's worst value in the long form
+# (Ca low rhi -40, Ca high rlo 85, series ratio ss -40, phase and bulk current rhi 85, bulk ratio ss 85)
+SHORT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("ss", 85.0), ("rhi", -40.0), ("rhi", 85.0), ("rlo", 85.0))
 
 
 def default_netlist() -> Path:

@@ -25,8 +25,8 @@ post-extraction), `element_sg13g2-short` (CI form into `build/element_sg13g2/dat
 `element_sg13g2-signoff`, `-layout`, `-drc`, `-lvs`, `-pex`; extras in `mk/element_sg13g2.mk`:
 `element_sg13g2-devices`, `element_sg13g2-netlist`.  One bench by hand: `python -m cpelab.bench
 element_sg13g2 tune --corner ss --temp -40`.  Tests: `tests/test_sg13g2_*.py`, `tests/test_kitsizing.py`.
-CI (short forms, ~4.6 min under `taskset -c 0,1` on a loaded machine): 5 conditions (tt 27, ss -40,
-ff 85, rhi -40, rlo 85 C: where the long form's worst values sit) and 10 MC runs; `CPELAB_LONG=1` runs
+CI (short forms, ~4.6 min under `taskset -c 0,1` on a loaded machine): 6 conditions (tt 27, ss -40,
+ss 85, rhi -40, rhi 85, rlo 85 C: tt and where each row's worst value sat in the long form) and 10 MC runs; `CPELAB_LONG=1` runs
 all 21 conditions, all 30 MC runs and the KLayout LVS second opinion (clean and open net).
 
 ## 1. Device choice
