@@ -38,6 +38,8 @@ LOAD = 0.5e-12          # per 3.3 V output pin until the 4a switch capacitance i
 LOAD_HEAVY = 2e-12
 T_MCLK_EDGE = 0.5e-9    # 0-100 % ramp of the MCLK / RSTB sources
 TMAX_HD = 1e-9          # max step for hd cells at transistor level (kit-notes; >= 5 ns missed toggles)
+TMAX_FAST = 2e-9        # max step with the XSPICE divider (only the shifters are analog; checked by
+                        # tests/test_clocks_divider.py against the transistor-level path)
 TIMEOUT_CLOCK = 1800
 
 
@@ -100,7 +102,7 @@ def ls_deck(cond: Cond, cload: float = LOAD, wn: float | None = None) -> str:
         f"VIN IN 0 PULSE(0 {vl:g} 100n 0.2n 0.2n 499.8n 1u)",
         "X1 IN OUT OUTB DVDD 0 AVDD 0 ls_1v8_3v3",
         f"CL1 OUT 0 {cload:g}", f"CL2 OUTB 0 {cload:g}",
-        ".control", "set wr_singlescale", "tran 10p 2.2u 0 50p",
+        ".control", "set wr_singlescale", "tran 0.5n 2.2u 0 0.1n",
         "wrdata ls.txt v(IN) v(OUT) v(OUTB) i(VDH) i(VDL)", ".endc", ".end"])
 
 
@@ -145,7 +147,7 @@ def ls_bench(cond: Cond = NOMINAL, cload: float = LOAD, wn: float | None = None)
     return ls_measure(read_table(wd / "ls.txt"), cond)
 
 
-def ls_many(conds, cload: float = LOAD, wn: float | None = None, workers: int = 3) -> list[dict]:
+def ls_many(conds, cload: float = LOAD, wn: float | None = None, workers: int = 2) -> list[dict]:
     jobs, dirs = [], []
     for c in conds:
         wd = OUT / f"ls_{c.label}_{cload * 1e12:g}pF{'' if wn is None else f'_wn{wn:g}'}"
@@ -157,9 +159,10 @@ def ls_many(conds, cload: float = LOAD, wn: float | None = None, workers: int = 
 
 
 # ---------------------------------------------------------------- chop_clk decks
-def _clock_includes(stages: int, fast: bool, vl: float) -> list[str]:
+def _clock_includes(stages: int, fast: bool, vl: float, tcq: float | None = None) -> list[str]:
     hd = synth.hd_spice()
-    div = fastmodel.fast_file(stages, vl) if fast else synth.divider_spice(stages)
+    div = (fastmodel.fast_file(stages, vl, tcq if tcq is not None else fastmodel.TCQ) if fast
+           else synth.divider_spice(stages))
     return ([] if fast else [f'.include "{hd}"']) + [f'.include "{div}"',
                                                       f'.include "{netlist.netlist("chop_clk")}"']
 
@@ -168,23 +171,41 @@ def _loads(cload: float) -> list[str]:
     return [f"CL{p} {p} 0 {cload:g}" for p in ("PH1", "PH1B", "PH2", "PH2B")]
 
 
-def powerup_deck(cond: Cond, first: str, ramp: float = 10e-6, cload: float = LOAD) -> str:
-    """`first` = 'avdd' or 'dvdd'; RSTB follows DVDD's ramp low (held in reset), MCLK low."""
+def _without_powerup_caps() -> Path:
+    """Planted fault: chop_clk whose shifters lack MCA/MCB (the power-up state capacitors)."""
+    src = netlist.netlist("chop_clk")
+    text, n = re.subn(r"^XMC[AB] .*\n(\+.*\n)*", "", src.read_text(), flags=re.M)
+    if n != 2:
+        raise SimulationError(f"{src}: power-up capacitors XMCA/XMCB not found")
+    p = OUT / "fault_nocap" / "chop_clk.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+def powerup_deck(cond: Cond, first: str, ramp: float = 10e-6, cload: float = LOAD,
+                 drop_caps: bool = False) -> str:
+    """`first` = 'avdd' or 'dvdd'; MCLK and RSTB low throughout (held in reset).
+    `drop_caps` removes the shifters' power-up capacitors (planted fault)."""
     vl, vh = cond.vl, cond.vh
-    t1, t2 = 5e-6, 5e-6 + ramp + 10e-6
-    tend = t2 + ramp + 20e-6
+    t1, t2 = 2e-6, 2e-6 + ramp + 5e-6
+    tend = t2 + ramp + 12e-6
     pwl = lambda t0, v: f"PWL(0 0 {t0:g} 0 {t0 + ramp:g} {v:g})"
     a, d = (t1, t2) if first == "avdd" else (t2, t1)
-    return "\n".join(_head(cond, f"chop_clk power-up, {first} first") + _clock_includes(STAGES, False, vl) + [
+    inc = _clock_includes(STAGES, False, vl)
+    if drop_caps:
+        inc = [ln.replace(str(netlist.netlist("chop_clk")), str(_without_powerup_caps())) for ln in inc]
+    return "\n".join(_head(cond, f"chop_clk power-up, {first} first") + inc + [
         f"VDV DVDD 0 {pwl(d, vl)}", f"VAV AVDD 0 {pwl(a, vh)}", "VCLK MCLK 0 0", "VRST RSTB 0 0",
         "X1 MCLK RSTB PH1 PH1B PH2 PH2B DVDD 0 AVDD 0 chop_clk", *_loads(cload),
-        ".control", "set wr_singlescale", f"tran 10n {tend:g} 0 20n",
+        ".control", "set wr_singlescale", f"tran 10n {tend:g} 0 50n",
         "wrdata pu.txt v(DVDD) v(AVDD) v(PH1) v(PH1B) v(PH2) v(PH2B) i(VDV) i(VAV)", ".endc", ".end"])
 
 
-def powerup_bench(cond: Cond = NOMINAL, first: str = "avdd", ramp: float = 10e-6) -> dict:
-    wd = OUT / f"pu_{first}_{cond.label}_{ramp * 1e6:g}us"
-    run(powerup_deck(cond, first, ramp), name="powerup", workdir=wd, timeout=300, expect=("pu.txt",))
+def powerup_bench(cond: Cond = NOMINAL, first: str = "avdd", ramp: float = 10e-6, drop_caps: bool = False) -> dict:
+    wd = OUT / f"pu_{first}_{cond.label}_{ramp * 1e6:g}us{'_nocap' if drop_caps else ''}"
+    run(powerup_deck(cond, first, ramp, drop_caps=drop_caps), name="powerup", workdir=wd, timeout=300,
+        expect=("pu.txt",))
     return powerup_measure(read_table(wd / "pu.txt"), cond, first)
 
 
@@ -206,18 +227,18 @@ def powerup_measure(tab: np.ndarray, cond: Cond, first: str) -> dict:
 
 
 def clock_deck(cond: Cond, *, fast: bool = False, stages: int = STAGES, t_stop: float | None = None,
-               cload: float = LOAD, mclk_hz: float = MCLK_HZ) -> str:
+               cload: float = LOAD, mclk_hz: float = MCLK_HZ, tcq: float | None = None) -> str:
     vl, vh = cond.vl, cond.vh
     tp = 1 / mclk_hz
     t_stop = t_stop or (1e-6 + (2 ** stages + 3) * tp)
     e = T_MCLK_EDGE
     return "\n".join(_head(cond, f"chop_clk {'fast divider' if fast else 'transistor level'}, N={stages}")
-                     + _clock_includes(stages, fast, vl) + [
+                     + _clock_includes(stages, fast, vl, tcq) + [
         f"VDV DVDD 0 {vl:g}", f"VAV AVDD 0 {vh:g}",
         f"VCLK MCLK 0 PULSE(0 {vl:g} 1u {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
         f"VRST RSTB 0 PWL(0 0 0.6u 0 {0.6e-6 + e:g} {vl:g})",
         "X1 MCLK RSTB PH1 PH1B PH2 PH2B DVDD 0 AVDD 0 chop_clk", *_loads(cload),
-        ".control", "set wr_singlescale", f"tran 1n {t_stop:g} 0 {TMAX_HD:g}",
+        ".control", "set wr_singlescale", f"tran 1n {t_stop:g} 0 {TMAX_FAST if fast else TMAX_HD:g}",
         "wrdata clk.txt v(MCLK) v(X1.P1L) v(X1.P2L) v(PH1) v(PH1B) v(PH2) v(PH2B) i(VDV) i(VAV) i(VCLK)",
         ".endc", ".end"])
 
@@ -283,9 +304,10 @@ def clock_measure(tab: np.ndarray, cond: Cond, stages: int = STAGES, mclk_hz: fl
 
 
 def clock_bench(cond: Cond = NOMINAL, *, fast: bool = False, stages: int = STAGES, t_stop: float | None = None,
-                cload: float = LOAD, tag: str = "") -> dict:
+                cload: float = LOAD, tcq: float | None = None, tag: str = "") -> dict:
+    tag = tag or ("" if tcq is None else f"_tcq{tcq * 1e9:g}")
     wd = OUT / f"clk_{'fast' if fast else 'tr'}_N{stages}_{cond.label}_{cload * 1e12:g}pF{tag}"
-    run(clock_deck(cond, fast=fast, stages=stages, t_stop=t_stop, cload=cload), name="clock",
+    run(clock_deck(cond, fast=fast, stages=stages, t_stop=t_stop, cload=cload, tcq=tcq), name="clock",
         workdir=wd, timeout=TIMEOUT_CLOCK, expect=("clk.txt",))
     return clock_measure(read_table(wd / "clk.txt"), cond, stages)
 
@@ -315,13 +337,18 @@ def compare_fast(cond: Cond = NOMINAL, stages: int = 3, periods: float = 2.5, to
         dirs.append(wd)
     run_many(jobs, workers=workers)
     tr, fa = (clock_measure(read_table(d / "clk.txt"), cond, stages) for d in dirs)
-    worst, counts_equal = 0.0, True
-    for k in ("PH1", "PH1B", "PH2", "PH2B"):
-        for a, b in zip(tr["_edges"][k], fa["_edges"][k]):
-            if len(a) != len(b):
-                counts_equal = False
-            elif a:
-                worst = max(worst, float(np.max(np.abs(np.array(a) - np.array(b)))) * 1e9)
     return {"cond": str(cond), "stages": stages, "transistor": tr, "fast": fa,
-            "edge_counts_equal": counts_equal, "max_edge_diff_ns": worst,
-            "agree": bool(counts_equal and worst <= tol_ns), "tol_ns": tol_ns}
+            **compare_runs(tr, fa, tol_ns)}
+
+
+def compare_runs(tr: dict, fa: dict, tol_ns: float = 0.5) -> dict:
+    """Edge counts of PH1/PH1B/PH2/PH2B equal and every edge time within tol_ns."""
+    worst, equal = 0.0, True
+    for k in ("PH1", "PH1B", "PH2", "PH2B"):
+        for x, y in zip(tr["_edges"][k], fa["_edges"][k]):
+            if len(x) != len(y):
+                equal = False
+            elif x:
+                worst = max(worst, float(np.max(np.abs(np.array(x) - np.array(y)))) * 1e9)
+    return {"edge_counts_equal": equal, "max_edge_diff_ns": worst, "agree": bool(equal and worst <= tol_ns),
+            "tol_ns": tol_ns}

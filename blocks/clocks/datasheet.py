@@ -1,0 +1,290 @@
+"""Clock-path datasheet: runs the benches, judges the clk_* rows, writes the datasheet section.
+
+    python -m blocks.clocks.datasheet            # short form (CI): build/clocks/datasheet/
+    python -m blocks.clocks.datasheet --long     # long form: blocks/clocks/datasheet.md, plots/
+
+Short form: level shifter at SHORT (tt + two extremes) into 0.5 and 2 pF, the planted
+undersized pull-down at the slow extreme, power-up with either supply first (tt), the XSPICE fast
+divider over one chop period at SHORT (frequency, duty, non-overlap; transistor-level shifters),
+the missing-stage divider, and the transistor-vs-fast comparison (N = 3, 2.5 periods, tt).
+Long form adds: shifter over LONG (135 conditions, both loads), power-up over corners and
+temperatures, chop_clk fully at transistor level over one chop period at SHORT (supply current),
+the missing-stage divider at transistor level and the N = 7 transistor-vs-fast comparison.
+Exit status 1 when a limit row fails.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from cpelab import spec
+from cpelab.spice import BUILD, read_table
+
+from . import benches as b
+
+HERE = Path(__file__).resolve().parent
+RES = BUILD / "clocks/results"
+ROWS = ("clk_f_chop", "clk_nonoverlap", "clk_duty_error", "clk_supply", "clk_ls_static", "clk_edge")
+FAULT_WN = 1.0       # undersized pull-down (design 4.0 um): flips at tt, not at ss -40 C 1.62 V
+
+
+def _cache(name: str, fn, fresh: bool):
+    RES.mkdir(parents=True, exist_ok=True)
+    p = RES / f"{name}.json"
+    if p.is_file() and not fresh:
+        return json.loads(p.read_text())
+    t = time.time()
+    r = fn()
+    if isinstance(r, dict):
+        r["wall_s"] = time.time() - t
+    p.write_text(json.dumps(r, indent=1, default=float))
+    return r
+
+
+def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
+    out: dict = {"form": "long" if long else "short", "timing": {}}
+    t = time.time()
+    conds = b.LONG if long else b.SHORT
+    out["ls"] = b.ls_many(conds, b.LOAD, workers=workers)
+    out["ls_heavy"] = b.ls_many(conds, b.LOAD_HEAVY, workers=workers)
+    out["ls_fault"] = b.ls_many((b.NOMINAL, b.SLOW), b.LOAD, wn=FAULT_WN, workers=workers)
+    out["timing"]["ls_s"] = time.time() - t
+    t = time.time()
+    pu_conds = [b.Cond(c, tt, 1.8, 3.3) for c in ("tt", "ss", "ff", "sf", "fs") for tt in (-40, 27, 85)] \
+        if long else [b.NOMINAL]
+    jobs = [(c, first) for c in pu_conds for first in ("avdd", "dvdd")]
+    with ThreadPoolExecutor(workers) as pool:
+        out["powerup"] = list(pool.map(lambda j: b.powerup_bench(j[0], j[1]), jobs))
+    out["timing"]["powerup_s"] = time.time() - t
+    t = time.time()
+    with ThreadPoolExecutor(workers) as pool:
+        fast = list(pool.map(lambda c: b.clock_bench(c, fast=True), b.SHORT))
+        fault = pool.submit(lambda: b.clock_bench(b.NOMINAL, fast=True, stages=6,
+                                                  t_stop=1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ)).result()
+    out["clock_fast"], out["clock_fast_fault"] = fast, fault
+    out["timing"]["clock_fast_s"] = time.time() - t
+    t = time.time()
+    out["compare"] = b.compare_fast(b.NOMINAL, stages=3)
+    out["timing"]["compare_s"] = time.time() - t
+    if long:
+        t = time.time()
+        names = {"tt": b.NOMINAL, "slow": b.SLOW, "fast": b.FAST}
+        with ThreadPoolExecutor(workers) as pool:
+            tr = list(pool.map(lambda k: _cache(f"clk_tr_{k}", lambda: b.clock_bench(names[k]), fresh),
+                               names))
+            out["clock_tr"] = tr
+        out["clock_tr_fault"] = _cache("clk_tr_n6", lambda: b.clock_bench(
+            b.NOMINAL, stages=6, t_stop=1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ), fresh)
+        out["timing"]["clock_tr_s"] = time.time() - t
+        # N = 7 comparison over one chop period: the transistor tt run against the fast tt run
+        out["compare7"] = b.compare_runs(out["clock_tr"][0], out["clock_fast"][0])
+    return out
+
+
+def figures(d: dict) -> dict[str, tuple[float, str]]:
+    """Worst value of every clk_* row over what was measured, with where it was found."""
+    f = {}
+    clocks = d.get("clock_tr") or d["clock_fast"]
+    src = "transistor level" if d.get("clock_tr") else "fast divider + transistor shifters"
+    fc = [(abs(r["f_chop_Hz"] / 1e3 - 10.0), r["f_chop_Hz"] / 1e3, r["cond"]) for r in clocks]
+    w = max(fc)
+    f["clk_f_chop"] = (w[1], f"{w[2]} ({src})")
+    no = min((r["nonoverlap_min_ns"], r["cond"]) for r in clocks)
+    f["clk_nonoverlap"] = (no[0], f"{no[1]} ({src}, 0.5 pF)")
+    de = max((abs(r["duty_error_pct"]), r["cond"]) for r in clocks)
+    f["clk_duty_error"] = (de[0], f"{de[1]} ({src})")
+    if d.get("clock_tr"):
+        su = max((r["i_dvdd_uA"] + r["i_avdd_uA"] + r["i_mclk_uA"], r["cond"]) for r in d["clock_tr"])
+        f["clk_supply"] = (su[0], f"{su[1]} (transistor level, one chop period)")
+    st = max((r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"])
+    pu = max((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2 for p in d["powerup"])  # per shifter
+    f["clk_ls_static"] = (max(st[0], pu), st[1] if st[0] >= pu else "after power-up")
+    ed = max((max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"])
+    f["clk_edge"] = (ed[0], ed[1])
+    return f
+
+
+def judge(d: dict) -> list[tuple[str, bool, str]]:
+    rows = spec.load()
+    out = []
+    for rid, (val, where) in figures(d).items():
+        ok, msg = rows[rid].judge(val)
+        out.append((rid, ok, f"{msg} [worst at {where}]"))
+    # a shifter that does not flip, or a power-up that is not defined, fails outright
+    for r in d["ls"] + d["ls_heavy"]:
+        if not r["flips"]:
+            out.append(("ls_flips", False, f"level shifter did not flip at {r['cond']}"))
+    for p in d["powerup"]:
+        if not p["defined"]:
+            out.append(("powerup", False, f"power-up, {p['first']} first, {p['cond']}: state not defined "
+                                          f"(PH max {p['ph_max_V']:.3g} V, PHB min {p['phb_min_after_V']:.3g} V)"))
+    for r in d["clock_fast"] + d.get("clock_tr", []):
+        ok, msg = b.check_frequency(r)
+        if not ok:
+            out.append(("frequency", False, f"{r['cond']}: {msg}"))
+    return out
+
+
+def _fmt(x, n=3):
+    return "-" if x is None else f"{x:.{n}g}"
+
+
+def write(d: dict, out_md: Path, plots: Path | None) -> str:
+    L = [f"# chop_clk datasheet ({d['form']} form)", "",
+         "Generated by `python -m blocks.clocks.datasheet" + (" --long" if d["form"] == "long" else "") +
+         "`; do not edit. Design notes: `blocks/clocks/README.md`. Every figure below was measured by the "
+         "benches in `blocks/clocks/benches.py` (ngspice 45, trimmed combined sky130 models, hd cells "
+         "from the kit SPICE); no Monte Carlo (no seed): corners and supplies only.", "",
+         f"MCLK {b.MCLK_HZ / 1e6:g} MHz, divide by {2 ** b.STAGES}, load {b.LOAD * 1e12:g} pF per 3.3 V "
+         f"output (2 pF variant where stated).", "", "## Specification rows", "",
+         "| row | limit | result | verdict |", "|---|---|---|---|"]
+    rows = spec.load()
+    for rid, ok, msg in judge(d):
+        lim = rows[rid].limit_text() if rid in rows else "-"
+        L.append(f"| {rid} | {lim} | {msg} | {'pass' if ok else 'FAIL'} |")
+    if "clk_supply" not in figures(d):
+        L.append("| clk_supply | <= 10 uA | measured in the long form only (transistor-level chop period) | - |")
+    L += ["", "## Clock path over one chop period", "",
+          "| model | condition | f_chop (kHz) | PH1 high (us) | PH2 high (us) | duty error (%) | "
+          "non-overlap (ns) | MCLK->PH1 (ns) | I DVDD (uA) | I AVDD (uA) | I MCLK (uA) | PH1 rises |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for kind, runs in (("transistor", d.get("clock_tr", [])), ("fast divider", d["clock_fast"])):
+        for r in runs:
+            L.append(f"| {kind} | {r['cond']} | {r['f_chop_Hz'] / 1e3:.6g} | {_fmt(r.get('t_ph1_high_us'), 6)} | "
+                     f"{_fmt(r.get('t_ph2_high_us'), 6)} | {_fmt(r.get('duty_error_pct'), 2)} | "
+                     f"{_fmt(r.get('nonoverlap_min_ns'), 4)} | {_fmt(r.get('t_mclk_to_ph1_ns'))} | "
+                     f"{_fmt(r.get('i_dvdd_uA')) if kind == 'transistor' else 'n/a'} | {_fmt(r.get('i_avdd_uA'))} | "
+                     f"{_fmt(r.get('i_mclk_uA')) if kind == 'transistor' else 'n/a'} | "
+                     f"{r['ph1_rises']}/{r['ph1_rises_expected']} |")
+    L += ["", "The fast divider draws no supply current (XSPICE digital); its AVDD figure is the "
+          "transistor-level shifters'. Duty of each phase: 63/128 = 49.2 % by design.", "",
+          "## Planted faults", ""]
+    for r, what in ((d["clock_fast_fault"], "fast divider"), (d.get("clock_tr_fault"), "transistor level")):
+        if r:
+            ok, msg = b.check_frequency(r)
+            L.append(f"- Divider with one stage missing (N = 6), {what}, tt: frequency check "
+                     f"{'passes (BAD)' if ok else 'fails as it must'}: {msg}.")
+    for r in d["ls_fault"]:
+        L.append(f"- Pull-downs undersized to {FAULT_WN:g} um (design 4 um) at {r['cond']}: "
+                 + (f"flips, delay {_fmt(r['t_pd_rise_ns'])}/{_fmt(r['t_pd_fall_ns'])} ns, static "
+                    f"{_fmt(r['i_static_avdd_nA'])} nA" if r["flips"] else
+                    f"does not flip (static AVDD current {_fmt(r['i_static_avdd_nA'] / 1e3)} uA): the check fails as it must"))
+    c = d["compare"]
+    L += ["", "## Fast model against the transistor-level path", "",
+          f"- N = 3 window (2.5 chop periods, tt 27 C): edge counts equal: {c['edge_counts_equal']}, largest "
+          f"PH* edge-time difference {c['max_edge_diff_ns']:.3g} ns (tolerance {c['tol_ns']} ns): "
+          f"{'agree' if c['agree'] else 'DISAGREE'}."]
+    if d.get("compare7"):
+        c = d["compare7"]
+        L.append(f"- N = 7 over one chop period (tt 27 C): edge counts equal: {c['edge_counts_equal']}, "
+                 f"largest difference {c['max_edge_diff_ns']:.3g} ns: {'agree' if c['agree'] else 'DISAGREE'}.")
+    L += ["", "## Level shifter (one ls_1v8_3v3)", "",
+          "| condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | "
+          "OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    allls = [(r, b.LOAD) for r in d["ls"]] + [(r, b.LOAD_HEAVY) for r in d["ls_heavy"]]
+    if d["form"] == "long":       # 270 rows: the worst of each column per load, then the extremes
+        for load in (b.LOAD, b.LOAD_HEAVY):
+            sel = [r for r, l in allls if l == load and r["flips"]]
+            for key in ("t_pd_rise_ns", "t_pd_fall_ns", "t_rise_ns", "t_fall_ns", "skew_out_outb_ns",
+                        "i_static_avdd_nA"):
+                r = max(sel, key=lambda x: x[key])
+                L.append(_ls_line(r, load, f" (max {key})"))
+    else:
+        for r, load in allls:
+            L.append(_ls_line(r, load))
+    L += ["", "## Power-up (chop_clk held in reset: MCLK low, RSTB low; 10 us ramps)", "",
+          "| condition | first | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | static DVDD (nA) | defined |",
+          "|---|---|---|---|---|---|---|"]
+    for p in d["powerup"]:
+        L.append(f"| {p['cond']} | {p['first']} | {p['ph_max_V']:.3g} | {p['phb_min_after_V']:.4g} | "
+                 f"{p['i_static_avdd_nA']:.3g} | {p['i_static_dvdd_nA']:.3g} | {p['defined']} |")
+    L += ["", "## Bench run times (this machine, wall clock, up to 3 parallel simulators)", ""]
+    for k, v in d["timing"].items():
+        L.append(f"- {k}: {v:.0f} s")
+    for r in d.get("clock_tr", []) + ([d["clock_tr_fault"]] if d.get("clock_tr_fault") else []):
+        L.append(f"- transistor-level chop period, {r['cond']}, N = {r['stages']}: {r.get('wall_s', 0):.0f} s")
+    if plots:
+        L += ["", "## Plots", "", "![phases](plots/phases.png)", "", "![shifter](plots/shifter.png)"]
+        _plots(d, plots)
+    text = "\n".join(L) + "\n"
+    out_md.parent.mkdir(parents=True, exist_ok=True)
+    out_md.write_text(text)
+    return text
+
+
+def _ls_line(r, load, note=""):
+    if not r["flips"]:
+        return f"| {r['cond']}{note} | {load * 1e12:g} | does not flip | | | | | {r['i_static_avdd_nA']:.3g} | | |"
+    return (f"| {r['cond']}{note} | {load * 1e12:g} | {r['t_pd_rise_ns']:.3g} | {r['t_pd_fall_ns']:.3g} | "
+            f"{r['t_rise_ns']:.3g} | {r['t_fall_ns']:.3g} | {r['skew_out_outb_ns']:.3g} | "
+            f"{r['i_static_avdd_nA']:.3g} | {r['i_static_dvdd_nA']:.3g} | {r['q_cycle_avdd_pC']:.3g} |")
+
+
+def _plots(d: dict, folder: Path):
+    from cpelab import plots
+    folder.mkdir(parents=True, exist_ok=True)
+    label = "transistor" if d.get("clock_tr") else "fast"
+    run = b.OUT / (f"clk_{'tr' if d.get('clock_tr') else 'fast'}_N7_{b.NOMINAL.label}_0.5pF")
+    tab = read_table(run / "clk.txt")
+    t = tab[:, 0]
+    r = (d.get("clock_tr") or d["clock_fast"])[0]
+    f1 = r["_edges"]["PH1"][1][0]
+    fig, ax = plots.figure(1, 2, figsize=(10, 3.4))
+    for a, (t0, t1) in zip(ax, ((0, t[-1]), (f1 - 0.3e-6, f1 + 1.1e-6))):
+        w = (t >= t0) & (t <= t1)
+        for col, name in ((4, "PH1"), (6, "PH2"), (5, "PH1B")):
+            a.plot(t[w] * 1e6, tab[w, col], label=name)
+        a.set_xlabel("time (us)")
+        a.set_ylabel("V")
+    ax[0].set_title(f"chop_clk, {label}, tt 27 C, one chop period")
+    ax[1].set_title("PH1 fall -> PH2 rise (non-overlap)")
+    ax[1].legend(fontsize=7)
+    plots.save(fig, folder / "phases.png")
+    fig, ax = plots.figure(figsize=(6, 3.4))
+    for load, key, m in ((b.LOAD, "ls", "o"), (b.LOAD_HEAVY, "ls_heavy", "s")):
+        rs = [x for x in d[key] if x["flips"]]
+        ax.plot([x["t_pd_rise_ns"] for x in rs], [x["t_rise_ns"] for x in rs], m, ms=3,
+                label=f"{load * 1e12:g} pF, rise")
+        ax.plot([x["t_pd_fall_ns"] for x in rs], [x["t_fall_ns"] for x in rs], m, ms=3, mfc="none",
+                label=f"{load * 1e12:g} pF, fall")
+    ax.set_xlabel("propagation delay (ns)")
+    ax.set_ylabel("10-90 % edge (ns)")
+    ax.set_title(f"ls_1v8_3v3 over {len(d['ls'])} conditions")
+    ax.legend(fontsize=7)
+    plots.save(fig, folder / "shifter.png")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="reuse cached transistor-level chop periods")
+    ap.add_argument("--workers", type=int, default=3)
+    a = ap.parse_args(argv)
+    d = collect(a.long, fresh=not a.reuse, workers=a.workers)
+    if a.long:
+        md, pl = HERE / "datasheet.md", HERE / "plots"
+    else:
+        md, pl = BUILD / "clocks/datasheet/datasheet.md", BUILD / "clocks/datasheet/plots"
+    (md.parent).mkdir(parents=True, exist_ok=True)
+    (BUILD / "clocks").mkdir(parents=True, exist_ok=True)
+    slim = json.loads(json.dumps(d, default=float))
+    for r in slim.get("clock_tr", []) + slim["clock_fast"]:
+        r.pop("_edges", None)
+    (BUILD / f"clocks/datasheet_{d['form']}.json").write_text(json.dumps(slim, indent=1, default=float))
+    write(d, md, pl)
+    fails = [m for _, ok, m in judge(d) if not ok]
+    for m in fails:
+        print("FAIL", m, file=sys.stderr)
+    print(md)
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
