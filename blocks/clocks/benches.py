@@ -167,6 +167,14 @@ def _clock_includes(stages: int, fast: bool, vl: float, tcq: float | None = None
                                                       f'.include "{netlist.netlist("chop_clk")}"']
 
 
+def clock_includes(fast: bool = True, vl: float = 1.8) -> list[str]:
+    """Include lines that define `chop_clk MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS` for
+    another block's bench (the amplifier's): fast=True uses the XSPICE divider (validated against the
+    transistor-level path, tests/test_clocks_divider.py), fast=False the hd cells at transistor level
+    (then the bench needs a 1 ns maximum step).  Models: the bench's own FET corner section."""
+    return _clock_includes(STAGES, fast, vl)
+
+
 def _loads(cload: float) -> list[str]:
     return [f"CL{p} {p} 0 {cload:g}" for p in ("PH1", "PH1B", "PH2", "PH2B")]
 
@@ -312,11 +320,14 @@ def clock_bench(cond: Cond = NOMINAL, *, fast: bool = False, stages: int = STAGE
     return clock_measure(read_table(wd / "clk.txt"), cond, stages)
 
 
-def check_frequency(r: dict, f_expected: float = F_CHOP, tol: float = 1e-3) -> tuple[bool, str]:
-    """Frequency check: PH1 rising edges as many as the division ratio predicts and f within tol."""
-    if r["ph1_rises"] != r["ph1_rises_expected"]:
+def check_frequency(r: dict, f_expected: float = F_CHOP, tol: float = 1e-3,
+                    stages: int = STAGES) -> tuple[bool, str]:
+    """Frequency check against the design's ratio 2**stages (not the ratio of the netlist under
+    test): PH1 rising edges as many as MCLK / 2**stages predicts, and f_chop within tol."""
+    expected = len(range(2, r["mclk_rising"] + 1, 2 ** stages))
+    if r["ph1_rises"] != expected:
         return False, (f"PH1 rose {r['ph1_rises']} times in {r['mclk_rising']} MCLK periods, "
-                       f"a divide-by-{2 ** STAGES} gives {r['ph1_rises_expected']}")
+                       f"a divide-by-{2 ** stages} gives {expected}")
     f = r.get("f_chop_Hz")
     if f is None:
         return False, "fewer than two PH1 rising edges: no frequency"

@@ -58,9 +58,12 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
     t = time.time()
     pu_conds = [b.Cond(c, tt, 1.8, 3.3) for c in ("tt", "ss", "ff", "sf", "fs") for tt in (-40, 27, 85)] \
         if long else [b.NOMINAL]
-    jobs = [(c, first) for c in pu_conds for first in ("avdd", "dvdd")]
+    jobs = [(c, first, 10e-6) for c in pu_conds for first in ("avdd", "dvdd")]
+    if long:            # slow supply ramps as well (leakage has longer to act on the floating latch)
+        jobs += [(b.NOMINAL, first, 100e-6) for first in ("avdd", "dvdd")]
     with ThreadPoolExecutor(workers) as pool:
-        out["powerup"] = list(pool.map(lambda j: b.powerup_bench(j[0], j[1]), jobs))
+        out["powerup"] = list(pool.map(lambda j: {**b.powerup_bench(j[0], j[1], j[2]), "ramp_us": j[2] * 1e6},
+                                       jobs))
     out["timing"]["powerup_s"] = time.time() - t
     t = time.time()
     with ThreadPoolExecutor(workers) as pool:
@@ -199,11 +202,12 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
     else:
         for r, load in allls:
             L.append(_ls_line(r, load))
-    L += ["", "## Power-up (chop_clk held in reset: MCLK low, RSTB low; 10 us ramps)", "",
-          "| condition | first | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | static DVDD (nA) | defined |",
-          "|---|---|---|---|---|---|---|"]
+    L += ["", "## Power-up (chop_clk held in reset: MCLK low, RSTB low; one supply ramped, then the other)", "",
+          "| condition | first | ramp (us) | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | "
+          "static DVDD (nA) | defined |",
+          "|---|---|---|---|---|---|---|---|"]
     for p in d["powerup"]:
-        L.append(f"| {p['cond']} | {p['first']} | {p['ph_max_V']:.3g} | {p['phb_min_after_V']:.4g} | "
+        L.append(f"| {p['cond']} | {p['first']} | {p.get('ramp_us', 10):g} | {p['ph_max_V']:.3g} | {p['phb_min_after_V']:.4g} | "
                  f"{p['i_static_avdd_nA']:.3g} | {p['i_static_dvdd_nA']:.3g} | {p['defined']} |")
     L += ["", "## Bench run times (this machine, wall clock, up to 3 parallel simulators)", ""]
     for k, v in d["timing"].items():

@@ -1,0 +1,100 @@
+# chop_clk: the chopper's clocks (Release 4b, issue 11)
+
+MCLK (1.8 V) -> sky130_fd_sc_hd divider -> two registered, non-overlapping 1.8 V phases -> two drawn
+1.8 -> 3.3 V level shifters -> `PH1 PH1B PH2 PH2B` at 3.3 V for the input chopper of the 4a amplifier.
+Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
+
+## Files
+| file | what |
+|---|---|
+| `chop_div.sv` | the divider RTL: the one source of truth for the digital part |
+| `synth.py` | yosys (`read_slang`, built in) maps it to hd cells with the kit's tt liberty; writes `build/clocks/synth/N7/chop_div.{v,json,spice}`. The SPICE view only instantiates the kit's hd subcircuits; benches `.include` `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (never copied). lpflow cells are excluded. Not committed: regenerated from the RTL (one source of truth). |
+| `schematic.py` | writes `ls_1v8_3v3.sch/.sym`, `chop_div.sym`, `chop_clk.sch/.sym` (committed; a test fails if they differ from the generator) |
+| `netlist.py` | xschem batch netlists into `build/clocks/netlist/` (redone when a .sch/.sym is newer) |
+| `models.py` | trimmed combined-library sections (five FETs) for fast loading; a test checks identity with the kit section |
+| `fastmodel.py` | XSPICE fast divider generated from the same gate netlist (for long system benches) |
+| `benches.py` | decks and measurements: shifter, power-up, clock path, fast-vs-transistor comparison |
+| `datasheet.py` | runs the short or long set, judges the `clk_*` rows of `spec/spec.yaml`, writes the datasheet |
+
+## Decisions
+- **Master clock 1.28 MHz, divide by 128.** 1.28 MHz = 128 x 10 kHz (the amp_offset row's chopping
+  frequency). The non-overlap is one master period (781 ns), made synchronously: `ph1` is high for
+  counter states 1..63, `ph2` for 65..127, both registered, so the gap does not depend on process,
+  temperature or supply (measured 780.5-780.7 ns at the three short-form corners, transistor level),
+  against a 50 ns target. Cost: 2 x 781 ns of 100 us (1.6 %) when neither path conducts. A lower MCLK
+  (e.g. 320 kHz / 32) saves divider current but doubles or quadruples the dead time; the divider
+  current at 1.28 MHz is already small (0.19 uA DVDD at tt 27 C, measured), so a lower MCLK buys little.
+  A delay-chain non-overlap would be corner-dependent; not needed.
+- **Reset.** RSTB low (asynchronous, to every dfrtp) gives counter 0 and PH1 = PH2 = 0: all chopper
+  switches open. The first PH1 rises at the second MCLK rising edge after RSTB rises.
+- **Duty.** Each phase is high for 63 master periods (49.22 % of the chop period, measured); the
+  difference between the two phases is only the difference of the two shifters' delays (|duty error|
+  below 1e-6 %, measured). Demodulator phases PHD*: not provided as separate outputs (the fast model and
+  the amplifier benches can use PH* directly, or PH* delayed, by a bench parameter); see "Not done".
+- **Level shifter (ls_1v8_3v3).** 01v8 input inverter on DVDD makes INB; nfet_g5v0d10v5 pull-downs
+  (W 4 / L 0.5) pull the cross-coupled pfet_g5v0d10v5 latch (W 1 / L 0.5); two g5v0d10v5 inverter
+  stages from each latch node drive OUT (from B) and OUTB (from A), last stage n 6/0.5, p 12/0.5, so
+  OUT and OUTB see the same delay path (skew 0.2-0.4 ns). No static current by topology: in either
+  state one pull-down is off and the latch side it fights is off. Measured static current: tens of pA
+  (tt) to ~1 nA (ff 85 C) per shifter.
+- **Pull-down sizing, hand reasoning checked by sweep.** The pull-down, gate at DVDD (1.62 V min), must
+  sink more than the latch pfet, gate-source at AVDD (3.6 V max), sources. The thick-oxide nfet's
+  threshold is highest at ss -40 C, so that corner with DVDD 1.62 V and AVDD 3.6 V is the worst case.
+  Swept at that corner (0.5 pF): W = 1.5 um flips (120 ns delay), 1.2 um and below do not. At tt 27 C
+  W = 0.8 um still flips (31 ns). Design W = 4 um: 2.7x the worst-case threshold; 2.8 ns delay there.
+  The planted fault (W = 1 um) flips at tt and does not flip at ss -40 C 1.62 V: a tt-only check would
+  pass it; the short-form extreme corner catches it (and the failing shifter draws ~75 uA, which the
+  static-current row also catches).
+- **Defined power-up state.** With AVDD up and DVDD absent, IN and INB are both 0: both pull-downs are
+  off and the latch has no input. MCA (pfet_g5v0d10v5 2/2 as MOS capacitor, gate on A, S/D/B on AVDD)
+  couples node A up with AVDD, MCB (nfet 2/2, gate on B, to AVSS) holds B down, so the latch resolves to
+  A high / B low = OUT low, OUTB high: the reset state (PH1 = PH2 = 0, switches open). No static current
+  (capacitors). With DVDD first, the inputs are defined (divider in reset) and the latch follows them
+  as AVDD rises. Measured both orders at tt (CI) and over corners x temperatures (long form). Planted
+  fault: without MCA/MCB the AVDD-first power-up brought PH1 and PH2 up together (3.3 V) at tt and ss
+  -40 C - the test fails it.
+- **Switch load.** 0.5 pF per 3.3 V output pin (assumed until 4a measures its switch gate capacitance),
+  plus a 2 pF variant on the shifter bench (edge-time row judged at 2 pF).
+- **Fast model.** For long system transients the divider can be replaced by XSPICE digital primitives
+  generated from the same mapped netlist: yosys reads the hd liberty with its cell functions, flattens
+  and techmaps the mapped netlist into AND/OR/NOT/DFF primitives, and `fastmodel.py` writes them as
+  d_and/d_or/d_inverter/d_dff between adc/dac bridges. Clock-to-output calibrated at tt 27 C 1.8 V
+  (MCLK 50 % -> P1L 50 % = 0.253 ns, transistor level). The shifters stay at transistor level. The
+  comparison (N = 3 divider from the same RTL, 2.5 chop periods, tt) runs in CI: equal edge counts and
+  every PH* edge within 0.5 ns; a planted 2 ns clock-to-output fails it. The long form also compares
+  the N = 7 period. The fast model's timing is calibrated at tt only: at ss -40 C the transistor
+  MCLK->P1L delay is 0.51 ns (0.25 ns more); the fast model draws no supply current.
+- **Time step.** Transistor-level hd benches use a 1 ns maximum step (kit-notes): measured here, a
+  5 ns step (default trtol) counted 14 instead of 12 toggles of the counter LSB over 20 us; 1 ns
+  matched. `trtol=1` with 5 ns also matched but was not adopted (one documented setting).
+- **Cost.** One chop period of chop_clk at transistor level takes 11-13 min (load average ~16 on 8
+  cores while measured): the full-period transistor benches are long form only. CI runs the fast
+  divider over one period at the short corners, the transistor-level N = 3 window, the shifter at
+  the short corners, and power-up.
+
+## Not done / not proven
+- No layout (DRC/LVS/PEX) of the clock cells yet: the "clean in DRC and LVS, works after extraction"
+  criterion is open for this block.
+- 4a switch load: the real pin capacitance is not known; 0.5 pF / 2 pF assumed.
+- Demodulator phases PHD* not provided as outputs.
+- No mismatch Monte Carlo on the shifters (corners only); the power-up state relies on MCA/MCB
+  asymmetry, which is large against mismatch but not simulated with mismatch.
+- Power-up ramps: 10 us over corners x temperatures, 100 us at tt only (long form); slower ramps
+  (ms) are not simulated.
+- MCLK is an ideal bench source with 0.5 ns edges; on chip it needs an input buffer (its current is
+  counted as the charge the source delivers into the clock pins).
+
+## Using the clock path in another bench (4a)
+`blocks.clocks.benches.clock_includes(fast=True, vl=1.8)` returns the `.include` lines that define
+`chop_clk MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS` (XSPICE divider + transistor-level shifters;
+`fast=False`: all transistor level, 1 ns maximum step). Drive MCLK with a 1.28 MHz 0/1.8 V pulse and
+RSTB low then high; PH1 first rises at the second MCLK edge after RSTB. `benches.clock_deck` is a
+complete example.
+
+## How to run
+```
+make clocks-test          # the CI tests alone (tests/test_clocks_*.py)
+make clocks-short         # short-form datasheet into build/clocks/datasheet/
+make clocks-long          # long form: blocks/clocks/datasheet.md + plots/ (~1 h on 3 simulators)
+python -m blocks.clocks.datasheet --long --reuse   # reuse cached chop-period runs in build/clocks/results/
+```
