@@ -102,6 +102,7 @@ def ls_deck(cond: Cond, cload: float = LOAD, wn: float | None = None) -> str:
         f"VIN IN 0 PULSE(0 {vl:g} 100n 0.2n 0.2n 499.8n 1u)",
         "X1 IN OUT OUTB DVDD 0 AVDD 0 ls_1v8_3v3",
         f"CL1 OUT 0 {cload:g}", f"CL2 OUTB 0 {cload:g}",
+        ".option method=gear",     # trapezoidal ringing put +-4 uA of numerical noise on the supply
         ".control", "set wr_singlescale", "tran 0.5n 2.2u 0 0.1n",
         "wrdata ls.txt v(IN) v(OUT) v(OUTB) i(VDH) i(VDL)", ".endc", ".end"])
 
@@ -205,7 +206,7 @@ def powerup_deck(cond: Cond, first: str, ramp: float = 10e-6, cload: float = LOA
         inc = [ln.replace(str(netlist.netlist("chop_clk")), str(_without_powerup_caps())) for ln in inc]
     return "\n".join(_head(cond, f"chop_clk power-up, {first} first") + inc + [
         f"VDV DVDD 0 {pwl(d, vl)}", f"VAV AVDD 0 {pwl(a, vh)}", "VCLK MCLK 0 0", "VRST RSTB 0 0",
-        "X1 MCLK RSTB PH1 PH1B PH2 PH2B DVDD 0 AVDD 0 chop_clk", *_loads(cload),
+        "X1 MCLK RSTB PH1 PH1B PH2 PH2B DVDD 0 AVDD 0 chop_clk", *_loads(cload), ".option method=gear",
         ".control", "set wr_singlescale", f"tran 10n {tend:g} 0 50n",
         "wrdata pu.txt v(DVDD) v(AVDD) v(PH1) v(PH1B) v(PH2) v(PH2B) i(VDV) i(VAV)", ".endc", ".end"])
 
@@ -303,12 +304,24 @@ def clock_measure(tab: np.ndarray, cond: Cond, stages: int = STAGES, mclk_hz: fl
     if w.sum() > 2 and t1 > t0:
         r["i_dvdd_uA"] = float(-np.trapezoid(idv[w], t[w]) / (t1 - t0) * 1e6)
         r["i_avdd_uA"] = float(-np.trapezoid(iav[w], t[w]) / (t1 - t0) * 1e6)
-        # charge the MCLK source delivers into the divider's clock pins (a DVDD pad buffer on chip)
-        r["i_mclk_uA"] = float(np.trapezoid(np.maximum(-iclk[w], 0), t[w]) / (t1 - t0) * 1e6)
+        # charge the MCLK source delivers into the divider's clock pins on each rising edge (what a
+        # DVDD pad buffer would draw): net charge over the high half of each master period, so that
+        # the integrator's ringing on the source current cancels
+        q = 0.0
+        for te in ed["MCLK"][0][(ed["MCLK"][0] >= t0) & (ed["MCLK"][0] < t1)]:
+            h = (t >= te - 2e-9) & (t <= te + tp / 2 - 2e-9)
+            q += -np.trapezoid(iclk[h], t[h])
+        r["i_mclk_uA"] = float(q / (t1 - t0) * 1e6)
         r["i_window"] = "whole chop periods" if n_per else f"{n_clk - 1} master periods"
     r["ph1_rises"], r["ph2_rises"] = int(len(r1)), int(len(r2))
     r["_edges"] = {k: [a.tolist(), b.tolist()] for k, (a, b) in ed.items()}
     return r
+
+
+def clock_remeasure(cond: Cond = NOMINAL, stages: int = STAGES, cload: float = LOAD) -> dict | None:
+    """Measure a finished transistor-level run again from its table (None if there is none)."""
+    f = OUT / f"clk_tr_N{stages}_{cond.label}_{cload * 1e12:g}pF" / "clk.txt"
+    return clock_measure(read_table(f), cond, stages) if f.is_file() else None
 
 
 def clock_bench(cond: Cond = NOMINAL, *, fast: bool = False, stages: int = STAGES, t_stop: float | None = None,

@@ -34,11 +34,18 @@ ROWS = ("clk_f_chop", "clk_nonoverlap", "clk_duty_error", "clk_supply", "clk_ls_
 FAULT_WN = 1.0       # undersized pull-down (design 4.0 um): flips at tt, not at ss -40 C 1.62 V
 
 
-def _cache(name: str, fn, fresh: bool):
+def _cache(name: str, fn, fresh: bool, remeasure=None):
+    """Run fn, or with fresh=False reuse its earlier run: measured again from the stored table when
+    `remeasure` finds one (so a changed measurement applies), else the stored figures."""
     RES.mkdir(parents=True, exist_ok=True)
     p = RES / f"{name}.json"
     if p.is_file() and not fresh:
-        return json.loads(p.read_text())
+        old = json.loads(p.read_text())
+        new = remeasure() if remeasure else None
+        if new is not None:
+            new["wall_s"] = old.get("wall_s", 0)
+            return new
+        return old
     t = time.time()
     r = fn()
     if isinstance(r, dict):
@@ -79,11 +86,12 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
         t = time.time()
         names = {"tt": b.NOMINAL, "slow": b.SLOW, "fast": b.FAST}
         with ThreadPoolExecutor(workers) as pool:
-            tr = list(pool.map(lambda k: _cache(f"clk_tr_{k}", lambda: b.clock_bench(names[k]), fresh),
-                               names))
+            tr = list(pool.map(lambda k: _cache(f"clk_tr_{k}", lambda: b.clock_bench(names[k]), fresh,
+                                                lambda: b.clock_remeasure(names[k])), names))
             out["clock_tr"] = tr
         out["clock_tr_fault"] = _cache("clk_tr_n6", lambda: b.clock_bench(
-            b.NOMINAL, stages=6, t_stop=1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ), fresh)
+            b.NOMINAL, stages=6, t_stop=1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ), fresh,
+            lambda: b.clock_remeasure(b.NOMINAL, stages=6))
         out["timing"]["clock_tr_s"] = time.time() - t
         # N = 7 comparison over one chop period: the transistor tt run against the fast tt run
         out["compare7"] = b.compare_runs(out["clock_tr"][0], out["clock_fast"][0])

@@ -30,8 +30,8 @@ The fast divider draws no supply current (XSPICE digital); its AVDD figure is th
 
 ## Planted faults
 
-- Divider with one stage missing (N = 6), fast divider, tt: frequency check fails as it must: f_chop 20000 Hz, expected 10000 Hz +- 0.1%.
-- Divider with one stage missing (N = 6), transistor level, tt: frequency check fails as it must: f_chop 20000 Hz, expected 10000 Hz +- 0.1%.
+- Divider with one stage missing (N = 6), fast divider, tt: frequency check fails as it must: PH1 rose 3 times in 132 MCLK periods, a divide-by-128 gives 2.
+- Divider with one stage missing (N = 6), transistor level, tt: frequency check fails as it must: PH1 rose 3 times in 132 MCLK periods, a divide-by-128 gives 2.
 - Pull-downs undersized to 1 um (design 4 um) at tt 27 C, DVDD 1.8 V, AVDD 3.3 V: flips, delay 3.65/3.89 ns, static -0.0513 nA
 - Pull-downs undersized to 1 um (design 4 um) at ss -40 C, DVDD 1.62 V, AVDD 3.6 V: does not flip (static AVDD current 75.2 uA): the check fails as it must
 
@@ -57,47 +57,49 @@ The fast divider draws no supply current (XSPICE digital); its AVDD figure is th
 | sf 85 C, DVDD 1.8 V, AVDD 3 V (max skew_out_outb_ns) | 2 | 3.38 | 2.54 | 5.32 | 3.63 | 0.983 | 2.55 | 0.0257 | 12.5 |
 | ff -40 C, DVDD 1.98 V, AVDD 3 V (max i_static_avdd_nA) | 2 | 2.47 | 2.05 | 3.72 | 2.81 | 0.541 | 3.29 | 0.00628 | 12.5 |
 
-## Power-up (chop_clk held in reset: MCLK low, RSTB low; 10 us ramps)
+## Power-up (chop_clk held in reset: MCLK low, RSTB low; one supply ramped, then the other)
 
-| condition | first | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | static DVDD (nA) | defined |
-|---|---|---|---|---|---|---|
-| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.017 | 3.3 | 0.0397 | 0.392 | True |
-| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0152 | 3.3 | 0.0467 | 0.39 | True |
-| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0134 | 3.3 | 0.0736 | 0.401 | True |
-| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0126 | 3.3 | 0.0686 | 0.399 | True |
-| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0106 | 3.3 | 0.917 | 0.587 | True |
-| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.01 | 3.3 | 0.913 | 0.579 | True |
-| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0184 | 3.3 | 0.0397 | 0.387 | True |
-| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0167 | 3.3 | 0.0464 | 0.385 | True |
-| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0149 | 3.3 | 0.0515 | 0.393 | True |
-| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0137 | 3.3 | 0.0469 | 0.39 | True |
-| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0119 | 3.3 | 0.4 | 0.435 | True |
-| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0113 | 3.3 | 0.396 | 0.43 | True |
-| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0154 | 3.3 | 0.0401 | 0.401 | True |
-| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0141 | 3.3 | 0.0334 | 0.399 | True |
-| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0119 | 3.3 | 0.138 | 0.453 | True |
-| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0114 | 3.3 | 0.132 | 0.447 | True |
-| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0094 | 3.3 | 2.2 | 3.22 | True |
-| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.00883 | 3.3 | 2.19 | 3.2 | True |
-| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0154 | 3.3 | 0.0411 | 0.391 | True |
-| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0153 | 3.3 | 0.0351 | 0.389 | True |
-| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0114 | 3.3 | 0.305 | 0.457 | True |
-| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0116 | 3.3 | 0.3 | 0.447 | True |
-| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.00843 | 3.3 | 4.91 | 1.43 | True |
-| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.00835 | 3.3 | 4.9 | 1.41 | True |
-| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0164 | 3.3 | 0.0396 | 0.394 | True |
-| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0149 | 3.3 | 0.0329 | 0.393 | True |
-| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0137 | 3.3 | 0.0446 | 0.415 | True |
-| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0125 | 3.3 | 0.0393 | 0.412 | True |
-| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 0.0116 | 3.3 | 0.26 | 2.1 | True |
-| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 0.0103 | 3.3 | 0.256 | 2.1 | True |
+| condition | first | ramp (us) | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | static DVDD (nA) | defined |
+|---|---|---|---|---|---|---|---|
+| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.017 | 3.3 | 0.0397 | 0.392 | True |
+| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0152 | 3.3 | 0.0467 | 0.39 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0134 | 3.3 | 0.0736 | 0.401 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0126 | 3.3 | 0.0686 | 0.399 | True |
+| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0106 | 3.3 | 0.917 | 0.587 | True |
+| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.01 | 3.3 | 0.913 | 0.579 | True |
+| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0184 | 3.3 | 0.0397 | 0.387 | True |
+| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0167 | 3.3 | 0.0464 | 0.385 | True |
+| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0149 | 3.3 | 0.0515 | 0.393 | True |
+| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0137 | 3.3 | 0.0469 | 0.39 | True |
+| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0119 | 3.3 | 0.4 | 0.435 | True |
+| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0113 | 3.3 | 0.396 | 0.43 | True |
+| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.0401 | 0.401 | True |
+| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0141 | 3.3 | 0.0334 | 0.399 | True |
+| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0119 | 3.3 | 0.138 | 0.453 | True |
+| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0114 | 3.3 | 0.132 | 0.447 | True |
+| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0094 | 3.3 | 2.2 | 3.22 | True |
+| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00883 | 3.3 | 2.19 | 3.2 | True |
+| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.0411 | 0.391 | True |
+| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0153 | 3.3 | 0.0351 | 0.389 | True |
+| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0114 | 3.3 | 0.305 | 0.457 | True |
+| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0116 | 3.3 | 0.3 | 0.447 | True |
+| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.00843 | 3.3 | 4.91 | 1.43 | True |
+| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00835 | 3.3 | 4.9 | 1.41 | True |
+| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0164 | 3.3 | 0.0396 | 0.394 | True |
+| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0149 | 3.3 | 0.0329 | 0.393 | True |
+| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0137 | 3.3 | 0.0446 | 0.415 | True |
+| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0125 | 3.3 | 0.0393 | 0.412 | True |
+| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0116 | 3.3 | 0.26 | 2.1 | True |
+| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0103 | 3.3 | 0.256 | 2.1 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 100 | 0.0102 | 3.3 | 0.0736 | 0.4 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 100 | 0.00986 | 3.3 | 0.0729 | 0.398 | True |
 
 ## Bench run times (this machine, wall clock, up to 3 parallel simulators)
 
-- ls_s: 442 s
-- powerup_s: 136 s
-- clock_fast_s: 41 s
-- compare_s: 78 s
+- ls_s: 337 s
+- powerup_s: 129 s
+- clock_fast_s: 30 s
+- compare_s: 70 s
 - clock_tr_s: 0 s
 - transistor-level chop period, tt 27 C, DVDD 1.8 V, AVDD 3.3 V, N = 7: 803 s
 - transistor-level chop period, ss -40 C, DVDD 1.62 V, AVDD 3.6 V, N = 7: 800 s
