@@ -32,6 +32,7 @@ HERE = Path(__file__).resolve().parent
 RES = BUILD / "clocks/results"
 ROWS = ("clk_f_chop", "clk_nonoverlap", "clk_duty_error", "clk_supply", "clk_ls_static", "clk_edge")
 FAULT_WN = 1.0       # undersized pull-down (design 4.0 um): flips at tt, not at ss -40 C 1.62 V
+SWEEP_WN = (0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 4.0)
 
 
 def _cache(name: str, fn, fresh: bool, remeasure=None):
@@ -61,6 +62,11 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
     out["ls"] = b.ls_many(conds, b.LOAD, workers=workers)
     out["ls_heavy"] = b.ls_many(conds, b.LOAD_HEAVY, workers=workers)
     out["ls_fault"] = b.ls_many((b.NOMINAL, b.SLOW), b.LOAD, wn=FAULT_WN, workers=workers)
+    if long:            # pull-down width sweep: where the shifter stops flipping (README, sizing)
+        pts = [(c, w) for c in (b.NOMINAL, b.SLOW) for w in SWEEP_WN]
+        with ThreadPoolExecutor(workers) as pool:
+            res = list(pool.map(lambda p: b.ls_bench(p[0], wn=p[1]), pts))
+        out["ls_sweep"] = [{**r, "wn": w, "corner": c.label} for (c, w), r in zip(pts, res)]
     out["timing"]["ls_s"] = time.time() - t
     t = time.time()
     pu_conds = [b.Cond(c, tt, 1.8, 3.3) for c in ("tt", "ss", "ff", "sf", "fs") for tt in (-40, 27, 85)] \
@@ -78,6 +84,10 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
         fault = pool.submit(lambda: b.clock_bench(b.NOMINAL, fast=True, stages=6,
                                                   t_stop=1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ)).result()
     out["clock_fast"], out["clock_fast_fault"] = fast, fault
+    if long:            # the 2 pF switch-load variant of the whole path (fast divider)
+        with ThreadPoolExecutor(workers) as pool:
+            out["clock_fast_heavy"] = list(pool.map(
+                lambda c: b.clock_bench(c, fast=True, cload=b.LOAD_HEAVY), b.SHORT))
     out["timing"]["clock_fast_s"] = time.time() - t
     t = time.time()
     out["compare"] = b.compare_fast(b.NOMINAL, stages=3)
@@ -106,8 +116,9 @@ def figures(d: dict) -> dict[str, tuple[float, str]]:
     fc = [(abs(r["f_chop_Hz"] / 1e3 - 10.0), r["f_chop_Hz"] / 1e3, r["cond"]) for r in clocks]
     w = max(fc)
     f["clk_f_chop"] = (w[1], f"{w[2]} ({src})")
-    no = min((r["nonoverlap_min_ns"], r["cond"]) for r in clocks)
-    f["clk_nonoverlap"] = (no[0], f"{no[1]} ({src}, 0.5 pF)")
+    no = min([(r["nonoverlap_min_ns"], f"{r['cond']} ({src}, 0.5 pF)") for r in clocks] +
+             [(r["nonoverlap_min_ns"], f"{r['cond']} (fast divider, 2 pF)") for r in d.get("clock_fast_heavy", [])])
+    f["clk_nonoverlap"] = no
     de = max((abs(r["duty_error_pct"]), r["cond"]) for r in clocks)
     f["clk_duty_error"] = (de[0], f"{de[1]} ({src})")
     if d.get("clock_tr"):
@@ -115,7 +126,8 @@ def figures(d: dict) -> dict[str, tuple[float, str]]:
         f["clk_supply"] = (su[0], f"{su[1]} (transistor level, one chop period)")
     st = max((r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"])
     pu = max((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2 for p in d["powerup"])  # per shifter
-    f["clk_ls_static"] = (max(st[0], pu), st[1] if st[0] >= pu else "after power-up")
+    f["clk_ls_static"] = (max(st[0], pu), st[1] if st[0] >= pu else
+                          "chop_clk after power-up: half its supply current, divider leakage included")
     ed = max((max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"])
     f["clk_edge"] = (ed[0], ed[1])
     return f
@@ -165,7 +177,8 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
           "| model | condition | f_chop (kHz) | PH1 high (us) | PH2 high (us) | duty error (%) | "
           "non-overlap (ns) | MCLK->PH1 (ns) | I DVDD (uA) | I AVDD (uA) | I MCLK (uA) | PH1 rises |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for kind, runs in (("transistor", d.get("clock_tr", [])), ("fast divider", d["clock_fast"])):
+    for kind, runs in (("transistor", d.get("clock_tr", [])), ("fast divider", d["clock_fast"]),
+                       ("fast divider, 2 pF", d.get("clock_fast_heavy", []))):
         for r in runs:
             L.append(f"| {kind} | {r['cond']} | {r['f_chop_Hz'] / 1e3:.6g} | {_fmt(r.get('t_ph1_high_us'), 6)} | "
                      f"{_fmt(r.get('t_ph2_high_us'), 6)} | {_fmt(r.get('duty_error_pct'), 2)} | "
@@ -186,6 +199,17 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
                  + (f"flips, delay {_fmt(r['t_pd_rise_ns'])}/{_fmt(r['t_pd_fall_ns'])} ns, static "
                     f"{_fmt(r['i_static_avdd_nA'])} nA" if r["flips"] else
                     f"does not flip (static AVDD current {_fmt(r['i_static_avdd_nA'] / 1e3)} uA): the check fails as it must"))
+    if d.get("ls_sweep"):
+        L += ["", "Pull-down width sweep (0.5 pF; propagation delay rise/fall, or 'no flip'):", "",
+              "| W pull-down (um) | " + " | ".join(str(b.NOMINAL) if c == b.NOMINAL.label else str(b.SLOW)
+                                                  for c in (b.NOMINAL.label, b.SLOW.label)) + " |",
+              "|---|---|---|"]
+        for w in SWEEP_WN:
+            cells = []
+            for c in (b.NOMINAL.label, b.SLOW.label):
+                r = next(x for x in d["ls_sweep"] if x["wn"] == w and x["corner"] == c)
+                cells.append(f"{r['t_pd_rise_ns']:.3g} / {r['t_pd_fall_ns']:.3g} ns" if r["flips"] else "no flip")
+            L.append(f"| {w:g} | " + " | ".join(cells) + " |")
     c = d["compare"]
     L += ["", "## Fast model against the transistor-level path", "",
           f"- N = 3 window (2.5 chop periods, tt 27 C): edge counts equal: {c['edge_counts_equal']}, largest "
@@ -219,7 +243,7 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
                  f"{p['i_static_avdd_nA']:.3g} | {p['i_static_dvdd_nA']:.3g} | {p['defined']} |")
     L += ["", "## Bench run times (this machine, wall clock, up to 3 parallel simulators)", ""]
     for k, v in d["timing"].items():
-        L.append(f"- {k}: {v:.0f} s")
+        L.append(f"- {k}: {v:.0f} s" + (" (cached chop-period runs measured again)" if k == "clock_tr_s" and v < 60 else ""))
     for r in d.get("clock_tr", []) + ([d["clock_tr_fault"]] if d.get("clock_tr_fault") else []):
         L.append(f"- transistor-level chop period, {r['cond']}, N = {r['stages']}: {r.get('wall_s', 0):.0f} s")
     if plots:
@@ -287,7 +311,7 @@ def main(argv=None) -> int:
     (md.parent).mkdir(parents=True, exist_ok=True)
     (BUILD / "clocks").mkdir(parents=True, exist_ok=True)
     slim = json.loads(json.dumps(d, default=float))
-    for r in slim.get("clock_tr", []) + slim["clock_fast"]:
+    for r in slim.get("clock_tr", []) + slim["clock_fast"] + slim.get("clock_fast_heavy", []):
         r.pop("_edges", None)
     (BUILD / f"clocks/datasheet_{d['form']}.json").write_text(json.dumps(slim, indent=1, default=float))
     write(d, md, pl)

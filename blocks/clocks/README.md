@@ -23,7 +23,8 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
   temperature or supply (measured 780.5-780.7 ns at the three short-form corners, transistor level),
   against a 50 ns target. Cost: 2 x 781 ns of 100 us (1.6 %) when neither path conducts. A lower MCLK
   (e.g. 320 kHz / 32) saves divider current but doubles or quadruples the dead time; the divider
-  current at 1.28 MHz is already small (0.19 uA DVDD at tt 27 C, measured), so a lower MCLK buys little.
+  current at 1.28 MHz is already small (0.19 uA DVDD at tt 27 C; whole clock domain 0.24-0.35 uA at the
+  three short-form corners, measured), so a lower MCLK buys little.
   A delay-chain non-overlap would be corner-dependent; not needed.
 - **Reset.** RSTB low (asynchronous, to every dfrtp) gives counter 0 and PH1 = PH2 = 0: all chopper
   switches open. The first PH1 rises at the second MCLK rising edge after RSTB rises.
@@ -34,14 +35,17 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
 - **Level shifter (ls_1v8_3v3).** 01v8 input inverter on DVDD makes INB; nfet_g5v0d10v5 pull-downs
   (W 4 / L 0.5) pull the cross-coupled pfet_g5v0d10v5 latch (W 1 / L 0.5); two g5v0d10v5 inverter
   stages from each latch node drive OUT (from B) and OUTB (from A), last stage n 6/0.5, p 12/0.5, so
-  OUT and OUTB see the same delay path (skew 0.2-0.4 ns). No static current by topology: in either
-  state one pull-down is off and the latch side it fights is off. Measured static current: tens of pA
-  (tt) to ~1 nA (ff 85 C) per shifter.
+  OUT and OUTB see the same delay path (OUT/OUTB skew <= 0.55 ns at 0.5 pF, <= 0.99 ns at 2 pF over
+  all 135 conditions). No static current by topology: in either state one pull-down is off and the
+  latch side it fights is off. Measured static current per shifter: 0.04 nA at tt 27 C, at most
+  2.7 nA (sf 85 C, 1.98/3.6 V). Delay <= 1.8 ns (0.5 pF) / 3.6 ns (2 pF); 10-90 % edges <= 1.4 ns
+  (0.5 pF) / 5.3 ns (2 pF), worst at ss 85 C, AVDD 3.0 V.
 - **Pull-down sizing, hand reasoning checked by sweep.** The pull-down, gate at DVDD (1.62 V min), must
   sink more than the latch pfet, gate-source at AVDD (3.6 V max), sources. The thick-oxide nfet's
   threshold is highest at ss -40 C, so that corner with DVDD 1.62 V and AVDD 3.6 V is the worst case.
-  Swept at that corner (0.5 pF): W = 1.5 um flips (120 ns delay), 1.2 um and below do not. At tt 27 C
-  W = 0.8 um still flips (31 ns). Design W = 4 um: 2.7x the worst-case threshold; 2.8 ns delay there.
+  Swept at that corner (0.5 pF; table in `datasheet.md`): the shifter stops flipping between 1.2 and
+  1.5 um; at tt 27 C it still flips down to 0.8 um. Design W = 4 um: about 2.7x the worst-case
+  threshold.
   The planted fault (W = 1 um) flips at tt and does not flip at ss -40 C 1.62 V: a tt-only check would
   pass it; the short-form extreme corner catches it (and the failing shifter draws ~75 uA, which the
   static-current row also catches).
@@ -67,6 +71,11 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
 - **Time step.** Transistor-level hd benches use a 1 ns maximum step (kit-notes): measured here, a
   5 ns step (default trtol) counted 14 instead of 12 toggles of the counter LSB over 20 us; 1 ns
   matched. `trtol=1` with 5 ns also matched but was not adopted (one documented setting).
+- **Integration method.** The shifter and power-up benches use `.option method=gear`: with the
+  default trapezoidal method the AVDD source current rang by +-4 uA from step to step in a settled
+  state (ff -40 C), which averaged to a fake 3.7 nA of "static current"; gear gave a flat 0.02 nA.
+  The chop-period benches keep the validated trapezoidal setting; their currents are charges over
+  whole periods (and, for MCLK, net charge per rising edge), where the ringing cancels.
 - **Cost.** One chop period of chop_clk at transistor level takes 11-13 min (load average ~16 on 8
   cores while measured): the full-period transistor benches are long form only. CI runs the fast
   divider over one period at the short corners, the transistor-level N = 3 window, the shifter at

@@ -9,22 +9,25 @@ MCLK 1.28 MHz, divide by 128, load 0.5 pF per 3.3 V output (2 pF variant where s
 | row | limit | result | verdict |
 |---|---|---|---|
 | clk_f_chop | 9.99 .. 10.01 kHz | clk_f_chop: 10 kHz within 9.99 .. 10.01 kHz (brief 10 kHz (amp_offset condition)) [worst at tt 27 C, DVDD 1.8 V, AVDD 3.3 V (transistor level)] | pass |
-| clk_nonoverlap | >= 50 ns | clk_nonoverlap: 780.5 ns within >= 50 ns (brief (issue 11: >= 50 ns target at every corner)) [worst at ff 85 C, DVDD 1.98 V, AVDD 3 V (transistor level, 0.5 pF)] | pass |
+| clk_nonoverlap | >= 50 ns | clk_nonoverlap: 777.8 ns within >= 50 ns (brief (issue 11: >= 50 ns target at every corner)) [worst at ff 85 C, DVDD 1.98 V, AVDD 3 V (fast divider, 2 pF)] | pass |
 | clk_duty_error | <= 0.1 % | clk_duty_error: 4.226e-07 % within <= 0.1 % (brief (information implied by issue 11)) [worst at ss -40 C, DVDD 1.62 V, AVDD 3.6 V (transistor level)] | pass |
-| clk_supply | <= 10 uA | clk_supply: 1.822 uA within <= 10 uA (brief (amp_supply reason: divider and shifters under 10 uA at 10 kHz)) [worst at ss -40 C, DVDD 1.62 V, AVDD 3.6 V (transistor level, one chop period)] | pass |
-| clk_ls_static | <= 100 nA | clk_ls_static: 3.753 nA within <= 100 nA (brief (issue 11: no static current)) [worst at ff -40 C, DVDD 1.98 V, AVDD 3.3 V] | pass |
-| clk_edge | <= 10 ns | clk_edge: 5.331 ns within <= 10 ns (brief (issue 11: state the edge times into the switch load)) [worst at ss 85 C, DVDD 1.62 V, AVDD 3 V] | pass |
+| clk_supply | <= 10 uA | clk_supply: 0.3541 uA within <= 10 uA (brief (amp_supply reason: divider and shifters under 10 uA at 10 kHz)) [worst at ff 85 C, DVDD 1.98 V, AVDD 3 V (transistor level, one chop period)] | pass |
+| clk_ls_static | <= 100 nA | clk_ls_static: 3.17 nA within <= 100 nA (brief (issue 11: no static current)) [worst at chop_clk after power-up: half its supply current, divider leakage included] | pass |
+| clk_edge | <= 10 ns | clk_edge: 5.331 ns within <= 10 ns (brief (issue 11: state the edge times into the switch load)) [worst at ss 85 C, DVDD 1.98 V, AVDD 3 V] | pass |
 
 ## Clock path over one chop period
 
 | model | condition | f_chop (kHz) | PH1 high (us) | PH2 high (us) | duty error (%) | non-overlap (ns) | MCLK->PH1 (ns) | I DVDD (uA) | I AVDD (uA) | I MCLK (uA) | PH1 rises |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| transistor | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | 10 | 49.2184 | 49.2184 | 1.2e-07 | 780.7 | 1.59 | 0.192 | 0.059 | 0.265 | 2/2 |
-| transistor | ss -40 C, DVDD 1.62 V, AVDD 3.6 V | 10 | 49.2186 | 49.2186 | -4.2e-07 | 780.6 | 1.92 | 0.149 | 0.065 | 1.61 | 2/2 |
-| transistor | ff 85 C, DVDD 1.98 V, AVDD 3 V | 10 | 49.2184 | 49.2184 | -8.4e-08 | 780.5 | 1.6 | 0.267 | 0.0556 | 0.206 | 2/2 |
+| transistor | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | 10 | 49.2184 | 49.2184 | 1.2e-07 | 780.7 | 1.59 | 0.192 | 0.059 | 0.0267 | 2/2 |
+| transistor | ss -40 C, DVDD 1.62 V, AVDD 3.6 V | 10 | 49.2186 | 49.2186 | -4.2e-07 | 780.6 | 1.92 | 0.149 | 0.065 | 0.022 | 2/2 |
+| transistor | ff 85 C, DVDD 1.98 V, AVDD 3 V | 10 | 49.2184 | 49.2184 | -8.4e-08 | 780.5 | 1.6 | 0.267 | 0.0556 | 0.0314 | 2/2 |
 | fast divider | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | 10 | 49.2185 | 49.2185 | 1.5e-07 | 780.6 | 1.65 | n/a | 0.0588 | n/a | 2/2 |
 | fast divider | ss -40 C, DVDD 1.62 V, AVDD 3.6 V | 10 | 49.2187 | 49.2187 | 1.6e-07 | 780.5 | 1.64 | n/a | 0.0645 | n/a | 2/2 |
 | fast divider | ff 85 C, DVDD 1.98 V, AVDD 3 V | 10 | 49.2184 | 49.2184 | 4.2e-07 | 780.5 | 1.71 | n/a | 0.0555 | n/a | 2/2 |
+| fast divider, 2 pF | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | 10 | 49.2183 | 49.2183 | 9.7e-08 | 778.2 | 3.08 | n/a | 0.207 | n/a | 2/2 |
+| fast divider, 2 pF | ss -40 C, DVDD 1.62 V, AVDD 3.6 V | 10 | 49.2186 | 49.2186 | 3.1e-07 | 778.5 | 2.91 | n/a | 0.227 | n/a | 2/2 |
+| fast divider, 2 pF | ff 85 C, DVDD 1.98 V, AVDD 3 V | 10 | 49.2183 | 49.2183 | -3.1e-07 | 777.8 | 3.29 | n/a | 0.191 | n/a | 2/2 |
 
 The fast divider draws no supply current (XSPICE digital); its AVDD figure is the transistor-level shifters'. Duty of each phase: 63/128 = 49.2 % by design.
 
@@ -32,8 +35,20 @@ The fast divider draws no supply current (XSPICE digital); its AVDD figure is th
 
 - Divider with one stage missing (N = 6), fast divider, tt: frequency check fails as it must: PH1 rose 3 times in 132 MCLK periods, a divide-by-128 gives 2.
 - Divider with one stage missing (N = 6), transistor level, tt: frequency check fails as it must: PH1 rose 3 times in 132 MCLK periods, a divide-by-128 gives 2.
-- Pull-downs undersized to 1 um (design 4 um) at tt 27 C, DVDD 1.8 V, AVDD 3.3 V: flips, delay 3.65/3.89 ns, static -0.0513 nA
+- Pull-downs undersized to 1 um (design 4 um) at tt 27 C, DVDD 1.8 V, AVDD 3.3 V: flips, delay 3.52/3.83 ns, static 0.0357 nA
 - Pull-downs undersized to 1 um (design 4 um) at ss -40 C, DVDD 1.62 V, AVDD 3.6 V: does not flip (static AVDD current 75.2 uA): the check fails as it must
+
+Pull-down width sweep (0.5 pF; propagation delay rise/fall, or 'no flip'):
+
+| W pull-down (um) | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | ss -40 C, DVDD 1.62 V, AVDD 3.6 V |
+|---|---|---|
+| 0.6 | no flip | no flip |
+| 0.8 | 18.4 / 20.9 ns | no flip |
+| 1 | 3.52 / 3.83 ns | no flip |
+| 1.2 | 2.28 / 2.29 ns | no flip |
+| 1.5 | 1.79 / 1.64 ns | 40.6 / 36.9 ns |
+| 2 | 1.54 / 1.3 ns | 2.35 / 2.47 ns |
+| 4 | 1.32 / 1.07 ns | 1.32 / 1.25 ns |
 
 ## Fast model against the transistor-level path
 
@@ -44,63 +59,63 @@ The fast divider draws no supply current (XSPICE digital); its AVDD figure is th
 
 | condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_rise_ns) | 0.5 | 1.76 | 1.43 | 1.4 | 1.09 | 0.544 | 0.239 | -0.00767 | 3.54 |
-| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_fall_ns) | 0.5 | 1.76 | 1.43 | 1.4 | 1.09 | 0.544 | 0.239 | -0.00767 | 3.54 |
-| ss 85 C, DVDD 1.98 V, AVDD 3 V (max t_rise_ns) | 0.5 | 1.65 | 1.23 | 1.4 | 1.09 | 0.547 | 0.685 | 0.000383 | 3.53 |
-| fs 85 C, DVDD 1.62 V, AVDD 3 V (max t_fall_ns) | 0.5 | 1.64 | 1.39 | 1.24 | 1.09 | 0.412 | 0.393 | 0.0153 | 3.57 |
-| ss 85 C, DVDD 1.98 V, AVDD 3 V (max skew_out_outb_ns) | 0.5 | 1.65 | 1.23 | 1.4 | 1.09 | 0.547 | 0.685 | 0.000383 | 3.53 |
-| ff -40 C, DVDD 1.98 V, AVDD 3.3 V (max i_static_avdd_nA) | 0.5 | 1.06 | 0.865 | 0.886 | 0.711 | 0.302 | 3.75 | 0.00799 | 3.89 |
-| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_rise_ns) | 2 | 3.59 | 2.99 | 5.33 | 4.07 | 0.812 | 0.265 | -0.00768 | 12.5 |
-| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_fall_ns) | 2 | 3.59 | 2.99 | 5.33 | 4.07 | 0.812 | 0.265 | -0.00768 | 12.5 |
-| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_rise_ns) | 2 | 3.59 | 2.99 | 5.33 | 4.07 | 0.812 | 0.265 | -0.00768 | 12.5 |
-| fs 85 C, DVDD 1.62 V, AVDD 3 V (max t_fall_ns) | 2 | 3.22 | 2.97 | 4.7 | 4.1 | 0.414 | 0.338 | 0.0153 | 12.6 |
-| sf 85 C, DVDD 1.8 V, AVDD 3 V (max skew_out_outb_ns) | 2 | 3.38 | 2.54 | 5.32 | 3.63 | 0.983 | 2.55 | 0.0257 | 12.5 |
-| ff -40 C, DVDD 1.98 V, AVDD 3 V (max i_static_avdd_nA) | 2 | 2.47 | 2.05 | 3.72 | 2.81 | 0.541 | 3.29 | 0.00628 | 12.5 |
+| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_rise_ns) | 0.5 | 1.77 | 1.43 | 1.4 | 1.1 | 0.55 | 0.183 | 0.00335 | 3.56 |
+| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_fall_ns) | 0.5 | 1.77 | 1.43 | 1.4 | 1.1 | 0.55 | 0.183 | 0.00335 | 3.56 |
+| ss 85 C, DVDD 1.8 V, AVDD 3 V (max t_rise_ns) | 0.5 | 1.7 | 1.31 | 1.4 | 1.1 | 0.551 | 0.183 | 0.00377 | 3.55 |
+| fs 85 C, DVDD 1.62 V, AVDD 3 V (max t_fall_ns) | 0.5 | 1.65 | 1.39 | 1.25 | 1.1 | 0.42 | 0.118 | 0.0276 | 3.59 |
+| ss 85 C, DVDD 1.98 V, AVDD 3 V (max skew_out_outb_ns) | 0.5 | 1.66 | 1.24 | 1.4 | 1.1 | 0.553 | 0.183 | 0.00593 | 3.54 |
+| sf 85 C, DVDD 1.98 V, AVDD 3.6 V (max i_static_avdd_nA) | 0.5 | 1.31 | 1.03 | 1.16 | 0.886 | 0.412 | 2.67 | 0.0297 | 4.29 |
+| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_rise_ns) | 2 | 3.6 | 3 | 5.33 | 4.07 | 0.818 | 0.183 | 0.00335 | 12.6 |
+| ss 85 C, DVDD 1.62 V, AVDD 3 V (max t_pd_fall_ns) | 2 | 3.6 | 3 | 5.33 | 4.07 | 0.818 | 0.183 | 0.00335 | 12.6 |
+| ss 85 C, DVDD 1.98 V, AVDD 3 V (max t_rise_ns) | 2 | 3.49 | 2.8 | 5.33 | 4.07 | 0.818 | 0.183 | 0.00593 | 12.5 |
+| fs 85 C, DVDD 1.98 V, AVDD 3 V (max t_fall_ns) | 2 | 3.09 | 2.77 | 4.7 | 4.11 | 0.424 | 0.118 | 0.04 | 12.6 |
+| sf 85 C, DVDD 1.98 V, AVDD 3 V (max skew_out_outb_ns) | 2 | 3.36 | 2.5 | 5.32 | 3.63 | 0.988 | 2.25 | 0.0297 | 12.5 |
+| sf 85 C, DVDD 1.98 V, AVDD 3.6 V (max i_static_avdd_nA) | 2 | 2.81 | 2.28 | 4.42 | 3.27 | 0.653 | 2.67 | 0.0297 | 15.1 |
 
 ## Power-up (chop_clk held in reset: MCLK low, RSTB low; one supply ramped, then the other)
 
 | condition | first | ramp (us) | PH1/PH2 max (V) | PH1B/PH2B min after (V) | static AVDD (nA) | static DVDD (nA) | defined |
 |---|---|---|---|---|---|---|---|
-| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.017 | 3.3 | 0.0397 | 0.392 | True |
-| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0152 | 3.3 | 0.0467 | 0.39 | True |
+| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0169 | 3.3 | 0.0397 | 0.392 | True |
+| tt -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0155 | 3.3 | 0.0397 | 0.39 | True |
 | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0134 | 3.3 | 0.0736 | 0.401 | True |
-| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0126 | 3.3 | 0.0686 | 0.399 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0124 | 3.3 | 0.0736 | 0.399 | True |
 | tt 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0106 | 3.3 | 0.917 | 0.587 | True |
-| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.01 | 3.3 | 0.913 | 0.579 | True |
-| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0184 | 3.3 | 0.0397 | 0.387 | True |
-| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0167 | 3.3 | 0.0464 | 0.385 | True |
+| tt 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00997 | 3.3 | 0.917 | 0.579 | True |
+| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0185 | 3.3 | 0.0396 | 0.388 | True |
+| ss -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0167 | 3.3 | 0.0396 | 0.385 | True |
 | ss 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0149 | 3.3 | 0.0515 | 0.393 | True |
-| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0137 | 3.3 | 0.0469 | 0.39 | True |
-| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0119 | 3.3 | 0.4 | 0.435 | True |
-| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0113 | 3.3 | 0.396 | 0.43 | True |
-| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.0401 | 0.401 | True |
-| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0141 | 3.3 | 0.0334 | 0.399 | True |
+| ss 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0138 | 3.3 | 0.0515 | 0.39 | True |
+| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0119 | 3.3 | 0.4 | 0.436 | True |
+| ss 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0111 | 3.3 | 0.4 | 0.43 | True |
+| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.04 | 0.401 | True |
+| ff -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0141 | 3.3 | 0.04 | 0.399 | True |
 | ff 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0119 | 3.3 | 0.138 | 0.453 | True |
-| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0114 | 3.3 | 0.132 | 0.447 | True |
-| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0094 | 3.3 | 2.2 | 3.22 | True |
-| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00883 | 3.3 | 2.19 | 3.2 | True |
-| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.0411 | 0.391 | True |
-| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0153 | 3.3 | 0.0351 | 0.389 | True |
+| ff 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0112 | 3.3 | 0.138 | 0.447 | True |
+| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.00936 | 3.3 | 2.2 | 3.22 | True |
+| ff 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00877 | 3.3 | 2.2 | 3.2 | True |
+| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0154 | 3.3 | 0.0412 | 0.391 | True |
+| sf -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0152 | 3.3 | 0.0412 | 0.389 | True |
 | sf 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0114 | 3.3 | 0.305 | 0.457 | True |
-| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0116 | 3.3 | 0.3 | 0.447 | True |
-| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.00843 | 3.3 | 4.91 | 1.43 | True |
-| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00835 | 3.3 | 4.9 | 1.41 | True |
-| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0164 | 3.3 | 0.0396 | 0.394 | True |
-| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0149 | 3.3 | 0.0329 | 0.393 | True |
+| sf 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0115 | 3.3 | 0.305 | 0.447 | True |
+| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.00842 | 3.3 | 4.91 | 1.43 | True |
+| sf 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.00833 | 3.3 | 4.91 | 1.41 | True |
+| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0166 | 3.3 | 0.0396 | 0.394 | True |
+| fs -40 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0147 | 3.3 | 0.0396 | 0.393 | True |
 | fs 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0137 | 3.3 | 0.0446 | 0.415 | True |
-| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0125 | 3.3 | 0.0393 | 0.412 | True |
-| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0116 | 3.3 | 0.26 | 2.1 | True |
-| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0103 | 3.3 | 0.256 | 2.1 | True |
+| fs 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0124 | 3.3 | 0.0446 | 0.412 | True |
+| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 10 | 0.0115 | 3.3 | 0.26 | 2.1 | True |
+| fs 85 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 10 | 0.0103 | 3.3 | 0.26 | 2.1 | True |
 | tt 27 C, DVDD 1.8 V, AVDD 3.3 V | avdd | 100 | 0.0102 | 3.3 | 0.0736 | 0.4 | True |
-| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 100 | 0.00986 | 3.3 | 0.0729 | 0.398 | True |
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | dvdd | 100 | 0.00985 | 3.3 | 0.0736 | 0.398 | True |
 
 ## Bench run times (this machine, wall clock, up to 3 parallel simulators)
 
-- ls_s: 337 s
-- powerup_s: 129 s
-- clock_fast_s: 30 s
-- compare_s: 70 s
-- clock_tr_s: 0 s
+- ls_s: 370 s
+- powerup_s: 201 s
+- clock_fast_s: 40 s
+- compare_s: 58 s
+- clock_tr_s: 2 s (cached chop-period runs measured again)
 - transistor-level chop period, tt 27 C, DVDD 1.8 V, AVDD 3.3 V, N = 7: 803 s
 - transistor-level chop period, ss -40 C, DVDD 1.62 V, AVDD 3.6 V, N = 7: 800 s
 - transistor-level chop period, ff 85 C, DVDD 1.98 V, AVDD 3 V, N = 7: 698 s
