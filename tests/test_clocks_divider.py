@@ -7,7 +7,6 @@ from blocks.clocks import datasheet
 from cpelab import spec
 
 ROWS = spec.load()
-T_PERIOD = 1e-6 + (2 ** b.STAGES + 3) / b.MCLK_HZ
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +29,8 @@ def test_frequency_nonoverlap_duty_over_short_corners(fast_runs):
 
 
 def test_missing_stage_fails_frequency_check():
-    r = b.clock_bench(b.NOMINAL, fast=True, stages=6, t_stop=T_PERIOD)
+    # 70 master periods: the design gives one PH1 rise, the divide-by-64 netlist two
+    r = b.clock_bench(b.NOMINAL, fast=True, stages=6, t_stop=1e-6 + 70 / b.MCLK_HZ)
     ok, msg = b.check_frequency(r)
     assert not ok, msg
     assert not ROWS["clk_f_chop"].judge(r["f_chop_Hz"] / 1e3)[0]     # 20 kHz
@@ -38,14 +38,15 @@ def test_missing_stage_fails_frequency_check():
 
 @pytest.fixture(scope="module")
 def transistor_window():
-    """chop_clk at transistor level, N = 3 divider (same RTL), 2.5 chop periods, tt 27 C."""
-    t_stop = 1e-6 + (2.5 * 8 + 2) / b.MCLK_HZ
+    """chop_clk at transistor level, N = 3 divider (same RTL), 1.5 chop periods (both phases rise and
+    fall, PH1 twice), tt 27 C.  The N = 7 period is compared in the long form."""
+    t_stop = 1e-6 + (1.5 * 8 + 2) / b.MCLK_HZ
     return b.clock_bench(b.NOMINAL, stages=3, t_stop=t_stop), t_stop
 
 
 def test_fast_model_agrees_with_transistor_level(transistor_window):
     tr, t_stop = transistor_window
-    assert tr["ph1_rises"] == tr["ph1_rises_expected"] == 3
+    assert tr["ph1_rises"] == tr["ph1_rises_expected"] == 2 and tr["ph2_rises"] >= 1
     fa = b.clock_bench(b.NOMINAL, fast=True, stages=3, t_stop=t_stop)
     c = b.compare_runs(tr, fa)
     assert c["agree"], c

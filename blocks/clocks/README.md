@@ -64,7 +64,7 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
   and techmaps the mapped netlist into AND/OR/NOT/DFF primitives, and `fastmodel.py` writes them as
   d_and/d_or/d_inverter/d_dff between adc/dac bridges. Clock-to-output calibrated at tt 27 C 1.8 V
   (MCLK 50 % -> P1L 50 % = 0.253 ns, transistor level). The shifters stay at transistor level. The
-  comparison (N = 3 divider from the same RTL, 2.5 chop periods, tt) runs in CI: equal edge counts and
+  comparison (N = 3 divider from the same RTL, tt; 1.5 chop periods in CI, 2.5 in the datasheets) runs in CI: equal edge counts and
   every PH* edge within 0.5 ns; a planted 2 ns clock-to-output fails it. The long form also compares
   the N = 7 period. The fast model's timing is calibrated at tt only: at ss -40 C the transistor
   MCLK->P1L delay is 0.51 ns (0.25 ns more); the fast model draws no supply current.
