@@ -2,8 +2,8 @@
 
     python -m blocks.amplifier.signoff [build|drc|lvs|structure|pex|signoff] [--gds FILE] [--sch sizing|repo]
 
-Kept out of block.py on purpose: the amplifier's block.py (house integration) is written on the
-`amp` branch; it only has to say `flow=blocks.amplifier.signoff.FLOW`.
+block.py declares `flow=FLOW`, so the Makefile's pattern targets (amplifier-layout, -drc, -lvs,
+-signoff, -pex) run this cell.
 
 LVS reference: the xschem LVS netlist of the schematic written from design.Sizes() into build/
 (source 'sizing', follows a size change as the layout does) or of the committed chopper_ia.sch
@@ -97,14 +97,14 @@ class AmpFlow(Flow):
         gds = Path(gds).resolve()
         work = Path(work or gds.parent / "lvs")
         sch = schematic or self.schematic_netlist()
-        lay_sp = lvs.extract(gds, self.TOP, work, timeout)
+        lay_sp = lvs.extract(gds, self.TOP, work, timeout, self.cell.kit)
         try:
             clean, removed = strip_dummies(lay_sp, self.TOP, dummies())
         except self.FlowError as e:       # counted as an LVS failure, with the reason
             return {"pass": False, "lines": [str(e)], "devices": [str(e)], "report": lay_sp,
                     "dummies": None}
         r = lvs.netgen_lvs(clean, Path(sch).resolve(), self.TOP, work, tuple(self.cell.devices), timeout,
-                           self.cell.lvs_exact if exact is None else exact)
+                           self.cell.lvs_exact if exact is None else exact, self.cell.kit)
         r["dummies"] = removed
         return r
 
@@ -210,16 +210,10 @@ FLOW = AmpFlow(CELL)
 
 
 def main(argv=None) -> int:
+    """The shared sign-off CLI on this block (python -m cpelab.signoff amplifier ... does the same)."""
     from cpelab.signoff.flow import main as flow_main
     argv = list(sys.argv[1:] if argv is None else argv)
-    # the shared CLI looks blocks up by name; give it ours
-    import cpelab.blocks as blocks
-    real_get = blocks.get
-    blocks.get = lambda name: type("B", (), {"flow": FLOW})() if name == "amplifier" else real_get(name)
-    try:
-        return flow_main(["amplifier"] + argv)
-    finally:
-        blocks.get = real_get
+    return flow_main(["amplifier"] + argv)
 
 
 if __name__ == "__main__":

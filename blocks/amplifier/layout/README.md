@@ -6,11 +6,11 @@
 | `../signoff.py` | `CELL` / `FLOW` for the shared sign-off flow (`cpelab.signoff`), the dummy filter for LVS, the planted faults `FAULTS`; `python -m blocks.amplifier.signoff {build,drc,lvs,structure,pex,signoff}` |
 | `../postlayout.py` | the amplifier's own benches on the extracted netlist, pre/post side by side; rows `amp_*_post`, `amp_area` |
 | `chopper_ia_layout.png` | picture of the layout (`python -m blocks.amplifier.placement --png`) |
-| `../postlayout.md` | long-form post-layout figures (`make amp-postlayout-long`) |
+| `../postlayout.md` | long-form post-layout figures (`make amplifier-postlayout-long`) |
 | `tests/test_amp_layout_proof.py` | reference sign-off, planted faults, post-layout rows (CI form) |
 
-Make: `amp-layout`, `amp-drc`, `amp-lvs`, `amp-structure`, `amp-signoff`, `amp-postlayout`,
-`amp-postlayout-long`, `amp-postlayout-rc` (mk/amp-layout.mk).  GDS, extraction and runs go to
+Make: `amplifier-layout`, `-drc`, `-lvs`, `-signoff`, `-pex` (CI-form post-layout rows), `-pex-rc`,
+`amplifier-structure`, `amplifier-postlayout-long`, `amplifier-layout-png` (mk/amplifier-layout.mk).  GDS, extraction and runs go to
 `build/amplifier/` only.
 
 ## From the schematic to cells
@@ -75,7 +75,7 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
     `test_dummy_filter_keeps_a_shorted_device`).
 - Structure: the p-tap ring and the n-tap/n-well ring are each closed and enclose every poly,
   diffusion, met3 and met4 shape (the met2 pin columns cross the rings on purpose).
-- PEX: C-only (ground + coupling) through the flow; R+C with `make amp-postlayout-rc`.
+- PEX: C-only (ground + coupling) through the flow; R+C with `make amplifier-pex-rc`.
   The flow's PEX pin check read only the first line of a `.subckt` header; with 15 pins Magic
   continues it on a `+` line.  Fixed in `cpelab/signoff/pex.py` (both places that parse it).
 
