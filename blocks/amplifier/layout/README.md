@@ -82,18 +82,46 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 ## Planted faults (tests/test_amp_layout_proof.py; each on a copy of the GDS)
 | fault | how | caught by |
 |---|---|---|
-| mis-sized gain resistor | unit RG1_1 regenerated at 2 x its length (layout only) | LVS (L property error, total L 356.5 vs 348 um) and the post-layout gain row (gain ~96) |
+| mis-sized gain resistor | unit RG1_1 regenerated at 2 x its length (layout only) | LVS (L property error, total L 356.5 vs 348 um) and the post-layout gain row (gain 96.19 at tt 27 C; hand estimate 96.3) |
 | open in the input route | 2 um cut out of the INP spine column above its highest track | LVS (no unique match) |
 | spacing cut | AVSS spine column widened to 0.10 um from its neighbour | Magic DRC met2.2 (KLayout m2.2 in the long form, CPELAB_LONG=1) |
 | broken guard ring | 5 um cut out of the p-tap ring, every layer | structure (p-tap ring) |
 
+## Measured (C-only extraction; voltage-source clocks, 1 kOhm source, VCM 1.2 V)
+| figure | value | conditions | runs |
+|---|---|---|---|
+| area | 0.1176 mm^2 (343.1 x 342.7 um) | bounding box, rings and pin stubs included | - |
+| DRC | Magic drc(full) 0, KLayout feol/beol/offgrid 0 | reference layout | - |
+| LVS | unique match, pins matched, no property errors, totals equal; 4 pfet + 2 resistor dummies set aside | xschem LVS netlist of the schematic written from design.Sizes() | - |
+| gain, post | 99.852 (pre 99.864); 99.817 .. 99.880 over 17 corners | tt 27 C 3.3 V; long form tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | 1 per corner |
+| offset of the nominal netlist, post | -1.5 uV (pre -0.16 uV); -0.9 .. -2.3 uV over the 17 corners | no mismatch: layout asymmetry only | 1 per corner |
+| offset Monte Carlo, post, stand-in resistor | mean -2.30, sigma 2.22, abs(mean) + 3 sigma 8.98 uV (pre: 0.47, 2.74, 8.69) | tt 27 C 3.3 V | seeds 1-30 |
+| offset Monte Carlo, post, kit resistor | FAIL: seed 10 stuck (see below); the other 29: abs(mean) + 3 sigma 9.07 uV (pre: seed 13 stuck, other 29: 8.81 uV) | tt 27 C 3.3 V | seeds 1-30 |
+| offset Monte Carlo, CI form | abs(mean) + 3 sigma 8.94 uV | tt 27 C 3.3 V, stand-in resistor | seeds 1-4 |
+| AVDD current, post | 110.26 uA tt 27 C; max 110.59 uA (ff 85 C 3.6 V) | gain runs | 17 |
+| 10 kHz output ripple, nominal netlist | post 0.71 .. 1.05 mV (pre 0.01 .. 0.05 mV) | 17 corners | 17 |
+| input impedance 1 kHz | post ~400-430 MOhm (pre 496-532 MOhm) | 17 corners | 17 |
+| mis-sized Rg fault: gain | 96.19 | tt 27 C 3.3 V | 1 |
+
+`postlayout.md` is the long form on the kit's res_xhigh_po model (as the amplifier's long-form
+datasheet uses); the stand-in figures above are from the run before (commit 1a5de77, same layout).
+
+### Stuck Monte Carlo runs with the kit's resistor model (not a layout effect)
+With the kit's own res_xhigh_po model, one seed in 30 starts from an operating point with both
+outputs at ~3.83 V (above AVDD = 3.3 V) and 2.6 mA of AVDD current, and stays there: pre-layout
+seed 13, post-layout seed 10 (the extracted netlist draws other mismatch per finger).  A node above
+every source is not a state this circuit can reach; it looks like a false DC solution that the
+transient inherits.  The schematic shows it too, so it is for the amplifier's owner (start the
+transient from a ramped supply, or `.ic`/`uic` on the outputs, or find the resistor model term).
+The verdict row stays FAIL (inf) as measured.
+
 ## Known weaknesses (not fixed)
 - The routing is not symmetric between op-amps A and B: every multi-channel net runs to the spine at
   the left, so B's tracks are longer.  Post-layout the nominal (no-mismatch) netlist shows
-  -1.4 uV of offset (-0.9 .. -2.3 uV over 17 corners) and 0.86 mV of 10 kHz ripple at the output
-  (schematic: -0.16 uV, 0.03 mV), and the Monte Carlo mean moves from +0.47 to -2.30 uV (seeds
-  1-30, tt 27 C): the parasitics of the chopper and clock tracks differ between the sides.  The
-  input impedance falls from 514 to ~400 MOhm (track capacitance on INP/INN and the CH1 nodes).  A mirrored spine (A's nets left, B's right) or
+  about -1.5 uV of offset and 0.86 mV of 10 kHz ripple at the output (schematic: -0.16 uV,
+  0.03 mV), and the Monte Carlo mean moves from +0.47 to -2.30 uV (seeds 1-30, tt 27 C): the
+  parasitics of the chopper and clock tracks differ between the sides.  The input impedance falls
+  from 514 to ~400 MOhm (track capacitance on INP/INN and the CH1 nodes).  A mirrored spine (A's nets left, B's right) or
   symmetric clock trunks would be the next step.
 - Clock lines (PH*, PHD*) run on met3 tracks beside signal tracks in the same channels; no shielding.
 - No fill and no density check (a finished tile only).
