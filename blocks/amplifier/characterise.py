@@ -242,7 +242,7 @@ def noise_tran(fit: dict, tstop=20e-3, nt=1e-6, chopped=True, seed=5, times=None
 
 
 def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="trnoise",
-                    which=(True, False)) -> list[dict]:
+                    which=(True, False), seg=10e-3) -> list[dict]:
     """Chopped and static transients (run in parallel) with trnoise sources sized from the static
     fit, one per op-amp carrying half the amplifier's PSD.  White: NA sqrt(2 NT) = density; 1/f:
     0.58 NAMP/sqrt(f) (kit-notes).  Zero input; output PSD by Welch (10 ms Hann segments, 50 %
@@ -267,7 +267,7 @@ def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="tr
         t0 = b.T_SETTLE
         tu = np.arange(t0, tstop, nt)
         v = np.interp(tu, d["t"], d["vod"])
-        f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(10e-3 / nt)), window="hann")
+        f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(seg / nt)), window="hann")
         s_in = p / b.GAIN_NOM ** 2
         band = (f >= 100) & (f <= 1000)
         out.append({"f": f, "s_in": s_in, "band_nV": float(np.sqrt(np.mean(s_in[band])) * 1e9),

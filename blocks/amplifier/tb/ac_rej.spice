@@ -3,6 +3,9 @@
 .include $MODELS
 .include $DUT
 .temp $TEMP
+* operating point by source stepping (see chopped.spice: gmin stepping can land on a non-physical
+* state with the kit resistor model)
+.option gminsteps=0
 .param vdd=$VDD vcm=$VCM
 VDDS vdds 0 dc {vdd} ac 0
 LPD vdds vdd1 2n

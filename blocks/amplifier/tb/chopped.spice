@@ -31,6 +31,13 @@ CLP OUTP 0 5p
 CLN OUTN 0 5p
 $CLOCKS
 XA AVDD AVSS IREF INP INN OUTP OUTN PH1 PH1B PH2 PH2B PHD1 PHD1B PHD2 PHD2B chopper_ia
+* Operating point: source stepping (gminsteps=0), not gmin stepping, plus a guess at the common
+* mode.  With the kit's res_xhigh_po expression model, gmin stepping converged at some corners and
+* Monte Carlo seeds to a non-physical solution (R2 string nodes at -634 V, outputs at 2.9/4.0 V
+* on a 3.0 V supply, mA flowing into AVDD: sf 85 C 3.0 V, tt -40 C 3.6 V ...; README).  Source
+* stepping ramps the supplies as a power-up does and lands on the physical state.
+.option gminsteps=0
+.nodeset v(OUTP)={vcm} v(OUTN)={vcm} v(xa.fbp)={vcm} v(xa.fbn)={vcm} v(xa.a_o1)={vcm} v(xa.b_o1)={vcm}
 .control
 $RUN
 .endc

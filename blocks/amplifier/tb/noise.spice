@@ -5,6 +5,9 @@
 .include $DUT
 $ELEMENTINC
 .temp $TEMP
+* operating point by source stepping (see chopped.spice: gmin stepping can land on a non-physical
+* state with the kit resistor model)
+.option gminsteps=0
 .param vdd=$VDD vcm=$VCM
 VDDS AVDD 0 dc {vdd}
 VSSS AVSS 0 dc 0

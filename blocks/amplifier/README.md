@@ -126,6 +126,10 @@ seed 23, ideal clocks, `build/amplifier/ripple.py`-style runs recorded here):
   "Ripple at f_chop").
 
 ## Measured (long form, `datasheet.md`; voltage-source clocks)
+`datasheet.md` as committed is the phase-A long-form run (constant-value resistor stand-in,
+voltage-source clocks); the table below is that run.  Phase B re-ran the long form with the kit's
+res_xhigh_po model (next section) and the clock-block set (`clockset.md`).
+
 | figure | value | corner / conditions | runs |
 |---|---|---|---|
 | gain at 1 kHz | 99.827 .. 99.890 (error -0.110 .. -0.173 %) | tt ss ff sf fs x -40/27/85 C x 3.0/3.3/3.6 V | 45 |
@@ -141,6 +145,31 @@ seed 23, ideal clocks, `build/amplifier/ripple.py`-style runs recorded here):
 | -3 dB bandwidth | 20 kHz | tt 27 C, static .ac | 1 |
 | output ripple at 10 kHz | up to 252 mV peak (Monte Carlo worst); 0.03 mV on the nominal netlist | tt 27 C | seeds 1-30 |
 | start-up | outputs settled within 95 us after the ramp end or clock start; no stuck state | 10 us and 1 ms ramps, clocks before/after | 4 |
+
+### Long form with the kit's resistor model (phase B, voltage-source clocks)
+Run of `python -m cpelab.blocks amplifier datasheet --long` (kit res_xhigh_po model) stopped by hand
+after the gain, 1 kOhm and element Monte Carlo benches, to free the simulators for the clock-block
+set; figures computed from its work folders (build/amplifier/bench/):
+| figure | value | corner / conditions | runs |
+|---|---|---|---|
+| gain at 1 kHz | 99.828 .. 99.890 (worst error -0.172 %) | tt ss ff sf fs x -40/27/85 C x 3.0/3.3/3.6 V | 45 |
+| offset, 1 kOhm | mean 0.46, sigma 2.75, |mean| + 3 sigma 8.70 uV (worst -7.34) | tt 27 C 3.3 V | seeds 1-30 |
+| offset, element source | mean -0.95, sigma 3.77, |mean| + 3 sigma 12.26 uV (worst 10.30) | tt 27 C 3.3 V | seeds 1-30 |
+| CMRR 1 kHz | worst 102.5 dB (seed 14); element source 88.4 dB (seed 27) | tt 27 C 3.3 V | seeds 1-30 |
+| AVDD current | 110.4 uA at 85 C 3.3 V (max 110.6 uA over the 45 runs) | all | 45 |
+| output ripple at 10 kHz | up to 250 mV peak (seed 23); element source 239 mV (seed 24) | tt 27 C | seeds 1-30 |
+
+Operating-point finding (kit model only): in that run 4 of the 45 gain runs (sf 85 C 3.0 V, sf 27 C
+3.0 V, sf -40 C 3.6 V, tt -40 C 3.6 V) and 3 of the 60 Monte Carlo runs (1 kOhm seed 13, element
+seeds 7 and 28) started from a non-physical DC solution found by gmin stepping: R2 string nodes
+at -634 V, outputs at 2.9 / 4.0 V on a 3.0 V supply, mA flowing into AVDD (the kit expression's
+|V| and substrate terms make the unit's resistance fall far outside its range; the stand-in, a plain
+resistor, never did this).  The outputs then never moved (gain 0.00, output common mode 3.5-4.8 V),
+so the gain row and the stuck-output check flagged them.  An operating point by source stepping
+(`.option gminsteps=0` in tb/chopped.spice, noise.spice, ac_rej.spice: the supplies ramp as at
+power-up) finds the physical state in every one of them: gain 99.828 / 99.859 / 99.887 / 99.889 (same order),
+offsets 1.158 / 0.302 / -2.792 uV (same order); those are the values in the table.  The start-up bench (real
+supply ramps) never showed a stuck state, which is the physical check.
 
 The transient-noise figure is not reproducible to the digit: two long-form runs with the same
 `setseed 5` gave 32.3 and 29.8 nV/rtHz (trnoise's random sequence differed between the runs), so
