@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from cpelab.grading import Limits, fresh_dir, require
 from cpelab.netlist import NetlistError, netlist_schematic
+from cpelab.netlist_filter import Refused, check_schematic_folder, filter_netlist
 from cpelab.spice import BUILD, ROOT
 
 ALIASES = {"reference": ROOT / "blocks/amplifier", "stub": ROOT / "labs/04/stub"}
@@ -14,6 +16,17 @@ def pytest_addoption(parser):
     parser.addoption("--submission", default=None,
                      help="folder holding chopper_ia.sch (+ .sym), or 'reference' / 'stub'; "
                           "default $LAB_SUBMISSION, else the stub")
+
+
+def pytest_configure(config):
+    config.pluginmanager.register(Limits(step_s=300, wall_s=900,
+                                         why="xschem or ngspice running this long means a schematic or "
+                                             "netlist that does not converge or never ends, and it would "
+                                             "stall the grading of the whole class"), "lab04_limits")
+
+
+def pytest_sessionstart(session):
+    require(tools=("xschem", "ngspice"), kit=True)
 
 
 def submission(config) -> Path:
@@ -33,18 +46,27 @@ def folder(request):
 
 @pytest.fixture(scope="session")
 def work(folder):
-    """A fresh folder per grading run (never a previous run's results)."""
-    import shutil
+    """The session's work folder, emptied first: nothing of an earlier run can be read back."""
     tag = hashlib.sha1(str(folder).encode()).hexdigest()[:10]
-    w = BUILD / "lab04" / f"{tag}_{os.getpid()}"
-    shutil.rmtree(w, ignore_errors=True)
-    w.mkdir(parents=True)
-    return w
+    return fresh_dir(BUILD / "lab04" / tag)
 
 
 @pytest.fixture(scope="session")
 def netlist(folder, work):
     try:
+        check_schematic_folder(folder)            # before xschem runs: it would evaluate the Tcl
+    except Refused as exc:
+        pytest.fail(f"your schematic was refused, nothing of it was run: {exc}", pytrace=False)
+    try:
         return netlist_schematic(folder / "chopper_ia.sch", work / "netlist", name="chopper_ia.spice")
     except NetlistError as exc:
         pytest.fail(f"netlisting your schematic failed: {exc}", pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def parsed(netlist):
+    """The netlist after the filter: only device instances, .subckt/.ends and comments."""
+    try:
+        return filter_netlist(netlist.read_text(errors="replace"), "your netlist")
+    except Refused as exc:
+        pytest.fail(f"your netlist was refused, nothing of it was simulated: {exc}", pytrace=False)

@@ -17,6 +17,7 @@ from blocks.amplifier import characterise as C
 from blocks.amplifier.block import KIT_DEVICES
 from blocks.amplifier.design import PINS
 from cpelab import spec
+from cpelab.grading import check_logs, fresh_dir
 from cpelab.netlist import ideal_elements
 from cpelab.spice import SimulationError
 
@@ -29,12 +30,11 @@ def fail(msg):
     pytest.fail(msg, pytrace=False)
 
 
-def test_subcircuit_and_pins(netlist):
-    m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not m or m.group(1) != "chopper_ia":
+def test_subcircuit_and_pins(parsed):
+    if parsed.subckt != "chopper_ia":
         fail("the schematic must netlist as .subckt chopper_ia (name the files chopper_ia.sch/.sym)")
-    if m.group(2).split() != list(PINS):
-        fail(f"pins must be {' '.join(PINS)} in that order (the symbol's order); got {m.group(2)}")
+    if parsed.pins != list(PINS):
+        fail(f"pins must be {' '.join(PINS)} in that order (the symbol's order); got {' '.join(parsed.pins)}")
 
 
 def test_only_kit_devices(netlist):
@@ -45,8 +45,10 @@ def test_only_kit_devices(netlist):
 
 
 @pytest.fixture(scope="session")
-def kit_only(netlist):
-    """Simulate only a kit-device amplifier: an ideal op-amp would otherwise pass the figures."""
+def kit_only(netlist, parsed):
+    """Simulate only a filtered, kit-device amplifier: an ideal op-amp would otherwise pass the figures."""
+    if parsed.subckt != "chopper_ia" or parsed.pins != list(PINS):
+        fail("not simulated: the subcircuit name or pins differ (see test_subcircuit_and_pins)")
     if ideal_elements(netlist.read_text(), KIT_DEVICES):
         fail("not simulated: the netlist holds non-kit elements (test_only_kit_devices)")
     return netlist
@@ -58,7 +60,10 @@ def gain_run(kit_only, work):
         js = C.gain_jobs([("tt", 27.0, 3.3)], tag="lab04_gain", amp=kit_only)
         for j in js:
             j.timeout, j.clk_src, j.linear_r = TIMEOUT, "ideal", True
-        wd = B.run_jobs(js, root=work / "sim")[0]
+        wd = B.run_jobs(js, root=fresh_dir(work / "sim_gain"))[0]
+        err = check_logs([wd])
+        if err:
+            fail(f"the gain bench failed on your netlist (an error in the simulator log fails the run): {err}")
         return B.gain_figures(B.read(wd / "g.dat", C.TSTOP))
     except SimulationError as exc:
         fail(f"the gain bench failed on your netlist: {exc}")
@@ -72,7 +77,10 @@ def offset_run(kit_only, work):
                     params={"CMSRC": f"sin(0 {C.CM_AMP:g} {B.F_SIG:g})"},
                     run=B.tran(tstop, "mc.dat", B.VEC, seeds=[s]), expect=(f"mc_{s}.dat",), timeout=TIMEOUT)
               for s in SEEDS]
-        wds = B.run_jobs(js, root=work / "sim")
+        wds = B.run_jobs(js, root=fresh_dir(work / "sim_mc"))
+        err = check_logs(wds)
+        if err:
+            fail(f"the offset bench failed on your netlist (an error in the simulator log fails the run): {err}")
         runs = [B.cm_figures(B.read(wd / f"mc_{s}.dat", tstop), C.CM_AMP) for s, wd in zip(SEEDS, wds)]
     except SimulationError as exc:
         fail(f"the offset Monte Carlo bench failed on your netlist: {exc}")
