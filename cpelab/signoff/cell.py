@@ -21,3 +21,7 @@ class Cell:
     lvs_exact: bool = True                     # LVS also requires equal device counts per model and size
     rc_skip_nets: tuple = ()             # nets the R+C extraction does not mesh (big planes)
     faults: dict = field(default_factory=dict)  # name -> fn(src_gds, dst_gds): planted faults
+    # cpelab.signoff.connect: {pin: (conductor, region)} the pin must reach through conductors only,
+    # e.g. {"DNW": ("ntap", "dnwell")}; every pin is also checked for a floating island
+    pins_reach: dict = field(default_factory=dict)
+    connectivity: bool = True                  # every net connected through conductors (not wells)

@@ -8,6 +8,11 @@ The functions work on any cell drawn on the kit layers (`top` = the top cell's n
   guard_cut  a 5 um piece cut out of the outer p-tap guard ring: structure
   missized   the diffusion of every device cell of one capacitor 1 um shorter: LVS property error
   open       the first long met1 trunk deleted: LVS
+  dnw_island the DNW label moved onto a floating li1 island outside the cell: connectivity (pin rule)
+  ret_cut    li1 + metal of the guard ring cut on both sides of the RET label, tap kept: connectivity
+  nwell_gap  a 3 um piece of the n-well ring (over the deep n-well's edge) removed: structure (well_ring)
+  ntap_gap   a 3 um piece of the n-tap on that ring removed (tap, nsdm, licon; n-well kept): structure
+  licon_gap  the licon contacts on a 6 um stretch of that n-tap removed (tap kept): structure
 """
 from __future__ import annotations
 
@@ -123,10 +128,121 @@ def open_net(src: Path, dst: Path, top: str) -> Path:
     return _write(ly, dst)
 
 
+def _flat_region(ly, cell, name):
+    return db.Region(cell.begin_shapes_rec(_li(ly, name))).merged()
+
+
+def _cut_window(ly, top, names, window: db.Box):
+    """Remove `window` from the top cell's shapes on `names` (device subcells are not touched)."""
+    n = 0
+    for name in names:
+        li = _li(ly, name)
+        r = db.Region(top.shapes(li))
+        if (r & db.Region(window)).is_empty():
+            continue
+        keep = r - db.Region(window)
+        top.shapes(li).clear()
+        top.shapes(li).insert(keep)
+        n += 1
+    return n
+
+
+def _left_ring_window(ly, top, height_um):
+    """A window across the left side of the n-well ring, at the deep n-well's middle height."""
+    dnw = _flat_region(ly, top, "dnwell").bbox()
+    nw = [p for p in _flat_region(ly, top, "nwell").each() if p.holes()]
+    if dnw.empty() or not nw:
+        raise RuntimeError("no deep n-well with a closed n-well ring")
+    hole = db.Polygon(list(nw[0].each_point_hole(0))).bbox()
+    yc = dnw.center().y // 5 * 5
+    h = int(height_um * 500) // 5 * 5
+    return db.Box(nw[0].bbox().left - 1000, yc - h, hole.left, yc + h)
+
+
+def nwell_gap(src: Path, dst: Path, top: str, length_um: float = 3.0) -> Path:
+    """Cut the n-well ring over the deep n-well's left edge (n-tap and metal kept)."""
+    ly, top = _load(src, top)
+    if not _cut_window(ly, top, ("nwell",), _left_ring_window(ly, top, length_um)):
+        raise RuntimeError("nwell_gap: no n-well in the top cell's window")
+    return _write(ly, dst)
+
+
+def ntap_gap(src: Path, dst: Path, top: str, length_um: float = 3.0) -> Path:
+    """Cut the n-tap (tap, nsdm, licon) of the n-well ring on its left side; n-well and li1 kept."""
+    ly, top = _load(src, top)
+    if not _cut_window(ly, top, ("tap", "nsdm", "licon"), _left_ring_window(ly, top, length_um)):
+        raise RuntimeError("ntap_gap: no n-tap in the top cell's window")
+    return _write(ly, dst)
+
+
+def licon_gap(src: Path, dst: Path, top: str, length_um: float = 6.0) -> Path:
+    """Remove the licon contacts on a stretch of the n-tap ring's left side; the tap stays."""
+    ly, top = _load(src, top)
+    if not _cut_window(ly, top, ("licon",), _left_ring_window(ly, top, length_um)):
+        raise RuntimeError("licon_gap: no licon in the top cell's window")
+    return _write(ly, dst)
+
+
+def _label(ly, top, text):
+    for name in ("li_lbl", "li_pin", "m1_lbl", "m1_pin", "m2_lbl", "m2_pin"):
+        for s in top.shapes(_li(ly, name)).each():
+            if s.is_text() and s.text_string == text:
+                return name, s
+    raise RuntimeError(f"no label {text} in the top cell")
+
+
+def dnw_island(src: Path, dst: Path, top: str, pin: str = "DNW") -> Path:
+    """Move the `pin` label onto a new 2 x 2 um island of its own layer, 5 um left of the cell."""
+    ly, top = _load(src, top)
+    lname, s = _label(ly, top, pin)
+    cond = {"li_lbl": "li", "li_pin": "li", "m1_lbl": "met1", "m1_pin": "met1",
+            "m2_lbl": "met2", "m2_pin": "met2"}[lname]
+    bb = top.bbox()
+    x, y = bb.left - 7000, bb.center().y // 5 * 5
+    top.shapes(_li(ly, cond)).insert(db.Box(x, y, x + 2000, y + 2000))
+    t = s.text
+    t.trans = db.Trans(x + 1000, y + 1000)
+    s.text = t
+    return _write(ly, dst)
+
+
+def ret_cut(src: Path, dst: Path, top: str, pin: str = "RET", offset_um: float = 10.0) -> Path:
+    """Cut li1, mcon, met1, via1, met2 of the p-tap guard ring 2 um wide at `offset_um` on both
+    sides of the `pin` label (the label's side of the ring); the tap and its licons stay."""
+    ly, top = _load(src, top)
+    _, s = _label(ly, top, pin)
+    p = s.text.trans.disp
+    ptap = _flat_region(ly, top, "tap") - _flat_region(ly, top, "nsdm")
+    ring = [q for q in ptap.each() if q.holes() and q.bbox().contains(p)]
+    if not ring:
+        raise RuntimeError(f"ret_cut: label {pin} is on no closed p-tap ring")
+    outer = ring[0].bbox()
+    hole = db.Polygon(list(ring[0].each_point_hole(0))).bbox()
+    o, w = int(offset_um * 1000), 2000
+    if p.y < hole.bottom or p.y > hole.top:           # label on the bottom/top side: vertical cuts
+        y0, y1 = (outer.bottom - 2000, hole.bottom) if p.y < hole.bottom else (hole.top, outer.top + 2000)
+        wins = [db.Box(p.x - o - w, y0, p.x - o, y1), db.Box(p.x + o, y0, p.x + o + w, y1)]
+    else:
+        x0, x1 = (outer.left - 2000, hole.left) if p.x < hole.left else (hole.right, outer.right + 2000)
+        wins = [db.Box(x0, p.y - o - w, x1, p.y - o), db.Box(x0, p.y + o, x1, p.y + o + w)]
+    for win in wins:
+        if not _cut_window(ly, top, ("li", "mcon", "met1", "via1", "met2"), win):
+            raise RuntimeError("ret_cut: nothing to cut")
+    return _write(ly, dst)
+
+
 STANDARD = {"no_dnwell": drop_dnwell, "spacing": spacing_cut, "guard_cut": cut_guard_ring,
-            "missized": missize_device, "open": open_net}
+            "missized": missize_device, "open": open_net, "dnw_island": dnw_island, "ret_cut": ret_cut,
+            "nwell_gap": nwell_gap, "ntap_gap": ntap_gap, "licon_gap": licon_gap}
 
 
-def for_cell(top: str, names=tuple(STANDARD)) -> dict:
-    """{fault name: fn(src, dst)} for the cell `top`."""
+# the set the lab 03 grader proof grades (each costs a DRC + LVS run there); the issue-8 faults
+# (connectivity, n-well ring) are proven by tests/test_signoff_checks.py without Magic or netgen
+BASIC = ("no_dnwell", "spacing", "guard_cut", "missized", "open")
+CONNECTIVITY = ("dnw_island", "ret_cut")
+WELL_RING = ("nwell_gap", "ntap_gap", "licon_gap")
+
+
+def for_cell(top: str, names=BASIC) -> dict:
+    """{fault name: fn(src, dst)} for the cell `top` (default: the BASIC set)."""
     return {k: partial(STANDARD[k], top=top) for k in names}

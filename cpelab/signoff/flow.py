@@ -11,10 +11,11 @@ A block describes its cell once (cpelab.signoff.cell.Cell); `Flow(cell)` binds e
     flow.run_pex(gds, mode='c'|'rc', work=None) -> Path  flow/magic/pex.tcl
     flow.extract_for_bench(gds, mode, work) -> Extracted (pins restored for a bench)
     flow.check_structure(gds)            -> list of problems ([] = pass)
+    flow.check_connectivity(gds)         -> list of problems ([] = pass)  cpelab.signoff.connect
     flow.signoff(pex='c', sch_source=..., gds=None) -> summary dict, written to cell.out/signoff.txt
 
 Command line (the Makefile's `<block>-signoff`, `<block>-layout` ... targets):
-    python -m cpelab.signoff BLOCK {build,drc,lvs,pex,structure,signoff} [--pex c|rc|none] [--sch SOURCE] [--gds FILE]
+    python -m cpelab.signoff BLOCK {build,drc,lvs,pex,structure,connect,signoff} [--pex c|rc|none] [--sch SOURCE] [--gds FILE]
 """
 from __future__ import annotations
 
@@ -24,7 +25,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import drc, lvs, pex, structure
+from . import connect, drc, lvs, pex, structure
 from .cell import Cell
 from .tools import FlowError  # noqa: F401  (re-exported: callers catch flow.FlowError)
 
@@ -86,6 +87,23 @@ class Flow:
     def check_structure(self, gds: Path) -> list[str]:
         return structure.check(gds, self.TOP, tuple(self.cell.structure), self.cell.layers)
 
+    def device_counts(self, layout_netlist: Path, schematic: Path) -> dict:
+        """{model: {"layout": devices (fingers x m), "schematic": ...}} for the sign-off record."""
+        devs = tuple(self.cell.devices)
+        a = lvs.summarize(lvs.device_table(layout_netlist, self.TOP, devs))
+        b = lvs.summarize(lvs.device_table(schematic, self.TOP, devs))
+        return {m: {"layout": a.get(m, {}).get("count", 0), "schematic": b.get(m, {}).get("count", 0)}
+                for m in sorted(set(a) | set(b))}
+
+    def check_connectivity(self, gds: Path) -> list[str]:
+        """Nets connected through conductors only and pins reaching what the cell says
+        (cpelab.signoff.connect); the pin checks run even when Cell.connectivity is False."""
+        c = connect.analyse(gds, self.TOP, self.cell.layers)
+        probs = connect.problems(c, self.PINS, self.cell.pins_reach)
+        if not self.cell.connectivity:
+            probs = [p for p in probs if not p.startswith("net ")]
+        return probs
+
     # the whole sign-off
     def signoff(self, pex_mode: str | None = "c", sch_source: str = "sizing", gds: Path | None = None) -> dict:
         """Build (unless gds given), both DRC decks, LVS, structure check and PEX; writes
@@ -107,17 +125,19 @@ class Flow:
             (dm, t["drc_magic_s"]), (dk, t["drc_klayout_s"]), (lv, t["lvs_s"]) = \
                 fm.result(), fk.result(), fl.result()
         st = self.check_structure(gds)
+        cn = self.check_connectivity(gds)
         res = {"gds": str(gds), "area_mm2": round(self.bbox_area_mm2(gds), 5), "drc_magic": dm,
                "drc_klayout": dk, "lvs_pass": lv["pass"],
                "lvs_lines": [ln for ln in lv["lines"] if "match" in ln.lower()][-2:],
                "lvs_devices": lv["devices"] or "counts and sizes equal",
-               "schematic": str(sch), "structure": st or "ok"}
+               "lvs_counts": self.device_counts(lv["layout_netlist"], sch),
+               "schematic": str(sch), "structure": st or "ok", "connectivity": cn or "ok"}
         if pex_mode:
             t1 = time.time()
             res["pex"] = str(self.run_pex(gds, pex_mode))
             t[f"pex_{pex_mode}_s"] = time.time() - t1
         res["times_s"] = {k: round(v, 1) for k, v in t.items()}
-        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st
+        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st and not cn
         self.OUT.mkdir(parents=True, exist_ok=True)
         (self.OUT / "signoff.txt").write_text("\n".join(f"{k}: {v}" for k, v in res.items()) + "\n")
         return res
@@ -128,7 +148,7 @@ def main(argv=None) -> int:
     from .. import blocks
     ap = argparse.ArgumentParser(description="sign-off flow of a block's cell")
     ap.add_argument("block")
-    ap.add_argument("step", choices=["build", "drc", "lvs", "pex", "structure", "signoff"])
+    ap.add_argument("step", choices=["build", "drc", "lvs", "pex", "structure", "connect", "signoff"])
     ap.add_argument("--gds", type=Path, default=None)
     ap.add_argument("--pex", choices=["c", "rc", "none"], default="c")
     ap.add_argument("--sch", default="sizing", help="schematic source the block's cell knows (e.g. sizing, repo)")
@@ -160,6 +180,10 @@ def main(argv=None) -> int:
     if a.step == "structure":
         p = flow.check_structure(gds)
         print(p or "structure ok")
+        return 1 if p else 0
+    if a.step == "connect":
+        p = flow.check_connectivity(gds)
+        print("\n".join(p) or "connectivity ok")
         return 1 if p else 0
     r = flow.signoff(None if a.pex == "none" else a.pex, a.sch, a.gds)
     print((flow.OUT / "signoff.txt").read_text())

@@ -6,6 +6,13 @@ Rules (name, options):
   ("ring", {"ring": [layer, ...], "content": [layer, ...], "label": str})
       a polygon of the AND of the `ring` layers (e.g. tap & psdm = p-tap) has a hole, and every
       shape of the `content` layers lies in the ring or its hole (a closed guard ring around all).
+  ("well_ring", {"well": "nwell", "over": "dnwell", "tap": ("tap", "nsdm"), "cut": "licon",
+                 "max_gap_um": g, "label": str})
+      the deep n-well's whole edge lies inside the n-well, which is one closed ring (a polygon
+      with a hole) around the isolated p-well; the n-tap (AND of `tap`) on that ring is itself a
+      closed ring around the p-well; its contacts (`cut` on the n-tap), each grown by g/2, still
+      form a closed ring: no stretch of n-tap longer than g without a contact (a gap in any of
+      the three fails, named with its place).
 `check(gds, top, rules, layers)` returns the list of problems ([] = pass).
 """
 from __future__ import annotations
@@ -53,7 +60,54 @@ def ring(ly, top, layers, ring, content, label="closed ring") -> list[str]:
     return [f"no {label} encloses the element"]
 
 
-RULES = {"covered": covered, "ring": ring}
+def _encloses(region: db.Region, inner: db.Region) -> bool:
+    """Some polygon of `region` has a hole that holds all of `inner`."""
+    for p in region.each():
+        for h in range(p.holes()):
+            hole = db.Region(db.Polygon(list(p.each_point_hole(h))))
+            if (inner - hole).is_empty():
+                return True
+    return False
+
+
+def _where(r) -> str:
+    b = r.bbox().to_dtype(0.001)
+    return f"({b.left:.2f},{b.bottom:.2f})-({b.right:.2f},{b.top:.2f}) um"
+
+
+def well_ring(ly, top, layers, well="nwell", over="dnwell", tap=("tap", "nsdm"), cut="licon",
+              max_gap_um=2.0, label="n-well ring") -> list[str]:
+    dnw = _region(ly, top, layers, over)
+    if dnw.is_empty():
+        return [f"{label}: no {over} found"]
+    nw = _region(ly, top, layers, well)
+    probs = []
+    exposed = dnw.edges().outside_part(nw)
+    if not exposed.is_empty():
+        probs.append(f"{label}: {over} edge not covered by {well} over {exposed.length() / 1000:.2f} um "
+                     f"at {_where(exposed)} (ring open)")
+    pw = (dnw - nw).merged()
+    if pw.is_empty():
+        return probs + [f"{label}: no isolated p-well inside the {well} ring"]
+    if not _encloses(nw, pw):
+        probs.append(f"{label}: {well} does not close around the p-well")
+    ntap = (_and(ly, top, layers, list(tap)) & nw).merged()
+    if not _encloses(ntap, pw):
+        probs.append(f"{label}: n-tap ({'&'.join(tap)}) on the ring is not closed around the p-well"
+                     + (f" (n-tap pieces: {ntap.count()})" if not ntap.is_empty() else " (no n-tap)"))
+    else:
+        cuts = (_region(ly, top, layers, cut) & ntap).merged()
+        half = int(round(max_gap_um * 500))
+        if not _encloses((cuts.sized(half) & ntap).merged(), pw):
+            gaps = (ntap - cuts.sized(half)).merged()
+            # the break: the largest n-tap pieces left without a contact nearby
+            big = sorted((p for p in gaps.each() if p.holes() == 0), key=lambda p: -p.area())
+            where = "; ".join(_where(db.Region(p)) for p in big[:2]) or "?"
+            probs.append(f"{label}: {cut} contacts on the n-tap leave a gap > {max_gap_um} um at {where}")
+    return probs
+
+
+RULES = {"covered": covered, "ring": ring, "well_ring": well_ring}
 
 
 def check(gds: Path, top: str, rules: tuple, layers: dict) -> list[str]:
