@@ -55,6 +55,36 @@ def verdict_table(verdicts: list[dict], heading: str, typ_label: str = "typ") ->
     return L
 
 
+def signoff_section(rec: dict, heading: str = "Sign-off") -> list[str]:
+    """Markdown of a sign-off record (cpelab.signoff.Flow.record): DRC per deck, LVS with device
+    counts per model, structure rules, connectivity, area and its margin.  Every figure is what the
+    flow measured on this run's layout; nothing here is typed in."""
+    ok = lambda b: "PASS" if b else "**FAIL**"                                       # noqa: E731
+    dk = rec["drc_klayout"]
+    L = [f"## {heading}", "", f"Layout `{rec['gds']}` (top cell {rec['top']}), checked by `cpelab.signoff`.", "",
+         "| check | result | errors / detail |", "|---|---|---|",
+         f"| DRC Magic drc(full) | {ok(rec['drc_magic'] == 0)} | {rec['drc_magic']} |"]
+    for deck, n in dk.items():
+        L.append(f"| DRC KLayout sky130A_mr.drc {deck} | {ok(n == 0)} | {n} |")
+    L.append(f"| LVS Magic + netgen (kit setup) + exact device check | {ok(rec['lvs_pass'])} | netgen: "
+             f"{rec['lvs_netgen']}, property errors: {'yes' if rec['lvs_property_errors'] else 'none'}; "
+             f"device differences: {'; '.join(rec['lvs_devices']) or 'none'} |")
+    L.append(f"| structure rules ({', '.join(rec['structure_rules']) or 'none'}) | {ok(not rec['structure'])} | "
+             f"{'; '.join(rec['structure']) or 'all hold'} |")
+    reach = ", ".join(f"{p} -> {c}{' in ' + r if r else ''}" for p, (c, r) in rec["pins_reach"].items())
+    L.append(f"| connectivity through conductors only (pins: {reach or 'islands only'}) | "
+             f"{ok(not rec['connectivity'])} | {'<br>'.join(rec['connectivity']) or 'every net in metal'} |")
+    a, lim = rec["area_mm2"], rec.get("area_limit_mm2")
+    if lim:
+        L.append(f"| area (bounding box) | {ok(a <= lim)} | {a:.5f} mm^2 of {lim:g} mm^2 "
+                 f"({100 * a / lim:.2f} %, margin {lim - a:.5f} mm^2) |")
+    else:
+        L.append(f"| area (bounding box) | - | {a:.5f} mm^2 (no limit given) |")
+    L += ["", "Device counts per model (fingers x m):", "", "| model | layout | schematic |", "|---|---|---|"]
+    L += [f"| {m} | {c['layout']} | {c['schematic']} |" for m, c in rec["lvs_counts"].items()]
+    return L
+
+
 def print_verdicts(verdicts: list[dict], prefix: str = "") -> None:
     for v in verdicts:
         print(f"{tag(v)}  {prefix}{v['msg']}")

@@ -70,6 +70,10 @@ def collect(long: bool = False, element=None, log=print, seed: int = B.SEED,
         r["post"] = PL.run(rc=long, log=log)
         r["times"]["post-layout"] = time.time() - t0
         r["area"] = r["post"]["area"]
+        t0 = time.time()
+        r["signoff"] = BLOCK.flow.record(r["post"]["gds"], lvs_result=r["post"]["lvs"],
+                                         area_limit_mm2=spec.load()["elem_area"].hi)
+        r["times"]["sign-off checks"] = time.time() - t0
     return r
 
 
@@ -152,50 +156,50 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
     if r.get("post"):
         from . import postlayout as PL
         sections.append(PL.markdown(r["post"], DS.plot_ref(plots / "bode_postlayout.png", out)))
+    if r.get("signoff"):
+        sections.append(DS.signoff_section(r["signoff"]))
     DS.write(out, f"cpe_element datasheet ({form} form)", intro, verdicts,
              "Specification rows (schematic; elem_area from the extracted layout)", sections, plots,
              typ_label="typ (tt 27 C)")
 
 
 def make_plots(r: dict, plots: Path):
+    """Plots through the generic helpers of cpelab.plots (grid, limits, legends)."""
     from cpelab import plots as P
     BAND = B.BAND
     rows = spec.load()
-    lo, hi = rows["elem_phase"].lo, rows["elem_phase"].hi
+    lim = (rows["elem_phase"].lo, rows["elem_phase"].hi)
     imp = r["imp"]
-    fig, (a1, a2) = P.figure(2, 1, figsize=(7, 6), sharex=True)
-    a1.loglog(imp["f"], imp["mag"])
-    a1.set_ylabel("|Z| (ohm)")
-    a2.semilogx(imp["f"], imp["phase"], label="tt 27 C, 0 V")
-    a2.fill_between([BAND[0], BAND[1]], lo, hi, alpha=0.2, color="g", label="elem_phase limits, 1-100 kHz")
-    a2.set_ylabel("phase (deg)"); a2.set_xlabel("f (Hz)"); a2.set_ylim(-70, -20); a2.legend()
-    P.save(fig, plots / "bode.png")
+    f = np.asarray(imp["f"])
+    w = 2 * np.pi * f
+    z_ideal = 1 / (imp["ca"] * 1e-9 * (1j * w) ** 0.5)
+    tt = next((c for c in r["corners"] if c["corner"] == "tt" and c["temp"] == 27), None)
+    ends = [(f"tt 27 C, series bias 0 V", *tt["z_s0"]), (f"tt 27 C, series bias 0.7 V", *tt["z_s07"])] if tt \
+        else [("tt 27 C, 0 V", f, np.asarray(imp["mag"]) * np.exp(1j * np.radians(imp["phase"])))]
+    P.bode(plots / "bode.png", ends, band=BAND, limits=lim,
+           ideal=(f"ideal CPE, Ca = {imp['ca']:.3f} nF/s^0.5, -45 deg", f, z_ideal),
+           limit_label="elem_phase limits, 1-100 kHz", title="Impedance at both series-bias tuning ends")
     s, b = r["series"], r["bulk"]
     fig, ax = P.figure(figsize=(6, 4))
     ax.plot(s["v"], s["ca"], "o-"); ax.set_xlabel("series bias (V)"); ax.set_ylabel("Ca (nF/s^0.5)")
+    ax.grid(True, alpha=0.3)
     ax.set_title(f"Series-bias tuning, tt 27 C: ratio {s['ratio']:.3f}")
     P.save(fig, plots / "ca_vs_series.png")
-    fig, ax = P.figure(figsize=(6, 4))
-    ax.plot(b["v"], b["ca"], "o-"); ax.set_xlabel("bulk source voltage, through 10 kOhm (V)")
-    ax.set_ylabel("Ca (nF/s^0.5)")
-    ax2 = ax.twinx(); ax2.plot(b["v"], b["i_ua"], "s--", color="C1"); ax2.set_ylabel("bulk current (uA)", color="C1")
-    ax.set_title(f"Bulk tuning, tt 27 C: ratio {b['ratio']:.3f}")
-    P.save(fig, plots / "ca_vs_bulk.png")
-    fig, ax = P.figure(figsize=(7, 4.5))
-    for c in r["corners"]:
-        for key, ls in (("z_s0", "-"), ("z_s07", "--")):
-            f, z = c[key]
-            ax.semilogx(f, np.degrees(np.angle(z)), ls, lw=0.8)
-    ax.fill_between([BAND[0], BAND[1]], lo, hi, alpha=0.2, color="g")
-    ax.set_xlim(100, 1e6); ax.set_ylim(-60, -30); ax.set_xlabel("f (Hz)"); ax.set_ylabel("phase (deg)")
-    ax.set_title(f"{len(r['corners'])} corner/temperature conditions; solid 0 V, dashed 0.7 V series bias")
-    P.save(fig, plots / "corners_phase.png")
+    P.twin(plots / "ca_vs_bulk.png", b["v"], b["ca"], b["vpw"], "bulk source voltage VB (V)",
+           "Ca (nF/s^0.5)", "p-well voltage (V)", title=f"Bulk tuning, tt 27 C: ratio {b['ratio']:.3f}")
+    groups = {}
+    for key, lab in (("z_s0", "series bias 0 V"), ("z_s07", "series bias 0.7 V")):
+        groups[lab] = [(c[key][0], np.degrees(np.angle(c[key][1]))) for c in r["corners"]]
+    P.phase_envelope(plots / "corners_phase.png", groups, band=BAND, limits=lim,
+                     limit_label="elem_phase limits, 1-100 kHz",
+                     title=f"Phase over {len(r['corners'])} corner/temperature conditions")
     m = r["mc"]
-    fig, (a1, a2) = P.figure(1, 2, figsize=(8, 3.5))
-    a1.hist(m["ca"], bins=10); a1.set_xlabel("Ca (nF/s^0.5)")
-    a2.hist(m["worst_phase"], bins=10); a2.set_xlabel("worst in-band phase (deg)")
-    a1.set_title(f"Monte Carlo, seed {r['seed']}, {m['n']} samples")
-    P.save(fig, plots / "mc_hist.png")
+    # the per-sample min and max in-band phase when the MC bench gives them, else the worst phase
+    ph = ({"min in-band phase": m["phase_min"], "max in-band phase": m["phase_max"]}
+          if "phase_min" in m and "phase_max" in m else {"worst in-band phase": m["worst_phase"]})
+    P.mc_hist(plots / "mc_hist.png", [("Ca (nF/s^0.5)", m["ca"], imp["ca"]),
+                                      ("phase (deg)", ph, imp["worst_phase"])],
+              title=f"Monte Carlo tt_mm 27 C, seed {r['seed']}, {m['n']} samples")
     if r.get("post"):
         from . import postlayout as PL
         PL.plot(r["post"], plots / "bode_postlayout.png")

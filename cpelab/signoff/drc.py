@@ -23,7 +23,8 @@ def magic_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 90
     return int(m.group(1))
 
 
-def klayout_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 1800) -> int:
+def klayout_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 1800,
+                decks: tuple = ("feol", "beol", "offgrid")) -> int:
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / "drc_klayout")
     work.mkdir(parents=True, exist_ok=True)
@@ -31,7 +32,7 @@ def klayout_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 
     if rpt.exists():
         rpt.unlink()
     tools.run(["klayout", "-b", "-r", str(tools.klayout_deck()), "-rd", f"input={gds}", "-rd", f"report={rpt}",
-               "-rd", f"topcell={top}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
+               "-rd", f"topcell={top}"] + [a for d in decks for a in ("-rd", f"{d}=1")],
               work, timeout, work / "klayout_drc.log")
     if not rpt.is_file():
         raise FlowError(f"KLayout DRC wrote no report; see {work}/klayout_drc.log")
@@ -45,3 +46,13 @@ def klayout_drc(gds: Path, top: str, work: Path | None = None, timeout: float = 
             cats[c] = cats.get(c, 0) + 1
     (work / "klayout_drc_summary.txt").write_text("\n".join(f"{k}: {v}" for k, v in cats.items()) + "\n")
     return n
+
+
+def klayout_drc_per_deck(gds: Path, top: str, work: Path | None = None, timeout: float = 1800,
+                         decks: tuple = ("feol", "beol", "offgrid")) -> dict:
+    """The kit deck run once per part (in parallel, one KLayout process each): {deck: errors}."""
+    from concurrent.futures import ThreadPoolExecutor
+    work = Path(work or Path(gds).resolve().parent / "drc_klayout")
+    with ThreadPoolExecutor(len(decks)) as ex:
+        futs = {d: ex.submit(klayout_drc, gds, top, work / d, timeout, (d,)) for d in decks}
+        return {d: f.result() for d, f in futs.items()}

@@ -87,6 +87,30 @@ class Flow:
     def check_structure(self, gds: Path) -> list[str]:
         return structure.check(gds, self.TOP, tuple(self.cell.structure), self.cell.layers)
 
+    def record(self, gds: Path, lvs_result: dict | None = None, schematic: Path | None = None,
+               work: Path | None = None, area_limit_mm2: float | None = None) -> dict:
+        """The sign-off record a datasheet prints (cpelab.datasheet.signoff_section): Magic DRC,
+        KLayout DRC per deck (feol, beol, offgrid), LVS verdict and device counts per model (reuses
+        `lvs_result` when given), structure rules, connectivity, area and its margin."""
+        gds = Path(gds)
+        work = Path(work or gds.parent / "signoff")
+        sch = schematic or self.schematic_netlist()
+        with ThreadPoolExecutor(2) as ex:
+            fm = ex.submit(self.run_drc_magic, gds, work / "drc_magic")
+            fl = ex.submit(self.run_lvs, gds, sch, work / "lvs") if lvs_result is None else None
+            dk = drc.klayout_drc_per_deck(gds, self.TOP, work / "drc_klayout")
+            dm = fm.result()
+            lv = fl.result() if fl else lvs_result
+        area = self.bbox_area_mm2(gds)
+        return {"top": self.TOP, "gds": gds.name, "drc_magic": dm, "drc_klayout": dk,
+                "lvs_pass": bool(lv["pass"]), "lvs_netgen": "match uniquely" if lv.get("match_unique") else "no unique match",
+                "lvs_property_errors": bool(lv.get("property_errors")), "lvs_devices": list(lv.get("devices") or []),
+                "lvs_counts": self.device_counts(lv["layout_netlist"], sch),
+                "structure_rules": [r[0] + (f" ({r[1].get('label')})" if r[1].get("label") else "")
+                                    for r in self.cell.structure],
+                "structure": self.check_structure(gds), "connectivity": self.check_connectivity(gds),
+                "pins_reach": dict(self.cell.pins_reach), "area_mm2": area, "area_limit_mm2": area_limit_mm2}
+
     def device_counts(self, layout_netlist: Path, schematic: Path) -> dict:
         """{model: {"layout": devices (fingers x m), "schematic": ...}} for the sign-off record."""
         devs = tuple(self.cell.devices)
