@@ -19,6 +19,7 @@ LABS := $(sort $(patsubst labs/%/test_grader.py,%,$(wildcard labs/*/test_grader.
         $(addsuffix -short,$(BLOCKS)) $(addsuffix -signoff,$(LAYOUT_BLOCKS)) \
         $(addsuffix -layout,$(LAYOUT_BLOCKS)) $(addsuffix -drc,$(LAYOUT_BLOCKS)) \
         $(addsuffix -lvs,$(LAYOUT_BLOCKS)) $(addsuffix -pex,$(LAYOUT_BLOCKS)) \
+        $(addsuffix -connect,$(LAYOUT_BLOCKS)) \
         $(addsuffix -pex-rc,$(LAYOUT_BLOCKS)) $(addprefix lab,$(LABS))
 
 all: analysis $(BLOCKS) $(addsuffix -signoff,$(LAYOUT_BLOCKS))
@@ -32,8 +33,8 @@ help:
 	@echo "  make <block>         long-form datasheet: blocks/<block>/datasheet.md + plots/"
 	@echo "  make <block>-short   short-form datasheet (CI form): build/<block>/datasheet/"
 	@echo "  make <block>-layout  build the layout into build/<block>/layout/"
-	@echo "  make <block>-drc / -lvs / -pex / -pex-rc   one sign-off step on that layout"
-	@echo "  make <block>-signoff DRC (Magic + KLayout), LVS, structure, C-only PEX: build/<block>/layout/signoff.txt"
+	@echo "  make <block>-drc / -lvs / -connect / -pex / -pex-rc   one sign-off step on that layout"
+	@echo "  make <block>-signoff DRC (Magic + KLayout per deck), LVS, structure, connectivity, C-only PEX: build/<block>/layout/signoff.txt"
 	@echo "  make lab NN=01 [SUBMISSION=reference|stub|folder]   grade a lab submission (also make lab01 ...)"
 	@echo "  make clean           remove build/"
 	@echo "  variables: JOBS=n (parallel simulator runs, default nproc), PDK_ROOT (default /opt/pdk)"
@@ -65,6 +66,9 @@ $(addsuffix -drc,$(LAYOUT_BLOCKS)): %-drc: %-layout
 
 $(addsuffix -lvs,$(LAYOUT_BLOCKS)): %-lvs: %-layout
 	$(PY) -m cpelab.signoff $* lvs
+
+$(addsuffix -connect,$(LAYOUT_BLOCKS)): %-connect: %-layout
+	$(PY) -m cpelab.signoff $* connect
 
 $(addsuffix -signoff,$(LAYOUT_BLOCKS)): %-signoff: venv
 	$(PY) -m cpelab.signoff $* signoff --pex c

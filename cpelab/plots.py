@@ -8,6 +8,7 @@ with units, a legend when it shows more than one thing, and the spec limits draw
     twin(path, x, y, y2, ...)                         one quantity with a second one on a right axis
 """
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -103,6 +104,8 @@ def mc_hist(path, panels, title=None, bins=12):
             ax.axvline(nominal, color="k", ls="--", lw=1.2, label=f"nominal {nominal:.4g}")
         ax.set_xlabel(xl)
         ax.set_ylabel("samples")
+        ax.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(5))
+        ax.ticklabel_format(axis="x", useOffset=False)
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=7)
     if title:

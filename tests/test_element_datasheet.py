@@ -39,3 +39,24 @@ def test_failed_row_fails_the_run(short, monkeypatch, tmp_path):
     assert v["elem_phase"]["ok"] is False and "elem_phase" in v["elem_phase"]["msg"]
     monkeypatch.setattr(ds, "collect", lambda **kw: copy.deepcopy(bad))
     assert ds.main(["--out", str(tmp_path / "bad")]) == 1
+
+
+def test_failed_signoff_fails_the_run(short, monkeypatch, tmp_path):
+    """The datasheet carries the layout's sign-off record; a failed check in it fails the run and
+    shows as FAIL in the sign-off section (issue 8, section 4)."""
+    r, _ = short
+    good = copy.deepcopy(r)
+    good["area"] = (None, "area judged by the layout flow, not here")
+    good["signoff"] = {"top": "cpe_element", "gds": "cpe_element.gds", "drc_magic": 0,
+                       "drc_klayout": {"feol": 0, "beol": 0, "offgrid": 0}, "lvs_pass": True,
+                       "lvs_netgen": "match uniquely", "lvs_property_errors": False, "lvs_devices": [],
+                       "lvs_counts": {}, "structure_rules": [], "structure": [], "connectivity": [],
+                       "pins_reach": {}, "area_mm2": 0.09, "area_limit_mm2": 0.1}
+    monkeypatch.setattr(ds, "collect", lambda **kw: copy.deepcopy(good))
+    assert ds.main(["--out", str(tmp_path / "good")]) == 0
+    assert "## Sign-off" in (tmp_path / "good/datasheet.md").read_text()
+    bad = copy.deepcopy(good)
+    bad["signoff"]["connectivity"] = ["net RET: 2 conductor groups joined only through well/substrate"]
+    monkeypatch.setattr(ds, "collect", lambda **kw: copy.deepcopy(bad))
+    assert ds.main(["--out", str(tmp_path / "bad")]) == 1
+    assert "net RET: 2 conductor groups" in (tmp_path / "bad/datasheet.md").read_text()

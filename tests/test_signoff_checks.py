@@ -239,3 +239,11 @@ def test_element_ring_gaps_fail_structure(element_faults, fault, words):
 def test_element_ring_rule_declared_and_reference_passes(ref_gds):
     assert RING, "the element declares no well_ring structure rule"
     assert structure.check(ref_gds, flow.TOP, tuple(RING), flow.cell.layers) == []
+
+
+def test_element_resistor_bodies_are_not_conductors(ref_gds):
+    """The resistor bodies (poly under 66/13) are cut out of the poly conductor: with that marker
+    mapped to an empty layer, the resistor chains short IN to RET and the check says so."""
+    probs = connect.check(ref_gds, flow.TOP, flow.PINS, PINS_REACH, layers={"polyres": (255, 255)})
+    assert "pins IN and RET on one net (short, through well/substrate)" in probs, probs
+    assert not any("short" in p for p in flow.check_connectivity(ref_gds))

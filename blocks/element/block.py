@@ -44,7 +44,8 @@ PINS_REACH = {"DNW": ("ntap", "dnwell"), "RET": ("ptap", "substrate")}
 
 CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,
             devices=KIT_DEVICES, structure=STRUCTURE, lvs_exact=True,
-            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP), pins_reach=PINS_REACH)
+            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP), pins_reach=PINS_REACH,
+            area_row="elem_area")
 FLOW = Flow(CELL)
 FAULTS = CELL.faults
 

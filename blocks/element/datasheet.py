@@ -46,7 +46,7 @@ def benches_for(long: bool, seed: int = B.SEED) -> list:
 
 
 def collect(long: bool = False, element=None, log=print, seed: int = B.SEED,
-            postlayout: bool = True) -> dict:
+            postlayout: bool = True, signoff: bool = False) -> dict:
     bs = benches_for(long, seed)
     dut = Path(element) if element else netlist()
     r: dict = {"long": long, "conds": list(bs[3].conditions), "n_mc": len(bs[4].expect), "seed": seed,
@@ -70,9 +70,10 @@ def collect(long: bool = False, element=None, log=print, seed: int = B.SEED,
         r["post"] = PL.run(rc=long, log=log)
         r["times"]["post-layout"] = time.time() - t0
         r["area"] = r["post"]["area"]
+    if postlayout and signoff:
+        log(f"[{time.strftime('%H:%M:%S')}] sign-off checks (DRC per deck, structure, connectivity) ...")
         t0 = time.time()
-        r["signoff"] = BLOCK.flow.record(r["post"]["gds"], lvs_result=r["post"]["lvs"],
-                                         area_limit_mm2=spec.load()["elem_area"].hi)
+        r["signoff"] = BLOCK.flow.record(r["post"]["gds"], lvs_result=r["post"]["lvs"])
         r["times"]["sign-off checks"] = time.time() - t0
     return r
 
@@ -210,10 +211,13 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path, help="folder for datasheet.md and plots/")
     ap.add_argument("--no-postlayout", action="store_true", help="schematic benches only")
+    ap.add_argument("--no-signoff", action="store_true",
+                    help="skip the sign-off checks (DRC per deck, structure, connectivity) of the extracted layout")
     a = ap.parse_args(argv)
     out_dir = a.out or (REF if a.long else BUILD / "element/datasheet")
     t0 = time.time()
-    r = collect(long=a.long, log=lambda s: print(s, flush=True), postlayout=not a.no_postlayout)
+    r = collect(long=a.long, log=lambda s: print(s, flush=True), postlayout=not a.no_postlayout,
+                signoff=not a.no_signoff)
     verdicts = judge(r)
     plots = out_dir / "plots"
     make_plots(r, plots)
@@ -233,6 +237,14 @@ def main(argv=None) -> int:
         print(f"{'PASS' if post['lvs']['pass'] else 'FAIL'}  LVS of the extracted layout")
         from . import postlayout as PL
         post_ok = PL.ok_of(post)
+    so = r.get("signoff")
+    if so:
+        from cpelab.signoff.flow import record_pass
+        so_ok = record_pass(so)
+        print(f"{'PASS' if so_ok else 'FAIL'}  sign-off of the layout (DRC per deck, LVS, structure, connectivity, area)")
+        for p_ in (so["structure"] + so["connectivity"]):
+            print(f"      {p_[:300]}")
+        post_ok = post_ok and so_ok
     print(f"run times: {RUNTIME_LOG}")
     print(f"datasheet: {out_dir / 'datasheet.md'} ({r['times']['total']:.0f} s)")
     return 1 if DS.failed(verdicts) or not post_ok else 0

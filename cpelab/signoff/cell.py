@@ -25,3 +25,4 @@ class Cell:
     # e.g. {"DNW": ("ntap", "dnwell")}; every pin is also checked for a floating island
     pins_reach: dict = field(default_factory=dict)
     connectivity: bool = True                  # every net connected through conductors (not wells)
+    area_row: str | None = None                # spec row whose upper limit the bounding box is held to

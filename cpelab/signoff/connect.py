@@ -20,7 +20,7 @@ Pin rules (Cell.pins_reach): {pin: (conductor, region)} -- the pin's conductor g
 shape of `conductor` ("ntap", "ptap", "sd", "poly") lying in `region`
 ("dnwell", "pwell" (isolated), "substrate", "nwell", or None = anywhere).  Every pin, with or
 without a rule, must have a label on a conductor and its group must hold a device terminal (tap,
-diffusion, poly): a label on a floating island fails.  Two pins in one group fail (a short).
+diffusion, poly): a label on a floating island fails.  Two pins on one net fail (a short).
 
     check(gds, top, pins, pins_reach, layers) -> list of problems ([] = pass)
     analyse(gds, top, layers) -> Connectivity (groups, nets, labels) for reports and tests
@@ -40,7 +40,7 @@ VIAS = ("mcon", "via1", "via2", "via3", "via4")
 # label/pin layers -> the conductor they name
 LABELS = {"li_lbl": "li", "li_pin": "li", "m1_lbl": "met1", "m1_pin": "met1", "m2_lbl": "met2",
           "m2_pin": "met2", "m3_lbl": "met3", "m3_pin": "met3", "m4_lbl": "met4", "m4_pin": "met4",
-          "m5_lbl": "met5", "m5_pin": "met5"}
+          "m5_lbl": "met5", "m5_pin": "met5", **{m: m for m in METALS}}   # texts on drawing layers too
 TERMINALS = ("ptap", "ntap", "sd", "poly")
 WIRES = {"poly", *METALS}
 
@@ -139,9 +139,7 @@ def analyse(gds: Path, top: str, layers: dict | None = None) -> Connectivity:
         li = ly.find_layer(*L[k])
         if li is None:
             continue
-        for s in cell.shapes(li).each():
-            if not s.is_text():
-                continue
+        for s in cell.shapes(li).each(db.Shapes.STexts):
             p = s.text.trans.disp
             net = l2n.probe_net(R[cond], db.Point(p.x, p.y))
             gid = index.get(net.cluster_id) if net is not None else None
@@ -206,8 +204,13 @@ def problems(c: Connectivity, pins: tuple = (), pins_reach: dict | None = None) 
                               for i, g in enumerate(gids))
             out.append(f"net {c.net_name(nid)}: {len(gids)} conductor groups joined only through "
                        f"well/substrate: {parts}")
-    # 2. pins: labelled on a conductor, reach a device terminal, reach what the cell says
-    seen = {}
+    # 2. two pins on one net (joined by conductors or through a well): a short
+    for nid, gids in sorted(c.nets.items()):
+        on = sorted({t for g in gids for t in c.groups[g].labels} & set(pins))
+        if len(on) > 1:
+            out.append(f"pins {' and '.join(on)} on one net (short, "
+                       f"{'through conductors' if len(gids) == 1 else 'through well/substrate'})")
+    # 3. pins: labelled on a conductor, reach a device terminal, reach what the cell says
     for pin in pins:
         gids = c.group_of_pin(pin)
         if not any(t == pin for t, *_ in c.labels):
@@ -224,9 +227,6 @@ def problems(c: Connectivity, pins: tuple = (), pins_reach: dict | None = None) 
             if not c.groups[g].layers & set(TERMINALS):
                 out.append(f"pin {pin}: floating island {_where(c.groups[g].bbox)} "
                            f"(reaches no tap, diffusion or poly in metal)")
-            for other in seen.get(g, []):
-                out.append(f"pins {other} and {pin} on one conductor group {_where(c.groups[g].bbox)} (short)")
-            seen.setdefault(g, []).append(pin)
         rule = (pins_reach or {}).get(pin)
         if rule and not any(_has_in(c, g, rule[0], rule[1]) for g in gids):
             out.append(f"pin {pin}: does not reach {rule[0]}"

@@ -12,6 +12,8 @@ A block describes its cell once (cpelab.signoff.cell.Cell); `Flow(cell)` binds e
     flow.extract_for_bench(gds, mode, work) -> Extracted (pins restored for a bench)
     flow.check_structure(gds)            -> list of problems ([] = pass)
     flow.check_connectivity(gds)         -> list of problems ([] = pass)  cpelab.signoff.connect
+    flow.record(gds, lvs_result=None)    -> sign-off record (DRC per deck, LVS counts, structure,
+                                            connectivity, area) for cpelab.datasheet.signoff_section
     flow.signoff(pex='c', sch_source=..., gds=None) -> summary dict, written to cell.out/signoff.txt
 
 Command line (the Makefile's `<block>-signoff`, `<block>-layout` ... targets):
@@ -102,6 +104,9 @@ class Flow:
             dm = fm.result()
             lv = fl.result() if fl else lvs_result
         area = self.bbox_area_mm2(gds)
+        if area_limit_mm2 is None and self.cell.area_row:
+            from .. import spec
+            area_limit_mm2 = spec.load()[self.cell.area_row].hi
         return {"top": self.TOP, "gds": gds.name, "drc_magic": dm, "drc_klayout": dk,
                 "lvs_pass": bool(lv["pass"]), "lvs_netgen": "match uniquely" if lv.get("match_unique") else "no unique match",
                 "lvs_property_errors": bool(lv.get("property_errors")), "lvs_devices": list(lv.get("devices") or []),
@@ -130,41 +135,36 @@ class Flow:
 
     # the whole sign-off
     def signoff(self, pex_mode: str | None = "c", sch_source: str = "sizing", gds: Path | None = None) -> dict:
-        """Build (unless gds given), both DRC decks, LVS, structure check and PEX; writes
-        <out>/signoff.txt.  'pass' is the overall verdict."""
+        """Build (unless gds given), the sign-off record (Magic DRC, KLayout DRC per deck, LVS with
+        device counts, structure rules, connectivity, area) and PEX; writes <out>/signoff.txt.
+        'pass' is the overall verdict."""
         t = {}
         t0 = time.time()
         gds = Path(gds) if gds else self.build_layout()
         t["build_s"] = time.time() - t0
         sch = self.schematic_netlist(sch_source)
-
-        def timed(fn, *a):
-            t1 = time.time()
-            r = fn(*a)
-            return r, time.time() - t1
-        with ThreadPoolExecutor(3) as ex:
-            fm = ex.submit(timed, self.run_drc_magic, gds)
-            fk = ex.submit(timed, self.run_drc_klayout, gds)
-            fl = ex.submit(timed, self.run_lvs, gds, sch)
-            (dm, t["drc_magic_s"]), (dk, t["drc_klayout_s"]), (lv, t["lvs_s"]) = \
-                fm.result(), fk.result(), fl.result()
-        st = self.check_structure(gds)
-        cn = self.check_connectivity(gds)
-        res = {"gds": str(gds), "area_mm2": round(self.bbox_area_mm2(gds), 5), "drc_magic": dm,
-               "drc_klayout": dk, "lvs_pass": lv["pass"],
-               "lvs_lines": [ln for ln in lv["lines"] if "match" in ln.lower()][-2:],
-               "lvs_devices": lv["devices"] or "counts and sizes equal",
-               "lvs_counts": self.device_counts(lv["layout_netlist"], sch),
-               "schematic": str(sch), "structure": st or "ok", "connectivity": cn or "ok"}
+        t1 = time.time()
+        rec = self.record(gds, schematic=sch, work=self.OUT / "signoff")
+        t["checks_s"] = time.time() - t1
+        res = {"gds": str(gds), "schematic": str(sch), **{k: v for k, v in rec.items() if k not in ("gds",)}}
+        res["structure"] = rec["structure"] or "ok"
+        res["connectivity"] = rec["connectivity"] or "ok"
         if pex_mode:
             t1 = time.time()
             res["pex"] = str(self.run_pex(gds, pex_mode))
             t[f"pex_{pex_mode}_s"] = time.time() - t1
         res["times_s"] = {k: round(v, 1) for k, v in t.items()}
-        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st and not cn
+        res["pass"] = record_pass(rec)
         self.OUT.mkdir(parents=True, exist_ok=True)
         (self.OUT / "signoff.txt").write_text("\n".join(f"{k}: {v}" for k, v in res.items()) + "\n")
         return res
+
+
+def record_pass(rec: dict) -> bool:
+    """Overall verdict of a sign-off record (Flow.record)."""
+    lim = rec.get("area_limit_mm2")
+    return (rec["drc_magic"] == 0 and all(n == 0 for n in rec["drc_klayout"].values()) and rec["lvs_pass"]
+            and not rec["structure"] and not rec["connectivity"] and (lim is None or rec["area_mm2"] <= lim))
 
 
 def main(argv=None) -> int:
