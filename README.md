@@ -43,8 +43,8 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `make analysis` | `blocks/element/analysis.md`, `blocks/element/sizing.md` |
 | `make <block>` | long-form datasheet: `blocks/<block>/datasheet.md` + `plots/` (element: every corner x temperature, 30 MC runs, C-only and R+C post-layout section) |
 | `make <block>-short` | CI-form datasheet into `build/<block>/datasheet/` |
-| `make <block>-layout` / `-drc` / `-lvs` | build the layout into `build/<block>/layout/`, one sign-off step |
-| `make <block>-signoff` | Magic + KLayout DRC, LVS (netgen + device counts and sizes), structure rules, C-only PEX: `build/<block>/layout/signoff.txt` |
+| `make <block>-layout` / `-drc` / `-lvs` / `-connect` | build the layout into `build/<block>/layout/`, one sign-off step (`-connect`: nets connected through conductors only, pins reach what the cell says, no floating pin island: `cpelab.signoff.connect`) |
+| `make <block>-signoff` | Magic DRC + KLayout DRC per deck (feol, beol, offgrid), LVS (netgen + device counts and sizes), structure rules (incl. the n-well ring and its n-tap contacts), connectivity, area against the cell's spec row, C-only PEX: `build/<block>/layout/signoff.txt` |
 | `make <block>-pex` / `<block>-pex-rc` | post-extraction benches alone: C-only / C-only plus R+C |
 | `make lab NN=01 [SUBMISSION=reference\|stub\|folder]` | grade a submission (default the stub); `make lab01` ... are aliases |
 | `make element-netlist` | the element's schematic from the sizing, then its netlists |
@@ -66,7 +66,8 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
    `cpelab.datasheet.verdict`, write with `cpelab.datasheet.write`; `main(argv)` returns 1 on a failed row.
 4. If it has a layout: a layout script with `build(out_gds)` (devices through
    `cpelab.signoff.gencell`), and a `cpelab.signoff.Cell` (top, pins, builder, LVS netlist, kit
-   devices, structure rules, planted faults from `cpelab.signoff.faults.for_cell`) and
+   devices, structure rules, `pins_reach` (what each pin must reach through conductors), `area_row`,
+   planted faults from `cpelab.signoff.faults.for_cell`) and
    `Flow(cell)`; add a `layout/` folder so that the Makefile offers `-signoff`, `-pex`, ...
 5. `block.py` defines `BLOCK = cpelab.blocks.Block(...)` (name, folder, cell, netlist, benches, flow,
    entry points `datasheet`/`pex`); add `tests/test_<name>_*.py` (the reference passes, a planted fault
