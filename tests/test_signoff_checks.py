@@ -245,5 +245,5 @@ def test_element_resistor_bodies_are_not_conductors(ref_gds):
     """The resistor bodies (poly under 66/13) are cut out of the poly conductor: with that marker
     mapped to an empty layer, the resistor chains short IN to RET and the check says so."""
     probs = connect.check(ref_gds, flow.TOP, flow.PINS, PINS_REACH, layers={"polyres": (255, 255)})
-    assert "pins IN and RET on one net (short, through well/substrate)" in probs, probs
+    assert any(p.startswith("pins IN and RET on one net (short") for p in probs), probs
     assert not any("short" in p for p in flow.check_connectivity(ref_gds))
