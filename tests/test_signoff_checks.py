@@ -21,7 +21,7 @@ import pytest
 from blocks.element.block import FLOW as flow
 from blocks.element.block import PINS_REACH, STRUCTURE
 from cpelab.signoff import connect, faults, structure
-from cpelab.signoff.layers import SKY130 as L
+from cpelab.signoff.connect import KIT as L
 
 RING = [r for r in STRUCTURE if r[0] == "well_ring"]
 

@@ -12,7 +12,7 @@ import pytest
 from cpelab import datasheet as DS
 from cpelab import plots as P
 from cpelab.signoff import drc
-from cpelab.signoff.layers import SKY130 as L
+from cpelab.signoff.connect import KIT as L
 
 ROOT = Path(__file__).resolve().parents[1]
 

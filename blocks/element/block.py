@@ -29,23 +29,23 @@ def _build(out_gds: Path) -> Path:
 
 
 STRUCTURE = (
-    ("covered", {"what": ("poly", "diff"), "by": "dnwell", "label": "gate area(s)", "by_label": "deep n-well",
-                 "empty": "no gate-capacitor gates found"}),
-    ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "dnwell", "nwell", "met1", "met2"),
-              "label": "closed p-tap guard ring"}),
     # n-well ring over the deep n-well's edge, its n-tap closed, no 2 um of n-tap without a licon
     # (the reference draws them at 0.34 um pitch; 2 um = a handful of missing contacts is a defect)
     ("well_ring", {"well": "nwell", "over": "dnwell", "tap": ("tap", "nsdm"), "cut": "licon",
                    "max_gap_um": 2.0, "label": "n-well ring of the isolated p-well"}),
+    ("covered", {"what": ("poly", "diff"), "by": "dnwell", "label": "gate area(s)", "by_label": "deep n-well",
+                 "empty": "no gate-capacitor gates found"}),
+    ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "dnwell", "nwell", "met1", "met2"),
+              "label": "closed p-tap guard ring"}),
 )
 # what each pin must reach through conductors only (cpelab.signoff.connect); every pin is also
 # checked for a floating island.  VB has no rule here: its path changes with the bulk limiter.
 PINS_REACH = {"DNW": ("ntap", "dnwell"), "RET": ("ptap", "substrate")}
 
-CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,
+CELL = Cell(top=TOP, pins=PINS, pins_reach=PINS_REACH, area_row="elem_area",
+            out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,
             devices=KIT_DEVICES, structure=STRUCTURE, lvs_exact=True,
-            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP), pins_reach=PINS_REACH,
-            area_row="elem_area")
+            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP))
 FLOW = Flow(CELL)
 FAULTS = CELL.faults
 

@@ -186,7 +186,7 @@ def make_plots(r: dict, plots: Path):
     ax.grid(True, alpha=0.3)
     ax.set_title(f"Series-bias tuning, tt 27 C: ratio {s['ratio']:.3f}")
     P.save(fig, plots / "ca_vs_series.png")
-    P.twin(plots / "ca_vs_bulk.png", b["v"], b["ca"], b["vpw"], "bulk source voltage VB (V)",
+    P.twin(plots / "ca_vs_bulk.png", b["v"], b["ca"], b["vpw"], "bulk pin VB (V)",
            "Ca (nF/s^0.5)", "p-well voltage (V)", title=f"Bulk tuning, tt 27 C: ratio {b['ratio']:.3f}")
     groups = {}
     for key, lab in (("z_s0", "series bias 0 V"), ("z_s07", "series bias 0.7 V")):
@@ -196,8 +196,10 @@ def make_plots(r: dict, plots: Path):
                      title=f"Phase over {len(r['corners'])} corner/temperature conditions")
     m = r["mc"]
     # the per-sample min and max in-band phase when the MC bench gives them, else the worst phase
-    ph = ({"min in-band phase": m["phase_min"], "max in-band phase": m["phase_max"]}
-          if "phase_min" in m and "phase_max" in m else {"worst in-band phase": m["worst_phase"]})
+    lo_k, hi_k = next(((a, b_) for a, b_ in (("ph_min", "ph_max"), ("phase_min", "phase_max"))
+                       if a in m and b_ in m), (None, None))
+    ph = ({"in-band minimum": m[lo_k], "in-band maximum": m[hi_k]} if lo_k
+          else {"worst in-band phase": m["worst_phase"]})
     P.mc_hist(plots / "mc_hist.png", [("Ca (nF/s^0.5)", m["ca"], imp["ca"]),
                                       ("phase (deg)", ph, imp["worst_phase"])],
               title=f"Monte Carlo tt_mm 27 C, seed {r['seed']}, {m['n']} samples")

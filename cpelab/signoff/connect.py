@@ -34,6 +34,12 @@ import klayout.db as db
 
 from .layers import SKY130
 
+# kit layers this check needs beyond cpelab.signoff.layers.SKY130 (resistor body marker, upper metals)
+EXTRA = dict(polyres=(66, 13), m2_pin=(69, 16), via2=(69, 44), met3=(70, 20), m3_lbl=(70, 5),
+             m3_pin=(70, 16), via3=(70, 44), met4=(71, 20), m4_lbl=(71, 5), m4_pin=(71, 16),
+             via4=(71, 44), met5=(72, 20), m5_lbl=(72, 5), m5_pin=(72, 16))
+KIT = {**EXTRA, **SKY130}
+
 # conductor stack: (name, via, upper) -- `via` joins the conductor below with `upper`
 METALS = ("li", "met1", "met2", "met3", "met4", "met5")
 VIAS = ("mcon", "via1", "via2", "via3", "via4")
@@ -82,7 +88,7 @@ def _flat(gds: Path, top: str):
 
 
 def analyse(gds: Path, top: str, layers: dict | None = None) -> Connectivity:
-    L = dict(SKY130, **(layers or {}))
+    L = {**KIT, **(layers or {})}
     ly, cell = _flat(gds, top)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
 

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layers import SKY130 as L
+from .connect import KIT as L
 
 
 def _load(src: Path, top: str):

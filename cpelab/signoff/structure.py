@@ -6,6 +6,8 @@ Rules (name, options):
   ("ring", {"ring": [layer, ...], "content": [layer, ...], "label": str})
       a polygon of the AND of the `ring` layers (e.g. tap & psdm = p-tap) has a hole, and every
       shape of the `content` layers lies in the ring or its hole (a closed guard ring around all).
+`check(gds, top, rules, layers)` returns the list of problems ([] = pass).
+Also:
   ("well_ring", {"well": "nwell", "over": "dnwell", "tap": ("tap", "nsdm"), "cut": "licon",
                  "max_gap_um": g, "label": str})
       the deep n-well's whole edge lies inside the n-well, which is one closed ring (a polygon
@@ -13,7 +15,6 @@ Rules (name, options):
       closed ring around the p-well; its contacts (`cut` on the n-tap), each grown by g/2, still
       form a closed ring: no stretch of n-tap longer than g without a contact (a gap in any of
       the three fails, named with its place).
-`check(gds, top, rules, layers)` returns the list of problems ([] = pass).
 """
 from __future__ import annotations
 
