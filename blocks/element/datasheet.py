@@ -10,7 +10,10 @@ Long form: tt ss ff sf fs hh ll and the cross corners ss+hh ff+ll ss+ll ff+hh at
 Both forms then build the layout, run LVS and extract it (blocks.element.postlayout: C-only; the long
 form also R+C) and re-run the impedance, series- and bulk-tuning benches on the extracted netlists at
 tt 27 C, hh -40 C and ll 85 C ("After extraction" section, plots/bode_postlayout.png); `elem_area` is
-the extracted layout's bounding box.  `--no-postlayout` skips that part.
+the extracted layout's bounding box.  `--no-postlayout` skips that part.  The same layout then gets
+its sign-off record (cpelab.signoff Flow.record: Magic DRC, KLayout DRC per deck, LVS device counts,
+structure rules, connectivity through conductors, area margin) in a "Sign-off" section; a failed
+check fails the run (`--no-signoff` skips it).
 Exit status 1 if any limit row fails, before or after extraction, or the extracted layout fails LVS
 (a row whose figure cannot be measured here, such as the area when no layout has been built, is
 printed as not measured and does not fail the run).
