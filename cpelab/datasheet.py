@@ -72,8 +72,14 @@ def signoff_section(rec: dict, heading: str = "Sign-off") -> list[str]:
     L.append(f"| structure rules ({', '.join(rec['structure_rules']) or 'none'}) | {ok(not rec['structure'])} | "
              f"{'; '.join(rec['structure']) or 'all hold'} |")
     reach = ", ".join(f"{p} -> {c}{' in ' + r if r else ''}" for p, (c, r) in rec["pins_reach"].items())
-    L.append(f"| connectivity through conductors only (pins: {reach or 'islands only'}) | "
-             f"{ok(not rec['connectivity'])} | {'<br>'.join(rec['connectivity']) or 'every net in metal'} |")
+    if rec["connectivity"] is None:
+        L.append("| connectivity through conductors only | not run | no layer map for this kit in "
+                 "cpelab.signoff.connect |")
+    else:
+        L.append(f"| connectivity through conductors only (pins: {reach or 'islands only'}) | "
+                 f"{ok(not rec['connectivity'])} | {'<br>'.join(rec['connectivity']) or 'every net in metal'} |")
+    for name, probs in rec.get("extra", {}).items():
+        L.append(f"| {name} | {ok(not probs)} | {'<br>'.join(probs) or 'holds'} |")
     a, lim = rec["area_mm2"], rec.get("area_limit_mm2")
     if lim:
         L.append(f"| area (bounding box) | {ok(a <= lim)} | {a:.5f} mm^2 of {lim:g} mm^2 "

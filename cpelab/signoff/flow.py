@@ -63,25 +63,27 @@ class Flow:
 
     # checks
     def run_drc_magic(self, gds: Path, work: Path | None = None, timeout: float = 900) -> int:
-        return drc.magic_drc(gds, self.TOP, work, timeout)
+        return drc.magic_drc(gds, self.TOP, work, timeout, self.cell.kit)
 
     def run_drc_klayout(self, gds: Path, work: Path | None = None, timeout: float = 1800) -> int:
+        if self.cell.klayout_drc is not None:
+            return int(self.cell.klayout_drc(gds, work))
         return drc.klayout_drc(gds, self.TOP, work, timeout)
 
     def run_lvs(self, gds: Path, schematic: Path | None = None, work: Path | None = None,
                 timeout: float = 900, exact: bool | None = None) -> dict:
         sch = schematic or self.schematic_netlist()
         return lvs.run_lvs(gds, sch, self.TOP, tuple(self.cell.devices), work, timeout,
-                           self.cell.lvs_exact if exact is None else exact)
+                           self.cell.lvs_exact if exact is None else exact, self.cell.kit)
 
     def extract(self, gds: Path, work: Path, timeout: float = 900) -> Path:
-        return lvs.extract(gds, self.TOP, work, timeout)
+        return lvs.extract(gds, self.TOP, work, timeout, self.cell.kit)
 
     def run_pex(self, gds: Path, mode: str = "c", work: Path | None = None, timeout: float = 1800) -> Path:
-        return pex.run_pex(gds, self.TOP, self.PINS, mode, work, timeout, tuple(self.cell.rc_skip_nets))
+        return pex.run_pex(gds, self.TOP, self.PINS, mode, work, timeout, tuple(self.cell.rc_skip_nets), self.cell.kit)
 
     def extract_for_bench(self, gds: Path, mode: str = "c", work: Path | None = None) -> pex.Extracted:
-        return pex.extract_for_bench(gds, self.TOP, self.PINS, mode, work, tuple(self.cell.rc_skip_nets))
+        return pex.extract_for_bench(gds, self.TOP, self.PINS, mode, work, tuple(self.cell.rc_skip_nets), self.cell.kit)
 
     def wrap_merged(self, raw: Path, ext: Path):
         return pex.wrap_merged(raw, ext, self.TOP, self.PINS)
@@ -93,16 +95,21 @@ class Flow:
                work: Path | None = None, area_limit_mm2: float | None = None) -> dict:
         """The sign-off record a datasheet prints (cpelab.datasheet.signoff_section): Magic DRC,
         KLayout DRC per deck (feol, beol, offgrid), LVS verdict and device counts per model (reuses
-        `lvs_result` when given), structure rules, connectivity, area and its margin."""
+        `lvs_result` when given), structure rules, connectivity (None: not run for this kit), the
+        cell's extra checks {name: problems}, area and its margin."""
         gds = Path(gds)
         work = Path(work or gds.parent / "signoff")
         sch = schematic or self.schematic_netlist()
         with ThreadPoolExecutor(2) as ex:
             fm = ex.submit(self.run_drc_magic, gds, work / "drc_magic")
             fl = ex.submit(self.run_lvs, gds, sch, work / "lvs") if lvs_result is None else None
-            dk = drc.klayout_drc_per_deck(gds, self.TOP, work / "drc_klayout")
+            if self.cell.klayout_drc is not None:        # a kit whose KLayout deck the cell runs itself
+                dk = {f"{self.cell.kit} deck": self.run_drc_klayout(gds, work / "drc_klayout")}
+            else:
+                dk = drc.klayout_drc_per_deck(gds, self.TOP, work / "drc_klayout")
             dm = fm.result()
             lv = fl.result() if fl else lvs_result
+        extra = {name: list(fn(gds)) for name, fn in self.cell.extra_checks}
         area = self.bbox_area_mm2(gds)
         if area_limit_mm2 is None and self.cell.area_row:
             from .. import spec
@@ -110,10 +117,13 @@ class Flow:
         return {"top": self.TOP, "gds": gds.name, "drc_magic": dm, "drc_klayout": dk,
                 "lvs_pass": bool(lv["pass"]), "lvs_netgen": "match uniquely" if lv.get("match_unique") else "no unique match",
                 "lvs_property_errors": bool(lv.get("property_errors")), "lvs_devices": list(lv.get("devices") or []),
+                "lvs_lines": [ln for ln in lv.get("lines", []) if "match" in ln.lower()][-2:],
                 "lvs_counts": self.device_counts(lv["layout_netlist"], sch),
                 "structure_rules": [r[0] + (f" ({r[1].get('label')})" if r[1].get("label") else "")
                                     for r in self.cell.structure],
-                "structure": self.check_structure(gds), "connectivity": self.check_connectivity(gds),
+                "structure": self.check_structure(gds),
+                "connectivity": self.check_connectivity(gds) if self.connectivity_on else None,
+                "extra": extra,
                 "pins_reach": dict(self.cell.pins_reach), "area_mm2": area, "area_limit_mm2": area_limit_mm2}
 
     def device_counts(self, layout_netlist: Path, schematic: Path) -> dict:
@@ -124,14 +134,19 @@ class Flow:
         return {m: {"layout": a.get(m, {}).get("count", 0), "schematic": b.get(m, {}).get("count", 0)}
                 for m in sorted(set(a) | set(b))}
 
+    @property
+    def connectivity_on(self) -> bool:
+        """Cell.connectivity, or (None) on for the sky130A kit whose layers connect.py knows."""
+        c = self.cell.connectivity
+        return (self.cell.kit == "sky130A") if c is None else bool(c)
+
     def check_connectivity(self, gds: Path) -> list[str]:
-        """Nets connected through conductors only and pins reaching what the cell says
-        (cpelab.signoff.connect); the pin checks run even when Cell.connectivity is False."""
+        """Nets connected through conductors only, pins reaching what the cell says, no floating
+        pin island (cpelab.signoff.connect); [] when the check is off for this cell (connectivity_on)."""
+        if not self.connectivity_on:
+            return []
         c = connect.analyse(gds, self.TOP, self.cell.layers)
-        probs = connect.problems(c, self.PINS, self.cell.pins_reach)
-        if not self.cell.connectivity:
-            probs = [p for p in probs if not p.startswith("net ")]
-        return probs
+        return connect.problems(c, self.PINS, self.cell.pins_reach)
 
     # the whole sign-off
     def signoff(self, pex_mode: str | None = "c", sch_source: str = "sizing", gds: Path | None = None) -> dict:
@@ -147,8 +162,14 @@ class Flow:
         rec = self.record(gds, schematic=sch, work=self.OUT / "signoff")
         t["checks_s"] = time.time() - t1
         res = {"gds": str(gds), "schematic": str(sch), **{k: v for k, v in rec.items() if k not in ("gds",)}}
+        # the keys callers read since the restructure (e.g. blocks/element_sg13g2/datasheet.py)
+        res["drc_klayout_decks"] = rec["drc_klayout"]
+        res["drc_klayout"] = sum(rec["drc_klayout"].values())
+        res["lvs_devices"] = rec["lvs_devices"] or "counts and sizes equal"
+        res["area_mm2"] = round(rec["area_mm2"], 5)
         res["structure"] = rec["structure"] or "ok"
-        res["connectivity"] = rec["connectivity"] or "ok"
+        res["connectivity"] = "not run for this kit" if rec["connectivity"] is None else (rec["connectivity"] or "ok")
+        res.update({name: probs or "ok" for name, probs in res.pop("extra").items()})
         if pex_mode:
             t1 = time.time()
             res["pex"] = str(self.run_pex(gds, pex_mode))
@@ -164,7 +185,8 @@ def record_pass(rec: dict) -> bool:
     """Overall verdict of a sign-off record (Flow.record)."""
     lim = rec.get("area_limit_mm2")
     return (rec["drc_magic"] == 0 and all(n == 0 for n in rec["drc_klayout"].values()) and rec["lvs_pass"]
-            and not rec["structure"] and not rec["connectivity"] and (lim is None or rec["area_mm2"] <= lim))
+            and not rec["structure"] and not rec["connectivity"] and not any(rec.get("extra", {}).values())
+            and (lim is None or rec["area_mm2"] <= lim))
 
 
 def main(argv=None) -> int:
@@ -190,7 +212,7 @@ def main(argv=None) -> int:
         return 2
     if a.step == "drc":
         m, k = flow.run_drc_magic(gds), flow.run_drc_klayout(gds)
-        print(f"DRC Magic drc(full): {m} errors; KLayout sky130A_mr.drc feol/beol/offgrid: {k} errors")
+        print(f"DRC Magic drc(full): {m} errors; KLayout kit deck ({flow.cell.kit}): {k} errors")
         return 0 if m == 0 and k == 0 else 1
     if a.step == "lvs":
         r = flow.run_lvs(gds, flow.schematic_netlist(a.sch))
