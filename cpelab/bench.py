@@ -56,8 +56,8 @@ class Job:
     keep: tuple = models.KEEP_FETS  # FET subcircuits the trimmed model file keeps
     label: str = ""                # progress text, e.g. "corners tt 27 C s07"
     bench: str = ""                # the declaration's name
-    model: Path | None = None      # a block's own model file ($MODELS), instead of the trimmed section
     kit: object | None = None      # kit hook (module text); None: SKY130 through cpelab.models
+    model: Path | None = None      # a block's own model file ($MODELS), instead of the trimmed section
 
     def text(self) -> str:
         src = Path(self.deck)
