@@ -35,9 +35,10 @@ def geo_ca(lad, f):
     return float(np.exp(np.mean(np.log(pseudo_capacitance(lad.impedance(f), f, lad.a)))))
 
 
-def spec_table_md(rows) -> str:
+def spec_table_md(rows, blocks=("element", "amplifier")) -> str:
+    """The rows of the Release-1 blocks (later blocks' rows live in their own datasheets)."""
     out = ["| id | quantity | brief | limit | status | condition | reason |", "|---|---|---|---|---|---|---|"]
-    for r in rows.values():
+    for r in (r for r in rows.values() if r.block in blocks):
         lim, why = r.limit_text(), r.reason
         if r.revision:
             lim += " (revised once; Release 1: " + ", ".join(f"{k} {v:g}" for k, v in r.limit.items()) + ")"
@@ -232,7 +233,7 @@ Gate area {gate / 1e6:.4f} mm^2; ladder spacing ab = {s.ladder.meta['ab']:.4f}; 
 - **Gain accuracy.** x100 from a resistor ratio; +-1 % holds with 0.1 % matching and loop gain > 1e4.
 - **Supply.** Budget ~110 uA of the 200 uA (see row amp_supply): confirmed.
 
-## 7. The specification table as it stands
+## 7. The specification table as it stands (element and amplifier rows)
 
 {spec_table_md(rows)}
 """

@@ -106,7 +106,7 @@ Gate area 0.0747 mm^2; ladder spacing ab = 0.0834; design ripple
 - **Gain accuracy.** x100 from a resistor ratio; +-1 % holds with 0.1 % matching and loop gain > 1e4.
 - **Supply.** Budget ~110 uA of the 200 uA (see row amp_supply): confirmed.
 
-## 7. The specification table as it stands
+## 7. The specification table as it stands (element and amplifier rows)
 
 | id | quantity | brief | limit | status | condition | reason |
 |---|---|---|---|---|---|---|
