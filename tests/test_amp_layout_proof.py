@@ -136,7 +136,12 @@ def test_fault_missized_gain_resistor_fails_lvs(fault_results):
 
 def test_fault_missized_gain_resistor_fails_gain(fault_gds):
     amp, _ = postlayout.extracted("c", fault_gds["missized_rg"])
-    g = postlayout.ch.gain([("tt", 27.0, 3.3)], amp=amp, tag="fault_missized_rg")[0]["gain"]
+    saved = postlayout.ch.b.TB
+    postlayout.ch.b.TB = postlayout.pex_tb()
+    try:
+        g = postlayout.ch.gain([("tt", 27.0, 3.3)], amp=amp, tag="fault_missized_rg")[0]["gain"]
+    finally:
+        postlayout.ch.b.TB = saved
     ok, msg = spec.load()["amp_gain_post"].judge(g)
     assert not ok, msg
     assert 95.0 < g < 98.0          # hand estimate: Rg +3.8 % -> gain ~96.3

@@ -59,6 +59,25 @@ def collect(form: dict, mode: str = "c", gds: Path | None = None, log=print, amp
     return res
 
 
+def pex_tb() -> Path:
+    """The amplifier's decks for the extracted netlist: a copy of tb/ in build/ whose `.nodeset`
+    lines keep only the nodes on the cell's pins (v(OUTP), v(OUTN)): the schematic's internal
+    names (xa.fbp, xa.a_o1 ...) do not exist in the extracted netlist (Magic names them a_x_y#).
+    Source stepping (.option gminsteps=0), the fix for the false operating point, is kept."""
+    import re
+    import shutil
+    src, dst = ch.b.HERE / "tb", BUILD / "amplifier/postlayout/tb"
+    if dst.exists():
+        shutil.rmtree(dst)
+    shutil.copytree(src, dst)
+    for f in dst.glob("*.spice"):
+        t = f.read_text()
+        t2 = re.sub(r"(?im)^\.nodeset\s+(.*)$", lambda m: ".nodeset " + " ".join(
+            x for x in re.findall(r"v\([^)]*\)=\S+", m.group(1)) if "." not in x.split(")")[0]), t)
+        f.write_text(t2)
+    return dst
+
+
 def _collect(form, mode, gds, log, amp_post) -> dict:
     times = {}
     t0 = time.time()
@@ -70,8 +89,14 @@ def _collect(form, mode, gds, log, amp_post) -> dict:
     views = (("pre", None), ("post", amp_post)) if form.get("pre", True) else (("post", amp_post),)
     for view, amp in views:
         t1 = time.time()
-        res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"pl_gain_{view}", times=times)
-        res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"pl_mc_{view}", times=times)
+        saved = ch.b.TB
+        if amp is not None:
+            ch.b.TB = pex_tb()
+        try:
+            res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"pl_gain_{view}", times=times)
+            res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"pl_mc_{view}", times=times)
+        finally:
+            ch.b.TB = saved
         log(f"{view}: {time.time() - t1:.0f} s")
     return res
 
