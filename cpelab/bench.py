@@ -2,7 +2,8 @@
 
 Deck templates live in reference/element/tb/.  Placeholders: $MODELS (trimmed model file from
 cpelab.bench_models, or the full library section via `full_lib=True`), $ELEMENT (the element
-netlist from cpelab.netlist), and any $NAME given in `params`.
+netlist from cpelab.netlist), the row conditions ($RVB $DECOUPLE $FRONT $LOAD, defaults in
+ROW_CONDITIONS; PAD and DECOUPLED are the information-only variants) and any $NAME in `params`.
 """
 from __future__ import annotations
 
@@ -19,6 +20,18 @@ TB = spice.ROOT / "reference/element/tb"
 WORK = spice.BUILD / "element/bench"
 A = 0.5
 BAND = (1e3, 100e3)
+
+# Conditions of every judged row (issue 8): the VB pin driven from a 50 Ohm source, no capacitor
+# on VB (the limiter is in the block), the load at IN the sizing was fitted with (amplifier input +
+# routing), the drive straight on IN.  The sizing's values are used so that a change flows through.
+from .sizing import C_LOAD, R_VB_SOURCE   # noqa: E402
+
+ROW_CONDITIONS = {"RVB": f"{R_VB_SOURCE:g}", "DECOUPLE": "* no capacitor on VB",
+                  "FRONT": "Vfront drv in 0", "LOAD": f"Cload in ret {C_LOAD:g}"}
+# information only, beside the rows: the element measured through a pad as paper 000 simulates it
+# (200 Ohm in series, 1 pF at the pad), and the bulk AC-grounded by a 1 uF bench capacitor
+PAD = {"FRONT": "Rpad drv in 200\nCpad drv ret 1p"}
+DECOUPLED = {"DECOUPLE": "Cdec vb ret 1u"}
 
 
 @dataclass
@@ -47,7 +60,7 @@ class Job:
             models = bench_models.corner_file(self.corner, self.mm, self.rtc, self.rnoise)
         elem = Path(self.element) if self.element else element_netlist()
         t = t.replace("$ELEMENT", str(elem)).replace("$MODELS", str(models))
-        params = {"CDEC": "1u", **self.params}
+        params = {**ROW_CONDITIONS, **self.params}
         for k, v in params.items():
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))

@@ -1,5 +1,5 @@
-"""Bench (3): bulk tuning.  0..0.9 V applied to VB through the 10 kOhm current-limit resistor
-(bench element), series bias 0 V (reference/element/tb/ztune.spice).  Measures Ca(V), the ratio
+"""Bench (3): bulk tuning.  0..0.9 V on the VB pin from a 50 Ohm source (the current limiter is in the block)
+(no capacitor on VB, 1 pF at IN), series bias 0 V (reference/element/tb/ztune.spice).  Measures Ca(V), the ratio
 Ca(0.9)/Ca(0), the DC bulk current and the p-well voltage.
     python -m cpelab.bench_bulk [--corner tt] [--temp 27]
 """

@@ -7,7 +7,7 @@ way the library builds its sections).  Temperatures -40/27/85 C.  res_xhigh_po's
 coefficient, which ngspice ignores in the combined model, is applied explicitly by the trimmed
 model file (cpelab.bench_models, rtc=True).
 At each (corner, temperature): series bias 0 and 0.7 V with bulk 0 V, and bulk 0.9 V through
-10 kOhm with series bias 0 V (reference/element/tb/ztune.spice).
+the VB pin from 50 Ohm (limiter in the block), series bias 0 V, 1 pF at IN (reference/element/tb/ztune.spice).
     python -m cpelab.bench_corners [--short]
 """
 from __future__ import annotations

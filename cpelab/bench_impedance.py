@@ -11,13 +11,16 @@ import argparse
 import numpy as np
 
 from . import spec
-from .bench import Job, ca_mean, ca_of, phase_band, phase_deg, read_z, run_jobs, worst_phase
+from .bench import DECOUPLED, PAD, Job, ca_mean, ca_of, phase_band, phase_deg, read_z, run_jobs, worst_phase
 
 
-def jobs(corner="tt", temp=27, element=None, tag="", decoupled=True) -> list[Job]:
-    """decoupled=False: no bulk decoupling capacitor (VB AC-grounded only through the 10 kOhm)."""
-    return [Job("zac.spice", f"{tag}zac_{corner}_{temp}{'' if decoupled else '_nodec'}",
-                {"TEMP": temp, "CDEC": "1u" if decoupled else "1e-18"}, corner=corner, element=element)]
+def jobs(corner="tt", temp=27, element=None, tag="", decoupled=False, pad=False) -> list[Job]:
+    """Row conditions by default (VB from 50 Ohm, no capacitor on VB, 1 pF at IN).  Information:
+    decoupled=True adds a 1 uF bench capacitor VB-RET; pad=True measures through a pad (200 Ohm +
+    1 pF, paper 000)."""
+    extra = {**(DECOUPLED if decoupled else {}), **(PAD if pad else {})}
+    return [Job("zac.spice", f"{tag}zac_{corner}_{temp}{'_dec' if decoupled else ''}{'_pad' if pad else ''}",
+                {"TEMP": temp, **extra}, corner=corner, element=element)]
 
 
 def measure(wd) -> dict:
@@ -32,9 +35,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27)
-    ap.add_argument("--no-decoupling", action="store_true", help="VB through 10 kOhm only, no Cdec")
+    ap.add_argument("--decoupled", action="store_true", help="information: 1 uF bench capacitor VB-RET")
+    ap.add_argument("--pad", action="store_true", help="information: through a pad (200 Ohm + 1 pF)")
     a = ap.parse_args(argv)
-    m = measure(run_jobs(jobs(a.corner, a.temp, decoupled=not a.no_decoupling))[0])
+    m = measure(run_jobs(jobs(a.corner, a.temp, decoupled=a.decoupled, pad=a.pad))[0])
     print(f"Ca (1-100 kHz geometric mean) = {m['ca']:.3f} nF/s^0.5; worst in-band phase = "
           f"{m['worst_phase']:.2f} deg; phase within limits from {m['band_lo']:.0f} Hz to {m['band_hi']:.0f} Hz")
 

@@ -16,12 +16,13 @@ the library's own sections are reproduced exactly and cross corners (ss with hh 
 Temperature of res_xhigh_po (kit-notes): the combined model declares tc1 = -1.47e-3 - 5e-7 rs
 (= -2.47e-3 at rs = 2000), tc2 = 2.7e-6 (tnom 25 C) on its body resistor's model card, but the
 body resistance is a voltage-dependent expression, and ngspice ignores a model card's temperature
-coefficients there (R is flat over -40..85 C).  The ngspice library's model of the same device puts
-tc1 = -1.47e-3, tc2 = 2.7e-6 on the instance (reference 27 C), which ngspice does apply.  With
-`rtc=True` (the default for the benches) the trimmed file multiplies the combined body expression by
-(1 + tc1 dT + tc2 dT^2), dT = temper - 27, with the ngspice library's coefficients.  This is a
-bench-level model correction, documented in reference/element/README.md and checked by
-tests/test_element_models.py (R(T)/R(27 C) matches the ngspice library's; at 27 C R is unchanged).
+coefficients there (R is flat over -40..85 C).  With `rtc=True` (the default for the benches) the
+trimmed file multiplies the body expression by (1 + tc1 dT + tc2 dT^2), dT = temper - 25, with the
+card's own expression for tc1 (rs is the corner's sheet-resistance parameter, so hh and ll get
+their own tc1).  The ngspice library's -1.47e-3 (instance, tnom 27) is the rs-free term alone; the
+card that the pinned combined library ships is followed.  tests/test_element_models.py checks
+R(T)/R(25 C) against `r_temp_factor()` (the card's expression evaluated here).  The head resistors
+(`reshead`, constant value) keep their card tc, which ngspice applies itself.
 
 Noise of res_xhigh_po: for the same reason (an expression-valued resistor is a behavioural
 element) ngspice gives the body resistor no thermal noise at all.  `rnoise=True` (used by the noise
@@ -51,11 +52,20 @@ CORNERS = {"tt": ("tt", "nom"), "ss": ("ss", "nom"), "ff": ("ff", "nom"), "sf": 
            "lh": ("tt", "lh")}
 
 RBODY_OLD = "rbody t1 t2 resbody r = {rbody*"
-# the ngspice library's res_xhigh_po body coefficients (libs.ref/.../res_xhigh_po__base: instance
-# tc1 = -1.47e-3, tc2 = 2.7e-6, reference the ngspice default tnom = 27 C), which ngspice applies
-RTC1, RTC2, RTNOM = -1.47e-3, 2.7e-6, 27.0
-RBODY_NEW = ("rbody t1 t2 resbody r = {rbody*(1+(%g)*(temper-%g)+(%g)*(temper-%g)**2)*"
-             % (RTC1, RTNOM, RTC2, RTNOM))
+# the combined model card's own coefficients for the res_xhigh_po body (continuous/
+# models_resistors.spice: `.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+# tc2 = 2.7e-6 tnom = 25`), which ngspice does not apply to the expression-valued body: tc1 follows
+# the corner's sheet resistance rs (2000 nominal, 2300 hh, 1700 ll: -2.47e-3, -2.62e-3, -2.32e-3)
+RS_PARAM = "sw_sky130_fd_pr__res_xhigh_po_rs"
+RTC1_0, RTC1_RS, RTC2, RTNOM = -1.47e-3, -5e-7, 2.7e-6, 25.0
+RBODY_NEW = ("rbody t1 t2 resbody r = {rbody*(1+(%g%+g*%s)*(temper-%g)+(%g)*(temper-%g)**2)*"
+             % (RTC1_0, RTC1_RS, RS_PARAM, RTNOM, RTC2, RTNOM))
+
+
+def r_temp_factor(temp: float, rs: float = 2000.0) -> float:
+    """R(T)/R(tnom) of the res_xhigh_po body by the card's expression (what rtc=True applies)."""
+    dt = temp - RTNOM
+    return 1.0 + (RTC1_0 + RTC1_RS * rs) * dt + RTC2 * dt * dt
 
 
 def _lib_dir() -> Path:

@@ -151,3 +151,27 @@ def phase_error(lad: Ladder, f1=None, f2=None):
     f2 = lad.band[1] if f2 is None else f2
     f = _grid(f1, f2)
     return float(np.max(np.abs(np.degrees(np.angle(lad.impedance(f))) + 90.0 * lad.a)))
+
+
+def element_impedance(R, C, Rp, Cp, f, c_load=0.0, r_well=0.0, fb=0.0):
+    """Ladder as it sits in the element: every gate capacitor (branch C_k and Cp) returns the share
+    `fb` of its current through the p-well, which reaches RET only through `r_well` (the bulk
+    terminal's current limiter plus the source driving VB); the rest returns to RET directly
+    (gate-to-source/drain).  `c_load` is the load at IN (amplifier input and routing), in parallel.
+    With r_well = 0 or fb = 0 this is ladder_impedance() plus c_load.
+
+    Node analysis with IN at 1 V and RET at 0: gate node k settles at
+    v_k = (1 + s R_k C_k fb v_w) / (1 + s R_k C_k), which leaves one equation for the p-well v_w.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)[..., None]
+    R, C = np.asarray(R, dtype=float), np.asarray(C, dtype=float)
+    tau = s * R * C
+    if r_well > 0 and fb > 0:
+        lhs = np.sum(s * C * fb * (1 + tau * (1 - fb)) / (1 + tau), axis=-1) + s[..., 0] * Cp * fb + 1.0 / r_well
+        rhs = np.sum(s * C * fb / (1 + tau), axis=-1) + s[..., 0] * Cp * fb
+        vw = rhs / lhs
+    else:
+        vw = np.zeros(np.shape(s[..., 0]), dtype=complex)
+    vg = (1 + tau * fb * vw[..., None]) / (1 + tau)
+    y = np.sum((1 - vg) / R, axis=-1) + 1.0 / Rp + s[..., 0] * (c_load + Cp * (1 - fb * vw))
+    return 1.0 / y

@@ -87,7 +87,8 @@ def element_netlist(lvs: bool = False, sch: Path | None = None, out_dir: Path | 
 
 IDEAL = re.compile(r"^\s*([RCLKEFGHBSWV]\w*)\s", re.I)
 # only kit devices may appear in the signed-off block
-KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35")
+KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35",
+               "sky130_fd_pr__res_xhigh_po_1p41")
 
 
 def ideal_elements(netlist_text: str) -> list[str]:

@@ -9,13 +9,15 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import os
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
-from .ladder import Ladder, pseudo_capacitance, synthesize
+from .ladder import Ladder, element_impedance, pseudo_capacitance, synthesize
+from scipy.optimize import minimize
 
 TB = spice.ROOT / "reference/element/tb"
 
@@ -30,9 +32,11 @@ W_FINGER_MAX = 20.0       # um per finger: square 20x20 fingers tile well in one
 RES_W = 0.35              # um, res_xhigh_po_0p35
 RES_SEG_MAX = 60.0        # um per series segment: keeps the resistor meander compact
 GRID = 0.01               # um, drawn-size grid used for W and L
+LAYOUT_OVERHEAD = 0.09986 / 0.0747   # Release-3 layout: bounding box / gate area (~1.34)
+RES_END_UM, RES_PITCH_UM = 6.0, 1.6  # resistor footprint: contact heads (um of length), 0.35 um body pitch
 
 
-CHAR_BENCHES = {"cgg.spice": "cgg.dat", "rxhigh.spice": "rxhigh.dat", "bulk_bias.spice": "bulk_bias.dat",
+CHAR_BENCHES = {"cgg.spice": "cgg.dat", "cgb.spice": "cgb.dat", "rlim.spice": "rlim.dat", "rxhigh.spice": "rxhigh.dat", "bulk_bias.spice": "bulk_bias.dat",
                 spice.ROOT / "reference/amplifier/tb/pfet_gm.spice": "pfet_gm.dat"}
 
 
@@ -86,9 +90,9 @@ def cgg_at(v: float) -> float:
     return float(np.interp(v, vv, cc))
 
 
-def rxhigh_fit() -> tuple[float, float]:
-    """(R_end in ohm, r_um in ohm/um) of res_xhigh_po_0p35, tt 27 C."""
-    d = _measure("rxhigh.spice", "rxhigh.dat")
+def rxhigh_fit(deck: str = "rxhigh.spice", out: str = "rxhigh.dat") -> tuple[float, float]:
+    """(R_end in ohm, r_um in ohm/um) of res_xhigh_po_0p35 (rlim.spice: _1p41), tt 27 C."""
+    d = _measure(deck, out)
     r_um, r_end = np.polyfit(d[:, 0], d[:, 1], 1)
     return float(r_end), float(r_um)
 
@@ -123,9 +127,20 @@ class Sizing:
     r_um: float
     caps: list
     res: list
+    lim: Resistor | None = None      # bulk current limiter, VB pin -> p-well (issue 8)
+    c_load: float = 0.0              # load at IN the ladder was fitted with, F
 
     def gate_area_um2(self):
         return sum(c.area for c in self.caps)
+
+    def area_estimate_mm2(self) -> float:
+        """First estimate of the laid-out area: gate area x the Release-3 layout's overhead ratio
+        (0.0999 mm^2 laid out / 0.0747 mm^2 of gate, resistors, rings and routing included) plus
+        every resistor's own footprint again (conservative: counted twice) and the limiter's."""
+        res = sum(r.nseg * (r.l + RES_END_UM) * RES_PITCH_UM for r in self.res)
+        if self.lim:
+            res += self.lim.nseg * (self.lim.l + RES_END_UM) * (self.lim.w + 1.3)
+        return (self.gate_area_um2() * LAYOUT_OVERHEAD + res) * 1e-6
 
     def table(self) -> str:
         rows = ["| n | R | res_xhigh_po_0p35 | C | nfet_g5v0d10v5 gate |", "|---|---|---|---|---|"]
@@ -133,12 +148,18 @@ class Sizing:
             tag = r.name[1:]
             rows.append(f"| {tag} | {r.r_target/1e3:.1f} kOhm | {r.nseg} x [W = {r.w} um, L = {r.l:.2f} um] "
                         f"| {c.c_target*1e12:.2f} pF | {c.nf} x [W = {c.w:.2f} um, L = {c.l:.0f} um] |")
+        if self.lim:
+            r = self.lim
+            rows.append(f"| lim | {r.r_target/1e3:.1f} kOhm | {r.nseg} x [{LIM_DEVICE}: W = {r.w} um, L = {r.l:.2f} um]"
+                        f" (VB -> p-well) | - | - |")
         return "\n".join(rows)
 
     def to_json(self) -> str:
         return json.dumps({"cgg0_fF_um2": self.cgg0, "k_tune": self.k_tune, "r_end": self.r_end,
                            "r_um": self.r_um, "caps": [asdict(c) for c in self.caps],
-                           "res": [asdict(r) for r in self.res], "ladder_meta": self.ladder.meta},
+                           "res": [asdict(r) for r in self.res], "ladder_meta": self.ladder.meta,
+                           "lim": asdict(self.lim) if self.lim else None, "c_load": self.c_load,
+                           "area_estimate_mm2": self.area_estimate_mm2()},
                           indent=1)
 
 
@@ -150,6 +171,15 @@ def size_cap(name, c, cgg0):
     w_total = c / (cgg0 * 1e-15) / L_GATE          # um
     nf = max(1, math.ceil(w_total / W_FINGER_MAX))
     return GateCap(name, c, _q(w_total / nf), L_GATE, nf)
+
+
+def size_lim(r, r_end, r_um, w=None):
+    """The limiter: one segment of the wide resistor (R = R_end + r_um L)."""
+    w = LIM_W if w is None else w
+    l_seg = (r - r_end) / r_um
+    if l_seg < 2.0 * w:
+        raise ValueError(f"limiter {r:.0f} ohm: {l_seg:.2f} um is under two squares of {w} um: end effects dominate")
+    return Resistor("Rlim", r, _q(l_seg), 1, w)
 
 
 def size_res(name, r, r_end, r_um):
@@ -165,23 +195,20 @@ def size_res(name, r, r_end, r_um):
     return Resistor(name, r, _q(l_seg), nseg)
 
 
-def element_sizing() -> Sizing:
+def element_sizing(c_load: float | None = None, r_lim: float | None = None) -> Sizing:
+    """Devices for the ladder fitted with the load at IN and the bulk limiter in place
+    (robust_ladder: resistor corners x temperature x both series-bias ends over 1-100 kHz).
+    A change of the load or the limiter flows through here to the schematic (and the layout)."""
+    c_load = C_LOAD if c_load is None else c_load
+    r_lim = RLIM if r_lim is None else r_lim
     cgg0, cggmax = cgg_at(0.0), cgg_at(V_SERIES_MAX)
     k = cggmax / cgg0
-    # Series bias multiplies every gate capacitance by up to k, which moves the ladder's
-    # band down by k (Z(s; kC) = Z(k s; C)); so size at 0 V for [f_low, k f_high], widened at
-    # both ends by the resistor corner shift.
-    band = (BAND[0] / BAND_MARGIN, BAND[1] * k * BAND_MARGIN)
-    lad = synthesize(A, CA, band, N, ripple_budget=RIPPLE_BUDGET)
-    # set the level on the specified band at 0 V (the synthesis fitted it over the wider band)
-    f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 121)
-    k_lvl = np.exp(np.mean(np.log(pseudo_capacitance(lad.impedance(f), f, A)))) / CA
-    lad = Ladder(lad.a, lad.ca, lad.band, lad.R * k_lvl, lad.C / k_lvl, lad.Rp * k_lvl, lad.Cp / k_lvl,
-                 meta=lad.meta)
+    lad = robust_ladder(c_load, r_lim)
     r_end, r_um = rxhigh_fit()
     caps = [size_cap(f"C{i+1}", c, cgg0) for i, c in enumerate(lad.C)] + [size_cap("Cp", lad.Cp, cgg0)]
     res = [size_res(f"R{i+1}", r, r_end, r_um) for i, r in enumerate(lad.R)] + [size_res("Rp", lad.Rp, r_end, r_um)]
-    return Sizing(lad, cgg0, k, r_end, r_um, caps, res)
+    lim = size_lim(r_lim, *rxhigh_fit("rlim.spice", "rlim.dat"))
+    return Sizing(lad, cgg0, k, r_end, r_um, caps, res, lim, c_load)
 
 
 def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:
@@ -189,3 +216,144 @@ def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:
     R = np.array([r.nseg * (s.r_end + s.r_um * r.l) for r in s.res])
     C = np.array([c.area * s.cgg0 * 1e-15 * scale for c in s.caps])
     return Ladder(s.ladder.a, s.ladder.ca, s.ladder.band, R[:-1], C[:-1], R[-1], C[-1])
+
+
+# ---- issue 8: the ladder as the element uses it (load at IN, bulk limiter, corners) -------------
+C_LOAD = 1e-12            # F at IN in every row: amplifier input + routing (issue 8: >= 1 pF until
+                          # the amplifier exists); the synthesis fits the ladder with it in place
+R_VB_SOURCE = 50.0        # ohm, the low-impedance source that drives the VB pin (row condition)
+RLIM = 8e3                # ohm (tt 27 C), the on-chip bulk current limiter: I <= (0.9 V - Vpw)/R;
+                          # at ll 85 C the resistor is 0.744 x nominal and the p-well clamps near
+                          # 0.42 V, so I ~ 0.48/5.95k = 81 uA < 100 uA (elem_bulk_current); a smaller
+                          # limiter costs current margin, a larger one phase (it sits in series
+                          # with the body share of every gate capacitor)
+LIM_DEVICE = "res_xhigh_po_1p41"   # same sheet/tempco as the ladder (tracks its corners); 1.41 um
+LIM_W = 1.41                       # wide so that the ~5 um body is ~4 squares and its heads are ~2 %
+ROBUST_BUDGET = 3.0       # deg: worst model phase error over the 18 design scenarios, 1-100 kHz;
+                          # the rest of +-4 deg is for FET corners, mismatch and layout parasitics
+CA_WINDOW = (8.5, 11.8)   # elem_ca_nominal limits (spec/spec.yaml); the level is centred in them
+CA_MARGIN = 0.012         # relative margin kept at both window edges by the model (FET corners
+                          # move Ca by +-0.4 %, mismatch by ~0.1 %, extraction by a little more)
+RC_RS = {"nom": 2000.0, "hh": 2300.0, "ll": 1700.0}   # res_xhigh_po sheet parameter per corner
+TEMPS = (-40.0, 27.0, 85.0)
+
+
+def rho(rc: str, temp: float) -> float:
+    """res_xhigh_po R(corner, T)/R(tt, 27 C) with the card's tc (cpelab.bench_models)."""
+    from .bench_models import r_temp_factor
+    rs = RC_RS[rc]
+    return rs / RC_RS["nom"] * r_temp_factor(temp, rs) / r_temp_factor(27.0, RC_RS["nom"])
+
+
+def cgb_table() -> dict:
+    """{(T, V): (Cgg fF/um^2, body share fb)} from reference/element/tb/cgb.spice."""
+    d = _measure("cgb.spice", "cgb.dat")
+    return {(round(float(r[0])), round(float(r[1]), 2)): (float(r[3]), float(r[5])) for r in d}
+
+
+@dataclass
+class Scenario:
+    rc: str
+    temp: float
+    vser: float
+    rho: float           # resistor scale
+    kappa: float         # gate-capacitance scale against Cgg(0 V, 27 C)
+    fb: float            # body share of the gate current
+
+
+def scenarios(v_hi: float = V_SERIES_MAX) -> list[Scenario]:
+    tab = cgb_table()
+    c0 = tab[(27, 0.0)][0]
+    out = []
+    for rc in RC_RS:
+        for t in TEMPS:
+            for v in (0.0, v_hi):
+                cg, fb = tab[(round(t), round(v, 2))]
+                out.append(Scenario(rc, t, v, rho(rc, t), cg / c0, fb))
+    return out
+
+
+def _eval(R, C, Rp, Cp_drawn, scs, f, c_load, r_lim, a=A):
+    """(worst |phase + 90a| over scenarios, Ca of every 0 V scenario) of the element model
+    (ladder.element_impedance, evaluated for all scenarios at once)."""
+    rho_ = np.array([sc.rho for sc in scs])[:, None, None]
+    kap = np.array([sc.kappa for sc in scs])[:, None, None]
+    fb = np.array([sc.fb for sc in scs])[:, None]
+    s = 2j * np.pi * np.asarray(f)[None, :, None]
+    Rs, Cs, cps = R * rho_, C * kap, Cp_drawn * kap[..., 0]
+    rw = r_lim * rho_[..., 0] + R_VB_SOURCE
+    tau = s * Rs * Cs
+    s1 = s[..., 0]
+    lhs = np.sum(s * Cs * fb[..., None] * (1 + tau * (1 - fb[..., None])) / (1 + tau), axis=-1) + s1 * cps * fb + 1 / rw
+    rhs = np.sum(s * Cs * fb[..., None] / (1 + tau), axis=-1) + s1 * cps * fb
+    vw = rhs / lhs
+    vg = (1 + tau * fb[..., None] * vw[..., None]) / (1 + tau)
+    y = np.sum((1 - vg) / Rs, axis=-1) + 1 / (Rp * rho_[..., 0]) + s1 * (c_load + cps * (1 - fb * vw))
+    z = 1 / y
+    worst = float(np.max(np.abs(np.degrees(np.angle(z)) + 90 * a)))
+    zero = np.array([sc.vser == 0.0 for sc in scs])
+    cas = np.exp(np.mean(np.log(1 / (np.abs(z[zero]) * (2 * np.pi * np.asarray(f)) ** a)), axis=-1))
+    return worst, cas
+
+
+def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = ROBUST_BUDGET,
+                  window=CA_WINDOW, scs: list | None = None) -> Ladder:
+    """Ladder sized for the element as used: the load at IN and the limiter in the fit, judged over
+    resistor corners (nom/hh/ll) x -40/27/85 C x series bias 0/0.7 V over 1-100 kHz.  Minimises the
+    drawn gate capacitance while the worst phase error stays within `budget` and the 0 V Ca of every
+    scenario stays inside `window` (level centred geometrically).  Starts from Valsa's ladder."""
+    scs = scs or scenarios()
+    f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 81)
+    k = cgg_at(V_SERIES_MAX) / cgg_at(0.0)
+    v0 = synthesize(A, CA, (BAND[0] / BAND_MARGIN, BAND[1] * k * BAND_MARGIN), N, ripple_budget=2.5)
+    x0 = np.log(np.concatenate([v0.R, v0.C, [v0.Rp, max(v0.Cp, c_load) + 0.2e-12]]))
+    lo_w, hi_w = window[0] * (1 + CA_MARGIN) * 1e-9, window[1] * (1 - CA_MARGIN) * 1e-9
+    n = len(v0.R)
+
+    def unpack(x):
+        e = np.exp(x)
+        return e[:n], e[n:2 * n], e[2 * n], e[2 * n + 1] - c_load     # Cp drawn = total - load
+
+    def cost(x):
+        R, C, Rp, cpd = unpack(x)
+        if cpd < 0:
+            return 1e6 * (1 - cpd / c_load)
+        worst, cas = _eval(R, C, Rp, cpd, scs, f, c_load, r_lim)
+        pen = max(0.0, worst - budget) ** 2 * 1e3
+        pen += 1e4 * (max(0.0, np.log(lo_w / cas.min())) ** 2 + max(0.0, np.log(cas.max() / hi_w)) ** 2)
+        return float((C.sum() + cpd) / 100e-12 + pen)
+
+    best = minimize(cost, x0, method="Nelder-Mead",
+                    options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000, "adaptive": True})
+    for _ in range(3):        # restarts from the last point (Nelder-Mead stalls in 10 dimensions)
+        best = minimize(cost, best.x, method="Nelder-Mead",
+                        options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000, "adaptive": True})
+    R, C, Rp, cpd = unpack(best.x)
+    worst, cas = _eval(R, C, Rp, cpd, scs, f, c_load, r_lim)
+    return Ladder(A, CA, BAND, R, C, Rp, cpd,
+                  meta={"phase_error_deg": worst, "ca_min": float(cas.min() * 1e9),
+                        "ca_max": float(cas.max() * 1e9), "c_load": c_load, "r_lim": r_lim,
+                        "budget_deg": budget, "cost": float(best.fun), "scenarios": len(scs)})
+
+
+def robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = ROBUST_BUDGET,
+                  window=CA_WINDOW) -> Ladder:
+    """`_robust_ladder`, cached in build/char/ (about a minute of optimisation): the key holds the
+    inputs, the characterisation data and this module's and ladder.py's source, so any change in
+    the load, the limiter, the budget, the kit data or the code re-runs it."""
+    scs = scenarios()
+    src = (Path(__file__).read_text() + (Path(__file__).parent / "ladder.py").read_text())
+    key = json.dumps({"c_load": c_load, "r_lim": r_lim, "budget": budget, "window": list(window),
+                      "scs": [asdict(s) for s in scs], "cgg": [cgg_at(0.0), cgg_at(V_SERIES_MAX)],
+                      "src": hashlib.sha256(src.encode()).hexdigest()}, sort_keys=True)
+    path = spice.BUILD / "char" / f"robust-{hashlib.sha256(key.encode()).hexdigest()[:12]}.json"
+    if path.is_file():
+        d = json.loads(path.read_text())
+        return Ladder(A, CA, BAND, np.array(d["R"]), np.array(d["C"]), d["Rp"], d["Cp"], meta=d["meta"])
+    lad = _robust_ladder(c_load, r_lim, budget, window, scs)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps({"R": lad.R.tolist(), "C": lad.C.tolist(), "Rp": lad.Rp, "Cp": lad.Cp,
+                               "meta": lad.meta}))
+    tmp.replace(path)
+    return lad

@@ -1,21 +1,19 @@
 * Monte Carlo mismatch: N copies of the element in one netlist, each with its own AC
-* Bulk: VB is fed through Rlim = 10 kOhm (current limit) and AC-grounded to RET by Cdec (1 uF, bench
-* elements both; cpelab.bench_impedance --no-decoupling shows the element without Cdec).
-* current drive (1 A into IN_k, Z_k = V(IN_k)).  The *_mm model section draws every device's
-* mismatch independently when the netlist is parsed, so the copies are N mismatch samples;
-* the seed is fixed by `.option seed` (first line after the title) and reported.
-* Series bias 0 V, bulk 0 V through 10 kOhm, DNW 1.8 V.  Placeholders (cpelab.bench): SEED MODELS ELEMENT TEMP INSTANCES WRITES.
+* current drive (1 A into IN_k, Z_k = V(IN_k)), its own load at IN_k and its own bulk path (VB_k from
+* its own 0 V source through 50 Ohm; the limiter is inside each copy), no capacitor on VB.  The *_mm
+* model section draws every device's mismatch independently when the netlist is parsed, so the
+* copies are N mismatch samples; the seed is fixed by `.option seed` (first line after the title)
+* and reported.  Series bias 0 V, bulk 0 V, DNW 1.8 V.
+* Placeholders (cpelab.bench): SEED MODELS ELEMENT TEMP INSTANCES WRITES.
 .option seed=$SEED
 .include $MODELS
 .include $ELEMENT
 .temp $TEMP
 .option gmin=1e-15
 Vret ret 0 0
-Vbulk vbs 0 0
-Rlim vbs vb 10k
-Cdec vb ret $CDEC
 Vdnw dnw 0 1.8
-* per sample k: Iin_k 0 in_k dc 0 ac 1 / X_k in_k ret vb dnw cpe_element
+* per sample k: Iin_k 0 in_k dc 0 ac 1 / load at in_k / its own VB source (0 V, 50 Ohm) /
+* X_k in_k ret vb_k dnw cpe_element (each copy has its own bulk path and limiter)
 $INSTANCES
 .control
 ac dec 40 100 10meg
