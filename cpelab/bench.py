@@ -90,7 +90,8 @@ def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None) -> 
 
     from concurrent.futures import ThreadPoolExecutor
     import os
-    workers = workers or max(1, min(len(kws), os.cpu_count() or 1))
+    # CPELAB_JOBS caps the parallel simulators (a shared machine); default: one per core
+    workers = workers or int(os.environ.get("CPELAB_JOBS", "0") or 0) or max(1, min(len(kws), os.cpu_count() or 1))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, zip(jobs, kws)))
 

@@ -48,7 +48,8 @@ def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SE
     thd_amps = bench_thd.AMPS if long else (0.05, 0.2)
     r: dict = {"long": long, "conds": conds, "n_mc": n_mc, "seed": seed, "times": {}}
     groups = [
-        ("impedance", bench_impedance.jobs(element=element) + bench_impedance.jobs(element=element, decoupled=False)),
+        ("impedance", bench_impedance.jobs(element=element) + bench_impedance.jobs(element=element, decoupled=True)
+         + bench_impedance.jobs(element=element, pad=True)),
         ("series", bench_series.jobs(element=element)),
         ("bulk", bench_bulk.jobs(element=element)),
         ("corners", bench_corners.jobs(conds, element=element)),
@@ -60,14 +61,19 @@ def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SE
     for label, jobs in groups:
         wd[label], r["times"][label] = _run(label, jobs, log)
     r["imp"] = bench_impedance.measure(wd["impedance"][0])
-    r["imp_nodec"] = bench_impedance.measure(wd["impedance"][1])
+    r["imp_dec"] = bench_impedance.measure(wd["impedance"][1])      # information: 1 uF on VB
+    r["imp_pad"] = bench_impedance.measure(wd["impedance"][2])      # information: through a pad
     r["series"] = bench_series.measure(wd["series"])
     r["bulk"] = bench_bulk.measure(wd["bulk"])
     r["corners"] = bench_corners.measure(wd["corners"], conds)
     r["mc"] = bench_mc.measure(wd["mc"][0], n_mc)
     r["noise"] = bench_noise.measure(wd["noise"])
     r["thd"] = bench_thd.measure(wd["thd"], amps=thd_amps)
-    r["area"] = layout_area()
+    r["area_est"] = _sizing_area()
+    # the GDS under build/ may be of an older sizing: only the post-layout run (which builds the
+    # layout of the current sizing) judges the area
+    r["area"] = layout_area() if postlayout else (
+        None, f"no layout of this sizing (--no-postlayout); estimate from the sizing {r['area_est']:.4f} mm^2")
     r["post"] = None
     if postlayout:
         from . import element_postlayout
@@ -76,6 +82,11 @@ def collect(long: bool = False, element=None, log=print, seed: int = bench_mc.SE
         r["times"]["post-layout"] = time.time() - t0
         r["area"] = r["post"]["area"]
     return r
+
+
+def _sizing_area() -> float:
+    from .sizing import element_sizing
+    return element_sizing().area_estimate_mm2()
 
 
 def layout_area():
@@ -117,9 +128,9 @@ def judge(r: dict) -> list[dict]:
     rs = [c["ratio_series"] for c in cs]
     add("elem_tune_series", rs, tt["ratio_series"], [min(rs)], "Ca(0.7 V)/Ca(0 V)")
     rb = [c["ratio_bulk"] for c in cs]
-    add("elem_tune_bulk", rb, tt["ratio_bulk"], [min(rb)], "Ca(VB = 0.9 V via 10 kOhm)/Ca(0 V)")
+    add("elem_tune_bulk", rb, tt["ratio_bulk"], [min(rb)], "Ca(VB pin 0.9 V from 50 Ohm)/Ca(0 V)")
     ib = [c["i_bulk_ua"] for c in cs]
-    add("elem_bulk_current", ib, tt["i_bulk_ua"], [max(ib)], "0.9 V through 10 kOhm")
+    add("elem_bulk_current", ib, tt["i_bulk_ua"], [max(ib)], "0.9 V on the VB pin from 50 Ohm (limiter in the block)")
     area, src = r["area"]
     row = rows["elem_area"]
     if area is None:
@@ -145,8 +156,10 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
          "netlist from `reference/element/cpe_element.sch` (xschem) with the combined sky130 models "
          "(trimmed per corner by `cpelab.bench_models`; res_xhigh_po temperature coefficient applied, "
          "see README.md).", "",
-         "Bench conditions: RET at 0 V; VB fed through the 10 kOhm current-limit resistor and "
-         "AC-grounded to RET by 1 uF (bench elements); DNW at 1.8 V; 1 A AC current drive (impedance) "
+         "Bench conditions (every row): RET at 0 V; the VB pin driven from a 50 Ohm source, no "
+         "capacitor on VB (the bulk current limiter is part of the block); 1 pF at IN (amplifier input "
+         "and routing); DNW at 1.8 V; res_xhigh_po temperature coefficient from its model card "
+         "(tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); 1 A AC current drive (impedance) "
          "or 1 V AC voltage drive on the DC series bias (tuning, corners).  Ca = geometric mean of "
          "1/(|Z| w^0.5) over 1-100 kHz.", "",
          "## Specification rows (schematic; elem_area from the extracted layout)", "",
@@ -157,6 +170,9 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
         L.append(f"| {v['id']} | {row.brief} | {row.limit_text()} | {_g(v['min'])} | {_g(v['typ'])} | "
                  f"{_g(v['max'])} | {res} |")
     L += ["", "Messages:", ""] + [f"- {v['msg']}" for v in verdicts]
+    if r.get("area_est") is not None:
+        L += [f"- elem_area design estimate from the sizing (gate area x 1.34 layout overhead + resistor "
+              f"footprints): {r['area_est']:.4f} mm^2 against the 0.095 mm^2 design target (issue 8)"]
     L += ["", "## Corners", "",
           f"{len(cs)} conditions.  Phase = in-band phase farthest from -45 deg.  Cross corners (a+b: FET corner a "
           "with R/C corner b) are extra information, not judged: the spec rows name the library's sections.", "",
@@ -165,21 +181,25 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
     for c in cs:
         L.append(f"| {c['corner']} | {c['temp']} | {c['ca_s0']:.3f} | {c['ca_s07']:.3f} | {c['ratio_series']:.3f} | "
                  f"{c['ph_s0']:.2f} | {c['ph_s07']:.2f} | {c['ca_b09']:.3f} | {c['ratio_bulk']:.3f} | {c['i_bulk_ua']:.2f} |")
-    imp, nod = r["imp"], r["imp_nodec"]
+    imp, dec, pad = r["imp"], r["imp_dec"], r["imp_pad"]
     L += ["", "## Impedance (tt, 27 C, 0 V)", "",
           f"- Ca = {imp['ca']:.3f} nF/s^0.5; worst in-band phase {imp['worst_phase']:.2f} deg; phase inside "
           f"-49..-41 deg from {imp['band_lo']:.0f} Hz to "
           + (f"{imp['band_hi']:.0f} Hz" if imp['band_hi'] < imp['f'][-1] * 0.999 else
              f"at least {imp['band_hi']:.0f} Hz (the sweep's end)")
           + " (contiguous band around 10 kHz, sweep 100 Hz-10 MHz).",
-          f"- Without the bulk decoupling capacitor (VB AC-grounded only through 10 kOhm): Ca = {nod['ca']:.3f} "
-          f"nF/s^0.5, worst in-band phase {nod['worst_phase']:.2f} deg (the 10 kOhm is in series with the "
-          "gate-to-body capacitance): the bulk terminal must be AC-grounded in use.",
+          f"- Information, with a 1 uF bench capacitor from VB to RET: Ca = {dec['ca']:.3f} nF/s^0.5, worst "
+          f"in-band phase {dec['worst_phase']:.2f} deg (the block does not need it: the sizing fits the "
+          "limiter in series with the gate-to-body capacitance).",
+          f"- Information, through a pad (200 Ohm in series, 1 pF at the pad, as paper 000 simulates): "
+          f"Ca = {pad['ca']:.3f} nF/s^0.5, worst in-band phase {pad['worst_phase']:.2f} deg, phase inside "
+          f"-49..-41 deg from {pad['band_lo']:.0f} Hz to {pad['band_hi']:.0f} Hz (not a row: the pad's "
+          "capacitance adds to the ladder's top section).",
           "", "## Series-bias tuning (tt, 27 C)", "", "| V_series (V) | Ca | worst phase (deg) |", "|---|---|---|"]
     s = r["series"]
     L += [f"| {v:.2f} | {c:.3f} | {p:.2f} |" for v, c, p in zip(s["v"], s["ca"], s["worst_phase"])]
-    L += [f"", f"Ratio Ca(0.7)/Ca(0) = {s['ratio']:.3f}.", "", "## Bulk tuning (tt, 27 C, through 10 kOhm)", "",
-          "| V_bulk source (V) | p-well (V) | I_bulk (uA) | Ca | worst phase (deg) |", "|---|---|---|---|---|"]
+    L += [f"", f"Ratio Ca(0.7)/Ca(0) = {s['ratio']:.3f}.", "", "## Bulk tuning (tt, 27 C, VB pin from 50 Ohm)", "",
+          "| V on the VB pin (V) | p-well (V) | I_bulk (uA) | Ca | worst phase (deg) |", "|---|---|---|---|---|"]
     b = r["bulk"]
     L += [f"| {v:.2f} | {p:.3f} | {i:.2f} | {c:.3f} | {ph:.2f} |"
           for v, p, i, c, ph in zip(b["v"], b["vpw"], b["i_ua"], b["ca"], b["worst_phase"])]
@@ -188,11 +208,13 @@ def write_md(r: dict, verdicts: list[dict], out: Path, plots: Path):
     L += ["", "## Monte Carlo mismatch (tt_mm, 27 C, 0 V)", "",
           f"Seed {r['seed']}, {m['n']} samples (copies of the element in one netlist; each draws its own "
           f"device mismatch).  Ca mean {m['ca_mean']:.4f} nF/s^0.5, sigma {m['ca_sigma']:.4f} "
-          f"({100 * m['ca_sigma'] / m['ca_mean']:.3f} %), range {m['ca'].min():.4f}..{m['ca'].max():.4f}; "
-          f"worst in-band phase per sample (the in-band phase farthest from -45 deg; the ladder's ripple "
-          f"has peaks near -42.5 and troughs near -47.5 deg, and mismatch decides which is farther) "
-          f"{m['worst_phase'].min():.2f}..{m['worst_phase'].max():.2f} deg, largest phase error "
-          f"{np.max(np.abs(m['worst_phase'] + 45)):.2f} deg."]
+          f"({100 * m['ca_sigma'] / m['ca_mean']:.3f} %), range {m['ca'].min():.4f}..{m['ca'].max():.4f}.  "
+          f"Each copy has its own load, VB source (50 Ohm) and limiter.  In-band phase per sample: "
+          f"minimum {m['ph_min'].min():.2f}..{m['ph_min'].max():.2f} deg (mean {m['ph_min'].mean():.2f}, "
+          f"sigma {m['ph_min'].std(ddof=1) if m['n'] > 1 else 0:.3f}), maximum {m['ph_max'].min():.2f}.."
+          f"{m['ph_max'].max():.2f} deg (mean {m['ph_max'].mean():.2f}, sigma "
+          f"{m['ph_max'].std(ddof=1) if m['n'] > 1 else 0:.3f}); largest phase error "
+          f"{max(np.max(np.abs(m['ph_min'] + 45)), np.max(np.abs(m['ph_max'] + 45))):.2f} deg."]
     L += ["", "## Distortion of the current at 10 kHz (tt, 27 C)", "", "| bias (V) | amplitude (mV) | THD (%) |",
           "|---|---|---|"]
     L += [f"| {v:.1f} | {1e3 * a:.0f} | {t:.3f} |" for (v, a), t in r["thd"].items()]
@@ -237,7 +259,7 @@ def make_plots(r: dict, plots: Path):
     ax.set_title(f"Series-bias tuning, tt 27 C: ratio {s['ratio']:.3f}")
     P.save(fig, plots / "ca_vs_series.png")
     fig, ax = P.figure(figsize=(6, 4))
-    ax.plot(b["v"], b["ca"], "o-"); ax.set_xlabel("bulk source voltage, through 10 kOhm (V)")
+    ax.plot(b["v"], b["ca"], "o-"); ax.set_xlabel("VB pin voltage, 50 Ohm source (V)")
     ax.set_ylabel("Ca (nF/s^0.5)")
     ax2 = ax.twinx(); ax2.plot(b["v"], b["i_ua"], "s--", color="C1"); ax2.set_ylabel("bulk current (uA)", color="C1")
     ax.set_title(f"Bulk tuning, tt 27 C: ratio {b['ratio']:.3f}")
@@ -254,7 +276,8 @@ def make_plots(r: dict, plots: Path):
     m = r["mc"]
     fig, (a1, a2) = P.figure(1, 2, figsize=(8, 3.5))
     a1.hist(m["ca"], bins=10); a1.set_xlabel("Ca (nF/s^0.5)")
-    a2.hist(m["worst_phase"], bins=10); a2.set_xlabel("worst in-band phase (deg)")
+    a2.hist(m["ph_min"], bins=10, label="in-band minimum"); a2.hist(m["ph_max"], bins=10, label="in-band maximum")
+    a2.set_xlabel("in-band phase (deg)"); a2.legend(fontsize=7)
     a1.set_title(f"Monte Carlo, seed {r['seed']}, {m['n']} samples")
     P.save(fig, plots / "mc_hist.png")
     if r.get("post"):

@@ -229,13 +229,17 @@ RLIM = 8e3                # ohm (tt 27 C), the on-chip bulk current limiter: I <
                           # with the body share of every gate capacitor)
 LIM_DEVICE = "res_xhigh_po_1p41"   # same sheet/tempco as the ladder (tracks its corners); 1.41 um
 LIM_W = 1.41                       # wide so that the ~5 um body is ~4 squares and its heads are ~2 %
-ROBUST_BUDGET = 3.0       # deg: worst model phase error over the 18 design scenarios, 1-100 kHz;
-                          # the rest of +-4 deg is for FET corners, mismatch and layout parasitics
+ROBUST_BUDGET = 2.7       # deg: worst model phase error over the 18 design scenarios, 1-100 kHz;
+                          # the rest of +-4 deg (1.3 deg) is for FET corners, mismatch (sigma
+                          # ~0.1 deg) and layout parasitics (Release 3: -0.2 deg after R+C PEX);
+                          # 3.0 deg gave 2.5 % less gate but left < 1 deg to both limits
 CA_WINDOW = (8.5, 11.8)   # elem_ca_nominal limits (spec/spec.yaml); the level is centred in them
-CA_MARGIN = 0.012         # relative margin kept at both window edges by the model (FET corners
-                          # move Ca by +-0.4 %, mismatch by ~0.1 %, extraction by a little more)
+CA_MARGIN = (0.008, 0.02)  # relative margin kept by the model at the window's low and high edge: FET
+                          # corners move Ca by +-0.4 %, mismatch by ~0.2 %; extraction raised Ca by
+                          # 1.5 % in Release 3 (parasitic capacitance), so more room above
 RC_RS = {"nom": 2000.0, "hh": 2300.0, "ll": 1700.0}   # res_xhigh_po sheet parameter per corner
 TEMPS = (-40.0, 27.0, 85.0)
+ROBUST_STARTS = (1.0, 1.1, 1.2)   # band margins of the Valsa start ladders
 
 
 def rho(rc: str, temp: float) -> float:
@@ -301,14 +305,18 @@ def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = 
     """Ladder sized for the element as used: the load at IN and the limiter in the fit, judged over
     resistor corners (nom/hh/ll) x -40/27/85 C x series bias 0/0.7 V over 1-100 kHz.  Minimises the
     drawn gate capacitance while the worst phase error stays within `budget` and the 0 V Ca of every
-    scenario stays inside `window` (level centred geometrically).  Starts from Valsa's ladder."""
+    scenario stays inside `window` less CA_MARGIN.  Starts from Valsa ladders (ROBUST_STARTS)."""
     scs = scs or scenarios()
     f = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 81)
     k = cgg_at(V_SERIES_MAX) / cgg_at(0.0)
-    v0 = synthesize(A, CA, (BAND[0] / BAND_MARGIN, BAND[1] * k * BAND_MARGIN), N, ripple_budget=2.5)
-    x0 = np.log(np.concatenate([v0.R, v0.C, [v0.Rp, max(v0.Cp, c_load) + 0.2e-12]]))
-    lo_w, hi_w = window[0] * (1 + CA_MARGIN) * 1e-9, window[1] * (1 - CA_MARGIN) * 1e-9
-    n = len(v0.R)
+    # starts: Valsa ladders over the tuning-widened band with a few margins for the resistor
+    # corners; the best end point wins (Nelder-Mead in 10 dimensions finds local optima)
+    starts = []
+    for m in ROBUST_STARTS:
+        v0 = synthesize(A, CA, (BAND[0] / m, BAND[1] * k * m), N, ripple_budget=2.5)
+        starts.append(np.log(np.concatenate([v0.R, v0.C, [v0.Rp, max(v0.Cp, c_load) + 0.2e-12]])))
+    lo_w, hi_w = window[0] * (1 + CA_MARGIN[0]) * 1e-9, window[1] * (1 - CA_MARGIN[1]) * 1e-9
+    n = N
 
     def unpack(x):
         e = np.exp(x)
@@ -320,14 +328,17 @@ def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = 
             return 1e6 * (1 - cpd / c_load)
         worst, cas = _eval(R, C, Rp, cpd, scs, f, c_load, r_lim)
         pen = max(0.0, worst - budget) ** 2 * 1e3
-        pen += 1e4 * (max(0.0, np.log(lo_w / cas.min())) ** 2 + max(0.0, np.log(cas.max() / hi_w)) ** 2)
+        pen += 1e5 * (max(0.0, np.log(lo_w / cas.min())) ** 2 + max(0.0, np.log(cas.max() / hi_w)) ** 2)
         return float((C.sum() + cpd) / 100e-12 + pen)
 
-    best = minimize(cost, x0, method="Nelder-Mead",
-                    options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000, "adaptive": True})
-    for _ in range(3):        # restarts from the last point (Nelder-Mead stalls in 10 dimensions)
-        best = minimize(cost, best.x, method="Nelder-Mead",
-                        options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000, "adaptive": True})
+    opts = {"xatol": 1e-6, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000, "adaptive": True}
+    results = []
+    for x0 in starts:
+        best = minimize(cost, x0, method="Nelder-Mead", options=opts)
+        for _ in range(3):        # restarts from the last point (Nelder-Mead stalls in 10 dimensions)
+            best = minimize(cost, best.x, method="Nelder-Mead", options=opts)
+        results.append(best)
+    best = min(results, key=lambda res: res.fun)
     R, C, Rp, cpd = unpack(best.x)
     worst, cas = _eval(R, C, Rp, cpd, scs, f, c_load, r_lim)
     return Ladder(A, CA, BAND, R, C, Rp, cpd,

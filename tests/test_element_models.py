@@ -1,5 +1,5 @@
 """The trimmed model files reproduce the full combined library; the temperature correction of
-res_xhigh_po matches the ngspice library; the noise flag restores thermal noise."""
+res_xhigh_po follows the combined model card's expression; the noise flag restores thermal noise."""
 import numpy as np
 import pytest
 
@@ -28,21 +28,23 @@ def _rtemp(rtc, T):
     return Job("rtemp.spice", f"test_rt_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, rtc=rtc, expect=("rtemp.dat",))
 
 
-def test_resistor_temperature_coefficient_matches_ngspice_library():
-    temps = (-40, 27, 85)
-    kws = [j.kwargs(WORK) for T in temps for j in (_rtemp(True, T), _rtemp(False, T))]
-    ng = spice.pdk_root() / "sky130A/libs.tech/ngspice/sky130.lib.spice"
-    for T in temps:
-        kws.append(dict(deck=(TB / "rtemp.spice").read_text().replace(".include $MODELS", ".lib $MODELS tt")
-                        .replace("$TEMP", str(T)), name="rtemp.spice", workdir=WORK / f"test_rt_ng_{T}",
-                        expect=("rtemp.dat",), models=ng, timeout=180))
-    wds = spice.run_many(kws)
-    r = np.array([spice.read_table(w / "rtemp.dat").ravel()[-1] for w in wds])
-    tc, kit, ngl = r[0:6:2], r[1:6:2], r[6:]
-    assert tc[1] == pytest.approx(kit[1], rel=1e-9), "no change at the 27 C reference"
-    assert abs(kit[0] / kit[1] - 1) < 1e-3, "the combined model is flat in T (kit-notes); if not, revisit"
-    np.testing.assert_allclose(tc / tc[1], ngl / ngl[1], rtol=2e-3)
-    assert tc[0] / tc[1] > 1.05 and tc[2] / tc[1] < 0.95
+def test_resistor_temperature_coefficient_follows_model_card():
+    """R(T)/R(25 C) of the trimmed models = the combined card's own expression, tc1 = -1.47e-3 -
+    5e-7 rs (rs per corner), tc2 = 2.7e-6, tnom 25, which ngspice itself does not apply."""
+    temps = (-40, 25, 85)
+    jobs = [Job("rtemp.spice", f"test_rt_{c}_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, corner=c, rtc=rtc,
+                expect=("rtemp.dat",)) for c in ("tt", "hh", "ll") for rtc in (True, False) for T in temps]
+    r = np.array([spice.read_table(w / "rtemp.dat").ravel()[-1] for w in run_jobs(jobs)]).reshape(3, 2, 3)
+    for (corner, rs), (tc, kit) in zip((("tt", 2000), ("hh", 2300), ("ll", 1700)), r):
+        assert tc[1] == pytest.approx(kit[1], rel=1e-9), "no change at the card's tnom (25 C)"
+        assert abs(kit[0] / kit[1] - 1) < 1e-3, "the combined model is flat in T (kit-notes); if not, revisit"
+        want = [bench_models.r_temp_factor(T, rs) for T in temps]
+        np.testing.assert_allclose(tc / tc[1], want, rtol=1e-3, err_msg=f"{corner}: not the card's tc")
+        # the check can fail: the kit as ngspice runs it, or the rs-free -1.47e-3 alone, do not pass
+        assert np.max(np.abs(kit / kit[1] / want - 1)) > 0.1
+        old = [1 - 1.47e-3 * (T - 25) + 2.7e-6 * (T - 25) ** 2 for T in temps]
+        assert np.max(np.abs(np.array(old) / want - 1)) > 0.05
+    assert r[1, 0, 0] / r[1, 0, 1] > r[2, 0, 0] / r[2, 0, 1], "hh (higher rs) has the steeper tc"
 
 
 def test_noise_flag_restores_thermal_noise():
