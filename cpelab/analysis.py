@@ -87,8 +87,12 @@ def main(argv=None) -> int:
     core = gate * (1 + ROUTING) + res_area * (1 + ROUTING)
     total = (math.sqrt(core) + 2 * DNW_RING) ** 2
     # --- phase at both tuning ends (ideal devices; the benches measure the real ones)
-    pe0 = float(np.max(np.abs(np.degrees(np.angle(lad.impedance(f_band))) + 45)))
-    pe7 = float(np.max(np.abs(np.degrees(np.angle(sizing.sized_ladder(s, k).impedance(f_band))) + 45)))
+    # as the element uses it (issue 8): 1 pF at IN and the bulk limiter in series with the body share
+    scs = {(sc.rc, sc.temp, sc.vser): sc for sc in sizing.scenarios()}
+    pe0, _ = sizing._eval(lad.R, lad.C, lad.Rp, lad.Cp, [scs[("nom", 27.0, 0.0)]], f_band, s.c_load, s.lim.r_target)
+    pe7, _ = sizing._eval(lad.R, lad.C, lad.Rp, lad.Cp, [scs[("nom", 27.0, sizing.V_SERIES_MAX)]], f_band,
+                          s.c_load, s.lim.r_target)
+    pe_all, ca_all = sizing._eval(lad.R, lad.C, lad.Rp, lad.Cp, list(scs.values()), f_band, s.c_load, s.lim.r_target)
     # --- amplifier
     four_kt = 4 * K_B * T
     en_pair = math.sqrt(2 * four_kt * (2 / 3) / gm) * 1e9
@@ -160,22 +164,26 @@ flows), so all gates see the same V(G-SDB) and the scaling is uniform.
 - The brief's 1.5 needs k = 1.5^(1/a) = {need_k:.2f}; the kit's thick-oxide nfet gives {k:.2f} between 0 and
   0.7 V. The limit is revised to 1.35 (row elem_tune_series), which keeps margin for the corners.
 
-**Band under tuning.** Because tuning moves the response down by k, a ladder designed for exactly
-1-100 kHz at 0 V would cover only 1/k..100/k kHz at 0.7 V. The ladder is therefore synthesised at
-0 V for [1 kHz / m, m k x 100 kHz] = [{s.ladder.band[0]:.0f} Hz, {s.ladder.band[1] / 1e3:.0f} kHz] with m = {sizing.BAND_MARGIN:g}: the resistor
-corners hh/ll (+-15 %) scale every time constant and so shift the response by up to 1/0.85 = 1.18 in
-frequency, and m covers that at both edges. At 0 V the ladder covers the band from below its low
-edge; at 0.7 V its high edge still sits above 100 kHz. Worst phase error over
-1-100 kHz (ideal devices): {pe0:.2f} deg at 0 V, {pe7:.2f} deg at 0.7 V, against the design ripple budget of
-{sizing.RIPPLE_BUDGET:g} deg.
+**Band under tuning, corners, load and limiter (issue 8).** Because tuning moves the response down
+by k, and the resistor corners and temperature scale every time constant (res_xhigh_po R from
+0.744x at ll 85 C to 1.366x at hh -40 C of tt 27 C with its model card's tc), the ladder is fitted
+(`sizing.robust_ladder`) over all 18 combinations of R/C corner (nom, hh, ll), temperature (-40/27/85 C)
+and series bias (0, 0.7 V) on 1-100 kHz, with the 1 pF load at IN and the bulk limiter in series with
+each gate's body share (bench `tb/cgb.spice`) in the model; it minimises the drawn gate capacitance
+while the worst phase error stays within {sizing.ROBUST_BUDGET:g} deg and every 0 V Ca stays inside the
+elem_ca_nominal window less its margins.  Model figures of the sized ladder: worst phase error
+{pe0:.2f} deg at tt 27 C 0 V, {pe7:.2f} deg at 0.7 V, {pe_all:.2f} deg over all 18; Ca {ca_all.min() * 1e9:.3f} ..
+{ca_all.max() * 1e9:.3f} nF/s^0.5 over the 9 corner/temperature pairs at 0 V.
 
 ## 3. Bulk-bias tuning (bench `reference/element/tb/bulk_bias.spice`)
 
 The bulk terminal drives the p-well; the gate capacitors' source/drain sit on the return, so a
 positive bulk voltage forward-biases the p-well to source/drain junctions and lowers the threshold,
 raising Cgg at V(G) = 0 (paper 000_7cc5fc3cb2cd4aaf.txt, section 3 and Appendix). Without a resistor one 20 x 20 um
-finger draws milliamperes at 0.9 V; the element's {sum(c.nf for c in s.caps)} fingers would draw far more. A
-**10 kOhm current-limit resistor** in the bias line bounds the current by 0.9 V/10 kOhm = 90 uA.
+finger draws milliamperes at 0.9 V; the element's {sum(c.nf for c in s.caps)} fingers would draw far more. This
+characterisation bench (174 fingers) uses a 10 kOhm resistor in the bias line; the element itself now
+carries its own limiter, {s.lim.r_target / 1e3:.1f} kOhm of res_xhigh_po_1p41 (issue 8, see
+`reference/element/README.md`), sized for <= 100 uA at ll 85 C.
 
 | Vset (V) | {' | '.join(f'{v:.1f}' for v in bulk['vset'])} |
 |---|{'---|' * len(bulk['vset'])}
@@ -198,13 +206,16 @@ budget gives {c_tot * 1e12:.1f} pF = {gate / 1e6:.4f} mm^2 of gate.
 Estimate: gate {gate / 1e6:.4f} mm^2 + {ROUTING * 100:.0f} % routing, resistors {res_len:.0f} um of 0.35 um body at
 {RES_PITCH} um pitch ({res_area / 1e6:.4f} mm^2), deep n-well, n-well ring and guard ring {DNW_RING:g} um per side:
 **{total / 1e6:.3f} mm^2** against the brief's 0.1 mm^2 (confirmed). The layout release measures it.
+Issue-8 estimate (`Sizing.area_estimate_mm2`: gate x 1.34, the Release-3 layout's overhead, plus
+every resistor footprint and the limiter): **{s.area_estimate_mm2():.4f} mm^2** against the 0.095 mm^2 design target.
 
 ## 5. Sizing (from `cpelab.sizing`, res_xhigh_po R(L) = {s.r_end:.0f} ohm + {s.r_um:.1f} ohm/um x L)
 
 {s.table()}
 
-Gate area {gate / 1e6:.4f} mm^2; ladder spacing ab = {s.ladder.meta['ab']:.4f}; design ripple
-{s.ladder.meta['phase_error_deg']:.2f} deg over [1, {s.ladder.band[1] / 1e3:.0f}] kHz.
+Gate area {gate / 1e6:.4f} mm^2; model phase error {s.ladder.meta['phase_error_deg']:.2f} deg over
+[1, {s.ladder.band[1] / 1e3:.0f}] kHz and the 18 design scenarios; load at IN {s.c_load * 1e12:g} pF (Cp is drawn
+on top of it).
 
 ## 6. Amplifier (3.3 V, g5v0d10v5 devices)
 

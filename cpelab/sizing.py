@@ -301,7 +301,7 @@ def _eval(R, C, Rp, Cp_drawn, scs, f, c_load, r_lim, a=A):
 
 
 def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = ROBUST_BUDGET,
-                  window=CA_WINDOW, scs: list | None = None) -> Ladder:
+                  window=CA_WINDOW, scs: list | None = None, starts=ROBUST_STARTS) -> Ladder:
     """Ladder sized for the element as used: the load at IN and the limiter in the fit, judged over
     resistor corners (nom/hh/ll) x -40/27/85 C x series bias 0/0.7 V over 1-100 kHz.  Minimises the
     drawn gate capacitance while the worst phase error stays within `budget` and the 0 V Ca of every
@@ -311,8 +311,8 @@ def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = 
     k = cgg_at(V_SERIES_MAX) / cgg_at(0.0)
     # starts: Valsa ladders over the tuning-widened band with a few margins for the resistor
     # corners; the best end point wins (Nelder-Mead in 10 dimensions finds local optima)
-    starts = []
-    for m in ROBUST_STARTS:
+    margins, starts = starts, []
+    for m in margins:
         v0 = synthesize(A, CA, (BAND[0] / m, BAND[1] * k * m), N, ripple_budget=2.5)
         starts.append(np.log(np.concatenate([v0.R, v0.C, [v0.Rp, max(v0.Cp, c_load) + 0.2e-12]])))
     lo_w, hi_w = window[0] * (1 + CA_MARGIN[0]) * 1e-9, window[1] * (1 - CA_MARGIN[1]) * 1e-9
@@ -348,20 +348,21 @@ def _robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = 
 
 
 def robust_ladder(c_load: float = C_LOAD, r_lim: float = RLIM, budget: float = ROBUST_BUDGET,
-                  window=CA_WINDOW) -> Ladder:
+                  window=CA_WINDOW, starts=ROBUST_STARTS) -> Ladder:
     """`_robust_ladder`, cached in build/char/ (about a minute of optimisation): the key holds the
     inputs, the characterisation data and this module's and ladder.py's source, so any change in
     the load, the limiter, the budget, the kit data or the code re-runs it."""
     scs = scenarios()
     src = (Path(__file__).read_text() + (Path(__file__).parent / "ladder.py").read_text())
     key = json.dumps({"c_load": c_load, "r_lim": r_lim, "budget": budget, "window": list(window),
-                      "scs": [asdict(s) for s in scs], "cgg": [cgg_at(0.0), cgg_at(V_SERIES_MAX)],
+                      "starts": list(starts),
+                      "scs": [asdict(s) for s in scs], "k": cgg_at(V_SERIES_MAX) / cgg_at(0.0),
                       "src": hashlib.sha256(src.encode()).hexdigest()}, sort_keys=True)
     path = spice.BUILD / "char" / f"robust-{hashlib.sha256(key.encode()).hexdigest()[:12]}.json"
     if path.is_file():
         d = json.loads(path.read_text())
         return Ladder(A, CA, BAND, np.array(d["R"]), np.array(d["C"]), d["Rp"], d["Cp"], meta=d["meta"])
-    lad = _robust_ladder(c_load, r_lim, budget, window, scs)
+    lad = _robust_ladder(c_load, r_lim, budget, window, scs, starts)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(f".tmp{os.getpid()}")
     tmp.write_text(json.dumps({"R": lad.R.tolist(), "C": lad.C.tolist(), "Rp": lad.Rp, "Cp": lad.Cp,

@@ -43,11 +43,19 @@ def test_sizing_follows_the_bench(monkeypatch):
 
 
 def test_sized_ladder_holds_phase_at_both_tuning_ends():
+    """Issue 8: the ladder is fitted with its load at IN and the bulk limiter, over the resistor
+    corners, temperatures and both tuning ends; the quantised devices must keep that budget (judged
+    without load and limiter it is not the element any more, so the model includes them)."""
     s = sizing.element_sizing()
-    from cpelab.ladder import phase_error
-    for scale in (1.0, s.k_tune):
-        assert phase_error(sizing.sized_ladder(s, scale), 1e3, 1e5) <= sizing.RIPPLE_BUDGET + 0.3
-    assert len(s.caps) == 5 and len(s.res) == 5
+    lad = sizing.sized_ladder(s)
+    f = np.logspace(3, 5, 81)
+    worst, cas = sizing._eval(lad.R, lad.C, lad.Rp, lad.Cp, sizing.scenarios(), f, s.c_load, s.lim.r_target)
+    assert worst <= sizing.ROBUST_BUDGET + 0.3
+    assert 8.5 < cas.min() * 1e9 and cas.max() * 1e9 < 11.8
+    # the check can fail: the same devices without the load they were fitted for
+    bare, _ = sizing._eval(lad.R, lad.C, lad.Rp, lad.Cp, sizing.scenarios(), f, 0.0, s.lim.r_target)
+    assert bare > sizing.ROBUST_BUDGET + 0.5
+    assert len(s.caps) == 5 and len(s.res) == 5 and s.lim is not None
 
 
 def test_analysis_is_current(tmp_path):

@@ -77,7 +77,8 @@ def test_tuning_ratios_and_bulk_current_pass_and_can_fail(tmp_path):
         assert ok, msg
     # planted: the body tied to RET inside the block -> the bulk terminal cannot tune
     text = element_netlist().read_text()
-    text = re.sub(r"^(XM\w+ RET \w+ RET) VB ", r"\1 RET ", text, flags=re.M)
+    text, n = re.subn(r"^(XM\w+ RET \w+ RET) PW ", r"\1 RET ", text, flags=re.M)
+    assert n == 5, "every gate capacitor's body sits on the p-well net PW (behind the limiter)"
     p = planted(tmp_path, text, "cpe_element_nobulk.spice")
     b2 = bench_bulk.measure(run_jobs(bench_bulk.jobs(element=p, tag="test_nobulk_", volts=(0.0, 0.9))),
                             volts=(0.0, 0.9))

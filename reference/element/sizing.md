@@ -4,13 +4,14 @@ Like Table 2 of 000_7cc5fc3cb2cd4aaf.txt; Cgg(0) = 1.289 fF/um^2, res_xhigh_po 7
 
 | n | R | res_xhigh_po_0p35 | C | nfet_g5v0d10v5 gate |
 |---|---|---|---|---|
-| 1 | 1086.9 kOhm | 3 x [W = 0.35 um, L = 49.15 um] | 68.45 pF | 133 x [W = 19.97 um, L = 20 um] |
-| 2 | 314.0 kOhm | 1 x [W = 0.35 um, L = 42.59 um] | 19.77 pF | 39 x [W = 19.67 um, L = 20 um] |
-| 3 | 90.7 kOhm | 1 x [W = 0.35 um, L = 12.32 um] | 5.71 pF | 12 x [W = 18.46 um, L = 20 um] |
-| 4 | 26.2 kOhm | 1 x [W = 0.35 um, L = 3.58 um] | 1.65 pF | 4 x [W = 16.00 um, L = 20 um] |
-| p | 2676.1 kOhm | 7 x [W = 0.35 um, L = 51.86 um] | 0.67 pF | 2 x [W = 13.00 um, L = 20 um] |
+| 1 | 1304.4 kOhm | 3 x [W = 0.35 um, L = 58.98 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
+| 2 | 605.8 kOhm | 2 x [W = 0.35 um, L = 41.10 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
+| 3 | 150.6 kOhm | 1 x [W = 0.35 um, L = 20.45 um] | 10.48 pF | 21 x [W = 19.36 um, L = 20 um] |
+| 4 | 28.8 kOhm | 1 x [W = 0.35 um, L = 3.94 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
+| p | 2889.0 kOhm | 7 x [W = 0.35 um, L = 55.98 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
+| lim | 8.0 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 5.38 um] (VB -> p-well) | - | - |
 
-Total gate area 0.0747 mm^2; estimated element area 0.093 mm^2.
+Total gate area 0.0664 mm^2; estimated element area 0.083 mm^2.
 
 ```json
 {
@@ -21,36 +22,36 @@ Total gate area 0.0747 mm^2; estimated element area 0.093 mm^2.
  "caps": [
   {
    "name": "C1",
-   "c_target": 6.845426081185077e-11,
-   "w": 19.97,
+   "c_target": 5.3863903455140435e-11,
+   "w": 19.900000000000002,
    "l": 20.0,
-   "nf": 133
+   "nf": 105
   },
   {
    "name": "C2",
-   "c_target": 1.9772802709341162e-11,
-   "w": 19.67,
+   "c_target": 1.7845452904523906e-11,
+   "w": 19.78,
    "l": 20.0,
-   "nf": 39
+   "nf": 35
   },
   {
    "name": "C3",
-   "c_target": 5.711313252758778e-12,
-   "w": 18.46,
+   "c_target": 1.0480417505638608e-11,
+   "w": 19.36,
    "l": 20.0,
-   "nf": 12
+   "nf": 21
   },
   {
    "name": "C4",
-   "c_target": 1.6496952683257182e-12,
-   "w": 16.0,
+   "c_target": 2.440644900257608e-12,
+   "w": 18.94,
    "l": 20.0,
-   "nf": 4
+   "nf": 5
   },
   {
    "name": "Cp",
-   "c_target": 6.700518090984725e-13,
-   "w": 13.0,
+   "c_target": 9.155901252534796e-13,
+   "w": 17.76,
    "l": 20.0,
    "nf": 2
   }
@@ -58,44 +59,58 @@ Total gate area 0.0747 mm^2; estimated element area 0.093 mm^2.
  "res": [
   {
    "name": "R1",
-   "r_target": 1086930.9470597028,
-   "l": 49.15,
+   "r_target": 1304374.5236429363,
+   "l": 58.980000000000004,
    "nseg": 3,
    "w": 0.35
   },
   {
    "name": "R2",
-   "r_target": 313956.66128014366,
-   "l": 42.59,
-   "nseg": 1,
+   "r_target": 605809.2025778431,
+   "l": 41.1,
+   "nseg": 2,
    "w": 0.35
   },
   {
    "name": "R3",
-   "r_target": 90685.4160596098,
-   "l": 12.32,
+   "r_target": 150639.28671564945,
+   "l": 20.45,
    "nseg": 1,
    "w": 0.35
   },
   {
    "name": "R4",
-   "r_target": 26194.2035323353,
-   "l": 3.58,
+   "r_target": 28846.392883420736,
+   "l": 3.94,
    "nseg": 1,
    "w": 0.35
   },
   {
    "name": "Rp",
-   "r_target": 2676068.9487186563,
-   "l": 51.86,
+   "r_target": 2888950.120993756,
+   "l": 55.980000000000004,
    "nseg": 7,
    "w": 0.35
   }
  ],
  "ladder_meta": {
-  "ab": 0.08343254583460548,
-  "phase_error_deg": 2.500038138853725,
-  "ripple_budget_deg": 2.5
- }
+  "phase_error_deg": 2.700034637007562,
+  "ca_min": 8.56796361249468,
+  "ca_max": 11.553438162918932,
+  "c_load": 1e-12,
+  "r_lim": 8000.0,
+  "budget_deg": 2.7,
+  "cost": 0.8554630922606087,
+  "scenarios": 18
+ },
+ "lim": {
+  "name": "Rlim",
+  "r_target": 8000.0,
+  "l": 5.38,
+  "nseg": 1,
+  "w": 1.41
+ },
+ "c_load": 1e-12,
+ "area_estimate_mm2": 0.08997234272904954
 }
 ```
