@@ -55,8 +55,9 @@ Each grader passes our reference and fails the stub and planted faults (tests un
 - The gate capacitors' source/drain go to the return pin and their body to the bulk pin (paper
   `000_7cc5fc3cb2cd4aaf.txt`, Fig. 2); with S=D=B there would be no bulk-source voltage to tune.
   See `reference/element/README.md`.
-- The bulk terminal needs a 10 kOhm current-limit resistor (90 uA bound) and an AC ground (1 uF)
-  in use; the benches include both as bench elements.
+- The bulk current limiter is part of the block (8 kOhm of res_xhigh_po_1p41, issue 8); every row
+  is judged with VB driven from 50 Ohm, no capacitor on VB, and 1 pF at IN; the ladder is fitted with
+  the limiter and the load (`reference/element/README.md`, "Issue 8").
 - Spec revisions, with reasons in `spec/spec.yaml` and `reference/analysis.md`: series tuning
   ratio >= 1.35 (brief 1.5: the kit's Cgg(0.7 V)/Cgg(0) = 2.05 allows at most 1.43); bulk tuning
   "measurable" -> >= 1.10; Ca tolerance widened once (temperature terms).

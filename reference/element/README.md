@@ -14,6 +14,7 @@ Measured figures: `datasheet.md` (long form, with plots in `plots/`).
 | `tb/noise.spice` | (7) `.noise` at IN against 4kT Re{Z} |
 | `tb/rtemp.spice` | res_xhigh_po R(T), for the temperature-coefficient check of the trimmed models |
 | `tb/cgg.spice`, `tb/rxhigh.spice`, `tb/bulk_bias.spice` | characterisation benches used by the sizing (not this release's) |
+| `tb/cgb.spice`, `tb/rlim.spice` | gate capacitance and its body share vs T and bias; R(L) of the limiter's res_xhigh_po_1p41 (used by the sizing) |
 
 Python: `cpelab/netlist.py` (xschem headless netlisting; `element_netlist(lvs=False|True)`),
 `cpelab/bench.py` (deck filling, parallel runs, Ca/phase measures), `cpelab/bench_models.py`
@@ -23,7 +24,8 @@ Python: `cpelab/netlist.py` (xschem headless netlisting; `element_netlist(lvs=Fa
 
 ## Topology and one deviation
 Pins `IN RET VB DNW`.  Rp: res_xhigh_po_0p35 segments in series IN-RET; Cp: gate on IN.  Branch k:
-R_k (segments) from IN to gk, gate capacitor Mk with gate gk, drain and source on RET, body on VB.
+R_k (segments) from IN to gk, gate capacitor Mk with gate gk, drain and source on RET, body on the
+p-well net PW.  Rlim (res_xhigh_po_1p41) from VB to PW: the bulk current limiter (issue 8).
 Resistor bodies on RET (the resistors sit on substrate outside the deep n-well; RET is also the
 guard ring / substrate tie).  DNW is the deep n-well / n-well ring tie, a pin only (no device in
 the schematic; benches hold it at 1.8 V, above the p-well).
@@ -42,17 +44,74 @@ W = 1010 um (C1 is 2656 um).  Junction geometry per unit (`as ad ps pd`) is that
 device with shared diffusions (the kit symbol's formulas, 0.29 um diffusion) divided by nf, so
 the p-well forward current sees the layout's junction area.
 
-## Bench conditions (all benches)
-- RET at 0 V.  DNW at 1.8 V.  VB is fed through Rlim = 10 kOhm (current limit: 0.9 V / 10 kOhm
-  bounds the forward current to 90 uA) and AC-grounded to RET by Cdec = 1 uF; both are bench
-  elements, not part of the block.  Without Cdec the 10 kOhm sits in series with the
-  gate-to-body capacitance (below threshold most of Cgg is gate-to-body) and the worst in-band
-  phase moves from -42.5 to -41.1 deg (tt 27 C, `python -m cpelab.bench_impedance --no-decoupling`):
-  in use the bulk terminal must be AC-grounded.
-- Ca = geometric mean of 1/(|Z| w^0.5) over 1-100 kHz (40 points per decade).  "Worst phase" = the
-  in-band phase farthest from -45 deg.
+## Bench conditions (all benches, every row; issue 8)
+- RET at 0 V.  DNW at 1.8 V.  The VB pin is driven from a 50 Ohm source (`Rvb`), with **no
+  capacitor on VB**: the bulk current limiter is part of the block (`Rlim`, below).  Load at IN:
+  **1 pF** (`Cload`: the amplifier's input and routing; at least 1 pF until the amplifier exists,
+  then its measured value, `cpelab.sizing.C_LOAD`).  The decks take these from
+  `cpelab.bench.ROW_CONDITIONS`, which reads the sizing's values, so a change flows through.
+- Information only, beside the rows: through a pad (200 Ohm in series, 1 pF at the pad, as paper
+  `000_7cc5fc3cb2cd4aaf.txt` simulates; `python -m cpelab.bench_impedance --pad`), and the bulk
+  AC-grounded by a 1 uF bench capacitor (`--decoupled`).
+- Ca = geometric mean of 1/(|Z| w^0.5) over 1-100 kHz (40 points per decade).  The phase row is
+  judged on the whole in-band range (minimum and maximum) at both series-bias ends.
 - Bench (1) uses current drive; the tuning/corner benches need a DC voltage on IN, so they use a
   voltage source (DC + 1 V AC) and Z = V/I; the two agree at 0 V (tested).
+- Monte Carlo: every copy has its own load, its own VB source and 50 Ohm, and its own limiter (inside
+  the copy); per sample the in-band phase minimum and maximum are reported (the "worst" phase
+  flipped between the ripple's two sides with mismatch: a bimodal statistic).
+
+## Issue 8: the element as a chip uses it (decisions, with the numbers that made them)
+Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); model figures from
+`cpelab.sizing` (the synthesis model, `ladder.element_impedance`).
+
+1. **Bulk current limiter in the block.**  `Rlim` = 8.0 kOhm (tt 27 C) of res_xhigh_po_1p41,
+   W = 1.41 um, L = 5.38 um (3.8 squares; its contact heads are 48 Ohm, 0.6 %), from the VB pin to
+   the p-well net `PW` that every gate capacitor's body sits on; its own body terminal on RET.
+   Value: the current is (0.9 V - V_pw)/Rlim and is largest where the resistor is lowest and the
+   junction leakiest, ll 85 C (R = 0.744 x nominal with the card's tc): 81.2 uA there (limit 100 uA),
+   46.2 uA at tt 27 C, 21.6 uA at hh -40 C.  Without the limiter (planted in
+   `tests/test_element_issue8.py`) the 50 Ohm source draws 6.74 mA at ll 85 C (p-well at 0.56 V).
+   The same resistor family as the ladder was chosen so the limiter tracks the ladder's corners and
+   temperature (the synthesis scales both together).  The bulk tuning ratio stays 1.234..1.441.
+2. **Why the limiter moves the phase, and why no on-chip decoupling.**  At 0 V the gate current
+   returns mostly through the p-well: Cgb/Cgg = 0.963 / 0.899 / 0.779 at -40 / 27 / 85 C
+   (`tb/cgb.spice`; 0.03 at 0.7 V, where the channel returns it to source/drain).  The limiter
+   therefore sits in series with ~90 % of the gate capacitance and adds a real part to Z: the
+   Release-2 ladder with an 8 kOhm limiter and 1 pF at IN has a model phase error of 4.06 deg
+   (fails +-4).  To make the limiter invisible instead, the p-well would need an AC ground below
+   ~1 kOhm at 100 kHz, i.e. >= 1.6 nF: 0.61 mm^2 even at the 2.6 fF/um^2 of a biased MOS gate, six
+   times the whole element; 100 pF (0.038 mm^2, 40 % of the area budget) is 16 kOhm at 100 kHz, more
+   than the limiter itself, so it would not help.  Decision: **the ladder includes the limiter** --
+   the synthesis models each gate's body share in series with Rlim x (R corner) + 50 Ohm and fits the
+   ladder with it (`sizing.robust_ladder`).  Measured: the 1 uF bench capacitor on VB changes the
+   tt 27 C worst phase by < 0.01 deg (-47.66 both), so the block does not need it.  The fitted
+   ladder depends on the limiter: model error 3.66 deg with no limiter, 3.09 at 4 kOhm, 2.70 at
+   8 kOhm, 3.44 at 12 kOhm, 4.29 at 16 kOhm; a 3x limiter is planted and caught at hh -40 C.
+3. **Load at IN.**  The load is part of the top of the ladder (Cp drawn = 0.92 pF on top of the
+   1 pF; Release 2 had Cp = 0.67 pF in total).  The ladder is fitted for the stated load, and it is
+   sensitive to it: model error 4.44 deg with 0.5 pF, 3.54 deg with 1.5 pF, 4.44 deg with 2 pF (the
+   fit for 1 pF is 2.70).  **When the amplifier exists, set `C_LOAD` to its measured input
+   capacitance plus routing and re-run the sizing** (schematic and layout follow).  Through a pad
+   (information): worst phase -49.24 deg at tt 27 C, inside -49..-41 deg from 708 Hz to 33.5 kHz.
+4. **Resistor temperature.**  The trimmed models apply the combined card's own body tc: tc1 =
+   -1.47e-3 - 5e-7 rs (rs = 2000 / 2300 / 1700 ohm/sq at nom / hh / ll: -2.47e-3 / -2.62e-3 /
+   -2.32e-3), tc2 = 2.7e-6, tnom 25 C (`cpelab.bench_models.r_temp_factor`; the trimmed file
+   matches it within 1e-4).  With it R spans 0.744x (ll 85 C) .. 1.366x (hh -40 C) of tt 27 C, and
+   Ca (~R^-0.5 C^0.5, with Cgg +4.2 % at 85 C) spans a ratio of ~1.35 against the window's
+   11.8/8.5 = 1.388.  Design: the synthesis fits all 9 corner/temperature pairs at once and places
+   the level with 0.8 % margin above 8.5 and 2 % below 11.8 (Release 3's extraction raised Ca by
+   1.5 %), so Ca(tt 27 C) = 9.894, not 10.000.  Measured: 8.591 (hh -40 C) .. 11.576 (ll 85 C).
+   The Release-2 sizing gave 11.848 at ll 85 C with the card's tc (fails).
+5. **Band and phase budget.**  Instead of Release 2's widened band (833 Hz-246 kHz, margin 1.2 at
+   both ends), the fit is judged on 1-100 kHz over the 18 scenarios (9 corner/temperature pairs x
+   series bias 0 and 0.7 V) with a 2.7 deg model budget; the remaining 1.3 deg is for FET corners,
+   mismatch and extraction.  Measured over tt ss ff sf fs hh ll x -40/27/85 C x 0/0.7 V:
+   -47.73 .. -42.23 deg.
+6. **Area.**  85.5 pF of drawn gate capacitance (Release 2: 96.3 pF), 0.0664 mm^2 of gate
+   (0.0747); estimate with the Release-3 layout's overhead (x 1.34) plus the resistor and limiter
+   footprints: **0.0900 mm^2** against the 0.095 mm^2 target (`Sizing.area_estimate_mm2`).  The
+   layout is redrawn in a later phase; the elem_area row is judged on it then.
 
 ## Models
 - Combined library (`libs.tech/combined`), pinned by the spec.  `cpelab.bench_models` writes, per
@@ -66,12 +125,11 @@ the p-well forward current sees the layout's junction area.
   information; the spec rows are judged on the library's own sections.
 - res_xhigh_po temperature: the combined model's body resistor is an expression, and ngspice
   ignores the temperature coefficients of its model card (R flat over -40..85 C).  The trimmed files
-  multiply the body expression by (1 + tc1 dT + tc2 dT^2), dT = T - 27 C, with the ngspice library's
-  coefficients for this device (tc1 = -1.47e-3, tc2 = 2.7e-6, instance parameters in
-  `libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice`, reference 27 C).
-  Checked: R(T)/R(27 C) of a 50 um segment agrees with the ngspice library's within 0.2 % at -40 and
-  85 C.  Note the combined card itself states tc1 = -1.47e-3 - 5e-7 rs (-2.47e-3), which would give
-  1.7 times the resistor's temperature drift; we follow the library whose coefficient ngspice applies.
+  multiply the body expression by (1 + tc1 dT + tc2 dT^2), dT = T - 25 C, with the card's own
+  coefficients: tc1 = -1.47e-3 - 5e-7 rs (rs the corner's sheet parameter), tc2 = 2.7e-6, tnom 25 C
+  (`continuous/models_resistors.spice`).  Checked against `bench_models.r_temp_factor` at
+  -40/25/85 C for tt, hh and ll (`tests/test_element_models.py`).  Release 2 used the ngspice
+  library's rs-free -1.47e-3 (tnom 27); the pinned combined library's card is followed now.
 - Noise: for the same reason ngspice gives that body resistor no thermal noise at all (with the
   bulk AC-grounded the element shows only 2-5 % of sqrt(4kT Re Z), see the datasheet).  The noise bench runs the kit model as is and with `noisy=1` set
   on the body resistor (trimmed file, `rnoise=True`), which gives sqrt(4kT Re Z) within 1 %.
