@@ -6,14 +6,17 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
 
 - capacitors: nfet_g5v0d10v5 gates (`sky130_fd_pr/nfet_g5v0d10v5.sym`), L = 20 um, in an isolated
   p-well over deep n-well;
-- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments.
+- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments; the bulk
+  current limiter: res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
 
 Sizes: the table in `reference/element/sizing.md` (generated from the kit's measured Cgg and
 resistance per length; read how in `cpelab/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
 
 Connections.  Rp: segments in series from IN to RET.  Cp: gate on IN.  Branch k: R_k from IN to a
-gate node gk; gate capacitor with gate gk, drain and source on RET, body on VB (the p-well: a DC
-voltage on VB tunes Ca).  Resistor body terminal on RET.  DNW is the deep n-well tie (a pin only).
+gate node gk; gate capacitor with gate gk, drain and source on RET, body on the p-well net PW.
+Rlim (the `lim` row of the sizing table) from VB to PW: a DC voltage on VB tunes Ca, and Rlim
+limits the forward current of the p-well junctions.  Resistor body terminals on RET.  DNW is the
+deep n-well tie (a pin only).
 
 The stub in `labs/02/stub/` has the pins, Rp, Cp and branch 1.  Copy the folder, open it with the
 kit's xschemrc (`xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc cpe_element.sch`) and
@@ -24,8 +27,9 @@ Before you draw, answer in your report:
    of them multiplies the device in ngspice?  Why can C1 not be one instance with W = nf w?
    (Try it: the model has size bins.)
 2. With drain, source and body tied together, what could the bulk terminal tune?
-3. The bulk terminal forward-biases the p-well junctions.  What limits the current in the bench,
-   and why must VB still be AC-grounded?
+3. The bulk terminal forward-biases the p-well junctions.  What limits the current, and why does
+   the limiter change the phase at the top of the band although VB is driven from 50 Ohm?
+   (Hint: where does the gate current of a capacitor at 0 V return?)
 
 Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 
@@ -37,7 +41,7 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 1. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
    res_xhigh_po_0p35;
 2. simulates with the course benches (`reference/element/tb/`): impedance at tt 27 C; series bias
-   0 and 0.7 V and bulk 0.9 V (through 10 kOhm) at tt 27 C, ss and ll at -40 C, ff and hh at 85 C;
+   0 and 0.7 V and bulk 0.9 V (VB from 50 Ohm, no capacitor on VB, 1 pF at IN) at tt 27 C, ss and ll at -40 C, ff and hh at 85 C;
 3. judges each element row of `spec/spec.yaml`: elem_phase (worst in-band phase), elem_ca_nominal,
    elem_tune_series, elem_tune_bulk, elem_bulk_current, and elem_area as the drawn device area
    (a lower bound; the layout is Lab 03's).
