@@ -60,7 +60,7 @@ class Job:
             models = bench_models.corner_file(self.corner, self.mm, self.rtc, self.rnoise)
         elem = Path(self.element) if self.element else element_netlist()
         t = t.replace("$ELEMENT", str(elem)).replace("$MODELS", str(models))
-        params = {**ROW_CONDITIONS, **self.params}
+        params = {**ROW_CONDITIONS, "VPW": pwell_probe(elem), **self.params}
         for k, v in params.items():
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
@@ -72,6 +72,17 @@ class Job:
         name = Path(self.deck).stem
         return dict(deck=self.text(), name=f"{name}.spice", workdir=root / self.tag,
                     timeout=self.timeout, expect=self.expect)
+
+
+def pwell_probe(element: Path) -> str:
+    """The p-well voltage as ngspice names it in a bench that instantiates the element as X1: the
+    block's PW net (behind the limiter) when its netlist has one, else the VB pin (a netlist without
+    the limiter, e.g. an extraction of an older layout)."""
+    try:
+        text = Path(element).read_text()
+    except OSError:
+        return "v(vb)"
+    return "v(x1.pw)" if re.search(r"^[^*].*\sPW(\s|$)", text, re.M | re.I) else "v(vb)"
 
 
 def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None) -> list[Path]:

@@ -158,3 +158,13 @@ def test_sizing_passes_load_and_limiter_on(monkeypatch):
     s = sizing.element_sizing(c_load=1.7e-12, r_lim=9e3)
     assert seen == {"c_load": 1.7e-12, "r_lim": 9e3}
     assert s.c_load == 1.7e-12 and s.lim.r_target == 9e3
+
+
+def test_pwell_probe_follows_the_netlist(tmp_path):
+    """ztune reads the p-well behind the limiter when the netlist has the PW net, else the VB pin
+    (an extraction of a layout without the limiter) instead of failing on a missing node."""
+    from cpelab.bench import pwell_probe
+    assert pwell_probe(element_netlist()) == "v(x1.pw)"
+    old = tmp_path / "old.spice"
+    old.write_text(".subckt cpe_element IN RET VB DNW\nXM1 RET g1 RET VB sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20\n.ends\n")
+    assert pwell_probe(old) == "v(vb)"

@@ -5,7 +5,7 @@
 * reaches IN through a 0 V probe, or through a pad (200 Ohm + 1 pF at drv, information).
 * The DC voltage VSER sits on IN (the gates get it through the ladder resistors; RET at 0 V).
 * The VB pin is driven from VBULK through RVB (50 Ohm); the block's own limiter feeds the p-well
-* (internal net PW, read as v(x1.pw)).
+* (internal net PW, read as v(x1.pw); VPW, filled by cpelab.bench.pwell_probe).
 * DNW at 1.8 V (at least the p-well voltage).  Placeholders (filled by cpelab.bench): MODELS ELEMENT TEMP VSER VBULK RVB
 * DECOUPLE FRONT LOAD.
 .include $MODELS
@@ -24,7 +24,7 @@ X1 in ret vb dnw cpe_element
 .control
 op
 let ibulk = -i(Vbulk)
-let vpw = v(x1.pw)
+let vpw = $VPW
 * columns: bulk current [A], p-well voltage [V]
 wrdata dc.dat ibulk vpw
 ac dec 40 100 10meg
