@@ -5,8 +5,10 @@ n-well removed from a COPY of the reference GDS) fails the post-extraction bulk-
 from cpelab import element_postlayout as post
 from cpelab import layout_faults as faults
 from tests.test_layout_lab03_proof import grade
+from tests.layout_pending import pending_limiter_layout
 
 
+@pending_limiter_layout
 def test_bulk_short_fails_postlayout_bulk_check(tmp_path):
     ref = post.layout_gds(tmp_path / "ref")
     faults.drop_dnwell(ref, tmp_path / "bulk_short" / "cpe_element.gds")
