@@ -239,7 +239,8 @@ CA_MARGIN = (0.008, 0.02)  # relative margin kept by the model at the window's l
                           # 1.5 % in Release 3 (parasitic capacitance), so more room above
 RC_RS = {"nom": 2000.0, "hh": 2300.0, "ll": 1700.0}   # res_xhigh_po sheet parameter per corner
 TEMPS = (-40.0, 27.0, 85.0)
-ROBUST_STARTS = (1.0, 1.1, 1.2)   # band margins of the Valsa start ladders
+ROBUST_STARTS = (1.0,)    # band margin of the Valsa start ladder(s); starts 1.0 / 1.1 / 1.2 ended at
+                          # 85.55 / 85.95 / 85.60 pF of gate: 1.0 is kept alone (a third of the time)
 
 
 def rho(rc: str, temp: float) -> float:

@@ -139,8 +139,7 @@ def test_load_flows_through_the_sizing():
     assert w1 <= sizing.ROBUST_BUDGET + 0.01
     w2, _ = sizing._eval(base.R, base.C, base.Rp, base.Cp, scs, f, 2e-12, sizing.RLIM)
     assert w2 > sizing.ROBUST_BUDGET + 0.5, "2 pF on the 1 pF ladder must leave the budget"
-    # one start ladder keeps the test short (the element's sizing uses three)
-    l2 = sizing.robust_ladder(c_load=2e-12, starts=(1.2,))
+    l2 = sizing.robust_ladder(c_load=2e-12)
     assert l2.meta["c_load"] == 2e-12 and l2.meta["phase_error_deg"] <= sizing.ROBUST_BUDGET + 0.01
     assert l2.Cp < base.Cp or abs(l2.C[-1] / base.C[-1] - 1) > 0.05, "the top section must change"
     w3, _ = sizing._eval(l2.R, l2.C, l2.Rp, l2.Cp, scs, f, 2e-12, sizing.RLIM)
