@@ -134,14 +134,14 @@ ngspice gives the combined model's res_xhigh_po body no thermal noise (expressio
 
 | bench | s |
 |---|---|
-| impedance | 0.9 |
+| impedance | 0.6 |
 | series | 1.5 |
-| bulk | 2.3 |
-| corners | 14.9 |
-| mc | 2.2 |
-| noise | 0.3 |
-| thd | 7.5 |
-| total | 32.8 |
+| bulk | 1.4 |
+| corners | 17.2 |
+| mc | 2.3 |
+| noise | 0.5 |
+| thd | 10.3 |
+| total | 36.3 |
 
 ## Plots
 
