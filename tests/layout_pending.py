@@ -8,9 +8,9 @@ import pytest
 
 
 def _layout_lacks_limiter() -> bool:
-    from cpelab import layout
-    from cpelab.sizing import element_sizing
-    return element_sizing().lim is not None and "dev_Rlim" not in layout.device_specs()
+    from blocks.element import placement as layout
+    from blocks.element.sizing import element_sizing
+    return element_sizing().lim is not None and "dev_Rlim" not in layout.device_list()
 
 
 LAYOUT_LACKS_LIMITER = _layout_lacks_limiter()

@@ -10,9 +10,12 @@ import re
 import numpy as np
 import pytest
 
-from cpelab import bench_bulk, bench_corners, bench_impedance, bench_mc, sizing, spec
-from cpelab.bench import DECOUPLED, PAD, Job, run_jobs
-from cpelab.netlist import element_netlist
+from blocks.element import benches as B
+from blocks.element import sizing
+from blocks.element.benches import DECOUPLED, FIXED, PAD, TB
+from blocks.element.netlists import netlist as element_netlist
+from cpelab import spec
+from cpelab.bench import Job
 
 ROWS = spec.load()
 AREA_TARGET = 0.095          # mm^2, issue 8 design target (the spec limit stays 0.1)
@@ -41,9 +44,7 @@ def test_limiter_is_in_the_block():
 
 
 def _bulk(element=None, tag="", corner="ll", temp=85):
-    jobs = [Job("ztune.spice", f"{tag}i8bulk_{corner}_{temp}_{v:g}", {"TEMP": temp, "VSER": 0, "VBULK": v},
-                corner=corner, element=element, expect=("z.dat", "dc.dat")) for v in (0.0, 0.9)]
-    return bench_bulk.measure(run_jobs(jobs), volts=(0.0, 0.9))
+    return B.bulk((0.0, 0.9)).run([(corner, temp)], dut=element, tag=f"{tag}i8")
 
 
 def test_bulk_current_limited_by_the_block_and_fails_without_it(tmp_path):
@@ -66,14 +67,15 @@ def test_bulk_current_limited_by_the_block_and_fails_without_it(tmp_path):
 def test_row_conditions_in_every_deck():
     """Rendered decks: VB from 50 Ohm, no capacitor on VB, 1 pF at IN; the variants differ."""
     for deck in ("zac.spice", "ztune.spice", "thd.spice", "noise.spice"):
-        t = Job(deck, "x", {"TEMP": 27, "VSER": 0, "VBULK": 0, "VAMP": 0.05}).text()
+        t = Job(TB / deck, "x", {"TEMP": 27, **FIXED, "VSER": 0, "VBULK": 0, "VAMP": 0.05},
+                dut=element_netlist()).text()
         assert re.search(r"^Rvb vbs vb 50$", t, re.M), deck
         assert not re.search(r"^C\w* vb ", t, re.M | re.I), f"{deck}: a capacitor on VB"
         assert re.search(rf"^Cload in ret {sizing.C_LOAD:g}$", t, re.M), deck
         assert re.search(r"^Vfront drv in 0$", t, re.M), deck
-    t = Job("zac.spice", "x", {"TEMP": 27, **DECOUPLED, **PAD}).text()
+    t = Job(TB / "zac.spice", "x", {"TEMP": 27, **FIXED, **DECOUPLED, **PAD}, dut=element_netlist()).text()
     assert re.search(r"^Cdec vb ret 1u$", t, re.M) and re.search(r"^Rpad drv in 200$", t, re.M)
-    mc = bench_mc.jobs(3, 1)[0].text()
+    mc = B.mc(3, 1).jobs()[0].text()
     for k in range(3):     # each copy: its own load, VB source and 50 Ohm, its own VB pin
         for pat in (rf"^Cload{k} in{k} ret ", rf"^Vbulk{k} vbs{k} 0 0$", rf"^Rvb{k} vbs{k} vb{k} 50$",
                     rf"^X{k} in{k} ret vb{k} dnw cpe_element$"):
@@ -86,7 +88,7 @@ def test_phase_at_the_extreme_corners_and_a_planted_long_limiter(tmp_path):
     limiter and body share, so the limiter's largest effect) pass.  A limiter three times as long
     (the ladder was fitted for the drawn one) pushes hh -40 C past -41 deg."""
     conds = [("ll", 85), ("hh", -40)]
-    for r in bench_corners.measure(run_jobs(bench_corners.jobs(conds, tag="test_i8_")), conds):
+    for r in B.CORNER_CASES.run(conds, tag="test_i8_"):
         for key in ("phmin_s0", "phmax_s0", "phmin_s07", "phmax_s07"):
             ok, msg = ROWS["elem_phase"].judge(r[key])
             assert ok, f"{r['corner']} {r['temp']} {key}: {msg}"
@@ -98,7 +100,7 @@ def test_phase_at_the_extreme_corners_and_a_planted_long_limiter(tmp_path):
     assert n == 1
     p = _planted(tmp_path, text, "cpe_element_longlim.spice")
     conds = [("hh", -40)]
-    r2 = bench_corners.measure(run_jobs(bench_corners.jobs(conds, element=p, tag="test_i8_longlim_")), conds)[0]
+    r2 = B.CORNER_CASES.run(conds, dut=p, tag="test_i8_longlim_")[0]
     ok, msg = ROWS["elem_phase"].judge(r2["phmax_s0"])
     assert not ok, f"a 3x limiter was not caught: {msg}"
 
@@ -106,15 +108,14 @@ def test_phase_at_the_extreme_corners_and_a_planted_long_limiter(tmp_path):
 def test_pad_and_decoupled_are_information_only():
     """Both variants run; the pad (200 Ohm + 1 pF) moves the phase down, the 1 uF on VB changes
     little once the ladder is fitted with the limiter (the block does not need it)."""
-    ref, dec, pad = (bench_impedance.measure(w) for w in run_jobs(
-        bench_impedance.jobs(tag="test_i8_") + bench_impedance.jobs(tag="test_i8_", decoupled=True)
-        + bench_impedance.jobs(tag="test_i8_", pad=True)))
+    m = B.IMPEDANCE.run(tag="test_i8_")
+    ref, dec, pad = (m[("tt", 27, k)] for k in ("", "dec", "pad"))
     assert abs(dec["worst_phase"] - ref["worst_phase"]) < 1.0
     assert pad["worst_phase"] < ref["worst_phase"] - 0.5
 
 
 def test_mc_reports_min_and_max_phase_per_sample():
-    m = bench_mc.measure(run_jobs(bench_mc.jobs(3, seed=5, tag="test_i8_"))[0], 3)
+    m = B.mc(3, seed=5).run(tag="test_i8_")
     assert m["ph_min"].shape == m["ph_max"].shape == (3,)
     assert np.all(m["ph_min"] < -45) and np.all(m["ph_max"] > m["ph_min"])
     for v in np.concatenate([m["ph_min"], m["ph_max"]]):
@@ -162,7 +163,7 @@ def test_sizing_passes_load_and_limiter_on(monkeypatch):
 def test_pwell_probe_follows_the_netlist(tmp_path):
     """ztune reads the p-well behind the limiter when the netlist has the PW net, else the VB pin
     (an extraction of a layout without the limiter) instead of failing on a missing node."""
-    from cpelab.bench import pwell_probe
+    from blocks.element.benches import pwell_probe
     assert pwell_probe(element_netlist()) == "v(x1.pw)"
     old = tmp_path / "old.spice"
     old.write_text(".subckt cpe_element IN RET VB DNW\nXM1 RET g1 RET VB sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20\n.ends\n")
