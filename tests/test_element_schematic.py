@@ -50,7 +50,7 @@ def test_gate_area_and_resistors_match_sizing():
         if "nfet_g5v0d10v5" in ln:
             area += float(kv["W"]) * float(kv["L"]) * float(kv["m"])
             assert kv["m"] == kv["mult"], "m and mult must agree (m multiplies, mult scales mismatch)"
-        if "res_xhigh_po_0p35" in ln:
+        if "res_xhigh_po_0p35" in ln or ("res_xhigh_po_1p41" in ln and not ln.startswith("XRlim ")):
             nres += 1
     assert area == pytest.approx(s.gate_area_um2(), rel=1e-6)
     assert nres == sum(r.nseg for r in s.res)

@@ -33,7 +33,7 @@ STRUCTURE = (
     ("covered", {"what": ("poly", "diff"), "by": "dnwell", "label": "gate area(s)", "by_label": "deep n-well",
                  "empty": "no gate-capacitor gates found"}),
     ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "dnwell", "nwell", "met1", "met2"),
-              "label": "closed p-tap guard ring"}),
+              "label": "closed p-tap guard ring", "allow": ("m1_pin", "m2_pin")}),
 )
 
 CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,

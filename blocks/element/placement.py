@@ -35,6 +35,7 @@ from .sizing import element_sizing, Sizing
 OUT = BUILD / "element" / "layout"
 TOP = "cpe_element"
 PINS = ("IN", "RET", "VB", "DNW")
+PIN_W = 1000       # nm, width of a pin shape at the cell edge
 
 L = SKY130         # kit layers (layer, datatype)
 
@@ -185,7 +186,8 @@ def row_plan(s: Sizing, k: int | None = None):
         # ~16 um up (rings); the resistor column must fit beside the array
         w = max(sum(nf * FINGER_PITCH + DEV_END + GAP for _, nf in r) for r in rows) + 45000
         hmax = max(c.w for c in caps) * 1000 + DEV_H_EXTRA + GAP
-        res_h = sum(r.l * 1000 + 5000 for r in s.res)
+        # resistor cells: body + ~5.7 um of heads and ring, 3 um apart (measured on built layouts)
+        res_h = sum(r.l * 1000 + 8700 for r in list(s.res) + ([s.lim] if s.lim is not None else []))
         h = max(len(rows) * hmax, res_h) + 16000
         return w * h
     if k is None:
@@ -203,8 +205,8 @@ def device_specs_rows(s: Sizing, rows) -> dict:
             c = caps[n]
             specs[f"dev_{n}_nf{nf}"] = ("sky130_fd_pr__nfet_g5v0d10v5",
                                         {"w": f"{c.w:.2f}", "l": f"{c.l:.2f}", "nf": nf, "guard": 1, "botc": 0})
-    for r in s.res:
-        specs[f"dev_{r.name}"] = ("sky130_fd_pr__res_xhigh_po_0p35",
+    for r in list(s.res) + ([s.lim] if s.lim is not None else []):
+        specs[f"dev_{r.name}"] = (f"sky130_fd_pr__{r.model}",
                                   {"w": f"{r.w:.2f}", "l": f"{r.l:.2f}", "nx": r.nseg, "guard": 1})
     return specs
 
@@ -274,8 +276,10 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
 
     # trunks (met1 verticals) right of the isolated region, one per gate net
     TW = 1000
-    trunk_x = {n: hvi.right + um(1.5) + i * um(1.5) for i, n in enumerate(nets)}
-    trunk_y = {n: [] for n in nets}
+    body = "PW" if s.lim is not None else "VB"
+    tnets = nets + (["PW"] if s.lim is not None else [])
+    trunk_x = {n: hvi.right + um(1.5) + i * um(1.5) for i, n in enumerate(tnets)}
+    trunk_y = {n: [] for n in tnets}
     ret_x_left = None            # filled after the guard ring is known: lines extend to it
     ret_lines = []               # (y0, y1, x_max)
 
@@ -321,10 +325,26 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         ra, rb = a[3]["ring"].moved(*a[4]), b[3]["ring"].moved(*b[4])
         cx.box("li", db.Box(ra.left, ra.top - 170, ra.left + 1000, rb.bottom + 170))
 
+    # the p-well (device p-tap rings, joined by the li jumpers above) to the PW trunk: met1 on the
+    # right ring side of the top row's last device, via1, a met2 line above that row's net slots
+    if s.lim is not None:
+        d = by_row[max(by_row)][-1]
+        ring = d[3]["ring"].moved(*d[4])
+        yp = d[2].bottom + um(4.5) + len(nets) * um(2.5)
+        c = _ring_mcon(cx, d[3]["ring_region"].moved(*d[4]), db.Box(ring.right - 1000, yp, ring.right, yp + um(1.0)))
+        pad = db.Box(ring.right + 300, yp, ring.right + 1300, yp + um(1.0))
+        cx.box("met1", db.Box(c.x - 145, yp, pad.right, yp + um(1.0)))
+        cx.m1_via_m2(pad)
+        cx.box("met2", db.Box(pad.left, yp, trunk_x["PW"] + TW // 2, yp + um(1.0)))
+        cx.m1_via_m2(db.Box(trunk_x["PW"] - TW // 2, yp, trunk_x["PW"] + TW // 2, yp + um(1.0)))
+        trunk_y["PW"].append(yp)
+
     # ---------------- resistors: a column right of the trunks ----------------
     rx0 = max(trunk_x.values()) + um(3.0)     # terminal-a landing sits 1.5-2.0 um left of the cell
     ry = arr.bottom
-    for r in s.res:
+    res_rings = []                # resistor guard rings: strapped to the outer ring's met1 (RET)
+    vb_up = None                  # (x, y) where the VB line leaves the limiter upwards
+    for r in list(s.res) + ([s.lim] if s.lim is not None else []):
         cn = f"dev_{r.name}"
         f = feat[cn]
         bb = f["bbox"]
@@ -333,6 +353,7 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         ring = f["ring"].moved(*o)
         rbox = bb.moved(*o)
         ry += bb.height() + um(3.0)
+        res_rings.append((ring, f["ring_region"].moved(*o)))
         bot, tp = _res_pads({"m1": [b.moved(*o) for b in f["m1"]]})
         nseg = r.nseg
         for j in range(nseg - 1):
@@ -341,7 +362,7 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
             cx.box("met1", db.Box(a.left, yc - 250, b.right, yc + 250))
         start = bot[0]
         end = tp[nseg - 1] if nseg % 2 == 1 else bot[nseg - 1]
-        net_a, net_b = ("IN", "RET") if r.name == "Rp" else ("g" + r.name[1:], "IN")
+        net_a, net_b = {"Rp": ("IN", "RET"), "Rlim": ("PW", "VB")}.get(r.name, ("g" + r.name[1:], "IN"))
         # terminal a: met1 left out of the cell, via1, met2 left to its trunk (lower half of the pad)
         ya = start.bottom + 100
         xv = rbox.left - um(1.5)
@@ -361,6 +382,14 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
             c = sb.center()
             top.shapes(lay["mcon"]).insert(db.Box(c.x // 5 * 5 - 85, c.y // 5 * 5 - 85, c.x // 5 * 5 + 85, c.y // 5 * 5 + 85))
             cx.box("met1", db.Box(c.x - 145, c.y - 115, c.x + 145, c.y + 115))
+        elif net_b == "VB":
+            # the limiter is the column's top cell: its VB end leaves right of the cell and goes
+            # straight up to the cell edge in met2 (drawn after the guard ring)
+            yb = end.top - 600
+            xr = rbox.right + um(0.8)
+            cx.box("met1", db.Box(end.left, yb, xr + 500, yb + 500))
+            cx.m1_via_m2(db.Box(xr - 500, yb - 250, xr + 500, yb + 750))
+            vb_up = (xr, yb - 250)
         else:
             # terminal b: met1 right out of the cell, via1, met2 back left over the cell to the trunk
             yb = end.top - 600
@@ -385,13 +414,36 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
     for y0, y1, xm in ret_lines:
         cx.box("met2", db.Box(g_out.left, y0, xm, y1))
         cx.m1_via_m2(db.Box(g_out.left, y0, g_in.left, y1))
-    cx.label("m1_lbl", "IN", trunk_x["IN"], (min(trunk_y["IN"]) + max(trunk_y["IN"])) // 2)
-    cx.label("m1_lbl", "RET", g_out.center().x, g_out.bottom + 400)
+    bound = g_out.enlarged(um(0.2), um(0.2))
+    cx.box("bound", bound)
+    # every resistor's own p-tap ring to the outer ring in metal (RET): mcons on the ring's right
+    # side, a met1 strap to the outer ring's right side at the ring's mid height
+    for ring, rr in res_rings:
+        yc = ring.center().y
+        c = _ring_mcon(cx, rr, db.Box(ring.right - 1000, yc - 500, ring.right, yc + 500))
+        cx.box("met1", db.Box(c.x - 145, yc - 500, g_out.right, yc + 500))
+    # pins: pin-purpose shapes with labels, each reaching the cell edge (bound) on met1 or met2
     d0 = devices[0]
     r0 = d0[3]["ring"].moved(*d0[4])
-    cx.label("li_lbl", "VB", r0.left + 85, r0.center().y)
-    cx.label("li_lbl", "DNW", ntap_out.left + 400, ntap_out.center().y)
-    cx.box("bound", g_out.enlarged(um(0.2), um(0.2)))
+    cx.label("li_lbl", body, r0.left + 85, r0.center().y)
+    # IN: the IN trunk (met1) up to just inside the guard ring, via1, met2 over the ring to the top edge
+    xi = trunk_x["IN"]
+    cx.box("met1", db.Box(xi - TW // 2, max(trunk_y["IN"]), xi + TW // 2, g_in.top - um(0.5)))
+    cx.m1_via_m2(db.Box(xi - TW // 2, g_in.top - um(1.5), xi + TW // 2, g_in.top - um(0.5)))
+    _pin(cx, "met2", "IN", db.Box(xi - TW // 2, g_in.top - um(1.5), xi + TW // 2, bound.top))
+    # VB: met2 from the limiter's VB end up to the top edge
+    if vb_up is not None:
+        xv, yv = vb_up
+        _pin(cx, "met2", "VB", db.Box(xv - 500, yv, xv + 500, bound.top))
+    # RET: the outer ring's met1, extended to the bottom edge
+    xr = g_out.center().x
+    _pin(cx, "met1", "RET", db.Box(xr - PIN_W // 2, bound.bottom, xr + PIN_W // 2, g_out.bottom + um(0.8)))
+    # DNW: met1 + mcons on the n-tap ring's left side, via1, met2 left over the guard ring to the edge
+    yd = arr.bottom + um(8.0)
+    npad = db.Box(ntap_out.left, yd, ntap_out.left + um(0.8), yd + um(1.0))
+    cx.mcons(npad)
+    cx.m1_via_m2(npad)
+    _pin(cx, "met2", "DNW", db.Box(bound.left, yd, npad.right, yd + um(1.0)))
 
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     keep = set([top.cell_index()]) | set(top.called_cells())
@@ -404,6 +456,27 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
             "area_mm2": bb.width() * bb.height() / 1e12, "fingers_per_row": k,
             "rows": [" ".join(f"{n}x{nf}" for n, nf in r) for r in rows],
             "devices": len(devices), "gate_area_um2": s.gate_area_um2()}
+
+
+def _ring_mcon(cx: Ctx, ring_region: db.Region, window: db.Box) -> db.Point:
+    """One mcon (with its met1) at the centre of the ring's li inside `window`."""
+    strip = (ring_region & db.Region(window)).bbox()
+    if strip.empty():
+        raise RuntimeError(f"no ring li inside {window}")
+    c = strip.center()
+    x, y = c.x // 5 * 5, c.y // 5 * 5
+    cx.top.shapes(cx.lay["mcon"]).insert(db.Box(x - 85, y - 85, x + 85, y + 85))
+    cx.box("met1", db.Box(x - 145, y - 145, x + 145, y + 145))
+    return db.Point(x, y)
+
+
+def _pin(cx: Ctx, metal: str, net: str, b: db.Box):
+    """The wire `b` on `metal`, its pin-purpose shape at the cell edge and the pin label."""
+    cx.box(metal, b)
+    pin, lbl = {"met1": ("m1_pin", "m1_lbl"), "met2": ("m2_pin", "m2_lbl")}[metal]
+    cx.box(pin, b)
+    c = b.center()
+    cx.label(lbl, net, c.x, c.y)
 
 
 def generate_devices(devdir: Path | None = None, s: Sizing | None = None) -> Path:

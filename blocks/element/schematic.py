@@ -9,7 +9,8 @@ through to the schematic, the netlist, the benches and the layout's LVS referenc
 Topology (blocks/element/README.md):
   Rp: res_xhigh_po_0p35 segments in series IN -> RET.   Cp: gate on IN, S/D on RET, body on VB.
   Branch k: R_k segments IN -> gk; gate cap Mk with G = gk, D = S = RET, B = VB.
-  Resistor body terminal = RET.  DNW is a pin of the block only (the deep n-well / n-well ring).
+  Resistor body terminal = RET.  A short branch resistor is one res_xhigh_po_1p41 segment
+  (blocks.element.sizing.RES_SEG_MIN).  DNW is a pin of the block only (the deep n-well / n-well ring).
   Bulk current limiter Rlim (res_xhigh_po_1p41, issue 8): VB pin -> PW, the p-well net that every
   gate capacitor's body sits on.
 Every instance pin is connected by a net label placed on the pin; no wires are needed.
@@ -105,7 +106,7 @@ def schematic_text(s: Sizing, branches: tuple[str, ...] | None = None, note: str
         end = "RET" if parallel else f"g{tag}"
         nodes = ["IN"] + [f"r{tag}_{j}" for j in range(1, r.nseg)] + [end]
         for j in range(r.nseg):
-            sh.res(x0, 120 * j, f"R{tag}_{j + 1}", r.l, nodes[j], nodes[j + 1], "RET")
+            sh.res(x0, 120 * j, f"R{tag}_{j + 1}", r.l, nodes[j], nodes[j + 1], "RET", model=r.model)
         gate = "IN" if parallel else end
         y_fet = 120 * r.nseg + 60
         sh.fet(x0, y_fet, f"M{tag}", c.w, c.l, c.nf, "RET", gate, "RET", body)

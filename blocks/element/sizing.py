@@ -30,7 +30,16 @@ RIPPLE_BUDGET = 2.5       # deg, design ripple; the rest of the +-4 deg limit is
 L_GATE = 20.0             # um; longest gate the combined model accepts is ~20.19 um
 W_FINGER_MAX = 20.0       # um per finger: square 20x20 fingers tile well in one p-well
 RES_W = 0.35              # um, res_xhigh_po_0p35
-RES_SEG_MAX = 60.0        # um per series segment: keeps the resistor meander compact
+RES_SEG_MAX = 40.0        # um per series segment: the resistor column (one cell per resistor, stacked)
+                          # then stays within the capacitor array's height (60 um made it 250 um
+                          # tall against a 225 um array: 0.099 mm^2 instead of ~0.091)
+RES_SEG_MIN = 10.0        # um: a 0.35 um segment shorter than this (under ~30 squares) is drawn in
+                          # res_xhigh_po_1p41 instead (issue 8): its contact heads, the etch bias
+                          # of the body length and the head-to-body transition are a fixed amount
+                          # per end, so their share of R (and its mismatch) grows as 1/L; the 1.41 um
+                          # device of the same sheet and tc (the limiter's) is 4x longer for the same
+                          # value and 4x wider, so both the end share and the area mismatch shrink
+WIDE_MODEL, WIDE_W = "res_xhigh_po_1p41", 1.41
 GRID = 0.01               # um, drawn-size grid used for W and L
 LAYOUT_OVERHEAD = 0.09986 / 0.0747   # Release-3 layout: bounding box / gate area (~1.34)
 RES_END_UM, RES_PITCH_UM = 6.0, 1.6  # resistor footprint: contact heads (um of length), 0.35 um body pitch
@@ -116,6 +125,12 @@ class Resistor:
     l: float            # um per segment
     nseg: int
     w: float = RES_W
+    model: str = "res_xhigh_po_0p35"
+    r_end: float | None = None          # the model's R(L) fit used for this resistor
+    r_um: float | None = None
+
+    def ohms(self) -> float:
+        return self.nseg * (self.r_end + self.r_um * self.l)
 
 
 @dataclass
@@ -137,16 +152,17 @@ class Sizing:
         """First estimate of the laid-out area: gate area x the Release-3 layout's overhead ratio
         (0.0999 mm^2 laid out / 0.0747 mm^2 of gate, resistors, rings and routing included) plus
         every resistor's own footprint again (conservative: counted twice) and the limiter's."""
-        res = sum(r.nseg * (r.l + RES_END_UM) * RES_PITCH_UM for r in self.res)
+        res = sum(r.nseg * (r.l + RES_END_UM) * (RES_PITCH_UM if r.w == RES_W else r.w + 1.3) for r in self.res)
         if self.lim:
             res += self.lim.nseg * (self.lim.l + RES_END_UM) * (self.lim.w + 1.3)
         return (self.gate_area_um2() * LAYOUT_OVERHEAD + res) * 1e-6
 
     def table(self) -> str:
-        rows = ["| n | R | res_xhigh_po_0p35 | C | nfet_g5v0d10v5 gate |", "|---|---|---|---|---|"]
+        rows = ["| n | R | res_xhigh_po (0p35 unless named) | C | nfet_g5v0d10v5 gate |", "|---|---|---|---|---|"]
         for r, c in zip(self.res, self.caps):
             tag = r.name[1:]
-            rows.append(f"| {tag} | {r.r_target/1e3:.1f} kOhm | {r.nseg} x [W = {r.w} um, L = {r.l:.2f} um] "
+            dev = "" if r.model == "res_xhigh_po_0p35" else f"{r.model}: "
+            rows.append(f"| {tag} | {r.r_target/1e3:.1f} kOhm | {r.nseg} x [{dev}W = {r.w} um, L = {r.l:.2f} um] "
                         f"| {c.c_target*1e12:.2f} pF | {c.nf} x [W = {c.w:.2f} um, L = {c.l:.0f} um] |")
         if self.lim:
             r = self.lim
@@ -179,10 +195,15 @@ def size_lim(r, r_end, r_um, w=None):
     l_seg = (r - r_end) / r_um
     if l_seg < 2.0 * w:
         raise ValueError(f"limiter {r:.0f} ohm: {l_seg:.2f} um is under two squares of {w} um: end effects dominate")
-    return Resistor("Rlim", r, _q(l_seg), 1, w)
+    return Resistor("Rlim", r, _q(l_seg), 1, w, LIM_DEVICE, r_end, r_um)
 
 
-def size_res(name, r, r_end, r_um):
+def size_res(name, r, r_end, r_um, wide=None):
+    """Series segments of res_xhigh_po_0p35; a value whose one segment would be shorter than
+    RES_SEG_MIN is drawn as one res_xhigh_po_1p41 segment (`wide` = its (r_end, r_um) fit)."""
+    if wide is not None and (r - r_end) / r_um < RES_SEG_MIN:
+        we, wu = wide
+        return Resistor(name, r, _q((r - we) / wu), 1, WIDE_W, WIDE_MODEL, we, wu)
     # each segment carries its own end resistance, so size segments individually
     nseg = max(1, math.ceil((r / r_um) / RES_SEG_MAX))
     while True:
@@ -192,7 +213,7 @@ def size_res(name, r, r_end, r_um):
         nseg += 1
     if l_seg < 1.0:
         raise ValueError(f"{name}: {r:.0f} ohm is too small for res_xhigh_po (segment {l_seg:.2f} um)")
-    return Resistor(name, r, _q(l_seg), nseg)
+    return Resistor(name, r, _q(l_seg), nseg, RES_W, "res_xhigh_po_0p35", r_end, r_um)
 
 
 def element_sizing(c_load: float | None = None, r_lim: float | None = None) -> Sizing:
@@ -206,14 +227,16 @@ def element_sizing(c_load: float | None = None, r_lim: float | None = None) -> S
     lad = robust_ladder(c_load, r_lim)
     r_end, r_um = rxhigh_fit()
     caps = [size_cap(f"C{i+1}", c, cgg0) for i, c in enumerate(lad.C)] + [size_cap("Cp", lad.Cp, cgg0)]
-    res = [size_res(f"R{i+1}", r, r_end, r_um) for i, r in enumerate(lad.R)] + [size_res("Rp", lad.Rp, r_end, r_um)]
-    lim = size_lim(r_lim, *rxhigh_fit("rlim.spice", "rlim.dat"))
+    wide = rxhigh_fit("rlim.spice", "rlim.dat")
+    res = [size_res(f"R{i+1}", r, r_end, r_um, wide) for i, r in enumerate(lad.R)] + \
+          [size_res("Rp", lad.Rp, r_end, r_um, wide)]
+    lim = size_lim(r_lim, *wide)
     return Sizing(lad, cgg0, k, r_end, r_um, caps, res, lim, c_load)
 
 
 def sized_ladder(s: Sizing, scale: float = 1.0) -> Ladder:
     """The ladder as drawn (quantised sizes), with every capacitance scaled by `scale`."""
-    R = np.array([r.nseg * (s.r_end + s.r_um * r.l) for r in s.res])
+    R = np.array([r.ohms() for r in s.res])
     C = np.array([c.area * s.cgg0 * 1e-15 * scale for c in s.caps])
     return Ladder(s.ladder.a, s.ladder.ca, s.ladder.band, R[:-1], C[:-1], R[-1], C[-1])
 

@@ -3,9 +3,11 @@
 Rules (name, options):
   ("covered", {"what": [layer, ...], "by": layer, "label": str, "by_label": str, "empty": str})
       the AND of the `what` layers (e.g. poly & diff = MOS gates) must exist and lie inside `by`.
-  ("ring", {"ring": [layer, ...], "content": [layer, ...], "label": str})
+  ("ring", {"ring": [layer, ...], "content": [layer, ...], "label": str, "allow": [layer, ...]})
       a polygon of the AND of the `ring` layers (e.g. tap & psdm = p-tap) has a hole, and every
-      shape of the `content` layers lies in the ring or its hole (a closed guard ring around all).
+      shape of the `content` layers lies in the ring or its hole (a closed guard ring around all);
+      content under a shape of an `allow` layer (pin-purpose shapes: the pins that cross the ring
+      to the cell edge) may lie outside.
 `check(gds, top, rules, layers)` returns the list of problems ([] = pass).
 """
 from __future__ import annotations
@@ -38,11 +40,13 @@ def covered(ly, top, layers, what, by, label="shape(s)", by_label=None, empty=No
     return probs
 
 
-def ring(ly, top, layers, ring, content, label="closed ring") -> list[str]:
+def ring(ly, top, layers, ring, content, label="closed ring", allow=()) -> list[str]:
     rr = _and(ly, top, layers, list(ring))
     allshapes = db.Region()
     for k in content:
         allshapes += db.Region(top.begin_shapes_rec(ly.layer(*layers[k])))
+    for k in allow:
+        allshapes -= db.Region(top.begin_shapes_rec(ly.layer(*layers[k])))
     rest_all = allshapes - rr
     for p in rr.each():
         for h in range(p.holes()):

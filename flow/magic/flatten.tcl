@@ -1,6 +1,8 @@
 # flatten.tcl - prologue sourced by extract.tcl and pex.tcl (not run alone).
-# Reads $env(GDS), flattens the top cell $env(CELL) in place and makes its labels ports, so that
-# extraction sees one flat cell with the pins named by the labels.
+# Reads $env(GDS), flattens the top cell $env(CELL) in place and, if the layout declares no pins
+# itself (no label on a pin-purpose layer, xx/16), makes its labels ports, so that extraction sees
+# one flat cell with the pins named by the labels.  A layout with pin shapes keeps its other labels
+# as plain net names (an internal net such as the element's PW stays internal).
 drc off
 gds read $env(GDS)
 load $env(CELL)
@@ -11,4 +13,6 @@ cellname delete $env(CELL)
 cellname rename $env(CELL)_flat $env(CELL)
 load $env(CELL)
 select top cell
-port makeall
+if {[port first] < 0} {
+    port makeall
+}

@@ -43,7 +43,7 @@ def test_subcircuit_and_pins(netlist):
 def test_only_kit_devices(netlist):
     bad = ideal_elements(netlist.read_text())
     if bad:
-        fail(f"the element may hold only nfet_g5v0d10v5 gates and res_xhigh_po_0p35 resistors; "
+        fail(f"the element may hold only nfet_g5v0d10v5 gates and res_xhigh_po_0p35 / _1p41 resistors; "
              f"found {len(bad)} other element(s), first: {bad[0]!r}")
 
 
@@ -113,6 +113,8 @@ def test_elem_area(netlist):
                 area += float(kv["W"]) * float(kv["L"]) * m
             elif "res_xhigh_po_0p35" in ln:
                 area += 0.35 * float(kv["L"]) * m
+            elif "res_xhigh_po_1p41" in ln:
+                area += 1.41 * float(kv["L"]) * m
         except (KeyError, ValueError):
             fail(f"cannot read device sizes from netlist line {ln!r}")
     ok, msg = ROWS["elem_area"].judge(area / 1e6)

@@ -6,8 +6,10 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
 
 - capacitors: nfet_g5v0d10v5 gates (`sky130_fd_pr/nfet_g5v0d10v5.sym`), L = 20 um, in an isolated
   p-well over deep n-well;
-- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments; the bulk
-  current limiter: res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
+- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments; a branch
+  resistor the sizing table names `res_xhigh_po_1p41` (R4: one 0.35 um segment would be only ~11
+  squares, so its contact ends would weigh too much) and the bulk current limiter:
+  res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
 
 Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
 resistance per length; read how in `blocks/element/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
@@ -39,7 +41,7 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 (headless, kit xschemrc), then:
 
 1. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
-   res_xhigh_po_0p35;
+   res_xhigh_po_0p35 / res_xhigh_po_1p41;
 2. simulates with the course benches (`blocks/element/tb/`): impedance at tt 27 C; series bias
    0 and 0.7 V and bulk 0.9 V (VB from 50 Ohm, no capacitor on VB, 1 pF at IN) at tt 27 C, ss and ll at -40 C, ff and hh at 85 C;
 3. judges each element row of `spec/spec.yaml`: elem_phase (worst in-band phase), elem_ca_nominal,
