@@ -49,7 +49,7 @@ def spec_table_md(rows) -> str:
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=None, help="folder for analysis.md and sizing.md (default: reference/)")
+    ap.add_argument("--out", default=None, help="folder for analysis.md and sizing.md (default: blocks/element/)")
     args = ap.parse_args(argv)
     out_md = Path(args.out) / "analysis.md" if args.out else OUT
     sizing_md = Path(args.out) / "sizing.md" if args.out else SIZING_MD

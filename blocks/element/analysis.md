@@ -49,7 +49,7 @@ raising Cgg at V(G) = 0 (paper 000_7cc5fc3cb2cd4aaf.txt, section 3 and Appendix)
 finger draws milliamperes at 0.9 V; the element's 168 fingers would draw far more. This
 characterisation bench (174 fingers) uses a 10 kOhm resistor in the bias line; the element itself now
 carries its own limiter, 8.0 kOhm of res_xhigh_po_1p41 (issue 8, see
-`reference/element/README.md`), sized for <= 100 uA at ll 85 C.
+`blocks/element/README.md`), sized for <= 100 uA at ll 85 C.
 
 | Vset (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -69,21 +69,21 @@ susceptance at the lowest frequency: sum C >= Ca w1^(a-1) sin(a pi/2) = **89.2 p
 i.e. >= 0.0692 mm^2 of gate at Cgg(0). Synthesis minimising total C under the ripple
 budget gives 85.5 pF = 0.0664 mm^2 of gate.
 
-Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 759 um of 0.35 um body at
-1.6 um pitch (0.0012 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
+Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 811 um of 0.35 um body at
+1.6 um pitch (0.0013 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
 **0.083 mm^2** against the brief's 0.1 mm^2 (confirmed). The layout release measures it.
 Issue-8 estimate (`Sizing.area_estimate_mm2`: gate x 1.34, the Release-3 layout's overhead, plus
-every resistor footprint and the limiter): **0.0900 mm^2** against the 0.095 mm^2 design target.
+every resistor footprint and the limiter): **0.0901 mm^2** against the 0.095 mm^2 design target.
 
 ## 5. Sizing (from `blocks.element.sizing`, res_xhigh_po R(L) = -213 ohm + 7375.9 ohm/um x L)
 
-| n | R | res_xhigh_po_0p35 | C | nfet_g5v0d10v5 gate |
+| n | R | res_xhigh_po (0p35 unless named) | C | nfet_g5v0d10v5 gate |
 |---|---|---|---|---|
-| 1 | 1304.4 kOhm | 3 x [W = 0.35 um, L = 58.98 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
-| 2 | 605.8 kOhm | 2 x [W = 0.35 um, L = 41.10 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
+| 1 | 1304.4 kOhm | 5 x [W = 0.35 um, L = 35.40 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
+| 2 | 605.8 kOhm | 3 x [W = 0.35 um, L = 27.41 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
 | 3 | 150.6 kOhm | 1 x [W = 0.35 um, L = 20.45 um] | 10.48 pF | 21 x [W = 19.36 um, L = 20 um] |
-| 4 | 28.8 kOhm | 1 x [W = 0.35 um, L = 3.94 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
-| p | 2889.0 kOhm | 7 x [W = 0.35 um, L = 55.98 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
+| 4 | 28.8 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 19.50 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
+| p | 2889.0 kOhm | 10 x [W = 0.35 um, L = 39.20 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
 | lim | 8.0 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 5.38 um] (VB -> p-well) | - | - |
 
 Gate area 0.0664 mm^2; model phase error 2.70 deg over
