@@ -6,7 +6,7 @@ import pytest
 from blocks.element import benches as B
 from blocks.element.benches import TB, read_z
 from blocks.element.netlists import netlist
-from cpelab import bench, spice
+from cpelab import bench, models, spice
 from cpelab.bench import WORK, Job
 
 
@@ -39,13 +39,13 @@ def test_resistor_temperature_coefficient_follows_model_card():
     """R(T)/R(25 C) of the trimmed models = the combined card's own expression, tc1 = -1.47e-3 -
     5e-7 rs (rs per corner), tc2 = 2.7e-6, tnom 25, which ngspice itself does not apply."""
     temps = (-40, 25, 85)
-    jobs = [Job("rtemp.spice", f"test_rt_{c}_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, corner=c, rtc=rtc,
+    jobs = [Job(TB / "rtemp.spice", f"test_rt_{c}_{'tc' if rtc else 'kit'}_{T}", {"TEMP": T}, corner=c, rtc=rtc,
                 expect=("rtemp.dat",)) for c in ("tt", "hh", "ll") for rtc in (True, False) for T in temps]
-    r = np.array([spice.read_table(w / "rtemp.dat").ravel()[-1] for w in run_jobs(jobs)]).reshape(3, 2, 3)
+    r = np.array([spice.read_table(w / "rtemp.dat").ravel()[-1] for w in bench.run(jobs)]).reshape(3, 2, 3)
     for (corner, rs), (tc, kit) in zip((("tt", 2000), ("hh", 2300), ("ll", 1700)), r):
         assert tc[1] == pytest.approx(kit[1], rel=1e-9), "no change at the card's tnom (25 C)"
         assert abs(kit[0] / kit[1] - 1) < 1e-3, "the combined model is flat in T (kit-notes); if not, revisit"
-        want = [bench_models.r_temp_factor(T, rs) for T in temps]
+        want = [models.r_temp_factor(T, rs) for T in temps]
         np.testing.assert_allclose(tc / tc[1], want, rtol=1e-3, err_msg=f"{corner}: not the card's tc")
         # the check can fail: the kit as ngspice runs it, or the rs-free -1.47e-3 alone, do not pass
         assert np.max(np.abs(kit / kit[1] / want - 1)) > 0.1

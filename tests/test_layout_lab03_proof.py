@@ -6,7 +6,6 @@ from pathlib import Path
 
 import pytest
 
-from tests.layout_pending import pending_limiter_layout
 
 from tests import gradelib
 
@@ -20,7 +19,6 @@ def grade(submission) -> subprocess.CompletedProcess:
     return gradelib.grade("03", submission)
 
 
-@pending_limiter_layout
 def test_reference_passes():
     p = grade("reference")
     assert p.returncode == 0, p.stdout[-3000:]

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from tests.layout_pending import pending_limiter_layout
 
 from blocks.element import placement as lay
 from blocks.element.block import FAULTS
@@ -57,7 +56,6 @@ def test_reference_drc_klayout(ref_results):
     assert ref_results["klayout"] == 0
 
 
-@pending_limiter_layout
 def test_reference_lvs(ref_results):
     r = ref_results["lvs"]
     assert r["match_unique"] and not r["property_errors"] and not r["pin_mismatch"] and not r["blackbox"], r["lines"]
@@ -122,7 +120,6 @@ def test_fault_open_net_fails_lvs(fault_results):
     assert not r["match_unique"] and not r["pass"]
 
 
-@pending_limiter_layout
 def test_pex_c_subckt(ref_gds):
     p = flow.run_pex(ref_gds, "c")
     text = p.read_text()

@@ -15,7 +15,6 @@ from blocks.element import postlayout as post
 from blocks.element.block import FAULTS
 from blocks.element.block import FLOW as flow
 from cpelab.spice import BUILD
-from tests.layout_pending import pending_limiter_layout
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +46,6 @@ def runs(tmp_path_factory):
     return {"lvs": lvs, "ext": ext, "meas": meas, "verdicts": verdicts, "gds": ref}
 
 
-@pending_limiter_layout
 def test_reference_passes_every_row_after_extraction(runs):
     assert runs["lvs"]["ref"]["pass"]
     assert runs["ext"]["ref"].merged == {}
@@ -92,7 +90,6 @@ def test_wrapper_refuses_an_unmerged_missing_pin(runs, tmp_path):
     assert post.wrap_merged(raw, raw.parent / "cpe_element.ext") is None
 
 
-@pending_limiter_layout
 def test_area_row_fails_on_a_larger_bounding_box(runs, tmp_path):
     """Planted: one 1x1 um met1 box 60 um right of a COPY of the reference layout; the bounding
     box then exceeds 0.1 mm^2 and elem_area fails (the other rows are unchanged)."""
@@ -109,7 +106,6 @@ def test_area_row_fails_on_a_larger_bounding_box(runs, tmp_path):
     assert all(v[k]["ok"] for k in v if k != "elem_area")
 
 
-@pending_limiter_layout
 def test_datasheet_exits_nonzero_on_a_failed_postlayout_row(runs, monkeypatch, tmp_path):
     """The datasheet generator (pre-layout benches for real, short form) with the post-layout part
     taken from the extracted bulk-short layout exits 1; with the unmodified layout's part, 0."""

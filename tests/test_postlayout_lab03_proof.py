@@ -5,10 +5,8 @@ n-well removed from a COPY of the reference GDS) fails the post-extraction bulk-
 from blocks.element import postlayout as post
 from blocks.element.block import FAULTS
 from tests.test_layout_lab03_proof import grade
-from tests.layout_pending import pending_limiter_layout
 
 
-@pending_limiter_layout
 def test_bulk_short_fails_postlayout_bulk_check(tmp_path):
     ref = post.layout_gds(tmp_path / "ref")
     FAULTS["no_dnwell"](ref, tmp_path / "bulk_short" / "cpe_element.gds")

@@ -6,13 +6,18 @@ klayout.db.  `build(out_gds)` is what the sign-off flow calls (blocks/element/bl
   2. place() places the cells, draws wells, rings, contacts and wires on kit layers and writes top
      cell `cpe_element`.
 
-Placement (0.0999 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
-gate contacts on top, each with the generator's p-tap ring = p-well tap on VB) in rows of one
-array, symmetric about the middle row; resistors in a column beside the deep n-well.  ONE isolated
-p-well (deep n-well 64/18, n-well ring 64/20 with an n-tap ring, net DNW, hvi over the region),
-the resistors on the substrate outside it (body RET), a p-tap guard ring with met1 (RET) around
-everything, labels IN RET VB DNW.  (An earlier one-finger "columns" placement, ~0.155 mm^2, was
-removed in the blocks/ refactor: it was never signed off.)
+Placement (0.0910 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
+gate contacts on top, each with the generator's p-tap ring = p-well tap, net PW) in rows of one
+array, symmetric about the middle row; resistors (R1..R4, Rp, then the bulk limiter Rlim on top)
+in a column beside the deep n-well.  ONE isolated p-well (deep n-well 64/18, n-well ring 64/20 with
+an n-tap ring, net DNW, hvi over the region), the resistors on the substrate outside it (body RET),
+a p-tap guard ring with met1 (RET) around everything.
+Issue 8: the p-well taps reach the PW trunk (met1) through a met2 line; Rlim joins the PW trunk to
+the VB pin.  Every resistor's own ring is strapped in met1 to the outer ring (RET), so nothing
+reaches its net only through the substrate (blocks.element.metal checks it).  Pins are pin-purpose
+shapes with labels at the cell edge: IN (met2, top), VB (met2, top), DNW (met2, left), RET (met1,
+bottom); the label PW on the p-well taps stays an internal net name (flow/magic/flatten.tcl makes
+labels ports only in a layout without pin shapes).
 
 netgen (kit setup) merges parallel MOSFETs adding W (nf is ignored) and series resistors adding L;
 the sign-off flow's own device comparison (cpelab.signoff.lvs) also requires equal finger counts

@@ -72,6 +72,23 @@ def test_lvs(results):
         fail(f"LVS failed: {'; '.join(why)}. Report: {r['report']}")
 
 
+def test_pins_at_edge(gds):
+    from blocks.element.metal import pins_at_edge
+    found = pins_at_edge(gds)
+    missing = [p for p in ("IN", "RET", "VB", "DNW") if p not in found]
+    if missing:
+        fail(f"pins {missing}: each pin needs a pin-purpose shape (met1 68/16, met2 69/16, ...) on drawn "
+             f"metal with its label (68/5, 69/5, ...) on it, touching the cell boundary (prBoundary 235/4)")
+
+
+def test_taps_in_metal(gds):
+    from blocks.element.metal import check
+    probs = check(gds)
+    if probs:
+        fail("every tap must reach its net through contacts and metal, not through the substrate or a "
+             "well (guard rings and resistor rings: RET; p-well taps: PW; n-taps: DNW): " + "; ".join(probs))
+
+
 def test_structure(gds):
     probs = flow.check_structure(gds)
     if probs:

@@ -29,7 +29,8 @@ def build(out_gds: Path) -> Path:
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(x - bb.left, -bb.bottom)))
         x += bb.width() + 5000
     # TODO: one p-well array of the gate capacitors over deep n-well (64/18) with its n-well ring and
-    # n-taps, wiring (gates, source/drain to RET, bodies to VB, resistors in series), the p-tap guard
-    # ring (RET) around everything, and pin labels IN RET VB DNW.
+    # n-taps, wiring (gates, source/drain to RET, bodies to the p-well net PW, the limiter Rlim from
+    # VB to PW, resistors in series, every resistor ring to RET in metal), the p-tap guard ring (RET)
+    # around everything, a PW label, and pins IN RET VB DNW as pin shapes at the cell edge.
     ly.write(str(out_gds))
     return out_gds

@@ -1,0 +1,69 @@
+"""Issue 8, section 2: the element's layout as a top level would use it.
+
+- every tap reaches its net through contacts and metal alone (blocks.element.metal), with two
+  planted faults that the metal check catches and LVS cannot (the substrate joins them);
+- pins: a pin-purpose shape (xx/16) with its label for each of IN RET VB DNW, on met1 or met2,
+  touching the cell boundary; a planted fault (a pin moved inside) fails;
+- the bulk limiter and R4 drawn in res_xhigh_po_1p41; area within the 0.095 mm^2 design target.
+"""
+import klayout.db as db
+import pytest
+
+from blocks.element import metal
+from blocks.element.block import FLOW as flow
+from blocks.element.placement import PINS, TOP
+from blocks.element.sizing import element_sizing
+from cpelab.signoff.layers import SKY130 as L
+
+AREA_TARGET = 0.095     # mm^2, issue 8 design target (spec limit 0.1 stays)
+from blocks.element.metal import PIN_LAYERS, pins_at_edge
+
+
+@pytest.fixture(scope="module")
+def ref_gds():
+    return flow.build_layout()
+
+
+def test_every_tap_reaches_its_net_in_metal(ref_gds):
+    assert metal.check(ref_gds) == []
+    res = metal.tap_contact_nets(ref_gds)
+    assert set(res) == {("ptap_out", "RET"), ("ptap_in", "PW"), ("ntap", "DNW")}
+
+
+@pytest.mark.parametrize("fault", sorted(metal.FAULTS))
+def test_metal_faults_fail(ref_gds, tmp_path, fault):
+    bad = metal.FAULTS[fault](ref_gds, tmp_path / f"{fault}.gds")
+    probs = metal.check(bad)
+    assert probs and any("ptap_out" in p for p in probs), probs
+
+
+def test_pins_on_pin_layers_at_the_edge(ref_gds, tmp_path):
+    found = pins_at_edge(ref_gds)
+    assert set(found) == set(PINS), found
+    # planted: the IN pin shape and label pulled 5 um inside the boundary
+    ly = db.Layout()
+    ly.read(str(ref_gds))
+    top = ly.cell(TOP)
+    metal_name = found["IN"]
+    for key in PIN_LAYERS[metal_name]:
+        li = ly.layer(*L[key])
+        for s in list(top.shapes(li).each()):
+            if s.is_text() and s.text.string != "IN":
+                continue
+            s.transform(db.Trans(0, -5000)) if (s.is_text() or s.bbox().height() > 0) else None
+    bad = tmp_path / "pin_inside.gds"
+    ly.write(str(bad))
+    assert "IN" not in pins_at_edge(bad)
+
+
+def test_limiter_and_r4_drawn_wide_and_area_target(ref_gds):
+    s = element_sizing()
+    assert s.lim is not None and s.lim.model == "res_xhigh_po_1p41"
+    assert {r.name for r in s.res if r.model == "res_xhigh_po_1p41"} == {"R4"}
+    assert all(r.l >= 10.0 for r in s.res), "every segment long against its contact ends"
+    ly = db.Layout()
+    ly.read(str(ref_gds))
+    names = {c.name for c in ly.each_cell()}
+    assert {"dev_Rlim", "dev_R4"} <= names
+    area = flow.bbox_area_mm2(ref_gds)
+    assert area <= AREA_TARGET, f"{area:.4f} mm^2"

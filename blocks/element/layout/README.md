@@ -1,4 +1,4 @@
-# cpe_element layout (Release 3)
+# cpe_element layout (Release 3, issue 8)
 
 Generated, not stored: GDS, .ext, extraction and PEX netlists go to `build/element/layout/`.
 
@@ -28,10 +28,27 @@ rules) is `CELL` in `blocks/element/block.py`.
 - Wiring: met1 gate bar and source/drain bar per device, met1 stubs in every finger to met2 lines over
   each row; gate lines run right to one met1 trunk per net (g1..g4, IN), RET lines run left onto the
   guard ring's met1.
-- Resistors (res_xhigh_po_0p35, one generator cell per resistor with nx = nseg, series joints in met1)
-  in a column right of the trunks, on the substrate (body RET); Rp's RET end lands on its own p-tap ring.
-- p-tap guard ring with met1 (RET) around everything. Pins: IN (met1, IN trunk), RET (met1, guard
-  ring), VB (li, a device ring), DNW (li, n-tap ring).
+- Resistors: one generator cell per resistor (nx = nseg series segments, joints in met1): R1..R3 and
+  Rp in res_xhigh_po_0p35 with segments of 20-40 um, R4 and the bulk limiter Rlim in
+  res_xhigh_po_1p41 (R4 in 0.35 um would be one 3.9 um segment, ~11 squares: contact heads, etch
+  bias and head transitions are a fixed amount per end, so they would weigh ~4x more than in a
+  1.41 um segment 19.5 um long; same sheet and tc, so R4 still tracks the ladder).  Stacked in a
+  column right of the trunks, on the substrate (body RET), Rlim on top; 40 um segments keep the
+  column within the array's height.  Every resistor's own p-tap ring is strapped in met1 to the
+  outer ring; Rp's RET end lands on its ring.
+- p-tap guard ring with met1 (RET) around everything.
+- Bulk: the device rings (p-well taps, net PW, label `PW` on li) are joined by li jumpers; one met2
+  line from the top row's last ring to a PW trunk (met1); Rlim from the PW trunk to the VB pin.
+- Pins (pin-purpose shapes with labels, on the cell boundary): IN (met2 over the guard ring, top
+  edge, from the IN trunk), VB (met2, top edge, from Rlim), DNW (met2, left edge, from met1 on the
+  n-tap ring), RET (met1, bottom edge, the guard ring).
+- Metal connectivity: `python -m blocks.element.metal [GDS]` walks tap contacts through li/metal only
+  (no substrate, no wells): guard and resistor rings must reach RET, p-well taps PW, n-taps DNW
+  (`tests/test_element_layout_issue8.py`, with planted faults: straps removed; the ring's metal cut
+  beside the RET pin with the tap kept).
+- Not done yet (issue 8 section 2): dummy fingers at the array edges and dummy resistor segments,
+  a 2-D common-centroid capacitor arrangement (the rows are mirrored about the middle row, 1-D), and
+  interdigitated resistor segments.
 - LVS matching: the kit netgen setup merges parallel MOSFETs adding W (nf ignored) and series
   resistors adding L, so the multi-finger devices and segment cells compare with the schematic's
   `W = w, nf = 1, m = nf` units and series segments.  netgen alone still says "match uniquely" with
