@@ -168,3 +168,14 @@ def test_pwell_probe_follows_the_netlist(tmp_path):
     old = tmp_path / "old.spice"
     old.write_text(".subckt cpe_element IN RET VB DNW\nXM1 RET g1 RET VB sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20\n.ends\n")
     assert pwell_probe(old) == "v(vb)"
+
+
+def test_klu_solver_gives_the_same_impedance():
+    """The R+C extracted benches run with `.option klu` (blocks.element.benches.KLU); on the
+    schematic netlist both solvers give the same figures, and the option does reach the deck."""
+    b = B.IMPEDANCE_ROW
+    m0 = b.run(tag="test_klu0_")[("tt", 27, "")]
+    kb = b.with_(params={**b.params, **B.KLU})
+    assert ".option klu" in kb.jobs()[0].text()
+    m1 = kb.run(tag="test_klu1_")[("tt", 27, "")]
+    assert np.max(np.abs(m1["z"] / m0["z"] - 1)) < 1e-4

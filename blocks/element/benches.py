@@ -58,7 +58,11 @@ def pwell_probe(dut) -> str:
 
 # conditions of every judged row (see the module text)
 ROW_CONDITIONS = {"RVB": f"{R_VB_SOURCE:g}", "DECOUPLE": "* no capacitor on VB",
-                  "FRONT": "Vfront drv in 0", "LOAD": f"Cload in ret {C_LOAD:g}", "VPW": pwell_probe}
+                  "FRONT": "Vfront drv in 0", "LOAD": f"Cload in ret {C_LOAD:g}", "VPW": pwell_probe,
+                  "SOLVER": "* default sparse solver"}
+# the R+C extracted netlists (~6e4 R, ~4e4 C): ngspice's KLU solver, same figures (kit-notes: 1.3e-5
+# relative on the element's R+C AC bench), ~5x faster
+KLU = {"SOLVER": ".option klu"}
 # information only, beside the rows
 PAD = {"FRONT": "Rpad drv in 200\nCpad drv ret 1p"}
 DECOUPLED = {"DECOUPLE": "Cdec vb ret 1u"}

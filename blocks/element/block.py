@@ -38,7 +38,7 @@ STRUCTURE = (
 
 CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,
             devices=KIT_DEVICES, structure=STRUCTURE, lvs_exact=True,
-            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP))
+            rc_skip_nets=("RET", "VB", "PW", "DNW"), faults=_faults.for_cell(TOP))
 FLOW = Flow(CELL)
 FAULTS = CELL.faults
 

@@ -81,6 +81,9 @@ def simulate(netlists: dict, conds=CONDS, sweeps: bool = True, root: Path | None
     """{label: element netlist or None (schematic)} -> {label: measured dict}, one parallel batch
     (cpelab.bench.run_views: the DUT netlist swapped per label)."""
     plan = {k: (v or netlist(), benches(conds, sweeps and k not in SLOW)) for k, v in netlists.items()}
+    for k in plan:                    # the big R+C netlists: KLU solver (blocks.element.benches.KLU)
+        if k in SLOW:
+            plan[k] = (plan[k][0], [b.with_(params={**b.params, **B.KLU}) for b in plan[k][1]])
     res = bench.run_views(plan, slow=SLOW, root=root or WORK / "bench", log=log)
     return {k: _shape(m, conds) for k, m in res.items()}
 
@@ -194,10 +197,10 @@ def markdown(p: dict, plot_rel: str | None = None) -> list[str]:
           "junction in the model keeps a fixed saturation current that does not fall with temperature, "
           "which is the likely cause (the netlist is used as extracted; the cold-corner bulk figures after "
           "extraction are therefore pessimistic, and still inside the limits).",
-          "", "Bulk tuning at tt 27 C (through 10 kOhm): p-well voltage / bulk current / Ca per netlist"
+          "", "Bulk tuning at tt 27 C (VB pin from 50 Ohm, limiter in the block): p-well voltage / bulk current / Ca per netlist"
           + (" (R+C PEX: corner cases above only, its runs take minutes)" if "pex_rc" in p["meas"] else "")
           + ".", "",
-          "| V_bulk source (V) | " + " | ".join(LABELS[k] for k in labels) + " |",
+          "| V on the VB pin (V) | " + " | ".join(LABELS[k] for k in labels) + " |",
           "|---|" + "---|" * len(labels)]
     for i, v in enumerate(B.VBULK):
         L.append(f"| {v:.2f} | " + " | ".join(

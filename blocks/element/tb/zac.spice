@@ -5,11 +5,12 @@
 * from VB to RET).  Load at IN: LOAD (1 pF, amplifier input + routing).  FRONT: the drive node drv
 * reaches IN through a 0 V probe, or through a pad (200 Ohm + 1 pF at drv, information).
 * DC: IN settles to 0 V through Rp.  VB pin at 0 V (50 Ohm source), DNW at 1.8 V.
-* Placeholders (filled by cpelab.bench): MODELS DUT TEMP RVB DECOUPLE FRONT LOAD, each written with a dollar sign.
+* Placeholders (filled by cpelab.bench): MODELS DUT TEMP RVB DECOUPLE FRONT LOAD SOLVER, each written with a dollar sign.
 .include $MODELS
 .include $DUT
 .temp $TEMP
 .option gmin=1e-15
+$SOLVER
 Iin 0 drv dc 0 ac 1
 Vret ret 0 0
 Vbulk vbs 0 0

@@ -6,12 +6,13 @@
 * The DC voltage VSER sits on IN (the gates get it through the ladder resistors; RET at 0 V).
 * The VB pin is driven from VBULK through RVB (50 Ohm); the block's own limiter feeds the p-well
 * (internal net PW, read as v(x1.pw); VPW, filled by cpelab.bench.pwell_probe).
-* DNW at 1.8 V (at least the p-well voltage).  Placeholders (filled by cpelab.bench): MODELS DUT TEMP VSER VBULK RVB
+* DNW at 1.8 V (at least the p-well voltage).  Placeholders (filled by cpelab.bench): MODELS DUT TEMP VSER VBULK RVB SOLVER
 * DECOUPLE FRONT LOAD.
 .include $MODELS
 .include $DUT
 .temp $TEMP
 .option gmin=1e-15
+$SOLVER
 Vin drv 0 dc $VSER ac 1
 Vret ret 0 0
 Vbulk vbs 0 dc $VBULK

@@ -112,8 +112,26 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
    -47.73 .. -42.23 deg.
 6. **Area.**  85.5 pF of drawn gate capacitance (Release 2: 96.3 pF), 0.0664 mm^2 of gate
    (0.0747); estimate with the Release-3 layout's overhead (x 1.34) plus the resistor and limiter
-   footprints: **0.0900 mm^2** against the 0.095 mm^2 target (`Sizing.area_estimate_mm2`).  The
-   layout is redrawn in a later phase; the elem_area row is judged on it then.
+   footprints: **0.0900 mm^2** against the 0.095 mm^2 target (`Sizing.area_estimate_mm2`).  Laid
+   out (phase B): **0.09095 mm^2** (383.7 x 237.0 um bounding box, guard ring included).
+7. **Resistor devices (phase B).**  R4 (28.8 kOhm) in res_xhigh_po_0p35 was one 3.94 um segment,
+   about 11 squares: the contact heads, the etch bias of the body length and the head-to-body
+   transition are a fixed amount per end, so their share of R, and of its mismatch, grows as 1/L.
+   A 0.35 um segment shorter than 10 um (`sizing.RES_SEG_MIN`) is now drawn in res_xhigh_po_1p41,
+   the limiter's device: same sheet and tc (it still tracks the ladder over corners), 4x wider, so
+   R4 is one 19.50 um segment (13.8 squares) with a 4x larger body area against mismatch.  The
+   0.35 um segments are at most 40 um (`RES_SEG_MAX`, was 60): the stacked resistor column then
+   stays within the capacitor array's height (with 60 um it was 250 um tall against a 225 um
+   array, 0.0990 mm^2).  R1 5 x 35.40 um, R2 3 x 27.41, R3 1 x 20.45, Rp 10 x 39.20 um.  The
+   values equal the ladder's to 0.01 % (the schematic rows are unchanged to the datasheet's
+   digits).
+8. **Layout (phase B).**  The limiter is drawn (top of the resistor column); the p-well taps carry
+   the label PW and reach a PW trunk in metal; pins are pin-purpose shapes with labels at the cell
+   edge (IN, VB, DNW on met2, RET on met1); every resistor ring is strapped in met1 to the outer
+   ring, so no net is joined only through the substrate (`blocks.element.metal`, with planted
+   faults).  LVS matches with exact device counts (17 gate devices, 21 resistor segments + Rlim).
+   Not done: dummies at the array edges, a 2-D common-centroid capacitor arrangement (the rows
+   are mirrored about the middle row only) and interdigitated resistors (`layout/README.md`).
 
 ## Models
 - Combined library (`libs.tech/combined`), pinned by the spec.  `cpelab.models` writes, per
@@ -129,7 +147,7 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
   ignores the temperature coefficients of its model card (R flat over -40..85 C).  The trimmed files
   multiply the body expression by (1 + tc1 dT + tc2 dT^2), dT = T - 25 C, with the card's own
   coefficients: tc1 = -1.47e-3 - 5e-7 rs (rs the corner's sheet parameter), tc2 = 2.7e-6, tnom 25 C
-  (`continuous/models_resistors.spice`).  Checked against `bench_models.r_temp_factor` at
+  (`continuous/models_resistors.spice`).  Checked against `cpelab.models.r_temp_factor` at
   -40/25/85 C for tt, hh and ll (`tests/test_element_models.py`).  Release 2 used the ngspice
   library's rs-free -1.47e-3 (tnom 27); the pinned combined library's card is followed now.
 - Noise: for the same reason ngspice gives that body resistor no thermal noise at all (with the
