@@ -127,7 +127,10 @@ def test_pex_c_subckt(ref_gds):
     assert head.split()[1:] == [lay.TOP, *lay.PINS]
     s = element_sizing()
     assert sum(1 for ln in text.splitlines() if "nfet_g5v0d10v5" in ln) == sum(c.nf for c in s.caps)
-    assert sum(1 for ln in text.splitlines() if "res_xhigh_po_0p35" in ln) == sum(r.nseg for r in s.res)
+    assert sum(1 for ln in text.splitlines() if "res_xhigh_po_0p35" in ln) == \
+        sum(r.nseg for r in s.res if r.model == "res_xhigh_po_0p35")
+    assert sum(1 for ln in text.splitlines() if "res_xhigh_po_1p41" in ln) == \
+        sum(r.nseg for r in s.res if r.model == "res_xhigh_po_1p41") + (1 if s.lim else 0)
     assert sum(1 for ln in text.splitlines() if ln.startswith("C")) > 10
 
 

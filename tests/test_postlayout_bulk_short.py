@@ -3,9 +3,10 @@
 - The unmodified layout's extracted netlist passes every element row of the spec table at tt 27 C,
   hh -40 C and ll 85 C, and its LVS passes.
 - Planted fault: the deep n-well removed (cpelab.signoff.faults.drop_dnwell, a transformed COPY of the
-  GDS): the p-well bulk merges with the substrate, which the guard ring ties to RET.  LVS fails, the
-  extracted subckt loses its RET pin (Magic records `equiv "RET" "VB"`), the bench wrapper joins
-  RET to VB, the 10 kOhm + 0.9 V then cannot move the p-well and elem_tune_bulk fails.
+  GDS): the p-well (net PW) merges with the substrate, which the guard ring ties to RET.  LVS fails;
+  the VB pin stays a pin (the on-chip limiter Rlim now sits between VB and the p-well, issue 8), so
+  no pins merge, but every gate capacitor's body is RET: the limiter + 0.9 V on VB cannot move the
+  p-well and elem_tune_bulk fails (and the bulk current is 0.9 V / (50 Ohm + Rlim)).
 """
 from concurrent.futures import ThreadPoolExecutor
 
@@ -62,13 +63,15 @@ def test_bulk_short_fails_lvs(runs):
     assert not runs["lvs"]["short"]["pass"]
 
 
-def test_bulk_short_extracts_vb_merged_with_ret(runs):
+def test_bulk_short_extracts_pwell_merged_with_ret(runs):
     e = runs["ext"]["short"]
-    assert e.merged == {"RET": "VB"}
+    assert e.merged == {}                       # VB is still a pin: the limiter separates it
     head = [ln for ln in e.raw.read_text().splitlines() if ln.lower().startswith(".subckt")][0].split()
-    assert "RET" not in head[2:] and "VB" in head[2:]
+    assert {"RET", "VB"} <= set(head[2:])
     fets = [ln.split() for ln in e.raw.read_text().splitlines() if ln.startswith("X") and "nfet" in ln]
-    assert fets and all(f[1] == f[3] == f[4] == "VB" for f in fets)     # body = source/drain net
+    assert fets and all(f[1] == f[3] == f[4] for f in fets)     # body = source/drain net
+    ref = [ln.split() for ln in runs["ext"]["ref"].raw.read_text().splitlines() if ln.startswith("X") and "nfet" in ln]
+    assert ref and all(f[4] != f[1] for f in ref)                   # reference: body on its own net (PW)
 
 
 def test_bulk_short_fails_bulk_tuning(runs):
@@ -76,7 +79,6 @@ def test_bulk_short_fails_bulk_tuning(runs):
     assert v["ok"] is False, v["msg"]
     for c in runs["meas"]["short"]["corners"]:
         assert abs(c["ratio_bulk"] - 1.0) < 0.01, c["ratio_bulk"]
-    assert max(abs(x) for x in runs["meas"]["short"]["bulk"]["vpw"]) < 1e-3   # p-well pinned to RET
     # the unmodified layout does move the p-well
     assert runs["meas"]["ref"]["bulk"]["vpw"][-1] > 0.3
 

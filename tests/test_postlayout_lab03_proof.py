@@ -15,6 +15,8 @@ def test_bulk_short_fails_postlayout_bulk_check(tmp_path):
     out = p.stdout
     assert "FAILED labs/03/test_grader.py::test_postlayout[elem_tune_bulk]" in out, out[-3000:]
     assert "FAILED labs/03/test_grader.py::test_lvs" in out, out[-3000:]
-    assert "joins pins {'RET': 'VB'}" in out, out[-3000:]
-    for ok in ("elem_phase", "elem_ca_nominal", "elem_area"):
+    # the p-well merged with RET also removes the limiter from the gate-to-body return path, so Ca
+    # rises (ll 85 C leaves elem_ca_nominal) and VB draws 0.9 V / (50 Ohm + Rlim): those rows may
+    # fail too; phase and area are untouched
+    for ok in ("elem_phase", "elem_area"):
         assert f"test_postlayout[{ok}]" not in out, out[-3000:]
