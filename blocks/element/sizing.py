@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cpelab import spice
+from cpelab import kitsizing, spice
+from cpelab.kitsizing import KitDevices
 from cpelab.ladder import Ladder, element_impedance, pseudo_capacitance, synthesize
 from scipy.optimize import minimize
 
@@ -183,10 +184,24 @@ def _q(x):
     return round(x / GRID) * GRID
 
 
+def kit_devices(cgg0: float | None = None, k: float | None = None, r_end: float | None = None,
+                r_um: float | None = None) -> KitDevices:
+    """The SKY130 device data and drawing rules for the shared, kit-parametric mapping
+    (cpelab.kitsizing: gate fingers, 0.35 um resistor segments).  The element's ladder itself is
+    the issue-8 robust fit (robust_ladder: load, limiter, corners), not kitsizing.design_ladder."""
+    if cgg0 is None:
+        cgg0 = cgg_at(0.0)
+    if k is None:
+        k = cgg_at(V_SERIES_MAX) / cgg0
+    if r_end is None or r_um is None:
+        r_end, r_um = rxhigh_fit()
+    return KitDevices(cgg0=cgg0, k_tune=k, r_end=r_end, r_um=r_um, band_margin=BAND_MARGIN,
+                      ripple_budget=RIPPLE_BUDGET, l_gate=L_GATE, w_finger_max=W_FINGER_MAX, res_w=RES_W,
+                      res_seg_max=RES_SEG_MAX, grid=GRID, seg_basis="total", even_segments=False)
+
+
 def size_cap(name, c, cgg0):
-    w_total = c / (cgg0 * 1e-15) / L_GATE          # um
-    nf = max(1, math.ceil(w_total / W_FINGER_MAX))
-    return GateCap(name, c, _q(w_total / nf), L_GATE, nf)
+    return GateCap(name, c, *kitsizing.gate_fingers(c, kit_devices(cgg0, 1.0, 0.0, 1.0)))
 
 
 def size_lim(r, r_end, r_um, w=None):
@@ -204,16 +219,9 @@ def size_res(name, r, r_end, r_um, wide=None):
     if wide is not None and (r - r_end) / r_um < RES_SEG_MIN:
         we, wu = wide
         return Resistor(name, r, _q((r - we) / wu), 1, WIDE_W, WIDE_MODEL, we, wu)
-    # each segment carries its own end resistance, so size segments individually
-    nseg = max(1, math.ceil((r / r_um) / RES_SEG_MAX))
-    while True:
-        l_seg = (r / nseg - r_end) / r_um
-        if l_seg <= RES_SEG_MAX or l_seg <= 0:
-            break
-        nseg += 1
-    if l_seg < 1.0:
-        raise ValueError(f"{name}: {r:.0f} ohm is too small for res_xhigh_po (segment {l_seg:.2f} um)")
-    return Resistor(name, r, _q(l_seg), nseg, RES_W, "res_xhigh_po_0p35", r_end, r_um)
+    # each segment carries its own end resistance (cpelab.kitsizing.res_segments)
+    l_seg, nseg = kitsizing.res_segments(r, kit_devices(1.0, 1.0, r_end, r_um), name)
+    return Resistor(name, r, l_seg, nseg, RES_W, "res_xhigh_po_0p35", r_end, r_um)
 
 
 def element_sizing(c_load: float | None = None, r_lim: float | None = None) -> Sizing:
