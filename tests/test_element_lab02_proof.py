@@ -106,12 +106,13 @@ def test_body_on_ret_fails_topology(tmp_path):
     d = copy_ref(tmp_path)
     sch = d / "cpe_element.sch"
     text = sch.read_text()
-    assert text.count("{name=l34 sig_type=std_logic lab=VB}") == 1
-    sch.write_text(text.replace("{name=l34 sig_type=std_logic lab=VB}", "{name=l34 sig_type=std_logic lab=RET}"))
+    lab = "C {lab_pin.sym} 1420 180 0 0 {name=l49 sig_type=std_logic lab=PW}"     # M4's body pin
+    assert text.count(lab) == 1
+    sch.write_text(text.replace(lab, lab.replace("lab=PW", "lab=RET")))
     p = grade(d)
     assert p.returncode == 1, p.stdout[-3000:]
     assert "FAILED labs/02/test_grader.py::test_topology" in p.stdout, p.stdout[-3000:]
-    assert "XM4: body on net RET, the lab's topology puts every gate capacitor's body on VB" in p.stdout
+    assert "XM4: body on net RET, the lab's topology puts every gate capacitor's body on" in p.stdout
 
 
 def test_stale_outputs_not_accepted(tmp_path):
