@@ -114,7 +114,7 @@ on top of it).
 - **Gain accuracy.** x100 from a resistor ratio; +-1 % holds with 0.1 % matching and loop gain > 1e4.
 - **Supply.** Budget ~110 uA of the 200 uA (see row amp_supply): confirmed.
 
-## 7. The specification table as it stands
+## 7. The specification table as it stands (element and amplifier rows)
 
 | id | quantity | brief | limit | status | condition | reason |
 |---|---|---|---|---|---|---|
