@@ -37,7 +37,7 @@ def scale_cap(text: str, inst: str, factor: float) -> str:
 
 def _imp(dut=None, tag=""):
     """Impedance bench (1), tt 27 C, with the bulk decoupling (the datasheet's typical figures)."""
-    return B.IMPEDANCE_DEC.run(dut=dut, tag=tag)[("tt", 27, "")]
+    return B.IMPEDANCE_ROW.run(dut=dut, tag=tag)[("tt", 27, "")]
 
 
 def planted(tmp_path, text, name="cpe_element_planted.spice"):
@@ -81,7 +81,8 @@ def test_tuning_ratios_and_bulk_current_pass_and_can_fail(tmp_path):
         assert ok, msg
     # planted: the body tied to RET inside the block -> the bulk terminal cannot tune
     text = element_netlist().read_text()
-    text = re.sub(r"^(XM\w+ RET \w+ RET) VB ", r"\1 RET ", text, flags=re.M)
+    text, n = re.subn(r"^(XM\w+ RET \w+ RET) PW ", r"\1 RET ", text, flags=re.M)
+    assert n == 5, "every gate capacitor's body sits on the p-well net PW (behind the limiter)"
     p = planted(tmp_path, text, "cpe_element_nobulk.spice")
     b2 = B.bulk((0.0, 0.9)).run(dut=p, tag="test_nobulk_")
     ok, msg = _ok("elem_tune_bulk", b2["ratio"])
@@ -102,7 +103,7 @@ def test_malformed_netlist_names_file(tmp_path):
     text = element_netlist().read_text().replace("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5_typo", 1)
     p = planted(tmp_path, text, "cpe_element_malformed.spice")
     with pytest.raises(spice.SimulationError, match=r"cpe_element_malformed\.spice.*ngspice failed"):
-        bench.run(B.IMPEDANCE_DEC.jobs(dut=p, tag="test_malformed_"))
+        bench.run(B.IMPEDANCE_ROW.jobs(dut=p, tag="test_malformed_"))
 
 
 def test_nonconverging_bench_names_file(tmp_path):

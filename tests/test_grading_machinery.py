@@ -62,11 +62,14 @@ def test_schematic_tcl_refused():
 
 
 @pytest.mark.parametrize("edit, expect", [
-    (lambda t: t.replace("XM4 RET g4 RET VB", "XM4 RET g4 RET RET"), "XM4: body on net RET"),
-    (lambda t: t.replace("XM3 RET g3 RET VB", "XM3 IN g3 RET VB"), "XM3: drain on net IN"),
+    (lambda t: t.replace("XM4 RET g4 RET PW", "XM4 RET g4 RET RET"), "XM4: body on net RET"),
+    (lambda t: t.replace("XM3 RET g3 RET PW", "XM3 IN g3 RET PW"), "XM3: drain on net IN"),
     (lambda t: t.replace("XR4_1 g4 IN RET", "XR4_1 g4 IN VB"), "XR4_1: resistor body on net VB"),
-    (lambda t: t.replace("XR2_1 g2 IN RET", "XR2_1 g2 RET RET"), "gate node G2 (gate of XM2) is fed by 0"),
-    (lambda t: t.replace("XMp RET IN RET VB", "XMp RET DNW RET VB"), "XMp: gate on pin DNW"),
+    (lambda t: t.replace("XR2_1 r2_1 IN RET", "XR2_1 r2_1 RET RET"), "is fed by 0"),
+    (lambda t: t.replace("XMp RET IN RET PW", "XMp RET DNW RET PW"), "XMp: gate on pin DNW"),
+    # issue 8: the limiter between VB and the p-well, and every body behind it
+    (lambda t: t.replace("XRlim PW VB RET", "XRlim PW IN RET"), "expected one limiter resistor from VB"),
+    (lambda t: t.replace(" RET PW sky130_fd_pr__nfet", " RET VB sky130_fd_pr__nfet"), "body on net VB"),
 ])
 def test_topology_names_device_and_net(ref_netlist, edit, expect):
     text = edit(ref_netlist)

@@ -21,17 +21,27 @@ def _spy(monkeypatch):
 
 
 def test_both_kits_use_the_shared_sizing(monkeypatch):
+    """SG13G2: the whole shared sizing (size_element).  SKY130 (issue 8): the ladder is the element's
+    robust fit with its load and bulk limiter (blocks.element.sizing.robust_ladder), and the device
+    mapping is the shared one: every gate capacitor from kitsizing.gate_fingers and every 0.35 um
+    resistor from kitsizing.res_segments with the SKY130 device data (a short resistor is drawn in
+    res_xhigh_po_1p41 instead, RES_SEG_MIN)."""
     from blocks.element import sizing as sky
     from blocks.element_sg13g2 import sizing as sg
     calls = _spy(monkeypatch)
-    s1, s2 = sky.element_sizing(), sg.element_sizing()
-    assert len(calls) == 2
-    assert calls[0].res_w == sky.RES_W and calls[1].res_w == s2.inputs.res_w
-    # the drawn devices are exactly what the shared mapping returns for each kit's data
-    for s, k in ((s1, calls[0]), (s2, calls[1])):
-        caps, res = kitsizing.map_devices(s.ladder, k)
-        assert [(c[2], c[4]) for c in caps] == [(c.w, c.nf) for c in s.caps]
-        assert [(r[2], r[3]) for r in res] == [(r.l, getattr(r, "nseg", getattr(r, "ninst", None))) for r in s.res]
+    s2 = sg.element_sizing()
+    assert len(calls) == 1 and calls[0].res_w == s2.inputs.res_w
+    caps, res = kitsizing.map_devices(s2.ladder, calls[0])
+    assert [(c[2], c[4]) for c in caps] == [(c.w, c.nf) for c in s2.caps]
+    assert [(r[2], r[3]) for r in res] == [(r.l, getattr(r, "nseg", getattr(r, "ninst", None))) for r in s2.res]
+    s1 = sky.element_sizing()
+    k = sky.kit_devices()
+    lad = s1.ladder
+    for c, target in zip(s1.caps, list(lad.C) + [lad.Cp]):
+        w, l, nf = kitsizing.gate_fingers(target, k)
+        assert (c.w, c.nf) == (w, nf)
+    narrow = [(r, x) for r, x in zip(s1.res, list(lad.R) + [lad.Rp]) if r.model == "res_xhigh_po_0p35"]
+    assert narrow and all((r.l, r.nseg) == kitsizing.res_segments(x, k, r.name) for r, x in narrow)
 
 
 def test_sg13g2_sizing_matches_committed_record():

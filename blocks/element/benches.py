@@ -1,18 +1,22 @@
 """The element's benches: declarations (cpelab.bench.Bench) over the decks in tb/, and their measure
-functions.  Bench conditions common to all: RET at 0 V, VB through the 10 kOhm current-limit
-resistor and AC-grounded by CDEC = 1 uF (bench elements), DNW at 1.8 V.
+functions.  Conditions of every judged row (issue 8, ROW_CONDITIONS): RET at 0 V; the VB pin driven
+from a 50 Ohm source with no capacitor on VB (the bulk current limiter is part of the block); the
+load at IN the sizing was fitted with (1 pF: amplifier input + routing); the drive straight on IN;
+DNW at 1.8 V.  The sizing's C_LOAD and R_VB_SOURCE are used so that a change flows through.
 
 (1) impedance  tb/zac.spice    AC current drive 100 Hz-10 MHz: |Z|, phase, Ca(f), geometric-mean Ca
                over 1-100 kHz, worst in-band phase, the contiguous band around 10 kHz where the phase
-               stays inside elem_phase; point "nodec" without the bulk decoupling capacitor.
+               stays inside elem_phase; information points "dec" (1 uF bench capacitor VB-RET) and
+               "pad" (through a pad: 200 Ohm in series, 1 pF at the pad, as paper 000 simulates).
 (2) series     tb/ztune.spice  series-bias tuning, DC 0..0.7 V on IN (8 steps), bulk 0 V.
-(3) bulk       tb/ztune.spice  bulk tuning 0..0.9 V through 10 kOhm, series 0 V; DC bulk current and
-               p-well voltage.
+(3) bulk       tb/ztune.spice  bulk tuning 0..0.9 V on the VB pin from 50 Ohm, series 0 V; DC bulk
+               current and p-well voltage (the block's internal PW net behind the limiter).
 (4) corners    tb/ztune.spice  at every (corner, temperature): series 0 and 0.7 V, bulk 0.9 V.
                Corners are the combined library's sections (cpelab.models.CORNERS); cross corners
                a+b (FET corner a with R/C corner b) in the long form.
 (5) mc         tb/zmc.spice    N copies of the element in one netlist with the *_mm section: each copy
-               draws its own mismatch when the netlist is parsed; fixed, reported seed.
+               draws its own mismatch when the netlist is parsed; fixed, reported seed.  Each copy has
+               its own load, VB source and limiter; per sample the in-band phase minimum and maximum.
 (6) thd        tb/thd.spice    THD of the current at 10 kHz, 50/100/200 mV on 0 and 0.7 V bias.
 (7) noise      tb/noise.spice  open-circuit noise density against sqrt(4kT Re Z), kit model as is and
                with the res_xhigh_po body's noisy=1 flag (cpelab.models, rnoise=True).
@@ -22,6 +26,7 @@ resistor and AC-grounded by CDEC = 1 uF (bench elements), DNW at 1.8 V.
 from __future__ import annotations
 
 import itertools
+import re
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +35,7 @@ from cpelab import spec, spice
 from cpelab.bench import Bench
 
 from .netlists import netlist
+from .sizing import C_LOAD, R_VB_SOURCE
 
 TB = Path(__file__).resolve().parent / "tb"
 A = 0.5
@@ -37,7 +43,30 @@ BAND = (1e3, 100e3)
 K = 1.380649e-23
 SEED = 20240611
 TT = (("tt", 27),)
-FIXED = {"CDEC": "1u"}          # the bulk decoupling capacitor (bench element)
+
+
+def pwell_probe(dut) -> str:
+    """The p-well voltage as ngspice names it in a bench that instantiates the element as X1: the
+    block's PW net (behind the limiter) when its netlist has one, else the VB pin (a netlist without
+    the limiter, e.g. an extraction of an older layout)."""
+    try:
+        text = Path(dut).read_text()
+    except (OSError, TypeError):
+        return "v(vb)"
+    return "v(x1.pw)" if re.search(r"^[^*].*\sPW(\s|$)", text, re.M | re.I) else "v(vb)"
+
+
+# conditions of every judged row (see the module text)
+ROW_CONDITIONS = {"RVB": f"{R_VB_SOURCE:g}", "DECOUPLE": "* no capacitor on VB",
+                  "FRONT": "Vfront drv in 0", "LOAD": f"Cload in ret {C_LOAD:g}", "VPW": pwell_probe,
+                  "SOLVER": "* default sparse solver"}
+# the R+C extracted netlists (~6e4 R, ~4e4 C): ngspice's KLU solver, same figures (kit-notes: 1.3e-5
+# relative on the element's R+C AC bench), ~5x faster
+KLU = {"SOLVER": ".option klu"}
+# information only, beside the rows
+PAD = {"FRONT": "Rpad drv in 200\nCpad drv ret 1p"}
+DECOUPLED = {"DECOUPLE": "Cdec vb ret 1u"}
+FIXED = ROW_CONDITIONS
 
 
 # ---------------------------------------------------------------------------------------------
@@ -114,16 +143,16 @@ def _measure_impedance(b: Bench, wds) -> dict:
     return {k: impedance_one(w) for k, w in zip(keys, wds)}
 
 
-def impedance(nodec: bool = True) -> Bench:
-    """Point "" with the 1 uF bulk decoupling; point "nodec" (if asked) without it."""
-    pts = (("", {"CDEC": "1u"}),) + ((("nodec", {"CDEC": "1e-18"}),) if nodec else ())
-    return Bench("impedance", TB / "zac.spice", points=pts, conditions=TT, expect=("z.dat",),
+def impedance(info: bool = True) -> Bench:
+    """Point "" at the row conditions; information points "dec" (1 uF on VB) and "pad" if asked."""
+    pts = (("", {}),) + ((("dec", dict(DECOUPLED)), ("pad", dict(PAD))) if info else ())
+    return Bench("impedance", TB / "zac.spice", points=pts, conditions=TT, params=dict(FIXED), expect=("z.dat",),
                  rows=("elem_ca_nominal", "elem_phase"), measure=_measure_impedance, dut=netlist,
-                 doc="Z by AC current drive; 'nodec': no bulk decoupling")
+                 doc="Z by AC current drive at the row conditions; 'dec': 1 uF on VB, 'pad': through a pad")
 
 
 IMPEDANCE = impedance()
-IMPEDANCE_DEC = impedance(nodec=False)
+IMPEDANCE_ROW = impedance(info=False)
 
 # ---------------------------------------------------------------------------------------------
 # (2) series and (3) bulk tuning sweeps, tt 27 C
@@ -160,7 +189,7 @@ def bulk(volts=VBULK) -> Bench:
     return Bench("bulk", TB / "ztune.spice", points=tuple((f"{v:g}", {"VSER": 0, "VBULK": v}) for v in volts),
                  conditions=TT, params=dict(FIXED), expect=("z.dat", "dc.dat"),
                  rows=("elem_tune_bulk", "elem_bulk_current"), measure=_measure_bulk, dut=netlist,
-                 doc="Ca(V), bulk current, p-well voltage for 0..0.9 V through 10 kOhm")
+                 doc="Ca(V), bulk current, p-well voltage for 0..0.9 V on the VB pin from 50 Ohm")
 
 
 SERIES = series()
@@ -222,16 +251,22 @@ def _measure_mc(b: Bench, wds) -> dict:
     zs = [read_z(wds[0], f"z{k}.dat") for k in range(n)]
     ca = np.array([ca_mean(f, z) for f, z in zs])
     ph = np.array([worst_phase(f, z) for f, z in zs])
-    return {"n": n, "seed": b.seeds[0], "ca": ca, "worst_phase": ph, "ca_mean": float(ca.mean()),
+    # per sample both in-band extremes: the ladder ripples on both sides of -45 deg, so the one
+    # "farthest" from -45 deg flips between the two with mismatch (a bimodal statistic)
+    ph_min = np.array([phase_deg(z[band_mask(f)]).min() for f, z in zs])
+    ph_max = np.array([phase_deg(z[band_mask(f)]).max() for f, z in zs])
+    return {"n": n, "seed": b.seeds[0], "ca": ca, "worst_phase": ph, "ph_min": ph_min, "ph_max": ph_max,
+            "ca_mean": float(ca.mean()),
             "ca_sigma": float(ca.std(ddof=1)) if n > 1 else 0.0, "z": zs}
 
 
 def mc(n: int = 30, seed: int = SEED) -> Bench:
     """n copies of the element in one netlist, one seed (long form 30, CI 5)."""
-    inst = "\n".join(f"Iin{k} 0 in{k} dc 0 ac 1\nX{k} in{k} ret vb dnw cpe_element" for k in range(n))
+    inst = "\n".join(f"Iin{k} 0 in{k} dc 0 ac 1\nCload{k} in{k} ret {C_LOAD:g}\nVbulk{k} vbs{k} 0 0\n"
+                     f"Rvb{k} vbs{k} vb{k} {R_VB_SOURCE:g}\nX{k} in{k} ret vb{k} dnw cpe_element" for k in range(n))
     wr = "\n".join(f"wrdata z{k}.dat real(v(in{k})) imag(v(in{k}))" for k in range(n))
     return Bench("mc", TB / "zmc.spice", points=((f"n{n}", {"INSTANCES": inst, "WRITES": wr}),),
-                 conditions=TT, seeds=(seed,), params=dict(FIXED), mm=True, expect=tuple(f"z{k}.dat" for k in range(n)),
+                 conditions=TT, seeds=(seed,), mm=True, expect=tuple(f"z{k}.dat" for k in range(n)),
                  timeout=300, rows=(), measure=_measure_mc, dut=netlist, doc="mismatch: n copies, fixed seed")
 
 
@@ -300,7 +335,7 @@ def print_bench(name: str, m) -> None:
     """Command-line summary of one bench's figures (python -m cpelab.bench element NAME)."""
     if name == "impedance":
         for (c, t, lab), x in m.items():
-            print(f"{c} {t} C {lab or 'decoupled'}: Ca (1-100 kHz geometric mean) = {x['ca']:.3f} nF/s^0.5; "
+            print(f"{c} {t} C {lab or 'row conditions'}: Ca (1-100 kHz geometric mean) = {x['ca']:.3f} nF/s^0.5; "
                   f"worst in-band phase = {x['worst_phase']:.2f} deg; phase within limits from "
                   f"{x['band_lo']:.0f} Hz to {x['band_hi']:.0f} Hz")
     elif name == "series":
@@ -318,8 +353,8 @@ def print_bench(name: str, m) -> None:
                   f"{r['ph_s0']:7.2f} {r['ph_s07']:7.2f} {r['ca_b09']:7.3f} {r['ratio_bulk']:6.3f} {r['i_bulk_ua']:7.2f}")
     elif name == "mc":
         print(f"seed {m['seed']}, {m['n']} samples: Ca mean {m['ca_mean']:.4f} nF/s^0.5, sigma {m['ca_sigma']:.4f} "
-              f"({100 * m['ca_sigma'] / m['ca_mean']:.3f} %); worst in-band phase {m['worst_phase'].min():.2f} .. "
-              f"{m['worst_phase'].max():.2f} deg")
+              f"({100 * m['ca_sigma'] / m['ca_mean']:.3f} %); in-band phase minimum {m['ph_min'].min():.2f} .. "
+              f"{m['ph_min'].max():.2f} deg, maximum {m['ph_max'].min():.2f} .. {m['ph_max'].max():.2f} deg")
     elif name == "thd":
         for (v, a), x in m.items():
             print(f"bias {v:.1f} V, {1e3 * a:.0f} mV: THD of the current = {x:.3f} %")
