@@ -24,7 +24,10 @@ FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 CLOCK_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 VSUB = 1.2
 
-_OLD_HEAD = "rbody t1 t2 resbody r = {rbody*(1+(-0.00147)*(temper-27)+(2.7e-06)*(temper-27)**2)*"
+# the body line as cpelab.models writes it (its temperature law changed on main: the card's own
+# rs-dependent tc1, tnom 25 C); the stand-in below keeps the law the amplifier was measured with
+_OLD_HEAD = models.RBODY_NEW
+RTC1, RTC2, RTNOM = -1.47e-3, 2.7e-6, 27.0     # stand-in law (ngspice library coefficients, 27 C)
 _OLD_TAIL = ("(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*\n"
              "+ (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }")
 # constant value (no temper, no node voltage: a plain resistor, which ngspice gives thermal noise);
@@ -32,7 +35,7 @@ _OLD_TAIL = ("(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*\n"
 # the instance's tc1/tc2 with a model card whose tnom is 27 C
 _NEW = ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5))}"
         " tc1=%g tc2=%g\n.model resbodylin r tnom=%g"
-        % (VSUB, models.RTC1, models.RTC2, models.RTNOM))
+        % (VSUB, RTC1, RTC2, RTNOM))
 
 
 def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True, clock_fets: bool = False) -> str:
