@@ -96,7 +96,7 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 | gain, post | 99.852 (pre 99.864); 99.817 .. 99.880 over 17 corners | tt 27 C 3.3 V; long form tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | 1 per corner |
 | offset of the nominal netlist, post | -1.5 uV (pre -0.16 uV); -0.9 .. -2.3 uV over the 17 corners | no mismatch: layout asymmetry only | 1 per corner |
 | offset Monte Carlo, post, stand-in resistor | mean -2.30, sigma 2.22, abs(mean) + 3 sigma 8.98 uV (pre: 0.47, 2.74, 8.69) | tt 27 C 3.3 V | seeds 1-30 |
-| offset Monte Carlo, post, kit resistor | FAIL: seed 10 stuck (see below); the other 29: abs(mean) + 3 sigma 9.07 uV (pre: seed 13 stuck, other 29: 8.81 uV) | tt 27 C 3.3 V | seeds 1-30 |
+| offset Monte Carlo, post, kit resistor | FAIL: seed 6 stuck (see below); the other 29: abs(mean) + 3 sigma 8.93 uV (pre: seed 5 stuck, other 29: 8.48 uV) | tt 27 C 3.3 V, amp's source-stepping benches | seeds 1-30 |
 | offset Monte Carlo, CI form | abs(mean) + 3 sigma 8.94 uV | tt 27 C 3.3 V, stand-in resistor | seeds 1-4 |
 | AVDD current, post | 110.26 uA tt 27 C; max 110.59 uA (ff 85 C 3.6 V) | gain runs | 17 |
 | 10 kHz output ripple, nominal netlist | post 0.71 .. 1.05 mV (pre 0.01 .. 0.05 mV) | 17 corners | 17 |
@@ -107,13 +107,14 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 datasheet uses); the stand-in figures above are from the run before (commit 1a5de77, same layout).
 
 ### Stuck Monte Carlo runs with the kit's resistor model (not a layout effect)
-With the kit's own res_xhigh_po model, one seed in 30 starts from an operating point with both
-outputs at ~3.83 V (above AVDD = 3.3 V) and 2.6 mA of AVDD current, and stays there: pre-layout
-seed 13, post-layout seed 10 (the extracted netlist draws other mismatch per finger).  A node above
-every source is not a state this circuit can reach; it looks like a false DC solution that the
-transient inherits.  The schematic shows it too, so it is for the amplifier's owner (start the
-transient from a ramped supply, or `.ic`/`uic` on the outputs, or find the resistor model term).
-The verdict row stays FAIL (inf) as measured.
+With the kit's own res_xhigh_po model, one seed in 30 starts from a non-physical operating point
+and the transient stays there.  Gmin stepping (the benches before amp's fix 6dd20d3): pre seed 13,
+post seed 10, both outputs at ~3.83 V on a 3.3 V supply, ~2.6 mA of AVDD current.  Source
+stepping (amp's fix, on this branch now): pre seed 5 (output common mode -0.45 V, AVDD current
+reversed, ~2.4 mA), post seed 6 (common mode 3.82 V, ~1.9 mA).  The schematic shows it too, so it
+is for the amplifier's owner (a ramped-supply transient start, or the resistor model's term).  The
+verdict row stays FAIL (inf) as measured; `postlayout.md` lists the stuck seeds and, for
+information only, the figure without them.
 
 ## Known weaknesses (not fixed)
 - The routing is not symmetric between op-amps A and B: every multi-channel net runs to the spine at
