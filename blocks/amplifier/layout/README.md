@@ -93,14 +93,14 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 | area | 0.1176 mm^2 (343.1 x 342.7 um) | bounding box, rings and pin stubs included | - |
 | DRC | Magic drc(full) 0, KLayout feol/beol/offgrid 0 | reference layout | - |
 | LVS | unique match, pins matched, no property errors, totals equal; 4 pfet + 2 resistor dummies set aside | xschem LVS netlist of the schematic written from design.Sizes() | - |
-| gain, post | 99.852 (pre 99.864); 99.817 .. 99.880 over 17 corners | tt 27 C 3.3 V; long form tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | 1 per corner |
-| offset of the nominal netlist, post | -1.5 uV (pre -0.16 uV); -0.9 .. -2.3 uV over the 17 corners | no mismatch: layout asymmetry only | 1 per corner |
+| gain, post | 99.854 (pre 99.864); 99.817 .. 99.880 over 17 corners | tt 27 C 3.3 V; long form tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | 1 per corner |
+| offset of the nominal netlist, post | -1.45 uV (pre -0.16 uV); -0.91 .. -2.36 uV over the 17 corners | no mismatch: layout asymmetry only | 1 per corner |
 | offset Monte Carlo, post, stand-in resistor | mean -2.30, sigma 2.22, abs(mean) + 3 sigma 8.98 uV (pre: 0.47, 2.74, 8.69) | tt 27 C 3.3 V | seeds 1-30 |
 | offset Monte Carlo, post, kit resistor | FAIL: seed 6 stuck (see below); the other 29: abs(mean) + 3 sigma 8.93 uV (pre: seed 5 stuck, other 29: 8.48 uV) | tt 27 C 3.3 V, amp's source-stepping benches | seeds 1-30 |
 | offset Monte Carlo, CI form | abs(mean) + 3 sigma 8.94 uV | tt 27 C 3.3 V, stand-in resistor | seeds 1-4 |
 | AVDD current, post | 110.26 uA tt 27 C; max 110.59 uA (ff 85 C 3.6 V) | gain runs | 17 |
-| 10 kHz output ripple, nominal netlist | post 0.71 .. 1.05 mV (pre 0.01 .. 0.05 mV) | 17 corners | 17 |
-| input impedance 1 kHz | post ~400-430 MOhm (pre 496-532 MOhm) | 17 corners | 17 |
+| 10 kHz output ripple, nominal netlist | post 0.73 .. 1.05 mV (pre 0.01 .. 0.05 mV) | 17 corners | 17 |
+| input impedance 1 kHz | post 379 .. 429 MOhm (pre 496 .. 532 MOhm, sf -40 C excluded) | 17 corners | 17 |
 | mis-sized Rg fault: gain | 96.19 | tt 27 C 3.3 V | 1 |
 
 `postlayout.md` is the long form on the kit's res_xhigh_po model (as the amplifier's long-form
@@ -111,7 +111,8 @@ With the kit's own res_xhigh_po model, one seed in 30 starts from a non-physical
 and the transient stays there.  Gmin stepping (the benches before amp's fix 6dd20d3): pre seed 13,
 post seed 10, both outputs at ~3.83 V on a 3.3 V supply, ~2.6 mA of AVDD current.  Source
 stepping (amp's fix, on this branch now): pre seed 5 (output common mode -0.45 V, AVDD current
-reversed, ~2.4 mA), post seed 6 (common mode 3.82 V, ~1.9 mA).  The schematic shows it too, so it
+reversed, ~2.4 mA), post seed 6 (common mode 3.82 V, ~1.9 mA); and the pre-layout gain run at sf
+-40 C 3.3 V (gain 2.1, AVDD current -97 mA; its post-layout twin is normal, 99.876).  The schematic shows it too, so it
 is for the amplifier's owner (a ramped-supply transient start, or the resistor model's term).  The
 verdict row stays FAIL (inf) as measured; `postlayout.md` lists the stuck seeds and, for
 information only, the figure without them.
