@@ -98,6 +98,11 @@ def ideal_clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-
     return "\n".join(lines)
 
 
+def slow_factor() -> float:
+    """Timeout factor: a chopped run with the clock block takes 15-40x one with ideal clocks."""
+    return 40.0 if CLOCK_SOURCE == "block" else 1.0
+
+
 def clock_block_available() -> bool:
     return (spice.ROOT / "blocks/clocks/benches.py").is_file()
 
@@ -212,13 +217,31 @@ def n_workers(n: int) -> int:
 
 
 def run_jobs(jobs: list[Job], root: Path = WORK, workers: int | None = None,
-             times: dict | None = None, log=None) -> list[Path]:
+             times: dict | None = None, log=None, reuse: bool | None = None) -> list[Path]:
     """Run amplifier jobs with the house runner (cpelab.bench.run: parallel, timeouts, errors naming
-    the deck, the tag, the amplifier netlist and the ngspice log).  `times[tag]` = wall seconds."""
+    the deck, the tag, the amplifier netlist and the ngspice log).  `times[tag]` = wall seconds.
+    reuse (default REUSE): a job whose work folder holds the identical deck text and every expected
+    file is not run again (for the slow clock-block set; never used by the tests)."""
     amp_netlist()
     js = [j.to_job() for j in jobs]
-    return bench.run(js, root=root, workers=workers or n_workers(len(js)),
-                     log=log, times=times)
+    reuse = REUSE if reuse is None else reuse
+    todo = list(range(len(js)))
+    if reuse:
+        def done(k):
+            wd = Path(root) / js[k].tag
+            deck = wd / f"{Path(js[k].deck).stem}.spice"
+            return (deck.is_file() and deck.read_text() == js[k].text() and js[k].expect
+                    and all((wd / e).is_file() for e in js[k].expect))
+        todo = [k for k in todo if not done(k)]
+    wds = bench.run([js[k] for k in todo], root=root, workers=workers or n_workers(len(todo) or 1),
+                    log=log, times=times)
+    out = [Path(root) / j.tag for j in js]
+    for k, wd in zip(todo, wds):
+        out[k] = wd
+    return out
+
+
+REUSE = False
 
 
 def tran(tstop: float, out: str, vectors: str, maxstep: float = 200e-9, seeds: list[int] | None = None) -> str:

@@ -62,7 +62,7 @@ def mc(seeds, src="r1k", corner="tt", amp=None, clk="normal", tag="mc", times=No
     jobs = [b.Job(tag=f"{tag}_{src}_{corner}_{g[0]}", corner=corner, mm=True, src=src, amp=amp, clk=clk,
                   params={"CMSRC": f"sin(0 {CM_AMP:g} {f_cm:g})"},
                   run=b.tran(tstop, "mc.dat", b.VEC, seeds=g), expect=tuple(f"mc_{s}.dat" for s in g),
-                  timeout=120 + 60 * len(g) * (tstop / TSTOP))
+                  timeout=(120 + 60 * len(g) * (tstop / TSTOP)) * b.slow_factor())
             for g in groups]
     wds = b.run_jobs(jobs, times=times)
     res = []
@@ -86,7 +86,7 @@ def psrr(seeds, corner="tt", temp=27.0, vdd=3.3, amp=None, times=None, tag="psrr
                   params={"VDDSRC": f"dc {{vdd}} sin({{vdd}} {RIPPLE:g} {b.F_SIG:g})",
                           "VSSSRC": f"sin(0 {RIPPLE:g} {2 * b.F_SIG:g})"},
                   run=b.tran(TSTOP, "p.dat", b.VEC, seeds=g), expect=tuple(f"p_{s}.dat" for s in g),
-                  timeout=120 + 60 * len(g))
+                  timeout=(120 + 60 * len(g)) * b.slow_factor())
             for g in groups]
     wds = b.run_jobs(jobs, times=times)
     res = []

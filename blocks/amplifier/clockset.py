@@ -115,8 +115,10 @@ def write(r: dict, v: list[dict], out: Path) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--seeds", type=int, default=4)
+    ap.add_argument("--reuse", action="store_true", help="keep finished runs whose deck is unchanged")
     ap.add_argument("--out", type=Path, default=HERE / "clockset.md")
     a = ap.parse_args(argv)
+    b.REUSE = a.reuse
     r = collect(range(1, a.seeds + 1))
     v = verdicts(r)
     write(r, v, a.out)
