@@ -211,6 +211,33 @@ Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wal
   PH2 12, PH2B 8, PHD1 18, PHD1B 84, PHD2 19, PHD2B 19 fF (an earlier sizing gave up to 190 fF on
   PHD1B).  A driver sized for 0.2 pF per pin with 5-20 ns edges covers them.
 
+## With the real clock path (`clockset.md`, phase B)
+`python -m blocks.amplifier.clockset --seeds 3` (clock block from main, kit resistor model, 200 ns
+max step, 3 simulators; wall 729 s with the gain and noise runs reused from a first attempt that
+stopped on a too-short Monte Carlo timeout, now scaled by `benches.slow_factor()`):
+| figure | value | corner / conditions | runs |
+|---|---|---|---|
+| gain at 1 kHz | 99.8609 / 99.8828 / 99.8356 | tt 27 C 3.3 V / ss -40 C 3.0 V / ff 85 C 3.6 V | 3 |
+| I(AVDD) + I(DVDD) | 110.27 / 109.87 / 110.61 uA (I(DVDD) 0.36-0.48 nA: XSPICE divider) | same | 3 |
+| offset | -6.26, 0.30, -3.86 uV; |mean| + 3 sigma 13.23 uV (3 samples: weak) | tt 27 C 3.3 V | seeds 1-3 |
+| CMRR 1 kHz | 111.7 / 112.9 / 113.1 dB | tt 27 C | seeds 1-3 |
+| start-up | outputs settled 100 us after a 10 us AVDD ramp; VBP within 1 mV only 592 us after it (the shifters' edges pull AVDD through the package model every half period: the 1 mV criterion sees that), final OUTP 1.200 V | tt 27 C | 1 |
+| noise, chopped transient | 33.5 nV/rtHz with the clock block against 14.7 with voltage-source clocks, same trnoise seed 5, 4.2 ms, 2 ms Welch segments (3 segments, 500 Hz bins: both estimates are coarse) | tt 27 C | 1 each |
+The noise difference is NOT explained yet: a 4.2 ms record gives three Welch segments, so each
+figure is uncertain by tens of percent, but a factor 2.3 needs a longer run (>= 20 ms, about 2 h
+with the clock block) before the amp_noise row can be said to hold with the real clocks.  The
+amp_noise and PSRR rows are judged with voltage-source clocks only.
+
+## Lab 04 (labs/04)
+Handout (chopping, charge injection through the electrode's impedance, noise folding), stub
+(pins only), grader on the hardened machinery (cpelab.grading Limits/require/fresh_dir/check_logs,
+cpelab.netlist_filter on the schematic before xschem and on the netlist, kit-device check): pins,
+kit devices only (a non-kit netlist is never simulated), amp_gain (tt 27 C) and amp_offset (seeds
+1-4) with this block's own benches (stand-in resistor, voltage-source clocks).  Proofs
+(tests/test_lab04_proof.py): the reference passes (4 tests); the stub fails (no device); the
+demodulator on the other phase fails gain and offset; Rg units 3 % long fail gain; an amplifier of
+two VCVS op-amps and ideal resistors fails the kit check and is not simulated.
+
 ## Benches and their lengths
 - Every chopped window starts at 0.2 ms (the closed loop's time constant is 5-10 us; the
   operating point is computed with the clocks in phase 1) and lasts 1 ms = one period of 1 kHz and
