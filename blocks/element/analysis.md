@@ -132,9 +132,3 @@ on top of it).
 | amp_cmrr | CMRR | >= 80 dB | >= 80 dB | confirmed | 1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched | Three-op-amp topology: CMRR ~ G/(resistor mismatch) = 100/1e-3 -> 100 dB before chopping; chopping moves the stage's own mismatch out of band. |
 | amp_psrr | PSRR at 1 kHz | >= 80 dB | >= 80 dB | confirmed | 1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin | Differential signal path with a current-source tail: supply coupling is a mismatch term (~1e-3) times the tail's output conductance ratio (~1e-2); at 1 kHz the package impedance is negligible. |
 | amp_supply | supply current at 3.3 V | <= 200 uA | <= 200 uA | confirmed | 3.3 V, all corners, 85 C, clock divider and level shifters included | Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C. |
-| clk_f_chop | chopping frequency (PH1/PH2 repetition rate) | 10 kHz (amp_offset condition) | 9.99 .. 10.01 kHz | added | MCLK = 1.28 MHz exactly (bench source); RSTB released; PH1 rising edges counted and timed over one chop period; transistor level at tt 27 C 1.8/3.3 V, ss -40 C 1.62/3.6 V, ff 85 C 1.98/3.0 V (long form) and the validated XSPICE fast divider (CI) | amp_offset is specified with chopping at 10 kHz and its residual-offset term scales with f_chop. The divider is exact (MCLK / 128), so any error is a missing or extra stage or a lost toggle; +-0.1 % is far tighter than either (a lost stage gives 20 kHz) and wider than the edge-timing resolution of the bench. The master clock's own tolerance is the system's. |
-| clk_nonoverlap | non-overlap of PH1 and PH2 at the 3.3 V outputs | (issue 11: >= 50 ns target at every corner) | >= 50 ns | added | from one phase falling through 10 % of AVDD to the other rising through 10 % of AVDD, both transitions of a chop period; 0.5 pF per output pin (2 pF variant in the datasheet); corners as clk_f_chop | PH1 and PH2 drive the straight and crossed switches of the input chopper: an overlap shorts the amplifier inputs through two switches and dumps charge into the source. 50 ns covers the phase-to-phase delay spread of two level shifters (a few ns) and the switches' own turn-off time with a factor of ten; the design delivers one master period (781 ns), independent of corner, at a cost of 1.6 % of each half period. |
-| clk_duty_error | duty-cycle error |T_PH1 - T_PH2| / T_chop | (information implied by issue 11) | <= 0.1 % | added | high times of PH1 and PH2 at 50 % of AVDD within one chop period; corners as clk_f_chop | Unequal phase lengths leave a fraction (duty error) of the amplifier's un-chopped offset (a few mV for a g5v0d10v5 pair, kit-notes Avt) at the output of the demodulator: 0.1 % of 5 mV is 5 uV, a quarter of amp_offset. Both phases are 63 master periods by construction; only shifter delay differences (ns against 100 us) remain. |
-| clk_supply | supply current of the clock domain (DVDD + AVDD + MCLK input charge) | (amp_supply reason: divider and shifters under 10 uA at 10 kHz) | <= 10 uA | added | average over one chop period at transistor level, 0.5 pF per 3.3 V output, 1.28 MHz MCLK; tt 27 C 1.8/3.3 V, ss -40 C 1.62/3.6 V, ff 85 C 1.98/3.0 V | amp_supply (<= 200 uA at 3.3 V) budgets the divider and shifters under 10 uA; this row holds the clock path to that share. DVDD, AVDD and the charge the MCLK source delivers into the flip-flop clock pins are added as if all came from one supply (conservative for the 3.3 V budget). |
-| clk_ls_static | level-shifter static supply current (AVDD + DVDD), either output state | (issue 11: no static current) | <= 100 nA | added | one ls_1v8_3v3, input settled high and low; tt ss ff sf fs x -40/27/85 C x DVDD 1.62/1.8/1.98 x AVDD 3.0/3.3/3.6 V (short form: the three corners of clk_f_chop); also after power-up with either supply first | A correctly flipped cross-coupled shifter conducts only leakage (pA to nA); a shifter that fails to flip, or a ratioed one, fights its latch and draws tens of uA (75 uA measured with undersized pull-downs). 100 nA separates the two by orders of magnitude and stays 1 % of the clk_supply budget. |
-| clk_edge | 10-90 % edge time of PH1/PH1B/PH2/PH2B into 2 pF | (issue 11: state the edge times into the switch load) | <= 10 ns | added | one ls_1v8_3v3 with 2 pF on OUT and OUTB (four times the assumed 0.5 pF switch gate); worst of rise and fall; corners as clk_ls_static | Edges must be short against the 781 ns non-overlap so that a switch is fully off well before the other phase starts; 10 ns keeps that below 2 % of the non-overlap at four times the assumed load. Faster edges are not required (charge injection is set by the switch, not by the edge). |
