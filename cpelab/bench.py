@@ -98,7 +98,7 @@ class Bench:
     name: str
     deck: Path                              # the deck in the block's tb/
     points: tuple = (("", {}),)             # (label, params[, Job field overrides]) per run
-    conditions: tuple = (("tt", 27),)       # (corner, temperature in C)
+    conditions: tuple = (("tt", 27),)       # (corner, temperature in C[, {per-condition params}])
     seeds: tuple = (None,)                  # Monte Carlo seeds ($SEED); None: no seed
     params: dict = field(default_factory=dict)   # fixed parameters of every run
     rows: tuple = ()                        # spec rows this bench feeds
@@ -106,6 +106,7 @@ class Bench:
     timeout: float = 120
     mm: bool = False                        # mismatch model sections
     keep: tuple = models.KEEP_FETS
+    rtc: bool = True                        # res_xhigh_po temperature correction (cpelab.models)
     measure: Callable | None = None         # measure(bench, work folders) -> dict
     dut: Callable | None = None             # dut() -> default netlist of the device under test
     doc: str = ""
@@ -119,22 +120,27 @@ class Bench:
         if dut is None and self.dut is not None:
             dut = self.dut()
         out = []
-        for corner, temp in (self.conditions if conditions is None else conditions):
+        for cond in (self.conditions if conditions is None else conditions):
+            # (corner, temp) or (corner, temp, {per-condition parameters}), e.g. supply voltages
+            corner, temp = cond[0], cond[1]
+            cpar = dict(cond[2]) if len(cond) > 2 else {}
+            ptag = "".join(f"_{k}{v:g}" if isinstance(v, (int, float)) else f"_{k}{v}"
+                           for k, v in cpar.items()).replace("-", "m")
             for seed in self.seeds:
                 for pt in self.points:
                     plabel, p = pt[0], pt[1]
                     over = pt[2] if len(pt) > 2 else {}
-                    params = {"TEMP": temp, **self.params, **p}
+                    params = {"TEMP": temp, **self.params, **cpar, **p}
                     stag = ""
                     if seed is not None:
                         params["SEED"] = seed
                         stag = f"_s{seed}"
                     ctag = corner.replace("+", "_")
                     out.append(Job(
-                        deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{stag}{'_' if plabel else ''}{plabel}",
+                        deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{ptag}{stag}{'_' if plabel else ''}{plabel}",
                         params=params, corner=corner, mm=self.mm, dut=dut, expect=self.expect,
-                        timeout=self.timeout, keep=self.keep, bench=self.name, kit=self.kit,
-                        label=" ".join(x for x in (self.name, corner, f"{temp:g} C",
+                        timeout=self.timeout, keep=self.keep, rtc=self.rtc, bench=self.name, kit=self.kit,
+                        label=" ".join(x for x in (self.name, corner, f"{temp:g} C", ptag.replace("_", " ").strip(),
                                                    f"seed {seed}" if seed is not None else "", plabel) if x),
                         **over))
         return out
@@ -240,8 +246,8 @@ def main(argv=None) -> int:
     b = blk.benches[a.bench]
     conds = None
     if a.corner or a.temp is not None:
-        c0, t0 = b.conditions[0]
-        conds = [(a.corner or c0, a.temp if a.temp is not None else t0)]
+        c0, t0, *rest = b.conditions[0]
+        conds = [(a.corner or c0, a.temp if a.temp is not None else t0, *rest)]
     m = b.run(conds, workers=a.jobs, log=lambda s: print(s, flush=True))
     blk.print_bench(b.name, m)
     return 0

@@ -27,10 +27,18 @@ Noise of res_xhigh_po: for the same reason (an expression-valued resistor is a b
 element) ngspice gives the body resistor no thermal noise at all.  `rnoise=True` (used by the noise
 bench only) adds the instance flag `noisy=1` to that line, which restores its 4kT/R noise; the
 noise bench reports the element's noise both ways.
+
+hd standard cells: `keep=KEEP_HD` keeps their nfet_01v8 / pfet_01v8_hvt (and the 3.3 V
+g5v0d10v5 pair of the level shifters); the legacy special_nfet_01v8 / special_pfet_01v8_hvt of
+their flip-flops come with the corner file corners/<fet>.spice that every trimmed file includes
+(adding them again redefines them and ngspice fails).  tests/test_clocks_models.py checks the
+trimmed file against the full library section.
 """
 from __future__ import annotations
 
 import hashlib
+import os
+import threading
 import re
 from pathlib import Path
 
@@ -44,6 +52,9 @@ RC = {"nom": ("res_nom", "cap_nom", "res_typical__cap_typical"),
       "hl": ("res_high", "cap_low", "res_high__cap_low"),
       "lh": ("res_low", "cap_high", "res_low__cap_high")}
 KEEP_FETS = ("sky130_fd_pr__nfet_g5v0d10v5",)
+# the hd cells at transistor level and the drawn 3.3 V level shifters (the clock block)
+KEEP_HD = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+           "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 
 # corner label -> (FET corner, R/C corner), as the library's own sections combine them
 CORNERS = {"tt": ("tt", "nom"), "ss": ("ss", "nom"), "ff": ("ff", "nom"), "sf": ("sf", "nom"),
@@ -63,17 +74,19 @@ def _lib_dir() -> Path:
 
 
 def _extract_fets(text: str, keep=KEEP_FETS) -> str:
-    out, on = [], False
+    out, on, found = [], False, set()
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith(".subckt"):
             on = low.split()[1] in keep
+            if on:
+                found.add(low.split()[1])
         if on:
             out.append(line)
         if low.startswith(".ends") and on:
             on = False
-    if not out:
-        raise spice.SimulationError(f"no subcircuit {keep} found in models_fet.spice")
+    if found != set(keep):
+        raise spice.SimulationError(f"models_fet.spice lacks {sorted(set(keep) - found)}: the kit changed")
     return "\n".join(out) + "\n"
 
 
@@ -134,7 +147,7 @@ def model_file(fet: str = "tt", rc: str = "nom", mm: bool = False, rtc: bool = T
     p = OUT / f"{fet}_{rc}{'_mm' if mm else ''}{'' if rtc else '_kit'}{'_rn' if rnoise else ''}_{tag}.spice"
     if not p.is_file():
         OUT.mkdir(parents=True, exist_ok=True)
-        tmp = p.with_suffix(".tmp")
+        tmp = p.with_suffix(f".tmp{os.getpid()}_{threading.get_ident()}")
         tmp.write_text(text)
         tmp.replace(p)
     return p

@@ -1,19 +1,16 @@
-"""The trimmed clock model file gives the same waveforms as the kit's library section."""
+"""The trimmed clock model file (cpelab.models with keep=KEEP_HD, legacy=LEGACY_HD) gives the same
+waveforms as the kit's full library section (the runner's full_lib job)."""
 import numpy as np
 
 from blocks.clocks import benches as b
-from blocks.clocks import models
-from cpelab.spice import read_table, run
+from cpelab.bench import run
+from cpelab.spice import read_table
 
 
 def test_trimmed_models_equal_full_section():
-    deck = b.ls_deck(b.NOMINAL)
-    full = deck.replace(f'.include "{models.model_file("tt")}"', models.full_section("tt"))
-    assert full != deck
-    out = []
-    for name, text in (("trim", deck), ("full", full)):
-        wd = b.OUT / f"models_{name}"
-        run(text, name=f"models_{name}", workdir=wd, timeout=180, expect=("ls.txt",))
-        out.append(read_table(wd / "ls.txt"))
+    _, (trim,) = b.ls_jobs([b.NOMINAL])
+    _, (full,) = b.ls_jobs([b.NOMINAL], full_lib=True)
+    assert ".lib " in full.text() and ".lib " not in trim.text()
+    out = [read_table(wd / "ls.txt") for wd in run([trim, full], workers=2)]
     assert out[0].shape == out[1].shape
     assert np.max(np.abs(out[0][:, 1:4] - out[1][:, 1:4])) < 1e-6

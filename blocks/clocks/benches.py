@@ -26,10 +26,13 @@ from pathlib import Path
 
 import numpy as np
 
+from cpelab.bench import Bench
+from cpelab.bench import run as run_bench
 from cpelab.spice import BUILD, SimulationError, read_table, run, run_many
 
 from . import fastmodel, models, netlist, synth
 
+HERE = Path(__file__).resolve().parent
 OUT = BUILD / "clocks/benches"
 MCLK_HZ = 1.28e6
 STAGES = 7
@@ -94,17 +97,43 @@ def ls_netlist_text(wn: float | None = None) -> str:
     return text
 
 
-def ls_deck(cond: Cond, cload: float = LOAD, wn: float | None = None) -> str:
-    vl, vh = cond.vl, cond.vh
-    return "\n".join(_head(cond, "ls_1v8_3v3 bench") + [
-        ls_netlist_text(wn),
-        f"VDL DVDD 0 {vl:g}", f"VDH AVDD 0 {vh:g}",
-        f"VIN IN 0 PULSE(0 {vl:g} 100n 0.2n 0.2n 499.8n 1u)",
-        "X1 IN OUT OUTB DVDD 0 AVDD 0 ls_1v8_3v3",
-        f"CL1 OUT 0 {cload:g}", f"CL2 OUTB 0 {cload:g}",
-        ".option method=gear",     # trapezoidal ringing put +-4 uA of numerical noise on the supply
-        ".control", "set wr_singlescale", "tran 0.5n 2.2u 0 0.1n",
-        "wrdata ls.txt v(IN) v(OUT) v(OUTB) i(VDH) i(VDL)", ".endc", ".end"])
+def ls_dut(wn: float | None = None) -> Path:
+    """The shifter's netlist for $DUT (with `wn` the planted undersized pull-downs)."""
+    if wn is None:
+        return netlist.netlist("ls_1v8_3v3")
+    p = OUT / f"fault_wn{wn:g}" / "ls_1v8_3v3.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(ls_netlist_text(wn))
+    return p
+
+
+def cond_tuple(c: Cond) -> tuple:
+    """A Cond as a bench-runner condition: (corner, temp, {supplies})."""
+    return (c.corner, c.temp, {"VL": c.vl, "VH": c.vh})
+
+
+def _cond_of(t: tuple) -> Cond:
+    return Cond(t[0], t[1], t[2]["VL"], t[2]["VH"])
+
+
+def _ls_measure_bench(bench: Bench, wds: list) -> list[dict]:
+    return [ls_measure(read_table(Path(wd) / "ls.txt"), _cond_of(c)) for c, wd in zip(bench.conditions, wds)]
+
+
+LS = Bench(name="ls", deck=HERE / "tb/ls.spice", params={"CLOAD": LOAD}, conditions=(cond_tuple(NOMINAL),),
+           expect=("ls.txt",), timeout=120, keep=models.KEEP, rtc=False,
+           measure=_ls_measure_bench, dut=ls_dut, rows=("clk_ls_static", "clk_edge"),
+           doc="one ls_1v8_3v3 driven by a 1.8 V pulse: delays, edges, skew, static current, charge")
+
+
+def ls_jobs(conds, cload: float = LOAD, wn: float | None = None, full_lib: bool = False):
+    b = LS.with_(params={"CLOAD": cload}, conditions=tuple(cond_tuple(c) for c in conds))
+    js = b.jobs(dut=ls_dut(wn), tag=f"{cload * 1e12:g}pF{'' if wn is None else f'_wn{wn:g}'}_")
+    for j in js:
+        j.full_lib = full_lib
+        if full_lib:
+            j.tag += "_fulllib"
+    return b, js
 
 
 def ls_measure(tab: np.ndarray, cond: Cond) -> dict:
@@ -142,21 +171,14 @@ def ls_measure(tab: np.ndarray, cond: Cond) -> dict:
     return r
 
 
-def ls_bench(cond: Cond = NOMINAL, cload: float = LOAD, wn: float | None = None) -> dict:
-    wd = OUT / f"ls_{cond.label}_{cload * 1e12:g}pF{'' if wn is None else f'_wn{wn:g}'}"
-    run(ls_deck(cond, cload, wn), name="ls_bench", workdir=wd, timeout=120, expect=("ls.txt",))
-    return ls_measure(read_table(wd / "ls.txt"), cond)
-
-
 def ls_many(conds, cload: float = LOAD, wn: float | None = None, workers: int = 2) -> list[dict]:
-    jobs, dirs = [], []
-    for c in conds:
-        wd = OUT / f"ls_{c.label}_{cload * 1e12:g}pF{'' if wn is None else f'_wn{wn:g}'}"
-        jobs.append(dict(deck=ls_deck(c, cload, wn), name="ls_bench", workdir=wd, timeout=120,
-                         expect=("ls.txt",)))
-        dirs.append(wd)
-    run_many(jobs, workers=workers)
-    return [ls_measure(read_table(d / "ls.txt"), c) for d, c in zip(dirs, conds)]
+    """The `ls` bench over conditions (cpelab.bench runner)."""
+    b, js = ls_jobs(conds, cload, wn)
+    return b.measure(b, run_bench(js, workers=workers))
+
+
+def ls_bench(cond: Cond = NOMINAL, cload: float = LOAD, wn: float | None = None) -> dict:
+    return ls_many([cond], cload, wn, workers=1)[0]
 
 
 # ---------------------------------------------------------------- chop_clk decks

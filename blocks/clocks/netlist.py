@@ -20,7 +20,8 @@ class NetlistError(SimulationError):
     pass
 
 
-def netlist(cell: str, out_dir: Path | None = None, src_dir: Path = HERE, timeout: float = TIMEOUT) -> Path:
+def netlist(cell: str, out_dir: Path | None = None, src_dir: Path = HERE, timeout: float = TIMEOUT,
+            lvs: bool = False) -> Path:
     """xschem netlist of `cell`.sch (with every symbol it uses from src_dir) as a subcircuit."""
     exe = shutil.which("xschem")
     if not exe:
@@ -38,7 +39,7 @@ def netlist(cell: str, out_dir: Path | None = None, src_dir: Path = HERE, timeou
     tmp = Path(tempfile.mkdtemp(prefix=".xschem_", dir=out_dir))
     try:
         cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(pdk_root() / "sky130A/libs.tech/xschem/xschemrc"),
-               "--tcl", "set lvs_netlist 0; set top_is_subckt 1", "-o", str(tmp.resolve()),
+               "--tcl", f"set lvs_netlist {int(lvs)}; set top_is_subckt 1", "-o", str(tmp.resolve()),
                "-N", target.name, str(sch.resolve())]
         try:
             proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=timeout,

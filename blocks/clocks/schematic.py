@@ -45,7 +45,7 @@ class Fet:
 # WN_PD is what the planted fault undersizes (tests/test_clocks_faults.py).
 WN_PD, L_PD = 4.0, 0.5
 LS_FETS = (
-    Fet("MI1", "n18", "INB", "IN", "DVSS", "DVSS", 0.65, 0.15, "input inverter"),
+    Fet("MI1", "n18", "INB", "IN", "DVSS", "AVSS", 0.65, 0.15, "input inverter: body on the p-substrate (AVSS), source DVSS"),
     Fet("MI2", "p18", "INB", "IN", "DVDD", "DVDD", 1.0, 0.15, "input inverter"),
     Fet("MN1", "n5", "A", "IN", "AVSS", "AVSS", WN_PD, L_PD, "pull-down"),
     Fet("MN2", "n5", "B", "INB", "AVSS", "AVSS", WN_PD, L_PD, "pull-down"),
