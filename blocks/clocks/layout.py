@@ -219,3 +219,50 @@ CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lambda source="r
             devices=KIT_DEVICES, structure=STRUCTURE, lvs_exact=True,
             faults=_faults.for_cell(TOP, ("guard_cut",)))
 FLOW = Flow(CELL)
+
+
+# ---------------------------------------------------------------- planted faults
+def _load(src: Path):
+    ly = db.Layout()
+    ly.read(str(src))
+    return ly, ly.cell(TOP)
+
+
+def fault_spacing(src: Path, dst: Path) -> Path:
+    """The AVDD track moved down to 0.10 um from the OUTB track below it (met1 spacing 0.14 um)."""
+    ly, top = _load(src)
+    m1 = ly.layer(*SKY130["met1"])
+    tracks = sorted([s for s in top.shapes(m1).each() if s.bbox().height() == TW and s.bbox().width() > 20000],
+                    key=lambda s: s.bbox().bottom)
+    ys = sorted({s.bbox().center().y for s in tracks})
+    # top tracks from the bottom up are TOP_NETS; AVDD is the second highest
+    avdd = [s for s in tracks if s.bbox().center().y == ys[-2]]
+    if not avdd:
+        raise RuntimeError("fault_spacing: AVDD track not found")
+    for s in avdd:
+        s.transform(db.Trans(0, -(PITCH - TW - 100)))
+    return _faults._write(ly, dst)
+
+
+def fault_open(src: Path, dst: Path, device: str = "MB2N") -> Path:
+    """The met2 column from `device`'s right strip (MB2N: its drain on OUT) up to its track deleted."""
+    ly, top = _load(src)
+    inst = next(i for i in top.each_inst() if i.cell.name == f"dev_{device}")
+    bb = inst.bbox()
+    m2 = ly.layer(*SKY130["met2"])
+    cols = [s for s in top.shapes(m2).each() if s.bbox().width() == COL and s.bbox().top > bb.top + 1000
+            and bb.center().x < s.bbox().center().x < bb.right]
+    cols = sorted(cols, key=lambda s: s.bbox().center().x)
+    if not cols:
+        raise RuntimeError(f"fault_open: no column of {device}")
+    top.shapes(m2).erase(cols[0])
+    return _faults._write(ly, dst)
+
+
+def fault_guard_cut(src: Path, dst: Path) -> Path:
+    return _faults.cut_guard_ring(src, dst, TOP)
+
+
+FAULTS = {"spacing": fault_spacing, "open": fault_open, "guard_cut": fault_guard_cut}
+CELL.faults.clear()
+CELL.faults.update(FAULTS)

@@ -1,0 +1,41 @@
+"""Sign-off of the level shifter layout ls_1v8_3v3 (cpelab.signoff) and its planted faults:
+a spacing cut fails DRC (Magic and KLayout), an open fails LVS, a cut guard ring fails the
+structure check."""
+import pytest
+
+from blocks.clocks import layout as L
+
+
+@pytest.fixture(scope="module")
+def gds():
+    return L.FLOW.build_layout()
+
+
+@pytest.fixture(scope="module")
+def signoff(gds):
+    return L.FLOW.signoff(pex_mode=None, gds=gds)
+
+
+def test_reference_signs_off(signoff):
+    assert signoff["drc_magic"] == 0
+    assert signoff["drc_klayout"] == 0
+    assert signoff["lvs_pass"], signoff["lvs_lines"]
+    assert signoff["lvs_devices"] == "counts and sizes equal"
+    assert signoff["structure"] == "ok"
+    assert signoff["pass"]
+
+
+def test_spacing_cut_fails_drc(gds, tmp_path):
+    bad = L.FAULTS["spacing"](gds, tmp_path / "spacing.gds")
+    assert L.FLOW.run_drc_magic(bad, work=tmp_path / "m") > 0
+    assert L.FLOW.run_drc_klayout(bad, work=tmp_path / "k") > 0
+
+
+def test_open_fails_lvs(gds, tmp_path):
+    bad = L.FAULTS["open"](gds, tmp_path / "open.gds")
+    assert not L.FLOW.run_lvs(bad, work=tmp_path / "lvs")["pass"]
+
+
+def test_guard_cut_fails_structure(gds, tmp_path):
+    bad = L.FAULTS["guard_cut"](gds, tmp_path / "guard.gds")
+    assert L.FLOW.check_structure(bad)
