@@ -105,6 +105,11 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
         out["timing"]["clock_tr_s"] = time.time() - t
         # N = 7 comparison over one chop period: the transistor tt run against the fast tt run
         out["compare7"] = b.compare_runs(out["clock_tr"][0], out["clock_fast"][0])
+        # and at every condition of the transistor runs (the fast model is timed at tt 27 C only)
+        out["compare7_conds"] = [{"cond": tr["cond"], **b.compare_runs(tr, fa),
+                                  "tr_mclk_to_ph1_ns": tr.get("t_mclk_to_ph1_ns"),
+                                  "fast_mclk_to_ph1_ns": fa.get("t_mclk_to_ph1_ns")}
+                                 for tr, fa in zip(out["clock_tr"], out["clock_fast"])]
     return out
 
 
@@ -219,6 +224,15 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
         c = d["compare7"]
         L.append(f"- N = 7 over one chop period (tt 27 C): edge counts equal: {c['edge_counts_equal']}, "
                  f"largest difference {c['max_edge_diff_ns']:.3g} ns: {'agree' if c['agree'] else 'DISAGREE'}.")
+    if d.get("compare7_conds"):
+        L += ["", "Agreement over corners (N = 7, one chop period; the fast model's clock-to-output is "
+              "calibrated at tt 27 C 1.8 V and not re-timed per corner):", "",
+              "| condition | edge counts equal | largest PH* edge difference (ns) | MCLK->PH1 transistor (ns) | "
+              "MCLK->PH1 fast (ns) | within 0.5 ns |", "|---|---|---|---|---|---|"]
+        for c in d["compare7_conds"]:
+            L.append(f"| {c['cond']} | {c['edge_counts_equal']} | {c['max_edge_diff_ns']:.3g} | "
+                     f"{_fmt(c['tr_mclk_to_ph1_ns'])} | {_fmt(c['fast_mclk_to_ph1_ns'])} | "
+                     f"{'yes' if c['agree'] else '**no**'} |")
     L += ["", "## Level shifter (one ls_1v8_3v3)", "",
           "| condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | "
           "OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |",
