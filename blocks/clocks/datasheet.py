@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cpelab import datasheet as DS
 from cpelab import spec
 from cpelab.spice import BUILD, read_table
 
@@ -113,50 +114,73 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
     return out
 
 
-def figures(d: dict) -> dict[str, tuple[float, str]]:
-    """Worst value of every clk_* row over what was measured, with where it was found."""
+def figures(d: dict) -> dict:
+    """Every clk_* row: (values over what was measured, typical, worst value, where the worst is)."""
     f = {}
     clocks = d.get("clock_tr") or d["clock_fast"]
     src = "transistor level" if d.get("clock_tr") else "fast divider + transistor shifters"
-    fc = [(abs(r["f_chop_Hz"] / 1e3 - 10.0), r["f_chop_Hz"] / 1e3, r["cond"]) for r in clocks]
-    w = max(fc)
-    f["clk_f_chop"] = (w[1], f"{w[2]} ({src})")
-    no = min([(r["nonoverlap_min_ns"], f"{r['cond']} ({src}, 0.5 pF)") for r in clocks] +
-             [(r["nonoverlap_min_ns"], f"{r['cond']} (fast divider, 2 pF)") for r in d.get("clock_fast_heavy", [])])
-    f["clk_nonoverlap"] = no
-    de = max((abs(r["duty_error_pct"]), r["cond"]) for r in clocks)
-    f["clk_duty_error"] = (de[0], f"{de[1]} ({src})")
+    fc = [r["f_chop_Hz"] / 1e3 for r in clocks]
+    i = int(np.argmax([abs(x - 10.0) for x in fc]))
+    f["clk_f_chop"] = (fc, fc[0], fc[i], f"{clocks[i]['cond']} ({src})")
+    no = [(r["nonoverlap_min_ns"], f"{r['cond']} ({src}, 0.5 pF)") for r in clocks] + \
+         [(r["nonoverlap_min_ns"], f"{r['cond']} (fast divider, 2 pF)") for r in d.get("clock_fast_heavy", [])]
+    w = min(no)
+    f["clk_nonoverlap"] = ([x for x, _ in no], no[0][0], w[0], w[1])
+    de = [(abs(r["duty_error_pct"]), r["cond"]) for r in clocks]
+    w = max(de)
+    f["clk_duty_error"] = ([x for x, _ in de], de[0][0], w[0], f"{w[1]} ({src})")
     if d.get("clock_tr"):
-        su = max((r["i_dvdd_uA"] + r["i_avdd_uA"] + r["i_mclk_uA"], r["cond"]) for r in d["clock_tr"])
-        f["clk_supply"] = (su[0], f"{su[1]} (transistor level, one chop period)")
-    st = max((r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"])
-    pu = max((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2 for p in d["powerup"])  # per shifter
-    f["clk_ls_static"] = (max(st[0], pu), st[1] if st[0] >= pu else
-                          "chop_clk after power-up: half its supply current, divider leakage included")
-    ed = max((max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"])
-    f["clk_edge"] = (ed[0], ed[1])
+        su = [(r["i_dvdd_uA"] + r["i_avdd_uA"] + r["i_mclk_uA"], r["cond"]) for r in d["clock_tr"]]
+        w = max(su)
+        f["clk_supply"] = ([x for x, _ in su], su[0][0], w[0], f"{w[1]} (transistor level, one chop period)")
+    st = [(r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"]]
+    pu = [((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2,       # per shifter
+           "chop_clk after power-up: half its supply current, divider leakage included") for p in d["powerup"]]
+    w = max(st + pu)
+    f["clk_ls_static"] = ([x for x, _ in st + pu], st[0][0], w[0], w[1])
+    ed = [(max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"]]
+    if ed:
+        w = max(ed)
+        f["clk_edge"] = ([x for x, _ in ed], ed[0][0], w[0], f"{w[1]} (2 pF)")
     return f
 
 
-def judge(d: dict) -> list[tuple[str, bool, str]]:
-    rows = spec.load()
+def verdicts(d: dict) -> list[dict]:
+    """cpelab.datasheet verdicts of the clk_* rows (judged on the worst value)."""
+    rows, f = spec.load(), figures(d)
     out = []
-    for rid, (val, where) in figures(d).items():
-        ok, msg = rows[rid].judge(val)
-        out.append((rid, ok, f"{msg} [worst at {where}]"))
-    # a shifter that does not flip, or a power-up that is not defined, fails outright
+    for rid in ROWS:
+        if rid in f:
+            vals, typ, worst, where = f[rid]
+            out.append(DS.verdict(rows, rid, vals, typ, [worst], f"worst at {where}"))
+        else:
+            out.append(DS.verdict(rows, rid, None, None, None,
+                                  "transistor-level chop period: long form only" if rid == "clk_supply"
+                                  else "no flipping shifter into 2 pF"))
+    return out
+
+
+def checks(d: dict) -> list[tuple[str, bool, str]]:
+    """Checks that are not spec rows: the shifter flips, the power-up state is defined, the
+    divider divides by 2**STAGES."""
+    out = []
     for r in d["ls"] + d["ls_heavy"]:
-        if not r["flips"]:
-            out.append(("ls_flips", False, f"level shifter did not flip at {r['cond']}"))
+        out.append(("ls_flips", bool(r["flips"]), f"level shifter {'flips' if r['flips'] else 'did not flip'} "
+                                                  f"at {r['cond']}"))
     for p in d["powerup"]:
-        if not p["defined"]:
-            out.append(("powerup", False, f"power-up, {p['first']} first, {p['cond']}: state not defined "
-                                          f"(PH max {p['ph_max_V']:.3g} V, PHB min {p['phb_min_after_V']:.3g} V)"))
+        out.append(("powerup", bool(p["defined"]),
+                    f"power-up, {p['first']} first, {p['cond']}: state {'defined' if p['defined'] else 'NOT defined'} "
+                    f"(PH max {p['ph_max_V']:.3g} V, PHB min {p['phb_min_after_V']:.3g} V)"))
     for r in d["clock_fast"] + d.get("clock_tr", []):
         ok, msg = b.check_frequency(r)
-        if not ok:
-            out.append(("frequency", False, f"{r['cond']}: {msg}"))
+        out.append(("frequency", ok, f"{r['cond']}: {msg}"))
     return out
+
+
+def judge(d: dict) -> list[tuple[str, bool, str]]:
+    """(row or check, ok, message) for every measured row and every failed check."""
+    return [(v["id"], bool(v["ok"]), f"{v['msg']} [{v['note']}]") for v in verdicts(d) if v["ok"] is not None] + \
+        [c for c in checks(d) if not c[1]]
 
 
 def _fmt(x, n=3):
@@ -164,20 +188,16 @@ def _fmt(x, n=3):
 
 
 def write(d: dict, out_md: Path, plots: Path | None) -> str:
-    L = [f"# chop_clk datasheet ({d['form']} form)", "",
-         "Generated by `python -m blocks.clocks.datasheet" + (" --long" if d["form"] == "long" else "") +
-         "`; do not edit. Design notes: `blocks/clocks/README.md`. Every figure below was measured by the "
-         "benches in `blocks/clocks/benches.py` (ngspice 45, trimmed combined sky130 models, hd cells "
-         "from the kit SPICE); no Monte Carlo (no seed): corners and supplies only.", "",
-         f"MCLK {b.MCLK_HZ / 1e6:g} MHz, divide by {2 ** b.STAGES}, load {b.LOAD * 1e12:g} pF per 3.3 V "
-         f"output (2 pF variant where stated).", "", "## Specification rows", "",
-         "| row | limit | result | verdict |", "|---|---|---|---|"]
-    rows = spec.load()
-    for rid, ok, msg in judge(d):
-        lim = rows[rid].limit_text() if rid in rows else "-"
-        L.append(f"| {rid} | {lim} | {msg} | {'pass' if ok else 'FAIL'} |")
-    if "clk_supply" not in figures(d):
-        L.append("| clk_supply | <= 10 uA | measured in the long form only (transistor-level chop period) | - |")
+    intro = ["Generated by `python -m blocks.clocks.datasheet" + (" --long" if d["form"] == "long" else "") +
+             "`; do not edit. Design notes: `blocks/clocks/README.md`. Every figure below was measured by the "
+             "benches in `blocks/clocks/benches.py` (ngspice 45, trimmed combined sky130 models, hd cells "
+             "from the kit SPICE); no Monte Carlo (no seed): corners and supplies only.", "",
+             f"MCLK {b.MCLK_HZ / 1e6:g} MHz, divide by {2 ** b.STAGES}, load {b.LOAD * 1e12:g} pF per 3.3 V "
+             f"output (2 pF variant where stated). Each row is judged on its worst value (min/typ/max over "
+             f"the conditions measured; typ = tt 27 C, 1.8/3.3 V).", ""]
+    cs = checks(d)
+    L = ["## Checks", "", f"{sum(ok for _, ok, _ in cs)} of {len(cs)} checks pass (shifter flips, power-up "
+         "state defined, divide ratio)."] + [f"- FAIL {n}: {m}" for n, ok, m in cs if not ok]
     L += ["", "## Clock path over one chop period", "",
           "| model | condition | f_chop (kHz) | PH1 high (us) | PH2 high (us) | duty error (%) | "
           "non-overlap (ns) | MCLK->PH1 (ns) | I DVDD (uA) | I AVDD (uA) | I MCLK (uA) | PH1 rises |",
@@ -255,18 +275,14 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
     for p in d["powerup"]:
         L.append(f"| {p['cond']} | {p['first']} | {p.get('ramp_us', 10):g} | {p['ph_max_V']:.3g} | {p['phb_min_after_V']:.4g} | "
                  f"{p['i_static_avdd_nA']:.3g} | {p['i_static_dvdd_nA']:.3g} | {p['defined']} |")
-    L += ["", "## Bench run times (this machine, wall clock, up to 3 parallel simulators)", ""]
-    for k, v in d["timing"].items():
-        L.append(f"- {k}: {v:.0f} s" + (" (cached chop-period runs measured again)" if k == "clock_tr_s" and v < 60 else ""))
-    for r in d.get("clock_tr", []) + ([d["clock_tr_fault"]] if d.get("clock_tr_fault") else []):
-        L.append(f"- transistor-level chop period, {r['cond']}, N = {r['stages']}: {r.get('wall_s', 0):.0f} s")
     if plots:
-        L += ["", "## Plots", "", "![phases](plots/phases.png)", "", "![shifter](plots/shifter.png)"]
         _plots(d, plots)
-    text = "\n".join(L) + "\n"
-    out_md.parent.mkdir(parents=True, exist_ok=True)
-    out_md.write_text(text)
-    return text
+    DS.write(out_md, f"chop_clk datasheet ({d['form']} form)", intro, verdicts(d), "Specification rows",
+             [L], plots)
+    DS.runtime_log(BUILD / "clocks/runtime.log", "clocks", d["form"],
+                   {**d["timing"], **{f"clock_tr {r['cond']} N={r['stages']}": r.get("wall_s", 0)
+                                      for r in d.get("clock_tr", []) + [d.get("clock_tr_fault") or {}] if r}})
+    return out_md.read_text()
 
 
 def _ls_line(r, load, note=""):
@@ -329,6 +345,7 @@ def main(argv=None) -> int:
         r.pop("_edges", None)
     (BUILD / f"clocks/datasheet_{d['form']}.json").write_text(json.dumps(slim, indent=1, default=float))
     write(d, md, pl)
+    DS.print_verdicts(verdicts(d))
     fails = [m for _, ok, m in judge(d) if not ok]
     for m in fails:
         print("FAIL", m, file=sys.stderr)
