@@ -39,3 +39,15 @@ def test_open_fails_lvs(gds, tmp_path):
 def test_guard_cut_fails_structure(gds, tmp_path):
     bad = L.FAULTS["guard_cut"](gds, tmp_path / "guard.gds")
     assert L.FLOW.check_structure(bad)
+
+
+def test_divider_pnr_signs_off():
+    """The hd divider placed and routed by OpenROAD from the kit's cells: Magic drc(full) and the
+    KLayout deck clean (tap cells in every row), LVS with the hd cells compared at their own level."""
+    from blocks.clocks import pnr as P
+    g = P.DIV_FLOW.build_layout()
+    assert P.DIV_FLOW.run_drc_magic(g) == 0
+    assert P.DIV_FLOW.run_drc_klayout(g) == 0
+    r = P.DIV_FLOW.run_lvs(g)
+    assert r["pass"], r["lines"][-4:]
+    assert r["devices"] == []

@@ -24,4 +24,6 @@ class Cell:
     kit: str = "sky130A"                       # kit folder under $PDK_ROOT (cpelab.signoff.tools.KITS)
     klayout_drc: Callable | None = None        # klayout_drc(gds, work) -> error count, for a kit whose
                                                # KLayout deck the flow does not run itself
+    lvs_extract: str = "extract.tcl"          # flow/magic script of the LVS extraction; "extract_hier.tcl"
+                                               # keeps standard cells as subcircuits (hd designs)
     extra_checks: tuple = ()                   # (name, fn(gds) -> list of problems) run by signoff()

@@ -71,7 +71,8 @@ class Flow:
                 timeout: float = 900, exact: bool | None = None) -> dict:
         sch = schematic or self.schematic_netlist()
         return lvs.run_lvs(gds, sch, self.TOP, tuple(self.cell.devices), work, timeout,
-                           self.cell.lvs_exact if exact is None else exact, self.cell.kit)
+                           self.cell.lvs_exact if exact is None else exact, self.cell.kit,
+                           self.cell.lvs_extract)
 
     def extract(self, gds: Path, work: Path, timeout: float = 900) -> Path:
         return lvs.extract(gds, self.TOP, work, timeout, self.cell.kit)

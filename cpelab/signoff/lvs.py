@@ -20,14 +20,16 @@ from . import tools
 from .tools import FlowError
 
 
-def extract(gds: Path, top: str, work: Path, timeout: float = 900, kit: str = tools.DEFAULT_KIT) -> Path:
-    """Magic extraction (own process) of the flattened top cell -> work/<top>.spice."""
+def extract(gds: Path, top: str, work: Path, timeout: float = 900, kit: str = tools.DEFAULT_KIT,
+            script: str = "extract.tcl") -> Path:
+    """Magic extraction (own process) of the flattened top cell -> work/<top>.spice
+    (script="extract_hier.tcl": the hierarchy kept, standard cells as subcircuits)."""
     gds = Path(gds).resolve()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("*.ext"):
         f.unlink()
-    tools.magic("extract.tcl", work, {"CELL": top, "GDS": gds}, timeout, kit=kit)
+    tools.magic(script, work, {"CELL": top, "GDS": gds}, timeout, kit=kit)
     sp = work / f"{top}.spice"
     if not sp.is_file():
         raise FlowError(f"Magic extraction wrote no netlist; see {work}/extract.log")
@@ -158,8 +160,8 @@ def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, tim
 
 
 def run_lvs(gds: Path, sch: Path, top: str, models: tuple, work: Path | None = None, timeout: float = 900,
-            exact: bool = True, kit: str = tools.DEFAULT_KIT) -> dict:
+            exact: bool = True, kit: str = tools.DEFAULT_KIT, script: str = "extract.tcl") -> dict:
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / "lvs")
-    lay_sp = extract(gds, top, work, timeout, kit)
+    lay_sp = extract(gds, top, work, timeout, kit, script)
     return netgen_lvs(lay_sp, Path(sch).resolve(), top, work, models, timeout, exact, kit)
