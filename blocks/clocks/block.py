@@ -3,8 +3,10 @@
 Cell: chop_clk (hd divider + two drawn 1.8 -> 3.3 V level shifters), netlisted by xschem
 (blocks.clocks.netlist).  Benches: the `ls` bench as a cpelab.bench declaration (blocks.clocks.benches.LS);
 the chop_clk transient, power-up and fast-model comparison decks are built by blocks.clocks.benches
-(they need the yosys divider netlist and the XSPICE fast model).  Layout: the level shifter cell
-ls_1v8_3v3 (blocks.clocks.layout), signed off through cpelab.signoff (FLOW; `make clocks-signoff`).
+(they need the yosys divider netlist and the XSPICE fast model).  Layout: the whole clock cell
+chop_clk (blocks.clocks.clockcell: the OpenROAD-placed hd divider of blocks.clocks.pnr in its own
+isolated p-well + two level shifters of blocks.clocks.layout), signed off through cpelab.signoff
+(FLOW; `make clocks-signoff`).
 """
 from __future__ import annotations
 
@@ -32,7 +34,7 @@ def _print_bench(name, measured):
 
 def _flow():
     try:
-        from .layout import FLOW
+        from .clockcell import FLOW
     except ImportError:        # layout module not present
         return None
     return FLOW

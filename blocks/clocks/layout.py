@@ -114,8 +114,8 @@ class _Draw:
                 y += pitch
             x += pitch
 
-    def tap_ring(self, inner: db.Box, width: int):
-        """p-tap ring (tap, psdm, li, licons, met1, mcons) around `inner`; returns its outer box."""
+    def tap_ring(self, inner: db.Box, width: int, implant: str = "psdm"):
+        """Tap ring (tap, psdm or nsdm, li, licons, met1, mcons) around `inner`; returns its outer box."""
         o = inner.enlarged(width, width)
         sides = [db.Box(o.left, o.bottom, o.right, inner.bottom), db.Box(o.left, inner.top, o.right, o.top),
                  db.Box(o.left, inner.bottom, inner.left, inner.top),
@@ -123,7 +123,7 @@ class _Draw:
         for i, b in enumerate(sides):
             for k in ("tap", "li", "met1"):
                 self.box(k, b)
-            self.box("psdm", b.enlarged(125, 125))
+            self.box(implant, b.enlarged(125, 125))
             # contacts of the side bars kept 0.3 um from the corners (mcon spacing 0.19 um to the
             # top/bottom bars' contacts)
             cb = b if i < 2 else db.Box(b.left, b.bottom + 300, b.right, b.top - 300)
@@ -156,7 +156,8 @@ def place(out_gds: Path, devdir: Path) -> Path:
     ty = {n: ytop + i * PITCH for i, n in enumerate(TOP_NETS)}
     by = {n: ybot - i * PITCH for i, n in enumerate(BOT_NETS)}
     shared = [n for n in BOT_NETS if n in ty]        # nets on both sides: joined left of the row
-    x0, x1 = -1500 - 700 * (len(shared) + 1) - 1000, x - GAP + 1500
+    # 3.5 um of track right of the last device: room for the clock cell's supply via stacks
+    x0, x1 = -1500 - 700 * (len(shared) + 1) - 1000, x - GAP + 3500
     for n, y in list(ty.items()) + list(by.items()):
         d.box("met1", db.Box(x0, y - TW // 2, x1, y + TW // 2))
     for name, f, nets, bb in placed:

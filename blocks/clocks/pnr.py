@@ -29,6 +29,9 @@ TOP = "chop_div"
 PINS = ("MCLK", "RSTB", "PH1", "PH2", "DVDD", "DVSS")
 RENAME = {"clk": "MCLK", "rstb": "RSTB", "ph1": "PH1", "ph2": "PH2"}
 DIE, CORE = "0 0 40 40", "5 5 35 35"      # um; 25 cells + taps at ~45 % utilisation
+# pins on met3 at fixed places: inputs on the left edge, the phases on the right edge (towards the
+# level shifters of the clock cell), PH1 below PH2
+PIN_PLACES = "MCLK 0 15.3 RSTB 0 25.5 PH1 40 12.58 PH2 40 28.22"
 TIMEOUT = 600
 
 
@@ -54,7 +57,7 @@ def build(out_gds: Path) -> Path:
         de.unlink()
     log = tools.run(["openroad", "-exit", str(tools.FLOW / "openroad/pnr_hd.tcl")], work, TIMEOUT,
                     work / "pnr.log", {"PDK_ROOT": tools.pdk().parent, "VERILOG": v, "TOP": TOP,
-                                       "DIE": DIE, "CORE": CORE, "OUT": de})
+                                       "DIE": DIE, "CORE": CORE, "OUT": de, "PIN_PLACES": PIN_PLACES})
     viol = re.findall(r"Number of violations = (\d+)", log)
     if not de.is_file() or "[ERROR" in log:
         raise tools.FlowError(f"OpenROAD wrote no DEF or reported an error; see {work}/pnr.log")
