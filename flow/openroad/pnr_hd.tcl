@@ -36,7 +36,11 @@ add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 20.0 -offset 4.0
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
-place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
+if {[info exists env(PIN_PLACES)]} {
+    foreach {p x y} $env(PIN_PLACES) { place_pin -pin_name $p -layer met3 -location [list $x $y] -pin_size {0.8 0.4} }
+} else {
+    place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
+}
 global_placement -density 0.45 -skip_initial_place
 # one site of padding each side: without it a tap cell beside an xnor2 left nsdm 0.26 um apart
 # (nsdm.1, 0.38 um) in the kit KLayout deck
