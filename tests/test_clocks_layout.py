@@ -1,9 +1,16 @@
 """Sign-off of the level shifter layout ls_1v8_3v3 (cpelab.signoff) and its planted faults:
 a spacing cut fails DRC (Magic and KLayout), an open fails LVS, a cut guard ring fails the
 structure check."""
+import os
+
 import pytest
 
 from blocks.clocks import layout as L
+
+# long form only (CPELAB_LONG=1): in CI the whole clock cell (tests/test_clocks_clockcell.py) signs
+# off with both cells inside it and carries the planted faults
+pytestmark = pytest.mark.skipif(os.environ.get("CPELAB_LONG") != "1",
+                                reason="long form: CPELAB_LONG=1 (the clock cell test covers the cells in CI)")
 
 
 @pytest.fixture(scope="module")

@@ -90,6 +90,24 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
             out["clock_fast_heavy"] = list(pool.map(
                 lambda c: b.clock_bench(c, fast=True, cload=b.LOAD_HEAVY), b.SHORT))
     out["timing"]["clock_fast_s"] = time.time() - t
+    # post-layout: the level shifter's C-only extraction in the ls bench at the same conditions,
+    # and (long form) the clock cell's sign-off figures
+    t = time.time()
+    from . import layout as LSL
+    ls_gds = LSL.FLOW.build_layout()
+    ext = LSL.FLOW.extract_for_bench(ls_gds, "c")
+    bb, js = b.ls_jobs(b.SHORT)
+    for j in js:
+        j.dut, j.tag = ext.path, "pex_c_" + j.tag
+    out["ls_pex"] = bb.measure(bb, b.run_bench(js, workers=workers))
+    out["ls_pre"] = b.ls_many(b.SHORT, b.LOAD, workers=workers)
+    out["ls_area_um2"] = LSL.FLOW.bbox_area_mm2(ls_gds) * 1e6
+    if long:
+        from .clockcell import FLOW as CFLOW
+        so = CFLOW.signoff(pex_mode=None)
+        out["clockcell"] = {k: so[k] for k in ("area_mm2", "drc_magic", "drc_klayout", "lvs_pass", "lvs_lines",
+                                                "structure", "pass")}
+    out["timing"]["layout_s"] = time.time() - t
     t = time.time()
     out["compare"] = b.compare_fast(b.NOMINAL, stages=3)
     out["timing"]["compare_s"] = time.time() - t
@@ -169,8 +187,9 @@ def checks(d: dict) -> list[tuple[str, bool, str]]:
                                                   f"at {r['cond']}"))
     for p in d["powerup"]:
         out.append(("powerup", bool(p["defined"]),
-                    f"power-up, {p['first']} first, {p['cond']}: state {'defined' if p['defined'] else 'NOT defined'} "
-                    f"(PH max {p['ph_max_V']:.3g} V, PHB min {p['phb_min_after_V']:.3g} V)"))
+                    f"power-up, {p.get('first')} first, {p.get('cond')}: state "
+                    f"{'defined' if p['defined'] else 'NOT defined'} (PH max {_fmt(p.get('ph_max_V'))} V, "
+                    f"PHB min {_fmt(p.get('phb_min_after_V'))} V)"))
     for r in d["clock_fast"] + d.get("clock_tr", []):
         ok, msg = b.check_frequency(r)
         out.append(("frequency", ok, f"{r['cond']}: {msg}"))
@@ -253,6 +272,22 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
             L.append(f"| {c['cond']} | {c['edge_counts_equal']} | {c['max_edge_diff_ns']:.3g} | "
                      f"{_fmt(c['tr_mclk_to_ph1_ns'])} | {_fmt(c['fast_mclk_to_ph1_ns'])} | "
                      f"{'yes' if c['agree'] else '**no**'} |")
+    if d.get("ls_pex"):
+        L += ["", "## Level shifter after extraction (C-only, Magic; 0.5 pF load)", "",
+              f"Layout ls_1v8_3v3: {d['ls_area_um2']:.0f} um2 (guard ring included). Schematic / extracted:", "",
+              "| condition | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | static AVDD (nA) |",
+              "|---|---|---|---|---|---|"]
+        for pre, post in zip(d["ls_pre"], d["ls_pex"]):
+            cell = lambda k: (f"{_fmt(pre.get(k))} / {_fmt(post.get(k))}" if pre["flips"] and post["flips"]
+                              else "no flip")
+            L.append(f"| {pre['cond']} | {cell('t_pd_rise_ns')} | {cell('t_pd_fall_ns')} | {cell('t_rise_ns')} | "
+                     f"{cell('t_fall_ns')} | {_fmt(pre['i_static_avdd_nA'])} / {_fmt(post['i_static_avdd_nA'])} |")
+    if d.get("clockcell"):
+        c = d["clockcell"]
+        L += ["", "## Clock cell layout (chop_clk)", "",
+              f"- area {c['area_mm2'] * 1e6:.0f} um2 (outer guard ring included); Magic drc(full) {c['drc_magic']} "
+              f"errors, KLayout kit deck (feol, beol, offgrid) {c['drc_klayout']} errors; LVS (hierarchical, hd cells "
+              f"at their own level): {'match' if c['lvs_pass'] else 'FAIL'}; guard-ring structure: {c['structure']}."]
     L += ["", "## Level shifter (one ls_1v8_3v3)", "",
           "| condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | "
           "OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |",
