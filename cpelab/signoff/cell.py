@@ -27,3 +27,10 @@ class Cell:
     lvs_extract: str = "extract.tcl"          # flow/magic script of the LVS extraction; "extract_hier.tcl"
                                                # keeps standard cells as subcircuits (hd designs)
     extra_checks: tuple = ()                   # (name, fn(gds) -> list of problems) run by signoff()
+    # cpelab.signoff.connect: {pin: (conductor, region)} the pin must reach through conductors only,
+    # e.g. {"DNW": ("ntap", "dnwell")}; every pin is also checked for a floating island
+    pins_reach: dict = field(default_factory=dict)
+    # every net connected through conductors (not wells); None = on for the sky130A kit, whose layer
+    # map cpelab.signoff.connect knows, off for another kit until its map is written
+    connectivity: bool | None = None
+    area_row: str | None = None                # spec row whose upper limit the bounding box is held to

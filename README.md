@@ -44,8 +44,8 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `make analysis` | `blocks/element/analysis.md`, `blocks/element/sizing.md` |
 | `make <block>` | long-form datasheet: `blocks/<block>/datasheet.md` + `plots/` (element: every corner x temperature, 30 MC runs, C-only and R+C post-layout section) |
 | `make <block>-short` | CI-form datasheet into `build/<block>/datasheet/` |
-| `make <block>-layout` / `-drc` / `-lvs` | build the layout into `build/<block>/layout/`, one sign-off step |
-| `make <block>-signoff` | Magic + KLayout DRC, LVS (netgen + device counts and sizes), structure rules, C-only PEX: `build/<block>/layout/signoff.txt` |
+| `make <block>-layout` / `-drc` / `-lvs` / `-connect` | build the layout into `build/<block>/layout/`, one sign-off step (`-connect`: nets connected through conductors only, pins reach what the cell says, no floating pin island: `cpelab.signoff.connect`) |
+| `make <block>-signoff` | Magic DRC + KLayout DRC per deck (feol, beol, offgrid), LVS (netgen + device counts and sizes), structure rules (incl. the n-well ring and its n-tap contacts), connectivity, area against the cell's spec row, C-only PEX: `build/<block>/layout/signoff.txt` |
 | `make <block>-pex` / `<block>-pex-rc` | post-extraction benches alone: C-only / C-only plus R+C |
 | `make lab NN=01 [SUBMISSION=reference\|stub\|folder]` | grade a submission (default the stub); `make lab01` ... are aliases |
 | `make element-netlist` | the element's schematic from the sizing, then its netlists |
@@ -67,7 +67,8 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
    `cpelab.datasheet.verdict`, write with `cpelab.datasheet.write`; `main(argv)` returns 1 on a failed row.
 4. If it has a layout: a layout script with `build(out_gds)` (devices through
    `cpelab.signoff.gencell`), and a `cpelab.signoff.Cell` (top, pins, builder, LVS netlist, kit
-   devices, structure rules, planted faults from `cpelab.signoff.faults.for_cell`) and
+   devices, structure rules, `pins_reach` (what each pin must reach through conductors), `area_row`,
+   planted faults from `cpelab.signoff.faults.for_cell`) and
    `Flow(cell)`; add a `layout/` folder so that the Makefile offers `-signoff`, `-pex`, ...
 5. `block.py` defines `BLOCK = cpelab.blocks.Block(...)` (name, folder, cell, netlist, benches, flow,
    entry points `datasheet`/`pex`); add `tests/test_<name>_*.py` (the reference passes, a planted fault
@@ -81,6 +82,25 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
+
+### Graders and untrusted submissions (issue 9)
+- Student code (lab 01 `ladder.py`, lab 03 `build_layout.py`) never runs in the grader's process:
+  `cpelab/sandbox.py` runs it in bubblewrap (`bwrap`, Debian package `bubblewrap`) as uid 65534 with
+  no network, its own temp folder, a read-only view of the system, kit, Python and course sources,
+  and wall-time / memory / CPU / file-size / process limits; the whole sandbox is killed on timeout.
+  bwrap runs as root to set up the mounts (the interpreter lives under /root, which uid 65534
+  cannot enter) and starts the code through `setpriv` with every capability dropped.
+  **Set-up:** `make sandbox-setup` (part of `make test` and `make lab01/02/03`) installs bubblewrap
+  with `apt-get install -y bubblewrap` when it is missing (needs root) and checks that a sandbox
+  starts; it fails with one line otherwise.
+- Schematics and netlists (lab 02): `cpelab/netlist_filter.py` refuses Tcl in any .sch/.sym before
+  xschem runs, and accepts from the netlist only device instances, `.subckt`/`.ends` and comments.
+- `cpelab/grading.py`: per-step timeouts and a wall limit per lab (tool processes killed, message
+  names the step), one-line messages for a missing tool or kit, emptied work folders, simulator
+  logs checked for errors, GDS pre-checks, netgen report details.
+- Planted hostile and careless submissions: `tests/submissions/lab0N/README.md`; their proofs:
+  `tests/test_lab01_proof.py`, `tests/test_element_lab02_proof.py`, `tests/test_lab03_hostile_proof.py`,
+  `tests/test_grading_machinery.py`.
 
 ## Decisions a course lead should know
 - Ca is specified in the untuned state (0 V series and bulk bias).
