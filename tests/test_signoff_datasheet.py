@@ -127,7 +127,7 @@ def _runtime_hits(text):
 
 # datasheets known to carry run times when this test was written (issue 8 asks every block to move
 # them to a log under build/): a strict xfail each, so the mark must go when the sheet is fixed
-KNOWN_WITH_RUN_TIMES = {"clocks": "blocks/clocks/datasheet.md has a 'Bench run times' section"}
+KNOWN_WITH_RUN_TIMES: dict = {}   # clocks fixed: its run times go to build/clocks/runtime.log
 SHEETS = sorted(ROOT.glob("blocks/*/datasheet.md"))
 
 
