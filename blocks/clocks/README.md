@@ -10,8 +10,13 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
 | `chop_div.sv` | the divider RTL: the one source of truth for the digital part |
 | `synth.py` | yosys (`read_slang`, built in) maps it to hd cells with the kit's tt liberty; writes `build/clocks/synth/N7/chop_div.{v,json,spice}`. The SPICE view only instantiates the kit's hd subcircuits; benches `.include` `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (never copied). lpflow cells are excluded. Not committed: regenerated from the RTL (one source of truth). |
 | `schematic.py` | writes `ls_1v8_3v3.sch/.sym`, `chop_div.sym`, `chop_clk.sch/.sym` (committed; a test fails if they differ from the generator) |
-| `netlist.py` | xschem batch netlists into `build/clocks/netlist/` (redone when a .sch/.sym is newer) |
-| `models.py` | trimmed combined-library sections (five FETs) for fast loading; a test checks identity with the kit section |
+| `block.py` | the block's declaration for the house (`cpelab.blocks`): netlist, the `ls` bench, the clock cell's sign-off flow, the datasheet entry point |
+| `netlist.py` | xschem batch netlists (through `cpelab.netlist`) into `build/clocks/netlist/` (redone when any .sch/.sym of the folder is newer) |
+| `models.py` | the model file of the clock benches: `cpelab.models.corner_file(corner, keep=KEEP_HD)` (the hd cells' 01v8 FETs + the g5v0d10v5 pair; the legacy special_* FETs of the flip-flops come with the corner file); a test checks identity with the full kit section |
+| `tb/ls.spice` | the level-shifter deck, a `cpelab.bench.Bench` (`benches.LS`; supplies as per-condition parameters) |
+| `layout.py` | layout of `ls_1v8_3v3` (see `layout/README.md`) |
+| `pnr.py` | the hd divider placed and routed by OpenROAD (`flow/openroad/pnr_hd.tcl`), streamed by Magic (`flow/magic/def2gds.tcl`) |
+| `clockcell.py` | the clock cell `chop_clk` (divider + two shifters), its sign-off flow and planted faults |
 | `fastmodel.py` | XSPICE fast divider generated from the same gate netlist (for long system benches) |
 | `benches.py` | decks and measurements: shifter, power-up, clock path, fast-vs-transistor comparison |
 | `datasheet.py` | runs the short or long set, judges the `clk_*` rows of `spec/spec.yaml`, writes the datasheet |
@@ -66,8 +71,11 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
   (MCLK 50 % -> P1L 50 % = 0.253 ns, transistor level). The shifters stay at transistor level. The
   comparison (N = 3 divider from the same RTL, tt; 1.5 chop periods in CI, 2.5 in the datasheets) runs in CI: equal edge counts and
   every PH* edge within 0.5 ns; a planted 2 ns clock-to-output fails it. The long form also compares
-  the N = 7 period. The fast model's timing is calibrated at tt only: at ss -40 C the transistor
-  MCLK->P1L delay is 0.51 ns (0.25 ns more); the fast model draws no supply current.
+  the N = 7 period at each of its three conditions (datasheet table "Agreement over corners"). The
+  fast model's timing is calibrated at tt only and not re-timed per corner: over one N = 7 chop
+  period the largest PH* edge difference was 0.18 ns (tt 27 C 1.8/3.3 V), 0.28 ns (ss -40 C
+  1.62/3.6 V: the transistor path is later, MCLK->PH1 1.92 ns against 1.64 ns) and 0.14 ns (ff 85 C
+  1.98/3.0 V), all within the 0.5 ns the system benches accept; the fast model draws no supply current.
 - **Time step.** Transistor-level hd benches use a 1 ns maximum step (kit-notes): measured here, a
   5 ns step (default trtol) counted 14 instead of 12 toggles of the counter LSB over 20 us; 1 ns
   matched. `trtol=1` with 5 ns also matched but was not adopted (one documented setting).
@@ -81,9 +89,25 @@ Figures: `datasheet.md` (long form, generated); how to run: bottom of this file.
   divider over one period at the short corners, the transistor-level N = 3 window, the shifter at
   the short corners, and power-up.
 
+- **Layout (issue 12's clock cell).** Hand placement by klayout.db for the shifter (16 generated
+  devices, each in its own tap ring: the 3.3 V PMOS wells on AVDD, the 1.8 V PMOS well on DVDD,
+  2.5 um apart), OpenROAD for the divider (25 hd cells + tap cells as a real row has them: a lone hd
+  cell shows tap faults in Magic's full DRC, a tapped row shows none; no rule waived). One site of
+  placement padding: without it a tap cell beside an xnor2 left nsdm 0.26 um apart, which the kit's
+  KLayout deck flags (nsdm.1) and Magic does not. The divider sits in a deep n-well with an n-well
+  ring and n-taps: its p-well is DVSS, apart from the substrate (AVSS) of the shifters. For the same
+  reason the shifter's 1.8 V NMOS (MI1) has its body on AVSS (the substrate), source on DVSS: a
+  p-tap on DVSS beside the shifters would join DVSS to AVSS through the substrate. In the benches
+  DVSS = AVSS = 0 V, so no figure changes. LVS of the divider and the clock cell keeps the
+  hierarchy (`flow/magic/extract_hier.tcl`): each hd cell is compared with the kit's SPICE of it and
+  the top with the cells as matched subcircuits (the kit's netgen setup ignores tap and fill cells);
+  the shifter alone is compared flat with exact device counts and sizes.
+
 ## Not done / not proven
-- No layout (DRC/LVS/PEX) of the clock cells yet: the "clean in DRC and LVS, works after extraction"
-  criterion is open for this block.
+- Clock cell after extraction: only the level shifter is simulated from its C-only extraction
+  (datasheet section); the whole chop_clk is not simulated from its extraction (the divider's
+  extraction at transistor level would need the 1 ns-step transient over a chop period).
+  No R+C extraction. The stated distance to the amplifier (issue 12) waits for the amplifier layout.
 - 4a switch load: the real pin capacitance is not known; 0.5 pF / 2 pF assumed.
 - Demodulator phases PHD* not provided as outputs.
 - No mismatch Monte Carlo on the shifters (corners only); the power-up state relies on MCA/MCB
@@ -104,6 +128,8 @@ complete example.
 ```
 make clocks-test          # the CI tests alone (tests/test_clocks_*.py)
 make clocks-short         # short-form datasheet into build/clocks/datasheet/
-make clocks-long          # long form: blocks/clocks/datasheet.md + plots/ (~1 h on 3 simulators)
+make clocks               # long form: blocks/clocks/datasheet.md + plots/ (~1 h on 3 simulators)
+make clocks-signoff       # the clock cell: Magic + KLayout DRC, LVS, guard-ring structure, C-only PEX
+CPELAB_LONG=1 .venv/bin/python -m pytest tests/test_clocks_layout.py   # the shifter and divider alone
 python -m blocks.clocks.datasheet --long --reuse   # reuse cached chop-period runs in build/clocks/results/
 ```
