@@ -76,6 +76,20 @@ Agreement over corners (N = 7, one chop period; the fast model's clock-to-output
 | ss -40 C, DVDD 1.62 V, AVDD 3.6 V | True | 0.277 | 1.92 | 1.64 | yes |
 | ff 85 C, DVDD 1.98 V, AVDD 3 V | True | 0.142 | 1.6 | 1.71 | yes |
 
+## Level shifter after extraction (C-only, Magic; 0.5 pF load)
+
+Layout ls_1v8_3v3: 3773 um2 (guard ring included). Schematic / extracted:
+
+| condition | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | static AVDD (nA) |
+|---|---|---|---|---|---|
+| tt 27 C, DVDD 1.8 V, AVDD 3.3 V | 1.32 / 3.08 | 1.07 / 2.54 | 1.08 / 1.2 | 0.86 / 1.02 | 0.0368 / 0.0368 |
+| ss -40 C, DVDD 1.62 V, AVDD 3.6 V | 1.32 / 3.28 | 1.25 / 3.6 | 0.92 / 1.01 | 0.747 / 0.887 | 0.0216 / 0.0216 |
+| ff 85 C, DVDD 1.98 V, AVDD 3 V | 1.38 / 3.13 | 1.07 / 2.34 | 1.23 / 1.37 | 0.983 / 1.17 | 1 / 1 |
+
+## Clock cell layout (chop_clk)
+
+- area 13820 um2 (outer guard ring included); Magic drc(full) 0 errors, KLayout kit deck (feol, beol, offgrid) 0 errors; LVS (hierarchical, hd cells at their own level): match; guard-ring structure: ok.
+
 ## Level shifter (one ls_1v8_3v3)
 
 | condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |
