@@ -112,7 +112,7 @@ def build(out_gds: Path) -> Path:
     p2 = {k: b.transformed(t2) for k, b in lsp.items()}
     # PH1/PH2: divider met3 pins -> shifter IN pins
     dpin = _pins_of(ly, div)
-    for ph, pp in (("PH1", p1), ("PH2", p2)):
+    for ph, pp in (("P1L", p1), ("P2L", p2)):
         a = dpin[ph].center()
         tgt = pp["IN"]
         cx, cy = tgt.left + 300, tgt.center().y
@@ -150,9 +150,13 @@ def build(out_gds: Path) -> Path:
     d.wire("met4", (x_avdd, p1["AVDD"].center().y), (x_avdd, p2["AVDD"].center().y), W4)
     for pp in (p1, p2):
         d.stack(x_avdd, pp["AVDD"].center().y, "met4")
-    # outer p-tap guard ring around everything (AVSS: the substrate of the shifters' rings)
+    # the divider's n-tap ring on DVDD in metal: a via stack where the DVDD riser crosses its top bar
+    d.stack(sdvdd[0], dnw.top, "met4")          # the bar spans dnw.top -+ 0.4 um
+    # outer p-tap guard ring around everything, on AVSS in metal: a met1 bar from ls1's ring
     inner = db.Box(ring_o.left - 2000, y_bot - 2000, dx + bound.right + 2000, y_top + 2000)
     outer = LS._Draw(ly, top).tap_ring(inner, 800)
+    yb = dy1 + bound.center().y
+    d.box("met1", db.Box(dx + bound.right - ringw, yb - 500, inner.right, yb + 500))
     d.box("bound", outer)
     # pins
     def pin(name, layer, b):
@@ -178,7 +182,7 @@ def lvs_netlist(source: str = "repo") -> Path:
     sch = _netlist.netlist(TOP, out_dir=BUILD / "clocks/netlist_lvs", lvs=True).read_text()
     p = OUT / "chop_clk_lvs.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(f'.include "{synth.hd_spice()}"\n' + synth.divider_spice().read_text() + "\n" + sch)
+    p.write_text(f'.include "{synth.hd_spice()}"\n' + pnr.divider_lvs_text() + "\n" + sch)
     return p
 
 

@@ -1,7 +1,7 @@
 """The hd divider placed and routed from the kit's standard cells (OpenROAD), and its sign-off.
 
   1. the yosys netlist build/clocks/synth/N7/chop_div.v with its ports named as the schematic's
-     subcircuit (MCLK RSTB PH1 PH2) -> flow/openroad/pnr_hd.tcl: floorplan on the unithd site, tap
+     clock cell's nets (MCLK RSTB P1L P2L) -> flow/openroad/pnr_hd.tcl: floorplan on the unithd site, tap
      cells every 14 um and as row ends (the hd cells carry no taps: a row without them is what
      Magic's full DRC flags), met1 rails + met4 straps on DVDD/DVSS (met4 pins), placement with one
      site of padding, fill, TritonRoute on met1-met3, DEF;
@@ -26,12 +26,13 @@ from . import synth
 
 OUT = BUILD / "clocks/pnr"
 TOP = "chop_div"
-PINS = ("MCLK", "RSTB", "PH1", "PH2", "DVDD", "DVSS")
-RENAME = {"clk": "MCLK", "rstb": "RSTB", "ph1": "PH1", "ph2": "PH2"}
+# the outputs are named as the clock cell's nets (P1L, P2L): PH1/PH2 are the clock cell's 3.3 V pins
+PINS = ("MCLK", "RSTB", "P1L", "P2L", "DVDD", "DVSS")
+RENAME = {"clk": "MCLK", "rstb": "RSTB", "ph1": "P1L", "ph2": "P2L"}
 DIE, CORE = "0 0 40 40", "5 5 35 35"      # um; 25 cells + taps at ~45 % utilisation
 # pins on met3 at fixed places: inputs on the left edge, the phases on the right edge (towards the
-# level shifters of the clock cell), PH1 below PH2
-PIN_PLACES = "MCLK 0 15.3 RSTB 0 25.5 PH1 40 12.58 PH2 40 28.22"
+# level shifters of the clock cell), P1L below P2L
+PIN_PLACES = "MCLK 0 15.3 RSTB 0 25.5 P1L 40 12.58 P2L 40 28.22"
 TIMEOUT = 600
 
 
@@ -73,8 +74,14 @@ def lvs_netlist(source: str = "synth") -> Path:
     """The divider's subcircuit (yosys -> hd cells) with the kit's hd SPICE included."""
     p = OUT / "chop_div_lvs.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(f'.include "{synth.hd_spice()}"\n' + synth.divider_spice().read_text())
+    p.write_text(f'.include "{synth.hd_spice()}"\n' + divider_lvs_text())
     return p
+
+
+def divider_lvs_text() -> str:
+    """The divider's subcircuit with its outputs named P1L/P2L (as in the layout)."""
+    text = synth.divider_spice().read_text()
+    return re.sub(r"\bPH2\b", "P2L", re.sub(r"\bPH1\b", "P1L", text))
 
 
 # the kit FETs inside the hd cells (netgen's primitives: "black boxes" it is allowed to meet)
