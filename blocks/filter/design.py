@@ -1,0 +1,208 @@
+"""Design equations of the order-1.5 low-pass filter (issue 13, phase A).
+
+Realisation (argued in README.md): a cascade of a half-order R-element section and a first-order
+RC section, separated by a pfet source follower:
+
+    IN --Ra--+--[follower]--Rb--+-- OUT
+             |                  |
+          element            Cb (+ load)
+             |                  |
+            RET                GND
+
+    H(s) = 1 / (1 + (s tau_a)^0.5) * 1 / (1 + s tau_b),   tau_a^0.5 = Ra Ca,  tau_b = Rb (Cb + CL)
+
+Far above both corners |H| falls as w^-1.5, i.e. -30 dB/dec, phase -135 deg.  The two corner
+frequencies are f_a = 1/(2 pi tau_a), f_b = 1/(2 pi tau_b); rho = f_b / f_a is a free choice
+(default 1: both corners at the "pole frequency" f_p, where the -30 dB/dec asymptote meets 0 dB).
+The -3 dB cut-off fc lies below f_p: fc = x3 f_p with x3 from |H(j x3)|^2 = 1/2 (0.2266 for rho = 1).
+
+`design(fc, ca)` returns the component values, the closed-form response `response(f)` and the
+slope a fit over a stop-band decade gives on that closed form (the cascade approaches -30 dB/dec
+from above: the "1 +" terms are still felt a decade or two past the corners).
+
+For comparison `eq12_response` evaluates the fractional low-pass form of paper
+004_d95ecc5d8233f266.txt (its eqs. 12-14): a / (s^alpha + b s^(alpha-1) + a), with the
+coefficients frequency-scaled by s -> s/w0.  Note: scaling s^alpha + b0 s^(alpha-1) + a0 by s -> s/w0
+multiplies b0 by w0 (not by w0^(alpha-1)); see README.md for the check.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# res_xhigh_po_0p35 in the combined library, tt 27 C (reference/element/sizing.md, cpelab.sizing):
+# R = R_UM * L + R_END per segment
+R_UM = 7375.938587786885      # ohm/um
+R_END = -213.1765819669497    # ohm
+SEG_MAX_UM = 50.0             # longest segment (as the element's resistors)
+MIM_CA = 2e-15                # F/um^2, sky130_fd_pr__cap_mim_m3_1 area term (parameters_cap_nom)
+MIM_DW = 0.15                 # um, the model adds this to w and l
+
+
+class DesignError(ValueError):
+    """Inputs that describe no realisable filter."""
+
+
+def measured_ca(datasheet: Path | None = None) -> float:
+    """The element's measured Ca (F/s^0.5) at tt 27 C, 0 V, from its datasheet.
+
+    Looks in blocks/element/datasheet.md (where the element is moving) and then
+    reference/element/datasheet.md.  A missing datasheet or line is an error, never a default."""
+    cands = [Path(datasheet)] if datasheet else [ROOT / "blocks/element/datasheet.md",
+                                                 ROOT / "reference/element/datasheet.md"]
+    for p in cands:
+        if p.is_file():
+            m = re.search(r"Ca = ([0-9.]+) nF/s\^0\.5; worst in-band phase", p.read_text())
+            if m:
+                return float(m.group(1)) * 1e-9
+            raise DesignError(f"{p}: no 'Ca = ... nF/s^0.5; worst in-band phase' line (tt 27 C impedance section)")
+    raise DesignError(f"element datasheet not found: {', '.join(str(c) for c in cands)}")
+
+
+def half_order_section(f, fa):
+    x = np.asarray(f, dtype=float) / fa
+    return 1.0 / (1.0 + (1j * x) ** 0.5)
+
+
+def first_order_section(f, fb):
+    return 1.0 / (1.0 + 1j * np.asarray(f, dtype=float) / fb)
+
+
+def x3db(rho: float) -> float:
+    """-3 dB frequency of the normalised cascade (f_a = 1, f_b = rho)."""
+    g = lambda x: abs(half_order_section(x, 1.0) * first_order_section(x, rho)) - 2 ** -0.5
+    return float(brentq(g, 1e-6, 1e3, xtol=1e-12))
+
+
+def segments(r: float, seg_max: float = SEG_MAX_UM) -> tuple[int, float]:
+    """(n, L um): n equal res_xhigh_po_0p35 segments in series giving r ohm."""
+    if not r > 0:
+        raise DesignError(f"resistor value must be positive, got {r}")
+    n = 1
+    while (r / n - R_END) / R_UM > seg_max:
+        n += 1
+    length = (r / n - R_END) / R_UM
+    if length < 1.0:
+        raise DesignError(f"resistor {r:.4g} ohm is too small for res_xhigh_po_0p35 (L = {length:.3g} um)")
+    return n, round(length, 2)
+
+
+def mim_side(c: float) -> float:
+    """Side (um) of a square cap_mim_m3_1 of capacitance c (area term only)."""
+    if not c > 0:
+        raise DesignError(f"capacitance must be positive, got {c}")
+    return round(math.sqrt(c / MIM_CA) - MIM_DW, 2)
+
+
+@dataclass
+class Design:
+    order: float
+    fc: float            # Hz, -3 dB
+    ca: float            # F/s^0.5
+    rho: float
+    fa: float
+    fb: float
+    ra: float
+    rb: float
+    cb: float            # MIM capacitance (F)
+    cl: float            # load capacitance assumed (F)
+    meta: dict = field(default_factory=dict)
+
+    @property
+    def fp(self) -> float:
+        """Pole frequency: the -30 dB/dec asymptote meets 0 dB (f_a^(1/3) f_b^(2/3))."""
+        return self.fa ** (1 / 3) * self.fb ** (2 / 3)
+
+    def response(self, f, ca: float | None = None):
+        """Closed-form H(j 2 pi f) with an ideal element of pseudocapacitance ca (default: design)."""
+        ca = self.ca if ca is None else ca
+        fa = 1.0 / (2 * math.pi * (self.ra * ca) ** 2)
+        return half_order_section(f, fa) * first_order_section(f, self.fb)
+
+    def magnitude_db(self, f, ca=None):
+        return 20 * np.log10(np.abs(self.response(f, ca)))
+
+    def phase_deg(self, f, ca=None):
+        return np.degrees(np.angle(self.response(f, ca)))
+
+    def fc_for(self, ca: float) -> float:
+        """Closed-form -3 dB frequency when the element's Ca moves (tuning)."""
+        fa = 1.0 / (2 * math.pi * (self.ra * ca) ** 2)
+        g = lambda f: abs(half_order_section(f, fa) * first_order_section(f, self.fb)) - 2 ** -0.5
+        return float(brentq(g, 1e-3 * self.fc, 1e3 * self.fc, xtol=1e-9))
+
+    def slope(self, f1: float, f2: float, ca=None) -> float:
+        """dB/dec of a straight-line fit to the closed form over f1..f2 (40 points/dec)."""
+        f = np.logspace(math.log10(f1), math.log10(f2), int(40 * math.log10(f2 / f1)) + 1)
+        return float(np.polyfit(np.log10(f), self.magnitude_db(f, ca), 1)[0])
+
+    def table(self) -> str:
+        na, la = segments(self.ra)
+        nb, lb = segments(self.rb)
+        return "\n".join([
+            "| quantity | value |", "|---|---|",
+            f"| order | {self.order} |", f"| cut-off fc (-3 dB) | {self.fc:.1f} Hz |",
+            f"| element Ca (measured) | {self.ca * 1e9:.3f} nF/s^0.5 |",
+            f"| corner ratio rho = f_b/f_a | {self.rho:g} |",
+            f"| f_a (half-order) / f_b (first-order) / f_p | {self.fa:.0f} / {self.fb:.0f} / {self.fp:.0f} Hz |",
+            f"| Ra | {self.ra / 1e3:.2f} kOhm = {na} x res_xhigh_po_0p35 L = {la} um |",
+            f"| Rb | {self.rb / 1e3:.2f} kOhm = {nb} x res_xhigh_po_0p35 L = {lb} um |",
+            f"| Cb | {self.cb * 1e12:.2f} pF = cap_mim_m3_1 {mim_side(self.cb)} x {mim_side(self.cb)} um |",
+            f"| load assumed CL | {self.cl * 1e12:.2f} pF |"])
+
+
+def design(fc: float = 5e3, ca: float | None = None, order: float = 1.5, rho: float = 1.0,
+           cb: float = 10e-12, cl: float = 1e-12) -> Design:
+    """Component values for an order-`order` low-pass with -3 dB cut-off fc (Hz).
+
+    ca: the element's pseudocapacitance (F/s^0.5); default: the measured value from its datasheet.
+    The cascade realises order 1 + 0.5 only (the element is half-order)."""
+    try:
+        fc, order, rho, cb, cl = float(fc), float(order), float(rho), float(cb), float(cl)
+    except (TypeError, ValueError) as exc:
+        raise DesignError(f"fc, order, rho, cb, cl must be numbers: {exc}") from None
+    if abs(order - 1.5) > 1e-12:
+        raise DesignError(f"this realisation (first-order RC + half-order R-element) gives order 1.5 only, got {order}")
+    if not (fc > 0 and math.isfinite(fc)):
+        raise DesignError(f"cut-off must be a positive frequency, got {fc}")
+    if not rho > 0 or not cb > 0 or cl < 0:
+        raise DesignError(f"rho and cb must be positive and cl >= 0 (rho={rho}, cb={cb}, cl={cl})")
+    ca = measured_ca() if ca is None else float(ca)
+    if not (ca > 0 and math.isfinite(ca)):
+        raise DesignError(f"Ca must be positive, got {ca}")
+    x3 = x3db(rho)
+    fa = fc / x3
+    fb = rho * fa
+    ra = 1.0 / (ca * math.sqrt(2 * math.pi * fa))   # |Z_element(fa)| = Ra
+    rb = 1.0 / (2 * math.pi * fb * (cb + cl))
+    return Design(order, fc, ca, rho, fa, fb, ra, rb, cb, cl, meta={"x3": x3})
+
+
+def eq12_coefficients(alpha: float, f0: float, b_scaling: str = "w0"):
+    """a, b of a/(s^alpha + b s^(alpha-1) + a) (004_d95ecc5d8233f266.txt eqs. 13-14 polynomials).
+
+    b_scaling='w0' scales b by w0 (s -> s/w0); 'paper' by w0^(alpha-1) as printed in eq. 14."""
+    w0 = 2 * math.pi * f0
+    x = alpha - 1
+    a0 = -0.0992 * x ** 2 + 0.0989 * x + 1.004
+    b0 = -0.4838 * x ** 2 + 2.023 * x + 0.0104
+    return a0 * w0 ** alpha, b0 * (w0 if b_scaling == "w0" else w0 ** (alpha - 1))
+
+
+def eq12_response(f, alpha: float, f0: float, b_scaling: str = "w0"):
+    a, b = eq12_coefficients(alpha, f0, b_scaling)
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return a / (s ** alpha + b * s ** (alpha - 1) + a)
+
+
+if __name__ == "__main__":
+    d = design()
+    print(d.table())
+    print(f"closed-form slope over [40 fc, 400 fc]: {d.slope(40 * d.fc, 400 * d.fc):.2f} dB/dec")

@@ -1,0 +1,32 @@
+* Filter AC response: V(OUT)/V(IN) with a 1 V AC source on the DC level VSER (series tuning of the
+* element through the signal path), bulk VB from VBULK through the 10 kOhm current-limit resistor and
+* AC-grounded by CDEC (bench elements, as the element's benches; the decoupling is off-chip in use).
+* Source impedance RSRC (bench: the signal source's own).  Load CL on OUT (the stated load condition).
+* Supply VDD.  Placeholders (blocks.filter.bench): MODELS FILTER TEMP VSER VBULK VDD CDEC CL RSRC.
+.include $MODELS
+.include $FILTER
+.temp $TEMP
+.option gmin=1e-15
+Vs src 0 dc $VSER ac 1
+Rsrc src in $RSRC
+Vdd vdd 0 $VDD
+Vbulk vbs 0 dc $VBULK
+Rlim vbs vb 10k
+Cdec vb 0 $CDEC
+CL out 0 $CL
+X1 in out vb vdd 0 frac_lpf
+.control
+op
+let idd = -i(Vdd)
+let vx = v(x1.x)
+let vy = v(x1.y)
+let vout = v(out)
+* columns: supply current [A], element node, follower output, output DC [V]
+wrdata dc.dat idd vx vy vout
+ac dec 40 10 10meg
+let hr = real(v(out)/v(src))
+let hi = imag(v(out)/v(src))
+* columns: f, Re H, f, Im H
+wrdata h.dat hr hi
+.endc
+.end
