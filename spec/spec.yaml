@@ -152,3 +152,83 @@ rows:
     status: confirmed
     condition: "3.3 V, all corners, 85 C, clock divider and level shifters included"
     reason: "Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C."
+  - id: flt_slope
+    block: filter
+    quantity: stop-band slope of |H|
+    brief: "-30 dB/dec (order 1.5)"
+    limit: {min: -32.0, max: -28.0}
+    unit: dB/dec
+    kind: limit
+    status: added
+    condition: "least-squares line of |H| (dB) against log10 f over 400 kHz-4 MHz (one decade, 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V through 10 kOhm (source DC 0 V); bulk AC-grounded by 1 uF; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Issue 13 asks for -30 dB/dec.  Two terms set the tolerance.  (1) The cascade 1/((1+(s tau_a)^0.5)(1+s tau_b)) reaches its -30 dB/dec asymptote only slowly: its closed form (blocks/filter/design.py, ideal element) fits -29.04 dB/dec over this decade (80-800 fc), 0.96 dB/dec short.  (2) The element's own phase ripple: its in-band phase stays within -45 +- 2.5 deg (elem_phase, datasheet), i.e. a local order 0.5 +- 0.028, which moves the local slope of the half-order section by +- 0.56 dB/dec; over a fitted decade part of the ripple averages out.  Corners and temperature move both corners (fc ~ 1/R of res_xhigh_po, +-30 %) against the fixed decade, which changes the closed-form fit by up to +-0.4 dB/dec.  -30 +- 2 covers 0.96 + 0.56 + 0.4 with 0.1 left; an integer-order capacitor in place of the element gives -40 and a section without the first-order pole -20, both outside."
+  - id: flt_cutoff
+    block: filter
+    quantity: cut-off frequency (-3 dB)
+    brief: "(the issue names a cut-off; design value 5 kHz)"
+    limit: {min: 3.4, max: 6.5}
+    unit: kHz
+    kind: limit
+    status: added
+    condition: "first frequency where |H| = -3.01 dB (absolute; the design's pass band is 0 dB, so the element's DC-resistance loss of about 0.9 dB counts against it); source DC 0 V, bulk 0 V through 10 kOhm AC-grounded by 1 uF; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Designed for 5 kHz with the element's measured Ca (10.0 nF/s^0.5, tt 27 C).  Both corners scale as 1/R of res_xhigh_po: f_a ~ 1/(Ra Ca)^2 with Ca ~ R^-0.5 (elem_ca_nominal reason), f_b ~ 1/Rb.  hh/ll move R by +-15 %, the temperature coefficient (-1.47e-3/K) by -9 %..+10 % at 85/-40 C, the gate capacitance +2.5 % at 85 C: fc between 5 kHz/(1.15 x 1.10) = 3.95 kHz and 5 kHz/(0.85 x 0.915) = 6.4 kHz; the element's DC resistance Rp (2.68 MOhm against Ra = 269 kOhm) lowers the absolute -3 dB point by a further 5 %.  3.4-6.5 kHz holds that spread with 0.1 kHz margin; the resistor sized with the ngspice library's sheet resistance (x1.29, kit-notes) gives 2.9 kHz and fails."
+  - id: flt_tune_series
+    block: filter
+    quantity: cut-off tuning ratio by series bias, source DC 0 -> 0.7 V
+    brief: "(the issue asks for the cut-off to move with the element's series bias)"
+    limit: {min: 1.4}
+    unit: ratio
+    kind: limit
+    status: added
+    condition: "fc(source DC 0 V)/fc(source DC 0.7 V), fc as flt_cutoff; bulk 0 V through 10 kOhm; all corners and temperatures"
+    reason: "The series bias reaches the element through the signal path (DC-coupled, as in 000_7cc5fc3cb2cd4aaf.txt section 5); the divider Rp/(Ra+Rp) leaves 0.64 V of the 0.7 V on the element.  The element's series ratio is at least 1.35 at 0.7 V (elem_tune_series); at 0.64 V about 1.25 (element series table).  The closed form (design.fc_for) turns a Ca ratio k into an fc ratio of about k^1.6: 1.25 gives 1.43; 1.4 keeps that with a small margin."
+  - id: flt_tune_bulk
+    block: filter
+    quantity: cut-off tuning ratio by bulk bias, 0 -> 0.9 V
+    brief: "(the issue asks for the cut-off to move with the element's bulk bias)"
+    limit: {min: 1.16}
+    unit: ratio
+    kind: limit
+    status: added
+    condition: "fc(VB 0 V)/fc(VB 0.9 V) through the 10 kOhm current-limit resistor, AC-grounded by 1 uF; source DC 0 V; all corners and temperatures"
+    reason: "The element's bulk ratio is at least 1.10 (elem_tune_bulk); the closed form turns Ca x 1.10 into fc / 1.16.  The limit follows the element's own, so the filter row cannot pass with an element that fails its row."
+  - id: flt_passband_gain
+    block: filter
+    quantity: pass-band gain at 100 Hz
+    brief: "(the issue asks for the pass-band gain)"
+    limit: {min: -1.2, max: -0.6}
+    unit: dB
+    kind: limit
+    status: added
+    condition: "|H| at 100 Hz; source DC 0 and 0.7 V, bulk 0 and 0.9 V; load 1 pF (DC load none); all corners and temperatures"
+    reason: "At low frequency the element is its DC resistance Rp (the ladder's termination, 2.68 MOhm) against Ra = 269 kOhm: Rp/(Rp+Ra) = -0.83 dB; the body-tied pfet follower adds less than -0.1 dB.  Both resistors are res_xhigh_po, so the ratio holds over corners; +-0.3 dB about -0.9 dB catches a follower that lost its gain or an Ra more than 1.4x too large (x1.29 gives -1.13 dB and passes: the cut-off row is the one that catches that)."
+  - id: flt_supply
+    block: filter
+    quantity: supply current at 3.3 V
+    brief: "(the issue asks to state supply and current)"
+    limit: {max: 30.0}
+    unit: uA
+    kind: limit
+    status: added
+    condition: "VDD 3.3 V; all corners; -40/27/85 C"
+    reason: "One follower at about 10 uA plus its 10 uA reference branch, set by (3.3 V - Vsg)/210 kOhm of res_xhigh_po: +-15 % resistor corners, Vsg and the resistor's temperature coefficient move it by about +-30 %; 30 uA bounds 20 uA x 1.5."
+  - id: flt_thd
+    block: filter
+    quantity: THD of the output, 50 mV at 1 kHz
+    brief: "(information)"
+    limit: {}
+    unit: "%"
+    kind: info
+    status: added
+    condition: "50 mV amplitude at 1 kHz on source DC 0 V; 7 harmonics of the last 4 of 8 periods; tt 27 C"
+    reason: "The element's own THD is 0.13 % at 50 mV (its datasheet); in the filter the element sees the drive through Ra; printed, not judged."
+  - id: flt_noise
+    block: filter
+    quantity: output noise, 10 Hz-10 MHz
+    brief: "(information)"
+    limit: {}
+    unit: uV rms
+    kind: info
+    status: added
+    condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, reference/element/README.md); source 50 Ohm; tt 27 C"
+    reason: "kT/(Cb+CL) of the output pole alone is 19 uV rms at 27 C; the half-order section and the follower add to it; printed, not judged."

@@ -50,14 +50,17 @@ class Job:
     design: Design | None = None
     expect: tuple = ("h.dat", "dc.dat")
     timeout: float = 180
+    full_lib: bool = False         # `.lib <combined> <corner>` instead of the trimmed file (model check)
 
     def text(self) -> str:
         src = TB / self.deck
         if not src.is_file():
             raise spice.SimulationError(f"filter bench deck not found: {src}")
         t = src.read_text()
+        if self.full_lib:
+            t = t.replace(".include $MODELS", f".lib {spice.combined_lib()} {self.corner}{'_mm' if self.mm else ''}")
         vals = {**DEFAULTS, **self.params,
-                "MODELS": model_file(self.corner, self.mm, self.rnoise),
+                "MODELS": "" if self.full_lib else model_file(self.corner, self.mm, self.rnoise),
                 "FILTER": filter_netlist(self.design, self.fault, self.ra_factor)}
         for k, v in vals.items():
             t = t.replace(f"${k}", str(v))

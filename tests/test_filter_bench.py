@@ -1,0 +1,98 @@
+"""Filter benches (blocks/filter/bench.py): the rows pass on the reference at tt 27 C and the
+planted faults fail them; the trimmed models equal the library; mismatch is reproducible; the short
+datasheet runs and passes.  Judged against spec/spec.yaml (flt_* rows)."""
+import numpy as np
+import pytest
+
+from blocks.filter import bench as B
+from blocks.filter import datasheet as DS
+from blocks.filter.design import design
+from cpelab import spec
+from cpelab.spice import SimulationError
+
+ROWS = spec.load()
+
+
+@pytest.fixture(scope="module")
+def runs():
+    jobs = {"ref": B.ac_job(), "ser": B.ac_job(vser=0.7), "blk": B.ac_job(vbulk=0.9),
+            "cap": B.ac_job(fault="cap"), "ra": B.ac_job(fault="ra"),
+            "full": B.Job("ac.spice", "ac_tt_27_fulllib", {"TEMP": 27}, full_lib=True, timeout=240)}
+    wds = B.run(list(jobs.values()))
+    return {k: B.measure_ac(w) for k, w in zip(jobs, wds)}
+
+
+def ok(rid, v):
+    return ROWS[rid].judge(v)[0]
+
+
+def test_reference_meets_the_rows_at_tt_27(runs):
+    m = runs["ref"]
+    assert ok("flt_slope", m["slope"]), ROWS["flt_slope"].judge(m["slope"])[1]
+    assert ok("flt_cutoff", m["fc"] / 1e3)
+    assert ok("flt_passband_gain", m["gain_db"])
+    assert ok("flt_supply", m["idd_uA"])
+    assert ok("flt_tune_series", m["fc"] / runs["ser"]["fc"])
+    assert ok("flt_tune_bulk", m["fc"] / runs["blk"]["fc"])
+    # measured against the closed form of the design (ideal element, unity pass band)
+    d = design()
+    assert abs(m["fc"] / d.fc - 1) < 0.10
+    assert abs(m["slope"] - d.slope(*B.SLOPE_BAND)) < 1.0
+
+
+def test_integer_capacitor_in_place_of_the_element_fails_the_slope_row(runs):
+    m = runs["cap"]
+    assert abs(m["slope"] + 40) < 1.5            # first-order + first-order
+    assert not ok("flt_slope", m["slope"])
+
+
+def test_mis_sized_resistor_fails_the_cutoff_row(runs):
+    m = runs["ra"]
+    assert not ok("flt_cutoff", m["fc"] / 1e3)
+    assert m["fc"] < runs["ref"]["fc"]
+
+
+def test_trimmed_models_equal_the_full_library(runs):
+    a, b = runs["ref"], runs["full"]
+    assert np.allclose(a["f"], b["f"])
+    assert np.max(np.abs(a["h"] - b["h"]) / np.abs(b["h"])) < 1e-6
+    assert abs(a["idd_uA"] - b["idd_uA"]) < 1e-6
+
+
+def test_mismatch_is_reproducible_and_seeded():
+    jobs = [B.mc_job(3, seed=11), B.mc_job(3, seed=11), B.mc_job(3, seed=12)]
+    jobs[1].tag += "_again"
+    w = B.run(jobs)
+    r = [np.array([m["fc"] for m in B.measure_mc(x, 3)]) for x in w]
+    assert np.array_equal(r[0], r[1])
+    assert not np.allclose(r[0], r[2])
+    assert np.std(r[0]) > 0              # the copies differ: mismatch is on
+
+
+def test_thd_and_noise_benches_measure_something():
+    w = B.run([B.thd_job(0.05), B.noise_job(rnoise=True), B.noise_job(rnoise=False)])
+    t = B.measure_thd(w[0], 1e3)
+    assert 35 < t["fund_mV"] < 50 and 0 < t["thd_pct"] < 1
+    on, off = B.measure_noise(w[1]), B.measure_noise(w[2])
+    assert on["out_total_uV"] > off["out_total_uV"] > 0     # resistor body noise switched on adds
+
+
+def test_missing_deck_and_bad_placeholder_are_clear_errors(tmp_path):
+    with pytest.raises(SimulationError, match="deck not found"):
+        B.Job("nosuch.spice", "x").text()
+    j = B.ac_job()
+    j.params["VSER"] = "$UNFILLED"
+    with pytest.raises(SimulationError, match="placeholders not filled"):
+        j.text()
+
+
+def test_short_datasheet_passes_and_its_judge_can_fail(tmp_path):
+    data = DS.collect(long=False, mc_n=30)
+    good, table, _ = DS.judge(data)
+    assert good, table
+    # planted: the tt 27 C condition replaced by the integer-capacitor filter's measurement
+    bad = dict(data, ac=dict(data["ac"]))
+    bad["ac"][("tt", 27, 0.0, 0.0)] = B.ac(fault="cap", tag="ds_")
+    ok_bad, table_bad, msgs = DS.judge(bad)
+    assert not ok_bad
+    assert {r[0] for r in table_bad if r[-1] == "FAIL"} >= {"flt_slope", "flt_cutoff"}
