@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from blocks.filter import design as D
-from blocks.filter.netlist import non_kit_lines, subckt_text
+from blocks.filter import schematic as S
+from blocks.filter.netlist import filter_netlist, non_kit_lines
 
 
 def test_closed_form_meets_its_own_definition():
@@ -71,14 +72,25 @@ def test_eq12_frequency_scaling():
 
 
 def test_netlist_holds_only_kit_devices_and_the_element():
-    d = D.design(ca=10e-9)
-    text = subckt_text(d)
+    d = D.design()
+    text = filter_netlist(d).read_text()
+    assert ".subckt frac_lpf IN OUT VB VDD GND" in text
     assert non_kit_lines(text) == []
-    assert "cpe_element" in text and "cap_mim_m3_1" in text
-    # planted: an ideal resistor and an ideal capacitor are found
-    planted = text.replace(".ends", "R1 Y OUT 1meg\nC9 OUT GND 10p\n.ends")
+    assert "cpe_element" in text and "cap_mim_m3_1" in text and text.startswith(".include ")
+    # planted: an ideal resistor and an ideal capacitor inside the block are found
+    planted = text.replace("\n.ends", "\nR1 Y OUT 1meg\nC9 OUT GND 10p\n.ends")
     assert len(non_kit_lines(planted)) == 2
     # the integer-capacitor fault removes the element
-    assert "cpe_element" not in subckt_text(d, fault="cap")
+    cap = filter_netlist(d, fault="cap").read_text()
+    assert "cpe_element" not in cap and non_kit_lines(cap) == []
     with pytest.raises(ValueError):
-        subckt_text(d, fault="nonsense")
+        S.schematic_text(d, fault="nonsense")
+
+
+def test_committed_schematic_is_what_the_design_gives():
+    """blocks/filter/frac_lpf.sch/.sym are generated (python -m blocks.filter.schematic): they must
+    match the current design, or the committed views are stale."""
+    d = D.design()
+    assert (S.HERE / "frac_lpf.sch").read_text() == S.schematic_text(d)
+    assert (S.HERE / "frac_lpf.sym").read_text() == S.symbol_text()
+    assert (S.HERE / S.ELEM_SYM).read_text() == S.element_symbol_text()

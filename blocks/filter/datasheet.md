@@ -142,8 +142,8 @@ kT/(Cb+CL) alone: 19.4 uV rms.
 
 | bench | s |
 |---|---|
-| ac (corners x tuning) | 9.1 |
-| mc + thd + noise | 4.3 |
+| ac (corners x tuning) | 16.7 |
+| mc + thd + noise | 6.1 |
 
 ## Plots
 
