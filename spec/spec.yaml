@@ -181,7 +181,7 @@ rows:
     kind: limit
     status: added
     condition: "fc(source DC 0 V)/fc(source DC 0.7 V), fc as flt_cutoff; bulk 0 V through 10 kOhm; all corners and temperatures"
-    reason: "The series bias reaches the element through the signal path (DC-coupled, as in 000_7cc5fc3cb2cd4aaf.txt section 5); the divider Rp/(Ra+Rp) leaves 0.64 V of the 0.7 V on the element.  The element's series ratio is at least 1.35 at 0.7 V (elem_tune_series); at 0.64 V about 1.25 (element series table).  The closed form (design.fc_for) turns a Ca ratio k into an fc ratio of about k^1.6: 1.25 gives 1.43; 1.4 keeps that with a small margin."
+    reason: "The series bias reaches the element through the signal path (DC-coupled, as in 000_7cc5fc3cb2cd4aaf.txt section 5); the divider Rp/(Ra+Rp) leaves 0.64 V of the 0.7 V on the element.  The element row guarantees a Ca ratio of at least 1.35 at 0.7 V (elem_tune_series); its tuning curve is nearly flat above 0.6 V (tt: 1.39 at 0.6 V, 1.43 at 0.7 V), so at 0.64 V an element that just meets its row gives about 1.30.  The closed form (design.fc_for) turns a Ca ratio k into an fc ratio of roughly k^1.6: 1.30 gives 1.54, and at tt 27 C it overestimates the measured ratio by 4 % (1.78 predicted for k = 1.41, 1.71 measured); 1.4 keeps both with margin."
   - id: flt_tune_bulk
     block: filter
     quantity: cut-off tuning ratio by bulk bias, 0 -> 0.9 V

@@ -40,12 +40,18 @@ def collect(long: bool = False, mc_n: int = 30) -> dict:
         c, t = j.corner, j.params["TEMP"]
         res[(c, t, j.params["VSER"], j.params["VBULK"])] = B.measure_ac(w)
     t0 = time.time()
+    sweep = [B.ac_job(vser=round(0.1 * k, 1), tag="sw_") for k in range(8)] + \
+            [B.ac_job(vbulk=round(0.1 * k, 1), tag="sw_") for k in range(1, 10)]
+    sweep_res = [(j.params["VSER"], j.params["VBULK"], B.measure_ac(w)) for j, w in zip(sweep, B.run(sweep))]
+    timing["tuning sweep (tt 27 C)"] = time.time() - t0
+    t0 = time.time()
     extra = [B.mc_job(mc_n), B.thd_job(0.05), B.thd_job(0.1), B.noise_job(rnoise=True), B.noise_job(rnoise=False)]
     wx = B.run(extra)
     timing["mc + thd + noise"] = time.time() - t0
     return {"design": d, "corners": corners, "ac": res, "mc": B.measure_mc(wx[0], mc_n), "mc_n": mc_n,
             "thd": [(0.05, B.measure_thd(wx[1], 1e3)), (0.1, B.measure_thd(wx[2], 1e3))],
-            "noise": B.measure_noise(wx[3]), "noise_kit": B.measure_noise(wx[4]), "timing": timing, "long": long}
+            "noise": B.measure_noise(wx[3]), "noise_kit": B.measure_noise(wx[4]), "timing": timing, "long": long,
+            "sweep": sweep_res}
 
 
 def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
@@ -159,6 +165,13 @@ def markdown(data: dict, ok: bool, table, msgs, plot_names) -> str:
             L.append(f"| {c} | {t} | {lab} | {m['gain_db']:.3f} | {m['fc'] / 1e3:.3f} | {m['fc_rel'] / 1e3:.3f} | "
                      f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['phase_1M']:.1f} | {m['idd_uA']:.2f} | "
                      f"{m['vx']:.3f} / {m['vy']:.3f} / {m['vout']:.3f} |")
+    L += ["", "## Tuning (tt 27 C)", "",
+          "Series bias = the source's DC level (the element sees it through the divider Rp/(Ra+Rp), column V(X)); "
+          "bulk through 10 kOhm.", "",
+          "| series (V) | bulk (V) | V(X) (V) | fc (kHz) | fc(0)/fc | slope (dB/dec) | gain (dB) |", "|---|---|---|---|---|---|---|"]
+    f0 = data["sweep"][0][2]["fc"]
+    for vs, vb, m in data["sweep"]:
+        L.append(f"| {vs:.1f} | {vb:.1f} | {m['vx']:.3f} | {m['fc'] / 1e3:.3f} | {f0 / m['fc']:.3f} | {m['slope']:.2f} | {m['gain_db']:.3f} |")
     mc = data["mc"]
     arr = lambda k: np.array([m[k] for m in mc])
     L += ["", f"## Mismatch (tt_mm, 27 C, 0 V)", "",
