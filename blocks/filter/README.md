@@ -1,0 +1,121 @@
+# frac_lpf: an order-1.5 low-pass filter with a -30 dB/dec slope (issue 13, phase A)
+
+A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec, built around the course's
+half-order element (`cpe_element`, Ca = 10 nF/s^0.5).  Measured figures: `datasheet.md` (long form,
+generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
+
+## Files
+| path | what |
+|---|---|
+| `design.py` | design equations: order 1.5, cut-off, the element's **measured** Ca (parsed from the element datasheet) -> Ra, Rb, Cb; closed-form H, |H|, phase, fitted slope, tuning prediction `fc_for(Ca)`; fractional low-pass form of paper 004 (eqs. 12-14) for comparison |
+| `schematic.py` -> `frac_lpf.sch`, `frac_lpf.sym`, `cpe_element_inst.sym` | xschem schematic and symbol, **generated** from the design (`python -m blocks.filter.schematic`; `tests/test_filter_design.py` fails when the committed views are stale) |
+| `netlist.py` | xschem headless netlist of the schematic (`cpelab.netlist.netlist_schematic`), the element's subcircuit included from `cpelab.netlist.element_netlist()`; rejects any non-kit (ideal) device in the block; planted-fault variants |
+| `models.py` | trimmed model files: the element's (`cpelab.bench_models.model_text`) plus the pfet_g5v0d10v5 subcircuit |
+| `tb/ac.spice`, `tb/thd.spice`, `tb/noise.spice`, `tb/mc.spice` | benches (ngspice control blocks); placeholders filled by `bench.py` |
+| `bench.py` | deck filling, runs (at most 3 ngspice processes), measures (gain, cut-off, slope, THD, noise) |
+| `datasheet.py` | all benches, judges the flt_* rows; `--long` writes `datasheet.md` and `plots/` |
+
+Make: `make filter-design`, `make filter-short` (CI form, build/filter/datasheet/), `make filter-long`.
+Tests: `tests/test_filter_design.py` (no simulator), `tests/test_filter_bench.py` (benches, planted faults).
+
+## Realisation and why
+```
+ IN --Ra--+--[M1: pfet follower]-- Y --Rb--+-- OUT
+          |                                |
+       element (X to RET = GND)           Cb (cap_mim_m3_1) + load
+```
+H(s) = 1/(1 + (s tau_a)^0.5) x 1/(1 + s tau_b),  tau_a^0.5 = Ra Ca,  tau_b = Rb (Cb + CL).
+Far above both corners |H| ~ w^-1.5: -30 dB/dec and -135 deg.
+
+Alternatives considered (hand analysis, numbers from `design.py` and the element's sizing):
+- **RLC with the element as C** (paper `000_7cc5fc3cb2cd4aaf.txt`, section 5, its eq. 2): needs a
+  0.5 H inductor; on chip only as a gyrator (two OTAs and a capacitor), more noise, power and area than
+  the whole filter here.  Not chosen.
+- **Sallen-Key (unity gain) with the element in place of the grounded capacitor**: gives exactly the
+  form a/(s^1.5 + b s^0.5 + a) of paper `004_d95ecc5d8233f266.txt` (eq. 12) with
+  a = 1/(R1 R2 C1 Ca), b = (R1 + R2)/(R1 R2 C1).  Two problems: (1) at 5 kHz, R1 + R2 ~ 0.9 |Z_element|
+  ~ 350 kOhm and C1 ~ 200 pF (0.1 mm^2 of MIM, as large as the element); (2) in the stop band C1 shorts
+  the middle node to the amplifier output, so the response floors at Rout/R1: for -80 dB at 4 MHz the
+  buffer would need Rout < 20 Ohm (gm ~ 50 mS), impossible at microamps.  Not chosen.
+- **Element in a feedback position** (integrator, KHN/Tow-Thomas loop): the element's RET terminal is the
+  substrate tie and the resistor bodies (`reference/element/README.md`), so the element is grounded only.
+  Not possible without redesigning the element.
+- **Cascade** (chosen): a half-order R-element section, a buffer, a first-order RC section.  Both
+  sections are grounded; the buffer only has to isolate the element node (high impedance) from Rb.
+  The price: the cascade approaches its -30 dB/dec asymptote slowly (the "1 +" of the half-order
+  section is felt decades above its corner): closed form -28.6 dB/dec over [40 fc, 400 fc], -29.0 over
+  [80 fc, 800 fc] (400 kHz-4 MHz, the fitted decade of the row), -29.4 over [200 fc, 2000 fc].
+
+Corner placement: rho = f_b/f_a = 1 (both corners at the pole frequency f_p, where the -30 dB/dec
+asymptote meets 0 dB).  The -3 dB cut-off then lies at fc = 0.2266 f_p (solve
+|1 + (j x)^0.5|^2 |1 + j x|^2 = 2).  rho = 0.3 or 3 gave a slower approach to -30 dB/dec over the
+first decades of the stop band (closed form, design.py).
+
+Design (fc = 5 kHz, Ca = 10.000 nF/s^0.5 measured at tt 27 C): f_a = f_b = 21.99 kHz,
+Ra = 1/(Ca (2 pi f_a)^0.5) = 269.0 kOhm (one res_xhigh_po_0p35 segment, L = 36.5 um),
+Rb = 1/(2 pi f_b (Cb + CL)) = 657.9 kOhm (2 x 44.63 um), Cb = 10 pF (cap_mim_m3_1 70.56 x 70.56 um),
+CL = 1 pF assumed load.  Full table in `datasheet.md`.
+
+### Paper 004's equations 12-14
+`design.eq12_response` evaluates the fractional low-pass form with the coefficient polynomials of
+eqs. 13-14.  Frequency-scaling s^alpha + b0 s^(alpha-1) + a0 by s -> s/w0 multiplies a0 by w0^alpha
+and b0 by w0 (not w0^(alpha-1) as printed in eq. 14): with w0^(alpha-1) the shape of the response
+changes with f0 (alpha = 1.5: 2.6 dB peaking at f0 = 100 Hz, 3.0 dB at 5 kHz), with w0 it does not
+(0.08 dB peaking, -3 dB at 0.61 f0 for alpha = 1.5).  `tests/test_filter_design.py::test_eq12_frequency_scaling`
+checks it.  The cascade realised here is not of that form (it has an extra s^1 term); the issue's
+design requirement (order 1.5, -30 dB/dec, cut-off) is met by the cascade's own equations.
+
+## Follower and bias (VDD 3.3 V, about 18 uA at tt 27 C)
+The series-bias tuning of the element arrives through the signal path (DC-coupled, as the paper's
+filter): the element node X sits at 0-0.64 V DC and swings around it, at or below ground at 0 V bias.
+A unity-gain OTA on a 0/3.3 V supply cannot drive an output at 0 V, and the element's RET (substrate)
+rules out a negative rail.  A pfet source follower does: M1 pfet_g5v0d10v5 W = 40 L = 1, gate on X,
+drain to GND, source = body = Y in its own n-well (no body effect: gain 0.99), Y = X + Vsg ~ X + 1.09 V.
+The level shift does not matter: Rb/Cb pass it to OUT (OUT DC = X + Vsg, printed per condition).
+M2 (W = 10 L = 4) sources the follower current from VDD, mirrored from the diode M3 with
+Rbias = 210 kOhm (res_xhigh_po) to GND: I ~ (3.3 V - Vsg)/Rbias ~ 10 uA per branch.  Measured supply
+current 13.7-22.4 uA over corners and temperature (flt_supply).  The element's deep n-well tie (DNW)
+is on VDD.  M1's gate sees the element node with its Cgd (~0.1 pF) to GND: negligible against the
+element's tens of pF.
+
+## Pass band and cut-off
+At low frequency the element is its DC resistance Rp (the ladder's termination, 2.68 MOhm), so the
+pass band is Rp/(Rp + Ra) = -0.83 dB; measured -0.90 dB at 100 Hz (the follower adds -0.07 dB).  This also
+divides the series bias: 0.7 V at the source puts 0.636 V on the element.
+Cut-off (flt_cutoff) is defined as the absolute -3.01 dB point (the design's pass band is 0 dB): 4.77 kHz
+at tt 27 C against 5.00 kHz designed (the Rp loss pulls it down by 5 %).  Relative to the 100 Hz gain
+the -3 dB point is at 7.85 kHz (printed as "fc rel"): the response falls gently between 1 kHz and fc,
+as a half-order section does.
+
+## Load
+OUT is the passive RC node (Rb = 658 kOhm at DC): the filter is specified into a high-impedance
+input of at most ~1 pF (the bench's CL = 1 pF is part of the design's Cb + CL).  2 pF instead of 1 pF
+lowers f_b by 9 %; a resistive load RL divides the pass band by RL/(RL + Rb) (RL >= 66 MOhm for
+< 0.1 dB).  An output buffer is the next step if the filter must drive a real load (not done).
+
+## Bench conditions (all benches)
+Source 50 Ohm, 1 V AC on its DC level (the series bias, 0 or 0.7 V); VB through the 10 kOhm
+current-limit resistor and AC-grounded by 1 uF (bench elements, off-chip in use, as for the element);
+VDD 3.3 V; CL = 1 pF.  Slope: least-squares fit over 400 kHz-4 MHz (one decade, 40 points/dec); also
+printed over 100 kHz-1 MHz.  The element's phase stays within its row up to 10 MHz (its datasheet), so
+the fitted decade is inside its constant-phase range.  Corners: the library's sections
+tt ss ff sf fs hh ll (trimmed files, res_xhigh_po temperature coefficient applied as for the element)
+at -40/27/85 C; short form (CI): tt 27, hh -40, ll 85 C (the extreme cut-offs).  Mismatch: 30 copies
+in one netlist, tt_mm, seed 20261216.  THD: 50 and 100 mV at 1 kHz, harmonics 2-7 of the last 4 of
+8 periods.  Noise: `.noise` at OUT, res_xhigh_po body noise switched on (`noisy=1`; the kit model's
+body resistor is noiseless in ngspice) and as in the kit.
+
+## Planted faults (tests/test_filter_bench.py)
+- an integer-order capacitor (cap_mim_m3_1 with |Z| equal to the element's at f_a) in place of the
+  element: slope -39.98 dB/dec, fails flt_slope;
+- Ra sized with the ngspice library's sheet resistance (x1.29, kit-notes): cut-off 2.93 kHz, fails
+  flt_cutoff;
+- an ideal R or C planted in the block's netlist is rejected (`netlist.non_kit_lines`);
+- the datasheet judge fails flt_slope and flt_cutoff when the tt 27 C condition is the faulty filter.
+
+## Not done / open
+- Layout, DRC/LVS and post-extraction rows (the element's layout is being redone; not started).
+- Lab 07: see `labs/07/` (if present in this branch).
+- Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %); most of it is
+  likely res_xhigh_po mismatch of the single 36.5 um Ra segment and of Rb (not separated yet).
+- No output buffer (see Load).
