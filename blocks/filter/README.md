@@ -61,7 +61,7 @@ CL = 1 pF assumed load.  Full table in `datasheet.md`.
 eqs. 13-14.  Frequency-scaling s^alpha + b0 s^(alpha-1) + a0 by s -> s/w0 multiplies a0 by w0^alpha
 and b0 by w0 (not w0^(alpha-1) as printed in eq. 14): with w0^(alpha-1) the shape of the response
 changes with f0 (alpha = 1.5: 2.6 dB peaking at f0 = 100 Hz, 3.0 dB at 5 kHz), with w0 it does not
-(0.08 dB peaking, -3 dB at 0.61 f0 for alpha = 1.5).  `tests/test_filter_design.py::test_eq12_frequency_scaling`
+(no peaking, -3 dB at 0.615 f0 for alpha = 1.5, at any f0).  `tests/test_filter_design.py::test_eq12_frequency_scaling`
 checks it.  The cascade realised here is not of that form (it has an extra s^1 term); the issue's
 design requirement (order 1.5, -30 dB/dec, cut-off) is met by the cascade's own equations.
 
