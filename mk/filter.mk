@@ -15,3 +15,8 @@ filter-short: venv
 
 filter-long: venv
 	$(PY) -m blocks.filter.datasheet --long
+
+# Lab 07 grader: `make lab07` grades the stub (fails); SUBMISSION=reference or a folder.
+.PHONY: lab07
+lab07: venv
+	$(PY) -m pytest labs/07 -q $(if $(SUBMISSION),--submission $(SUBMISSION))

@@ -115,7 +115,7 @@ body resistor is noiseless in ngspice) and as in the kit.
 
 ## Not done / open
 - Layout, DRC/LVS and post-extraction rows (the element's layout is being redone; not started).
-- Lab 07: see `labs/07/` (if present in this branch).
+- Lab 07 (`labs/07/`, reference `reference/lab07/`): design equations in Python, graded by closed form and by simulating the student's values in this filter; no layout part.
 - Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %); most of it is
   likely res_xhigh_po mismatch of the single 36.5 um Ra segment and of Rb (not separated yet).
 - No output buffer (see Load).
