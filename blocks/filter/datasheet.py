@@ -156,7 +156,9 @@ def markdown(data: dict, ok: bool, table, msgs, plot_names) -> str:
     L += ["", "Messages:", ""] + [f"- {m}" for m in msgs]
     L += ["", "## Conditions", "",
           "fc = absolute -3.01 dB point; fc rel = 3 dB below the 100 Hz gain (information); slope over "
-          f"{B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz (row) and 100 kHz-1 MHz (information).", "",
+          f"{B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz (row) and 100 kHz-1 MHz (information).  "
+          "Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the "
+          "header's words by measured Id).", "",
           "| corner | T (C) | bias | gain (dB) | fc (kHz) | fc rel (kHz) | slope (dB/dec) | slope 0.1-1 MHz | phase 1 MHz (deg) | IDD (uA) | V(X) / V(Y) / V(OUT) DC (V) |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, t) in data["corners"]:

@@ -42,7 +42,7 @@ Messages:
 
 ## Conditions
 
-fc = absolute -3.01 dB point; fc rel = 3 dB below the 100 Hz gain (information); slope over 400 kHz-4 MHz (row) and 100 kHz-1 MHz (information).
+fc = absolute -3.01 dB point; fc rel = 3 dB below the 100 Hz gain (information); slope over 400 kHz-4 MHz (row) and 100 kHz-1 MHz (information).  Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the header's words by measured Id).
 
 | corner | T (C) | bias | gain (dB) | fc (kHz) | fc rel (kHz) | slope (dB/dec) | slope 0.1-1 MHz | phase 1 MHz (deg) | IDD (uA) | V(X) / V(Y) / V(OUT) DC (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -166,9 +166,9 @@ kT/(Cb+CL) alone: 19.4 uV rms.
 
 | bench | s |
 |---|---|
-| ac (corners x tuning) | 8.9 |
-| tuning sweep (tt 27 C) | 3.5 |
-| mc + thd + noise | 3.7 |
+| ac (corners x tuning) | 14.2 |
+| tuning sweep (tt 27 C) | 3.9 |
+| mc + thd + noise | 5.8 |
 
 ## Plots
 
