@@ -116,6 +116,9 @@ body resistor is noiseless in ngspice) and as in the kit.
 ## Not done / open
 - Layout, DRC/LVS and post-extraction rows (the element's layout is being redone; not started).
 - Lab 07 (`labs/07/`, reference `reference/lab07/`): design equations in Python, graded by closed form and by simulating the student's values in this filter; no layout part.
-- Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %); most of it is
-  likely res_xhigh_po mismatch of the single 36.5 um Ra segment and of Rb (not separated yet).
+- Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %).  Measured
+  once by hand (30 copies of a single res_xhigh_po_0p35 L = 36.5 um, tt_mm, seed 20261216): R sigma
+  1.28 %; the closed form gives fc ~ Ra^-1.5 Rb^-0.25 near the design point, so the Ra draw alone accounts
+  for about 1.9 % (Rb and the element's Ca add about 0.2 and 0.4 %).  A
+  wider resistor (res_xhigh_po_0p69 or wider) would reduce it; not done (no row asks for it yet).
 - No output buffer (see Load).
