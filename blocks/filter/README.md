@@ -75,7 +75,8 @@ The level shift does not matter: Rb/Cb pass it to OUT (OUT DC = X + Vsg, printed
 M2 (W = 10 L = 4) sources the follower current from VDD, mirrored from the diode M3 with
 Rbias = 210 kOhm (res_xhigh_po) to GND: I ~ (3.3 V - Vsg)/Rbias ~ 10 uA per branch.  Measured supply
 current 13.7-22.4 uA over corners and temperature (flt_supply).  The element's deep n-well tie (DNW)
-is on VDD.  M1's gate sees the element node with its Cgd (~0.1 pF) to GND: negligible against the
+is on VDD.  M1's gate loads the element node with its gate-drain and gate-bulk capacitance (tens of fF, a hand
+estimate from W x L, not measured separately): negligible against the
 element's tens of pF.
 
 ## Pass band and cut-off
