@@ -1,22 +1,10 @@
-# Issue 13 phase A: the order-1.5 low-pass filter (blocks/filter/).  Included by the top-level Makefile.
+# Filter extras (blocks/filter/, issue 13).  Included by the top-level Makefile; the common targets
+# (make filter = long datasheet, make filter-short = CI form into build/filter/datasheet/) come from
+# the Makefile's patterns.
 #   make filter-design   component values from the element's measured Ca (blocks/filter/design.py)
-#   make filter-short    short datasheet (tt 27 C, hh -40 C, ll 85 C; CI form): build/filter/datasheet/
-#   make filter-long     long datasheet (7 corners x -40/27/85 C): blocks/filter/datasheet.md, plots/
-# Both datasheet forms run the mismatch (30 samples), THD and noise benches and exit non-zero if a
-# flt_* limit row of spec/spec.yaml fails.
-.PHONY: filter-design filter-short filter-long
-all: filter-long
-
+#   make filter-long     = make filter (the name phase A used)
+.PHONY: filter-design filter-long
 filter-design: venv
-	$(PY) -m blocks.filter.design
+	$(PY) -m cpelab.blocks filter design
 
-filter-short: venv
-	$(PY) -m blocks.filter.datasheet
-
-filter-long: venv
-	$(PY) -m blocks.filter.datasheet --long
-
-# Lab 07 grader: `make lab07` grades the stub (fails); SUBMISSION=reference or a folder.
-.PHONY: lab07
-lab07: venv
-	$(PY) -m pytest labs/07 -q $(if $(SUBMISSION),--submission $(SUBMISSION))
+filter-long: filter

@@ -1,10 +1,10 @@
-"""Filter benches (blocks/filter/bench.py): the rows pass on the reference at tt 27 C and the
+"""Filter benches (blocks/filter/benches.py): the rows pass on the reference at tt 27 C and the
 planted faults fail them; the trimmed models equal the library; mismatch is reproducible; the short
 datasheet runs and passes.  Judged against spec/spec.yaml (flt_* rows)."""
 import numpy as np
 import pytest
 
-from blocks.filter import bench as B
+from blocks.filter import benches as B
 from blocks.filter import datasheet as DS
 from blocks.filter.design import design
 from cpelab import spec
@@ -17,7 +17,7 @@ ROWS = spec.load()
 def runs():
     jobs = {"ref": B.ac_job(), "ser": B.ac_job(vser=0.7), "blk": B.ac_job(vbulk=0.9),
             "cap": B.ac_job(fault="cap"), "ra": B.ac_job(fault="ra"),
-            "full": B.Job("ac.spice", "ac_tt_27_fulllib", {"TEMP": 27}, full_lib=True, timeout=240)}
+            "full": B.ac_job(full_lib=True)}
     wds = B.run(list(jobs.values()))
     return {k: B.measure_ac(w) for k, w in zip(jobs, wds)}
 
@@ -60,8 +60,7 @@ def test_trimmed_models_equal_the_full_library(runs):
 
 
 def test_mismatch_is_reproducible_and_seeded():
-    jobs = [B.mc_job(3, seed=11), B.mc_job(3, seed=11), B.mc_job(3, seed=12)]
-    jobs[1].tag += "_again"
+    jobs = B.mc(3, seed=11).jobs() + B.mc(3, seed=11).jobs(tag="again_") + B.mc(3, seed=12).jobs()
     w = B.run(jobs)
     r = [np.array([m["fc"] for m in B.measure_mc(x, 3)]) for x in w]
     assert np.array_equal(r[0], r[1])
@@ -70,7 +69,7 @@ def test_mismatch_is_reproducible_and_seeded():
 
 
 def test_thd_and_noise_benches_measure_something():
-    w = B.run([B.thd_job(0.05), B.noise_job(rnoise=True), B.noise_job(rnoise=False)])
+    w = B.run(B.thd((0.05,)).jobs() + B.NOISE.jobs())
     t = B.measure_thd(w[0], 1e3)
     assert 35 < t["fund_mV"] < 50 and 0 < t["thd_pct"] < 1
     on, off = B.measure_noise(w[1]), B.measure_noise(w[2])
@@ -79,7 +78,7 @@ def test_thd_and_noise_benches_measure_something():
 
 def test_missing_deck_and_bad_placeholder_are_clear_errors(tmp_path):
     with pytest.raises(SimulationError, match="deck not found"):
-        B.Job("nosuch.spice", "x").text()
+        B.AC.with_(deck=tmp_path / "nosuch.spice").jobs()[0].text()
     j = B.ac_job()
     j.params["VSER"] = "$UNFILLED"
     with pytest.raises(SimulationError, match="placeholders not filled"):
@@ -88,11 +87,11 @@ def test_missing_deck_and_bad_placeholder_are_clear_errors(tmp_path):
 
 def test_short_datasheet_passes_and_its_judge_can_fail(tmp_path):
     data = DS.collect(long=False, mc_n=30)
-    good, table, _ = DS.judge(data)
-    assert good, table
+    good, vs, msgs = DS.judge(data)
+    assert good, msgs
     # planted: the tt 27 C condition replaced by the integer-capacitor filter's measurement
     bad = dict(data, ac=dict(data["ac"]))
     bad["ac"][("tt", 27, 0.0, 0.0)] = B.ac(fault="cap", tag="ds_")
-    ok_bad, table_bad, msgs = DS.judge(bad)
+    ok_bad, vs_bad, msgs = DS.judge(bad)
     assert not ok_bad
-    assert {r[0] for r in table_bad if r[-1] == "FAIL"} >= {"flt_slope", "flt_cutoff"}
+    assert {v["id"] for v in vs_bad if v["ok"] is False} >= {"flt_slope", "flt_cutoff"}

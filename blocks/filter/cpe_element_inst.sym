@@ -19,5 +19,5 @@ T {VB} 55 -46 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=DNW dir=inout}
 L 4 60 40 80 40 {}
 T {DNW} 55 34 0 1 0.2 0.2 {}
-T {cpe_element (subcircuit from cpelab.netlist.element_netlist())} 0 -80 0 0 0.2 0.2 {hcenter=true}
+T {cpe_element (subcircuit from the element block)} 0 -80 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 65 0 0 0.25 0.25 {hcenter=true}

@@ -202,7 +202,13 @@ def eq12_response(f, alpha: float, f0: float, b_scaling: str = "w0"):
     return a / (s ** alpha + b * s ** (alpha - 1) + a)
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
     d = design()
     print(d.table())
-    print(f"closed-form slope over [40 fc, 400 fc]: {d.slope(40 * d.fc, 400 * d.fc):.2f} dB/dec")
+    for lo, hi in ((1e4, 1e5), (1e5, 1e6), (4e5, 4e6)):
+        print(f"closed-form slope over {lo:g}-{hi:g} Hz: {d.slope(lo, hi):.2f} dB/dec")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

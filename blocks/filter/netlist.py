@@ -1,6 +1,7 @@
 """The filter's netlist: its xschem schematic (blocks/filter/schematic.py, generated from the design)
 netlisted headless by cpelab.netlist.netlist_schematic, with the element's subcircuit included from
-cpelab.netlist.element_netlist() (the element's own schematic; never copied).
+the element block's own netlist function (`cpelab.blocks.get("element").netlist()`: its committed
+schematic netlisted by xschem; never copied).
 
 `.subckt frac_lpf IN OUT VB VDD GND` (GND is also the element's RET, the substrate tie):
   Ra        res_xhigh_po_0p35 segments, IN -> X
@@ -21,7 +22,8 @@ import os
 from pathlib import Path
 
 from cpelab import spice
-from cpelab.netlist import element_netlist, netlist_schematic
+from cpelab import blocks
+from cpelab.netlist import netlist_schematic
 
 from .design import Design, design
 from .schematic import CELL, schematic_text, write
@@ -29,6 +31,11 @@ from .schematic import CELL, schematic_text, write
 OUT = spice.BUILD / "filter/netlist"
 KIT = ("sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__pfet_g5v0d10v5",
        "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1", "cpe_element")
+
+
+def element_netlist() -> Path:
+    """The element's simulation netlist, through the registry (blocks/element/block.py)."""
+    return blocks.get("element").netlist()
 
 
 def filter_netlist(d: Design | None = None, fault: str | None = None, ra_factor: float = 1.29,

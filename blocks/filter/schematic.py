@@ -6,7 +6,7 @@
 Kit symbols only (sky130_fd_pr/res_xhigh_po_0p35, pfet_g5v0d10v5, cap_mim_m3_1), xschem's pin and
 label symbols, and `cpe_element_inst.sym`: a pin-interface symbol of the course's element that
 netlists one `X... X GND VB VDD cpe_element` line and does not descend; the element's subcircuit is
-included from `cpelab.netlist.element_netlist()` (the element's own schematic), never copied.
+included from the element block's netlist (`cpelab.blocks.get("element").netlist()`) (the element's own schematic), never copied.
 Every instance pin is connected by a net label placed on the pin (as the element's generator).
 
 Faults (tests only): fault="cap" draws an integer-order cap_mim_m3_1 in place of the element,
@@ -130,7 +130,7 @@ def element_symbol_text() -> str:
         lines += [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir=inout}}",
                   f"L 4 {min(x, x // 80 * 60)} {y} {max(x, x // 80 * 60)} {y} {{}}",
                   f"T {{{pin}}} {x // 80 * 55} {y - 6} 0 {0 if x < 0 else 1} 0.2 0.2 {{}}"]
-    lines += ["T {cpe_element (subcircuit from cpelab.netlist.element_netlist())} 0 -80 0 0 0.2 0.2 {hcenter=true}",
+    lines += ["T {cpe_element (subcircuit from the element block)} 0 -80 0 0 0.2 0.2 {hcenter=true}",
               "T {@name} 0 65 0 0 0.25 0.25 {hcenter=true}"]
     return "\n".join(lines) + "\n"
 
@@ -150,7 +150,8 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=HERE)
     a = ap.parse_args(argv)
     print(write(a.out))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())

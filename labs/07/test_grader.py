@@ -10,7 +10,7 @@ import os
 import numpy as np
 import pytest
 
-from blocks.filter import bench as B
+from blocks.filter import benches as B
 from blocks.filter.design import Design, measured_ca
 from cpelab.grading import SubmissionError, call
 from cpelab.spec import load as load_spec

@@ -2,9 +2,9 @@
 * element through the signal path), bulk VB from VBULK through the 10 kOhm current-limit resistor and
 * AC-grounded by CDEC (bench elements, as the element's benches; the decoupling is off-chip in use).
 * Source impedance RSRC (bench: the signal source's own).  Load CL on OUT (the stated load condition).
-* Supply VDD.  Placeholders (blocks.filter.bench): MODELS FILTER TEMP VSER VBULK VDD CDEC CL RSRC.
+* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD CDEC CL RSRC.
 .include $MODELS
-.include $FILTER
+.include $DUT
 .temp $TEMP
 .option gmin=1e-15
 Vs src 0 dc $VSER ac 1

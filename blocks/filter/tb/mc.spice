@@ -1,10 +1,10 @@
 * Filter Monte Carlo mismatch: N copies of the filter in one netlist, *_mm model section, every device
 * instance draws its own mismatch when the netlist is parsed; seed fixed by `.option seed`.
 * Each copy has its own source (1 V AC on VSER), bulk through its own 10 kOhm and CDEC, load CL.
-* Placeholders: SEED MODELS FILTER TEMP VDD INSTANCES WRITES.
+* Placeholders: SEED MODELS DUT TEMP VDD INSTANCES WRITES.
 .option seed=$SEED
 .include $MODELS
-.include $FILTER
+.include $DUT
 .temp $TEMP
 .option gmin=1e-15
 Vdd vdd 0 $VDD

@@ -2,9 +2,9 @@
 * source plus its resistor), bulk through 10 kOhm AC-grounded by CDEC.  The trimmed models switch the
 * res_xhigh_po body noise on (noisy=1; the kit model gives that body no thermal noise in ngspice,
 * reference/element/README.md), so the resistors' 4kT/R appears.
-* Placeholders: MODELS FILTER TEMP VSER VBULK VDD CDEC CL RSRC.
+* Placeholders: MODELS DUT TEMP VSER VBULK VDD CDEC CL RSRC.
 .include $MODELS
-.include $FILTER
+.include $DUT
 .temp $TEMP
 .option gmin=1e-15
 Vs src 0 dc $VSER ac 1

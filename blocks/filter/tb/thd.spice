@@ -1,9 +1,9 @@
 * Filter distortion: sine of amplitude VAMP at FSIG on the source DC level VSER, output V(OUT).
 * Bulk VB at VBULK through 10 kOhm, AC-grounded by CDEC (bench elements).  The transient starts from
-* the DC operating point; blocks.filter.bench takes the harmonics of the last NPER_FFT periods.
-* Placeholders: MODELS FILTER TEMP VSER VAMP FSIG VBULK VDD CDEC CL RSRC TSTOP TSTEP.
+* the DC operating point; blocks.filter.benches takes the harmonics of the last NPER_FFT periods.
+* Placeholders: MODELS DUT TEMP VSER VAMP FSIG VBULK VDD CDEC CL RSRC TSTOP TSTEP.
 .include $MODELS
-.include $FILTER
+.include $DUT
 .temp $TEMP
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-9
 Vs src 0 dc $VSER sin($VSER $VAMP $FSIG 0 0 0)
