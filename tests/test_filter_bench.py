@@ -95,3 +95,18 @@ def test_short_datasheet_passes_and_its_judge_can_fail(tmp_path):
     ok_bad, vs_bad, msgs = DS.judge(bad)
     assert not ok_bad
     assert {v["id"] for v in vs_bad if v["ok"] is False} >= {"flt_slope", "flt_cutoff"}
+
+
+def test_element_phase_over_the_fitted_decade_row_can_fail(tmp_path):
+    """flt_elem_phase_hf: the element's own bench at tt 27 C passes; a planted 'element' that is an
+    integer-order capacitor (kit MIM, same pins) fails it with about -90 deg."""
+    b = B.elem_hf(conditions=(("tt", 27),))
+    good = b.measure(b, B.run(b.jobs()))
+    assert all(ok("flt_elem_phase_hf", x["ph_min"]) and ok("flt_elem_phase_hf", x["ph_max"]) for x in good)
+    cap = tmp_path / "cap_element.spice"
+    cap.write_text(".subckt cpe_element IN RET VB DNW\n"
+                   "XC IN RET sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1\n"
+                   "XR VB RET RET sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1\n.ends\n")
+    bad = b.measure(b, B.run(b.jobs(dut=cap, tag="capfault_")))
+    assert all(x["ph_max"] < -80 for x in bad)
+    assert not ok("flt_elem_phase_hf", bad[0]["ph_max"])

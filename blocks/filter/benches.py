@@ -10,6 +10,9 @@ element included through the registry) with the trimmed combined-library models 
 (3) mc      tb/mc.spice     N copies of the filter in one netlist, *_mm models, fixed seed
 (4) thd     tb/thd.spice    50 and 100 mV at 1 kHz, tt 27 C
 (5) noise   tb/noise.spice  .noise at OUT, res_xhigh_po body noise on (rn) and as in the kit (kit)
+(6) elem_hf the element's own corner bench (blocks/element/tb/ztune.spice, through the registry) at
+            the filter's conditions: the element's phase over the fitted decade SLOPE_BAND, which
+            the element's rows do not specify (elem_phase: 1-100 kHz) and the slope row relies on
 
 Measures (the spec rows' definitions, spec/spec.yaml flt_*):
   pass-band gain   |H| at F_PASS, dB
@@ -27,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from cpelab import bench as CB
-from cpelab import spice
+from cpelab import blocks, spice
 from cpelab.bench import Bench
 
 from .design import Design
@@ -195,9 +198,34 @@ NOISE = Bench("noise", TB / "noise.spice",
               conditions=TT, params=dict(FIXED), expect=("vn.dat", "vtot.dat"), keep=KEEP,
               measure=_measure_noise, dut=filter_netlist, doc="output noise, body noise on / kit as is")
 
+def _measure_elem_hf(b: Bench, wds) -> list:
+    """Per (corner, temp, case): min and max phase of Z over SLOPE_BAND, and over 1-100 kHz."""
+    out, it = [], iter(wds)
+    for c, t in b.conditions:
+        for p in b.points:
+            d = spice.read_table(Path(next(it)) / "z.dat")
+            f, z = d[:, 0], d[:, 1] + 1j * d[:, 3]
+            ph = np.degrees(np.angle(z))
+            m = (f >= SLOPE_BAND[0] * (1 - 1e-9)) & (f <= SLOPE_BAND[1] * (1 + 1e-9))
+            if m.sum() < 10:
+                raise spice.SimulationError(f"element bench sweep does not cover {SLOPE_BAND} Hz")
+            mb = (f >= 1e3 * (1 - 1e-9)) & (f <= 1e5 * (1 + 1e-9))
+            out.append({"corner": c, "temp": t, "case": p[0], "ph_min": float(ph[m].min()),
+                        "ph_max": float(ph[m].max()), "band_min": float(ph[mb].min()), "band_max": float(ph[mb].max())})
+    return out
+
+
+def elem_hf(conditions=SHORT) -> Bench:
+    """The element block's own corner bench (series 0/0.7 V, bulk 0.9 V), measured over SLOPE_BAND."""
+    eb = blocks.get("element").benches["corners"]
+    return eb.with_(name="elem_hf", conditions=tuple(conditions), rows=("flt_elem_phase_hf",),
+                    measure=_measure_elem_hf, doc="element phase over the filter's fitted decade")
+
+
 MC = mc()
 THD = thd()
-BENCHES = {b.name: b for b in (AC, TUNE, MC, THD, NOISE)}
+ELEM_HF = elem_hf()
+BENCHES = {b.name: b for b in (AC, TUNE, MC, THD, NOISE, ELEM_HF)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -242,6 +270,10 @@ def print_bench(name: str, m) -> None:
     elif name == "thd":
         for a, x in m:
             print(f"{a * 1e3:.0f} mV: THD {x['thd_pct']:.4f} %")
+    elif name == "elem_hf":
+        for x in m:
+            print(f"{x['corner']} {x['temp']} C {x['case']}: element phase {x['ph_min']:.2f}..{x['ph_max']:.2f} deg "
+                  f"over {SLOPE_BAND[0] / 1e3:g} kHz-{SLOPE_BAND[1] / 1e6:g} MHz")
     elif name == "noise":
         for k, x in m.items():
             print(f"{k}: out 1 kHz {x['out_1k_nV']:.1f} nV/rtHz, total {x['out_total_uV']:.2f} uV rms")

@@ -25,15 +25,17 @@ from cpelab import spec
 from cpelab.spice import BUILD
 
 from . import benches as B
-from .design import design
+from .design import decade_tradeoff, design
 
 HERE = Path(__file__).resolve().parent
-ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply")
+ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply",
+        "flt_elem_phase_hf")
 RUNTIME_LOG = BUILD / "filter/runtime.log"
 
 
 def benches_for(long: bool, mc_n: int = 30) -> list:
-    return [B.AC.with_(conditions=B.LONG if long else B.SHORT), B.TUNE, B.mc(mc_n), B.THD, B.NOISE]
+    conds = B.LONG if long else B.SHORT
+    return [B.AC.with_(conditions=conds), B.TUNE, B.mc(mc_n), B.THD, B.NOISE, B.elem_hf(conds)]
 
 
 def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
@@ -43,7 +45,7 @@ def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
     t0 = time.time()
     jobs, spans = [], []
     for b in bs:
-        js = b.jobs(dut=dut)
+        js = b.jobs(dut=None if b.name == "elem_hf" else dut)   # elem_hf: the element's own netlist
         spans.append((b, len(jobs), len(jobs) + len(js)))
         jobs += js
     wds = B.run(jobs, log=log)
@@ -52,7 +54,8 @@ def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
     ac = {(c, t, *bias[lab]): x for (c, t, lab), x in m["ac"].items()}
     return {"design": d, "corners": list(bs[0].conditions), "ac": ac, "mc": m["mc"]["runs"], "mc_n": mc_n,
             "thd": m["thd"], "noise": m["noise"]["rn"], "noise_kit": m["noise"]["kit"],
-            "timing": {"all benches (one batch)": time.time() - t0}, "long": long, "sweep": m["tune"]}
+            "timing": {"all benches (one batch)": time.time() - t0}, "long": long, "sweep": m["tune"],
+            "elem_hf": m["elem_hf"]}
 
 
 def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
@@ -69,6 +72,9 @@ def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
         vals["flt_cutoff"].append((lab, base["fc"] / 1e3))
         vals["flt_tune_series"].append((lab, base["fc"] / ser["fc"]))
         vals["flt_tune_bulk"].append((lab, base["fc"] / blk["fc"]))
+    for x in data["elem_hf"]:
+        lab = f"{x['corner']} {x['temp']} C, {x['case']}"
+        vals["flt_elem_phase_hf"] += [(lab, x["ph_min"]), (lab, x["ph_max"])]
     return vals
 
 
@@ -147,7 +153,13 @@ def intro(data: dict) -> list[str]:
             "## Design (blocks/filter/design.py)", "", d.table(), "",
             f"Closed form (ideal element): slope over {B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz "
             f"{d.slope(*B.SLOPE_BAND):.2f} dB/dec, over 100 kHz-1 MHz {d.slope(1e5, 1e6):.2f} dB/dec, over "
-            f"10-100 kHz {d.slope(1e4, 1e5):.2f} dB/dec; phase at 1 MHz {float(d.phase_deg([1e6])[0]):.1f} deg.", ""]
+            f"10-100 kHz {d.slope(1e4, 1e5):.2f} dB/dec; phase at 1 MHz {float(d.phase_deg([1e6])[0]):.1f} deg.", "",
+            "Where the fitted decade can go (closed form, README.md \"Where the slope is fitted\"): the decade 10-100 kHz "
+            "(top of the element's specified band) against the cut-off; Rp parallel to the CPE models the element's DC resistance.", "",
+            "| fc (Hz) | f_a (Hz) | slope 10-100 kHz, ideal element | slope, Rp parallel CPE | pass band Rp/(Rp+Ra) (dB) | fc in 1-100 kHz |",
+            "|---|---|---|---|---|---|"] + [
+            f"| {r['fc']:.0f} | {r['fa']:.0f} | {r['slope']:.2f} | {r['slope_rp']:.2f} | {r['pass_db']:.2f} | "
+            f"{'yes' if r['fc_in_band'] else 'no'} |" for r in decade_tradeoff(d.ca)] + [""]
 
 
 def sections(data: dict) -> list[list[str]]:
@@ -159,7 +171,7 @@ def sections(data: dict) -> list[list[str]]:
          "(the element's specified band; information, README.md \"Where the slope is fitted\").  "
          "Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the "
          "header's words by measured Id).", "",
-         "| corner | T (C) | bias | gain (dB) | fc (kHz) | fc rel (kHz) | slope (dB/dec) | slope 0.1-1 MHz | slope 10-100 kHz | |H| 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(Y) / V(OUT) DC (V) |",
+         "| corner | T (C) | bias | gain (dB) | fc (kHz) | fc rel (kHz) | slope (dB/dec) | slope 0.1-1 MHz | slope 10-100 kHz | gain at 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(Y) / V(OUT) DC (V) |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, t) in data["corners"]:
         for key, lab in (((c, t, 0.0, 0.0)), "0 V"), (((c, t, 0.7, 0.0)), "series 0.7 V"), (((c, t, 0.0, 0.9)), "bulk 0.9 V"):
@@ -200,7 +212,15 @@ def sections(data: dict) -> list[list[str]]:
          f"| res_xhigh_po body noise on (noisy=1) | {n['out_100_nV']:.1f} | {n['out_1k_nV']:.1f} | {n['in_1k_nV']:.1f} | {n['out_total_uV']:.2f} |",
          f"| kit model as is (body noiseless in ngspice) | {nk['out_100_nV']:.1f} | {nk['out_1k_nV']:.1f} | {nk['in_1k_nV']:.1f} | {nk['out_total_uV']:.2f} |",
          "", f"kT/(Cb+CL) alone: {math.sqrt(1.380649e-23 * 300.15 / (d.cb + d.cl)) * 1e6:.1f} uV rms."]
-    return [L, T, M, H, N]
+    E = ["## The element over the fitted decade", "",
+         "The element block's own corner bench (its deck and netlist, through the registry), phase of Z over "
+         f"{B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz (row flt_elem_phase_hf) beside its "
+         "specified band 1-100 kHz (elem_phase); cases: s0 = 0 V, s07 = series 0.7 V, b09 = bulk 0.9 V.", "",
+         "| corner | T (C) | case | phase 1-100 kHz (deg) | phase 0.4-4 MHz (deg) |", "|---|---|---|---|---|"]
+    for x in data["elem_hf"]:
+        E.append(f"| {x['corner']} | {x['temp']} | {x['case']} | {x['band_min']:.2f} .. {x['band_max']:.2f} | "
+                 f"{x['ph_min']:.2f} .. {x['ph_max']:.2f} |")
+    return [L, T, E, M, H, N]
 
 
 def main(argv=None) -> int:

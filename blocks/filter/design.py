@@ -185,6 +185,35 @@ def design(fc: float = 5e3, ca: float | None = None, order: float = 1.5, rho: fl
     return Design(order, fc, ca, rho, fa, fb, ra, rb, cb, cl, meta={"x3": x3})
 
 
+# the element's DC resistance: its ladder's termination Rp (blocks/element/sizing.md, "Rp" r_target)
+RP_ELEMENT = 2.676e6
+ELEMENT_BAND = (1e3, 100e3)      # where the element's Ca and phase are specified (elem_phase)
+
+
+def slope_with_rp(d: Design, f1: float, f2: float, rp: float = RP_ELEMENT) -> float:
+    """Closed-form slope (dB/dec, 40 points/dec) with the element modelled as Rp || CPE."""
+    f = np.logspace(math.log10(f1), math.log10(f2), int(40 * math.log10(f2 / f1)) + 1)
+    z = 1.0 / (d.ca * (2j * math.pi * f) ** 0.5)
+    zp = z * rp / (z + rp)
+    h = zp / (zp + d.ra) * first_order_section(f, d.fb)
+    return float(np.polyfit(np.log10(f), 20 * np.log10(np.abs(h)), 1)[0])
+
+
+def decade_tradeoff(ca: float, fcs=(227.0, 500.0, 1e3, 2e3, 5e3), band=(10e3, 100e3), rho: float = 1.0,
+                    rp: float = RP_ELEMENT) -> list[dict]:
+    """Where can the fitted stop-band decade go?  For each cut-off: the half-order corner f_a, the
+    closed-form slope over `band` (ideal element and Rp || CPE), the pass-band loss Rp/(Rp+Ra), and
+    whether fc and f_a lie inside the element's specified band (README.md "Where the slope is fitted")."""
+    out = []
+    for fc in fcs:
+        d = design(fc, ca=ca, rho=rho)
+        out.append({"fc": fc, "fa": d.fa, "ra": d.ra, "slope": d.slope(*band), "slope_rp": slope_with_rp(d, *band, rp),
+                    "pass_db": 20 * math.log10(rp / (rp + d.ra)), "k": band[0] / d.fa,
+                    "fc_in_band": ELEMENT_BAND[0] <= fc <= ELEMENT_BAND[1],
+                    "fa_in_band": ELEMENT_BAND[0] <= d.fa <= ELEMENT_BAND[1]})
+    return out
+
+
 def eq12_coefficients(alpha: float, f0: float, b_scaling: str = "w0"):
     """a, b of a/(s^alpha + b s^(alpha-1) + a) (004_d95ecc5d8233f266.txt eqs. 13-14 polynomials).
 
@@ -207,6 +236,14 @@ def main(argv=None) -> int:
     print(d.table())
     for lo, hi in ((1e4, 1e5), (1e5, 1e6), (4e5, 4e6)):
         print(f"closed-form slope over {lo:g}-{hi:g} Hz: {d.slope(lo, hi):.2f} dB/dec")
+    print("fitted decade 10-100 kHz (the top of the element's band) against the cut-off:")
+    print("| fc (Hz) | f_a (Hz) | 10 kHz / f_a | slope ideal | slope Rp‖CPE | pass band (dB) | fc in 1-100 kHz | f_a in 1-100 kHz |")
+    print("|---|---|---|---|---|---|---|---|")
+    for r in decade_tradeoff(d.ca):
+        print(f"| {r['fc']:.0f} | {r['fa']:.0f} | {r['k']:.2f} | {r['slope']:.2f} | {r['slope_rp']:.2f} | "
+              f"{r['pass_db']:.2f} | {'yes' if r['fc_in_band'] else 'no'} | {'yes' if r['fa_in_band'] else 'no'} |")
+    print("closed-form slope over [k f_a, 10 k f_a] (rho = 1):", ", ".join(
+        f"k={k:g}: {d.slope(k * d.fa, 10 * k * d.fa):.2f}" for k in (1, 3, 10, 30, 100)))
     return 0
 
 
