@@ -161,7 +161,7 @@ rows:
     kind: limit
     status: added
     condition: "least-squares line of |H| (dB) against log10 f over 400 kHz-4 MHz (one decade, 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V through 10 kOhm (source DC 0 V); bulk AC-grounded by 1 uF; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C"
-    reason: "Issue 13 asks for -30 dB/dec.  Two terms set the tolerance.  (1) The cascade 1/((1+(s tau_a)^0.5)(1+s tau_b)) reaches its -30 dB/dec asymptote only slowly: its closed form (blocks/filter/design.py, ideal element) fits -29.04 dB/dec over this decade (80-800 fc), 0.96 dB/dec short.  (2) The element's own phase ripple: its in-band phase stays within -45 +- 2.5 deg (elem_phase, datasheet), i.e. a local order 0.5 +- 0.028, which moves the local slope of the half-order section by +- 0.56 dB/dec; over a fitted decade part of the ripple averages out.  Corners and temperature move both corners (fc ~ 1/R of res_xhigh_po, +-30 %) against the fixed decade, which changes the closed-form fit by up to +-0.4 dB/dec.  -30 +- 2 covers 0.96 + 0.56 + 0.4 with 0.1 left; an integer-order capacitor in place of the element gives -40 and a section without the first-order pole -20, both outside."
+    reason: "Issue 13 asks for -30 dB/dec.  Two terms set the tolerance.  (1) The cascade 1/((1+(s tau_a)^0.5)(1+s tau_b)) reaches its -30 dB/dec asymptote only slowly: its closed form (blocks/filter/design.py, ideal element) fits -29.04 dB/dec over this decade (80-800 fc), 0.96 dB/dec short.  (2) The element's own phase ripple: its in-band phase stays within -45 +- 2.5 deg (elem_phase, datasheet), i.e. a local order 0.5 +- 0.028, which moves the local slope of the half-order section by +- 0.56 dB/dec; over a fitted decade part of the ripple averages out.  Corners and temperature move both corners (fc ~ 1/R of res_xhigh_po, +-30 %) against the fixed decade, which changes the closed-form fit by up to +-0.4 dB/dec.  -30 +- 2 covers 0.96 + 0.56 + 0.4 with 0.1 left; an integer-order capacitor in place of the element gives -40 and a section without the first-order pole -20, both outside.  Phase B review: the decade lies above the element's specified band (1-100 kHz) on purpose (README.md, 'Where the slope is fitted': inside that band the cascade fits at best -28.7 dB/dec ideal, with the cut-off pushed below 1 kHz); flt_elem_phase_hf checks the element over this decade."
   - id: flt_elem_phase_hf
     block: filter
     quantity: the element's phase over the filter's fitted decade (400 kHz-4 MHz)

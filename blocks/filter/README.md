@@ -1,4 +1,4 @@
-# frac_lpf: an order-1.5 low-pass filter with a -30 dB/dec slope (issue 13, phase A)
+# frac_lpf: an order-1.5 low-pass filter with a -30 dB/dec slope (issue 13)
 
 A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec, built around the course's
 half-order element (`cpe_element`, Ca = 10 nF/s^0.5).  Measured figures: `datasheet.md` (long form,
@@ -7,16 +7,19 @@ generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
 ## Files
 | path | what |
 |---|---|
-| `design.py` | design equations: order 1.5, cut-off, the element's **measured** Ca (parsed from the element datasheet) -> Ra, Rb, Cb; closed-form H, |H|, phase, fitted slope, tuning prediction `fc_for(Ca)`; fractional low-pass form of paper 004 (eqs. 12-14) for comparison |
+| `block.py` | `BLOCK` for the registry (`cpelab.blocks.get("filter")`): netlist, benches, entry points `datasheet`, `design`, `schematic` |
+| `design.py` | design equations: order 1.5, cut-off, the element's **measured** Ca (parsed from the element datasheet) -> Ra, Rb, Cb; closed-form H, |H|, phase, fitted slope, tuning prediction `fc_for(Ca)`; `decade_tradeoff` (where the fitted decade can go); fractional low-pass form of paper 004 (eqs. 12-14) for comparison |
 | `schematic.py` -> `frac_lpf.sch`, `frac_lpf.sym`, `cpe_element_inst.sym` | xschem schematic and symbol, **generated** from the design (`python -m blocks.filter.schematic`; `tests/test_filter_design.py` fails when the committed views are stale) |
-| `netlist.py` | xschem headless netlist of the schematic (`cpelab.netlist.netlist_schematic`), the element's subcircuit included from `cpelab.netlist.element_netlist()`; rejects any non-kit (ideal) device in the block; planted-fault variants |
-| `models.py` | trimmed model files: the element's (`cpelab.bench_models.model_text`) plus the pfet_g5v0d10v5 subcircuit |
-| `tb/ac.spice`, `tb/thd.spice`, `tb/noise.spice`, `tb/mc.spice` | benches (ngspice control blocks); placeholders filled by `bench.py` |
-| `bench.py` | deck filling, runs (at most 3 ngspice processes), measures (gain, cut-off, slope, THD, noise) |
-| `datasheet.py` | all benches, judges the flt_* rows; `--long` writes `datasheet.md` and `plots/` |
+| `netlist.py` | xschem headless netlist of the schematic (`cpelab.netlist.netlist_schematic`), the element's subcircuit included from the element block's own netlist function (through the registry); rejects any non-kit (ideal) device in the block; planted-fault variants |
+| `tb/ac.spice`, `tb/thd.spice`, `tb/noise.spice`, `tb/mc.spice` | benches (ngspice control blocks; `$MODELS`, `$DUT`, `$TEMP`, `$NAME` placeholders of `cpelab.bench`) |
+| `benches.py` | `cpelab.bench.Bench` declarations (ac, tune, mc, thd, noise, elem_hf) and their measures; models from `cpelab.models` with `keep=` nfet and pfet g5v0d10v5 |
+| `datasheet.py` | all benches in one batch, judges the flt_* rows with `cpelab.datasheet.verdict`, writes with `cpelab.datasheet.write`; `--long` writes `datasheet.md` and `plots/`; run times to `build/filter/runtime.log` |
 
-Make: `make filter-design`, `make filter-short` (CI form, build/filter/datasheet/), `make filter-long`.
-Tests: `tests/test_filter_design.py` (no simulator), `tests/test_filter_bench.py` (benches, planted faults).
+Make: `make filter` (long datasheet), `make filter-short` (CI form, build/filter/datasheet/), `make filter-design`,
+`make lab07`.  One bench: `python -m cpelab.bench filter ac --corner ss --temp -40`.
+Tests: `tests/test_filter_design.py` (no simulator), `tests/test_filter_bench.py` (benches, planted faults),
+`tests/test_filter_lab07_proof.py` (grader on reference, stub, faults).
+The filter does not use `cpelab.ladder` (the ladder is inside the element; the filter's equations are its own).
 
 ## Realisation and why
 ```
@@ -65,6 +68,54 @@ changes with f0 (alpha = 1.5: 2.6 dB peaking at f0 = 100 Hz, 3.0 dB at 5 kHz), w
 checks it.  The cascade realised here is not of that form (it has an extra s^1 term); the issue's
 design requirement (order 1.5, -30 dB/dec, cut-off) is met by the cascade's own equations.
 
+## Where the slope is fitted (design review, phase B)
+The review asked whether the fitted stop-band decade should lie inside the band where the element is
+specified (elem_phase: 1-100 kHz), e.g. by lowering the cut-off so that 10-100 kHz is stop band.
+Decision: **no; the cut-off stays at 5 kHz and the slope row stays at 400 kHz-4 MHz**, and the
+element's behaviour over that decade becomes a row of the filter (`flt_elem_phase_hf`).  The numbers:
+
+1. The cascade approaches -30 dB/dec slowly.  Closed form (rho = 1), slope over [k f_a, 10 k f_a]:
+   k = 1: -24.03, 3: -27.45, 10: -28.70, 30: -29.25, 100: -29.59 dB/dec (`python -m blocks.filter.design`).
+   Within the -30 +- 2 row the fitted decade must start at least ~5-10 f_a above the half-order corner.
+2. With the decade fixed at 10-100 kHz, that puts f_a at or below ~1-2 kHz and fc = 0.227 f_a at or below
+   ~230-500 Hz, i.e. the cut-off leaves the element's specified band at the other end.  Closed form
+   (`design.decade_tradeoff`, element as Rp || CPE with Rp = 2.68 MOhm):
+
+   | fc | f_a | slope 10-100 kHz, ideal | with Rp | pass band Rp/(Rp+Ra) |
+   |---|---|---|---|---|
+   | 227 Hz | 1.0 kHz | -28.71 | -28.16 | -3.36 dB |
+   | 500 Hz | 2.2 kHz | -28.02 | -27.52 | -2.40 dB |
+   | 1 kHz | 4.4 kHz | -26.93 | -26.48 | -1.76 dB |
+   | 2 kHz | 8.8 kHz | -24.66 | -24.29 | -1.28 dB |
+   | 5 kHz (chosen) | 22 kHz | -18.35 | -18.08 | -0.83 dB |
+
+   Measured at transistor level (tt 27 C, designs re-sized for fc = 0.5/1/2 kHz with the same code):
+   slope over 10-100 kHz -27.82 / -26.76 / -24.54 dB/dec, pass band -2.49 / -1.84 / -1.35 dB, absolute
+   -3 dB point 465 Hz / 1.02 kHz / 1.85 kHz.  None reaches -28; at 500 Hz the pass band has already lost
+   2.5 dB to the element's DC resistance, and the cut-off, the pass band and the tuning rows would then
+   rest on the element below 1 kHz, where its phase is not specified either (its measured band starts at
+   750 Hz).  The element's two specified decades cannot hold both the cut-off of this cascade and a
+   fitted stop-band decade: one of them has to sit outside.
+3. Which one: the cut-off, the pass band and both tuning rows depend on Ca, which the element specifies;
+   the slope depends only on the element staying half-order.  So the cut-off stays inside the band and
+   the slope is fitted where the cascade has reached its order (80-800 fc).  The element's own rows do
+   not cover that decade, so the filter measures it itself: `flt_elem_phase_hf` runs the element block's
+   own corner bench (its deck and netlist, through the registry) at the filter's corners and
+   temperatures and holds the phase over 400 kHz-4 MHz to the element's own limits (-45 +- 4 deg);
+   measured -48.66 .. -42.93 deg in the short form (worst hh -40 C at series 0.7 V).  A capacitor in place
+   of the element fails it (-90 deg, tests/test_filter_bench.py).  If a redesigned element (elem11)
+   loses its phase above 100 kHz, the filter fails this row, not silently its slope.
+4. What the user sees, stated in the datasheet (columns "slope 10-100 kHz", "slope 0.1-1 MHz"): the first
+   decade above the cut-off falls at about -18 dB/dec, the second at about -28, the fitted decade at
+   -29.3 .. -29.7 dB/dec.  This is the price of the cascade, not of the fit band.
+5. The realisation that would reach -30 inside 10-100 kHz: the Sallen-Key form of paper
+   `004_d95ecc5d8233f266.txt` (eq. 12, a/(s^1.5 + b s^0.5 + a)), whose error term falls as 1/f rather
+   than 1/sqrt(f).  Closed form with the element's Ca (`design.eq12_coefficients`, R1 = R2): fc = 1 kHz:
+   slope 10-100 kHz -30.22 dB/dec, R1 = R2 = 433 kOhm, C1 = 502 pF; fc = 3 kHz: -30.13 dB/dec, 250 kOhm,
+   C1 = 290 pF (0.15 mm^2 of MIM, twice the element's gate area).  Its stop band floors at Rout/R1 through
+   C1, so the buffer needs Rout below ~1 kOhm (hand estimate: gm ~ 1 mS, ~80 uA in the pfet follower) for -50 dB at
+   100 kHz.  Not done: it changes the block, its area and Lab 07; the course lead should choose.
+
 ## Follower and bias (VDD 3.3 V, about 18 uA at tt 27 C)
 The series-bias tuning of the element arrives through the signal path (DC-coupled, as the paper's
 filter): the element node X sits at 0-0.64 V DC and swings around it, at or below ground at 0 V bias.
@@ -98,8 +149,9 @@ lowers f_b by 9 %; a resistive load RL divides the pass band by RL/(RL + Rb) (RL
 Source 50 Ohm, 1 V AC on its DC level (the series bias, 0 or 0.7 V); VB through the 10 kOhm
 current-limit resistor and AC-grounded by 1 uF (bench elements, off-chip in use, as for the element);
 VDD 3.3 V; CL = 1 pF.  Slope: least-squares fit over 400 kHz-4 MHz (one decade, 40 points/dec); also
-printed over 100 kHz-1 MHz.  The element's phase stays within its row up to 10 MHz (its datasheet), so
-the fitted decade is inside its constant-phase range.  Corners: the library's sections
+printed over 100 kHz-1 MHz and 10-100 kHz.  The fitted decade lies above the element's specified band;
+the filter checks the element's phase there with the element's own bench (`flt_elem_phase_hf`, see
+"Where the slope is fitted").  Corners: the library's sections
 tt ss ff sf fs hh ll (trimmed files, res_xhigh_po temperature coefficient applied as for the element)
 at -40/27/85 C; short form (CI): tt 27, hh -40, ll 85 C (the extreme cut-offs).  Mismatch: 30 copies
 in one netlist, tt_mm, seed 20261216.  THD: 50 and 100 mV at 1 kHz, harmonics 2-7 of the last 4 of
@@ -112,7 +164,9 @@ body resistor is noiseless in ngspice) and as in the kit.
 - Ra sized with the ngspice library's sheet resistance (x1.29, kit-notes): cut-off 2.93 kHz, fails
   flt_cutoff;
 - an ideal R or C planted in the block's netlist is rejected (`netlist.non_kit_lines`);
-- the datasheet judge fails flt_slope and flt_cutoff when the tt 27 C condition is the faulty filter.
+- the datasheet judge fails flt_slope and flt_cutoff when the tt 27 C condition is the faulty filter;
+- a MIM capacitor netlisted as `cpe_element` run through the element's own bench: phase about -90 deg over
+  400 kHz-4 MHz, fails flt_elem_phase_hf.
 
 ## Not done / open
 - Layout, DRC/LVS and post-extraction rows (the element's layout is being redone; not started).
