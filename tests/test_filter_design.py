@@ -94,3 +94,25 @@ def test_committed_schematic_is_what_the_design_gives():
     assert (S.HERE / "frac_lpf.sch").read_text() == S.schematic_text(d)
     assert (S.HERE / "frac_lpf.sym").read_text() == S.symbol_text()
     assert (S.HERE / S.ELEM_SYM).read_text() == S.element_symbol_text()
+
+
+def test_vb_drive_follows_the_element_rows(monkeypatch):
+    """The filter drives VB as the element's rows do: 10 kOhm + CDEC for an element without the
+    on-chip limiter, an RVB source and nothing else for one with it; a decoupling part in the
+    element's row conditions, or neither parameter, is an error."""
+    from blocks.filter import benches as B
+    from cpelab import blocks
+    eb = blocks.get("element").benches
+    corners = eb["corners"]
+    lines, _ = B.vb_drive()
+    assert ("CDEC" in corners.params and "Rlim vbs vb 10k" in lines) or \
+           ("RVB" in corners.params and lines.startswith("Rvb vbs vb "))
+    monkeypatch.setitem(eb, "corners", corners.with_(params={"RVB": "50", "DECOUPLE": "* no capacitor on VB"}))
+    lines, text = B.vb_drive("3")
+    assert lines == "Rvb3 vbs3 vb3 50" and "no capacitor" in text
+    monkeypatch.setitem(eb, "corners", corners.with_(params={"RVB": "50", "DECOUPLE": "Cdec vb ret 1u"}))
+    with pytest.raises(Exception, match="must not decouple VB"):
+        B.vb_drive()
+    monkeypatch.setitem(eb, "corners", corners.with_(params={}))
+    with pytest.raises(Exception, match="neither RVB nor CDEC"):
+        B.vb_drive()

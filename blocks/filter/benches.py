@@ -43,7 +43,31 @@ SLOPE_BAND = (400e3, 4e6)
 NEAR_BAND = (100e3, 1e6)
 ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (information)
 F_PASS = 100.0
-FIXED = dict(VDD=3.3, CDEC="1u", CL="1p", RSRC=50)
+
+
+def vb_drive(k: str = "") -> tuple[str, str]:
+    """(netlist lines, description) that drive the filter's VB pin from node vbs{k} as the element's
+    own rows are specified, read from the element block's corner bench parameters:
+      - an element with the limiter inside (bench parameter RVB; issue 8 / elem11): VB from an RVB-ohm
+        source, nothing else on VB (its DECOUPLE parameter is a comment in the row conditions);
+      - an element without it (CDEC parameter): the 10 kOhm current-limit resistor and CDEC to ground.
+    An element bench with neither is an error naming the element's parameters."""
+    p = blocks.get("element").benches["corners"].params
+    if "RVB" in p:
+        dec = str(p.get("DECOUPLE", "")).strip()
+        if dec and not dec.startswith("*"):
+            raise spice.SimulationError(f"element row conditions put a part on VB ({dec!r}): the filter "
+                                        "follows the element's rows, which must not decouple VB")
+        return (f"Rvb{k} vbs{k} vb{k} {p['RVB']}",
+                f"VB from a {p['RVB']} Ohm source, no capacitor on VB (the element's limiter is on-chip)")
+    if "CDEC" in p:
+        return (f"Rlim{k} vbs{k} vb{k} 10k\nCdec{k} vb{k} 0 {p['CDEC']}",
+                f"VB through the 10 kOhm current-limit resistor, AC-grounded by {p['CDEC']}F (bench elements, "
+                "off-chip in use: the element's row conditions)")
+    raise spice.SimulationError(f"the element's corner bench has neither RVB nor CDEC: {sorted(p)}")
+
+
+FIXED = dict(VDD=3.3, CL="1p", RSRC=50, VBDRIVE=vb_drive()[0])
 TT = (("tt", 27),)
 SHORT = (("tt", 27), ("hh", -40), ("ll", 85))
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "hh", "ll")
@@ -173,12 +197,12 @@ TUNE = Bench("tune", TB / "ac.spice",
 def mc(n: int = 30, seed: int = MC_SEED) -> Bench:
     inst, wr = [], []
     for k in range(n):
-        inst.append(f"Vs{k} in{k} 0 dc 0 ac 1\nVb{k} vbs{k} 0 0\nRlim{k} vbs{k} vb{k} 10k\n"
-                    f"Cdec{k} vb{k} 0 $CDEC\nCL{k} out{k} 0 $CL\nX{k} in{k} out{k} vb{k} vdd 0 frac_lpf")
+        inst.append(f"Vs{k} in{k} 0 dc 0 ac 1\nVb{k} vbs{k} 0 0\n{vb_drive(str(k))[0]}\n"
+                    f"CL{k} out{k} 0 $CL\nX{k} in{k} out{k} vb{k} vdd 0 frac_lpf")
         wr.append(f"wrdata h{k}.dat real(v(out{k})/v(in{k})) imag(v(out{k})/v(in{k}))")
-    # INSTANCES is filled before CDEC/CL (dict order of the job's parameters)
+    # INSTANCES is filled before CL and VDD (dict order of the job's parameters)
     return Bench("mc", TB / "mc.spice", points=((f"n{n}", {"INSTANCES": "\n".join(inst), "WRITES": "\n".join(wr),
-                                                           **FIXED}),),
+                                                           "CL": FIXED["CL"], "VDD": FIXED["VDD"]}),),
                  conditions=TT, seeds=(seed,), mm=True, expect=tuple(f"h{k}.dat" for k in range(n)), timeout=400,
                  keep=KEEP, measure=_measure_mc, dut=filter_netlist, doc=f"mismatch: {n} copies, fixed seed")
 

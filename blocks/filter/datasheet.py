@@ -147,8 +147,7 @@ def intro(data: dict) -> list[str]:
             "`blocks.filter.netlist` (the course's element through the registry, res_xhigh_po, cap_mim_m3_1, "
             "pfet_g5v0d10v5), combined sky130 models trimmed per corner (`cpelab.models`, keep nfet and pfet "
             "g5v0d10v5).", "",
-            "Bench conditions: VDD 3.3 V; source 50 Ohm, 1 V AC on its DC level (the series bias); VB through 10 kOhm "
-            "and AC-grounded by 1 uF (bench elements, off-chip in use, the element's own conditions on main); "
+            f"Bench conditions: VDD 3.3 V; source 50 Ohm, 1 V AC on its DC level (the series bias); {B.vb_drive()[1]}; "
             "load 1 pF.", "",
             "## Design (blocks/filter/design.py)", "", d.table(), "",
             f"Closed form (ideal element): slope over {B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz "

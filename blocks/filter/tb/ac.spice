@@ -1,8 +1,8 @@
 * Filter AC response: V(OUT)/V(IN) with a 1 V AC source on the DC level VSER (series tuning of the
-* element through the signal path), bulk VB from VBULK through the 10 kOhm current-limit resistor and
-* AC-grounded by CDEC (bench elements, as the element's benches; the decoupling is off-chip in use).
+* element through the signal path), bulk VB from VBULK, its pin driven by VBDRIVE: the element's own row
+* conditions for VB (blocks.filter.benches.vb_drive, read from the element block's bench parameters).
 * Source impedance RSRC (bench: the signal source's own).  Load CL on OUT (the stated load condition).
-* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD CDEC CL RSRC.
+* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC.
 .include $MODELS
 .include $DUT
 .temp $TEMP
@@ -11,8 +11,7 @@ Vs src 0 dc $VSER ac 1
 Rsrc src in $RSRC
 Vdd vdd 0 $VDD
 Vbulk vbs 0 dc $VBULK
-Rlim vbs vb 10k
-Cdec vb 0 $CDEC
+$VBDRIVE
 CL out 0 $CL
 X1 in out vb vdd 0 frac_lpf
 .control

@@ -1,6 +1,6 @@
 * Filter Monte Carlo mismatch: N copies of the filter in one netlist, *_mm model section, every device
 * instance draws its own mismatch when the netlist is parsed; seed fixed by `.option seed`.
-* Each copy has its own source (1 V AC on VSER), bulk through its own 10 kOhm and CDEC, load CL.
+* Each copy has its own source (1 V AC on VSER), bulk driven as the element's rows (its own copy of VBDRIVE), load CL.
 * Placeholders: SEED MODELS DUT TEMP VDD INSTANCES WRITES.
 .option seed=$SEED
 .include $MODELS

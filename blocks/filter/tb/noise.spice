@@ -1,8 +1,8 @@
 * Filter output noise: .noise at OUT against the source, source impedance RSRC (noiseless ideal
-* source plus its resistor), bulk through 10 kOhm AC-grounded by CDEC.  The trimmed models switch the
+* source plus its resistor), bulk VB driven as the element's rows (VBDRIVE).  The trimmed models switch the
 * res_xhigh_po body noise on (noisy=1; the kit model gives that body no thermal noise in ngspice,
 * reference/element/README.md), so the resistors' 4kT/R appears.
-* Placeholders: MODELS DUT TEMP VSER VBULK VDD CDEC CL RSRC.
+* Placeholders: MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC.
 .include $MODELS
 .include $DUT
 .temp $TEMP
@@ -11,8 +11,7 @@ Vs src 0 dc $VSER ac 1
 Rsrc src in $RSRC
 Vdd vdd 0 $VDD
 Vbulk vbs 0 dc $VBULK
-Rlim vbs vb 10k
-Cdec vb 0 $CDEC
+$VBDRIVE
 CL out 0 $CL
 X1 in out vb vdd 0 frac_lpf
 .control

@@ -1,7 +1,7 @@
 * Filter distortion: sine of amplitude VAMP at FSIG on the source DC level VSER, output V(OUT).
-* Bulk VB at VBULK through 10 kOhm, AC-grounded by CDEC (bench elements).  The transient starts from
+* Bulk VB at VBULK, its pin driven by VBDRIVE (the element's row conditions, bench elements).  The transient starts from
 * the DC operating point; blocks.filter.benches takes the harmonics of the last NPER_FFT periods.
-* Placeholders: MODELS DUT TEMP VSER VAMP FSIG VBULK VDD CDEC CL RSRC TSTOP TSTEP.
+* Placeholders: MODELS DUT TEMP VSER VAMP FSIG VBULK VDD VBDRIVE CL RSRC TSTOP TSTEP.
 .include $MODELS
 .include $DUT
 .temp $TEMP
@@ -10,8 +10,7 @@ Vs src 0 dc $VSER sin($VSER $VAMP $FSIG 0 0 0)
 Rsrc src in $RSRC
 Vdd vdd 0 $VDD
 Vbulk vbs 0 dc $VBULK
-Rlim vbs vb 10k
-Cdec vb 0 $CDEC
+$VBDRIVE
 CL out 0 $CL
 X1 in out vb vdd 0 frac_lpf
 .control
