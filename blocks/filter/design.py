@@ -94,6 +94,9 @@ def segments(r: float, seg_max: float = SEG_MAX_UM) -> tuple[int, float]:
     return n, round(length, 2)
 
 
+CB_UNITS = 6                  # Cb as 6 equal cap_mim_m3_1 in parallel: the kit generator draws at most 30 x 30 um
+
+
 def mim_side(c: float) -> float:
     """Side (um) of a square cap_mim_m3_1 of capacitance c (area term only)."""
     if not c > 0:
@@ -154,7 +157,8 @@ class Design:
             f"| f_a (half-order) / f_b (first-order) / f_p | {self.fa:.0f} / {self.fb:.0f} / {self.fp:.0f} Hz |",
             f"| Ra | {self.ra / 1e3:.2f} kOhm = {na} x res_xhigh_po_0p35 L = {la} um |",
             f"| Rb | {self.rb / 1e3:.2f} kOhm = {nb} x res_xhigh_po_0p35 L = {lb} um |",
-            f"| Cb | {self.cb * 1e12:.2f} pF = cap_mim_m3_1 {mim_side(self.cb)} x {mim_side(self.cb)} um |",
+            f"| Cb | {self.cb * 1e12:.2f} pF = {CB_UNITS} x cap_mim_m3_1 {mim_side(self.cb / CB_UNITS)} x "
+            f"{mim_side(self.cb / CB_UNITS)} um |",
             f"| load assumed CL | {self.cl * 1e12:.2f} pF |"])
 
 

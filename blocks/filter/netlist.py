@@ -88,3 +88,76 @@ def non_kit_lines(text: str) -> list[str]:
         if s[0] not in "Xx" or model is None:
             bad.append(s)
     return bad
+
+
+LVS_OUT = spice.BUILD / "filter/layout"
+
+
+def _joined(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def flatten_instance(top_text: str, sub_text: str, top: str, sub: str) -> str:
+    """Replace each `X... <nets> sub` line inside `.subckt top` by the device lines of `.subckt sub`,
+    its pins mapped to the instance's nets and its internal nets and instance names prefixed with
+    the instance name.  The layout is extracted flat; the sign-off's device comparison reads the
+    devices of the top subckt only, so the reference must be flat too."""
+    body, pins, inside = [], [], False
+    for ln in _joined(sub_text):
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1] == sub:
+            pins, inside = t[2:], True
+            continue
+        if inside and t and t[0].lower() == ".ends":
+            break
+        if inside and t and t[0][0] not in "*.":
+            body.append(t)
+    if not pins or not body:
+        raise ValueError(f"subcircuit {sub} not found or empty")
+    out, in_top, done = [], False, 0
+    for ln in _joined(top_text):
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            in_top = t[1] == top
+        if in_top and t and t[0][0] in "Xx" and sub in t[1:] and "=" not in t[-1] and t[-1] == sub:
+            nets = t[1:-1]
+            if len(nets) != len(pins):
+                raise ValueError(f"{t[0]}: {len(nets)} nets for {len(pins)} pins of {sub}")
+            m = dict(zip(pins, nets))
+            for dev in body:
+                name = f"{dev[0][0]}{t[0]}_{dev[0][1:]}"
+                toks, rest = [], dev[1:]
+                for i, tok in enumerate(rest):
+                    if "=" in tok or (i == len(rest) - 1) or tok.lower().startswith("sky130_fd_pr__"):
+                        toks += rest[i:]
+                        break
+                    toks.append(m.get(tok, f"{t[0]}_{tok}"))
+                out.append(" ".join([name] + toks))
+            done += 1
+            continue
+        out.append(ln)
+    if not done:
+        raise ValueError(f"no instance of {sub} in {top}")
+    return "\n".join(out) + "\n"
+
+
+def lvs_netlist(d: Design | None = None) -> Path:
+    """Flat LVS reference of the layout: xschem's LVS netlist of the design's schematic with the
+    element's LVS netlist (its sizing, as its layout builder draws it) flattened into it."""
+    d = d or design()
+    LVS_OUT.mkdir(parents=True, exist_ok=True)
+    import tempfile
+    work = Path(tempfile.mkdtemp(prefix="sch_", dir=LVS_OUT))
+    sch = write(work, d)
+    net = netlist_schematic(sch, work, lvs=True)
+    elem = blocks.get("element").flow.schematic_netlist("sizing")
+    flat = flatten_instance(net.read_text(), Path(elem).read_text(), CELL, "cpe_element")
+    target = work / f"{CELL}_lvs_flat.spice"
+    target.write_text(flat)
+    return target

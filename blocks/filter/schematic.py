@@ -18,7 +18,7 @@ import argparse
 import math
 from pathlib import Path
 
-from .design import Design, design, mim_side, segments
+from .design import CB_UNITS, Design, design, mim_side, segments
 
 HERE = Path(__file__).resolve().parent
 CELL = "frac_lpf"
@@ -101,7 +101,8 @@ def schematic_text(d: Design, fault: str | None = None, ra_factor: float = 1.29)
     sh.pfet(900, -200, "M3", d="VBP", g="VBP", s="VDD", b="VDD", **M3)
     sh.chain(1100, -200, "Rbias", "VBP", "GND", RBIAS)
     sh.chain(1300, 0, "Rb", "Y", "OUT", d.rb)
-    sh.mim(1500, 0, "Cb", mim_side(d.cb), "OUT", "GND")
+    for i in range(CB_UNITS):          # equal units in parallel (generator limit 30 x 30 um)
+        sh.mim(1500 + 200 * i, 0, f"Cb_{i + 1}", mim_side(d.cb / CB_UNITS), "OUT", "GND")
     return HEADER + "K {}\nV {}\nS {}\n" + "\n".join(sh.lines) + "\n"
 
 
