@@ -181,8 +181,9 @@ def _pt(vser, vbulk, label=None):
     return (label or f"s{vser:g}_b{vbulk:g}", {"VSER": vser, "VBULK": vbulk})
 
 
+PROBES = {"VX": "v(x1.x)", "VY": "v(x1.y)"}     # internal nodes of the schematic netlist
 AC = Bench("ac", TB / "ac.spice", points=tuple((n, {"VSER": s, "VBULK": b}) for n, s, b in CASES),
-           conditions=SHORT, params=dict(FIXED), expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
+           conditions=SHORT, params={**FIXED, **PROBES}, expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
            rows=("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply"),
            measure=_measure_ac, dut=filter_netlist,
            doc="|H|, cut-off, slope, DC point; source DC 0 / 0.7 V, bulk 0.9 V")
@@ -190,7 +191,7 @@ AC = Bench("ac", TB / "ac.spice", points=tuple((n, {"VSER": s, "VBULK": b}) for 
 TUNE = Bench("tune", TB / "ac.spice",
              points=tuple(_pt(round(0.1 * k, 1), 0.0) for k in range(8)) +
              tuple(_pt(0.0, round(0.1 * k, 1)) for k in range(1, 10)),
-             conditions=TT, params=dict(FIXED), expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
+             conditions=TT, params={**FIXED, **PROBES}, expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
              measure=_measure_tune, dut=filter_netlist, doc="tuning curve: series 0..0.7 V, bulk 0.1..0.9 V")
 
 

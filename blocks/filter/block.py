@@ -47,6 +47,6 @@ FLOW = Flow(CELL)
 
 
 BLOCK = Block(name="filter", folder=HERE, cell=TOP, netlist=netlist, benches=benches.BENCHES, flow=FLOW,
-              entry={"datasheet": "blocks.filter.datasheet", "design": "blocks.filter.design",
+              entry={"datasheet": "blocks.filter.datasheet", "pex": "blocks.filter.postlayout", "design": "blocks.filter.design",
                      "schematic": "blocks.filter.schematic"},
               print_bench=benches.print_bench)

@@ -26,10 +26,9 @@ from cpelab.spice import BUILD
 
 from . import benches as B
 from .design import decade_tradeoff, design
+from .verdicts import ROWS, row_values, verdicts  # noqa: F401  (tests call DS.verdicts)
 
 HERE = Path(__file__).resolve().parent
-ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply",
-        "flt_elem_phase_hf")
 RUNTIME_LOG = BUILD / "filter/runtime.log"
 
 
@@ -56,46 +55,6 @@ def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
             "thd": m["thd"], "noise": m["noise"]["rn"], "noise_kit": m["noise"]["kit"],
             "timing": {"all benches (one batch)": time.time() - t0}, "long": long, "sweep": m["tune"],
             "elem_hf": m["elem_hf"]}
-
-
-def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
-    """Every measured value of each row with its condition label."""
-    ac = data["ac"]
-    vals = {r: [] for r in ROWS}
-    for (c, t) in data["corners"]:
-        base, ser, blk = ac[(c, t, 0.0, 0.0)], ac[(c, t, 0.7, 0.0)], ac[(c, t, 0.0, 0.9)]
-        lab = f"{c} {t} C"
-        for m, cond in ((base, "0 V"), (ser, "series 0.7 V"), (blk, "bulk 0.9 V")):
-            vals["flt_slope"].append((f"{lab}, {cond}", m["slope"]))
-            vals["flt_passband_gain"].append((f"{lab}, {cond}", m["gain_db"]))
-            vals["flt_supply"].append((f"{lab}, {cond}", m["idd_uA"]))
-        vals["flt_cutoff"].append((lab, base["fc"] / 1e3))
-        vals["flt_tune_series"].append((lab, base["fc"] / ser["fc"]))
-        vals["flt_tune_bulk"].append((lab, base["fc"] / blk["fc"]))
-    for x in data["elem_hf"]:
-        lab = f"{x['corner']} {x['temp']} C, {x['case']}"
-        vals["flt_elem_phase_hf"] += [(lab, x["ph_min"]), (lab, x["ph_max"])]
-    return vals
-
-
-def verdicts(data: dict) -> list[dict]:
-    """cpelab.datasheet verdicts: judged on the lowest and highest value; the note names their conditions."""
-    rows = spec.load()
-    out = []
-    for rid, v in row_values(data).items():
-        nums = [x for _, x in v]
-        tt = [x for lab, x in v if lab.startswith("tt 27 C")]
-        lo, hi = min(v, key=lambda p: p[1]), max(v, key=lambda p: p[1])
-        if any(not math.isfinite(x) for x in nums):
-            bad = [lab for lab, x in v if not math.isfinite(x)]
-            out.append({**DSW.verdict(rows, rid, [0.0], float("nan"), [0.0]), "ok": False, "min": None, "max": None,
-                        "msg": f"{rid}: not measurable at {bad[0]} (no -3 dB crossing)"})
-            continue
-        vd = DSW.verdict(rows, rid, nums, tt[0] if tt else float("nan"), [lo[1], hi[1]],
-                         note=f"min at {lo[0]}, max at {hi[0]}")
-        vd["msg"] += f" [min at {lo[0]}; max at {hi[0]}]"
-        out.append(vd)
-    return out
 
 
 def judge(data: dict) -> tuple[bool, list[dict], list[str]]:

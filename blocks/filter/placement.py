@@ -4,8 +4,8 @@ sky130 generators (cpelab.signoff.gencell), wired with klayout.db.  `build(out_g
 sign-off flow calls (blocks/filter/block.py).
 
 Floor plan (um): the element at the origin (its bounding box about 423 x 236); right of it one row of
-devices on y = 0: Ra, Rb (two segments, one guard ring), Rbias, M1 (follower, W 40 L 1), M2, M3 (W 10
-L 4), then the six Cb units.  Below everything: one horizontal met3 track per net.  Every terminal
+devices on y = 0: Ra, M1 (follower, W 40 L 1), Rbias, M2, M3 (W 10 L 4), Rb (two segments, one guard
+ring), then the six Cb units.  Below everything: one horizontal met3 track per net.  Every terminal
 is stacked up to met2 (devices: a met2 vertical down to its net's track, via2) or to met4 (the
 element's terminals, whose met2 lines must not be crossed: a met4 vertical down, via3); the element
 has no met3 or met4, so its terminals are reached from above.  The element's labels are removed from
@@ -35,7 +35,11 @@ LAYERS = dict(nwell=(64, 20), li=(67, 20), mcon=(67, 44), met1=(68, 20), via1=(6
               via2=(69, 44), met3=(70, 20), m3_lbl=(70, 5), m3_pin=(70, 16), via3=(70, 44), met4=(71, 20),
               bound=(235, 4))
 LABEL_LAYERS = ((67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16), (71, 5), (71, 16))
-TRACKS = ("GND", "VDD", "X", "Y", "VBP", "OUT", "IN", "VB")
+# top to bottom.  The stop band is at -80..-110 dB over 0.4-4 MHz, so the layout must not couple IN
+# or X into OUT (0.03 fF from IN to OUT alone would give -100 dB): IN's track is a stub at Ra, X's
+# ends at M1's gate, left of every OUT drop, and OUT's track is the lowest, so no other drop crosses it.
+TRACKS = ("IN", "X", "VB", "VDD", "GND", "VBP", "Y", "OUT")
+LONG_PINS = ("VB", "VDD", "GND")     # pins whose track runs to the left edge of the cell
 TRACK_Y0 = -10.0            # um, first track (below the element's guard ring at -5.5)
 TRACK_PITCH = 3.0
 TRACK_W = 0.8
@@ -205,15 +209,15 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: Design | None = None) 
     x = X_DEV
     res("dev_Ra", x, ("IN", "X"), 1.4)
     x += GAP
-    res("dev_Rb", x, ("Y", "OUT"), 2.2)
+    pfet("dev_M1", x, "X", "Y", "GND", "Y")
     x += GAP
     res("dev_Rbias", x, ("GND", "VBP"), 1.4)
-    x += GAP
-    pfet("dev_M1", x, "X", "Y", "GND", "Y")
     x += GAP
     pfet("dev_M23", x, "VBP", "Y", "VDD", "VDD")
     x += GAP
     pfet("dev_M23", x, "VBP", "VBP", "VDD", "VDD", diode=True)
+    x += GAP
+    res("dev_Rb", x, ("Y", "OUT"), 2.2)
     x += GAP
     # Cb units: top plate (met4) to OUT, bottom plate's met4 strip to GND, both met4 verticals
     cb = ly.cell("dev_Cb")
@@ -254,10 +258,15 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: Design | None = None) 
             raise RuntimeError(f"net {net} has no terminal")
         ty = track_y(net)
         dr.box("met3", min(span[net]) - 0.5, ty - TRACK_W / 2, max(span[net]) + 0.5, ty + TRACK_W / 2)
-        if net in PINS:
+        if net in LONG_PINS:
             # pin stub to the left edge of the cell
             dr.box("met3", xmin, ty - TRACK_W / 2, min(span[net]), ty + TRACK_W / 2)
             dr.label(net, xmin + 0.5, ty)
+        elif net == "IN":
+            dr.box("met3", min(span[net]) - 3.0, ty - TRACK_W / 2, min(span[net]), ty + TRACK_W / 2)
+            dr.label(net, min(span[net]) - 2.5, ty)
+        elif net == "OUT":
+            dr.label(net, max(span[net]), ty)
     bb = top.bbox()
     dr.box("bound", bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
     out_gds = Path(out_gds)

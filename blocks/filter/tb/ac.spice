@@ -2,7 +2,8 @@
 * element through the signal path), bulk VB from VBULK, its pin driven by VBDRIVE: the element's own row
 * conditions for VB (blocks.filter.benches.vb_drive, read from the element block's bench parameters).
 * Source impedance RSRC (bench: the signal source's own).  Load CL on OUT (the stated load condition).
-* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC.
+* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC VX VY
+* (VX, VY: the probes of the internal nodes X and Y; 0 for an extracted netlist, which does not name them).
 .include $MODELS
 .include $DUT
 .temp $TEMP
@@ -17,8 +18,8 @@ X1 in out vb vdd 0 frac_lpf
 .control
 op
 let idd = -i(Vdd)
-let vx = v(x1.x)
-let vy = v(x1.y)
+let vx = $VX
+let vy = $VY
 let vout = v(out)
 * columns: supply current [A], element node, follower output, output DC [V]
 wrdata dc.dat idd vx vy vout
