@@ -8,7 +8,10 @@ through the house writer (cpelab.datasheet).
 Short form: tt 27 C, hh -40 C, ll 85 C (the element's extreme Ca conditions, so the filter's
 extreme cut-offs).  Long form: tt ss ff sf fs hh ll x -40/27/85 C.  Both: series 0/0.7 V and bulk
 0.9 V at every condition, the tt 27 C tuning curve, 30 fixed-seed mismatch samples (tt_mm 27 C), THD,
-noise.  Run times go to build/filter/runtime.log.  Exit status 1 when any limit row fails.
+noise; then the layout (the element's own layout as a subcell) built, LVS-checked and extracted
+(C-only) and the AC rows judged again on it at tt 27, hh -40, ll 85 C ("After extraction";
+`--no-postlayout` skips it).  Run times go to build/filter/runtime.log.  Exit status 1 when any limit
+row fails, before or after extraction, or LVS fails.
 """
 from __future__ import annotations
 
@@ -185,19 +188,36 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--no-postlayout", action="store_true", help="schematic benches only")
     a = ap.parse_args(argv)
     out = a.out or (HERE if a.long else BUILD / "filter/datasheet")
     t0 = time.time()
     data = collect(a.long, log=lambda s: print(s, flush=True))
     v = verdicts(data)
+    secs = sections(data)
+    post = None
+    if not a.no_postlayout:
+        from . import postlayout as PL
+        t1 = time.time()
+        post = PL.run(log=lambda s: print(s, flush=True))
+        data["timing"]["post-layout (build, LVS, C-only PEX, AC)"] = time.time() - t1
+        secs.insert(1, PL.section(post))
     plots(data, out / "plots")
     md = DSW.write(out / "datasheet.md", f"frac_lpf datasheet ({'long' if a.long else 'short'} form)", intro(data),
-                   v, "Specification rows", sections(data), out / "plots", typ_label="typ (tt 27 C)")
+                   v, "Specification rows", secs, out / "plots", typ_label="typ (tt 27 C)")
     data["timing"]["total"] = time.time() - t0
     DSW.runtime_log(RUNTIME_LOG, "filter", "long" if a.long else "short", data["timing"])
     DSW.print_verdicts(v)
+    post_ok = True
+    if post:
+        from . import postlayout as PL
+        for k, vs in post["verdicts"].items():
+            if k != "sch":
+                DSW.print_verdicts(vs, f"after extraction ({k}): ")
+        print(f"{'PASS' if post['lvs']['pass'] else 'FAIL'}  LVS of the extracted layout")
+        post_ok = PL.ok_of(post)
     print(f"datasheet: {md}; run times: {RUNTIME_LOG}")
-    return 1 if DSW.failed(v) else 0
+    return 1 if DSW.failed(v) or not post_ok else 0
 
 
 if __name__ == "__main__":

@@ -13,12 +13,19 @@ generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
 | `netlist.py` | xschem headless netlist of the schematic (`cpelab.netlist.netlist_schematic`), the element's subcircuit included from the element block's own netlist function (through the registry); rejects any non-kit (ideal) device in the block; planted-fault variants |
 | `tb/ac.spice`, `tb/thd.spice`, `tb/noise.spice`, `tb/mc.spice` | benches (ngspice control blocks; `$MODELS`, `$DUT`, `$TEMP`, `$NAME` placeholders of `cpelab.bench`) |
 | `benches.py` | `cpelab.bench.Bench` declarations (ac, tune, mc, thd, noise, elem_hf) and their measures; models from `cpelab.models` with `keep=` nfet and pfet g5v0d10v5 |
+| `placement.py`, `layout/` | layout script: `build(out_gds)` (element's layout via its own builder, devices via `cpelab.signoff.gencell`, wiring with klayout.db) |
+| `block.py` `CELL`, `FLOW` | the sign-off description (`cpelab.signoff.Cell`): pins, kit devices, flat LVS reference (`netlist.lvs_netlist`), exact device counts |
+| `faults.py` | planted layout faults (met3 spacing, open X track, IN-to-OUT coupling, element removed) |
+| `postlayout.py` | build, LVS, C-only (or R+C) extraction and the AC bench on schematic and extraction (`make filter-pex`) |
+| `verdicts.py` | the flt_* verdicts (datasheet and post-layout section) |
 | `datasheet.py` | all benches in one batch, judges the flt_* rows with `cpelab.datasheet.verdict`, writes with `cpelab.datasheet.write`; `--long` writes `datasheet.md` and `plots/`; run times to `build/filter/runtime.log` |
 
 Make: `make filter` (long datasheet), `make filter-short` (CI form, build/filter/datasheet/), `make filter-design`,
 `make lab07`.  One bench: `python -m cpelab.bench filter ac --corner ss --temp -40`.
 Tests: `tests/test_filter_design.py` (no simulator), `tests/test_filter_bench.py` (benches, planted faults),
-`tests/test_filter_lab07_proof.py` (grader on reference, stub, faults).
+`tests/test_filter_layout.py` (DRC/LVS/post-layout, planted layout faults; the KLayout deck on the
+reference only with CPELAB_LONG=1), `tests/test_filter_lab07_proof.py` (grader on reference, stub, faults).
+Layout: `make filter-layout`, `make filter-signoff`, `make filter-pex`.
 The filter does not use `cpelab.ladder` (the ladder is inside the element; the filter's equations are its own).
 
 ## Realisation and why
@@ -158,6 +165,27 @@ in one netlist, tt_mm, seed 20261216.  THD: 50 and 100 mV at 1 kHz, harmonics 2-
 8 periods.  Noise: `.noise` at OUT, res_xhigh_po body noise switched on (`noisy=1`; the kit model's
 body resistor is noiseless in ngspice) and as in the kit.
 
+## Layout
+`placement.py` builds `frac_lpf` (0.189 mm^2 bounding box, 720 x 262 um): the element's own layout
+(built by the element block's builder through the registry; its labels removed in the copy, its pins
+become filter nets) at the origin, and right of it one row: Ra, M1, Rbias, M2, M3, Rb (two segments in
+one guard ring), six Cb units.  Cb is drawn as 6 x cap_mim_m3_1 28.72 x 28.72 um (the kit generator
+stops at 30 um; same 10 pF by the model's area term, and the schematic draws the same six units).
+Every device terminal goes up to met2 and down a met2 vertical to a horizontal met3 track of its net
+below the devices; the element's terminals (IN, VB, DNW: li or met1 inside its guard ring, under its
+met2 lines) are reached by a via stack to met4 and a met4 vertical (the element has no met3/met4).
+LVS: the extraction is flat, so the reference is xschem's LVS netlist of the schematic with the
+element's LVS netlist (from its sizing, as its builder draws it) flattened into it
+(`netlist.flatten_instance`); netgen unique match and equal device counts and sizes per model.
+
+Stop band and coupling: the fitted decade lies at -80..-110 dB, so 0.03 fF from IN to OUT alone
+would set a -100 dB floor.  The first floor plan ran the IN and OUT pin tracks side by side under the
+element (3 um apart, ~440 um long): after C-only extraction the slope was -12.9..-27.2 dB/dec (fails).
+The track order (IN top, a stub at Ra; X ending at M1's gate, left of every OUT drop; OUT lowest, so no
+other net's drop crosses it) gives -29.14..-29.84 dB/dec after extraction.  The planted fault
+`faults.coupling` (IN on a met4 strip along a 60 um longer OUT track) passes LVS and fails flt_slope
+after extraction (tests/test_filter_layout.py).
+
 ## Planted faults (tests/test_filter_bench.py)
 - an integer-order capacitor (cap_mim_m3_1 with |Z| equal to the element's at f_a) in place of the
   element: slope -39.98 dB/dec, fails flt_slope;
@@ -169,7 +197,12 @@ body resistor is noiseless in ngspice) and as in the kit.
   400 kHz-4 MHz, fails flt_elem_phase_hf.
 
 ## Not done / open
-- Layout, DRC/LVS and post-extraction rows (the element's layout is being redone; not started).
+- Layout: R+C extraction not run in the datasheet (`make filter-pex-rc` exists, not measured);
+  the element's layout on main is the one without the issue-8 limiter (elem11): the filter's layout
+  reuses whatever the element's builder draws and reads its label positions, so it follows, but it
+  has only been signed off with the current one.
+- Post-layout bulk tuning ratio drops from 1.354 (schematic) to 1.226 at hh -40 C (row >= 1.16 still
+  met); not investigated.
 - Lab 07 (`labs/07/`, reference `reference/lab07/`): design equations in Python, graded by closed form and by simulating the student's values in this filter; no layout part.
 - Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %).  Measured
   once by hand (30 copies of a single res_xhigh_po_0p35 L = 36.5 um, tt_mm, seed 20261216): R sigma
