@@ -2,8 +2,8 @@
 drc(full), KLayout kit deck), LVS (flat reference, exact device counts) and the C-only post-layout AC
 rows pass on the reference; each planted fault (blocks/filter/faults.py, a COPY of the GDS) fails the
 check meant to catch it.  The three-corner post-layout table is in the datasheet (make filter).
-The KLayout deck on the reference runs with CPELAB_LONG=1 only (CI share: it adds about a minute on
-two cores); `make filter-signoff` always runs it."""
+The KLayout deck on the reference and the met3-spacing DRC proof run with CPELAB_LONG=1 only (CI
+share); `make filter-signoff` always runs both decks."""
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -68,6 +68,8 @@ def test_reference_post_layout_rows_at_tt_27(ref_gds):
         assert ROWS[rid].judge(v)[0], ROWS[rid].judge(v)[1]
 
 
+@pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): the same Magic DRC step is proven able "
+                                       "to fail in tests/test_layout_proof.py; this is the filter's own proof")
 def test_met3_spacing_fault_fails_drc(ref_gds):
     # on the filter's own drawing (element instance removed: its stacks then land on nothing, a few
     # errors of their own); the element's DRC proofs are tests/test_layout_proof.py
