@@ -44,6 +44,11 @@ Edit `labs/07/stub/lpf.py` (or a copy of the `stub` folder) and implement:
 9. Why is this cascade used and not a Sallen-Key stage with the element as the grounded capacitor?
    Estimate the stop-band floor of a unity-gain Sallen-Key stage whose buffer has an output
    resistance of 5 kOhm, with R1 = 175 kOhm.
+10. The element is specified only from 1 to 100 kHz.  With your closed form, fit the slope over
+    10-100 kHz for fc = 5 kHz, then find the cut-off that would make that decade fit -28 dB/dec.  Where
+    do f_a and fc then lie relative to the element's specified band, and what does the element's DC
+    resistance do to the pass band there?  Argue where you would fit the slope row, and what the
+    filter must then check about the element itself.
 
 ## How it is graded
 `make lab07 SUBMISSION=path/to/your/folder` (or `pytest labs/07 --submission FOLDER`).  The grader:
