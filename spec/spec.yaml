@@ -240,5 +240,5 @@ rows:
     unit: uV rms
     kind: info
     status: added
-    condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, reference/element/README.md); source 50 Ohm; tt 27 C"
+    condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, blocks/element/README.md); source 50 Ohm; tt 27 C"
     reason: "kT/(Cb+CL) of the output pole alone is 19 uV rms at 27 C; the half-order section and the follower add to it; printed, not judged."

@@ -37,7 +37,7 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# res_xhigh_po_0p35 in the combined library, tt 27 C (reference/element/sizing.md, cpelab.sizing):
+# res_xhigh_po_0p35 in the combined library, tt 27 C (blocks/element/sizing.md, blocks.element.sizing):
 # R = R_UM * L + R_END per segment
 R_UM = 7375.938587786885      # ohm/um
 R_END = -213.1765819669497    # ohm
@@ -53,10 +53,9 @@ class DesignError(ValueError):
 def measured_ca(datasheet: Path | None = None) -> float:
     """The element's measured Ca (F/s^0.5) at tt 27 C, 0 V, from its datasheet.
 
-    Looks in blocks/element/datasheet.md (where the element is moving) and then
-    reference/element/datasheet.md.  A missing datasheet or line is an error, never a default."""
-    cands = [Path(datasheet)] if datasheet else [ROOT / "blocks/element/datasheet.md",
-                                                 ROOT / "reference/element/datasheet.md"]
+    Reads blocks/element/datasheet.md (the element's long-form datasheet, tt 27 C impedance section).
+    A missing datasheet or line is an error, never a default."""
+    cands = [Path(datasheet)] if datasheet else [ROOT / "blocks/element/datasheet.md"]
     for p in cands:
         if p.is_file():
             m = re.search(r"Ca = ([0-9.]+) nF/s\^0\.5; worst in-band phase", p.read_text())

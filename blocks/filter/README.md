@@ -48,7 +48,7 @@ Alternatives considered (hand analysis, numbers from `design.py` and the element
   the middle node to the amplifier output, so the response floors at Rout/R1: for -80 dB at 4 MHz the
   buffer would need Rout < 20 Ohm (gm ~ 50 mS), impossible at microamps.  Not chosen.
 - **Element in a feedback position** (integrator, KHN/Tow-Thomas loop): the element's RET terminal is the
-  substrate tie and the resistor bodies (`reference/element/README.md`), so the element is grounded only.
+  substrate tie and the resistor bodies (`blocks/element/README.md`), so the element is grounded only.
   Not possible without redesigning the element.
 - **Cascade** (chosen): a half-order R-element section, a buffer, a first-order RC section.  Both
   sections are grounded; the buffer only has to isolate the element node (high impedance) from Rb.
