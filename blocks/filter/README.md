@@ -63,7 +63,7 @@ first decades of the stop band (closed form, design.py).
 
 Design (fc = 5 kHz, Ca = 10.000 nF/s^0.5 measured at tt 27 C): f_a = f_b = 21.99 kHz,
 Ra = 1/(Ca (2 pi f_a)^0.5) = 269.0 kOhm (one res_xhigh_po_0p35 segment, L = 36.5 um),
-Rb = 1/(2 pi f_b (Cb + CL)) = 657.9 kOhm (2 x 44.63 um), Cb = 10 pF (cap_mim_m3_1 70.56 x 70.56 um),
+Rb = 1/(2 pi f_b (Cb + CL)) = 657.9 kOhm (2 x 44.63 um), Cb = 10 pF (6 x cap_mim_m3_1 28.72 x 28.72 um),
 CL = 1 pF assumed load.  Full table in `datasheet.md`.
 
 ### Paper 004's equations 12-14
@@ -201,6 +201,16 @@ after extraction (tests/test_filter_layout.py).
   the element's layout on main is the one without the issue-8 limiter (elem11): the filter's layout
   reuses whatever the element's builder draws and reads its label positions, so it follows, but it
   has only been signed off with the current one.
+- The element redesign (branch `elem11`, not on main yet).  The filter follows it without code
+  changes: Ca from the element's datasheet (design re-sized), VB drive from the element's bench
+  parameters (`benches.vb_drive`: 50 Ohm, no capacitor), the element's netlist and layout through the
+  registry.  A preview by hand (elem11's schematic netlisted into /tmp, design for Ca = 9.894, VB from
+  50 Ohm, AC bench at tt 27 / hh -40 / ll 85 C; not committed, not a sign-off): slope over
+  400 kHz-4 MHz -28.89 .. -30.84 dB/dec (row met), cut-off 3.93 .. 6.51 kHz (**6.51 at ll 85 C fails
+  flt_cutoff's 6.5 kHz**), pass band -0.84 .. -0.86 dB.  elem11's own datasheet gives its phase inside
+  -49..-41 deg only up to 376 kHz, so `flt_elem_phase_hf` will fail over 400 kHz-4 MHz: the slope row's
+  decade and the cut-off tolerance have to be re-decided when it lands (by the numbers above, not by
+  widening the limits).
 - Post-layout bulk tuning ratio drops from 1.354 (schematic) to 1.226 at hh -40 C (row >= 1.16 still
   met); not investigated.
 - Lab 07 (`labs/07/`, reference `reference/lab07/`): design equations in Python, graded by closed form and by simulating the student's values in this filter; no layout part.
