@@ -197,7 +197,10 @@ after extraction (tests/test_filter_layout.py).
   400 kHz-4 MHz, fails flt_elem_phase_hf.
 
 ## Not done / open
-- Layout: R+C extraction not run in the datasheet (`make filter-pex-rc` exists, not measured);
+- Layout: R+C extraction is not part of the datasheet.  Run once by hand (`make filter-pex-rc`, about
+  19 min on a loaded machine, tt 27 / hh -40 / ll 85 C): every AC row met, slope -29.76 .. -29.05 dB/dec,
+  cut-off 3.537 .. 5.851 kHz, series ratio >= 1.622, bulk ratio >= 1.228, pass band -0.913 .. -0.892 dB,
+  supply <= 22.36 uA.
   the element's layout on main is the one without the issue-8 limiter (elem11): the filter's layout
   reuses whatever the element's builder draws and reads its label positions, so it follows, but it
   has only been signed off with the current one.
