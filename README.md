@@ -24,6 +24,7 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 |---|---|
 | `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
 | `blocks/element/` | the constant-phase element: `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
+| `blocks/element_sg13g2/` | the same element on IHP SG13G2 (issue 14): kit hook `kit.SG13G2` for the bench runner, Magic+netgen LVS of record with the kit's set-up (`Cell.kit`), datasheet with "SKY130 vs SG13G2"; sizing through `cpelab.kitsizing` (one kit-parametric sizing for both kits) |
 | `blocks/amplifier/tb/` | amplifier benches (so far the input-device gm bench; the block comes later) |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
@@ -80,6 +81,25 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
+
+### Graders and untrusted submissions (issue 9)
+- Student code (lab 01 `ladder.py`, lab 03 `build_layout.py`) never runs in the grader's process:
+  `cpelab/sandbox.py` runs it in bubblewrap (`bwrap`, Debian package `bubblewrap`) as uid 65534 with
+  no network, its own temp folder, a read-only view of the system, kit, Python and course sources,
+  and wall-time / memory / CPU / file-size / process limits; the whole sandbox is killed on timeout.
+  bwrap runs as root to set up the mounts (the interpreter lives under /root, which uid 65534
+  cannot enter) and starts the code through `setpriv` with every capability dropped.
+  **Set-up:** `make sandbox-setup` (part of `make test` and `make lab01/02/03`) installs bubblewrap
+  with `apt-get install -y bubblewrap` when it is missing (needs root) and checks that a sandbox
+  starts; it fails with one line otherwise.
+- Schematics and netlists (lab 02): `cpelab/netlist_filter.py` refuses Tcl in any .sch/.sym before
+  xschem runs, and accepts from the netlist only device instances, `.subckt`/`.ends` and comments.
+- `cpelab/grading.py`: per-step timeouts and a wall limit per lab (tool processes killed, message
+  names the step), one-line messages for a missing tool or kit, emptied work folders, simulator
+  logs checked for errors, GDS pre-checks, netgen report details.
+- Planted hostile and careless submissions: `tests/submissions/lab0N/README.md`; their proofs:
+  `tests/test_lab01_proof.py`, `tests/test_element_lab02_proof.py`, `tests/test_lab03_hostile_proof.py`,
+  `tests/test_grading_machinery.py`.
 
 ## Decisions a course lead should know
 - Ca is specified in the untuned state (0 V series and bulk bias).
