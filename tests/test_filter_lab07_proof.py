@@ -14,13 +14,14 @@ def grade(folder, *extra):
 
 
 def variant(tmp_path, body):
+    """A submission = the reference's lpf.py with `body` appended (the sandbox sees only the
+    submission folder, so the reference is copied in, not imported); `_ref_design` etc. are the
+    reference's functions."""
     d = tmp_path / "sub"
     d.mkdir()
-    (d / "lpf.py").write_text(textwrap.dedent(f"""
-        import sys
-        sys.path.insert(0, {str(ROOT / 'reference/lab07')!r})
-        import lpf as _ref
-        """) + textwrap.dedent(body))
+    ref = (ROOT / "reference/lab07/lpf.py").read_text()
+    (d / "lpf.py").write_text(ref + "\n_ref_design, _ref_closed_form, _ref_cutoff = design, closed_form, cutoff\n"
+                              + textwrap.dedent(body))
     return d
 
 
@@ -48,7 +49,7 @@ def test_integer_capacitor_in_place_of_the_element_fails(tmp_path):
             return 1.0 / (1.0 + ra * ca * s) / (1.0 + s * rb * cb)
         def cutoff(ra, ca, rb, cb):
             return brentq(lambda f: abs(closed_form(f, ra, ca, rb, cb)) - 2 ** -0.5, 1e-3, 1e9)
-        design = _ref.design
+        design = _ref_design
         """)
     rc, out = grade(d)
     assert rc == 1
@@ -58,9 +59,9 @@ def test_integer_capacitor_in_place_of_the_element_fails(tmp_path):
 def test_mis_sized_resistor_fails_the_cutoff_row(tmp_path):
     # Ra sized with the ngspice library's sheet resistance instead of the combined one (x1.29)
     d = variant(tmp_path, """
-        closed_form, cutoff = _ref.closed_form, _ref.cutoff
+        closed_form, cutoff = _ref_closed_form, _ref_cutoff
         def design(fc, ca, cb):
-            out = _ref.design(fc, ca, cb)
+            out = _ref_design(fc, ca, cb)
             return {"Ra": out["Ra"] * 1.29, "Rb": out["Rb"]}
         """)
     rc, out = grade(d)

@@ -3,6 +3,10 @@ component values simulated in the transistor-level filter (blocks/filter) and ju
 course's flt_* rows.
 
 Run:  pytest labs/07 [--submission FOLDER]   (default: the stub; 'reference' for our solution)
+The student's lpf.py never runs in this process: conftest.py runs it once in the sandbox
+(cpelab.sandbox: own temp folder, no network, uid 65534, wall-time and memory limits) on the calls
+below, and this file judges the numbers it returned; the transistor-level simulation of the
+student's Ra and Rb runs here, on numbers only.
 """
 import math
 import os
@@ -12,7 +16,6 @@ import pytest
 
 from blocks.filter import benches as B
 from blocks.filter.design import Design, measured_ca
-from cpelab.grading import SubmissionError, call
 from cpelab.spec import load as load_spec
 
 ROWS = load_spec()
@@ -39,19 +42,80 @@ def f3_ref(ra, ca, rb, cb):
     return float(np.exp(np.interp(-0.5 * math.log(2), np.log([g[i], g[i - 1]]), np.log([f[i], f[i - 1]]))))
 
 
-def get(student, fname, *args):
-    try:
-        return call(student, fname, *args)
-    except SubmissionError as exc:
-        fail(str(exc))
+F_CF = [float(x) for x in np.logspace(1, 7, 61)]
+F_ORDER = [float(x) for x in np.logspace(7, 9, 41)]
+BAD = [("fc = 0", (0.0, 10e-9, 11e-12)), ("negative Ca", (5e3, -1e-9, 11e-12)), ("Cb = 0", (5e3, 10e-9, 0.0))]
+SIM_CA = measured_ca()
+
+
+def calls_for(item):
+    """The calls each test needs (the sandbox runs their union once)."""
+    p = getattr(item, "callspec", None)
+    p = p.params if p else {}
+    name = item.originalname
+    if name == "test_closed_form":
+        return [{"id": f"cf:{p['case']}", "fn": "closed_form", "args": [F_CF, *p["case"]], "array_arg": 0}]
+    if name == "test_closed_form_has_order_1_5":
+        return [{"id": "cfo", "fn": "closed_form", "args": [F_ORDER, *CASES[0]], "array_arg": 0}]
+    if name == "test_cutoff":
+        return [{"id": f"co:{p['case']}", "fn": "cutoff", "args": list(p["case"])}]
+    if name == "test_design":
+        return [{"id": f"de:{p['case']}", "fn": "design", "args": list(p["case"])}]
+    if name == "test_simulated_filter_meets_the_rows":
+        return [{"id": "sim", "fn": "design", "args": [5e3, SIM_CA, CB_TOTAL]}]
+    if name == "test_bad_input_raises":
+        return [{"id": f"bad:{p['why']}", "fn": "design", "args": list(p["args"])}]
+    return []
+
+
+def answer(answers, cid, what):
+    """The submission's answer to one call; fails with the reason if there is none."""
+    if answers["import_error"]:
+        fail(f"lpf.py: {answers['import_error']}")
+    a = answers["answers"].get(cid)
+    if a is None:
+        fail(answers["stopped"] or f"{what}: your lpf.py gave no answer (did it exit early?)")
+    if a.get("missing"):
+        fail(f"{what}: lpf.py has no such function")
+    if a.get("raised") == "NotImplementedError":
+        fail(f"{what}: {what.split('(')[0]}() is not implemented yet")
+    return a
+
+
+def value(answers, cid, what):
+    a = answer(answers, cid, what)
+    if "raised" in a:
+        fail(f"{what} raised {a['raised']}: {a['msg']}")
+    return a["value"]
+
+
+def as_number(v):
+    if isinstance(v, float):
+        return complex(v)
+    if isinstance(v, dict) and isinstance(v.get("re"), float) and isinstance(v.get("im"), float):
+        return complex(v["re"], v["im"])
+    return None
+
+
+def as_array(v):
+    if isinstance(v, dict) and "list" in v:
+        out = [as_number(x) for x in v["list"]]
+        if all(x is not None for x in out):
+            return np.array(out, complex)
+    return None
+
+
+def as_dict(v):
+    return v["dict"] if isinstance(v, dict) and "dict" in v else None
 
 
 @pytest.mark.parametrize("case", CASES, ids=[f"Ra{c[0]:g}_Ca{c[1]:g}_Rb{c[2]:g}_Cb{c[3]:g}" for c in CASES])
-def test_closed_form(student, case):
-    f = np.logspace(1, 7, 61)
-    h = np.asarray(get(student, "closed_form", f, *case), complex)
-    if h.shape != f.shape:
-        fail(f"closed_form(array of {f.size}) returned shape {h.shape}; it must work on numpy arrays")
+def test_closed_form(answers, case):
+    f = np.array(F_CF)
+    h = as_array(value(answers, f"cf:{case}", f"closed_form{case}"))
+    if h is None or h.shape != f.shape:
+        fail(f"closed_form(array of {f.size}) returned {'no array' if h is None else f'shape {h.shape}'}; "
+             "it must work on numpy arrays")
     ref = h_ref(f, *case)
     err = np.abs(h / ref - 1)
     i = int(np.argmax(err))
@@ -61,11 +125,12 @@ def test_closed_form(student, case):
              f"{np.degrees(np.angle(ref[i])):.1f} deg")
 
 
-def test_closed_form_has_order_1_5(student):
+def test_closed_form_has_order_1_5(answers):
     """Far above both corners the slope must be -30 dB/dec and the phase -135 deg."""
-    ra, ca, rb, cb = CASES[0]
-    f = np.logspace(7, 9, 41)
-    h = np.asarray(get(student, "closed_form", f, ra, ca, rb, cb), complex)
+    f = np.array(F_ORDER)
+    h = as_array(value(answers, "cfo", f"closed_form{CASES[0]}"))
+    if h is None or h.shape != f.shape:
+        fail("closed_form must return an array of the frequencies' shape")
     slope = float(np.polyfit(np.log10(f), 20 * np.log10(np.abs(h)), 1)[0])
     if abs(slope + 30) > 0.5:
         fail(f"closed_form: stop-band slope {slope:.2f} dB/dec over 10 MHz-1 GHz, expected -30 dB/dec "
@@ -76,20 +141,23 @@ def test_closed_form_has_order_1_5(student):
 
 
 @pytest.mark.parametrize("case", CASES, ids=[f"Ra{c[0]:g}_Ca{c[1]:g}_Rb{c[2]:g}_Cb{c[3]:g}" for c in CASES])
-def test_cutoff(student, case):
-    got = float(get(student, "cutoff", *case))
+def test_cutoff(answers, case):
+    got = as_number(value(answers, f"co:{case}", f"cutoff{case}"))
+    if got is None or got.imag != 0:
+        fail(f"cutoff{case} must return a number (Hz)")
+    got = got.real
     ref = f3_ref(*case)
     if not abs(got / ref - 1) < 0.005:
         fail(f"cutoff{case} = {got:.5g} Hz, expected {ref:.5g} Hz +-0.5 % (off by {100 * (got / ref - 1):+.2f} %)")
 
 
 @pytest.mark.parametrize("case", DESIGN_CASES, ids=[f"fc{c[0]:g}_Ca{c[1]:g}_Cb{c[2]:g}" for c in DESIGN_CASES])
-def test_design(student, case):
+def test_design(answers, case):
     fc, ca, cb = case
-    out = get(student, "design", fc, ca, cb)
-    if not isinstance(out, dict) or not {"Ra", "Rb"} <= set(out):
-        fail(f"design{case} must return a dict with keys Ra, Rb; got {out!r}")
-    ra, rb = float(out["Ra"]), float(out["Rb"])
+    out = as_dict(value(answers, f"de:{case}", f"design{case}"))
+    if out is None or not {"Ra", "Rb"} <= set(out) or as_number(out["Ra"]) is None or as_number(out["Rb"]) is None:
+        fail(f"design{case} must return a dict with numbers Ra, Rb")
+    ra, rb = as_number(out["Ra"]).real, as_number(out["Rb"]).real
     if not (ra > 0 and rb > 0 and math.isfinite(ra) and math.isfinite(rb)):
         fail(f"design{case}: Ra and Rb must be positive, got Ra={ra}, Rb={rb}")
     fa = 1 / (2 * math.pi * (ra * ca) ** 2)
@@ -104,13 +172,12 @@ def test_design(student, case):
 
 
 @pytest.fixture(scope="module")
-def simulated(student):
-    ca = measured_ca()
-    out = get(student, "design", 5e3, ca, CB_TOTAL)
-    try:
-        ra, rb = float(out["Ra"]), float(out["Rb"])
-    except (TypeError, KeyError, ValueError):
-        fail(f"design() must return a dict with numbers Ra, Rb; got {out!r}")
+def simulated(answers):
+    ca = SIM_CA
+    out = as_dict(value(answers, "sim", "design(5 kHz, the element's measured Ca, 11 pF)"))
+    if out is None or as_number(out.get("Ra")) is None or as_number(out.get("Rb")) is None:
+        fail("design() must return a dict with numbers Ra, Rb")
+    ra, rb = as_number(out["Ra"]).real, as_number(out["Rb"]).real
     if not (1e3 < ra < 1e8 and 1e3 < rb < 1e8):
         fail(f"design(5 kHz): Ra = {ra:g}, Rb = {rb:g} ohm cannot be drawn as res_xhigh_po (1 kOhm-100 MOhm)")
     fa = 1 / (2 * math.pi * (ra * ca) ** 2)
@@ -132,22 +199,12 @@ def test_simulated_filter_meets_the_rows(simulated, rid, key, scale):
              f"(tt, 27 C): {msg}")
 
 
-BAD = [("fc = 0", (0.0, 10e-9, 11e-12)), ("negative Ca", (5e3, -1e-9, 11e-12)), ("Cb = 0", (5e3, 10e-9, 0.0))]
-
-
 @pytest.mark.parametrize("why, args", BAD, ids=[b[0] for b in BAD])
-def test_bad_input_raises(student, why, args):
-    fn = getattr(student, "design", None)
-    if not callable(fn):
-        fail("the submission has no design()")
-    try:
-        fn(*args)
-    except NotImplementedError:
-        fail("design() is not implemented yet")
-    except ValueError as exc:
-        if not str(exc).strip():
-            fail(f"{why}: design raised ValueError without a message; say what is wrong")
-        return
-    except Exception as exc:
-        fail(f"{why}: design{args} raised {type(exc).__name__}: {exc}; it must raise ValueError")
-    fail(f"{why}: design{args} returned without error; it must raise ValueError naming the cause")
+def test_bad_input_raises(answers, why, args):
+    a = answer(answers, f"bad:{why}", f"design{args}")
+    if "raised" not in a:
+        fail(f"{why}: design{args} returned without error; it must raise ValueError naming the cause")
+    if not a["valueerror"]:
+        fail(f"{why}: design{args} raised {a['raised']}: {a['msg']}; it must raise ValueError")
+    if not a["msg"].strip():
+        fail(f"{why}: design raised ValueError without a message; say what is wrong")
