@@ -180,68 +180,68 @@ rows:
     unit: dB/dec
     kind: limit
     status: added
-    condition: "least-squares line of |H| (dB) against log10 f over 400 kHz-4 MHz (one decade, 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V through 10 kOhm (source DC 0 V); bulk AC-grounded by 1 uF; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C"
-    reason: "Issue 13 asks for -30 dB/dec.  Two terms set the tolerance.  (1) The cascade 1/((1+(s tau_a)^0.5)(1+s tau_b)) reaches its -30 dB/dec asymptote only slowly: its closed form (blocks/filter/design.py, ideal element) fits -29.04 dB/dec over this decade (80-800 fc), 0.96 dB/dec short.  (2) The element's own phase ripple: its in-band phase stays within -45 +- 2.5 deg (elem_phase, datasheet), i.e. a local order 0.5 +- 0.028, which moves the local slope of the half-order section by +- 0.56 dB/dec; over a fitted decade part of the ripple averages out.  Corners and temperature move both corners (fc ~ 1/R of res_xhigh_po, +-30 %) against the fixed decade, which changes the closed-form fit by up to +-0.4 dB/dec.  -30 +- 2 covers 0.96 + 0.56 + 0.4 with 0.1 left; an integer-order capacitor in place of the element gives -40 and a section without the first-order pole -20, both outside.  Phase B review: the decade lies above the element's specified band (1-100 kHz) on purpose (README.md, 'Where the slope is fitted': inside that band the cascade fits at best -28.7 dB/dec ideal, with the cut-off pushed below 1 kHz); flt_elem_phase_hf checks the element over this decade."
+    condition: "least-squares line of |H| (dB) against log10 f over 10-100 kHz (the top decade of the element's specified band, elem_phase 1-100 kHz; 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V (source DC 0 V); VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Issue 13 asks for -30 dB/dec.  Phase C (README.md 'Realisation'): the Sallen-Key-type section a/(s^1.5 + b s^0.5 + a) (paper 004_d95ecc5d8233f266.txt eq. 12 form) reaches its asymptote within a decade of the cut-off (error term ~1/f), so the slope is fitted inside the band where the element is specified, not above it (phase B fitted the cascade over 400 kHz-4 MHz, where the redesigned element is no longer half-order).  Tolerance: (1) closed form with the element as Rp || CPE and an ideal buffer, fc 2.5 kHz: -29.60 dB/dec (blocks/filter/design.py); (2) the buffer's output resistance Rout feeds IN through R1 and C1 to OUT (floor Rout/R1, about -50 dB) in antiphase near 100 kHz, which steepens the fit: closed form with Rout 800 Ohm -30.97; (3) the element's phase ripple, -45 +- 2.5 deg in band (elem_phase), i.e. order 0.5 +- 0.028, moves the local slope of the s^1.5 term by +- 0.56 dB/dec; (4) corners and temperature move the cut-off against the fixed decade by +-30 %, under 0.2 dB/dec in the closed form.  -30 +- 2 holds (1)-(4) (-29.6..-31.0, +-0.56, +-0.2); an integer-order capacitor in place of the element gives about -40 dB/dec and fails."
   - id: flt_elem_phase_hf
     block: filter
-    quantity: the element's phase over the filter's fitted decade (400 kHz-4 MHz)
+    quantity: the element's phase over the filter's fitted decade (10-100 kHz)
     brief: "(the slope row's precondition: the element's phase rows cover 1-100 kHz only)"
     limit: {min: -49.0, max: -41.0}
     unit: deg
     kind: limit
     status: added
-    condition: "the element block's own corner bench (blocks/element/tb/ztune.spice: AC voltage drive, VB through 10 kOhm AC-grounded by 1 uF, DNW 1.8 V), series 0 and 0.7 V, bulk 0.9 V; min and max phase over 400 kHz-4 MHz; the filter's corners and temperatures"
-    reason: "flt_slope is fitted over 400 kHz-4 MHz, above the band where elem_phase specifies the element (1-100 kHz): an order-1.5 cascade cannot hold both its cut-off and a fitted decade inside that band (README.md, 'Where the slope is fitted').  The slope row's tolerance assumes the element is still a half-order element there (elem_phase's -45 +- 4 deg); this row checks that assumption in the filter's own sign-off, with the element's limits, so a redesigned element that loses its phase above 100 kHz fails the filter even if it meets its own rows.  A capacitor in place of the element gives -90 deg and fails."
+    condition: "the element block's own corner bench (its deck, netlist and VB drive, through the registry), series 0 and 0.7 V, bulk 0.9 V; min and max phase over the slope row's decade (10-100 kHz); the filter's corners and temperatures"
+    reason: "The slope row assumes a half-order element over its fitted decade.  Phase C fits it over 10-100 kHz, inside the band elem_phase specifies, so this row repeats the element's own limits at the filter's conditions (series 0.7 V and bulk 0.9 V are the filter's tuning ends): a redesigned element that drifts inside that decade fails the filter, not silently its slope.  (Phase B fitted 400 kHz-4 MHz, above the element's band; the redesigned element (elem11) keeps -49..-41 deg only up to ~376 kHz, which is why the decade moved.)  A capacitor in place of the element gives -90 deg and fails."
   - id: flt_cutoff
     block: filter
     quantity: cut-off frequency (-3 dB)
     brief: "(the issue names a cut-off; design value 5 kHz)"
-    limit: {min: 3.4, max: 6.5}
+    limit: {min: 1.9, max: 3.8}
     unit: kHz
     kind: limit
     status: added
-    condition: "first frequency where |H| = -3.01 dB (absolute; the design's pass band is 0 dB, so the element's DC-resistance loss of about 0.9 dB counts against it); source DC 0 V, bulk 0 V through 10 kOhm AC-grounded by 1 uF; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C"
-    reason: "Designed for 5 kHz with the element's measured Ca (10.0 nF/s^0.5, tt 27 C).  Both corners scale as 1/R of res_xhigh_po: f_a ~ 1/(Ra Ca)^2 with Ca ~ R^-0.5 (elem_ca_nominal reason), f_b ~ 1/Rb.  hh/ll move R by +-15 %, the temperature coefficient (-1.47e-3/K) by -9 %..+10 % at 85/-40 C, the gate capacitance +2.5 % at 85 C: fc between 5 kHz/(1.15 x 1.10) = 3.95 kHz and 5 kHz/(0.85 x 0.915) = 6.4 kHz; the element's DC resistance Rp (2.68 MOhm against Ra = 269 kOhm) lowers the absolute -3 dB point by a further 5 %.  3.4-6.5 kHz holds that spread with 0.1 kHz margin; the resistor sized with the ngspice library's sheet resistance (x1.29, kit-notes) gives 2.9 kHz and fails."
+    condition: "first frequency where |H| is 3.01 dB below |H(100 Hz)| (relative cut-off); source DC 0 V, bulk 0 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Phase C: designed for 2.5 kHz (relative) with the element's measured Ca and its DC resistance Rp (blocks.filter.design.sk_design).  Relative, not absolute: the element's DC resistance Rp in series with R1 + R2 costs about 2.2 dB of pass band (flt_passband_gain judges it), so an absolute -3 dB point would sit where the response has fallen only 0.8 dB and measure the pass-band loss, not the cut-off.  Spread: a = 1/(R1 R2 C1 Ca) with Ca ~ R^-0.5 (elem_ca_nominal reason) gives fc ~ a^(2/3) ~ 1/R of res_xhigh_po; hh/ll +-15 %, the temperature coefficient applied (R(85)/R(27) ~ 0.87, R(-40)/R(27) ~ 1.17): fc from 2.77 kHz (tt 27 C, measured) / (1.15 x 1.17) = 2.06 kHz to 2.77 / (0.85 x 0.87) = 3.75 kHz; 1.9-3.8 kHz holds that spread.  Both resistors sized twice too large (each sized for R1 + R2) give about 1.3 kHz and fail.  A 1.29x resistor error (ngspice library's sheet resistance, the phase-B fault) moves fc by 0.78, inside the corner spread: this row cannot catch it over corners and does not claim to."
   - id: flt_tune_series
     block: filter
     quantity: cut-off tuning ratio by series bias, source DC 0 -> 0.7 V
     brief: "(the issue asks for the cut-off to move with the element's series bias)"
-    limit: {min: 1.4}
+    limit: {min: 1.3}
     unit: ratio
     kind: limit
     status: added
-    condition: "fc(source DC 0 V)/fc(source DC 0.7 V), fc as flt_cutoff; bulk 0 V through 10 kOhm; all corners and temperatures"
-    reason: "The series bias reaches the element through the signal path (DC-coupled, as in 000_7cc5fc3cb2cd4aaf.txt section 5); the divider Rp/(Ra+Rp) leaves 0.64 V of the 0.7 V on the element.  The element row guarantees a Ca ratio of at least 1.35 at 0.7 V (elem_tune_series); its tuning curve is nearly flat above 0.6 V (tt: 1.39 at 0.6 V, 1.43 at 0.7 V), so at 0.64 V an element that just meets its row gives about 1.30.  The closed form (design.fc_for) turns a Ca ratio k into an fc ratio of roughly k^1.6: 1.30 gives 1.54, and at tt 27 C it overestimates the measured ratio by 4 % (1.78 predicted for k = 1.41, 1.71 measured); 1.4 keeps both with margin."
+    condition: "fc(source DC 0 V)/fc(source DC 0.7 V), fc as flt_cutoff; bulk 0 V; all corners and temperatures"
+    reason: "The series bias reaches the element through R1 + R2 (DC-coupled; C1 blocks DC): the divider Rp/(Rp+R1+R2) leaves about 0.56 V of the 0.7 V on the element (V(X) in the datasheet).  The element guarantees a Ca ratio of at least 1.35 at 0.7 V (elem_tune_series) and its curve is flat above 0.5 V, so about 1.30 at 0.56 V.  In this section the closed form (design.SKDesign.fc_for) turns a Ca ratio k into an fc ratio of about k (1.30 -> 1.32), not k^1.6 as in the phase-B cascade (whose limit was 1.4): 1.3 follows the element's row."
   - id: flt_tune_bulk
     block: filter
     quantity: cut-off tuning ratio by bulk bias, 0 -> 0.9 V
     brief: "(the issue asks for the cut-off to move with the element's bulk bias)"
-    limit: {min: 1.16}
+    limit: {min: 1.10}
     unit: ratio
     kind: limit
     status: added
-    condition: "fc(VB 0 V)/fc(VB 0.9 V) through the 10 kOhm current-limit resistor, AC-grounded by 1 uF; source DC 0 V; all corners and temperatures"
-    reason: "The element's bulk ratio is at least 1.10 (elem_tune_bulk); the closed form turns Ca x 1.10 into fc / 1.16.  The limit follows the element's own, so the filter row cannot pass with an element that fails its row."
+    condition: "fc(VB 0 V)/fc(VB 0.9 V), VB driven as the element's rows specify; source DC 0 V; all corners and temperatures"
+    reason: "The element's bulk ratio is at least 1.10 (elem_tune_bulk); the SK section's closed form turns a Ca ratio of 1.10 into an fc ratio of 1.10 (phase B's cascade: 1.16).  The limit follows the element's own, so the filter row cannot pass with an element that fails its row."
   - id: flt_passband_gain
     block: filter
     quantity: pass-band gain at 100 Hz
     brief: "(the issue asks for the pass-band gain)"
-    limit: {min: -1.2, max: -0.6}
+    limit: {min: -2.7, max: -1.9}
     unit: dB
     kind: limit
     status: added
-    condition: "|H| at 100 Hz; source DC 0 and 0.7 V, bulk 0 and 0.9 V; load 1 pF (DC load none); all corners and temperatures"
-    reason: "At low frequency the element is its DC resistance Rp (the ladder's termination, 2.68 MOhm) against Ra = 269 kOhm: Rp/(Rp+Ra) = -0.83 dB; the body-tied pfet follower adds less than -0.1 dB.  Both resistors are res_xhigh_po, so the ratio holds over corners; +-0.3 dB about -0.9 dB catches a follower that lost its gain or an Ra more than 1.4x too large (x1.29 gives -1.13 dB and passes: the cut-off row is the one that catches that)."
+    condition: "|H| at 100 Hz; source DC 0 and 0.7 V, bulk 0 and 0.9 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive) (DC load none); all corners and temperatures"
+    reason: "Phase C: at low frequency the element is its DC resistance Rp (2.68 MOhm) in parallel with its CPE (about 4 MOhm at 100 Hz) against R1 + R2 = 684 kOhm; C1 does not pass DC.  Closed form -2.0 dB at DC, measured -2.2..-2.4 dB at 100 Hz (the body-tied follower adds under 0.1 dB).  All resistors are res_xhigh_po, so the ratio holds over corners; -2.3 +- 0.4 dB catches a follower that lost its gain or resistors twice too large (-3.9 dB).  (Phase B's cascade: Ra alone against Rp, -0.9 dB.)"
   - id: flt_supply
     block: filter
     quantity: supply current at 3.3 V
     brief: "(the issue asks to state supply and current)"
-    limit: {max: 30.0}
+    limit: {max: 160.0}
     unit: uA
     kind: limit
     status: added
     condition: "VDD 3.3 V; all corners; -40/27/85 C"
-    reason: "One follower at about 10 uA plus its 10 uA reference branch, set by (3.3 V - Vsg)/210 kOhm of res_xhigh_po: +-15 % resistor corners, Vsg and the resistor's temperature coefficient move it by about +-30 %; 30 uA bounds 20 uA x 1.5."
+    reason: "Phase C: the SK section closes its loop through C1 at the buffer output, so the stop band floors at Rout/R1 (R1 = 342 kOhm): Rout below ~1 kOhm keeps the floor at about -50 dB, below the response at 100 kHz, and the 10-100 kHz fit inside the slope row (closed form).  The pfet follower (W/L 80/0.5, body tied) needs gm ~ 1 mS, about 100 uA at gm/Id ~ 10, from a x10 mirror of a 10 uA reference (210 kOhm of res_xhigh_po): 110 uA nominal, +-15 % resistor corners, Vsg and the tempco move it by about +-30 %; 160 uA bounds 110 x 1.45.  (Phase B's cascade: 30 uA.)"
   - id: flt_thd
     block: filter
     quantity: THD of the output, 50 mV at 1 kHz

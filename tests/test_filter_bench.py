@@ -6,7 +6,7 @@ import pytest
 
 from blocks.filter import benches as B
 from blocks.filter import datasheet as DS
-from blocks.filter.design import design
+from blocks.filter.design import sk_design
 from cpelab import spec
 from cpelab.spice import SimulationError
 
@@ -29,27 +29,27 @@ def ok(rid, v):
 def test_reference_meets_the_rows_at_tt_27(runs):
     m = runs["ref"]
     assert ok("flt_slope", m["slope"]), ROWS["flt_slope"].judge(m["slope"])[1]
-    assert ok("flt_cutoff", m["fc"] / 1e3)
+    assert ok("flt_cutoff", m["fc_rel"] / 1e3)
     assert ok("flt_passband_gain", m["gain_db"])
     assert ok("flt_supply", m["idd_uA"])
-    assert ok("flt_tune_series", m["fc"] / runs["ser"]["fc"])
-    assert ok("flt_tune_bulk", m["fc"] / runs["blk"]["fc"])
-    # measured against the closed form of the design (ideal element, unity pass band)
-    d = design()
-    assert abs(m["fc"] / d.fc - 1) < 0.10
-    assert abs(m["slope"] - d.slope(*B.SLOPE_BAND)) < 1.0
+    assert ok("flt_tune_series", m["fc_rel"] / runs["ser"]["fc_rel"])
+    assert ok("flt_tune_bulk", m["fc_rel"] / runs["blk"]["fc_rel"])
+    # measured against the closed form of the design (element as Rp || CPE; buffer gain 0.99, Rout 800 Ohm)
+    d = sk_design()
+    assert abs(m["fc_rel"] / d.fc - 1) < 0.15
+    assert abs(m["slope"] - d.slope(*B.SLOPE_BAND, g=0.99, ro=800.0, cl=1e-12)) < 1.0
 
 
 def test_integer_capacitor_in_place_of_the_element_fails_the_slope_row(runs):
     m = runs["cap"]
-    assert abs(m["slope"] + 40) < 1.5            # first-order + first-order
+    assert abs(m["slope"] + 40) < 2.5            # an integer-order (second-order) Sallen-Key
     assert not ok("flt_slope", m["slope"])
 
 
 def test_mis_sized_resistor_fails_the_cutoff_row(runs):
-    m = runs["ra"]
-    assert not ok("flt_cutoff", m["fc"] / 1e3)
-    assert m["fc"] < runs["ref"]["fc"]
+    m = runs["ra"]                               # R1 and R2 each sized for R1 + R2 (x2)
+    assert not ok("flt_cutoff", m["fc_rel"] / 1e3)
+    assert m["fc_rel"] < runs["ref"]["fc_rel"]
 
 
 def test_trimmed_models_equal_the_full_library(runs):
@@ -94,7 +94,12 @@ def test_short_datasheet_passes_and_its_judge_can_fail(tmp_path):
     bad["ac"][("tt", 27, 0.0, 0.0)] = B.ac(fault="cap", tag="ds_")
     ok_bad, vs_bad, msgs = DS.judge(bad)
     assert not ok_bad
-    assert {v["id"] for v in vs_bad if v["ok"] is False} >= {"flt_slope", "flt_cutoff"}
+    assert "flt_slope" in {v["id"] for v in vs_bad if v["ok"] is False}
+    # planted: the same condition replaced by the mis-sized-resistor filter
+    bad["ac"][("tt", 27, 0.0, 0.0)] = B.ac(fault="ra", tag="ds_")
+    ok_bad, vs_bad, msgs = DS.judge(bad)
+    assert not ok_bad
+    assert "flt_cutoff" in {v["id"] for v in vs_bad if v["ok"] is False}
 
 
 def test_element_phase_over_the_fitted_decade_row_can_fail(tmp_path):

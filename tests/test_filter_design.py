@@ -71,14 +71,44 @@ def test_eq12_frequency_scaling():
         assert np.allclose(h1, h2, rtol=1e-9) == same
 
 
+def test_sk_closed_form_meets_its_own_definition():
+    """Phase C section: nodal solution = a/(s^1.5 + b s^0.5 + a) for an ideal element and buffer; its
+    relative -3 dB point (element as Rp || CPE) is the design's fc; order 1.5 above the cut-off."""
+    d = D.sk_design(fc=2.5e3, ca=10e-9)
+    f = np.logspace(1, 6, 50)
+    s = 2j * math.pi * f
+    ideal = d.a / (s ** 1.5 + d.b * s ** 0.5 + d.a)
+    assert np.allclose(d.response(f, rp=0.0), ideal, rtol=1e-9)
+    assert abs(d.fc_for(d.ca) / d.fc - 1) < 1e-6
+    assert abs(d.slope(1e3 * d.fc, 1e4 * d.fc) + 30) < 0.1
+    # inside the element's band (10-100 kHz) it is within 0.5 dB/dec of -30 (the cascade: -18)
+    assert abs(d.slope(1e4, 1e5) + 30) < 0.5
+    # eq. 12 shape (paper 004, a0 and b0 at alpha = 1.5) and R1 = R2
+    a, b = D.eq12_coefficients(1.5, d.f0)
+    assert abs(d.a / a - 1) < 1e-9 and abs(d.b / b - 1) < 1e-9 and abs(d.r1 / d.r2 - 1) < 1e-12
+    # the buffer's output resistance sets a floor Rout/R1 in the stop band
+    hf = abs(d.response([1e8], ro=1e3)[0])
+    assert abs(hf / (1e3 / d.r1) - 1) < 0.05
+    with pytest.raises(D.DesignError):
+        D.sk_design(fc=-1.0, ca=10e-9)
+    with pytest.raises(D.DesignError):
+        D.sk_design(fc=2.5e3, ca=10e-9, order=2.0)
+
+
+def test_sk_design_scales_with_ca():
+    """R1 = R2 ~ 1/Ca at fixed shape (b/a = 2 R Ca); the relative cut-off holds."""
+    a, b = D.sk_design(2.5e3, ca=10e-9, rp=1e15), D.sk_design(2.5e3, ca=20e-9, rp=1e15)
+    assert abs(a.r1 / b.r1 - 2) < 1e-3 and abs(a.c1 / b.c1 - 0.5) < 1e-3
+
+
 def test_netlist_holds_only_kit_devices_and_the_element():
-    d = D.design()
+    d = D.sk_design()
     text = filter_netlist(d).read_text()
     assert ".subckt frac_lpf IN OUT VB VDD GND" in text
     assert non_kit_lines(text) == []
     assert "cpe_element" in text and "cap_mim_m3_1" in text and text.startswith(".include ")
     # planted: an ideal resistor and an ideal capacitor inside the block are found
-    planted = text.replace("\n.ends", "\nR1 Y OUT 1meg\nC9 OUT GND 10p\n.ends")
+    planted = text.replace("\n.ends", "\nR9 A OUT 1meg\nC9 OUT GND 10p\n.ends")
     assert len(non_kit_lines(planted)) == 2
     # the integer-capacitor fault removes the element
     cap = filter_netlist(d, fault="cap").read_text()
@@ -90,7 +120,7 @@ def test_netlist_holds_only_kit_devices_and_the_element():
 def test_committed_schematic_is_what_the_design_gives():
     """blocks/filter/frac_lpf.sch/.sym are generated (python -m blocks.filter.schematic): they must
     match the current design, or the committed views are stale."""
-    d = D.design()
+    d = D.sk_design()
     assert (S.HERE / "frac_lpf.sch").read_text() == S.schematic_text(d)
     assert (S.HERE / "frac_lpf.sym").read_text() == S.symbol_text()
     assert (S.HERE / S.ELEM_SYM).read_text() == S.element_symbol_text()

@@ -66,5 +66,5 @@ def test_mis_sized_resistor_fails_the_cutoff_row(tmp_path):
         """)
     rc, out = grade(d)
     assert rc == 1
-    assert "flt_cutoff (cut-off frequency (-3 dB)): measured 2.9" in out
+    assert "flt_cutoff (cascade): measured 2.9" in out
     assert "transistor-level filter with your Ra = 347" in out

@@ -16,6 +16,12 @@ from blocks.filter.block import FLOW as flow
 from cpelab import spec
 from cpelab.spice import BUILD
 
+from blocks.filter.block import LAYOUT_DRAWN, LAYOUT_MISSING
+
+# Phase C: the layout is of the phase-B cascade, not of the signed-off SK section: these tests are off
+# (skipped with the reason, never passing on another circuit's layout) until placement.py draws it.
+pytestmark = pytest.mark.skipif(not LAYOUT_DRAWN, reason=LAYOUT_MISSING)
+
 ROWS = spec.load()
 WORK = BUILD / "filter/layout_tests"
 LONG = os.environ.get("CPELAB_LONG") == "1"

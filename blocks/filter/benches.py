@@ -39,9 +39,10 @@ from .netlist import filter_netlist
 TB = Path(__file__).resolve().parent / "tb"
 WORK = spice.BUILD / "filter/bench"
 KEEP = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-SLOPE_BAND = (400e3, 4e6)
-NEAR_BAND = (100e3, 1e6)
-ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (information)
+SLOPE_BAND = (10e3, 100e3)       # phase C: the top decade of the element's specified band (1-100 kHz)
+NEAR_BAND = (100e3, 1e6)         # information: above the element's band
+ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (= SLOPE_BAND)
+HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; the lab-07 cascade is judged there)
 F_PASS = 100.0
 
 
@@ -110,7 +111,7 @@ def measure_h(f, h) -> dict:
     return {"gain_db": gpb, "fc": crossing(f, g, -20 * math.log10(math.sqrt(2))),
             "fc_rel": crossing(f, g, gpb - 20 * math.log10(math.sqrt(2))),
             "slope": slope(f, g, SLOPE_BAND), "slope_near": slope(f, g, NEAR_BAND),
-            "slope_elem": slope(f, g, ELEM_BAND),
+            "slope_elem": slope(f, g, ELEM_BAND), "slope_hf": slope(f, g, HF_BAND),
             "att_100k": float(np.interp(5.0, np.log10(f), g)),
             "phase_1M": float(np.interp(6.0, np.log10(f), ph))}
 
@@ -181,7 +182,8 @@ def _pt(vser, vbulk, label=None):
     return (label or f"s{vser:g}_b{vbulk:g}", {"VSER": vser, "VBULK": vbulk})
 
 
-PROBES = {"VX": "v(x1.x)", "VY": "v(x1.y)"}     # internal nodes of the schematic netlist
+PROBES = {"VX": "v(x1.x)", "VY": "v(x1.a)"}     # internal nodes of the SK schematic netlist (X, A)
+PROBES_CASCADE = {"VX": "v(x1.x)", "VY": "v(x1.y)"}   # the phase-B cascade (lab 07)
 AC = Bench("ac", TB / "ac.spice", points=tuple((n, {"VSER": s, "VBULK": b}) for n, s, b in CASES),
            conditions=SHORT, params={**FIXED, **PROBES}, expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
            rows=("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply"),
@@ -267,6 +269,8 @@ def ac_job(corner="tt", temp=27, vser=0.0, vbulk=0.0, fault=None, ra_factor=1.29
     planted-fault variant."""
     dut = filter_netlist(d, fault, ra_factor)
     label = f"s{vser:g}_b{vbulk:g}{'_' + fault if fault else ''}{'_full' if full_lib else ''}"
+    if isinstance(d, Design):          # the phase-B cascade (lab 07): its own internal node names
+        params = {**PROBES_CASCADE, **params}
     b = AC.with_(points=((label, {"VSER": vser, "VBULK": vbulk, **params}),), conditions=((corner, temp),))
     j = b.jobs(dut=dut, tag=tag)[0]
     if full_lib:

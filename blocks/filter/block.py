@@ -30,7 +30,18 @@ def netlist(lvs: bool = False) -> Path:
     return lvs_netlist() if lvs else filter_netlist()
 
 
+# Phase C: the signed-off circuit is the Sallen-Key-type section (design.sk_design); placement.py still
+# draws the phase-B cascade (Ra, follower, Rb/Cb).  Until the SK section is drawn the layout flow refuses
+# to run rather than sign off a layout of another circuit (README.md "Not done").
+LAYOUT_DRAWN = False
+LAYOUT_MISSING = ("frac_lpf layout: blocks/filter/placement.py draws the phase-B cascade (Ra, follower, Rb, Cb); "
+                  "the phase-C Sallen-Key section (R1, R2, C1 = 238 MIM units, 110 uA follower) has no layout yet")
+
+
 def _build(out_gds: Path) -> Path:
+    if not LAYOUT_DRAWN:
+        from cpelab.spice import SimulationError
+        raise SimulationError(LAYOUT_MISSING)
     from .placement import build
     return build(out_gds)
 

@@ -28,7 +28,7 @@ from cpelab import spec
 from cpelab.spice import BUILD
 
 from . import benches as B
-from .design import decade_tradeoff, design
+from .design import sk_design
 from .verdicts import ROWS, row_values, verdicts  # noqa: F401  (tests call DS.verdicts)
 
 HERE = Path(__file__).resolve().parent
@@ -42,7 +42,7 @@ def benches_for(long: bool, mc_n: int = 30) -> list:
 
 def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
     """Every bench of the datasheet in one parallel batch (cpelab.bench.run)."""
-    d = design()
+    d = sk_design()
     bs = benches_for(long, mc_n)
     t0 = time.time()
     jobs, spans = [], []
@@ -78,8 +78,8 @@ def plots(data: dict, out: Path) -> list[str]:
         m = ac[key]
         a1.semilogx(m["f"], 20 * np.log10(np.abs(m["h"])), label=lab)
         a2.semilogx(m["f"], np.degrees(np.unwrap(np.angle(m["h"]))), label=lab)
-    a1.semilogx(f, d.magnitude_db(f), "k--", label="closed form (ideal element)")
-    a2.semilogx(f, d.phase_deg(f), "k--")
+    a1.semilogx(f, d.magnitude_db(f), "k--", label="closed form (Rp || CPE, ideal buffer)")
+    a2.semilogx(f, np.degrees(np.unwrap(np.angle(d.response(f)))), "k--")
     a1.axvspan(*B.SLOPE_BAND, color="0.9")
     a1.set_ylabel("|H| (dB)"); a1.set_ylim(-110, 5); a1.legend(fontsize=8); a1.grid(True, which="both", alpha=.3)
     a2.set_ylabel("phase (deg)"); a2.set_xlabel("f (Hz)"); a2.grid(True, which="both", alpha=.3)
@@ -89,14 +89,14 @@ def plots(data: dict, out: Path) -> list[str]:
     for (c, t) in data["corners"]:
         m = ac[(c, t, 0.0, 0.0)]
         ax.semilogx(m["f"], 20 * np.log10(np.abs(m["h"])), lw=0.8, label=f"{c} {t} C")
-    ax.set_xlim(1e3, 1e5); ax.set_ylim(-25, 1); ax.grid(True, which="both", alpha=.3)
+    ax.set_xlim(3e2, 1e5); ax.set_ylim(-60, 1); ax.grid(True, which="both", alpha=.3)
     ax.set_xlabel("f (Hz)"); ax.set_ylabel("|H| (dB)"); ax.set_title("corners, 0 V")
     if len(data["corners"]) <= 9:
         ax.legend(fontsize=7)
     save(fig, out / "corners.png"); names.append("corners.png")
     fig, ax = figure(figsize=(6, 3.5))
-    ax.hist([m["fc"] / 1e3 for m in data["mc"]], bins=12)
-    ax.set_xlabel("cut-off (kHz)"); ax.set_title(f"mismatch, {data['mc_n']} samples, seed {B.MC_SEED}")
+    ax.hist([m["fc_rel"] / 1e3 for m in data["mc"]], bins=12)
+    ax.set_xlabel("cut-off, relative (kHz)"); ax.set_title(f"mismatch, {data['mc_n']} samples, seed {B.MC_SEED}")
     save(fig, out / "mc_fc.png"); names.append("mc_fc.png")
     return names
 
@@ -111,54 +111,48 @@ def intro(data: dict) -> list[str]:
             "g5v0d10v5).", "",
             f"Bench conditions: VDD 3.3 V; source 50 Ohm, 1 V AC on its DC level (the series bias); {B.vb_drive()[1]}; "
             "load 1 pF.", "",
-            "## Design (blocks/filter/design.py)", "", d.table(), "",
-            f"Closed form (ideal element): slope over {B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz "
-            f"{d.slope(*B.SLOPE_BAND):.2f} dB/dec, over 100 kHz-1 MHz {d.slope(1e5, 1e6):.2f} dB/dec, over "
-            f"10-100 kHz {d.slope(1e4, 1e5):.2f} dB/dec; phase at 1 MHz {float(d.phase_deg([1e6])[0]):.1f} deg.", "",
-            "Where the fitted decade can go (closed form, README.md \"Where the slope is fitted\"): the decade 10-100 kHz "
-            "(top of the element's specified band) against the cut-off; Rp parallel to the CPE models the element's DC resistance.", "",
-            "| fc (Hz) | f_a (Hz) | slope 10-100 kHz, ideal element | slope, Rp parallel CPE | pass band Rp/(Rp+Ra) (dB) | fc in 1-100 kHz |",
-            "|---|---|---|---|---|---|"] + [
-            f"| {r['fc']:.0f} | {r['fa']:.0f} | {r['slope']:.2f} | {r['slope_rp']:.2f} | {r['pass_db']:.2f} | "
-            f"{'yes' if r['fc_in_band'] else 'no'} |" for r in decade_tradeoff(d.ca)] + [""]
+            "## Design (blocks/filter/design.py, Sallen-Key-type order-1.5 section)", "", d.table(), "",
+            f"Closed form (element as Rp parallel CPE, ideal buffer): slope over 10-100 kHz {d.slope(1e4, 1e5):.2f} dB/dec; "
+            f"with the buffer's gain 0.99 and Rout 800 Ohm into 1 pF: {d.slope(1e4, 1e5, g=0.99, ro=800.0, cl=1e-12):.2f} dB/dec.", ""]
 
 
 def sections(data: dict) -> list[list[str]]:
     d = data["design"]
     ac = data["ac"]
     L = ["## Conditions", "",
-         "fc = absolute -3.01 dB point; fc rel = 3 dB below the 100 Hz gain (information); slope over "
-         f"{B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz (row), 100 kHz-1 MHz and 10-100 kHz "
-         "(the element's specified band; information, README.md \"Where the slope is fitted\").  "
+         "fc rel = 3.01 dB below the 100 Hz gain (the flt_cutoff row); fc abs = absolute -3.01 dB point (information); "
+         f"slope over {B.SLOPE_BAND[0] / 1e3:.0f}-{B.SLOPE_BAND[1] / 1e3:.0f} kHz (row, inside the element's specified band), "
+         "100 kHz-1 MHz and 400 kHz-4 MHz (information: above the element's band, where the buffer's output resistance "
+         "sets a floor).  "
          "Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the "
          "header's words by measured Id).", "",
-         "| corner | T (C) | bias | gain (dB) | fc (kHz) | fc rel (kHz) | slope (dB/dec) | slope 0.1-1 MHz | slope 10-100 kHz | gain at 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(Y) / V(OUT) DC (V) |",
+         "| corner | T (C) | bias | gain (dB) | fc abs (kHz) | fc rel (kHz) | slope 10-100 kHz (dB/dec) | slope 0.1-1 MHz | slope 0.4-4 MHz | gain at 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(A) / V(OUT) DC (V) |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, t) in data["corners"]:
         for key, lab in (((c, t, 0.0, 0.0)), "0 V"), (((c, t, 0.7, 0.0)), "series 0.7 V"), (((c, t, 0.0, 0.9)), "bulk 0.9 V"):
             m = ac[key]
             L.append(f"| {c} | {t} | {lab} | {m['gain_db']:.3f} | {m['fc'] / 1e3:.3f} | {m['fc_rel'] / 1e3:.3f} | "
-                     f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['slope_elem']:.2f} | {m['att_100k']:.1f} | "
+                     f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['slope_hf']:.2f} | {m['att_100k']:.1f} | "
                      f"{m['phase_1M']:.1f} | {m['idd_uA']:.2f} | {m['vx']:.3f} / {m['vy']:.3f} / {m['vout']:.3f} |")
     T = ["## Tuning (tt 27 C)", "",
-         "Series bias = the source's DC level (the element sees it through the divider Rp/(Ra+Rp), column V(X)); "
-         "bulk through 10 kOhm.", "",
+         "Series bias = the source's DC level (the element sees it through the divider Rp/(R1+R2+Rp), column V(X)); "
+         "bulk as the element's rows drive it; fc = fc rel.", "",
          "| series (V) | bulk (V) | V(X) (V) | fc (kHz) | fc(0)/fc | slope (dB/dec) | gain (dB) |", "|---|---|---|---|---|---|---|"]
-    f0 = data["sweep"][0][2]["fc"]
+    f0 = data["sweep"][0][2]["fc_rel"]
     for vs, vb, m in data["sweep"]:
-        T.append(f"| {vs:.1f} | {vb:.1f} | {m['vx']:.3f} | {m['fc'] / 1e3:.3f} | {f0 / m['fc']:.3f} | {m['slope']:.2f} | {m['gain_db']:.3f} |")
+        T.append(f"| {vs:.1f} | {vb:.1f} | {m['vx']:.3f} | {m['fc_rel'] / 1e3:.3f} | {f0 / m['fc_rel']:.3f} | {m['slope']:.2f} | {m['gain_db']:.3f} |")
     mc = data["mc"]
     arr = lambda k: np.array([m[k] for m in mc])
     M = [f"## Mismatch (tt_mm, 27 C, 0 V)", "",
          f"Seed {B.MC_SEED}, {data['mc_n']} samples (copies of the filter in one netlist, every device draws its own mismatch).", "",
          "| quantity | mean | sigma | min | max |", "|---|---|---|---|---|"]
-    for k, lab, sc in (("fc", "fc (kHz)", 1e-3), ("slope", "slope (dB/dec)", 1), ("gain_db", "gain (dB)", 1)):
+    for k, lab, sc in (("fc_rel", "fc rel (kHz)", 1e-3), ("slope", "slope (dB/dec)", 1), ("gain_db", "gain (dB)", 1)):
         a = arr(k) * sc
         M.append(f"| {lab} | {a.mean():.3f} | {a.std(ddof=1):.3f} | {a.min():.3f} | {a.max():.3f} |")
     fails = []
     rows = spec.load()
     for i, m in enumerate(mc):
-        for rid, v in (("flt_slope", m["slope"]), ("flt_cutoff", m["fc"] / 1e3), ("flt_passband_gain", m["gain_db"])):
+        for rid, v in (("flt_slope", m["slope"]), ("flt_cutoff", m["fc_rel"] / 1e3), ("flt_passband_gain", m["gain_db"])):
             if not rows[rid].judge(v)[0]:
                 fails.append(f"sample {i}: {rows[rid].judge(v)[1]}")
     M += ["", f"Mismatch samples outside a row: {len(fails)}" + ("" if not fails else ": " + "; ".join(fails[:5]))]
@@ -172,12 +166,12 @@ def sections(data: dict) -> list[list[str]]:
          "|---|---|---|---|---|",
          f"| res_xhigh_po body noise on (noisy=1) | {n['out_100_nV']:.1f} | {n['out_1k_nV']:.1f} | {n['in_1k_nV']:.1f} | {n['out_total_uV']:.2f} |",
          f"| kit model as is (body noiseless in ngspice) | {nk['out_100_nV']:.1f} | {nk['out_1k_nV']:.1f} | {nk['in_1k_nV']:.1f} | {nk['out_total_uV']:.2f} |",
-         "", f"kT/(Cb+CL) alone: {math.sqrt(1.380649e-23 * 300.15 / (d.cb + d.cl)) * 1e6:.1f} uV rms."]
+         ""]
     E = ["## The element over the fitted decade", "",
          "The element block's own corner bench (its deck and netlist, through the registry), phase of Z over "
-         f"{B.SLOPE_BAND[0] / 1e3:.0f} kHz-{B.SLOPE_BAND[1] / 1e6:.0f} MHz (row flt_elem_phase_hf) beside its "
+         f"{B.SLOPE_BAND[0] / 1e3:.0f}-{B.SLOPE_BAND[1] / 1e3:.0f} kHz (row flt_elem_phase_hf, the slope row's decade) beside its "
          "specified band 1-100 kHz (elem_phase); cases: s0 = 0 V, s07 = series 0.7 V, b09 = bulk 0.9 V.", "",
-         "| corner | T (C) | case | phase 1-100 kHz (deg) | phase 0.4-4 MHz (deg) |", "|---|---|---|---|---|"]
+         "| corner | T (C) | case | phase 1-100 kHz (deg) | phase 10-100 kHz (deg) |", "|---|---|---|---|---|"]
     for x in data["elem_hf"]:
         E.append(f"| {x['corner']} | {x['temp']} | {x['case']} | {x['band_min']:.2f} .. {x['band_max']:.2f} | "
                  f"{x['ph_min']:.2f} .. {x['ph_max']:.2f} |")
@@ -196,7 +190,11 @@ def main(argv=None) -> int:
     v = verdicts(data)
     secs = sections(data)
     post = None
-    if not a.no_postlayout:
+    from .block import LAYOUT_DRAWN, LAYOUT_MISSING
+    if not a.no_postlayout and not LAYOUT_DRAWN:
+        secs.insert(1, ["## Post-layout", "", f"Not measured: {LAYOUT_MISSING}.", ""])
+        print(f"NOT DONE  post-layout rows: {LAYOUT_MISSING}")
+    elif not a.no_postlayout:
         from . import postlayout as PL
         t1 = time.time()
         post = PL.run(log=lambda s: print(s, flush=True))

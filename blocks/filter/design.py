@@ -252,3 +252,150 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# =============================================================================================
+# Phase C: the Sallen-Key-type order-1.5 section (the signed-off realisation, README.md)
+# =============================================================================================
+#
+#     IN --R1--+--R2--+-- X --[buffer, gain g, Rout]-- OUT
+#              |      |                                |
+#              A    element (X to RET = GND)           |
+#              |                                       |
+#              +------------------C1-------------------+
+#
+# Nodal analysis, ideal element Z = 1/(Ca s^0.5), unity buffer:
+#     H(s) = 1 / (R1 R2 C1 Ca s^1.5 + (R1 + R2) Ca s^0.5 + 1) = a / (s^1.5 + b s^0.5 + a),
+#     a = 1/(R1 R2 C1 Ca),  b = (R1 + R2)/(R1 R2 C1)
+# (paper 004_d95ecc5d8233f266.txt eq. 12 form).  Far above the cut-off the s^1.5 term leads and the
+# error term falls as 1/f (b s^0.5 / s^1.5), not as 1/sqrt(f) as in the cascade: -30 dB/dec is reached
+# within a decade of the cut-off.  R1 = R2 = R: R = b/(2 a Ca), C1 = 2/(b R).
+# The shape (a0, b0 at w0 = 1) is paper 004's eq. 13-14 polynomial at alpha = 1.5 (no peaking);
+# w0 is solved so that the closed form WITH the element's DC resistance Rp (a real element is
+# Rp || CPE) has its -3 dB point, relative to the 100 Hz gain, at fc.
+
+SK_F_PASS = 100.0
+C1_UNIT_SIDE = 28.72          # um: the MIM unit (kit generator stops at 30 um), as Cb of phase B
+
+
+def sk_response(f, r1, r2, c1, ca, rp=RP_ELEMENT, g=1.0, ro=0.0, cl=0.0):
+    """Closed-form H(j 2 pi f) of the SK section with the element as Rp || CPE and a buffer of gain g
+    and output resistance ro driving cl (nodal solution, exact)."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    s = 2j * math.pi * f
+    ye = ca * np.sqrt(s) + (1.0 / rp if rp else 0.0)
+    g1, g2 = 1.0 / r1, 1.0 / r2
+    # unknowns VA, VX, VO (VIN = 1): rows = KCL at A, KCL at X, buffer output
+    m = np.zeros((len(f), 3, 3), dtype=complex)
+    m[:, 0, 0] = g1 + g2 + s * c1
+    m[:, 0, 1] = -g2
+    m[:, 0, 2] = -s * c1
+    m[:, 1, 0] = -g2
+    m[:, 1, 1] = g2 + ye
+    m[:, 2, 0] = -ro * s * c1
+    m[:, 2, 1] = -g
+    m[:, 2, 2] = 1 + ro * s * (c1 + cl)
+    rhs = np.zeros((len(f), 3), dtype=complex)
+    rhs[:, 0] = g1
+    return np.linalg.solve(m, rhs[..., None])[:, 2, 0]
+
+
+def _fc_rel(fn, lo=1.0, hi=1e7) -> float:
+    """-3.01 dB point of |fn(f)| relative to |fn(SK_F_PASS)|."""
+    g0 = abs(fn(SK_F_PASS)[0])
+    h = lambda lf: abs(fn(10 ** lf)[0]) / g0 - 2 ** -0.5
+    return float(10 ** brentq(h, math.log10(SK_F_PASS) + 1e-6, math.log10(hi), xtol=1e-12))
+
+
+@dataclass
+class SKDesign:
+    order: float
+    fc: float            # Hz, -3 dB relative to the 100 Hz gain
+    ca: float            # F/s^0.5
+    f0: float            # eq. 12 scaling frequency
+    r1: float
+    r2: float
+    c1: float            # MIM (F)
+    rp: float
+    meta: dict = field(default_factory=dict)
+    kind: str = "sk"
+
+    @property
+    def a(self) -> float:
+        return 1.0 / (self.r1 * self.r2 * self.c1 * self.ca)
+
+    @property
+    def b(self) -> float:
+        return (self.r1 + self.r2) / (self.r1 * self.r2 * self.c1)
+
+    @property
+    def c1_units(self) -> int:
+        return max(1, round(self.c1 / (MIM_CA * (C1_UNIT_SIDE + MIM_DW) ** 2)))
+
+    def response(self, f, ca=None, rp=None, g=1.0, ro=0.0, cl=0.0):
+        return sk_response(f, self.r1, self.r2, self.c1, self.ca if ca is None else ca,
+                           self.rp if rp is None else rp, g, ro, cl)
+
+    def magnitude_db(self, f, **kw):
+        return 20 * np.log10(np.abs(self.response(f, **kw)))
+
+    def slope(self, f1: float, f2: float, **kw) -> float:
+        f = np.logspace(math.log10(f1), math.log10(f2), int(40 * math.log10(f2 / f1)) + 1)
+        return float(np.polyfit(np.log10(f), self.magnitude_db(f, **kw), 1)[0])
+
+    def fc_for(self, ca: float, **kw) -> float:
+        return _fc_rel(lambda f: self.response(f, ca=ca, **kw))
+
+    def pass_db(self) -> float:
+        return float(self.magnitude_db(SK_F_PASS)[0])
+
+    def table(self) -> str:
+        n1, l1 = segments(self.r1)
+        n2, l2 = segments(self.r2)
+        return "\n".join([
+            "| quantity | value |", "|---|---|",
+            f"| realisation | Sallen-Key-type order-1.5 section (element grounded, unity-gain buffer) |",
+            f"| order | {self.order} |", f"| cut-off fc (-3 dB rel. to 100 Hz) | {self.fc:.1f} Hz |",
+            f"| element Ca (measured) / Rp | {self.ca * 1e9:.3f} nF/s^0.5 / {self.rp / 1e6:.3f} MOhm |",
+            f"| eq. 12 scaling f0 / a / b | {self.f0:.1f} Hz / {self.a:.4g} s^-1.5 / {self.b:.4g} s^-0.5 |",
+            f"| R1 | {self.r1 / 1e3:.2f} kOhm = {n1} x res_xhigh_po_0p35 L = {l1} um |",
+            f"| R2 | {self.r2 / 1e3:.2f} kOhm = {n2} x res_xhigh_po_0p35 L = {l2} um |",
+            f"| C1 | {self.c1 * 1e12:.1f} pF = {self.c1_units} x cap_mim_m3_1 {C1_UNIT_SIDE} x {C1_UNIT_SIDE} um "
+            f"({self.c1_units * (C1_UNIT_SIDE + MIM_DW) ** 2 * 1e-6:.3f} mm^2 of MIM) |",
+            f"| closed-form pass band (100 Hz) | {self.pass_db():.2f} dB |",
+            f"| closed-form slope 10-100 kHz | {self.slope(1e4, 1e5):.2f} dB/dec |"])
+
+
+def sk_design(fc: float = 2.5e3, ca: float | None = None, order: float = 1.5, r_ratio: float = 1.0,
+              rp: float = RP_ELEMENT) -> SKDesign:
+    """R1, R2, C1 of the SK order-1.5 section for a -3 dB cut-off fc (relative to the 100 Hz gain).
+
+    ca: the element's measured pseudocapacitance (default: its datasheet); rp: its DC resistance.
+    r_ratio = R2/R1 (1: equal resistors)."""
+    try:
+        fc, order, r_ratio, rp = float(fc), float(order), float(r_ratio), float(rp)
+    except (TypeError, ValueError) as exc:
+        raise DesignError(f"fc, order, r_ratio, rp must be numbers: {exc}") from None
+    if abs(order - 1.5) > 1e-12:
+        raise DesignError(f"the element is half-order: this section gives order 1.5 only, got {order}")
+    if not (fc > 0 and math.isfinite(fc)) or not r_ratio > 0 or not rp > 0:
+        raise DesignError(f"fc, r_ratio and rp must be positive (fc={fc}, r_ratio={r_ratio}, rp={rp})")
+    ca = measured_ca() if ca is None else float(ca)
+    if not (ca > 0 and math.isfinite(ca)):
+        raise DesignError(f"Ca must be positive, got {ca}")
+
+    def values(f0):
+        a, b = eq12_coefficients(1.5, f0)
+        # a = 1/(R1 R2 C1 Ca), b = (R1+R2)/(R1 R2 C1), R2 = k R1: b/a = (1+k) R1 Ca
+        r1 = b / (a * ca * (1 + r_ratio))
+        r2 = r_ratio * r1
+        c1 = (r1 + r2) / (r1 * r2 * b)
+        return r1, r2, c1
+
+    def err(lf0):
+        r1, r2, c1 = values(10 ** lf0)
+        return math.log10(_fc_rel(lambda f: sk_response(f, r1, r2, c1, ca, rp))) - math.log10(fc)
+
+    lf0 = brentq(err, math.log10(fc) - 2, math.log10(fc) + 2, xtol=1e-12)
+    r1, r2, c1 = values(10 ** lf0)
+    return SKDesign(order, fc, ca, 10 ** lf0, r1, r2, c1, rp)

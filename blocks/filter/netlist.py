@@ -25,7 +25,7 @@ from cpelab import spice
 from cpelab import blocks
 from cpelab.netlist import netlist_schematic
 
-from .design import Design, design
+from .design import Design, design, sk_design
 from .schematic import CELL, schematic_text, write
 
 OUT = spice.BUILD / "filter/netlist"
@@ -41,7 +41,7 @@ def element_netlist() -> Path:
 def filter_netlist(d: Design | None = None, fault: str | None = None, ra_factor: float = 1.29,
                    out_dir: Path | None = None) -> Path:
     """Schematic -> xschem netlist (+ the element's .include); cached by the schematic's content."""
-    d = d or design()
+    d = d or sk_design()
     out_dir = Path(out_dir) if out_dir else OUT
     elem = element_netlist()
     sch_text = schematic_text(d, fault, ra_factor)

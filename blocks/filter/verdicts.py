@@ -22,9 +22,9 @@ def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
             vals["flt_slope"].append((f"{lab}, {cond}", m["slope"]))
             vals["flt_passband_gain"].append((f"{lab}, {cond}", m["gain_db"]))
             vals["flt_supply"].append((f"{lab}, {cond}", m["idd_uA"]))
-        vals["flt_cutoff"].append((lab, base["fc"] / 1e3))
-        vals["flt_tune_series"].append((lab, base["fc"] / ser["fc"]))
-        vals["flt_tune_bulk"].append((lab, base["fc"] / blk["fc"]))
+        vals["flt_cutoff"].append((lab, base["fc_rel"] / 1e3))        # phase C: relative cut-off (flt_cutoff)
+        vals["flt_tune_series"].append((lab, base["fc_rel"] / ser["fc_rel"]))
+        vals["flt_tune_bulk"].append((lab, base["fc_rel"] / blk["fc_rel"]))
     for x in data.get("elem_hf", []):
         lab = f"{x['corner']} {x['temp']} C, {x['case']}"
         vals["flt_elem_phase_hf"] += [(lab, x["ph_min"]), (lab, x["ph_max"])]

@@ -189,11 +189,27 @@ def simulated(answers):
         fail(f"simulating the filter with Ra = {ra:g}, Rb = {rb:g} ohm failed: {exc}")
 
 
-@pytest.mark.parametrize("rid, key, scale", [("flt_cutoff", "fc", 1e-3), ("flt_slope", "slope", 1),
+# Lab 07 teaches the phase-B cascade (Ra, element, follower, Rb/Cb).  The block's flt_* rows now
+# describe the phase-C Sallen-Key section (slope over 10-100 kHz, relative cut-off 1.9-3.8 kHz); the lab
+# judges the cascade on the phase-B limits and conditions of those rows (blocks/filter/README.md,
+# "Lab 07"): slope over 400 kHz-4 MHz, absolute -3 dB point, pass band at 100 Hz.
+CASCADE_LIMITS = {"flt_cutoff": (3.4, 6.5, "kHz", "absolute -3.01 dB point"),
+                  "flt_slope": (-32.0, -28.0, "dB/dec", "fitted over 400 kHz-4 MHz"),
+                  "flt_passband_gain": (-1.2, -0.6, "dB", "|H| at 100 Hz")}
+
+
+def judge_cascade(rid, v):
+    lo, hi, unit, cond = CASCADE_LIMITS[rid]
+    if lo <= v <= hi:
+        return True, f"{rid} (cascade): {v:.4g} {unit} within {lo:g} .. {hi:g} {unit} ({cond})"
+    return False, f"{rid} (cascade): measured {v:.4g} {unit}, limit {lo:g} .. {hi:g} {unit} ({cond})"
+
+
+@pytest.mark.parametrize("rid, key, scale", [("flt_cutoff", "fc", 1e-3), ("flt_slope", "slope_hf", 1),
                                              ("flt_passband_gain", "gain_db", 1)])
 def test_simulated_filter_meets_the_rows(simulated, rid, key, scale):
     m, ra, rb = simulated
-    ok, msg = ROWS[rid].judge(m[key] * scale)
+    ok, msg = judge_cascade(rid, m[key] * scale)
     if not ok:
         fail(f"transistor-level filter with your Ra = {ra / 1e3:.2f} kOhm, Rb = {rb / 1e3:.2f} kOhm "
              f"(tt, 27 C): {msg}")

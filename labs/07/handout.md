@@ -59,8 +59,11 @@ Edit `labs/07/stub/lpf.py` (or a copy of the `stub` folder) and implement:
 3. Runs `design` on four (fc, Ca, Cb) cases: both corners equal within 1 %, and the cut-off of the
    resulting filter within 1 % of fc.
 4. Puts your Ra and Rb for fc = 5 kHz (the element's measured Ca, Cb = 10 pF + 1 pF load) into the
-   transistor-level filter (`blocks/filter`, ngspice, tt 27 C) and judges the course's rows
-   `flt_cutoff`, `flt_slope`, `flt_passband_gain` (`spec/spec.yaml`).
+   transistor-level cascade (`blocks/filter`, ngspice, tt 27 C) and judges it on the cascade's limits
+   (the phase-B values of the course's rows `flt_cutoff`, `flt_slope`, `flt_passband_gain`: absolute
+   -3 dB point 3.4-6.5 kHz, slope -30 +- 2 dB/dec fitted over 400 kHz-4 MHz, pass band -1.2..-0.6 dB).
+   The course's own filter has since moved to a Sallen-Key-type section (`blocks/filter/README.md`);
+   question 10 asks why.
 5. Feeds bad input to `design` and expects a `ValueError` with a message.
 
 A failure message names the case and the amount by which you missed.
