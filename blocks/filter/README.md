@@ -1,8 +1,77 @@
 # frac_lpf: an order-1.5 low-pass filter with a -30 dB/dec slope (issue 13)
 
-A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec, built around the course's
-half-order element (`cpe_element`, Ca = 10 nF/s^0.5).  Measured figures: `datasheet.md` (long form,
+A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec **inside the band where the
+course's half-order element (`cpe_element`) is specified (1-100 kHz)**.  Phase C (this version) is a
+Sallen-Key-type order-1.5 section; phase B's cascade (below, "Phase B") is kept in the code because
+Lab 07 and the current layout are built on it.  Measured figures: `datasheet.md` (long form,
 generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
+
+## Phase C: the Sallen-Key-type section (the signed-off circuit)
+```
+ IN --R1--+--R2--+-- X --[M1 pfet follower, body = source]-- OUT --(1 pF load)
+          |      |                                          |
+          A    element (X to RET = GND; VB, DNW pins)       |
+          |                                                 |
+          +-----------------------C1 (MIM)------------------+
+```
+H(s) = 1/(R1 R2 C1 Ca s^1.5 + (R1+R2) Ca s^0.5 + 1) = a/(s^1.5 + b s^0.5 + a), a = 1/(R1 R2 C1 Ca),
+b = (R1+R2)/(R1 R2 C1): the form of paper `004_d95ecc5d8233f266.txt` eq. 12 (a unity-gain Sallen-Key with
+the grounded capacitor replaced by the element).  Why it and not the cascade: its error term against the
+s^1.5 asymptote is b s^0.5/s^1.5, falling as 1/f; the cascade's falls as 1/sqrt(f), so the cascade needed
+80-800 fc (400 kHz-4 MHz), above the element's band, where the redesigned element (elem11) is no longer
+half-order (its phase leaves -49..-41 deg at ~376 kHz).  Here the closed form (element as Rp || CPE,
+ideal buffer) fits -29.60 dB/dec over 10-100 kHz with the cut-off at 2.5 kHz.
+
+Design (`design.sk_design`, run by `python -m cpelab.blocks filter design` / `datasheet.md`): the shape is
+paper 004's a0, b0 at alpha = 1.5 (no peaking, frequency-scaled with b ~ w0, see "Paper 004's
+equations" below), R1 = R2 = R = b/(2 a Ca), C1 = 2/(b R); the scaling frequency is solved so that the
+closed form **with the element's DC resistance Rp** has its -3 dB point, relative to the 100 Hz gain, at
+fc = 2.5 kHz.  With Ca = 10.000 nF/s^0.5: R1 = R2 = 342.1 kOhm (one res_xhigh_po_0p35 segment each,
+L = 46.4 um), C1 = 395.9 pF = 238 x cap_mim_m3_1 28.72 x 28.72 um (MF = 238 in the schematic).
+
+Buffer: M1 pfet_g5v0d10v5 W/L = 80/0.5, gate on X, source = body = OUT (own n-well, gain 0.99), drain
+GND; M2 (100/2) sources ~100 uA from VDD, a x10 mirror of M3 (10/2, diode) with Rbias = 210 kOhm
+res_xhigh_po to GND (~10 uA).  Supply 110 uA (79-137 uA over corners and temperature) at 3.3 V.
+Why a follower and why 100 uA: the element's node X sits at the series bias (0-0.56 V DC, V(X) in the
+datasheet), at or near ground, and its RET is the substrate (no negative rail), so a 0/3.3 V OTA could
+not follow it; the pfet follower shifts it up by Vsg ~ 1.1 V (OUT DC 0.9-1.8 V), and the shift does not
+matter because C1 carries no DC.  The section closes its loop through C1 at OUT, so IN reaches OUT
+through R1 and C1 into the buffer's output resistance: a stop-band floor of Rout/R1.  Measured |H|
+at 0.3-3 MHz: -51.5 dB at tt 27 C, -53.4 at hh -40 C, -50.0 at ll 85 C, i.e. Rout ~ 0.7-1.1 kOhm
+(estimate: |H| x nominal R1).  That floor is in antiphase with the falling response near 100 kHz and
+steepens the 10-100 kHz fit from -29.6 (ideal buffer) to -31.0..-31.7 measured; less current (Rout
+2-3 kOhm) would raise the floor into the fitted decade.  **Above ~200 kHz the filter does not fall
+further: the stop band is specified as a slope over 10-100 kHz, and its depth is about -45..-54 dB at
+100 kHz (column "gain at 100 kHz").**  An output stage with lower Rout (more current or a
+flipped-voltage follower) would deepen it; not done.
+
+Area: C1 is 238 MIM units of 28.87 um (plates 0.198 mm^2; ~0.24 mm^2 with the kit's unit spacing, a hand
+estimate, no layout drawn), about 2.6x the element (0.091 mm^2 on elem11).  MIM (2 fF/um^2) rather than
+MOS: (1) both plates float at different DC levels (A at 0-0.56 V, OUT about 1.1 V higher), so a MOS
+capacitor would sit at Vgs ~ 1.1 V, near threshold of the g5v0d10v5 devices, where its capacitance
+moves with the signal and the series bias (kit-notes: nfet gate capacitance 1.29 to 2.64 fF/um^2 between
+0 and 0.7 V) and C1 sets the cut-off; (2) the thick-oxide MOS capacitance at its best (2.7-2.9 fF/um^2)
+is only ~1.4x denser than MIM and a well-based MOS capacitor adds its well-to-substrate junction to
+node A, while MIM sits on met3/met4 above the devices (R1, R2, M1-M3 can lie under it); (3) stacking
+cap_mim_m3_2 (met4/met5) over cap_mim_m3_1 would roughly halve the footprint (not done, not measured).
+C1's c1 pin (MIM bottom plate per the kit symbol's order, not checked in layout) is on OUT, the driven node.
+
+Rows (phase C, spec/spec.yaml, each reason written there): slope over 10-100 kHz -30 +- 2 dB/dec; relative
+cut-off 1.9-3.8 kHz; series tuning ratio >= 1.3, bulk >= 1.10 (the section maps a Ca ratio k to an fc
+ratio of about k; the cascade gave k^1.6); pass band at 100 Hz -2.7..-1.9 dB (Rp against R1+R2); supply
+<= 160 uA; the element's phase over the fitted decade (now inside its own band) -49..-41 deg.
+Planted faults: an integer-order MIM capacitor (|Z| equal to the element's at fc) in place of the
+element gives -41.5 dB/dec and fails flt_slope; R1 and R2 each sized for R1 + R2 (x2) give a relative
+cut-off of 1.33 kHz and fail flt_cutoff.  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
+inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
+
+Not done in phase C: the layout of the SK section (the layout flow refuses to run, `block.LAYOUT_DRAWN =
+False`; `tests/test_filter_layout.py` is skipped with that reason, never run on the cascade's layout);
+post-extraction rows; Lab 07 still teaches the cascade (its grader judges the cascade on the phase-B
+limits, `labs/07/test_grader.py` CASCADE_LIMITS).
+
+---------------------------------------------------------------------------------------------------
+# Phase B (the cascade: Lab 07, placement.py, the design tables below)
 
 ## Files
 | path | what |
