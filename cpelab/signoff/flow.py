@@ -11,10 +11,13 @@ A block describes its cell once (cpelab.signoff.cell.Cell); `Flow(cell)` binds e
     flow.run_pex(gds, mode='c'|'rc', work=None) -> Path  flow/magic/pex.tcl
     flow.extract_for_bench(gds, mode, work) -> Extracted (pins restored for a bench)
     flow.check_structure(gds)            -> list of problems ([] = pass)
+    flow.check_connectivity(gds)         -> list of problems ([] = pass)  cpelab.signoff.connect
+    flow.record(gds, lvs_result=None)    -> sign-off record (DRC per deck, LVS counts, structure,
+                                            connectivity, area) for cpelab.datasheet.signoff_section
     flow.signoff(pex='c', sch_source=..., gds=None) -> summary dict, written to cell.out/signoff.txt
 
 Command line (the Makefile's `<block>-signoff`, `<block>-layout` ... targets):
-    python -m cpelab.signoff BLOCK {build,drc,lvs,pex,structure,signoff} [--pex c|rc|none] [--sch SOURCE] [--gds FILE]
+    python -m cpelab.signoff BLOCK {build,drc,lvs,pex,structure,connect,signoff} [--pex c|rc|none] [--sch SOURCE] [--gds FILE]
 """
 from __future__ import annotations
 
@@ -24,7 +27,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import drc, lvs, pex, structure
+from . import connect, drc, lvs, pex, structure
 from .cell import Cell
 from .tools import FlowError  # noqa: F401  (re-exported: callers catch flow.FlowError)
 
@@ -88,47 +91,102 @@ class Flow:
     def check_structure(self, gds: Path) -> list[str]:
         return structure.check(gds, self.TOP, tuple(self.cell.structure), self.cell.layers)
 
+    def record(self, gds: Path, lvs_result: dict | None = None, schematic: Path | None = None,
+               work: Path | None = None, area_limit_mm2: float | None = None) -> dict:
+        """The sign-off record a datasheet prints (cpelab.datasheet.signoff_section): Magic DRC,
+        KLayout DRC per deck (feol, beol, offgrid), LVS verdict and device counts per model (reuses
+        `lvs_result` when given), structure rules, connectivity (None: not run for this kit), the
+        cell's extra checks {name: problems}, area and its margin."""
+        gds = Path(gds)
+        work = Path(work or gds.parent / "signoff")
+        sch = schematic or self.schematic_netlist()
+        with ThreadPoolExecutor(2) as ex:
+            fm = ex.submit(self.run_drc_magic, gds, work / "drc_magic")
+            fl = ex.submit(self.run_lvs, gds, sch, work / "lvs") if lvs_result is None else None
+            if self.cell.klayout_drc is not None:        # a kit whose KLayout deck the cell runs itself
+                dk = {f"{self.cell.kit} deck": self.run_drc_klayout(gds, work / "drc_klayout")}
+            else:
+                dk = drc.klayout_drc_per_deck(gds, self.TOP, work / "drc_klayout")
+            dm = fm.result()
+            lv = fl.result() if fl else lvs_result
+        extra = {name: list(fn(gds)) for name, fn in self.cell.extra_checks}
+        area = self.bbox_area_mm2(gds)
+        if area_limit_mm2 is None and self.cell.area_row:
+            from .. import spec
+            area_limit_mm2 = spec.load()[self.cell.area_row].hi
+        return {"top": self.TOP, "gds": gds.name, "drc_magic": dm, "drc_klayout": dk,
+                "lvs_pass": bool(lv["pass"]), "lvs_netgen": "match uniquely" if lv.get("match_unique") else "no unique match",
+                "lvs_property_errors": bool(lv.get("property_errors")), "lvs_devices": list(lv.get("devices") or []),
+                "lvs_lines": [ln for ln in lv.get("lines", []) if "match" in ln.lower()][-2:],
+                "lvs_counts": self.device_counts(lv["layout_netlist"], sch),
+                "structure_rules": [r[0] + (f" ({r[1].get('label')})" if r[1].get("label") else "")
+                                    for r in self.cell.structure],
+                "structure": self.check_structure(gds),
+                "connectivity": self.check_connectivity(gds) if self.connectivity_on else None,
+                "extra": extra,
+                "pins_reach": dict(self.cell.pins_reach), "area_mm2": area, "area_limit_mm2": area_limit_mm2}
+
+    def device_counts(self, layout_netlist: Path, schematic: Path) -> dict:
+        """{model: {"layout": devices (fingers x m), "schematic": ...}} for the sign-off record."""
+        devs = tuple(self.cell.devices)
+        a = lvs.summarize(lvs.device_table(layout_netlist, self.TOP, devs))
+        b = lvs.summarize(lvs.device_table(schematic, self.TOP, devs))
+        return {m: {"layout": a.get(m, {}).get("count", 0), "schematic": b.get(m, {}).get("count", 0)}
+                for m in sorted(set(a) | set(b))}
+
+    @property
+    def connectivity_on(self) -> bool:
+        """Cell.connectivity, or (None) on for the sky130A kit whose layers connect.py knows."""
+        c = self.cell.connectivity
+        return (self.cell.kit == "sky130A") if c is None else bool(c)
+
+    def check_connectivity(self, gds: Path) -> list[str]:
+        """Nets connected through conductors only, pins reaching what the cell says, no floating
+        pin island (cpelab.signoff.connect); [] when the check is off for this cell (connectivity_on)."""
+        if not self.connectivity_on:
+            return []
+        c = connect.analyse(gds, self.TOP, self.cell.layers)
+        return connect.problems(c, self.PINS, self.cell.pins_reach)
+
     # the whole sign-off
     def signoff(self, pex_mode: str | None = "c", sch_source: str = "sizing", gds: Path | None = None) -> dict:
-        """Build (unless gds given), both DRC decks, LVS, structure check and PEX; writes
-        <out>/signoff.txt.  'pass' is the overall verdict."""
+        """Build (unless gds given), the sign-off record (Magic DRC, KLayout DRC per deck, LVS with
+        device counts, structure rules, connectivity, area) and PEX; writes <out>/signoff.txt.
+        'pass' is the overall verdict."""
         t = {}
         t0 = time.time()
         gds = Path(gds) if gds else self.build_layout()
         t["build_s"] = time.time() - t0
         sch = self.schematic_netlist(sch_source)
-
-        def timed(fn, *a):
-            t1 = time.time()
-            r = fn(*a)
-            return r, time.time() - t1
-        with ThreadPoolExecutor(3) as ex:
-            fm = ex.submit(timed, self.run_drc_magic, gds)
-            fk = ex.submit(timed, self.run_drc_klayout, gds)
-            fl = ex.submit(timed, self.run_lvs, gds, sch)
-            (dm, t["drc_magic_s"]), (dk, t["drc_klayout_s"]), (lv, t["lvs_s"]) = \
-                fm.result(), fk.result(), fl.result()
-        st = self.check_structure(gds)
-        extra = {}
-        for name, fn in self.cell.extra_checks:
-            t1 = time.time()
-            extra[name] = fn(gds)
-            t[f"{name}_s"] = time.time() - t1
-        res = {"gds": str(gds), "area_mm2": round(self.bbox_area_mm2(gds), 5), "drc_magic": dm,
-               "drc_klayout": dk, "lvs_pass": lv["pass"],
-               "lvs_lines": [ln for ln in lv["lines"] if "match" in ln.lower()][-2:],
-               "lvs_devices": lv["devices"] or "counts and sizes equal",
-               "schematic": str(sch), "structure": st or "ok"}
-        res.update({name: probs or "ok" for name, probs in extra.items()})
+        t1 = time.time()
+        rec = self.record(gds, schematic=sch, work=self.OUT / "signoff")
+        t["checks_s"] = time.time() - t1
+        res = {"gds": str(gds), "schematic": str(sch), **{k: v for k, v in rec.items() if k not in ("gds",)}}
+        # the keys callers read since the restructure (e.g. blocks/element_sg13g2/datasheet.py)
+        res["drc_klayout_decks"] = rec["drc_klayout"]
+        res["drc_klayout"] = sum(rec["drc_klayout"].values())
+        res["lvs_devices"] = rec["lvs_devices"] or "counts and sizes equal"
+        res["area_mm2"] = round(rec["area_mm2"], 5)
+        res["structure"] = rec["structure"] or "ok"
+        res["connectivity"] = "not run for this kit" if rec["connectivity"] is None else (rec["connectivity"] or "ok")
+        res.update({name: probs or "ok" for name, probs in res.pop("extra").items()})
         if pex_mode:
             t1 = time.time()
             res["pex"] = str(self.run_pex(gds, pex_mode))
             t[f"pex_{pex_mode}_s"] = time.time() - t1
         res["times_s"] = {k: round(v, 1) for k, v in t.items()}
-        res["pass"] = dm == 0 and dk == 0 and lv["pass"] and not st and not any(extra.values())
+        res["pass"] = record_pass(rec)
         self.OUT.mkdir(parents=True, exist_ok=True)
         (self.OUT / "signoff.txt").write_text("\n".join(f"{k}: {v}" for k, v in res.items()) + "\n")
         return res
+
+
+def record_pass(rec: dict) -> bool:
+    """Overall verdict of a sign-off record (Flow.record)."""
+    lim = rec.get("area_limit_mm2")
+    return (rec["drc_magic"] == 0 and all(n == 0 for n in rec["drc_klayout"].values()) and rec["lvs_pass"]
+            and not rec["structure"] and not rec["connectivity"] and not any(rec.get("extra", {}).values())
+            and (lim is None or rec["area_mm2"] <= lim))
 
 
 def main(argv=None) -> int:
@@ -136,7 +194,7 @@ def main(argv=None) -> int:
     from .. import blocks
     ap = argparse.ArgumentParser(description="sign-off flow of a block's cell")
     ap.add_argument("block")
-    ap.add_argument("step", choices=["build", "drc", "lvs", "pex", "structure", "signoff"])
+    ap.add_argument("step", choices=["build", "drc", "lvs", "pex", "structure", "connect", "signoff"])
     ap.add_argument("--gds", type=Path, default=None)
     ap.add_argument("--pex", choices=["c", "rc", "none"], default="c")
     ap.add_argument("--sch", default="sizing", help="schematic source the block's cell knows (e.g. sizing, repo)")
@@ -168,6 +226,10 @@ def main(argv=None) -> int:
     if a.step == "structure":
         p = flow.check_structure(gds)
         print(p or "structure ok")
+        return 1 if p else 0
+    if a.step == "connect":
+        p = flow.check_connectivity(gds)
+        print("\n".join(p) or "connectivity ok")
         return 1 if p else 0
     r = flow.signoff(None if a.pex == "none" else a.pex, a.sch, a.gds)
     print((flow.OUT / "signoff.txt").read_text())
