@@ -181,7 +181,7 @@ rows:
     kind: limit
     status: added
     condition: "least-squares line of |H| (dB) against log10 f over 10-100 kHz (the top decade of the element's specified band, elem_phase 1-100 kHz; 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V (source DC 0 V); VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
-    reason: "Issue 13 asks for -30 dB/dec.  Phase C (README.md 'Realisation'): the Sallen-Key-type section a/(s^1.5 + b s^0.5 + a) (paper 004_d95ecc5d8233f266.txt eq. 12 form) reaches its asymptote within a decade of the cut-off (error term ~1/f), so the slope is fitted inside the band where the element is specified, not above it (phase B fitted the cascade over 400 kHz-4 MHz, where the redesigned element is no longer half-order).  Tolerance: (1) closed form with the element as Rp || CPE and an ideal buffer, fc 2.5 kHz: -29.60 dB/dec (blocks/filter/design.py); (2) the buffer's output resistance Rout feeds IN through R1 and C1 to OUT (floor Rout/R1, about -50 dB) in antiphase near 100 kHz, which steepens the fit: closed form with Rout 800 Ohm -30.97; (3) the element's phase ripple, -45 +- 2.5 deg in band (elem_phase), i.e. order 0.5 +- 0.028, moves the local slope of the s^1.5 term by +- 0.56 dB/dec; (4) corners and temperature move the cut-off against the fixed decade by +-30 %, under 0.2 dB/dec in the closed form.  -30 +- 2 holds (1)-(4) (-29.6..-31.0, +-0.56, +-0.2); an integer-order capacitor in place of the element gives about -40 dB/dec and fails."
+    reason: "Issue 13 asks for -30 dB/dec.  Phase C (README.md 'Phase C'): the Sallen-Key-type section a/(s^1.5 + b s^0.5 + a) (paper 004_d95ecc5d8233f266.txt eq. 12 form) reaches its asymptote within a decade of the cut-off (error term ~1/f), so the slope is fitted inside the band where the element is specified, not above it (phase B fitted the cascade over 400 kHz-4 MHz, where the redesigned element elem11 is no longer half-order).  Tolerance, closed form (blocks/filter/design.py, fc 2.3 kHz, R2/R1 = 0.4): (1) element as Rp || CPE, ideal buffer: -29.59 dB/dec; (2) the buffer's output resistance feeds IN through R1 and C1 to OUT (floor Rout/R1, about -55 dB) in antiphase near 100 kHz and steepens the fit: -30.46 with Rout 800 Ohm (R1 = 2.5 R2 was chosen to keep this term under 1 dB/dec; R1 = R2 gave -31.0); (3) the element's own phase: elem_phase allows -45 +- 4 deg, i.e. order 0.5 +- 0.044, which moves the s^1.5 term by +- 0.9 dB/dec (elem11 measures -47.7 at tt 27 C: about -0.6); (4) corners and temperature move the cut-off against the fixed decade, under 0.3 dB/dec.  -30 +- 2 holds -29.6..-30.5 +- (0.9 + 0.3) with margin; an integer-order capacitor in place of the element gives about -40 dB/dec and fails."
   - id: flt_elem_phase_hf
     block: filter
     quantity: the element's phase over the filter's fitted decade (10-100 kHz)
@@ -196,12 +196,12 @@ rows:
     block: filter
     quantity: cut-off frequency (-3 dB)
     brief: "(the issue names a cut-off; design value 5 kHz)"
-    limit: {min: 1.9, max: 3.8}
+    limit: {min: 1.8, max: 3.9}
     unit: kHz
     kind: limit
     status: added
     condition: "first frequency where |H| is 3.01 dB below |H(100 Hz)| (relative cut-off); source DC 0 V, bulk 0 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
-    reason: "Phase C: designed for 2.5 kHz (relative) with the element's measured Ca and its DC resistance Rp (blocks.filter.design.sk_design).  Relative, not absolute: the element's DC resistance Rp in series with R1 + R2 costs about 2.2 dB of pass band (flt_passband_gain judges it), so an absolute -3 dB point would sit where the response has fallen only 0.8 dB and measure the pass-band loss, not the cut-off.  Spread: a = 1/(R1 R2 C1 Ca) with Ca ~ R^-0.5 (elem_ca_nominal reason) gives fc ~ a^(2/3) ~ 1/R of res_xhigh_po; hh/ll +-15 %, the temperature coefficient applied (R(85)/R(27) ~ 0.87, R(-40)/R(27) ~ 1.17): fc from 2.77 kHz (tt 27 C, measured) / (1.15 x 1.17) = 2.06 kHz to 2.77 / (0.85 x 0.87) = 3.75 kHz; 1.9-3.8 kHz holds that spread.  Both resistors sized twice too large (each sized for R1 + R2) give about 1.3 kHz and fail.  A 1.29x resistor error (ngspice library's sheet resistance, the phase-B fault) moves fc by 0.78, inside the corner spread: this row cannot catch it over corners and does not claim to."
+    reason: "Phase C: designed for 2.3 kHz (relative) with the element's measured Ca and its DC resistance Rp (blocks.filter.design.sk_design); measured 2.70 kHz at tt 27 C on elem11 (2.77 on the phase-B element): the design runs 17-20 % low against the transistor-level filter (cause not isolated: the element's |Z| near the cut-off against its 1-100 kHz geometric-mean Ca, and the follower).  Relative, not absolute: the element's DC resistance Rp in series with R1 + R2 costs about 2.2 dB of pass band (flt_passband_gain judges it), so an absolute -3 dB point would sit where the response has fallen only 0.8 dB and measure the pass-band loss, not the cut-off.  Spread: a = 1/(R1 R2 C1 Ca) with Ca ~ R^-0.5 (elem_ca_nominal reason) gives fc ~ a^(2/3) ~ 1/R of res_xhigh_po: hh/ll +-15 % and the temperature coefficient (R(85)/R(27) ~ 0.87, R(-40)/R(27) ~ 1.17) span 1.345/0.74 = 1.82; measured over all corners and temperatures 1.905-3.667 kHz (ratio 1.93, elem11: its gate capacitance adds a temperature term); mismatch 1 % sigma (30 runs) adds 3 % at 3 sigma on each side: 1.85-3.78 kHz; 1.8-3.9 kHz holds that, centred on the measured spread.  R1 and R2 each sized twice too large give about 1.35 kHz and fail.  A 1.29x resistor error (ngspice library's sheet resistance, the phase-B fault) moves fc by 0.78, inside the corner spread: this row cannot catch it over corners and does not claim to."
   - id: flt_tune_series
     block: filter
     quantity: cut-off tuning ratio by series bias, source DC 0 -> 0.7 V
@@ -231,7 +231,7 @@ rows:
     kind: limit
     status: added
     condition: "|H| at 100 Hz; source DC 0 and 0.7 V, bulk 0 and 0.9 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive) (DC load none); all corners and temperatures"
-    reason: "Phase C: at low frequency the element is its DC resistance Rp (2.68 MOhm) in parallel with its CPE (about 4 MOhm at 100 Hz) against R1 + R2 = 684 kOhm; C1 does not pass DC.  Closed form -2.0 dB at DC, measured -2.2..-2.4 dB at 100 Hz (the body-tied follower adds under 0.1 dB).  All resistors are res_xhigh_po, so the ratio holds over corners; -2.3 +- 0.4 dB catches a follower that lost its gain or resistors twice too large (-3.9 dB).  (Phase B's cascade: Ra alone against Rp, -0.9 dB.)"
+    reason: "Phase C: at low frequency the element is its DC resistance Rp (2.68 MOhm) in parallel with its CPE (about 4 MOhm at 100 Hz) against R1 + R2 = 724 kOhm; C1 does not pass DC.  Closed form -2.1 dB at DC, measured -2.17..-2.40 dB at 100 Hz (the body-tied follower adds under 0.1 dB).  All resistors are res_xhigh_po, so the ratio holds over corners; -2.3 +- 0.4 dB catches a follower that lost its gain or resistors twice too large (about -3.9 dB).  (Phase B's cascade: Ra alone against Rp, -0.9 dB.)"
   - id: flt_supply
     block: filter
     quantity: supply current at 3.3 V
@@ -241,7 +241,7 @@ rows:
     kind: limit
     status: added
     condition: "VDD 3.3 V; all corners; -40/27/85 C"
-    reason: "Phase C: the SK section closes its loop through C1 at the buffer output, so the stop band floors at Rout/R1 (R1 = 342 kOhm): Rout below ~1 kOhm keeps the floor at about -50 dB, below the response at 100 kHz, and the 10-100 kHz fit inside the slope row (closed form).  The pfet follower (W/L 80/0.5, body tied) needs gm ~ 1 mS, about 100 uA at gm/Id ~ 10, from a x10 mirror of a 10 uA reference (210 kOhm of res_xhigh_po): 110 uA nominal, +-15 % resistor corners, Vsg and the tempco move it by about +-30 %; 160 uA bounds 110 x 1.45.  (Phase B's cascade: 30 uA.)"
+    reason: "Phase C: the SK section closes its loop through C1 at the buffer output, so the stop band floors at Rout/R1 (R1 = 517 kOhm): Rout below ~1 kOhm keeps the floor near -55 dB and its steepening of the 10-100 kHz fit under 1 dB/dec (closed form, flt_slope reason).  The pfet follower (W/L 80/0.5, body tied) needs gm ~ 1 mS, about 100 uA at gm/Id ~ 10, from a x10 mirror of a 10 uA reference (210 kOhm of res_xhigh_po): 110 uA nominal, +-15 % resistor corners, Vsg and the tempco move it by about +-30 %; 160 uA bounds 110 x 1.45.  (Phase B's cascade: 30 uA.)"
   - id: flt_thd
     block: filter
     quantity: THD of the output, 50 mV at 1 kHz

@@ -74,7 +74,7 @@ def test_eq12_frequency_scaling():
 def test_sk_closed_form_meets_its_own_definition():
     """Phase C section: nodal solution = a/(s^1.5 + b s^0.5 + a) for an ideal element and buffer; its
     relative -3 dB point (element as Rp || CPE) is the design's fc; order 1.5 above the cut-off."""
-    d = D.sk_design(fc=2.5e3, ca=10e-9)
+    d = D.sk_design(fc=2.5e3, ca=10e-9, r_ratio=0.4)
     f = np.logspace(1, 6, 50)
     s = 2j * math.pi * f
     ideal = d.a / (s ** 1.5 + d.b * s ** 0.5 + d.a)
@@ -83,9 +83,9 @@ def test_sk_closed_form_meets_its_own_definition():
     assert abs(d.slope(1e3 * d.fc, 1e4 * d.fc) + 30) < 0.1
     # inside the element's band (10-100 kHz) it is within 0.5 dB/dec of -30 (the cascade: -18)
     assert abs(d.slope(1e4, 1e5) + 30) < 0.5
-    # eq. 12 shape (paper 004, a0 and b0 at alpha = 1.5) and R1 = R2
+    # eq. 12 shape (paper 004, a0 and b0 at alpha = 1.5) and R2 = r_ratio R1
     a, b = D.eq12_coefficients(1.5, d.f0)
-    assert abs(d.a / a - 1) < 1e-9 and abs(d.b / b - 1) < 1e-9 and abs(d.r1 / d.r2 - 1) < 1e-12
+    assert abs(d.a / a - 1) < 1e-9 and abs(d.b / b - 1) < 1e-9 and abs(d.r2 / d.r1 - 0.4) < 1e-12
     # the buffer's output resistance sets a floor Rout/R1 in the stop band
     hf = abs(d.response([1e8], ro=1e3)[0])
     assert abs(hf / (1e3 / d.r1) - 1) < 0.05
@@ -96,7 +96,7 @@ def test_sk_closed_form_meets_its_own_definition():
 
 
 def test_sk_design_scales_with_ca():
-    """R1 = R2 ~ 1/Ca at fixed shape (b/a = 2 R Ca); the relative cut-off holds."""
+    """R1, R2 ~ 1/Ca at fixed shape (b/a = (R1 + R2) Ca); C1 ~ Ca."""
     a, b = D.sk_design(2.5e3, ca=10e-9, rp=1e15), D.sk_design(2.5e3, ca=20e-9, rp=1e15)
     assert abs(a.r1 / b.r1 - 2) < 1e-3 and abs(a.c1 / b.c1 - 0.5) < 1e-3
 

@@ -35,7 +35,7 @@ def netlist(lvs: bool = False) -> Path:
 # to run rather than sign off a layout of another circuit (README.md "Not done").
 LAYOUT_DRAWN = False
 LAYOUT_MISSING = ("frac_lpf layout: blocks/filter/placement.py draws the phase-B cascade (Ra, follower, Rb, Cb); "
-                  "the phase-C Sallen-Key section (R1, R2, C1 = 238 MIM units, 110 uA follower) has no layout yet")
+                  "the phase-C Sallen-Key section (R1, R2, C1 = ~305 MIM units, 110 uA follower) has no layout yet")
 
 
 def _build(out_gds: Path) -> Path:

@@ -269,7 +269,8 @@ if __name__ == "__main__":
 #     a = 1/(R1 R2 C1 Ca),  b = (R1 + R2)/(R1 R2 C1)
 # (paper 004_d95ecc5d8233f266.txt eq. 12 form).  Far above the cut-off the s^1.5 term leads and the
 # error term falls as 1/f (b s^0.5 / s^1.5), not as 1/sqrt(f) as in the cascade: -30 dB/dec is reached
-# within a decade of the cut-off.  R1 = R2 = R: R = b/(2 a Ca), C1 = 2/(b R).
+# within a decade of the cut-off.  R2 = k R1: R1 + R2 = b/(a Ca), C1 = (R1 + R2)/(R1 R2 b); k = 0.4 by default
+# (a larger R1 lowers the buffer's stop-band floor Rout/R1, README.md).
 # The shape (a0, b0 at w0 = 1) is paper 004's eq. 13-14 polynomial at alpha = 1.5 (no peaking);
 # w0 is solved so that the closed form WITH the element's DC resistance Rp (a real element is
 # Rp || CPE) has its -3 dB point, relative to the 100 Hz gain, at fc.
@@ -366,7 +367,7 @@ class SKDesign:
             f"| closed-form slope 10-100 kHz | {self.slope(1e4, 1e5):.2f} dB/dec |"])
 
 
-def sk_design(fc: float = 2.5e3, ca: float | None = None, order: float = 1.5, r_ratio: float = 1.0,
+def sk_design(fc: float = 2.3e3, ca: float | None = None, order: float = 1.5, r_ratio: float = 0.4,
               rp: float = RP_ELEMENT) -> SKDesign:
     """R1, R2, C1 of the SK order-1.5 section for a -3 dB cut-off fc (relative to the 100 Hz gain).
 

@@ -86,7 +86,7 @@ SK_M1 = dict(w=80.0, l=0.5)
 SK_M2 = dict(w=100.0, l=2.0)
 SK_M3 = dict(w=10.0, l=2.0)
 SK_RBIAS = 210e3
-SK_FAULT_R = 2.0       # fault "ra" of the SK design: R1 and R2 sized for R1 + R2 each (x2)
+SK_FAULT_R = 2.0       # fault "ra" of the SK design: R1 and R2 each sized twice too large
 
 
 def sk_schematic_text(d: SKDesign, fault: str | None = None, r_factor: float = SK_FAULT_R) -> str:

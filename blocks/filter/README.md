@@ -20,14 +20,23 @@ the grounded capacitor replaced by the element).  Why it and not the cascade: it
 s^1.5 asymptote is b s^0.5/s^1.5, falling as 1/f; the cascade's falls as 1/sqrt(f), so the cascade needed
 80-800 fc (400 kHz-4 MHz), above the element's band, where the redesigned element (elem11) is no longer
 half-order (its phase leaves -49..-41 deg at ~376 kHz).  Here the closed form (element as Rp || CPE,
-ideal buffer) fits -29.60 dB/dec over 10-100 kHz with the cut-off at 2.5 kHz.
+ideal buffer) fits -29.59 dB/dec over 10-100 kHz with the cut-off at 2.3 kHz.
 
 Design (`design.sk_design`, run by `python -m cpelab.blocks filter design` / `datasheet.md`): the shape is
 paper 004's a0, b0 at alpha = 1.5 (no peaking, frequency-scaled with b ~ w0, see "Paper 004's
-equations" below), R1 = R2 = R = b/(2 a Ca), C1 = 2/(b R); the scaling frequency is solved so that the
-closed form **with the element's DC resistance Rp** has its -3 dB point, relative to the 100 Hz gain, at
-fc = 2.5 kHz.  With Ca = 10.000 nF/s^0.5: R1 = R2 = 342.1 kOhm (one res_xhigh_po_0p35 segment each,
-L = 46.4 um), C1 = 395.9 pF = 238 x cap_mim_m3_1 28.72 x 28.72 um (MF = 238 in the schematic).
+equations" below), R2 = 0.4 R1, R1 + R2 = b/(a Ca), C1 = (R1 + R2)/(R1 R2 b); the scaling frequency is
+solved so that the closed form **with the element's DC resistance Rp** has its -3 dB point, relative to
+the 100 Hz gain, at fc = 2.3 kHz.  With Ca = 10.000 nF/s^0.5 (phase-B element): R1 = 511.9 kOhm (2 x
+res_xhigh_po_0p35 L = 34.73 um), R2 = 204.8 kOhm (L = 27.79 um), C1 = 508.1 pF = 305 x cap_mim_m3_1
+28.72 x 28.72 um (MF in the schematic); with elem11's Ca = 9.894: 517.3 / 206.9 kOhm, 502.6 pF (302 units).
+Why R2/R1 = 0.4 and fc 2.3 kHz (measured on elem11 before it landed, by a preview merge): with R1 = R2
+and 2.5 kHz the slope reached -32.23 dB/dec (ll 85 C, bulk 0.9 V) and the cut-off 4.16 kHz: elem11's
+in-band phase is -47.7 deg (order ~0.53, -0.6 dB/dec on the s^1.5 term) and the buffer floor Rout/R1
+steepens the fit further.  A larger R1 lowers that floor at the same a, b (the ideal response is unchanged);
+the price is C1 (+27 %).  R2/R1 = 0.5 gave -31.86, 0.33 gave -31.47 dB/dec at the worst corner
+(C1 467 / 557 pF); 0.4 (C1 ~ 505 pF) gives -31.64.  Doubling the follower current instead (200 uA)
+moved the worst slope only to -31.95.  The cut-off design value 2.3 kHz centres the measured corner
+spread (ratio 1.93) in the row.
 
 Buffer: M1 pfet_g5v0d10v5 W/L = 80/0.5, gate on X, source = body = OUT (own n-well, gain 0.99), drain
 GND; M2 (100/2) sources ~100 uA from VDD, a x10 mirror of M3 (10/2, diode) with Rbias = 210 kOhm
@@ -38,15 +47,16 @@ not follow it; the pfet follower shifts it up by Vsg ~ 1.1 V (OUT DC 0.9-1.8 V),
 matter because C1 carries no DC.  The section closes its loop through C1 at OUT, so IN reaches OUT
 through R1 and C1 into the buffer's output resistance: a stop-band floor of Rout/R1.  Measured |H|
 at 0.3-3 MHz: -51.5 dB at tt 27 C, -53.4 at hh -40 C, -50.0 at ll 85 C, i.e. Rout ~ 0.7-1.1 kOhm
-(estimate: |H| x nominal R1).  That floor is in antiphase with the falling response near 100 kHz and
-steepens the 10-100 kHz fit from -29.6 (ideal buffer) to -31.0..-31.7 measured; less current (Rout
-2-3 kOhm) would raise the floor into the fitted decade.  **Above ~200 kHz the filter does not fall
+(estimate: |H| x nominal R1, measured with R1 = R2 = 342 kOhm; with R1 = 512 kOhm the floor is ~3.5 dB
+lower).  That floor is in antiphase with the falling response near 100 kHz and steepens the 10-100 kHz
+fit (closed form -29.59 ideal, -30.46 with Rout 800 Ohm); measured -30.2..-31.1 dB/dec on the phase-B
+element, -29.7..-31.6 on elem11 (preview).  **Above ~200 kHz the filter does not fall
 further: the stop band is specified as a slope over 10-100 kHz, and its depth is about -45..-54 dB at
 100 kHz (column "gain at 100 kHz").**  An output stage with lower Rout (more current or a
 flipped-voltage follower) would deepen it; not done.
 
-Area: C1 is 238 MIM units of 28.87 um (plates 0.198 mm^2; ~0.24 mm^2 with the kit's unit spacing, a hand
-estimate, no layout drawn), about 2.6x the element (0.091 mm^2 on elem11).  MIM (2 fF/um^2) rather than
+Area: C1 is ~305 MIM units of 28.87 um (plates 0.254 mm^2; ~0.3 mm^2 with the kit's unit spacing, a hand
+estimate, no layout drawn), about 3x the element (0.091 mm^2 on elem11); the filter would be ~0.4 mm^2.  MIM (2 fF/um^2) rather than
 MOS: (1) both plates float at different DC levels (A at 0-0.56 V, OUT about 1.1 V higher), so a MOS
 capacitor would sit at Vgs ~ 1.1 V, near threshold of the g5v0d10v5 devices, where its capacitance
 moves with the signal and the series bias (kit-notes: nfet gate capacitance 1.29 to 2.64 fF/um^2 between
@@ -57,12 +67,12 @@ cap_mim_m3_2 (met4/met5) over cap_mim_m3_1 would roughly halve the footprint (no
 C1's c1 pin (MIM bottom plate per the kit symbol's order, not checked in layout) is on OUT, the driven node.
 
 Rows (phase C, spec/spec.yaml, each reason written there): slope over 10-100 kHz -30 +- 2 dB/dec; relative
-cut-off 1.9-3.8 kHz; series tuning ratio >= 1.3, bulk >= 1.10 (the section maps a Ca ratio k to an fc
+cut-off 1.8-3.9 kHz; series tuning ratio >= 1.3, bulk >= 1.10 (the section maps a Ca ratio k to an fc
 ratio of about k; the cascade gave k^1.6); pass band at 100 Hz -2.7..-1.9 dB (Rp against R1+R2); supply
 <= 160 uA; the element's phase over the fitted decade (now inside its own band) -49..-41 deg.
 Planted faults: an integer-order MIM capacitor (|Z| equal to the element's at fc) in place of the
-element gives -41.5 dB/dec and fails flt_slope; R1 and R2 each sized for R1 + R2 (x2) give a relative
-cut-off of 1.33 kHz and fail flt_cutoff.  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
+element gives -44.7 dB/dec and fails flt_slope; R1 and R2 each sized twice too large give a relative
+cut-off of 1.22 kHz (and -4.0 dB pass band) and fail flt_cutoff (tt 27 C, phase-B element).  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
 inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
 
 Not done in phase C: the layout of the SK section (the layout flow refuses to run, `block.LAYOUT_DRAWN =
