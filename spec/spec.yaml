@@ -261,7 +261,7 @@ rows:
     kind: info
     status: added
     condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, blocks/element/README.md); source 50 Ohm; tt 27 C"
-    reason: "Phase C: no output capacitor; the output noise is the resistors' (R1, R2, Rbias mirrored) and the follower's, shaped by the section, plus a flat floor above ~200 kHz where the buffer's output resistance sets the stop band (integrated to 10 MHz it dominates the total); printed, not judged.  (Phase B: kT/(Cb+CL) of the output pole, 19 uV rms.)"
+    reason: "Phase C: no output capacitor; the output noise is the resistors' (R1, R2, Rbias mirrored) and the follower's, shaped by the section, plus a flat floor above ~200 kHz where the buffer's output resistance sets the stop band (the contributions are not separated by the bench); printed, not judged.  (Phase B: kT/(Cb+CL) of the output pole, 19 uV rms.)"
   - id: clk_f_chop
     block: clocks
     quantity: chopping frequency (PH1/PH2 repetition rate)
