@@ -10,7 +10,8 @@ progress lines; `run_views()` runs the same benches on several netlists of the d
 
 Deck placeholders: `$MODELS` (trimmed model file from cpelab.models, or the full library section
 with `full_lib=True`), `$DUT` (the netlist of the block under test), `$TEMP`, and every `$NAME` in the
-bench's or the point's parameters.  A placeholder left unfilled is an error naming the deck.
+bench's or the point's parameters (a callable value is called with the DUT netlist path, for a
+parameter that depends on the netlist, e.g. a probe on an internal net).  A placeholder left unfilled is an error naming the deck.
 
 Kit hook: a bench of another kit than SKY130 sets `kit=` to an object with `name`,
 `model_lines(corner, mm) -> str` (the text that replaces the deck's `.include $MODELS` line: that
@@ -80,6 +81,8 @@ class Job:
         if mfile is not None:
             t = t.replace("$MODELS", str(mfile))
         for k, v in self.params.items():
+            if callable(v):                   # a parameter that depends on the netlist under test
+                v = v(self.dut)
             t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
         if left:

@@ -23,16 +23,16 @@ def test_expansion_order_and_tags():
 
 
 def test_dut_default_and_missing(tmp_path):
-    j = B.IMPEDANCE_DEC.jobs()[0]
+    j = B.IMPEDANCE_ROW.jobs()[0]
     assert j.dut == netlist() and str(netlist()) in j.text()
-    bare = B.IMPEDANCE_DEC.with_(dut=None).jobs()[0]
+    bare = B.IMPEDANCE_ROW.with_(dut=None).jobs()[0]
     with pytest.raises(spice.SimulationError, match=r"zac\.spice: \$DUT in the deck but no netlist"):
         bare.text()
 
 
 def test_unfilled_placeholder_names_the_deck(tmp_path):
-    j = B.series((0.0,)).with_(params={}).jobs()[0]          # CDEC no longer given
-    with pytest.raises(spice.SimulationError, match=r"ztune\.spice: placeholders not filled: \['\$CDEC'\]"):
+    j = B.series((0.0,)).with_(params={k: v for k, v in B.FIXED.items() if k != "RVB"}).jobs()[0]  # RVB not given
+    with pytest.raises(spice.SimulationError, match=r"ztune\.spice: placeholders not filled: \['\$RVB'\]"):
         bench.run([j], root=tmp_path)
 
 
@@ -58,7 +58,7 @@ def test_progress_lines_and_view_swap(tmp_path):
     p = tmp_path / "cpe_element_x3.spice"
     p.write_text(planted)
     lines = []
-    res = bench.run_views({"sch": (netlist(), [B.IMPEDANCE_DEC]), "x3": (p, [B.IMPEDANCE_DEC])},
+    res = bench.run_views({"sch": (netlist(), [B.IMPEDANCE_ROW]), "x3": (p, [B.IMPEDANCE_ROW])},
                           root=tmp_path / "sim", log=lines.append)
     assert len(lines) == 2 and all(re.match(r"^\[[12]/2\] (sch|x3) impedance tt 27 C \.\.\. [\d.]+ s$", s)
                                    for s in lines), lines

@@ -2,9 +2,10 @@
 
 The lab's element (handout "Connections"):
 - gate capacitors (sky130_fd_pr__nfet_g5v0d10v5; terminals d g s b): drain and source on RET, body
-  on VB; gate on IN (Cp) or on a branch gate node gk;
-- resistors (sky130_fd_pr__res_xhigh_po_0p35; terminals r1 r2 body): body on RET; in series chains.
-  One chain from IN to RET (Rp) and one chain from IN to each gate node gk (R_k);
+  on the p-well net PW (one internal net, name free); gate on IN (Cp) or on a branch gate node gk;
+- the bulk current limiter (issue 8): one resistor from the VB pin to PW, body on RET;
+- resistors (sky130_fd_pr__res_xhigh_po_0p35 or _1p41; terminals r1 r2 body): body on RET; in series
+  chains.  One chain from IN to RET (Rp) and one chain from IN to each gate node gk (R_k);
 - exactly four branch gate nodes (N = 4) and at least one gate capacitor on IN (Cp);
 - DNW is a pin only (the deep n-well tie): no device terminal on it.
 Sizes, the number of segments in a chain and the number of parallel gate devices are free (the
@@ -16,7 +17,7 @@ from __future__ import annotations
 from collections import defaultdict
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-RES = "sky130_fd_pr__res_xhigh_po_0p35"
+RES = ("sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_1p41")
 PINS = ("IN", "RET", "VB", "DNW")
 BRANCHES = 4
 
@@ -35,26 +36,38 @@ def check(nl) -> list[str]:
                 probs.append(f"{d.name}: a gate capacitor needs 4 terminals (d g s b), has {len(d.nodes)}")
                 continue
             fets.append(d)
-        elif model == RES:
+        elif model in RES:
             if len(d.nodes) != 3:
                 probs.append(f"{d.name}: a resistor needs 3 terminals (r1 r2 body), has {len(d.nodes)}")
                 continue
             res.append(d)
+    bodies = {up(d.nodes[3]) for d in fets}
+    body = next(iter(bodies)) if len(bodies) == 1 else None
+    if len(bodies) > 1:
+        probs.append(f"gate capacitor bodies on {len(bodies)} nets ({', '.join(sorted(bodies))}); the lab's "
+                     f"topology puts every body on one p-well net PW behind the limiter")
+    lim = [d for d in res if body and {up(d.nodes[0]), up(d.nodes[1])} == {up(VB), body}]
+    if body is not None and body not in (up(VB), up(RET), up(IN), up(DNW)) and len(lim) != 1:
+        probs.append(f"expected one limiter resistor from VB to the p-well net {body}, found {len(lim)}")
+    res = [d for d in res if d not in lim]
+    for d in lim:
+        if up(d.nodes[2]) != up(RET):
+            probs.append(f"{d.name}: limiter body on net {d.nodes[2]}, the lab's topology puts it on RET")
     for d in fets:
         dr, g, s, b = map(up, d.nodes)
         for term, net in (("drain", dr), ("source", s)):
             if net != up(RET):
                 probs.append(f"{d.name}: {term} on net {net}, the lab's topology puts it on RET")
-        if b != up(VB):
-            probs.append(f"{d.name}: body on net {b}, the lab's topology puts every gate capacitor's body on VB "
-                         f"(the bulk tuning terminal)")
-        if g in (up(RET), up(VB), up(DNW)):
+        if b in (up(VB), up(RET), up(IN), up(DNW)):
+            probs.append(f"{d.name}: body on net {b}, the lab's topology puts every gate capacitor's body on "
+                         f"the p-well net PW, reached from VB through the limiter Rlim")
+        if g in (up(RET), up(VB), up(DNW)) or (body and g == body):
             probs.append(f"{d.name}: gate on pin {g}; a gate goes to IN (Cp) or to a branch gate node")
     for d in res:
         if up(d.nodes[2]) != up(RET):
             probs.append(f"{d.name}: resistor body on net {d.nodes[2]}, the lab's topology puts it on RET")
         for n in d.nodes[:2]:
-            if up(n) in (up(VB), up(DNW)):
+            if up(n) in (up(VB), up(DNW)) or (body and up(n) == body):
                 probs.append(f"{d.name}: resistor terminal on pin {n}; resistors run IN-RET (Rp) or IN-gk (R_k)")
     for d in nl.instances:
         if any(up(n) == up(DNW) for n in d.nodes):
