@@ -66,5 +66,5 @@ def test_mis_sized_resistor_fails_the_cutoff_row(tmp_path):
         """)
     rc, out = grade(d)
     assert rc == 1
-    assert "flt_cutoff (cascade): measured 2.9" in out
-    assert "transistor-level filter with your Ra = 347" in out
+    assert "flt_cutoff (cascade): measured 3.4" in out          # 3.43 kHz on elem11 (5.19 for the reference)
+    assert "transistor-level filter with your Ra = 35" in out

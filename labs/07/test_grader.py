@@ -193,7 +193,11 @@ def simulated(answers):
 # describe the phase-C Sallen-Key section (slope over 10-100 kHz, relative cut-off 1.9-3.8 kHz); the lab
 # judges the cascade on the phase-B limits and conditions of those rows (blocks/filter/README.md,
 # "Lab 07"): slope over 400 kHz-4 MHz, absolute -3 dB point, pass band at 100 Hz.
-CASCADE_LIMITS = {"flt_cutoff": (3.4, 6.5, "kHz", "absolute -3.01 dB point"),
+# The cut-off is simulated at tt 27 C only, so the lab judges it against the design value (5 kHz)
+# +- 15 % (the element's DC-resistance loss lowers it ~5 %, the element's measured Ca against the Ca
+# the design used moves it a few %: reference 5.19 kHz on elem11), not against the corner-wide band of
+# the phase-B row (3.4-6.5 kHz), which an Ra 1.29x too large (3.43 kHz on elem11) would pass.
+CASCADE_LIMITS = {"flt_cutoff": (4.25, 5.75, "kHz", "absolute -3.01 dB point, tt 27 C, 5 kHz +- 15 %"),
                   "flt_slope": (-32.0, -28.0, "dB/dec", "fitted over 400 kHz-4 MHz"),
                   "flt_passband_gain": (-1.2, -0.6, "dB", "|H| at 100 Hz")}
 

@@ -29,7 +29,7 @@ solved so that the closed form **with the element's DC resistance Rp** has its -
 the 100 Hz gain, at fc = 2.3 kHz.  With Ca = 10.000 nF/s^0.5 (phase-B element): R1 = 511.9 kOhm (2 x
 res_xhigh_po_0p35 L = 34.73 um), R2 = 204.8 kOhm (L = 27.79 um), C1 = 508.1 pF = 305 x cap_mim_m3_1
 28.72 x 28.72 um (MF in the schematic); with elem11's Ca = 9.894: 517.3 / 206.9 kOhm, 502.6 pF (302 units).
-Why R2/R1 = 0.4 and fc 2.3 kHz (measured on elem11 before it landed, by a preview merge): with R1 = R2
+Why R2/R1 = 0.4 and fc 2.3 kHz (measured on elem11 by a preview merge before it landed; the landed element gives the same figures): with R1 = R2
 and 2.5 kHz the slope reached -32.23 dB/dec (ll 85 C, bulk 0.9 V) and the cut-off 4.16 kHz: elem11's
 in-band phase is -47.7 deg (order ~0.53, -0.6 dB/dec on the s^1.5 term) and the buffer floor Rout/R1
 steepens the fit further.  A larger R1 lowers that floor at the same a, b (the ideal response is unchanged);
@@ -50,7 +50,7 @@ at 0.3-3 MHz: -51.5 dB at tt 27 C, -53.4 at hh -40 C, -50.0 at ll 85 C, i.e. Rou
 (estimate: |H| x nominal R1, measured with R1 = R2 = 342 kOhm; with R1 = 512 kOhm the floor is ~3.5 dB
 lower).  That floor is in antiphase with the falling response near 100 kHz and steepens the 10-100 kHz
 fit (closed form -29.59 ideal, -30.46 with Rout 800 Ohm); measured -30.2..-31.1 dB/dec on the phase-B
-element, -29.7..-31.6 on elem11 (preview).  **Above ~200 kHz the filter does not fall
+element, -29.74..-31.64 on elem11 (landed; datasheet.md).  **Above ~200 kHz the filter does not fall
 further: the stop band is specified as a slope over 10-100 kHz, and its depth is about -45..-54 dB at
 100 kHz (column "gain at 100 kHz").**  An output stage with lower Rout (more current or a
 flipped-voltage follower) would deepen it; not done.

@@ -61,7 +61,7 @@ Edit `labs/07/stub/lpf.py` (or a copy of the `stub` folder) and implement:
 4. Puts your Ra and Rb for fc = 5 kHz (the element's measured Ca, Cb = 10 pF + 1 pF load) into the
    transistor-level cascade (`blocks/filter`, ngspice, tt 27 C) and judges it on the cascade's limits
    (the phase-B values of the course's rows `flt_cutoff`, `flt_slope`, `flt_passband_gain`: absolute
-   -3 dB point 3.4-6.5 kHz, slope -30 +- 2 dB/dec fitted over 400 kHz-4 MHz, pass band -1.2..-0.6 dB).
+   -3 dB point 5 kHz +- 15 % at tt 27 C, slope -30 +- 2 dB/dec fitted over 400 kHz-4 MHz, pass band -1.2..-0.6 dB).
    The course's own filter has since moved to a Sallen-Key-type section (`blocks/filter/README.md`);
    question 10 asks why.
 5. Feeds bad input to `design` and expects a `ValueError` with a message.
