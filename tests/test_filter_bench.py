@@ -45,7 +45,7 @@ def test_reference_meets_the_rows_at_tt_27(runs):
 
 def test_integer_capacitor_in_place_of_the_element_fails_the_slope_row(runs):
     m = runs["cap"]
-    # an integer-order (second-order) Sallen-Key: -40 dB/dec asymptote; -44.7 measured over 10-100 kHz
+    # an integer-order (second-order) Sallen-Key: -40 dB/dec asymptote; -45.0 measured over 10-100 kHz (elem11)
     # (the buffer floor in antiphase steepens it)
     assert m["slope"] < -36
     assert not ok("flt_slope", m["slope"])

@@ -47,8 +47,9 @@ not follow it; the pfet follower shifts it up by Vsg ~ 1.1 V (OUT DC 0.9-1.8 V),
 matter because C1 carries no DC.  The section closes its loop through C1 at OUT, so IN reaches OUT
 through R1 and C1 into the buffer's output resistance: a stop-band floor of Rout/R1.  Measured |H|
 at 0.3-3 MHz: -51.5 dB at tt 27 C, -53.4 at hh -40 C, -50.0 at ll 85 C, i.e. Rout ~ 0.7-1.1 kOhm
-(estimate: |H| x nominal R1, measured with R1 = R2 = 342 kOhm; with R1 = 512 kOhm the floor is ~3.5 dB
-lower).  That floor is in antiphase with the falling response near 100 kHz and steepens the 10-100 kHz
+(estimate: |H| x nominal R1, measured with R1 = R2 = 342 kOhm).  With R1 = 517 kOhm (this design, elem11)
+|H| at 1 MHz is -54.7 dB at tt 27 C, -56.7 at hh -40 C, -53.0 at ll 85 C (Rout ~ 0.76-1.16 kOhm by the
+same estimate).  That floor is in antiphase with the falling response near 100 kHz and steepens the 10-100 kHz
 fit (closed form -29.59 ideal, -30.46 with Rout 800 Ohm); measured -30.2..-31.1 dB/dec on the phase-B
 element, -29.74..-31.64 on elem11 (landed; datasheet.md).  **Above ~200 kHz the filter does not fall
 further: the stop band is specified as a slope over 10-100 kHz, and its depth is about -45..-54 dB at
@@ -71,8 +72,8 @@ cut-off 1.8-3.9 kHz; series tuning ratio >= 1.3, bulk >= 1.10 (the section maps 
 ratio of about k; the cascade gave k^1.6); pass band at 100 Hz -2.7..-1.9 dB (Rp against R1+R2); supply
 <= 160 uA; the element's phase over the fitted decade (now inside its own band) -49..-41 deg.
 Planted faults: an integer-order MIM capacitor (|Z| equal to the element's at fc) in place of the
-element gives -44.7 dB/dec and fails flt_slope; R1 and R2 each sized twice too large give a relative
-cut-off of 1.22 kHz (and -4.0 dB pass band) and fail flt_cutoff (tt 27 C, phase-B element).  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
+element gives -44.99 dB/dec and fails flt_slope; R1 and R2 each sized twice too large give a relative
+cut-off of 1.324 kHz (and -3.8 dB pass band) and fail flt_cutoff (tt 27 C, elem11).  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
 inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
 
 Not done in phase C: the layout of the SK section (the layout flow refuses to run, `block.LAYOUT_DRAWN =
