@@ -10,7 +10,8 @@ progress lines; `run_views()` runs the same benches on several netlists of the d
 
 Deck placeholders: `$MODELS` (trimmed model file from cpelab.models, or the full library section
 with `full_lib=True`), `$DUT` (the netlist of the block under test), `$TEMP`, and every `$NAME` in the
-bench's or the point's parameters.  A placeholder left unfilled is an error naming the deck.
+bench's or the point's parameters (a callable value is called with the DUT netlist path, for a
+parameter that depends on the netlist, e.g. a probe on an internal net).  A placeholder left unfilled is an error naming the deck.
 
 Kit hook: a bench of another kit than SKY130 sets `kit=` to an object with `name`,
 `model_lines(corner, mm) -> str` (the text that replaces the deck's `.include $MODELS` line: that
@@ -84,7 +85,10 @@ class Job:
             t = t.replace("$MODELS", str(mfile))
         # longest names first: $VDDSRC is filled before $VDD can eat its prefix
         for k in sorted(self.params, key=len, reverse=True):
-            t = t.replace(f"${k}", str(self.params[k]))
+            v = self.params[k]
+            if callable(v):                   # a parameter that depends on the netlist under test
+                v = v(self.dut)
+            t = t.replace(f"${k}", str(v))
         left = re.findall(r"\$[A-Z][A-Z_0-9]*", t.replace("$PDK_ROOT", ""))
         if left:
             raise spice.SimulationError(f"{src.name}: placeholders not filled: {sorted(set(left))}")
@@ -102,7 +106,7 @@ class Bench:
     name: str
     deck: Path                              # the deck in the block's tb/
     points: tuple = (("", {}),)             # (label, params[, Job field overrides]) per run
-    conditions: tuple = (("tt", 27),)       # (corner, temperature in C)
+    conditions: tuple = (("tt", 27),)       # (corner, temperature in C[, {per-condition params}])
     seeds: tuple = (None,)                  # Monte Carlo seeds ($SEED); None: no seed
     params: dict = field(default_factory=dict)   # fixed parameters of every run
     rows: tuple = ()                        # spec rows this bench feeds
@@ -110,6 +114,7 @@ class Bench:
     timeout: float = 120
     mm: bool = False                        # mismatch model sections
     keep: tuple = models.KEEP_FETS
+    rtc: bool = True                        # res_xhigh_po temperature correction (cpelab.models)
     model: Callable | None = None           # model(corner, mm) -> the block's own model file
     measure: Callable | None = None         # measure(bench, work folders) -> dict
     dut: Callable | None = None             # dut() -> default netlist of the device under test
@@ -124,23 +129,28 @@ class Bench:
         if dut is None and self.dut is not None:
             dut = self.dut()
         out = []
-        for corner, temp in (self.conditions if conditions is None else conditions):
+        for cond in (self.conditions if conditions is None else conditions):
+            # (corner, temp) or (corner, temp, {per-condition parameters}), e.g. supply voltages
+            corner, temp = cond[0], cond[1]
+            cpar = dict(cond[2]) if len(cond) > 2 else {}
+            ptag = "".join(f"_{k}{v:g}" if isinstance(v, (int, float)) else f"_{k}{v}"
+                           for k, v in cpar.items()).replace("-", "m")
             for seed in self.seeds:
                 for pt in self.points:
                     plabel, p = pt[0], pt[1]
                     over = pt[2] if len(pt) > 2 else {}
-                    params = {"TEMP": temp, **self.params, **p}
+                    params = {"TEMP": temp, **self.params, **cpar, **p}
                     stag = ""
                     if seed is not None:
                         params["SEED"] = seed
                         stag = f"_s{seed}"
                     ctag = corner.replace("+", "_")
                     out.append(Job(
-                        deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{stag}{'_' if plabel else ''}{plabel}",
+                        deck=self.deck, tag=f"{tag}{self.name}_{ctag}_{temp}{ptag}{stag}{'_' if plabel else ''}{plabel}",
                         params=params, corner=corner, mm=self.mm, dut=dut, expect=self.expect,
-                        timeout=self.timeout, keep=self.keep, bench=self.name, kit=self.kit,
+                        timeout=self.timeout, keep=self.keep, rtc=self.rtc, bench=self.name, kit=self.kit,
                         model=self.model(corner, self.mm) if self.model else None,
-                        label=" ".join(x for x in (self.name, corner, f"{temp:g} C",
+                        label=" ".join(x for x in (self.name, corner, f"{temp:g} C", ptag.replace("_", " ").strip(),
                                                    f"seed {seed}" if seed is not None else "", plabel) if x),
                         **over))
         return out
@@ -249,8 +259,8 @@ def main(argv=None) -> int:
     b = blk.benches[a.bench]
     conds = None
     if a.corner or a.temp is not None:
-        c0, t0 = b.conditions[0]
-        conds = [(a.corner or c0, a.temp if a.temp is not None else t0)]
+        c0, t0, *rest = b.conditions[0]
+        conds = [(a.corner or c0, a.temp if a.temp is not None else t0, *rest)]
     m = b.run(conds, workers=a.jobs, log=lambda s: print(s, flush=True))
     blk.print_bench(b.name, m)
     return 0

@@ -18,7 +18,7 @@ rows:
     unit: deg
     kind: limit
     status: confirmed
-    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
+    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
     reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
     limit_sg13g2: {min: -49.0, max: -41.0}
     condition_sg13g2: "IHP SG13G2 (cornerMOShv/cornerRES): 1-100 kHz; series bias 0 and 0.7 V, bulk 0 and 0.9 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); ISO 1.2 V; mos tt ss ff sf fs with res_typ, res_bcs (rlo) and res_wcs (rhi) with mos_tt; -40/27/85 C"
@@ -31,7 +31,7 @@ rows:
     unit: nF/s^0.5
     kind: limit
     status: added
-    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; all corners and temperatures"
+    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum."
     revision:
       limit: {min: 8.5, max: 11.8}
@@ -48,7 +48,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all corners and temperatures"
+    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple."
     limit_sg13g2: {min: 1.5}
     condition_sg13g2: "IHP SG13G2: Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all seven corners and -40/27/85 C"
@@ -61,7 +61,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk driven through the 10 kOhm current-limit resistor and AC-grounded to RET by 1 uF; series bias 0 V; all corners"
+    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
     limit_sg13g2: {min: 1.10}
     condition_sg13g2: "IHP SG13G2: Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk through 10 kOhm, AC-grounded to RET by 1 uF; series 0 V; all seven corners and -40/27/85 C"
@@ -74,7 +74,7 @@ rows:
     unit: uA
     kind: limit
     status: added
-    condition: "0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all corners; 85 C"
+    condition: "0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN; series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C)"
     reason: "The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW."
     limit_sg13g2: {max: 100.0}
     condition_sg13g2: "IHP SG13G2: 0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all seven corners; -40/27/85 C"
@@ -100,7 +100,7 @@ rows:
     unit: V/V
     kind: limit
     status: confirmed
-    condition: "differential, 1 kHz, 5 mV peak differential EMF, VCM 1.2 V; chopped transient at 10 kHz (voltage-source clocks: 10 ns edges, 100 ns non-overlap); 3.0/3.3/3.6 V; tt ss ff sf fs, -40/27/85 C; source 1 kOhm differential (500 Ohm per leg); 5 pF per output; |V_out(1 kHz)|/|V_EMF(1 kHz)| by lock-in over 1 ms after 0.2 ms"
+    condition: "differential, 1 kHz, 3.3 V, tt ss ff sf fs, -40/27/85 C; source 1 kOhm"
     reason: "Gain is set by a resistor ratio; res_xhigh_po mismatch on interdigitated 2x20 um devices gives about 0.1 % sigma, so +-1 % is six sigma with loop-gain error below 0.1 %."
   - id: amp_offset
     block: amplifier
@@ -110,7 +110,7 @@ rows:
     unit: uV
     kind: limit
     status: confirmed
-    condition: "|mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs (seeds 1-30; per-instance mismatch in every device, switches included); source 1 kOhm; chopping at 10 kHz; tt, 27 C, 3.3 V, VCM 1.2 V (with the CMRR run's 0.1 V 1 kHz common-mode sine, whose mean over the window is zero); output mean over 1 ms after 0.2 ms divided by the nominal gain 100"
+    condition: "|mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs; source 1 kOhm; chopping at 10 kHz"
     reason: "Residual offset of a chopper ~ 2 f_chop R_s dq: with 10 % mismatch of 10 fC injection, 10 kHz and 1 kOhm the term is 0.02 uV; the 20 uV limit leaves room for the demodulated spike residue."
   - id: amp_offset_electrode
     block: amplifier
@@ -120,7 +120,7 @@ rows:
     unit: uV
     kind: info
     status: added
-    condition: "as amp_offset, source = the element (|Z| = 1.26 MOhm at 1 kHz) in each input leg (IN towards the amplifier, RET and VB on the source, deep n-well at 3.3 V)"
+    condition: "as amp_offset, source = the element (|Z| = 1.26 MOhm at 1 kHz)"
     reason: "Charge injection pumped through ~1 MOhm of source impedance scales the residual term by 1000 (tens of uV, ../shared/kit-notes.md); printed, not judged against the 1 kOhm limit."
   - id: amp_noise
     block: amplifier
@@ -130,7 +130,7 @@ rows:
     unit: nV/rtHz
     kind: limit
     status: confirmed
-    condition: "100 Hz-1 kHz after chopping; source 1 kOhm; 3.3 V; tt 27 C; amplifier devices: chopped transient with trnoise sources after the input chopper sized from the static .noise (white + 1/f), Welch PSD of the output over the band divided by the nominal gain squared; plus the on-chip resistors' and the source's thermal noise from the static .noise"
+    condition: "100 Hz-1 kHz after chopping; source 1 kOhm; 3.3 V; tt 27 C"
     reason: "Within 200 uA, a pfet input pair at 10 uA/side with gm/Id = 15 gives 2 x 4kT (2/3)/gm = 13 nV/rtHz; resistors and the second stage add less than that; chopping removes 1/f."
   - id: amp_noise_electrode
     block: amplifier
@@ -140,7 +140,7 @@ rows:
     unit: nV/rtHz
     kind: info
     status: added
-    condition: "source = the element in each input leg, at 1 kHz: the static .noise difference element - 1 kOhm added to the chopped amp_noise figure"
+    condition: "source = the element at 1 kHz"
     reason: "The element's own noise, 4kT Re{Z} with |Z| = 1.26 MOhm and phase -45 deg at 1 kHz, is about 120 nV/rtHz: more than the amplifier's limit, so it is printed separately."
   - id: amp_cmrr
     block: amplifier
@@ -150,7 +150,7 @@ rows:
     unit: dB
     kind: limit
     status: confirmed
-    condition: "1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched; 0.1 V peak common-mode sine, chopped transient, tt 27 C 3.3 V; CMRR = 100 / (|V_out,diff(1 kHz)| / 0.1 V)"
+    condition: "1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched"
     reason: "Three-op-amp topology: CMRR ~ G/(resistor mismatch) = 100/1e-3 -> 100 dB before chopping; chopping moves the stage's own mismatch out of band."
   - id: amp_psrr
     block: amplifier
@@ -160,7 +160,7 @@ rows:
     unit: dB
     kind: limit
     status: confirmed
-    condition: "1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin; 10 mV peak at the AVDD source side; worst of the fixed-seed Monte Carlo runs (a matched path rejects the supply exactly; 30 seeds in the long form); chopped transient, tt 27 C, 3.3 V; nominal gain 100"
+    condition: "1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin"
     reason: "Differential signal path with a current-source tail: supply coupling is a mismatch term (~1e-3) times the tail's output conductance ratio (~1e-2); at 1 kHz the package impedance is negligible."
   - id: amp_supply
     block: amplifier
@@ -222,6 +222,96 @@ rows:
     status: added
     condition: "AVDD 0 -> 3.3 V in 10 us and in 1 ms (IREF and the input common mode ramp with it), clocks running from t = 0 or starting 0.2 ms after the ramp; both outputs' chopping-period averages within 1 mV of final; worst case, counted from the end of the ramp or the clock start"
     reason: "Issue 10 asks that bias and output settle within a stated time with no stuck state."
+  - id: flt_slope
+    block: filter
+    quantity: stop-band slope of |H|
+    brief: "-30 dB/dec (order 1.5)"
+    limit: {min: -32.0, max: -28.0}
+    unit: dB/dec
+    kind: limit
+    status: added
+    condition: "least-squares line of |H| (dB) against log10 f over 10-100 kHz (the top decade of the element's specified band, elem_phase 1-100 kHz; 40 points/dec); source DC 0 and 0.7 V (bulk 0 V), bulk 0.9 V (source DC 0 V); VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Issue 13 asks for -30 dB/dec.  Phase C (README.md 'Phase C'): the Sallen-Key-type section a/(s^1.5 + b s^0.5 + a) (paper 004_d95ecc5d8233f266.txt eq. 12 form) reaches its asymptote within a decade of the cut-off (error term ~1/f), so the slope is fitted inside the band where the element is specified, not above it (phase B fitted the cascade over 400 kHz-4 MHz, where the redesigned element elem11 is no longer half-order).  Tolerance, closed form (blocks/filter/design.py, fc 2.3 kHz, R2/R1 = 0.4): (1) element as Rp || CPE, ideal buffer: -29.59 dB/dec; (2) the buffer's output resistance feeds IN through R1 and C1 to OUT (floor Rout/R1, about -55 dB) in antiphase near 100 kHz and steepens the fit: -30.46 with Rout 800 Ohm (R1 = 2.5 R2 was chosen to keep this term under 1 dB/dec; R1 = R2 gave -31.0); (3) the element's own phase: elem_phase allows -45 +- 4 deg, i.e. order 0.5 +- 0.044, which moves the s^1.5 term by +- 0.9 dB/dec (elem11 measures -47.7 at tt 27 C: about -0.6); (4) corners and temperature move the cut-off against the fixed decade, under 0.3 dB/dec.  -30 +- 2 holds -29.6..-30.5 +- (0.9 + 0.3) with margin; an integer-order capacitor in place of the element gives about -40 dB/dec and fails."
+  - id: flt_elem_phase_hf
+    block: filter
+    quantity: the element's phase over the filter's fitted decade (10-100 kHz)
+    brief: "(the slope row's precondition: the element's phase rows cover 1-100 kHz only)"
+    limit: {min: -49.0, max: -41.0}
+    unit: deg
+    kind: limit
+    status: added
+    condition: "the element block's own corner bench (its deck, netlist and VB drive, through the registry), series 0 and 0.7 V, bulk 0.9 V; min and max phase over the slope row's decade (10-100 kHz); the filter's corners and temperatures"
+    reason: "The slope row assumes a half-order element over its fitted decade.  Phase C fits it over 10-100 kHz, inside the band elem_phase specifies, so this row repeats the element's own limits at the filter's conditions (series 0.7 V and bulk 0.9 V are the filter's tuning ends): a redesigned element that drifts inside that decade fails the filter, not silently its slope.  (Phase B fitted 400 kHz-4 MHz, above the element's band; the redesigned element (elem11) keeps -49..-41 deg only up to ~376 kHz, which is why the decade moved.)  A capacitor in place of the element gives -90 deg and fails."
+  - id: flt_cutoff
+    block: filter
+    quantity: cut-off frequency (-3 dB)
+    brief: "(the issue names a cut-off; design value 5 kHz)"
+    limit: {min: 1.8, max: 3.9}
+    unit: kHz
+    kind: limit
+    status: added
+    condition: "first frequency where |H| is 3.01 dB below |H(100 Hz)| (relative cut-off); source DC 0 V, bulk 0 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive); tt ss ff sf fs hh ll, -40/27/85 C"
+    reason: "Phase C: designed for 2.3 kHz (relative) with the element's measured Ca and its DC resistance Rp (blocks.filter.design.sk_design); measured 2.70 kHz at tt 27 C on elem11 (2.77 on the phase-B element): the design runs 17-20 % low against the transistor-level filter (cause not isolated: the element's |Z| near the cut-off against its 1-100 kHz geometric-mean Ca, and the follower).  Relative, not absolute: the element's DC resistance Rp in series with R1 + R2 costs about 2.2 dB of pass band (flt_passband_gain judges it), so an absolute -3 dB point would sit where the response has fallen only 0.8 dB and measure the pass-band loss, not the cut-off.  Spread: a = 1/(R1 R2 C1 Ca) with Ca ~ R^-0.5 (elem_ca_nominal reason) gives fc ~ a^(2/3) ~ 1/R of res_xhigh_po: hh/ll +-15 % and the temperature coefficient (R(85)/R(27) ~ 0.87, R(-40)/R(27) ~ 1.17) span 1.345/0.74 = 1.82; measured over all corners and temperatures 1.905-3.667 kHz (ratio 1.93, elem11: its gate capacitance adds a temperature term); mismatch 1 % sigma (30 runs) adds 3 % at 3 sigma on each side: 1.85-3.78 kHz; 1.8-3.9 kHz holds that, centred on the measured spread.  R1 and R2 each sized twice too large give about 1.35 kHz and fail.  A 1.29x resistor error (ngspice library's sheet resistance, the phase-B fault) moves fc by 0.78, inside the corner spread: this row cannot catch it over corners and does not claim to."
+  - id: flt_tune_series
+    block: filter
+    quantity: cut-off tuning ratio by series bias, source DC 0 -> 0.7 V
+    brief: "(the issue asks for the cut-off to move with the element's series bias)"
+    limit: {min: 1.3}
+    unit: ratio
+    kind: limit
+    status: added
+    condition: "fc(source DC 0 V)/fc(source DC 0.7 V), fc as flt_cutoff; bulk 0 V; all corners and temperatures"
+    reason: "The series bias reaches the element through R1 + R2 (DC-coupled; C1 blocks DC): the divider Rp/(Rp+R1+R2) leaves about 0.56 V of the 0.7 V on the element (V(X) in the datasheet).  The element guarantees a Ca ratio of at least 1.35 at 0.7 V (elem_tune_series) and its curve is flat above 0.5 V, so about 1.30 at 0.56 V.  In this section the closed form (design.SKDesign.fc_for) turns a Ca ratio k into an fc ratio of about k (1.30 -> 1.32), not k^1.6 as in the phase-B cascade (whose limit was 1.4): 1.3 follows the element's row."
+  - id: flt_tune_bulk
+    block: filter
+    quantity: cut-off tuning ratio by bulk bias, 0 -> 0.9 V
+    brief: "(the issue asks for the cut-off to move with the element's bulk bias)"
+    limit: {min: 1.10}
+    unit: ratio
+    kind: limit
+    status: added
+    condition: "fc(VB 0 V)/fc(VB 0.9 V), VB driven as the element's rows specify; source DC 0 V; all corners and temperatures"
+    reason: "The element's bulk ratio is at least 1.10 (elem_tune_bulk); the SK section's closed form turns a Ca ratio of 1.10 into an fc ratio of 1.10 (phase B's cascade: 1.16).  The limit follows the element's own, so the filter row cannot pass with an element that fails its row."
+  - id: flt_passband_gain
+    block: filter
+    quantity: pass-band gain at 100 Hz
+    brief: "(the issue asks for the pass-band gain)"
+    limit: {min: -2.7, max: -1.9}
+    unit: dB
+    kind: limit
+    status: added
+    condition: "|H| at 100 Hz; source DC 0 and 0.7 V, bulk 0 and 0.9 V; VDD 3.3 V; load 1 pF; source 50 Ohm; VB driven as the element's own rows specify (blocks.filter.benches.vb_drive) (DC load none); all corners and temperatures"
+    reason: "Phase C: at low frequency the element is its DC resistance Rp (2.68 MOhm) in parallel with its CPE (about 4 MOhm at 100 Hz) against R1 + R2 = 724 kOhm; C1 does not pass DC.  Closed form -2.1 dB at DC, measured -2.17..-2.40 dB at 100 Hz (the body-tied follower adds under 0.1 dB).  All resistors are res_xhigh_po, so the ratio holds over corners; -2.3 +- 0.4 dB catches a follower that lost its gain or resistors twice too large (about -3.9 dB).  (Phase B's cascade: Ra alone against Rp, -0.9 dB.)"
+  - id: flt_supply
+    block: filter
+    quantity: supply current at 3.3 V
+    brief: "(the issue asks to state supply and current)"
+    limit: {max: 160.0}
+    unit: uA
+    kind: limit
+    status: added
+    condition: "VDD 3.3 V; all corners; -40/27/85 C"
+    reason: "Phase C: the SK section closes its loop through C1 at the buffer output, so the stop band floors at Rout/R1 (R1 = 517 kOhm): Rout below ~1 kOhm keeps the floor near -55 dB and its steepening of the 10-100 kHz fit under 1 dB/dec (closed form, flt_slope reason).  The pfet follower (W/L 80/0.5, body tied) needs gm ~ 1 mS, about 100 uA at gm/Id ~ 10, from a x10 mirror of a 10 uA reference (210 kOhm of res_xhigh_po): 110 uA nominal, +-15 % resistor corners, Vsg and the tempco move it by about +-30 %; 160 uA bounds 110 x 1.45.  (Phase B's cascade: 30 uA.)"
+  - id: flt_thd
+    block: filter
+    quantity: THD of the output, 50 mV at 1 kHz
+    brief: "(information)"
+    limit: {}
+    unit: "%"
+    kind: info
+    status: added
+    condition: "50 mV amplitude at 1 kHz on source DC 0 V; 7 harmonics of the last 4 of 8 periods; tt 27 C"
+    reason: "The element's own THD is 0.13 % at 50 mV (its datasheet); in the filter the element sees the drive through Ra; printed, not judged."
+  - id: flt_noise
+    block: filter
+    quantity: output noise, 10 Hz-10 MHz
+    brief: "(information)"
+    limit: {}
+    unit: uV rms
+    kind: info
+    status: added
+    condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, blocks/element/README.md); source 50 Ohm; tt 27 C"
+    reason: "Phase C: no output capacitor; the output noise is the resistors' (R1, R2, Rbias mirrored) and the follower's, shaped by the section, plus a flat floor above ~200 kHz where the buffer's output resistance sets the stop band (the contributions are not separated by the bench); printed, not judged.  (Phase B: kT/(Cb+CL) of the output pole, 19 uV rms.)"
   - id: clk_f_chop
     block: clocks
     quantity: chopping frequency (PH1/PH2 repetition rate)

@@ -20,7 +20,8 @@ HERE = Path(__file__).resolve().parent
 TOP = "cpe_element"
 PINS = ("IN", "RET", "VB", "DNW")
 # the only kit devices the signed-off element may contain
-KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35")
+KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35",
+               "sky130_fd_pr__res_xhigh_po_1p41")
 
 
 def _build(out_gds: Path) -> Path:
@@ -36,7 +37,7 @@ STRUCTURE = (
     ("covered", {"what": ("poly", "diff"), "by": "dnwell", "label": "gate area(s)", "by_label": "deep n-well",
                  "empty": "no gate-capacitor gates found"}),
     ("ring", {"ring": ("tap", "psdm"), "content": ("poly", "diff", "dnwell", "nwell", "met1", "met2"),
-              "label": "closed p-tap guard ring"}),
+              "label": "closed p-tap guard ring", "allow": ("m1_pin", "m2_pin")}),
 )
 # what each pin must reach through conductors only (cpelab.signoff.connect); every pin is also
 # checked for a floating island.  VB has no rule here: its path changes with the bulk limiter.
@@ -45,7 +46,7 @@ PINS_REACH = {"DNW": ("ntap", "dnwell"), "RET": ("ptap", "substrate")}
 CELL = Cell(top=TOP, pins=PINS, pins_reach=PINS_REACH, area_row="elem_area",
             out=LAYOUT_OUT, build=_build, schematic=schematic_netlist,
             devices=KIT_DEVICES, structure=STRUCTURE, lvs_exact=True,
-            rc_skip_nets=("RET", "VB", "DNW"), faults=_faults.for_cell(TOP))
+            rc_skip_nets=("RET", "VB", "PW", "DNW"), faults=_faults.for_cell(TOP))
 FLOW = Flow(CELL)
 FAULTS = CELL.faults
 

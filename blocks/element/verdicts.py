@@ -26,9 +26,9 @@ def judge(r: dict) -> list[dict]:
     rs = [c["ratio_series"] for c in cs]
     add("elem_tune_series", rs, tt["ratio_series"], [min(rs)], "Ca(0.7 V)/Ca(0 V)")
     rb = [c["ratio_bulk"] for c in cs]
-    add("elem_tune_bulk", rb, tt["ratio_bulk"], [min(rb)], "Ca(VB = 0.9 V via 10 kOhm)/Ca(0 V)")
+    add("elem_tune_bulk", rb, tt["ratio_bulk"], [min(rb)], "Ca(VB pin 0.9 V from 50 Ohm)/Ca(0 V)")
     ib = [c["i_bulk_ua"] for c in cs]
-    add("elem_bulk_current", ib, tt["i_bulk_ua"], [max(ib)], "0.9 V through 10 kOhm")
+    add("elem_bulk_current", ib, tt["i_bulk_ua"], [max(ib)], "0.9 V on the VB pin from 50 Ohm (limiter in the block)")
     area, src = r["area"]
     if area is None:
         add("elem_area", None, None, None, src)

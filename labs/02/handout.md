@@ -6,14 +6,19 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
 
 - capacitors: nfet_g5v0d10v5 gates (`sky130_fd_pr/nfet_g5v0d10v5.sym`), L = 20 um, in an isolated
   p-well over deep n-well;
-- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments.
+- resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments; a branch
+  resistor the sizing table names `res_xhigh_po_1p41` (R4: one 0.35 um segment would be only ~11
+  squares, so its contact ends would weigh too much) and the bulk current limiter:
+  res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
 
 Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
 resistance per length; read how in `blocks/element/sizing.py`).  Pins, in this order: `IN RET VB DNW`.
 
 Connections.  Rp: segments in series from IN to RET.  Cp: gate on IN.  Branch k: R_k from IN to a
-gate node gk; gate capacitor with gate gk, drain and source on RET, body on VB (the p-well: a DC
-voltage on VB tunes Ca).  Resistor body terminal on RET.  DNW is the deep n-well tie (a pin only).
+gate node gk; gate capacitor with gate gk, drain and source on RET, body on the p-well net PW.
+Rlim (the `lim` row of the sizing table) from VB to PW: a DC voltage on VB tunes Ca, and Rlim
+limits the forward current of the p-well junctions.  Resistor body terminals on RET.  DNW is the
+deep n-well tie (a pin only).
 
 The stub in `labs/02/stub/` has the pins, Rp, Cp and branch 1.  Copy the folder, open it with the
 kit's xschemrc (`xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc cpe_element.sch`) and
@@ -24,8 +29,9 @@ Before you draw, answer in your report:
    of them multiplies the device in ngspice?  Why can C1 not be one instance with W = nf w?
    (Try it: the model has size bins.)
 2. With drain, source and body tied together, what could the bulk terminal tune?
-3. The bulk terminal forward-biases the p-well junctions.  What limits the current in the bench,
-   and why must VB still be AC-grounded?
+3. The bulk terminal forward-biases the p-well junctions.  What limits the current, and why does
+   the limiter change the phase at the top of the band although VB is driven from 50 Ohm?
+   (Hint: where does the gate current of a capacitor at 0 V return?)
 
 Only kit devices may appear: no ideal R, C, L, switch or source in the element.
 
@@ -39,14 +45,14 @@ Only kit devices may appear: no ideal R, C, L, switch or source in the element.
    device instances, `.subckt`/`.ends` and comments: any other card (`.inc`, `.include`, `.lib`,
    `.temp`, `.option`, `.param`, `.control`, `.model`, ...) is refused with its line number;
 3. checks `.subckt cpe_element IN RET VB DNW` and that every device is a kit nfet_g5v0d10v5 or
-   res_xhigh_po_0p35;
+   res_xhigh_po_0p35 / res_xhigh_po_1p41;
 4. checks the connections against the Connections paragraph above, like LVS but with sizes free:
-   gate capacitors with drain and source on RET and body on VB, resistor bodies on RET, one resistor
-   chain IN-RET and one IN-gk per branch, four branch gate nodes, a gate capacitor on IN, nothing on
-   DNW.  A message names the device and the net;
+   gate capacitors with drain and source on RET and body on the p-well net PW, the limiter Rlim
+   (res_xhigh_po_1p41) from VB to PW, resistor bodies on RET, one resistor chain IN-RET and one
+   IN-gk per branch, four branch gate nodes, a gate capacitor on IN, nothing on DNW.  A message names the device and the net;
 5. simulates with the course benches (`blocks/element/tb/`), from an empty folder every run
    (an error in a simulator log fails the run): impedance at tt 27 C; series bias 0 and 0.7 V and
-   bulk 0.9 V (through 10 kOhm) at these 5 conditions:
+   bulk 0.9 V (VB from 50 Ohm, no capacitor on VB, 1 pF at IN) at these 5 conditions:
    <!-- grader-conditions -->tt 27 C; hh -40 C and ll 85 C (largest and smallest resistance: the
    extremes of Ca and of the phase band's position); fs -40 C and fs 85 C (lowest series and bulk
    tuning; largest bulk current hot)<!-- /grader-conditions -->.
