@@ -24,15 +24,20 @@ FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 CLOCK_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 VSUB = 1.2
 
-_OLD_HEAD = "rbody t1 t2 resbody r = {rbody*(1+(-0.00147)*(temper-27)+(2.7e-06)*(temper-27)**2)*"
+_OLD_HEAD = models.RBODY_NEW        # the body line as cpelab.models writes it (temperature law on)
 _OLD_TAIL = ("(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*\n"
              "+ (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }")
 # constant value (no temper, no node voltage: a plain resistor, which ngspice gives thermal noise);
-# the temperature law of cpelab.models (ngspice library coefficients, reference 27 C) moves to
-# the instance's tc1/tc2 with a model card whose tnom is 27 C
-_NEW = ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5))}"
-        " tc1=%g tc2=%g\n.model resbodylin r tnom=%g"
-        % (VSUB, models.RTC1, models.RTC2, models.RTNOM))
+# the temperature law of cpelab.models (the combined card's tc1 = -1.47e-3 - 5e-7 rs, tc2, tnom
+# 25 C) moves to the instance's tc1/tc2 with a model card whose tnom is the same
+# (a number, not a {} expression: a brace on the instance line changed the Monte Carlo draws)
+RS = {"nom": 2000.0, "hh": 2300.0, "hl": 2300.0, "ll": 1700.0, "lh": 1700.0}   # sheet rs per R corner
+
+
+def _new(rc: str) -> str:
+    return ("rbody t1 t2 resbodylin r = {rbody*(sub1+sub2*tanh(sub3*(-2*%g+sub5))) / (sub1+sub2*tanh(sub3*sub5))}"
+            " tc1=%g tc2=%g\n.model resbodylin r tnom=%g"
+            % (VSUB, models.RTC1_0 + models.RTC1_RS * RS[rc], models.RTC2, models.RTNOM))
 
 
 def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True, clock_fets: bool = False) -> str:
@@ -46,7 +51,7 @@ def model_text(corner: str = "tt", mm: bool = False, linear_r: bool = True, cloc
         if block.count(old) != 1:
             raise spice.SimulationError("res_xhigh_po body expression not found; the kit changed: "
                                         "revisit blocks/amplifier/models.py")
-        text = text[:start] + block.replace(old, _NEW) + text[end:]
+        text = text[:start] + block.replace(old, _new(rc)) + text[end:]
     return text
 
 
