@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cpelab import datasheet as DS
 from cpelab import spec
 from cpelab.spice import BUILD, read_table
 
@@ -89,6 +90,24 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
             out["clock_fast_heavy"] = list(pool.map(
                 lambda c: b.clock_bench(c, fast=True, cload=b.LOAD_HEAVY), b.SHORT))
     out["timing"]["clock_fast_s"] = time.time() - t
+    # post-layout: the level shifter's C-only extraction in the ls bench at the same conditions,
+    # and (long form) the clock cell's sign-off figures
+    t = time.time()
+    from . import layout as LSL
+    ls_gds = LSL.FLOW.build_layout()
+    ext = LSL.FLOW.extract_for_bench(ls_gds, "c")
+    bb, js = b.ls_jobs(b.SHORT)
+    for j in js:
+        j.dut, j.tag = ext.path, "pex_c_" + j.tag
+    out["ls_pex"] = bb.measure(bb, b.run_bench(js, workers=workers))
+    out["ls_pre"] = b.ls_many(b.SHORT, b.LOAD, workers=workers)
+    out["ls_area_um2"] = LSL.FLOW.bbox_area_mm2(ls_gds) * 1e6
+    if long:
+        from .clockcell import FLOW as CFLOW
+        so = CFLOW.signoff(pex_mode=None)
+        out["clockcell"] = {k: so[k] for k in ("area_mm2", "drc_magic", "drc_klayout", "lvs_pass", "lvs_lines",
+                                                "structure", "pass")}
+    out["timing"]["layout_s"] = time.time() - t
     t = time.time()
     out["compare"] = b.compare_fast(b.NOMINAL, stages=3)
     out["timing"]["compare_s"] = time.time() - t
@@ -105,53 +124,82 @@ def collect(long: bool, fresh: bool = True, workers: int = 3) -> dict:
         out["timing"]["clock_tr_s"] = time.time() - t
         # N = 7 comparison over one chop period: the transistor tt run against the fast tt run
         out["compare7"] = b.compare_runs(out["clock_tr"][0], out["clock_fast"][0])
+        # and at every condition of the transistor runs (the fast model is timed at tt 27 C only)
+        out["compare7_conds"] = [{"cond": tr["cond"], **b.compare_runs(tr, fa),
+                                  "tr_mclk_to_ph1_ns": tr.get("t_mclk_to_ph1_ns"),
+                                  "fast_mclk_to_ph1_ns": fa.get("t_mclk_to_ph1_ns")}
+                                 for tr, fa in zip(out["clock_tr"], out["clock_fast"])]
     return out
 
 
-def figures(d: dict) -> dict[str, tuple[float, str]]:
-    """Worst value of every clk_* row over what was measured, with where it was found."""
+def figures(d: dict) -> dict:
+    """Every clk_* row: (values over what was measured, typical, worst value, where the worst is)."""
     f = {}
     clocks = d.get("clock_tr") or d["clock_fast"]
     src = "transistor level" if d.get("clock_tr") else "fast divider + transistor shifters"
-    fc = [(abs(r["f_chop_Hz"] / 1e3 - 10.0), r["f_chop_Hz"] / 1e3, r["cond"]) for r in clocks]
-    w = max(fc)
-    f["clk_f_chop"] = (w[1], f"{w[2]} ({src})")
-    no = min([(r["nonoverlap_min_ns"], f"{r['cond']} ({src}, 0.5 pF)") for r in clocks] +
-             [(r["nonoverlap_min_ns"], f"{r['cond']} (fast divider, 2 pF)") for r in d.get("clock_fast_heavy", [])])
-    f["clk_nonoverlap"] = no
-    de = max((abs(r["duty_error_pct"]), r["cond"]) for r in clocks)
-    f["clk_duty_error"] = (de[0], f"{de[1]} ({src})")
+    fc = [r["f_chop_Hz"] / 1e3 for r in clocks]
+    i = int(np.argmax([abs(x - 10.0) for x in fc]))
+    f["clk_f_chop"] = (fc, fc[0], fc[i], f"{clocks[i]['cond']} ({src})")
+    no = [(r["nonoverlap_min_ns"], f"{r['cond']} ({src}, 0.5 pF)") for r in clocks] + \
+         [(r["nonoverlap_min_ns"], f"{r['cond']} (fast divider, 2 pF)") for r in d.get("clock_fast_heavy", [])]
+    w = min(no)
+    f["clk_nonoverlap"] = ([x for x, _ in no], no[0][0], w[0], w[1])
+    de = [(abs(r["duty_error_pct"]), r["cond"]) for r in clocks]
+    w = max(de)
+    f["clk_duty_error"] = ([x for x, _ in de], de[0][0], w[0], f"{w[1]} ({src})")
     if d.get("clock_tr"):
-        su = max((r["i_dvdd_uA"] + r["i_avdd_uA"] + r["i_mclk_uA"], r["cond"]) for r in d["clock_tr"])
-        f["clk_supply"] = (su[0], f"{su[1]} (transistor level, one chop period)")
-    st = max((r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"])
-    pu = max((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2 for p in d["powerup"])  # per shifter
-    f["clk_ls_static"] = (max(st[0], pu), st[1] if st[0] >= pu else
-                          "chop_clk after power-up: half its supply current, divider leakage included")
-    ed = max((max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"])
-    f["clk_edge"] = (ed[0], ed[1])
+        su = [(r["i_dvdd_uA"] + r["i_avdd_uA"] + r["i_mclk_uA"], r["cond"]) for r in d["clock_tr"]]
+        w = max(su)
+        f["clk_supply"] = ([x for x, _ in su], su[0][0], w[0], f"{w[1]} (transistor level, one chop period)")
+    st = [(r["i_static_avdd_nA"] + r["i_static_dvdd_nA"], r["cond"]) for r in d["ls"] + d["ls_heavy"]]
+    pu = [((p["i_static_avdd_nA"] + p["i_static_dvdd_nA"]) / 2,       # per shifter
+           "chop_clk after power-up: half its supply current, divider leakage included") for p in d["powerup"]]
+    w = max(st + pu)
+    f["clk_ls_static"] = ([x for x, _ in st + pu], st[0][0], w[0], w[1])
+    ed = [(max(r["t_rise_ns"], r["t_fall_ns"]), r["cond"]) for r in d["ls_heavy"] if r["flips"]]
+    if ed:
+        w = max(ed)
+        f["clk_edge"] = ([x for x, _ in ed], ed[0][0], w[0], f"{w[1]} (2 pF)")
     return f
 
 
-def judge(d: dict) -> list[tuple[str, bool, str]]:
-    rows = spec.load()
+def verdicts(d: dict) -> list[dict]:
+    """cpelab.datasheet verdicts of the clk_* rows (judged on the worst value)."""
+    rows, f = spec.load(), figures(d)
     out = []
-    for rid, (val, where) in figures(d).items():
-        ok, msg = rows[rid].judge(val)
-        out.append((rid, ok, f"{msg} [worst at {where}]"))
-    # a shifter that does not flip, or a power-up that is not defined, fails outright
+    for rid in ROWS:
+        if rid in f:
+            vals, typ, worst, where = f[rid]
+            out.append(DS.verdict(rows, rid, vals, typ, [worst], f"worst at {where}"))
+        else:
+            out.append(DS.verdict(rows, rid, None, None, None,
+                                  "transistor-level chop period: long form only" if rid == "clk_supply"
+                                  else "no flipping shifter into 2 pF"))
+    return out
+
+
+def checks(d: dict) -> list[tuple[str, bool, str]]:
+    """Checks that are not spec rows: the shifter flips, the power-up state is defined, the
+    divider divides by 2**STAGES."""
+    out = []
     for r in d["ls"] + d["ls_heavy"]:
-        if not r["flips"]:
-            out.append(("ls_flips", False, f"level shifter did not flip at {r['cond']}"))
+        out.append(("ls_flips", bool(r["flips"]), f"level shifter {'flips' if r['flips'] else 'did not flip'} "
+                                                  f"at {r['cond']}"))
     for p in d["powerup"]:
-        if not p["defined"]:
-            out.append(("powerup", False, f"power-up, {p['first']} first, {p['cond']}: state not defined "
-                                          f"(PH max {p['ph_max_V']:.3g} V, PHB min {p['phb_min_after_V']:.3g} V)"))
+        out.append(("powerup", bool(p["defined"]),
+                    f"power-up, {p.get('first')} first, {p.get('cond')}: state "
+                    f"{'defined' if p['defined'] else 'NOT defined'} (PH max {_fmt(p.get('ph_max_V'))} V, "
+                    f"PHB min {_fmt(p.get('phb_min_after_V'))} V)"))
     for r in d["clock_fast"] + d.get("clock_tr", []):
         ok, msg = b.check_frequency(r)
-        if not ok:
-            out.append(("frequency", False, f"{r['cond']}: {msg}"))
+        out.append(("frequency", ok, f"{r['cond']}: {msg}"))
     return out
+
+
+def judge(d: dict) -> list[tuple[str, bool, str]]:
+    """(row or check, ok, message) for every measured row and every failed check."""
+    return [(v["id"], bool(v["ok"]), f"{v['msg']} [{v['note']}]") for v in verdicts(d) if v["ok"] is not None] + \
+        [c for c in checks(d) if not c[1]]
 
 
 def _fmt(x, n=3):
@@ -159,20 +207,16 @@ def _fmt(x, n=3):
 
 
 def write(d: dict, out_md: Path, plots: Path | None) -> str:
-    L = [f"# chop_clk datasheet ({d['form']} form)", "",
-         "Generated by `python -m blocks.clocks.datasheet" + (" --long" if d["form"] == "long" else "") +
-         "`; do not edit. Design notes: `blocks/clocks/README.md`. Every figure below was measured by the "
-         "benches in `blocks/clocks/benches.py` (ngspice 45, trimmed combined sky130 models, hd cells "
-         "from the kit SPICE); no Monte Carlo (no seed): corners and supplies only.", "",
-         f"MCLK {b.MCLK_HZ / 1e6:g} MHz, divide by {2 ** b.STAGES}, load {b.LOAD * 1e12:g} pF per 3.3 V "
-         f"output (2 pF variant where stated).", "", "## Specification rows", "",
-         "| row | limit | result | verdict |", "|---|---|---|---|"]
-    rows = spec.load()
-    for rid, ok, msg in judge(d):
-        lim = rows[rid].limit_text() if rid in rows else "-"
-        L.append(f"| {rid} | {lim} | {msg} | {'pass' if ok else 'FAIL'} |")
-    if "clk_supply" not in figures(d):
-        L.append("| clk_supply | <= 10 uA | measured in the long form only (transistor-level chop period) | - |")
+    intro = ["Generated by `python -m blocks.clocks.datasheet" + (" --long" if d["form"] == "long" else "") +
+             "`; do not edit. Design notes: `blocks/clocks/README.md`. Every figure below was measured by the "
+             "benches in `blocks/clocks/benches.py` (ngspice 45, trimmed combined sky130 models, hd cells "
+             "from the kit SPICE); no Monte Carlo (no seed): corners and supplies only.", "",
+             f"MCLK {b.MCLK_HZ / 1e6:g} MHz, divide by {2 ** b.STAGES}, load {b.LOAD * 1e12:g} pF per 3.3 V "
+             f"output (2 pF variant where stated). Each row is judged on its worst value (min/typ/max over "
+             f"the conditions measured; typ = tt 27 C, 1.8/3.3 V).", ""]
+    cs = checks(d)
+    L = ["## Checks", "", f"{sum(ok for _, ok, _ in cs)} of {len(cs)} checks pass (shifter flips, power-up "
+         "state defined, divide ratio)."] + [f"- FAIL {n}: {m}" for n, ok, m in cs if not ok]
     L += ["", "## Clock path over one chop period", "",
           "| model | condition | f_chop (kHz) | PH1 high (us) | PH2 high (us) | duty error (%) | "
           "non-overlap (ns) | MCLK->PH1 (ns) | I DVDD (uA) | I AVDD (uA) | I MCLK (uA) | PH1 rises |",
@@ -219,6 +263,31 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
         c = d["compare7"]
         L.append(f"- N = 7 over one chop period (tt 27 C): edge counts equal: {c['edge_counts_equal']}, "
                  f"largest difference {c['max_edge_diff_ns']:.3g} ns: {'agree' if c['agree'] else 'DISAGREE'}.")
+    if d.get("compare7_conds"):
+        L += ["", "Agreement over corners (N = 7, one chop period; the fast model's clock-to-output is "
+              "calibrated at tt 27 C 1.8 V and not re-timed per corner):", "",
+              "| condition | edge counts equal | largest PH* edge difference (ns) | MCLK->PH1 transistor (ns) | "
+              "MCLK->PH1 fast (ns) | within 0.5 ns |", "|---|---|---|---|---|---|"]
+        for c in d["compare7_conds"]:
+            L.append(f"| {c['cond']} | {c['edge_counts_equal']} | {c['max_edge_diff_ns']:.3g} | "
+                     f"{_fmt(c['tr_mclk_to_ph1_ns'])} | {_fmt(c['fast_mclk_to_ph1_ns'])} | "
+                     f"{'yes' if c['agree'] else '**no**'} |")
+    if d.get("ls_pex"):
+        L += ["", "## Level shifter after extraction (C-only, Magic; 0.5 pF load)", "",
+              f"Layout ls_1v8_3v3: {d['ls_area_um2']:.0f} um2 (guard ring included). Schematic / extracted:", "",
+              "| condition | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | static AVDD (nA) |",
+              "|---|---|---|---|---|---|"]
+        for pre, post in zip(d["ls_pre"], d["ls_pex"]):
+            cell = lambda k: (f"{_fmt(pre.get(k))} / {_fmt(post.get(k))}" if pre["flips"] and post["flips"]
+                              else "no flip")
+            L.append(f"| {pre['cond']} | {cell('t_pd_rise_ns')} | {cell('t_pd_fall_ns')} | {cell('t_rise_ns')} | "
+                     f"{cell('t_fall_ns')} | {_fmt(pre['i_static_avdd_nA'])} / {_fmt(post['i_static_avdd_nA'])} |")
+    if d.get("clockcell"):
+        c = d["clockcell"]
+        L += ["", "## Clock cell layout (chop_clk)", "",
+              f"- area {c['area_mm2'] * 1e6:.0f} um2 (outer guard ring included); Magic drc(full) {c['drc_magic']} "
+              f"errors, KLayout kit deck (feol, beol, offgrid) {c['drc_klayout']} errors; LVS (hierarchical, hd cells "
+              f"at their own level): {'match' if c['lvs_pass'] else 'FAIL'}; guard-ring structure: {c['structure']}."]
     L += ["", "## Level shifter (one ls_1v8_3v3)", "",
           "| condition | load (pF) | t_pd rise (ns) | t_pd fall (ns) | 10-90 rise (ns) | 10-90 fall (ns) | "
           "OUT/OUTB skew (ns) | static AVDD (nA) | static DVDD (nA) | Q/cycle AVDD (pC) |",
@@ -241,18 +310,14 @@ def write(d: dict, out_md: Path, plots: Path | None) -> str:
     for p in d["powerup"]:
         L.append(f"| {p['cond']} | {p['first']} | {p.get('ramp_us', 10):g} | {p['ph_max_V']:.3g} | {p['phb_min_after_V']:.4g} | "
                  f"{p['i_static_avdd_nA']:.3g} | {p['i_static_dvdd_nA']:.3g} | {p['defined']} |")
-    L += ["", "## Bench run times (this machine, wall clock, up to 3 parallel simulators)", ""]
-    for k, v in d["timing"].items():
-        L.append(f"- {k}: {v:.0f} s" + (" (cached chop-period runs measured again)" if k == "clock_tr_s" and v < 60 else ""))
-    for r in d.get("clock_tr", []) + ([d["clock_tr_fault"]] if d.get("clock_tr_fault") else []):
-        L.append(f"- transistor-level chop period, {r['cond']}, N = {r['stages']}: {r.get('wall_s', 0):.0f} s")
     if plots:
-        L += ["", "## Plots", "", "![phases](plots/phases.png)", "", "![shifter](plots/shifter.png)"]
         _plots(d, plots)
-    text = "\n".join(L) + "\n"
-    out_md.parent.mkdir(parents=True, exist_ok=True)
-    out_md.write_text(text)
-    return text
+    DS.write(out_md, f"chop_clk datasheet ({d['form']} form)", intro, verdicts(d), "Specification rows",
+             [L], plots)
+    DS.runtime_log(BUILD / "clocks/runtime.log", "clocks", d["form"],
+                   {**d["timing"], **{f"clock_tr {r['cond']} N={r['stages']}": r.get("wall_s", 0)
+                                      for r in d.get("clock_tr", []) + [d.get("clock_tr_fault") or {}] if r}})
+    return out_md.read_text()
 
 
 def _ls_line(r, load, note=""):
@@ -315,6 +380,7 @@ def main(argv=None) -> int:
         r.pop("_edges", None)
     (BUILD / f"clocks/datasheet_{d['form']}.json").write_text(json.dumps(slim, indent=1, default=float))
     write(d, md, pl)
+    DS.print_verdicts(verdicts(d))
     fails = [m for _, ok, m in judge(d) if not ok]
     for m in fails:
         print("FAIL", m, file=sys.stderr)

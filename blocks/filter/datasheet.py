@@ -1,0 +1,222 @@
+"""Filter datasheet: runs every filter bench, judges the flt_* rows of spec/spec.yaml, writes markdown + plots
+through the house writer (cpelab.datasheet).
+
+    python -m blocks.filter.datasheet            short (CI) form -> build/filter/datasheet/
+    python -m blocks.filter.datasheet --long     long form       -> blocks/filter/datasheet.md, plots/
+    (also: make filter-short, make filter; python -m cpelab.blocks filter datasheet [--long])
+
+Short form: tt 27 C, hh -40 C, ll 85 C (the element's extreme Ca conditions, so the filter's
+extreme cut-offs).  Long form: tt ss ff sf fs hh ll x -40/27/85 C.  Both: series 0/0.7 V and bulk
+0.9 V at every condition, the tt 27 C tuning curve, 30 fixed-seed mismatch samples (tt_mm 27 C), THD,
+noise; then the layout (the element's own layout as a subcell) built, LVS-checked and extracted
+(C-only) and the AC rows judged again on it at tt 27, hh -40, ll 85 C ("After extraction";
+`--no-postlayout` skips it).  Run times go to build/filter/runtime.log.  Exit status 1 when any limit
+row fails, before or after extraction, or LVS fails.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cpelab import datasheet as DSW
+from cpelab import spec
+from cpelab.spice import BUILD
+
+from . import benches as B
+from .design import sk_design
+from .verdicts import ROWS, row_values, verdicts  # noqa: F401  (tests call DS.verdicts)
+
+HERE = Path(__file__).resolve().parent
+RUNTIME_LOG = BUILD / "filter/runtime.log"
+
+
+def benches_for(long: bool, mc_n: int = 30) -> list:
+    conds = B.LONG if long else B.SHORT
+    return [B.AC.with_(conditions=conds), B.TUNE, B.mc(mc_n), B.THD, B.NOISE, B.elem_hf(conds)]
+
+
+def collect(long: bool = False, mc_n: int = 30, log=None, dut=None) -> dict:
+    """Every bench of the datasheet in one parallel batch (cpelab.bench.run)."""
+    d = sk_design()
+    bs = benches_for(long, mc_n)
+    t0 = time.time()
+    jobs, spans = [], []
+    for b in bs:
+        js = b.jobs(dut=None if b.name == "elem_hf" else dut)   # elem_hf: the element's own netlist
+        spans.append((b, len(jobs), len(jobs) + len(js)))
+        jobs += js
+    wds = B.run(jobs, log=log)
+    m = {b.name: b.measure(b, wds[i:j]) for b, i, j in spans}
+    bias = {n: (s, b) for n, s, b in B.CASES}
+    ac = {(c, t, *bias[lab]): x for (c, t, lab), x in m["ac"].items()}
+    return {"design": d, "corners": list(bs[0].conditions), "ac": ac, "mc": m["mc"]["runs"], "mc_n": mc_n,
+            "thd": m["thd"], "noise": m["noise"]["rn"], "noise_kit": m["noise"]["kit"],
+            "timing": {"all benches (one batch)": time.time() - t0}, "long": long, "sweep": m["tune"],
+            "elem_hf": m["elem_hf"]}
+
+
+def judge(data: dict) -> tuple[bool, list[dict], list[str]]:
+    v = verdicts(data)
+    return not DSW.failed(v), v, [x["msg"] for x in v]
+
+
+def plots(data: dict, out: Path) -> list[str]:
+    from cpelab.plots import figure, save
+    d = data["design"]
+    ac = data["ac"]
+    names = []
+    m0 = ac[("tt", 27, 0.0, 0.0)]
+    f = m0["f"]
+    fig, (a1, a2) = figure(2, 1, figsize=(7, 6), sharex=True)
+    for key, lab in (((("tt", 27, 0.0, 0.0)), "filter, 0 V"), ((("tt", 27, 0.7, 0.0)), "series 0.7 V"),
+                     ((("tt", 27, 0.0, 0.9)), "bulk 0.9 V")):
+        m = ac[key]
+        a1.semilogx(m["f"], 20 * np.log10(np.abs(m["h"])), label=lab)
+        a2.semilogx(m["f"], np.degrees(np.unwrap(np.angle(m["h"]))), label=lab)
+    a1.semilogx(f, d.magnitude_db(f), "k--", label="closed form (Rp || CPE, ideal buffer)")
+    a2.semilogx(f, np.degrees(np.unwrap(np.angle(d.response(f)))), "k--")
+    a1.axvspan(*B.SLOPE_BAND, color="0.9")
+    a1.set_ylabel("|H| (dB)"); a1.set_ylim(-110, 5); a1.legend(fontsize=8); a1.grid(True, which="both", alpha=.3)
+    a2.set_ylabel("phase (deg)"); a2.set_xlabel("f (Hz)"); a2.grid(True, which="both", alpha=.3)
+    a1.set_title("order-1.5 low-pass, tt 27 C (slope fit band shaded)")
+    save(fig, out / "bode.png"); names.append("bode.png")
+    fig, ax = figure(figsize=(7, 4))
+    for (c, t) in data["corners"]:
+        m = ac[(c, t, 0.0, 0.0)]
+        ax.semilogx(m["f"], 20 * np.log10(np.abs(m["h"])), lw=0.8, label=f"{c} {t} C")
+    ax.set_xlim(3e2, 1e5); ax.set_ylim(-60, 1); ax.grid(True, which="both", alpha=.3)
+    ax.set_xlabel("f (Hz)"); ax.set_ylabel("|H| (dB)"); ax.set_title("corners, 0 V")
+    if len(data["corners"]) <= 9:
+        ax.legend(fontsize=7)
+    save(fig, out / "corners.png"); names.append("corners.png")
+    fig, ax = figure(figsize=(6, 3.5))
+    ax.hist([m["fc_rel"] / 1e3 for m in data["mc"]], bins=12)
+    ax.set_xlabel("cut-off, relative (kHz)"); ax.set_title(f"mismatch, {data['mc_n']} samples, seed {B.MC_SEED}")
+    save(fig, out / "mc_fc.png"); names.append("mc_fc.png")
+    return names
+
+
+def intro(data: dict) -> list[str]:
+    d = data["design"]
+    return [f"{'Long' if data['long'] else 'Short'} form, generated by `python -m blocks.filter.datasheet"
+            f"{' --long' if data['long'] else ''}`; every figure was measured by the benches in `blocks/filter/tb/` "
+            "(declared in `blocks/filter/benches.py`) on the transistor-level netlist generated by "
+            "`blocks.filter.netlist` (the course's element through the registry, res_xhigh_po, cap_mim_m3_1, "
+            "pfet_g5v0d10v5), combined sky130 models trimmed per corner (`cpelab.models`, keep nfet and pfet "
+            "g5v0d10v5).", "",
+            f"Bench conditions: VDD 3.3 V; source 50 Ohm, 1 V AC on its DC level (the series bias); {B.vb_drive()[1]}; "
+            "load 1 pF.", "",
+            "## Design (blocks/filter/design.py, Sallen-Key-type order-1.5 section)", "", d.table(), "",
+            f"Closed form (element as Rp parallel CPE, ideal buffer): slope over 10-100 kHz {d.slope(1e4, 1e5):.2f} dB/dec; "
+            f"with the buffer's gain 0.99 and Rout 800 Ohm into 1 pF: {d.slope(1e4, 1e5, g=0.99, ro=800.0, cl=1e-12):.2f} dB/dec.", ""]
+
+
+def sections(data: dict) -> list[list[str]]:
+    d = data["design"]
+    ac = data["ac"]
+    L = ["## Conditions", "",
+         "fc rel = 3.01 dB below the 100 Hz gain (the flt_cutoff row); fc abs = absolute -3.01 dB point (information); "
+         f"slope over {B.SLOPE_BAND[0] / 1e3:.0f}-{B.SLOPE_BAND[1] / 1e3:.0f} kHz (row, inside the element's specified band), "
+         "100 kHz-1 MHz and 400 kHz-4 MHz (information: above the element's band, where the buffer's output resistance "
+         "sets a floor).  "
+         "Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the "
+         "header's words by measured Id).", "",
+         "| corner | T (C) | bias | gain (dB) | fc abs (kHz) | fc rel (kHz) | slope 10-100 kHz (dB/dec) | slope 0.1-1 MHz | slope 0.4-4 MHz | gain at 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(A) / V(OUT) DC (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (c, t) in data["corners"]:
+        for key, lab in (((c, t, 0.0, 0.0)), "0 V"), (((c, t, 0.7, 0.0)), "series 0.7 V"), (((c, t, 0.0, 0.9)), "bulk 0.9 V"):
+            m = ac[key]
+            L.append(f"| {c} | {t} | {lab} | {m['gain_db']:.3f} | {m['fc'] / 1e3:.3f} | {m['fc_rel'] / 1e3:.3f} | "
+                     f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['slope_hf']:.2f} | {m['att_100k']:.1f} | "
+                     f"{m['phase_1M']:.1f} | {m['idd_uA']:.2f} | {m['vx']:.3f} / {m['vy']:.3f} / {m['vout']:.3f} |")
+    T = ["## Tuning (tt 27 C)", "",
+         "Series bias = the source's DC level (the element sees it through the divider Rp/(R1+R2+Rp), column V(X)); "
+         "bulk as the element's rows drive it; fc = fc rel.", "",
+         "| series (V) | bulk (V) | V(X) (V) | fc (kHz) | fc(0)/fc | slope (dB/dec) | gain (dB) |", "|---|---|---|---|---|---|---|"]
+    f0 = data["sweep"][0][2]["fc_rel"]
+    for vs, vb, m in data["sweep"]:
+        T.append(f"| {vs:.1f} | {vb:.1f} | {m['vx']:.3f} | {m['fc_rel'] / 1e3:.3f} | {f0 / m['fc_rel']:.3f} | {m['slope']:.2f} | {m['gain_db']:.3f} |")
+    mc = data["mc"]
+    arr = lambda k: np.array([m[k] for m in mc])
+    M = [f"## Mismatch (tt_mm, 27 C, 0 V)", "",
+         f"Seed {B.MC_SEED}, {data['mc_n']} samples (copies of the filter in one netlist, every device draws its own mismatch).", "",
+         "| quantity | mean | sigma | min | max |", "|---|---|---|---|---|"]
+    for k, lab, sc in (("fc_rel", "fc rel (kHz)", 1e-3), ("slope", "slope (dB/dec)", 1), ("gain_db", "gain (dB)", 1)):
+        a = arr(k) * sc
+        M.append(f"| {lab} | {a.mean():.3f} | {a.std(ddof=1):.3f} | {a.min():.3f} | {a.max():.3f} |")
+    fails = []
+    rows = spec.load()
+    for i, m in enumerate(mc):
+        for rid, v in (("flt_slope", m["slope"]), ("flt_cutoff", m["fc_rel"] / 1e3), ("flt_passband_gain", m["gain_db"])):
+            if not rows[rid].judge(v)[0]:
+                fails.append(f"sample {i}: {rows[rid].judge(v)[1]}")
+    M += ["", f"Mismatch samples outside a row: {len(fails)}" + ("" if not fails else ": " + "; ".join(fails[:5]))]
+    H = ["## Distortion (tt 27 C, 1 kHz, source DC 0 V)", "", "| amplitude (mV) | output fundamental (mV) | THD (%) | H2 (%) | H3 (%) |",
+         "|---|---|---|---|---|"]
+    for a, m in data["thd"]:
+        H.append(f"| {a * 1e3:.0f} | {m['fund_mV']:.2f} | {m['thd_pct']:.4f} | {m['h2_pct']:.4f} | {m['h3_pct']:.4f} |")
+    n, nk = data["noise"], data["noise_kit"]
+    N = ["## Noise (tt 27 C, source 50 Ohm)", "",
+         "| | out at 100 Hz (nV/rtHz) | out at 1 kHz (nV/rtHz) | input-referred at 1 kHz (nV/rtHz) | out total 10 Hz-10 MHz (uV rms) |",
+         "|---|---|---|---|---|",
+         f"| res_xhigh_po body noise on (noisy=1) | {n['out_100_nV']:.1f} | {n['out_1k_nV']:.1f} | {n['in_1k_nV']:.1f} | {n['out_total_uV']:.2f} |",
+         f"| kit model as is (body noiseless in ngspice) | {nk['out_100_nV']:.1f} | {nk['out_1k_nV']:.1f} | {nk['in_1k_nV']:.1f} | {nk['out_total_uV']:.2f} |",
+         ""]
+    E = ["## The element over the fitted decade", "",
+         "The element block's own corner bench (its deck and netlist, through the registry), phase of Z over "
+         f"{B.SLOPE_BAND[0] / 1e3:.0f}-{B.SLOPE_BAND[1] / 1e3:.0f} kHz (row flt_elem_phase_hf, the slope row's decade) beside its "
+         "specified band 1-100 kHz (elem_phase); cases: s0 = 0 V, s07 = series 0.7 V, b09 = bulk 0.9 V.", "",
+         "| corner | T (C) | case | phase 1-100 kHz (deg) | phase 10-100 kHz (deg) |", "|---|---|---|---|---|"]
+    for x in data["elem_hf"]:
+        E.append(f"| {x['corner']} | {x['temp']} | {x['case']} | {x['band_min']:.2f} .. {x['band_max']:.2f} | "
+                 f"{x['ph_min']:.2f} .. {x['ph_max']:.2f} |")
+    return [L, T, E, M, H, N]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true")
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--no-postlayout", action="store_true", help="schematic benches only")
+    a = ap.parse_args(argv)
+    out = a.out or (HERE if a.long else BUILD / "filter/datasheet")
+    t0 = time.time()
+    data = collect(a.long, log=lambda s: print(s, flush=True))
+    v = verdicts(data)
+    secs = sections(data)
+    post = None
+    from .block import LAYOUT_DRAWN, LAYOUT_MISSING
+    if not a.no_postlayout and not LAYOUT_DRAWN:
+        secs.insert(1, ["## Post-layout", "", f"Not measured: {LAYOUT_MISSING}.", ""])
+        print(f"NOT DONE  post-layout rows: {LAYOUT_MISSING}")
+    elif not a.no_postlayout:
+        from . import postlayout as PL
+        t1 = time.time()
+        post = PL.run(log=lambda s: print(s, flush=True))
+        data["timing"]["post-layout (build, LVS, C-only PEX, AC)"] = time.time() - t1
+        secs.insert(1, PL.section(post))
+    plots(data, out / "plots")
+    md = DSW.write(out / "datasheet.md", f"frac_lpf datasheet ({'long' if a.long else 'short'} form)", intro(data),
+                   v, "Specification rows", secs, out / "plots", typ_label="typ (tt 27 C)")
+    data["timing"]["total"] = time.time() - t0
+    DSW.runtime_log(RUNTIME_LOG, "filter", "long" if a.long else "short", data["timing"])
+    DSW.print_verdicts(v)
+    post_ok = True
+    if post:
+        from . import postlayout as PL
+        for k, vs in post["verdicts"].items():
+            if k != "sch":
+                DSW.print_verdicts(vs, f"after extraction ({k}): ")
+        print(f"{'PASS' if post['lvs']['pass'] else 'FAIL'}  LVS of the extracted layout")
+        post_ok = PL.ok_of(post)
+    print(f"datasheet: {md}; run times: {RUNTIME_LOG}")
+    return 1 if DSW.failed(v) or not post_ok else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
