@@ -1,7 +1,8 @@
 """Issue 8, section 2: the element's layout as a top level would use it.
 
-- every tap reaches its net through contacts and metal alone (blocks.element.metal), with two
-  planted faults that the metal check catches and LVS cannot (the substrate joins them);
+- every net connected through contacts and metal alone: the shared check (cpelab.signoff.connect,
+  FLOW.check_connectivity) on the reference, and the element's own planted faults
+  (blocks.element.layout_faults) that it catches and LVS cannot (the substrate joins them);
 - pins: a pin-purpose shape (xx/16) with its label for each of IN RET VB DNW, on met1 or met2,
   touching the cell boundary; a planted fault (a pin moved inside) fails;
 - the bulk limiter and R4 drawn in res_xhigh_po_1p41; area within the 0.095 mm^2 design target.
@@ -9,14 +10,19 @@
 import klayout.db as db
 import pytest
 
-from blocks.element import metal
+from blocks.element import layout_faults
 from blocks.element.block import FLOW as flow
 from blocks.element.placement import PINS, TOP
 from blocks.element.sizing import element_sizing
 from cpelab.signoff.layers import SKY130 as L
 
 AREA_TARGET = 0.095     # mm^2, issue 8 design target (spec limit 0.1 stays)
-from blocks.element.metal import PIN_LAYERS, pins_at_edge
+from cpelab.signoff.pins import PIN_LAYERS
+from cpelab.signoff.pins import pins_at_edge as _pins_at_edge
+
+
+def pins_at_edge(gds):
+    return _pins_at_edge(gds, TOP)
 
 
 @pytest.fixture(scope="module")
@@ -24,17 +30,22 @@ def ref_gds():
     return flow.build_layout()
 
 
-def test_every_tap_reaches_its_net_in_metal(ref_gds):
-    assert metal.check(ref_gds) == []
-    res = metal.tap_contact_nets(ref_gds)
-    assert set(res) == {("ptap_out", "RET"), ("ptap_in", "PW"), ("ntap", "DNW")}
+def test_every_net_connected_in_metal(ref_gds):
+    assert flow.check_connectivity(ref_gds) == []
 
 
-@pytest.mark.parametrize("fault", sorted(metal.FAULTS))
-def test_metal_faults_fail(ref_gds, tmp_path, fault):
-    bad = metal.FAULTS[fault](ref_gds, tmp_path / f"{fault}.gds")
-    probs = metal.check(bad)
-    assert probs and any("ptap_out" in p for p in probs), probs
+@pytest.mark.parametrize("fault", sorted(layout_faults.FAULTS))
+def test_element_faults_fail_shared_connectivity(ref_gds, tmp_path, fault):
+    bad = layout_faults.FAULTS[fault](ref_gds, tmp_path / f"{fault}.gds")
+    probs = flow.check_connectivity(bad)
+    assert probs and any(p.startswith("net RET:") and "joined only through well/substrate" in p
+                         for p in probs), probs
+
+
+def test_element_only_metal_check_removed():
+    import importlib.util
+    assert importlib.util.find_spec("blocks.element.metal") is None, \
+        "one connectivity check: cpelab.signoff.connect (the element-only copy is gone)"
 
 
 def test_pins_on_pin_layers_at_the_edge(ref_gds, tmp_path):

@@ -14,7 +14,7 @@ an n-tap ring, net DNW, hvi over the region), the resistors on the substrate out
 a p-tap guard ring with met1 (RET) around everything.
 Issue 8: the p-well taps reach the PW trunk (met1) through a met2 line; Rlim joins the PW trunk to
 the VB pin.  Every resistor's own ring is strapped in met1 to the outer ring (RET), so nothing
-reaches its net only through the substrate (blocks.element.metal checks it).  Pins are pin-purpose
+reaches its net only through the substrate (cpelab.signoff.connect checks it).  Pins are pin-purpose
 shapes with labels at the cell edge: IN (met2, top), VB (met2, top), DNW (met2, left), RET (met1,
 bottom); the label PW on the p-well taps stays an internal net name (flow/magic/flatten.tcl makes
 labels ports only in a layout without pin shapes).

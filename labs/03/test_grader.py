@@ -83,8 +83,8 @@ def test_lvs(results):
 
 
 def test_pins_at_edge(gds):
-    from blocks.element.metal import pins_at_edge
-    found = pins_at_edge(gds)
+    from cpelab.signoff.pins import pins_at_edge
+    found = pins_at_edge(gds, flow.TOP)
     missing = [p for p in ("IN", "RET", "VB", "DNW") if p not in found]
     if missing:
         fail(f"pins {missing}: each pin needs a pin-purpose shape (met1 68/16, met2 69/16, ...) on drawn "
@@ -92,8 +92,7 @@ def test_pins_at_edge(gds):
 
 
 def test_taps_in_metal(gds):
-    from blocks.element.metal import check
-    probs = check(gds)
+    probs = flow.check_connectivity(gds)
     if probs:
         fail("every tap must reach its net through contacts and metal, not through the substrate or a "
              "well (guard rings and resistor rings: RET; p-well taps: PW; n-taps: DNW): " + "; ".join(probs))

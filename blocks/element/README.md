@@ -128,8 +128,8 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
 8. **Layout (phase B).**  The limiter is drawn (top of the resistor column); the p-well taps carry
    the label PW and reach a PW trunk in metal; pins are pin-purpose shapes with labels at the cell
    edge (IN, VB, DNW on met2, RET on met1); every resistor ring is strapped in met1 to the outer
-   ring, so no net is joined only through the substrate (`blocks.element.metal`, with planted
-   faults).  LVS matches with exact device counts (17 gate devices, 21 resistor segments + Rlim).
+   ring, so no net is joined only through the substrate (the shared `cpelab.signoff.connect`, with the
+   element's planted faults in `blocks.element.layout_faults`).  LVS matches with exact device counts (17 gate devices, 21 resistor segments + Rlim).
    Not done: dummies at the array edges, a 2-D common-centroid capacitor arrangement (the rows
    are mirrored about the middle row only) and interdigitated resistors (`layout/README.md`).
 

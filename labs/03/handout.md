@@ -55,7 +55,7 @@ every check with that reason.  Each step has a time limit (900 s; 1800 s for the
 
 1. reads the GDS: top cell `cpe_element` with the four pin labels; pins as pin shapes at the cell
    edge (`test_pins_at_edge`); every tap joined to its net in metal (`test_taps_in_metal`,
-   `blocks.element.metal`);
+   `cpelab.signoff.connect`);
 2. DRC with Magic's full deck (`drc(full)`): zero errors;
 3. DRC with the kit's KLayout deck (`sky130A_mr.drc`, feol + beol + offgrid): zero errors;
 4. LVS: Magic extraction, then netgen with the kit setup against the xschem netlist of the element

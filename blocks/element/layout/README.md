@@ -42,10 +42,12 @@ rules) is `CELL` in `blocks/element/block.py`.
 - Pins (pin-purpose shapes with labels, on the cell boundary): IN (met2 over the guard ring, top
   edge, from the IN trunk), VB (met2, top edge, from Rlim), DNW (met2, left edge, from met1 on the
   n-tap ring), RET (met1, bottom edge, the guard ring).
-- Metal connectivity: `python -m blocks.element.metal [GDS]` walks tap contacts through li/metal only
-  (no substrate, no wells): guard and resistor rings must reach RET, p-well taps PW, n-taps DNW
-  (`tests/test_element_layout_issue8.py`, with planted faults: straps removed; the ring's metal cut
-  beside the RET pin with the tap kept).
+- Connectivity through conductors: `python -m cpelab.signoff element connect` (the shared
+  `cpelab.signoff.connect`; one check, the element-only `blocks/element/metal.py` is removed): every
+  net joined by li/metal alone, DNW reaching the n-tap, RET a p-tap on the substrate, no pin on a
+  floating island.  Element planted faults (`blocks.element.layout_faults`, proven in
+  `tests/test_element_layout_issue8.py`): straps removed; the ring's metal cut beside the RET pin with
+  the tap kept.  Pins: `cpelab.signoff.pins.pins_at_edge`.
 - Not done yet (issue 8 section 2): dummy fingers at the array edges and dummy resistor segments,
   a 2-D common-centroid capacitor arrangement (the rows are mirrored about the middle row, 1-D), and
   interdigitated resistor segments.
