@@ -78,3 +78,37 @@ def test_limiter_and_r4_drawn_wide_and_area_target(ref_gds):
     assert {"dev_Rlim", "dev_R4"} <= names
     area = flow.bbox_area_mm2(ref_gds)
     assert area <= AREA_TARGET, f"{area:.4f} mm^2"
+
+
+# 2-D common centroid (issue 8, section 2): every capacitor's finger centroid within one finger
+# pitch (x) and half a row (y) of the array centre; the former mirror-only plan (rows mirrored about
+# the middle row, each row filled left to right) is the planted fault: Cp sits 7.5 pitches off.
+CENTROID_TOL = (1.0, 0.5)     # (finger pitches, rows)
+
+
+def _off(rows):
+    from blocks.element.placement import centroid_offsets
+    return {n: d for n, d in centroid_offsets(rows).items()
+            if abs(d[0]) > CENTROID_TOL[0] or abs(d[1]) > CENTROID_TOL[1]}
+
+
+def test_capacitors_common_centroid():
+    from blocks.element.placement import row_plan
+    s = element_sizing()
+    rows, _ = row_plan(s)
+    assert _off(rows) == {}, _off(rows)
+    # each capacitor split between both halves of the array, left and right (C1 also in its own rows)
+    for c in s.caps:
+        if c.nf >= 2:
+            assert any(n == c.name for r in rows for n, _ in r[:len(r) // 2 + 1]), c.name
+    rows_old, _ = row_plan(s, centred=False)
+    assert "Cp" in _off(rows_old), "planted fault (mirror-only plan) not caught"
+
+
+def test_centroid_check_sees_a_shifted_row():
+    from blocks.element.placement import row_plan
+    rows, _ = row_plan(element_sizing())
+    mid = len(rows) // 2
+    bad = [list(r) for r in rows]
+    bad[mid] = sorted(bad[mid], key=lambda r: r[0])      # the middle row regrouped one run per cap
+    assert _off(bad), "a regrouped middle row must move a small capacitor's centroid"

@@ -6,9 +6,10 @@ klayout.db.  `build(out_gds)` is what the sign-off flow calls (blocks/element/bl
   2. place() places the cells, draws wells, rings, contacts and wires on kit layers and writes top
      cell `cpe_element`.
 
-Placement (0.0910 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
+Placement (0.0914 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
 gate contacts on top, each with the generator's p-tap ring = p-well tap, net PW) in rows of one
-array, symmetric about the middle row; resistors (R1..R4, Rp, then the bulk limiter Rlim on top)
+array, a 2-D common centroid (the finger sequence mirrored about the middle row, each row mirrored
+about its own centre); resistors (R1..R4, Rp, then the bulk limiter Rlim on top)
 in a column beside the deep n-well.  ONE isolated p-well (deep n-well 64/18, n-well ring 64/20 with
 an n-tap ring, net DNW, hvi over the region), the resistors on the substrate outside it (body RET),
 a p-tap guard ring with met1 (RET) around everything.
@@ -149,7 +150,8 @@ def _cell_features(ly: db.Layout, cell: db.Cell, lay: dict):
 # Each row of the array holds runs of fingers; a run of one capacitor is ONE generated device
 # (nfet_g5v0d10v5, nf fingers, gate contacts on top only, its own p-tap ring = p-well tap, VB).
 # The capacitors are laid out symmetrically about the array's middle row (C1 in the outer rows,
-# the smallest in the middle), so each capacitor's centroid sits near the array centre.
+# the smallest in the middle) and each row symmetrically about its own centre, so each
+# capacitor's centroid sits at the array centre in x and y (centroid_offsets).
 # Wiring: a met1 gate bar over each device's top gate contacts and a met1 bar joining its
 # source/drain strips at the bottom; met1 stubs in the middle of every finger drop through via1
 # onto met2 lines that run over the row: gate nets to the right (met1 trunks beside the deep
@@ -161,9 +163,42 @@ DEV_END = 2000           # nm, ring + end overhead of one device (width - nf * p
 DEV_H_EXTRA = 2280       # nm, device height - W (botc 0)
 
 
-def row_plan(s: Sizing, k: int | None = None):
-    """Rows of (cap name, nf) runs, and the fingers per row.  k=None picks the most compact k."""
+def _centred(chunk: list, order: list) -> list:
+    """One row's fingers rearranged mirror-symmetric about the row's centre: each capacitor's
+    fingers split into a left and a right run (the largest outermost, the smallest in the middle,
+    where its two halves join into one run).  An odd count puts its extra finger on the left for
+    every other capacitor and on the right for the rest, so the row stays balanced."""
+    count = {n: chunk.count(n) for n in order if n in chunk}
+    left, right = [], []
+    for i, (n, c) in enumerate(count.items()):
+        a = c - c // 2 if i % 2 == 0 else c // 2
+        left += [n] * a
+        right = [n] * (c - a) + right
+    return left + right
+
+
+def centroid_offsets(rows, pitch_x: float = 1.0, pitch_y: float = 1.0) -> dict:
+    """{cap: (dx, dy)}: each capacitor's finger centroid minus the array's centre, in finger
+    pitches (x) and rows (y), from a row plan (rows of runs, every row centred on its middle)."""
+    acc = {}
+    ny = len(rows)
+    for ri, row in enumerate(rows):
+        nrow = sum(nf for _, nf in row)
+        x = -(nrow - 1) / 2
+        for n, nf in row:
+            for j in range(nf):
+                sx, sy, c = acc.get(n, (0.0, 0.0, 0))
+                acc[n] = (sx + (x + j) * pitch_x, sy + (ri - (ny - 1) / 2) * pitch_y, c + 1)
+            x += nf
+    return {n: (sx / c, sy / c) for n, (sx, sy, c) in acc.items()}
+
+
+def row_plan(s: Sizing, k: int | None = None, centred: bool = True):
+    """Rows of (cap name, nf) runs, and the fingers per row.  k=None picks the most compact k.
+    The finger sequence is mirrored about the middle row (y); with `centred` each row is also
+    mirrored about its own centre (x): a 2-D common-centroid arrangement (centroid_offsets)."""
     caps = sorted(s.caps, key=lambda c: -c.nf)
+    order = [c.name for c in caps]
     ntot = sum(c.nf for c in caps)
 
     def plan(k):
@@ -177,7 +212,7 @@ def row_plan(s: Sizing, k: int | None = None):
         for i in range(0, len(seq), k):
             chunk = seq[i:i + k]
             runs = []
-            for n in chunk:
+            for n in (_centred(chunk, order) if centred else chunk):
                 if runs and runs[-1][0] == n:
                     runs[-1][1] += 1
                 else:

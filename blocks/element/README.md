@@ -129,9 +129,11 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
    the label PW and reach a PW trunk in metal; pins are pin-purpose shapes with labels at the cell
    edge (IN, VB, DNW on met2, RET on met1); every resistor ring is strapped in met1 to the outer
    ring, so no net is joined only through the substrate (the shared `cpelab.signoff.connect`, with the
-   element's planted faults in `blocks.element.layout_faults`).  LVS matches with exact device counts (17 gate devices, 21 resistor segments + Rlim).
-   Not done: dummies at the array edges, a 2-D common-centroid capacitor arrangement (the rows
-   are mirrored about the middle row only) and interdigitated resistors (`layout/README.md`).
+   element's planted faults in `blocks.element.layout_faults`).  LVS matches with exact device counts.
+   The capacitors are a 2-D common centroid (each row also mirrored about its own centre: 21 gate
+   devices in 9 rows of 19 fingers; every centroid within 0.5 finger pitch and 0.1 row of the
+   array centre, `layout/README.md`); area 0.09140 mm^2 (429.1 x 213.0 um).
+   Not done: dummies at the array edges and interdigitated resistors (`layout/README.md`).
 
 ## Models
 - Combined library (`libs.tech/combined`), pinned by the spec.  `cpelab.models` writes, per

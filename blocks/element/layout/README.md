@@ -18,10 +18,17 @@ rules) is `CELL` in `blocks/element/block.py`.
 
 ## Arrangement
 - Gate capacitors: multi-finger nfet_g5v0d10v5 devices (L = 20 um, W per finger from the sizing, gate
-  contacts on top, each with the generator's p-tap ring: p-well taps, net VB). Rows of 19 fingers;
-  the fingers are ordered C1, C2, C3, C4, Cp, Cp, C4, C3, C2, C1 (each capacitor split into two
-  halves) and filled row by row, so every capacitor is mirrored about the middle of the array:
-  `C1x19 | C1x19 | C1x19 | C1x10 C2x9 | C2x11 C3x6 C4x2 | Cpx2 C4x2 C3x6 C2x9 | C2x10 C1x9 | C1x19 | C1x19 | C1x19`.
+  contacts on top, each with the generator's p-tap ring: p-well taps, net PW). Rows of 19 fingers;
+  the finger sequence C1, C2, C3, C4, Cp, Cp, C4, C3, C2, C1 (each capacitor split into two halves)
+  is filled row by row (mirror about the middle row, y), then every row is rearranged mirror-
+  symmetric about its own centre (x; largest capacitor outermost, its halves joined in the middle):
+  a 2-D common centroid (`placement.row_plan`, `centroid_offsets`):
+  `C1x19 | C1x19 | C1x8 C2x4 C1x7 | C2x7 C3x5 C2x7 | C3x6 C4x2 Cpx2 C4x3 C3x6 | C2x8 C3x4 C2x7 |
+  C1x9 C2x2 C1x8 | C1x19 | C1x16` (21 devices).  Centroid offsets from the array centre (finger
+  pitches x, rows y; counted from the plan, rows taken as centred): C1 (-0.03, -0.08), C2 (0.03,
+  -0.09), C3 (0.10, -0.05), C4 (0.20, 0.00), Cp (-0.50, 0.00).  The former mirror-only plan had C4
+  at +2.0 and Cp at -7.5 pitches (~150 um); tests/test_element_layout_issue8.py uses it as the
+  planted fault (tolerance 1 pitch, 0.5 row).
   The fingers per row are chosen from the sizing for the smallest bounding box.
 - One isolated p-well: deep n-well under the whole array, n-well ring on its edge with an n-tap ring
   (DNW), hvi over the region.
@@ -49,8 +56,10 @@ rules) is `CELL` in `blocks/element/block.py`.
   `tests/test_element_layout_issue8.py`): straps removed; the ring's metal cut beside the RET pin with
   the tap kept.  Pins: `cpelab.signoff.pins.pins_at_edge`.
 - Not done yet (issue 8 section 2): dummy fingers at the array edges and dummy resistor segments,
-  a 2-D common-centroid capacitor arrangement (the rows are mirrored about the middle row, 1-D), and
-  interdigitated resistor segments.
+  and interdigitated resistor segments (the resistors are still one stacked column, R1..R4, Rp,
+  Rlim).  Contact heads per segment (kit model card: 188.2/(weff+1.41) Ohm per end): 224 Ohm per
+  0.35 um segment, 136 Ohm per 1.41 um segment, i.e. 0.09 % of a R1 segment, 0.11 % R2, 0.15 % R3,
+  0.47 % R4, 0.08 % Rp, 1.7 % Rlim.
 - LVS matching: the kit netgen setup merges parallel MOSFETs adding W (nf ignored) and series
   resistors adding L, so the multi-finger devices and segment cells compare with the schematic's
   `W = w, nf = 1, m = nf` units and series segments.  netgen alone still says "match uniquely" with
