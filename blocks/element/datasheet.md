@@ -22,7 +22,7 @@ Messages:
 - elem_tune_series: 1.409 ratio within >= 1.35 ratio (brief >= 1.5)
 - elem_tune_bulk: 1.234 ratio within >= 1.1 ratio (brief measurable)
 - elem_bulk_current: 81.22 uA within <= 100 uA (brief (none; the brief asks to state it))
-- elem_area: 0.09095 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
 
 elem_area design estimate from the sizing (gate area x 1.34 layout overhead + resistor footprints): 0.0901 mm^2 against the 0.095 mm^2 design target (issue 8).
 
@@ -133,28 +133,28 @@ ngspice gives the combined model's res_xhigh_po body no thermal noise (expressio
 
 ## After extraction
 
-Layout built from the current sizing by `cpelab.signoff` (cpe_element.gds, bounding box 0.09095 mm^2); LVS (Magic + netgen, kit setup): PASS; extracted by Magic C-only PEX and R+C PEX.  Conditions tt 27 C, hh -40 C, ll 85 C: tt typical; hh -40 C gives the lowest and ll 85 C the highest Ca of the pre-layout corner table, ll 85 C also the in-band phase farthest from -45 deg and, with the other 85 C corners, the largest bulk current and smallest bulk tuning ratio.  Same benches and bench conditions as above; each row is judged over these conditions.
+Layout built from the current sizing by `cpelab.signoff` (cpe_element.gds, bounding box 0.09140 mm^2); LVS (Magic + netgen, kit setup): PASS; extracted by Magic C-only PEX and R+C PEX.  Conditions tt 27 C, hh -40 C, ll 85 C: tt typical; hh -40 C gives the lowest and ll 85 C the highest Ca of the pre-layout corner table, ll 85 C also the in-band phase farthest from -45 deg and, with the other 85 C corners, the largest bulk current and smallest bulk tuning ratio.  Same benches and bench conditions as above; each row is judged over these conditions.
 
 | row | limit | schematic min / typ / max | C-only PEX min / typ / max | R+C PEX min / typ / max | C-only PEX result | R+C PEX result |
 |---|---|---|---|---|---|---|
-| elem_phase | -49 .. -41 deg | -47.709 / -47.665 / -42.232 | -47.772 / -47.677 / -42.508 | -47.888 / -47.787 / -42.520 | PASS | PASS |
-| elem_ca_nominal | 8.5 .. 11.8 nF/s^0.5 | 8.592 / 9.894 / 11.577 | 8.726 / 10.053 / 11.756 | 8.707 / 10.024 / 11.718 | PASS | PASS |
-| elem_tune_series | >= 1.35 ratio | 1.438 / 1.463 / 1.463 | 1.427 / 1.450 / 1.450 | 1.429 / 1.453 / 1.453 | PASS | PASS |
+| elem_phase | -49 .. -41 deg | -47.709 / -47.665 / -42.232 | -47.754 / -47.683 / -42.430 | -47.835 / -47.787 / -42.521 | PASS | PASS |
+| elem_ca_nominal | 8.5 .. 11.8 nF/s^0.5 | 8.592 / 9.894 / 11.577 | 8.728 / 10.055 / 11.758 | 8.707 / 10.024 / 11.719 | PASS | PASS |
+| elem_tune_series | >= 1.35 ratio | 1.438 / 1.463 / 1.463 | 1.426 / 1.450 / 1.450 | 1.429 / 1.453 / 1.453 | PASS | PASS |
 | elem_tune_bulk | >= 1.1 ratio | 1.244 / 1.329 / 1.422 | 1.170 / 1.271 / 1.271 | 1.171 / 1.273 / 1.273 | PASS | PASS |
-| elem_bulk_current | <= 100 uA | 21.649 / 46.232 / 81.216 | 48.583 / 53.485 / 86.124 | 48.583 / 53.485 / 86.124 | PASS | PASS |
-| elem_area | <= 0.1 mm^2 | 0.09095 / 0.09095 / 0.09095 | 0.09095 / 0.09095 / 0.09095 | 0.09095 / 0.09095 / 0.09095 | PASS | PASS |
+| elem_bulk_current | <= 100 uA | 21.649 / 46.232 / 81.216 | 48.583 / 53.509 / 86.258 | 48.583 / 53.509 / 86.258 | PASS | PASS |
+| elem_area | <= 0.1 mm^2 | 0.09140 / 0.09140 / 0.09140 | 0.09140 / 0.09140 / 0.09140 | 0.09140 / 0.09140 / 0.09140 | PASS | PASS |
 
 | netlist | corner | T (C) | Ca(0 V) | Ca(0.7 V) | series ratio | worst phase (deg) | in-band phase range, 0 V (deg) | Ca(VB 0.9 V) | bulk ratio | I_bulk (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | schematic | tt | 27 | 9.894 | 14.471 | 1.463 | -47.70 | -47.66 .. -44.37 | 13.150 | 1.329 | 46.23 |
-| C-only PEX | tt | 27 | 10.053 | 14.581 | 1.450 | -47.76 | -47.68 .. -44.43 | 12.779 | 1.271 | 53.48 |
-| R+C PEX | tt | 27 | 10.024 | 14.569 | 1.453 | -47.82 | -47.79 .. -44.68 | 12.761 | 1.273 | 53.48 |
+| C-only PEX | tt | 27 | 10.055 | 14.582 | 1.450 | -47.74 | -47.68 .. -44.32 | 12.779 | 1.271 | 53.51 |
+| R+C PEX | tt | 27 | 10.024 | 14.567 | 1.453 | -47.79 | -47.79 .. -44.58 | 12.758 | 1.273 | 53.51 |
 | schematic | hh | -40 | 8.592 | 12.355 | 1.438 | -47.71 | -47.63 .. -42.61 | 12.214 | 1.422 | 21.65 |
-| C-only PEX | hh | -40 | 8.726 | 12.449 | 1.427 | -47.77 | -47.65 .. -42.84 | 10.213 | 1.170 | 48.58 |
-| R+C PEX | hh | -40 | 8.707 | 12.443 | 1.429 | -47.83 | -47.75 .. -43.09 | 10.200 | 1.171 | 48.58 |
+| C-only PEX | hh | -40 | 8.728 | 12.450 | 1.426 | -47.75 | -47.65 .. -42.71 | 10.214 | 1.170 | 48.58 |
+| R+C PEX | hh | -40 | 8.707 | 12.441 | 1.429 | -47.80 | -47.75 .. -42.97 | 10.198 | 1.171 | 48.58 |
 | schematic | ll | 85 | 11.577 | 16.711 | 1.444 | -42.23 | -47.70 .. -42.23 | 14.406 | 1.244 | 81.22 |
-| C-only PEX | ll | 85 | 11.756 | 16.840 | 1.432 | -47.75 | -47.75 .. -42.62 | 14.313 | 1.218 | 86.12 |
-| R+C PEX | ll | 85 | 11.718 | 16.820 | 1.435 | -47.89 | -47.89 .. -42.52 | 14.285 | 1.219 | 86.12 |
+| C-only PEX | ll | 85 | 11.758 | 16.842 | 1.432 | -47.74 | -47.72 .. -42.63 | 14.308 | 1.217 | 86.26 |
+| R+C PEX | ll | 85 | 11.719 | 16.819 | 1.435 | -47.83 | -47.83 .. -42.52 | 14.278 | 1.218 | 86.26 |
 
 Worst phase = the in-band phase farthest from -45 deg (series bias 0 and 0.7 V, as the elem_phase row); the ladder's ripple has peaks near -42.5 and troughs near -47.2 deg of almost equal size, so a shift of 0.1-0.2 deg moves the worst value from a peak to a trough: read the phase range column for the size of the change.  Bulk current and bulk ratio after extraction include the source/drain junction areas and perimeters Magic extracts (the schematic carries its own per-device estimates).  After extraction the bulk current at -40 C is above the 27 C figure, the reverse of the schematic: Magic's netlist puts the whole shared source diffusion of the gate-capacitor fingers on one device and gives every other device as = ps = 0; a zero-area junction in the model keeps a fixed saturation current that does not fall with temperature, which is the likely cause (the netlist is used as extracted; the cold-corner bulk figures after extraction are therefore pessimistic, and still inside the limits).
 
@@ -162,46 +162,69 @@ Bulk tuning at tt 27 C (VB pin from 50 Ohm, limiter in the block): p-well voltag
 
 | V on the VB pin (V) | schematic | C-only PEX |
 |---|---|---|
-| 0.00 | 0.000 V / -0.00 uA / 9.894 | 0.000 V / -0.00 uA / 10.053 |
-| 0.10 | 0.100 V / 0.00 uA / 10.266 | 0.100 V / 0.00 uA / 10.419 |
-| 0.20 | 0.200 V / 0.00 uA / 10.722 | 0.200 V / 0.00 uA / 10.869 |
-| 0.30 | 0.300 V / 0.01 uA / 11.285 | 0.299 V / 0.11 uA / 11.423 |
-| 0.40 | 0.397 V / 0.39 uA / 11.963 | 0.383 V / 2.17 uA / 12.024 |
-| 0.50 | 0.465 V / 4.41 uA / 12.551 | 0.424 V / 9.51 uA / 12.371 |
-| 0.60 | 0.495 V / 13.11 uA / 12.831 | 0.444 V / 19.50 uA / 12.541 |
-| 0.70 | 0.511 V / 23.57 uA / 12.981 | 0.456 V / 30.44 uA / 12.645 |
-| 0.80 | 0.522 V / 34.72 uA / 13.078 | 0.465 V / 41.83 uA / 12.720 |
-| 0.90 | 0.530 V / 46.23 uA / 13.150 | 0.472 V / 53.48 uA / 12.779 |
+| 0.00 | 0.000 V / -0.00 uA / 9.894 | 0.000 V / -0.00 uA / 10.055 |
+| 0.10 | 0.100 V / 0.00 uA / 10.266 | 0.100 V / 0.00 uA / 10.421 |
+| 0.20 | 0.200 V / 0.00 uA / 10.722 | 0.200 V / 0.00 uA / 10.871 |
+| 0.30 | 0.300 V / 0.01 uA / 11.285 | 0.299 V / 0.11 uA / 11.425 |
+| 0.40 | 0.397 V / 0.39 uA / 11.963 | 0.383 V / 2.18 uA / 12.025 |
+| 0.50 | 0.465 V / 4.41 uA / 12.551 | 0.424 V / 9.53 uA / 12.372 |
+| 0.60 | 0.495 V / 13.11 uA / 12.831 | 0.444 V / 19.52 uA / 12.541 |
+| 0.70 | 0.511 V / 23.57 uA / 12.981 | 0.456 V / 30.47 uA / 12.646 |
+| 0.80 | 0.522 V / 34.72 uA / 13.078 | 0.465 V / 41.86 uA / 12.721 |
+| 0.90 | 0.530 V / 46.23 uA / 13.150 | 0.472 V / 53.51 uA / 12.779 |
 
 Series-bias tuning at tt 27 C (Ca per netlist).
 
 | V_series (V) | schematic | C-only PEX |
 |---|---|---|
-| 0.00 | 9.894 | 10.053 |
-| 0.10 | 9.963 | 10.120 |
-| 0.20 | 10.361 | 10.514 |
-| 0.30 | 11.185 | 11.327 |
-| 0.40 | 12.295 | 12.424 |
-| 0.50 | 13.330 | 13.449 |
-| 0.60 | 14.051 | 14.164 |
-| 0.70 | 14.471 | 14.581 |
+| 0.00 | 9.894 | 10.055 |
+| 0.10 | 9.963 | 10.123 |
+| 0.20 | 10.361 | 10.516 |
+| 0.30 | 11.185 | 11.329 |
+| 0.40 | 12.295 | 12.426 |
+| 0.50 | 13.330 | 13.451 |
+| 0.60 | 14.051 | 14.166 |
+| 0.70 | 14.471 | 14.582 |
 
 ![Bode, schematic vs extracted](plots/bode_postlayout.png)
 
 Messages (extracted):
 
-- C-only PEX: elem_phase: -47.77 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
-- C-only PEX: elem_ca_nominal: 8.726 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
-- C-only PEX: elem_tune_series: 1.427 ratio within >= 1.35 ratio (brief >= 1.5)
+- C-only PEX: elem_phase: -47.75 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- C-only PEX: elem_ca_nominal: 8.728 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
+- C-only PEX: elem_tune_series: 1.426 ratio within >= 1.35 ratio (brief >= 1.5)
 - C-only PEX: elem_tune_bulk: 1.17 ratio within >= 1.1 ratio (brief measurable)
-- C-only PEX: elem_bulk_current: 86.12 uA within <= 100 uA (brief (none; the brief asks to state it))
-- C-only PEX: elem_area: 0.09095 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
-- R+C PEX: elem_phase: -47.89 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- C-only PEX: elem_bulk_current: 86.26 uA within <= 100 uA (brief (none; the brief asks to state it))
+- C-only PEX: elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- R+C PEX: elem_phase: -47.83 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
 - R+C PEX: elem_ca_nominal: 8.707 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
 - R+C PEX: elem_tune_series: 1.429 ratio within >= 1.35 ratio (brief >= 1.5)
 - R+C PEX: elem_tune_bulk: 1.171 ratio within >= 1.1 ratio (brief measurable)
-- R+C PEX: elem_bulk_current: 86.12 uA within <= 100 uA (brief (none; the brief asks to state it))
-- R+C PEX: elem_area: 0.09095 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- R+C PEX: elem_bulk_current: 86.26 uA within <= 100 uA (brief (none; the brief asks to state it))
+- R+C PEX: elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+
+## Sign-off
+
+Layout `cpe_element.gds` (top cell cpe_element), checked by `cpelab.signoff`.
+
+| check | result | errors / detail |
+|---|---|---|
+| DRC Magic drc(full) | PASS | 0 |
+| DRC KLayout sky130A_mr.drc feol | PASS | 0 |
+| DRC KLayout sky130A_mr.drc beol | PASS | 0 |
+| DRC KLayout sky130A_mr.drc offgrid | PASS | 0 |
+| LVS Magic + netgen (kit setup) + exact device check | PASS | netgen: match uniquely, property errors: none; device differences: none |
+| structure rules (well_ring (n-well ring of the isolated p-well), covered (gate area(s)), ring (closed p-tap guard ring)) | PASS | all hold |
+| connectivity through conductors only (pins: DNW -> ntap in dnwell, RET -> ptap in substrate) | PASS | every net in metal |
+| area (bounding box) | PASS | 0.09140 mm^2 of 0.1 mm^2 (91.40 %, margin 0.00860 mm^2) |
+
+Device counts per model (fingers x m):
+
+| model | layout | schematic |
+|---|---|---|
+| sky130_fd_pr__nfet_g5v0d10v5 | 168 | 168 |
+| sky130_fd_pr__res_xhigh_po_0p35 | 19 | 19 |
+| sky130_fd_pr__res_xhigh_po_1p41 | 2 | 2 |
 
 ## Plots
 
