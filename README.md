@@ -1,4 +1,4 @@
-# Analog IC lab course on SKY130: the tunable constant-phase element
+# Analog IC lab course on SKY130: the tunable constant-phase element and its self-test chip
 
 Reference designs, labs and graders for a graded analog IC course on the open SKY130 kit.
 The central block is a tunable fractional capacitor, Z = 1/(s^a Ca) with a = 0.5,
@@ -25,7 +25,9 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
 | `blocks/element/` | the constant-phase element: `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
 | `blocks/element_sg13g2/` | the same element on IHP SG13G2 (issue 14): kit hook `kit.SG13G2` for the bench runner, Magic+netgen LVS of record with the kit's set-up (`Cell.kit`), datasheet with "SKY130 vs SG13G2"; sizing through `cpelab.kitsizing` (one kit-parametric sizing for both kits) |
-| `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet; see its README |
+| `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet, layout (`placement`, `signoff`, `postlayout`: Release 4c's amplifier cell); see its README |
+| `blocks/clocks/` | the chopper's clocks (Release 4b): divider RTL (`chop_div.sv`) mapped by yosys to sky130_fd_sc_hd, drawn 1.8 -> 3.3 V level shifters, non-overlap, validated XSPICE fast model, clock-cell layout (OpenROAD-placed hd divider in its own deep n-well + drawn shifters) |
+| `blocks/filter/` | the fractional low-pass filter (order 1.5, -30 dB/dec over 10-100 kHz): design equations, Sallen-Key-type section around the element, pfet buffer; layout not yet drawn for this design |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
 | `spec/spec.yaml` | the one specification table: brief's figure, limit, condition, reason per row; `spec/frozen.sha256` records the Release-1 limits |
@@ -81,6 +83,7 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 | `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
+| `labs/07` | the order-1.5 low-pass design (Python, in the sandbox) | closed form, cut-off and slope of the designed cascade (see the note in blocks/filter/README.md: the lab still teaches phase B's cascade) |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
 
