@@ -243,3 +243,41 @@ def describe(res: Result, step: str) -> str | None:
                "SIGXFSZ": f"file-size limit {res.limits['fsize_mb']} MB"}.get(sig, sig)
         return f"{step} was stopped by {sig} ({why})"
     return None
+
+
+CALL_RUNNER = Path(__file__).with_name("sandbox_calls.py")
+
+
+def run_calls(items, folder: Path, *, module: str, tag: str, timeout: float, mem_mb: int = 2048,
+              show_args: bool = False) -> dict:
+    """Run a Python lab's submission once in the sandbox on every call the selected tests need.
+
+    `items` are the pytest items; each test module may define `calls_for(item)` -> list of
+    {"id", "fn", "args", "array_arg"}.  Returns {"import_error", "answers", "stopped"}: `stopped` says
+    why the sandbox ended early (time, memory, exit code), naming the call that did not return.
+    Raises SandboxError when the sandbox itself cannot start."""
+    calls, seen = [], set()
+    for item in items:
+        for c in getattr(item.module, "calls_for", lambda it: [])(item):
+            if c["id"] not in seen:
+                seen.add(c["id"])
+                calls.append(c)
+    res = run_python(CALL_RUNNER, submission=folder, tag=tag, inputs={"module": module, "calls": calls},
+                     timeout=timeout, mem_mb=mem_mb)
+    out = res.read_json("answers.json") or {}
+    why = describe(res, f"your {module}.py")
+    got = {}
+    for k in range(8):
+        part = res.read_json(f"answers_{k}.json")
+        if isinstance(part, dict):
+            got.update(part)
+    if why:
+        pending = next((c for c in calls if c["id"] not in got), None)
+        if pending:
+            why += f"; the call that did not return: {pending['fn']}" + (
+                f"{tuple(pending['args'])}" if show_args else "")
+    elif res.returncode != 0 and not out:
+        tail = res.output.strip().splitlines()[-1:] or ["no output"]
+        why = f"your {module}.py ended with exit code {res.returncode} before answering ({tail[0][:300]})"
+    res.cleanup()
+    return {"import_error": out.get("import_error"), "answers": got, "stopped": why}

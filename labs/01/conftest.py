@@ -45,31 +45,9 @@ def folder(request):
 @pytest.fixture(scope="session")
 def answers(request, folder):
     """Run the submission once in the sandbox on every call the selected tests need."""
-    calls, seen = [], set()
-    for item in request.session.items:
-        for c in getattr(item.module, "calls_for", lambda it: [])(item):
-            if c["id"] not in seen:
-                seen.add(c["id"])
-                calls.append(c)
     try:
-        res = sandbox.run_python(HERE / "runner.py", submission=folder, tag="lab01",
-                                 inputs={"module": "ladder", "calls": calls},
-                                 timeout=SANDBOX_WALL_S, mem_mb=2048)
+        res = sandbox.run_calls(request.session.items, folder, module="ladder", tag="lab01",
+                                timeout=SANDBOX_WALL_S, show_args=True)
     except sandbox.SandboxError as exc:
         pytest.fail(str(exc), pytrace=False)
-    out = res.read_json("answers.json") or {}
-    why = sandbox.describe(res, "your ladder.py")
-    got = {}
-    for k in range(8):
-        part = res.read_json(f"answers_{k}.json")
-        if isinstance(part, dict):
-            got.update(part)
-    if why:
-        pending = next((c for c in calls if c["id"] not in got), None)
-        where = f"; the call that did not return: {pending['fn']}{tuple(pending['args'])}" if pending else ""
-        why += where
-    elif res.returncode != 0 and not out:
-        tail = res.output.strip().splitlines()[-1:] or ["no output"]
-        why = f"your ladder.py ended with exit code {res.returncode} before answering ({tail[0][:300]})"
-    res.cleanup()
-    return {"import_error": out.get("import_error"), "answers": got, "stopped": why, "seed": SEED}
+    return {**res, "seed": SEED}

@@ -1,11 +1,11 @@
-"""Lab 07 runner: executed INSIDE the sandbox (cpelab.sandbox), never in the grader's process.
+"""The call runner of the Python labs (01, 07): executed INSIDE the sandbox (cpelab.sandbox.run_calls
+binds this one file read-only), never in the grader's process; it imports nothing of the course.
 
-The same generic runner as labs/01/runner.py (a copy: each lab folder is self-contained for the
-sandbox): reads inputs.json ({"module": "lpf", "calls": [{"id", "fn", "args", "array_arg"}]}), imports
-the student's module from sub/ (answers.json: {"import_error": str|None}), makes the calls in one
-forked process per core, each writing answers_<k>.json ({id: {...}}) after every call.  Values are
-plain JSON: complex -> {"re", "im"}, arrays/lists -> {"list", "shape"}, dicts -> {"dict"}; anything
-else -> {"type": name}.
+Reads inputs.json ({"module": "ladder", "calls": [{"id", "fn", "args", "array_arg"}]}) from the
+work folder, imports the student's module from sub/ (answers.json: {"import_error": str|None}),
+then makes the calls in one forked process per core, each writing answers_<k>.json ({id: {...}})
+after every call, so that a call that never returns is named by the grader.  Values are encoded as plain JSON:
+complex -> {"re", "im"}, arrays/lists -> lists, dicts -> dicts; anything else -> {"type": name}.
 """
 import importlib.util
 import json

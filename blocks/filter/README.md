@@ -298,8 +298,8 @@ after extraction (tests/test_filter_layout.py).
   met); not investigated.
 - Lab 07 (`labs/07/`, reference `reference/lab07/`): design equations in Python, run only in the sandbox
   (`cpelab.sandbox`, as lab 01), graded by closed form and by simulating the student's values in this
-  filter (in the grader's process, on numbers only); no layout part.  `labs/07/runner.py` is a copy of
-  lab 01's generic runner (not factored into cpelab).
+  filter (in the grader's process, on numbers only); no layout part.  Labs 01 and 07 share one call runner,
+  `cpelab/sandbox_calls.py`, through `cpelab.sandbox.run_calls`.
 - Mismatch: fc sigma 2.5 % (30 samples) is larger than the element's Ca sigma (0.27 %).  Measured
   once by hand (30 copies of a single res_xhigh_po_0p35 L = 36.5 um, tt_mm, seed 20261216): R sigma
   1.28 %; the closed form gives fc ~ Ra^-1.5 Rb^-0.25 near the design point, so the Ra draw alone accounts
