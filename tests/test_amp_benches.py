@@ -9,6 +9,9 @@ import pytest
 from cpelab import spec
 from blocks.amplifier import datasheet
 
+# judged on the extracted layout, not by the pre-layout datasheet (tests/test_amp_layout_proof.py::
+# test_postlayout_rows holds exactly this set)
+LAYOUT_ROWS = {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_area"}
 
 @pytest.fixture(scope="module")
 def result():
@@ -20,7 +23,8 @@ def test_every_amplifier_limit_row_passes(result):
     r, fig = result
     verdicts = datasheet.judge(fig)
     rows = spec.load()
-    amp_limits = {k for k, v in rows.items() if v.block == "amplifier" and v.kind == "limit"}
+    amp_limits = {k for k, v in rows.items()
+                  if v.block == "amplifier" and v.kind == "limit" and k not in LAYOUT_ROWS}
     judged = {v["id"] for v in verdicts if v["kind"] == "limit"}
     assert judged == amp_limits, f"rows not judged: {amp_limits - judged}"
     bad = [v["msg"] for v in verdicts if not v["ok"]]
@@ -31,13 +35,13 @@ def test_info_rows_printed(result, tmp_path):
     r, fig = result
     verdicts = datasheet.judge(fig)
     rows = spec.load()
-    infos = {k for k, v in rows.items() if v.block == "amplifier" and v.kind == "info"}
+    infos = {k for k, v in rows.items() if v.block == "amplifier" and v.kind == "info" and k not in LAYOUT_ROWS}
     assert infos <= {v["id"] for v in verdicts}
     datasheet.make_plots(r, tmp_path / "plots")
     datasheet.write_md(r, fig, verdicts, tmp_path / "datasheet.md", tmp_path / "plots")
     text = (tmp_path / "datasheet.md").read_text()
     for rid in rows:
-        if rows[rid].block == "amplifier":
+        if rows[rid].block == "amplifier" and rid not in LAYOUT_ROWS:
             assert f"| {rid} |" in text
     assert len(list((tmp_path / "plots").glob("*.png"))) == 6
 
