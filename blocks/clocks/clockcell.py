@@ -192,7 +192,7 @@ STRUCTURE = (
     ("covered", {"what": ("nwell",), "by": "nwell", "label": "n-well"}),
 )
 CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lvs_netlist, layers=L,
-            devices=pnr.hd_cells() + LS.KIT_DEVICES, structure=STRUCTURE[:1], lvs_exact=False,
+            devices=pnr.LazyDevices(pnr.hd_cells) + LS.KIT_DEVICES, structure=STRUCTURE[:1], lvs_exact=False,
             lvs_extract="extract_hier.tcl")
 FLOW = Flow(CELL)
 

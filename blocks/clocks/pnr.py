@@ -94,6 +94,25 @@ def hd_cells() -> tuple:
     return tuple(sorted(synth.cell_counts())) + HD_FETS
 
 
-DIV_CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lvs_netlist, devices=hd_cells(),
+class LazyDevices:
+    """A cell's device list computed when the sign-off flow first reads it (tuple(cell.devices)), not
+    on import: the hd cell list needs the yosys netlist, and importing the clock block (the amplifier's
+    benches do) must not run yosys.  A missing yosys is then a SynthError naming the cause."""
+    def __init__(self, fn):
+        self.fn, self._v = fn, None
+
+    def __iter__(self):
+        if self._v is None:
+            self._v = tuple(self.fn())
+        return iter(self._v)
+
+    def __add__(self, other):
+        return LazyDevices(lambda: tuple(self) + tuple(other))
+
+    def __repr__(self):
+        return f"LazyDevices({self._v if self._v is not None else self.fn.__name__})"
+
+
+DIV_CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lvs_netlist, devices=LazyDevices(hd_cells),
                 lvs_extract="extract_hier.tcl", lvs_exact=True)
 DIV_FLOW = Flow(DIV_CELL)
