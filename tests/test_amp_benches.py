@@ -2,7 +2,8 @@
 passes on the reference block, every info row is printed, and the figures are sane.
 
 One module-scoped run of blocks.amplifier.datasheet.collect() (gain at tt 27 C 3.3 V, ss -40 C
-3.0 V, ff 85 C 3.6 V; Monte Carlo seeds 1-8; PSRR and element-source seeds 1-3; start-up; noise)."""
+3.0 V, ff 85 C 3.6 V and Monte Carlo seeds 1-4 with the clock block driving the switches; PSRR and
+element-source seeds 1-3, start-up and noise with voltage-source clocks)."""
 import numpy as np
 import pytest
 
@@ -29,6 +30,16 @@ def test_every_amplifier_limit_row_passes(result):
     assert judged == amp_limits, f"rows not judged: {amp_limits - judged}"
     bad = [v["msg"] for v in verdicts if not v["ok"]]
     assert not bad, bad
+
+
+def test_judged_gain_offset_supply_come_from_the_clock_path(result):
+    """Issues 10/11: the judged gain, offset, CMRR and supply figures of CI are the clock block's."""
+    r, fig = result
+    assert r["clk_by_bench"]["gain"] == "block" and r["clk_by_bench"]["mc"] == "block"
+    assert len(r["mc"]) >= 3
+    # the clock block's shifters draw from AVDD: more than the amplifier alone, by a little
+    assert all(x["idd_uA"] > 100 for x in r["gain"])
+    assert not fig["stuck"], fig["stuck"]
 
 
 def test_info_rows_printed(result, tmp_path):

@@ -34,6 +34,7 @@ def test_quarter_period_fault_is_refused_with_the_block():
 
 
 def test_block_model_file_keeps_the_clock_fets():
+    sub = ".subckt sky130_fd_pr__nfet_01v8 "
     j = b.Job(tag="t", run="", clk_src="block").to_job()
-    assert "_clk_" in j.model.name
-    assert "_clk_" not in b.Job(tag="t", run="", clk_src="ideal").to_job().model.name
+    assert sub in j.model.read_text().lower().replace(".subckt  ", ".subckt ")
+    assert sub not in b.Job(tag="t", run="", clk_src="ideal").to_job().model.read_text().lower().replace(".subckt  ", ".subckt ")

@@ -15,8 +15,8 @@ ROWS = spec.load()
 SEEDS = [1, 2, 3]
 
 
-def _offset_row(clk):
-    r = c.mc(SEEDS, clk=clk, tag=f"fault_{clk}", per_job=1)
+def _offset_row(clk, seeds=SEEDS):
+    r = c.mc(seeds, clk=clk, tag=f"fault_{clk}_{b.CLOCK_SOURCE}", per_job=1)
     return ROWS["amp_offset"].judge(b.mc_stat([x["offset_uV"] for x in r])["mean_abs_3s"])
 
 
@@ -25,12 +25,15 @@ def _gain_row(**kw):
     return ROWS["amp_gain"].judge(g), g
 
 
-@pytest.mark.parametrize("clk", ["quarter", "inverted"])
-def test_misphased_demodulator_fails_offset_and_gain(clk):
-    ok, msg = _offset_row(clk)
-    assert not ok, f"demodulator {clk}: offset row still passes: {msg}"
-    (ok, msg), g = _gain_row(clk=clk, tag=f"fault_gain_{clk}")
-    assert not ok, f"demodulator {clk}: gain row still passes: {msg}"
+# the quarter-period delay exists only with voltage-source clocks; the inverted demodulator is planted
+# through the clock block (its PHD pins taken from the wrong phase of chop_clk: PH1B for PH1)
+@pytest.mark.parametrize("clk,src", [("quarter", "ideal"), ("inverted", "block")])
+def test_misphased_demodulator_fails_offset_and_gain(clk, src):
+    with b.clock_source(src):
+        ok, msg = _offset_row(clk, SEEDS if src == "ideal" else SEEDS[:2])
+        assert not ok, f"demodulator {clk} ({src} clocks): offset row still passes: {msg}"
+        (ok, msg), g = _gain_row(clk=clk, tag=f"fault_gain_{clk}_{src}")
+        assert not ok, f"demodulator {clk} ({src} clocks): gain row still passes: {msg}"
 
 
 @pytest.mark.parametrize("scale", [1.03, 0.97])

@@ -8,6 +8,7 @@ the functions at the end of this file (lock-in over whole periods, window means,
 from __future__ import annotations
 
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,13 +29,18 @@ F_SIG = 1e3
 VCM = 1.2
 GAIN_NOM = 100.0
 T_SETTLE = 0.2e-3        # start of every measuring window (>= 40 closed-loop time constants of 5 us)
+T_RAMP = 5e-6            # power-up ramp of AVDD, IREF and the input common mode in every chopped bench
 MAX_WORKERS = 3          # at most 3 simulators at once (CPELAB_JOBS lowers it further)
 
 # Where the chopping clocks come from (the one-line swap of issue 10):
 #   "ideal": voltage sources (10 ns edges, 100 ns non-overlap), PHD* wired as below;
-#   "block": the Release-4b clock block (blocks/clocks: XSPICE divider + drawn 1.8 -> 3.3 V level
-#            shifters and non-overlap) from its own supplies DVDD 1.8 V and AVDD (the amplifier's).
+#   "block": the Release-4b clock block chop_clk (drawn 1.8 -> 3.3 V level shifters with their
+#            non-overlap at transistor level, from the amplifier's AVDD; the divider as the replayed
+#            waveform of its XSPICE fast model: blocks.clocks.fastmodel.replay_file);
+#   "block-xspice": the same with the XSPICE divider in line (4-5x slower; the replay is checked
+#            against it, tests/test_amp_clockpath.py).
 CLOCK_SOURCE = "ideal"
+BLOCK_SOURCES = ("block", "block-xspice")
 # Which res_xhigh_po model the chopped benches use: True = the constant-value stand-in
 # (blocks/amplifier/models.py; CI short form, ~3x faster), False = the kit's own expression model
 # (long form, the signed-off figures).  tests/test_amp_models.py compares the two at tt 27 C.
@@ -98,23 +104,40 @@ def ideal_clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-
     return "\n".join(lines)
 
 
+@contextmanager
+def clock_source(src: str):
+    """Run the benches inside with this CLOCK_SOURCE (jobs read it when they are built and run)."""
+    global CLOCK_SOURCE
+    if src not in ("ideal",) + BLOCK_SOURCES:
+        raise ValueError(f"unknown clock source {src!r}")
+    saved = CLOCK_SOURCE
+    CLOCK_SOURCE = src
+    try:
+        yield
+    finally:
+        CLOCK_SOURCE = saved
+
+
 def slow_factor() -> float:
     """Timeout factor: a chopped run with the clock block takes 15-40x one with ideal clocks."""
-    return 40.0 if CLOCK_SOURCE == "block" else 1.0
+    return {"block": 4.0, "block-xspice": 40.0}.get(CLOCK_SOURCE, 1.0)
 
 
 def clock_block_available() -> bool:
     return (spice.ROOT / "blocks/clocks/benches.py").is_file()
 
 
-def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD) -> str:
+def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD, t_stop: float | None = None,
+                 inline: bool = False) -> str:
     """The clock block driving the switches: chop_clk (MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS)
     from the bench's AVDD pin (after the package model) and its own DVDD source VDDD (1.8 V, also
     through 2 nH + 0.1 Ohm), MCLK 1.28 MHz 0/1.8 V; RSTB released at 0.6 us + td (held in reset,
     PH1 low / PH2 low, until then).  Demodulator: PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B,
     PHD2B = PH1 (make-before-break), wired by zero-volt sources so each pin has its own current
     probe; mode 'inverted' swaps them (planted fault).  'quarter' has no counterpart: a quarter-
-    period delay does not exist in the block (the ideal clocks plant it)."""
+    period delay does not exist in the block (the ideal clocks plant it).
+    Unless `inline`, the divider is the replay of its XSPICE fast model up to t_stop (same MCLK and
+    RSTB as below); MCLK and RSTB sources then stay at 0 V (their edges are in the recorded PH1/PH2)."""
     if not clock_block_available():
         raise spice.SimulationError("CLOCK_SOURCE 'block': blocks/clocks/benches.py is not in this tree "
                                     "(the clock block is not merged yet)")
@@ -124,22 +147,29 @@ def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD) -> str
     tp = 1 / MCLK_HZ
     e = 0.5e-9
     a, bb = ("PH1", "PH1B") if mode == "normal" else ("PH1B", "PH1")
-    return "\n".join(clock_includes(fast=True, vl=vl) + [
-        "VDDD vddd 0 dc {:g}".format(vl), "LPDD vddd dvdd1 2n", "RPDD dvdd1 DVDD 0.1",
-        f"VCLK MCLK 0 PULSE(0 {vl:g} 1u {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
-        f"VRST RSTB 0 PWL(0 0 {0.6e-6 + td:g} 0 {0.6e-6 + td + e:g} {vl:g})",
+    if inline or t_stop is None:
+        inc = clock_includes(fast=True, vl=vl)
+        src = [f"VCLK MCLK 0 PULSE(0 {vl:g} 1u {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
+               f"VRST RSTB 0 PWL(0 0 {0.6e-6 + td:g} 0 {0.6e-6 + td + e:g} {vl:g})"]
+    else:
+        inc = clock_includes(fast=True, vl=vl, replay=dict(t_stop=t_stop * 1.001 + 1e-6, mclk_hz=MCLK_HZ,
+                                                           t_mclk=1e-6, t_rst=0.6e-6 + td, e=e))
+        src = ["* divider replayed (MCLK 1.28 MHz from 1 us, RSTB released at "
+               f"{0.6e-6 + td:g} s are in its recorded PH1/PH2)", "VCLK MCLK 0 0", "VRST RSTB 0 0"]
+    return "\n".join(inc + [
+        "VDDD vddd 0 dc {:g}".format(vl), "LPDD vddd dvdd1 2n", "RPDD dvdd1 DVDD 0.1", *src,
         "XCLK MCLK RSTB PH1 PH1B PH2 PH2B DVDD AVSS AVDD AVSS chop_clk",
         f"VD1 PHD1 {a} 0", f"VD1B PHD1B {bb} 0", f"VD2 PHD2 {bb} 0", f"VD2B PHD2B {a} 0"])
 
 
 def clocks(mode: str = "normal", tnov: float = 100e-9, tedge: float = 10e-9, td: float = 0.0,
-           src: str | None = None) -> str:
+           src: str | None = None, t_stop: float | None = None) -> str:
     """The $CLOCKS text of a chopped bench: ideal sources or the clock block (CLOCK_SOURCE)."""
     src = src or CLOCK_SOURCE
     if src == "ideal":
         return ideal_clocks(mode, tnov, tedge, td)
-    if src == "block":
-        return block_clocks(mode, td)
+    if src in BLOCK_SOURCES:
+        return block_clocks(mode, td, t_stop=t_stop, inline=src == "block-xspice")
     raise ValueError(f"unknown clock source {src!r}")
 
 
@@ -191,10 +221,17 @@ class Job:
         """Every placeholder of the deck except $MODELS."""
         p = {"TITLE": self.tag, "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}",
              "VCM": f"{VCM:g}", "TCHOP": f"{T_CHOP:g}", "TNOV": f"{self.tnov:g}",
-             "TEDGE": f"{self.tedge:g}", "VDDSRC": "dc {vdd}", "VSSSRC": "", "IREFSRC": "dc 5u",
+             "TEDGE": f"{self.tedge:g}", "VDDSRC": f"pwl(0 0 {T_RAMP:g} {{vdd}})", "VDDRIP": "", "VSSSRC": "",
+             "IREFSRC": f"pwl(0 0 {T_RAMP:g} 5u)", "VCMSRC": "dc {vcm}",
              "CMSRC": "", "DMP": "", "DMN": "", "OPTIONS": "", "SOURCE": source(self.src),
              "ELEMENTINC": Lazy(lambda: f".include {element_netlist()}") if self.src == "element" else "",
-             "CLOCKS": Lazy(clocks, self.clk, self.tnov, self.tedge, self.clk_td, self.clk_src), "RUN": self.run}
+             "CLOCKS": Lazy(clocks, self.clk, self.tnov, self.tedge, self.clk_td, self.clk_src, run_tstop(self.run)),
+             "RUN": self.run}
+        if self.src == "element":
+            # the element is a fractional-order (power-law) impedance: a power-up recharges the input
+            # through it far slower than the 0.2 ms settling window (seeds 1-3, tt 27 C: outputs' common
+            # mode still 1.143 V, offsets 285-1329 uV); its benches start from the operating point
+            p.update(VDDSRC="dc {vdd}", IREFSRC="dc 5u")
         p.update(self.params)
         return p
 
@@ -204,11 +241,17 @@ class Job:
                          mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect, timeout=self.timeout,
                          model=self.model or models.model_file(self.corner, self.mm,
                                                  LINEAR_R if self.linear_r is None else self.linear_r,
-                                                 clock_fets=(self.clk_src or CLOCK_SOURCE) == "block"), label=self.tag,
+                                                 clock_fets=(self.clk_src or CLOCK_SOURCE) in BLOCK_SOURCES), label=self.tag,
                          bench=Path(self.deck).stem, keep=models.FETS)
 
     def text(self) -> str:
         return self.to_job().text()
+
+
+def run_tstop(run: str) -> float | None:
+    """The longest `tran` stop time of a control text (the clock replay's length)."""
+    stops = [float(m) for m in re.findall(r"^\s*tran\s+\S+\s+(\S+)", run, re.M)]
+    return max(stops) if stops else None
 
 
 def n_workers(n: int) -> int:

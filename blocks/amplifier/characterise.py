@@ -23,6 +23,9 @@ CM_AMP = 0.1             # common-mode test amplitude (peak)
 RIPPLE = 10e-3           # supply ripple / ground bounce amplitude (peak) at the source side
 SEEDS_CI = list(range(1, 9))
 SEEDS_LONG = list(range(1, 31))
+T_NOISE_SHORT = 20.2e-3   # chopped / static noise transients (CI)
+T_NOISE_LONG = 25.2e-3    # long form: NOISE_REPS_LONG records of 25 ms each (100 ms of record)
+NOISE_REPS_LONG = 4
 
 
 def _dm(amp=DM_AMP, f=b.F_SIG):
@@ -83,7 +86,7 @@ def psrr(seeds, corner="tt", temp=27.0, vdd=3.3, amp=None, times=None, tag="psrr
     per_job = per_job or max(1, int(np.ceil(len(seeds) / b.MAX_WORKERS)))
     groups = [seeds[i:i + per_job] for i in range(0, len(seeds), per_job)]
     jobs = [b.Job(tag=f"{tag}_{corner}_{temp:g}_{g[0]}", corner=corner, temp=temp, vdd=vdd, amp=amp, mm=True,
-                  params={"VDDSRC": f"dc {{vdd}} sin({{vdd}} {RIPPLE:g} {b.F_SIG:g})",
+                  params={"VDDRIP": f"sin(0 {RIPPLE:g} {b.F_SIG:g})",
                           "VSSSRC": f"sin(0 {RIPPLE:g} {2 * b.F_SIG:g})"},
                   run=b.tran(TSTOP, "p.dat", b.VEC, seeds=g), expect=tuple(f"p_{s}.dat" for s in g),
                   timeout=(120 + 60 * len(g)) * b.slow_factor())
@@ -118,7 +121,7 @@ def startup(cases=((10e-6, 0.0), (10e-6, "after"), (1e-3, 0.0), (1e-3, "after"))
         jobs.append(b.Job(tag=f"{tag}_{tramp * 1e6:g}us_{'after' if td else 'before'}", clk_td=td,
                           params={"VDDSRC": f"pwl(0 0 {tramp:g} {{vdd}})",
                                   "IREFSRC": f"pwl(0 0 {tramp:g} 5u)",
-                                  "CMSRC": f"pwl(0 {-b.VCM:g} {tramp:g} 0)"},
+                                  "VCMSRC": f"pwl(0 0 {tramp:g} {b.VCM:g})"},
                           run=b.tran(t_end, "s.dat", vec, maxstep=200e-9), expect=("s.dat",)))
         meta.append((tramp, td, t_end))
     wds = b.run_jobs(jobs, times=times)
@@ -242,37 +245,50 @@ def noise_tran(fit: dict, tstop=20e-3, nt=1e-6, chopped=True, seed=5, times=None
 
 
 def noise_tran_pair(fit: dict, tstop=20e-3, nt=1e-6, seed=5, times=None, tag="trnoise",
-                    which=(True, False), seg=10e-3) -> list[dict]:
+                    which=(True, False), seg=10e-3, reps: int = 1) -> list[dict]:
     """Chopped and static transients (run in parallel) with trnoise sources sized from the static
     fit, one per op-amp carrying half the amplifier's PSD.  White: NA sqrt(2 NT) = density; 1/f:
     0.58 NAMP/sqrt(f) (kit-notes).  Zero input; output PSD by Welch (10 ms Hann segments, 50 %
-    overlap: 100 Hz bins), divided by the nominal gain squared."""
+    overlap: 100 Hz bins), divided by the nominal gain squared.
+    reps: independent records per kind (run in parallel), their Welch PSDs averaged: `reps` records of
+    `tstop` give the statistics of one record reps times as long, in a fraction of the wall time.
+    trnoise is NOT reproducible in this ngspice: two runs of the same deck give different noise
+    records from the first time step (setseed, `.option seed`, rndseed in .spiceinit and one OpenMP
+    thread tried; README 'Noise with the clock block'), so `seed` labels a run, it does not fix it."""
     from scipy.signal import welch
     per = fit["floor"] / 2
     na = np.sqrt(per) / np.sqrt(2 * nt)
     namp = np.sqrt(max(fit["k1f"], 0.0) / 2) / 0.58
-    jobs = []
+    jobs, kinds = [], []
     for chopped in which:
-        name = f"{tag}_{'chop' if chopped else 'static'}"
-        amp = _noisy_netlist(b.amp_netlist(), b.WORK / name / "chopper_ia_noisy.spice", na, nt, namp)
-        j = b.Job(tag=name, amp=amp, run=f"setseed {seed}\n" + b.tran(tstop, "n.dat", b.VEC, maxstep=nt),
-                  expect=("n.dat",), timeout=1800)
-        if not chopped:
-            j.params["CLOCKS"] = STATIC_CLOCKS
-        jobs.append(j)
+        for k in range(reps):
+            name = f"{tag}_{'chop' if chopped else 'static'}" + (f"_r{k + 1}" if reps > 1 else "")
+            amp = _noisy_netlist(b.amp_netlist(), b.WORK / name / "chopper_ia_noisy.spice", na, nt, namp)
+            j = b.Job(tag=name, amp=amp, run=f"setseed {seed + k}\n" + b.tran(tstop, "n.dat", b.VEC, maxstep=nt),
+                      expect=("n.dat",), timeout=max(1800, 1800 * tstop / 20e-3 * (b.slow_factor() if chopped else 1)))
+            if not chopped:
+                j.params["CLOCKS"] = STATIC_CLOCKS
+            jobs.append(j)
+            kinds.append(chopped)
     wds = b.run_jobs(jobs, times=times)
     out = []
-    for wd in wds:
-        d = b.read(wd / "n.dat", tstop)
-        t0 = b.T_SETTLE
-        tu = np.arange(t0, tstop, nt)
-        v = np.interp(tu, d["t"], d["vod"])
-        f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(seg / nt)), window="hann")
-        s_in = p / b.GAIN_NOM ** 2
+    for chopped in which:
+        ps, rip = [], []
+        for wd in [w for w, k in zip(wds, kinds) if k == chopped]:
+            d = b.read(wd / "n.dat", tstop)
+            t0 = b.T_SETTLE
+            tu = np.arange(t0, tstop, nt)
+            v = np.interp(tu, d["t"], d["vod"])
+            f, p = welch(v - v.mean(), fs=1 / nt, nperseg=int(round(seg / nt)), window="hann")
+            ps.append(p / b.GAIN_NOM ** 2)
+            rip.append(1e3 * abs(b.lockin(d["t"], d["vod"], b.F_CHOP, t0, t0 + 1e-2)))
+        s_in = np.mean(ps, axis=0)
         band = (f >= 100) & (f <= 1000)
         out.append({"f": f, "s_in": s_in, "band_nV": float(np.sqrt(np.mean(s_in[band])) * 1e9),
-                    "ripple_mV": 1e3 * abs(b.lockin(d["t"], d["vod"], b.F_CHOP, t0, t0 + 1e-2)),
-                    "na": na, "namp": namp, "nt": nt, "tstop": tstop, "seed": seed})
+                    "band_each_nV": [float(np.sqrt(np.mean(q[band])) * 1e9) for q in ps],
+                    "ripple_mV": float(max(rip)), "reps": reps, "record_s": reps * (tstop - b.T_SETTLE),
+                    "na": na, "namp": namp, "nt": nt, "tstop": tstop, "seed": seed, "clocks": b.CLOCK_SOURCE
+                    if chopped else "held (static)"})
     return out
 
 

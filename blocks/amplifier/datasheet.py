@@ -32,10 +32,22 @@ ALL_CORNERS = [(k, t, v) for k in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0
 
 
 CLOCK_TEXT = {
-    "ideal": "Clocks: voltage sources (10 ns edges, 100 ns non-overlap, PHD1 = PH1, PHD2 = PH1B), not yet the "
-             "Release-4b clock block (blocks.amplifier.benches.CLOCK_SOURCE = \"ideal\").",
-    "block": "Clocks: the Release-4b clock block (chop_clk: XSPICE divider, drawn 1.8 -> 3.3 V level shifters, "
-             "non-overlap) from DVDD 1.8 V and the amplifier's AVDD (CLOCK_SOURCE = \"block\")."}
+    "ideal": "voltage sources (10 ns edges, 100 ns non-overlap, PHD1 = PH1, PHD2 = PH1B)",
+    "block": "the Release-4b clock block chop_clk driving the switches (drawn 1.8 -> 3.3 V level shifters and "
+             "their non-overlap at transistor level from the amplifier's AVDD pin, after the package model; the "
+             "divider as the replayed waveform of its XSPICE fast model, MCLK 1.28 MHz, DVDD 1.8 V)",
+    "block-xspice": "the clock block with its XSPICE divider in line"}
+
+
+def clock_text(r: dict) -> str:
+    by = r.get("clk_by_bench") or {}
+    srcs = set(by.values()) or {r.get("clk_src", "ideal")}
+    if len(srcs) == 1:
+        return f"Clocks in every chopped bench: {CLOCK_TEXT[srcs.pop()]}."
+    return "Clocks: " + "; ".join(f"{', '.join(k for k, v in by.items() if v == s)}: {CLOCK_TEXT[s]}"
+                                  for s in sorted(srcs)) + "."
+
+
 RES_TEXT = {
     "kit": "Resistors: every chopped transient (gain, offset/CMRR Monte Carlo, PSRR, start-up, noise transient) "
            "uses the kit's own res_xhigh_po model; the static .noise runs both it (no body noise in ngspice) and "
@@ -73,55 +85,129 @@ def clock_load(times=None) -> dict:
     return out
 
 
-def collect(long: bool = False, log=print, kit_r: bool | None = None) -> dict:
+# Which clocks drive the switches in each bench.  Long form: the clock block in every chopped bench
+# (the signed-off figures), and the whole set again with voltage-source clocks as the comparison
+# column.  Short form (CI): the clock block in the gain and the offset/CMRR Monte Carlo benches (the
+# judged gain, offset, CMRR and supply figures), voltage-source clocks in the others.
+SHORT_BLOCK_BENCHES = ("gain", "mc")
+SEEDS_CI_BLOCK = [1, 2, 3, 4]
+
+
+clock_source = b.clock_source
+
+
+def collect(long: bool = False, log=print, kit_r: bool | None = None, clocks: str | None = None,
+            compare: bool | None = None) -> dict:
     """Run the benches.  kit_r (default: the long form): the chopped benches use the kit's own
-    res_xhigh_po model; otherwise the constant-value stand-in (faster; compared in README)."""
+    res_xhigh_po model; otherwise the constant-value stand-in (faster; compared in README).
+    clocks: "block" (default) or "ideal" (voltage sources everywhere).  compare (default: the long
+    form with the clock block): the whole set again with voltage-source clocks, r["ideal"]."""
     kit_r = long if kit_r is None else kit_r
+    clocks = clocks or "block"
+    compare = (long and clocks == "block") if compare is None else compare
     saved = b.LINEAR_R
     b.LINEAR_R = not kit_r
     try:
-        r = _collect(long, log)
+        r = _collect(long, log, clocks)
+        if compare:
+            log("comparison column: every bench again with voltage-source clocks")
+            r["ideal"] = _collect(long, log, "ideal", tag="i_")
+            r["ideal"]["res_model"] = "kit" if kit_r else "stand-in"
     finally:
         b.LINEAR_R = saved
     r["res_model"] = "kit" if kit_r else "stand-in"
     return r
 
 
-def _collect(long: bool, log) -> dict:
+def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
     times: dict = {}
-    r: dict = {"form": "long" if long else "short", "times": times, "clk_src": b.CLOCK_SOURCE}
+    src = (lambda bench: clocks) if (long or clocks == "ideal") else \
+        (lambda bench: "block" if bench in SHORT_BLOCK_BENCHES else "ideal")
+    r: dict = {"form": "long" if long else "short", "times": times, "clk_src": clocks,
+               "clk_by_bench": {k: src(k) for k in ("gain", "mc", "mc_el", "mc50", "psrr", "startup", "noise")}}
     t0 = time.monotonic()
-    seeds = c.SEEDS_LONG if long else c.SEEDS_CI
+    side = None
+    if long and clocks in b.BLOCK_SOURCES:
+        # one simulator beside the benches: the divider's transistor-level supply current and the fast
+        # model's agreement with the transistor-level divider at every FET corner x temperature used
+        from concurrent.futures import ThreadPoolExecutor
+        pool = ThreadPoolExecutor(1)
+        side = pool.submit(lambda: (divider_supply(times), clock_agreement(times)))
+    seeds = c.SEEDS_LONG if long else (SEEDS_CI_BLOCK if src("mc") in b.BLOCK_SOURCES else c.SEEDS_CI)
     seeds_small = c.SEEDS_LONG if long else [1, 2, 3]
-    log("bench 1/7: gain over corners")
-    r["gain"] = c.gain(ALL_CORNERS if long else CI_CORNERS, times=times)
-    log("bench 4-5: Monte Carlo, 1 kOhm source (offset, CMRR 1 kHz)")
-    r["mc"] = c.mc(seeds, times=times)
-    log("bench 5: Monte Carlo, element as source")
-    r["mc_el"] = c.mc(seeds_small, src="element", times=times, tag="mcel")
+    with clock_source(src("gain")):
+        log(f"bench 1/7: gain over corners ({b.CLOCK_SOURCE} clocks)")
+        r["gain"] = c.gain(ALL_CORNERS if long else CI_CORNERS, times=times, tag=f"{tag}gain")
+    with clock_source(src("mc")):
+        log("bench 4-5: Monte Carlo, 1 kOhm source (offset, CMRR 1 kHz)")
+        r["mc"] = c.mc(seeds, times=times, tag=f"{tag}mc")
+    with clock_source(src("mc_el")):
+        log("bench 5: Monte Carlo, element as source")
+        r["mc_el"] = c.mc(seeds_small, src="element", times=times, tag=f"{tag}mcel")
     if long:
-        log("bench 4: CMRR at 50 Hz, seeds 1-6")
-        r["mc50"] = c.mc(list(range(1, 7)), times=times, f_cm=50.0, tag="mc50", per_job=2)
-    log("bench 3: PSRR")
-    r["psrr"] = c.psrr(seeds_small, times=times)
-    log("bench 6: start-up")
-    r["startup"] = c.startup(times=times)
+        with clock_source(src("mc50")):
+            log("bench 4: CMRR at 50 Hz, seeds 1-6")
+            r["mc50"] = c.mc(list(range(1, 7)), times=times, f_cm=50.0, tag=f"{tag}mc50", per_job=2)
+    with clock_source(src("psrr")):
+        log("bench 3: PSRR")
+        r["psrr"] = c.psrr(seeds_small, times=times, tag=f"{tag}psrr")
+    with clock_source(src("startup")):
+        log("bench 6: start-up")
+        r["startup"] = c.startup(times=times, tag=f"{tag}startup")
     log("bench 2: noise")
-    r["ns"] = c.noise_static(times=times)
-    r["ns_el"] = c.noise_static(src="element", times=times, tag="noiseel")
+    r["ns"] = c.noise_static(times=times, tag=f"{tag}noise")
+    r["ns_el"] = c.noise_static(src="element", times=times, tag=f"{tag}noiseel")
     r["fit"] = c.fet_fit(r["ns"])
-    tn = 100.2e-3 if long else 20.2e-3
-    r["tr_chop"], r["tr_static"] = c.noise_tran_pair(r["fit"], tstop=tn, nt=2e-6, times=times)
+    tn = c.T_NOISE_LONG if long else c.T_NOISE_SHORT
+    with clock_source(src("noise")):
+        r["tr_chop"], r["tr_static"] = c.noise_tran_pair(r["fit"], tstop=tn, nt=2e-6, times=times, tag=f"{tag}trnoise",
+                                                         reps=c.NOISE_REPS_LONG if long else 1)
     log("static rejection curves and clock loads")
     worst = min(r["mc"], key=lambda x: x["cmrr_dB"])["seed"]
-    j = b.Job(tag=f"acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",
+    j = b.Job(tag=f"{tag}acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",
               expect=("cm.dat", "vdd.dat"))
     wd = b.run_jobs([j], times=times)[0]
     r["acrej"] = {"seed": worst, "cm": spice.read_table(wd / "cm.dat"), "vdd": spice.read_table(wd / "vdd.dat")}
     r["clk"] = clock_load(times=times)
     r["skew"] = c.skew_ids(times=times)
+    if side is not None:
+        log("waiting for the divider's transistor-level supply current and the fast-model agreement runs")
+        r["div_supply"], r["clk_agree"] = side.result()
+        pool.shutdown()
     r["wall_s"] = time.monotonic() - t0
     return r
+
+
+AGREE_CONDS = [(k, t) for k in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)]
+
+
+def clock_agreement(times: dict | None = None) -> list[dict]:
+    """blocks.clocks.benches.compare_fast (XSPICE divider against the hd cells at transistor level, a
+    3-stage divider over 2.5 periods, PH1/PH1B/PH2/PH2B edges within 0.5 ns) at every FET corner and
+    temperature the amplifier's benches use (DVDD 1.8 V, AVDD 3.3 V): licenses the fast divider there."""
+    from blocks.clocks import benches as cb
+    out = []
+    for corner, temp in AGREE_CONDS:
+        t0 = time.monotonic()
+        r = cb.compare_fast(cb.Cond(corner, temp, 1.8, 3.3), workers=1)
+        if times is not None:
+            times[f"clk_agree_{corner}_{temp:g}"] = time.monotonic() - t0
+        out.append({"corner": corner, "temp": temp, "agree": r["agree"], "max_edge_diff_ns": r["max_edge_diff_ns"],
+                    "edge_counts_equal": r["edge_counts_equal"]})
+    return out
+
+
+def divider_supply(times: dict | None = None) -> dict:
+    """The clock block's transistor-level chop_clk over one chop period (hd cells from the kit SPICE,
+    1 ns step) at ff 85 C, DVDD 1.8 V, AVDD 3.3 V: the divider's DVDD current and the MCLK input charge,
+    which the XSPICE divider of the amplifier benches does not draw.  ff 85 C: the largest divider
+    current of the clock block's corners (its datasheet)."""
+    from blocks.clocks import benches as cb
+    t0 = time.monotonic()
+    r = cb.clock_bench(cb.Cond("ff", 85.0, 1.8, 3.3), fast=False)
+    if times is not None:
+        times["divider_supply_ff_85"] = time.monotonic() - t0
+    return {"cond": r["cond"], "i_dvdd_uA": r["i_dvdd_uA"], "i_mclk_uA": r["i_mclk_uA"], "i_avdd_uA": r["i_avdd_uA"]}
 
 
 def figures(r: dict) -> dict:
@@ -147,6 +233,9 @@ def figures(r: dict) -> dict:
     bw = float(fa[below[0]] / 1e3) if len(below) else float("nan")
     hot = [x for x in g if x["temp"] == 85.0 and abs(x["vdd"] - 3.3) < 1e-9] or [x for x in g if x["temp"] == 85.0]
     clk_ff = sum(r["clk"].values())
+    # the divider's own current (transistor level; the XSPICE divider in the benches draws none)
+    div = r.get("div_supply")
+    i_div = (div["i_dvdd_uA"] + div["i_mclk_uA"]) if div else 0.0
     # clock drivers' share: C V f per pin (charge per period x f), the divider/shifter bias excluded
     i_clk_uA = clk_ff * 1e-15 * 3.3 * b.F_CHOP * 1e6
     return {
@@ -164,13 +253,19 @@ def figures(r: dict) -> dict:
         "psrr_avss": min(x["psrr_avss_dB"] for x in r["psrr"]),
         # AVDD (amplifier + the clock block's shifters when it drives the switches) plus DVDD (the
         # clock block's divider; zero with voltage-source clocks, whose C V f share is i_clk_uA)
-        "amp_supply": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in (hot or g)),
-        "supply_all_max": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in g), "i_clk_uA": i_clk_uA,
+        "amp_supply": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in (hot or g)) + i_div,
+        "supply_all_max": max(x["idd_uA"] + x.get("idvdd_uA", 0.0) for x in g) + i_div, "i_clk_uA": i_clk_uA,
+        "i_div_uA": i_div,
         "i_dvdd_max": max(x.get("idvdd_uA", 0.0) for x in g),
         "amp_zin": next(x["zin_Mohm"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
         "amp_bandwidth": bw,
         "amp_ripple": max(x.get("ripple_mV", 0.0) for x in r["mc"]),
         "ripple_nominal": next(x["ripple_mV"] for x in g if x["corner"] == "tt" and x["temp"] == 27.0 and x["vdd"] == 3.3),
+        "stuck": ([f"gain {x['corner']} {x['temp']:g} C {x['vdd']:g} V" for x in g if abs(x["vo_cm"] - b.VCM) > 0.1]
+                  + [f"Monte Carlo {x['src']} seed {x['seed']}" for x in r["mc"] + r["mc_el"] + r.get("mc50", [])
+                     if x.get("stuck")]
+                  + [f"start-up {x['tramp_us']:g} us clocks {x['clocks']}" for x in r["startup"]
+                     if not (np.isfinite(x["t_settle_us"]) and abs(x["vop_final"] - b.VCM) < 0.05)]),
         "amp_settling": max(x["t_settle_us"] for x in r["startup"]),
         "bias_settling": max(x["t_bias_us"] for x in r["startup"]),
     }
@@ -197,9 +292,10 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
     rows = spec.load()
     intro = ["Generated by `python -m cpelab.blocks amplifier datasheet" + (" --long" if r["form"] == "long" else "") +
              "`; every figure below is simulated (ngspice, SKY130 combined models trimmed by "
-             "blocks/amplifier/models.py), corner/temperature/seed as stated.  " + CLOCK_TEXT[r.get("clk_src", "ideal")]
-             + "  " + RES_TEXT[r.get("res_model", "stand-in")] + "  With the clock block driving the switches: "
-             "clockset.md (python -m blocks.amplifier.clockset).", "",
+             "blocks/amplifier/models.py), corner/temperature/seed as stated.  " + clock_text(r)
+             + "  " + RES_TEXT[r.get("res_model", "stand-in")] + "  The rows are judged on these runs"
+             + ("; the section 'Clock block against voltage-source clocks' gives every figure with voltage-source "
+                "clocks beside them." if "ideal" in r else "."), "",
              "Rows and conditions:", ""] + [f"- {v['id']} ({rows[v['id']].kind}): {rows[v['id']].condition}"
                                             for v in verdicts] + [""]
     o, oe = fig["offset_stat"], fig["offset_el_stat"]
@@ -210,7 +306,10 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           f"- Offset, element as source: {oe['n']} seeds: mean {oe['mean']:.2f} uV, sigma {oe['sigma']:.2f} uV, "
           f"|mean| + 3 sigma {oe['mean_abs_3s']:.2f} uV.",
           f"- Noise (tt 27 C): chopped amplifier devices {np_['amp_chopped']:.1f} nV/rtHz (100 Hz-1 kHz, "
-          f"{r['tr_chop']['tstop'] * 1e3:.1f} ms transient, trnoise NT {r['tr_chop']['nt'] * 1e6:g} us, seed 5), on-chip "
+          f"{r['tr_chop'].get('reps', 1)} x {r['tr_chop']['tstop'] * 1e3:.1f} ms transient(s), Welch over "
+          f"{r['tr_chop'].get('record_s', r['tr_chop']['tstop'] - b.T_SETTLE) * 1e3:.0f} ms of record, 10 ms Hann segments; "
+          f"trnoise NT {r['tr_chop']['nt'] * 1e6:g} us; each record alone: "
+          + ", ".join(f"{x:.1f}" for x in r['tr_chop'].get('band_each_nV', [])) + "), on-chip "
           f"resistors {np_['resistors']:.1f}, source {np_['source']:.1f}; total {fig['amp_noise']:.1f} nV/rtHz.  Static "
           f"(unchopped) .noise over the same band: {fig['noise_static_band']:.1f} nV/rtHz; static transient with the same "
           f"sources: {r['tr_static']['band_nV']:.1f} nV/rtHz.  Static fit: floor {np.sqrt(r['fit']['floor']) * 1e9:.1f} "
@@ -221,14 +320,23 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           f"over {len(r['psrr'])} seeds (10 mV through 2 nH + 0.1 Ohm per pin).",
           f"- Supply: I(AVDD) + I(DVDD) {fig['amp_supply']:.1f} uA at 85 C (max over all runs {fig['supply_all_max']:.1f} uA; "
           f"DVDD share at most {fig['i_dvdd_max']:.2f} uA).  " + (
-              "The clock block is in the bench: its shifters draw from AVDD, its divider from DVDD." if r.get("clk_src") == "block" else
+              ("The clock block is in the bench: the boundary is the amplifier's AVDD pin, which feeds the amplifier "
+               "and the clock block's 3.3 V level shifters and non-overlap drivers (measured as I(AVDD) of every run); "
+               "the divider's DVDD 1.8 V (the XSPICE model draws nothing: " +
+               (f"{fig['i_div_uA']:.3f} uA added, its transistor-level DVDD current + MCLK input charge at "
+                f"{r['div_supply']['cond']})." if r.get("div_supply") else "not added in this form: the long form adds "
+                "its transistor-level figure).")) if r.get("clk_by_bench", {}).get("gain", r.get("clk_src")) in b.BLOCK_SOURCES else
               f"Voltage-source clocks: the clock domain is NOT in this figure; the clock pins' switching charge at 10 kHz "
               f"is {fig['i_clk_uA']:.3f} uA (C V f), and the clock block's own current is in README.md "
               "('Clock block', measured with it driving the switches)."),
           "- Clock pin loads (fF, charge drawn per period / 3.3 V): " +
           ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
           f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "
-          f"{fig['bias_settling']:.0f} us after the ramp; no stuck state in any case.", "",
+          f"{fig['bias_settling']:.0f} us after the ramp.",
+          "- Stuck states (outputs' common mode off the input common mode by > 0.1 V in a gain or Monte Carlo run, "
+          "or a start-up case that does not settle at 1.2 V): " + (", ".join(fig["stuck"]) if fig["stuck"] else
+          f"none in {len(r['gain'])} gain runs, {len(r['mc']) + len(r['mc_el']) + len(r.get('mc50', []))} Monte Carlo runs "
+          f"and {len(r['startup'])} start-up cases (every chopped bench powers up from 0 V: benches.T_RAMP)") + ".", "",
           "- Skew corners by measured drain current (nfet / pfet 10/1 at 1.65 V, relative to tt): " +
           ", ".join(f"{k}: nfet {v['n']:.3f}, pfet {v['p']:.3f}" for k, v in r["skew"].items()) + ".", "",
           "### Gain over corners", "", "| corner | T (C) | VDD (V) | gain | error (%) | offset (uV) | I(AVDD) (uA) | Zin (MOhm) |",
@@ -242,8 +350,44 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
     L += ["", "### Monte Carlo runs (1 kOhm source)", "", "| seed | offset (uV) | CMRR 1 kHz (dB) | ripple (mV) |", "|---|---|---|---|"]
     for x in r["mc"]:
         L.append(f"| {x['seed']} | {x['offset_uV']:.2f} | {x['cmrr_dB']:.1f} | {x.get('ripple_mV', float('nan')):.1f} |")
+    if r.get("clk_agree"):
+        a = r["clk_agree"]
+        L += ["", "### The fast divider against the transistor-level divider", "",
+              "blocks.clocks.benches.compare_fast at every FET corner and temperature used here (DVDD 1.8 V, AVDD 3.3 V; "
+              "3-stage divider, 2.5 periods; PH1/PH1B/PH2/PH2B edge counts and times, tolerance 0.5 ns).  The amplifier's "
+              "benches replay that fast model's PH1/PH2 waveform (tests/test_amp_clockpath.py: the replay equals the fast "
+              "model in line to 10 ps).", "", "| corner | T (C) | edge counts equal | worst edge difference (ns) | agree |",
+              "|---|---|---|---|---|"]
+        L += [f"| {x['corner']} | {x['temp']:g} | {x['edge_counts_equal']} | {x['max_edge_diff_ns']:.3f} | "
+              f"{'yes' if x['agree'] else '**NO**'} |" for x in a]
+    if "ideal" in r:
+        L += [""] + comparison(r, fig)
     L += ["", "### Ripple at f_chop", ""] + RIPPLE_TEXT
     ds.write(out, f"chopper_ia datasheet ({r['form']} form)", intro, verdicts, "Specification rows", [L], plots)
+
+
+COMPARE = (("amp_gain", "gain min .. max", "{:.3f} .. {:.3f}"), ("amp_offset", "offset |mean| + 3 sigma (uV)", "{:.2f}"),
+           ("amp_offset_electrode", "offset, element source (uV)", "{:.2f}"), ("amp_cmrr", "CMRR 1 kHz worst (dB)", "{:.1f}"),
+           ("cmrr50", "CMRR 50 Hz worst (dB)", "{:.1f}"), ("amp_psrr", "PSRR AVDD 1 kHz worst (dB)", "{:.1f}"),
+           ("psrr_avss", "PSRR AVSS bounce 2 kHz worst (dB)", "{:.1f}"), ("amp_noise", "noise 100 Hz-1 kHz (nV/rtHz)", "{:.1f}"),
+           ("amp_noise_electrode", "noise, element source (nV/rtHz)", "{:.1f}"),
+           ("amp_supply", "supply at 85 C, worst (uA)", "{:.2f}"), ("supply_all_max", "supply, all runs max (uA)", "{:.2f}"),
+           ("amp_ripple", "ripple at 10 kHz, MC worst (mV)", "{:.1f}"), ("ripple_nominal", "ripple, nominal tt 27 C (mV)", "{:.3f}"),
+           ("amp_zin", "input impedance (MOhm)", "{:.0f}"), ("amp_settling", "start-up settling worst (us)", "{:.0f}"))
+
+
+def comparison(r: dict, fig: dict) -> list[str]:
+    """Every figure with the clock block (judged) beside the same benches with voltage-source clocks."""
+    fi = figures(r["ideal"])
+    L = ["### Clock block against voltage-source clocks", "",
+         "Same benches, seeds, corners and resistor model; only the clocks differ.  The Monte Carlo draws are not "
+         "the same samples: the clock block's own devices draw mismatch too and shift every later draw.", "",
+         "| figure | clock block (judged) | voltage-source clocks |", "|---|---|---|"]
+    for k, name, f in COMPARE:
+        vals = [fig.get(k), fi.get(k)]
+        txt = ["n/a" if v is None else (f.format(*v) if isinstance(v, tuple) else f.format(v)) for v in vals]
+        L.append(f"| {name} | {txt[0]} | {txt[1]} |")
+    return L
 
 
 def make_plots(r: dict, plots: Path):
@@ -311,15 +455,30 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path)
-    ap.add_argument("--clocks", choices=("ideal", "block"), default=None,
-                    help="clock source of the chopped benches (default: benches.CLOCK_SOURCE)")
+    ap.add_argument("--clocks", choices=("ideal", "block", "block-xspice"), default="block",
+                    help="clocks of the judged runs (default: the clock block; the long form adds a "
+                         "voltage-source-clock column)")
+    ap.add_argument("--no-compare", action="store_true", help="long form without the voltage-source-clock column")
+    ap.add_argument("--workers", type=int, default=None, help="parallel simulators (default 3; at most 4)")
+    ap.add_argument("--rewrite", action="store_true", help="write the datasheet again from the last collected "
+                    "results (build/amplifier/collected_*.pickle), no simulation")
+    ap.add_argument("--reuse", action="store_true", help="keep finished runs whose deck is unchanged (build/amplifier/bench)")
     ap.add_argument("--stand-in", action="store_true", help="the constant-value resistor in the long form too")
     a = ap.parse_args(argv)
-    if a.clocks:
-        b.CLOCK_SOURCE = a.clocks
     out_dir = a.out or (HERE if a.long else spice.BUILD / "amplifier/datasheet")
     out_dir.mkdir(parents=True, exist_ok=True)
-    r = collect(a.long, kit_r=False if a.stand_in else None)
+    b.REUSE = a.reuse
+    if a.workers:
+        b.MAX_WORKERS = max(1, min(a.workers, 4))
+    import pickle
+    saved = spice.BUILD / f"amplifier/collected_{'long' if a.long else 'short'}.pickle"
+    if a.rewrite:
+        r = pickle.loads(saved.read_bytes())
+    else:
+        r = collect(a.long, kit_r=False if a.stand_in else None, clocks=a.clocks,
+                    compare=False if a.no_compare else None)
+        saved.parent.mkdir(parents=True, exist_ok=True)
+        saved.write_bytes(pickle.dumps(r))
     fig = figures(r)
     verdicts = judge(fig)
     plots = out_dir / "plots"
@@ -332,7 +491,10 @@ def main(argv=None) -> int:
     ds.runtime_log(spice.BUILD / "amplifier/runtime.log", "amplifier", r["form"], r["times"])
     ds.print_verdicts(verdicts)
     print(f"datasheet: {out_dir / 'datasheet.md'}; run times: {spice.BUILD / 'amplifier/runtime.log'}")
-    return 1 if ds.failed(verdicts) else 0
+    bad_clk = [x for x in r.get("clk_agree", []) if not x["agree"]]
+    if bad_clk:
+        print(f"FAIL the fast divider disagrees with the transistor-level divider at {bad_clk}")
+    return 1 if ds.failed(verdicts) or bad_clk else 0
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ def _params(**kw) -> dict:
 
 def _model(linear_r=None):
     return lambda corner, mm: models.model_file(corner, mm, b.LINEAR_R if linear_r is None else linear_r,
-                                                clock_fets=b.CLOCK_SOURCE == "block")
+                                                clock_fets=b.CLOCK_SOURCE in b.BLOCK_SOURCES)
 
 
 def _gain(bench, wds):

@@ -190,11 +190,17 @@ def _clock_includes(stages: int, fast: bool, vl: float, tcq: float | None = None
                                                       f'.include "{netlist.netlist("chop_clk")}"']
 
 
-def clock_includes(fast: bool = True, vl: float = 1.8) -> list[str]:
+def clock_includes(fast: bool = True, vl: float = 1.8, replay: dict | None = None) -> list[str]:
     """Include lines that define `chop_clk MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS` for
     another block's bench (the amplifier's): fast=True uses the XSPICE divider (validated against the
     transistor-level path, tests/test_clocks_divider.py), fast=False the hd cells at transistor level
-    (then the bench needs a 1 ns maximum step).  Models: the bench's own FET corner section."""
+    (then the bench needs a 1 ns maximum step).  `replay` (keyword arguments of
+    fastmodel.replay_file: t_stop, t_rst, ...): the XSPICE divider's recorded PH1/PH2 waveform instead
+    of the divider in line (same waveform, no digital events in the analog run; the level shifters
+    and everything after them stay at transistor level).  Models: the bench's own FET corner section."""
+    if replay is not None:
+        return [f'.include "{fastmodel.replay_file(vl=vl, **replay)}"',
+                f'.include "{netlist.netlist("chop_clk")}"']
     return _clock_includes(STAGES, fast, vl)
 
 
@@ -258,18 +264,26 @@ def powerup_measure(tab: np.ndarray, cond: Cond, first: str) -> dict:
 
 
 def clock_deck(cond: Cond, *, fast: bool = False, stages: int = STAGES, t_stop: float | None = None,
-               cload: float = LOAD, mclk_hz: float = MCLK_HZ, tcq: float | None = None) -> str:
+               cload: float = LOAD, mclk_hz: float = MCLK_HZ, tcq: float | None = None,
+               replay: bool = False) -> str:
+    """replay: the fast divider's recorded PH1/PH2 (fastmodel.replay_file, same MCLK/RSTB) in place of
+    the divider; MCLK stays in the deck so that its edges are counted as in the other runs."""
     vl, vh = cond.vl, cond.vh
     tp = 1 / mclk_hz
     t_stop = t_stop or (1e-6 + (2 ** stages + 3) * tp)
     e = T_MCLK_EDGE
-    return "\n".join(_head(cond, f"chop_clk {'fast divider' if fast else 'transistor level'}, N={stages}")
-                     + _clock_includes(stages, fast, vl, tcq) + [
+    if replay:
+        inc = [f'.include "{fastmodel.replay_file(t_stop=t_stop, vl=vl, mclk_hz=mclk_hz, t_mclk=1e-6, t_rst=0.6e-6, e=e, stages=stages, tcq=fastmodel.TCQ if tcq is None else tcq)}"',
+               f'.include "{netlist.netlist("chop_clk")}"']
+    else:
+        inc = _clock_includes(stages, fast, vl, tcq)
+    return "\n".join(_head(cond, f"chop_clk {'replayed fast divider' if replay else 'fast divider' if fast else 'transistor level'}, N={stages}")
+                     + inc + [
         f"VDV DVDD 0 {vl:g}", f"VAV AVDD 0 {vh:g}",
         f"VCLK MCLK 0 PULSE(0 {vl:g} 1u {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
         f"VRST RSTB 0 PWL(0 0 0.6u 0 {0.6e-6 + e:g} {vl:g})",
         "X1 MCLK RSTB PH1 PH1B PH2 PH2B DVDD 0 AVDD 0 chop_clk", *_loads(cload),
-        ".control", "set wr_singlescale", f"tran 1n {t_stop:g} 0 {TMAX_FAST if fast else TMAX_HD:g}",
+        ".control", "set wr_singlescale", f"tran 1n {t_stop:g} 0 {TMAX_FAST if fast or replay else TMAX_HD:g}",
         "wrdata clk.txt v(MCLK) v(X1.P1L) v(X1.P2L) v(PH1) v(PH1B) v(PH2) v(PH2B) i(VDV) i(VAV) i(VCLK)",
         ".endc", ".end"])
 
@@ -347,10 +361,11 @@ def clock_remeasure(cond: Cond = NOMINAL, stages: int = STAGES, cload: float = L
 
 
 def clock_bench(cond: Cond = NOMINAL, *, fast: bool = False, stages: int = STAGES, t_stop: float | None = None,
-                cload: float = LOAD, tcq: float | None = None, tag: str = "") -> dict:
+                cload: float = LOAD, tcq: float | None = None, tag: str = "", replay: bool = False) -> dict:
     tag = tag or ("" if tcq is None else f"_tcq{tcq * 1e9:g}")
-    wd = OUT / f"clk_{'fast' if fast else 'tr'}_N{stages}_{cond.label}_{cload * 1e12:g}pF{tag}"
-    run(clock_deck(cond, fast=fast, stages=stages, t_stop=t_stop, cload=cload, tcq=tcq), name="clock",
+    kind = "replay" if replay else "fast" if fast else "tr"
+    wd = OUT / f"clk_{kind}_N{stages}_{cond.label}_{cload * 1e12:g}pF{tag}"
+    run(clock_deck(cond, fast=fast, stages=stages, t_stop=t_stop, cload=cload, tcq=tcq, replay=replay), name="clock",
         workdir=wd, timeout=TIMEOUT_CLOCK, expect=("clk.txt",))
     return clock_measure(read_table(wd / "clk.txt"), cond, stages)
 

@@ -112,3 +112,83 @@ def fast_file(stages: int = STAGES, vl: float = 1.8, tcq: float = TCQ, t_edge: f
         tmp.write_text(text)
         tmp.replace(p)
     return p
+
+
+# ---------------------------------------------------------------- replay of the fast model
+# In a long analog bench the XSPICE divider costs far more than its own evaluation: every digital
+# event (each MCLK edge, each flip-flop and gate output, 1.28 MHz) forces an analog time point and
+# restarts the step-size growth of the whole analog circuit (measured in the amplifier's 1.2 ms gain
+# bench, tt 27 C: 63k time points and 88 s with the divider in line, 11.6k and 19 s replayed).  The
+# fast model has no input from the analog side (its dac_bridge drives fixed 0 / DVDD levels, it draws
+# no current), so its output waveform depends only on MCLK, RSTB and its parameters.  `replay_file`
+# runs it once alone (a digital-only deck, < 1 s per ms) and writes a `chop_div` subcircuit with the
+# same pins whose PH1/PH2 are PWL sources through the recorded edges: the same waveform, without the
+# events.  tests/test_amp_clockpath.py compares the replayed and the in-line fast model in the
+# amplifier's bench (phase edges and output).
+REPLAY_OUT = SYNTH_OUT / "replay"
+
+
+def replay_deck(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk: float = 1e-6,
+                t_rst: float = 0.6e-6, e: float = 0.5e-9, stages: int = STAGES, tcq: float = TCQ,
+                t_edge: float = T_EDGE) -> str:
+    tp = 1 / mclk_hz
+    return "\n".join([
+        f"* chop_div XSPICE fast model alone (replay source), N={stages}, MCLK {mclk_hz:g} Hz from {t_mclk:g} s, "
+        f"RSTB released at {t_rst:g} s, DVDD {vl:g} V",
+        f'.include "{fast_file(stages, vl, tcq, t_edge)}"',
+        f"VCLK MCLK 0 PULSE(0 {vl:g} {t_mclk:g} {e:g} {e:g} {tp / 2 - e:g} {tp:g})",
+        f"VRST RSTB 0 PWL(0 0 {t_rst:g} 0 {t_rst + e:g} {vl:g})",
+        f"VDV DVDD 0 {vl:g}", "XD MCLK RSTB P1 P2 DVDD 0 chop_div",
+        ".control", "set wr_singlescale", f"tran {min(50e-9, t_stop / 10):g} {t_stop:g} 0 200n",
+        "wrdata rp.txt v(P1) v(P2)", ".endc", ".end"])
+
+
+def _pwl_from(t, v, vl: float, t_edge: float) -> str:
+    """PWL through the recorded dac_bridge ramps: each crossing of vl/2 (linear between the ramp's
+    end points, which are time points of the run) becomes a ramp of t_edge centred on it."""
+    import numpy as np
+    a, b = v[:-1], v[1:]
+    half = vl / 2
+    idx = np.nonzero(((a < half) & (b >= half)) | ((a > half) & (b <= half)))[0]
+    pts = [(0.0, vl if v[0] > half else 0.0)]
+    for i in idx:
+        tc = t[i] + (half - a[i]) / (b[i] - a[i]) * (t[i + 1] - t[i])
+        lo, hi = (0.0, vl) if b[i] > a[i] else (vl, 0.0)
+        if tc - t_edge / 2 <= pts[-1][0]:
+            raise SynthError(f"replay: edges closer than {t_edge:g} s at {tc:g} s")
+        pts += [(tc - t_edge / 2, lo), (tc + t_edge / 2, hi)]
+    return " ".join(f"{x:.15g} {y:g}" for x, y in pts), len(idx)
+
+
+def replay_file(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk: float = 1e-6,
+                t_rst: float = 0.6e-6, e: float = 0.5e-9, stages: int = STAGES, tcq: float = TCQ,
+                t_edge: float = T_EDGE, timeout: float = 600) -> Path:
+    """`.subckt chop_div MCLK RSTB PH1 PH2 DVDD DVSS` replaying the fast model's PH1/PH2 up to t_stop
+    (MCLK, RSTB and DVDD pins are not connected inside: the bench's MCLK source may be DC)."""
+    import hashlib
+    import os
+    import threading
+    from cpelab.spice import read_table, run
+    deck = replay_deck(t_stop, vl, mclk_hz, t_mclk, t_rst, e, stages, tcq, t_edge)
+    tag = hashlib.sha1((deck + fast_subckt(stages, vl, tcq, t_edge)).encode()).hexdigest()[:10]
+    p = REPLAY_OUT / f"chop_div_replay_{tag}.spice"
+    if p.is_file():
+        return p
+    wd = REPLAY_OUT / f"run_{tag}_{os.getpid()}_{threading.get_ident()}"
+    run(deck, name="replay", workdir=wd, timeout=timeout, expect=("rp.txt",))
+    d = read_table(wd / "rp.txt")
+    if d[-1, 0] < t_stop * (1 - 1e-9):
+        raise SynthError(f"{wd / 'rp.txt'}: the divider run stopped at {d[-1, 0]:g} s of {t_stop:g} s")
+    p1, n1 = _pwl_from(d[:, 0], d[:, 1], vl, t_edge)
+    p2, n2 = _pwl_from(d[:, 0], d[:, 2], vl, t_edge)
+    if t_stop > t_rst + 3 * 2 ** stages / mclk_hz and min(n1, n2) < 2:
+        raise SynthError(f"{wd / 'rp.txt'}: the divider did not toggle (PH1 {n1}, PH2 {n2} edges)")
+    text = (f"* replay of the XSPICE fast divider (blocks/clocks/fastmodel.py replay_file): {n1} PH1 and {n2} "
+            f"PH2 edges\n* {deck.splitlines()[0][2:]}\n.subckt chop_div MCLK RSTB PH1 PH2 DVDD DVSS\n"
+            f"VPH1 PH1 0 PWL({p1})\nVPH2 PH2 0 PWL({p2})\n.ends chop_div\n")
+    tmp = p.with_suffix(f".tmp{os.getpid()}_{threading.get_ident()}")
+    tmp.write_text(text)
+    tmp.replace(p)
+    import shutil as _sh
+    _sh.rmtree(wd, ignore_errors=True)
+    return p

@@ -12,7 +12,14 @@ $ELEMENTINC
 * 'timestep too small' at a clock edge; the sparse solver ran it as fast (8 s for 1.2 ms)
 $OPTIONS
 .param vdd=$VDD vcm=$VCM T=$TCHOP tnov=$TNOV tr=$TEDGE
-VDDS vdds 0 $VDDSRC
+* Power-up: AVDD, IREF and the input common mode ramp from 0 in the first TRAMP (benches.T_RAMP),
+* so the transient starts from the unique all-off state and the amplifier powers up as on a chip.
+* Why: from a DC operating point at full supply, Newton's method (from the .nodeset guess, with or
+* without gmin/source stepping) can land on a non-physical solution of the kit's res_xhigh_po
+* expression model (feedback nodes at 4.8 V on a 3.3 V supply, current flowing back into AVDD:
+* Monte Carlo seed 10 in a 10-seed process, README 'Operating point'); a power-up cannot reach it.
+VDDS vdds0 0 $VDDSRC
+VDDR vdds vdds0 dc 0 $VDDRIP
 LPD vdds vdd1 2n
 RPD vdd1 AVDD 0.1
 VSSS vsss 0 dc 0
@@ -21,7 +28,7 @@ LPS vsss vss2 2n
 RPS vss1 AVSS 0.1
 IREF AVDD IREF $IREFSRC
 * differential source EMF (sp - sn) on VIP/VIN; common mode vcm plus the VCMAC signal
-VCM cm0 0 dc {vcm}
+VCM cm0 0 $VCMSRC
 VCMAC cm cm0 dc 0 $CMSRC
 VIP sp cm dc 0 $DMP
 VIN sn cm dc 0 $DMN
