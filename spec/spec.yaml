@@ -170,7 +170,7 @@ rows:
     unit: uA
     kind: limit
     status: confirmed
-    condition: "3.3 V, all corners, 85 C, clock divider and level shifters included: I(AVDD) + I(DVDD) of the chopped gain bench (window mean over 1 ms, 5 mV at 1 kHz), worst over tt ss ff sf fs at 3.3 V, 85 C (the long form; the CI form has ff 85 C at 3.6 V only); with the clock block driving the switches (blocks.amplifier.benches.CLOCK_SOURCE = block) its level shifters draw from AVDD and its divider from DVDD (XSPICE divider: no current of its own; the divider's transistor-level current is the clock block's clk_supply row); with voltage-source clocks the clock domain is absent and the datasheet says so"
+    condition: "3.3 V, all corners, 85 C, clock divider and level shifters included: I(AVDD) + I(DVDD) of the chopped gain bench (window mean over 1 ms, 5 mV at 1 kHz), worst over tt ss ff sf fs at 3.3 V, 85 C (the long form; the CI form has ff 85 C at 3.6 V only); judged with the clock block driving the switches (blocks.amplifier.benches.CLOCK_SOURCE = block): the boundary is the AVDD pin, so I(AVDD) includes the clock block's level shifters and non-overlap drivers; its divider runs from DVDD as an XSPICE model that draws nothing, so the long form adds the divider's DVDD current and MCLK input charge from the clock block's transistor-level runs (the largest row of blocks/clocks/datasheet.md; the CI form does not add it, < 0.3 uA); with voltage-source clocks (comparison column) the clock domain is absent and the datasheet says so"
     reason: "Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C."
   - id: amp_zin
     block: amplifier

@@ -24,8 +24,9 @@ RIPPLE = 10e-3           # supply ripple / ground bounce amplitude (peak) at the
 SEEDS_CI = list(range(1, 9))
 SEEDS_LONG = list(range(1, 31))
 T_NOISE_SHORT = 20.2e-3   # chopped / static noise transients (CI)
-T_NOISE_LONG = 25.2e-3    # long form: NOISE_REPS_LONG records of 25 ms each (100 ms of record)
-NOISE_REPS_LONG = 4
+T_NOISE_LONG = 25.2e-3    # long form: NOISE_REPS_LONG records of 25 ms each, run in parallel
+NOISE_REPS_LONG = 3
+NOISE_SEG = 10e-3         # Welch segment (100 Hz bins)
 
 
 def _dm(amp=DM_AMP, f=b.F_SIG):

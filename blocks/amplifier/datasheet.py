@@ -90,6 +90,8 @@ def clock_load(times=None) -> dict:
 # column.  Short form (CI): the clock block in the gain and the offset/CMRR Monte Carlo benches (the
 # judged gain, offset, CMRR and supply figures), voltage-source clocks in the others.
 SHORT_BLOCK_BENCHES = ("gain", "mc")
+LONG_BLOCK_SEEDS_EL = list(range(1, 7))
+LONG_BLOCK_SEEDS_PSRR = list(range(1, 11))
 SEEDS_CI_BLOCK = [1, 2, 3, 4]
 
 
@@ -111,7 +113,12 @@ def collect(long: bool = False, log=print, kit_r: bool | None = None, clocks: st
         r = _collect(long, log, clocks)
         if compare:
             log("comparison column: every bench again with voltage-source clocks")
-            r["ideal"] = _collect(long, log, "ideal", tag="i_")
+            saved_w = b.MAX_WORKERS
+            b.MAX_WORKERS = min(4, saved_w + 1)      # the side simulator of the clock-block set is free now
+            try:
+                r["ideal"] = _collect(long, log, "ideal", tag="i_")
+            finally:
+                b.MAX_WORKERS = saved_w
             r["ideal"]["res_model"] = "kit" if kit_r else "stand-in"
     finally:
         b.LINEAR_R = saved
@@ -132,9 +139,17 @@ def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
         # model's agreement with the transistor-level divider at every FET corner x temperature used
         from concurrent.futures import ThreadPoolExecutor
         pool = ThreadPoolExecutor(1)
-        side = pool.submit(lambda: (divider_supply(times), clock_agreement(times)))
+        side = pool.submit(lambda: (divider_supply(), clock_agreement(times)))
     seeds = c.SEEDS_LONG if long else (SEEDS_CI_BLOCK if src("mc") in b.BLOCK_SOURCES else c.SEEDS_CI)
     seeds_small = c.SEEDS_LONG if long else [1, 2, 3]
+    # the long form with the clock block (a chopped run takes 2-5x one with voltage-source clocks):
+    # the judged rows keep their full sets (gain 45 runs, offset/CMRR 30 seeds, start-up, noise); the
+    # information benches and PSRR take fewer seeds, and CMRR at 50 Hz (20 ms per seed) is run with
+    # voltage-source clocks only (the comparison column)
+    if long and clocks in b.BLOCK_SOURCES:
+        seeds_el, seeds_psrr, seeds_50 = LONG_BLOCK_SEEDS_EL, LONG_BLOCK_SEEDS_PSRR, None
+    else:
+        seeds_el, seeds_psrr, seeds_50 = seeds_small, seeds_small, (list(range(1, 7)) if long else None)
     with clock_source(src("gain")):
         log(f"bench 1/7: gain over corners ({b.CLOCK_SOURCE} clocks)")
         r["gain"] = c.gain(ALL_CORNERS if long else CI_CORNERS, times=times, tag=f"{tag}gain")
@@ -143,14 +158,14 @@ def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
         r["mc"] = c.mc(seeds, times=times, tag=f"{tag}mc")
     with clock_source(src("mc_el")):
         log("bench 5: Monte Carlo, element as source")
-        r["mc_el"] = c.mc(seeds_small, src="element", times=times, tag=f"{tag}mcel")
-    if long:
+        r["mc_el"] = c.mc(seeds_el, src="element", times=times, tag=f"{tag}mcel")
+    if seeds_50:
         with clock_source(src("mc50")):
             log("bench 4: CMRR at 50 Hz, seeds 1-6")
-            r["mc50"] = c.mc(list(range(1, 7)), times=times, f_cm=50.0, tag=f"{tag}mc50", per_job=2)
+            r["mc50"] = c.mc(seeds_50, times=times, f_cm=50.0, tag=f"{tag}mc50", per_job=2)
     with clock_source(src("psrr")):
         log("bench 3: PSRR")
-        r["psrr"] = c.psrr(seeds_small, times=times, tag=f"{tag}psrr")
+        r["psrr"] = c.psrr(seeds_psrr, times=times, tag=f"{tag}psrr")
     with clock_source(src("startup")):
         log("bench 6: start-up")
         r["startup"] = c.startup(times=times, tag=f"{tag}startup")
@@ -161,7 +176,8 @@ def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
     tn = c.T_NOISE_LONG if long else c.T_NOISE_SHORT
     with clock_source(src("noise")):
         r["tr_chop"], r["tr_static"] = c.noise_tran_pair(r["fit"], tstop=tn, nt=2e-6, times=times, tag=f"{tag}trnoise",
-                                                         reps=c.NOISE_REPS_LONG if long else 1)
+                                                         reps=c.NOISE_REPS_LONG if long else 1,
+                                                         seg=c.NOISE_SEG)
     log("static rejection curves and clock loads")
     worst = min(r["mc"], key=lambda x: x["cmrr_dB"])["seed"]
     j = b.Job(tag=f"{tag}acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",
@@ -197,17 +213,31 @@ def clock_agreement(times: dict | None = None) -> list[dict]:
     return out
 
 
-def divider_supply(times: dict | None = None) -> dict:
-    """The clock block's transistor-level chop_clk over one chop period (hd cells from the kit SPICE,
-    1 ns step) at ff 85 C, DVDD 1.8 V, AVDD 3.3 V: the divider's DVDD current and the MCLK input charge,
-    which the XSPICE divider of the amplifier benches does not draw.  ff 85 C: the largest divider
-    current of the clock block's corners (its datasheet)."""
-    from blocks.clocks import benches as cb
-    t0 = time.monotonic()
-    r = cb.clock_bench(cb.Cond("ff", 85.0, 1.8, 3.3), fast=False)
-    if times is not None:
-        times["divider_supply_ff_85"] = time.monotonic() - t0
-    return {"cond": r["cond"], "i_dvdd_uA": r["i_dvdd_uA"], "i_mclk_uA": r["i_mclk_uA"], "i_avdd_uA": r["i_avdd_uA"]}
+def divider_supply() -> dict:
+    """The divider's own current, which the XSPICE divider of the amplifier's benches does not draw:
+    the clock block's transistor-level chop_clk runs (hd cells from the kit SPICE, 1 ns step, one chop
+    period; blocks/clocks/datasheet.md, written by `make clocks`), the largest DVDD + MCLK-input
+    current of its rows (ff 85 C at DVDD 1.98 V: above the 1.8 V of the amplifier's benches, so an
+    upper bound).  Read from that committed datasheet so the two stay in step; a missing or changed
+    table is an error naming the file."""
+    import re
+    md = spice.ROOT / "blocks/clocks/datasheet.md"
+    best = None
+    for line in md.read_text().splitlines():
+        m = re.match(r"\|\s*transistor\s*\|\s*([^|]+?)\s*\|(.*)$", line)
+        if not m:
+            continue
+        cells = [x.strip() for x in m.group(2).split("|")]
+        try:
+            i_dvdd, i_avdd, i_mclk = float(cells[6]), float(cells[7]), float(cells[8])
+        except (IndexError, ValueError):
+            raise spice.SimulationError(f"{md}: transistor row '{line[:60]}' has no I DVDD / I AVDD / I MCLK columns")
+        if best is None or i_dvdd + i_mclk > best["i_dvdd_uA"] + best["i_mclk_uA"]:
+            best = {"cond": m.group(1), "i_dvdd_uA": i_dvdd, "i_mclk_uA": i_mclk, "i_avdd_uA": i_avdd,
+                    "source": str(md.relative_to(spice.ROOT))}
+    if best is None:
+        raise spice.SimulationError(f"{md}: no transistor-level chop_clk row (run `make clocks`)")
+    return best
 
 
 def figures(r: dict) -> dict:

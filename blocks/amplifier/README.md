@@ -8,18 +8,19 @@ runs named with them (corner, temperature, seeds stated); `datasheet.md` is the 
 |---|---|
 | `design.py` | device sizes (`Sizes`), the device list, xschem schematic + symbol generator |
 | `chopper_ia.sch/.sym` | the schematic (generated: `python -m blocks.amplifier.design`); netlisted by xschem |
-| `models.py` | bench model files: trimmed combined library with the pfet kept, linearised res_xhigh_po |
+| `models.py` | bench model files: cpelab.models' trimmed combined library with the g5v0d10v5 FETs kept (and the clock block's 01v8 FETs), the kit's res_xhigh_po or cpelab.models' linearised stand-in (`rlin`) |
 | `tb/chopped.spice` | every chopped transient (gain, Monte Carlo offset/CMRR, PSRR, start-up, clock load, transient noise) |
 | `tb/noise.spice`, `tb/ac_rej.spice`, `tb/skew.spice` | static .noise/.ac; static CM/supply transfer with mismatch; which skew corner is which (Id) |
 | `benches.py` | fills the decks (clock source, resistor model), runs them with the house runner (cpelab.bench.run, at most 3 at once), lock-in/mean/Welch measures |
 | `decl.py` | the benches as cpelab.bench declarations (`python -m cpelab.bench amplifier gain`) |
 | `block.py` | BLOCK for cpelab.blocks; KIT_DEVICES (the ideal-element check of cpelab.netlist) |
 | `characterise.py` | benches 1-7 as functions |
-| `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml, writes through cpelab.datasheet |
+| `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml on the runs with the clock block driving the switches, writes through cpelab.datasheet; the long form adds a voltage-source-clock column |
 
 Run: `make amplifier-short` (CI form, into build/amplifier/datasheet/), `make amplifier` (long form
 into this folder; run times into build/amplifier/runtime.log), `make amplifier-schematic`,
-`make amplifier-netlist`; options: `python -m cpelab.blocks amplifier datasheet --long --clocks block`.
+`make amplifier-netlist`; options: `python -m blocks.amplifier.datasheet --long [--workers 3] [--reuse]
+[--clocks block|ideal|block-xspice] [--no-compare] [--rewrite]`.
 Tests: `.venv/bin/python -m pytest tests/test_amp_* tests/test_lab04_proof.py -q`.  Lab 04:
 `make lab NN=04 SUBMISSION=reference|stub|folder`.
 
@@ -211,22 +212,35 @@ Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wal
   PH2 12, PH2B 8, PHD1 18, PHD1B 84, PHD2 19, PHD2B 19 fF (an earlier sizing gave up to 190 fF on
   PHD1B).  A driver sized for 0.2 pF per pin with 5-20 ns edges covers them.
 
-## With the real clock path (`clockset.md`, phase B)
-`python -m blocks.amplifier.clockset --seeds 3` (clock block from main, kit resistor model, 200 ns
-max step, 3 simulators; wall 729 s with the gain and noise runs reused from a first attempt that
-stopped on a too-short Monte Carlo timeout, now scaled by `benches.slow_factor()`):
-| figure | value | corner / conditions | runs |
-|---|---|---|---|
-| gain at 1 kHz | 99.8609 / 99.8828 / 99.8356 | tt 27 C 3.3 V / ss -40 C 3.0 V / ff 85 C 3.6 V | 3 |
-| I(AVDD) + I(DVDD) | 110.27 / 109.87 / 110.61 uA (I(DVDD) 0.36-0.48 nA: XSPICE divider) | same | 3 |
-| offset | -6.26, 0.30, -3.86 uV; |mean| + 3 sigma 13.23 uV (3 samples: weak) | tt 27 C 3.3 V | seeds 1-3 |
-| CMRR 1 kHz | 111.7 / 112.9 / 113.1 dB | tt 27 C | seeds 1-3 |
-| start-up | outputs settled 100 us after a 10 us AVDD ramp; VBP within 1 mV only 592 us after it (the shifters' edges pull AVDD through the package model every half period: the 1 mV criterion sees that), final OUTP 1.200 V | tt 27 C | 1 |
-| noise, chopped transient | 33.5 nV/rtHz with the clock block against 14.7 with voltage-source clocks, same trnoise seed 5, 4.2 ms, 2 ms Welch segments (3 segments, 500 Hz bins: both estimates are coarse) | tt 27 C | 1 each |
-The noise difference is NOT explained yet: a 4.2 ms record gives three Welch segments, so each
-figure is uncertain by tens of percent, but a factor 2.3 needs a longer run (>= 20 ms, about 2 h
-with the clock block) before the amp_noise row can be said to hold with the real clocks.  The
-amp_noise and PSRR rows are judged with voltage-source clocks only.
+## Operating point: the stuck Monte Carlo seed (issue 10, found and fixed in the bench)
+Reproduced (kit res_xhigh_po, tt 27 C 3.3 V, voltage-source clocks, DC start as before): seeds 1-10
+in one ngspice process (`setseed N; reset; tran` per seed, as the long form groups them): seed 10
+ends with the outputs' common mode at -0.45 V and I(AVDD) = -2.43 mA (current flowing back into the
+supply); seeds 1-9 are normal.  Its initial transient solution (build/scratch, `print all`): feedback
+nodes FBP/FBN at 4.78 / 4.25 V on a 3.3 V supply, R2 string nodes at -140 .. +488 V, both op-amp
+outputs at AVDD, OUTP -0.97 V.  It is not a state of the circuit:
+- energy: VDDS absorbs 2.44 mA x 3.3 V = 8 mW while the only other sources deliver 0.05 mW (VCM,
+  45.8 uA at 1.2 V; the clock sources drive gates, 0 A); a circuit of passive kit devices cannot
+  push 8 mW into its supply.  The kit's res_xhigh_po body is an expression in |V(t1,t2)| and the
+  body-to-substrate voltage; at hundreds of volts (far outside its fitted range) it stops being a
+  passive resistor, and Newton's method from the `.nodeset` guess converges onto that solution;
+- the same seed and the same netlist give the physical state by `op` (source stepping: outputs
+  1.14 / FBP 1.199 V, I(AVDD) 110.1 uA), and by a transient power-up: with AVDD and IREF ramped from
+  0 V in 5 us (T_RAMP), seeds 1, 2, 3, 10 in one process give 1.868, -3.535, 2.394, 0.759 uV,
+  outputs' common mode 1.19999 V, I(AVDD) 108.7-110.2 uA.  Seeds 1-3 equal the DC-start values
+  (1.868, -3.535, 2.394 uV, README 'Resistor model') to 0.005 uV, so the power-up changes nothing else;
+- no CMFB or bias latch is involved (both op-amps' common mode is set by the followers' feedback,
+  the bias is forced by IREF): the circuit has no second physical state to stick in, which the
+  start-up bench (10 us and 1 ms ramps, clocks before/after) and every power-up run here confirm.
+Fix (bench): every chopped bench with the 1 kOhm source now powers up (tb/chopped.spice: AVDD and
+IREF ramp from 0 V in T_RAMP = 5 us; the window still starts at 0.2 ms), so the transient starts
+from the unique all-off state and cannot reach the non-physical solution.  Exception: the element as
+source keeps the DC start (a fractional-order element recharges the input through a power-law
+response far slower than 0.2 ms: seeds 1-3 after a power-up still had the outputs' common mode at
+1.143 V and 285-1329 uV of apparent offset); its runs are checked for a stuck state like the others.
+Every gain and Monte Carlo run is checked (outputs' common mode within 0.1 V of the input common
+mode) and the datasheet lists any stuck run ("Stuck states"); see the long form for the count.
+The static .noise / .ac decks keep source stepping (their operating points were never stuck).
 
 ## Lab 04 (labs/04)
 Handout (chopping, charge injection through the electrode's impedance, noise folding), stub

@@ -131,7 +131,7 @@ on top of it).
 | amp_noise_electrode | in-band input noise with the element as electrode | (information) | (information) | added | source = the element at 1 kHz | The element's own noise, 4kT Re{Z} with |Z| = 1.26 MOhm and phase -45 deg at 1 kHz, is about 120 nV/rtHz: more than the amplifier's limit, so it is printed separately. |
 | amp_cmrr | CMRR | >= 80 dB | >= 80 dB | confirmed | 1 kHz; worst of 30 fixed-seed Monte Carlo runs; source 1 kOhm, matched | Three-op-amp topology: CMRR ~ G/(resistor mismatch) = 100/1e-3 -> 100 dB before chopping; chopping moves the stage's own mismatch out of band. |
 | amp_psrr | PSRR at 1 kHz | >= 80 dB | >= 80 dB | confirmed | 1 kHz on VDD, input-referred; package model 2 nH + 0.1 Ohm per supply pin | Differential signal path with a current-source tail: supply coupling is a mismatch term (~1e-3) times the tail's output conductance ratio (~1e-2); at 1 kHz the package impedance is negligible. |
-| amp_supply | supply current at 3.3 V | <= 200 uA | <= 200 uA | confirmed | 3.3 V, all corners, 85 C, clock divider and level shifters included: I(AVDD) + I(DVDD) of the chopped gain bench (window mean over 1 ms, 5 mV at 1 kHz), worst over tt ss ff sf fs at 3.3 V, 85 C (the long form; the CI form has ff 85 C at 3.6 V only); with the clock block driving the switches (blocks.amplifier.benches.CLOCK_SOURCE = block) its level shifters draw from AVDD and its divider from DVDD (XSPICE divider: no current of its own; the divider's transistor-level current is the clock block's clk_supply row); with voltage-source clocks the clock domain is absent and the datasheet says so | Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C. |
+| amp_supply | supply current at 3.3 V | <= 200 uA | <= 200 uA | confirmed | 3.3 V, all corners, 85 C, clock divider and level shifters included: I(AVDD) + I(DVDD) of the chopped gain bench (window mean over 1 ms, 5 mV at 1 kHz), worst over tt ss ff sf fs at 3.3 V, 85 C (the long form; the CI form has ff 85 C at 3.6 V only); judged with the clock block driving the switches (blocks.amplifier.benches.CLOCK_SOURCE = block): the boundary is the AVDD pin, so I(AVDD) includes the clock block's level shifters and non-overlap drivers; its divider runs from DVDD as an XSPICE model that draws nothing, so the long form adds the divider's DVDD current and MCLK input charge from the clock block's transistor-level runs (the largest row of blocks/clocks/datasheet.md; the CI form does not add it, < 0.3 uA); with voltage-source clocks (comparison column) the clock domain is absent and the datasheet says so | Budget: 2 x 20 uA input pair, 2 x 20 uA second stage, 20 uA bias, divider and shifters under 10 uA at 10 kHz; about 110 uA leaves margin at ff 85 C. |
 | amp_zin | differential input impedance at 1 kHz | (information; issue 10) | (information) | added | chopped transient, tt 27 C 3.3 V, 5 mV peak differential at 1 kHz; |V_in,diff| / |I_in| by lock-in; source 1 kOhm | The element as electrode has |Z| = 1.26 MOhm at 1 kHz; the input must load it by no more than a few percent, i.e. |Z_in| well above 50 MOhm. |
 | amp_bandwidth | -3 dB bandwidth, differential | (information; issue 10) | (information) | added | static .ac with the switches held in phase 1 (the chopped loop has the same linear bandwidth), tt 27 C 3.3 V, 5 pF per output | Set by the op-amps' unity-gain frequency divided by the noise gain 100; tells a user how far above 1 kHz the gain holds. |
 | amp_ripple | output ripple at the chopping frequency | (information; issue 10) | (information) | added | 10 kHz component of V_out,diff (peak), chopped transient; worst of the Monte Carlo runs and value at the nominal netlist; no ripple filter in the block | The op-amps' chopped offsets come out as a square wave at f_chop of about gain x offset; a later filter or the ADC's decimation removes it, so the user needs its size. |
