@@ -2,7 +2,7 @@
 passes on the reference block, every info row is printed, and the figures are sane.
 
 One module-scoped run of blocks.amplifier.datasheet.collect() (gain at tt 27 C 3.3 V, ss -40 C
-3.0 V, ff 85 C 3.6 V and Monte Carlo seeds 1-4 with the clock block driving the switches; PSRR and
+3.0 V, ff 85 C 3.6 V and Monte Carlo seeds 1-3 with the clock block driving the switches; PSRR and
 element-source seeds 1-3, start-up and noise with voltage-source clocks)."""
 import numpy as np
 import pytest

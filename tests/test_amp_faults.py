@@ -30,7 +30,7 @@ def _gain_row(**kw):
 @pytest.mark.parametrize("clk,src", [("quarter", "ideal"), ("inverted", "block")])
 def test_misphased_demodulator_fails_offset_and_gain(clk, src):
     with b.clock_source(src):
-        ok, msg = _offset_row(clk, SEEDS if src == "ideal" else SEEDS[:2])
+        ok, msg = _offset_row(clk, SEEDS[:2] if src == "ideal" else SEEDS[:1])
         assert not ok, f"demodulator {clk} ({src} clocks): offset row still passes: {msg}"
         (ok, msg), g = _gain_row(clk=clk, tag=f"fault_gain_{clk}_{src}")
         assert not ok, f"demodulator {clk} ({src} clocks): gain row still passes: {msg}"

@@ -43,12 +43,34 @@ def gain_jobs(corners, tag="gain", amp=None, clk="normal", src="r1k") -> list[b.
     return out
 
 
+KIT_FALLBACK = ("kit res_xhigh_po expression jumped to a non-physical solution (outputs' common mode off "
+                "by > 0.1 V); this run repeated with the linearised stand-in")
+
+
+def _nonphysical(r: dict) -> bool:
+    return abs(r["vo_cm"] - b.VCM) > 0.1
+
+
+def _standin_rerun(job: b.Job, times) -> Path:
+    """The same job (deck, seed, clocks, corner) with the linearised res_xhigh_po stand-in.  Used only
+    for a kit-model run that landed on a non-physical solution (README 'Operating point'); a stand-in run
+    that sticks too stays stuck (a state of the circuit, not of the resistor expression)."""
+    import dataclasses
+    j = dataclasses.replace(job, tag=job.tag + "_standin", linear_r=True)
+    return b.run_jobs([j], times=times)[0]
+
+
 def gain(corners, amp=None, clk="normal", tag="gain", times=None) -> list[dict]:
     jobs = gain_jobs(corners, tag, amp, clk)
     wds = b.run_jobs(jobs, times=times)
     res = []
-    for (corner, temp, vdd), wd in zip(corners, wds):
+    for (corner, temp, vdd), wd, job in zip(corners, wds, jobs):
         r = b.gain_figures(b.read(wd / "g.dat", TSTOP))
+        if _nonphysical(r) and not (job.linear_r if job.linear_r is not None else b.LINEAR_R):
+            bad = {k: r[k] for k in ("gain", "vo_cm", "idd_uA")}
+            wd = _standin_rerun(job, times)
+            r = b.gain_figures(b.read(wd / "g.dat", TSTOP))
+            r.update(fallback=KIT_FALLBACK, kit_run=bad)
         r.update(corner=corner, temp=temp, vdd=vdd, tag=wd.name)
         res.append(r)
     return res
@@ -70,9 +92,17 @@ def mc(seeds, src="r1k", corner="tt", amp=None, clk="normal", tag="mc", times=No
             for g in groups]
     wds = b.run_jobs(jobs, times=times)
     res = []
-    for g, wd in zip(groups, wds):
+    for g, wd, job in zip(groups, wds, jobs):
         for s in g:
             r = b.cm_figures(b.read(wd / f"mc_{s}.dat", tstop), CM_AMP, b.T_SETTLE, tstop, f_cm)
+            if r["stuck"] and not (job.linear_r if job.linear_r is not None else b.LINEAR_R):
+                import dataclasses
+                bad = {k: r[k] for k in ("vo_cm", "idd_uA")}
+                one = dataclasses.replace(job, tag=f"{job.tag}_s{s}", run=b.tran(tstop, "mc.dat", b.VEC, seeds=[s]),
+                                          expect=(f"mc_{s}.dat",))
+                wd1 = _standin_rerun(one, times)
+                r = b.cm_figures(b.read(wd1 / f"mc_{s}.dat", tstop), CM_AMP, b.T_SETTLE, tstop, f_cm)
+                r.update(fallback=KIT_FALLBACK, kit_run=bad)
             r.update(seed=s, src=src, corner=corner)
             res.append(r)
     return res

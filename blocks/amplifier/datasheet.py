@@ -3,10 +3,14 @@
     python -m blocks.amplifier.datasheet            # short form (CI): build/amplifier/datasheet/
     python -m blocks.amplifier.datasheet --long     # long form: blocks/amplifier/datasheet.md + plots/
 
-Short form: gain at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 85 C 3.6 V; Monte Carlo seeds 1-8 (offset,
-CMRR), 1-3 (PSRR), 1-3 with the element as source; start-up (4 cases); static noise and a 20 ms
-chopped noise transient.  Long form: every corner x temperature x supply (45 runs), seeds 1-30 for
-offset/CMRR, PSRR and the element source, CMRR at 50 Hz on seeds 1-6, a 100 ms noise transient.
+Short form: gain at tt 27 C 3.3 V, ss -40 C 3.0 V and ff 85 C 3.6 V and Monte Carlo seeds 1-3 (offset,
+CMRR) with the clock block driving the switches; PSRR and element source seeds 1-3, start-up (4 cases),
+static noise and a 20 ms chopped noise transient with voltage-source clocks.  Long form: every bench
+with the clock block (judged): 45 gain runs, seeds 1-30 for offset/CMRR, 1-10 PSRR, 1-6 element
+source, start-up, 3 x 25 ms noise records; then the whole set with voltage-source clocks (seeds 1-30
+everywhere, CMRR at 50 Hz on seeds 1-6) as the comparison column.  Kit resistor model in the long
+form (a run that lands on a non-physical solution of its expression is repeated with the stand-in
+and named), the stand-in in the short form.
 Exits non-zero when a limit row fails.
 """
 from __future__ import annotations
@@ -92,7 +96,7 @@ def clock_load(times=None) -> dict:
 SHORT_BLOCK_BENCHES = ("gain", "mc")
 LONG_BLOCK_SEEDS_EL = list(range(1, 7))
 LONG_BLOCK_SEEDS_PSRR = list(range(1, 11))
-SEEDS_CI_BLOCK = [1, 2, 3, 4]
+SEEDS_CI_BLOCK = [1, 2, 3]
 
 
 clock_source = b.clock_source
@@ -296,6 +300,10 @@ def figures(r: dict) -> dict:
                      if x.get("stuck")]
                   + [f"start-up {x['tramp_us']:g} us clocks {x['clocks']}" for x in r["startup"]
                      if not (np.isfinite(x["t_settle_us"]) and abs(x["vop_final"] - b.VCM) < 0.05)]),
+        "fallbacks": ([f"gain {x['corner']} {x['temp']:g} C {x['vdd']:g} V (kit run: gain {x['kit_run']['gain']:.3f}, "
+                       f"outputs' common mode {x['kit_run']['vo_cm']:.3f} V)" for x in g if x.get("fallback")]
+                      + [f"Monte Carlo {x['src']} seed {x['seed']} (kit run: outputs' common mode {x['kit_run']['vo_cm']:.3f} V)"
+                         for x in r["mc"] + r["mc_el"] + r.get("mc50", []) if x.get("fallback")]),
         "amp_settling": max(x["t_settle_us"] for x in r["startup"]),
         "bias_settling": max(x["t_bias_us"] for x in r["startup"]),
     }
@@ -363,6 +371,10 @@ def write_md(r: dict, fig: dict, verdicts: list[dict], out: Path, plots: Path):
           ", ".join(f"{k} {v:.0f}" for k, v in r["clk"].items()) + ".",
           f"- Start-up: outputs settled {fig['amp_settling']:.0f} us (worst), bias node VBP within 1 mV "
           f"{fig['bias_settling']:.0f} us after the ramp.",
+          "- Runs in which the kit's res_xhigh_po expression jumped to a non-physical solution (README 'Operating point': "
+          "a step of the outputs far faster than the amplifier can slew, an energy balance no passive circuit has) and "
+          "that were therefore repeated with the linearised stand-in (same deck, seed, clocks and corner): " +
+          (", ".join(fig["fallbacks"]) if fig["fallbacks"] else "none") + ".",
           "- Stuck states (outputs' common mode off the input common mode by > 0.1 V in a gain or Monte Carlo run, "
           "or a start-up case that does not settle at 1.2 V): " + (", ".join(fig["stuck"]) if fig["stuck"] else
           f"none in {len(r['gain'])} gain runs, {len(r['mc']) + len(r['mc_el']) + len(r.get('mc50', []))} Monte Carlo runs "

@@ -242,6 +242,17 @@ Every gain and Monte Carlo run is checked (outputs' common mode within 0.1 V of 
 mode) and the datasheet lists any stuck run ("Stuck states"); see the long form for the count.
 The static .noise / .ac decks keep source stepping (their operating points were never stuck).
 
+The power-up does not remove the expression's spurious solutions altogether.  In the long form with
+the clock block, the gain run at sf 27 C 3.3 V (kit resistor) ended with OUTN at -1.03 V, OUTP at
+3.27 V (gain 0.07): at t = 4.832 us, during the supply ramp, OUTN stepped from +0.76 V to -1.05 V in
+5 ns.  The output node carries 5 pF and the output stage 15 uA (3 V/us at most), so a 1.8 V step
+in 5 ns is 100 times faster than the circuit can move: a Newton step onto another solution of the
+expression, not a circuit state.  The same run with the stand-in resistor (99.858) and with
+voltage-source clocks and the kit resistor (99.861) is normal.  Hence the rule in
+characterise.gain / mc: a kit-model run whose outputs' common mode is off by > 0.1 V is repeated
+with the stand-in (same deck, seed, clocks, corner); it counts as stuck only if that run sticks too,
+and the datasheet lists every repeated run.
+
 ## Lab 04 (labs/04)
 Handout (chopping, charge injection through the electrode's impedance, noise folding), stub
 (pins only), grader on the hardened machinery (cpelab.grading Limits/require/fresh_dir/check_logs,
@@ -281,13 +292,16 @@ two VCVS op-amps and ideal resistors fails the kit check and is not simulated.
   0.848, pfet 1.268 (slow nfet, fast pfet); ss 0.916/0.861, ff 1.088/1.151.
 
 ## Resistor model (stand-in and kit)
-`models.py` builds the kit's trimmed model file (cpelab.models, pfet and nfet g5v0d10v5 kept, plus
-the clock block's thin-oxide FETs when it is in the bench) and, for the stand-in, replaces the
-res_xhigh_po body's voltage-dependent expression by its value at zero volts across the unit and
-1.2 V from the body (the units' bias here), temperature law on the instance (tc1/tc2 as
-cpelab.models).  Which bench uses which (benches.LINEAR_R, set by datasheet.collect):
+`models.py` asks cpelab.models for the trimmed model file (pfet and nfet g5v0d10v5 kept, plus the
+clock block's thin-oxide FETs when it is in the bench); the stand-in is cpelab.models' option
+`rlin` (moved there from this folder; the model text is identical but for its header line): the
+res_xhigh_po body's voltage-dependent expression replaced by its value at zero volts across the
+unit and 1.2 V from the body (the units' bias here), temperature law on the instance (tc1/tc2 of
+the card).  Which bench uses which (benches.LINEAR_R, set by datasheet.collect):
 - kit model: the long form (committed datasheet.md): gain over corners, offset/CMRR Monte Carlo,
   PSRR, start-up, the noise transients (a transient has no device noise; only trnoise sources).
+  A kit-model run that jumps to a non-physical solution (README 'Operating point') is repeated with
+  the stand-in (characterise.gain / mc) and the datasheet names every such run.
 - stand-in: the CI short form and the proofs (tests/test_amp_*.py, lab 04 grader): ~3x faster.
 - noise: the static .noise runs both; the noise figure takes the resistors' share from the
   stand-in (4kT/R), because ngspice gives the kit's expression-valued body no thermal noise at all:
@@ -303,29 +317,58 @@ time: a 1.2 ms chopped run took ~7 s with the stand-in and ~22 s with the kit mo
 parallel, shared machine).  `.option klu` stopped one Monte Carlo transient at a clock edge
 (timestep too small); the benches use the default sparse solver.
 
-## Clock block (Release 4b) in the benches
-`benches.CLOCK_SOURCE` chooses `$CLOCKS` of tb/chopped.spice: "ideal" (voltage sources) or
-"block": the clock block's `chop_clk` (blocks.clocks.benches.clock_includes(fast=True): XSPICE
-divider + transistor-level 1.8 -> 3.3 V shifters and non-overlap) on the bench's AVDD pin (after
-the package model), its own DVDD 1.8 V source (2 nH + 0.1 Ohm), MCLK 1.28 MHz, RSTB released at
-0.6 us (+ the start-up delay), PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B, PHD2B = PH1 through 0 V
-sources.  `python -m cpelab.blocks amplifier datasheet --long --clocks block` runs every bench
-with it.  The swap is this one line; it stays "ideal" until blocks/clocks is on main.
-Tried on a scratch merge of branch `clocks` (build/scratch, not committed; kit resistor model,
-tt 27 C, 3.3 V), 1.2 ms chopped runs:
-- max step: 0.1 ms runs at 2 ns (the clock block's own TMAX_FAST), 50 ns and 200 ns (the benches'
-  default) gave the same PH1/PH2 edges to the picosecond and V_out,diff within 0.8 uV (50 ns) and
-  5 uV (200 ns) of the 2 ns run; wall 63 / 13.5 / 11.4 s.  The benches keep 200 ns.
-- gain 99.8606 (ideal clocks, same model: 99.8635); I(AVDD) 110.27 uA (ideal: 110.25: the
-  shifters add ~0.02 uA), I(DVDD) 0.35 nA (the XSPICE divider draws nothing; the clock block's own
-  transistor-level bench gives clk_supply <= 0.354 uA, its datasheet).
-- Monte Carlo seeds 1-3 (offset uV / CMRR dB): -6.25 / 111.7, 0.30 / 113.0, -3.87 / 113.1.  These
-  are not the same samples as with ideal clocks (1.87, -3.54, 2.39): the clock block's own devices
-  draw mismatch too, which shifts every later draw; 3 seeds say nothing about the 30-seed
-  statistic, which has to be re-run with the block.
-- wall time per 1.2 ms run 280-406 s (3 in parallel, heavily loaded machine), ~15-40x the ideal
-  clocks' (the 1.28 MHz MCLK edges force time points): the 30-seed Monte Carlo with the block is
-  ~1 h on 3 simulators.
+## Clock block (Release 4b) driving the switches (issues 10 and 11)
+`benches.CLOCK_SOURCE` chooses `$CLOCKS` of tb/chopped.spice: "ideal" (voltage sources), "block"
+(the default of the datasheet) or "block-xspice".  "block": the clock block's `chop_clk` (its drawn
+1.8 -> 3.3 V level shifters with the non-overlap, at transistor level, blocks/clocks netlist) on the
+bench's AVDD pin (after the package model), its DVDD 1.8 V through 2 nH + 0.1 Ohm, PHD1 = PH1,
+PHD1B = PH1B, PHD2 = PH1B, PHD2B = PH1 through 0 V sources (the inverted-demodulator fault swaps
+them).  The divider is the XSPICE fast model of blocks/clocks, replayed:
+- Why a replay: in line, every digital event of the XSPICE divider (each MCLK edge and each
+  flip-flop/gate output, 1.28 MHz) forces an analog time point and restarts the step growth of the
+  whole amplifier: a 1.2 ms gain run (tt 27 C, stand-in resistor) had 63k time points and took
+  155 s (88 s alone); replayed, 11.6k points and 19-25 s (ideal clocks: 10 s).  Making MCLK a
+  digital oscillator (d_osc) instead of a PULSE did not help (the events remain).
+- What the replay is: `blocks.clocks.fastmodel.replay_file` runs the fast divider alone (same MCLK
+  1.28 MHz from 1 us, RSTB released at 0.6 us + the bench's clock delay; a digital-only deck, 0.4 s
+  for 1.2 ms) and writes a `chop_div` subcircuit whose PH1/PH2 are PWL sources through the recorded
+  dac_bridge ramps.  The fast model has no input from the analog side (fixed output levels, no
+  supply current), so its waveform is the same in any bench.  Checked at chop_clk level
+  (tests/test_amp_clockpath.py, tt 27 C, 70 master periods): every PH1/PH1B/PH2/PH2B edge of the
+  replay within 0.0065 ns of the fast divider in line; a fast model shifted by 50 ps fails that
+  check (0.056 ns).  In the amplifier (tt 27 C, stand-in): gain 99.86126 replayed vs 99.86118 in
+  line, I(AVDD) 110.27045 vs 110.27045 uA, offset -0.778 vs -0.712 uV (nominal netlist).
+- The fast divider against the hd cells at transistor level: blocks.clocks.benches.compare_fast at
+  every FET corner and temperature the benches use (long form, datasheet section "The fast divider
+  against the transistor-level divider").
+- Supply boundary: the amplifier's AVDD pin feeds the amplifier and the clock block's 3.3 V shifters
+  and non-overlap drivers: I(AVDD) of every run includes them.  The divider runs from DVDD 1.8 V;
+  its XSPICE model draws nothing, so the long form adds the divider's DVDD current and MCLK input
+  charge from the clock block's transistor-level runs (the largest row of blocks/clocks/datasheet.md:
+  ff 85 C, DVDD 1.98 V, 0.267 + 0.031 uA; an upper bound for the 1.8 V of the benches).
+- Which benches: long form, every chopped bench with the clock block (judged), and the same set with
+  voltage-source clocks as the comparison column; the information benches with the block take fewer
+  seeds (element source 1-6, PSRR 1-10; CMRR at 50 Hz, 20 ms per seed, ideal clocks only).  CI: the
+  gain (3 corners) and the offset/CMRR Monte Carlo (seeds 1-3) with the clock block, the rest with
+  voltage-source clocks; the inverted-demodulator fault is planted through the clock block
+  (tests/test_amp_faults.py) and fails gain and offset.
+
+### Noise with the clock block: the 33.5 vs 14.7 nV/rtHz of the 4 ms runs
+Measured (kit resistor, tt 27 C, trnoise sized from the static .noise, 4.2 ms, 2 ms Hann segments,
+power-up bench; build/scratch):
+- with every trnoise source at zero, the 100 Hz-1 kHz band of the output is 3.6e-6 nV/rtHz with the
+  clock block and 2.3e-6 with voltage-source clocks (1.3e-6 with the old DC start): clock
+  feedthrough, the shifters' edges and the ripple put nothing into the band.  (A transient has no
+  device noise: the shifters' own noise cannot appear in it at all.)
+- the same deck run twice gives two different noise records from the first time step: trnoise is
+  not reproducible in this ngspice (tried `setseed` with and without `reset`, `.option seed`,
+  `set rndseed` in .spiceinit, one OpenMP thread).  So "same seed 5" compared two unrelated records.
+- a 4 ms record with 2 ms segments has two bins in the band (500 Hz, 1 kHz) and three segments:
+  about 10 degrees of freedom, i.e. +-45 % in power per estimate.  Re-run now, the same pair of
+  benches gave 22.7 (clock block) and 30.4 (voltage-source clocks): the order reversed.
+So the difference was the estimator, not the circuit.  Fix (bench): the judged noise comes from
+several independent records averaged (`noise_tran_pair(reps=...)`; long form 3 x 25 ms with 10 ms
+segments, 100 Hz bins, with the clock block), each record's own figure printed beside the average.
 
 ## Not done / not proven yet
 - Signed-off figures need the real clock path (Release 4b): every run here uses voltage-source clocks.
