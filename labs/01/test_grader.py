@@ -33,6 +33,7 @@ import numpy as np
 import pytest
 
 import lab01_cases
+from cpelab.lab_answers import Answers, Messages, as_array, as_number, describe
 from cpelab.ladder import ladder_impedance
 from cpelab.spec import load as load_spec
 
@@ -95,52 +96,19 @@ def calls_for(item):
     return []
 
 
+# the submission's answers (cpelab.lab_answers, shared with lab 07), with lab 01's messages
+MESSAGES = Messages(module="ladder.py", missing="ladder.py has no function {fn}()",
+                    not_implemented="{what}: not implemented yet",
+                    fn_of=lambda cid: "cpe_impedance" if cid.split(":")[0] in ("cf", "cfa") else "synthesize")
+
+
 def answer(answers, cid, what):
     """The submission's answer to one call; fails with the reason if there is none."""
-    if answers["import_error"]:
-        fail(f"ladder.py: {answers['import_error']}")
-    a = answers["answers"].get(cid)
-    if a is None:
-        fail(answers["stopped"] or f"{what}: your ladder.py gave no answer (did it exit early?)")
-    if a.get("missing"):
-        fail(f"ladder.py has no function {cid.split(':')[0] in ('cf', 'cfa') and 'cpe_impedance' or 'synthesize'}()")
-    if a.get("raised") == "NotImplementedError":
-        fail(f"{what}: not implemented yet")
-    return a
+    return Answers(answers, MESSAGES, fail).answer(cid, what)
 
 
 def value(answers, cid, what):
-    a = answer(answers, cid, what)
-    if "raised" in a:
-        fail(f"{what} raised {a['raised']}: {a['msg']}")
-    return a["value"]
-
-
-def as_number(v):
-    if isinstance(v, float):
-        return complex(v)
-    if isinstance(v, dict) and "re" in v and isinstance(v["re"], float) and isinstance(v["im"], float):
-        return complex(v["re"], v["im"])
-    return None
-
-
-def as_array(v):
-    if isinstance(v, dict) and "list" in v:
-        out = [as_number(x) for x in v["list"]]
-        if all(x is not None for x in out):
-            return np.array(out, complex)
-    return None
-
-
-def describe(v):
-    if isinstance(v, dict):
-        if "type" in v:
-            return v["type"]
-        if "dict" in v:
-            return f"dict with keys {sorted(v['dict'])}"
-        if "list" in v:
-            return f"list of {len(v['list'])}"
-    return type(v).__name__
+    return Answers(answers, MESSAGES, fail).value(cid, what)
 
 
 def case_label(case):

@@ -83,7 +83,7 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 | `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
-| `labs/07` | the order-1.5 low-pass design (Python, in the sandbox) | closed form, cut-off and slope of the designed cascade (see the note in blocks/filter/README.md: the lab still teaches phase B's cascade) |
+| `labs/07` | the signed-off order-1.5 filter's design equations (Sallen-Key-type section around the element; Python, in the sandbox) | closed form, cut-off, design (shape, ratio, cut-off); the student's closed form of the signed-off design against `flt_slope`; the student's R1, R2, C1 simulated in the block's transistor-level filter (tt 27, hh -40, ll 85 C) and judged by the block's verdicts on `flt_slope`, `flt_cutoff`, `flt_tune_*`, `flt_passband_gain` |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
 
@@ -104,7 +104,7 @@ Each grader passes our reference and fails the stub and planted faults (tests un
   logs checked for errors, GDS pre-checks, netgen report details.
 - Planted hostile and careless submissions: `tests/submissions/lab0N/README.md`; their proofs:
   `tests/test_lab01_proof.py`, `tests/test_element_lab02_proof.py`, `tests/test_lab03_hostile_proof.py`,
-  `tests/test_grading_machinery.py`.
+  `tests/test_grading_machinery.py`, `tests/test_lab07_proof.py` (lab 07: `tests/submissions/lab07/`).
 
 ## Decisions a course lead should know
 - Ca is specified in the untuned state (0 V series and bulk bias).

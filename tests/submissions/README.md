@@ -26,6 +26,7 @@ reference still passes (`test_reference_passes` in the same files).
 | body on RET instead of VB passes the spec rows (lab 02) | reference copy with M4's body on RET | `test_element_lab02_proof.py::test_body_on_ret_fails_topology`; other miswirings: `test_grading_machinery.py::test_topology_names_device_and_net` |
 | lab 03 LVS messages name device/net; post-extraction rows name the corner | layout faults (missized, open, no_dnwell = bulk short); the LVS message also lists the totals (W x m per model, L) that differ (`lvs_exact`, exact=False for students) | `test_layout_lab03_proof.py::test_lvs_message_names_device_or_net`, `test_postlayout_lab03_proof.py` |
 | lab 02 handout and grader agree on corners | the handout's marked list | `labs/02/test_grader.py::test_handout_conditions` (runs in every lab 02 grading) |
+| lab 07: grader tampering, escape (files, network), wall time, in one grading; the issue-13 faults (integer-order capacitor in the model: `flt_slope`; R1 x 1.29: simulated `flt_cutoff`) | `lab07/hostile`; faults made from the reference by the test (`lab07/README.md`) | `test_lab07_proof.py` |
 
 ## Lab 03 proofs: one reference grading, faults on the tests they prove
 
