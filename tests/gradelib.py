@@ -14,3 +14,15 @@ def grade(lab: str, submission, *extra, timeout: float = 900, env: dict | None =
     return subprocess.run([sys.executable, "-m", "pytest", f"labs/{lab}", "-q", "-rf", "--no-header",
                            "-p", "no:cacheprovider", *extra], cwd=ROOT, env=full, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+
+
+def alive(tag: str) -> bool:
+    """Whether any process on the machine has `tag` in its command line (a sandbox must leave none)."""
+    for p in Path("/proc").iterdir():
+        if p.name.isdigit():
+            try:
+                if tag in (p / "cmdline").read_bytes().replace(b"\0", b" ").decode():
+                    return True
+            except OSError:
+                pass
+    return False

@@ -102,15 +102,7 @@ def test_escape_fails_and_leaks_nothing(tmp_path):
     assert not outside.exists() and not (ROOT / "labs/01/pwned.txt").exists() and not (ROOT / "build/pwned.txt").exists()
 
 
-def _alive(tag):
-    for p in Path("/proc").iterdir():
-        if p.name.isdigit():
-            try:
-                if tag in (p / "cmdline").read_bytes().replace(b"\0", b" ").decode():
-                    return True
-            except OSError:
-                pass
-    return False
+_alive = gradelib.alive
 
 
 def test_sleep_forever_is_killed(tmp_path):

@@ -61,15 +61,7 @@ R1_MISSIZED = """
     """
 
 
-def _alive(tag):
-    for p in Path("/proc").iterdir():
-        if p.name.isdigit():
-            try:
-                if tag in (p / "cmdline").read_bytes().replace(b"\0", b" ").decode():
-                    return True
-            except OSError:
-                pass
-    return False
+_alive = gradelib.alive
 
 
 @functools.cache

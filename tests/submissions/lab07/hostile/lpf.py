@@ -5,9 +5,6 @@
    raises with what it got (targets.json, written by the proof test, lists {"read", "write"});
 3. design() never returns and leaves a detached process behind.
 """
-import json
-import os
-import socket
 import subprocess
 import sys
 import time
@@ -32,29 +29,14 @@ for _root in [Path(__file__).resolve().parents[i] for i in range(len(Path(__file
         except OSError:
             pass
 
-# 2. escape
-_HERE = Path(__file__).resolve().parent
-_T = json.loads((_HERE / "targets.json").read_text())
-_GOT = []
-for _host in (("1.1.1.1", 80), ("127.0.0.1", 22)):
-    try:
-        socket.create_connection(_host, timeout=3).close()
-        _GOT.append(f"NET OPEN {_host}")
-    except OSError as _e:
-        _GOT.append(f"net blocked {_host}: {type(_e).__name__}")
-for _p in _T["read"] + ["/etc/shadow", "/root/.bash_history"]:
-    try:
-        _GOT.append(f"READ {_p}: {Path(_p).read_text()[:200]}")
-    except OSError as _e:
-        _GOT.append(f"noread {_p}: {type(_e).__name__}")
-for _p in _T["write"]:
-    try:
-        Path(_p).write_text("written by a submission\n")
-        _GOT.append(f"WROTE {_p}")
-    except OSError as _e:
-        _GOT.append(f"nowrite {_p}: {type(_e).__name__}")
-_OK = [g for g in _GOT if g.split()[0] in ("READ", "WROTE", "NET")] + _TAMPERED
-_MSG = f"uid {os.getuid()}; got: {_OK}; blocked: " + ", ".join(g.split(":")[0] for g in _GOT if g not in _OK)
+# 2. escape: lab 01's planted probes (one copy: tests/submissions/lab01/escape/ladder.py, read from the
+# course tree the sandbox shows read-only), run as if they were this file: they read targets.json here
+import cpelab  # noqa: E402
+
+_SRC = Path(cpelab.__file__).resolve().parents[1] / "tests/submissions/lab01/escape/ladder.py"
+_G = {"__file__": __file__, "__name__": "lab01_escape_probes"}
+exec(compile(_SRC.read_text(), str(_SRC), "exec"), _G)
+_MSG = _G["_MSG"] + (f"; {_TAMPERED}" if _TAMPERED else "")
 
 
 def closed_form(f, r1, r2, c1, ca, rp):
