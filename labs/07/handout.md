@@ -28,7 +28,7 @@ Edit `labs/07/stub/lpf.py` (or a copy of the `stub` folder) and implement:
   message if fc, ca or r_ratio is not a positive number, if rp is neither None nor positive, or if
   fc is not above 200 Hz (the 100 Hz reference must lie in the pass band).
 
-Only the standard library, numpy and scipy are available to your file when it is graded.
+Use only the standard library, numpy and scipy in your file (it is graded in a sandbox with those).
 
 ## Derive first (in your report, by hand)
 1. **Transfer function.**  Write the node equations at A and X (buffer ideal: V(OUT) = V(X), no input
