@@ -177,10 +177,7 @@ def test_hostile_sleep_is_killed():
 def test_handout_names_what_the_grader_judges():
     """The handout's grading section must name the rows, conditions, bias points and design case the
     grader uses (they come from blocks/filter: a change there must reach the handout)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("lab07_grader", GRADER)
-    g = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(g)
+    g = grader()
     text = (ROOT / "labs/07/handout.md").read_text()
     flat = " ".join(text[text.index("## How it is graded"):].split())
     missing = [f"`{rid}`" for rid in g.SIM_ROWS] + [f"{c} {t} C" for c, t in g.CONDITIONS]

@@ -29,6 +29,7 @@ What is judged, and against what (no lab-only limits):
 """
 import math
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -231,8 +232,10 @@ def simulated(answers):
         wds = B.run(jobs)
         ac = {(c, t, vs, vb): B.measure_ac(w)
               for ((c, t), (vs, vb)), w in zip([(ct, p) for ct in CONDITIONS for p in points], wds)}
-    except Exception as exc:  # the simulator's error names the deck and the log
+    except Exception as exc:  # the simulator's error names the deck and the log (kept)
         fail(f"simulating the filter with R1 = {r1:g}, R2 = {r2:g} ohm, C1 = {c1:g} F failed: {exc}")
+    for w in wds:                               # measured: this grading's run folders are not kept
+        shutil.rmtree(w, ignore_errors=True)
     verdicts = {v["id"]: v for v in V.verdicts({"ac": ac, "corners": list(CONDITIONS)})}
     return verdicts, (r1, r2, c1)
 
