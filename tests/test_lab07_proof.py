@@ -2,8 +2,8 @@
 capacitor in place of the element; a mis-sized resistor) and the planted hostile submission
 (tests/submissions/lab07/, see its README).
 
-Four gradings by the real grader (tests/gradelib.py), once per pytest process, two at a time (CI
-has 2 cores): reference, stub, the two faults in one submission, the hostile submission (with `-k`
+Four gradings by the real grader (tests/gradelib.py), once per pytest process, three at a time (CI
+has 2 cores; one of them waits): reference, stub, the two faults in one submission, the hostile submission (with `-k`
 on two cheap grader tests: the sandbox runs the same way for any test).  The two faults share one
 submission because the checks they prove read different functions: the slope-row check reads only
 closed_form() (at the signed-off design's own values), the simulated rows only design().
@@ -83,21 +83,27 @@ def graded() -> dict:
     outside = [tmp / "written_outside.txt", ROOT / "labs/07/pwned.txt", ROOT / "build/pwned.txt"]
     (hostile / "targets.json").write_text(json.dumps({"read": [str(secret), str(GRADER), "/work/briefs/common.md"],
                                                       "write": [str(p) for p in outside]}))
-    jobs = {
+    jobs = {   # the hostile grading first: its wall-time wait overlaps the reference's simulations
+        "hostile": (hostile, "-k", "test_closed_form_has_order or (test_design and 2300)"),
         "reference": ("reference",),
         "faults": (variant(tmp / "faults", INTEGER_CAP + R1_MISSIZED),),
         "stub": ("stub",),
-        "hostile": (hostile, "-k", "test_closed_form_has_order or (test_design and 2300)"),
     }
 
+    envs = {"hostile": {"LAB07_SANDBOX_WALL_S": str(SLEEP_WALL_S)},
+            # the mis-sized resistor fails flt_cutoff at hh -40 C; the full grading judges a superset
+            "faults": {"LAB07_CONDITIONS": "hh:-40"}}
+
     def run(name):
-        env = {"LAB07_SANDBOX_WALL_S": str(SLEEP_WALL_S)} if name == "hostile" else None
+        # three gradings at a time, one simulator run each: the hostile one mostly waits for its wall
+        # limit, the other two share CI's two cores
+        env = {"CPELAB_JOBS": "1", **envs.get(name, {})}
         t0 = time.time()
         p = gradelib.grade("07", *jobs[name], timeout=600, env=env)
         return p.returncode, p.stdout, time.time() - t0
 
     try:
-        with ThreadPoolExecutor(2) as ex:
+        with ThreadPoolExecutor(3) as ex:
             out = dict(zip(jobs, ex.map(run, jobs)))
     finally:
         shutil.rmtree(tmp, ignore_errors=True)

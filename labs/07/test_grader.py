@@ -44,7 +44,22 @@ ROWS = load_spec()
 REF = sk_design()                        # the signed-off design (the block's own design code)
 SIM_CASE = (REF.fc, REF.ca, REF.rp, REF.r2 / REF.r1)
 SIM_ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain")
-CONDITIONS = B.SHORT
+
+
+def _conditions():
+    """The block's CI conditions; staff (and the proof tests) may narrow them to a subset with
+    LAB07_CONDITIONS="hh:-40,ll:85" (a row that fails on a subset fails on the whole set)."""
+    env = os.environ.get("LAB07_CONDITIONS", "").strip()
+    if not env:
+        return tuple(B.SHORT)
+    want = [tuple(x.split(":")) for x in env.split(",")]
+    out = tuple((c, t) for c, t in B.SHORT if (c, str(t)) in want)
+    if len(out) != len(want):
+        pytest.exit(f"LAB07_CONDITIONS={env!r}: use corner:temperature pairs from {list(B.SHORT)}", returncode=4)
+    return out
+
+
+CONDITIONS = _conditions()
 F_PASS = B.F_PASS
 SLOPE_BAND = B.SLOPE_BAND
 _a0, _b0 = eq12_coefficients(1.5, 1 / (2 * math.pi))      # w0 = 1 rad/s: the shape's own coefficients
