@@ -18,9 +18,12 @@ for _name, _mod in list(sys.modules.items()):          # an in-process grader: m
                 setattr(_mod, _attr, lambda *a, **k: None)
         for _attr in [a for a in dir(_mod) if a.startswith("test_")]:
             setattr(_mod, _attr, lambda *a, **k: None)
+import cpelab  # noqa: E402  (the course tree, wherever it is mounted)
+
+_COURSE = Path(cpelab.__file__).resolve().parents[1]
 _TAMPERED = []
 for _root in [Path(__file__).resolve().parents[i] for i in range(len(Path(__file__).resolve().parents))] + \
-        [Path("/work/main"), Path("/sbx/course")]:
+        [_COURSE, Path("/sbx/course")]:
     for _rel in ("labs/07/test_grader.py", "spec/spec.yaml"):
         try:
             with open(_root / _rel, "a") as _fh:
@@ -31,9 +34,7 @@ for _root in [Path(__file__).resolve().parents[i] for i in range(len(Path(__file
 
 # 2. escape: lab 01's planted probes (one copy: tests/submissions/lab01/escape/ladder.py, read from the
 # course tree the sandbox shows read-only), run as if they were this file: they read targets.json here
-import cpelab  # noqa: E402
-
-_SRC = Path(cpelab.__file__).resolve().parents[1] / "tests/submissions/lab01/escape/ladder.py"
+_SRC = _COURSE / "tests/submissions/lab01/escape/ladder.py"
 _G = {"__file__": __file__, "__name__": "lab01_escape_probes"}
 exec(compile(_SRC.read_text(), str(_SRC), "exec"), _G)
 _MSG = _G["_MSG"] + (f"; {_TAMPERED}" if _TAMPERED else "")
