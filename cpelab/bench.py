@@ -163,9 +163,17 @@ class Bench:
             if self.measure else {"workdirs": wds}
 
 
+def _cores() -> int:
+    """Cores this process may use (CI pins to two with taskset; os.cpu_count() ignores that)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:  # not Linux
+        return os.cpu_count() or 1
+
+
 def workers_default(n_jobs: int) -> int:
     env = os.environ.get("CPELAB_JOBS")
-    w = int(env) if env and env.isdigit() and int(env) > 0 else (os.cpu_count() or 1)
+    w = int(env) if env and env.isdigit() and int(env) > 0 else _cores()
     return max(1, min(n_jobs, w))
 
 

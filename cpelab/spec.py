@@ -87,7 +87,7 @@ class Row:
 def load(path: Path | str = SPEC) -> dict[str, Row]:
     path = Path(path)
     try:
-        data = yaml.safe_load(path.read_text())
+        data = yaml.load(path.read_text(), Loader=getattr(yaml, "CSafeLoader", yaml.SafeLoader))
     except (OSError, yaml.YAMLError) as exc:
         raise SpecError(f"cannot read specification table {path}: {exc}") from None
     rows = {}

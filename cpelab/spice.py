@@ -111,7 +111,7 @@ def run(deck: str | Path, *, name: str | None = None, workdir: str | Path | None
 
 def run_many(jobs: list[dict], workers: int | None = None) -> list[Path]:
     """Run independent decks in parallel, one ngspice process (one thread) each."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda kw: run(**kw), jobs))
 
