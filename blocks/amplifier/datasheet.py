@@ -439,9 +439,13 @@ def make_plots(r: dict, plots: Path):
     fig, ax = figure(figsize=(7, 4))
     ns = r["ns"]
     ax.loglog(ns["f"], np.sqrt(ns["s_lin"]) * 1e9, label="static .noise (1 kOhm source)")
-    for k, lab in (("tr_static", "static transient (trnoise)"), ("tr_chop", "chopped transient (trnoise)")):
-        m = r[k]["f"] > 0
-        ax.loglog(r[k]["f"][m], np.sqrt(r[k]["s_in"][m]) * 1e9, label=lab, lw=0.8)
+    curves = [(r["tr_static"], "static transient (trnoise)"),
+              (r["tr_chop"], f"chopped transient (trnoise), {r['tr_chop'].get('clocks', 'ideal')} clocks")]
+    if "ideal" in r:
+        curves.append((r["ideal"]["tr_chop"], "chopped transient (trnoise), voltage-source clocks"))
+    for tr, lab in curves:
+        m = tr["f"] > 0
+        ax.loglog(tr["f"][m], np.sqrt(tr["s_in"][m]) * 1e9, label=lab, lw=0.8)
     ax.axvspan(100, 1000, color="0.9")
     ax.set_xlim(10, 1e5)
     ax.set_xlabel("f (Hz)"); ax.set_ylabel("input noise (nV/rtHz)"); ax.legend(fontsize=8); ax.grid(True, which="both", lw=0.3)

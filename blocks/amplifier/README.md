@@ -371,11 +371,19 @@ several independent records averaged (`noise_tran_pair(reps=...)`; long form 3 x
 segments, 100 Hz bins, with the clock block), each record's own figure printed beside the average.
 
 ## Not done / not proven yet
-- Signed-off figures need the real clock path (Release 4b): every run here uses voltage-source clocks.
-- No layout, DRC, LVS or extraction yet.
-- The element as source: offset and noise printed (info rows) with 3 seeds in CI, 30 in the long form.
+- Post-layout (postlayout.py, issue 12) still runs with voltage-source clocks; its long form was not
+  re-run after the power-up change and the kit-resistor fallback (both apply to it: it uses the same
+  decks and characterise functions), so its committed postlayout.md still shows the stuck seed.
+- The clock block's divider in the amplifier's benches is its XSPICE model (replayed): licensed by
+  the edge comparison at every FET corner x temperature used, at DVDD 1.8 V only.  The divider's
+  supply current is added from the clock block's own transistor-level runs, not measured in the
+  amplifier's benches.
+- The kit resistor's expression still lands on non-physical solutions in a few runs; those runs use
+  the stand-in (named in the datasheet).  The stand-in is checked against the kit model at tt 27 C
+  in CI (gain, seed-2 offset), not at every corner.
+- trnoise is not reproducible run to run in this ngspice, so the noise figure varies by a few
+  percent between identical long-form runs (each record's figure is printed).
 - Design targets not reached: noise (target 30 nV/rtHz) and 3-sigma offset (target 10 uV): see the
   datasheet; both limits are met.
-- Lab 04 (handout, stub, grader) is left to the later session.
 - Clock load figures are charge per period / 3.3 V (what a driver must deliver), not a
   small-signal capacitance; the non-overlap/edge check used 3 seeds only.
