@@ -88,7 +88,7 @@ def mc(seeds, src="r1k", corner="tt", amp=None, clk="normal", tag="mc", times=No
     jobs = [b.Job(tag=f"{tag}_{src}_{corner}_{g[0]}", corner=corner, mm=True, src=src, amp=amp, clk=clk,
                   params={"CMSRC": f"sin(0 {CM_AMP:g} {f_cm:g})"},
                   run=b.tran(tstop, "mc.dat", b.VEC, seeds=g), expect=tuple(f"mc_{s}.dat" for s in g),
-                  timeout=(120 + 60 * len(g) * (tstop / TSTOP)) * b.slow_factor())
+                  timeout=(120 + 60 * len(g) * (tstop / TSTOP)) * b.slow_factor() * (3 if src == "element" else 1))
             for g in groups]
     wds = b.run_jobs(jobs, times=times)
     res = []

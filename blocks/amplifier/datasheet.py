@@ -120,7 +120,7 @@ def collect(long: bool = False, log=print, kit_r: bool | None = None, clocks: st
             saved_w = b.MAX_WORKERS
             b.MAX_WORKERS = min(4, saved_w + 1)      # the side simulator of the clock-block set is free now
             try:
-                r["ideal"] = _collect(long, log, "ideal", tag="i_")
+                r["ideal"] = _collect(long, log, "ideal", tag="i_", only=COMPARE_BENCHES)
             finally:
                 b.MAX_WORKERS = saved_w
             r["ideal"]["res_model"] = "kit" if kit_r else "stand-in"
@@ -130,7 +130,13 @@ def collect(long: bool = False, log=print, kit_r: bool | None = None, clocks: st
     return r
 
 
-def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
+# the voltage-source-clock column of the long form: the benches that answer "does the clock block
+# change the figure" (gain, offset/CMRR, element source, noise); PSRR, CMRR at 50 Hz and start-up with
+# voltage-source clocks are in README.md (earlier long forms)
+COMPARE_BENCHES = ("gain", "mc", "mc_el", "noise")
+
+
+def _collect(long: bool, log, clocks: str = "block", tag: str = "", only=None) -> dict:
     times: dict = {}
     src = (lambda bench: clocks) if (long or clocks == "ideal") else \
         (lambda bench: "block" if bench in SHORT_BLOCK_BENCHES else "ideal")
@@ -163,16 +169,21 @@ def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
     with clock_source(src("mc_el")):
         log("bench 5: Monte Carlo, element as source")
         r["mc_el"] = c.mc(seeds_el, src="element", times=times, tag=f"{tag}mcel")
+    want = (lambda k: True) if only is None else (lambda k: k in only)
+    if not want("mc50"):
+        seeds_50 = None
     if seeds_50:
         with clock_source(src("mc50")):
             log("bench 4: CMRR at 50 Hz, seeds 1-6")
             r["mc50"] = c.mc(seeds_50, times=times, f_cm=50.0, tag=f"{tag}mc50", per_job=2)
-    with clock_source(src("psrr")):
-        log("bench 3: PSRR")
-        r["psrr"] = c.psrr(seeds_psrr, times=times, tag=f"{tag}psrr")
-    with clock_source(src("startup")):
-        log("bench 6: start-up")
-        r["startup"] = c.startup(times=times, tag=f"{tag}startup")
+    if want("psrr"):
+        with clock_source(src("psrr")):
+            log("bench 3: PSRR")
+            r["psrr"] = c.psrr(seeds_psrr, times=times, tag=f"{tag}psrr")
+    if want("startup"):
+        with clock_source(src("startup")):
+            log("bench 6: start-up")
+            r["startup"] = c.startup(times=times, tag=f"{tag}startup")
     log("bench 2: noise")
     r["ns"] = c.noise_static(times=times, tag=f"{tag}noise")
     r["ns_el"] = c.noise_static(src="element", times=times, tag=f"{tag}noiseel")
@@ -182,6 +193,9 @@ def _collect(long: bool, log, clocks: str = "block", tag: str = "") -> dict:
         r["tr_chop"], r["tr_static"] = c.noise_tran_pair(r["fit"], tstop=tn, nt=2e-6, times=times, tag=f"{tag}trnoise",
                                                          reps=c.NOISE_REPS_LONG if long else 1,
                                                          seg=c.NOISE_SEG)
+    if only is not None:
+        r["wall_s"] = time.monotonic() - t0
+        return r
     log("static rejection curves and clock loads")
     worst = min(r["mc"], key=lambda x: x["cmrr_dB"])["seed"]
     j = b.Job(tag=f"{tag}acrej_{worst}", deck="ac_rej.spice", mm=True, params={"SEED": str(worst)}, run="",
@@ -209,7 +223,13 @@ def clock_agreement(times: dict | None = None) -> list[dict]:
     out = []
     for corner, temp in AGREE_CONDS:
         t0 = time.monotonic()
-        r = cb.compare_fast(cb.Cond(corner, temp, 1.8, 3.3), workers=1)
+        cond = cb.Cond(corner, temp, 1.8, 3.3)
+        done = [cb.OUT / f"cmp_{k}_N3_{cond.label}" / "clk.txt" for k in ("tr", "fast")]
+        if b.REUSE and all(f.is_file() for f in done):     # --reuse: measure the finished runs again
+            tr, fa = (cb.clock_measure(cb.read_table(f), cond, 3) for f in done)
+            r = cb.compare_runs(tr, fa, 0.5)
+        else:
+            r = cb.compare_fast(cond, workers=1)
         if times is not None:
             times[f"clk_agree_{corner}_{temp:g}"] = time.monotonic() - t0
         out.append({"corner": corner, "temp": temp, "agree": r["agree"], "max_edge_diff_ns": r["max_edge_diff_ns"],
@@ -418,16 +438,31 @@ COMPARE = (("amp_gain", "gain min .. max", "{:.3f} .. {:.3f}"), ("amp_offset", "
            ("amp_zin", "input impedance (MOhm)", "{:.0f}"), ("amp_settling", "start-up settling worst (us)", "{:.0f}"))
 
 
+def partial_figures(r: dict) -> dict:
+    """figures() of a run that holds only some benches (the comparison column): the others None."""
+    full = dict(r)
+    full.setdefault("psrr", [{"psrr_avdd_dB": float("nan"), "psrr_avss_dB": float("nan")}])
+    full.setdefault("startup", [{"t_settle_us": float("nan"), "t_bias_us": float("nan"), "tramp_us": 0,
+                                 "clocks": "", "vop_final": b.VCM}])
+    full.setdefault("clk", {})
+    f = figures(full)
+    if "psrr" not in r:
+        f["amp_psrr"] = f["psrr_avss"] = None
+    if "startup" not in r:
+        f["amp_settling"] = None
+    return f
+
+
 def comparison(r: dict, fig: dict) -> list[str]:
     """Every figure with the clock block (judged) beside the same benches with voltage-source clocks."""
-    fi = figures(r["ideal"])
+    fi = partial_figures(r["ideal"])
     L = ["### Clock block against voltage-source clocks", "",
          "Same benches, seeds, corners and resistor model; only the clocks differ.  The Monte Carlo draws are not "
          "the same samples: the clock block's own devices draw mismatch too and shift every later draw.", "",
          "| figure | clock block (judged) | voltage-source clocks |", "|---|---|---|"]
     for k, name, f in COMPARE:
         vals = [fig.get(k), fi.get(k)]
-        txt = ["n/a" if v is None else (f.format(*v) if isinstance(v, tuple) else f.format(v)) for v in vals]
+        txt = ["not run" if v is None else (f.format(*v) if isinstance(v, tuple) else f.format(v)) for v in vals]
         L.append(f"| {name} | {txt[0]} | {txt[1]} |")
     return L
 
