@@ -9,6 +9,9 @@ Rules (name, options):
       content under a shape of an `allow` layer (pin-purpose shapes: the pins that cross the ring
       to the cell edge) may lie outside.
 `check(gds, top, rules, layers)` returns the list of problems ([] = pass).
+  ("in_cell", {"cell": name, "rules": ((name, options), ...), "label": str})
+      the nested rules judged on sub-cell `cell` (a multi-cell top: each block's own rules on its
+      instanced cell, e.g. blocks/selftest).
 Also:
   ("well_ring", {"well": "nwell", "over": "dnwell", "tap": ("tap", "nsdm"), "cut": "licon",
                  "max_gap_um": g, "label": str})
@@ -49,6 +52,9 @@ def covered(ly, top, layers, what, by, label="shape(s)", by_label=None, empty=No
 
 
 def ring(ly, top, layers, ring, content, label="closed ring", allow=()) -> list[str]:
+    """[] if one polygon of the AND of `ring` has a hole holding every `content` shape not on the
+    ring itself; otherwise one problem naming the ring, the cell it was looked for in and the
+    content it must enclose."""
     rr = _and(ly, top, layers, list(ring))
     allshapes = db.Region()
     for k in content:
@@ -62,7 +68,10 @@ def ring(ly, top, layers, ring, content, label="closed ring", allow=()) -> list[
             rest = rest_all - db.Region(p) - hole
             if rest.is_empty() and not (rest_all & hole).is_empty():
                 return []
-    return [f"no {label} encloses the element"]
+    what = ", ".join(content)
+    if rr.is_empty():
+        return [f"{top.name}: no {label} ({'&'.join(ring)}) drawn"]
+    return [f"{top.name}: no {label} ({'&'.join(ring)}) encloses all of its {what} (ring open or content outside)"]
 
 
 def _encloses(region: db.Region, inner: db.Region) -> bool:
@@ -112,7 +121,20 @@ def well_ring(ly, top, layers, well="nwell", over="dnwell", tap=("tap", "nsdm"),
     return probs
 
 
-RULES = {"covered": covered, "ring": ring, "well_ring": well_ring}
+def in_cell(ly, top, layers, cell, rules, label=None) -> list[str]:
+    """Nested rules judged on the sub-cell `cell` of the layout (a block instanced in a multi-cell
+    top keeps its own name): each block's own structure rules hold in the top's GDS as well.  A
+    missing sub-cell is a problem."""
+    c = ly.cell(cell)
+    if c is None:
+        return [f"{label or cell}: no cell {cell} in the layout"]
+    probs = []
+    for name, opts in rules:
+        probs += RULES[name](ly, c, layers, **opts)
+    return probs
+
+
+RULES = {"covered": covered, "ring": ring, "well_ring": well_ring, "in_cell": in_cell}
 
 
 def check(gds: Path, top: str, rules: tuple, layers: dict) -> list[str]:
