@@ -34,3 +34,7 @@ class Cell:
     # map cpelab.signoff.connect knows, off for another kit until its map is written
     connectivity: bool | None = None
     area_row: str | None = None                # spec row whose upper limit the bounding box is held to
+    # device counts through the sub-circuits defined in the netlists (a multi-cell top whose
+    # schematic instances the blocks' subcircuits: blocks/selftest); kit devices and `devices`
+    # (e.g. hd cells compared at their own level) are never expanded
+    lvs_flat: bool = False

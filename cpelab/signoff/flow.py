@@ -75,7 +75,7 @@ class Flow:
         sch = schematic or self.schematic_netlist()
         return lvs.run_lvs(gds, sch, self.TOP, tuple(self.cell.devices), work, timeout,
                            self.cell.lvs_exact if exact is None else exact, self.cell.kit,
-                           self.cell.lvs_extract)
+                           self.cell.lvs_extract, self.cell.lvs_flat)
 
     def extract(self, gds: Path, work: Path, timeout: float = 900) -> Path:
         return lvs.extract(gds, self.TOP, work, timeout, self.cell.kit)
@@ -130,8 +130,8 @@ class Flow:
     def device_counts(self, layout_netlist: Path, schematic: Path) -> dict:
         """{model: {"layout": devices (fingers x m), "schematic": ...}} for the sign-off record."""
         devs = tuple(self.cell.devices)
-        a = lvs.summarize(lvs.device_table(layout_netlist, self.TOP, devs))
-        b = lvs.summarize(lvs.device_table(schematic, self.TOP, devs))
+        a = lvs.summarize(lvs.device_table(layout_netlist, self.TOP, devs, self.cell.lvs_flat))
+        b = lvs.summarize(lvs.device_table(schematic, self.TOP, devs, self.cell.lvs_flat))
         return {m: {"layout": a.get(m, {}).get("count", 0), "schematic": b.get(m, {}).get("count", 0)}
                 for m in sorted(set(a) | set(b))}
 

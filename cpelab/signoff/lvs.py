@@ -62,35 +62,57 @@ def _num(v: str) -> float:
     return float(v)
 
 
-def device_table(path: Path, top: str, models: tuple) -> list[dict]:
-    """Instances of the kit `models` inside subckt `top`: model, W, L, nf, m (one dict each)."""
-    lines, out, inside = [], [], False
+def _subckts(path: Path) -> dict:
+    """{subckt name (lower case): [instance lines]} of a netlist file ("+" lines joined)."""
+    lines = []
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    low_models = {m.lower() for m in models}
+    subs, cur = {}, None
     for ln in lines:
         s = ln.strip()
         low = s.lower()
         if low.startswith(".subckt"):
-            inside = low.split()[1] == top.lower()
+            cur = subs.setdefault(low.split()[1], [])
             continue
         if low.startswith(".ends"):
-            inside = False
+            cur = None
             continue
-        if not inside or not s or s[0] not in "Xx":
-            continue
-        toks = s.split()
-        model = next((t for t in toks[1:] if "=" not in t and t.lower() in low_models), None)
-        if model is None:
-            continue
-        p = {k.lower(): v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
-        d = {"model": model.lower(), "w": _num(p["w"]) if "w" in p else None, "l": _num(p.get("l", "0")),
-             "nf": int(_num(p.get("nf", p.get("ng", "1")))),    # ng: the SG13G2 FETs' finger count
-             "m": int(_num(p.get("m", p.get("mult", "1"))))}
-        out.append(d)
+        if cur is not None and s and s[0] in "Xx":
+            cur.append(s)
+    return subs
+
+
+def device_table(path: Path, top: str, models: tuple, flat: bool = False) -> list[dict]:
+    """Instances of the kit `models` inside subckt `top`: model, W, L, nf, m (one dict each).
+    flat=True also counts the devices of every sub-circuit instance whose definition is in the same
+    file (recursively, multiplied by the instance's m): a multi-cell top whose schematic instances
+    the blocks' subcircuits (blocks/selftest).  `models` (kit devices, the hd cells compared at their
+    own level) are never expanded."""
+    subs = _subckts(path)
+    low_models = {m.lower() for m in models}
+    out = []
+
+    def walk(name: str, mult: int, depth: int):
+        if depth > 20:
+            raise FlowError(f"{path}: subcircuit nesting deeper than 20 at {name}")
+        for s in subs.get(name, []):
+            toks = s.split()
+            model = next((t for t in toks[1:] if "=" not in t and t.lower() in low_models), None)
+            p = {k.lower(): v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
+            m = int(_num(p.get("m", p.get("mult", "1"))))
+            if model is None:
+                sub = next((t.lower() for t in reversed(toks[1:]) if "=" not in t), None)
+                if flat and sub in subs and sub not in low_models:
+                    walk(sub, mult * m, depth + 1)
+                continue
+            out.append({"model": model.lower(), "w": _num(p["w"]) if "w" in p else None,
+                        "l": _num(p.get("l", "0")),
+                        "nf": int(_num(p.get("nf", p.get("ng", "1")))),    # ng: the SG13G2 FETs' finger count
+                        "m": m * mult})
+    walk(top.lower(), 1, 0)
     return out
 
 
@@ -113,10 +135,11 @@ def summarize(devs: list[dict]) -> dict:
     return dict(s)
 
 
-def compare_devices(layout: Path, schematic: Path, top: str, models: tuple, exact: bool = True) -> list[str]:
+def compare_devices(layout: Path, schematic: Path, top: str, models: tuple, exact: bool = True,
+                    flat: bool = False) -> list[str]:
     """Differences in devices between the extracted and the schematic netlist ([] = equal)."""
-    a = summarize(device_table(layout, top, models))
-    b = summarize(device_table(schematic, top, models))
+    a = summarize(device_table(layout, top, models, flat))
+    b = summarize(device_table(schematic, top, models, flat))
     probs = []
     for m in sorted(set(a) | set(b)):
         x, y = a.get(m), b.get(m)
@@ -141,7 +164,7 @@ def compare_devices(layout: Path, schematic: Path, top: str, models: tuple, exac
 
 
 def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, timeout: float = 900,
-               exact: bool = True, kit: str = tools.DEFAULT_KIT) -> dict:
+               exact: bool = True, kit: str = tools.DEFAULT_KIT, flat: bool = False) -> dict:
     """netgen on two netlists + the device comparison; the verdict dict (see parse_netgen)."""
     work = Path(work)
     rpt = work / "lvs_report.txt"
@@ -152,7 +175,7 @@ def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, tim
                                          "REPORT": rpt}, timeout)
     text = (rpt.read_text() if rpt.is_file() else "") + "\n" + out
     res = parse_netgen(text, models)
-    res["devices"] = compare_devices(lay_sp, sch, top, models, exact)
+    res["devices"] = compare_devices(lay_sp, sch, top, models, exact, flat)
     res["netgen_pass"] = res["pass"]
     res["pass"] = res["pass"] and not res["devices"]
     res.update(layout_netlist=Path(lay_sp), schematic=Path(sch), report=rpt)
@@ -160,8 +183,9 @@ def netgen_lvs(lay_sp: Path, sch: Path, top: str, work: Path, models: tuple, tim
 
 
 def run_lvs(gds: Path, sch: Path, top: str, models: tuple, work: Path | None = None, timeout: float = 900,
-            exact: bool = True, kit: str = tools.DEFAULT_KIT, script: str = "extract.tcl") -> dict:
+            exact: bool = True, kit: str = tools.DEFAULT_KIT, script: str = "extract.tcl",
+            flat: bool = False) -> dict:
     gds = Path(gds).resolve()
     work = Path(work or gds.parent / "lvs")
     lay_sp = extract(gds, top, work, timeout, kit, script)
-    return netgen_lvs(lay_sp, Path(sch).resolve(), top, work, models, timeout, exact, kit)
+    return netgen_lvs(lay_sp, Path(sch).resolve(), top, work, models, timeout, exact, kit, flat)
