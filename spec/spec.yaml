@@ -412,3 +412,43 @@ rows:
     status: added
     condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
     reason: "Issue 12: supply current after extraction; same limit as amp_supply."
+  - id: selftest_area
+    block: selftest
+    quantity: layout area of the self-test core
+    brief: "(information; issue 12)"
+    limit: {}
+    unit: mm^2
+    kind: info
+    status: added
+    condition: "bounding box of the selftest_core cell (blocks/selftest/layout.py): element, amplifier, clock cell, RREF, routing channel and edge pins"
+    reason: "Issue 12 asks for areas in the datasheet; no area limit was given for the core."
+  - id: selftest_offset
+    block: selftest
+    quantity: amplifier input offset inside the extracted core, nominal
+    brief: "<= 20 uV"
+    limit: {max: 20.0}
+    unit: uV
+    kind: limit
+    status: added
+    condition: "|output DC / 100 - DC across the amplifier's inputs (INP probe port of the extraction view)|, one nominal run (no mismatch), tt 27 C 3.3 V, C-only extraction of the core without the clock cell, its four phases from voltage sources on the CK ports (CI) or the clock block's model (long form); TEST at its DC level (VCM + element gate current x RREF), INN at VCM = 0.7 V; window 0.2-0.3 ms (offset run) or 1-3 ms (system run); outputs' common mode off VCM by > 0.1 V counts as a failed (infinite) offset"
+    reason: "Issue 12: two clock wires swapped in the layout (demodulator mis-phased) must fail the offset check after extraction.  Same limit as amp_offset (|mean| + 3 sigma over mismatch); a nominal run has no mismatch, so a correct core lies far inside it (0.7-0.8 uV measured) and a mis-phased one far outside (tens of mV, outputs stuck)."
+  - id: selftest_z_mag
+    block: selftest
+    quantity: self-test |Z| error against the element's own figure
+    brief: "(issue 12: within a stated error)"
+    limit: {max: 3.0}
+    unit: "%"
+    kind: limit
+    status: added
+    condition: "max over 1, 2.5, 4 kHz of | |Z| from the amplifier's output / |Z| of the element's own bench (tb/ztune.spice, schematic, series bias 0.7 V, bulk 0 V, kit resistor model) - 1 |; system bench (blocks/selftest/system.py): C-only extracted core, three 3 mV tones on TEST through RREF, lock-in over 1-3 ms, Z = RREF H / (1 - H), H = Vo / (G(f) Vt) with G(f) calibrated by the same tones on INN; RREF its model value at the corner; CI: tt 27 C, voltage-source clocks, stand-in resistor model"
+    reason: "Issue 12 asks for the element's |Z| within a stated error.  Budget: extraction of the element against its schematic bench (its own C-only Ca shift is +1.6 % at tt 27 C), the ladder's settling after the tones start (0.6 % at 1 kHz after 1 ms, measured on the schematic-level core), the stand-in resistor model in the core against the kit model in the reference (< 0.3 %), the calibration's own error (lock-in, element nonlinearity at 3 mV: < 0.1 %): 2.6 %, rounded to 3 %.  RREF's absolute value is calibrated (its model value at the corner); without it the +-15 % resistor corner spread goes straight into |Z| (README)."
+  - id: selftest_z_phase
+    block: selftest
+    quantity: self-test phase error against the element's own figure
+    brief: "(issue 12: within a stated error)"
+    limit: {max: 2.0}
+    unit: deg
+    kind: limit
+    status: added
+    condition: "max over 1, 2.5, 4 kHz of |phase of Z from the amplifier's output - phase of the element's own bench|; same bench and conditions as selftest_z_mag"
+    reason: "Issue 12 asks for the element's phase within a stated error.  Budget: ladder settling after 1 ms (0.4 deg at 1 kHz), extraction (< 0.5 deg), calibration residual (< 0.3 deg), lock-in and nonlinearity (< 0.1 deg): 1.3 deg, rounded to 2 deg.  Without the G(f) calibration the amplifier's own lag (3-12 deg at 1-4 kHz) fails it."

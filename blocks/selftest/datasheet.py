@@ -1,0 +1,166 @@
+"""Datasheet of the self-test core: area, sign-off record, system bench (the element's |Z| and
+phase read through the amplifier), offset after extraction.
+
+    python -m blocks.selftest.datasheet            # CI form: build/selftest/datasheet/datasheet.md
+    python -m blocks.selftest.datasheet --long     # long form: blocks/selftest/datasheet.md + plots/
+                                                   #   (+ the system bench with the clock block's model)
+    python -m blocks.selftest.datasheet --rc       # the system bench on the R+C extraction as well
+
+Exit status 1 if a limit row or the sign-off fails.  Every figure is measured in this run.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cpelab import datasheet as ds
+from cpelab import spec
+from cpelab.spice import BUILD
+
+from . import system as S
+from .signoff import FLOW
+
+HERE = Path(__file__).resolve().parent
+
+
+def _plot(res: dict, png: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from blocks.element import benches as eb
+    ref_wd = sorted((S.WORK / "element_ref").glob(f"selftest_ref_series_{res['corner']}_*"))
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    if ref_wd:
+        f, z = eb.read_z(ref_wd[-1])
+        m = (f >= 500) & (f <= 2e5)
+        a1.loglog(f[m], np.abs(z[m]), label="element's own bench (VSER 0.7 V)")
+        a2.semilogx(f[m], np.degrees(np.angle(z[m])), label="element's own bench")
+    for key, lab, mk in (("cmp", "self-test (calibrated G(f))", "o"), ("uncal", "self-test, G = 100 assumed", "x")):
+        pt = res[key]["per_tone"]
+        a1.loglog([p["f"] for p in pt], [p["mag_st"] for p in pt], mk, label=lab)
+        a2.semilogx([p["f"] for p in pt], [p["ph_st"] for p in pt], mk, label=lab)
+    a2.axvline(5e3, color="grey", ls=":", lw=1)
+    a2.text(5.2e3, -60, "f_chop / 2", fontsize=8, color="grey")
+    a1.set_ylabel("|Z| (Ohm)")
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("f (Hz)")
+    a1.legend(fontsize=8)
+    a1.set_title(f"self-test on the extracted core ({res['mode']}), {res['corner']} {res['temp']:g} C, "
+                 f"{res['clocks']} clocks", fontsize=9)
+    for a in (a1, a2):
+        a.grid(True, which="both", alpha=0.3)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+    return png
+
+
+def system_section(results: list[dict]) -> list[str]:
+    L = ["## System bench (the self-test)", "",
+         "TEST = DC level + three 3 mV tones (1, 2.5, 4 kHz) through RREF into INP, where the element sits; "
+         "the amplifier's output is locked in over 1-3 ms (the element's ladder settles for ~1 ms after "
+         "the tones start); G(f) is calibrated by a second run with the same tones on INN; "
+         "Z = RREF H / (1 - H), H = Vo / (G(f) Vt).  Reference: the element's own bench (tb/ztune.spice, "
+         "schematic, series bias 0.7 V = the core's VCM, bulk 0 V, 1 pF at IN, kit resistor model) at the "
+         "same corner.  'in core' is Z at the INP probe port of the extraction (what the self-test "
+         "cannot see: it splits the error between the measurement and the element in its place).", "",
+         "| extraction | clocks | R model | corner | f kHz | \\|Z\\| self-test kOhm | \\|Z\\| element kOhm | "
+         "error % | phase self-test deg | phase element deg | error deg | \\|Z\\| in core kOhm | phase in core deg | "
+         "G(f) cal. | phase G(f) deg |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for e, t in zip(r["cmp"]["per_tone"], r["tones"]):
+            L.append(f"| {r['mode']} | {r['clocks']} | {'kit' if r['kit_r'] else 'stand-in'} | {r['corner']} "
+                     f"{r['temp']:g} C | {e['f'] / 1e3:g} | {e['mag_st'] / 1e3:.2f} | {e['mag_el'] / 1e3:.2f} | "
+                     f"{e['mag_err_pct']:+.2f} | {e['ph_st']:.2f} | {e['ph_el']:.2f} | {e['ph_err_deg']:+.2f} | "
+                     f"{t['mag_incore'] / 1e3:.2f} | {t['phase_incore']:.2f} | {abs(t['G']):.3f} | "
+                     f"{np.degrees(np.angle(t['G'])):.2f} |")
+    L += ["", "| extraction | clocks | TEST DC V | element gate current nA | RREF kOhm | amplifier offset uV | "
+          "output DC / G uV | DC across inputs uV | I(AVDD) uA | ripple 10 kHz mV | uncalibrated: worst \\|Z\\| % / phase deg |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        L.append(f"| {r['mode']} | {r['clocks']} | {r['dc']['vtest_dc']:.4f} | {r['dc']['leak_nA']:.1f} | "
+                 f"{r['dc']['rref_ohm'] / 1e3:.1f} | {r['offset_uV']:.2f} | {r['out_dc_uV']:.2f} | {r['inp_dc_uV']:.2f} | "
+                 f"{r['idd_uA']:.2f} | {r['ripple_mV']:.3f} | {r['uncal']['mag_err_pct']:.2f} / "
+                 f"{r['uncal']['ph_err_deg']:.2f} |")
+    L += ["", "One nominal run per line (no mismatch), tt 27 C, AVDD 3.3 V through 2 nH + 0.1 Ohm, IREF 5 uA, "
+          "INN at VCM 0.7 V, VB at 0 V from 50 Ohm, DNW at 1.8 V, 5 pF per output."]
+    return L
+
+
+def collect(long: bool, rc: bool, log=print) -> dict:
+    times = {}
+    t0 = time.time()
+    gds = FLOW.build_layout()
+    times["build"] = time.time() - t0
+    t1 = time.time()
+    rec = FLOW.record(gds, work=FLOW.OUT / "signoff")
+    times["signoff"] = time.time() - t1
+    runs = [("c", "ideal")] + ([("c", "block")] if long else []) + ([("rc", "ideal")] if rc else [])
+    res = []
+    for mode, clocks in runs:
+        t1 = time.time()
+        dut = FLOW.run_pex(gds, mode)
+        times[f"pex_{mode}"] = time.time() - t1
+        t1 = time.time()
+        r = S.collect(dut, clocks=clocks, tag=f"ds_{mode}", log=log)
+        r["mode"] = "C-only" if mode == "c" else "R+C"
+        times[f"system_{mode}_{clocks}"] = time.time() - t1
+        log(f"system bench {mode} {clocks}: |Z| {r['cmp']['mag_err_pct']:.2f} %, phase {r['cmp']['ph_err_deg']:.2f} deg")
+        res.append(r)
+    return {"gds": gds, "record": rec, "system": res, "times": times}
+
+
+def verdicts(c: dict) -> list[dict]:
+    rows = spec.load()
+    a = c["record"]["area_mm2"]
+    out = [ds.verdict(rows, "selftest_area", [a], a, [a])]
+    sy = c["system"]
+    off = [abs(r["offset_uV"]) for r in sy]
+    out.append(ds.verdict(rows, "selftest_offset", off, off[0], [max(off)], "; ".join(
+        f"{r['mode']} {r['clocks']} clocks" for r in sy)))
+    m = [r["cmp"]["mag_err_pct"] for r in sy]
+    p = [r["cmp"]["ph_err_deg"] for r in sy]
+    out.append(ds.verdict(rows, "selftest_z_mag", m, m[0], [max(m)]))
+    out.append(ds.verdict(rows, "selftest_z_phase", p, p[0], [max(p)]))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true")
+    ap.add_argument("--rc", action="store_true")
+    a = ap.parse_args(argv)
+    c = collect(a.long, a.rc or a.long)
+    v = verdicts(c)
+    out = HERE if a.long else BUILD / "selftest" / "datasheet"
+    plots = out / "plots"
+    _plot(c["system"][0], plots / "selftest_z.png")
+    from blocks.amplifier.placement import render_png
+    render_png(c["gds"], plots / "selftest_core_layout.png")
+    info = (FLOW.OUT / "layout_info.txt").read_text().strip().splitlines()
+    intro = [f"Generated by `python -m blocks.selftest.datasheet{' --long' if a.long else ''}`; "
+             f"{'long' if a.long else 'CI'} form.  The core: the element (cpe_element), the chopper amplifier "
+             "(chopper_ia) and the clock cell (chop_clk) instanced from their blocks' own generated cells, plus "
+             "RREF (res_xhigh_po_0p35, 135 um); see README.md for the floorplan and the decisions.", "",
+             "Pins: AVDD/AVSS 3.3 V (amplifier, element ring, RREF ring, shifters), DVDD/DVSS 1.8 V (the divider "
+             "only), IREF (5 uA in), TEST (self-test drive, through RREF to INP), INN (reference input), VB "
+             "(element bulk bias), DNW (element deep n-well), OUTP/OUTN, MCLK (1.28 MHz), RSTB.", ""] + \
+        [f"- {ln}" for ln in info] + [""]
+    sections = [ds.signoff_section(c["record"], "Sign-off of the core (whole top)"), system_section(c["system"])]
+    md = ds.write(out / "datasheet.md", "selftest_core: the self-test chip's core", intro, v, "Rows", sections,
+                  plots=plots)
+    ds.runtime_log(BUILD / "selftest/runtime.log", "selftest", "long" if a.long else "short", c["times"])
+    ds.print_verdicts(v)
+    print(md)
+    from cpelab.signoff.flow import record_pass
+    return 1 if ds.failed(v) or not record_pass(c["record"]) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

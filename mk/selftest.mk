@@ -1,0 +1,19 @@
+# Issue 12: the self-test core (element + amplifier + clock cell + RREF).  Included by the Makefile.
+# The common layout targets come from its patterns (blocks/selftest/block.py declares flow=FLOW):
+#   make selftest-layout / -drc / -lvs / -connect / -signoff   GDS and checks in build/selftest/layout/
+#   make selftest-short     CI-form datasheet (C-only, ideal clocks on the CK ports, stand-in resistor)
+#   make selftest           long-form datasheet blocks/selftest/datasheet.md + plots/ (C-only and R+C,
+#                           the clock block's model driving the clocks, the kit's resistor model)
+# Extras:
+#   make selftest-schematic     blocks/selftest/selftest_core.sch/.sym (+ the block symbols)
+#   make selftest-system        the system bench alone (C-only, ideal clocks)
+#   make amplifier-pex-rc-long  R+C extraction of the amplifier, its post-layout rows (long form)
+.PHONY: selftest-schematic selftest-system amplifier-pex-rc-long
+selftest-schematic: venv
+	$(PY) -m blocks.selftest.schematic
+
+selftest-system: venv
+	$(PY) -m blocks.selftest.system
+
+amplifier-pex-rc-long: venv
+	$(PY) -m blocks.amplifier.postlayout --long --rc
