@@ -135,7 +135,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--rc", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="system runs whose identical deck already finished are not repeated")
     a = ap.parse_args(argv)
+    S.REUSE = a.reuse
     c = collect(a.long, a.rc or a.long)
     v = verdicts(c)
     out = HERE if a.long else BUILD / "selftest" / "datasheet"

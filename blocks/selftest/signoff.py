@@ -195,12 +195,74 @@ class CoreFlow(Flow):
         r = lvs.netgen_lvs(clean, sch, TOP, work, tuple(self.cell.devices), timeout,
                            self.cell.lvs_exact if exact is None else exact, self.cell.kit, True)
         r["dummies"] = removed
+        _LAST_LVS[str(gds)] = clean
         return r
+
+
+_LAST_LVS: dict = {}      # GDS -> its extracted LVS netlist without dummies (CoreFlow.run_lvs)
+
+
+def _subcell_gds(src: Path, cell: str, dst: Path) -> Path:
+    """The cell `cell` of a built core (with its hierarchy) alone in a GDS."""
+    ly = db.Layout()
+    ly.read(str(src))
+    c = ly.cell(cell)
+    if c is None:
+        raise FlowError(f"{src}: no cell {cell}")
+    out = db.Layout()
+    out.dbu = ly.dbu
+    out.create_cell(cell).copy_tree(c)
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(dst))
+    return Path(dst)
+
+
+def exact_counts(gds: Path, lay_sp: Path | None = None, work: Path | None = None) -> list[str]:
+    """What LVS's totals cannot see: the core's extracted devices per (model, W per finger, L) --
+    and every hd cell's count -- equal those of the element's and the clock cell's schematics
+    (their own sign-off compares them exactly), the amplifier cell's own extraction (dummies set
+    aside; its schematic draws unsplit FETs) and RREF.  [] = equal; else one line per difference."""
+    from blocks.amplifier.placement import dummies
+    from blocks.amplifier.signoff import strip_dummies
+    from blocks.clocks.clockcell import lvs_netlist as clk_sch
+    from blocks.element.netlists import schematic_netlist as elem_sch
+    from cpelab.signoff import lvs
+    from .layout import RREF_L
+    _late()
+    gds = Path(gds).resolve()
+    work = Path(work or gds.parent / "exact_counts")
+    models = tuple(CELL.devices)
+    lay_sp = lay_sp or _LAST_LVS.get(str(gds))
+    if lay_sp is None:
+        v = lvs_gds(gds, work / f"{TOP}_lvs.gds")
+        lay_sp, _ = strip_dummies(lvs.extract(v, TOP, work / "core", 900, CELL.kit, "extract_hier.tcl"), TOP, dummies())
+    amp = _subcell_gds(gds, "chopper_ia", work / "amp" / "chopper_ia.gds")
+    amp_sp, _ = strip_dummies(lvs.extract(amp, "chopper_ia", work / "amp", 900, CELL.kit), "chopper_ia", dummies())
+    want = Counter()
+    for path, top, flat in ((elem_sch(), "cpe_element", False), (clk_sch(), "chop_clk", True),
+                            (amp_sp, "chopper_ia", False)):
+        for m, e in lvs.summarize(lvs.device_table(path, top, models, flat)).items():
+            for k, n in e["sizes"].items():
+                want[(m, k)] += n
+    want[(RREF_MODEL, (None, round(RREF_L, 2)))] += 1
+    got = Counter()
+    for m, e in lvs.summarize(lvs.device_table(lay_sp, TOP, models)).items():
+        for k, n in e["sizes"].items():
+            got[(m, k)] += n
+    probs = []
+    for key in sorted(set(want) | set(got), key=str):
+        if want[key] != got[key]:
+            (m, (w, l)) = key
+            probs.append(f"{m} {'' if w is None else f'W={w:g} '}L={l:g}: {got[key]} in the core, "
+                         f"{want[key]} in the blocks + RREF")
+    return probs
 
 
 CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lvs_netlist, devices=(), layers=dict(L),
             lvs_exact=False, lvs_flat=True, lvs_extract="extract_hier.tcl", rc_skip_nets=("AVDD", "AVSS", "DVDD", "DVSS"),
-            pins_reach={"AVSS": ("ptap", "substrate"), "DNW": ("ntap", "dnwell")}, area_row="selftest_area")
+            pins_reach={"AVSS": ("ptap", "substrate"), "DNW": ("ntap", "dnwell")}, area_row="selftest_area",
+            extra_checks=(("exact device counts (core = blocks' cells + RREF, per model, W per finger, L)",
+                           lambda gds: exact_counts(gds)),))
 FLOW = CoreFlow(CELL)
 
 

@@ -47,7 +47,9 @@ T_CAL_SETTLE = 0.2e-3     # calibration run: INN is driven from a source, nothin
 MCLK_HZ = 1.28e6
 OPTIONS = ".option klu"
 MAXSTEP = "1u"
-PROBE = ""                # an extra wrdata vector (diagnosis on a schematic-level core: v(xcore.inp)-v(inn))
+PROBE = ""
+REUSE = False             # a run whose folder holds the identical deck and its sys.dat is not repeated
+                          # (the long form's slow clock-block runs; never in the tests)                # an extra wrdata vector (diagnosis on a schematic-level core: v(xcore.inp)-v(inn))
 
 
 def _amp():
@@ -134,6 +136,9 @@ def run(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False,
     text = text.replace("$MODELS", str(models))
     slow = (40 if clocks == "block" else 1) * (20 if kit_r else 1)
     wd = WORK / f"{tag}_{at}_{corner}_{temp:g}_{vdd:g}_{clocks}{'_kitr' if kit_r else ''}"
+    if REUSE and (wd / "sys.dat").is_file() and (wd / f"{tag}.spice").is_file() \
+            and (wd / f"{tag}.spice").read_text() == spice.render(text):
+        return wd          # the same deck already ran to the end (long-form re-writes only)
     return spice.run(text, name=f"{tag}.spice", workdir=wd, timeout=timeout or 900 * slow, expect=("sys.dat",))
 
 
@@ -275,7 +280,11 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", type=Path, default=None)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27.0)
+    ap.add_argument("--tag", default="system")
+    ap.add_argument("--reuse", action="store_true", help="skip runs whose identical deck already finished")
     a = ap.parse_args(argv)
+    global REUSE
+    REUSE = a.reuse
     from .signoff import FLOW
     gds = a.gds or FLOW.OUT / f"{FLOW.TOP}.gds"
     if not gds.is_file():
@@ -283,7 +292,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     dut = FLOW.run_pex(gds, "rc" if a.rc else "c")
     print(f"pex {time.time() - t0:.0f} s")
-    r = collect(dut, a.corner, a.temp, 3.3, a.clocks, a.kit_r)
+    r = collect(dut, a.corner, a.temp, 3.3, a.clocks, a.kit_r, a.tag)
     print({k: v for k, v in r.items() if k not in ("tones", "cmp", "ref", "cal", "uncal")})
     for e in r["cmp"]["per_tone"]:
         print({k: round(v, 4) for k, v in e.items()})

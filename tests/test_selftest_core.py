@@ -1,0 +1,169 @@
+"""Issue 12 (the self-test core, blocks/selftest): the core built from the three blocks' own cells
+signs off, its system bench on the C-only extraction reads the element's |Z| and phase through
+the amplifier within the rows, and each planted fault (a COPY of the GDS) fails the check meant to
+catch it:
+  AVDD shorted to DVDD -> LVS;  an open in the amplifier's input route (element -> INP) -> LVS;
+  a met3 spacing cut -> DRC (Magic);  the amplifier's guard ring cut inside the core -> structure;
+  two clock wires swapped in the layout (demodulator mis-phased) -> the offset check after extraction.
+One build and one extraction are shared (module fixtures); the simulators and tools run at most 3
+at a time.  CPELAB_LONG=1 adds the KLayout deck (feol, beol, offgrid) and the conductor-only
+connectivity check on the reference core (both part of `make selftest-signoff` and the long-form
+datasheet)."""
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from blocks.selftest import signoff as so
+from blocks.selftest import system as S
+from blocks.selftest.layout import OUT
+from cpelab import spec
+
+FLOW = so.FLOW
+LONG = os.environ.get("CPELAB_LONG") == "1"
+W = OUT.parent / "test"
+
+
+@pytest.fixture(scope="module")
+def core():
+    return FLOW.build_into(W / "selftest_core.gds")
+
+
+@pytest.fixture(scope="module")
+def faults(core):
+    return {k: fn(core, W / "faults" / k / "selftest_core.gds") for k, fn in so.FAULTS.items()}
+
+
+def _offset(gds, tag):
+    return S.offset(FLOW.run_pex(gds, "c", W / f"pex_{tag}"), tag=f"ci_{tag}")
+
+
+def _system(gds):
+    return S.collect(FLOW.run_pex(gds, "c", W / "pex_ref"), tag="ci_system", log=lambda *a: None)
+
+
+@pytest.fixture(scope="module")
+def checks(core, faults):
+    sch = FLOW.schematic_netlist()
+    with ThreadPoolExecutor(3) as ex:
+        jobs = {"system": ex.submit(_system, core),
+                "drc": ex.submit(FLOW.run_drc_magic, core, W / "drc"),
+                "lvs": ex.submit(FLOW.run_lvs, core, sch, W / "lvs"),
+                "short_lvs": ex.submit(FLOW.run_lvs, faults["supply_short"], sch, W / "f_short_lvs"),
+                "open_lvs": ex.submit(FLOW.run_lvs, faults["open_input"], sch, W / "f_open_lvs"),
+                "spacing_drc": ex.submit(FLOW.run_drc_magic, faults["spacing"], W / "f_spacing_drc"),
+                "swap_offset": ex.submit(_offset, faults["swap_demod"], "swap")}
+        return {k: f.result() for k, f in jobs.items()}
+
+
+def test_reference_drc_magic(checks):
+    assert checks["drc"] == 0
+
+
+def test_reference_lvs(checks):
+    r = checks["lvs"]
+    assert r["match_unique"] and not r["property_errors"] and not r["pin_mismatch"], r["lines"]
+    assert r["pass"] and r["devices"] == []
+    from blocks.amplifier.placement import dummies
+    assert r["dummies"] == dummies()
+
+
+def test_reference_lvs_counts_through_the_blocks(checks):
+    """The device comparison reads through the blocks' subcircuits (Cell.lvs_flat): the schematic
+    side holds every kit device of the three blocks plus RREF, not zero."""
+    c = FLOW.device_counts(checks["lvs"]["layout_netlist"], checks["lvs"]["schematic"])
+    assert c["sky130_fd_pr__nfet_g5v0d10v5"]["schematic"] > 100
+    assert c["sky130_fd_pr__res_xhigh_po_1p41"]["schematic"] >= 1
+    assert any(m.startswith("sky130_fd_sc_hd__") and v["schematic"] == v["layout"] > 0 for m, v in c.items())
+
+
+def test_reference_structure(core):
+    assert FLOW.check_structure(core) == []
+
+
+def test_fault_supply_short_fails_lvs(checks):
+    r = checks["short_lvs"]
+    assert not r["pass"], r["lines"]
+
+
+def test_fault_open_input_fails_lvs(checks):
+    r = checks["open_lvs"]
+    assert not r["pass"], r["lines"]
+
+
+def test_fault_spacing_fails_drc(checks):
+    assert checks["spacing_drc"] > 0
+
+
+def test_fault_guard_cut_fails_structure(faults):
+    p = FLOW.check_structure(faults["guard_cut"])
+    assert p, "a cut guard ring passed the structure check"
+    # the message names the cell whose ring is open (it used to say "the element" for every cell)
+    assert any(m.startswith("chopper_ia:") for m in p) and not any("element" in m for m in p), p
+
+
+def test_fault_swap_demod_fails_offset(checks):
+    rows = spec.load()
+    r = checks["swap_offset"]
+    ok, msg = rows["selftest_offset"].judge(abs(r["offset_uV"]))
+    assert not ok, msg
+
+
+def test_system_offset_row(checks):
+    rows = spec.load()
+    r = checks["system"]
+    ok, msg = rows["selftest_offset"].judge(abs(r["offset_uV"]))
+    assert ok, msg
+
+
+def test_system_reads_the_element(checks):
+    """|Z| and phase at 1, 2.5, 4 kHz from the amplifier's output within the rows of the element's
+    own figures (its own bench at the same corner and series bias)."""
+    rows = spec.load()
+    c = checks["system"]["cmp"]
+    for rid, v in (("selftest_z_mag", c["mag_err_pct"]), ("selftest_z_phase", c["ph_err_deg"])):
+        ok, msg = rows[rid].judge(v)
+        assert ok, msg
+    assert all(math.isfinite(e["mag_st"]) for e in c["per_tone"])
+
+
+def test_system_without_calibration_would_fail(checks):
+    """The G(f) calibration is what makes the rows: with G = 100 assumed, the amplifier's own
+    transfer (phase lag 3-12 deg at 1-4 kHz) fails the phase row (the check can fail)."""
+    rows = spec.load()
+    ok, _ = rows["selftest_z_phase"].judge(checks["system"]["uncal"]["ph_err_deg"])
+    assert not ok
+
+
+@pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): KLayout deck on the whole core")
+def test_reference_drc_klayout(core):
+    assert FLOW.run_drc_klayout(core, W / "drc_klayout") == 0
+
+
+@pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): conductor-only connectivity")
+def test_reference_connectivity(core):
+    assert FLOW.check_connectivity(core) == []
+
+
+def test_schematic_is_generated():
+    """The committed selftest_core.sch/.sym and the block symbols are what the generator writes."""
+    from blocks.selftest import schematic
+    assert (schematic.HERE / "selftest_core.sch").read_text() == schematic.schematic_text()
+    assert (schematic.HERE / "selftest_core.sym").read_text() == schematic.core_symbol()
+    for s in schematic.BLOCKS:
+        assert (schematic.HERE / f"{s}.sym").read_text() == schematic.block_symbol(s)
+
+
+@pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): extracts the amplifier cell once more")
+def test_exact_counts_against_the_blocks(core, checks, tmp_path):
+    """Per (model, W per finger, L) the core holds exactly the blocks' devices plus RREF; one
+    element finger removed from the extracted netlist (a planted netlist fault) is reported."""
+    assert so.exact_counts(core) == []
+    lay = checks["lvs"]["layout_netlist"]
+    lines = lay.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("X") and "nfet_g5v0d10v5" in ln and " l=20" in ln)
+    bad = tmp_path / "missing_finger.spice"
+    bad.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
+    probs = so.exact_counts(core, lay_sp=bad, work=tmp_path / "w")
+    assert probs and any("nfet_g5v0d10v5" in p for p in probs), probs

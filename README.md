@@ -27,6 +27,7 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `blocks/element_sg13g2/` | the same element on IHP SG13G2 (issue 14): kit hook `kit.SG13G2` for the bench runner, Magic+netgen LVS of record with the kit's set-up (`Cell.kit`), datasheet with "SKY130 vs SG13G2"; sizing through `cpelab.kitsizing` (one kit-parametric sizing for both kits) |
 | `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet, layout (`placement`, `signoff`, `postlayout`: Release 4c's amplifier cell); see its README |
 | `blocks/clocks/` | the chopper's clocks (Release 4b): divider RTL (`chop_div.sv`) mapped by yosys to sky130_fd_sc_hd, drawn 1.8 -> 3.3 V level shifters, non-overlap, validated XSPICE fast model, clock-cell layout (OpenROAD-placed hd divider in its own deep n-well + drawn shifters) |
+| `blocks/selftest/` | the self-test chip's core (issue 12, Release 4c): element + amplifier + clock cell (each instanced from its block's own generated cell) + RREF in one top cell `selftest_core`; sign-off of the top (LVS view with hd cells at their own level, each block's structure rules on its cell, exact device counts against the blocks), PEX view without the clock cell, system bench (the element's \|Z\| and phase read through the amplifier, G(f) calibrated), datasheet; see its README |
 | `blocks/filter/` | the fractional low-pass filter (order 1.5, -30 dB/dec over 10-100 kHz): design equations, Sallen-Key-type section around the element, pfet buffer; layout not yet drawn for this design |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
