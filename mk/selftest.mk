@@ -2,8 +2,8 @@
 # The common layout targets come from its patterns (blocks/selftest/block.py declares flow=FLOW):
 #   make selftest-layout / -drc / -lvs / -connect / -signoff   GDS and checks in build/selftest/layout/
 #   make selftest-short     CI-form datasheet (C-only, ideal clocks on the CK ports, stand-in resistor)
-#   make selftest           long-form datasheet blocks/selftest/datasheet.md + plots/ (C-only and R+C,
-#                           the clock block's model driving the clocks, the kit's resistor model)
+#   make selftest           long-form datasheet blocks/selftest/datasheet.md + plots/ (C-only extraction;
+#                           the system bench with voltage-source clocks and with the clock block's model)
 # Extras:
 #   make selftest-schematic     blocks/selftest/selftest_core.sch/.sym (+ the block symbols)
 #   make selftest-system        the system bench alone (C-only, ideal clocks)

@@ -4,7 +4,8 @@ phase read through the amplifier), offset after extraction.
     python -m blocks.selftest.datasheet            # CI form: build/selftest/datasheet/datasheet.md
     python -m blocks.selftest.datasheet --long     # long form: blocks/selftest/datasheet.md + plots/
                                                    #   (+ the system bench with the clock block's model)
-    python -m blocks.selftest.datasheet --rc       # the system bench on the R+C extraction as well
+    python -m blocks.selftest.datasheet --rc       # the system bench on the R+C extraction as well (slow:
+                                                   #   not part of --long)
 
 Exit status 1 if a limit row or the sign-off fails.  Every figure is measured in this run.
 """
@@ -138,7 +139,7 @@ def main(argv=None) -> int:
     ap.add_argument("--reuse", action="store_true", help="system runs whose identical deck already finished are not repeated")
     a = ap.parse_args(argv)
     S.REUSE = a.reuse
-    c = collect(a.long, a.rc or a.long)
+    c = collect(a.long, a.rc)
     v = verdicts(c)
     out = HERE if a.long else BUILD / "selftest" / "datasheet"
     plots = out / "plots"

@@ -80,7 +80,7 @@ def lvs_netlist(source: str = "sizing") -> Path:
     return out
 
 
-def _flatten(ly, keep=lambda name: name.startswith(HD), drop: tuple = ()) -> None:
+def _flatten(ly, keep=lambda name: name.startswith(HD), drop: tuple = (), keep_labels: tuple = ()) -> None:
     """In place: the top's instances of cells named in `drop` deleted, every other instance
     flattened into the top except cells `keep(name)` (the hd cells), and the labels of everything
     flattened removed (the top's own labels stay): nets are named by the top's pins only."""
@@ -94,7 +94,7 @@ def _flatten(ly, keep=lambda name: name.startswith(HD), drop: tuple = ()) -> Non
             continue
         for li in ly.layer_indexes():
             sh = c.shapes(li)
-            for t in [t for t in sh.each() if t.is_text()]:
+            for t in [t for t in sh.each() if t.is_text() and t.text.string not in keep_labels]:
                 sh.erase(t)
     changed = True
     while changed:
@@ -105,7 +105,7 @@ def _flatten(ly, keep=lambda name: name.startswith(HD), drop: tuple = ()) -> Non
                 changed = True
     for li in ly.layer_indexes():
         sh = top.shapes(li)
-        for t in [t for t in sh.each() if t.is_text()]:
+        for t in [t for t in sh.each() if t.is_text() and t.text.string not in keep_labels]:
             sh.erase(t)
         for t in texts[li]:
             sh.insert(t)
@@ -151,7 +151,8 @@ def pex_gds(src: Path, dst: Path) -> Path:
     c = db.Point((b.left + b.right) // 2 // 10 * 10, b.center().y)
     top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 250, b.bottom, c.x + 250, b.top))
     top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text("INP", db.Trans(c.x, c.y)))
-    _flatten(ly, keep=lambda name: False, drop=("chop_clk",))
+    # the element's internal PW label stays a (plain) net name: the R+C pass leaves that plane unmeshed
+    _flatten(ly, keep=lambda name: False, drop=("chop_clk",), keep_labels=("PW",))
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(dst))
     return Path(dst)
@@ -258,9 +259,17 @@ def exact_counts(gds: Path, lay_sp: Path | None = None, work: Path | None = None
     return probs
 
 
+def _klayout_all_decks(gds, work=None) -> int:
+    """The kit's KLayout deck with feol, beol and offgrid on, in ONE KLayout process (the record's
+    Magic DRC and LVS run beside it: three tools at a time, not five)."""
+    from cpelab.signoff import drc
+    return drc.klayout_drc(gds, TOP, work, 1800, ("feol", "beol", "offgrid"))
+
+
 CELL = Cell(top=TOP, pins=PINS, out=OUT, build=build, schematic=lvs_netlist, devices=(), layers=dict(L),
-            lvs_exact=False, lvs_flat=True, lvs_extract="extract_hier.tcl", rc_skip_nets=("AVDD", "AVSS", "DVDD", "DVSS"),
+            lvs_exact=False, lvs_flat=True, lvs_extract="extract_hier.tcl", rc_skip_nets=("AVDD", "AVSS", "DVDD", "DVSS", "PW", "VB", "DNW"),
             pins_reach={"AVSS": ("ptap", "substrate"), "DNW": ("ntap", "dnwell")}, area_row="selftest_area",
+            klayout_drc=_klayout_all_decks,
             extra_checks=(("exact device counts (core = blocks' cells + RREF, per model, W per finger, L)",
                            lambda gds: exact_counts(gds)),))
 FLOW = CoreFlow(CELL)
