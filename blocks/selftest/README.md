@@ -23,7 +23,7 @@ copied GDS), plus the reference resistor RREF, wired in one top cell by `layout.
 | RREF | 135 um of res_xhigh_po_0p35 (990 kOhm at tt 27 C) from the TEST pin to INP, in its own p-tap ring strapped to AVSS | the element is capacitive, so INP needs a DC path; RREF and the element form the divider the self-test reads, V(INP)/V(TEST) = Z/(Z + RREF).  990 kOhm is the element's \|Z\| at 1 kHz (930 kOhm at 0.7 V series bias): the divider is most sensitive where RREF ~ \|Z\| |
 | input common mode | VCM = 0.7 V on INN (and INP through RREF) | RET is at 0 V, so the element's series bias is VCM: 0.7 V is the top of its specified series-tuning range (elem_tune_series), and the amplifier keeps its gain there (99.86 at tt 27 C, measured); at 1.2 V the element would be biased outside its range |
 | TEST DC level | VCM + I_gate x RREF (0.9412 V at tt 27 C) | the kit's g5v0d10v5 gate current at 0.7 V is 244 nA over the element's 0.066 mm^2 of gate: across RREF it drops 0.24 V and the DC-coupled x100 amplifier rails (found by the system bench, see below).  The tester sets TEST's DC level (a DC servo on the output in a real self-test); the bench computes it from the element's own netlist at the same corner |
-| clock cell | mirrored (shifter outputs towards the amplifier), **100 um** above the amplifier's top edge and at its far (right) end: 174 um in x from the amplifier's INP pin | its 1.28 MHz logic and 3.3 V edges couple into the substrate and into nearby wires; the input net (1 MOhm source impedance) is the victim.  Both cells have their own guard rings; the distance keeps the clock's substrate currents and the clock tracks away from the input: the clock tracks run in the channel only right of the amplifier's analog pins and never cross INP |
+| clock cell | mirrored (shifter outputs towards the amplifier), **100 um** above the amplifier's top edge and at its far (right) end: 174 um in x from the amplifier's INP pin | its 1.28 MHz logic and 3.3 V edges couple into the substrate and into nearby wires; the input net (1 MOhm source impedance) is the victim.  Both cells have their own guard rings; the distance keeps the clock's substrate currents and the clock tracks away from the input: the clock tracks run in the channel only right of the amplifier's analog pins and never cross INP.  Measured in the C-only extraction (tt build of 2026-12-16): INP couples 1.171 / 1.298 / 1.041 / 1.180 fF to PH1 / PH1B / PH2 / PH2B in the core, the same to 0.001 fF as inside the amplifier cell alone: the core's wiring adds no clock coupling to the input |
 | demodulator | PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B, PHD2B = PH1 | the amplifier's benches wire it so (make-before-break on the folded current nodes) |
 | supplies | AVDD/AVSS 3.3 V: amplifier, element ring, RREF ring, clock shifters; DVDD/DVSS 1.8 V: the divider only, on met4 (DVDD to the top edge, DVSS to the right edge) | separate analog and digital supplies, as issue 12 asks; DVSS is not AVSS (the divider sits in its own deep n-well) |
 | pins | met2 pin shapes with labels on the top edge (AVDD AVSS IREF INN OUTP OUTN VB TEST), met2 DNW on the left edge, met3 MCLK/RSTB and met4 DVSS on the right edge, met4 DVDD on the top edge | pins as pin shapes at the edge |
