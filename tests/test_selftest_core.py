@@ -167,3 +167,27 @@ def test_exact_counts_against_the_blocks(core, checks, tmp_path):
     bad.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
     probs = so.exact_counts(core, lay_sp=bad, work=tmp_path / "w")
     assert probs and any("nfet_g5v0d10v5" in p for p in probs), probs
+
+
+def test_pins_are_pin_shapes_at_the_edge(core):
+    """Every pin of the core: a label on a pin-purpose layer's companion label layer, inside a pin
+    shape that touches the cell's bounding box; each pin once."""
+    import klayout.db as db
+    from blocks.selftest.layout import L, PINS, TOP
+    ly = db.Layout()
+    ly.read(str(core))
+    top = ly.cell(TOP)
+    bb = top.bbox()
+    found = {}
+    for m in ("m1", "m2", "m3", "m4"):
+        boxes = [s.bbox() for s in top.shapes(ly.layer(*L[f"{m}_pin"])).each()]
+        for t in top.shapes(ly.layer(*L[f"{m}_lbl"])).each():
+            if t.is_text():
+                p = t.text.trans.disp
+                b = [b for b in boxes if b.contains(db.Point(p.x, p.y))]
+                found.setdefault(t.text.string, []).extend(b)
+    assert sorted(found) == sorted(PINS), found.keys()
+    for name, bs in found.items():
+        assert len(bs) == 1, (name, bs)
+        b = bs[0]
+        assert min(b.left - bb.left, bb.right - b.right, b.bottom - bb.bottom, bb.top - b.top) == 0, (name, b, bb)
