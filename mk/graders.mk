@@ -9,4 +9,4 @@ sandbox-setup:
 	@timeout 30 bwrap --unshare-all --die-with-parent --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp true \
 	  || { echo "error: bwrap is installed but cannot create a sandbox here (namespaces unavailable?)"; exit 1; }
 
-test lab lab01 lab03: sandbox-setup
+test lab lab01 lab03 lab05: sandbox-setup

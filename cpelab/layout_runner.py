@@ -1,8 +1,11 @@
-"""Lab 03 runner: executed INSIDE the sandbox (cpelab.sandbox), never in the grader's process.
+"""The build runner of the layout labs: executed INSIDE the sandbox (cpelab.sandbox.run_python binds
+this one file read-only), never in the grader's process; it imports nothing of the course itself.
+
+    python layout_runner.py <gds name>        (cwd = the sandbox's work folder)
 
 Imports the student's build_layout.py from sub/ and calls build(out_gds) with out_gds =
-out/cpe_element.gds in the sandbox's work folder; writes status.json
-({"ok": bool, "error": str|None}).  The grader reads only status.json and the GDS.
+out/<gds name>; writes status.json ({"ok": bool, "error": str|None}).  The grader reads only
+status.json and the GDS (cpelab.layout_lab).
 """
 import importlib.util
 import json
@@ -13,10 +16,10 @@ from pathlib import Path
 WORK = Path.cwd()
 
 
-def main():
+def main(gds_name: str):
     status = {"ok": False, "error": None}
     path = WORK / "sub" / "build_layout.py"
-    out = WORK / "out" / "cpe_element.gds"
+    out = WORK / "out" / Path(gds_name).name
     out.parent.mkdir(exist_ok=True)
     try:
         spec = importlib.util.spec_from_file_location("build_layout", path)
@@ -36,4 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1])

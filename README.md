@@ -83,12 +83,13 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 | `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
+| `labs/05` | the chopper amplifier's layout (GDS) | as lab 03 (Magic and KLayout DRC, Magic+netgen LVS with dummies set aside, guard rings, pins, taps in metal), the input pairs common-centroid with dummies (`cpelab.signoff.matching`), and amp_gain_post / amp_offset_post / amp_supply_post after C-only extraction |
 | `labs/07` | the order-1.5 low-pass design (Python, in the sandbox) | closed form, cut-off and slope of the designed cascade (see the note in blocks/filter/README.md: the lab still teaches phase B's cascade) |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
 
 ### Graders and untrusted submissions (issue 9)
-- Student code (lab 01 `ladder.py`, lab 03 `build_layout.py`) never runs in the grader's process:
+- Student code (lab 01 `ladder.py`, lab 03 and 05 `build_layout.py`) never runs in the grader's process:
   `cpelab/sandbox.py` runs it in bubblewrap (`bwrap`, Debian package `bubblewrap`) as uid 65534 with
   no network, its own temp folder, a read-only view of the system, kit, Python and course sources,
   and wall-time / memory / CPU / file-size / process limits; the whole sandbox is killed on timeout.

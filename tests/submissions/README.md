@@ -33,5 +33,15 @@ reference still passes (`test_reference_passes` in the same files).
 layout fault from the GDS that grading built (klayout.db edits, no second build).  Each fault is graded
 with `-k` on the grader tests its proof reads (no_dnwell: `test_lvs or test_postlayout`; spacing:
 `test_drc_klayout`; guard_cut: `test_structure`; missized, open: `test_lvs`), and the lab 03 conftest
-then runs only the checks those tests read (`_selected_checks`; a full grading runs all three).  The
+then runs only the checks those tests read (`cpelab.layout_lab`, `results`; a full grading runs all three).  The
 post-extraction proof reads the same no_dnwell grading.  Gradings run 2 at a time.
+
+## Lab 05 proofs: the amplifier's layout
+
+`tests/lab05_shared.py` grades the reference (its build in the sandbox) and the stub, and makes every
+planted fault from one in-process build of the same layout script (the amplifier's fault builders
+re-place its generated device cells): met2 spacing cut (`test_drc_magic`), gain-resistor unit at 2x
+length (`test_lvs`, `test_postlayout[amp_gain_post]`), open in the INP route (`test_lvs`), p-tap
+guard ring cut (`test_structure`), input pairs placed A A B B (`test_common_centroid`; the rings still
+pass).  Proofs: `tests/test_lab05_proof.py`.  The sandbox and the hostile cases are those of lab 03:
+both labs run the student's build through `cpelab/layout_runner.py` and `cpelab.layout_lab`.
