@@ -6,7 +6,7 @@ read the same results; issue 9 run-time budget).
   GDS that grading built is the base of every planted fault (no second build of the reference).
 - Each fault is a klayout.db edit of a copy of that GDS (cpelab.signoff.faults) and is graded with
   `-k` restricted to the grader tests its proof reads: the lab 03 conftest then runs only the checks
-  those tests need (labs/03/conftest.py `_selected_checks`).  A proof that a fault fails test X does
+  those tests need (cpelab/layout_lab.py `results`, installed by labs/03/conftest.py).  A proof that a fault fails test X does
   not need DRC runs that test X does not read.
 - Gradings run 2 at a time (CI has 2 cores)."""
 from __future__ import annotations
@@ -37,7 +37,7 @@ def grade(submission, *extra, timeout: float = 1800) -> subprocess.CompletedProc
 
 
 def grader_work(folder: Path) -> Path:
-    """The grader's work folder for a submission folder (labs/03/conftest.py `work`)."""
+    """The grader's work folder for a submission folder (cpelab.layout_lab `work`)."""
     return BUILD / "lab03" / hashlib.sha1(str(Path(folder).resolve()).encode()).hexdigest()[:10]
 
 
