@@ -19,6 +19,7 @@ from blocks.selftest import signoff as so
 from blocks.selftest import system as S
 from blocks.selftest.layout import OUT
 from cpelab import spec
+from cpelab.bench import workers_default
 
 FLOW = so.FLOW
 LONG = os.environ.get("CPELAB_LONG") == "1"
@@ -46,7 +47,7 @@ def _system(gds):
 @pytest.fixture(scope="module")
 def checks(core, faults):
     sch = FLOW.schematic_netlist()
-    with ThreadPoolExecutor(3) as ex:
+    with ThreadPoolExecutor(workers_default(3)) as ex:       # CPELAB_JOBS / the CPU affinity
         jobs = {"system": ex.submit(_system, core),
                 "drc": ex.submit(FLOW.run_drc_magic, core, W / "drc"),
                 "lvs": ex.submit(FLOW.run_lvs, core, sch, W / "lvs"),

@@ -234,7 +234,8 @@ def collect(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=Fa
     dc = test_dc(corner, temp, kit_r)
     log(f"TEST DC {dc['vtest_dc']:.4f} V (element gate current {dc['leak_nA']:.1f} nA x RREF "
         f"{dc['rref_ohm'] / 1e3:.1f} kOhm)")
-    with ThreadPoolExecutor(2) as ex:
+    from cpelab.bench import workers_default
+    with ThreadPoolExecutor(workers_default(2)) as ex:      # CPELAB_JOBS / the CPU affinity
         fc = ex.submit(run, dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "inn",
                        T_CAL_SETTLE + T_WIN)
         fm = ex.submit(run, dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "test")
