@@ -94,7 +94,7 @@ def system_section(results: list[dict]) -> list[str]:
     return L
 
 
-def collect(long: bool, rc: bool, log=print) -> dict:
+def collect(long: bool, rc: bool, log=print, clock_block: bool | None = None) -> dict:
     times = {}
     t0 = time.time()
     gds = FLOW.build_layout()
@@ -102,7 +102,8 @@ def collect(long: bool, rc: bool, log=print) -> dict:
     t1 = time.time()
     rec = FLOW.record(gds, work=FLOW.OUT / "signoff")
     times["signoff"] = time.time() - t1
-    runs = [("c", "ideal")] + ([("c", "block")] if long else []) + ([("rc", "ideal")] if rc else [])
+    clock_block = long if clock_block is None else clock_block
+    runs = [("c", "ideal")] + ([("c", "block")] if clock_block else []) + ([("rc", "ideal")] if rc else [])
     res = []
     for mode, clocks in runs:
         t1 = time.time()
@@ -137,9 +138,11 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--rc", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="system runs whose identical deck already finished are not repeated")
+    ap.add_argument("--no-clock-block", action="store_true",
+                    help="long form without the system bench driven by the clock block's model (> 1 h)")
     a = ap.parse_args(argv)
     S.REUSE = a.reuse
-    c = collect(a.long, a.rc)
+    c = collect(a.long, a.rc, clock_block=a.long and not a.no_clock_block)
     v = verdicts(c)
     out = HERE if a.long else BUILD / "selftest" / "datasheet"
     plots = out / "plots"

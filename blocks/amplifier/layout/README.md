@@ -128,3 +128,20 @@ information only, the figure without them.
 - Clock lines (PH*, PHD*) run on met3 tracks beside signal tracks in the same channels; no shielding.
 - No fill and no density check (a finished tile only).
 - Area is dominated by routing channels and the 2 x 70 x 70 um Miller capacitors; not optimised.
+
+## R+C extraction (issue 12, section 5)
+`make amplifier-pex-rc` (the CI-form corners on the R+C netlist; `cpelab.blocks amplifier pex --rc`)
+and `make amplifier-pex-rc-long` (mk/selftest.mk: `postlayout --long --rc`, 17 corners x 3 supplies
+and 30 seeds with the kit's resistor model: hours, not run yet).  Measured on 2026-12-16 (the
+amplifier cell as the self-test core instances it; Magic R+C: extresist on every signal net, AVDD and
+AVSS left unmeshed): R+C extraction 93 s; tt 27 C 3.3 V, stand-in resistor model, seeds 1-4 (one
+simulator, machine loaded), 256 s:
+
+| row | R+C | limit |
+|---|---|---|
+| amp_gain_post | 99.869 | 99 .. 101 |
+| amp_offset_post (\|mean\| + 3 sigma, seeds 1-4) | 9.20 uV (mean -4.14, sigma 1.69, worst -5.92) | <= 20 uV |
+| amp_supply_post | 110.26 uA | <= 200 uA |
+| CMRR worst (seeds 1-4) | 102.1 dB | (amp_cmrr >= 80 dB) |
+
+Nominal run: offset -1.60 uV, ripple 1.346 mV at 10 kHz, input impedance 409 MOhm.
