@@ -87,6 +87,16 @@ selftest_offset <= 20 uV).  Two clock wires swapped in the layout: outputs stuck
 
 ## Not done / limits
 
+- **The system bench with the clock block's model is not done.**  One try (2026-12-16, tt 27 C,
+  C-only, XSPICE divider + transistor-level shifters on the CK ports): the calibration run (2.2 ms)
+  took 80 min; the measurement run (3 ms) was stopped after 82 min.  The calibration run is not
+  valid as it stands: INP sat 4.26 mV below INN (voltage-source clocks: -0.02 mV), the output ripple
+  at 10 kHz was 16.2 mV (0.64 mV), and "G(f)" read 166 / -33 deg, 83 / -9 deg, 94 / -4 deg at 1 / 2.5 /
+  4 kHz (voltage-source clocks: 99.7 / -3.2, 99.0 / -7.9, 97.7 / -12.6).  Likely cause, not yet
+  proven: the shifters' edges inject charge into INP through RREF (1 MOhm) and the element, and the
+  DC it pumps settles with the element's long time constants, so the window still sees a drift.
+  Next: a longer settling with the clock block, the INP DC over time, and the charge per edge.
+
 - RREF's absolute value is taken from its model at the corner (calibrated); the spread is stated,
   not trimmed.
 - The clock cell enters the system bench as its validated model (XSPICE divider + transistor-level
