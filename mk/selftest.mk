@@ -2,8 +2,9 @@
 # The common layout targets come from its patterns (blocks/selftest/block.py declares flow=FLOW):
 #   make selftest-layout / -drc / -lvs / -connect / -signoff   GDS and checks in build/selftest/layout/
 #   make selftest-short     CI-form datasheet (C-only, ideal clocks on the CK ports, stand-in resistor)
-#   make selftest           long-form datasheet blocks/selftest/datasheet.md + plots/ (C-only extraction;
-#                           the system bench with voltage-source clocks and with the clock block's model)
+#   make selftest           long-form datasheet blocks/selftest/datasheet.md + plots/ (C-only extraction,
+#                           voltage-source clocks on the CK ports; `python -m blocks.selftest.datasheet
+#                           --long --clock-block` adds the clock block's model: > 2 h, not validated)
 # Extras:
 #   make selftest-schematic     blocks/selftest/selftest_core.sch/.sym (+ the block symbols)
 #   make selftest-system        the system bench alone (C-only, ideal clocks)

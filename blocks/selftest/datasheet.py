@@ -3,7 +3,9 @@ phase read through the amplifier), offset after extraction.
 
     python -m blocks.selftest.datasheet            # CI form: build/selftest/datasheet/datasheet.md
     python -m blocks.selftest.datasheet --long     # long form: blocks/selftest/datasheet.md + plots/
-                                                   #   (+ the system bench with the clock block's model)
+                                                   #   (+ KLayout DRC, connectivity, exact counts in the record)
+    python -m blocks.selftest.datasheet --clock-block  # adds the system bench driven by the clock
+                                                   #   block's model (> 2 h; not validated, see README)
     python -m blocks.selftest.datasheet --rc       # the system bench on the R+C extraction as well (slow:
                                                    #   not part of --long)
 
@@ -138,11 +140,12 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--rc", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="system runs whose identical deck already finished are not repeated")
-    ap.add_argument("--no-clock-block", action="store_true",
-                    help="long form without the system bench driven by the clock block's model (> 1 h)")
+    ap.add_argument("--clock-block", action="store_true",
+                    help="add the system bench driven by the clock block's model (> 2 h; not validated: README)")
+    ap.add_argument("--no-clock-block", action="store_true", help="(the default; kept for old command lines)")
     a = ap.parse_args(argv)
     S.REUSE = a.reuse
-    c = collect(a.long, a.rc, clock_block=a.long and not a.no_clock_block)
+    c = collect(a.long, a.rc, clock_block=a.clock_block and not a.no_clock_block)
     v = verdicts(c)
     out = HERE if a.long else BUILD / "selftest" / "datasheet"
     plots = out / "plots"
