@@ -7,8 +7,8 @@ copied GDS), plus the reference resistor RREF, wired in one top cell by `layout.
     make selftest-layout        # build/selftest/layout/selftest_core.gds (+ layout_info.txt)
     make selftest-signoff       # Magic + KLayout DRC, LVS, structure, connectivity, C-only PEX
     make selftest-short         # CI-form datasheet: build/selftest/datasheet/
-    make selftest               # long form: datasheet.md + plots/ here (adds the clock block's model
-                                # driving the clocks, and the R+C extraction)
+    make selftest               # long form: datasheet.md + plots/ here (C-only, voltage-source clocks
+                                # on the CK ports; --clock-block / --rc on the module add those runs)
     make selftest-system        # the system bench alone
     python -m pytest tests/test_selftest_core.py      # CI proofs (CPELAB_LONG=1: + KLayout, connectivity)
 
