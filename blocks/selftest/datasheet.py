@@ -161,7 +161,13 @@ def main(argv=None) -> int:
              "only), IREF (5 uA in), TEST (self-test drive, through RREF to INP), INN (reference input), VB "
              "(element bulk bias), DNW (element deep n-well), OUTP/OUTN, MCLK (1.28 MHz), RSTB.", ""] + \
         [f"- {ln}" for ln in info] + [""]
-    sections = [ds.signoff_section(c["record"], "Sign-off of the core (whole top)"), system_section(c["system"])]
+    counts_note = ["The per-model counts above differ for the g5v0d10v5 FETs by design: the amplifier's schematic "
+                   "draws each FET as one device that its layout splits into fingers (and the layout's six "
+                   "supply-tied dummies are set aside), so LVS compares totals W x m and L x m per model and L "
+                   "(lvs_exact=False, as the amplifier's own sign-off); the row 'exact device counts' compares "
+                   "every (model, W per finger, L) of the core with the blocks' own cells plus RREF."]
+    sections = [ds.signoff_section(c["record"], "Sign-off of the core (whole top)") + [""] + counts_note,
+                system_section(c["system"])]
     md = ds.write(out / "datasheet.md", "selftest_core: the self-test chip's core", intro, v, "Rows", sections,
                   plots=plots)
     ds.runtime_log(BUILD / "selftest/runtime.log", "selftest", "long" if a.long else "short", c["times"])
