@@ -18,7 +18,7 @@ rows:
     unit: deg
     kind: limit
     status: confirmed
-    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
+    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
     reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
     limit_sg13g2: {min: -49.0, max: -41.0}
     condition_sg13g2: "IHP SG13G2 (cornerMOShv/cornerRES): 1-100 kHz; series bias 0 and 0.7 V, bulk 0 and 0.9 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); ISO 1.2 V; mos tt ss ff sf fs with res_typ, res_bcs (rlo) and res_wcs (rhi) with mos_tt; -40/27/85 C"
@@ -31,7 +31,7 @@ rows:
     unit: nF/s^0.5
     kind: limit
     status: added
-    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum."
     revision:
       limit: {min: 8.5, max: 11.8}
@@ -48,7 +48,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple."
     limit_sg13g2: {min: 1.5}
     condition_sg13g2: "IHP SG13G2: Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all seven corners and -40/27/85 C"
@@ -61,7 +61,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
     limit_sg13g2: {min: 1.10}
     condition_sg13g2: "IHP SG13G2: Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk through 10 kOhm, AC-grounded to RET by 1 uF; series 0 V; all seven corners and -40/27/85 C"
@@ -74,7 +74,7 @@ rows:
     unit: uA
     kind: limit
     status: added
-    condition: "0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN; series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C)"
+    condition: "0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN (the amplifier's measured input capacitance plus routing is below 1 pF, blocks.element.amp_load); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C)"
     reason: "The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW."
     limit_sg13g2: {max: 100.0}
     condition_sg13g2: "IHP SG13G2: 0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all seven corners; -40/27/85 C"

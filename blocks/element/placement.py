@@ -162,6 +162,45 @@ FINGER_PITCH = 20290     # nm, measured on the generator's output for L = 20 um
 DEV_END = 2000           # nm, ring + end overhead of one device (width - nf * pitch)
 DEV_H_EXTRA = 2280       # nm, device height - W (botc 0)
 
+# Dummies at the capacitor array's edges (issue 8): at both ends of every row a one-finger device
+# of the row's end-finger width W and a short gate (DUMMY_L), and below and above the array a row
+# of fingers of the array's gate length (20 um) and the kit's smallest width (DUMMY_W).  Each dummy
+# matches the edge it faces over that edge's whole length (W along the row ends, L along the top and
+# bottom rows), so the outer fingers have a gate-and-diffusion neighbour beyond their ring as the
+# inner ones do, and every active gate moves the dummy's depth further from the n-well ring (well
+# proximity); the other dimension is kept short because a full 20 x 20 um dummy finger on every
+# side costs 0.0125 mm^2 (0.104 mm^2 in all, over the 0.1 mm^2 limit).  Every terminal of a dummy
+# (gate, source/drain and body) is on PW, the p-well it sits in: no voltage across its oxide or its
+# junctions, so it carries no current and adds no capacitance to any signal node (IN, g1..g4, RET);
+# gate or source/drain on RET instead would put up to 0.5 pF per dummy between RET and PW, in series
+# with the bulk limiter, which the ladder's fit does not know about.
+DUMMY_L = 1.0            # um, gate length of the row-end dummies
+DUMMY_W = 0.42           # um, finger width of the top and bottom dummy rows (kit minimum)
+
+
+def dummy_plan(s: Sizing, rows=None) -> dict:
+    """The capacitor array's dummies: {"x": [(row, side, W)], "y": [(side, nf)]}, from the row plan."""
+    rows = rows if rows is not None else row_plan(s)[0]
+    w = {c.name: c.w for c in s.caps}
+    xs = []
+    for i, r in enumerate(rows):
+        xs += [(i, "left", w[r[0][0]]), (i, "right", w[r[-1][0]])]
+    nf = max(sum(n for _, n in r) for r in rows)
+    return {"x": xs, "y": [("bottom", nf), ("top", nf)]}
+
+
+def dummy_cells(s: Sizing, rows) -> dict:
+    """{cell name: (generator, params)} of the dummy devices."""
+    dp = dummy_plan(s, rows)
+    out = {}
+    for _, _, w in dp["x"]:
+        out[f"dev_DX_w{w:.2f}".replace(".", "p")] = ("sky130_fd_pr__nfet_g5v0d10v5",
+                                                      {"w": f"{w:.2f}", "l": f"{DUMMY_L:.2f}", "nf": 1, "guard": 1, "botc": 0})
+    for _, nf in dp["y"]:
+        out[f"dev_DY_nf{nf}"] = ("sky130_fd_pr__nfet_g5v0d10v5",
+                                 {"w": f"{DUMMY_W:.2f}", "l": "20.00", "nf": nf, "guard": 1, "botc": 0})
+    return out
+
 
 def _centred(chunk: list, order: list) -> list:
     """One row's fingers rearranged mirror-symmetric about the row's centre: each capacitor's
@@ -224,11 +263,14 @@ def row_plan(s: Sizing, k: int | None = None, centred: bool = True):
         rows = plan(k)
         # periphery measured on built layouts: ~45 um across (rings, trunks, resistor column),
         # ~16 um up (rings); the resistor column must fit beside the array
-        w = max(sum(nf * FINGER_PITCH + DEV_END + GAP for _, nf in r) for r in rows) + 45000
+        w = max(sum(nf * FINGER_PITCH + DEV_END + GAP for _, nf in r) for r in rows) + 45000 \
+            + 2 * (int(DUMMY_L * 1000) + 1630 + GAP)
         hmax = max(c.w for c in caps) * 1000 + DEV_H_EXTRA + GAP
-        # resistor cells: body + ~5.7 um of heads and ring, 3 um apart (measured on built layouts)
-        res_h = sum(r.l * 1000 + 8700 for r in list(s.res) + ([s.lim] if s.lim is not None else []))
-        h = max(len(rows) * hmax, res_h) + 16000
+        # resistor array (rows of ~24 um segments with ~4 um channels) and the limiter cell on top
+        from .resarray import NROWS
+        res_h = NROWS * (max(r.l for r in s.res) * 1000 + 4160) + (NROWS + 1) * 4000 + \
+            ((s.lim.l * 1000 + 8700) if s.lim is not None else 0)
+        h = max(len(rows) * hmax + 2 * (int(DUMMY_W * 1000) + 1620 + GAP), res_h) + 16000
         return w * h
     if k is None:
         k = min(range(4, max(5, ntot // 2)), key=est)
@@ -245,9 +287,13 @@ def device_specs_rows(s: Sizing, rows) -> dict:
             c = caps[n]
             specs[f"dev_{n}_nf{nf}"] = ("sky130_fd_pr__nfet_g5v0d10v5",
                                         {"w": f"{c.w:.2f}", "l": f"{c.l:.2f}", "nf": nf, "guard": 1, "botc": 0})
-    for r in list(s.res) + ([s.lim] if s.lim is not None else []):
+    from . import resarray
+    specs.update(resarray.device_specs(resarray.plan(s)))
+    if s.lim is not None:
+        r = s.lim
         specs[f"dev_{r.name}"] = (f"sky130_fd_pr__{r.model}",
                                   {"w": f"{r.w:.2f}", "l": f"{r.l:.2f}", "nx": r.nseg, "guard": 1})
+    specs.update(dummy_cells(s, rows))
     return specs
 
 
@@ -282,24 +328,56 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
 
     gate_net = {c.name: ("IN" if c.name == "Cp" else "g" + c.name[1:]) for c in s.caps}
     nets = [gate_net[c.name] for c in s.caps]
-    # ---------------- array ----------------
-    y = 0
+    # ---------------- array (with its dummies) ----------------
+    dp = dummy_plan(s, rows)
+    dx_name = {(ri, side): f"dev_DX_w{w:.2f}".replace(".", "p") for ri, side, w in dp["x"]}
+    dy_name = {side: f"dev_DY_nf{nf}" for side, nf in dp["y"]}
     row_h = max(feat[f"dev_{n}_nf{nf}"]["bbox"].height() for r in rows for n, nf in r)
     devices = []       # (row index, cap, box, feat, origin)
+    dummies = []       # (row index, cell name, box, feat, origin); rows -1 and len(rows): the y dummies
+    x_in = feat[dx_name[(0, "left")]]["bbox"].width() + GAP     # first active finger's device x
+
+    def put(cn, x, y):
+        bb = feat[cn]["bbox"]
+        o = (x - bb.left, y - bb.bottom)
+        top.insert(db.CellInstArray(cells[cn].cell_index(), db.Trans(*o)))
+        return bb.moved(*o), o
+
+    y = 0
+    b, o = put(dy_name["bottom"], x_in, y)
+    dummies.append((-1, dy_name["bottom"], b, feat[dy_name["bottom"]], o))
+    y += b.height() + GAP
     for ri, row in enumerate(rows):
         x = 0
+        b, o = put(dx_name[(ri, "left")], x, y)
+        dummies.append((ri, dx_name[(ri, "left")], b, feat[dx_name[(ri, "left")]], o))
+        x += b.width() + GAP
         for n, nf in row:
             cn = f"dev_{n}_nf{nf}"
-            bb = feat[cn]["bbox"]
-            o = (x - bb.left, y - bb.bottom)
-            top.insert(db.CellInstArray(cells[cn].cell_index(), db.Trans(*o)))
-            devices.append((ri, n, bb.moved(*o), feat[cn], o))
-            x += bb.width() + GAP
+            b, o = put(cn, x, y)
+            devices.append((ri, n, b, feat[cn], o))
+            x += b.width() + GAP
+        b, o = put(dx_name[(ri, "right")], x, y)
+        dummies.append((ri, dx_name[(ri, "right")], b, feat[dx_name[(ri, "right")]], o))
         y += row_h + GAP
+    b, o = put(dy_name["top"], x_in, y)
+    dummies.append((len(rows), dy_name["top"], b, feat[dy_name["top"]], o))
+    # dummy ties: gate and source/drain met1 merged and joined to the device's own ring (PW)
+    for ri, cn, box, f, o in dummies:
+        m1 = [bb.moved(*o) for bb in f["m1"]]
+        ring = f["ring"].moved(*o)
+        tie = db.Box(min(bb.left for bb in m1), min(bb.bottom for bb in m1), max(bb.right for bb in m1),
+                     ring.top - 85)
+        if ri in (-1, len(rows)):          # y dummies: the whole finger row is 1 um tall
+            cx.box("met1", tie)
+        else:                              # x dummies: S/D strips and the gate strip at the top
+            cx.box("met1", db.Box(tie.left, max(bb.bottom for bb in m1 if bb.width() > bb.height()) - 400,
+                                  tie.right, tie.top))
+        c = _ring_mcon(cx, f["ring_region"].moved(*o), db.Box(tie.left, ring.top - 300, tie.right, ring.top))
+        cx.box("met1", db.Box(tie.left, tie.top - 100, tie.right, c.y + 145))
     arr = db.Box()
-    for d in devices:
+    for d in devices + dummies:
         arr += d[2]
-
     # DNW, n-well ring, n-taps, hvi
     hole = arr.enlarged(um(1.0), um(1.0))         # unit p-taps -> n-well hole
     nw_out = hole.enlarged(um(1.9), um(1.9))       # n-well ring 1.9 um wide
@@ -351,9 +429,10 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         cx.m1_via_m2(db.Box(trunk_x[net] - TW // 2, yl, trunk_x[net] + TW // 2, yl + um(1.0)))
         trunk_y[net].append(yl)
         ret_lines.append((y_ret, y_ret + um(1.0), max(xs) + um(3.0) + 500))
-    # VB: li jumpers between neighbouring devices in a row, and between rows (left column)
+    # PW: li jumpers between neighbouring device rings in a row (dummies included), and between rows
+    # (left column: the row-end dummies, and the y-dummy rows to their neighbouring row)
     by_row = {}
-    for d in devices:
+    for d in sorted(devices + dummies, key=lambda d: (d[0], d[2].left)):
         by_row.setdefault(d[0], []).append(d)
     for ri, ds in by_row.items():
         for a, b in zip(ds, ds[1:]):
@@ -363,12 +442,13 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
     for ri in sorted(by_row)[:-1]:
         a, b = by_row[ri][0], by_row[ri + 1][0]
         ra, rb = a[3]["ring"].moved(*a[4]), b[3]["ring"].moved(*b[4])
-        cx.box("li", db.Box(ra.left, ra.top - 170, ra.left + 1000, rb.bottom + 170))
+        xl = max(ra.left, rb.left)
+        cx.box("li", db.Box(xl, ra.top - 170, xl + 1000, rb.bottom + 170))
 
     # the p-well (device p-tap rings, joined by the li jumpers above) to the PW trunk: met1 on the
     # right ring side of the top row's last device, via1, a met2 line above that row's net slots
     if s.lim is not None:
-        d = by_row[max(by_row)][-1]
+        d = by_row[len(rows) - 1][-1]          # the top active row's right-end dummy
         ring = d[3]["ring"].moved(*d[4])
         yp = d[2].bottom + um(4.5) + len(nets) * um(2.5)
         c = _ring_mcon(cx, d[3]["ring_region"].moved(*d[4]), db.Box(ring.right - 1000, yp, ring.right, yp + um(1.0)))
@@ -379,12 +459,38 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         cx.m1_via_m2(db.Box(trunk_x["PW"] - TW // 2, yp, trunk_x["PW"] + TW // 2, yp + um(1.0)))
         trunk_y["PW"].append(yp)
 
-    # ---------------- resistors: a column right of the trunks ----------------
-    rx0 = max(trunk_x.values()) + um(3.0)     # terminal-a landing sits 1.5-2.0 um left of the cell
-    ry = arr.bottom
+    # ---------------- resistors: the interdigitated array right of the trunks, the limiter above ----
+    from . import resarray
+    rplan = resarray.plan(s)
+    rx0 = max(trunk_x.values()) + um(3.0)
     res_rings = []                # resistor guard rings: strapped to the outer ring's met1 (RET)
+    # the array's own p-tap ring (RET) 1 um outside its implants; RET tracks end on its right side's met1
+    seg_cells = {n: cells[n] for n in resarray.device_specs(rplan)}
+    # first pass to learn the array's size (drawn into a scratch cell), then the real one
+    scratch = ly.create_cell("_scratch")
+    sc = Ctx(ly, scratch, lay)
+    blocked = [(y, y + um(1.0)) for ys in trunk_y.values() for y in ys]
+    probe = resarray.draw(sc, rplan, seg_cells, 0, arr.bottom, {n: -5000 for n in trunk_x}, 10 ** 6, blocked)
+    ly.delete_cell(scratch.cell_index())
+    aw = probe["box"].width()
+    ring_in = db.Box(rx0, arr.bottom, rx0 + aw + um(2.0), arr.bottom + probe["box"].height())
+    ring_out = ring_in.enlarged(um(0.6), um(0.6))
+    x_arr = rx0 + um(1.0) + 460
+    ret_x = ring_in.right + um(0.3)
+    info = resarray.draw(cx, rplan, seg_cells, x_arr, ring_in.bottom, trunk_x, ret_x, blocked)
+    cx.tap_ring(ring_in, um(0.6), "psdm", met1=True, met1_sides=(3,))
+    array_ring = ring_out          # its right side has met1 and mcons already (tap_ring)
+    for net, ys in info["trunk_y"].items():
+        trunk_y[net] += ys
+    # end dummies: both heads tied in li to the ring side beside them (RET)
+    for side, h in info["dummy_heads"]:
+        if side == "left":
+            cx.box("li", db.Box(ring_in.left - 100, h.bottom + 300, h.right, h.top - 300))
+        else:
+            cx.box("li", db.Box(h.left, h.bottom + 300, ring_in.right + 100, h.top - 300))
+    ry = ring_out.top + um(3.0)
     vb_up = None                  # (x, y) where the VB line leaves the limiter upwards
-    for r in list(s.res) + ([s.lim] if s.lim is not None else []):
+    for r in ([s.lim] if s.lim is not None else []):
         cn = f"dev_{r.name}"
         f = feat[cn]
         bb = f["bbox"]
@@ -395,14 +501,8 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         ry += bb.height() + um(3.0)
         res_rings.append((ring, f["ring_region"].moved(*o)))
         bot, tp = _res_pads({"m1": [b.moved(*o) for b in f["m1"]]})
-        nseg = r.nseg
-        for j in range(nseg - 1):
-            a, b = (tp[j], tp[j + 1]) if j % 2 == 0 else (bot[j], bot[j + 1])
-            yc = (a.bottom + a.top) // 2
-            cx.box("met1", db.Box(a.left, yc - 250, b.right, yc + 250))
-        start = bot[0]
-        end = tp[nseg - 1] if nseg % 2 == 1 else bot[nseg - 1]
-        net_a, net_b = {"Rp": ("IN", "RET"), "Rlim": ("PW", "VB")}.get(r.name, ("g" + r.name[1:], "IN"))
+        start, end = bot[0], tp[0]
+        net_a = "PW"
         # terminal a: met1 left out of the cell, via1, met2 left to its trunk (lower half of the pad)
         ya = start.bottom + 100
         xv = rbox.left - um(1.5)
@@ -411,34 +511,13 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
         cx.box("met2", db.Box(trunk_x[net_a] - TW // 2, ya - 250, xv + 500, ya + 750))
         cx.m1_via_m2(db.Box(trunk_x[net_a] - TW // 2, ya - 250, trunk_x[net_a] + TW // 2, ya + 750))
         trunk_y[net_a].append(ya - 250)
-        if net_b == "RET":
-            rr = f["ring_region"].moved(*o)
-            if end.top > ring.center().y:
-                strip = rr & db.Region(db.Box(end.left - 300, end.top, end.right + 300, ring.top))
-            else:
-                strip = rr & db.Region(db.Box(end.left - 300, ring.bottom, end.right + 300, end.bottom))
-            sb = strip.bbox()
-            cx.box("met1", db.Box(sb.left, min(sb.bottom, end.bottom), sb.right, max(sb.top, end.top)))
-            c = sb.center()
-            top.shapes(lay["mcon"]).insert(db.Box(c.x // 5 * 5 - 85, c.y // 5 * 5 - 85, c.x // 5 * 5 + 85, c.y // 5 * 5 + 85))
-            cx.box("met1", db.Box(c.x - 145, c.y - 115, c.x + 145, c.y + 115))
-        elif net_b == "VB":
-            # the limiter is the column's top cell: its VB end leaves right of the cell and goes
-            # straight up to the cell edge in met2 (drawn after the guard ring)
-            yb = end.top - 600
-            xr = rbox.right + um(0.8)
-            cx.box("met1", db.Box(end.left, yb, xr + 500, yb + 500))
-            cx.m1_via_m2(db.Box(xr - 500, yb - 250, xr + 500, yb + 750))
-            vb_up = (xr, yb - 250)
-        else:
-            # terminal b: met1 right out of the cell, via1, met2 back left over the cell to the trunk
-            yb = end.top - 600
-            xr = rbox.right + um(0.8)
-            cx.box("met1", db.Box(end.left, yb, xr + 500, yb + 500))
-            cx.m1_via_m2(db.Box(xr - 500, yb - 250, xr + 500, yb + 750))
-            cx.box("met2", db.Box(trunk_x[net_b] - TW // 2, yb - 250, xr + 500, yb + 750))
-            cx.m1_via_m2(db.Box(trunk_x[net_b] - TW // 2, yb - 250, trunk_x[net_b] + TW // 2, yb + 750))
-            trunk_y[net_b].append(yb - 250)
+        # the limiter is the column's top cell: its VB end leaves right of the cell and goes
+        # straight up to the cell edge in met2 (drawn after the guard ring)
+        yb = end.top - 600
+        xr = rbox.right + um(0.8)
+        cx.box("met1", db.Box(end.left, yb, xr + 500, yb + 500))
+        cx.m1_via_m2(db.Box(xr - 500, yb - 250, xr + 500, yb + 750))
+        vb_up = (xr, yb - 250)
     for net, ys in trunk_y.items():
         if ys:
             cx.box("met1", db.Box(trunk_x[net] - TW // 2, min(ys), trunk_x[net] + TW // 2, max(ys) + um(1.0)))
@@ -458,6 +537,8 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
     cx.box("bound", bound)
     # every resistor's own p-tap ring to the outer ring in metal (RET): mcons on the ring's right
     # side, a met1 strap to the outer ring's right side at the ring's mid height
+    yc = array_ring.center().y
+    cx.box("met1", db.Box(array_ring.right - um(0.6), yc - 500, g_out.right, yc + 500))
     for ring, rr in res_rings:
         yc = ring.center().y
         c = _ring_mcon(cx, rr, db.Box(ring.right - 1000, yc - 500, ring.right, yc + 500))

@@ -104,15 +104,39 @@ def schematic_text(s: Sizing, branches: tuple[str, ...] | None = None, note: str
             continue
         parallel = tag == "p"
         end = "RET" if parallel else f"g{tag}"
-        nodes = ["IN"] + [f"r{tag}_{j}" for j in range(1, r.nseg)] + [end]
-        for j in range(r.nseg):
-            sh.res(x0, 120 * j, f"R{tag}_{j + 1}", r.l, nodes[j], nodes[j + 1], "RET", model=r.model)
+        npar = getattr(r, "npar", 1)
+        for q in range(npar):            # a short resistor: npar parallel segments (sizing.RES_SEG_MIN)
+            nodes = ["IN"] + [f"r{tag}_{j}" for j in range(1, r.nseg)] + [end]
+            for j in range(r.nseg):
+                name = f"R{tag}_{j + 1}" if npar == 1 else f"R{tag}_{q + 1}"
+                sh.res(x0 + 80 * q, 120 * j, name, r.l, nodes[j], nodes[j + 1], "RET", model=r.model)
         gate = "IN" if parallel else end
         y_fet = 120 * r.nseg + 60
         sh.fet(x0, y_fet, f"M{tag}", c.w, c.l, c.nf, "RET", gate, "RET", body)
+    if branches is None:
+        _dummies(sh, s, body)
     # no empty G {} / E {} records: xschem does not need them, and a line starting "G "/"E " reads
     # as a controlled source to the house rule that scans block sources for ideal elements
     return HEADER.replace("G {}\n", "") + "K {}\nV {}\nS {}\n" + "\n".join(sh.lines) + "\n"
+
+
+def _dummies(sh: _Sheet, s: Sizing, body: str):
+    """The layout's dummies (blocks/element/placement.py, resarray.py), so that LVS compares exact
+    device counts: capacitor-array dummies with every terminal on the p-well net (no voltage on
+    oxide or junctions: no current, no capacitance on a signal node), resistor-array dummies with
+    both ends and body on RET (no current; RET is the substrate tie they sit on)."""
+    from . import placement, resarray
+    dp = placement.dummy_plan(s)
+    widths = {}
+    for _, _, w in dp["x"]:
+        widths[w] = widths.get(w, 0) + 1
+    y = 1400
+    for i, (w, n) in enumerate(sorted(widths.items())):
+        sh.fet(200 + 400 * i, y, f"MDX{i + 1}", w, placement.DUMMY_L, n, body, body, body, body)
+    nf = sum(n for _, n in dp["y"])
+    sh.fet(200 + 400 * len(widths), y, "MDY", placement.DUMMY_W, 20.0, nf, body, body, body, body)
+    for i, g in enumerate(resarray.plan(s).dummies()):
+        sh.res(200 + 80 * i, y + 300, f"RD{i + 1}", g.l, "RET", "RET", "RET")
 
 
 def symbol_text() -> str:

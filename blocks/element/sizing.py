@@ -31,15 +31,21 @@ RIPPLE_BUDGET = 2.5       # deg, design ripple; the rest of the +-4 deg limit is
 L_GATE = 20.0             # um; longest gate the combined model accepts is ~20.19 um
 W_FINGER_MAX = 20.0       # um per finger: square 20x20 fingers tile well in one p-well
 RES_W = 0.35              # um, res_xhigh_po_0p35
-RES_SEG_MAX = 40.0        # um per series segment: the resistor column (one cell per resistor, stacked)
-                          # then stays within the capacitor array's height (60 um made it 250 um
-                          # tall against a 225 um array: 0.099 mm^2 instead of ~0.091)
-RES_SEG_MIN = 10.0        # um: a 0.35 um segment shorter than this (under ~30 squares) is drawn in
-                          # res_xhigh_po_1p41 instead (issue 8): its contact heads, the etch bias
-                          # of the body length and the head-to-body transition are a fixed amount
-                          # per end, so their share of R (and its mismatch) grows as 1/L; the 1.41 um
-                          # device of the same sheet and tc (the limiter's) is 4x longer for the same
-                          # value and 4x wider, so both the end share and the area mismatch shrink
+RES_SEG_MAX = 21.0        # um per series segment: every ladder resistor is cut into segments of about
+                          # 20 um (19.6-20.6 um with today's values, 56-59 squares) so that the
+                          # segments of all resistors can be interdigitated in one array of equal
+                          # pitch and nearly equal length (blocks/element/placement.py); a segment
+                          # of 57 squares has 0.15 % of its value in its two contact heads
+                          # (2 x 224 Ohm), and that share is the same for every resistor
+RES_UNIT_UM = 20.0        # um: the unit length a short resistor's parallel segments aim at
+RES_SEG_MIN = 10.0        # um: a resistor whose one 0.35 um segment would be shorter than this
+                          # (under ~30 squares; R4 = 28.8 kOhm would be 3.9 um, 11 squares) is drawn as
+                          # npar PARALLEL segments of about RES_UNIT_UM instead (issue 8): the contact
+                          # heads, the etch bias of the body length and the head-to-body transition
+                          # are a fixed amount per end, so their share of R (and of its mismatch)
+                          # grows as 1/L; parallel units of the same device and length as the other
+                          # resistors' segments keep that share at 0.15 % and let R4 be interdigitated
+                          # with them (Release 3 / phase B used one res_xhigh_po_1p41 segment)
 WIDE_MODEL, WIDE_W = "res_xhigh_po_1p41", 1.41
 GRID = 0.01               # um, drawn-size grid used for W and L
 LAYOUT_OVERHEAD = 0.09986 / 0.0747   # Release-3 layout: bounding box / gate area (~1.34)
@@ -129,9 +135,14 @@ class Resistor:
     model: str = "res_xhigh_po_0p35"
     r_end: float | None = None          # the model's R(L) fit used for this resistor
     r_um: float | None = None
+    npar: int = 1                       # parallel chains of nseg segments (a short resistor)
 
     def ohms(self) -> float:
-        return self.nseg * (self.r_end + self.r_um * self.l)
+        return self.nseg * (self.r_end + self.r_um * self.l) / self.npar
+
+    @property
+    def units(self) -> int:             # drawn segments
+        return self.nseg * self.npar
 
 
 @dataclass
@@ -153,7 +164,7 @@ class Sizing:
         """First estimate of the laid-out area: gate area x the Release-3 layout's overhead ratio
         (0.0999 mm^2 laid out / 0.0747 mm^2 of gate, resistors, rings and routing included) plus
         every resistor's own footprint again (conservative: counted twice) and the limiter's."""
-        res = sum(r.nseg * (r.l + RES_END_UM) * (RES_PITCH_UM if r.w == RES_W else r.w + 1.3) for r in self.res)
+        res = sum(r.units * (r.l + RES_END_UM) * (RES_PITCH_UM if r.w == RES_W else r.w + 1.3) for r in self.res)
         if self.lim:
             res += self.lim.nseg * (self.lim.l + RES_END_UM) * (self.lim.w + 1.3)
         return (self.gate_area_um2() * LAYOUT_OVERHEAD + res) * 1e-6
@@ -163,7 +174,8 @@ class Sizing:
         for r, c in zip(self.res, self.caps):
             tag = r.name[1:]
             dev = "" if r.model == "res_xhigh_po_0p35" else f"{r.model}: "
-            rows.append(f"| {tag} | {r.r_target/1e3:.1f} kOhm | {r.nseg} x [{dev}W = {r.w} um, L = {r.l:.2f} um] "
+            n = f"{r.npar} parallel" if r.npar > 1 else f"{r.nseg}"
+            rows.append(f"| {tag} | {r.r_target/1e3:.1f} kOhm | {n} x [{dev}W = {r.w} um, L = {r.l:.2f} um] "
                         f"| {c.c_target*1e12:.2f} pF | {c.nf} x [W = {c.w:.2f} um, L = {c.l:.0f} um] |")
         if self.lim:
             r = self.lim
@@ -214,11 +226,12 @@ def size_lim(r, r_end, r_um, w=None):
 
 
 def size_res(name, r, r_end, r_um, wide=None):
-    """Series segments of res_xhigh_po_0p35; a value whose one segment would be shorter than
-    RES_SEG_MIN is drawn as one res_xhigh_po_1p41 segment (`wide` = its (r_end, r_um) fit)."""
-    if wide is not None and (r - r_end) / r_um < RES_SEG_MIN:
-        we, wu = wide
-        return Resistor(name, r, _q((r - we) / wu), 1, WIDE_W, WIDE_MODEL, we, wu)
+    """Series segments of res_xhigh_po_0p35 of at most RES_SEG_MAX (cpelab.kitsizing.res_segments);
+    a value whose one segment would be shorter than RES_SEG_MIN is drawn as npar parallel segments
+    of about RES_UNIT_UM (R4).  `wide` is unused since R4 left res_xhigh_po_1p41 (kept for callers)."""
+    if (r - r_end) / r_um < RES_SEG_MIN:
+        npar = max(2, round((r_end + r_um * RES_UNIT_UM) / r))
+        return Resistor(name, r, _q((r * npar - r_end) / r_um), 1, RES_W, "res_xhigh_po_0p35", r_end, r_um, npar)
     # each segment carries its own end resistance (cpelab.kitsizing.res_segments)
     l_seg, nseg = kitsizing.res_segments(r, kit_devices(1.0, 1.0, r_end, r_um), name)
     return Resistor(name, r, l_seg, nseg, RES_W, "res_xhigh_po_0p35", r_end, r_um)

@@ -38,7 +38,7 @@ and series bias (0, 0.7 V) on 1-100 kHz, with the 1 pF load at IN and the bulk l
 each gate's body share (bench `tb/cgb.spice`) in the model; it minimises the drawn gate capacitance
 while the worst phase error stays within 2.7 deg and every 0 V Ca stays inside the
 elem_ca_nominal window less its margins.  Model figures of the sized ladder: worst phase error
-2.66 deg at tt 27 C 0 V, 2.70 deg at 0.7 V, 2.70 deg over all 18; Ca 8.569 ..
+2.66 deg at tt 27 C 0 V, 2.70 deg at 0.7 V, 2.70 deg over all 18; Ca 8.570 ..
 11.555 nF/s^0.5 over the 9 corner/temperature pairs at 0 V.
 
 ## 3. Bulk-bias tuning (bench `blocks/element/tb/bulk_bias.spice`)
@@ -69,21 +69,21 @@ susceptance at the lowest frequency: sum C >= Ca w1^(a-1) sin(a pi/2) = **89.2 p
 i.e. >= 0.0692 mm^2 of gate at Cgg(0). Synthesis minimising total C under the ripple
 budget gives 85.5 pF = 0.0664 mm^2 of gate.
 
-Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 811 um of 0.35 um body at
-1.6 um pitch (0.0013 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
-**0.083 mm^2** against the brief's 0.1 mm^2 (confirmed). The layout release measures it.
+Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 896 um of 0.35 um body at
+1.6 um pitch (0.0014 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
+**0.084 mm^2** against the brief's 0.1 mm^2 (confirmed). The layout release measures it.
 Issue-8 estimate (`Sizing.area_estimate_mm2`: gate x 1.34, the Release-3 layout's overhead, plus
-every resistor footprint and the limiter): **0.0901 mm^2** against the 0.095 mm^2 design target.
+every resistor footprint and the limiter): **0.0904 mm^2** against the 0.095 mm^2 design target.
 
 ## 5. Sizing (from `blocks.element.sizing`, res_xhigh_po R(L) = -213 ohm + 7375.9 ohm/um x L)
 
 | n | R | res_xhigh_po (0p35 unless named) | C | nfet_g5v0d10v5 gate |
 |---|---|---|---|---|
-| 1 | 1304.4 kOhm | 5 x [W = 0.35 um, L = 35.40 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
-| 2 | 605.8 kOhm | 3 x [W = 0.35 um, L = 27.41 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
+| 1 | 1304.4 kOhm | 9 x [W = 0.35 um, L = 19.68 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
+| 2 | 605.8 kOhm | 4 x [W = 0.35 um, L = 20.56 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
 | 3 | 150.6 kOhm | 1 x [W = 0.35 um, L = 20.45 um] | 10.48 pF | 21 x [W = 19.36 um, L = 20 um] |
-| 4 | 28.8 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 19.50 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
-| p | 2889.0 kOhm | 10 x [W = 0.35 um, L = 39.20 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
+| 4 | 28.8 kOhm | 5 parallel x [W = 0.35 um, L = 19.58 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
+| p | 2889.0 kOhm | 19 x [W = 0.35 um, L = 20.64 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
 | lim | 8.0 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 5.38 um] (VB -> p-well) | - | - |
 
 Gate area 0.0664 mm^2; model phase error 2.70 deg over
@@ -118,11 +118,11 @@ on top of it).
 
 | id | quantity | brief | limit | status | condition | reason |
 |---|---|---|---|---|---|---|
-| elem_phase | phase across 1-100 kHz | -45 deg +- 4 deg | -49 .. -41 deg | confirmed | 1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive | Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics. |
-| elem_ca_nominal | pseudocapacitance Ca at 0 V series and bulk bias | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 (revised once; Release 1: min 8.5, max 11.5) | added | geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum. **Revision:** The Release-1 analysis left out temperature.  res_xhigh_po has tc1 = -1.47e-3/K (ngspice library; the combined library has none, so the benches apply it): at ll and 85 C R falls to 0.85 x 0.915 = 0.778 of nominal, and Ca ~ R^-0.5 rises by 1.134.  Cgg at 0 V rises from 1.289 to 1.344-1.355 fF/um^2 between 27 and 85 C (tt/ff, cgg bench at 85 C), another x1.025 on Ca.  Together +16.3 %; the bound at hh -40 C is -11 %.  The upper limit becomes 11.8 (+18 %, the hand figure plus 1.5 % for the ladder's Ca ripple moving within the band at the corners); the lower stays 8.5. |
-| elem_tune_series | Ca tuning ratio, series bias 0 -> 0.7 V | >= 1.5 | >= 1.35 ratio | revised | Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple. |
-| elem_tune_bulk | Ca tuning ratio, bulk bias 0 -> 0.9 V | measurable | >= 1.1 ratio | revised | Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | 'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28. |
-| elem_bulk_current | bulk-bias current at 0.9 V | (none; the brief asks to state it) | <= 100 uA | added | 0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN; series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C) | The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW. |
+| elem_phase | phase across 1-100 kHz | -45 deg +- 4 deg | -49 .. -41 deg | confirmed | 1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive | Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics. |
+| elem_ca_nominal | pseudocapacitance Ca at 0 V series and bulk bias | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 (revised once; Release 1: min 8.5, max 11.5) | added | geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum. **Revision:** The Release-1 analysis left out temperature.  res_xhigh_po has tc1 = -1.47e-3/K (ngspice library; the combined library has none, so the benches apply it): at ll and 85 C R falls to 0.85 x 0.915 = 0.778 of nominal, and Ca ~ R^-0.5 rises by 1.134.  Cgg at 0 V rises from 1.289 to 1.344-1.355 fF/um^2 between 27 and 85 C (tt/ff, cgg bench at 85 C), another x1.025 on Ca.  Together +16.3 %; the bound at hh -40 C is -11 %.  The upper limit becomes 11.8 (+18 %, the hand figure plus 1.5 % for the ladder's Ca ripple moving within the band at the corners); the lower stays 8.5. |
+| elem_tune_series | Ca tuning ratio, series bias 0 -> 0.7 V | >= 1.5 | >= 1.35 ratio | revised | Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple. |
+| elem_tune_bulk | Ca tuning ratio, bulk bias 0 -> 0.9 V | measurable | >= 1.1 ratio | revised | Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C | 'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28. |
+| elem_bulk_current | bulk-bias current at 0.9 V | (none; the brief asks to state it) | <= 100 uA | added | 0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN (the amplifier's measured input capacitance plus routing is below 1 pF, blocks.element.amp_load); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C) | The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW. |
 | elem_area | area | <= 0.1 mm^2 | <= 0.1 mm^2 | confirmed | bounding box of the element's layout cell, guard ring included | Total ladder capacitance is bounded below by Ca w_low^(a-1) sin(a pi/2) = 89 pF at 1 kHz; the ladder sized under the ripple budget and band margins uses about 96 pF, 0.075 mm^2 of gate at 1.289 fF/um^2; the estimate with resistors, deep n-well ring and routing is below 0.1 mm^2. |
 | amp_gain | gain | x100 | 99 .. 101 V/V | confirmed | differential, 1 kHz, 3.3 V, tt ss ff sf fs, -40/27/85 C; source 1 kOhm | Gain is set by a resistor ratio; res_xhigh_po mismatch on interdigitated 2x20 um devices gives about 0.1 % sigma, so +-1 % is six sigma with loop-gain error below 0.1 %. |
 | amp_offset | residual input offset over Monte Carlo | <= 20 uV | <= 20 uV | confirmed | |mean| + 3 sigma, input-referred; 30 fixed-seed Monte Carlo runs; source 1 kOhm; chopping at 10 kHz | Residual offset of a chopper ~ 2 f_chop R_s dq: with 10 % mismatch of 10 fC injection, 10 kHz and 1 kOhm the term is 0.02 uV; the 20 uV limit leaves room for the demodulated spike residue. |

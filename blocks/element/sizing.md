@@ -4,14 +4,14 @@ Like Table 2 of 000_7cc5fc3cb2cd4aaf.txt; Cgg(0) = 1.289 fF/um^2, res_xhigh_po 7
 
 | n | R | res_xhigh_po (0p35 unless named) | C | nfet_g5v0d10v5 gate |
 |---|---|---|---|---|
-| 1 | 1304.4 kOhm | 5 x [W = 0.35 um, L = 35.40 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
-| 2 | 605.8 kOhm | 3 x [W = 0.35 um, L = 27.41 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
+| 1 | 1304.4 kOhm | 9 x [W = 0.35 um, L = 19.68 um] | 53.86 pF | 105 x [W = 19.90 um, L = 20 um] |
+| 2 | 605.8 kOhm | 4 x [W = 0.35 um, L = 20.56 um] | 17.85 pF | 35 x [W = 19.78 um, L = 20 um] |
 | 3 | 150.6 kOhm | 1 x [W = 0.35 um, L = 20.45 um] | 10.48 pF | 21 x [W = 19.36 um, L = 20 um] |
-| 4 | 28.8 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 19.50 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
-| p | 2889.0 kOhm | 10 x [W = 0.35 um, L = 39.20 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
+| 4 | 28.8 kOhm | 5 parallel x [W = 0.35 um, L = 19.58 um] | 2.44 pF | 5 x [W = 18.94 um, L = 20 um] |
+| p | 2889.0 kOhm | 19 x [W = 0.35 um, L = 20.64 um] | 0.92 pF | 2 x [W = 17.76 um, L = 20 um] |
 | lim | 8.0 kOhm | 1 x [res_xhigh_po_1p41: W = 1.41 um, L = 5.38 um] (VB -> p-well) | - | - |
 
-Total gate area 0.0664 mm^2; estimated element area 0.083 mm^2.
+Total gate area 0.0664 mm^2; estimated element area 0.084 mm^2.
 
 ```json
 {
@@ -60,22 +60,24 @@ Total gate area 0.0664 mm^2; estimated element area 0.083 mm^2.
   {
    "name": "R1",
    "r_target": 1304374.5236429363,
-   "l": 35.4,
-   "nseg": 5,
+   "l": 19.68,
+   "nseg": 9,
    "w": 0.35,
    "model": "res_xhigh_po_0p35",
    "r_end": -213.1765819669497,
-   "r_um": 7375.938587786885
+   "r_um": 7375.938587786885,
+   "npar": 1
   },
   {
    "name": "R2",
    "r_target": 605809.2025778431,
-   "l": 27.41,
-   "nseg": 3,
+   "l": 20.56,
+   "nseg": 4,
    "w": 0.35,
    "model": "res_xhigh_po_0p35",
    "r_end": -213.1765819669497,
-   "r_um": 7375.938587786885
+   "r_um": 7375.938587786885,
+   "npar": 1
   },
   {
    "name": "R3",
@@ -85,27 +87,30 @@ Total gate area 0.0664 mm^2; estimated element area 0.083 mm^2.
    "w": 0.35,
    "model": "res_xhigh_po_0p35",
    "r_end": -213.1765819669497,
-   "r_um": 7375.938587786885
+   "r_um": 7375.938587786885,
+   "npar": 1
   },
   {
    "name": "R4",
    "r_target": 28846.392883420736,
-   "l": 19.5,
+   "l": 19.580000000000002,
    "nseg": 1,
-   "w": 1.41,
-   "model": "res_xhigh_po_1p41",
-   "r_end": 48.26735999999374,
-   "r_um": 1477.1204957142859
+   "w": 0.35,
+   "model": "res_xhigh_po_0p35",
+   "r_end": -213.1765819669497,
+   "r_um": 7375.938587786885,
+   "npar": 5
   },
   {
    "name": "Rp",
    "r_target": 2888950.120993756,
-   "l": 39.2,
-   "nseg": 10,
+   "l": 20.64,
+   "nseg": 19,
    "w": 0.35,
    "model": "res_xhigh_po_0p35",
    "r_end": -213.1765819669497,
-   "r_um": 7375.938587786885
+   "r_um": 7375.938587786885,
+   "npar": 1
   }
  ],
  "ladder_meta": {
@@ -126,9 +131,10 @@ Total gate area 0.0664 mm^2; estimated element area 0.083 mm^2.
   "w": 1.41,
   "model": "res_xhigh_po_1p41",
   "r_end": 48.26735999999374,
-  "r_um": 1477.1204957142859
+  "r_um": 1477.1204957142859,
+  "npar": 1
  },
  "c_load": 1e-12,
- "area_estimate_mm2": 0.09008351172904953
+ "area_estimate_mm2": 0.09035391072904954
 }
 ```
