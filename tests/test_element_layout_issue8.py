@@ -5,7 +5,8 @@
   (blocks.element.layout_faults) that it catches and LVS cannot (the substrate joins them);
 - pins: a pin-purpose shape (xx/16) with its label for each of IN RET VB DNW, on met1 or met2,
   touching the cell boundary; a planted fault (a pin moved inside) fails;
-- the bulk limiter and R4 drawn in res_xhigh_po_1p41; area within the 0.095 mm^2 design target.
+- the bulk limiter drawn in res_xhigh_po_1p41, R4 as parallel 0p35 segments; area within the 0.095 mm^2
+  design target.
 """
 import klayout.db as db
 import pytest
@@ -67,15 +68,17 @@ def test_pins_on_pin_layers_at_the_edge(ref_gds, tmp_path):
     assert "IN" not in pins_at_edge(bad)
 
 
-def test_limiter_and_r4_drawn_wide_and_area_target(ref_gds):
+def test_limiter_drawn_wide_r4_parallel_and_area_target(ref_gds):
     s = element_sizing()
     assert s.lim is not None and s.lim.model == "res_xhigh_po_1p41"
-    assert {r.name for r in s.res if r.model == "res_xhigh_po_1p41"} == {"R4"}
+    assert all(r.model == "res_xhigh_po_0p35" for r in s.res), "ladder resistors: one device, interdigitated"
+    r4 = next(r for r in s.res if r.name == "R4")
+    assert r4.npar > 1 and r4.nseg == 1, "R4: parallel segments of the common length"
     assert all(r.l >= 10.0 for r in s.res), "every segment long against its contact ends"
     ly = db.Layout()
     ly.read(str(ref_gds))
     names = {c.name for c in ly.each_cell()}
-    assert {"dev_Rlim", "dev_R4"} <= names
+    assert "dev_Rlim" in names
     area = flow.bbox_area_mm2(ref_gds)
     assert area <= AREA_TARGET, f"{area:.4f} mm^2"
 

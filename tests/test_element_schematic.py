@@ -47,13 +47,15 @@ def test_gate_area_and_resistors_match_sizing():
     nres = 0
     for ln in lines:
         kv = dict(t.split("=", 1) for t in ln.split() if "=" in t)
+        if ln.split()[0].upper().startswith(("XMD", "XRD")):
+            continue              # dummies (checked in tests/test_element_dummies.py)
         if "nfet_g5v0d10v5" in ln:
             area += float(kv["W"]) * float(kv["L"]) * float(kv["m"])
             assert kv["m"] == kv["mult"], "m and mult must agree (m multiplies, mult scales mismatch)"
         if "res_xhigh_po_0p35" in ln or ("res_xhigh_po_1p41" in ln and not ln.startswith("XRlim ")):
             nres += 1
     assert area == pytest.approx(s.gate_area_um2(), rel=1e-6)
-    assert nres == sum(r.nseg for r in s.res)
+    assert nres == sum(r.units for r in s.res)
 
 
 @pytest.mark.parametrize("line", ["C1 IN RET 10p", "R9 IN g1 1k", "Bx IN RET i=v(IN)*1u", "S1 IN RET c 0 sw",

@@ -25,7 +25,7 @@ def test_both_kits_use_the_shared_sizing(monkeypatch):
     robust fit with its load and bulk limiter (blocks.element.sizing.robust_ladder), and the device
     mapping is the shared one: every gate capacitor from kitsizing.gate_fingers and every 0.35 um
     resistor from kitsizing.res_segments with the SKY130 device data (a short resistor is drawn in
-    res_xhigh_po_1p41 instead, RES_SEG_MIN)."""
+    parallel segments instead, RES_SEG_MIN)."""
     from blocks.element import sizing as sky
     from blocks.element_sg13g2 import sizing as sg
     calls = _spy(monkeypatch)
@@ -40,7 +40,7 @@ def test_both_kits_use_the_shared_sizing(monkeypatch):
     for c, target in zip(s1.caps, list(lad.C) + [lad.Cp]):
         w, l, nf = kitsizing.gate_fingers(target, k)
         assert (c.w, c.nf) == (w, nf)
-    narrow = [(r, x) for r, x in zip(s1.res, list(lad.R) + [lad.Rp]) if r.model == "res_xhigh_po_0p35"]
+    narrow = [(r, x) for r, x in zip(s1.res, list(lad.R) + [lad.Rp]) if r.model == "res_xhigh_po_0p35" and r.npar == 1]
     assert narrow and all((r.l, r.nseg) == kitsizing.res_segments(x, k, r.name) for r, x in narrow)
 
 

@@ -44,7 +44,9 @@ def test_layout_follows_sizing(ref_gds):
     top = ly.cell(lay.TOP)
     gates = (db.Region(top.begin_shapes_rec(ly.layer(*lay.L["poly"]))) &
              db.Region(top.begin_shapes_rec(ly.layer(*lay.L["diff"]))))
-    assert abs(gates.area() / 1e6 - s.gate_area_um2()) < 1e-3 * s.gate_area_um2()
+    dp = lay.dummy_plan(s)
+    dummy = sum(w * lay.DUMMY_L for _, _, w in dp["x"]) + sum(nf * lay.DUMMY_W * 20.0 for _, nf in dp["y"])
+    assert abs(gates.area() / 1e6 - s.gate_area_um2() - dummy) < 1e-3 * s.gate_area_um2()
     assert flow.bbox_area_mm2(ref_gds) > s.gate_area_um2() / 1e6
 
 
@@ -126,11 +128,14 @@ def test_pex_c_subckt(ref_gds):
     head = [ln for ln in text.splitlines() if ln.lower().startswith(".subckt")][0]
     assert head.split()[1:] == [lay.TOP, *lay.PINS]
     s = element_sizing()
-    assert sum(1 for ln in text.splitlines() if "nfet_g5v0d10v5" in ln) == sum(c.nf for c in s.caps)
+    dp = lay.dummy_plan(s)
+    from blocks.element import resarray
+    assert sum(1 for ln in text.splitlines() if "nfet_g5v0d10v5" in ln) == \
+        sum(c.nf for c in s.caps) + len(dp["x"]) + sum(n for _, n in dp["y"])
     assert sum(1 for ln in text.splitlines() if "res_xhigh_po_0p35" in ln) == \
-        sum(r.nseg for r in s.res if r.model == "res_xhigh_po_0p35")
+        sum(r.units for r in s.res if r.model == "res_xhigh_po_0p35") + len(resarray.plan(s).dummies())
     assert sum(1 for ln in text.splitlines() if "res_xhigh_po_1p41" in ln) == \
-        sum(r.nseg for r in s.res if r.model == "res_xhigh_po_1p41") + (1 if s.lim else 0)
+        sum(r.units for r in s.res if r.model == "res_xhigh_po_1p41") + (1 if s.lim else 0)
     assert sum(1 for ln in text.splitlines() if ln.startswith("C")) > 10
 
 
@@ -234,3 +239,43 @@ def _record(what, r):
         f.write(f"{what}: netgen {'match' if r['netgen_pass'] else 'no match'} "
                 f"(unique {r['match_unique']}, property errors {r['property_errors']}); "
                 f"device check: {r['devices']}\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Dummies (issue 8): the schematic carries the layout's dummies, so LVS compares exact counts with
+# them.  Planted in COPIES of the reference layout's extracted netlist: one row-end capacitor dummy
+# deleted, one resistor-array dummy deleted, one capacitor dummy's gate tied to RET instead of PW
+# (a dummy that would load a signal node).  Each must fail the flow's LVS verdict.
+# ---------------------------------------------------------------------------------------------
+
+def _dummy_lines(text):
+    xs = [ln for ln in text.splitlines() if ln.startswith("X") and NFET in ln and re.search(r"\bl=1\b", ln)]
+    rs = [ln for ln in text.splitlines() if ln.startswith("X") and RES in ln and ln.split()[1:3] == ["RET", "RET"]]
+    return xs, rs
+
+
+def test_lvs_dummies_in_both_netlists(lvs_ref):
+    xs, rs = _dummy_lines(lvs_ref["lay"].read_text())
+    dp = lay.dummy_plan(element_sizing())
+    assert len(xs) == len(dp["x"]) > 0 and len(rs) > 0
+    assert all(ln.split()[1:5] == ["PW"] * 4 for ln in xs), "capacitor dummies: every terminal on PW"
+    sch_text = lvs_ref["sch"].read_text()
+    assert re.search(r"^XMDX\d+ PW PW PW PW ", sch_text, re.M) and re.search(r"^XRD1 RET RET RET ", sch_text, re.M)
+
+
+@pytest.mark.parametrize("what", ["cap_dummy_missing", "res_dummy_missing", "cap_dummy_gate_on_RET"])
+def test_lvs_dummy_faults_fail(lvs_ref, what):
+    text = lvs_ref["lay"].read_text()
+    xs, rs = _dummy_lines(text)
+    if what == "cap_dummy_missing":
+        planted = text.replace(xs[0] + "\n", "", 1)
+    elif what == "res_dummy_missing":
+        planted = text.replace(rs[0] + "\n", "", 1)
+    else:
+        tok = xs[0].split()
+        tok[2] = "RET"
+        planted = text.replace(xs[0], " ".join(tok), 1)
+    assert planted != text
+    r = _netgen(lvs_ref, what, planted)
+    _record(what, r)
+    assert not r["pass"], what

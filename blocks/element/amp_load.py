@@ -80,6 +80,19 @@ def load_f(c_in_F: float) -> float:
     return max(C_FLOOR, c_in_F + ROUTE_F)
 
 
+def check(c_in_F: float, c_load_F: float | None = None) -> list[str]:
+    """Problems if the sizing's load (blocks.element.sizing.C_LOAD) is not what this measurement
+    gives (the load rule above, to 1 fF)."""
+    from .sizing import C_LOAD
+    c_load_F = C_LOAD if c_load_F is None else c_load_F
+    want = load_f(c_in_F)
+    if abs(want - c_load_F) > 1e-15:
+        return [f"sizing.C_LOAD = {c_load_F * 1e12:.3f} pF, but the amplifier's measured input "
+                f"({c_in_F * 1e15:.1f} fF + {ROUTE_F * 1e15:.0f} fF routing) gives {want * 1e12:.3f} pF: "
+                "set C_LOAD and re-run the sizing"]
+    return []
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--post", action="store_true", help="also on the amplifier's C-only extraction")

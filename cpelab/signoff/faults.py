@@ -60,9 +60,14 @@ def spacing_cut(src: Path, dst: Path, top: str, gap_um: float = 0.10) -> Path:
     m2, v1 = _li(ly, "met2"), _li(ly, "via1")
     buses = sorted([s for s in top.shapes(m2).each() if s.bbox().width() > 20 * s.bbox().height()],
                    key=lambda s: s.bbox().bottom)
-    if len(buses) < 2:
+    # the lowest two buses that face each other (overlap in x by 1 um or more; a cell whose lowest
+    # two met2 lines sit side by side, as the element's resistor channels do, would only move vias)
+    pairs = [(a.bbox(), b.bbox()) for i, a in enumerate(buses) for b in buses[i + 1:i + 6]
+             if min(a.bbox().right, b.bbox().right) - max(a.bbox().left, b.bbox().left) >= 1000
+             and b.bbox().bottom > a.bbox().top]
+    if not pairs:
         raise RuntimeError("spacing_cut: fewer than two met2 buses")
-    a, b = buses[0].bbox(), buses[1].bbox()
+    a, b = pairs[0]
     gap = b.bottom - a.top
     d = (gap - int(gap_um * 1000)) // 2 // 5 * 5
     for bus, dy in ((a, d), (b, -d)):
