@@ -106,8 +106,9 @@ def test_body_on_ret_fails_topology(tmp_path):
     d = copy_ref(tmp_path)
     sch = d / "cpe_element.sch"
     text = sch.read_text()
-    lab = "C {lab_pin.sym} 1420 180 0 0 {name=l49 sig_type=std_logic lab=PW}"     # M4's body pin
-    assert text.count(lab) == 1
+    labs = re.findall(r"C \{lab_pin.sym\} 1420 180 0 0 \{name=l\d+ sig_type=std_logic lab=PW\}", text)  # M4's body pin
+    assert len(labs) == 1
+    lab = labs[0]
     sch.write_text(text.replace(lab, lab.replace("lab=PW", "lab=RET")))
     p = grade(d)
     assert p.returncode == 1, p.stdout[-3000:]

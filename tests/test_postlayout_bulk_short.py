@@ -71,6 +71,7 @@ def test_bulk_short_extracts_pwell_merged_with_ret(runs):
     fets = [ln.split() for ln in e.raw.read_text().splitlines() if ln.startswith("X") and "nfet" in ln]
     assert fets and all(f[1] == f[3] == f[4] for f in fets)     # body = source/drain net
     ref = [ln.split() for ln in runs["ext"]["ref"].raw.read_text().splitlines() if ln.startswith("X") and "nfet" in ln]
+    ref = [f for f in ref if len(set(f[1:5])) > 1]                  # the dummies have every terminal on PW
     assert ref and all(f[4] != f[1] for f in ref)                   # reference: body on its own net (PW)
 
 

@@ -6,11 +6,12 @@ klayout.db.  `build(out_gds)` is what the sign-off flow calls (blocks/element/bl
   2. place() places the cells, draws wells, rings, contacts and wires on kit layers and writes top
      cell `cpe_element`.
 
-Placement (0.0914 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
+Placement (0.0942 mm^2 with the current sizing): multi-finger gate-capacitor devices (nf fingers,
 gate contacts on top, each with the generator's p-tap ring = p-well tap, net PW) in rows of one
 array, a 2-D common centroid (the finger sequence mirrored about the middle row, each row mirrored
-about its own centre); resistors (R1..R4, Rp, then the bulk limiter Rlim on top)
-in a column beside the deep n-well.  ONE isolated p-well (deep n-well 64/18, n-well ring 64/20 with
+about its own centre), dummies at the array's four edges (dummy_plan, all terminals on PW); the
+ladder's resistors as one interdigitated array of 0.35 um segments with dummies at its row ends
+(blocks.element.resarray), the bulk limiter Rlim above it, beside the deep n-well.  ONE isolated p-well (deep n-well 64/18, n-well ring 64/20 with
 an n-tap ring, net DNW, hvi over the region), the resistors on the substrate outside it (body RET),
 a p-tap guard ring with met1 (RET) around everything.
 Issue 8: the p-well taps reach the PW trunk (met1) through a met2 line; Rlim joins the PW trunk to
@@ -155,8 +156,8 @@ def _cell_features(ly: db.Layout, cell: db.Cell, lay: dict):
 # Wiring: a met1 gate bar over each device's top gate contacts and a met1 bar joining its
 # source/drain strips at the bottom; met1 stubs in the middle of every finger drop through via1
 # onto met2 lines that run over the row: gate nets to the right (met1 trunks beside the deep
-# n-well, one per net), RET to the left (onto the guard ring's met1).  Resistors stand in a column
-# right of the trunks and connect to them with met2.
+# n-well, one per net), RET to the left (onto the guard ring's met1).  The resistor array stands
+# right of the trunks and connects to them with met2 tracks (blocks.element.resarray).
 
 FINGER_PITCH = 20290     # nm, measured on the generator's output for L = 20 um
 DEV_END = 2000           # nm, ring + end overhead of one device (width - nf * pitch)

@@ -9,8 +9,9 @@ through to the schematic, the netlist, the benches and the layout's LVS referenc
 Topology (blocks/element/README.md):
   Rp: res_xhigh_po_0p35 segments in series IN -> RET.   Cp: gate on IN, S/D on RET, body on VB.
   Branch k: R_k segments IN -> gk; gate cap Mk with G = gk, D = S = RET, B = VB.
-  Resistor body terminal = RET.  A short branch resistor is one res_xhigh_po_1p41 segment
-  (blocks.element.sizing.RES_SEG_MIN).  DNW is a pin of the block only (the deep n-well / n-well ring).
+  Resistor body terminal = RET.  A short branch resistor (R4) is npar parallel segments
+  (blocks.element.sizing.RES_SEG_MIN).  The layout's dummies are drawn too (exact-count LVS):
+  capacitor dummies with every terminal on PW, resistor dummies with both ends and body on RET.  DNW is a pin of the block only (the deep n-well / n-well ring).
   Bulk current limiter Rlim (res_xhigh_po_1p41, issue 8): VB pin -> PW, the p-well net that every
   gate capacitor's body sits on.
 Every instance pin is connected by a net label placed on the pin; no wires are needed.

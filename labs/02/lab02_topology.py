@@ -31,6 +31,8 @@ def check(nl) -> list[str]:
     fets, res = [], []
     for d in nl.instances:
         model = d.model.lower()
+        if model in (NFET, *RES) and len(d.nodes) >= 3 and len({up(n) for n in d.nodes}) == 1:
+            continue      # a dummy (every terminal on one net: no current, no signal), e.g. the layout's
         if model == NFET:
             if len(d.nodes) != 4:
                 probs.append(f"{d.name}: a gate capacitor needs 4 terminals (d g s b), has {len(d.nodes)}")
@@ -123,9 +125,9 @@ def check(nl) -> list[str]:
                                                        not in gate_nets and bad[0] not in pins else ""))
     for n in branch_nodes:
         feed = [c for c in chains if n in (c[0], c[1]) and up(IN) in (c[0], c[1])]
-        if len(feed) != 1:
+        if not feed:      # several chains IN-gk in parallel are one R_k (the element's R4: 5 segments)
             probs.append(f"gate node {n} (gate of {gate_nets[n][0].name}) is fed by {len(feed)} resistor chains "
-                         f"from IN; the lab has exactly one (R_k)")
+                         f"from IN; the lab has one R_k (a series chain, or chains in parallel)")
     if len(branch_nodes) != BRANCHES:
         probs.append(f"expected {BRANCHES} branch gate nodes (C1..C4 each behind its R_k), found "
                      f"{len(branch_nodes)}: {', '.join(sorted(branch_nodes)) or 'none'}")

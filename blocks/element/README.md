@@ -19,7 +19,8 @@ Measured figures: `datasheet.md` (long form, with plots in `plots/`).
 Python (package `blocks.element`): `netlists.py` (xschem netlists of the schematic, `netlist(lvs=False|True)`),
 `benches.py` (the bench declarations over `tb/` and their measure functions; run one with
 `python -m cpelab.bench element series`), `verdicts.py` (element rows judged), `datasheet.py`,
-`postlayout.py`, `placement.py` (layout script), `block.py` (the declaration the shared machinery
+`postlayout.py`, `placement.py` (layout script; capacitor dummies), `resarray.py` (the interdigitated
+resistor array: plan and drawing), `amp_load.py` (the amplifier's input capacitance: the load at IN), `block.py` (the declaration the shared machinery
 reads: cell description, benches, entry points).  Shared machinery: `cpelab/bench.py` (runner),
 `cpelab/models.py` (trimmed model files), `cpelab/datasheet.py` (writer), `cpelab/signoff/` (flow).
 Make: `make element-netlist`, `make element-short` (CI form), `make element` (writes this folder's datasheet).
@@ -29,7 +30,8 @@ Pins `IN RET VB DNW`.  Rp: res_xhigh_po_0p35 segments in series IN-RET; Cp: gate
 R_k (segments) from IN to gk, gate capacitor Mk with gate gk, drain and source on RET, body on the
 p-well net PW.  Rlim (res_xhigh_po_1p41) from VB to PW: the bulk current limiter (issue 8).
 Resistor bodies on RET (the resistors sit on substrate outside the deep n-well; RET is also the
-guard ring / substrate tie).  DNW is the deep n-well / n-well ring tie, a pin only (no device in
+guard ring / substrate tie).  Dummies (issue 8): capacitor dummies with every terminal on PW,
+resistor dummies with both ends and body on RET (item 8 below).  DNW is the deep n-well / n-well ring tie, a pin only (no device in
 the schematic; benches hold it at 1.8 V, above the p-well).
 
 Deviation from "S, D and B on the p-well terminal": with source, drain and body tied there is no
@@ -93,9 +95,21 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
 3. **Load at IN.**  The load is part of the top of the ladder (Cp drawn = 0.92 pF on top of the
    1 pF; Release 2 had Cp = 0.67 pF in total).  The ladder is fitted for the stated load, and it is
    sensitive to it: model error 4.44 deg with 0.5 pF, 3.54 deg with 1.5 pF, 4.44 deg with 2 pF (the
-   fit for 1 pF is 2.70).  **When the amplifier exists, set `C_LOAD` to its measured input
-   capacitance plus routing and re-run the sizing** (schematic and layout follow).  Through a pad
-   (information): worst phase -49.24 deg at tt 27 C, inside -49..-41 deg from 708 Hz to 33.5 kHz.
+   fit for 1 pF is 2.70).  **The amplifier exists now; its input capacitance is measured**
+   (`python -m blocks.element.amp_load [--post] [--kit-r]`): the amplifier's own chopped deck with a
+   2.5 mV, 1 kHz sine on INP alone (INN at the common mode, 500 Ohm per leg, ideal clocks, 3.3 V),
+   C_in = Im(I/V)/(2 pi f) by lock-in over one period -- the time average over the chopper's two
+   phases, what the element sees: **534.4 fF** on the schematic at tt 27 C (534.4 at ss -40 C, 536.6
+   at ff 85 C; the same 534.4 fF with the kit's res_xhigh_po model instead of the CI stand-in) and
+   **677.6 fF** after the amplifier's C-only extraction (tt 27 C).  Routing estimate, element IN to
+   amplifier INP on the self-test chip: 300 um of 1 um met2, 0.02 fF/um^2 area + 2 x 0.04 fF/um
+   fringe = 30 fF, doubled for vias, neighbours and a longer route: 60 fF.  Load =
+   max(1 pF, 677.6 + 60 fF) = **1 pF**: the issue's floor still governs, so the fit and the rows are
+   unchanged; `tests/test_element_load.py` re-measures the schematic figure in CI and fails when
+   `C_LOAD` is not what the rule gives (planted: a 1.0 pF amplifier input would need 1.06 pF).  If
+   the amplifier's input grows past 0.94 pF, set `C_LOAD` and re-run the sizing (schematic and
+   layout follow).  Through a pad (information): worst phase -49.24 deg at tt 27 C, inside
+   -49..-41 deg from 708 Hz to 33.5 kHz.
 4. **Resistor temperature.**  The trimmed models apply the combined card's own body tc: tc1 =
    -1.47e-3 - 5e-7 rs (rs = 2000 / 2300 / 1700 ohm/sq at nom / hh / ll: -2.47e-3 / -2.62e-3 /
    -2.32e-3), tc2 = 2.7e-6, tnom 25 C (`cpelab.models.r_temp_factor`; the trimmed file
@@ -112,28 +126,58 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
    -47.73 .. -42.23 deg.
 6. **Area.**  85.5 pF of drawn gate capacitance (Release 2: 96.3 pF), 0.0664 mm^2 of gate
    (0.0747); estimate with the Release-3 layout's overhead (x 1.34) plus the resistor and limiter
-   footprints: **0.0900 mm^2** against the 0.095 mm^2 target (`Sizing.area_estimate_mm2`).  Laid
-   out (phase B): **0.09095 mm^2** (383.7 x 237.0 um bounding box, guard ring included).
-7. **Resistor devices (phase B).**  R4 (28.8 kOhm) in res_xhigh_po_0p35 was one 3.94 um segment,
-   about 11 squares: the contact heads, the etch bias of the body length and the head-to-body
-   transition are a fixed amount per end, so their share of R, and of its mismatch, grows as 1/L.
-   A 0.35 um segment shorter than 10 um (`sizing.RES_SEG_MIN`) is now drawn in res_xhigh_po_1p41,
-   the limiter's device: same sheet and tc (it still tracks the ladder over corners), 4x wider, so
-   R4 is one 19.50 um segment (13.8 squares) with a 4x larger body area against mismatch.  The
-   0.35 um segments are at most 40 um (`RES_SEG_MAX`, was 60): the stacked resistor column then
-   stays within the capacitor array's height (with 60 um it was 250 um tall against a 225 um
-   array, 0.0990 mm^2).  R1 5 x 35.40 um, R2 3 x 27.41, R3 1 x 20.45, Rp 10 x 39.20 um.  The
-   values equal the ladder's to 0.01 % (the schematic rows are unchanged to the datasheet's
-   digits).
-8. **Layout (phase B).**  The limiter is drawn (top of the resistor column); the p-well taps carry
-   the label PW and reach a PW trunk in metal; pins are pin-purpose shapes with labels at the cell
-   edge (IN, VB, DNW on met2, RET on met1); every resistor ring is strapped in met1 to the outer
-   ring, so no net is joined only through the substrate (the shared `cpelab.signoff.connect`, with the
-   element's planted faults in `blocks.element.layout_faults`).  LVS matches with exact device counts.
-   The capacitors are a 2-D common centroid (each row also mirrored about its own centre: 21 gate
-   devices in 9 rows of 19 fingers; every centroid within 0.5 finger pitch and 0.1 row of the
-   array centre, `layout/README.md`); area 0.09140 mm^2 (429.1 x 213.0 um).
-   Not done: dummies at the array edges and interdigitated resistors (`layout/README.md`).
+   footprints: 0.090 mm^2 against the 0.095 mm^2 target (`Sizing.area_estimate_mm2`).  Laid out
+   with the dummies and the interdigitated resistor array: **0.09423 mm^2** (541.3 x 174.1 um,
+   guard ring included; 7 rows of 24 fingers, the most compact row count with the dummies: 19 per
+   row gave 0.0963 mm^2).
+7. **Resistor devices and the interdigitated array.**  Every ladder resistor is cut into
+   res_xhigh_po_0p35 segments of about 20 um (`sizing.RES_SEG_MAX` = 21 um): R1 9 x 19.68 um,
+   R2 4 x 20.56, R3 1 x 20.45, Rp 19 x 20.64, and R4 (28.8 kOhm, one 3.9 um segment = 11 squares,
+   whose contact heads, etch bias of the body length and head transitions would be ~4 % of it) as
+   **5 parallel segments of 19.58 um** (`RES_SEG_MIN`, `RES_UNIT_UM`).  All 38 segments are 56-59
+   squares: the two contact heads (2 x 224 Ohm, model card 188.2/(w+1.41) per end) are 0.15 % of
+   every segment, the same share for every resistor, so it cancels in the ratios; lengths differ by
+   at most 5 %, so every segment has the same width, pitch and nearly the same length.  Phase B's
+   R4 in res_xhigh_po_1p41 (19.5 um) is gone: a different device cannot be interdigitated with the
+   0.35 um segments and does not share their width bias.  The values equal the ladder's to 0.05 %.
+   The segments fill one array of 4 rows x 10 slots (`blocks/element/resarray.py`): every series
+   resistor spread over rows with an odd count in each row its chain passes through, the parallel
+   and single segments in the free slots nearest the middle, and in each row the segments of all
+   resistors interleaved at evenly spaced positions (every other row mirrored).  Matched segments
+   therefore sit side by side over the whole array and share its x and y gradients (sheet, width,
+   temperature); centroids (pitches, rows) from the centre: Rp (-0.08, -0.03), R1 (0.50, 0.06),
+   R2 (-0.25, 0.00), R4 (-0.30, 0.10), R3 (-0.50, -0.50, one segment).  A planted stacked
+   arrangement fails the check (`tests/test_element_resarray.py`).
+8. **Dummies.**  Capacitor array: at both ends of every row a one-finger nfet_g5v0d10v5 of that
+   row's end-finger width and L = 1 um, and below and above the array a row of 24 fingers of
+   L = 20 um and W = 0.42 um (`placement.dummy_plan`): each dummy matches the edge it faces over
+   that edge's whole length (W along the row ends, L along the top and bottom rows), so the outer
+   fingers have a gate-and-diffusion neighbour beyond their ring as the inner ones do, and every
+   active gate is a dummy's depth further from the n-well ring (well proximity).  The other
+   dimension is short because full 20 x 20 um dummy fingers on every side would cost 0.0125 mm^2
+   (0.104 mm^2 in all, over the 0.1 mm^2 limit).  **Every terminal of a capacitor dummy (gate,
+   source/drain, body) is on PW**, the p-well it sits in: no voltage across its oxide or junctions,
+   so no current and no capacitance on a signal node; a gate or source/drain on RET would put up to
+   0.5 pF per dummy between RET and PW, in series with the bulk limiter, which the ladder's fit does
+   not know about.  Resistor array: a dummy segment at both ends of every row (and in the two unused
+   slots), the same device and length as its neighbours, **both ends and body on RET**: it sits on
+   the substrate that RET ties, carries no current, and gives the outer segments the same poly
+   neighbour at 0.83 um as the inner ones (etch and lithography of the 0.35 um body).  The end
+   dummies are tied to the array's own p-tap ring in li, the two inner ones by their channel tracks.
+   The schematic carries every dummy (XMDX*, XMDY, XRD*), so LVS is exact-count: nfet 230/230
+   (168 gate fingers + 14 + 48 dummies), res_xhigh_po_0p35 48/48 (38 + 10), res_xhigh_po_1p41 1/1.
+   A dummy missing in the layout (capacitor or resistor) or a dummy gate on RET fails LVS
+   (`tests/test_layout_proof.py`); a schematic without them fails the stale check.
+9. **Layout (phase B).**  The limiter is drawn (its own cell above the resistor array); the p-well
+   taps carry the label PW and reach a PW trunk in metal; pins are pin-purpose shapes with labels at
+   the cell edge (IN, VB, DNW on met2, RET on met1); the resistor array's ring and the limiter's ring
+   are strapped in met1 to the outer ring, so no net is joined only through the substrate (the shared
+   `cpelab.signoff.connect`, with the element's planted faults in `blocks.element.layout_faults`).
+   The capacitors are a 2-D common centroid (each row also mirrored about its own centre: 19 gate
+   devices in 7 rows of 24 fingers; every centroid within 0.7 finger pitch and 0.1 row of the array
+   centre, `layout/README.md`).  After extraction every element row passes at tt 27 C, hh -40 C and
+   ll 85 C on both netlists (long-form datasheet); Ca at ll 85 C: 11.577 schematic, 11.763 C-only,
+   11.740 R+C against 11.8 (the thinnest margin, 0.3 %).
 
 ## Models
 - Combined library (`libs.tech/combined`), pinned by the spec.  `cpelab.models` writes, per
