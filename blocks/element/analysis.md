@@ -69,8 +69,8 @@ susceptance at the lowest frequency: sum C >= Ca w1^(a-1) sin(a pi/2) = **89.2 p
 i.e. >= 0.0692 mm^2 of gate at Cgg(0). Synthesis minimising total C under the ripple
 budget gives 85.5 pF = 0.0664 mm^2 of gate.
 
-Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 896 um of 0.35 um body at
-1.6 um pitch (0.0014 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
+Estimate: gate 0.0664 mm^2 + 10 % routing, resistors 998 um of 0.35 um body at
+1.6 um pitch (0.0016 mm^2), deep n-well, n-well ring and guard ring 8 um per side:
 **0.084 mm^2** against the brief's 0.1 mm^2 (confirmed). The layout release measures it.
 Issue-8 estimate (`Sizing.area_estimate_mm2`: gate x 1.34, the Release-3 layout's overhead, plus
 every resistor footprint and the limiter): **0.0904 mm^2** against the 0.095 mm^2 design target.
