@@ -1,7 +1,8 @@
 """Element-specific planted layout faults for the shared connectivity check
 (cpelab.signoff.connect via FLOW.check_connectivity): each must make it fail, while LVS cannot see
 them (Magic's extraction joins every p-tap outside the deep n-well through the substrate).
-Proven in tests/test_element_layout_issue8.py.
+Proven in tests/test_element_layout_issue8.py.  LVS_FAULTS: a capacitor dummy deleted from the GDS
+(LVS exact count), proven in tests/test_element_dummies.py.
 
   no_straps       the met1 straps from the resistor rings to the outer ring deleted (Release 3's
                   state: the rings and Rp's RET end reach RET only through the substrate)
@@ -70,3 +71,20 @@ def fault_ring_metal_cut(src: Path, dst: Path, top: str = TOP, gap_um: float = 2
 
 
 FAULTS = {"no_straps": fault_no_straps, "ring_metal_cut": fault_ring_metal_cut}
+
+
+def fault_dummy_missing(src: Path, dst: Path, top: str = TOP, kind: str = "DX") -> Path:
+    """Delete one dummy device instance (kind "DX": a row-end capacitor dummy; "seg": the first
+    resistor-array end dummy is not a separate cell name, so "DX" is the layout-level fault; the
+    resistor dummies are planted in the extracted netlist, tests/test_layout_proof.py).  LVS must
+    fail on the device count."""
+    def fn(ly, cell):
+        victims = [i for i in cell.each_inst() if i.cell.name.startswith(f"dev_{kind}_")]
+        if not victims:
+            raise RuntimeError(f"fault_dummy_missing: no dev_{kind}_* instance")
+        cell.erase(victims[0])
+    return _edit(src, dst, top, fn)
+
+
+# LVS faults (the layout's dummies): proven in tests/test_element_dummies.py
+LVS_FAULTS = {"dummy_missing": fault_dummy_missing}
