@@ -8,23 +8,23 @@ Bench conditions (every row): RET at 0 V; the VB pin driven from a 50 Ohm source
 
 | row | brief | limit | min | typ (tt 27 C) | max | result |
 |---|---|---|---|---|---|---|
-| elem_phase | -45 deg +- 4 deg | -49 .. -41 deg | -47.733 | -47.665 | -42.232 | PASS |
-| elem_ca_nominal | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 | 8.592 | 9.894 | 11.577 | PASS |
+| elem_phase | -45 deg +- 4 deg | -49 .. -41 deg | -47.731 | -47.661 | -42.228 | PASS |
+| elem_ca_nominal | Ca = 10 nF/s^0.5 | 8.5 .. 11.8 nF/s^0.5 | 8.593 | 9.895 | 11.577 | PASS |
 | elem_tune_series | >= 1.5 | >= 1.35 ratio | 1.409 | 1.463 | 1.474 | PASS |
 | elem_tune_bulk | measurable | >= 1.1 ratio | 1.234 | 1.329 | 1.441 | PASS |
 | elem_bulk_current | (none; the brief asks to state it) | <= 100 uA | 21.649 | 46.232 | 81.216 | PASS |
-| elem_area | <= 0.1 mm^2 | <= 0.1 mm^2 | 0.091 | 0.091 | 0.091 | PASS |
+| elem_area | <= 0.1 mm^2 | <= 0.1 mm^2 | 0.094 | 0.094 | 0.094 | PASS |
 
 Messages:
 
 - elem_phase: -47.73 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
-- elem_ca_nominal: 8.592 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
+- elem_ca_nominal: 8.593 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
 - elem_tune_series: 1.409 ratio within >= 1.35 ratio (brief >= 1.5)
 - elem_tune_bulk: 1.234 ratio within >= 1.1 ratio (brief measurable)
 - elem_bulk_current: 81.22 uA within <= 100 uA (brief (none; the brief asks to state it))
-- elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- elem_area: 0.09423 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
 
-elem_area design estimate from the sizing (gate area x 1.34 layout overhead + resistor footprints): 0.0901 mm^2 against the 0.095 mm^2 design target (issue 8).
+elem_area design estimate from the sizing (gate area x 1.34 layout overhead + resistor footprints): 0.0904 mm^2 against the 0.095 mm^2 design target (issue 8).
 
 ## Corners
 
@@ -32,58 +32,58 @@ elem_area design estimate from the sizing (gate area x 1.34 layout overhead + re
 
 | corner | T (C) | Ca(0 V) | Ca(0.7 V) | ratio | phase 0 V | phase 0.7 V | Ca(VB 0.9 V) | bulk ratio | I_bulk (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 9.205 | 13.298 | 1.445 | -47.63 | -47.71 | 13.168 | 1.430 | 24.76 |
-| tt | 27 | 9.894 | 14.471 | 1.463 | -47.66 | -47.70 | 13.150 | 1.329 | 46.23 |
-| tt | 85 | 10.815 | 15.544 | 1.437 | -47.70 | -47.70 | 13.399 | 1.239 | 70.54 |
-| ss | -40 | 9.239 | 13.213 | 1.430 | -47.63 | -47.72 | 13.182 | 1.427 | 24.76 |
-| ss | 27 | 9.899 | 14.408 | 1.455 | -47.66 | -47.71 | 13.125 | 1.326 | 46.23 |
-| ss | 85 | 10.773 | 15.491 | 1.438 | -47.69 | -47.70 | 13.329 | 1.237 | 70.54 |
-| ff | -40 | 9.174 | 13.373 | 1.458 | -47.64 | -47.70 | 13.160 | 1.434 | 24.76 |
-| ff | 27 | 9.896 | 14.528 | 1.468 | -47.67 | -47.70 | 13.187 | 1.333 | 46.23 |
-| ff | 85 | 10.868 | 15.594 | 1.435 | -47.71 | -47.69 | 13.477 | 1.240 | 70.54 |
-| sf | -40 | 9.127 | 13.444 | 1.473 | -47.64 | -47.69 | 13.152 | 1.441 | 24.76 |
-| sf | 27 | 9.895 | 14.583 | 1.474 | -47.68 | -42.30 | 13.237 | 1.338 | 46.23 |
-| sf | 85 | 10.934 | 15.641 | 1.430 | -47.72 | -42.30 | 13.575 | 1.241 | 70.54 |
-| fs | -40 | 9.296 | 13.097 | 1.409 | -47.62 | -47.73 | 13.217 | 1.422 | 24.76 |
-| fs | 27 | 9.926 | 14.327 | 1.443 | -47.65 | -47.72 | 13.118 | 1.322 | 46.23 |
-| fs | 85 | 10.746 | 15.425 | 1.435 | -47.69 | -47.71 | 13.265 | 1.234 | 70.54 |
-| hh | -40 | 8.592 | 12.355 | 1.438 | -47.63 | -47.71 | 12.214 | 1.422 | 21.65 |
-| hh | 27 | 9.284 | 13.514 | 1.456 | -47.67 | -47.70 | 12.270 | 1.322 | 40.65 |
+| tt | -40 | 9.206 | 13.299 | 1.445 | -47.63 | -47.71 | 13.169 | 1.430 | 24.76 |
+| tt | 27 | 9.895 | 14.472 | 1.463 | -47.66 | -47.70 | 13.151 | 1.329 | 46.23 |
+| tt | 85 | 10.816 | 15.545 | 1.437 | -47.70 | -47.70 | 13.400 | 1.239 | 70.54 |
+| ss | -40 | 9.240 | 13.214 | 1.430 | -47.62 | -47.72 | 13.184 | 1.427 | 24.76 |
+| ss | 27 | 9.900 | 14.409 | 1.455 | -47.66 | -47.71 | 13.125 | 1.326 | 46.23 |
+| ss | 85 | 10.773 | 15.491 | 1.438 | -47.69 | -47.70 | 13.330 | 1.237 | 70.54 |
+| ff | -40 | 9.175 | 13.374 | 1.458 | -47.63 | -47.70 | 13.161 | 1.434 | 24.76 |
+| ff | 27 | 9.897 | 14.529 | 1.468 | -47.67 | -47.70 | 13.188 | 1.333 | 46.23 |
+| ff | 85 | 10.868 | 15.595 | 1.435 | -47.70 | -47.69 | 13.478 | 1.240 | 70.54 |
+| sf | -40 | 9.128 | 13.445 | 1.473 | -47.64 | -47.69 | 13.154 | 1.441 | 24.76 |
+| sf | 27 | 9.896 | 14.584 | 1.474 | -47.68 | -42.30 | 13.238 | 1.338 | 46.23 |
+| sf | 85 | 10.935 | 15.641 | 1.430 | -47.72 | -42.30 | 13.575 | 1.241 | 70.54 |
+| fs | -40 | 9.297 | 13.098 | 1.409 | -47.62 | -47.73 | 13.218 | 1.422 | 24.76 |
+| fs | 27 | 9.926 | 14.328 | 1.443 | -47.65 | -47.72 | 13.118 | 1.322 | 46.23 |
+| fs | 85 | 10.746 | 15.426 | 1.435 | -47.68 | -47.71 | 13.266 | 1.234 | 70.54 |
+| hh | -40 | 8.593 | 12.357 | 1.438 | -47.63 | -47.71 | 12.215 | 1.422 | 21.65 |
+| hh | 27 | 9.285 | 13.515 | 1.456 | -47.66 | -47.70 | 12.271 | 1.322 | 40.65 |
 | hh | 85 | 10.203 | 14.603 | 1.431 | -47.70 | -47.70 | 12.588 | 1.234 | 62.56 |
-| ll | -40 | 9.955 | 14.461 | 1.453 | -47.63 | -47.71 | 14.346 | 1.441 | 28.91 |
-| ll | 27 | 10.645 | 15.651 | 1.470 | -47.66 | -47.70 | 14.237 | 1.337 | 53.68 |
-| ll | 85 | 11.577 | 16.711 | 1.444 | -42.23 | -47.70 | 14.406 | 1.244 | 81.22 |
-| ss+hh | -40 | 8.623 | 12.277 | 1.424 | -47.63 | -47.72 | 12.228 | 1.418 | 21.65 |
-| ss+hh | 27 | 9.289 | 13.456 | 1.449 | -47.66 | -47.71 | 12.246 | 1.318 | 40.65 |
-| ss+hh | 85 | 10.163 | 14.553 | 1.432 | -47.69 | -47.71 | 12.523 | 1.232 | 62.56 |
-| ff+ll | -40 | 9.921 | 14.543 | 1.466 | -47.64 | -47.70 | 14.337 | 1.445 | 28.91 |
-| ff+ll | 27 | 10.647 | 15.714 | 1.476 | -47.67 | -47.69 | 14.276 | 1.341 | 53.68 |
-| ff+ll | 85 | 11.633 | 16.766 | 1.441 | -47.70 | -47.69 | 14.491 | 1.246 | 81.22 |
-| ss+ll | -40 | 9.993 | 14.367 | 1.438 | -47.63 | -47.72 | 14.361 | 1.437 | 28.91 |
-| ss+ll | 27 | 10.651 | 15.582 | 1.463 | -47.66 | -47.71 | 14.209 | 1.334 | 53.68 |
-| ss+ll | 85 | 11.531 | 16.653 | 1.444 | -42.13 | -47.70 | 14.331 | 1.243 | 81.22 |
-| ff+hh | -40 | 8.563 | 12.423 | 1.451 | -47.64 | -47.70 | 12.207 | 1.425 | 21.65 |
-| ff+hh | 27 | 9.286 | 13.567 | 1.461 | -47.67 | -47.70 | 12.304 | 1.325 | 40.65 |
-| ff+hh | 85 | 10.252 | 14.649 | 1.429 | -47.70 | -47.70 | 12.661 | 1.235 | 62.56 |
+| ll | -40 | 9.956 | 14.462 | 1.453 | -47.63 | -47.71 | 14.347 | 1.441 | 28.91 |
+| ll | 27 | 10.645 | 15.652 | 1.470 | -47.66 | -47.70 | 14.237 | 1.337 | 53.68 |
+| ll | 85 | 11.577 | 16.712 | 1.444 | -42.23 | -47.70 | 14.407 | 1.244 | 81.22 |
+| ss+hh | -40 | 8.624 | 12.278 | 1.424 | -47.62 | -47.72 | 12.229 | 1.418 | 21.65 |
+| ss+hh | 27 | 9.289 | 13.457 | 1.449 | -47.66 | -47.71 | 12.247 | 1.318 | 40.65 |
+| ss+hh | 85 | 10.163 | 14.554 | 1.432 | -47.69 | -47.71 | 12.523 | 1.232 | 62.56 |
+| ff+ll | -40 | 9.922 | 14.544 | 1.466 | -47.63 | -47.70 | 14.339 | 1.445 | 28.91 |
+| ff+ll | 27 | 10.647 | 15.715 | 1.476 | -47.67 | -47.70 | 14.277 | 1.341 | 53.68 |
+| ff+ll | 85 | 11.633 | 16.766 | 1.441 | -47.70 | -47.70 | 14.492 | 1.246 | 81.22 |
+| ss+ll | -40 | 9.994 | 14.368 | 1.438 | -47.62 | -47.72 | 14.363 | 1.437 | 28.91 |
+| ss+ll | 27 | 10.651 | 15.582 | 1.463 | -47.65 | -47.70 | 14.210 | 1.334 | 53.68 |
+| ss+ll | 85 | 11.532 | 16.653 | 1.444 | -42.13 | -47.70 | 14.331 | 1.243 | 81.22 |
+| ff+hh | -40 | 8.564 | 12.425 | 1.451 | -47.63 | -47.70 | 12.208 | 1.425 | 21.65 |
+| ff+hh | 27 | 9.287 | 13.568 | 1.461 | -47.67 | -47.70 | 12.305 | 1.325 | 40.65 |
+| ff+hh | 85 | 10.253 | 14.649 | 1.429 | -47.70 | -47.70 | 12.661 | 1.235 | 62.56 |
 
 ## Impedance (tt, 27 C, 0 V)
 
-- Ca = 9.894 nF/s^0.5; worst in-band phase -47.66 deg; phase inside -49..-41 deg from 750 Hz to 375837 Hz (contiguous band around 10 kHz, sweep 100 Hz-10 MHz).
-- Information, with a 1 uF bench capacitor from VB to RET: Ca = 9.895 nF/s^0.5, worst in-band phase -47.67 deg (the block does not need it: the sizing fits the limiter in series with the gate-to-body capacitance).
-- Information, through a pad (200 Ohm in series, 1 pF at the pad, as paper 000 simulates): Ca = 10.112 nF/s^0.5, worst in-band phase -49.25 deg, phase inside -49..-41 deg from 708 Hz to 33497 Hz (not a row: the pad's capacitance adds to the ladder's top section).
+- Ca = 9.895 nF/s^0.5; worst in-band phase -47.66 deg; phase inside -49..-41 deg from 750 Hz to 375837 Hz (contiguous band around 10 kHz, sweep 100 Hz-10 MHz).
+- Information, with a 1 uF bench capacitor from VB to RET: Ca = 9.895 nF/s^0.5, worst in-band phase -47.66 deg (the block does not need it: the sizing fits the limiter in series with the gate-to-body capacitance).
+- Information, through a pad (200 Ohm in series, 1 pF at the pad, as paper 000 simulates): Ca = 10.113 nF/s^0.5, worst in-band phase -49.24 deg, phase inside -49..-41 deg from 708 Hz to 33497 Hz (not a row: the pad's capacitance adds to the ladder's top section).
 
 ## Series-bias tuning (tt, 27 C)
 
 | V_series (V) | Ca | worst phase (deg) |
 |---|---|---|
-| 0.00 | 9.894 | -47.66 |
+| 0.00 | 9.895 | -47.66 |
 | 0.10 | 9.963 | -47.70 |
-| 0.20 | 10.361 | -47.85 |
-| 0.30 | 11.185 | -47.97 |
+| 0.20 | 10.362 | -47.85 |
+| 0.30 | 11.186 | -47.97 |
 | 0.40 | 12.295 | -47.93 |
-| 0.50 | 13.330 | -47.83 |
-| 0.60 | 14.051 | -47.75 |
-| 0.70 | 14.471 | -47.70 |
+| 0.50 | 13.331 | -47.83 |
+| 0.60 | 14.052 | -47.75 |
+| 0.70 | 14.472 | -47.70 |
 
 Ratio Ca(0.7)/Ca(0) = 1.463.
 
@@ -91,22 +91,22 @@ Ratio Ca(0.7)/Ca(0) = 1.463.
 
 | V on the VB pin (V) | p-well (V) | I_bulk (uA) | Ca | worst phase (deg) |
 |---|---|---|---|---|
-| 0.00 | 0.000 | -0.00 | 9.894 | -47.66 |
-| 0.10 | 0.100 | 0.00 | 10.266 | -47.65 |
+| 0.00 | 0.000 | -0.00 | 9.895 | -47.66 |
+| 0.10 | 0.100 | 0.00 | 10.267 | -47.65 |
 | 0.20 | 0.200 | 0.00 | 10.722 | -47.63 |
-| 0.30 | 0.300 | 0.01 | 11.285 | -47.63 |
-| 0.40 | 0.397 | 0.39 | 11.963 | -47.63 |
-| 0.50 | 0.465 | 4.41 | 12.551 | -47.70 |
-| 0.60 | 0.495 | 13.11 | 12.831 | -47.81 |
+| 0.30 | 0.300 | 0.01 | 11.286 | -47.62 |
+| 0.40 | 0.397 | 0.39 | 11.964 | -47.63 |
+| 0.50 | 0.465 | 4.41 | 12.552 | -47.70 |
+| 0.60 | 0.495 | 13.11 | 12.832 | -47.81 |
 | 0.70 | 0.511 | 23.57 | 12.981 | -47.84 |
-| 0.80 | 0.522 | 34.72 | 13.078 | -47.85 |
-| 0.90 | 0.530 | 46.23 | 13.150 | -47.86 |
+| 0.80 | 0.522 | 34.72 | 13.079 | -47.85 |
+| 0.90 | 0.530 | 46.23 | 13.151 | -47.86 |
 
 Ratio Ca(0.9)/Ca(0) = 1.329.
 
 ## Monte Carlo mismatch (tt_mm, 27 C, 0 V)
 
-Seed 20240611, 30 samples (copies of the element in one netlist; each draws its own device mismatch).  Ca mean 9.8941 nF/s^0.5, sigma 0.0158 (0.160 %), range 9.8675..9.9252.  Each copy has its own load, VB source (50 Ohm) and limiter.  In-band phase per sample: minimum -47.97..-47.47 deg (mean -47.72, sigma 0.120), maximum -44.83..-43.62 deg (mean -44.35, sigma 0.264); largest phase error 2.97 deg.
+Seed 20240611, 30 samples (copies of the element in one netlist; each draws its own device mismatch).  Ca mean 9.8930 nF/s^0.5, sigma 0.0141 (0.143 %), range 9.8666..9.9234.  Each copy has its own load, VB source (50 Ohm) and limiter.  In-band phase per sample: minimum -47.83..-47.51 deg (mean -47.70, sigma 0.070), maximum -44.92..-43.98 deg (mean -44.40, sigma 0.243); largest phase error 2.83 deg.
 
 ## Distortion of the current at 10 kHz (tt, 27 C)
 
@@ -125,36 +125,36 @@ ngspice gives the combined model's res_xhigh_po body no thermal noise (expressio
 
 | f | sqrt(4kT Re Z) (nV/rtHz) | kit model as is | body noisy=1 |
 |---|---|---|---|
-| 100 Hz | 215.2 | 6.01 | 215.2 |
-| 1000 Hz | 130.3 | 3.87 | 130.3 |
-| 10000 Hz | 67.1 | 2.49 | 67.1 |
-| 100000 Hz | 37.4 | 1.96 | 37.4 |
-| 1000000 Hz | 17.9 | 1.37 | 18.0 |
+| 100 Hz | 215.2 | 8.28 | 215.2 |
+| 1000 Hz | 130.3 | 5.17 | 130.3 |
+| 10000 Hz | 67.1 | 2.95 | 67.1 |
+| 100000 Hz | 37.4 | 2.03 | 37.4 |
+| 1000000 Hz | 17.9 | 1.26 | 18.0 |
 
 ## After extraction
 
-Layout built from the current sizing by `cpelab.signoff` (cpe_element.gds, bounding box 0.09140 mm^2); LVS (Magic + netgen, kit setup): PASS; extracted by Magic C-only PEX and R+C PEX.  Conditions tt 27 C, hh -40 C, ll 85 C: tt typical; hh -40 C gives the lowest and ll 85 C the highest Ca of the pre-layout corner table, ll 85 C also the in-band phase farthest from -45 deg and, with the other 85 C corners, the largest bulk current and smallest bulk tuning ratio.  Same benches and bench conditions as above; each row is judged over these conditions.
+Layout built from the current sizing by `cpelab.signoff` (cpe_element.gds, bounding box 0.09423 mm^2); LVS (Magic + netgen, kit setup): PASS; extracted by Magic C-only PEX and R+C PEX.  Conditions tt 27 C, hh -40 C, ll 85 C: tt typical; hh -40 C gives the lowest and ll 85 C the highest Ca of the pre-layout corner table, ll 85 C also the in-band phase farthest from -45 deg and, with the other 85 C corners, the largest bulk current and smallest bulk tuning ratio.  Same benches and bench conditions as above; each row is judged over these conditions.
 
 | row | limit | schematic min / typ / max | C-only PEX min / typ / max | R+C PEX min / typ / max | C-only PEX result | R+C PEX result |
 |---|---|---|---|---|---|---|
-| elem_phase | -49 .. -41 deg | -47.709 / -47.665 / -42.232 | -47.754 / -47.683 / -42.430 | -47.835 / -47.787 / -42.521 | PASS | PASS |
-| elem_ca_nominal | 8.5 .. 11.8 nF/s^0.5 | 8.592 / 9.894 / 11.577 | 8.728 / 10.055 / 11.758 | 8.707 / 10.024 / 11.719 | PASS | PASS |
-| elem_tune_series | >= 1.35 ratio | 1.438 / 1.463 / 1.463 | 1.426 / 1.450 / 1.450 | 1.429 / 1.453 / 1.453 | PASS | PASS |
-| elem_tune_bulk | >= 1.1 ratio | 1.244 / 1.329 / 1.422 | 1.170 / 1.271 / 1.271 | 1.171 / 1.273 / 1.273 | PASS | PASS |
-| elem_bulk_current | <= 100 uA | 21.649 / 46.232 / 81.216 | 48.583 / 53.509 / 86.258 | 48.583 / 53.509 / 86.258 | PASS | PASS |
-| elem_area | <= 0.1 mm^2 | 0.09140 / 0.09140 / 0.09140 | 0.09140 / 0.09140 / 0.09140 | 0.09140 / 0.09140 / 0.09140 | PASS | PASS |
+| elem_phase | -49 .. -41 deg | -47.707 / -47.661 / -42.228 | -47.770 / -47.677 / -42.472 | -47.919 / -47.814 / -42.563 | PASS | PASS |
+| elem_ca_nominal | 8.5 .. 11.8 nF/s^0.5 | 8.593 / 9.895 / 11.577 | 8.733 / 10.060 / 11.763 | 8.727 / 10.045 / 11.740 | PASS | PASS |
+| elem_tune_series | >= 1.35 ratio | 1.438 / 1.463 / 1.463 | 1.426 / 1.450 / 1.450 | 1.428 / 1.452 / 1.452 | PASS | PASS |
+| elem_tune_bulk | >= 1.1 ratio | 1.244 / 1.329 / 1.422 | 1.170 / 1.271 / 1.271 | 1.171 / 1.272 / 1.272 | PASS | PASS |
+| elem_bulk_current | <= 100 uA | 21.649 / 46.232 / 81.216 | 48.583 / 53.497 / 86.190 | 48.583 / 53.497 / 86.190 | PASS | PASS |
+| elem_area | <= 0.1 mm^2 | 0.09423 / 0.09423 / 0.09423 | 0.09423 / 0.09423 / 0.09423 | 0.09423 / 0.09423 / 0.09423 | PASS | PASS |
 
 | netlist | corner | T (C) | Ca(0 V) | Ca(0.7 V) | series ratio | worst phase (deg) | in-band phase range, 0 V (deg) | Ca(VB 0.9 V) | bulk ratio | I_bulk (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| schematic | tt | 27 | 9.894 | 14.471 | 1.463 | -47.70 | -47.66 .. -44.37 | 13.150 | 1.329 | 46.23 |
-| C-only PEX | tt | 27 | 10.055 | 14.582 | 1.450 | -47.74 | -47.68 .. -44.32 | 12.779 | 1.271 | 53.51 |
-| R+C PEX | tt | 27 | 10.024 | 14.567 | 1.453 | -47.79 | -47.79 .. -44.58 | 12.758 | 1.273 | 53.51 |
-| schematic | hh | -40 | 8.592 | 12.355 | 1.438 | -47.71 | -47.63 .. -42.61 | 12.214 | 1.422 | 21.65 |
-| C-only PEX | hh | -40 | 8.728 | 12.450 | 1.426 | -47.75 | -47.65 .. -42.71 | 10.214 | 1.170 | 48.58 |
-| R+C PEX | hh | -40 | 8.707 | 12.441 | 1.429 | -47.80 | -47.75 .. -42.97 | 10.198 | 1.171 | 48.58 |
-| schematic | ll | 85 | 11.577 | 16.711 | 1.444 | -42.23 | -47.70 .. -42.23 | 14.406 | 1.244 | 81.22 |
-| C-only PEX | ll | 85 | 11.758 | 16.842 | 1.432 | -47.74 | -47.72 .. -42.63 | 14.308 | 1.217 | 86.26 |
-| R+C PEX | ll | 85 | 11.719 | 16.819 | 1.435 | -47.83 | -47.83 .. -42.52 | 14.278 | 1.218 | 86.26 |
+| schematic | tt | 27 | 9.895 | 14.472 | 1.463 | -47.70 | -47.66 .. -44.37 | 13.151 | 1.329 | 46.23 |
+| C-only PEX | tt | 27 | 10.060 | 14.587 | 1.450 | -47.76 | -47.68 .. -44.36 | 12.785 | 1.271 | 53.50 |
+| R+C PEX | tt | 27 | 10.045 | 14.584 | 1.452 | -47.83 | -47.81 .. -44.70 | 12.778 | 1.272 | 53.50 |
+| schematic | hh | -40 | 8.593 | 12.357 | 1.438 | -47.71 | -47.63 .. -42.61 | 12.215 | 1.422 | 21.65 |
+| C-only PEX | hh | -40 | 8.733 | 12.456 | 1.426 | -47.77 | -47.65 .. -42.77 | 10.220 | 1.170 | 48.58 |
+| R+C PEX | hh | -40 | 8.727 | 12.458 | 1.428 | -47.85 | -47.78 .. -43.12 | 10.217 | 1.171 | 48.58 |
+| schematic | ll | 85 | 11.577 | 16.712 | 1.444 | -42.23 | -47.69 .. -42.23 | 14.407 | 1.244 | 81.22 |
+| C-only PEX | ll | 85 | 11.763 | 16.847 | 1.432 | -47.75 | -47.75 .. -42.62 | 14.317 | 1.217 | 86.19 |
+| R+C PEX | ll | 85 | 11.740 | 16.837 | 1.434 | -47.92 | -47.92 .. -42.56 | 14.300 | 1.218 | 86.19 |
 
 Worst phase = the in-band phase farthest from -45 deg (series bias 0 and 0.7 V, as the elem_phase row); the ladder's ripple has peaks near -42.5 and troughs near -47.2 deg of almost equal size, so a shift of 0.1-0.2 deg moves the worst value from a peak to a trough: read the phase range column for the size of the change.  Bulk current and bulk ratio after extraction include the source/drain junction areas and perimeters Magic extracts (the schematic carries its own per-device estimates).  After extraction the bulk current at -40 C is above the 27 C figure, the reverse of the schematic: Magic's netlist puts the whole shared source diffusion of the gate-capacitor fingers on one device and gives every other device as = ps = 0; a zero-area junction in the model keeps a fixed saturation current that does not fall with temperature, which is the likely cause (the netlist is used as extracted; the cold-corner bulk figures after extraction are therefore pessimistic, and still inside the limits).
 
@@ -162,46 +162,46 @@ Bulk tuning at tt 27 C (VB pin from 50 Ohm, limiter in the block): p-well voltag
 
 | V on the VB pin (V) | schematic | C-only PEX |
 |---|---|---|
-| 0.00 | 0.000 V / -0.00 uA / 9.894 | 0.000 V / -0.00 uA / 10.055 |
-| 0.10 | 0.100 V / 0.00 uA / 10.266 | 0.100 V / 0.00 uA / 10.421 |
-| 0.20 | 0.200 V / 0.00 uA / 10.722 | 0.200 V / 0.00 uA / 10.871 |
-| 0.30 | 0.300 V / 0.01 uA / 11.285 | 0.299 V / 0.11 uA / 11.425 |
-| 0.40 | 0.397 V / 0.39 uA / 11.963 | 0.383 V / 2.18 uA / 12.025 |
-| 0.50 | 0.465 V / 4.41 uA / 12.551 | 0.424 V / 9.53 uA / 12.372 |
-| 0.60 | 0.495 V / 13.11 uA / 12.831 | 0.444 V / 19.52 uA / 12.541 |
-| 0.70 | 0.511 V / 23.57 uA / 12.981 | 0.456 V / 30.47 uA / 12.646 |
-| 0.80 | 0.522 V / 34.72 uA / 13.078 | 0.465 V / 41.86 uA / 12.721 |
-| 0.90 | 0.530 V / 46.23 uA / 13.150 | 0.472 V / 53.51 uA / 12.779 |
+| 0.00 | 0.000 V / -0.00 uA / 9.895 | 0.000 V / -0.00 uA / 10.060 |
+| 0.10 | 0.100 V / 0.00 uA / 10.267 | 0.100 V / 0.00 uA / 10.427 |
+| 0.20 | 0.200 V / 0.00 uA / 10.722 | 0.200 V / 0.00 uA / 10.876 |
+| 0.30 | 0.300 V / 0.01 uA / 11.286 | 0.299 V / 0.11 uA / 11.430 |
+| 0.40 | 0.397 V / 0.39 uA / 11.964 | 0.383 V / 2.17 uA / 12.031 |
+| 0.50 | 0.465 V / 4.41 uA / 12.552 | 0.424 V / 9.52 uA / 12.377 |
+| 0.60 | 0.495 V / 13.11 uA / 12.832 | 0.444 V / 19.51 uA / 12.547 |
+| 0.70 | 0.511 V / 23.57 uA / 12.981 | 0.456 V / 30.45 uA / 12.652 |
+| 0.80 | 0.522 V / 34.72 uA / 13.079 | 0.465 V / 41.85 uA / 12.727 |
+| 0.90 | 0.530 V / 46.23 uA / 13.151 | 0.472 V / 53.50 uA / 12.785 |
 
 Series-bias tuning at tt 27 C (Ca per netlist).
 
 | V_series (V) | schematic | C-only PEX |
 |---|---|---|
-| 0.00 | 9.894 | 10.055 |
-| 0.10 | 9.963 | 10.123 |
-| 0.20 | 10.361 | 10.516 |
-| 0.30 | 11.185 | 11.329 |
-| 0.40 | 12.295 | 12.426 |
-| 0.50 | 13.330 | 13.451 |
-| 0.60 | 14.051 | 14.166 |
-| 0.70 | 14.471 | 14.582 |
+| 0.00 | 9.895 | 10.060 |
+| 0.10 | 9.963 | 10.128 |
+| 0.20 | 10.362 | 10.522 |
+| 0.30 | 11.186 | 11.335 |
+| 0.40 | 12.295 | 12.431 |
+| 0.50 | 13.331 | 13.456 |
+| 0.60 | 14.052 | 14.171 |
+| 0.70 | 14.472 | 14.587 |
 
 ![Bode, schematic vs extracted](plots/bode_postlayout.png)
 
 Messages (extracted):
 
-- C-only PEX: elem_phase: -47.75 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
-- C-only PEX: elem_ca_nominal: 8.728 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
+- C-only PEX: elem_phase: -47.77 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- C-only PEX: elem_ca_nominal: 8.733 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
 - C-only PEX: elem_tune_series: 1.426 ratio within >= 1.35 ratio (brief >= 1.5)
 - C-only PEX: elem_tune_bulk: 1.17 ratio within >= 1.1 ratio (brief measurable)
-- C-only PEX: elem_bulk_current: 86.26 uA within <= 100 uA (brief (none; the brief asks to state it))
-- C-only PEX: elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
-- R+C PEX: elem_phase: -47.83 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
-- R+C PEX: elem_ca_nominal: 8.707 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
-- R+C PEX: elem_tune_series: 1.429 ratio within >= 1.35 ratio (brief >= 1.5)
+- C-only PEX: elem_bulk_current: 86.19 uA within <= 100 uA (brief (none; the brief asks to state it))
+- C-only PEX: elem_area: 0.09423 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- R+C PEX: elem_phase: -47.92 deg within -49 .. -41 deg (brief -45 deg +- 4 deg)
+- R+C PEX: elem_ca_nominal: 8.727 nF/s^0.5 within 8.5 .. 11.8 nF/s^0.5 (brief Ca = 10 nF/s^0.5)
+- R+C PEX: elem_tune_series: 1.428 ratio within >= 1.35 ratio (brief >= 1.5)
 - R+C PEX: elem_tune_bulk: 1.171 ratio within >= 1.1 ratio (brief measurable)
-- R+C PEX: elem_bulk_current: 86.26 uA within <= 100 uA (brief (none; the brief asks to state it))
-- R+C PEX: elem_area: 0.0914 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
+- R+C PEX: elem_bulk_current: 86.19 uA within <= 100 uA (brief (none; the brief asks to state it))
+- R+C PEX: elem_area: 0.09423 mm^2 within <= 0.1 mm^2 (brief <= 0.1 mm^2)
 
 ## Sign-off
 
@@ -216,15 +216,15 @@ Layout `cpe_element.gds` (top cell cpe_element), checked by `cpelab.signoff`.
 | LVS Magic + netgen (kit setup) + exact device check | PASS | netgen: match uniquely, property errors: none; device differences: none |
 | structure rules (well_ring (n-well ring of the isolated p-well), covered (gate area(s)), ring (closed p-tap guard ring)) | PASS | all hold |
 | connectivity through conductors only (pins: DNW -> ntap in dnwell, RET -> ptap in substrate) | PASS | every net in metal |
-| area (bounding box) | PASS | 0.09140 mm^2 of 0.1 mm^2 (91.40 %, margin 0.00860 mm^2) |
+| area (bounding box) | PASS | 0.09423 mm^2 of 0.1 mm^2 (94.23 %, margin 0.00577 mm^2) |
 
 Device counts per model (fingers x m):
 
 | model | layout | schematic |
 |---|---|---|
-| sky130_fd_pr__nfet_g5v0d10v5 | 168 | 168 |
-| sky130_fd_pr__res_xhigh_po_0p35 | 19 | 19 |
-| sky130_fd_pr__res_xhigh_po_1p41 | 2 | 2 |
+| sky130_fd_pr__nfet_g5v0d10v5 | 230 | 230 |
+| sky130_fd_pr__res_xhigh_po_0p35 | 48 | 48 |
+| sky130_fd_pr__res_xhigh_po_1p41 | 1 | 1 |
 
 ## Plots
 
