@@ -7,9 +7,11 @@ as an xschem schematic of SKY130 devices, `cpe_element.sch` with its symbol `cpe
 - capacitors: nfet_g5v0d10v5 gates (`sky130_fd_pr/nfet_g5v0d10v5.sym`), L = 20 um, in an isolated
   p-well over deep n-well;
 - resistors: res_xhigh_po_0p35 (`sky130_fd_pr/res_xhigh_po_0p35.sym`), as series segments; a branch
-  resistor the sizing table names `res_xhigh_po_1p41` (R4: one 0.35 um segment would be only ~11
-  squares, so its contact ends would weigh too much) and the bulk current limiter:
-  res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
+  resistor the sizing table gives as parallel segments (R4: one 0.35 um segment would be only ~11
+  squares, so its contact ends would weigh too much; chains in parallel from IN to g4 count as one
+  R4) and the bulk current limiter: res_xhigh_po_1p41 (`sky130_fd_pr/res_xhigh_po_1p41.sym`).
+  Dummy devices (every terminal on one net, as the course schematic draws for its layout) are
+  allowed and ignored by the topology check.
 
 Sizes: the table in `blocks/element/sizing.md` (generated from the kit's measured Cgg and
 resistance per length; read how in `blocks/element/sizing.py`).  Pins, in this order: `IN RET VB DNW`.

@@ -13,8 +13,12 @@ Rules of the house:
   `blocks.element.placement.device_list()` shows one way to turn the sizing into generator calls).
 
 What the layout must hold:
-- Rp (segments in series, IN to RET), R1..R4 (IN to gate node gk; R4 is one res_xhigh_po_1p41
-  segment), each resistor on the substrate (its body is RET), outside the deep n-well;
+- Rp (segments in series, IN to RET), R1..R4 (IN to gate node gk; R4 is parallel res_xhigh_po_0p35
+  segments), each resistor on the substrate (its body is RET), outside the deep n-well;
+- the dummies the element's schematic carries (LVS compares against it): capacitor dummies with gate,
+  source/drain and body on PW, and resistor dummies with both ends and body on RET, of the sizes and
+  number `blocks.element.placement.dummy_plan()` and `blocks.element.resarray.plan()` give (the
+  totals of W x m per model and L must match, so they must be drawn);
 - the bulk current limiter Rlim (res_xhigh_po_1p41, VB pin to the p-well net PW), on the substrate;
 - the gate capacitors C1..C4 (gate gk) and Cp (gate IN), drain = source = RET, in ONE isolated
   p-well (body PW) over deep n-well (64/18) with an n-well ring (64/20) and n-taps (net DNW), and
