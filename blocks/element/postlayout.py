@@ -18,7 +18,7 @@ bridge) gives a subckt without one of the pins.  `extract` then wraps it so that
 four pins, joined by a 0 V source exactly as the layout joins them (Magic's `equiv` record in the .ext
 file says which): the bulk bias then drives RET, not an isolated p-well.
 
-    python -m blocks.element.postlayout [--rc] [--gds FILE]
+    python -m blocks.element.postlayout [--rc] [--gds FILE] [--all]    (--all: 33 conditions)
 """
 from __future__ import annotations
 
@@ -246,8 +246,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--rc", action="store_true", help="also R+C extraction (about 3 min)")
     ap.add_argument("--gds", type=Path)
+    ap.add_argument("--all", action="store_true",
+                    help="every corner x temperature of the long datasheet (33 conditions, cross corners "
+                         "included) instead of CONDS; with --rc about 25 min on 3 workers")
     a = ap.parse_args(argv)
-    p = run(a.rc, a.gds)
+    p = run(a.rc, a.gds, conds=B.conditions(cross=True) if a.all else CONDS)
     print("\n".join(markdown(p)))
     return 0 if p["ok"] else 1
 

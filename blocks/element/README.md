@@ -177,7 +177,14 @@ Measured figures are from `datasheet.md` (long form, schematic, seed 20240611); 
    devices in 7 rows of 24 fingers; every centroid within 0.7 finger pitch and 0.1 row of the array
    centre, `layout/README.md`).  After extraction every element row passes at tt 27 C, hh -40 C and
    ll 85 C on both netlists (long-form datasheet); Ca at ll 85 C: 11.577 schematic, 11.763 C-only,
-   11.740 R+C against 11.8 (the thinnest margin, 0.3 %).
+   11.740 R+C against 11.8 (the thinnest margin, 0.3 %).  All 33 conditions (7 library sections and
+   4 cross corners x -40/27/85 C) on both extracted netlists: `python -m blocks.element.postlayout
+   --rc --all` (45 min on 3 workers, loaded machine; not part of `make`).  Over the 21 judged
+   conditions every row passes: phase -47.83..-42.44 (C-only) / -48.00..-42.56 deg (R+C), Ca
+   8.733..11.763 / 8.727..11.740, series ratio >= 1.398 / 1.399, bulk ratio >= 1.170 / 1.171, bulk
+   current <= 86.19 uA.  Information only (cross corners, not judged by the rows): ff+ll 85 C gives
+   Ca 11.819 after C-only extraction and 11.796 after R+C, i.e. a fast-FET + low-R die at 85 C sits at
+   the 11.8 edge; the rows are judged on the library's own sections, as before.
 
 ## Models
 - Combined library (`libs.tech/combined`), pinned by the spec.  `cpelab.models` writes, per
