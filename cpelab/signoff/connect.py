@@ -37,7 +37,7 @@ from .layers import SKY130
 # kit layers this check needs beyond cpelab.signoff.layers.SKY130 (resistor body marker, upper metals)
 EXTRA = dict(polyres=(66, 13), m2_pin=(69, 16), via2=(69, 44), met3=(70, 20), m3_lbl=(70, 5),
              m3_pin=(70, 16), via3=(70, 44), met4=(71, 20), m4_lbl=(71, 5), m4_pin=(71, 16),
-             via4=(71, 44), met5=(72, 20), m5_lbl=(72, 5), m5_pin=(72, 16))
+             via4=(71, 44), met5=(72, 20), m5_lbl=(72, 5), m5_pin=(72, 16), capm=(89, 44))
 KIT = {**EXTRA, **SKY130}
 
 # conductor stack: (name, via, upper) -- `via` joins the conductor below with `upper`
@@ -109,6 +109,11 @@ def analyse(gds: Path, top: str, layers: dict | None = None) -> Connectivity:
     }
     for m in METALS + VIAS:
         R[m] = raw(m)
+    # a MIM capacitor (cap_mim_m3_*): via3 on its top plate (capm) joins capm to met4, not to the
+    # bottom plate's met3 underneath; only via3 off capm joins met3 and met4
+    capm = raw("capm")
+    via3_cap = R["via3"] & capm
+    R["via3"] = R["via3"] - capm
     for k in ("poly", "sd", "ntap", "ptap"):
         l2n.register(R[k], k)
     for k in R:
@@ -119,6 +124,9 @@ def analyse(gds: Path, top: str, layers: dict | None = None) -> Connectivity:
     for lo, via, hi in zip(METALS, VIAS, METALS[1:]):
         l2n.connect(R[lo], R[via])
         l2n.connect(R[via], R[hi])
+    l2n.connect(capm)
+    l2n.connect(capm, via3_cap)
+    l2n.connect(via3_cap, R["met4"])
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(top) or next(l2n.netlist().each_circuit_top_down())
 
