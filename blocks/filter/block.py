@@ -12,6 +12,8 @@ from cpelab.blocks import Block
 from cpelab.signoff import Cell, Flow
 from cpelab.spice import BUILD
 
+from blocks.element.block import KIT_DEVICES as ELEMENT_DEVICES, STRUCTURE as ELEMENT_STRUCTURE
+
 from . import benches
 from .netlist import filter_netlist, lvs_netlist
 
@@ -20,8 +22,10 @@ TOP = "frac_lpf"
 
 
 PINS = ("IN", "OUT", "VB", "VDD", "GND")
-KIT_DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po_0p35",
-               "sky130_fd_pr__cap_mim_m3_1")
+# the filter's own devices and the element's (its layout is flattened into the filter's extraction)
+KIT_DEVICES = tuple(dict.fromkeys(("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
+                                   "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__cap_mim_m3_1")
+                                  + tuple(ELEMENT_DEVICES)))
 LAYOUT_OUT = BUILD / "filter" / "layout"
 
 
@@ -30,12 +34,11 @@ def netlist(lvs: bool = False) -> Path:
     return lvs_netlist() if lvs else filter_netlist()
 
 
-# Phase C: the signed-off circuit is the Sallen-Key-type section (design.sk_design); placement.py still
-# draws the phase-B cascade (Ra, follower, Rb/Cb).  Until the SK section is drawn the layout flow refuses
-# to run rather than sign off a layout of another circuit (README.md "Not done").
-LAYOUT_DRAWN = False
-LAYOUT_MISSING = ("frac_lpf layout: blocks/filter/placement.py draws the phase-B cascade (Ra, follower, Rb, Cb); "
-                  "the phase-C Sallen-Key section (R1, R2, C1 = ~305 MIM units, 110 uA follower) has no layout yet")
+# Phase C: placement.py draws the Sallen-Key-type section (design.sk_design).  LAYOUT_DRAWN = False would make
+# the layout flow refuse to run (kept for a design change that the layout does not follow yet).
+LAYOUT_DRAWN = True
+LAYOUT_MISSING = ("frac_lpf layout: blocks/filter/placement.py does not draw the signed-off circuit "
+                  "(set LAYOUT_DRAWN = True when it does)")
 
 
 def _build(out_gds: Path) -> Path:
@@ -52,7 +55,19 @@ def _schematic(source: str = "sizing") -> Path:
     return lvs_netlist()
 
 
+def pins_at_edge(gds: Path) -> list[str]:
+    """Every pin a met3 pin shape with its label at the cell's edge (cpelab.signoff.pins)."""
+    from cpelab.signoff.pins import pins_at_edge as found
+    f = found(gds, TOP)
+    return [f"pin {p}: no pin shape with its label at the cell edge" for p in PINS if p not in f]
+
+
+# the element's isolated p-well stays intact inside the filter (its own structure rule, from the registry)
+STRUCTURE = tuple(r for r in ELEMENT_STRUCTURE if r[0] == "well_ring")
+PINS_REACH = {"VDD": ("ntap", "dnwell"), "GND": ("ptap", "substrate")}
+
 CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=_schematic, devices=KIT_DEVICES,
+            structure=STRUCTURE, pins_reach=PINS_REACH, extra_checks=(("pins at the edge", pins_at_edge),),
             lvs_exact=True, rc_skip_nets=("GND", "VDD", "VB"))
 FLOW = Flow(CELL)
 

@@ -150,7 +150,7 @@ def flatten_instance(top_text: str, sub_text: str, top: str, sub: str) -> str:
 def lvs_netlist(d: Design | None = None) -> Path:
     """Flat LVS reference of the layout: xschem's LVS netlist of the design's schematic with the
     element's LVS netlist (its sizing, as its layout builder draws it) flattened into it."""
-    d = d or design()
+    d = d or sk_design()
     LVS_OUT.mkdir(parents=True, exist_ok=True)
     import tempfile
     work = Path(tempfile.mkdtemp(prefix="sch_", dir=LVS_OUT))
