@@ -44,6 +44,7 @@ NEAR_BAND = (100e3, 1e6)         # information: above the element's band
 ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (= SLOPE_BAND)
 HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; the lab-07 cascade is judged there)
 F_PASS = 100.0
+STOP_BAND = (100e3, 10e6)        # flt_stopband_floor: highest |H| from 100 kHz to the sweep's end
 
 
 def vb_drive(k: str = "") -> tuple[str, str]:
@@ -104,6 +105,14 @@ def slope(f, g, band):
     return float(np.polyfit(np.log10(f[m]), g[m], 1)[0])
 
 
+def stopband_floor(f, g, band=STOP_BAND) -> float:
+    """Highest |H| (dB) over the stop band `band` (flt_stopband_floor)."""
+    m = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if m.sum() < 10:
+        raise spice.SimulationError(f"stop band {band} has only {m.sum()} points in the sweep")
+    return float(g[m].max())
+
+
 def measure_h(f, h) -> dict:
     g = 20 * np.log10(np.abs(h))
     ph = np.degrees(np.unwrap(np.angle(h)))
@@ -113,6 +122,7 @@ def measure_h(f, h) -> dict:
             "slope": slope(f, g, SLOPE_BAND), "slope_near": slope(f, g, NEAR_BAND),
             "slope_elem": slope(f, g, ELEM_BAND), "slope_hf": slope(f, g, HF_BAND),
             "att_100k": float(np.interp(5.0, np.log10(f), g)),
+            "floor_db": stopband_floor(f, g),
             "phase_1M": float(np.interp(6.0, np.log10(f), ph))}
 
 

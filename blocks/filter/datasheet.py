@@ -123,16 +123,16 @@ def sections(data: dict) -> list[list[str]]:
          "fc rel = 3.01 dB below the 100 Hz gain (the flt_cutoff row); fc abs = absolute -3.01 dB point (information); "
          f"slope over {B.SLOPE_BAND[0] / 1e3:.0f}-{B.SLOPE_BAND[1] / 1e3:.0f} kHz (row, inside the element's specified band), "
          "100 kHz-1 MHz and 400 kHz-4 MHz (information: above the element's band, where the buffer's output resistance "
-         "sets a floor).  "
+         "sets a floor); floor = highest |H| from 100 kHz to 10 MHz (flt_stopband_floor, information).  "
          "Corner names are the library's section labels (kit-notes: its sf/fs labels are the reverse of the "
          "header's words by measured Id).", "",
-         "| corner | T (C) | bias | gain (dB) | fc abs (kHz) | fc rel (kHz) | slope 10-100 kHz (dB/dec) | slope 0.1-1 MHz | slope 0.4-4 MHz | gain at 100 kHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(A) / V(OUT) DC (V) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| corner | T (C) | bias | gain (dB) | fc abs (kHz) | fc rel (kHz) | slope 10-100 kHz (dB/dec) | slope 0.1-1 MHz | slope 0.4-4 MHz | gain at 100 kHz (dB) | floor 0.1-10 MHz (dB) | phase 1 MHz (deg) | IDD (uA) | V(X) / V(A) / V(OUT) DC (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, t) in data["corners"]:
         for key, lab in (((c, t, 0.0, 0.0)), "0 V"), (((c, t, 0.7, 0.0)), "series 0.7 V"), (((c, t, 0.0, 0.9)), "bulk 0.9 V"):
             m = ac[key]
             L.append(f"| {c} | {t} | {lab} | {m['gain_db']:.3f} | {m['fc'] / 1e3:.3f} | {m['fc_rel'] / 1e3:.3f} | "
-                     f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['slope_hf']:.2f} | {m['att_100k']:.1f} | "
+                     f"{m['slope']:.2f} | {m['slope_near']:.2f} | {m['slope_hf']:.2f} | {m['att_100k']:.1f} | {m['floor_db']:.1f} | "
                      f"{m['phase_1M']:.1f} | {m['idd_uA']:.2f} | {m['vx']:.3f} / {m['vy']:.3f} / {m['vout']:.3f} |")
     T = ["## Tuning (tt 27 C)", "",
          "Series bias = the source's DC level (the element sees it through the divider Rp/(R1+R2+Rp), column V(X)); "
@@ -200,6 +200,15 @@ def main(argv=None) -> int:
         post = PL.run(log=lambda s: print(s, flush=True))
         data["timing"]["post-layout (build, LVS, C-only PEX, AC)"] = time.time() - t1
         secs.insert(1, PL.section(post))
+        if a.long:
+            # the sign-off record of the same layout (Magic and KLayout DRC, LVS counts, structure,
+            # connectivity, pins at the edge), reusing the post-layout run's LVS
+            from .block import FLOW
+            t1 = time.time()
+            rec = FLOW.record(post["gds"], lvs_result=post["lvs"], work=PL.WORK / "signoff")
+            post["record"] = rec
+            data["timing"]["sign-off record (DRC Magic + KLayout, structure, connectivity)"] = time.time() - t1
+            secs.insert(1, DSW.signoff_section(rec) + [""])
     plots(data, out / "plots")
     md = DSW.write(out / "datasheet.md", f"frac_lpf datasheet ({'long' if a.long else 'short'} form)", intro(data),
                    v, "Specification rows", secs, out / "plots", typ_label="typ (tt 27 C)")
@@ -214,6 +223,11 @@ def main(argv=None) -> int:
                 DSW.print_verdicts(vs, f"after extraction ({k}): ")
         print(f"{'PASS' if post['lvs']['pass'] else 'FAIL'}  LVS of the extracted layout")
         post_ok = PL.ok_of(post)
+        if "record" in post:
+            from cpelab.signoff.flow import record_pass
+            print(f"{'PASS' if record_pass(post['record']) else 'FAIL'}  sign-off record (DRC, LVS, structure, "
+                  "connectivity, pins)")
+            post_ok = post_ok and record_pass(post["record"])
     print(f"datasheet: {md}; run times: {RUNTIME_LOG}")
     return 1 if DSW.failed(v) or not post_ok else 0
 

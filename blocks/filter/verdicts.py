@@ -8,7 +8,7 @@ from cpelab import datasheet as DSW
 from cpelab import spec
 
 ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply",
-        "flt_elem_phase_hf")
+        "flt_elem_phase_hf", "flt_stopband_floor")
 
 
 def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
@@ -22,6 +22,8 @@ def row_values(data: dict) -> dict[str, list[tuple[str, float]]]:
             vals["flt_slope"].append((f"{lab}, {cond}", m["slope"]))
             vals["flt_passband_gain"].append((f"{lab}, {cond}", m["gain_db"]))
             vals["flt_supply"].append((f"{lab}, {cond}", m["idd_uA"]))
+            if "floor_db" in m:
+                vals["flt_stopband_floor"].append((f"{lab}, {cond}", m["floor_db"]))
         vals["flt_cutoff"].append((lab, base["fc_rel"] / 1e3))        # phase C: relative cut-off (flt_cutoff)
         vals["flt_tune_series"].append((lab, base["fc_rel"] / ser["fc_rel"]))
         vals["flt_tune_bulk"].append((lab, base["fc_rel"] / blk["fc_rel"]))
