@@ -115,6 +115,16 @@ def test_r2_mis_sized_fails_lvs(runs, sch):
     assert any("res_xhigh_po_0p35" in p for p in r["devices"]), r["devices"]
 
 
+def test_c1_plates_swapped_fails_lvs(runs, sch):
+    """C1's top plate (capm, c0) is on A and its bottom plate (met3, c1) on OUT, the driven node: the
+    reference with the plates swapped does not match the layout."""
+    bad = F.c1_swapped_sch(sch, WORK / "c1_swap" / "frac_lpf_lvs_flat.spice")
+    c = flow.cell
+    r = lvs.netgen_lvs(runs["lvs"]["layout_netlist"], bad, c.top, WORK / "c1_swap" / "lvs", tuple(c.devices),
+                       exact=True, kit=c.kit)
+    assert not r["pass"] and not r["match_unique"]
+
+
 @pytest.mark.skipif(not LONG, reason="long form only (CPELAB_LONG=1): a rebuild and a second full LVS run")
 def test_r2_drawn_long_fails_lvs(runs):
     r = runs["r2_long"]

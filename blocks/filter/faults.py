@@ -8,6 +8,8 @@ tests/test_filter_layout.py shows that the check meant to catch each one fails o
             unchanged schematic: LVS (device sizes; netgen alone merges series resistors)
   r2_sch    the other side of the same mismatch, for CI: the flat LVS reference with R2's length x 1.29,
             checked against the reference layout's extraction (netgen and the device comparison only)
+  c1_swap   the flat LVS reference with C1's plates swapped (top plate on OUT): LVS (MIM pins are
+            not permuted by the kit's netgen setup)
   tracks    the band of met3 tracks between the element and the devices clipped out (wires cut at
             its edges, no device in it): the spacing fault's DRC runs on it in a second, not a minute
   bare      the element instance and the C1 units removed
@@ -83,6 +85,24 @@ def r2_sch(sch: Path, dst: Path, factor: float = R_FAULT, inst: str = "XR2_1") -
         t = ln.split()
         if t and t[0] == inst:
             t = [f"L={float(x[2:]) * factor:.2f}" if x.startswith("L=") else x for x in t]
+            ln, hit = " ".join(t), hit + 1
+        out.append(ln)
+    if hit != 1:
+        raise RuntimeError(f"{sch}: {hit} lines of {inst} (expected 1)")
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def c1_swapped_sch(sch: Path, dst: Path, inst: str = "XC1") -> Path:
+    """Copy of the flat LVS reference with C1's plates swapped (c0, the top plate, on OUT): the kit's
+    netgen setup does not permute MIM pins, so LVS checks which plate is on the driven node."""
+    out, hit = [], 0
+    for ln in Path(sch).read_text().splitlines():
+        t = ln.split()
+        if t and t[0] == inst:
+            t[1], t[2] = t[2], t[1]
             ln, hit = " ".join(t), hit + 1
         out.append(ln)
     if hit != 1:

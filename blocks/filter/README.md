@@ -56,8 +56,9 @@ further: the stop band is specified as a slope over 10-100 kHz, and its depth is
 100 kHz (column "gain at 100 kHz").**  An output stage with lower Rout (more current or a
 flipped-voltage follower) would deepen it; not done.
 
-Area: C1 is ~305 MIM units of 28.87 um (plates 0.254 mm^2; ~0.3 mm^2 with the kit's unit spacing, a hand
-estimate, no layout drawn), about 3x the element (0.091 mm^2 on elem11); the filter would be ~0.4 mm^2.  MIM (2 fF/um^2) rather than
+Area: C1 is 302 MIM units of 28.87 um (plates 0.254 mm^2; 18 x 17 units at the generator's pitch
+cover 0.29 mm^2 as drawn), about 3x the element (0.091 mm^2 on elem11); the drawn filter's bounding box
+is 0.531 mm^2 ("Phase C layout").  MIM (2 fF/um^2) rather than
 MOS: (1) both plates float at different DC levels (A at 0-0.56 V, OUT about 1.1 V higher), so a MOS
 capacitor would sit at Vgs ~ 1.1 V, near threshold of the g5v0d10v5 devices, where its capacitance
 moves with the signal and the series bias (kit-notes: nfet gate capacitance 1.29 to 2.64 fF/um^2 between
@@ -65,7 +66,7 @@ moves with the signal and the series bias (kit-notes: nfet gate capacitance 1.29
 is only ~1.4x denser than MIM and a well-based MOS capacitor adds its well-to-substrate junction to
 node A, while MIM sits on met3/met4 above the devices (R1, R2, M1-M3 can lie under it); (3) stacking
 cap_mim_m3_2 (met4/met5) over cap_mim_m3_1 would roughly halve the footprint (not done, not measured).
-C1's c1 pin (MIM bottom plate per the kit symbol's order, not checked in layout) is on OUT, the driven node.
+C1's c1 pin (MIM bottom plate, met3) is on OUT, the driven node (checked by LVS, "Phase C layout").
 
 Rows (phase C, spec/spec.yaml, each reason written there): slope over 10-100 kHz -30 +- 2 dB/dec; relative
 cut-off 1.8-3.9 kHz; series tuning ratio >= 1.3, bulk >= 1.10 (the section maps a Ca ratio k to an fc
@@ -76,10 +77,62 @@ element gives -44.99 dB/dec and fails flt_slope; R1 and R2 each sized twice too 
 cut-off of 1.324 kHz (and -3.8 dB pass band) and fail flt_cutoff (tt 27 C, elem11).  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
 inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
 
-Not done in phase C: the layout of the SK section (the layout flow refuses to run, `block.LAYOUT_DRAWN =
-False`; `tests/test_filter_layout.py` is skipped with that reason, never run on the cascade's layout);
-post-extraction rows; Lab 07 still teaches the cascade (its grader judges the cascade on the phase-B
+Not done in phase C: Lab 07 still teaches the cascade (its grader judges the cascade on the phase-B
 limits, `labs/07/test_grader.py` CASCADE_LIMITS).
+
+## Phase C layout (issue 13: the SK section drawn and signed off)
+`placement.py` builds `frac_lpf` (`make filter-layout`; GDS in `build/filter/layout/`, never committed):
+```
+  devices:  R1 (2 seg.)  R2  M1  Rbias  M2  M3                +----------------------+
+  tracks:   IN VBP OUT A GND VDD VB X   (met3, left edge = pins)  |  C1: 302 x cap_mim_m3_1 |
+  +------------------------------------------+  A (met4) ----->|  18 columns x 17 rows  |
+  | cpe_element (its own builder, a subcell)  |  OUT (met4) --->|  top plates A, bottom  |
+  +------------------------------------------+                  |  plates OUT            |
+```
+- The element is instanced from the element block's own builder (`blocks.get("element").flow`, never a
+  copied GDS); its labels are removed in the copy and its pins are reached where its builder puts them
+  (read from its label positions: IN and VB met2 at its top edge, DNW met2 at its left edge, RET met1 at
+  its bottom edge; a moved pin is a clear error naming it).  The filter's device cells are named
+  `flt_*` and their generated subcells prefixed: the element's own cells are `dev_R1`, `dev_R2`, ...,
+  and a clash merged two resistors' shapes in the first build (LVS counted 28 resistors for 23).
+- Devices from the kit generators (`cpelab.signoff.gencell`), sizes from the schematic (R1 2 x L 35.1,
+  R2 28.08, Rbias 28.5 um of res_xhigh_po_0p35; M1 80/0.5, M2 100/2, M3 10/2 pfet_g5v0d10v5, nf = 1 as
+  the schematic, each in its own n-well: M1's on OUT, M2/M3's on VDD).  Every terminal goes to met2 and
+  down to its net's met3 track; the source/drain strips jog out of the device first (with L = 0.5 the
+  gate drop between them broke met1/met2 spacing), the gate pad is level with the top of its bar.
+- C1: 302 units of 28.72 x 28.72 um (the generator stops at 30 um) at the generator's own array pitch
+  (31.78 x 30.32 um); per column the top-plate met4 runs up to a bar above the array (A), the
+  bottom-plate met4 strip down to a bar below it (OUT); a met4 vertical from each bar reaches its track
+  between the element and the array.  c0 (capm, top) is on A and c1 (met3, bottom) on OUT, the driven
+  node, so the bottom plate's substrate capacitance loads the buffer, not node A.  The kit's netgen
+  setup does not permute MIM pins, so LVS checks the orientation (`faults.c1_swapped_sch` fails it).
+- Pins IN, OUT, VB, VDD, GND: met3 pin shapes (70/16) with labels at the cell's left edge, on their
+  tracks (`block.pins_at_edge`, an extra check of the sign-off).
+- Bounding box 1018.9 x 521.5 um = 0.531 mm^2 (C1 0.29 mm^2 of it, the element 0.09 mm^2).  Not compact:
+  the band above the element right of the devices is empty; C1 over the devices (MIM on met3/met4 above
+  them) or 13 columns over the element would bring it to ~0.4 mm^2 (not done).
+- Coupling: unlike the cascade (-100 dB at 4 MHz), the SK section's fitted decade is at -15..-50 dB and
+  X sees |Z| ~ 130 kOhm at 100 kHz: 1 fF from IN to X is ~ -82 dB.  The track order is for short wires;
+  phase B's `faults.coupling` (IN along OUT) is dropped because it cannot fail this filter's rows.
+
+Sign-off (`make filter-signoff`; measured on the reference, Magic 8.3, netgen 1.5, KLayout 0.30):
+Magic drc(full) 0 errors; KLayout sky130A_mr.drc feol 0, beol 0, offgrid 0; LVS "Circuits match
+uniquely", no property errors, device counts and sizes equal per model (the flat reference: xschem's
+LVS netlist of the SK schematic with the element's flattened in, `netlist.lvs_netlist`); structure: the
+element's n-well ring rule (isolated p-well) holds inside the filter; connectivity through conductors
+only: every net in metal, VDD reaches the deep n-well's n-tap, GND the substrate p-tap; pins at the edge.
+`cpelab/signoff/connect.py` learned one thing for this block: via3 on a MIM top plate (capm) joins capm
+and met4, not the met3 bottom plate under it (before, every MIM's plates were one net to the check;
+`tests/test_filter_layout.py::test_connectivity_keeps_mim_plates_apart`).
+
+POSTLAYOUT_FIGURES
+
+Planted layout faults (`faults.py`, `tests/test_filter_layout.py`): GND's track 0.10 um from VDD's fails
+Magic DRC (run on the track band clipped out, `faults.tracks`: the base is clean, the fault gives 2
+errors, ~2 s instead of a full-layout run); R2 1.29x long (the ngspice library's sheet resistance) fails
+LVS on the device sizes, in CI as the reference extraction against a reference netlist with R2 long
+(`faults.r2_sch`), in the long form as a layout rebuilt with R2 drawn long (`faults.r2_long`); C1's
+plates swapped fails LVS; the X track deleted fails LVS (long form).
 
 ---------------------------------------------------------------------------------------------------
 # Phase B (the cascade: Lab 07, placement.py, the design tables below)
@@ -93,9 +146,9 @@ limits, `labs/07/test_grader.py` CASCADE_LIMITS).
 | `netlist.py` | xschem headless netlist of the schematic (`cpelab.netlist.netlist_schematic`), the element's subcircuit included from the element block's own netlist function (through the registry); rejects any non-kit (ideal) device in the block; planted-fault variants |
 | `tb/ac.spice`, `tb/thd.spice`, `tb/noise.spice`, `tb/mc.spice` | benches (ngspice control blocks; `$MODELS`, `$DUT`, `$TEMP`, `$NAME` placeholders of `cpelab.bench`) |
 | `benches.py` | `cpelab.bench.Bench` declarations (ac, tune, mc, thd, noise, elem_hf) and their measures; models from `cpelab.models` with `keep=` nfet and pfet g5v0d10v5 |
-| `placement.py`, `layout/` | layout script: `build(out_gds)` (element's layout via its own builder, devices via `cpelab.signoff.gencell`, wiring with klayout.db) |
+| `placement.py`, `layout/` | layout script of the SK section: `build(out_gds)` (element's layout via its own builder, devices via `cpelab.signoff.gencell`, C1 array, wiring with klayout.db) |
 | `block.py` `CELL`, `FLOW` | the sign-off description (`cpelab.signoff.Cell`): pins, kit devices, flat LVS reference (`netlist.lvs_netlist`), exact device counts |
-| `faults.py` | planted layout faults (met3 spacing, open X track, IN-to-OUT coupling, element removed) |
+| `faults.py` | planted layout faults (met3 spacing on the track band, open X track, R2 drawn long or mis-sized in the reference, C1 plates swapped) |
 | `postlayout.py` | build, LVS, C-only (or R+C) extraction and the AC bench on schematic and extraction (`make filter-pex`) |
 | `verdicts.py` | the flt_* verdicts (datasheet and post-layout section) |
 | `datasheet.py` | all benches in one batch, judges the flt_* rows with `cpelab.datasheet.verdict`, writes with `cpelab.datasheet.write`; `--long` writes `datasheet.md` and `plots/`; run times to `build/filter/runtime.log` |
@@ -245,8 +298,8 @@ in one netlist, tt_mm, seed 20261216.  THD: 50 and 100 mV at 1 kHz, harmonics 2-
 8 periods.  Noise: `.noise` at OUT, res_xhigh_po body noise switched on (`noisy=1`; the kit model's
 body resistor is noiseless in ngspice) and as in the kit.
 
-## Layout
-`placement.py` builds `frac_lpf` (0.189 mm^2 bounding box, 720 x 262 um): the element's own layout
+## Layout (phase B, the cascade; replaced by "Phase C layout" above)
+History: phase B's `placement.py` built `frac_lpf` (0.189 mm^2 bounding box, 720 x 262 um): the element's own layout
 (built by the element block's builder through the registry; its labels removed in the copy, its pins
 become filter nets) at the origin, and right of it one row: Ra, M1, Rbias, M2, M3, Rb (two segments in
 one guard ring), six Cb units.  Cb is drawn as 6 x cap_mim_m3_1 28.72 x 28.72 um (the kit generator
@@ -277,7 +330,7 @@ after extraction (tests/test_filter_layout.py).
   400 kHz-4 MHz, fails flt_elem_phase_hf.
 
 ## Not done / open
-- Layout: R+C extraction is not part of the datasheet.  Run once by hand (`make filter-pex-rc`, about
+- (Phase B, the cascade's layout) R+C extraction was not part of the datasheet.  Run once by hand (`make filter-pex-rc`, about
   19 min on a loaded machine, tt 27 / hh -40 / ll 85 C): every AC row met, slope -29.76 .. -29.05 dB/dec,
   cut-off 3.537 .. 5.851 kHz, series ratio >= 1.622, bulk ratio >= 1.228, pass band -0.913 .. -0.892 dB,
   supply <= 22.36 uA.
