@@ -69,7 +69,8 @@ def vb_drive(k: str = "") -> tuple[str, str]:
     raise spice.SimulationError(f"the element's corner bench has neither RVB nor CDEC: {sorted(p)}")
 
 
-FIXED = dict(VDD=3.3, CL="1p", RSRC=50, VBDRIVE=vb_drive()[0])
+FIXED = dict(VDD=3.3, CL="1p", RSRC=50, VBDRIVE=vb_drive()[0],
+             SOLVER="* default solver")    # ".option klu" for an extracted netlist (blocks.filter.postlayout)
 TT = (("tt", 27),)
 SHORT = (("tt", 27), ("hh", -40), ("ll", 85))
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "hh", "ll")

@@ -47,6 +47,7 @@ LAYERS = dict(nwell=(64, 20), li=(67, 20), mcon=(67, 44), met1=(68, 20), via1=(6
               bound=(235, 4))
 LABEL_LAYERS = ((67, 5), (67, 16), (68, 5), (68, 16), (69, 5), (69, 16), (70, 5), (70, 16), (71, 5), (71, 16))
 # top (next to the devices) to bottom (next to the element)
+ELEMENT_PINS = ("IN", "RET", "VB", "DNW")
 TRACKS = ("IN", "VBP", "OUT", "A", "GND", "VDD", "VB", "X")
 TRACK_PITCH = 3.0
 TRACK_W = 0.8
@@ -161,12 +162,15 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: SKDesign | None = None
     ly.read(str(elem_gds))
     ecell = ly.cell("cpe_element")
     ebb = ecell.dbbox()
-    # the element's pins become nets of the filter: drop its labels from this copy
+    # the element's pins become nets of the filter: drop their labels from this copy; its internal
+    # labels (PW, the isolated p-well) stay, so that extraction names the net (R+C skips it as the
+    # element's own flow does, block.CELL.rc_skip_nets)
     for lay in LABEL_LAYERS:
         li = ly.find_layer(*lay)
         if li is not None:
             for c in ly.each_cell():
-                c.shapes(li).clear()
+                for sh in [sh for sh in c.shapes(li).each() if sh.is_text() and sh.text.string in ELEMENT_PINS]:
+                    c.shapes(li).erase(sh)
     for n in device_list(d):
         ly.read(str(_unique_names(Path(devdir) / f"{n}.gds", n)))
     top = ly.create_cell(TOP)

@@ -2,7 +2,8 @@
 
 The layout (blocks.filter.placement: the element's own layout as a subcell) is built into
 build/filter/postlayout/, checked by LVS (cpelab.signoff, flat reference with exact device counts) and
-extracted by Magic (C-only: ground and coupling capacitance; `--rc` adds R+C).  The schematic
+extracted by Magic (C-only: ground and coupling capacitance; `--rc` adds R+C; the extracted netlists
+run with `.option klu`).  The schematic
 netlist and each extracted netlist then run the same AC bench (blocks.filter.benches.AC: source DC
 0 / 0.7 V, bulk 0.9 V) in one batch at tt 27 C, hh -40 C and ll 85 C (the extreme cut-offs of the
 pre-layout table), and every AC row (slope, cut-off, tuning, pass band, supply) is judged on each.
@@ -27,8 +28,11 @@ from .verdicts import verdicts as all_verdicts
 WORK = BUILD / "filter/postlayout"
 CONDS = (("tt", 27), ("hh", -40), ("ll", 85))
 LABELS = {"sch": "schematic", "pex_c": "C-only PEX", "pex_rc": "R+C PEX"}
-AC_ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply")
-NO_PROBES = {"VX": "0", "VY": "0"}   # an extracted netlist does not name the internal nodes X, Y
+AC_ROWS = ("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply",
+           "flt_stopband_floor")
+# an extracted netlist does not name the internal nodes X, Y; KLU (kit-notes: the element's R+C extraction
+# ran 5x faster, results equal to 1.3e-5)
+NO_PROBES = {"VX": "0", "VY": "0", "SOLVER": ".option klu"}
 
 
 def run(rc: bool = False, gds: Path | None = None, log=print, work: Path = WORK) -> dict:
@@ -77,12 +81,13 @@ def section(r: dict) -> list[str]:
         L.append(f"| {rid} | {vs[0]['row'].limit_text()} | " +
                  " | ".join(f"{DSW.fmt(v['min'])} .. {DSW.fmt(v['max'])}" for v in vs) +
                  f" | {'PASS' if ok else '**FAIL**'} |")
-    L += ["", "| view | corner | T (C) | bias | gain (dB) | fc (kHz) | slope (dB/dec) | IDD (uA) |",
-          "|---|---|---|---|---|---|---|---|"]
+    L += ["", "fc = relative cut-off (flt_cutoff); floor = highest |H| from 100 kHz to 10 MHz (flt_stopband_floor).", "",
+          "| view | corner | T (C) | bias | gain (dB) | fc (kHz) | slope (dB/dec) | floor (dB) | IDD (uA) |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for v in views:
         for (c, t, s, b), x in r["views"][v].items():
-            L.append(f"| {LABELS[v]} | {c} | {t} | s {s:g} / b {b:g} | {x['gain_db']:.3f} | {x['fc'] / 1e3:.3f} | "
-                     f"{x['slope']:.2f} | {x['idd_uA']:.2f} |")
+            L.append(f"| {LABELS[v]} | {c} | {t} | s {s:g} / b {b:g} | {x['gain_db']:.3f} | {x['fc_rel'] / 1e3:.3f} | "
+                     f"{x['slope']:.2f} | {x['floor_db']:.1f} | {x['idd_uA']:.2f} |")
     return L
 
 

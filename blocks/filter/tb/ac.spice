@@ -2,12 +2,14 @@
 * element through the signal path), bulk VB from VBULK, its pin driven by VBDRIVE: the element's own row
 * conditions for VB (blocks.filter.benches.vb_drive, read from the element block's bench parameters).
 * Source impedance RSRC (bench: the signal source's own).  Load CL on OUT (the stated load condition).
-* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC VX VY
-* (VX, VY: the probes of the internal nodes X and Y; 0 for an extracted netlist, which does not name them).
+* Supply VDD.  Placeholders (blocks.filter.benches): MODELS DUT TEMP VSER VBULK VDD VBDRIVE CL RSRC VX VY SOLVER
+* (VX, VY: the probes of the internal nodes X and Y; 0 for an extracted netlist, which does not name them;
+* SOLVER: a comment, or .option klu for an extracted netlist).
 .include $MODELS
 .include $DUT
 .temp $TEMP
 .option gmin=1e-15
+$SOLVER
 Vs src 0 dc $VSER ac 1
 Rsrc src in $RSRC
 Vdd vdd 0 $VDD
