@@ -321,7 +321,7 @@ rows:
     kind: info
     status: added
     condition: "as flt_slope (source DC 0 and 0.7 V, bulk 0.9 V; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C); the highest |H| of the AC sweep (40 points/dec) from 100 kHz to 10 MHz"
-    reason: "A low-pass is specified by its stop-band attenuation as well as its slope, and this section has a floor the slope row does not see: C1 couples IN through R1 into the buffer's output resistance, so above ~200 kHz |H| stops falling at about Rout/R1 (slope 0.1-1 MHz -1.4..-4.4 dB/dec, 0.4-4 MHz about 0, datasheet table).  The row states where the stop band ends for a user (e.g. an ADC's anti-alias filter): measured -48..-54 dB over corners and temperatures (datasheet.md).  Information, not judged: the issue specifies only the slope over a decade, and a limit would set the buffer's current (Rout ~ 1/gm; a lower floor needs more than the 110 uA of flt_supply or another output stage), a choice for the course lead, not a pass.  A 1.29x resistor error moves the cut-off by 0.78 (inside flt_cutoff's corner spread, its reason) and this floor by about 2 dB (Rout/R1): neither row catches it; the sign-off's LVS does (tests/test_filter_layout.py)."
+    reason: "A low-pass is specified by its stop-band attenuation as well as its slope, and this section has a floor the slope row does not see: C1 couples IN through R1 into the buffer's output resistance, so above ~200 kHz |H| stops falling at about Rout/R1 (slope 0.1-1 MHz -1.4..-4.4 dB/dec, 0.4-4 MHz about 0, datasheet table).  The row states where the stop band ends for a user (e.g. an ADC's anti-alias filter): measured -55.6..-45.4 dB over all corners, temperatures and bias points (long datasheet; the highest at ll 85 C, 0 V, where the cut-off is highest), -55.5..-46.0 dB after C-only extraction (tt 27 / hh -40 / ll 85 C).  Information, not judged: the issue specifies only the slope over a decade, and a limit would set the buffer's current (Rout ~ 1/gm; a lower floor needs more than the 110 uA of flt_supply or another output stage), a choice for the course lead, not a pass.  A 1.29x resistor error moves the cut-off by 0.78 (inside flt_cutoff's corner spread, its reason) and this floor by about 2 dB (Rout/R1): neither row catches it; the sign-off's LVS does (tests/test_filter_layout.py)."
   - id: clk_f_chop
     block: clocks
     quantity: chopping frequency (PH1/PH2 repetition rate)

@@ -125,7 +125,13 @@ only: every net in metal, VDD reaches the deep n-well's n-tap, GND the substrate
 and met4, not the met3 bottom plate under it (before, every MIM's plates were one net to the check;
 `tests/test_filter_layout.py::test_connectivity_keeps_mim_plates_apart`).
 
-POSTLAYOUT_FIGURES
+Post-layout (`make filter-pex`, in the long datasheet "After extraction"; tt 27 / hh -40 / ll 85 C, three
+bias points each, 2026-12-16): every AC row met after C-only extraction: slope -31.70 .. -30.01 dB/dec
+(schematic -31.64 .. -29.74), relative cut-off 1.840 .. 3.534 kHz (schematic 1.905 .. 3.667; the layout
+lowers it by 2-3.5 %, **2 % margin to the 1.8 kHz limit at hh -40 C**), series ratio >= 1.368, bulk ratio
+>= 1.179 (schematic 1.305: the element's own post-layout bulk ratio drops the same way, its datasheet),
+pass band -2.253 .. -2.187 dB, supply <= 143.9 uA, stop-band floor -55.5 .. -46.0 dB.
+RCFIGURES
 
 Planted layout faults (`faults.py`, `tests/test_filter_layout.py`): GND's track 0.10 um from VDD's fails
 Magic DRC (run on the track band clipped out, `faults.tracks`: the base is clean, the fault gives 2
