@@ -68,7 +68,7 @@ PINS_REACH = {"VDD": ("ntap", "dnwell"), "GND": ("ptap", "substrate")}
 
 CELL = Cell(top=TOP, pins=PINS, out=LAYOUT_OUT, build=_build, schematic=_schematic, devices=KIT_DEVICES,
             structure=STRUCTURE, pins_reach=PINS_REACH, extra_checks=(("pins at the edge", pins_at_edge),),
-            lvs_exact=True, rc_skip_nets=("GND", "VDD", "VB", "PW"))
+            lvs_exact=True, rc_skip_nets=("GND", "VDD", "VB", "cpe_element_0.PW"))
 FLOW = Flow(CELL)
 
 

@@ -163,8 +163,9 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: SKDesign | None = None
     ecell = ly.cell("cpe_element")
     ebb = ecell.dbbox()
     # the element's pins become nets of the filter: drop their labels from this copy; its internal
-    # labels (PW, the isolated p-well) stay, so that extraction names the net (R+C skips it as the
-    # element's own flow does, block.CELL.rc_skip_nets)
+    # labels (PW, the isolated p-well) stay, so that extraction names the net: "cpe_element_0.PW" after
+    # Magic's flattening (the instance's name), which R+C skips as the element's own flow skips PW
+    # (block.CELL.rc_skip_nets): meshed, its ~97k resistors took an R+C AC run from seconds to minutes
     for lay in LABEL_LAYERS:
         li = ly.find_layer(*lay)
         if li is not None:
