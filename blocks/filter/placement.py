@@ -165,7 +165,7 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: SKDesign | None = None
     # the element's pins become nets of the filter: drop their labels from this copy; its internal
     # labels (PW, the isolated p-well) stay, so that extraction names the net: "cpe_element_0.PW" after
     # Magic's flattening (the instance's name), which R+C skips as the element's own flow skips PW
-    # (block.CELL.rc_skip_nets): meshed, its ~97k resistors took an R+C AC run from seconds to minutes
+    # (block.CELL.rc_skip_nets): meshed, its ~97k resistors made an R+C AC run take 6-10 min instead of 35-67 s (loaded machine)
     for lay in LABEL_LAYERS:
         li = ly.find_layer(*lay)
         if li is not None:

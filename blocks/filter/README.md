@@ -131,7 +131,25 @@ bias points each, 2026-12-16): every AC row met after C-only extraction: slope -
 lowers it by 2-3.5 %, **2 % margin to the 1.8 kHz limit at hh -40 C**), series ratio >= 1.368, bulk ratio
 >= 1.179 (schematic 1.305: the element's own post-layout bulk ratio drops the same way, its datasheet),
 pass band -2.253 .. -2.187 dB, supply <= 143.9 uA, stop-band floor -55.5 .. -46.0 dB.
-RCFIGURES
+R+C (`make filter-pex-rc`, run by hand, not in the datasheet: about 20 min on the loaded machine, each
+R+C AC run 35-67 s with KLU, 3 at a time): slope -31.16 .. -29.64 dB/dec, series ratio >= 1.359, bulk
+>= 1.174, pass band -2.256 .. -2.192 dB, supply <= 143.9 uA, floor -55.4 .. -46.1 dB all met, but
+**flt_cutoff FAILS: 1.628 .. 3.060 kHz (1.628 at hh -40 C, limit 1.8; tt 27 C 2.284 against 2.705 on the
+schematic)**.  Cause, measured (tt 27 C, source 0 V): Magic extracts, besides the 302 MIM devices, a
+22.98 pF A-to-OUT capacitance: the met4 top-plate strips over the met3 bottom plates, ~0.095 fF/um^2
+over the 302 x 28.33^2 um^2 of met4, i.e. the plates' own overlap counted a second time (capm lies
+between them and is the device).  In the C-only netlist it sits in parallel with C1 (+4.6 %): removing
+it moves the relative cut-off from 2.609 back to 2.658 kHz (schematic 2.705).  The R+C netlist holds
+the same 23 pF from A to GND (and OUT to GND), not from A to OUT; the C-only netlist with that coupling
+re-referenced to GND gives 2.268 kHz, the R+C netlist 2.284.  Shorting the parasitic resistors of
+X, A, OUT, IN, VBP or the element's ladder nets in the R+C netlist moves fc by under 0.2 %: the
+resistances are not the cause.  So the R+C failure is an extraction artefact (a double-counted plate
+overlap, grounded by the R+C path), not accepted as a pass and not hidden: the limit stays; fixing it
+means a Magic extraction rule (capm shielding met4 from met3) or a post-processing step that
+`cpelab.signoff.pex` owns (not done; the element has no MIM, the amplifier's MIM caps would be
+affected the same way, not checked).  With the element's p-well net (cpe_element_0.PW) meshed too,
+R+C gave the same 1.628 kHz; it is now skipped as in the element's own flow (97k resistors; an R+C AC
+run took 6-10 min instead of 35-67 s on the loaded machine).
 
 Planted layout faults (`faults.py`, `tests/test_filter_layout.py`): GND's track 0.10 um from VDD's fails
 Magic DRC (run on the track band clipped out, `faults.tracks`: the base is clean, the fault gives 2
