@@ -2,8 +2,8 @@
 
 A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec **inside the band where the
 course's half-order element (`cpe_element`) is specified (1-100 kHz)**.  Phase C (this version) is a
-Sallen-Key-type order-1.5 section; phase B's cascade (below, "Phase B") is kept in the code because
-Lab 07 and the current layout are built on it.  Measured figures: `datasheet.md` (long form,
+Sallen-Key-type order-1.5 section, laid out and signed off ("Phase C layout"); phase B's cascade (below,
+"Phase B") is kept in the code because Lab 07 is built on it.  Measured figures: `datasheet.md` (long form,
 generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
 
 ## Phase C: the Sallen-Key-type section (the signed-off circuit)
@@ -78,7 +78,10 @@ cut-off of 1.324 kHz (and -3.8 dB pass band) and fail flt_cutoff (tt 27 C, elem1
 inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
 
 Not done in phase C: Lab 07 still teaches the cascade (its grader judges the cascade on the phase-B
-limits, `labs/07/test_grader.py` CASCADE_LIMITS).
+limits, `labs/07/test_grader.py` CASCADE_LIMITS).  Layout ("Phase C layout"): signed off (DRC, LVS,
+structure, connectivity, pins) and every row met after C-only extraction; after R+C extraction
+flt_cutoff fails at hh -40 C (1.628 kHz), traced to an extraction artefact of the MIM array that is not
+fixed; the C-only cut-off has 2 % margin at hh -40 C; the floor plan is not compact (0.531 mm^2).
 
 ## Phase C layout (issue 13: the SK section drawn and signed off)
 `placement.py` builds `frac_lpf` (`make filter-layout`; GDS in `build/filter/layout/`, never committed):
@@ -340,8 +343,8 @@ would set a -100 dB floor.  The first floor plan ran the IN and OUT pin tracks s
 element (3 um apart, ~440 um long): after C-only extraction the slope was -12.9..-27.2 dB/dec (fails).
 The track order (IN top, a stub at Ra; X ending at M1's gate, left of every OUT drop; OUT lowest, so no
 other net's drop crosses it) gives -29.14..-29.84 dB/dec after extraction.  The planted fault
-`faults.coupling` (IN on a met4 strip along a 60 um longer OUT track) passes LVS and fails flt_slope
-after extraction (tests/test_filter_layout.py).
+`faults.coupling` (IN on a met4 strip along a 60 um longer OUT track) passed LVS and failed flt_slope
+after extraction (phase B's test; dropped with the cascade's layout).
 
 ## Planted faults (tests/test_filter_bench.py)
 - an integer-order capacitor (cap_mim_m3_1 with |Z| equal to the element's at f_a) in place of the
