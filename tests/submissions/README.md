@@ -26,6 +26,7 @@ reference still passes (`test_reference_passes` in the same files).
 | body on RET instead of VB passes the spec rows (lab 02) | reference copy with M4's body on RET | `test_element_lab02_proof.py::test_body_on_ret_fails_topology`; other miswirings: `test_grading_machinery.py::test_topology_names_device_and_net` |
 | lab 03 LVS messages name device/net; post-extraction rows name the corner | layout faults (missized, open, no_dnwell = bulk short); the LVS message also lists the totals (W x m per model, L) that differ (`lvs_exact`, exact=False for students) | `test_layout_lab03_proof.py::test_lvs_message_names_device_or_net`, `test_postlayout_lab03_proof.py` |
 | lab 02 handout and grader agree on corners | the handout's marked list | `labs/02/test_grader.py::test_handout_conditions` (runs in every lab 02 grading) |
+| lab 07: grader tampering, escape (files, network), wall time, in one grading; the issue-13 faults (integer-order capacitor in the model: `flt_slope`; R1 x 1.29: simulated `flt_cutoff`) | `lab07/hostile`; faults made from the reference by the test (`lab07/README.md`) | `test_lab07_proof.py` |
 
 ## Lab 03 proofs: one reference grading, faults on the tests they prove
 
@@ -33,5 +34,15 @@ reference still passes (`test_reference_passes` in the same files).
 layout fault from the GDS that grading built (klayout.db edits, no second build).  Each fault is graded
 with `-k` on the grader tests its proof reads (no_dnwell: `test_lvs or test_postlayout`; spacing:
 `test_drc_klayout`; guard_cut: `test_structure`; missized, open: `test_lvs`), and the lab 03 conftest
-then runs only the checks those tests read (`_selected_checks`; a full grading runs all three).  The
+then runs only the checks those tests read (`cpelab.layout_lab`, `results`; a full grading runs all three).  The
 post-extraction proof reads the same no_dnwell grading.  Gradings run 2 at a time.
+
+## Lab 05 proofs: the amplifier's layout
+
+`tests/lab05_shared.py` grades the reference (its build in the sandbox) and the stub, and makes every
+planted fault from one in-process build of the same layout script (the amplifier's fault builders
+re-place its generated device cells): met2 spacing cut (`test_drc_magic`), gain-resistor unit at 2x
+length (`test_lvs`, `test_postlayout[amp_gain_post]`), open in the INP route (`test_lvs`), p-tap
+guard ring cut (`test_structure`), input pairs placed A A B B (`test_common_centroid`; the rings still
+pass).  Proofs: `tests/test_lab05_proof.py`.  The sandbox and the hostile cases are those of lab 03:
+both labs run the student's build through `cpelab/layout_runner.py` and `cpelab.layout_lab`.
