@@ -115,3 +115,45 @@ def test_centroid_check_sees_a_shifted_row():
     bad = [list(r) for r in rows]
     bad[mid] = sorted(bad[mid], key=lambda r: r[0])      # the middle row regrouped one run per cap
     assert _off(bad), "a regrouped middle row must move a small capacitor's centroid"
+
+
+def _label_sides(gds):
+    """{pin: (edge nearest its label, edges its pin shape touches)} of the element's four pins."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    bb = top.bbox()
+    out = {}
+    for metal in ("met1", "met2"):
+        pin_l, lbl_l = ly.layer(*L[{"met1": "m1_pin", "met2": "m2_pin"}[metal]]), ly.layer(*L[{"met1": "m1_lbl", "met2": "m2_lbl"}[metal]])
+        for t in top.shapes(lbl_l).each():
+            if not t.is_text() or t.text.string not in PINS:
+                continue
+            x, y = t.text.x, t.text.y
+            d = {"left": x - bb.left, "right": bb.right - x, "bottom": y - bb.bottom, "top": bb.top - y}
+            pb = next(s.bbox() for s in top.shapes(pin_l).each() if s.bbox().contains(db.Point(x, y)))
+            touch = {k for k, v in {"left": pb.left == bb.left, "right": pb.right == bb.right,
+                                     "bottom": pb.bottom == bb.bottom, "top": pb.top == bb.top}.items() if v}
+            out[t.text.string] = (min(d, key=d.get), touch)
+    return out
+
+
+def test_pin_labels_nearest_the_edge_their_pin_touches(ref_gds, tmp_path):
+    """A top level (the filter) reads a pin's side from its label: the label must be nearest the edge
+    its pin shape touches.  Planted: the VB pin shape (and label) stretched 30 um down its line."""
+    sides = _label_sides(ref_gds)
+    assert set(sides) == set(PINS)
+    assert all(near in touch for near, touch in sides.values()), sides
+    ly = db.Layout()
+    ly.read(str(ref_gds))
+    top = ly.cell(TOP)
+    pin_l, lbl_l = ly.layer(*L["m2_pin"]), ly.layer(*L["m2_lbl"])
+    t = next(s for s in top.shapes(lbl_l).each() if s.is_text() and s.text.string == "VB")
+    p = next(s for s in top.shapes(pin_l).each() if s.bbox().contains(db.Point(t.text.x, t.text.y)))
+    b = p.bbox()
+    p.box = db.Box(b.left, b.top - 31000, b.right, b.top)
+    t.text = db.Text("VB", db.Trans(t.text.x, b.top - 15500))
+    bad = tmp_path / "vb_long.gds"
+    ly.write(str(bad))
+    near, touch = _label_sides(bad)["VB"]
+    assert near not in touch

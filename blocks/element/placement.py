@@ -556,7 +556,10 @@ def place(out_gds: Path | None = None, s: Sizing | None = None, devdir: Path | N
     # VB: met2 from the limiter's VB end up to the top edge
     if vb_up is not None:
         xv, yv = vb_up
-        _pin(cx, "met2", "VB", db.Box(xv - 500, yv, xv + 500, bound.top))
+        # the met2 line runs up from the limiter; the pin shape (and its label) is its last 2.5 um at
+        # the top edge, so that the label sits nearest the top edge (a top level reads the side from it)
+        cx.box("met2", db.Box(xv - 500, yv, xv + 500, bound.top))
+        _pin(cx, "met2", "VB", db.Box(xv - 500, bound.top - 2500, xv + 500, bound.top))
     # RET: the outer ring's met1, extended to the bottom edge
     xr = g_out.center().x
     _pin(cx, "met1", "RET", db.Box(xr - PIN_W // 2, bound.bottom, xr + PIN_W // 2, g_out.bottom + um(0.8)))
