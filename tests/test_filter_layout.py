@@ -167,3 +167,10 @@ def test_connectivity_keeps_mim_plates_apart(tmp_path):
     assert apart["TOPP"] is not None and apart["TOPP"] != apart["BOT"]
     joined = cell(False)
     assert joined["TOPP"] == joined["BOT"] is not None
+
+
+def test_c1_top_plates_reached_by_straps(ref_gds):
+    """Issue 13: met4 covers under MAX_COVER of C1's capm (narrow straps; blocks/filter/mim_coupling.py,
+    whose test fails the check on a fully covered array)."""
+    from blocks.filter.mim_coupling import MAX_COVER, met4_cover
+    assert met4_cover(ref_gds, "frac_lpf") < MAX_COVER

@@ -37,6 +37,7 @@ from cpelab.signoff import gencell
 from cpelab.spice import BUILD
 
 from .design import C1_UNIT_SIDE, SKDesign, segments, sk_design
+from .mim_coupling import strap_unit
 from .schematic import SK_M1, SK_M2, SK_M3, SK_RBIAS
 
 OUT = BUILD / "filter" / "layout"
@@ -59,6 +60,7 @@ C1_PITCH = (31.78, 30.32)   # um, the kit generator's own array pitch for this u
 C1_GAP = 9.0                # um from the element's right edge to the first C1 column
 BAR_GAP = 1.5               # um between a column's strip end and the bar of the other plate
 BAR_W = 2.0
+C1_STRAP_W = 2.0            # um, met4 strap on each C1 unit's top plate (2 via3 columns and their enclosure)
 # faults (tests): draw R2 this much longer than the design (blocks/filter/faults.py "r2_long")
 R_FAULT = 1.29
 
@@ -292,7 +294,10 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: SKDesign | None = None
     n_units = d.c1_units
     ncol = math.ceil(math.sqrt(n_units))
     nrow = math.ceil(n_units / ncol)
-    cu = ly.cell("flt_C1u")
+    # top plates reached by a narrow met4 strap per unit, not the generator's full met4 plate: met4 over
+    # the array couples to the met3 bottom plates (Magic counts ~0.09 fF/um^2 over the whole capm area,
+    # README "MIM top-plate straps"); the strap cuts that 8x (blocks/filter/mim_coupling.py)
+    cu = strap_unit(ly, ly.cell("flt_C1u"), "flt_C1u_strap", C1_STRAP_W)
     m4 = sorted((p.bbox() for p in db.Region(cu.begin_shapes_rec(ly.layer(*LAYERS["met4"]))).merged().each()),
                 key=lambda b: b.width())
     strip, plate = m4[0].to_dtype(ly.dbu), m4[-1].to_dtype(ly.dbu)
@@ -305,7 +310,7 @@ def place(out_gds: Path, devdir: Path, elem_gds: Path, d: SKDesign | None = None
     for i in range(ncol):
         x0 = xa + i * C1_PITCH[0]
         for j in range(col_rows[i]):
-            c = inst("flt_C1u", x0, ya + j * C1_PITCH[1])
+            c = inst("flt_C1u_strap", x0, ya + j * C1_PITCH[1])
         ox = c[0]
         oy0 = ya - cub.bottom
         dr.box("met4", ox + plate.left, oy0 + plate.bottom, ox + plate.right, bar_a[1])
