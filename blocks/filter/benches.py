@@ -42,7 +42,7 @@ KEEP = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 SLOPE_BAND = (10e3, 100e3)       # phase C: the top decade of the element's specified band (1-100 kHz)
 NEAR_BAND = (100e3, 1e6)         # information: above the element's band
 ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (= SLOPE_BAND)
-HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; the lab-07 cascade is judged there)
+HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; phase B's cascade was judged there)
 F_PASS = 100.0
 STOP_BAND = (100e3, 10e6)        # flt_stopband_floor: highest |H| from 100 kHz to the sweep's end
 
@@ -194,7 +194,7 @@ def _pt(vser, vbulk, label=None):
 
 
 PROBES = {"VX": "v(x1.x)", "VY": "v(x1.a)"}     # internal nodes of the SK schematic netlist (X, A)
-PROBES_CASCADE = {"VX": "v(x1.x)", "VY": "v(x1.y)"}   # the phase-B cascade (lab 07)
+PROBES_CASCADE = {"VX": "v(x1.x)", "VY": "v(x1.y)"}   # the phase-B cascade
 AC = Bench("ac", TB / "ac.spice", points=tuple((n, {"VSER": s, "VBULK": b}) for n, s, b in CASES),
            conditions=SHORT, params={**FIXED, **PROBES}, expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
            rows=("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply"),
@@ -280,7 +280,7 @@ def ac_job(corner="tt", temp=27, vser=0.0, vbulk=0.0, fault=None, ra_factor=1.29
     planted-fault variant."""
     dut = filter_netlist(d, fault, ra_factor)
     label = f"s{vser:g}_b{vbulk:g}{'_' + fault if fault else ''}{'_full' if full_lib else ''}"
-    if isinstance(d, Design):          # the phase-B cascade (lab 07): its own internal node names
+    if isinstance(d, Design):          # the phase-B cascade: its own internal node names
         params = {**PROBES_CASCADE, **params}
     b = AC.with_(points=((label, {"VSER": vser, "VBULK": vbulk, **params}),), conditions=((corner, temp),))
     j = b.jobs(dut=dut, tag=tag)[0]

@@ -10,7 +10,7 @@ extreme cut-offs).  Long form: tt ss ff sf fs hh ll x -40/27/85 C.  Both: series
 0.9 V at every condition, the tt 27 C tuning curve, 30 fixed-seed mismatch samples (tt_mm 27 C), THD,
 noise; then the layout (the element's own layout as a subcell) built, LVS-checked and extracted
 (C-only) and the AC rows judged again on it at tt 27, hh -40, ll 85 C ("After extraction";
-`--no-postlayout` skips it).  Run times go to build/filter/runtime.log.  Exit status 1 when any limit
+`--no-postlayout` skips it; `--rc` adds the R+C extraction, `make filter-rc`).  Run times go to build/filter/runtime.log.  Exit status 1 when any limit
 row fails, before or after extraction, or LVS fails.
 """
 from __future__ import annotations
@@ -183,6 +183,7 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--out", type=Path)
     ap.add_argument("--no-postlayout", action="store_true", help="schematic benches only")
+    ap.add_argument("--rc", action="store_true", help="post-layout also on the R+C extraction (~5-20 min more)")
     a = ap.parse_args(argv)
     out = a.out or (HERE if a.long else BUILD / "filter/datasheet")
     t0 = time.time()
@@ -197,8 +198,8 @@ def main(argv=None) -> int:
     elif not a.no_postlayout:
         from . import postlayout as PL
         t1 = time.time()
-        post = PL.run(log=lambda s: print(s, flush=True))
-        data["timing"]["post-layout (build, LVS, C-only PEX, AC)"] = time.time() - t1
+        post = PL.run(rc=a.rc, log=lambda s: print(s, flush=True))
+        data["timing"][f"post-layout (build, LVS, {'C-only and R+C' if a.rc else 'C-only'} PEX, AC)"] = time.time() - t1
         secs.insert(1, PL.section(post))
         if a.long:
             # the sign-off record of the same layout (Magic and KLayout DRC, LVS counts, structure,

@@ -17,7 +17,8 @@ Floor plan (um, the element's lower left corner near the origin):
 Every device terminal goes up to met2 and down a met2 vertical to its net's met3 track (via2 there);
 the element's pins (met2, met1) are extended out of its edge to the tracks (X, VB up; DNW left and
 up; RET down, left and up).  C1: unit cells in columns; per column the top-plate met4 (A) runs up to
-a met4 bar above the array and the bottom-plate met4 strip (OUT) down to a bar below it; each bar
+a met4 bar above the array (a 2 um strap per unit,
+C1_STRAP_W: layout/README.md "MIM top-plate straps") and the bottom-plate met4 strip (OUT) down to a bar below it; each bar
 reaches its track by a met4 vertical between the element and the array.  The five pins IN, OUT, VB,
 VDD, GND are met3 pin shapes (70/16) with labels at the left edge of the cell, on their tracks.
 

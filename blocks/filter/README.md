@@ -3,7 +3,7 @@
 A transistor-level low-pass on SKY130 whose stop band falls at -30 dB/dec **inside the band where the
 course's half-order element (`cpe_element`) is specified (1-100 kHz)**.  Phase C (this version) is a
 Sallen-Key-type order-1.5 section, laid out and signed off ("Phase C layout"); phase B's cascade (below,
-"Phase B") is kept in the code because Lab 07 is built on it.  Measured figures: `datasheet.md` (long form,
+"Phase B") is kept in the code as the argued alternative.  Lab 07 (`labs/07/`) teaches the SK section.  Measured figures: `datasheet.md` (long form,
 generated; plots in `plots/`).  Spec rows: `flt_*` in `spec/spec.yaml`.
 
 ## Phase C: the Sallen-Key-type section (the signed-off circuit)
@@ -77,11 +77,12 @@ element gives -44.99 dB/dec and fails flt_slope; R1 and R2 each sized twice too 
 cut-off of 1.324 kHz (and -3.8 dB pass band) and fail flt_cutoff (tt 27 C, elem11).  A 1.29x resistor error (phase B's fault) moves fc by 0.78,
 inside the corner spread: the corner-wide cut-off row cannot catch it and does not claim to.
 
-Not done in phase C: Lab 07 still teaches the cascade (its grader judges the cascade on the phase-B
-limits, `labs/07/test_grader.py` CASCADE_LIMITS).  Layout ("Phase C layout"): signed off (DRC, LVS,
-structure, connectivity, pins) and every row met after C-only extraction; after R+C extraction
-flt_cutoff fails at hh -40 C (1.628 kHz), traced to an extraction artefact of the MIM array that is not
-fixed; the C-only cut-off has 2 % margin at hh -40 C; the floor plan is not compact (0.531 mm^2).
+Lab 07 (`labs/07/handout.md`, grader `labs/07/test_grader.py`, reference `reference/lab07/`, proofs
+`tests/test_lab07_proof.py`) teaches this SK section: the student derives its design equations and the
+grader judges the student's design by the flt_* rows through this block's own bench and verdicts.  Layout ("Phase C layout"): signed off (DRC, LVS,
+structure, connectivity, pins) and every row met after C-only and R+C extraction (cut-off margin at
+hh -40 C: 3.7 % C-only, 2.8 % R+C; C1's top plates on narrow met4 straps, issue 13); the floor plan is
+not compact (0.531 mm^2).
 
 ## Phase C layout (issue 13: the SK section drawn and signed off)
 `placement.py` builds `frac_lpf` (`make filter-layout`; GDS in `build/filter/layout/`, never committed):
@@ -104,7 +105,7 @@ fixed; the C-only cut-off has 2 % margin at hh -40 C; the floor plan is not comp
   down to its net's met3 track; the source/drain strips jog out of the device first (with L = 0.5 the
   gate drop between them broke met1/met2 spacing), the gate pad is level with the top of its bar.
 - C1: 302 units of 28.72 x 28.72 um (the generator stops at 30 um) at the generator's own array pitch
-  (31.78 x 30.32 um); per column the top-plate met4 runs up to a bar above the array (A), the
+  (31.78 x 30.32 um); per column the top-plate met4 (a 2 um strap over each unit's capm, issue 13) runs up to a bar above the array (A), the
   bottom-plate met4 strip down to a bar below it (OUT); a met4 vertical from each bar reaches its track
   between the element and the array.  c0 (capm, top) is on A and c1 (met3, bottom) on OUT, the driven
   node, so the bottom plate's substrate capacitance loads the buffer, not node A.  The kit's netgen
@@ -128,31 +129,37 @@ only: every net in metal, VDD reaches the deep n-well's n-tap, GND the substrate
 and met4, not the met3 bottom plate under it (before, every MIM's plates were one net to the check;
 `tests/test_filter_layout.py::test_connectivity_keeps_mim_plates_apart`).
 
-Post-layout (`make filter-pex`, in the long datasheet "After extraction"; tt 27 / hh -40 / ll 85 C, three
-bias points each, 2026-12-16): every AC row met after C-only extraction: slope -31.70 .. -30.01 dB/dec
-(schematic -31.64 .. -29.74), relative cut-off 1.840 .. 3.534 kHz (schematic 1.905 .. 3.667; the layout
-lowers it by 2-3.5 %, **2 % margin to the 1.8 kHz limit at hh -40 C**), series ratio >= 1.368, bulk ratio
->= 1.179 (schematic 1.305: the element's own post-layout bulk ratio drops the same way, its datasheet),
-pass band -2.253 .. -2.187 dB, supply <= 143.9 uA, stop-band floor -55.5 .. -46.0 dB.
-R+C (`make filter-pex-rc`, run by hand, not in the datasheet: about 20 min on the loaded machine, each
-R+C AC run 35-67 s with KLU, 3 at a time): slope -31.16 .. -29.64 dB/dec, series ratio >= 1.359, bulk
->= 1.174, pass band -2.256 .. -2.192 dB, supply <= 143.9 uA, floor -55.4 .. -46.1 dB all met, but
-**flt_cutoff FAILS: 1.628 .. 3.060 kHz (1.628 at hh -40 C, limit 1.8; tt 27 C 2.284 against 2.705 on the
-schematic)**.  Cause, measured (tt 27 C, source 0 V): Magic extracts, besides the 302 MIM devices, a
-22.98 pF A-to-OUT capacitance: the met4 top-plate strips over the met3 bottom plates, ~0.095 fF/um^2
-over the 302 x 28.33^2 um^2 of met4, i.e. the plates' own overlap counted a second time (capm lies
-between them and is the device).  In the C-only netlist it sits in parallel with C1 (+4.6 %): removing
-it moves the relative cut-off from 2.609 back to 2.658 kHz (schematic 2.705).  The R+C netlist holds
-the same 23 pF from A to GND (and OUT to GND), not from A to OUT; the C-only netlist with that coupling
-re-referenced to GND gives 2.268 kHz, the R+C netlist 2.284.  Shorting the parasitic resistors of
-X, A, OUT, IN, VBP or the element's ladder nets in the R+C netlist moves fc by under 0.2 %: the
-resistances are not the cause.  So the R+C failure is an extraction artefact (a double-counted plate
-overlap, grounded by the R+C path), not accepted as a pass and not hidden: the limit stays; fixing it
-means a Magic extraction rule (capm shielding met4 from met3) or a post-processing step that
-`cpelab.signoff.pex` owns (not done; the element has no MIM, the amplifier's MIM caps would be
-affected the same way, not checked).  With the element's p-well net (cpe_element_0.PW) meshed too,
-R+C gave the same 1.628 kHz; it is now skipped as in the element's own flow (97k resistors; an R+C AC
-run took 6-10 min instead of 35-67 s on the loaded machine).
+Post-layout (`make filter-pex` C-only, `make filter-pex-rc` R+C; the long datasheet "After extraction"
+(`make filter-rc` adds R+C); tt 27 / hh -40 / ll 85 C, three bias points each, 2026-12-16, C1 with the
+2 um met4 straps): every AC row met on both extractions.
+
+| row (limit) | schematic | C-only PEX | R+C PEX | worst margin (R+C) |
+|---|---|---|---|---|
+| flt_slope (-32 .. -28 dB/dec) | -31.64 .. -29.74 | -31.68 .. -30.14 | -31.51 .. -29.78 | 0.49 dB/dec (ll 85 C, bulk 0.9 V) |
+| flt_cutoff (1.8 .. 3.9 kHz) | 1.905 .. 3.667 | 1.866 .. 3.588 | 1.850 .. 3.548 | 2.8 % (hh -40 C) |
+| flt_tune_series (>= 1.3) | >= 1.382 | >= 1.375 | >= 1.376 | 5.8 % |
+| flt_tune_bulk (>= 1.1) | >= 1.305 | >= 1.181 | >= 1.182 | 7.5 % |
+| flt_passband_gain (-2.7 .. -1.9 dB) | -2.254 .. -2.187 | -2.253 .. -2.187 | -2.255 .. -2.189 | 0.29 dB |
+| flt_supply (<= 160 uA) | <= 143.9 | <= 143.9 | <= 143.9 | 10 % |
+| flt_stopband_floor (information) | -55.6 .. -45.4 dB | -55.4 .. -45.7 | -55.0 .. -45.5 | |
+
+tt 27 C, source 0 V: fc 2.705 (schematic), 2.649 (C-only), 2.622 kHz (R+C).  R+C run: about 6 min
+for the extraction and 9 AC runs (35-170 s each with KLU, 3 at a time, machine loaded).
+
+Issue 13 (fixed): with the generator's full met4 plates on C1, R+C failed flt_cutoff (1.628 kHz at
+hh -40 C; C-only 1.840).  Magic extracted 22.98 pF A-to-OUT besides the 302 MIM devices (in R+C it
+appeared from A to GND instead: the cut-off fell to 2.284 kHz at tt 27 C).  Test structures
+(`mim_coupling.py`, layout/README.md "MIM top-plate straps") show Magic counts ~0.09 fF/um^2 of
+met4-to-met3 over the capm area that met4 covers (capm is not on the metal stack's planes in the
+tech file, so it does not shield); in silicon capm shields it (it is on met4's net), and the real
+overlap outside capm is ~1 % of it.  The fix is in the design: each unit's top plate is reached by a
+2 um met4 strap (two via3 columns) instead of a full plate, so met4 covers 7 % of capm
+(`test_c1_top_plates_reached_by_straps`, limit 10 %) and the extracted A-OUT capacitance is 2.72 pF
+(C-only).  The 2.7 pF left (0.54 % of C1) is still mostly the artefact; it is not removed from the
+extraction (a tech-file or `cpelab.signoff.pex` change, not proven on the other blocks) and C1 is not
+re-sized for it (it moves fc by ~0.5 %, inside the margin).  The element's p-well net
+(cpe_element_0.PW) is not meshed in R+C, as in the element's own flow (97k resistors; an R+C AC run
+took 6-10 min instead of 35-67 s; meshed, it gave the same cut-off before the fix).
 
 Planted layout faults (`faults.py`, `tests/test_filter_layout.py`): GND's track 0.10 um from VDD's fails
 Magic DRC (run on the track band clipped out, `faults.tracks`: the base is clean, the fault gives 2
@@ -162,7 +169,7 @@ LVS on the device sizes, in CI as the reference extraction against a reference n
 plates swapped fails LVS; the X track deleted fails LVS (long form).
 
 ---------------------------------------------------------------------------------------------------
-# Phase B (the cascade: Lab 07, placement.py, the design tables below)
+# Phase B (the cascade: its design code and tables below; no longer the lab, not laid out)
 
 ## Files
 | path | what |
@@ -184,7 +191,8 @@ Make: `make filter` (long datasheet), `make filter-short` (CI form, build/filter
 `make lab07`.  One bench: `python -m cpelab.bench filter ac --corner ss --temp -40`.
 Tests: `tests/test_filter_design.py` (no simulator), `tests/test_filter_bench.py` (benches, planted faults),
 `tests/test_filter_layout.py` (DRC/LVS/post-layout, planted layout faults; the KLayout deck on the
-reference only with CPELAB_LONG=1), `tests/test_filter_lab07_proof.py` (grader on reference, stub, faults).
+reference only with CPELAB_LONG=1), `tests/test_lab07_proof.py` (Lab 07 grader on reference, stub, faults), `tests/test_filter_mim_coupling.py` (MIM top-plate
+test structures, issue 13).
 Layout: `make filter-layout`, `make filter-signoff`, `make filter-pex`.
 The filter does not use `cpelab.ladder` (the ladder is inside the element; the filter's equations are its own).
 
@@ -281,7 +289,7 @@ element's behaviour over that decade becomes a row of the filter (`flt_elem_phas
    slope 10-100 kHz -30.22 dB/dec, R1 = R2 = 433 kOhm, C1 = 502 pF; fc = 3 kHz: -30.13 dB/dec, 250 kOhm,
    C1 = 290 pF (0.15 mm^2 of MIM, twice the element's gate area).  Its stop band floors at Rout/R1 through
    C1, so the buffer needs Rout below ~1 kOhm (hand estimate: gm ~ 1 mS, ~80 uA in the pfet follower) for -50 dB at
-   100 kHz.  Not done: it changes the block, its area and Lab 07; the course lead should choose.
+   100 kHz.  Not done (phase B); phase C chose the SK section instead.
 
 ## Follower and bias (VDD 3.3 V, about 18 uA at tt 27 C)
 The series-bias tuning of the element arrives through the signal path (DC-coupled, as the paper's
