@@ -146,15 +146,15 @@ Device counts per model (fingers x m):
 
 Layout frac_lpf.gds: 0.5314 mm^2 (bounding box); LVS unique match, device counts and sizes equal.  AC bench at tt 27 C, hh -40 C, ll 85 C on the schematic and the extracted netlist(s).
 
-| row | limit | schematic min .. max | C-only PEX min .. max | result |
-|---|---|---|---|---|
-| flt_slope | -32 .. -28 dB/dec | -31.642 .. -29.735 | -31.700 .. -30.008 | PASS |
-| flt_cutoff | 1.8 .. 3.9 kHz | 1.905 .. 3.667 | 1.840 .. 3.534 | PASS |
-| flt_tune_series | >= 1.3 ratio | 1.382 .. 1.519 | 1.368 .. 1.496 | PASS |
-| flt_tune_bulk | >= 1.1 ratio | 1.305 .. 1.535 | 1.179 .. 1.319 | PASS |
-| flt_passband_gain | -2.7 .. -1.9 dB | -2.254 .. -2.187 | -2.253 .. -2.187 | PASS |
-| flt_supply | <= 160 uA | 74.638 .. 143.895 | 74.644 .. 143.923 | PASS |
-| flt_stopband_floor | (information) | -55.607 .. -45.403 | -55.500 .. -46.010 | PASS |
+| row | limit | schematic min .. max | C-only PEX min .. max | R+C PEX min .. max | result |
+|---|---|---|---|---|---|
+| flt_slope | -32 .. -28 dB/dec | -31.642 .. -29.735 | -31.682 .. -30.138 | -31.505 .. -29.779 | PASS |
+| flt_cutoff | 1.8 .. 3.9 kHz | 1.905 .. 3.667 | 1.866 .. 3.588 | 1.850 .. 3.548 | PASS |
+| flt_tune_series | >= 1.3 ratio | 1.382 .. 1.519 | 1.375 .. 1.509 | 1.376 .. 1.511 | PASS |
+| flt_tune_bulk | >= 1.1 ratio | 1.305 .. 1.535 | 1.181 .. 1.325 | 1.182 .. 1.326 | PASS |
+| flt_passband_gain | -2.7 .. -1.9 dB | -2.254 .. -2.187 | -2.253 .. -2.187 | -2.255 .. -2.189 | PASS |
+| flt_supply | <= 160 uA | 74.638 .. 143.895 | 74.644 .. 143.923 | 74.638 .. 143.884 | PASS |
+| flt_stopband_floor | (information) | -55.607 .. -45.403 | -55.384 .. -45.654 | -54.963 .. -45.499 | PASS |
 
 fc = relative cut-off (flt_cutoff); floor = highest |H| from 100 kHz to 10 MHz (flt_stopband_floor).
 
@@ -169,15 +169,24 @@ fc = relative cut-off (flt_cutoff); floor = highest |H| from 100 kHz to 10 MHz (
 | schematic | ll | 85 | s 0 / b 0 | -2.247 | 3.667 | -31.33 | -45.4 | 143.90 |
 | schematic | ll | 85 | s 0.7 / b 0 | -2.209 | 2.414 | -31.59 | -47.9 | 141.91 |
 | schematic | ll | 85 | s 0 / b 0.9 | -2.254 | 2.809 | -31.64 | -47.3 | 143.90 |
-| C-only PEX | tt | 27 | s 0 / b 0 | -2.214 | 2.609 | -31.38 | -50.1 | 106.26 |
-| C-only PEX | tt | 27 | s 0.7 / b 0 | -2.198 | 1.778 | -31.13 | -52.1 | 104.55 |
-| C-only PEX | tt | 27 | s 0 / b 0.9 | -2.226 | 1.978 | -31.38 | -51.8 | 106.26 |
-| C-only PEX | hh | -40 | s 0 / b 0 | -2.187 | 1.840 | -30.70 | -53.9 | 76.17 |
-| C-only PEX | hh | -40 | s 0.7 / b 0 | -2.192 | 1.345 | -30.01 | -55.5 | 74.64 |
-| C-only PEX | hh | -40 | s 0 / b 0.9 | -2.198 | 1.561 | -30.65 | -55.0 | 76.17 |
-| C-only PEX | ll | 85 | s 0 / b 0 | -2.247 | 3.534 | -31.41 | -46.0 | 143.92 |
-| C-only PEX | ll | 85 | s 0.7 / b 0 | -2.209 | 2.363 | -31.62 | -48.4 | 141.94 |
-| C-only PEX | ll | 85 | s 0 / b 0.9 | -2.253 | 2.797 | -31.70 | -47.7 | 143.92 |
+| C-only PEX | tt | 27 | s 0 / b 0 | -2.214 | 2.649 | -31.41 | -49.9 | 106.26 |
+| C-only PEX | tt | 27 | s 0.7 / b 0 | -2.199 | 1.792 | -31.19 | -51.9 | 104.55 |
+| C-only PEX | tt | 27 | s 0 / b 0.9 | -2.227 | 1.999 | -31.43 | -51.5 | 106.26 |
+| C-only PEX | hh | -40 | s 0 / b 0 | -2.187 | 1.866 | -30.78 | -53.7 | 76.17 |
+| C-only PEX | hh | -40 | s 0.7 / b 0 | -2.193 | 1.358 | -30.14 | -55.4 | 74.64 |
+| C-only PEX | hh | -40 | s 0 / b 0.9 | -2.199 | 1.581 | -30.76 | -54.9 | 76.17 |
+| C-only PEX | ll | 85 | s 0 / b 0 | -2.247 | 3.588 | -31.39 | -45.7 | 143.92 |
+| C-only PEX | ll | 85 | s 0.7 / b 0 | -2.210 | 2.378 | -31.61 | -48.0 | 141.94 |
+| C-only PEX | ll | 85 | s 0 / b 0.9 | -2.253 | 2.827 | -31.68 | -47.3 | 143.92 |
+| R+C PEX | tt | 27 | s 0 / b 0 | -2.215 | 2.622 | -31.19 | -49.6 | 106.24 |
+| R+C PEX | tt | 27 | s 0.7 / b 0 | -2.200 | 1.772 | -30.93 | -51.6 | 104.52 |
+| R+C PEX | tt | 27 | s 0 / b 0.9 | -2.228 | 1.978 | -31.18 | -51.2 | 106.24 |
+| R+C PEX | hh | -40 | s 0 / b 0 | -2.189 | 1.850 | -30.48 | -53.4 | 76.17 |
+| R+C PEX | hh | -40 | s 0.7 / b 0 | -2.194 | 1.345 | -29.78 | -55.0 | 74.64 |
+| R+C PEX | hh | -40 | s 0 / b 0.9 | -2.200 | 1.566 | -30.42 | -54.5 | 76.17 |
+| R+C PEX | ll | 85 | s 0 / b 0 | -2.249 | 3.548 | -31.22 | -45.5 | 143.88 |
+| R+C PEX | ll | 85 | s 0.7 / b 0 | -2.211 | 2.349 | -31.43 | -47.8 | 141.89 |
+| R+C PEX | ll | 85 | s 0 / b 0.9 | -2.255 | 2.793 | -31.51 | -47.1 | 143.88 |
 
 ## Tuning (tt 27 C)
 
