@@ -27,7 +27,9 @@ cap_mim_m3_1 28.72 x 28.72 um from the kit generator, extracted C-only by the pr
 
 The MIM devices are extracted alike in every structure (one cap_mim_m3_1 w = l = 28.72 per unit).
 - Magic adds ~0.09 fF/um^2 met4-to-met3 over the capm area that met4 covers (72.5 fF / 802.6 um^2),
-  plus a fringe (~5-6 fF per strap).  Cause: the tech file puts `mimcap` on its own plane (cap1,
+  plus a fringe (~5-6 fF per strap); the tech file's area term is `defaultoverlap allm4 metal4 allm3
+  metal3 84.03` (aF/um^2, style ngspice).  For scale: one unit's MIM value is ~1.66 pF (2 fF/um^2 on
+  (28.72 + 0.15)^2 um^2, blocks.filter.design), so a full plate adds 4.4 %.  Cause: the tech file puts `mimcap` on its own plane (cap1,
   planeorder 12, "purposely put out of order"), so capm does not shield met4 from met3 in extraction.
   In silicon capm lies between met3 and met4 and is on met4's net (via3): over capm the met4-met3
   coupling does not exist (the MIM model's value is the capm-met3 capacitance).  So this part is an
@@ -35,8 +37,9 @@ The MIM devices are extracted alike in every structure (one cap_mim_m3_1 w = l =
   capm is small: 34 um^2 for the 2 x 2 full plates (~3 fF at 0.09 fF/um^2), 2.4 um^2 with straps.
 - Design consequence: reach MIM top plates with narrow met4 straps, not full plates.  The filter's
   C1 (302 units) uses 2 um straps (`placement.C1_STRAP_W`; two via3 columns): met4 covers 7.0 % of
-  capm (check `mim_coupling.met4_cover`, limit 10 %) and Magic's A-OUT capacitance fell from 22.98 pF
-  to 2.72 pF (C-only, the full layout).  A 1.2 um strap would save another ~22 %, not worth fewer vias.
+  capm (check `mim_coupling.met4_cover`, limit 10 %, in tests/test_filter_layout.py) and Magic's A-OUT capacitance fell from 22.98 pF
+  to 2.72 pF (C-only, the full layout; C1 = 502.6 pF).  Post-layout flt_cutoff at hh -40 C: R+C 1.628
+  -> 1.850 kHz, C-only 1.840 -> 1.866 kHz (limit 1.8).  A 1.2 um strap would save another ~22 %, not worth fewer vias.
 - Not fixed in the extraction: the ~2.7 pF left (0.54 % of C1) is still mostly the artefact; removing
   it needs a tech-file change (capm shielding) or a post-processing step in `cpelab.signoff.pex`, not
   done (the amplifier's MIM caps would change, not checked).
