@@ -5,7 +5,8 @@
   (blocks.element.layout_faults) that it catches and LVS cannot (the substrate joins them);
 - pins: a pin-purpose shape (xx/16) with its label for each of IN RET VB DNW, on met1 or met2,
   touching the cell boundary; a planted fault (a pin moved inside) fails;
-- the bulk limiter and R4 drawn in res_xhigh_po_1p41; area within the 0.095 mm^2 design target.
+- the bulk limiter drawn in res_xhigh_po_1p41, R4 as parallel 0p35 segments; area within the 0.095 mm^2
+  design target.
 """
 import klayout.db as db
 import pytest
@@ -67,15 +68,17 @@ def test_pins_on_pin_layers_at_the_edge(ref_gds, tmp_path):
     assert "IN" not in pins_at_edge(bad)
 
 
-def test_limiter_and_r4_drawn_wide_and_area_target(ref_gds):
+def test_limiter_drawn_wide_r4_parallel_and_area_target(ref_gds):
     s = element_sizing()
     assert s.lim is not None and s.lim.model == "res_xhigh_po_1p41"
-    assert {r.name for r in s.res if r.model == "res_xhigh_po_1p41"} == {"R4"}
+    assert all(r.model == "res_xhigh_po_0p35" for r in s.res), "ladder resistors: one device, interdigitated"
+    r4 = next(r for r in s.res if r.name == "R4")
+    assert r4.npar > 1 and r4.nseg == 1, "R4: parallel segments of the common length"
     assert all(r.l >= 10.0 for r in s.res), "every segment long against its contact ends"
     ly = db.Layout()
     ly.read(str(ref_gds))
     names = {c.name for c in ly.each_cell()}
-    assert {"dev_Rlim", "dev_R4"} <= names
+    assert "dev_Rlim" in names
     area = flow.bbox_area_mm2(ref_gds)
     assert area <= AREA_TARGET, f"{area:.4f} mm^2"
 
@@ -112,3 +115,45 @@ def test_centroid_check_sees_a_shifted_row():
     bad = [list(r) for r in rows]
     bad[mid] = sorted(bad[mid], key=lambda r: r[0])      # the middle row regrouped one run per cap
     assert _off(bad), "a regrouped middle row must move a small capacitor's centroid"
+
+
+def _label_sides(gds):
+    """{pin: (edge nearest its label, edges its pin shape touches)} of the element's four pins."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    bb = top.bbox()
+    out = {}
+    for metal in ("met1", "met2"):
+        pin_l, lbl_l = ly.layer(*L[{"met1": "m1_pin", "met2": "m2_pin"}[metal]]), ly.layer(*L[{"met1": "m1_lbl", "met2": "m2_lbl"}[metal]])
+        for t in top.shapes(lbl_l).each():
+            if not t.is_text() or t.text.string not in PINS:
+                continue
+            x, y = t.text.x, t.text.y
+            d = {"left": x - bb.left, "right": bb.right - x, "bottom": y - bb.bottom, "top": bb.top - y}
+            pb = next(s.bbox() for s in top.shapes(pin_l).each() if s.bbox().contains(db.Point(x, y)))
+            touch = {k for k, v in {"left": pb.left == bb.left, "right": pb.right == bb.right,
+                                     "bottom": pb.bottom == bb.bottom, "top": pb.top == bb.top}.items() if v}
+            out[t.text.string] = (min(d, key=d.get), touch)
+    return out
+
+
+def test_pin_labels_nearest_the_edge_their_pin_touches(ref_gds, tmp_path):
+    """A top level (the filter) reads a pin's side from its label: the label must be nearest the edge
+    its pin shape touches.  Planted: the VB pin shape (and label) stretched 30 um down its line."""
+    sides = _label_sides(ref_gds)
+    assert set(sides) == set(PINS)
+    assert all(near in touch for near, touch in sides.values()), sides
+    ly = db.Layout()
+    ly.read(str(ref_gds))
+    top = ly.cell(TOP)
+    pin_l, lbl_l = ly.layer(*L["m2_pin"]), ly.layer(*L["m2_lbl"])
+    t = next(s for s in top.shapes(lbl_l).each() if s.is_text() and s.text.string == "VB")
+    p = next(s for s in top.shapes(pin_l).each() if s.bbox().contains(db.Point(t.text.x, t.text.y)))
+    b = p.bbox()
+    p.box = db.Box(b.left, b.top - 31000, b.right, b.top)
+    t.text = db.Text("VB", db.Trans(t.text.x, b.top - 15500))
+    bad = tmp_path / "vb_long.gds"
+    ly.write(str(bad))
+    near, touch = _label_sides(bad)["VB"]
+    assert near not in touch
