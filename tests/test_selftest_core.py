@@ -66,8 +66,8 @@ def test_reference_lvs(checks):
     r = checks["lvs"]
     assert r["match_unique"] and not r["property_errors"] and not r["pin_mismatch"], r["lines"]
     assert r["pass"] and r["devices"] == []
-    from blocks.amplifier.placement import dummies
-    assert r["dummies"] == dummies()
+    # the amplifier's dummies and the element's RET-tied ones (AVSS in the core), counted exactly
+    assert r["dummies"] == so.expected_dummies()
 
 
 def test_reference_lvs_counts_through_the_blocks(checks):

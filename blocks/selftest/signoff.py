@@ -63,16 +63,52 @@ def _structure() -> tuple:
                          "label": "RREF"}))
 
 
+def element_lvs(source: str = "sizing") -> tuple[Path, dict]:
+    """The element's LVS netlist without its RET-tied dummies, and {model: count removed}.  In the
+    core RET is AVSS, so the element's resistor dummies (both ends and body on RET) become devices
+    with every terminal on AVSS: the layout side loses them with the amplifier's supply-tied dummies
+    (strip_dummies), so the schematic side drops them too -- and the count removed must match."""
+    from blocks.element.netlists import schematic_netlist as elem_sch
+    src = elem_sch(source)
+    out, removed, inside = [], {}, False
+    for ln in src.read_text().replace("\n+", " ").splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == "cpe_element"
+        elif low.startswith(".ends"):
+            inside = False
+        toks = ln.split()
+        if inside and toks and toks[0][0] in "Xx":
+            k = next((i for i, t in enumerate(toks) if t.lower().startswith("sky130_fd_pr__")), None)
+            if k and set(toks[1:k]) == {"RET"}:
+                removed[toks[k].lower()] = removed.get(toks[k].lower(), 0) + 1
+                continue
+        out.append(ln)
+    dst = OUT / "cpe_element_lvs_nodummy.spice"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst, removed
+
+
+def expected_dummies() -> dict:
+    """{model: count} of the devices the core's LVS sets aside: the amplifier's dummies and the
+    element's RET-tied dummies (every terminal on AVSS in the core)."""
+    from blocks.amplifier.placement import dummies
+    out = dict(dummies())
+    for m, n in element_lvs()[1].items():
+        out[m] = out.get(m, 0) + n
+    return out
+
+
 def lvs_netlist(source: str = "sizing") -> Path:
     """The core's LVS netlist after the blocks' own (one file; hd cells through the kit's SPICE)."""
     from cpelab import netlist as xs
     from blocks.amplifier.signoff import schematic_netlist as amp_sch
     from blocks.clocks.clockcell import lvs_netlist as clk_sch
-    from blocks.element.netlists import schematic_netlist as elem_sch
     from . import schematic
     schematic.write()
     core = xs.cached_netlist(schematic.HERE / f"{TOP}.sch", OUT.parent / "netlist_lvs", True)
-    parts = [elem_sch(source), amp_sch(source), clk_sch()]
+    parts = [element_lvs(source)[0], amp_sch(source), clk_sch()]
     text = "\n".join(f"* ---- {p}\n" + p.read_text() for p in parts)
     out = OUT / "selftest_core_lvs.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -189,7 +225,7 @@ class CoreFlow(Flow):
         flat = lvs_gds(gds, work / f"{TOP}_lvs.gds")
         lay_sp = lvs.extract(flat, TOP, work, timeout, self.cell.kit, "extract_hier.tcl")
         try:
-            clean, removed = strip_dummies(lay_sp, TOP, dummies())
+            clean, removed = strip_dummies(lay_sp, TOP, expected_dummies())
         except FlowError as e:
             return {"pass": False, "lines": [str(e)], "devices": [str(e)], "report": lay_sp,
                     "layout_netlist": lay_sp, "dummies": None}
@@ -226,7 +262,6 @@ def exact_counts(gds: Path, lay_sp: Path | None = None, work: Path | None = None
     from blocks.amplifier.placement import dummies
     from blocks.amplifier.signoff import strip_dummies
     from blocks.clocks.clockcell import lvs_netlist as clk_sch
-    from blocks.element.netlists import schematic_netlist as elem_sch
     from cpelab.signoff import lvs
     from .layout import RREF_L
     _late()
@@ -236,11 +271,12 @@ def exact_counts(gds: Path, lay_sp: Path | None = None, work: Path | None = None
     lay_sp = lay_sp or _LAST_LVS.get(str(gds))
     if lay_sp is None:
         v = lvs_gds(gds, work / f"{TOP}_lvs.gds")
-        lay_sp, _ = strip_dummies(lvs.extract(v, TOP, work / "core", 900, CELL.kit, "extract_hier.tcl"), TOP, dummies())
+        lay_sp, _ = strip_dummies(lvs.extract(v, TOP, work / "core", 900, CELL.kit, "extract_hier.tcl"), TOP,
+                                  expected_dummies())
     amp = _subcell_gds(gds, "chopper_ia", work / "amp" / "chopper_ia.gds")
     amp_sp, _ = strip_dummies(lvs.extract(amp, "chopper_ia", work / "amp", 900, CELL.kit), "chopper_ia", dummies())
     want = Counter()
-    for path, top, flat in ((elem_sch(), "cpe_element", False), (clk_sch(), "chop_clk", True),
+    for path, top, flat in ((element_lvs()[0], "cpe_element", False), (clk_sch(), "chop_clk", True),
                             (amp_sp, "chopper_ia", False)):
         for m, e in lvs.summarize(lvs.device_table(path, top, models, flat)).items():
             for k, n in e["sizes"].items():
