@@ -16,25 +16,26 @@ copied GDS), plus the reference resistor RREF, wired in one top cell by `layout.
 
 | item | decision | reason |
 |---|---|---|
-| element | left of the amplifier, top edges aligned, 20 um apart; its IN and VB pins (top edge) face the routing channel | IN reaches INP over a 44 um met3 track: the high-impedance input net stays short and away from the clocks |
+| element | left of the amplifier, top edges aligned, 20 um apart; its IN and VB pins (top edge) face the routing channel | IN reaches INP over a short met3 track in the channel: the high-impedance input net stays short and away from the clocks |
 | element RET | **AVSS** (the substrate), strapped in metal from the element's p-tap guard ring to the amplifier's AVSS | the element's guard ring is its RET and taps the substrate: on a chip RET cannot be anything but the substrate's potential, so the electrode's return is the chip's analog ground |
 | element IN | the amplifier's INP | the electrode the element stands in for feeds the amplifier's input (as the amplifier's "element" source does) |
 | VB, DNW | pins (VB on the top edge, DNW the element's own pin on the left edge) | bulk tuning stays available; DNW must sit at or above the p-well (the bench holds it at 1.8 V as the element's bench does) |
 | RREF | 135 um of res_xhigh_po_0p35 (990 kOhm at tt 27 C) from the TEST pin to INP, in its own p-tap ring strapped to AVSS | the element is capacitive, so INP needs a DC path; RREF and the element form the divider the self-test reads, V(INP)/V(TEST) = Z/(Z + RREF).  990 kOhm is the element's \|Z\| at 1 kHz (930 kOhm at 0.7 V series bias): the divider is most sensitive where RREF ~ \|Z\| |
 | input common mode | VCM = 0.7 V on INN (and INP through RREF) | RET is at 0 V, so the element's series bias is VCM: 0.7 V is the top of its specified series-tuning range (elem_tune_series), and the amplifier keeps its gain there (99.86 at tt 27 C, measured); at 1.2 V the element would be biased outside its range |
 | TEST DC level | VCM + I_gate x RREF (0.9412 V at tt 27 C) | the kit's g5v0d10v5 gate current at 0.7 V is 244 nA over the element's 0.066 mm^2 of gate: across RREF it drops 0.24 V and the DC-coupled x100 amplifier rails (found by the system bench, see below).  The tester sets TEST's DC level (a DC servo on the output in a real self-test); the bench computes it from the element's own netlist at the same corner |
-| clock cell | mirrored (shifter outputs towards the amplifier), **100 um** above the amplifier's top edge and at its far (right) end: 174 um in x from the amplifier's INP pin | its 1.28 MHz logic and 3.3 V edges couple into the substrate and into nearby wires; the input net (1 MOhm source impedance) is the victim.  Both cells have their own guard rings; the distance keeps the clock's substrate currents and the clock tracks away from the input: the clock tracks run in the channel only right of the amplifier's analog pins and never cross INP.  Measured in the C-only extraction (tt build of 2026-12-16): INP couples 1.171 / 1.298 / 1.041 / 1.180 fF to PH1 / PH1B / PH2 / PH2B in the core, the same to 0.001 fF as inside the amplifier cell alone: the core's wiring adds no clock coupling to the input |
+| clock cell | mirrored (shifter outputs towards the amplifier), **100 um** above the amplifier's top edge and at its far (right) end: 174 um in x from the amplifier's INP pin | its 1.28 MHz logic and 3.3 V edges couple into the substrate and into nearby wires; the input net (1 MOhm source impedance) is the victim.  Both cells have their own guard rings; the distance keeps the clock's substrate currents and the clock tracks away from the input: the clock tracks run in the channel only right of the amplifier's analog pins and never cross INP.  Measured in the C-only extraction (build of 2026-12-16 before the element's edge dummies): INP couples 1.171 / 1.298 / 1.041 / 1.180 fF to PH1 / PH1B / PH2 / PH2B in the core, the same to 0.001 fF as inside the amplifier cell alone: the core's wiring adds no clock coupling to the input |
 | demodulator | PHD1 = PH1, PHD1B = PH1B, PHD2 = PH1B, PHD2B = PH1 | the amplifier's benches wire it so (make-before-break on the folded current nodes) |
 | supplies | AVDD/AVSS 3.3 V: amplifier, element ring, RREF ring, clock shifters; DVDD/DVSS 1.8 V: the divider only, on met4 (DVDD to the top edge, DVSS to the right edge) | separate analog and digital supplies, as issue 12 asks; DVSS is not AVSS (the divider sits in its own deep n-well) |
 | pins | met2 pin shapes with labels on the top edge (AVDD AVSS IREF INN OUTP OUTN VB TEST), met2 DNW on the left edge, met3 MCLK/RSTB and met4 DVSS on the right edge, met4 DVDD on the top edge | pins as pin shapes at the edge |
 
-Area: 792.16 x 533.92 um = 0.42295 mm^2 (bounding box; the element 0.0914, the amplifier 0.1176, the
-clock cell 0.0138 mm^2; the rest is the channel and the 100 um clock distance).
+Area: 904.42 x 533.92 um = 0.48289 mm^2 (bounding box, with the element's edge dummies merged from
+main on 2026-12-16; 0.42295 mm^2 before them; the amplifier 0.1176, the clock cell 0.0138 mm^2; the
+rest is the channel and the 100 um clock distance).  datasheet.md holds the figure of its own build.
 
 ## Sign-off of the top (blocks/selftest/signoff.py)
 
 - DRC: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the whole top as built:
-  0 / 0 / 0 / 0 (tt build of 2026-12-16).  Density and fill: not checked (a finished tile only).
+  0 / 0 (feol, beol, offgrid in one KLayout run) on the builds of 2026-12-16 (see datasheet.md).  Density and fill: not checked (a finished tile only).
 - LVS: the LVS view flattens every block into the top except the kit's hd cells (compared at their own
   level with the kit's SPICE, as the clock cell does), removes the blocks' labels (nets are named by
   the core's pins only), Magic extracts with the hd cells as subcircuits, the amplifier's six
@@ -79,8 +80,8 @@ INP probe port that only the error analysis reads.
   probe), from the measurement run and from a short DC-only run (0.2-0.3 ms) that the swapped-clock
   fault uses.
 
-Measured (tt 27 C, C-only extraction, voltage-source clocks, stand-in resistor model, one nominal
-run): |Z| within 0.50 % and phase within 0.69 deg of the element's own bench at 1, 2.5 and 4 kHz
+Measured before the element's edge dummies were merged (tt 27 C, C-only extraction, voltage-source
+clocks, stand-in resistor model, one nominal run; datasheet.md holds the current build's figures): |Z| within 0.50 % and phase within 0.69 deg of the element's own bench at 1, 2.5 and 4 kHz
 (rows selftest_z_mag <= 3 %, selftest_z_phase <= 2 deg); amplifier offset 0.67 uV (row
 selftest_offset <= 20 uV).  Two clock wires swapped in the layout: outputs stuck at 3.3 V, offset
 -26.7 mV: fails.  The datasheet holds the figures of its own run.
