@@ -107,7 +107,7 @@ def test_structure(gds, gds_problem):
         fail(f"structure check not run: {gds_problem}")
     probs = FLOW.check_structure(gds)
     if probs:
-        fail("structure check (guard rings): " + "; ".join(p.replace(" encloses the element", "") for p in probs))
+        fail("structure check (guard rings): " + "; ".join(probs))
 
 
 def test_common_centroid(gds, gds_problem):
