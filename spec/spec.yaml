@@ -18,7 +18,7 @@ rows:
     unit: deg
     kind: limit
     status: confirmed
-    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
+    condition: "1-100 kHz; series bias 0 and 0.7 V; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C; 50 mV drive"
     reason: "Four sections over the widened design band (830 Hz-246 kHz, 2.5 decades, covering the tuning shift and the resistor corners) reach 2.5 deg of design ripple at 0.075 mm^2 of gate; the remaining 1.5 deg covers device corners, temperature and layout parasitics."
     limit_sg13g2: {min: -49.0, max: -41.0}
     condition_sg13g2: "IHP SG13G2 (cornerMOShv/cornerRES): 1-100 kHz; series bias 0 and 0.7 V, bulk 0 and 0.9 V (VB through 10 kOhm, AC-grounded to RET by 1 uF); ISO 1.2 V; mos tt ss ff sf fs with res_typ, res_bcs (rlo) and res_wcs (rhi) with mos_tt; -40/27/85 C"
@@ -31,7 +31,7 @@ rows:
     unit: nF/s^0.5
     kind: limit
     status: added
-    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "geometric mean of 1/(|Z| w^0.5) over 1-100 kHz; 0 V series and bulk bias; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "The brief gives Ca without a tolerance.  Ca scales as R^(a-1) C^a: res_xhigh_po +-15 % (hh/ll) gives -+7.8 %, Cgg corners +-2 % give +-1 %, the ladder's own Ca ripple about +-4 %; +-15 % covers their sum."
     revision:
       limit: {min: 8.5, max: 11.8}
@@ -48,7 +48,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "Scaling every ladder capacitance by k scales Ca by k^a.  The kit's nfet_g5v0d10v5 Cgg rises from 1.289 to 2.641 fF/um^2 between 0 and 0.7 V (tb/cgg.spice, tt 27 C), k = 2.05, so Ca can rise by at most 2.05^0.5 = 1.43; the brief's 1.5 would need k = 2.25, which the 5 V gate oxide does not give.  1.35 leaves room for the corner spread of k and the ladder's Ca ripple."
     limit_sg13g2: {min: 1.5}
     condition_sg13g2: "IHP SG13G2: Ca(0.7 V)/Ca(0 V), geometric means over 1-100 kHz; bulk 0 V; all seven corners and -40/27/85 C"
@@ -61,7 +61,7 @@ rows:
     unit: ratio
     kind: limit
     status: revised
-    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (amplifier input and routing); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
+    condition: "Ca(0.9 V)/Ca(0 V) over 1-100 kHz; 0.9 V on the VB pin driven from a 50 Ohm source, no capacitor on VB (the bulk current limiter is in the block); 1 pF at IN (max(1 pF, the amplifier's measured input capacitance + 60 fF routing estimate): the amplifier's INP presents 0.53 pF on its schematic and 0.68 pF after C-only extraction, tt 27 C, blocks.element.amp_load); res_xhigh_po tc from its model card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C"
     reason: "'Measurable' made a number: a 10 % change is more than twice the ladder's own Ca ripple (about +-4 %), so an impedance analyser sees it at every frequency of the band.  The forward-biased p-well clamps near 0.5 V through 10 kOhm, where Cgg is about 1.65x its 0 V value; k^0.5 then gives about 1.28."
     limit_sg13g2: {min: 1.10}
     condition_sg13g2: "IHP SG13G2: Ca(0.9 V)/Ca(0 V) over 1-100 kHz; bulk through 10 kOhm, AC-grounded to RET by 1 uF; series 0 V; all seven corners and -40/27/85 C"
@@ -74,7 +74,7 @@ rows:
     unit: uA
     kind: limit
     status: added
-    condition: "0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN; series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C)"
+    condition: "0.9 V on the VB pin from a 50 Ohm source, no capacitor on VB: the block's own limiter (res_xhigh_po_1p41) sets the current; 1 pF at IN (the amplifier's measured input capacitance plus routing is below 1 pF, blocks.element.amp_load); series bias 0 V; DNW 1.8 V; tt ss ff sf fs hh ll; -40/27/85 C (largest at 85 C)"
     reason: "The bulk terminal forward-biases the p-well to source/drain junctions (several mA per 20x20 um finger at 0.9 V without a resistor).  10 kOhm bounds the current by 0.9 V/10 kOhm = 90 uA and the power to 81 uW."
     limit_sg13g2: {max: 100.0}
     condition_sg13g2: "IHP SG13G2: 0.9 V at the bulk terminal through the 10 kOhm current-limit resistor; all seven corners; -40/27/85 C"
@@ -312,6 +312,16 @@ rows:
     status: added
     condition: "ngspice .noise at OUT; res_xhigh_po body noise on (noisy=1, blocks/element/README.md); source 50 Ohm; tt 27 C"
     reason: "Phase C: no output capacitor; the output noise is the resistors' (R1, R2, Rbias mirrored) and the follower's, shaped by the section, plus a flat floor above ~200 kHz where the buffer's output resistance sets the stop band (the contributions are not separated by the bench); printed, not judged.  (Phase B: kT/(Cb+CL) of the output pole, 19 uV rms.)"
+  - id: flt_stopband_floor
+    block: filter
+    quantity: stop-band attenuation above 100 kHz (highest |H| from 100 kHz to 10 MHz)
+    brief: "(information)"
+    limit: {}
+    unit: dB
+    kind: info
+    status: added
+    condition: "as flt_slope (source DC 0 and 0.7 V, bulk 0.9 V; VDD 3.3 V; load 1 pF; source 50 Ohm; tt ss ff sf fs hh ll, -40/27/85 C); the highest |H| of the AC sweep (40 points/dec) from 100 kHz to 10 MHz"
+    reason: "A low-pass is specified by its stop-band attenuation as well as its slope, and this section has a floor the slope row does not see: C1 couples IN through R1 into the buffer's output resistance, so above ~200 kHz |H| stops falling at about Rout/R1 (slope 0.1-1 MHz -1.4..-4.4 dB/dec, 0.4-4 MHz about 0, datasheet table).  The row states where the stop band ends for a user (e.g. an ADC's anti-alias filter): measured -55.6..-45.4 dB over all corners, temperatures and bias points (long datasheet; the highest at ll 85 C, 0 V, where the cut-off is highest), -55.5..-46.0 dB after C-only extraction (tt 27 / hh -40 / ll 85 C).  Information, not judged: the issue specifies only the slope over a decade, and a limit would set the buffer's current (Rout ~ 1/gm; a lower floor needs more than the 110 uA of flt_supply or another output stage), a choice for the course lead, not a pass.  A 1.29x resistor error moves the cut-off by 0.78 (inside flt_cutoff's corner spread, its reason) and this floor by about 2 dB (Rout/R1): neither row catches it; the sign-off's LVS does (tests/test_filter_layout.py)."
   - id: clk_f_chop
     block: clocks
     quantity: chopping frequency (PH1/PH2 repetition rate)
@@ -412,3 +422,43 @@ rows:
     status: added
     condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
     reason: "Issue 12: supply current after extraction; same limit as amp_supply."
+  - id: selftest_area
+    block: selftest
+    quantity: layout area of the self-test core
+    brief: "(information; issue 12)"
+    limit: {}
+    unit: mm^2
+    kind: info
+    status: added
+    condition: "bounding box of the selftest_core cell (blocks/selftest/layout.py): element, amplifier, clock cell, RREF, routing channel and edge pins"
+    reason: "Issue 12 asks for areas in the datasheet; no area limit was given for the core."
+  - id: selftest_offset
+    block: selftest
+    quantity: amplifier input offset inside the extracted core, nominal
+    brief: "<= 20 uV"
+    limit: {max: 20.0}
+    unit: uV
+    kind: limit
+    status: added
+    condition: "|output DC / 100 - DC across the amplifier's inputs (INP probe port of the extraction view)|, one nominal run (no mismatch), tt 27 C 3.3 V, C-only extraction of the core without the clock cell, its four phases from voltage sources on the CK ports (CI) or the clock block's model (long form); TEST at its DC level (VCM + element gate current x RREF), INN at VCM = 0.7 V; window 0.2-0.3 ms (offset run) or 1-3 ms (system run); outputs' common mode off VCM by > 0.1 V counts as a failed (infinite) offset"
+    reason: "Issue 12: two clock wires swapped in the layout (demodulator mis-phased) must fail the offset check after extraction.  Same limit as amp_offset (|mean| + 3 sigma over mismatch); a nominal run has no mismatch, so a correct core lies far inside it (0.7-0.8 uV measured) and a mis-phased one far outside (tens of mV, outputs stuck)."
+  - id: selftest_z_mag
+    block: selftest
+    quantity: self-test |Z| error against the element's own figure
+    brief: "(issue 12: within a stated error)"
+    limit: {max: 3.0}
+    unit: "%"
+    kind: limit
+    status: added
+    condition: "max over 1, 2.5, 4 kHz of | |Z| from the amplifier's output / |Z| of the element's own bench (tb/ztune.spice, schematic, series bias 0.7 V, bulk 0 V, kit resistor model) - 1 |; system bench (blocks/selftest/system.py): C-only extracted core, three 3 mV tones on TEST through RREF, lock-in over 1-3 ms, Z = RREF H / (1 - H), H = Vo / (G(f) Vt) with G(f) calibrated by the same tones on INN; RREF its model value at the corner; CI: tt 27 C, voltage-source clocks, stand-in resistor model"
+    reason: "Issue 12 asks for the element's |Z| within a stated error.  Budget: extraction of the element against its schematic bench (its own C-only Ca shift is +1.6 % at tt 27 C), the ladder's settling after the tones start (0.6 % at 1 kHz after 1 ms, measured on the schematic-level core), the stand-in resistor model in the core against the kit model in the reference (< 0.3 %), the calibration's own error (lock-in, element nonlinearity at 3 mV: < 0.1 %): 2.6 %, rounded to 3 %.  RREF's absolute value is calibrated (its model value at the corner); without it the +-15 % resistor corner spread goes straight into |Z| (README)."
+  - id: selftest_z_phase
+    block: selftest
+    quantity: self-test phase error against the element's own figure
+    brief: "(issue 12: within a stated error)"
+    limit: {max: 2.0}
+    unit: deg
+    kind: limit
+    status: added
+    condition: "max over 1, 2.5, 4 kHz of |phase of Z from the amplifier's output - phase of the element's own bench|; same bench and conditions as selftest_z_mag"
+    reason: "Issue 12 asks for the element's phase within a stated error.  Budget: ladder settling after 1 ms (0.4 deg at 1 kHz), extraction (< 0.5 deg), calibration residual (< 0.3 deg), lock-in and nonlinearity (< 0.1 deg): 1.3 deg, rounded to 2 deg.  Without the G(f) calibration the amplifier's own lag (3-12 deg at 1-4 kHz) fails it."

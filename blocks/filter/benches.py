@@ -42,8 +42,9 @@ KEEP = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 SLOPE_BAND = (10e3, 100e3)       # phase C: the top decade of the element's specified band (1-100 kHz)
 NEAR_BAND = (100e3, 1e6)         # information: above the element's band
 ELEM_BAND = (10e3, 100e3)        # the top decade of the element's specified band (= SLOPE_BAND)
-HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; the lab-07 cascade is judged there)
+HF_BAND = (400e3, 4e6)           # phase B's fitted decade (information; phase B's cascade was judged there)
 F_PASS = 100.0
+STOP_BAND = (100e3, 10e6)        # flt_stopband_floor: highest |H| from 100 kHz to the sweep's end
 
 
 def vb_drive(k: str = "") -> tuple[str, str]:
@@ -68,7 +69,8 @@ def vb_drive(k: str = "") -> tuple[str, str]:
     raise spice.SimulationError(f"the element's corner bench has neither RVB nor CDEC: {sorted(p)}")
 
 
-FIXED = dict(VDD=3.3, CL="1p", RSRC=50, VBDRIVE=vb_drive()[0])
+FIXED = dict(VDD=3.3, CL="1p", RSRC=50, VBDRIVE=vb_drive()[0],
+             SOLVER="* default solver")    # ".option klu" for an extracted netlist (blocks.filter.postlayout)
 TT = (("tt", 27),)
 SHORT = (("tt", 27), ("hh", -40), ("ll", 85))
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "hh", "ll")
@@ -104,6 +106,14 @@ def slope(f, g, band):
     return float(np.polyfit(np.log10(f[m]), g[m], 1)[0])
 
 
+def stopband_floor(f, g, band=STOP_BAND) -> float:
+    """Highest |H| (dB) over the stop band `band` (flt_stopband_floor)."""
+    m = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if m.sum() < 10:
+        raise spice.SimulationError(f"stop band {band} has only {m.sum()} points in the sweep")
+    return float(g[m].max())
+
+
 def measure_h(f, h) -> dict:
     g = 20 * np.log10(np.abs(h))
     ph = np.degrees(np.unwrap(np.angle(h)))
@@ -113,6 +123,7 @@ def measure_h(f, h) -> dict:
             "slope": slope(f, g, SLOPE_BAND), "slope_near": slope(f, g, NEAR_BAND),
             "slope_elem": slope(f, g, ELEM_BAND), "slope_hf": slope(f, g, HF_BAND),
             "att_100k": float(np.interp(5.0, np.log10(f), g)),
+            "floor_db": stopband_floor(f, g),
             "phase_1M": float(np.interp(6.0, np.log10(f), ph))}
 
 
@@ -183,7 +194,7 @@ def _pt(vser, vbulk, label=None):
 
 
 PROBES = {"VX": "v(x1.x)", "VY": "v(x1.a)"}     # internal nodes of the SK schematic netlist (X, A)
-PROBES_CASCADE = {"VX": "v(x1.x)", "VY": "v(x1.y)"}   # the phase-B cascade (lab 07)
+PROBES_CASCADE = {"VX": "v(x1.x)", "VY": "v(x1.y)"}   # the phase-B cascade
 AC = Bench("ac", TB / "ac.spice", points=tuple((n, {"VSER": s, "VBULK": b}) for n, s, b in CASES),
            conditions=SHORT, params={**FIXED, **PROBES}, expect=("h.dat", "dc.dat"), timeout=180, keep=KEEP,
            rows=("flt_slope", "flt_cutoff", "flt_tune_series", "flt_tune_bulk", "flt_passband_gain", "flt_supply"),
@@ -269,7 +280,7 @@ def ac_job(corner="tt", temp=27, vser=0.0, vbulk=0.0, fault=None, ra_factor=1.29
     planted-fault variant."""
     dut = filter_netlist(d, fault, ra_factor)
     label = f"s{vser:g}_b{vbulk:g}{'_' + fault if fault else ''}{'_full' if full_lib else ''}"
-    if isinstance(d, Design):          # the phase-B cascade (lab 07): its own internal node names
+    if isinstance(d, Design):          # the phase-B cascade: its own internal node names
         params = {**PROBES_CASCADE, **params}
     b = AC.with_(points=((label, {"VSER": vser, "VBULK": vbulk, **params}),), conditions=((corner, temp),))
     j = b.jobs(dut=dut, tag=tag)[0]
