@@ -351,7 +351,9 @@ def gain_figures(d: dict, t0=T_SETTLE, t1=T_SETTLE + 1e-3) -> dict:
             "idd_uA": -1e6 * wmean(t, d["idd"], t0, t1),
             "idvdd_uA": -1e6 * wmean(t, d["iddd"], t0, t1),
             "zin_Mohm": abs(vi / ii) / 1e6 if abs(ii) > 0 else float("inf"),
-            "vo_cm": wmean(t, d["voc"], t0, t1) / 2}
+            "vo_cm": wmean(t, d["voc"], t0, t1) / 2,
+            "out_mean_V": ((wmean(t, d["voc"], t0, t1) + wmean(t, d["vod"], t0, t1)) / 2,
+                           (wmean(t, d["voc"], t0, t1) - wmean(t, d["vod"], t0, t1)) / 2)}
 
 
 def cm_figures(d: dict, vcm_amp: float, t0=T_SETTLE, t1=T_SETTLE + 1e-3, f=F_SIG) -> dict:

@@ -48,7 +48,11 @@ KIT_FALLBACK = ("kit res_xhigh_po expression jumped to a non-physical solution (
 
 
 def _nonphysical(r: dict) -> bool:
-    return abs(r["vo_cm"] - b.VCM) > 0.1
+    """Outputs' common mode off by > 0.1 V, an output's mean outside the supplies by > 0.3 V, or the
+    supply current flowing back into AVDD."""
+    outs = r.get("out_mean_V", ())
+    return (abs(r["vo_cm"] - b.VCM) > 0.1 or any(v < -0.3 or v > 3.9 for v in outs)
+            or r.get("idd_uA", 1.0) < 0)
 
 
 def _standin_rerun(job: b.Job, times) -> Path:
@@ -124,11 +128,19 @@ def psrr(seeds, corner="tt", temp=27.0, vdd=3.3, amp=None, times=None, tag="psrr
             for g in groups]
     wds = b.run_jobs(jobs, times=times)
     res = []
-    for g, wd in zip(groups, wds):
+    for g, wd, job in zip(groups, wds, jobs):
         for s in g:
             d = b.read(wd / f"p_{s}.dat", TSTOP)
             t = d["t"]
             r = {"seed": s, "corner": corner, "temp": temp}
+            chk = {"vo_cm": b.wmean(t, d["voc"], b.T_SETTLE, TSTOP) / 2, "idd_uA": -1e6 * b.wmean(t, d["idd"], b.T_SETTLE, TSTOP)}
+            if _nonphysical(chk) and not (job.linear_r if job.linear_r is not None else b.LINEAR_R):
+                import dataclasses
+                one = dataclasses.replace(job, tag=f"{job.tag}_s{s}", run=b.tran(TSTOP, "p.dat", b.VEC, seeds=[s]),
+                                          expect=(f"p_{s}.dat",))
+                d = b.read(_standin_rerun(one, times) / f"p_{s}.dat", TSTOP)
+                t = d["t"]
+                r.update(fallback=KIT_FALLBACK, kit_run=chk)
             for name, f in (("avdd", b.F_SIG), ("avss", 2 * b.F_SIG)):
                 a = abs(b.lockin(t, d["vod"], f, b.T_SETTLE, TSTOP)) / b.GAIN_NOM
                 r[f"psrr_{name}_dB"] = float(-20 * np.log10(max(a / RIPPLE, 1e-15)))

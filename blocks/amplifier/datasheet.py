@@ -323,7 +323,9 @@ def figures(r: dict) -> dict:
         "fallbacks": ([f"gain {x['corner']} {x['temp']:g} C {x['vdd']:g} V (kit run: gain {x['kit_run']['gain']:.3f}, "
                        f"outputs' common mode {x['kit_run']['vo_cm']:.3f} V)" for x in g if x.get("fallback")]
                       + [f"Monte Carlo {x['src']} seed {x['seed']} (kit run: outputs' common mode {x['kit_run']['vo_cm']:.3f} V)"
-                         for x in r["mc"] + r["mc_el"] + r.get("mc50", []) if x.get("fallback")]),
+                         for x in r["mc"] + r["mc_el"] + r.get("mc50", []) if x.get("fallback")]
+                      + [f"PSRR seed {x['seed']} (kit run: outputs' common mode {x['kit_run']['vo_cm']:.3f} V, I(AVDD) "
+                         f"{x['kit_run']['idd_uA'] / 1e3:.1f} mA)" for x in r.get("psrr", []) if x.get("fallback")]),
         "amp_settling": max(x["t_settle_us"] for x in r["startup"]),
         "bias_settling": max(x["t_bias_us"] for x in r["startup"]),
     }

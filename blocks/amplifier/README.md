@@ -126,63 +126,33 @@ seed 23, ideal clocks, `build/amplifier/ripple.py`-style runs recorded here):
   path; neither is worth it for a synchronous readout.  The datasheet states this (section
   "Ripple at f_chop").
 
-## Measured (long form, `datasheet.md`; voltage-source clocks)
-`datasheet.md` as committed is the phase-A long-form run (constant-value resistor stand-in,
-voltage-source clocks); the table below is that run.  Phase B re-ran the long form with the kit's
-res_xhigh_po model (next section) and the clock-block set (`clockset.md`).
+## Measured (long form, `datasheet.md`, 2026-12-16): clock block driving the switches (judged) and voltage-source clocks
+Kit res_xhigh_po model; tt 27 C 3.3 V unless stated; three runs repeated with the stand-in because
+the kit expression jumped to a non-physical solution (gain sf 27 C 3.3 V; Monte Carlo seed 2;
+PSRR seed 4: see 'Operating point'); no stuck state in any run.
 
-| figure | value | corner / conditions | runs |
+| figure | clock block | voltage-source clocks | conditions / runs |
 |---|---|---|---|
-| gain at 1 kHz | 99.827 .. 99.890 (error -0.110 .. -0.173 %) | tt ss ff sf fs x -40/27/85 C x 3.0/3.3/3.6 V | 45 |
-| offset, 1 kOhm | mean 0.47, sigma 2.74, |mean| + 3 sigma 8.69 uV (worst -7.31) | tt 27 C 3.3 V | seeds 1-30 |
-| offset, element source | mean -0.92, sigma 3.82, |mean| + 3 sigma 12.39 uV | tt 27 C 3.3 V | seeds 1-30 |
-| in-band noise, 1 kOhm | 29.8 nV/rtHz (amplifier 25.3, resistors 15.1, source 4.1); a previous identical run: 32.3 | tt 27 C, 100 ms transient | 1 each |
-| static noise, same band | 90.2 nV/rtHz (.noise); floor 26.8 nV/rtHz, 1/f corner 3.2 kHz | tt 27 C | 1 |
-| noise, element source | 179.7 nV/rtHz at 1 kHz | tt 27 C | 1 |
-| CMRR 1 kHz / 50 Hz | worst 102.9 dB / worst 130.9 dB | tt 27 C 3.3 V | seeds 1-30 / 1-6 |
-| PSRR AVDD 1 kHz / AVSS bounce 2 kHz | worst 96.1 dB / 99.0 dB | tt 27 C 3.3 V | seeds 1-30 |
-| AVDD current | 110.4 uA at 85 C (max 110.6 uA over the 45 corner runs) | all | 45 |
-| input impedance 1 kHz | 514 MOhm differential | tt 27 C 3.3 V | 1 |
-| -3 dB bandwidth | 20 kHz | tt 27 C, static .ac | 1 |
-| output ripple at 10 kHz | up to 252 mV peak (Monte Carlo worst); 0.03 mV on the nominal netlist | tt 27 C | seeds 1-30 |
-| start-up | outputs settled within 95 us after the ramp end or clock start; no stuck state | 10 us and 1 ms ramps, clocks before/after | 4 |
+| gain at 1 kHz | 99.825 (sf 85 C 3.0 V) .. 99.886 (fs -40 C 3.6 V) | 99.830 .. 99.887 | 5 corners x 3 temps x 3 supplies, 45 runs each |
+| offset, 1 kOhm, |mean| + 3 sigma | 9.39 uV (mean -0.83, sigma 2.85, worst -6.34) | 8.70 uV (mean 0.47, sigma 2.75) | seeds 1-30 |
+| offset, element source | 18.9 uV (seeds 1-6) | 21.9 uV (seeds 1-30) | information |
+| CMRR 1 kHz, worst | 103.0 dB (seed 30) | 102.5 dB | seeds 1-30 |
+| PSRR AVDD 1 kHz / AVSS 2 kHz, worst | 93.6 / 90.2 dB (seed 8) | not re-run (earlier: 96.1 / 99.0 dB, 30 seeds) | seeds 1-10 |
+| noise 100 Hz-1 kHz (judged, with resistors 15.0 and source 4.1) | 30.8 nV/rtHz (amplifier devices 26.5; records 28.3 / 24.8 / 26.4) | 34.8 (devices 31.1; records 30.2 / 28.7 / 34.1) | 3 x 25 ms records each |
+| noise, element source | 188.1 nV/rtHz | 188.8 | information |
+| supply at 85 C, worst | 110.72 uA (I(AVDD) incl. shifters + 0.30 uA divider) | 110.41 uA (no clock domain) | 5 corners at 3.3 V |
+| input impedance | 490 MOhm | 514 MOhm | nominal |
+| ripple at 10 kHz | 319 mV (MC worst, seed 8); 0.18 mV nominal | 250 mV; 0.03 mV nominal | seeds 1-30 |
+| start-up | outputs settled <= 105 us; VBP within 1 mV 552-592 us | (earlier: 95 us) | 10 us / 1 ms ramps, clocks before/after |
+| fast divider vs transistor-level divider | worst edge difference 0.41 ns (ff), all 15 agree (tol 0.5 ns) | | 5 FET corners x 3 temps, DVDD 1.8 V |
 
-### Long form with the kit's resistor model (phase B, voltage-source clocks)
-Run of `python -m cpelab.blocks amplifier datasheet --long` (kit res_xhigh_po model) stopped by hand
-after the gain, 1 kOhm and element Monte Carlo benches, to free the simulators for the clock-block
-set; figures computed from its work folders (build/amplifier/bench/):
-| figure | value | corner / conditions | runs |
-|---|---|---|---|
-| gain at 1 kHz | 99.828 .. 99.890 (worst error -0.172 %) | tt ss ff sf fs x -40/27/85 C x 3.0/3.3/3.6 V | 45 |
-| offset, 1 kOhm | mean 0.46, sigma 2.75, |mean| + 3 sigma 8.70 uV (worst -7.34) | tt 27 C 3.3 V | seeds 1-30 |
-| offset, element source | mean -0.95, sigma 3.77, |mean| + 3 sigma 12.26 uV (worst 10.30) | tt 27 C 3.3 V | seeds 1-30 |
-| CMRR 1 kHz | worst 102.5 dB (seed 14); element source 88.4 dB (seed 27) | tt 27 C 3.3 V | seeds 1-30 |
-| AVDD current | 110.4 uA at 85 C 3.3 V (max 110.6 uA over the 45 runs) | all | 45 |
-| output ripple at 10 kHz | up to 250 mV peak (seed 23); element source 239 mV (seed 24) | tt 27 C | seeds 1-30 |
-
-Operating-point finding (kit model only): in that run 4 of the 45 gain runs (sf 85 C 3.0 V, sf 27 C
-3.0 V, sf -40 C 3.6 V, tt -40 C 3.6 V) and 3 of the 60 Monte Carlo runs (1 kOhm seed 13, element
-seeds 7 and 28) started from a non-physical DC solution found by gmin stepping: R2 string nodes
-at -634 V, outputs at 2.9 / 4.0 V on a 3.0 V supply, mA flowing into AVDD (the kit expression's
-|V| and substrate terms make the unit's resistance fall far outside its range; the stand-in, a plain
-resistor, never did this).  The outputs then never moved (gain 0.00, output common mode 3.5-4.8 V),
-so the gain row and the stuck-output check flagged them.  An operating point by source stepping
-(`.option gminsteps=0` in tb/chopped.spice, noise.spice, ac_rej.spice: the supplies ramp as at
-power-up) finds the physical state in every one of them: gain 99.828 / 99.859 / 99.887 / 99.889 (same order),
-offsets 1.158 / 0.302 / -2.792 uV (same order); those are the values in the table.  The start-up bench (real
-supply ramps) never showed a stuck state, which is the physical check.
-
-The transient-noise figure is not reproducible to the digit: two long-form runs with the same
-`setseed 5` gave 32.3 and 29.8 nV/rtHz (trnoise's random sequence differed between the runs), so
-read it as +-10 %.  The offset figure of the CI form (seeds 1-8) was 12.3 uV: with 8 samples the
-sigma estimate is loose.
-
-Run times (wall, 3 simulators in parallel on the shared machine with load ~15-20, so inflated):
-long form 829 s in total; one chopped 1.2 ms run 5-12 s; a Monte Carlo process of 10 seeds 67-92 s
-(element source 67 s, 1 kOhm 92 s); PSRR 10 seeds 53 s; 50 Hz CMRR 2 seeds x 20 ms 214 s; noise
-transients 100 ms: chopped 262 s, static 206 s; static .noise 1.4-3.5 s; start-up runs 5-12 s.
-Tests (`tests/test_amp_*`, 25 tests) under `taskset -c 0,1`: 244 s and 320 s wall in two runs
-(the short-form datasheet fixture 162-195 s of it), on the loaded machine.
+The noise with the clock block (30.8) and with voltage-source clocks (34.8) differ by less than the
+spread of single records (24.8-34.1): the clock block does not raise the in-band noise.  The larger
+nominal ripple with the clock block (0.18 vs 0.03 mV) is the shifters' supply current through the
+package model; the 10 kHz ripple is outside the band and rejected by the whole-period readout.
+Run times (wall, machine shared with up to 7 other sessions, load 10-15, inflated): long form with
+the clock block about 70 min on 3+1 simulators; the voltage-source column about 25 min on 4; one
+1.2 ms clock-block gain run (kit resistor) 40-90 s, 25.2 ms noise record ~25 min.
 
 ## Planted faults (tests/test_amp_faults.py), tt 27 C 3.3 V
 - Demodulator a quarter period late: gain 35.2 (row 99-101 fails); Monte Carlo seeds 1-3: the
