@@ -158,3 +158,66 @@ def install(ns: dict, *, lab: str, flow, reference: Path, build_wall_s: float = 
     ns.update(pytest_addoption=pytest_addoption, pytest_configure=pytest_configure,
               pytest_sessionstart=pytest_sessionstart, folder=folder, work=work, gds=gds,
               gds_problem=gds_problem, results=results)
+
+
+# ---- the checks both layout graders (labs 03 and 05) word the same way ----
+
+def value(r, what):
+    """A check's result from the `results` fixture, or a failure naming why it could not run."""
+    if isinstance(r, Exception):
+        fail(f"{what} could not run: {r}")
+    return r
+
+
+def check_drc(results):
+    """test_drc_magic / test_drc_klayout: fail with the error count and the rule summary."""
+    def run(key, what, why_file, deck):
+        n = value(results[key], what)
+        if n:
+            why = (results["work"] / why_file).read_text()
+            fail(f"{what} ({deck}): {n} errors; by rule:\n{why[:1500]}")
+    return run
+
+
+def drc_magic(results):
+    check_drc(results)("magic", "Magic DRC", "drc_magic/drc_why.txt", "drc(full)")
+
+
+def drc_klayout(results):
+    check_drc(results)("klayout", "KLayout DRC", "drc_klayout/klayout_drc_summary.txt",
+                       "sky130A_mr.drc feol/beol/offgrid")
+
+
+def lvs(results, pin_hint: str, show_dummies: bool = False):
+    """test_lvs: fail with why (uniqueness, properties, pins, black box, device totals) and netgen's
+    own account of what differs; show_dummies names the supply-tied devices that were set aside."""
+    from .grading import netgen_details
+    r = value(results["lvs"], "LVS")
+    if r["pass"]:
+        return
+    why = []
+    if not r["match_unique"]:
+        why.append("circuits do not match uniquely")
+    if r["property_errors"]:
+        why.append("property errors (a device size differs from the sizing)")
+    if r["pin_mismatch"]:
+        why.append(f"pin matching failed ({pin_hint})")
+    if r["blackbox"]:
+        why.append("a cell of yours was treated as a black box")
+    why += r.get("devices", [])       # totals of W x m per model and L that differ (exact=False)
+    try:
+        details = netgen_details(Path(r["report"]).read_text(errors="replace"))
+    except OSError:
+        details = []
+    fail(f"LVS failed: {'; '.join(why)}."
+         + (" What differs: " + "; ".join(details) + "." if details else "") + (f" Dummies set aside (every terminal on AVDD or AVSS): {r.get('dummies')}." if show_dummies else "")
+         + f" Report: {r['report']}")
+
+
+def pins_at_edge(gds, top: str, pins):
+    from .signoff.pins import pins_at_edge as found_at_edge
+    found = found_at_edge(gds, top)
+    missing = [p for p in pins if p not in found]
+    if missing:
+        fail(f"pins {missing}: each pin needs a pin-purpose shape (met1 68/16, met2 69/16, ...) on drawn "
+             f"metal with its label (68/5, 69/5, ...) on it, touching the cell boundary (prBoundary 235/4)")

@@ -7,23 +7,15 @@ hh -40 C and ll 85 C, elem_area from the bounding box (blocks.element.postlayout
 Run:  pytest labs/03 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
       'reference' grades blocks/element/layout).
 """
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from blocks.element.block import FLOW as flow
-from cpelab.grading import netgen_details
+from cpelab import layout_lab as ll
 
 
-def fail(msg):
-    pytest.fail(msg, pytrace=False)
-
-
-def _value(r, what):
-    if isinstance(r, Exception):
-        fail(f"{what} could not run: {r}")
-    return r
+fail = ll.fail
 
 
 def test_top_cell_and_labels(gds, gds_problem):
@@ -48,47 +40,19 @@ def test_top_cell_and_labels(gds, gds_problem):
 
 
 def test_drc_magic(results):
-    n = _value(results["magic"], "Magic DRC")
-    if n:
-        why = (results["work"] / "drc_magic" / "drc_why.txt").read_text()
-        fail(f"Magic DRC (drc(full)): {n} errors; by rule:\n{why[:1500]}")
+    ll.drc_magic(results)
 
 
 def test_drc_klayout(results):
-    n = _value(results["klayout"], "KLayout DRC")
-    if n:
-        why = (results["work"] / "drc_klayout" / "klayout_drc_summary.txt").read_text()
-        fail(f"KLayout DRC (sky130A_mr.drc feol/beol/offgrid): {n} errors; by rule:\n{why[:1500]}")
+    ll.drc_klayout(results)
 
 
 def test_lvs(results):
-    r = _value(results["lvs"], "LVS")
-    if not r["pass"]:
-        why = []
-        if not r["match_unique"]:
-            why.append("circuits do not match uniquely")
-        if r["property_errors"]:
-            why.append("property errors (a device size differs from the sizing)")
-        if r["pin_mismatch"]:
-            why.append("pin matching failed (is the p-well isolated? are IN RET VB DNW labelled?)")
-        if r["blackbox"]:
-            why.append("a cell of yours was treated as a black box")
-        why += r.get("devices", [])       # totals of W x m per model and L that differ (lvs_exact, exact=False)
-        try:
-            details = netgen_details(Path(r["report"]).read_text(errors="replace"))
-        except OSError:
-            details = []
-        fail(f"LVS failed: {'; '.join(why)}."
-             + (" What differs: " + "; ".join(details) + "." if details else "") + f" Report: {r['report']}")
+    ll.lvs(results, "is the p-well isolated? are IN RET VB DNW labelled?")
 
 
 def test_pins_at_edge(gds):
-    from cpelab.signoff.pins import pins_at_edge
-    found = pins_at_edge(gds, flow.TOP)
-    missing = [p for p in ("IN", "RET", "VB", "DNW") if p not in found]
-    if missing:
-        fail(f"pins {missing}: each pin needs a pin-purpose shape (met1 68/16, met2 69/16, ...) on drawn "
-             f"metal with its label (68/5, 69/5, ...) on it, touching the cell boundary (prBoundary 235/4)")
+    ll.pins_at_edge(gds, flow.TOP, ("IN", "RET", "VB", "DNW"))
 
 
 def test_taps_in_metal(gds):
@@ -114,7 +78,7 @@ ELEMENT_ROWS = ("elem_phase", "elem_ca_nominal", "elem_tune_series", "elem_tune_
 def test_postlayout(post, row):
     """After extraction (C-only PEX, tt 27 C, hh -40 C, ll 85 C) every element row of the spec table
     holds; elem_area is the layout's bounding box."""
-    p = _value(post, "post-extraction benches")
+    p = ll.value(post, "post-extraction benches")
     v = p["verdicts"][row]
     if v["ok"] is not True:
         merged = p["ext"].merged

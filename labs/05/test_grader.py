@@ -9,13 +9,12 @@ dummies (geometry), and the post-extraction rows amp_gain_post, amp_offset_post,
 Run:  pytest labs/05 [--submission FOLDER]   (or LAB_SUBMISSION=FOLDER; default the stub;
       'reference' grades reference/lab05, the course layout).
 """
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from blocks.amplifier import design
-from cpelab.grading import netgen_details
+from cpelab import layout_lab as ll
 from cpelab.signoff import matching
 
 from blocks.amplifier.signoff import FLOW
@@ -24,14 +23,7 @@ PINS = tuple(design.PINS)
 ROWS = ("amp_gain_post", "amp_offset_post", "amp_supply_post")   # also in conftest.py (post)
 
 
-def fail(msg):
-    pytest.fail(msg, pytrace=False)
-
-
-def _value(r, what):
-    if isinstance(r, Exception):
-        fail(f"{what} could not run: {r}")
-    return r
+fail = ll.fail
 
 
 def test_top_cell_and_labels(gds, gds_problem):
@@ -47,50 +39,21 @@ def test_top_cell_and_labels(gds, gds_problem):
 
 
 def test_drc_magic(results):
-    n = _value(results["magic"], "Magic DRC")
-    if n:
-        why = (results["work"] / "drc_magic" / "drc_why.txt").read_text()
-        fail(f"Magic DRC (drc(full)): {n} errors; by rule:\n{why[:1500]}")
+    ll.drc_magic(results)
 
 
 def test_drc_klayout(results):
-    n = _value(results["klayout"], "KLayout DRC")
-    if n:
-        why = (results["work"] / "drc_klayout" / "klayout_drc_summary.txt").read_text()
-        fail(f"KLayout DRC (sky130A_mr.drc feol/beol/offgrid): {n} errors; by rule:\n{why[:1500]}")
+    ll.drc_klayout(results)
 
 
 def test_lvs(results):
-    r = _value(results["lvs"], "LVS")
-    if not r["pass"]:
-        why = []
-        if not r["match_unique"]:
-            why.append("circuits do not match uniquely")
-        if r["property_errors"]:
-            why.append("property errors (a device size differs from the sizing)")
-        if r["pin_mismatch"]:
-            why.append(f"pin matching failed (are all {len(PINS)} pins labelled and connected?)")
-        if r["blackbox"]:
-            why.append("a cell of yours was treated as a black box")
-        why += r.get("devices", [])       # totals of W x m per model and L that differ (exact=False)
-        try:
-            details = netgen_details(Path(r["report"]).read_text(errors="replace"))
-        except OSError:
-            details = []
-        fail(f"LVS failed: {'; '.join(why)}."
-             + (" What differs: " + "; ".join(details) + "." if details else "")
-             + f" Dummies set aside (every terminal on AVDD or AVSS): {r.get('dummies')}. Report: {r['report']}")
+    ll.lvs(results, f"are all {len(PINS)} pins labelled and connected?", show_dummies=True)
 
 
 def test_pins_at_edge(gds, gds_problem):
     if gds_problem:
         fail(gds_problem)
-    from cpelab.signoff.pins import pins_at_edge
-    found = pins_at_edge(gds, FLOW.TOP)
-    missing = [p for p in PINS if p not in found]
-    if missing:
-        fail(f"pins {missing}: each pin needs a pin-purpose shape (met1 68/16, met2 69/16, ...) on drawn "
-             f"metal with its label (68/5, 69/5, ...) on it, touching the cell boundary (prBoundary 235/4)")
+    ll.pins_at_edge(gds, FLOW.TOP, PINS)
 
 
 def test_taps_in_metal(gds, gds_problem):
@@ -125,7 +88,7 @@ def test_common_centroid(gds, gds_problem):
 def test_postlayout(post, row):
     """After C-only extraction, the amplifier's benches at tt 27 C 3.3 V (1 kOhm source, ideal
     clocks): the row holds."""
-    p = _value(post, "post-extraction benches")
+    p = ll.value(post, "post-extraction benches")
     v = p["verdicts"][row]
     if v["ok"] is not True:
         merged = p["ext"].merged
