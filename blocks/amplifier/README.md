@@ -318,7 +318,9 @@ them).  The divider is the XSPICE fast model of blocks/clocks, replayed:
   ff 85 C, DVDD 1.98 V, 0.267 + 0.031 uA; an upper bound for the 1.8 V of the benches).
 - Which benches: long form, every chopped bench with the clock block (judged), and the same set with
   voltage-source clocks as the comparison column; the information benches with the block take fewer
-  seeds (element source 1-6, PSRR 1-10; CMRR at 50 Hz, 20 ms per seed, ideal clocks only).  CI: the
+  seeds (element source 1-6, PSRR 1-10).  CMRR at 50 Hz (20 ms per seed, ~5 min each even with the
+  resistor stand-in) is its own run, seeds 1-30 with the clock block and the stand-in:
+  `python -m blocks.amplifier.cmrr50` writes `cmrr50.md`.  CI: the
   gain (3 corners) and the offset/CMRR Monte Carlo (seeds 1-3) with the clock block, the rest with
   voltage-source clocks; the inverted-demodulator fault is planted through the clock block
   (tests/test_amp_faults.py) and fails gain and offset.
