@@ -440,7 +440,7 @@ rows:
     unit: uV
     kind: limit
     status: added
-    condition: "|output DC / 100 - DC across the amplifier's inputs (INP probe port of the extraction view)|, one nominal run (no mismatch), tt 27 C 3.3 V, C-only extraction of the core without the clock cell, its four phases from voltage sources on the CK ports (CI) or the clock block's model (long form); TEST at its DC level (VCM + element gate current x RREF), INN at VCM = 0.7 V; window 0.2-0.3 ms (offset run) or 1-3 ms (system run); outputs' common mode off VCM by > 0.1 V counts as a failed (infinite) offset"
+    condition: "|output DC / 100 - DC across the amplifier's inputs (INP probe port of the extraction view)|, one nominal run (no mismatch), tt 27 C 3.3 V (long form also hh -40 C and ll 85 C), C-only extraction of the core with the clock cell's level shifters (PEX view 'clk': only the hd divider cut out, its outputs driven by the divider's validated replay, running at t = 0); TEST at its DC level (VCM + element gate current x RREF), INN at VCM = 0.7 V; window 0.2-0.3 ms (offset run) or 1-3 ms (system run); outputs' common mode off VCM by > 0.1 V counts as a failed (infinite) offset"
     reason: "Issue 12: two clock wires swapped in the layout (demodulator mis-phased) must fail the offset check after extraction.  Same limit as amp_offset (|mean| + 3 sigma over mismatch); a nominal run has no mismatch, so a correct core lies far inside it (0.7-0.8 uV measured) and a mis-phased one far outside (tens of mV, outputs stuck)."
   - id: selftest_z_mag
     block: selftest
@@ -450,7 +450,7 @@ rows:
     unit: "%"
     kind: limit
     status: added
-    condition: "max over 1, 2.5, 4 kHz of | |Z| from the amplifier's output / |Z| of the element's own bench (tb/ztune.spice, schematic, series bias 0.7 V, bulk 0 V, kit resistor model) - 1 |; system bench (blocks/selftest/system.py): C-only extracted core, three 3 mV tones on TEST through RREF, lock-in over 1-3 ms, Z = RREF H / (1 - H), H = Vo / (G(f) Vt) with G(f) calibrated by the same tones on INN; RREF its model value at the corner; CI: tt 27 C, voltage-source clocks, stand-in resistor model"
+    condition: "max over 1, 2.5, 4 kHz of | |Z| from the amplifier's output / |Z| of the element's own bench (tb/ztune.spice, schematic, series bias 0.7 V, bulk 0 V, kit resistor model) - 1 |; system bench (blocks/selftest/system.py): C-only extracted core, three 3 mV tones on TEST through RREF, lock-in over 1-3 ms, Z = RREF H / (1 - H), H = Vo / (G(f) Vt) with G(f) calibrated by the same tones on INN; RREF its model value at the corner; clock path: the clock cell's level shifters extracted with the core, the hd divider's validated replay on their inputs (PEX view 'clk'); CI: tt 27 C, stand-in resistor model; long form also hh -40 C and ll 85 C"
     reason: "Issue 12 asks for the element's |Z| within a stated error.  Budget: extraction of the element against its schematic bench (its own C-only Ca shift is +1.6 % at tt 27 C), the ladder's settling after the tones start (0.6 % at 1 kHz after 1 ms, measured on the schematic-level core), the stand-in resistor model in the core against the kit model in the reference (< 0.3 %), the calibration's own error (lock-in, element nonlinearity at 3 mV: < 0.1 %): 2.6 %, rounded to 3 %.  RREF's absolute value is calibrated (its model value at the corner); without it the +-15 % resistor corner spread goes straight into |Z| (README)."
   - id: selftest_z_phase
     block: selftest
@@ -462,3 +462,33 @@ rows:
     status: added
     condition: "max over 1, 2.5, 4 kHz of |phase of Z from the amplifier's output - phase of the element's own bench|; same bench and conditions as selftest_z_mag"
     reason: "Issue 12 asks for the element's phase within a stated error.  Budget: ladder settling after 1 ms (0.4 deg at 1 kHz), extraction (< 0.5 deg), calibration residual (< 0.3 deg), lock-in and nonlinearity (< 0.1 deg): 1.3 deg, rounded to 2 deg.  Without the G(f) calibration the amplifier's own lag (3-12 deg at 1-4 kHz) fails it."
+  - id: selftest_clk_nonoverlap
+    block: selftest
+    quantity: non-overlap of PH1 and PH2 at the amplifier's switches in the extracted core
+    brief: "(issue 12: the clock-path rows met after extraction; issue 11: >= 50 ns)"
+    limit: {min: 50.0}
+    unit: ns
+    kind: limit
+    status: added
+    condition: "clk_nonoverlap's definition (one phase falling through 10 % of AVDD to the other rising through 10 %; for PH1B/PH2B rising through 90 % to the other falling through 90 %), both transitions of one chop period, on the CK nets of the core's extraction with the clock cell's level shifters extracted (PEX view 'clk': only the hd divider cut out and replaced by its validated replay, running), loaded by the amplifier's switches and the core's wiring; tt 27 C 3.3 V, C-only (CI and long form; the long form adds hh -40 C and ll 85 C)"
+    reason: "Issue 12 asks the clock-path rows after extraction.  Same limit as clk_nonoverlap: the shifters and the wiring now carry their extracted load instead of the 0.5 pF bench capacitor."
+  - id: selftest_clk_edge
+    block: selftest
+    quantity: 10-90 % edge time of PH1/PH1B/PH2/PH2B at the amplifier's switches in the extracted core
+    brief: "(issue 12: the clock-path rows met after extraction; issue 11: edge times into the switch load)"
+    limit: {max: 10.0}
+    unit: ns
+    kind: limit
+    status: added
+    condition: "worst of rise and fall of the four phases over one chop period; same view, nets and conditions as selftest_clk_nonoverlap"
+    reason: "Issue 12 asks the clock-path rows after extraction.  Same limit as clk_edge (a switch fully off well inside the non-overlap)."
+  - id: selftest_clk_duty
+    block: selftest
+    quantity: duty-cycle error |T_PH1 - T_PH2| / T_chop at the amplifier's switches in the extracted core
+    brief: "(issue 12: the clock-path rows met after extraction)"
+    limit: {max: 0.1}
+    unit: "%"
+    kind: limit
+    status: added
+    condition: "time above 50 % of AVDD of PH1 and of PH2 within one chop period; same view, nets and conditions as selftest_clk_nonoverlap"
+    reason: "Issue 12 asks the clock-path rows after extraction.  Same limit and reason as clk_duty_error."

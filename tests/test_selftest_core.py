@@ -1,10 +1,12 @@
 """Issue 12 (the self-test core, blocks/selftest): the core built from the three blocks' own cells
-signs off, its system bench on the C-only extraction reads the element's |Z| and phase through
-the amplifier within the rows, and each planted fault (a COPY of the GDS) fails the check meant to
+signs off, its system bench on the C-only extraction (the clock cell's level shifters extracted with
+the core, the hd divider replayed) reads the element's |Z| and phase through the amplifier within
+the rows, the clock path at the amplifier's switches meets the clock rows, and each planted fault (a COPY of the GDS) fails the check meant to
 catch it:
   AVDD shorted to DVDD -> LVS;  an open in the amplifier's input route (element -> INP) -> LVS;
   a met3 spacing cut -> DRC (Magic);  the amplifier's guard ring cut inside the core -> structure;
-  two clock wires swapped in the layout (demodulator mis-phased) -> the offset check after extraction.
+  two clock wires swapped in the layout (demodulator mis-phased) -> the offset check after extraction;
+  100 pF on a phase line (planted in the extracted netlist) -> the clock edge row.
 One build and one extraction are shared (module fixtures); the simulators and tools run at most 3
 at a time.  CPELAB_LONG=1 adds the KLayout deck (feol, beol, offgrid) and the conductor-only
 connectivity check on the reference core (both part of `make selftest-signoff` and the long-form
@@ -36,12 +38,34 @@ def faults(core):
     return {k: fn(core, W / "faults" / k / "selftest_core.gds") for k, fn in so.FAULTS.items()}
 
 
+CLK = "extracted"        # the judged clock path: the core's extracted shifters + the divider's replay
+
+
+def _pex(gds, tag):
+    return FLOW.run_pex(gds, "c", W / f"pex_{tag}", view=S.view(CLK))
+
+
 def _offset(gds, tag):
-    return S.offset(FLOW.run_pex(gds, "c", W / f"pex_{tag}"), tag=f"ci_{tag}")
+    return S.offset(_pex(gds, tag), clocks=CLK, tag=f"ci_{tag}")
 
 
 def _system(gds):
-    return S.collect(FLOW.run_pex(gds, "c", W / "pex_ref"), tag="ci_system", log=lambda *a: None)
+    dut = _pex(gds, "ref")
+    r = S.collect(dut, clocks=CLK, tag="ci_system", log=lambda *a: None)
+    r["dut"] = dut
+    return r
+
+
+def _loaded_phase(src):
+    """Planted netlist fault for the clock-path rows: 100 pF from CK_PH1 to AVSS inside the
+    extracted core `src` (a phase line loaded as by a short to a large plate): slow edges, less
+    non-overlap."""
+    text = src.read_text()
+    k = text.lower().rindex(".ends")
+    bad = W / "f_loaded_phase" / src.name
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text[:k] + "Cfault CK_PH1 AVSS 100p\n" + text[k:])
+    return S.offset(bad, clocks=CLK, tag="ci_loaded_phase")
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +79,9 @@ def checks(core, faults):
                 "open_lvs": ex.submit(FLOW.run_lvs, faults["open_input"], sch, W / "f_open_lvs"),
                 "spacing_drc": ex.submit(FLOW.run_drc_magic, faults["spacing"], W / "f_spacing_drc"),
                 "swap_offset": ex.submit(_offset, faults["swap_demod"], "swap")}
-        return {k: f.result() for k, f in jobs.items()}
+        out = {k: f.result() for k, f in jobs.items()}
+    out["loaded_phase"] = _loaded_phase(out["system"]["dut"])     # on the reference extraction
+    return out
 
 
 def test_reference_drc_magic(checks):
@@ -116,6 +142,25 @@ def test_system_offset_row(checks):
     r = checks["system"]
     ok, msg = rows["selftest_offset"].judge(abs(r["offset_uV"]))
     assert ok, msg
+
+
+def test_clock_path_rows_after_extraction(checks):
+    """Non-overlap, edges and duty error of the four phases as the amplifier's switches see them in
+    the extraction (shifters extracted, divider replayed), within the clock block's own limits."""
+    rows = spec.load()
+    c = checks["system"]["clk"]
+    assert c["n_nov"] >= 4 and c["n_edges"] >= 8, c
+    for rid, k in (("selftest_clk_nonoverlap", "nonoverlap_ns"), ("selftest_clk_edge", "edge_ns"),
+                   ("selftest_clk_duty", "duty_pct")):
+        ok, msg = rows[rid].judge(c[k])
+        assert ok, msg
+
+
+def test_fault_loaded_phase_fails_clock_rows(checks):
+    """100 pF on CK_PH1 (planted in the extracted netlist): the edge row fails."""
+    rows = spec.load()
+    c = checks["loaded_phase"]["clk"]
+    assert c["edge_ns"] is None or not rows["selftest_clk_edge"].judge(c["edge_ns"])[0], c
 
 
 def test_system_reads_the_element(checks):

@@ -128,7 +128,7 @@ def clock_block_available() -> bool:
 
 
 def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD, t_stop: float | None = None,
-                 inline: bool = False) -> str:
+                 inline: bool = False, running: float | None = None) -> str:
     """The clock block driving the switches: chop_clk (MCLK RSTB PH1 PH1B PH2 PH2B DVDD DVSS AVDD AVSS)
     from the bench's AVDD pin (after the package model) and its own DVDD source VDDD (1.8 V, also
     through 2 nH + 0.1 Ohm), MCLK 1.28 MHz 0/1.8 V; RSTB released at 0.6 us + td (held in reset,
@@ -137,7 +137,9 @@ def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD, t_stop
     probe; mode 'inverted' swaps them (planted fault).  'quarter' has no counterpart: a quarter-
     period delay does not exist in the block (the ideal clocks plant it).
     Unless `inline`, the divider is the replay of its XSPICE fast model up to t_stop (same MCLK and
-    RSTB as below); MCLK and RSTB sources then stay at 0 V (their edges are in the recorded PH1/PH2)."""
+    RSTB as below); MCLK and RSTB sources then stay at 0 V (their edges are in the recorded PH1/PH2).
+    running=d (replay only): the divider is already out of reset at t = 0, `d` after a PH1 rising
+    edge (fastmodel.replay_file), as the ideal clocks start in phase 1."""
     if not clock_block_available():
         raise spice.SimulationError("CLOCK_SOURCE 'block': blocks/clocks/benches.py is not in this tree "
                                     "(the clock block is not merged yet)")
@@ -153,9 +155,10 @@ def block_clocks(mode: str = "normal", td: float = 0.0, vl: float = DVDD, t_stop
                f"VRST RSTB 0 PWL(0 0 {0.6e-6 + td:g} 0 {0.6e-6 + td + e:g} {vl:g})"]
     else:
         inc = clock_includes(fast=True, vl=vl, replay=dict(t_stop=t_stop * 1.001 + 1e-6, mclk_hz=MCLK_HZ,
-                                                           t_mclk=1e-6, t_rst=0.6e-6 + td, e=e))
-        src = ["* divider replayed (MCLK 1.28 MHz from 1 us, RSTB released at "
-               f"{0.6e-6 + td:g} s are in its recorded PH1/PH2)", "VCLK MCLK 0 0", "VRST RSTB 0 0"]
+                                                           t_mclk=1e-6, t_rst=0.6e-6 + td, e=e, running=running))
+        when = (f"running: t = 0 is {running:g} s after a PH1 rising edge" if running is not None else
+                f"MCLK 1.28 MHz from 1 us, RSTB released at {0.6e-6 + td:g} s")
+        src = [f"* divider replayed ({when}: in its recorded PH1/PH2)", "VCLK MCLK 0 0", "VRST RSTB 0 0"]
     return "\n".join(inc + [
         "VDDD vddd 0 dc {:g}".format(vl), "LPDD vddd dvdd1 2n", "RPDD dvdd1 DVDD 0.1", *src,
         "XCLK MCLK RSTB PH1 PH1B PH2 PH2B DVDD AVSS AVDD AVSS chop_clk",

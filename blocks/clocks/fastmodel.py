@@ -143,48 +143,71 @@ def replay_deck(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk:
         "wrdata rp.txt v(P1) v(P2)", ".endc", ".end"])
 
 
-def _pwl_from(t, v, vl: float, t_edge: float) -> str:
-    """PWL through the recorded dac_bridge ramps: each crossing of vl/2 (linear between the ramp's
-    end points, which are time points of the run) becomes a ramp of t_edge centred on it."""
+def _crossings(t, v, vl: float) -> list[tuple[float, bool]]:
+    """(time, rising) of each crossing of vl/2, linear between the ramp's end points (time points
+    of the run)."""
     import numpy as np
     a, b = v[:-1], v[1:]
     half = vl / 2
     idx = np.nonzero(((a < half) & (b >= half)) | ((a > half) & (b <= half)))[0]
-    pts = [(0.0, vl if v[0] > half else 0.0)]
-    for i in idx:
-        tc = t[i] + (half - a[i]) / (b[i] - a[i]) * (t[i + 1] - t[i])
-        lo, hi = (0.0, vl) if b[i] > a[i] else (vl, 0.0)
+    return [(float(t[i] + (half - a[i]) / (b[i] - a[i]) * (t[i + 1] - t[i])), bool(b[i] > a[i])) for i in idx]
+
+
+def _pwl_from(t, v, vl: float, t_edge: float, t_skip: float = 0.0) -> str:
+    """PWL through the recorded dac_bridge ramps: each crossing of vl/2 becomes a ramp of t_edge
+    centred on it.  t_skip: the record from t_skip on, moved to start at 0 (the level at t_skip
+    is the initial value)."""
+    import numpy as np
+    xs = [(tc - t_skip, up) for tc, up in _crossings(t, v, vl) if tc - t_edge / 2 > t_skip]
+    v0 = float(np.interp(t_skip, t, v))
+    pts = [(0.0, vl if v0 > vl / 2 else 0.0)]
+    for tc, up in xs:
+        lo, hi = (0.0, vl) if up else (vl, 0.0)
         if tc - t_edge / 2 <= pts[-1][0]:
-            raise SynthError(f"replay: edges closer than {t_edge:g} s at {tc:g} s")
+            raise SynthError(f"replay: edges closer than {t_edge:g} s at {tc + t_skip:g} s")
         pts += [(tc - t_edge / 2, lo), (tc + t_edge / 2, hi)]
-    return " ".join(f"{x:.15g} {y:g}" for x, y in pts), len(idx)
+    return " ".join(f"{x:.15g} {y:g}" for x, y in pts), len(xs)
 
 
 def replay_file(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk: float = 1e-6,
                 t_rst: float = 0.6e-6, e: float = 0.5e-9, stages: int = STAGES, tcq: float = TCQ,
-                t_edge: float = T_EDGE, timeout: float = 600) -> Path:
+                t_edge: float = T_EDGE, timeout: float = 600, running: float | None = None) -> Path:
     """`.subckt chop_div MCLK RSTB PH1 PH2 DVDD DVSS` replaying the fast model's PH1/PH2 up to t_stop
-    (MCLK, RSTB and DVDD pins are not connected inside: the bench's MCLK source may be DC)."""
+    (MCLK, RSTB and DVDD pins are not connected inside: the bench's MCLK source may be DC).
+    running=d: the divider already out of reset at t = 0: the record from d after its first PH1
+    rising edge on (PH1 high, PH2 low at t = 0, as the ideal clocks start), so a bench's operating
+    point has the input switches closed in phase 1 (from reset every switch is open: the floating
+    pair gates then dump charge into a high-impedance input, blocks/selftest/README.md)."""
     import hashlib
     import os
     import threading
     from cpelab.spice import read_table, run
-    deck = replay_deck(t_stop, vl, mclk_hz, t_mclk, t_rst, e, stages, tcq, t_edge)
-    tag = hashlib.sha1((deck + fast_subckt(stages, vl, tcq, t_edge)).encode()).hexdigest()[:10]
+    period = 2 ** stages / mclk_hz
+    t_rec = t_stop if running is None else t_stop + t_rst + t_mclk + period + running
+    deck = replay_deck(t_rec, vl, mclk_hz, t_mclk, t_rst, e, stages, tcq, t_edge)
+    tag = hashlib.sha1((deck + fast_subckt(stages, vl, tcq, t_edge) + f"running={running}").encode()).hexdigest()[:10]
     p = REPLAY_OUT / f"chop_div_replay_{tag}.spice"
     if p.is_file():
         return p
     wd = REPLAY_OUT / f"run_{tag}_{os.getpid()}_{threading.get_ident()}"
     run(deck, name="replay", workdir=wd, timeout=timeout, expect=("rp.txt",))
     d = read_table(wd / "rp.txt")
-    if d[-1, 0] < t_stop * (1 - 1e-9):
-        raise SynthError(f"{wd / 'rp.txt'}: the divider run stopped at {d[-1, 0]:g} s of {t_stop:g} s")
-    p1, n1 = _pwl_from(d[:, 0], d[:, 1], vl, t_edge)
-    p2, n2 = _pwl_from(d[:, 0], d[:, 2], vl, t_edge)
-    if t_stop > t_rst + 3 * 2 ** stages / mclk_hz and min(n1, n2) < 2:
+    if d[-1, 0] < t_rec * (1 - 1e-9):
+        raise SynthError(f"{wd / 'rp.txt'}: the divider run stopped at {d[-1, 0]:g} s of {t_rec:g} s")
+    t_skip = 0.0
+    if running is not None:
+        rises = [tc for tc, up in _crossings(d[:, 0], d[:, 1], vl) if up]
+        if not rises:
+            raise SynthError(f"{wd / 'rp.txt'}: PH1 never rose in {t_rec:g} s")
+        t_skip = rises[0] + running
+    p1, n1 = _pwl_from(d[:, 0], d[:, 1], vl, t_edge, t_skip)
+    p2, n2 = _pwl_from(d[:, 0], d[:, 2], vl, t_edge, t_skip)
+    if running is not None and not (p1.split()[1] != "0" and p2.split()[1] == "0"):
+        raise SynthError(f"replay from {t_skip:g} s: PH1 is not high and PH2 low at t = 0")
+    if t_stop > t_rst + 3 * period and min(n1, n2) < 2:
         raise SynthError(f"{wd / 'rp.txt'}: the divider did not toggle (PH1 {n1}, PH2 {n2} edges)")
     text = (f"* replay of the XSPICE fast divider (blocks/clocks/fastmodel.py replay_file): {n1} PH1 and {n2} "
-            f"PH2 edges\n* {deck.splitlines()[0][2:]}\n.subckt chop_div MCLK RSTB PH1 PH2 DVDD DVSS\n"
+            f"PH2 edges{f' (from {t_skip:g} s of the record on)' if t_skip else ''}\n* {deck.splitlines()[0][2:]}\n.subckt chop_div MCLK RSTB PH1 PH2 DVDD DVSS\n"
             f"VPH1 PH1 0 PWL({p1})\nVPH2 PH2 0 PWL({p2})\n.ends chop_div\n")
     tmp = p.with_suffix(f".tmp{os.getpid()}_{threading.get_ident()}")
     tmp.write_text(text)

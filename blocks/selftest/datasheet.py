@@ -4,8 +4,6 @@ phase read through the amplifier), offset after extraction.
     python -m blocks.selftest.datasheet            # CI form: build/selftest/datasheet/datasheet.md
     python -m blocks.selftest.datasheet --long     # long form: blocks/selftest/datasheet.md + plots/
                                                    #   (+ KLayout DRC, connectivity, exact counts in the record)
-    python -m blocks.selftest.datasheet --clock-block  # adds the system bench driven by the clock
-                                                   #   block's model (> 2 h; not validated, see README)
     python -m blocks.selftest.datasheet --rc       # the system bench on the R+C extraction as well (slow:
                                                    #   not part of --long)
 
@@ -91,12 +89,36 @@ def system_section(results: list[dict]) -> list[str]:
                  f"{r['dc']['rref_ohm'] / 1e3:.1f} | {r['offset_uV']:.2f} | {r['out_dc_uV']:.2f} | {r['inp_dc_uV']:.2f} | "
                  f"{r['idd_uA']:.2f} | {r['ripple_mV']:.3f} | {r['uncal']['mag_err_pct']:.2f} / "
                  f"{r['uncal']['ph_err_deg']:.2f} |")
-    L += ["", "One nominal run per line (no mismatch), tt 27 C, AVDD 3.3 V through 2 nH + 0.1 Ohm, IREF 5 uA, "
-          "INN at VCM 0.7 V, VB at 0 V from 50 Ohm, DNW at 1.8 V, 5 pF per output."]
+    L += ["", "| extraction | clocks | corner | non-overlap min / max ns | edge 10-90 % worst ns | duty error % |",
+          "|---|---|---|---|---|---|"]
+    f = lambda v, d: "-" if v is None else f"{v:.{d}f}"
+    for r in results:
+        c = r["clk"]
+        L.append(f"| {r['mode']} | {r['clocks']} | {r['corner']} {r['temp']:g} C | {f(c['nonoverlap_ns'], 1)} / "
+                 f"{f(c.get('nonoverlap_max_ns'), 1)} | {f(c['edge_ns'], 2)} | {f(c['duty_pct'], 4)} |")
+    L += ["", "Clock path: the four phases on the CK nets of the core (the amplifier's switch gates and the "
+          "core's wiring as load), one chop period at the start of the measuring window.  'extracted' clocks "
+          "(the judged rows): the clock cell's level shifters extracted with the core, only the hd divider "
+          "cut out and replaced by its validated replay (blocks.clocks.fastmodel), already running at t = 0; "
+          "'block': the view without the clock cell, its phases from the clock block's schematic shifters "
+          "and the same replay; 'ideal': voltage sources (10 ns edges, 100 ns non-overlap).  Only the "
+          "'extracted' lines are judged.", "",
+          "One nominal run per line (no mismatch), AVDD 3.3 V through 2 nH + 0.1 Ohm, IREF 5 uA, "
+          "INN at VCM 0.7 V, VB at 0 V from 50 Ohm, DNW at 1.8 V, 5 pF per output, stand-in resistor model "
+          "in the core (the element's reference: kit model)."]
     return L
 
 
-def collect(long: bool, rc: bool, log=print, clock_block: bool | None = None) -> dict:
+JUDGED = "extracted"      # the clock path the rows are judged with (system.CLOCKS)
+# (extraction, clocks, corner, temp): the CI form judges tt 27 C; the long form adds the element's
+# extreme corners and, as a comparison column (not judged), the voltage-source clocks and the
+# clock block's schematic model on the view without the clock cell
+SHORT_RUNS = [("c", JUDGED, "tt", 27.0)]
+LONG_RUNS = SHORT_RUNS + [("c", JUDGED, "hh", -40.0), ("c", JUDGED, "ll", 85.0),
+                          ("c", "block", "tt", 27.0), ("c", "ideal", "tt", 27.0)]
+
+
+def collect(long: bool, rc: bool, log=print) -> dict:
     times = {}
     t0 = time.time()
     gds = FLOW.build_layout()
@@ -104,19 +126,30 @@ def collect(long: bool, rc: bool, log=print, clock_block: bool | None = None) ->
     t1 = time.time()
     rec = FLOW.record(gds, work=FLOW.OUT / "signoff")
     times["signoff"] = time.time() - t1
-    clock_block = long if clock_block is None else clock_block
-    runs = [("c", "ideal")] + ([("c", "block")] if clock_block else []) + ([("rc", "ideal")] if rc else [])
-    res = []
-    for mode, clocks in runs:
+    runs = (LONG_RUNS if long else SHORT_RUNS) + ([("rc", JUDGED, "tt", 27.0)] if rc else [])
+    duts = {}
+    for mode, clocks, _, _ in runs:
+        key = (mode, S.view(clocks))
+        if key not in duts:
+            t1 = time.time()
+            duts[key] = FLOW.run_pex(gds, mode, view=key[1])
+            times[f"pex_{mode}_{key[1]}"] = time.time() - t1
+
+    def one(k, run):
+        mode, clocks, corner, temp = run
         t1 = time.time()
-        dut = FLOW.run_pex(gds, mode)
-        times[f"pex_{mode}"] = time.time() - t1
-        t1 = time.time()
-        r = S.collect(dut, clocks=clocks, tag=f"ds_{mode}", log=log)
+        log(f"system bench {k + 1}/{len(runs)} started: {mode} extraction, {clocks} clocks, {corner} {temp:g} C")
+        r = S.collect(duts[(mode, S.view(clocks))], corner, temp, clocks=clocks, tag=f"ds_{mode}", log=lambda *a: None)
         r["mode"] = "C-only" if mode == "c" else "R+C"
-        times[f"system_{mode}_{clocks}"] = time.time() - t1
-        log(f"system bench {mode} {clocks}: |Z| {r['cmp']['mag_err_pct']:.2f} %, phase {r['cmp']['ph_err_deg']:.2f} deg")
-        res.append(r)
+        times[f"system_{mode}_{clocks}_{corner}_{temp:g}"] = time.time() - t1
+        log(f"system bench {k + 1}/{len(runs)} done in {time.time() - t1:.0f} s: {mode} {clocks} {corner} {temp:g} C: "
+            f"|Z| {r['cmp']['mag_err_pct']:.2f} %, phase {r['cmp']['ph_err_deg']:.2f} deg")
+        return r
+    # each system bench runs two simulators (calibration and measurement): half the workers in parallel
+    from concurrent.futures import ThreadPoolExecutor
+    from cpelab.bench import workers_default
+    with ThreadPoolExecutor(max(1, workers_default(2 * len(runs)) // 2)) as ex:
+        res = list(ex.map(one, range(len(runs)), runs))
     return {"gds": gds, "record": rec, "system": res, "times": times}
 
 
@@ -124,14 +157,22 @@ def verdicts(c: dict) -> list[dict]:
     rows = spec.load()
     a = c["record"]["area_mm2"]
     out = [ds.verdict(rows, "selftest_area", [a], a, [a])]
-    sy = c["system"]
+    sy = [r for r in c["system"] if r["clocks"] == JUDGED]
+    where = "; ".join(f"{r['mode']} {r['corner']} {r['temp']:g} C" for r in sy)
     off = [abs(r["offset_uV"]) for r in sy]
-    out.append(ds.verdict(rows, "selftest_offset", off, off[0], [max(off)], "; ".join(
-        f"{r['mode']} {r['clocks']} clocks" for r in sy)))
+    out.append(ds.verdict(rows, "selftest_offset", off, off[0], [max(off)], where))
     m = [r["cmp"]["mag_err_pct"] for r in sy]
     p = [r["cmp"]["ph_err_deg"] for r in sy]
-    out.append(ds.verdict(rows, "selftest_z_mag", m, m[0], [max(m)]))
-    out.append(ds.verdict(rows, "selftest_z_phase", p, p[0], [max(p)]))
+    out.append(ds.verdict(rows, "selftest_z_mag", m, m[0], [max(m)], where))
+    out.append(ds.verdict(rows, "selftest_z_phase", p, p[0], [max(p)], where))
+    ck = [r["clk"] for r in sy]
+    bad = float("nan")
+    nov = [x["nonoverlap_ns"] if x["nonoverlap_ns"] is not None else bad for x in ck]
+    edge = [x["edge_ns"] if x["edge_ns"] is not None else bad for x in ck]
+    duty = [x["duty_pct"] if x["duty_pct"] is not None else bad for x in ck]
+    out.append(ds.verdict(rows, "selftest_clk_nonoverlap", nov, nov[0], [min(nov)], where))
+    out.append(ds.verdict(rows, "selftest_clk_edge", edge, edge[0], [max(edge)], where))
+    out.append(ds.verdict(rows, "selftest_clk_duty", duty, duty[0], [max(duty)], where))
     return out
 
 
@@ -140,12 +181,9 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--rc", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="system runs whose identical deck already finished are not repeated")
-    ap.add_argument("--clock-block", action="store_true",
-                    help="add the system bench driven by the clock block's model (> 2 h; not validated: README)")
-    ap.add_argument("--no-clock-block", action="store_true", help="(the default; kept for old command lines)")
     a = ap.parse_args(argv)
     S.REUSE = a.reuse
-    c = collect(a.long, a.rc, clock_block=a.clock_block and not a.no_clock_block)
+    c = collect(a.long, a.rc)
     v = verdicts(c)
     out = HERE if a.long else BUILD / "selftest" / "datasheet"
     plots = out / "plots"

@@ -194,6 +194,66 @@ def pex_gds(src: Path, dst: Path) -> Path:
     return Path(dst)
 
 
+# the PEX view with the clock path: the clock cell stays (its two level shifters, their wiring to the
+# amplifier, the guard rings and wells, all extracted); only the hd divider inside it is cut out, and
+# its two outputs become ports DIV_PH1 / DIV_PH2 at the divider's met3 pins, where the bench connects
+# the divider's validated replay (blocks.clocks.fastmodel).  CK_* stay as probe ports on the phase
+# tracks at the clock cell's exits (the clock-path rows read edges and non-overlap there).
+PEX_PINS_CLK = PINS + ("DIV_PH1", "DIV_PH2", "CK_PH1", "CK_PH1B", "CK_PH2", "CK_PH2B", "INP")
+DIVIDER = "chop_div"
+
+
+def pex_gds_clk(src: Path, dst: Path) -> Path:
+    """The PEX view with the clock cell's shifters (PEX_PINS_CLK): the divider's instance deleted
+    from the clock cell, met3 pins DIV_PH1 / DIV_PH2 at its PH1/PH2 pins, CK_* probe pins."""
+    from blocks.clocks.clockcell import _pins_of
+    from .layout import _clock_exits
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(TOP)
+    clk = [i for i in top.each_inst() if ly.cell(i.cell_index).name == "chop_clk"]
+    if len(clk) != 1:
+        raise FlowError(f"{src}: {len(clk)} instances of chop_clk in {TOP} (expected 1)")
+    tc = clk[0].trans
+    ccell = ly.cell("chop_clk")
+    div = [i for i in ccell.each_inst() if ly.cell(i.cell_index).name == DIVIDER]
+    if len(div) != 1:
+        raise FlowError(f"{src}: {len(div)} instances of {DIVIDER} in chop_clk (expected 1)")
+    td = div[0].trans
+    dpin = _pins_of(ly, ly.cell(div[0].cell_index))
+    if not {"P1L", "P2L"} <= set(dpin):
+        raise FlowError(f"{src}: the divider's pins P1L/P2L not found (have {sorted(dpin)})")
+    ex = _clock_exits(ly, ccell)
+    dci = div[0].cell_index
+    div[0].delete()
+    ly.delete_cell_rec(dci)               # the divider and its hd cells (used nowhere else)
+    # its deep n-well too: without the hd tap cells the isolated p-well inside it would be a floating
+    # node (Magic's w_... p-well net; ngspice: singular matrix); the region becomes plain substrate
+    dnw = ccell.shapes(ly.layer(*L["dnwell"]))
+    if dnw.size() != 1:
+        raise FlowError(f"{src}: {dnw.size()} deep n-well shapes in chop_clk (expected the divider's one)")
+    dnw.clear()
+    for net, pin in (("DIV_PH1", "P1L"), ("DIV_PH2", "P2L")):
+        c = tc * td * dpin[pin].center()
+        top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 200, c.y - 200, c.x + 200, c.y + 200))
+        top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text(net, db.Trans(c.x, c.y)))
+    for net in ("PH1", "PH1B", "PH2", "PH2B"):
+        p = tc * db.Point(*ex[net])
+        top.shapes(ly.layer(*L["m2_pin"])).insert(db.Box(p.x - 185, p.y - 185, p.x + 185, p.y + 185))
+        top.shapes(ly.layer(*L["m2_lbl"])).insert(db.Text(f"CK_{net}", db.Trans(p.x, p.y)))
+    b = _inp_track(ly, top).bbox()
+    c = db.Point((b.left + b.right) // 2 // 10 * 10, b.center().y)
+    top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 250, b.bottom, c.x + 250, b.top))
+    top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text("INP", db.Trans(c.x, c.y)))
+    _flatten(ly, keep=lambda name: False, keep_labels=("PW",))
+    left = [c.name for c in ly.each_cell() if c.name.startswith(HD)]
+    if left:
+        raise FlowError(f"{src}: hd cells left in the PEX view after the divider was cut out: {left[:3]}")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return Path(dst)
+
+
 class CoreFlow(Flow):
     """The shared flow; LVS as the module docstring says.  The cell's device list and structure
     rules (the blocks' own) are filled on first use."""
@@ -206,13 +266,19 @@ class CoreFlow(Flow):
         _late()
         return super().record(gds, lvs_result, schematic, work, area_limit_mm2)
 
-    def run_pex(self, gds, mode="c", work=None, timeout=1800):
-        """PEX of the core's view without the clock cell (pex_gds): pins PEX_PINS."""
+    def run_pex(self, gds, mode="c", work=None, timeout=1800, view="cut"):
+        """PEX of the core: view 'cut' (pex_gds, the clock cell cut out: pins PEX_PINS) or 'clk'
+        (pex_gds_clk, the clock cell's shifters extracted, the divider cut out: PEX_PINS_CLK)."""
         from cpelab.signoff import pex
         gds = Path(gds).resolve()
-        work = Path(work or gds.parent / f"pex_{mode}")
-        view = pex_gds(gds, work / f"{TOP}_pexview.gds")
-        return pex.run_pex(view, TOP, PEX_PINS, mode, work, timeout, tuple(self.cell.rc_skip_nets), self.cell.kit)
+        work = Path(work or gds.parent / f"pex_{mode}{'' if view == 'cut' else '_' + view}")
+        if view == "cut":
+            v, pins = pex_gds(gds, work / f"{TOP}_pexview.gds"), PEX_PINS
+        elif view == "clk":
+            v, pins = pex_gds_clk(gds, work / f"{TOP}_pexview_clk.gds"), PEX_PINS_CLK
+        else:
+            raise ValueError(f"PEX view {view!r}: 'cut' or 'clk'")
+        return pex.run_pex(v, TOP, pins, mode, work, timeout, tuple(self.cell.rc_skip_nets), self.cell.kit)
 
     def run_lvs(self, gds, schematic=None, work=None, timeout=900, exact=None):
         _late()

@@ -2,7 +2,15 @@
 on the extracted core (what the chip is for: the amplifier's output shows the element's |Z| and
 phase).
 
-    python -m blocks.selftest.system [--clocks ideal|block] [--kit-r] [--rc] [--corner tt --temp 27]
+    python -m blocks.selftest.system [--clocks extracted|block|ideal] [--kit-r] [--rc] [--corner tt --temp 27]
+
+Clocks (README, "Clock path"): 'extracted' (the judged form) runs on the PEX view 'clk', in which the
+clock cell's level shifters are extracted with the core and only the hd divider is cut out; its
+outputs DIV_PH1/DIV_PH2 get the divider's validated replay, already running at t = 0 (1 us into
+phase 1).  'block' runs on the view without the clock cell (CK_* ports) with the clock block's
+schematic shifters and the same replay; 'ideal' with voltage sources there.  The four phases are
+recorded on the CK nets: clock_path() measures non-overlap, edges and duty error as the amplifier's
+switches see them.
 
 Method (README, "System bench"):
   - TEST = VCM + three tones F (1, 2.5, 4 kHz, TAMP each); RREF (on chip, ~1 MOhm) from TEST to
@@ -26,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -45,11 +54,17 @@ T_SETTLE = 1e-3          # the element's ladder settles for ~1 ms after the tone
 T_WIN = 2e-3
 T_CAL_SETTLE = 0.2e-3     # calibration run: INN is driven from a source, nothing slow to settle
 MCLK_HZ = 1.28e6
+F_CHOP = 10e3
+RUNNING = 1e-6            # clock block: t = 0 lies 1 us after a PH1 rising edge (clocks_text)
 OPTIONS = ".option klu"
-MAXSTEP = "1u"
-PROBE = ""
+MAXSTEP = "20n"           # with the clock block's sub-ns edges the high-impedance INP node gathered step-
+                          # size-dependent charge: at 1 us the calibration run read 1.5-7 % of the INN tone at
+                          # INP and a measurement run put INP 3 % / 5 deg off the element (both changing with
+                          # the window and the integrator, trap or gear; reltol 1e-4 no better); at 100 ns
+                          # 0.5-0.8 %, at 20 ns 0.02-0.13 % (ideal clocks 0.05-0.2 % at 1 us); README, "Clock path"
+PROBE = ""                # extra wrdata vectors (diagnosis), after the fixed columns
 REUSE = False             # a run whose folder holds the identical deck and its sys.dat is not repeated
-                          # (the long form's slow clock-block runs; never in the tests)                # an extra wrdata vector (diagnosis on a schematic-level core: v(xcore.inp)-v(inn))
+                          # (long-form re-writes; never in the tests)
 
 
 def _amp():
@@ -57,10 +72,13 @@ def _amp():
     return ab, am
 
 
-def clocks_text(src: str = "ideal", vdd: float = 3.3) -> str:
+def clocks_text(src: str = "ideal", vdd: float = 3.3, t_stop: float | None = None) -> str:
     """$CLOCKS and $CLOCKINC: the four phases on the CK_* ports.  'ideal': the amplifier's own
     voltage-source clocks (10 ns edges, 100 ns non-overlap); 'block': the clock block (chop_clk:
-    XSPICE divider + transistor-level shifters) from DVDD 1.8 V with MCLK 1.28 MHz."""
+    the XSPICE divider's replayed PH1/PH2 + transistor-level shifters) from DVDD 1.8 V, already
+    running at t = 0 (1 us into phase 1, as the ideal clocks start): from reset every input switch
+    is open and the floating pair gates dump charge into INP, which recovers through RREF and the
+    element for ~2 ms (README, "Clock block")."""
     ab, _ = _amp()
     ren = lambda ln: " ".join({"PH1": "CK_PH1", "PH1B": "CK_PH1B", "PH2": "CK_PH2", "PH2B": "CK_PH2B"}.get(t, t)
                               for t in ln.split())
@@ -70,16 +88,42 @@ def clocks_text(src: str = "ideal", vdd: float = 3.3) -> str:
         # the core's digital pins, with no clock cell behind them: DVDD at 1.8 V, MCLK and RSTB low
         lines += ["VDVDD DVDD 0 dc 1.8", "VMCLK MCLK 0 dc 0", "VRSTB RSTB 0 dc 0"]
         return "\n".join(lines), ""
+    if src == "extracted":
+        # the 'clk' view: its own shifters; only the divider's replay and the digital supply here
+        if t_stop is None:
+            raise ValueError("clocks 'extracted': the replay needs the run's stop time")
+        from blocks.clocks.fastmodel import replay_file
+        rp = replay_file(t_stop=t_stop * 1.001 + 1e-6, mclk_hz=MCLK_HZ, t_mclk=1e-6, t_rst=0.6e-6, e=0.5e-9,
+                         running=RUNNING)
+        lines = ["VDDD vddd 0 dc 1.8", "LPDD vddd dvdd1 2n", "RPDD dvdd1 DVDD 0.1",
+                 f"* divider replayed (running: t = 0 is {RUNNING:g} s after a PH1 rising edge)",
+                 "VCLK MCLK 0 0", "VRST RSTB 0 0", "XDIV MCLK RSTB DIV_PH1 DIV_PH2 DVDD DVSS chop_div"]
+        return "\n".join(lines), f'.include "{rp}"'
     if src == "block":
         inc, rest = [], []
-        for ln in ab.block_clocks().splitlines():
+        if t_stop is None:
+            raise ValueError("clocks 'block': the replay needs the run's stop time")
+        for ln in ab.block_clocks(t_stop=t_stop, running=RUNNING).splitlines():
             if ln.startswith("VD1") or ln.startswith("VD2"):
                 continue
             if ln.startswith("XCLK"):
                 ln = "XCLK MCLK RSTB CK_PH1 CK_PH1B CK_PH2 CK_PH2B DVDD DVSS AVDD AVSS chop_clk"
             (inc if ln.lower().startswith((".include", ".lib", ".model")) else rest).append(ln)
         return "\n".join(rest), "\n".join(inc)
-    raise ValueError(f"clock source {src!r}: 'ideal' or 'block'")
+    raise ValueError(f"clock source {src!r}: 'ideal', 'block' or 'extracted'")
+
+
+CLOCKS = ("extracted", "block", "ideal")
+
+
+def view(clocks: str) -> str:
+    """The PEX view a clock source needs (blocks.selftest.signoff CoreFlow.run_pex)."""
+    return "clk" if clocks == "extracted" else "cut"
+
+
+def core_pins(clocks: str) -> tuple:
+    from .signoff import PEX_PINS, PEX_PINS_CLK
+    return PEX_PINS_CLK if view(clocks) == "clk" else PEX_PINS
 
 
 def model_file(corner: str = "tt", kit_r: bool = False, clock_fets: bool = False) -> Path:
@@ -101,32 +145,45 @@ def leak_a(corner="tt", temp=27.0, kit_r=False) -> float:
     return float(spice.read_table(wd / "i.dat").ravel()[1])
 
 
+_REF_LOCK = threading.Lock()    # the DC and element reference runs share folders per corner:
+_REF_CACHE: dict = {}           # one at a time, once per process (parallel system benches)
+
+
+def _once(key, fn):
+    with _REF_LOCK:
+        if key not in _REF_CACHE:
+            _REF_CACHE[key] = fn()
+        return _REF_CACHE[key]
+
+
 def test_dc(corner="tt", temp=27.0, kit_r=False) -> dict:
     """TEST's DC level: VCM + I_leak RREF, so that INP sits at VCM (the tester's DC servo; README).
     Without it the element's gate current (~0.18 uA at 0.7 V, tt 27 C) drops ~0.18 V across RREF
     and the amplifier (x100, DC coupled) rails."""
-    i, r = leak_a(corner, temp, kit_r), rref_ohm(corner, temp, kit_r)
-    return {"leak_nA": 1e9 * i, "rref_ohm": r, "vtest_dc": VCM + i * r}
+    def run_():
+        i, r = leak_a(corner, temp, kit_r), rref_ohm(corner, temp, kit_r)
+        return {"leak_nA": 1e9 * i, "rref_ohm": r, "vtest_dc": VCM + i * r}
+    return dict(_once(("dc", corner, temp, kit_r), run_))
 
 
 def deck(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="system",
          vtest: float | None = None, at: str = "test", tstop: float | None = None) -> tuple[str, Path]:
     """at='test': tones on TEST (measurement); 'inn': on INN (calibration of G(f)); 'none': DC only."""
-    clk, inc = clocks_text(clocks, vdd)
+    clk, inc = clocks_text(clocks, vdd, tstop or T_SETTLE + T_WIN)
     vt = VCM if vtest is None else vtest
 
     def tones(dc):       # a SIN source's transient value is VO + ...: the first carries the DC as VO
         return [f"sin({dc:.6g} {TAMP:g} {F_TONES[0]:g})"] + [f"sin(0 {TAMP:g} {f:g})" for f in F_TONES[1:]]
     tt = tones(vt) if at == "test" else ["", "", ""]
     nt = tones(VCM) if at == "inn" else ["", "", ""]
-    p = {"TITLE": tag, "DUT": str(Path(dut).resolve()), "CLOCKINC": inc, "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
+    p = {"TITLE": tag, "DUT": str(Path(dut).resolve()), "CLOCKINC": inc, "COREPINS": " ".join(core_pins(clocks)), "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
          "VCM": f"{VCM:g}", "VTEST": f"{vt:.6g}", "TONE1": tt[0], "TONE2": tt[1], "TONE3": tt[2],
          "NTONE1": nt[0], "NTONE2": nt[1], "NTONE3": nt[2], "CLOCKS": clk,
          "OPTIONS": OPTIONS, "PROBE": PROBE, "TSTOP": f"{tstop or T_SETTLE + T_WIN:g}", "MAXSTEP": MAXSTEP}
     text = (TB / "system.spice").read_text()
     for k in sorted(p, key=len, reverse=True):
         text = text.replace(f"${k}", p[k])
-    return text, model_file(corner, kit_r, clocks == "block")
+    return text, model_file(corner, kit_r, clocks in ("block", "extracted"))
 
 
 def run(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="system",
@@ -134,7 +191,7 @@ def run(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False,
         tstop: float | None = None) -> Path:
     text, models = deck(dut, corner, temp, vdd, clocks, kit_r, tag, vtest, at, tstop)
     text = text.replace("$MODELS", str(models))
-    slow = (40 if clocks == "block" else 1) * (20 if kit_r else 1)
+    slow = (1 if clocks == "ideal" else 4) * (20 if kit_r else 1)
     wd = WORK / f"{tag}_{at}_{corner}_{temp:g}_{vdd:g}_{clocks}{'_kitr' if kit_r else ''}"
     if REUSE and (wd / "sys.dat").is_file() and (wd / f"{tag}.spice").is_file() \
             and (wd / f"{tag}.spice").read_text() == spice.render(text):
@@ -169,7 +226,8 @@ def _read(wd: Path, t0: float, t1: float) -> dict:
     m = (t >= t0 - 1e-12) & (t <= t1 + 1e-12)
     wmean = lambda v: float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
     vod, vt, idd, voc, iddd, vin = d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9], d[:, 11]
-    return {"t": t, "vod": vod, "vt": vt, "vin": vin, "t0": t0, "t1": t1,
+    ck = {n: d[:, 13 + 2 * i] for i, n in enumerate(("PH1", "PH1B", "PH2", "PH2B"))}
+    return {"t": t, "vod": vod, "vt": vt, "vin": vin, "ck": ck, "t0": t0, "t1": t1,
             "out_dc_uV": 1e6 * wmean(vod) / G_NOM, "inp_dc_uV": 1e6 * wmean(vin),
             # the amplifier's own input offset: output DC / G minus the DC across its inputs (INP probe)
             "offset_uV": 1e6 * (wmean(vod) / G_NOM - wmean(vin)),
@@ -182,15 +240,15 @@ def measure_cal(wd: Path) -> dict:
     r = _read(wd, T_CAL_SETTLE, T_CAL_SETTLE + T_WIN)
     r["G"] = [_lockin(r["t"], r["vod"], f, r["t0"], r["t1"]) / _lockin(r["t"], r["vt"], f, r["t0"], r["t1"])
               for f in F_TONES]
-    return {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin")}
+    return {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin", "ck")}
 
 
-def measure(wd: Path, rref: float, G: list | None = None) -> dict:
+def measure(wd: Path, rref: float, G: list | None = None, vdd: float = 3.3) -> dict:
     """Measurement run (tones on TEST): H = Vo / (G Vt), Z = RREF H / (1 - H) per tone, with G the
     calibrated G(f) (or G_NOM when none is given); offset, supply current."""
     r = _read(wd, T_SETTLE, T_SETTLE + T_WIN)
     t, t0, t1 = r["t"], r["t0"], r["t1"]
-    out = {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin")}
+    out = {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin", "ck")}
     out.update(rref_ohm=rref, calibrated=G is not None, tones=[])
     for k, f in enumerate(F_TONES):
         vo, vs = _lockin(t, r["vod"], f, t0, t1), _lockin(t, r["vt"], f, t0, t1)
@@ -202,10 +260,55 @@ def measure(wd: Path, rref: float, G: list | None = None) -> dict:
         out["tones"].append({"f": f, "H": h, "G": g, "z": z, "mag": abs(z), "phase": float(np.degrees(np.angle(z))),
                              "vo_mV": 1e3 * abs(vo), "G_true": vo / vi, "mag_incore": abs(zt),
                              "phase_incore": float(np.degrees(np.angle(zt)))})
+    # the clock path as the switches see it, over one chopper period at the window's start
+    out["clk"] = clock_path(t, r["ck"], vdd, t0, t0 + 1 / F_CHOP)
     return out
 
 
 T_OFF = (0.2e-3, 0.3e-3)  # offset run: DC only, one chopper period after the amplifier's 0.2 ms settling
+
+
+def _cross(t, v, level, rising: bool, t0: float, t1: float) -> list[float]:
+    """Times in [t0, t1] where v crosses level (rising or falling), linear between time points."""
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    a, b = vv[:-1], vv[1:]
+    idx = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    return [float(tt[i] + (level - a[i]) / (b[i] - a[i]) * (tt[i + 1] - tt[i])) for i in idx]
+
+
+def clock_path(t, ck: dict, vdd: float, t0: float, t1: float) -> dict:
+    """The four phases as the amplifier's switches see them (the CK_* nets of the core): non-overlap
+    (clk_nonoverlap's definition: one phase falling through 10 % of AVDD to the other rising through
+    10 %; for PH1B/PH2B the mirror: rising through 90 % to the other falling through 90 %), 10-90 %
+    edge times (clk_edge), duty error |T_PH1 - T_PH2| / T (clk_duty_error) over one period [t0, t1].
+    None when an edge is missing (a phase that never toggles)."""
+    lo, hi, mid = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
+    nov, edges, high = [], [], {}
+    for a, b, inv in (("PH1", "PH2", False), ("PH2", "PH1", False), ("PH1B", "PH2B", True), ("PH2B", "PH1B", True)):
+        for ta in (_cross(t, ck[a], hi if inv else lo, inv, t0, t1)):
+            nxt = [x for x in _cross(t, ck[b], hi if inv else lo, not inv, ta - 1e-9, t1) if x > ta - 1e-9]
+            if nxt:
+                nov.append(nxt[0] - ta)
+    for n, v in ck.items():
+        for rising in (True, False):
+            for ta in _cross(t, v, lo if rising else hi, rising, t0, t1):
+                tb = [x for x in _cross(t, v, hi if rising else lo, rising, ta, t1)]
+                if tb:
+                    edges.append(tb[0] - ta)
+    for n in ("PH1", "PH2"):          # time above 50 % within the window (one period)
+        xs = sorted([(x, True) for x in _cross(t, ck[n], mid, True, t0, t1)] +
+                    [(x, False) for x in _cross(t, ck[n], mid, False, t0, t1)])
+        if len(xs) >= 2:
+            state, last, h = float(np.interp(t0, t, ck[n])) > mid, t0, 0.0
+            for x, up in xs:
+                h += (x - last) if state else 0.0
+                state, last = up, x
+            high[n] = h + ((t1 - last) if state else 0.0)
+    if len(nov) < 4 or not edges or len(high) < 2:
+        return {"nonoverlap_ns": None, "edge_ns": None, "duty_pct": None, "n_nov": len(nov), "n_edges": len(edges)}
+    return {"nonoverlap_ns": 1e9 * min(nov), "nonoverlap_max_ns": 1e9 * max(nov), "edge_ns": 1e9 * max(edges),
+            "duty_pct": 100 * abs(high["PH1"] - high["PH2"]) / (t1 - t0), "n_nov": len(nov), "n_edges": len(edges)}
 
 
 def offset(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="offset") -> dict:
@@ -215,7 +318,8 @@ def offset(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=Fal
     dc = test_dc(corner, temp, kit_r)
     wd = run(dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "none", T_OFF[1])
     r = _read(wd, *T_OFF)
-    out = {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin")}
+    out = {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin", "ck")}
+    out["clk"] = clock_path(r["t"], r["ck"], vdd, *T_OFF)
     # outputs stuck together at a rail show no differential offset: their common mode must sit at
     # VCM (the amplifier's own check, blocks.amplifier.benches.cm_figures)
     out["stuck"] = abs(out["vo_cm"] - VCM) > 0.1
@@ -243,14 +347,18 @@ def collect(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=Fa
         wc, wm = fc.result(), fm.result()
     times["system_s"] = time.time() - t0
     cal = measure_cal(wc)
-    r = measure(wm, dc["rref_ohm"], cal["G"])
+    r = measure(wm, dc["rref_ohm"], cal["G"], vdd)
     r.update(dc=dc, cal=cal, corner=corner, temp=temp, vdd=vdd, clocks=clocks, kit_r=kit_r, times=times,
-             cmp=compare(r, ref), ref=ref, uncal=compare(measure(wm, dc["rref_ohm"]), ref))
+             cmp=compare(r, ref), ref=ref, uncal=compare(measure(wm, dc["rref_ohm"], vdd=vdd), ref))
     return r
 
 
 def element_ref(corner="tt", temp=27.0, vser: float = VCM) -> dict:
     """The element's own Z (its own bench, schematic netlist, kit models) at the tones."""
+    return _once(("ref", corner, temp, vser), lambda: _element_ref(corner, temp, vser))
+
+
+def _element_ref(corner, temp, vser) -> dict:
     from blocks.element import benches as eb
     b = eb.series((vser,)).with_(measure=None)
     wds = b.run(conditions=((corner, temp),), tag="selftest_ref_", root=WORK / "element_ref")["workdirs"]
@@ -275,7 +383,7 @@ def compare(sysm: dict, ref: dict) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--clocks", choices=("ideal", "block"), default="ideal")
+    ap.add_argument("--clocks", choices=CLOCKS, default="extracted")
     ap.add_argument("--kit-r", action="store_true")
     ap.add_argument("--rc", action="store_true")
     ap.add_argument("--gds", type=Path, default=None)
@@ -291,7 +399,7 @@ def main(argv=None) -> int:
     if not gds.is_file():
         gds = FLOW.build_layout()
     t0 = time.time()
-    dut = FLOW.run_pex(gds, "rc" if a.rc else "c")
+    dut = FLOW.run_pex(gds, "rc" if a.rc else "c", view=view(a.clocks))
     print(f"pex {time.time() - t0:.0f} s")
     r = collect(dut, a.corner, a.temp, 3.3, a.clocks, a.kit_r, a.tag)
     print({k: v for k, v in r.items() if k not in ("tones", "cmp", "ref", "cal", "uncal")})

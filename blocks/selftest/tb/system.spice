@@ -35,13 +35,15 @@ CLP OUTP 0 5p
 CLN OUTN 0 5p
 $CLOCKS
 VDVSS DVSS 0 dc 0
-XCORE AVDD AVSS DVDD DVSS IREF TEST INN VB DNW OUTP OUTN MCLK RSTB CK_PH1 CK_PH1B CK_PH2 CK_PH2B INP selftest_core
-* operating point by source stepping, as the amplifier's benches (gmin stepping found false points)
+XCORE $COREPINS selftest_core
+* operating point by source stepping, as the amplifier's benches (gmin stepping found false points).
+* No power-up ramp here (unlike the amplifier's benches): with AVDD at 0 V the switches' junctions
+* pull INP, and it recovers through RREF and the element for milliseconds; the clocks start in phase 1
 .option gminsteps=0
 $OPTIONS
-.nodeset v(OUTP)={vcm} v(OUTN)={vcm}
+.nodeset v(OUTP)={vcm} v(OUTN)={vcm} v(INP)={vcm}
 .control
 tran 50n $TSTOP 0 $MAXSTEP
-wrdata sys.dat v(outp)-v(outn) v(test)-v(inn) i(VDDS) v(outp)+v(outn) i(VDDD) v(inp)-v(inn) $PROBE
+wrdata sys.dat v(outp)-v(outn) v(test)-v(inn) i(VDDS) v(outp)+v(outn) i(VDDD) v(inp)-v(inn) v(ck_ph1) v(ck_ph1b) v(ck_ph2) v(ck_ph2b) $PROBE
 .endc
 .end

@@ -7,8 +7,8 @@ copied GDS), plus the reference resistor RREF, wired in one top cell by `layout.
     make selftest-layout        # build/selftest/layout/selftest_core.gds (+ layout_info.txt)
     make selftest-signoff       # Magic + KLayout DRC, LVS, structure, connectivity, C-only PEX
     make selftest-short         # CI-form datasheet: build/selftest/datasheet/
-    make selftest               # long form: datasheet.md + plots/ here (C-only, voltage-source clocks
-                                # on the CK ports; --clock-block / --rc on the module add those runs)
+    make selftest               # long form: datasheet.md + plots/ here (C-only, extracted clock path at
+                                # tt 27 / hh -40 / ll 85 C, comparison lines; --rc on the module adds R+C)
     make selftest-system        # the system bench alone
     python -m pytest tests/test_selftest_core.py      # CI proofs (CPELAB_LONG=1: + KLayout, connectivity)
 
@@ -55,10 +55,20 @@ rest is the channel and the 100 um clock distance).  datasheet.md holds the figu
 
 ## System bench (blocks/selftest/system.py)
 
-The self-test on the extracted core: the core's PEX view cuts the clock cell out and leaves ports
-CK_PH1 ... where its outputs land (the bench drives them with the amplifier's voltage-source clocks in
-CI, or with the clock block's model: XSPICE divider + transistor-level shifters, long form), plus an
-INP probe port that only the error analysis reads.
+The self-test on the extracted core, with the clock path the chip has.  Two PEX views of the same
+build (blocks/selftest/signoff.py):
+
+| view | what is cut out | driven by | clocks | judged |
+|---|---|---|---|---|
+| `clk` (`pex_gds_clk`) | only the hd divider inside the clock cell (and its deep n-well, whose p-well would float without the hd tap cells) | the divider's validated replay on DIV_PH1 / DIV_PH2 (`blocks.clocks.fastmodel.replay_file`), DVDD 1.8 V through 2 nH + 0.1 Ohm | `extracted`: the clock cell's two level shifters, their wiring to the amplifier and the amplifier's switch gates, all extracted | yes (CI and long form) |
+| `cut` (`pex_gds`) | the whole clock cell; ports CK_PH1 ... where its outputs land | the clock block's schematic shifters + the same replay (`block`), or voltage sources (`ideal`: 10 ns edges, 100 ns non-overlap) | as named | no: comparison lines of the long form |
+
+Both views keep CK_PH1 ... as probe ports on the phase tracks and an INP probe port that only the
+error analysis reads.  The divider is the only part not extracted: its replay is the XSPICE fast
+model's recorded PH1/PH2 (agreement with the hd cells at transistor level within 0.41 ns over 15
+corner x temperature points, blocks/clocks/README.md), started `running`: t = 0 lies 1 us after a
+PH1 rising edge, so the operating point has the input switches closed in phase 1 as the
+voltage-source clocks do.
 
 - Tones: 1, 2.5 and 4 kHz, 3 mV each, all at once on TEST.  The chopper at 10 kHz folds anything
   above f_chop / 2 = 5 kHz (a tone at 10 kHz - f lands on f), so the self-test band is 1-4 kHz of the
@@ -79,27 +89,50 @@ INP probe port that only the error analysis reads.
 - Offset: the amplifier's own input offset in the core = output DC / 100 - DC across its inputs (INP
   probe), from the measurement run and from a short DC-only run (0.2-0.3 ms) that the swapped-clock
   fault uses.
+- Clock path (rows selftest_clk_nonoverlap / _edge / _duty): the four phases on the CK nets over one
+  chop period at the start of the window: non-overlap as clk_nonoverlap defines it (both
+  transitions, PH1/PH2 at 10 % and PH1B/PH2B at 90 % of AVDD), 10-90 % edges, duty error.  A planted
+  100 pF on CK_PH1 (in the extracted netlist) fails the edge row.
 
-Measured before the element's edge dummies were merged (tt 27 C, C-only extraction, voltage-source
-clocks, stand-in resistor model, one nominal run; datasheet.md holds the current build's figures): |Z| within 0.50 % and phase within 0.69 deg of the element's own bench at 1, 2.5 and 4 kHz
-(rows selftest_z_mag <= 3 %, selftest_z_phase <= 2 deg); amplifier offset 0.67 uV (row
-selftest_offset <= 20 uV).  Two clock wires swapped in the layout: outputs stuck at 3.3 V, offset
--26.7 mV: fails.  The datasheet holds the figures of its own run.
+## Clock path: what the clock block changed, and the numerics (2026-12-16)
+
+The first try with the clock block (the previous session: XSPICE divider in line, started from
+reset) was invalid: INP 4.26 mV low, G(1 kHz) "166 at -33 deg", 80 min per run.  Measured this
+session on the C-only core (tt 27 C, stand-in resistor, DC-only and tone runs):
+
+- **Not a DC input current.**  The amplifier's own input bias current at INP with the clock block is
+  0.003-0.004 nA (ideal clocks 0.008 nA, 781 ns non-overlap 0.008 nA; amplifier bench, 1 kOhm source).
+- **A start-up artefact.**  From reset the divider holds PH1 and PH2 low: every input switch is open
+  at the operating point, the pair gates float, and the first phase dumps their charge into INP:
+  INP starts 77 mV low and recovers through RREF and the element (window means 77, 28, 12, 5.5, 2.5,
+  1.1, 0.53, 0.26, 0.14, 0.09 mV at 0, 0.2, ... 1.8 ms).  **On a chip the self-test must wait about
+  2 ms after reset before it reads** (to 0.1 mV).  The bench now starts the replay running (phase 1
+  at t = 0): INP within 0.044 mV of the voltage-source-clock run's 0.037 mV.  Without the XSPICE
+  divider in line a 3 ms run takes 4-7 min instead of > 80.
+- **A floating p-well.**  The `clk` view first kept the divider's deep n-well: without the hd tap
+  cells its p-well was a node with capacitors only (ngspice: singular matrix, source stepping
+  failed, an operating point with INP at 0.29 V).  The view removes that deep n-well.
+- **Step size on a quiet high-impedance node.**  In the calibration run INP should stay at its DC
+  level; with the shifters' sub-ns edges and a 1 us maximum step it read 1.5-7 % of the INN tone,
+  different for every 2 ms window and for trap and gear integration (reltol 1e-4, chgtol, abstol: no
+  better).  Maximum step 100 ns: 0.5-0.6 %; 20 ns: 0.02-0.13 %, as the voltage-source clocks (0.05-0.2 %
+  at 1 us and 100 ns).  The measurement run is hit the same way: at 1 us one run put INP itself
+  2.9 % / 5.3 deg off the element at 1 kHz (INP probe; another run 0.2 %).  Every system run uses a
+  20 ns maximum step (`MAXSTEP`; about 2x the run time of 1 us).
+- **The 781 ns non-overlap** (one master period) is not free: with voltage-source clocks of 781 ns
+  non-overlap the calibration read 0.7 % of the INN tone at INP (100 ns: 0.1 %) and the self-test
+  1.4 % / 1.3 deg off (100 ns: 0.5 % / 0.7 deg), both with a 1 us step (10 ns edges; not repeated at 20 ns).  The amplifier's post-layout offset with the clock
+  block points the same way (blocks/amplifier/README.md, "Post-layout").  A shorter non-overlap (the
+  rows ask >= 50 ns) is the next design step for the clock block; not done here.
+
+The figures of record are in datasheet.md (its own run).
 
 ## Not done / limits
 
-- **The system bench with the clock block's model is not done.**  One try (2026-12-16, tt 27 C,
-  C-only, XSPICE divider + transistor-level shifters on the CK ports): the calibration run (2.2 ms)
-  took 80 min; the measurement run (3 ms) was stopped after 82 min.  The calibration run is not
-  valid as it stands: INP sat 4.26 mV below INN (voltage-source clocks: -0.02 mV), the output ripple
-  at 10 kHz was 16.2 mV (0.64 mV), and "G(f)" read 166 / -33 deg, 83 / -9 deg, 94 / -4 deg at 1 / 2.5 /
-  4 kHz (voltage-source clocks: 99.7 / -3.2, 99.0 / -7.9, 97.7 / -12.6).  Likely cause, not yet
-  proven: the shifters' edges inject charge into INP through RREF (1 MOhm) and the element, and the
-  DC it pumps settles with the element's long time constants, so the window still sees a drift.
-  Next: a longer settling with the clock block, the INP DC over time, and the charge per edge.
-
 - RREF's absolute value is taken from its model at the corner (calibrated); the spread is stated,
   not trimmed.
-- The clock cell enters the system bench as its validated model (XSPICE divider + transistor-level
-  shifters, pre-layout), not as its extraction; the core's wiring to it is extracted.
+- The hd divider is the one part of the core not simulated from its extraction (its replay stands
+  for it; at transistor level it would need a 1 ns step over milliseconds); the level shifters, the
+  clock wiring and the switch loads are extracted (view `clk`).
+- The self-test's tones stay at 1-4 kHz (below f_chop / 2); the element's 4-100 kHz is not read.
 - Counts per finger size are not compared in the core's LVS (see above).
