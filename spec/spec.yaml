@@ -400,7 +400,7 @@ rows:
     unit: V/V
     kind: limit
     status: added
-    condition: "amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C when run with --rc); CI: tt 27 C 3.3 V; long form: tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V"
+    condition: "amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C when run with --rc), the clock block driving the switches as in amp_gain (blocks.amplifier.postlayout); CI: tt 27 C 3.3 V, stand-in resistor model; long form: kit resistor model, tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V"
     reason: "Issue 12: the amplifier's rows must still be met after extraction; same limit as amp_gain."
   - id: amp_offset_post
     block: amplifier
@@ -410,7 +410,7 @@ rows:
     unit: uV
     kind: limit
     status: added
-    condition: "amp_offset's bench and measure (|mean| + 3 sigma, source 1 kOhm, tt 27 C 3.3 V) on the C-only extracted netlist; CI: seeds 1-4 (a short Monte Carlo, as issue 12 asks); long form: seeds 1-30"
+    condition: "amp_offset's bench and measure (|mean| + 3 sigma, source 1 kOhm, tt 27 C 3.3 V) on the C-only extracted netlist, the clock block driving the switches; CI: seeds 1-4 (a short Monte Carlo, as issue 12 asks); long form: seeds 1-30"
     reason: "Issue 12: post-extraction offset from a short Monte Carlo; same limit as amp_offset.  Four seeds do not make a 3-sigma estimate: the CI figure proves the extracted netlist runs and is not far off; the long form is the figure."
   - id: amp_supply_post
     block: amplifier
@@ -420,8 +420,38 @@ rows:
     unit: uA
     kind: limit
     status: added
-    condition: "AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell)"
-    reason: "Issue 12: supply current after extraction; same limit as amp_supply."
+    condition: "I(AVDD) + I(DVDD) (window mean) of the post-layout gain runs, worst over amp_gain_post's corners (CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V), plus the divider's transistor-level DVDD and MCLK-input current (the largest row of blocks/clocks/datasheet.md; its XSPICE model in the bench draws nothing), as amp_supply: the extracted amplifier with the clock block driving the switches from the amplifier's AVDD pin, so the level shifters and non-overlap drivers (their schematic netlist: the clock cell is not in this layout) are in the figure"
+    reason: "Issue 12: supply current after extraction; same limit as amp_supply.  Until issue 12's Release 4c the figure was the amplifier alone with voltage-source clocks; with the clock block it has the same boundary as amp_supply."
+  - id: amp_cmrr_post
+    block: amplifier
+    quantity: CMRR after layout
+    brief: ">= 80 dB"
+    limit: {min: 80.0}
+    unit: dB
+    kind: limit
+    status: added
+    condition: "amp_cmrr's measure (1 kHz, 0.1 V common-mode sine, nominal gain) in the same post-layout Monte Carlo runs as amp_offset_post (C-only extracted netlist, the clock block driving the switches, source 1 kOhm matched, tt 27 C 3.3 V); worst run; a stuck run counts as failed; CI: seeds 1-4, stand-in resistor model; long form: seeds 1-30, kit resistor model"
+    reason: "Issue 12 (Release 4c): CMRR must still be met after extraction; same limit as amp_cmrr.  Extraction adds unequal wiring capacitance to the two op-amps and their feedback nodes, which is exactly what turns common mode into a differential signal in this topology (README: follower-error mismatch).  Four seeds are no worst-case estimate: the CI figure proves the check runs on the extracted netlist; the long form is the figure."
+  - id: amp_psrr_post
+    block: amplifier
+    quantity: PSRR at 1 kHz after layout
+    brief: ">= 80 dB"
+    limit: {min: 80.0}
+    unit: dB
+    kind: limit
+    status: added
+    condition: "amp_psrr's bench and measure (characterise.psrr: 10 mV at 1 kHz on the AVDD source through 2 nH + 0.1 Ohm, input-referred with the nominal gain, per-instance mismatch) on the C-only extracted netlist, the clock block driving the switches, tt 27 C 3.3 V; worst seed; CI: seed 1, stand-in resistor model; long form: seeds 1-10 (as the amplifier's long form with the clock block), kit resistor model; the AVSS ground-bounce figure is printed beside it"
+    reason: "Issue 12 (Release 4c): PSRR must still be met after extraction; same limit as amp_psrr.  Layout adds capacitance from the supply rails and the n-well to signal nodes, a supply path the schematic does not have.  One seed in CI proves the bench runs and judges on the extracted netlist; the long form is the figure."
+  - id: amp_noise_post
+    block: amplifier
+    quantity: in-band input noise density after layout
+    brief: "<= 60 nV/rtHz"
+    limit: {max: 60.0}
+    unit: nV/rtHz
+    kind: limit
+    status: added
+    condition: "100 Hz-1 kHz, source 1 kOhm, 3.3 V, tt 27 C, by the static method on the C-only extracted netlist (blocks.amplifier.postlayout.noise_figure): .noise with the switches held in phase 1, twice (characterise.noise_static: stand-in resistor with 4kT/R noise, kit resistor without); chopping leaves the amplifier devices' white floor (characterise.fet_fit: minimum of the kit-run PSD over 2-100 kHz less the source's 4kTR), to which the on-chip resistors (stand-in run minus kit run over the band) and the source's 4kTR are added.  Not the chopped transient-noise records of amp_noise (25 ms each, too slow for CI); the report prints the schematic's figure by the same method beside it"
+    reason: "Issue 12 (Release 4c): noise must still be met after extraction; same limit as amp_noise.  The static method is a cheap estimate that the pre-layout long form checks against the chopped transient records (README: static floor 26.8, resistors 15.1, source 4.1 -> 31.0 nV/rtHz against 30.8 from 3 x 25 ms chopped records at tt 27 C)."
   - id: selftest_area
     block: selftest
     quantity: layout area of the self-test core

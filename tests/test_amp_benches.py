@@ -12,7 +12,8 @@ from blocks.amplifier import datasheet
 
 # judged on the extracted layout, not by the pre-layout datasheet (tests/test_amp_layout_proof.py::
 # test_postlayout_rows holds exactly this set)
-LAYOUT_ROWS = {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_area"}
+LAYOUT_ROWS = {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_cmrr_post", "amp_psrr_post",
+               "amp_noise_post", "amp_area"}
 
 @pytest.fixture(scope="module")
 def result():

@@ -5,7 +5,14 @@ offset Monte Carlo and supply current meet the rows; and each planted fault (a C
 fails the check meant to catch it:
   mis-sized gain resistor -> LVS (and the post-layout gain row), open in the INP route -> LVS,
   met2 spacing cut -> DRC, p-tap guard ring cut -> structure.
+Post-layout rows (issue 12, Release 4c), every chopped run with the clock block driving the switches
+(as the amplifier's datasheet): gain, offset and CMRR (Monte Carlo seeds 1-4), PSRR (seed 1), noise
+(static .noise method, pre and post), supply.  Planted circuit faults in a COPY of the extracted
+netlist (blocks.amplifier.postlayout.FAULTS, kit devices only), each failing its new row: op-amp A's
+Miller MIM drawn twice -> amp_cmrr_post, a 9.8 pF MIM from AVDD onto FBP -> amp_psrr_post, INP through
+8 resistor units -> amp_noise_post; and the verdicts fail on an out-of-limit or stuck measured value.
 CI form.  CPELAB_LONG=1 adds the KLayout run on the spacing fault (Magic alone catches it in CI)."""
+import copy
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -134,14 +141,26 @@ def test_fault_missized_gain_resistor_fails_lvs(fault_results):
     assert any("res_xhigh_po_0p35" in p and "total L" in p for p in r["devices"]), r["devices"]
 
 
+class _PostBench:
+    """The post-layout bench set-up of postlayout.collect (decks for an extracted netlist, the clock
+    block driving the switches, the extracted-netlist timeout factor) for a planted-fault run."""
+    def __enter__(self):
+        b = postlayout.ch.b
+        self.saved = b.TB, b.TIMEOUT_SCALE
+        b.TB, b.TIMEOUT_SCALE = postlayout.pex_tb(), postlayout.TIMEOUT_SCALE["c"]
+        self.clk = b.clock_source(postlayout.SHORT["clocks"])
+        self.clk.__enter__()
+        return self
+
+    def __exit__(self, *exc):
+        self.clk.__exit__(*exc)
+        postlayout.ch.b.TB, postlayout.ch.b.TIMEOUT_SCALE = self.saved
+
+
 def test_fault_missized_gain_resistor_fails_gain(fault_gds):
     amp, _ = postlayout.extracted("c", fault_gds["missized_rg"])
-    saved = postlayout.ch.b.TB
-    postlayout.ch.b.TB = postlayout.pex_tb()
-    try:
+    with _PostBench():
         g = postlayout.ch.gain([("tt", 27.0, 3.3)], amp=amp, tag="fault_missized_rg")[0]["gain"]
-    finally:
-        postlayout.ch.b.TB = saved
     ok, msg = spec.load()["amp_gain_post"].judge(g)
     assert not ok, msg
     assert 95.0 < g < 98.0          # hand estimate: Rg +3.8 % -> gain ~96.3
@@ -171,10 +190,99 @@ def test_fault_guard_ring_cut_fails_structure(fault_gds):
 
 
 # ----------------------------------------------------------------------------- post-layout rows
-def test_postlayout_rows(ref_gds, ref_results):
-    res = postlayout.collect(postlayout.SHORT, "c", ref_gds, log=lambda *a: None)
-    v = postlayout.verdicts(res)
+NEW_ROWS = ("amp_cmrr_post", "amp_psrr_post", "amp_noise_post")
+
+
+@pytest.fixture(scope="module")
+def post(ref_gds, ref_results):
+    return postlayout.collect(postlayout.SHORT, "c", ref_gds, log=lambda *a: None)
+
+
+def test_postlayout_rows(post):
+    v = postlayout.verdicts(post)
     bad = [x["msg"] for x in v if x["ok"] is False]
     assert not bad, bad
-    assert {x["id"] for x in v} == {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_area"}
+    assert {x["id"] for x in v} == {"amp_gain_post", "amp_offset_post", "amp_supply_post", "amp_area", *NEW_ROWS}
     assert all(x["ok"] for x in v)
+
+
+def test_postlayout_runs_with_the_clock_block(post):
+    """Issue 12: the post-layout figures come from the clock path, not from voltage-source clocks."""
+    assert post["clocks"] == "block"
+    wd = postlayout.ch.b.WORK / post["gain_post"][0]["tag"]
+    deck = (wd / "chopped.spice").read_text()
+    assert "chop_clk" in deck and "XCLK " in deck and "VP1 PH1 0 PULSE" not in deck
+    # the shifters draw from the amplifier's AVDD: a little more than the amplifier alone (~110 uA)
+    assert 100.0 < post["gain_post"][0]["idd_uA"] < 130.0
+
+
+def test_postlayout_report_has_pre_and_post_noise(post):
+    """The noise row is compared with the schematic by the same static method, side by side."""
+    pre, po = post["noise_pre"]["total_nV"], post["noise_post"]["total_nV"]
+    assert 20.0 < pre < 60.0 and 20.0 < po < 60.0
+    text = "\n".join(postlayout.side_by_side(post))
+    line = next(ln for ln in text.splitlines() if ln.startswith("| noise 100 Hz-1 kHz"))
+    assert f"| {pre:.1f} | {po:.1f} |" in line
+    assert "PSRR AVDD 1 kHz worst" in text and "CMRR 1 kHz worst" in text
+
+
+def test_verdicts_fail_on_out_of_limit_values(post):
+    """The machinery: each new row fails on a measured value beyond its limit, and on a stuck run."""
+    def judged(res):
+        return {x["id"]: x["ok"] for x in postlayout.verdicts(res)}
+    for key, field, val, rid in (("mc_post", "cmrr_dB", 79.0, "amp_cmrr_post"),
+                                 ("psrr_post", "psrr_avdd_dB", 79.0, "amp_psrr_post")):
+        r = copy.deepcopy(post)
+        r[key][0][field] = val
+        assert judged(r)[rid] is False, rid
+    r = copy.deepcopy(post)
+    r["noise_post"]["total_nV"] = 61.0
+    assert judged(r)["amp_noise_post"] is False
+    r = copy.deepcopy(post)
+    r["mc_post"][0]["stuck"] = True          # a stuck run has no CMRR figure: the row fails
+    assert judged(r)["amp_cmrr_post"] is False
+
+
+@pytest.fixture(scope="module")
+def planted(post, tmp_path_factory):
+    """The three circuit faults on copies of the reference's extracted netlist, each through the bench
+    of the row it must fail (the CI form's conditions), run two at a time."""
+    d = tmp_path_factory.mktemp("amp_post_faults")
+    nl = {k: postlayout.plant(post["netlist"], k, d / k / "chopper_ia_fault.spice") for k in postlayout.FAULTS}
+    ch = postlayout.ch
+    with _PostBench():
+        saved = ch.b.LINEAR_R
+        ch.b.LINEAR_R = True                  # the CI form's resistor model (postlayout.collect)
+        try:
+            with ThreadPoolExecutor(2) as ex:
+                cm = ex.submit(ch.mc, [1], amp=nl["miller_a"], tag="fault_post_miller_a")
+                ps = ex.submit(ch.psrr, [1], amp=nl["supply_fb"], tag="fault_post_supply_fb")
+                nz = ex.submit(ch.noise_static, amp=nl["input_string"], tag="fault_post_input_string")
+                return {"mc": cm.result(), "psrr": ps.result(), "noise": postlayout.noise_figure(nz.result())}
+        finally:
+            ch.b.LINEAR_R = saved
+
+
+def _verdict(res, rid):
+    return next(x for x in postlayout.verdicts(res) if x["id"] == rid)
+
+
+def test_fault_miller_fails_cmrr_post(post, planted):
+    v = _verdict(dict(post, mc_post=planted["mc"]), "amp_cmrr_post")
+    assert v["ok"] is False, v["msg"]
+    # hand estimate: follower errors 1/A differ by ~5e-4 at 1 kHz -> Acm ~ 0.05 -> CMRR ~ 66 dB
+    assert 55.0 < planted["mc"][0]["cmrr_dB"] < 78.0, planted["mc"]
+
+
+def test_fault_supply_coupling_fails_psrr_post(post, planted):
+    v = _verdict(dict(post, psrr_post=planted["psrr"]), "amp_psrr_post")
+    assert v["ok"] is False, v["msg"]
+    # hand estimate: 2 pi 1 kHz 9.8 pF 10 mV x R2 687 kOhm / 100 = 4.2 uV input-referred -> ~67 dB
+    assert 55.0 < planted["psrr"][0]["psrr_avdd_dB"] < 78.0, planted["psrr"]
+
+
+def test_fault_input_string_fails_noise_post(post, planted):
+    v = _verdict(dict(post, noise_post=planted["noise"]), "amp_noise_post")
+    assert v["ok"] is False, v["msg"]
+    # hand estimate: sqrt(4kT 500 kOhm) = 91 nV/rtHz on top of the ~31 nV/rtHz of the block
+    assert 80.0 < planted["noise"]["total_nV"] < 110.0, planted["noise"]

@@ -31,6 +31,7 @@ GAIN_NOM = 100.0
 T_SETTLE = 0.2e-3        # start of every measuring window (>= 40 closed-loop time constants of 5 us)
 T_RAMP = 5e-6            # power-up ramp of AVDD, IREF and the input common mode in every chopped bench
 MAX_WORKERS = 3          # at most 3 simulators at once (CPELAB_JOBS lowers it further)
+TIMEOUT_SCALE = 1.0      # every job's timeout times this (post-layout netlists: blocks.amplifier.postlayout)
 
 # Where the chopping clocks come from (the one-line swap of issue 10):
 #   "ideal": voltage sources (10 ns edges, 100 ns non-overlap), PHD* wired as below;
@@ -238,7 +239,8 @@ class Job:
     def to_job(self) -> bench.Job:
         """The house runner's Job (cpelab.bench): deck, filled parameters, the amplifier's model file."""
         return bench.Job(deck=TB / self.deck, tag=self.tag, params=self.params_all(), corner=self.corner,
-                         mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect, timeout=self.timeout,
+                         mm=self.mm, dut=Path(self.amp) if self.amp else amp_netlist(), expect=self.expect,
+                         timeout=self.timeout * TIMEOUT_SCALE,
                          model=self.model or models.model_file(self.corner, self.mm,
                                                  LINEAR_R if self.linear_r is None else self.linear_r,
                                                  clock_fets=(self.clk_src or CLOCK_SOURCE) in BLOCK_SOURCES), label=self.tag,

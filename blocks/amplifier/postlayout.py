@@ -1,21 +1,31 @@
-"""Post-layout figures of chopper_ia: the amplifier's own benches (characterise.gain / mc) on the
-extracted netlist of its layout, beside the same benches on the schematic.
+"""Post-layout figures of chopper_ia: the amplifier's own benches (characterise.gain / mc / psrr /
+noise_static) on the extracted netlist of its layout, beside the same benches on the schematic.
 
     python -m blocks.amplifier.postlayout            # short form (CI): build/amplifier/postlayout/postlayout.md
     python -m blocks.amplifier.postlayout --long     # long form: blocks/amplifier/postlayout.md
-    python -m blocks.amplifier.postlayout --rc       # R+C extraction instead of C-only (long runs)
+    python -m blocks.amplifier.postlayout --long --rc   # R+C extraction: blocks/amplifier/postlayout_rc.md
 
-Rows judged (spec/spec.yaml): amp_gain_post, amp_offset_post, amp_supply_post (limits of amp_gain,
-amp_offset, amp_supply), amp_area (information).  Exit status 1 if a limit row fails.
-The extracted netlist replaces the schematic's netlist as $AMP in the same decks: same sources,
-clocks (ideal voltage sources: bench parts), loads and measures.
+Rows judged (spec/spec.yaml): amp_gain_post, amp_offset_post, amp_cmrr_post, amp_psrr_post,
+amp_noise_post, amp_supply_post (limits of amp_gain, amp_offset, amp_cmrr, amp_psrr, amp_noise,
+amp_supply), amp_area (information).  Exit status 1 if a limit row fails.
+The extracted netlist replaces the schematic's netlist as $AMP in the same decks: same sources, loads
+and measures, and the same clocks as the amplifier's datasheet: the clock block chop_clk driving the
+switches (benches.clock_source("block"): its drawn level shifters at transistor level from the
+amplifier's AVDD pin, the divider as the replay of its XSPICE model), in the CI form and the long form.
+The noise row uses the static .noise method (switches held in phase 1, no clocks in that deck; the
+chopped in-band noise is the amplifier devices' white floor plus the on-chip resistors and the
+source: characterise.noise_static / fet_fit), on the extracted netlist and on the schematic alike.
 """
 from __future__ import annotations
 
 import argparse
+import os
+import pickle
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 from cpelab import datasheet as ds
 from cpelab import spec
@@ -24,12 +34,19 @@ from cpelab.spice import BUILD
 from . import characterise as ch
 
 HERE = Path(__file__).resolve().parent
-# CI: post-layout only (the schematic's own figures are in the amplifier's CI datasheet); the long
-# form runs both views side by side
-SHORT = {"corners": [("tt", 27.0, 3.3)], "seeds": [1, 2, 3, 4], "pre": False}
+# CI: post-layout only (the schematic's own gain, offset, CMRR, PSRR figures are in the amplifier's CI
+# datasheet); the static noise runs on both views (two .noise runs each, seconds), so the CI report
+# compares pre and post with the same method.  The long form runs every bench on both views.
+SHORT = {"corners": [("tt", 27.0, 3.3)], "seeds": [1, 2, 3, 4], "psrr_seeds": [1], "pre": False,
+         "pre_noise": True, "clocks": "block", "per_job": 2}
 LONG = {"corners": [(c, t, v) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)
                     for v in (3.3,)] + [("ff", 85.0, 3.6), ("ss", -40.0, 3.0)],
-        "seeds": list(range(1, 31)), "pre": True}
+        "seeds": list(range(1, 31)), "psrr_seeds": list(range(1, 11)), "pre": True, "pre_noise": True,
+        "clocks": "block", "per_job": 2}
+# the reduced R+C set (README, 'Post-layout'): what fits in a working session with the clock block
+LONG_RC_REDUCED = dict(LONG, corners=[("tt", 27.0, 3.3)], seeds=[1, 2, 3, 4], psrr_seeds=[1, 2])
+# timeout factor of every chopped run on an extracted netlist (more nodes than the schematic)
+TIMEOUT_SCALE = {"c": 2.0, "rc": 4.0}
 
 
 def extracted(mode: str = "c", gds: Path | None = None, log=print) -> tuple[Path, Path]:
@@ -45,17 +62,21 @@ def extracted(mode: str = "c", gds: Path | None = None, log=print) -> tuple[Path
 
 
 def collect(form: dict, mode: str = "c", gds: Path | None = None, log=print, amp_post: Path | None = None,
-            kit_r: bool | None = None) -> dict:
-    """kit_r (default: the long form): the kit's own res_xhigh_po model in the chopped benches, as
-    the amplifier's long-form datasheet; otherwise its constant-value stand-in (CI form)."""
-    kit_r = form is LONG if kit_r is None else kit_r
-    saved = ch.b.LINEAR_R
+            kit_r: bool | None = None, tag: str = "pl") -> dict:
+    """kit_r (default: the long forms): the kit's own res_xhigh_po model in the chopped benches, as
+    the amplifier's long-form datasheet; otherwise its constant-value stand-in (CI form).  Every chopped
+    bench runs with form["clocks"] driving the switches (the clock block)."""
+    kit_r = (form is not SHORT) if kit_r is None else kit_r
+    saved = ch.b.LINEAR_R, ch.b.TIMEOUT_SCALE
     ch.b.LINEAR_R = not kit_r
+    ch.b.TIMEOUT_SCALE = TIMEOUT_SCALE.get(mode, 1.0)
     try:
-        res = _collect(form, mode, gds, log, amp_post)
+        with ch.b.clock_source(form.get("clocks", "block")):
+            res = _collect(form, mode, gds, log, amp_post, tag)
     finally:
-        ch.b.LINEAR_R = saved
+        ch.b.LINEAR_R, ch.b.TIMEOUT_SCALE = saved
     res["res_model"] = "kit" if kit_r else "stand-in"
+    res["clocks"] = form.get("clocks", "block")
     return res
 
 
@@ -63,78 +84,147 @@ def pex_tb() -> Path:
     """The amplifier's decks for the extracted netlist: a copy of tb/ in build/ whose `.nodeset`
     lines keep only the nodes on the cell's pins (v(OUTP), v(OUTN)): the schematic's internal
     names (xa.fbp, xa.a_o1 ...) do not exist in the extracted netlist (Magic names them a_x_y#).
-    Source stepping (.option gminsteps=0), the fix for the false operating point, is kept."""
+    Source stepping (.option gminsteps=0), the fix for the false operating point, is kept.
+    Each file is written to a temporary name and renamed over the old one, so two processes (the
+    C-only and the R+C long forms) may call this at once: the content is the same for both."""
     import re
-    import shutil
     src, dst = ch.b.HERE / "tb", BUILD / "amplifier/postlayout/tb"
-    if dst.exists():
-        shutil.rmtree(dst)
-    shutil.copytree(src, dst)
-    for f in dst.glob("*.spice"):
+    dst.mkdir(parents=True, exist_ok=True)
+    for f in sorted(src.iterdir()):
+        if not f.is_file():
+            continue
         t = f.read_text()
-        t2 = re.sub(r"(?im)^\.nodeset\s+(.*)$", lambda m: ".nodeset " + " ".join(
-            x for x in re.findall(r"v\([^)]*\)=\S+", m.group(1)) if "." not in x.split(")")[0]), t)
-        f.write_text(t2)
+        if f.suffix == ".spice":
+            t = re.sub(r"(?im)^\.nodeset\s+(.*)$", lambda m: ".nodeset " + " ".join(
+                x for x in re.findall(r"v\([^)]*\)=\S+", m.group(1)) if "." not in x.split(")")[0]), t)
+        tmp = dst / f".{f.name}.{os.getpid()}"
+        tmp.write_text(t)
+        os.replace(tmp, dst / f.name)
     return dst
 
 
-def _collect(form, mode, gds, log, amp_post) -> dict:
+def _collect(form, mode, gds, log, amp_post, tag="pl") -> dict:
     times = {}
     t0 = time.time()
     if amp_post is None:
         amp_post, gds = extracted(mode, gds, log)
     times[f"pex_{mode}"] = time.time() - t0
     log(f"extracted netlist: {amp_post}")
-    res = {"netlist": amp_post, "gds": gds, "mode": mode, "times": times}
+    res = {"netlist": amp_post, "gds": gds, "mode": mode, "times": times,
+           "seeds": list(form["seeds"]), "psrr_seeds": list(form.get("psrr_seeds", []))}
     views = (("pre", None), ("post", amp_post)) if form.get("pre", True) else (("post", amp_post),)
+    pj = form.get("per_job")
     for view, amp in views:
         t1 = time.time()
         saved = ch.b.TB
         if amp is not None:
             ch.b.TB = pex_tb()
         try:
-            res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"pl_gain_{view}", times=times)
-            res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"pl_mc_{view}", times=times)
+            # post-layout tags carry the extraction mode, so the C-only and R+C runs never share a folder
+            vt = f"{tag}_{view}" + (f"_{mode}" if amp is not None else "")
+            log(f"{view}: gain over {len(form['corners'])} corners ({ch.b.CLOCK_SOURCE} clocks)")
+            res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"{vt}_gain", times=times)
+            log(f"{view}: offset/CMRR Monte Carlo, seeds {form['seeds'][0]}-{form['seeds'][-1]}")
+            res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"{vt}_mc", times=times, per_job=pj)
+            if form.get("psrr_seeds"):
+                log(f"{view}: PSRR, seeds {form['psrr_seeds'][0]}-{form['psrr_seeds'][-1]}")
+                res[f"psrr_{view}"] = ch.psrr(form["psrr_seeds"], amp=amp, tag=f"{vt}_psrr", times=times,
+                                              per_job=pj)
+            log(f"{view}: static .noise")
+            res[f"noise_{view}"] = noise_figure(ch.noise_static(amp=amp, times=times, tag=f"{vt}_noise"))
         finally:
             ch.b.TB = saved
         log(f"{view}: {time.time() - t1:.0f} s")
+    if "noise_pre" not in res and form.get("pre_noise"):
+        res["noise_pre"] = noise_figure(ch.noise_static(times=times, tag=f"{tag}_pre_noise"))
     return res
 
 
-def from_runs(form: dict, mode: str = "c", root: Path | None = None) -> dict:
-    """The result dict of `collect` re-measured from the run folders a previous collect left in
-    build/amplifier/bench (no simulation; for re-writing the report)."""
-    root = Path(root or ch.b.WORK)
-    res = {"mode": mode, "times": {}, "gds": None}
-    views = ("pre", "post") if form.get("pre", True) else ("post",)
-    for view in views:
-        g = []
-        for corner, temp, vdd in form["corners"]:
-            wd = root / f"pl_gain_{view}_{corner.replace('+', '_')}_{temp:g}_{vdd:g}"
-            r = ch.b.gain_figures(ch.b.read(wd / "g.dat", ch.TSTOP))
-            r.update(corner=corner, temp=temp, vdd=vdd, tag=wd.name)
-            g.append(r)
-        res[f"gain_{view}"] = g
-        m = []
-        for s in form["seeds"]:
-            f = max(root.glob(f"pl_mc_{view}_r1k_tt_*/mc_{s}.dat"), key=lambda p: p.stat().st_mtime)
-            tstop = ch.b.T_SETTLE + 1 / ch.b.F_SIG
-            r = ch.b.cm_figures(ch.b.read(f, tstop), ch.CM_AMP, ch.b.T_SETTLE, tstop, ch.b.F_SIG)
-            r.update(seed=s, src="r1k", corner="tt")
-            m.append(r)
-        res[f"mc_{view}"] = m
-    return res
+def noise_figure(ns: dict, temp: float = 27.0, r_src: float = 1e3) -> dict:
+    """In-band (100 Hz-1 kHz) input noise after chopping by the static method: chopping moves the
+    amplifier devices' 1/f noise to f_chop and leaves their white floor (characterise.fet_fit: the
+    kit-resistor .noise run minus the source's 4kTR, minimum over 2-100 kHz), to which the on-chip
+    resistors (linear-model run minus kit run over the band; ngspice gives the kit's res_xhigh_po no
+    noise) and the 1 kOhm source add.  Every part in nV/rtHz."""
+    fit = ch.fet_fit(ns, r_src, temp)
+    f = ns["f"]
+    band = (f >= 100) & (f <= 1000)
+    s_res = max(float(np.mean(ns["s_lin"][band] - ns["s_kit"][band])), 0.0)
+    s_src = 4 * 1.380649e-23 * (temp + 273.15) * r_src
+    tot = fit["floor"] + s_res + s_src
+    nv = lambda x: float(np.sqrt(max(x, 0.0)) * 1e9)                                 # noqa: E731
+    return {"total_nV": nv(tot), "devices_nV": nv(fit["floor"]), "resistors_nV": nv(s_res),
+            "source_nV": nv(s_src), "fc_kHz": fit["fc"] / 1e3,
+            "static_band_nV": nv(float(np.mean(ns["s_lin"][band])))}
+
+
+def fallbacks(res: dict, view: str) -> list[str]:
+    """The kit-resistor runs of a view that landed on a non-physical solution of the expression and
+    were repeated with the stand-in (characterise.gain / mc / psrr)."""
+    out = [f"gain {x['corner']} {x['temp']:g} C {x['vdd']:g} V (kit run: gain {x['kit_run']['gain']:.3f}, "
+           f"outputs' common mode {x['kit_run']['vo_cm']:.3f} V)" for x in res.get(f"gain_{view}", []) if x.get("fallback")]
+    out += [f"Monte Carlo seed {x['seed']} (kit run: outputs' common mode {x['kit_run']['vo_cm']:.3f} V)"
+            for x in res.get(f"mc_{view}", []) if x.get("fallback")]
+    out += [f"PSRR seed {x['seed']} (kit run: outputs' common mode {x['kit_run']['vo_cm']:.3f} V, I(AVDD) "
+            f"{x['kit_run']['idd_uA']:.1f} uA)" for x in res.get(f"psrr_{view}", []) if x.get("fallback")]
+    return out
+
+
+def stuck(res: dict, view: str) -> list[str]:
+    """Runs stuck after the fallback (outputs' common mode off VCM by > 0.1 V): a state of the circuit."""
+    from . import benches as b
+    return ([f"gain {x['corner']} {x['temp']:g} C {x['vdd']:g} V" for x in res.get(f"gain_{view}", [])
+             if abs(x["vo_cm"] - b.VCM) > 0.1]
+            + [f"Monte Carlo seed {x['seed']}" for x in res.get(f"mc_{view}", []) if x.get("stuck")])
+
+
+def divider_supply_uA() -> tuple[float, str]:
+    """The clock divider's own DVDD + MCLK-input current, which its XSPICE model in the benches does not
+    draw: the same transistor-level figure the amplifier's datasheet adds (blocks/clocks/datasheet.md)."""
+    from .datasheet import divider_supply
+    d = divider_supply()
+    return d["i_dvdd_uA"] + d["i_mclk_uA"], d["cond"]
+
+
+def figures(res: dict, view: str = "post") -> dict:
+    """The judged figures of one view (None: that bench was not run)."""
+    g = res.get(f"gain_{view}")
+    mc = res.get(f"mc_{view}")
+    ps = res.get(f"psrr_{view}")
+    nz = res.get(f"noise_{view}")
+    out = {"gain": [x["gain"] for x in g] if g else None}
+    out["offset"] = ch.b.mc_stat([x["offset_uV"] for x in mc]) if mc else None
+    # a stuck Monte Carlo run has no CMRR figure either (its outputs sit off the common mode)
+    out["cmrr"] = ([(-float("inf") if x.get("stuck") else x.get("cmrr_dB", float("nan"))) for x in mc]
+                   if mc else None)
+    out["psrr"] = [x["psrr_avdd_dB"] for x in ps] if ps else None
+    out["psrr_avss"] = [x["psrr_avss_dB"] for x in ps] if ps else None
+    out["noise"] = nz
+    i_div = res.get("i_div_uA", 0.0)
+    out["supply"] = [x["idd_uA"] + x.get("idvdd_uA", 0.0) + i_div for x in g] if g else None
+    return out
 
 
 def verdicts(res: dict, rows: dict | None = None) -> list[dict]:
+    """Every post-layout row whose bench is in `res` (the lab 05 grader passes gain and offset only)."""
     rows = rows or spec.load()
+    fig = figures(res, "post")
     out = []
-    g = [r["gain"] for r in res["gain_post"]]
+    g = fig["gain"]
     out.append(ds.verdict(rows, "amp_gain_post", g, g[0], [min(g), max(g)]))
-    st = ch.b.mc_stat([r["offset_uV"] for r in res["mc_post"]])
+    st = fig["offset"]
     out.append(ds.verdict(rows, "amp_offset_post", [st["mean_abs_3s"]], st["mean_abs_3s"], [st["mean_abs_3s"]],
                           f"{st['n']} seeds"))
-    i = [r["idd_uA"] for r in res["gain_post"]]
+    if fig["cmrr"] is not None and all("cmrr_dB" in x for x in res["mc_post"]):
+        c = fig["cmrr"]
+        out.append(ds.verdict(rows, "amp_cmrr_post", c, float(np.median(c)), [min(c)], f"{len(c)} seeds"))
+    if fig["psrr"] is not None:
+        p = fig["psrr"]
+        out.append(ds.verdict(rows, "amp_psrr_post", p, float(np.median(p)), [min(p)], f"{len(p)} seeds"))
+    if fig["noise"] is not None:
+        n = fig["noise"]["total_nV"]
+        out.append(ds.verdict(rows, "amp_noise_post", [n], n, [n], "static .noise method"))
+    i = fig["supply"]
     out.append(ds.verdict(rows, "amp_supply_post", i, i[0], [max(i)]))
     if res.get("gds"):
         from .signoff import FLOW
@@ -143,74 +233,181 @@ def verdicts(res: dict, rows: dict | None = None) -> list[dict]:
     return out
 
 
+# ----------------------------------------------------------------------------- planted faults
+# Circuit faults planted into a COPY of the extracted netlist (kit devices only, as a layout would
+# draw them), one per new post-layout row; tests/test_amp_layout_proof.py shows each one fails it.
+FAULTS = {
+    "miller_a": "op-amp A's Miller capacitor drawn twice (a second 70 x 70 um MIM in parallel with the one on "
+                "OUTP): A's gain-bandwidth halves, the two followers' errors differ -> amp_cmrr_post",
+    "supply_fb": "a 70 x 70 um MIM (9.8 pF) from AVDD onto the feedback node FBP (a supply plate over the "
+                 "feedback node): supply ripple injected through R2 -> amp_psrr_post",
+    "input_string": "INP reaches the cell through 8 res_xhigh_po units in series (500 kOhm, a mis-wired input "
+                    "route): their thermal noise at the input -> amp_noise_post",
+}
+
+
+def _mim(lines: list[str], on: str, w: str) -> list[str]:
+    """The extracted MIM instances of width `w` with `on` as one terminal."""
+    out = [ln for ln in lines if ln.startswith("X") and "sky130_fd_pr__cap_mim_m3_1" in ln
+           and on in ln.split()[1:3] and f"w={w}" in ln.split()]
+    if not out:
+        raise ValueError(f"no {w} um MIM on {on} in the extracted netlist")
+    return out
+
+
+def plant(netlist: Path, kind: str, out: Path) -> Path:
+    """A copy of the extracted netlist `netlist` with the circuit fault `kind` (FAULTS) at `out`."""
+    lines = Path(netlist).read_text().splitlines()
+    end = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    if kind == "miller_a":
+        tok = _mim(lines, "OUTP", "70")[0].split()
+        add = [f"XFAULT_CM {tok[1]} {tok[2]} sky130_fd_pr__cap_mim_m3_1 l=70 w=70"]
+    elif kind == "supply_fb":
+        tok = _mim(lines, "OUTP", "32")[0].split()        # CFP: FBP - OUTP (2 pF across R2)
+        fbp = tok[1] if tok[2] == "OUTP" else tok[2]
+        add = [f"XFAULT_PS {fbp} AVDD sky130_fd_pr__cap_mim_m3_1 l=70 w=70"]
+    elif kind == "input_string":
+        h = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+        h_end = h + 1
+        while h_end < len(lines) and lines[h_end].startswith("+"):
+            h_end += 1
+        for i in range(h_end, end):
+            t = lines[i].split()
+            if "INP" in t[1:]:
+                lines[i] = " ".join([t[0]] + ["INP_FAULT" if x == "INP" else x for x in t[1:]])
+        nodes = ["INP"] + [f"inp_fault_{k}" for k in range(1, 8)] + ["INP_FAULT"]
+        add = [f"XFAULT_R{k} {a} {b} AVSS sky130_fd_pr__res_xhigh_po_0p35 l=8.5"
+               for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+    else:
+        raise ValueError(f"unknown fault {kind!r}: {sorted(FAULTS)}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines[:end] + [f"* planted fault {kind}: {FAULTS[kind]}"] + add + lines[end:]) + "\n")
+    return out
+
+
+def _f(x, fmt="{:.2f}") -> str:
+    return "-" if x is None or (isinstance(x, float) and np.isnan(x)) else fmt.format(x)
+
+
 def side_by_side(res: dict) -> list[str]:
-    L = [f"## Pre- and post-layout ({'C-only' if res['mode'] == 'c' else 'R+C'} extraction)", "",
-         "| corner | temp C | VDD V | gain pre | gain post | offset pre uV | offset post uV | "
-         "ripple pre mV | ripple post mV | IDD pre uA | IDD post uA | Zin pre MOhm | Zin post MOhm |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    mode = "C-only" if res["mode"] == "c" else "R+C"
+    L = [f"## Pre- and post-layout ({mode} extraction)", ""]
     pre_run = "gain_pre" in res
-    if not pre_run:        # CI form: post-layout only, pre columns empty
-        na = {"gain": float("nan"), "offset_uV": float("nan"), "ripple_mV": float("nan"), "idd_uA": float("nan"),
-              "zin_Mohm": float("nan")}
-        res = dict(res, gain_pre=[dict(na, corner=g["corner"], temp=g["temp"], vdd=g["vdd"]) for g in res["gain_post"]],
-                   mc_pre=[{"offset_uV": float("nan"), "cmrr_dB": float("nan")}])
-    for a, b in zip(res["gain_pre"], res["gain_post"]):
-        L.append(f"| {a['corner']} | {a['temp']:g} | {a['vdd']:g} | {a['gain']:.3f} | {b['gain']:.3f} | "
-                 f"{a['offset_uV']:.2f} | {b['offset_uV']:.2f} | {a['ripple_mV']:.3f} | {b['ripple_mV']:.3f} | "
-                 f"{a['idd_uA']:.2f} | {b['idd_uA']:.2f} | {a['zin_Mohm']:.0f} | {b['zin_Mohm']:.0f} |")
-    L += ["", "Gain runs: nominal netlist (no mismatch), 5 mV peak differential at 1 kHz, 1 kOhm source; "
-          "the offset column is the output mean / gain of that run (layout asymmetry only).", "",
-          "| Monte Carlo (tt 27 C 3.3 V, per-instance mismatch) | pre | post |", "|---|---|---|"]
-    sp = ch.b.mc_stat([r["offset_uV"] for r in res["mc_pre"]])
-    so = ch.b.mc_stat([r["offset_uV"] for r in res["mc_post"]])
-    seeds = ", ".join(str(r["seed"]) for r in res["mc_post"])
-    for k, lab in (("mean", "mean uV"), ("sigma", "sigma uV"), ("mean_abs_3s", "abs(mean) + 3 sigma uV"),
-                   ("worst", "worst uV")):
-        L.append(f"| {lab} | {sp[k]:.2f} | {so[k]:.2f} |")
-    cp = [r["cmrr_dB"] for r in res["mc_pre"]]
-    co = [r["cmrr_dB"] for r in res["mc_post"]]
-    L.append(f"| CMRR worst dB | {min(cp):.1f} | {min(co):.1f} |")
-    for view, rs in (("pre", res["mc_pre"]), ("post", res["mc_post"])):
-        stuck = [r.get("seed") for r in rs if r.get("stuck")]
-        if stuck:
-            ok = ch.b.mc_stat([r["offset_uV"] for r in rs if not r.get("stuck")])
-            L.append(f"| {view}: stuck runs (outputs' common mode off VCM by > 0.1 V) | seeds {stuck} | "
-                     f"without them: abs(mean) + 3 sigma {ok['mean_abs_3s']:.2f} uV over {ok['n']} seeds (not the verdict) |")
-    L += ["", f"Seeds {seeds}.  Post-layout: every extracted finger is its own instance with its own mismatch "
-          "draw (the schematic's devices are single instances).", ""]
     if not pre_run:
-        L = [ln.replace("| nan ", "| - ").replace("| inf ", "| - ") for ln in L]
-        L.insert(1, "\nCI form: post-layout only ('-': the pre-layout view runs in the long form).")
+        L += ["CI form: gain, Monte Carlo and PSRR post-layout only ('-': the pre-layout view of those runs in the "
+              "long form); the static noise runs on both views.", ""]
+    L += ["| corner | temp C | VDD V | gain pre | gain post | offset pre uV | offset post uV | "
+          "ripple pre mV | ripple post mV | I(AVDD) pre uA | I(AVDD) post uA | Zin pre MOhm | Zin post MOhm |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    pre = res.get("gain_pre") or [None] * len(res["gain_post"])
+    for a, b in zip(pre, res["gain_post"]):
+        a = a or {}
+        L.append(f"| {b['corner']} | {b['temp']:g} | {b['vdd']:g} | {_f(a.get('gain'), '{:.3f}')} | {b['gain']:.3f} | "
+                 f"{_f(a.get('offset_uV'))} | {b['offset_uV']:.2f} | {_f(a.get('ripple_mV'), '{:.3f}')} | "
+                 f"{b['ripple_mV']:.3f} | {_f(a.get('idd_uA'))} | {b['idd_uA']:.2f} | {_f(a.get('zin_Mohm'), '{:.0f}')} | "
+                 f"{b['zin_Mohm']:.0f} |")
+    L += ["", "Gain runs: nominal netlist (no mismatch), 5 mV peak differential at 1 kHz, 1 kOhm source; "
+          "the offset column is the output mean / gain of that run (layout asymmetry only).  I(AVDD) includes the "
+          "clock block's level shifters and non-overlap drivers (they draw from the amplifier's AVDD pin)." +
+          (f"  amp_supply_post adds the divider's {res['i_div_uA']:.3f} uA (transistor level, {res['i_div_cond']}; its "
+           "XSPICE model in the bench draws nothing)." if res.get("i_div_uA") else ""), ""]
+    fp, fo = figures(res, "pre"), figures(res, "post")
+    L += ["| tt 27 C 3.3 V, 1 kOhm source | pre | post |", "|---|---|---|"]
+    sp, so = fp["offset"], fo["offset"]
+    for k, lab in (("mean", "offset mean uV"), ("sigma", "offset sigma uV"),
+                   ("mean_abs_3s", "offset abs(mean) + 3 sigma uV"), ("worst", "offset worst uV")):
+        L.append(f"| {lab} (Monte Carlo, seeds {_seeds(res['seeds'])}) | {_f(sp[k] if sp else None)} | {_f(so[k])} |")
+    L.append(f"| CMRR 1 kHz worst dB (same runs) | {_f(min(fp['cmrr']) if fp['cmrr'] else None, '{:.1f}')} | "
+             f"{_f(min(fo['cmrr']), '{:.1f}')} |")
+    L.append(f"| ripple at 10 kHz, Monte Carlo worst mV | "
+             f"{_f(max(x['ripple_mV'] for x in res['mc_pre']) if res.get('mc_pre') else None, '{:.1f}')} | "
+             f"{max(x['ripple_mV'] for x in res['mc_post']):.1f} |")
+    if fo["psrr"]:
+        L.append(f"| PSRR AVDD 1 kHz worst dB (seeds {_seeds(res['psrr_seeds'])}) | "
+                 f"{_f(min(fp['psrr']) if fp['psrr'] else None, '{:.1f}')} | {min(fo['psrr']):.1f} |")
+        L.append(f"| PSRR AVSS bounce 2 kHz worst dB (same runs) | "
+                 f"{_f(min(fp['psrr_avss']) if fp['psrr_avss'] else None, '{:.1f}')} | {min(fo['psrr_avss']):.1f} |")
+    for key, lab, fmt in (("total_nV", "noise 100 Hz-1 kHz, static method nV/rtHz (judged)", "{:.1f}"),
+                          ("devices_nV", "- amplifier devices' white floor nV/rtHz", "{:.1f}"),
+                          ("resistors_nV", "- on-chip resistors nV/rtHz", "{:.1f}"),
+                          ("source_nV", "- 1 kOhm source nV/rtHz", "{:.1f}"),
+                          ("fc_kHz", "unchopped 1/f corner kHz", "{:.2f}"),
+                          ("static_band_nV", "unchopped band noise (static .noise, no chopping) nV/rtHz", "{:.1f}")):
+        if fo["noise"]:
+            L.append(f"| {lab} | {_f(fp['noise'][key] if fp['noise'] else None, fmt)} | {_f(fo['noise'][key], fmt)} |")
+    L += ["", "Monte Carlo: per-instance mismatch in every device (amplifier and the clock block's shifters); "
+          "post-layout every extracted finger is its own instance with its own draw (the schematic's devices are "
+          "single instances), so pre and post are not the same samples.  PSRR: 10 mV at 1 kHz on the AVDD "
+          "source and 10 mV at 2 kHz of ground bounce in AVSS, each through 2 nH + 0.1 Ohm, with mismatch.  "
+          "Noise: static .noise (switches held in phase 1, clocks not in that deck), tt 27 C 3.3 V; the amplifier "
+          "datasheet's judged noise comes from chopped transient-noise records (README.md), not run here.", ""]
+    for view in ("pre", "post") if pre_run else ("post",):
+        fb, st = fallbacks(res, view), stuck(res, view)
+        L.append(f"- {view}: runs in which the kit's res_xhigh_po expression jumped to a non-physical solution and "
+                 f"that were repeated with the linearised stand-in (same deck, seed, clocks, corner; README "
+                 f"'Operating point'): {'; '.join(fb) if fb else 'none'}.")
+        L.append(f"- {view}: stuck runs (outputs' common mode off VCM by > 0.1 V after that): "
+                 f"{'; '.join(st) if st else 'none'}.")
     return L
+
+
+def _seeds(s) -> str:
+    s = list(s)
+    if not s:
+        return "-"
+    return f"{s[0]}-{s[-1]}" if s == list(range(s[0], s[-1] + 1)) and len(s) > 2 else ", ".join(map(str, s))
+
+
+CLOCK_TEXT = ("the clock block chop_clk driving the switches (its drawn 1.8 -> 3.3 V level shifters and non-overlap "
+              "at transistor level, schematic netlist, from the amplifier's AVDD pin after the package model; the "
+              "divider as the replayed waveform of its XSPICE fast model, MCLK 1.28 MHz, DVDD 1.8 V)")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true")
     ap.add_argument("--rc", action="store_true")
+    ap.add_argument("--reduced", action="store_true", help="with --long --rc: tt 27 C gain, seeds 1-4, PSRR seeds 1-2")
     ap.add_argument("--gds", type=Path, default=None)
     ap.add_argument("--kit-r", choices=("yes", "no"), default=None,
                     help="res_xhigh_po model: the kit's (default in --long) or the stand-in (default in CI form)")
-    ap.add_argument("--reuse", action="store_true", help="re-measure the runs already in build/ (no simulation)")
+    ap.add_argument("--workers", type=int, default=None, help="parallel simulators (default benches.MAX_WORKERS = 3)")
+    ap.add_argument("--reuse", action="store_true", help="keep finished runs whose deck is unchanged (build/amplifier/bench)")
+    ap.add_argument("--rewrite", action="store_true", help="write the report again from the last collected results")
     a = ap.parse_args(argv)
-    form = LONG if a.long else SHORT
+    form = (LONG_RC_REDUCED if a.reduced else LONG) if a.long else SHORT
+    mode = "rc" if a.rc else "c"
     kit_r = None if a.kit_r is None else a.kit_r == "yes"
-    if a.reuse:
-        res = from_runs(form, "rc" if a.rc else "c")
-        res["gds"] = a.gds or (BUILD / "amplifier/layout/chopper_ia.gds")
-        res["res_model"] = "kit" if (form is LONG if kit_r is None else kit_r) else "stand-in"
+    if a.workers:
+        ch.b.MAX_WORKERS = max(1, a.workers)
+    ch.b.REUSE = a.reuse
+    name = f"postlayout{'_rc' if a.rc else ''}"
+    saved = BUILD / f"amplifier/postlayout/collected_{'long' if a.long else 'short'}_{mode}.pickle"
+    if a.rewrite:
+        res = pickle.loads(saved.read_bytes())
     else:
-        res = collect(form, "rc" if a.rc else "c", a.gds, kit_r=kit_r)
+        res = collect(form, mode, a.gds, kit_r=kit_r)
+        saved.parent.mkdir(parents=True, exist_ok=True)
+        saved.write_bytes(pickle.dumps(res))
+    if res.get("clocks", "block") != "ideal":
+        res["i_div_uA"], res["i_div_cond"] = divider_supply_uA()
     v = verdicts(res)
-    md = (HERE if a.long else BUILD / "amplifier/postlayout") / "postlayout.md"
-    intro = [f"Generated by `python -m blocks.amplifier.postlayout{' --long' if a.long else ''}`"
-             f"{' --rc' if a.rc else ''}; layout by blocks/amplifier/placement.py, extraction by the shared "
-             "sign-off flow (Magic).  Short form in CI; this is the "
-             f"{'long' if a.long else 'short'} form.  res_xhigh_po model in the benches: "
-             f"{'the kit' + chr(39) + 's own' if res['res_model'] == 'kit' else 'the constant-value stand-in (blocks/amplifier/models.py)'}.", ""]
-    ds.write(md, "chopper_ia after layout", intro, v, "Post-layout rows", [side_by_side(res)])
-    ds.runtime_log(BUILD / "amplifier/runtime.log", "amplifier", "postlayout-long" if a.long else "postlayout",
-                   res["times"])
+    md = (HERE if a.long else BUILD / "amplifier/postlayout") / f"{name}.md"
+    sets = (f"gain {len(res['gain_post'])} corners, Monte Carlo seeds {_seeds(res['seeds'])}, PSRR seeds "
+            f"{_seeds(res['psrr_seeds'])}, static noise tt 27 C")
+    intro = [f"Generated by `python -m blocks.amplifier.postlayout{' --long' if a.long else ''}"
+             f"{' --rc' if a.rc else ''}{' --reduced' if a.reduced else ''}`; layout by blocks/amplifier/placement.py, "
+             f"{'C-only' if mode == 'c' else 'R+C'} extraction by the shared sign-off flow (Magic).  Short form in CI; "
+             f"this is the {'long' if a.long else 'short'} form"
+             + (" with the REDUCED R+C set (the full R+C set did not fit in the session; README 'Post-layout')"
+                if a.reduced else "") + f": {sets}.  Clocks in every chopped run, pre and post: {CLOCK_TEXT}.  "
+             "res_xhigh_po model in the chopped benches: "
+             f"{'the kit' + chr(39) + 's own (a run that lands on a non-physical solution of its expression is repeated with the stand-in and named below)' if res['res_model'] == 'kit' else 'the constant-value stand-in (blocks/amplifier/models.py)'}.", ""]
+    ds.write(md, f"chopper_ia after layout ({'C-only' if mode == 'c' else 'R+C'} extraction)", intro, v,
+             "Post-layout rows", [side_by_side(res)])
+    ds.runtime_log(BUILD / "amplifier/runtime.log", "amplifier",
+                   f"{name}{'-long' if a.long else ''}{'-reduced' if a.reduced else ''}", res["times"])
     ds.print_verdicts(v)
     print(md)
     return 1 if ds.failed(v) else 0
