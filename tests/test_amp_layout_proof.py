@@ -141,26 +141,17 @@ def test_fault_missized_gain_resistor_fails_lvs(fault_results):
     assert any("res_xhigh_po_0p35" in p and "total L" in p for p in r["devices"]), r["devices"]
 
 
-class _PostBench:
-    """The post-layout bench set-up of postlayout.collect (decks for an extracted netlist, the clock
-    block driving the switches, the extracted-netlist timeout factor) for a planted-fault run."""
-    def __enter__(self):
-        b = postlayout.ch.b
-        self.saved = b.TB, b.TIMEOUT_SCALE
-        b.TB, b.TIMEOUT_SCALE = postlayout.pex_tb(), postlayout.TIMEOUT_SCALE["c"]
-        self.clk = b.clock_source(postlayout.SHORT["clocks"])
-        self.clk.__enter__()
-        return self
-
-    def __exit__(self, *exc):
-        self.clk.__exit__(*exc)
-        postlayout.ch.b.TB, postlayout.ch.b.TIMEOUT_SCALE = self.saved
-
-
 def test_fault_missized_gain_resistor_fails_gain(fault_gds):
+    """Voltage-source clocks here (14 s against ~50 s with the clock block under 2 cores): a gain-resistor
+    ratio does not depend on the clocks; the gain check with the clock block is proven by the amplifier's
+    inverted-demodulator fault (tests/test_amp_faults.py)."""
     amp, _ = postlayout.extracted("c", fault_gds["missized_rg"])
-    with _PostBench():
+    saved = postlayout.ch.b.TB
+    postlayout.ch.b.TB = postlayout.pex_tb()
+    try:
         g = postlayout.ch.gain([("tt", 27.0, 3.3)], amp=amp, tag="fault_missized_rg")[0]["gain"]
+    finally:
+        postlayout.ch.b.TB = saved
     ok, msg = spec.load()["amp_gain_post"].judge(g)
     assert not ok, msg
     assert 95.0 < g < 98.0          # hand estimate: Rg +3.8 % -> gain ~96.3
@@ -246,21 +237,24 @@ def test_verdicts_fail_on_out_of_limit_values(post):
 @pytest.fixture(scope="module")
 def planted(post, tmp_path_factory):
     """The three circuit faults on copies of the reference's extracted netlist, each through the bench
-    of the row it must fail (the CI form's conditions), run two at a time."""
+    of the row it must fail, as postlayout.collect runs it in CI (decks for an extracted netlist, the
+    clock block driving the switches, stand-in resistor model), side by side (postlayout.run_parallel)."""
+    from functools import partial
     d = tmp_path_factory.mktemp("amp_post_faults")
     nl = {k: postlayout.plant(post["netlist"], k, d / k / "chopper_ia_fault.spice") for k in postlayout.FAULTS}
     ch = postlayout.ch
-    with _PostBench():
-        saved = ch.b.LINEAR_R
-        ch.b.LINEAR_R = True                  # the CI form's resistor model (postlayout.collect)
-        try:
-            with ThreadPoolExecutor(2) as ex:
-                cm = ex.submit(ch.mc, [1], amp=nl["miller_a"], tag="fault_post_miller_a")
-                ps = ex.submit(ch.psrr, [1], amp=nl["supply_fb"], tag="fault_post_supply_fb")
-                nz = ex.submit(ch.noise_static, amp=nl["input_string"], tag="fault_post_input_string")
-                return {"mc": cm.result(), "psrr": ps.result(), "noise": postlayout.noise_figure(nz.result())}
-        finally:
-            ch.b.LINEAR_R = saved
+    b = ch.b
+    saved = b.TB, b.TIMEOUT_SCALE, b.LINEAR_R
+    b.TB, b.TIMEOUT_SCALE, b.LINEAR_R = postlayout.pex_tb(), postlayout.TIMEOUT_SCALE["c"], True
+    try:
+        with b.clock_source(postlayout.SHORT["clocks"]):
+            cm, ps, nz = postlayout.run_parallel([
+                partial(ch.mc, [1], amp=nl["miller_a"], tag="fault_post_miller_a"),
+                partial(ch.psrr, [1], amp=nl["supply_fb"], tag="fault_post_supply_fb"),
+                partial(ch.noise_static, amp=nl["input_string"], tag="fault_post_input_string")])
+    finally:
+        b.TB, b.TIMEOUT_SCALE, b.LINEAR_R = saved
+    return {"mc": cm, "psrr": ps, "noise": postlayout.noise_figure(nz)}
 
 
 def _verdict(res, rid):

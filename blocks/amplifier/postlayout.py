@@ -38,7 +38,7 @@ HERE = Path(__file__).resolve().parent
 # datasheet); the static noise runs on both views (two .noise runs each, seconds), so the CI report
 # compares pre and post with the same method.  The long form runs every bench on both views.
 SHORT = {"corners": [("tt", 27.0, 3.3)], "seeds": [1, 2, 3, 4], "psrr_seeds": [1], "pre": False,
-         "pre_noise": True, "clocks": "block", "per_job": 2}
+         "pre_noise": True, "clocks": "block", "per_job": 1}
 LONG = {"corners": [(c, t, v) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 85.0)
                     for v in (3.3,)] + [("ff", 85.0, 3.6), ("ss", -40.0, 3.0)],
         "seeds": list(range(1, 31)), "psrr_seeds": list(range(1, 11)), "pre": True, "pre_noise": True,
@@ -103,7 +103,39 @@ def pex_tb() -> Path:
     return dst
 
 
+def run_parallel(tasks: list, workers: int | None = None) -> list:
+    """Run bench calls (zero-argument callables, each running its simulators one at a time) side by
+    side on `workers` threads (default benches.n_workers: CPELAB_JOBS / the cores this process may use,
+    at most benches.MAX_WORKERS), so at most `workers` simulators run at once and no core idles at the
+    tail of one bench while the next waits (gain 1 run, Monte Carlo 2, PSRR 1 in CI: 2 cores).
+    Returns the results in task order.  The decks' shared inputs (amplifier and clock netlists, the
+    divider replay, model files) are made before the threads start (warm_up)."""
+    from concurrent.futures import ThreadPoolExecutor
+    b = ch.b
+    n = workers or b.n_workers(len(tasks))
+    saved = b.MAX_WORKERS
+    b.MAX_WORKERS = 1
+    try:
+        with ThreadPoolExecutor(max(1, n)) as pool:
+            futs = [pool.submit(t) for t in tasks]
+            return [f.result() for f in futs]
+    finally:
+        b.MAX_WORKERS = saved
+
+
+def warm_up(amp: Path | None, corners, mm: bool = True):
+    """Fill one deck of each kind before the threads start: netlists (xschem), the divider replay and
+    the model files are written once, not raced for."""
+    js = ch.gain_jobs(corners, tag="warmup", amp=amp)
+    for j in js:
+        j.to_job().text()
+        if mm:
+            j.mm = True
+            j.to_job().text()
+
+
 def _collect(form, mode, gds, log, amp_post, tag="pl") -> dict:
+    from functools import partial
     times = {}
     t0 = time.time()
     if amp_post is None:
@@ -113,7 +145,7 @@ def _collect(form, mode, gds, log, amp_post, tag="pl") -> dict:
     res = {"netlist": amp_post, "gds": gds, "mode": mode, "times": times,
            "seeds": list(form["seeds"]), "psrr_seeds": list(form.get("psrr_seeds", []))}
     views = (("pre", None), ("post", amp_post)) if form.get("pre", True) else (("post", amp_post),)
-    pj = form.get("per_job")
+    pj = form.get("per_job") or 1
     for view, amp in views:
         t1 = time.time()
         saved = ch.b.TB
@@ -122,16 +154,23 @@ def _collect(form, mode, gds, log, amp_post, tag="pl") -> dict:
         try:
             # post-layout tags carry the extraction mode, so the C-only and R+C runs never share a folder
             vt = f"{tag}_{view}" + (f"_{mode}" if amp is not None else "")
-            log(f"{view}: gain over {len(form['corners'])} corners ({ch.b.CLOCK_SOURCE} clocks)")
-            res[f"gain_{view}"] = ch.gain(form["corners"], amp=amp, tag=f"{vt}_gain", times=times)
-            log(f"{view}: offset/CMRR Monte Carlo, seeds {form['seeds'][0]}-{form['seeds'][-1]}")
-            res[f"mc_{view}"] = ch.mc(form["seeds"], amp=amp, tag=f"{vt}_mc", times=times, per_job=pj)
-            if form.get("psrr_seeds"):
-                log(f"{view}: PSRR, seeds {form['psrr_seeds'][0]}-{form['psrr_seeds'][-1]}")
-                res[f"psrr_{view}"] = ch.psrr(form["psrr_seeds"], amp=amp, tag=f"{vt}_psrr", times=times,
-                                              per_job=pj)
-            log(f"{view}: static .noise")
-            res[f"noise_{view}"] = noise_figure(ch.noise_static(amp=amp, times=times, tag=f"{vt}_noise"))
+            seeds, ps = list(form["seeds"]), list(form.get("psrr_seeds") or [])
+            log(f"{view}: gain over {len(form['corners'])} corners, Monte Carlo seeds {_seeds(seeds)}, PSRR seeds "
+                f"{_seeds(ps)} ({ch.b.CLOCK_SOURCE} clocks), static .noise: in parallel")
+            # longest first (Monte Carlo groups), so the last runs to finish are short ones
+            tasks = [("mc", partial(ch.mc, seeds[i:i + pj], amp=amp, tag=f"{vt}_mc", times=times, per_job=pj))
+                     for i in range(0, len(seeds), pj)]
+            tasks += [("psrr", partial(ch.psrr, ps[i:i + pj], amp=amp, tag=f"{vt}_psrr", times=times, per_job=pj))
+                      for i in range(0, len(ps), pj)]
+            tasks += [("gain", partial(ch.gain, [c], amp=amp, tag=f"{vt}_gain", times=times)) for c in form["corners"]]
+            tasks += [("noise", partial(ch.noise_static, amp=amp, times=times, tag=f"{vt}_noise"))]
+            warm_up(amp, form["corners"][:1])
+            out = run_parallel([t for _, t in tasks])
+            for key in ("gain", "mc", "psrr"):
+                rs = [r for (k, _), rr in zip(tasks, out) if k == key for r in rr]
+                if rs or key != "psrr":
+                    res[f"{key}_{view}"] = rs
+            res[f"noise_{view}"] = noise_figure(next(rr for (k, _), rr in zip(tasks, out) if k == "noise"))
         finally:
             ch.b.TB = saved
         log(f"{view}: {time.time() - t1:.0f} s")
