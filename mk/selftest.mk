@@ -8,7 +8,8 @@
 # Extras:
 #   make selftest-schematic     blocks/selftest/selftest_core.sch/.sym (+ the block symbols)
 #   make selftest-system        the system bench alone (C-only, ideal clocks)
-#   make amplifier-pex-rc-long  R+C extraction of the amplifier, its post-layout rows (long form)
+#   make amplifier-pex-rc-long  R+C extraction of the amplifier, its post-layout rows (long form):
+#                               blocks/amplifier/postlayout_rc.md
 .PHONY: selftest-schematic selftest-system amplifier-pex-rc-long
 selftest-schematic: venv
 	$(PY) -m blocks.selftest.schematic
