@@ -451,7 +451,7 @@ rows:
     kind: limit
     status: added
     condition: "100 Hz-1 kHz, source 1 kOhm, 3.3 V, tt 27 C, by the static method on the C-only extracted netlist (blocks.amplifier.postlayout.noise_figure): .noise with the switches held in phase 1, twice (characterise.noise_static: stand-in resistor with 4kT/R noise, kit resistor without); chopping leaves the amplifier devices' white floor (characterise.fet_fit: minimum of the kit-run PSD over 2-100 kHz less the source's 4kTR), to which the on-chip resistors (stand-in run minus kit run over the band) and the source's 4kTR are added.  Not the chopped transient-noise records of amp_noise (25 ms each, too slow for CI); the report prints the schematic's figure by the same method beside it"
-    reason: "Issue 12 (Release 4c): noise must still be met after extraction; same limit as amp_noise.  The static method is a cheap estimate that the pre-layout long form checks against the chopped transient records (README: static floor 26.8, resistors 15.1, source 4.1 -> 31.0 nV/rtHz against 30.8 from 3 x 25 ms chopped records at tt 27 C)."
+    reason: "Issue 12 (Release 4c): noise must still be met after extraction; same limit as amp_noise.  The static method is a cheap estimate that the pre-layout long form checks against the chopped transient records (schematic, tt 27 C: devices' floor 26.8, resistors 15.0, source 4.1 -> 31.0 nV/rtHz by this method, blocks/amplifier/postlayout.md, against 30.8 from the amplifier long form's 3 x 25 ms chopped records with the clock block, README)."
   - id: selftest_area
     block: selftest
     quantity: layout area of the self-test core

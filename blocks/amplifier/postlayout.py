@@ -272,6 +272,34 @@ def verdicts(res: dict, rows: dict | None = None) -> list[dict]:
     return out
 
 
+def nonoverlap_probe(mode: str = "c", tnovs=(100e-9, 781e-9), gds: Path | None = None, log=print) -> list[dict]:
+    """Diagnostic (README 'Post-layout'): the nominal post-layout gain run at tt 27 C 3.3 V (stand-in
+    resistor) with voltage-source clocks of each non-overlap in `tnovs` and with the clock block (whose
+    non-overlap is one master period, 781 ns): shows which clock property moves the layout's offset."""
+    amp, _ = extracted(mode, gds, log)
+    b = ch.b
+    saved = b.TB, b.LINEAR_R, b.TIMEOUT_SCALE
+    b.TB, b.LINEAR_R, b.TIMEOUT_SCALE = pex_tb(), True, TIMEOUT_SCALE.get(mode, 1.0)
+    try:
+        jobs = []
+        for tnov in tnovs:
+            j = ch.gain_jobs([("tt", 27.0, 3.3)], tag=f"probe_{mode}_ideal_tnov{tnov * 1e9:.0f}", amp=amp)[0]
+            j.tnov, j.clk_src = tnov, "ideal"
+            jobs.append(j)
+        j = ch.gain_jobs([("tt", 27.0, 3.3)], tag=f"probe_{mode}_block", amp=amp)[0]
+        j.clk_src = "block"
+        jobs.append(j)
+        wds = b.run_jobs(jobs)
+    finally:
+        b.TB, b.LINEAR_R, b.TIMEOUT_SCALE = saved
+    out = []
+    for j, wd, lab in zip(jobs, wds, [f"voltage sources, non-overlap {t * 1e9:.0f} ns" for t in tnovs] + ["clock block"]):
+        r = b.gain_figures(b.read(wd / "g.dat", ch.TSTOP))
+        out.append({"clocks": lab, "gain": r["gain"], "offset_uV": r["offset_uV"], "ripple_mV": r["ripple_mV"]})
+        log(f"{mode} {lab}: gain {r['gain']:.4f}, offset {r['offset_uV']:.2f} uV, ripple {r['ripple_mV']:.2f} mV")
+    return out
+
+
 # ----------------------------------------------------------------------------- planted faults
 # Circuit faults planted into a COPY of the extracted netlist (kit devices only, as a layout would
 # draw them), one per new post-layout row; tests/test_amp_layout_proof.py shows each one fails it.
@@ -414,7 +442,12 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=None, help="parallel simulators (default benches.MAX_WORKERS = 3)")
     ap.add_argument("--reuse", action="store_true", help="keep finished runs whose deck is unchanged (build/amplifier/bench)")
     ap.add_argument("--rewrite", action="store_true", help="write the report again from the last collected results")
+    ap.add_argument("--nonoverlap-probe", action="store_true", help="diagnostic only: nominal tt 27 C runs with "
+                    "voltage-source clocks of 100 and 781 ns non-overlap and with the clock block (stand-in resistor)")
     a = ap.parse_args(argv)
+    if a.nonoverlap_probe:
+        nonoverlap_probe("rc" if a.rc else "c", gds=a.gds)
+        return 0
     form = (LONG_RC_REDUCED if a.reduced else LONG) if a.long else SHORT
     mode = "rc" if a.rc else "c"
     kit_r = None if a.kit_r is None else a.kit_r == "yes"

@@ -16,6 +16,7 @@ runs named with them (corner, temperature, seeds stated); `datasheet.md` is the 
 | `block.py` | BLOCK for cpelab.blocks; KIT_DEVICES (the ideal-element check of cpelab.netlist) |
 | `characterise.py` | benches 1-7 as functions |
 | `datasheet.py` | short form (CI) / long form; judges the amp_* rows of spec/spec.yaml on the runs with the clock block driving the switches, writes through cpelab.datasheet; the long form adds a voltage-source-clock column |
+| `postlayout.py`, `postlayout.md`, `postlayout_rc.md` | the same benches on the extracted layout (issue 12, Release 4c), pre/post side by side, rows amp_*_post; long forms C-only and R+C (section 'Post-layout') |
 
 Run: `make amplifier-short` (CI form, into build/amplifier/datasheet/), `make amplifier` (long form
 into this folder; run times into build/amplifier/runtime.log), `make amplifier-schematic`,
@@ -342,10 +343,101 @@ So the difference was the estimator, not the circuit.  Fix (bench): the judged n
 several independent records averaged (`noise_tran_pair(reps=...)`; long form 3 x 25 ms with 10 ms
 segments, 100 Hz bins, with the clock block), each record's own figure printed beside the average.
 
+## Post-layout (issue 12, Release 4c): `postlayout.py`, `postlayout.md`, `postlayout_rc.md`
+The amplifier's own chopped benches (characterise.gain / mc / psrr / noise_static) on the netlist
+extracted from its layout (placement.py, shared sign-off flow), with the **clock block driving the
+switches** in every chopped run, CI and long form alike (`benches.clock_source("block")`: the drawn
+level shifters and non-overlap at transistor level from the amplifier's AVDD pin, the divider as the
+replay of its XSPICE model), beside the same runs on the schematic with the same clocks (pre).
+Rows: amp_gain_post, amp_offset_post, amp_cmrr_post, amp_psrr_post, amp_noise_post,
+amp_supply_post (the limits of amp_gain ... amp_supply), amp_area (information).
+- Offset and CMRR come from the same Monte Carlo runs (0.1 V common-mode sine at 1 kHz); a stuck run
+  fails both rows.  A kit-resistor run that lands on a non-physical solution of the resistor
+  expression is repeated with the stand-in and named in the report (README 'Operating point').
+- Noise: the static .noise method (`postlayout.noise_figure`): chopping leaves the amplifier
+  devices' white floor (characterise.fet_fit on the kit-resistor run), plus the on-chip resistors
+  (stand-in run minus kit run) and the 1 kOhm source; the same method on the schematic is printed
+  beside it.  On the schematic it gives 31.0 nV/rtHz against 30.8 from the long form's 3 x 25 ms
+  chopped transient records (tt 27 C), so it is a fair cheap stand-in for CI; the transient records
+  are not run post-layout.
+- Supply: I(AVDD) + I(DVDD) of the gain runs (the shifters draw from AVDD) + the divider's
+  transistor-level 0.298 uA, as amp_supply (until now the post figure was the amplifier alone with
+  voltage-source clocks; spec row condition updated).
+- Forms: CI (`make amplifier-pex`, tests/test_amp_layout_proof.py): C-only, stand-in resistor, tt 27 C
+  3.3 V gain, Monte Carlo seeds 1-4, PSRR seed 1, static noise pre and post; every bench of a view runs
+  side by side (`postlayout.run_parallel`).  Long: `make amplifier-postlayout-long` (C-only,
+  `postlayout.md`) and `make amplifier-pex-rc-long` (R+C, `postlayout_rc.md`; the pre runs are the
+  C-only form's, reused with `--reuse`): kit resistor, tt ss ff sf fs x -40/27/85 C at 3.3 V plus
+  ff 85 C 3.6 V and ss -40 C 3.0 V, Monte Carlo seeds 1-30, PSRR seeds 1-10, 5 simulators
+  (`--workers 5`, CPELAB_JOBS=5).
+
+Measured 2026-12-16 (kit resistor model, clock block; pre = schematic, the same runs for both reports):
+
+| figure | pre | post C-only (`postlayout.md`) | post R+C (`postlayout_rc.md`) | conditions / runs |
+|---|---|---|---|---|
+| gain at 1 kHz | 99.829 .. 99.884 | 99.815 (sf 85 C) .. 99.875 (fs -40 C) | 99.832 .. 99.888 | 17 corners (5 FET corners x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V) |
+| offset \|mean\| + 3 sigma (amp_offset_post, <= 20 uV) | 9.39 uV (mean -0.83, sigma 2.85, worst -6.34) | 17.36 uV (mean -6.35, sigma 3.67, worst -13.47): PASS | **20.28 uV (mean -9.74, sigma 3.51, worst -16.31): FAIL** | tt 27 C 3.3 V, 1 kOhm source, seeds 1-30 |
+| CMRR 1 kHz worst (>= 80 dB) | 103.0 dB | 97.8 dB | 92.7 dB | same Monte Carlo runs |
+| PSRR AVDD 1 kHz worst (>= 80 dB) / AVSS bounce 2 kHz | 93.6 / 90.2 dB | 89.8 / 86.9 dB | 88.4 / 90.3 dB | tt 27 C, seeds 1-10 |
+| noise 100 Hz-1 kHz, static method (<= 60 nV/rtHz) | 31.0 (devices 26.8, resistors 15.0, source 4.1) | 31.5 (26.7, 16.3, 4.1) | 31.7 (27.1, 16.0, 4.1) | tt 27 C 3.3 V |
+| supply, worst (<= 200 uA) | I(AVDD) 110.61 uA | 110.94 uA (ff 85 C 3.6 V, I(AVDD) + I(DVDD) + 0.298 uA divider) | 110.96 uA | 17 corners |
+| offset of the nominal netlist (no mismatch) | -0.04 .. -0.89 uV | -1.53 (ss -40 C 3.0 V) .. -12.20 uV (ff 85 C 3.6 V); tt 27 C -7.03 | -5.37 .. -16.49 uV (sf -40 C); tt 27 C -10.44 | 17 corners |
+| 10 kHz ripple, nominal netlist | 0.01 .. 0.18 mV | 1.81 .. 3.92 mV | 1.87 .. 3.71 mV | 17 corners |
+| input impedance | 443 .. 562 MOhm | 390 .. 433 MOhm | 388 .. 424 MOhm | 17 corners |
+| kit-resistor runs repeated with the stand-in | gain sf 27 C; MC seed 2; PSRR seed 4 | none | gain sf -40 C 3.3 V | no stuck run left in any view |
+
+CI form (C-only, stand-in, tests/test_amp_layout_proof.py under `taskset -c 2,3`): gain 99.850,
+supply 110.59 uA, offset seeds 1-4 -7.33 / -4.76 / 0.91 / -4.45 uV (\|mean\| + 3 sigma 14.29 uV),
+CMRR worst 98.7 dB, PSRR seed 1 101.3 dB (AVSS 93.3), noise 31.5 nV/rtHz (pre 31.0), all PASS.
+Run times: extraction C-only 12 s, R+C 34 s; long form C-only 27 min (pre 10, post 16 min), R+C post
+15 min, 5 simulators, machine shared (load 7-12); one post-layout chopped run with the clock block
+and the kit resistor 80-110 s (C-only) and ~90 s (R+C) against ~50 s on the schematic.
+
+**Why the post-layout offset grows with the clock block (and fails the row on R+C).**  The layout
+moves the nominal offset to about -1.5 uV with voltage-source clocks of 100 ns non-overlap (the
+earlier report), but to -7.0 uV (C-only, tt 27 C) and -10.4 uV (R+C) with the clock block, and that
+shift is the Monte Carlo mean.  Diagnostic: `python -m blocks.amplifier.postlayout --nonoverlap-probe`
+(C-only, stand-in, nominal netlist, tt 27 C 3.3 V), two runs on two extractions of the same layout:
+voltage-source clocks with 100 ns non-overlap -1.36 / -1.50 uV (10 kHz ripple 0.86 / 0.85 mV); with
+781 ns non-overlap, what the clock block delivers (one master period) -6.27 / -7.21 uV (2.42 / 2.58 mV);
+the clock block -6.72 / -6.60 uV (2.79 / 2.72 mV).  So it is the long non-overlap (the input chopper
+open for 2 x 781 ns per period) acting on the layout's asymmetric parasitics (B's tracks are longer,
+layout/README 'Known weaknesses'); the schematic with the clock block stays at -0.9 uV.  Not fixed
+here (the owners' choice): a shorter non-overlap in the clock block (clk_nonoverlap asks >= 50 ns; README
+'Clocks': 20-100 ns measured fine on the schematic), or symmetric chopper and clock routing between A
+and B.  At other corners the nominal offset is larger still (C-only up to -12.2 uV at ff 85 C 3.6 V,
+R+C -16.5 uV at sf -40 C); amp_offset_post is specified at tt 27 C, and no Monte Carlo ran elsewhere.
+
+**Numerical scatter between extractions.**  Magic writes the coupling capacitors of the same layout
+in a different order on each extraction (the sorted netlists are identical); ngspice's matrix order
+and rounding then differ and a chopped transient ends elsewhere within: nominal offset -6.60 vs
+-7.17 uV, Monte Carlo seeds 1-4 |mean| + 3 sigma 14.29 vs 14.18 uV, CMRR worst 98.7 vs 99.9 dB, PSRR
+seed 1 101.3 vs 92.2 dB (an input-referred 0.09 vs 0.25 uV), gain 99.850 vs 99.849 (C-only, stand-in,
+tt 27 C; two builds).  The same deck re-run gives identical results (checked on 2 and 6 cores).  The
+R+C offset row misses by 0.28 uV, inside that scatter: it is reported FAIL as measured; a re-run may
+land either side, and the systematic -10 uV shift above is the finding.
+
+Planted faults (CI, tests/test_amp_layout_proof.py; each in a copy of the C-only extracted netlist,
+kit devices only, `postlayout.FAULTS`), tt 27 C 3.3 V, stand-in, clock block:
+| fault | row | measured | hand estimate |
+|---|---|---|---|
+| op-amp A's Miller MIM (70 x 70 um) drawn twice | amp_cmrr_post >= 80 dB | 67.6 dB (seed 1): FAIL | A's GBW halves: \|1/A_A - 1/A_B\| ~ 5e-4 at 1 kHz -> 66 dB |
+| 70 x 70 um MIM (9.8 pF) from AVDD onto FBP | amp_psrr_post >= 80 dB | 67.7 dB (seed 1; AVSS 93.1 dB): FAIL | 2 pi 1 kHz 9.8 pF 10 mV x 687 kOhm / 100 = 4.2 uV -> 67.5 dB |
+| INP through 8 res_xhigh_po units (500 kOhm) | amp_noise_post <= 60 nV/rtHz | 96.1 nV/rtHz (resistors 91.8): FAIL | sqrt(4kT 500 kOhm) = 91 nV/rtHz |
+| mis-sized Rg (layout fault, GDS) | amp_gain_post | 96.19 (voltage-source clocks: the ratio does not depend on them; 14 s instead of ~50 s) | 96.3 |
+Beside them `test_verdicts_fail_on_out_of_limit_values` feeds each new verdict a value beyond its limit
+(CMRR 79 dB, PSRR 79 dB, noise 61 nV/rtHz) and a stuck Monte Carlo run (CMRR row fails).
+CI time of tests/test_amp_layout_proof.py under `taskset -c 2,3` (fresh tree, machine loaded):
+110 s before, 250 s now (+140 s): the post-layout rows' set-up 36 -> 145 s (a chopped run with the
+clock block takes ~45-50 s against ~14 s with voltage-source clocks under 2 cores: 3-3.5x), the three
+circuit faults 40 s.
+
 ## Not done / not proven yet
-- Post-layout (postlayout.py, issue 12) still runs with voltage-source clocks; its long form was not
-  re-run after the power-up change and the kit-resistor fallback (both apply to it: it uses the same
-  decks and characterise functions), so its committed postlayout.md still shows the stuck seed.
+- Post-layout: amp_offset_post FAILS on the R+C extraction (20.28 uV, tt 27 C, seeds 1-30) and has
+  2.6 uV of margin on C-only (17.36 uV): the clock block's 781 ns non-overlap on the layout's
+  asymmetric parasitics (section 'Post-layout'); no fix made.  The post-layout noise row is the static
+  .noise method, not chopped transient records.  Lab 05's grader (labs/05/conftest.py) still runs its
+  post-layout benches with voltage-source clocks (its own form, not changed here).
 - The clock block's divider in the amplifier's benches is its XSPICE model (replayed): licensed by
   the edge comparison at every FET corner x temperature used, at DVDD 1.8 V only.  The divider's
   supply current is added from the clock block's own transistor-level runs, not measured in the

@@ -6,7 +6,7 @@
 | `../signoff.py` | `CELL` / `FLOW` for the shared sign-off flow (`cpelab.signoff`), the dummy filter for LVS, the planted faults `FAULTS`; `python -m blocks.amplifier.signoff {build,drc,lvs,structure,pex,signoff}` |
 | `../postlayout.py` | the amplifier's own benches on the extracted netlist, pre/post side by side; rows `amp_*_post`, `amp_area` |
 | `chopper_ia_layout.png` | picture of the layout (`python -m blocks.amplifier.placement --png`) |
-| `../postlayout.md` | long-form post-layout figures (`make amplifier-postlayout-long`) |
+| `../postlayout.md`, `../postlayout_rc.md` | long-form post-layout figures, C-only (`make amplifier-postlayout-long`) and R+C (`make amplifier-pex-rc-long`), clock block driving the switches |
 | `tests/test_amp_layout_proof.py` | reference sign-off, planted faults, post-layout rows (CI form) |
 
 Make: `amplifier-layout`, `-drc`, `-lvs`, `-signoff`, `-pex` (CI-form post-layout rows), `-pex-rc`,
@@ -88,6 +88,12 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 | broken guard ring | 5 um cut out of the p-tap ring, every layer | structure (p-tap ring) |
 
 ## Measured (C-only extraction; voltage-source clocks, 1 kOhm source, VCM 1.2 V)
+The post-layout rows are now judged with the clock block driving the switches (issue 12, Release 4c):
+`../postlayout.md` (C-only), `../postlayout_rc.md` (R+C) and `../README.md` section 'Post-layout'
+(offset 17.36 uV C-only, 20.28 uV R+C: FAIL, from the clock block's 781 ns non-overlap on this
+layout's asymmetry).  The post figures in this table are the earlier voltage-source-clock runs, kept
+for comparison.
+
 | figure | value | conditions | runs |
 |---|---|---|---|
 | area | 0.1176 mm^2 (343.1 x 342.7 um) | bounding box, rings and pin stubs included | - |
@@ -107,6 +113,9 @@ resistors, n-tap in its n-well for pfets), which is its bulk connection.
 datasheet uses); the stand-in figures above are from the run before (commit 1a5de77, same layout).
 
 ### Stuck Monte Carlo runs with the kit's resistor model (not a layout effect)
+(Superseded: characterise.gain / mc / psrr now repeat a kit-resistor run that lands on a non-physical
+solution with the stand-in and the reports name it; the regenerated `postlayout.md` and
+`postlayout_rc.md` have no stuck run left.  The history below is kept.)
 With the kit's own res_xhigh_po model, one seed in 30 starts from a non-physical operating point
 and the transient stays there.  Gmin stepping (the benches before amp's fix 6dd20d3): pre seed 13,
 post seed 10, both outputs at ~3.83 V on a 3.3 V supply, ~2.6 mA of AVDD current.  Source
@@ -132,7 +141,9 @@ information only, the figure without them.
 ## R+C extraction (issue 12, section 5)
 `make amplifier-pex-rc` (the CI-form corners on the R+C netlist; `cpelab.blocks amplifier pex --rc`)
 and `make amplifier-pex-rc-long` (mk/selftest.mk: `postlayout --long --rc`, 17 corners x 3 supplies
-and 30 seeds with the kit's resistor model: hours, not run yet).  Measured on 2026-12-16 (the
+and 30 seeds with the kit's resistor model; run 2026-12-16 with the clock block: `../postlayout_rc.md`,
+15 min for the post view on 5 simulators).  The figures below are the earlier CI-form run with
+voltage-source clocks.  Measured on 2026-12-16 (the
 amplifier cell as the self-test core instances it; Magic R+C: extresist on every signal net, AVDD and
 AVSS left unmeshed): R+C extraction 93 s; tt 27 C 3.3 V, stand-in resistor model, seeds 1-4 (one
 simulator, machine loaded), 256 s:
