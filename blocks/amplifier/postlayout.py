@@ -475,7 +475,9 @@ def main(argv=None) -> int:
              + (" with the REDUCED R+C set (the full R+C set did not fit in the session; README 'Post-layout')"
                 if a.reduced else "") + f": {sets}.  Clocks in every chopped run, pre and post: {CLOCK_TEXT}.  "
              "res_xhigh_po model in the chopped benches: "
-             f"{'the kit' + chr(39) + 's own (a run that lands on a non-physical solution of its expression is repeated with the stand-in and named below)' if res['res_model'] == 'kit' else 'the constant-value stand-in (blocks/amplifier/models.py)'}.", ""]
+             f"{'the kit' + chr(39) + 's own (a run that lands on a non-physical solution of its expression is repeated with the stand-in and named below)' if res['res_model'] == 'kit' else 'the constant-value stand-in (blocks/amplifier/models.py)'}.  "
+             "What moves the offset after layout (the clock block's 781 ns non-overlap on the layout's asymmetry) and "
+             "the numerical scatter between two extractions of the same layout: README.md, section 'Post-layout'.", ""]
     ds.write(md, f"chopper_ia after layout ({'C-only' if mode == 'c' else 'R+C'} extraction)", intro, v,
              "Post-layout rows", [side_by_side(res)])
     ds.runtime_log(BUILD / "amplifier/runtime.log", "amplifier",
