@@ -353,7 +353,7 @@ Rows: amp_gain_post, amp_offset_post, amp_cmrr_post, amp_psrr_post, amp_noise_po
 amp_supply_post (the limits of amp_gain ... amp_supply), amp_area (information).
 - Offset and CMRR come from the same Monte Carlo runs (0.1 V common-mode sine at 1 kHz); a stuck run
   fails both rows.  A kit-resistor run that lands on a non-physical solution of the resistor
-  expression is repeated with the stand-in and named in the report (README 'Operating point').
+  expression is repeated with the stand-in and named in the report (section 'Operating point').
 - Noise: the static .noise method (`postlayout.noise_figure`): chopping leaves the amplifier
   devices' white floor (characterise.fet_fit on the kit-resistor run), plus the on-chip resistors
   (stand-in run minus kit run) and the 1 kOhm source; the same method on the schematic is printed
