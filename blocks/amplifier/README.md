@@ -427,10 +427,14 @@ kit devices only, `postlayout.FAULTS`), tt 27 C 3.3 V, stand-in, clock block:
 | mis-sized Rg (layout fault, GDS) | amp_gain_post | 96.19 (voltage-source clocks: the ratio does not depend on them; 14 s instead of ~50 s) | 96.3 |
 Beside them `test_verdicts_fail_on_out_of_limit_values` feeds each new verdict a value beyond its limit
 (CMRR 79 dB, PSRR 79 dB, noise 61 nV/rtHz) and a stuck Monte Carlo run (CMRR row fails).
-CI time of tests/test_amp_layout_proof.py under `taskset -c 2,3` (fresh tree, machine loaded):
-110 s before, 250 s now (+140 s): the post-layout rows' set-up 36 -> 145 s (a chopped run with the
-clock block takes ~45-50 s against ~14 s with voltage-source clocks under 2 cores: 3-3.5x), the three
-circuit faults 40 s.
+CI time of tests/test_amp_layout_proof.py under `taskset -c 2,3`, fresh tree each time, before -> now:
+110 -> 250 s (+140 s; 5 long-form simulators of this work on the other cores) and 74 -> 251 s
+(+177 s; cold build, load 5-9 from other sessions); a warm tree 211 s.  The post-layout rows' set-up
+went from 30-36 s to 113-146 s: a post-layout chopped run with the clock block takes ~45-50 s against
+~12-14 s with voltage-source clocks under 2 cores (3.5-4x), and CI needs six (gain, Monte Carlo seeds
+1-4, PSRR seed 1: three rounds on two cores); the three circuit faults add 40-53 s (two chopped runs
+side by side and two .noise runs); the mis-sized Rg run is unchanged (12-16 s).  Running the two
+fault transients with voltage-source clocks, as the Rg fault does, would save about 35 s.
 
 ## Not done / not proven yet
 - Post-layout: amp_offset_post FAILS on the R+C extraction (20.28 uV, tt 27 C, seeds 1-30) and has
