@@ -413,9 +413,13 @@ in a different order on each extraction (the sorted netlists are identical); ngs
 and rounding then differ and a chopped transient ends elsewhere within: nominal offset -6.60 vs
 -7.17 uV, Monte Carlo seeds 1-4 |mean| + 3 sigma 14.29 vs 14.18 uV, CMRR worst 98.7 vs 99.9 dB, PSRR
 seed 1 101.3 vs 92.2 dB (an input-referred 0.09 vs 0.25 uV), gain 99.850 vs 99.849 (C-only, stand-in,
-tt 27 C; two builds).  The same deck re-run gives identical results (checked on 2 and 6 cores).  The
-R+C offset row misses by 0.28 uV, inside that scatter: it is reported FAIL as measured; a re-run may
-land either side, and the systematic -10 uV shift above is the finding.
+tt 27 C; two builds).  The same deck re-run gives identical results (checked on 2 and 6 cores).
+The R+C offset FAIL is not that scatter: the Monte Carlo (seeds 1-30, tt 27 C, kit resistor, clock
+block) re-run on a second R+C extraction (other internal node names and order) gave every seed's
+offset within 0.14 uV of the first (mean difference 0.003 uV), |mean| + 3 sigma 20.35 against 20.40 uV
+over the 29 seeds both runs have.  In that second run the ngspice process of seeds 25-26 stopped at
+seed 26 with "timestep too small" (0.30 ms, node vd2b#branch): a long form can abort on an R+C
+extraction; not fixed (the first extraction ran all 30).
 
 Planted faults (CI, tests/test_amp_layout_proof.py; each in a copy of the C-only extracted netlist,
 kit devices only, `postlayout.FAULTS`), tt 27 C 3.3 V, stand-in, clock block:
@@ -437,9 +441,10 @@ side by side and two .noise runs); the mis-sized Rg run is unchanged (12-16 s). 
 fault transients with voltage-source clocks, as the Rg fault does, would save about 35 s.
 
 ## Not done / not proven yet
-- Post-layout: amp_offset_post FAILS on the R+C extraction (20.28 uV, tt 27 C, seeds 1-30) and has
-  2.6 uV of margin on C-only (17.36 uV): the clock block's 781 ns non-overlap on the layout's
-  asymmetric parasitics (section 'Post-layout'); no fix made.  The post-layout noise row is the static
+- Post-layout: amp_offset_post FAILS on the R+C extraction (20.28 uV, tt 27 C, seeds 1-30; 20.35 on a
+  second extraction) and has 2.6 uV of margin on C-only (17.36 uV): the clock block's 781 ns
+  non-overlap on the layout's asymmetric parasitics (section 'Post-layout'); no fix made.  One R+C
+  Monte Carlo process stopped with "timestep too small" on a second extraction.  The post-layout noise row is the static
   .noise method, not chopped transient records.  Lab 05's grader (labs/05/conftest.py) still runs its
   post-layout benches with voltage-source clocks (its own form, not changed here).
 - The clock block's divider in the amplifier's benches is its XSPICE model (replayed): licensed by
