@@ -43,7 +43,8 @@ LONG = {"corners": [(c, t, v) for c in ("tt", "ss", "ff", "sf", "fs") for t in (
                     for v in (3.3,)] + [("ff", 85.0, 3.6), ("ss", -40.0, 3.0)],
         "seeds": list(range(1, 31)), "psrr_seeds": list(range(1, 11)), "pre": True, "pre_noise": True,
         "clocks": "block", "per_job": 2}
-# the reduced R+C set (README, 'Post-layout'): what fits in a working session with the clock block
+# a reduced R+C set (`--long --rc --reduced`) for when the full one does not fit in the time at hand;
+# the committed postlayout_rc.md is the full set
 LONG_RC_REDUCED = dict(LONG, corners=[("tt", 27.0, 3.3)], seeds=[1, 2, 3, 4], psrr_seeds=[1, 2])
 # timeout factor of every chopped run on an extracted netlist (more nodes than the schematic)
 TIMEOUT_SCALE = {"c": 2.0, "rc": 4.0}
