@@ -170,28 +170,7 @@ PEX_PINS = PINS + ("CK_PH1", "CK_PH1B", "CK_PH2", "CK_PH2B", "INP")
 def pex_gds(src: Path, dst: Path) -> Path:
     """The PEX view of a built core: the wiring to the clock cell ends in met2 pins CK_PH1 ...
     at the clock cell's output tracks (where the core's via1 lands), the cell itself removed."""
-    from .layout import _clock_exits
-    ly = db.Layout()
-    ly.read(str(src))
-    top = ly.cell(TOP)
-    clk = [i for i in top.each_inst() if ly.cell(i.cell_index).name == "chop_clk"]
-    if len(clk) != 1:
-        raise FlowError(f"{src}: {len(clk)} instances of chop_clk in {TOP} (expected 1)")
-    tc = clk[0].trans
-    ex = _clock_exits(ly, ly.cell("chop_clk"))
-    for net in ("PH1", "PH1B", "PH2", "PH2B"):
-        p = tc * db.Point(*ex[net])
-        top.shapes(ly.layer(*L["m2_pin"])).insert(db.Box(p.x - 185, p.y - 185, p.x + 185, p.y + 185))
-        top.shapes(ly.layer(*L["m2_lbl"])).insert(db.Text(f"CK_{net}", db.Trans(p.x, p.y)))
-    b = _inp_track(ly, top).bbox()
-    c = db.Point((b.left + b.right) // 2 // 10 * 10, b.center().y)
-    top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 250, b.bottom, c.x + 250, b.top))
-    top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text("INP", db.Trans(c.x, c.y)))
-    # the element's internal PW label stays a (plain) net name: the R+C pass leaves that plane unmeshed
-    _flatten(ly, keep=lambda name: False, drop=("chop_clk",), keep_labels=("PW",))
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(dst))
-    return Path(dst)
+    return _pex_view(src, dst, keep_shifters=False)
 
 
 # the PEX view with the clock path: the clock cell stays (its two level shifters, their wiring to the
@@ -206,7 +185,35 @@ DIVIDER = "chop_div"
 def pex_gds_clk(src: Path, dst: Path) -> Path:
     """The PEX view with the clock cell's shifters (PEX_PINS_CLK): the divider's instance deleted
     from the clock cell, met3 pins DIV_PH1 / DIV_PH2 at its PH1/PH2 pins, CK_* probe pins."""
+    return _pex_view(src, dst, keep_shifters=True)
+
+
+def _cut_divider(ly, top, tc, ccell, src) -> None:
+    """In place: the divider (and its hd cells) out of the clock cell, pins DIV_PH1/DIV_PH2 at its
+    PH1/PH2 pins, and its deep n-well removed (without the hd tap cells the isolated p-well in it
+    would be a floating node: Magic's w_... p-well net, ngspice: singular matrix)."""
     from blocks.clocks.clockcell import _pins_of
+    div = [i for i in ccell.each_inst() if ly.cell(i.cell_index).name == DIVIDER]
+    if len(div) != 1:
+        raise FlowError(f"{src}: {len(div)} instances of {DIVIDER} in chop_clk (expected 1)")
+    td = div[0].trans
+    dpin = _pins_of(ly, ly.cell(div[0].cell_index))
+    if not {"P1L", "P2L"} <= set(dpin):
+        raise FlowError(f"{src}: the divider's pins P1L/P2L not found (have {sorted(dpin)})")
+    dci = div[0].cell_index
+    div[0].delete()
+    ly.delete_cell_rec(dci)               # the divider and its hd cells (used nowhere else)
+    dnw = ccell.shapes(ly.layer(*L["dnwell"]))
+    if dnw.size() != 1:
+        raise FlowError(f"{src}: {dnw.size()} deep n-well shapes in chop_clk (expected the divider's one)")
+    dnw.clear()
+    for net, pin in (("DIV_PH1", "P1L"), ("DIV_PH2", "P2L")):
+        c = tc * td * dpin[pin].center()
+        top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 200, c.y - 200, c.x + 200, c.y + 200))
+        top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text(net, db.Trans(c.x, c.y)))
+
+
+def _pex_view(src: Path, dst: Path, keep_shifters: bool) -> Path:
     from .layout import _clock_exits
     ly = db.Layout()
     ly.read(str(src))
@@ -216,27 +223,9 @@ def pex_gds_clk(src: Path, dst: Path) -> Path:
         raise FlowError(f"{src}: {len(clk)} instances of chop_clk in {TOP} (expected 1)")
     tc = clk[0].trans
     ccell = ly.cell("chop_clk")
-    div = [i for i in ccell.each_inst() if ly.cell(i.cell_index).name == DIVIDER]
-    if len(div) != 1:
-        raise FlowError(f"{src}: {len(div)} instances of {DIVIDER} in chop_clk (expected 1)")
-    td = div[0].trans
-    dpin = _pins_of(ly, ly.cell(div[0].cell_index))
-    if not {"P1L", "P2L"} <= set(dpin):
-        raise FlowError(f"{src}: the divider's pins P1L/P2L not found (have {sorted(dpin)})")
     ex = _clock_exits(ly, ccell)
-    dci = div[0].cell_index
-    div[0].delete()
-    ly.delete_cell_rec(dci)               # the divider and its hd cells (used nowhere else)
-    # its deep n-well too: without the hd tap cells the isolated p-well inside it would be a floating
-    # node (Magic's w_... p-well net; ngspice: singular matrix); the region becomes plain substrate
-    dnw = ccell.shapes(ly.layer(*L["dnwell"]))
-    if dnw.size() != 1:
-        raise FlowError(f"{src}: {dnw.size()} deep n-well shapes in chop_clk (expected the divider's one)")
-    dnw.clear()
-    for net, pin in (("DIV_PH1", "P1L"), ("DIV_PH2", "P2L")):
-        c = tc * td * dpin[pin].center()
-        top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 200, c.y - 200, c.x + 200, c.y + 200))
-        top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text(net, db.Trans(c.x, c.y)))
+    if keep_shifters:
+        _cut_divider(ly, top, tc, ccell, src)
     for net in ("PH1", "PH1B", "PH2", "PH2B"):
         p = tc * db.Point(*ex[net])
         top.shapes(ly.layer(*L["m2_pin"])).insert(db.Box(p.x - 185, p.y - 185, p.x + 185, p.y + 185))
@@ -245,9 +234,10 @@ def pex_gds_clk(src: Path, dst: Path) -> Path:
     c = db.Point((b.left + b.right) // 2 // 10 * 10, b.center().y)
     top.shapes(ly.layer(*L["m3_pin"])).insert(db.Box(c.x - 250, b.bottom, c.x + 250, b.top))
     top.shapes(ly.layer(*L["m3_lbl"])).insert(db.Text("INP", db.Trans(c.x, c.y)))
-    _flatten(ly, keep=lambda name: False, keep_labels=("PW",))
+    # the element's internal PW label stays a (plain) net name: the R+C pass leaves that plane unmeshed
+    _flatten(ly, keep=lambda name: False, drop=() if keep_shifters else ("chop_clk",), keep_labels=("PW",))
     left = [c.name for c in ly.each_cell() if c.name.startswith(HD)]
-    if left:
+    if keep_shifters and left:
         raise FlowError(f"{src}: hd cells left in the PEX view after the divider was cut out: {left[:3]}")
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(dst))
