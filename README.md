@@ -25,9 +25,9 @@ tools of the `chip` machine on PATH (ngspice, xschem, magic, netgen, klayout) an
 | `blocks/<name>/` | one folder per block: `block.py` (its declaration: cell, pins, benches, layout, entry points), `<cell>.sch/.sym`, `tb/` (ngspice decks), `layout/` (layout notes; the Lab 03 reference script for the element), the block's Python modules, `README.md` (design notes, decisions), generated `datasheet.md` + `plots/` |
 | `blocks/element/` | the constant-phase element: `sizing`, `schematic` (generator), `netlists`, `benches` (declarations + measures), `verdicts`, `datasheet`, `postlayout`, `placement` (layout script), `analysis` (hand analysis, `analysis.md`, `sizing.md`) |
 | `blocks/element_sg13g2/` | the same element on IHP SG13G2 (issue 14): kit hook `kit.SG13G2` for the bench runner, Magic+netgen LVS of record with the kit's set-up (`Cell.kit`), datasheet with "SKY130 vs SG13G2"; sizing through `cpelab.kitsizing` (one kit-parametric sizing for both kits) |
-| `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet, layout (`placement`, `signoff`, `postlayout`: Release 4c's amplifier cell); see its README |
+| `blocks/amplifier/` | the chopper instrumentation amplifier (Release 4a): schematic generator, benches, datasheet, layout (`placement`, `signoff`, `postlayout`: Release 4c's amplifier cell, its rows after extraction with the clock block, `postlayout.md` C-only and `postlayout_rc.md` R+C); see its README |
 | `blocks/clocks/` | the chopper's clocks (Release 4b): divider RTL (`chop_div.sv`) mapped by yosys to sky130_fd_sc_hd, drawn 1.8 -> 3.3 V level shifters, non-overlap, validated XSPICE fast model, clock-cell layout (OpenROAD-placed hd divider in its own deep n-well + drawn shifters) |
-| `blocks/selftest/` | the self-test chip's core (issue 12, Release 4c): element + amplifier + clock cell (each instanced from its block's own generated cell) + RREF in one top cell `selftest_core`; sign-off of the top (LVS view with hd cells at their own level, each block's structure rules on its cell, exact device counts against the blocks), PEX view without the clock cell, system bench (the element's \|Z\| and phase read through the amplifier, G(f) calibrated), datasheet; see its README |
+| `blocks/selftest/` | the self-test chip's core (issue 12, Release 4c): element + amplifier + clock cell (each instanced from its block's own generated cell) + RREF in one top cell `selftest_core`; sign-off of the top (LVS view with hd cells at their own level, each block's structure rules on its cell, exact device counts against the blocks), PEX views (`clk`: the clock cell's level shifters extracted, only the hd divider cut out and replayed; `cut`: without the clock cell), system bench on the `clk` view (the element's \|Z\| and phase read through the amplifier, G(f) calibrated; the clock path's non-overlap, edges and duty at the amplifier's switches), datasheet; see its README |
 | `blocks/filter/` | the fractional low-pass filter (order 1.5, -30 dB/dec over 10-100 kHz): design equations, Sallen-Key-type section around the element, pfet buffer; layout not yet drawn for this design |
 | `cpelab/` | shared machinery only: `spice` (the one simulator wrapper), `models` (trimmed model files), `bench` (the one bench runner), `datasheet` (the one datasheet writer), `signoff/` (the one sign-off flow), `netlist` (xschem), `ladder` (fractional ladder synthesis, kit-independent: the element, its ports and lab 01 use it), `blocks` (the registry: the only import of a block, by name), `spec`, `plots`, `grading` |
 | `flow/magic/*.tcl`, `flow/netgen/*.tcl` | the Magic and netgen scripts of the sign-off flow; each header says how to run it by hand |
@@ -84,7 +84,7 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 | `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
-| `labs/05` | the chopper amplifier's layout (GDS) | as lab 03 (Magic and KLayout DRC, Magic+netgen LVS with dummies set aside, guard rings, pins, taps in metal), the input pairs common-centroid with dummies (`cpelab.signoff.matching`), and amp_gain_post / amp_offset_post / amp_supply_post after C-only extraction |
+| `labs/05` | the chopper amplifier's layout (GDS) | as lab 03 (Magic and KLayout DRC, Magic+netgen LVS with dummies set aside, guard rings, pins, taps in metal), the input pairs common-centroid with dummies (`cpelab.signoff.matching`), and amp_gain_post / amp_offset_post / amp_supply_post after C-only extraction (the lab grader drives the switches with voltage-source clocks, 100 ns non-overlap: not the rows' clock-block condition; see the closing note of 2026-12-16) |
 | `labs/07` | the signed-off order-1.5 filter's design equations (Sallen-Key-type section around the element; Python, in the sandbox) | closed form, cut-off, design (shape, ratio, cut-off); the student's closed form of the signed-off design against `flt_slope`; the student's R1, R2, C1 simulated in the block's transistor-level filter (tt 27, hh -40, ll 85 C) and judged by the block's verdicts on `flt_slope`, `flt_cutoff`, `flt_tune_*`, `flt_passband_gain` |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).
