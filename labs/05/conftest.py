@@ -79,10 +79,13 @@ def post(request, gds, gds_problem, work):
         ch.b.TB, ch.b.LINEAR_R = _bench_tb(work), True
         nan = float("nan")
         res = {"gain_post": [{"gain": nan, "idd_uA": nan}], "mc_post": [{"offset_uV": nan}], "gds": gds}
-        if want & {"amp_gain_post", "amp_supply_post"}:
-            res["gain_post"] = ch.gain(FORM["corners"], amp=Path(ext.path), tag=f"{tag}_gain")
-        if "amp_offset_post" in want:
-            res["mc_post"] = ch.mc(FORM["seeds"], amp=Path(ext.path), tag=f"{tag}_mc")
+        # the rows' own condition: the clock block drives the switches (its shifters at transistor
+        # level, the divider replayed), as blocks.amplifier.postlayout does
+        with ch.b.clock_source("block"):
+            if want & {"amp_gain_post", "amp_supply_post"}:
+                res["gain_post"] = ch.gain(FORM["corners"], amp=Path(ext.path), tag=f"{tag}_gain")
+            if "amp_offset_post" in want:
+                res["mc_post"] = ch.mc(FORM["seeds"], amp=Path(ext.path), tag=f"{tag}_mc")
     except Exception as exc:      # an unextractable or unsimulatable layout fails these tests
         return exc
     finally:

@@ -84,7 +84,7 @@ element lvs --gds FILE`, or the Tcl itself (see the header of `flow/magic/drc.tc
 | `labs/02` | the element's xschem schematic | netlists it, simulates, judges every element row; no ideal elements |
 | `labs/03` | the element's layout (GDS) | Magic and KLayout DRC, Magic+netgen LVS, deep n-well/guard-ring structure, pins |
 | `labs/04` | the chopper amplifier's xschem schematic | netlists it, pins, kit devices only (an ideal op-amp is not simulated), chopped gain and offset Monte Carlo against amp_gain / amp_offset |
-| `labs/05` | the chopper amplifier's layout (GDS) | as lab 03 (Magic and KLayout DRC, Magic+netgen LVS with dummies set aside, guard rings, pins, taps in metal), the input pairs common-centroid with dummies (`cpelab.signoff.matching`), and amp_gain_post / amp_offset_post / amp_supply_post after C-only extraction (the lab grader drives the switches with voltage-source clocks, 100 ns non-overlap: not the rows' clock-block condition; see the closing note of 2026-12-16) |
+| `labs/05` | the chopper amplifier's layout (GDS) | as lab 03 (Magic and KLayout DRC, Magic+netgen LVS with dummies set aside, guard rings, pins, taps in metal), the input pairs common-centroid with dummies (`cpelab.signoff.matching`), and amp_gain_post / amp_offset_post / amp_supply_post after C-only extraction, the clock block driving the switches as the rows state |
 | `labs/07` | the signed-off order-1.5 filter's design equations (Sallen-Key-type section around the element; Python, in the sandbox) | closed form, cut-off, design (shape, ratio, cut-off); the student's closed form of the signed-off design against `flt_slope`; the student's R1, R2, C1 simulated in the block's transistor-level filter (tt 27, hh -40, ll 85 C) and judged by the block's verdicts on `flt_slope`, `flt_cutoff`, `flt_tune_*`, `flt_passband_gain` |
 
 Each grader passes our reference and fails the stub and planted faults (tests under `tests/`).

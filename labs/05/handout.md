@@ -95,13 +95,16 @@ no cell `chopper_ia` fails every check with that reason.  Each step has a time l
    to neither device, within 10 um beyond each end of the pair's row;
 7. after extraction (`test_postlayout[...]`): your layout is extracted by Magic (C-only
    parasitics) and the amplifier's own chopped benches run on the extracted netlist at tt 27 C,
-   3.3 V (1 kOhm source, 5 mV differential at 1 kHz, ideal clock sources, IREF 5 uA, the
-   constant-value stand-in of res_xhigh_po that the amplifier's CI uses):
+   3.3 V (1 kOhm source, 5 mV differential at 1 kHz, the course's clock block driving the switches:
+   its level shifters at transistor level, the divider as its replayed waveform, 781 ns
+   non-overlap; IREF 5 uA, the constant-value stand-in of res_xhigh_po that the amplifier's CI uses):
    - `amp_gain_post`: gain within 99 .. 101;
-   - `amp_supply_post`: AVDD current <= 200 uA;
+   - `amp_supply_post`: AVDD + DVDD current (the shifters included) <= 200 uA;
    - `amp_offset_post`: |mean| + 3 sigma of the input offset over Monte Carlo seeds 1-4
      (per-instance mismatch) <= 20 uV.  Four seeds are a check of the layout, not the block's
-     statistics (the block's sign-off uses 30).
+     statistics (the block's sign-off uses 30).  The clock's long non-overlap turns the layout's
+     asymmetric parasitics into offset: the course layout measures 14.3 uV here (7 uV of it is the
+     nominal shift), so route the two op-amps' chopper and feedback nets alike.
    The area (bounding box) is information only (`amp_area`): the course layout is 0.118 mm^2.
 
 No rule is waived.  Density and fill are checks of a finished tile, not of this block: they are not
