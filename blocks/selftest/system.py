@@ -261,7 +261,7 @@ def measure(wd: Path, rref: float, G: list | None = None, vdd: float = 3.3) -> d
                              "vo_mV": 1e3 * abs(vo), "G_true": vo / vi, "mag_incore": abs(zt),
                              "phase_incore": float(np.degrees(np.angle(zt)))})
     # the clock path as the switches see it, over one chopper period at the window's start
-    out["clk"] = clock_path(t, r["ck"], vdd, t0, t0 + 1 / F_CHOP)
+    out["clk"] = clock_path(t, r["ck"], vdd, t0, t0 + 1 / F_CHOP, tail=5e-6)
     return out
 
 
@@ -277,23 +277,26 @@ def _cross(t, v, level, rising: bool, t0: float, t1: float) -> list[float]:
     return [float(tt[i] + (level - a[i]) / (b[i] - a[i]) * (tt[i + 1] - tt[i])) for i in idx]
 
 
-def clock_path(t, ck: dict, vdd: float, t0: float, t1: float) -> dict:
+def clock_path(t, ck: dict, vdd: float, t0: float, t1: float, tail: float = 0.0) -> dict:
     """The four phases as the amplifier's switches see them (the CK_* nets of the core): non-overlap
     (clk_nonoverlap's definition: one phase falling through 10 % of AVDD to the other rising through
     10 %; for PH1B/PH2B the mirror: rising through 90 % to the other falling through 90 %), 10-90 %
     edge times (clk_edge), duty error |T_PH1 - T_PH2| / T (clk_duty_error) over one period [t0, t1].
-    None when an edge is missing (a phase that never toggles)."""
+    `tail`: the transitions are searched until t1 + tail (an edge pair straddling t1 is then whole;
+    the voltage-source clocks have one there).  None when an edge is missing (a phase that never
+    toggles)."""
     lo, hi, mid = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
     nov, edges, high = [], [], {}
+    te = min(t1 + tail, float(t[-1]))
     for a, b, inv in (("PH1", "PH2", False), ("PH2", "PH1", False), ("PH1B", "PH2B", True), ("PH2B", "PH1B", True)):
-        for ta in (_cross(t, ck[a], hi if inv else lo, inv, t0, t1)):
-            nxt = [x for x in _cross(t, ck[b], hi if inv else lo, not inv, ta - 1e-9, t1) if x > ta - 1e-9]
+        for ta in (_cross(t, ck[a], hi if inv else lo, inv, t0, te)):
+            nxt = [x for x in _cross(t, ck[b], hi if inv else lo, not inv, ta - 1e-9, te) if x > ta - 1e-9]
             if nxt:
                 nov.append(nxt[0] - ta)
     for n, v in ck.items():
         for rising in (True, False):
-            for ta in _cross(t, v, lo if rising else hi, rising, t0, t1):
-                tb = [x for x in _cross(t, v, hi if rising else lo, rising, ta, t1)]
+            for ta in _cross(t, v, lo if rising else hi, rising, t0, te):
+                tb = [x for x in _cross(t, v, hi if rising else lo, rising, ta, te)]
                 if tb:
                     edges.append(tb[0] - ta)
     for n in ("PH1", "PH2"):          # time above 50 % within the window (one period)

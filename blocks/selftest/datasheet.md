@@ -13,16 +13,22 @@ Pins: AVDD/AVSS 3.3 V (amplifier, element ring, RREF ring, shifters), DVDD/DVSS 
 | row | brief | limit | min | typ | max | result |
 |---|---|---|---|---|---|---|
 | selftest_area | (information; issue 12) | (information) | 0.483 | 0.483 | 0.483 | PASS |
-| selftest_offset | <= 20 uV | <= 20 uV | 0.695 | 0.695 | 0.695 | PASS |
-| selftest_z_mag | (issue 12: within a stated error) | <= 3 % | 0.480 | 0.480 | 0.480 | PASS |
-| selftest_z_phase | (issue 12: within a stated error) | <= 2 deg | 0.633 | 0.633 | 0.633 | PASS |
+| selftest_offset | <= 20 uV | <= 20 uV | 3.413 | 3.705 | 4.278 | PASS |
+| selftest_z_mag | (issue 12: within a stated error) | <= 3 % | 0.167 | 0.466 | 0.756 | PASS |
+| selftest_z_phase | (issue 12: within a stated error) | <= 2 deg | 0.509 | 0.618 | 0.809 | PASS |
+| selftest_clk_nonoverlap | (issue 12: the clock-path rows met after extraction; issue 11: >= 50 ns) | >= 50 ns | 758.398 | 758.564 | 758.738 | PASS |
+| selftest_clk_edge | (issue 12: the clock-path rows met after extraction; issue 11: edge times into the switch load) | <= 10 ns | 0.732 | 0.854 | 0.968 | PASS |
+| selftest_clk_duty | (issue 12: the clock-path rows met after extraction) | <= 0.1 % | 0.000 | 0.000 | 0.000 | PASS |
 
 Messages:
 
 - selftest_area: 0.4829 mm^2 (information; brief (information; issue 12))
-- selftest_offset: 0.6955 uV within <= 20 uV (brief <= 20 uV)
-- selftest_z_mag: 0.4801 % within <= 3 % (brief (issue 12: within a stated error))
-- selftest_z_phase: 0.6325 deg within <= 2 deg (brief (issue 12: within a stated error))
+- selftest_offset: 4.278 uV within <= 20 uV (brief <= 20 uV)
+- selftest_z_mag: 0.756 % within <= 3 % (brief (issue 12: within a stated error))
+- selftest_z_phase: 0.8094 deg within <= 2 deg (brief (issue 12: within a stated error))
+- selftest_clk_nonoverlap: 758.4 ns within >= 50 ns (brief (issue 12: the clock-path rows met after extraction; issue 11: >= 50 ns))
+- selftest_clk_edge: 0.968 ns within <= 10 ns (brief (issue 12: the clock-path rows met after extraction; issue 11: edge times into the switch load))
+- selftest_clk_duty: 1.403e-05 % within <= 0.1 % (brief (issue 12: the clock-path rows met after extraction))
 
 ## Sign-off of the core (whole top)
 
@@ -70,15 +76,41 @@ TEST = DC level + three 3 mV tones (1, 2.5, 4 kHz) through RREF into INP, where 
 
 | extraction | clocks | R model | corner | f kHz | \|Z\| self-test kOhm | \|Z\| element kOhm | error % | phase self-test deg | phase element deg | error deg | \|Z\| in core kOhm | phase in core deg | G(f) cal. | phase G(f) deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| C-only | ideal | stand-in | tt 27 C | 1 | 928.70 | 929.55 | -0.09 | -47.11 | -47.49 | +0.39 | 926.17 | -47.19 | 99.739 | -3.19 |
-| C-only | ideal | stand-in | tt 27 C | 2.5 | 575.20 | 577.98 | -0.48 | -46.55 | -46.71 | +0.16 | 574.09 | -46.79 | 99.035 | -7.94 |
-| C-only | ideal | stand-in | tt 27 C | 4 | 450.65 | 450.88 | -0.05 | -46.92 | -47.55 | +0.63 | 449.13 | -47.34 | 97.626 | -12.61 |
+| C-only | extracted | stand-in | tt 27 C | 1 | 929.72 | 929.55 | +0.02 | -47.18 | -47.49 | +0.32 | 925.74 | -47.26 | 99.650 | -3.25 |
+| C-only | extracted | stand-in | tt 27 C | 2.5 | 575.28 | 577.98 | -0.47 | -46.56 | -46.71 | +0.15 | 574.32 | -46.73 | 99.020 | -8.00 |
+| C-only | extracted | stand-in | tt 27 C | 4 | 449.93 | 450.88 | -0.21 | -46.93 | -47.55 | +0.62 | 449.00 | -47.39 | 97.653 | -12.80 |
+| C-only | extracted | stand-in | hh -40 C | 1 | 1076.44 | 1073.34 | +0.29 | -46.50 | -46.86 | +0.36 | 1073.70 | -46.50 | 99.671 | -3.33 |
+| C-only | extracted | stand-in | hh -40 C | 2.5 | 668.91 | 674.00 | -0.76 | -47.29 | -47.29 | +0.00 | 668.44 | -47.35 | 98.938 | -8.29 |
+| C-only | extracted | stand-in | hh -40 C | 4 | 519.94 | 520.78 | -0.16 | -47.18 | -47.69 | +0.51 | 519.36 | -47.44 | 97.340 | -13.19 |
+| C-only | extracted | stand-in | ll 85 C | 1 | 825.45 | 826.83 | -0.17 | -47.28 | -47.58 | +0.30 | 821.28 | -47.49 | 99.692 | -3.18 |
+| C-only | extracted | stand-in | ll 85 C | 2.5 | 496.42 | 497.15 | -0.15 | -46.00 | -46.47 | +0.47 | 494.47 | -46.42 | 99.066 | -7.83 |
+| C-only | extracted | stand-in | ll 85 C | 4 | 392.55 | 392.39 | +0.04 | -46.23 | -47.04 | +0.81 | 390.54 | -46.95 | 97.799 | -12.47 |
+| C-only | block | stand-in | tt 27 C | 1 | 929.66 | 929.55 | +0.01 | -47.12 | -47.49 | +0.38 | 926.13 | -47.21 | 99.676 | -3.25 |
+| C-only | block | stand-in | tt 27 C | 2.5 | 575.20 | 577.98 | -0.48 | -46.58 | -46.71 | +0.13 | 574.17 | -46.78 | 99.021 | -8.01 |
+| C-only | block | stand-in | tt 27 C | 4 | 450.16 | 450.88 | -0.16 | -46.90 | -47.55 | +0.65 | 449.09 | -47.35 | 97.627 | -12.79 |
+| C-only | ideal | stand-in | tt 27 C | 1 | 930.47 | 929.55 | +0.10 | -47.08 | -47.49 | +0.41 | 926.36 | -47.17 | 99.649 | -3.21 |
+| C-only | ideal | stand-in | tt 27 C | 2.5 | 575.15 | 577.98 | -0.49 | -46.64 | -46.71 | +0.07 | 574.10 | -46.81 | 99.035 | -7.89 |
+| C-only | ideal | stand-in | tt 27 C | 4 | 450.07 | 450.88 | -0.18 | -46.86 | -47.55 | +0.69 | 449.16 | -47.32 | 97.716 | -12.63 |
 
 | extraction | clocks | TEST DC V | element gate current nA | RREF kOhm | amplifier offset uV | output DC / G uV | DC across inputs uV | I(AVDD) uA | ripple 10 kHz mV | uncalibrated: worst \|Z\| % / phase deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| C-only | ideal | 0.9413 | 243.7 | 990.0 | 0.70 | -34.55 | -35.25 | 110.48 | 0.587 | 10.21 / 14.64 |
+| C-only | extracted | 0.9413 | 243.7 | 990.0 | 3.71 | -37.22 | -40.92 | 110.55 | 1.915 | 10.42 / 14.88 |
+| C-only | extracted | 0.9413 | 178.5 | 1352.0 | 4.28 | -49.16 | -53.44 | 110.44 | 2.226 | 9.78 / 14.99 |
+| C-only | extracted | 0.9412 | 327.7 | 736.2 | 3.41 | -28.25 | -31.66 | 110.64 | 1.802 | 11.03 / 14.82 |
+| C-only | block | 0.9413 | 243.7 | 990.0 | 3.16 | -38.93 | -42.09 | 110.53 | 2.327 | 10.40 / 14.84 |
+| C-only | ideal | 0.9413 | 243.7 | 990.0 | 0.74 | -33.63 | -34.37 | 110.48 | 0.572 | 10.23 / 14.63 |
 
-One nominal run per line (no mismatch), tt 27 C, AVDD 3.3 V through 2 nH + 0.1 Ohm, IREF 5 uA, INN at VCM 0.7 V, VB at 0 V from 50 Ohm, DNW at 1.8 V, 5 pF per output.
+| extraction | clocks | corner | non-overlap min / max ns | edge 10-90 % worst ns | duty error % |
+|---|---|---|---|---|---|
+| C-only | extracted | tt 27 C | 758.6 / 801.2 | 0.85 | 0.0000 |
+| C-only | extracted | hh -40 C | 758.7 / 801.0 | 0.73 | 0.0000 |
+| C-only | extracted | ll 85 C | 758.4 / 801.3 | 0.97 | 0.0000 |
+| C-only | block | tt 27 C | 760.2 / 801.1 | 0.73 | 0.0001 |
+| C-only | ideal | tt 27 C | 102.0 / 102.0 | 8.00 | 0.0000 |
+
+Clock path: the four phases on the CK nets of the core (the amplifier's switch gates and the core's wiring as load), one chop period at the start of the measuring window.  'extracted' clocks (the judged rows): the clock cell's level shifters extracted with the core, only the hd divider cut out and replaced by its validated replay (blocks.clocks.fastmodel), already running at t = 0; 'block': the view without the clock cell, its phases from the clock block's schematic shifters and the same replay; 'ideal': voltage sources (10 ns edges, 100 ns non-overlap).  Only the 'extracted' lines are judged.
+
+One nominal run per line (no mismatch), AVDD 3.3 V through 2 nH + 0.1 Ohm, IREF 5 uA, INN at VCM 0.7 V, VB at 0 V from 50 Ohm, DNW at 1.8 V, 5 pF per output, stand-in resistor model in the core (the element's reference: kit model).
 
 ## Plots
 
