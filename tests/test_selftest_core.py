@@ -46,7 +46,7 @@ def _pex(gds, tag):
 
 
 def _offset(gds, tag):
-    return S.offset(_pex(gds, tag), clocks=CLK, tag=f"ci_{tag}")
+    return S.offset(_pex(gds, tag), clocks=CLK, tag=f"ci_{tag}", maxstep="1u")
 
 
 def _system(gds):
@@ -65,7 +65,7 @@ def _loaded_phase(src):
     bad = W / "f_loaded_phase" / src.name
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(text[:k] + "Cfault CK_PH1 AVSS 100p\n" + text[k:])
-    return S.offset(bad, clocks=CLK, tag="ci_loaded_phase")
+    return S.offset(bad, clocks=CLK, tag="ci_loaded_phase", maxstep="1u")
 
 
 @pytest.fixture(scope="module")

@@ -167,7 +167,8 @@ def test_dc(corner="tt", temp=27.0, kit_r=False) -> dict:
 
 
 def deck(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="system",
-         vtest: float | None = None, at: str = "test", tstop: float | None = None) -> tuple[str, Path]:
+         vtest: float | None = None, at: str = "test", tstop: float | None = None,
+         maxstep: str | None = None) -> tuple[str, Path]:
     """at='test': tones on TEST (measurement); 'inn': on INN (calibration of G(f)); 'none': DC only."""
     clk, inc = clocks_text(clocks, vdd, tstop or T_SETTLE + T_WIN)
     vt = VCM if vtest is None else vtest
@@ -179,7 +180,7 @@ def deck(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False
     p = {"TITLE": tag, "DUT": str(Path(dut).resolve()), "CLOCKINC": inc, "COREPINS": " ".join(core_pins(clocks)), "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
          "VCM": f"{VCM:g}", "VTEST": f"{vt:.6g}", "TONE1": tt[0], "TONE2": tt[1], "TONE3": tt[2],
          "NTONE1": nt[0], "NTONE2": nt[1], "NTONE3": nt[2], "CLOCKS": clk,
-         "OPTIONS": OPTIONS, "PROBE": PROBE, "TSTOP": f"{tstop or T_SETTLE + T_WIN:g}", "MAXSTEP": MAXSTEP}
+         "OPTIONS": OPTIONS, "PROBE": PROBE, "TSTOP": f"{tstop or T_SETTLE + T_WIN:g}", "MAXSTEP": maxstep or MAXSTEP}
     text = (TB / "system.spice").read_text()
     for k in sorted(p, key=len, reverse=True):
         text = text.replace(f"${k}", p[k])
@@ -188,8 +189,8 @@ def deck(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False
 
 def run(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="system",
         timeout: float | None = None, vtest: float | None = None, at: str = "test",
-        tstop: float | None = None) -> Path:
-    text, models = deck(dut, corner, temp, vdd, clocks, kit_r, tag, vtest, at, tstop)
+        tstop: float | None = None, maxstep: str | None = None) -> Path:
+    text, models = deck(dut, corner, temp, vdd, clocks, kit_r, tag, vtest, at, tstop, maxstep)
     text = text.replace("$MODELS", str(models))
     slow = (1 if clocks == "ideal" else 4) * (20 if kit_r else 1)
     wd = WORK / f"{tag}_{at}_{corner}_{temp:g}_{vdd:g}_{clocks}{'_kitr' if kit_r else ''}"
@@ -314,12 +315,15 @@ def clock_path(t, ck: dict, vdd: float, t0: float, t1: float, tail: float = 0.0)
             "duty_pct": 100 * abs(high["PH1"] - high["PH2"]) / (t1 - t0), "n_nov": len(nov), "n_edges": len(edges)}
 
 
-def offset(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="offset") -> dict:
+def offset(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="offset",
+           maxstep: str | None = None) -> dict:
     """The short offset run (no tones, TEST at its DC level): the amplifier's input offset in the
     core (output DC / G minus the DC across its inputs, read at the INP probe).  A mis-phased
-    demodulator (planted fault: two clock wires swapped in the layout) shows here."""
+    demodulator (planted fault: two clock wires swapped in the layout) shows here.  maxstep: the
+    planted-fault runs use 1 us (their failures are millivolts and nanoseconds, not the microvolts
+    that need MAXSTEP; clock edges are resolved by the step control either way)."""
     dc = test_dc(corner, temp, kit_r)
-    wd = run(dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "none", T_OFF[1])
+    wd = run(dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "none", T_OFF[1], maxstep)
     r = _read(wd, *T_OFF)
     out = {k: v for k, v in r.items() if k not in ("t", "vod", "vt", "vin", "ck")}
     out["clk"] = clock_path(r["t"], r["ck"], vdd, *T_OFF)

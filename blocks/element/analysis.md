@@ -138,6 +138,9 @@ on top of it).
 | amp_gain_error | gain error against x100 | (information; issue 10) | (information) | added | as amp_gain; worst over all corners, temperatures and supplies | The gain row's +-1 % is the limit; this prints how much of it the design uses. |
 | amp_settling | start-up settling time | (information; issue 10) | (information) | added | AVDD 0 -> 3.3 V in 10 us and in 1 ms (IREF and the input common mode ramp with it), clocks running from t = 0 or starting 0.2 ms after the ramp; both outputs' chopping-period averages within 1 mV of final; worst case, counted from the end of the ramp or the clock start | Issue 10 asks that bias and output settle within a stated time with no stuck state. |
 | amp_area | layout area | (information; issue 12) | (information) | added | bounding box of the chopper_ia layout cell (blocks/amplifier/layout.py), p-tap guard ring, n-well ring and pin stubs included | Issue 12 asks for areas in the datasheet; no area limit was given for the amplifier. |
-| amp_gain_post | gain after layout | x100 | 99 .. 101 V/V | added | amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C when run with --rc); CI: tt 27 C 3.3 V; long form: tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | Issue 12: the amplifier's rows must still be met after extraction; same limit as amp_gain. |
-| amp_offset_post | residual input offset after layout over Monte Carlo | <= 20 uV | <= 20 uV | added | amp_offset's bench and measure (|mean| + 3 sigma, source 1 kOhm, tt 27 C 3.3 V) on the C-only extracted netlist; CI: seeds 1-4 (a short Monte Carlo, as issue 12 asks); long form: seeds 1-30 | Issue 12: post-extraction offset from a short Monte Carlo; same limit as amp_offset.  Four seeds do not make a 3-sigma estimate: the CI figure proves the extracted netlist runs and is not far off; the long form is the figure. |
-| amp_supply_post | supply current after layout at 3.3 V | <= 200 uA | <= 200 uA | added | AVDD current (window mean) of the post-layout gain runs (amp_gain_post's corners; CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V); the amplifier alone (the clock divider and shifters of amp_supply are not in this cell) | Issue 12: supply current after extraction; same limit as amp_supply. |
+| amp_gain_post | gain after layout | x100 | 99 .. 101 V/V | added | amp_gain's bench and measure on the C-only extracted netlist of the layout (Magic, shared sign-off flow; R+C when run with --rc), the clock block driving the switches as in amp_gain (blocks.amplifier.postlayout); CI: tt 27 C 3.3 V, stand-in resistor model; long form: kit resistor model, tt ss ff sf fs x -40/27/85 C at 3.3 V, ff 85 C 3.6 V, ss -40 C 3.0 V | Issue 12: the amplifier's rows must still be met after extraction; same limit as amp_gain. |
+| amp_offset_post | residual input offset after layout over Monte Carlo | <= 20 uV | <= 20 uV | added | amp_offset's bench and measure (|mean| + 3 sigma, source 1 kOhm, tt 27 C 3.3 V) on the C-only extracted netlist, the clock block driving the switches; CI: seeds 1-4 (a short Monte Carlo, as issue 12 asks); long form: seeds 1-30 | Issue 12: post-extraction offset from a short Monte Carlo; same limit as amp_offset.  Four seeds do not make a 3-sigma estimate: the CI figure proves the extracted netlist runs and is not far off; the long form is the figure. |
+| amp_supply_post | supply current after layout at 3.3 V | <= 200 uA | <= 200 uA | added | I(AVDD) + I(DVDD) (window mean) of the post-layout gain runs, worst over amp_gain_post's corners (CI: tt 27 C 3.3 V; long form up to ff 85 C 3.6 V), plus the divider's transistor-level DVDD and MCLK-input current (the largest row of blocks/clocks/datasheet.md; its XSPICE model in the bench draws nothing), as amp_supply: the extracted amplifier with the clock block driving the switches from the amplifier's AVDD pin, so the level shifters and non-overlap drivers (their schematic netlist: the clock cell is not in this layout) are in the figure | Issue 12: supply current after extraction; same limit as amp_supply.  Until issue 12's Release 4c the figure was the amplifier alone with voltage-source clocks; with the clock block it has the same boundary as amp_supply. |
+| amp_cmrr_post | CMRR after layout | >= 80 dB | >= 80 dB | added | amp_cmrr's measure (1 kHz, 0.1 V common-mode sine, nominal gain) in the same post-layout Monte Carlo runs as amp_offset_post (C-only extracted netlist, the clock block driving the switches, source 1 kOhm matched, tt 27 C 3.3 V); worst run; a stuck run counts as failed; CI: seeds 1-4, stand-in resistor model; long form: seeds 1-30, kit resistor model | Issue 12 (Release 4c): CMRR must still be met after extraction; same limit as amp_cmrr.  Extraction adds unequal wiring capacitance to the two op-amps and their feedback nodes, which is exactly what turns common mode into a differential signal in this topology (README: follower-error mismatch).  Four seeds are no worst-case estimate: the CI figure proves the check runs on the extracted netlist; the long form is the figure. |
+| amp_psrr_post | PSRR at 1 kHz after layout | >= 80 dB | >= 80 dB | added | amp_psrr's bench and measure (characterise.psrr: 10 mV at 1 kHz on the AVDD source through 2 nH + 0.1 Ohm, input-referred with the nominal gain, per-instance mismatch) on the C-only extracted netlist, the clock block driving the switches, tt 27 C 3.3 V; worst seed; CI: seed 1, stand-in resistor model; long form: seeds 1-10 (as the amplifier's long form with the clock block), kit resistor model; the AVSS ground-bounce figure is printed beside it | Issue 12 (Release 4c): PSRR must still be met after extraction; same limit as amp_psrr.  Layout adds capacitance from the supply rails and the n-well to signal nodes, a supply path the schematic does not have.  One seed in CI proves the bench runs and judges on the extracted netlist; the long form is the figure. |
+| amp_noise_post | in-band input noise density after layout | <= 60 nV/rtHz | <= 60 nV/rtHz | added | 100 Hz-1 kHz, source 1 kOhm, 3.3 V, tt 27 C, by the static method on the C-only extracted netlist (blocks.amplifier.postlayout.noise_figure): .noise with the switches held in phase 1, twice (characterise.noise_static: stand-in resistor with 4kT/R noise, kit resistor without); chopping leaves the amplifier devices' white floor (characterise.fet_fit: minimum of the kit-run PSD over 2-100 kHz less the source's 4kTR), to which the on-chip resistors (stand-in run minus kit run over the band) and the source's 4kTR are added.  Not the chopped transient-noise records of amp_noise (25 ms each, too slow for CI); the report prints the schematic's figure by the same method beside it | Issue 12 (Release 4c): noise must still be met after extraction; same limit as amp_noise.  The static method is a cheap estimate that the pre-layout long form checks against the chopped transient records (schematic, tt 27 C: devices' floor 26.8, resistors 15.0, source 4.1 -> 31.0 nV/rtHz by this method, blocks/amplifier/postlayout.md, against 30.8 from the amplifier long form's 3 x 25 ms chopped records with the clock block, README). |
