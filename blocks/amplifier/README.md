@@ -405,7 +405,9 @@ open for 2 x 781 ns per period) acting on the layout's asymmetric parasitics (B'
 layout/README 'Known weaknesses'); the schematic with the clock block stays at -0.9 uV.  Not fixed
 here (the owners' choice): a shorter non-overlap in the clock block (clk_nonoverlap asks >= 50 ns; README
 'Clocks': 20-100 ns measured fine on the schematic), or symmetric chopper and clock routing between A
-and B.  At other corners the nominal offset is larger still (C-only up to -12.2 uV at ff 85 C 3.6 V,
+and B.  Measured as a probe (blocks/clocks/nov_probe.md): the divider at N = 10 and MCLK
+10.24 MHz (97 ns non-overlap) gives a C-only nominal offset of -1.08 uV (N = 7: -7.10) and an R+C
+seeds 1-4 |mean| + 3 sigma of 8.24 uV (N = 7: 16.87); not adopted in this session.  At other corners the nominal offset is larger still (C-only up to -12.2 uV at ff 85 C 3.6 V,
 R+C -16.5 uV at sf -40 C); amp_offset_post is specified at tt 27 C, and no Monte Carlo ran elsewhere.
 
 **Numerical scatter between extractions.**  Magic writes the coupling capacitors of the same layout

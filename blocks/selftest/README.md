@@ -123,7 +123,9 @@ session on the C-only core (tt 27 C, stand-in resistor, DC-only and tone runs):
   non-overlap the calibration read 0.7 % of the INN tone at INP (100 ns: 0.1 %) and the self-test
   1.4 % / 1.3 deg off (100 ns: 0.5 % / 0.7 deg), both with a 1 us step (10 ns edges; not repeated at 20 ns).  The amplifier's post-layout offset with the clock
   block points the same way (blocks/amplifier/README.md, "Post-layout").  A shorter non-overlap (the
-  rows ask >= 50 ns) is the next design step for the clock block; not done here.
+  rows ask >= 50 ns) is the next design step for the clock block; not adopted here.  Measured as a
+  probe (blocks/clocks/nov_probe.md): N = 10 at MCLK 10.24 MHz gives 97 ns and puts the amplifier's
+  post-layout offset back to about -1 uV.
 
 The figures of record are in datasheet.md (its own run).
 
