@@ -51,7 +51,7 @@ def _offset(gds, tag):
 
 def _system(gds):
     dut = _pex(gds, "ref")
-    r = S.collect(dut, clocks=CLK, tag="ci_system", log=lambda *a: None)
+    r = S.collect(dut, clocks=CLK, tag="ci_system", log=lambda *a: None, maxstep=S.MAXSTEP_CI)
     r["dut"] = dut
     return r
 

@@ -139,7 +139,8 @@ def collect(long: bool, rc: bool, log=print) -> dict:
         mode, clocks, corner, temp = run
         t1 = time.time()
         log(f"system bench {k + 1}/{len(runs)} started: {mode} extraction, {clocks} clocks, {corner} {temp:g} C")
-        r = S.collect(duts[(mode, S.view(clocks))], corner, temp, clocks=clocks, tag=f"ds_{mode}", log=lambda *a: None)
+        r = S.collect(duts[(mode, S.view(clocks))], corner, temp, clocks=clocks, tag=f"ds_{mode}", log=lambda *a: None,
+                      maxstep=None if long else S.MAXSTEP_CI)
         r["mode"] = "C-only" if mode == "c" else "R+C"
         times[f"system_{mode}_{clocks}_{corner}_{temp:g}"] = time.time() - t1
         log(f"system bench {k + 1}/{len(runs)} done in {time.time() - t1:.0f} s: {mode} {clocks} {corner} {temp:g} C: "

@@ -62,6 +62,8 @@ MAXSTEP = "20n"           # with the clock block's sub-ns edges the high-impedan
                           # INP and a measurement run put INP 3 % / 5 deg off the element (both changing with
                           # the window and the integrator, trap or gear; reltol 1e-4 no better); at 100 ns
                           # 0.5-0.8 %, at 20 ns 0.02-0.13 % (ideal clocks 0.05-0.2 % at 1 us); README, "Clock path"
+MAXSTEP_CI = "50n"        # the CI form: at 50 ns the same build read the element 0.49 % / 0.70 deg off at worst
+                          # (20 ns: 0.47 % / 0.62 deg), in 10 min on two cores instead of ~15
 PROBE = ""                # extra wrdata vectors (diagnosis), after the fixed columns
 REUSE = False             # a run whose folder holds the identical deck and its sys.dat is not repeated
                           # (long-form re-writes; never in the tests)
@@ -336,7 +338,7 @@ def offset(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=Fal
 
 
 def collect(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=False, tag="system",
-            log=print) -> dict:
+            log=print, maxstep: str | None = None) -> dict:
     """TEST's DC, then the calibration and the measurement run in parallel (two simulators), and the
     element's own Z at the same corner: the self-test's figures and their errors."""
     from concurrent.futures import ThreadPoolExecutor
@@ -348,8 +350,8 @@ def collect(dut: Path, corner="tt", temp=27.0, vdd=3.3, clocks="ideal", kit_r=Fa
     from cpelab.bench import workers_default
     with ThreadPoolExecutor(workers_default(2)) as ex:      # CPELAB_JOBS / the CPU affinity
         fc = ex.submit(run, dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "inn",
-                       T_CAL_SETTLE + T_WIN)
-        fm = ex.submit(run, dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "test")
+                       T_CAL_SETTLE + T_WIN, maxstep)
+        fm = ex.submit(run, dut, corner, temp, vdd, clocks, kit_r, tag, None, dc["vtest_dc"], "test", None, maxstep)
         ref = element_ref(corner, temp)
         wc, wm = fc.result(), fm.result()
     times["system_s"] = time.time() - t0

@@ -117,8 +117,10 @@ session on the C-only core (tt 27 C, stand-in resistor, DC-only and tone runs):
   different for every 2 ms window and for trap and gear integration (reltol 1e-4, chgtol, abstol: no
   better).  Maximum step 100 ns: 0.5-0.6 %; 20 ns: 0.02-0.13 %, as the voltage-source clocks (0.05-0.2 %
   at 1 us and 100 ns).  The measurement run is hit the same way: at 1 us one run put INP itself
-  2.9 % / 5.3 deg off the element at 1 kHz (INP probe; another run 0.2 %).  Every system run uses a
-  20 ns maximum step (`MAXSTEP`; about 2x the run time of 1 us).
+  2.9 % / 5.3 deg off the element at 1 kHz (INP probe; another run 0.2 %).  The long form uses a
+  20 ns maximum step (`MAXSTEP`), the CI form 50 ns (`MAXSTEP_CI`: on the same build 0.49 % / 0.70 deg
+  worst against 0.47 % / 0.62 deg at 20 ns; 10 min for the pair of runs on two cores); the
+  planted-fault offset runs 1 us.
 - **The 781 ns non-overlap** (one master period) is not free: with voltage-source clocks of 781 ns
   non-overlap the calibration read 0.7 % of the INN tone at INP (100 ns: 0.1 %) and the self-test
   1.4 % / 1.3 deg off (100 ns: 0.5 % / 0.7 deg), both with a 1 us step (10 ns edges; not repeated at 20 ns).  The amplifier's post-layout offset with the clock
