@@ -163,6 +163,39 @@ def test_fault_loaded_phase_fails_clock_rows(checks):
     assert c["edge_ns"] is None or not rows["selftest_clk_edge"].judge(c["edge_ns"])[0], c
 
 
+def _phases(t, ph1, ph2, edge=1e-9):
+    """Four phase waveforms (0 / 3.3 V, linear edges) from high intervals of PH1 and PH2."""
+    import numpy as np
+
+    def wave(iv):
+        v = np.zeros_like(t)
+        for a, b in iv:
+            v = np.maximum(v, np.clip(np.minimum((t - a) / edge, (b - t) / edge), 0, 1))
+        return 3.3 * v
+    p1, p2 = wave(ph1), wave(ph2)
+    return {"PH1": p1, "PH1B": 3.3 - p1, "PH2": p2, "PH2B": 3.3 - p2}
+
+
+def test_clock_rows_can_fail_on_measured_waveforms():
+    """The clock-path measure and rows on constructed phase waveforms (no simulator): a 20 ns
+    non-overlap fails selftest_clk_nonoverlap, PH1 8 us shorter than PH2 fails selftest_clk_duty, 1 ns edges
+    and 781 ns non-overlap pass (the edge row's circuit fault is the 100 pF line above)."""
+    import numpy as np
+    rows = spec.load()
+    t = np.linspace(0, 110e-6, 220001)
+    good = S.clock_path(t, _phases(t, [(0.3905e-6, 49.6095e-6), (100.3905e-6, 149e-6)], [(50.3905e-6, 99.6095e-6)]),
+                        3.3, 0, 100e-6, 5e-6)
+    for rid, k in (("selftest_clk_nonoverlap", "nonoverlap_ns"), ("selftest_clk_edge", "edge_ns"),
+                   ("selftest_clk_duty", "duty_pct")):
+        assert rows[rid].judge(good[k])[0], (rid, good)
+    short = S.clock_path(t, _phases(t, [(0.3905e-6, 49.6095e-6), (100.3905e-6, 149e-6)], [(49.63e-6, 99.6095e-6)]),
+                         3.3, 0, 100e-6, 5e-6)
+    assert not rows["selftest_clk_nonoverlap"].judge(short["nonoverlap_ns"])[0], short
+    duty = S.clock_path(t, _phases(t, [(0.3905e-6, 45.6095e-6), (100.3905e-6, 149e-6)], [(46.3905e-6, 99.6095e-6)]),
+                        3.3, 0, 100e-6, 5e-6)
+    assert not rows["selftest_clk_duty"].judge(duty["duty_pct"])[0], duty
+
+
 def test_system_reads_the_element(checks):
     """|Z| and phase at 1, 2.5, 4 kHz from the amplifier's output within the rows of the element's
     own figures (its own bench at the same corner and series bias)."""

@@ -305,7 +305,7 @@ def clock_path(t, ck: dict, vdd: float, t0: float, t1: float, tail: float = 0.0)
     for n in ("PH1", "PH2"):          # time above 50 % within the window (one period)
         xs = sorted([(x, True) for x in _cross(t, ck[n], mid, True, t0, t1)] +
                     [(x, False) for x in _cross(t, ck[n], mid, False, t0, t1)])
-        if len(xs) >= 2:
+        if xs:                        # a phase with no crossing in the period is stuck
             state, last, h = float(np.interp(t0, t, ck[n])) > mid, t0, 0.0
             for x, up in xs:
                 h += (x - last) if state else 0.0
