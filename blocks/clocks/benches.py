@@ -29,6 +29,7 @@ import numpy as np
 from cpelab.bench import Bench
 from cpelab.bench import run as run_bench
 from cpelab.spice import BUILD, SimulationError, read_table, run, run_many
+from cpelab.waves import after as _after, crossings
 
 from . import fastmodel, models, netlist, synth
 
@@ -74,18 +75,6 @@ def _head(cond: Cond, title: str) -> list[str]:
 
 
 # ---------------------------------------------------------------- crossings
-def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
-    """Linear-interpolated times where v crosses level in the given direction."""
-    a, b = v[:-1], v[1:]
-    idx = np.where((a < level) & (b >= level))[0] if rising else np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) / (b[idx] - a[idx]) * (t[idx + 1] - t[idx])
-
-
-def _after(times: np.ndarray, t0: float) -> float | None:
-    later = times[times > t0]
-    return float(later[0]) if later.size else None
-
-
 # ---------------------------------------------------------------- level shifter alone
 def ls_netlist_text(wn: float | None = None) -> str:
     text = netlist.netlist("ls_1v8_3v3").read_text()

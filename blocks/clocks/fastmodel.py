@@ -144,13 +144,11 @@ def replay_deck(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk:
 
 
 def _crossings(t, v, vl: float) -> list[tuple[float, bool]]:
-    """(time, rising) of each crossing of vl/2, linear between the ramp's end points (time points
-    of the run)."""
-    import numpy as np
-    a, b = v[:-1], v[1:]
-    half = vl / 2
-    idx = np.nonzero(((a < half) & (b >= half)) | ((a > half) & (b <= half)))[0]
-    return [(float(t[i] + (half - a[i]) / (b[i] - a[i]) * (t[i + 1] - t[i])), bool(b[i] > a[i])) for i in idx]
+    """(time, rising) of each crossing of vl/2, in time order, linear between the ramp's end points
+    (time points of the run)."""
+    from cpelab.waves import crossings
+    return sorted([(float(x), True) for x in crossings(t, v, vl / 2, True)] +
+                  [(float(x), False) for x in crossings(t, v, vl / 2, False)])
 
 
 def _pwl_from(t, v, vl: float, t_edge: float, t_skip: float = 0.0) -> str:

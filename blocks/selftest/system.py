@@ -273,11 +273,9 @@ T_OFF = (0.2e-3, 0.3e-3)  # offset run: DC only, one chopper period after the am
 
 def _cross(t, v, level, rising: bool, t0: float, t1: float) -> list[float]:
     """Times in [t0, t1] where v crosses level (rising or falling), linear between time points."""
+    from cpelab.waves import crossings
     m = (t >= t0) & (t <= t1)
-    tt, vv = t[m], v[m]
-    a, b = vv[:-1], vv[1:]
-    idx = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
-    return [float(tt[i] + (level - a[i]) / (b[i] - a[i]) * (tt[i + 1] - tt[i])) for i in idx]
+    return [float(x) for x in crossings(t[m], v[m], level, rising)]
 
 
 def clock_path(t, ck: dict, vdd: float, t0: float, t1: float, tail: float = 0.0) -> dict:
