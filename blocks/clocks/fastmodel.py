@@ -108,7 +108,9 @@ def fast_file(stages: int = STAGES, vl: float = 1.8, tcq: float = TCQ, t_edge: f
     p = SYNTH_OUT / f"N{stages}" / f"chop_div_fast_{vl:g}_{tcq:g}_{t_edge:g}.spice"
     text = fast_subckt(stages, vl, tcq, t_edge)
     if not p.is_file() or p.read_text() != text:
-        tmp = p.with_suffix(".tmp")
+        import os
+        import threading
+        tmp = p.with_suffix(f".tmp{os.getpid()}_{threading.get_ident()}")   # two benches may build it at once
         tmp.write_text(text)
         tmp.replace(p)
     return p
@@ -126,6 +128,7 @@ def fast_file(stages: int = STAGES, vl: float = 1.8, tcq: float = TCQ, t_edge: f
 # events.  tests/test_amp_clockpath.py compares the replayed and the in-line fast model in the
 # amplifier's bench (phase edges and output).
 REPLAY_OUT = SYNTH_OUT / "replay"
+_REPLAY_LOCK = __import__("threading").Lock()
 
 
 def replay_deck(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk: float = 1e-6,
@@ -177,16 +180,21 @@ def replay_file(t_stop: float, vl: float = 1.8, mclk_hz: float = 1.28e6, t_mclk:
     point has the input switches closed in phase 1 (from reset every switch is open: the floating
     pair gates then dump charge into a high-impedance input, blocks/selftest/README.md)."""
     import hashlib
+    period = 2 ** stages / mclk_hz
+    t_rec = t_stop if running is None else t_stop + t_rst + t_mclk + period + running
+    with _REPLAY_LOCK:       # one build at a time in a process (yosys, the fast model, the run):
+        deck = replay_deck(t_rec, vl, mclk_hz, t_mclk, t_rst, e, stages, tcq, t_edge)   # parallel benches
+        tag = hashlib.sha1((deck + fast_subckt(stages, vl, tcq, t_edge) + f"running={running}").encode()).hexdigest()[:10]
+        p = REPLAY_OUT / f"chop_div_replay_{tag}.spice"
+        if p.is_file():
+            return p
+        return _replay_build(p, deck, tag, t_stop, t_rec, t_rst, period, running, vl, t_edge, timeout)
+
+
+def _replay_build(p, deck, tag, t_stop, t_rec, t_rst, period, running, vl, t_edge, timeout) -> Path:
     import os
     import threading
     from cpelab.spice import read_table, run
-    period = 2 ** stages / mclk_hz
-    t_rec = t_stop if running is None else t_stop + t_rst + t_mclk + period + running
-    deck = replay_deck(t_rec, vl, mclk_hz, t_mclk, t_rst, e, stages, tcq, t_edge)
-    tag = hashlib.sha1((deck + fast_subckt(stages, vl, tcq, t_edge) + f"running={running}").encode()).hexdigest()[:10]
-    p = REPLAY_OUT / f"chop_div_replay_{tag}.spice"
-    if p.is_file():
-        return p
     wd = REPLAY_OUT / f"run_{tag}_{os.getpid()}_{threading.get_ident()}"
     run(deck, name="replay", workdir=wd, timeout=timeout, expect=("rp.txt",))
     d = read_table(wd / "rp.txt")
